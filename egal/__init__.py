@@ -4,11 +4,12 @@ egal.measure: waveform measurements (edges, frequency, phase error, ripple,
 power, band overlap, settling), NumPy only.
 egal.spice: running ngspice in batch mode, checking its log, and reading
 `wrdata` files.
+egal.design: the design constants (reference, division, bus widths).
 
 Every function raises ValueError on a missing, empty, non-finite, mismatched
 or garbled input; egal.spice.run raises RuntimeError on a failed simulation.
 """
 
-from . import measure, spice
+from . import design, measure, spice
 
-__all__ = ["measure", "spice"]
+__all__ = ["design", "measure", "spice"]

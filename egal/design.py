@@ -1,0 +1,19 @@
+"""EGAL design constants shared by the logic model, the phase-domain model and the benches.
+
+The logic (rtl/) carries the same numbers as parameter defaults; tests compare the two.
+
+F_REF      reference frequency (Hz), 312.5 MHz
+N_DIV      feedback division ratio (the TSPC divide-by-16)
+F_TARGET   the output frequency, N_DIV * F_REF = 5.0 GHz
+BAND_BITS  capacitor band bits of the dco (16 bands; a 1 adds load, band 0 is the fastest)
+DAC_BITS   code bits of the idac (a larger code gives more current and a higher frequency)
+TRIM_BITS  code bits of the corrector's edge trim
+"""
+
+F_REF = 312.5e6
+N_DIV = 16
+F_TARGET = N_DIV * F_REF
+T_REF = 1.0 / F_REF
+BAND_BITS = 4
+DAC_BITS = 8
+TRIM_BITS = 5
