@@ -2,109 +2,143 @@
 // egal_cosim: SIMULATION-ONLY wrapper that puts egal_ctrl inside ngspice's d_cosim code
 // model, run by Icarus Verilog (d_cosim simulation="ivlng"). Not synthesised.
 //
-// One input vector and one output vector (the ngspice manual, section "Using Icarus Verilog,
-// and code model d_cosim", matches the nodes of each bracket list to the port bits from the
-// most significant bit down):
-//   din[0] = clk_ref, din[1] = early, din[2] = fb
-//   dout[7:0] = dac, dout[11:8] = band, dout[12] = gear
-// so the A-device lists its nodes most significant first:
-//   a1 [fb early clk] [gear band3 band2 band1 band0 dac7 ... dac0] null cosim
+// One input vector and one output vector. The ngspice manual (section "Using Icarus Verilog,
+// and code model d_cosim") matches the nodes of each bracket list to the port bits from the
+// MOST significant bit down, so the A-device lists its nodes most significant first:
+//   din  = {duty_hi, fb, early, clk_ref}                    din[0] = clk_ref
+//   dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[4:0], band[3:0], dac[7:0]}
+//          dac in the low bits: dout[7:0] = dac, [11:8] = band, [16:12] = trim, [17] = lock,
+//          [18] = lol, [19] = cal_fail, [20] = dcc_done, [22:21] = gear (for DAC_BITS = 8;
+//          with DAC_BITS = N every field above dac moves up by N - 8)
+// and the A-device's node order is therefore
+//   a1 [duty_hi fb early clk_ref]
+//   +  [gear1 gear0 dcc_done cal_fail lol lock trim4 trim3 trim2 trim1 trim0
+//   +   band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] null cosim
+// (each name standing for the digital node of that bit, between the bench's bridges).
 //
 // The timescale (1ps/1ps) must be set for d_cosim even though the logic has no delays: VVP
 // schedules outputs one time tick after an input change, so the tick must be small against
 // the transient step.
 //
-// Recipe (run here with ngspice 45 and Icarus Verilog 13; tests/test_rtl.py runs it):
+// Recipe (tests/test_rtl.py runs it with ngspice 45 and Icarus Verilog 13):
 //   compile:  iverilog -g2012 -o egal_cosim.vvp benches/egal_cosim.sv rtl/*.sv
-//   deck:     aadc [fb early clk_ref] [x_fb x_early x_clk] a2d
-//             .model a2d adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)
-//             a1 [x_fb x_early x_clk] [x_gear x_band3 .. x_band0 x_dac7 .. x_dac0] null cosim
-//             .model cosim d_cosim simulation="ivlng" delay=10e-12
-//             + sim_args=["egal_cosim.vvp" "+preset_dac=100" "+rst_edges=3"]
-//             adac [x_gear .. x_dac0] [gear .. dac0] d2a
-//             .model d2a dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15
-//             + t_rise=20e-12 t_fall=20e-12)
+//   deck:     .model cosim d_cosim simulation="ivlng" delay=1e-12
+//             + sim_args=["egal_cosim.vvp" "+mode_preset" "+preset_band=5" "+preset_dac=118" "+skip_trim=1"]
 //   The first sim_args string is the vvp file (relative to ngspice's working directory);
 //   every further string is passed to vvp as on its command line, so plusargs go there.
-//   The deck's own bridges and loads are the bench's (kit cells in the real benches).
 //
 // Inputs are taken as 1 only when they are a clean 1: an adc_bridge output passes through
 // UNKNOWN between its in_low and in_high thresholds, and 0 -> x -> 1 would be two rising
 // edges for Verilog. Mapping x to 0 keeps one rising edge per clock cycle.
 //
-// Settings (plusargs, passed after the vvp file name in sim_args), with their defaults:
-//   +preset_band=8 +preset_dac=128 +kp_acq=10 +ki_acq=6 +kp_trk=8 +ki_trk=3
-//   +shift_after=32 +rst_edges=4
-// rst_n is held low (asynchronous reset, from time 0) through rst_edges rising edges of
-// clk_ref and released at the first falling edge of clk_ref after the last of them
-// (rst_edges = 0: at the first falling edge). egal_ctrl then loads the presets at two more rising edges
-// and runs from the third.
-module egal_cosim (
-    input  [2:0]  din,
-    output [12:0] dout
+// Settings (plusargs), with their defaults:
+//   +mode=cold|preset  cold: band search from reset (the register default); preset: the
+//                      loop starts from the preset band and code (CTRL.mode_preset = 1).
+//                      In an ngspice deck write +mode_preset or +mode_cold instead: ngspice
+//                      reads "=preset" in sim_args as a parameter and stops
+//                      ("Undefined parameter [preset]"); vvp's own command line takes either.
+//   +preset_band=8 +preset_dac=128   the presets (registers PRESET_BAND, PRESET_CODE)
+//   +skip_trim=0       1: no duty trim after lock (CTRL.skip_trim)
+//   +rst_edges=4       rising edges of clk_ref with rst_n held low (from time 0)
+// No gain is set here: the gains are the registers' defaults (rtl/regs.sv).
+//
+// Reset and register programming (the wrapper stands for the SoC): rst_n is low from time 0
+// (asynchronous reset: every output is known at once and shows the default presets, band 8
+// and code 128) through rst_edges rising edges of clk_ref, and rises at the next falling
+// edge. egal_ctrl's core leaves reset two rising edges later (R2), and takes register writes
+// from the third rising edge after the release (R3). The wrapper writes CTRL at R3,
+// PRESET_BAND at R4 and PRESET_CODE at R5 (the outputs show the written presets from R4 and
+// R5), while the sequencer waits in its idle state; the sequencer leaves it at R10 (preset
+// mode: the filter starts from the presets; the first decision is taken at R11).
+module egal_cosim #(
+    parameter int DAC_BITS  = 8,
+    parameter int TRIM_BITS = 5
+) (
+    input  [3:0]                   din,
+    output [DAC_BITS+TRIM_BITS+9:0] dout
 );
     integer preset_band = 8;
     integer preset_dac  = 128;
-    integer kp_acq      = 10;
-    integer ki_acq      = 6;
-    integer kp_trk      = 8;
-    integer ki_trk      = 3;
-    integer shift_after = 32;
+    integer skip_trim   = 0;
     integer rst_edges   = 4;
+    integer mode_preset = 0;
+    reg [8*8-1:0] mode_s;
 
     wire clk_ref = (din[0] === 1'b1);
     wire early   = (din[1] === 1'b1);
     wire fb      = (din[2] === 1'b1);
+    wire duty_hi = (din[3] === 1'b1);
 
-    reg     rst_n;
-    integer n_rise;
+    reg         rst_n;
+    reg         reg_we;
+    reg  [4:0]  reg_addr;
+    reg  [15:0] reg_wdata;
+    integer     n_rise, n_after;
 
     initial begin
         n_rise = 0;
+        n_after = -1;
+        reg_we = 1'b0; reg_addr = 5'd0; reg_wdata = 16'd0;
         // 1 then, after #0 (once every always block waits on its event), 0: a negedge of
         // rst_n at time 0 whatever order the processes start in
         rst_n  = 1'b1;
         #0 rst_n = 1'b0;
+        mode_s = "cold";
+        if ($value$plusargs("mode=%s", mode_s)) ;
         if ($value$plusargs("preset_band=%d", preset_band)) ;
         if ($value$plusargs("preset_dac=%d",  preset_dac))  ;
-        if ($value$plusargs("kp_acq=%d",      kp_acq))      ;
-        if ($value$plusargs("ki_acq=%d",      ki_acq))      ;
-        if ($value$plusargs("kp_trk=%d",      kp_trk))      ;
-        if ($value$plusargs("ki_trk=%d",      ki_trk))      ;
-        if ($value$plusargs("shift_after=%d", shift_after)) ;
+        if ($value$plusargs("skip_trim=%d",   skip_trim))   ;
         if ($value$plusargs("rst_edges=%d",   rst_edges))   ;
-        $display("egal_cosim: preset_band=%0d preset_dac=%0d kp_acq=%0d ki_acq=%0d kp_trk=%0d ki_trk=%0d shift_after=%0d rst_edges=%0d",
-                 preset_band, preset_dac, kp_acq, ki_acq, kp_trk, ki_trk, shift_after, rst_edges);
-        if (preset_band < 0 || preset_band > 15 || preset_dac < 0 || preset_dac > 255 ||
-            kp_acq < 0 || kp_acq > 15 || ki_acq < 0 || ki_acq > 15 ||
-            kp_trk < 0 || kp_trk > 15 || ki_trk < 0 || ki_trk > 15 ||
-            shift_after < 0 || shift_after > 255 || rst_edges < 0)
-            $display("egal_cosim: ERROR: a setting is out of range (values are truncated to the port width)");
+        if (mode_s == "preset")    mode_preset = 1;
+        else if (mode_s == "cold") mode_preset = 0;
+        else $display("egal_cosim: ERROR: +mode=%0s is neither cold nor preset", mode_s);
+        // ngspice's netlist parser takes "=preset" inside sim_args for a parameter reference
+        // and stops ("Undefined parameter [preset]"): decks pass +mode_preset or +mode_cold
+        if ($test$plusargs("mode_preset")) mode_preset = 1;
+        if ($test$plusargs("mode_cold"))   mode_preset = 0;
+        $display("egal_cosim: mode=%0s preset_band=%0d preset_dac=%0d skip_trim=%0d rst_edges=%0d",
+                 mode_preset ? "preset" : "cold", preset_band, preset_dac, skip_trim, rst_edges);
+        if (preset_band < 0 || preset_band > 15 || preset_dac < 0 ||
+            preset_dac > (1 << DAC_BITS) - 1 || skip_trim < 0 || skip_trim > 1 || rst_edges < 0)
+            $display("egal_cosim: ERROR: a setting is out of range (values are truncated to the field)");
     end
 
-    always @(posedge clk_ref) n_rise = n_rise + 1;
-    always @(negedge clk_ref) if (n_rise >= rst_edges) rst_n = 1'b1;
+    always @(posedge clk_ref) begin
+        n_rise = n_rise + 1;
+        if (n_after >= 0) n_after = n_after + 1;
+    end
 
-    wire [3:0] band;
-    wire [7:0] dac;
-    wire       gear;
+    // release and register writes, driven at falling edges of clk_ref (n_after = rising edges
+    // since the release: the write set up before rising edge R(k) is made when n_after = k - 1)
+    always @(negedge clk_ref) begin
+        if (!rst_n && n_rise >= rst_edges) begin
+            rst_n   = 1'b1;
+            n_after = 0;
+        end else if (rst_n) begin
+            reg_we = 1'b0;
+            case (n_after)
+                2: begin reg_we = 1'b1; reg_addr = 5'h00;
+                         reg_wdata = {14'd0, skip_trim[0], mode_preset[0]}; end
+                3: begin reg_we = 1'b1; reg_addr = 5'h01; reg_wdata = {12'd0, preset_band[3:0]}; end
+                4: begin reg_we = 1'b1; reg_addr = 5'h02; reg_wdata = 16'(preset_dac[DAC_BITS-1:0]); end
+                default: ;
+            endcase
+        end
+    end
 
-    egal_ctrl u_ctrl (
-        .clk_ref     (clk_ref),
-        .rst_n       (rst_n),
-        .early       (early),
-        .fb          (fb),
-        .preset_band (preset_band[3:0]),
-        .preset_dac  (preset_dac[7:0]),
-        .kp_acq      (kp_acq[3:0]),
-        .ki_acq      (ki_acq[3:0]),
-        .kp_trk      (kp_trk[3:0]),
-        .ki_trk      (ki_trk[3:0]),
-        .shift_after (shift_after[7:0]),
-        .band        (band),
-        .dac         (dac),
-        .gear        (gear)
+    wire [3:0]           band;
+    wire [DAC_BITS-1:0]  dac;
+    wire [TRIM_BITS-1:0] trim;
+    wire [1:0]           gear;
+    wire                 lock, lol, cal_fail, dcc_done;
+    wire [15:0]          reg_rdata;
+
+    egal_ctrl #(.DAC_BITS(DAC_BITS), .TRIM_BITS(TRIM_BITS)) u_ctrl (
+        .clk_ref(clk_ref), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
+        .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+        .band(band), .dac(dac), .trim(trim), .gear(gear), .lock(lock), .lol(lol),
+        .cal_fail(cal_fail), .dcc_done(dcc_done)
     );
 
-    assign dout = {gear, band, dac};
+    assign dout = {gear, dcc_done, cal_fail, lol, lock, trim, band, dac};
 endmodule

@@ -1,146 +1,175 @@
 `timescale 1ps/1ps
-// pi_filter: bang-bang proportional-integral loop filter of EGAL, with two gain gears
-// and a first-order delta-sigma dither of the DAC code's fraction.
+// pi_filter: bang-bang proportional-integral loop filter of EGAL with four gears and a
+// first-order delta-sigma dither of the DAC code's fraction.
 //
-// Clock and reset: clk_ref (312.5 MHz), one clock; rst_n is an asynchronous active-low
-// reset that clears every register to a constant (all outputs 0/1 right after reset).
+// Clock and reset: clk_ref (312.5 MHz); rst_n is the core's asynchronous active-low reset.
 //
 // Ports
-//   clk_ref, rst_n      clock, asynchronous active-low reset
-//   early               bang-bang decision: 1 = the reference edge came before the feedback
-//                       edge, the oscillator must speed up, the code goes up
-//   preset_load         synchronous: load the integrator from preset_code (takes priority
-//                       over a filter update)
-//   preset_code[7:0]    preset DAC code
-//   kp_acq, ki_acq      acquisition-gear gains (4-bit exponents, 0..15)
-//   kp_trk, ki_trk      tracking-gear gains (4-bit exponents, 0..15)
-//   shift_after[7:0]    number of sign changes of early before the shift to tracking
-//   code[7:0]           DAC code (registered)
-//   gear                0 = acquisition, 1 = tracking (registered)
-//   sat                 1 when the integrator or the output y was clipped at this edge
+//   early         bang-bang decision: 1 = the reference edge came first (the feedback lags),
+//                 the oscillator must speed up: s = +1 and the code goes up; 0: s = -1
+//   en            1: the filter takes a decision at this edge (the sequencer's acquisition and
+//                 tracking states); 0: everything holds
+//   load          the integrator and the code take load_code (integ = load_code << F, dither
+//                 error 0), the gear returns to 0 and the shift window restarts; wins over en
+//   gear_rst      the gear returns to 0 and the shift window restarts (the integrator keeps
+//                 its value; the answer to a loss of lock)
+//   kp, ki        gain fields of the gear in force (from regs: step 0 for field 0, else
+//                 2^(field-1) units of 2^-F code; fields above DAC_BITS+F count as DAC_BITS+F)
+//   shift_win/net/chg, gear_force_en, gear_force: the gear shift (below)
+//   code          DAC code (registered); gear (registered); rail_lo/rail_hi: the integrator
+//                 sits at 0 / at its top (registered with it)
 //
-// Number format: the integrator integ is unsigned with 8 integer bits (the DAC code) and
-// F = 8 fractional bits, range 0 .. 255 << F (the integer rail, so that the dithered
-// average never exceeds code 255). The gains are powers of two in fractional LSBs:
-// proportional step = 2^kp, integral step = 2^ki (2^8 = one DAC LSB).
-//
-// Each clk_ref rising edge (when preset_load = 0), with s = +1 if early else -1:
-//   integ' = clamp(integ + s * 2^ki, 0, 255 << F)
-//            (the integrator saturates at the rails and stays frozen there while the
-//             push goes on in the same direction; no wrap)
-//   y      = clamp(integ' + s * 2^kp, 0, 255 << F)
-//   v      = y + e          (e: the 8-bit delta-sigma error, first-order error feedback)
-//   code'  = v[15:8],  e' = v[7:0]
-// so the average of code over N edges equals the average of y / 2^F within 1 / N LSB.
+// Number format: integ is unsigned, DAC_BITS integer bits and F = 16 fractional bits, range
+// 0 .. (2^DAC_BITS - 1) << F (the integer rail, so that the dithered code never exceeds the
+// top code). Each edge with en = 1 and load = 0, with s = +1 if early else -1:
+//   integ' = clamp(integ + s * ki_step, 0, IMAX)     (saturates at the rails: no wrap, no windup)
+//   y      = clamp(integ' + s * kp_step, 0, IMAX)
+//   v      = y + e                                   (e: the F-bit dither error)
+//   code'  = v >> F,   e' = v mod 2^F                (first-order error feedback)
+// so the mean of code over N edges equals the mean of y / 2^F within 1/N code.
 // The gains used at an edge are those of the gear in force before that edge.
 //
-// Latency: one cycle. The code register loads, at the same edge, the result computed from
-// the early bit sampled at that edge: a decision at edge k moves code from edge k on
-// (visible just after edge k), with no extra pipeline stage.
+// Latency: a decision sampled at edge k sets the code register at edge k (visible after it).
 //
-// Gear shift: a sign change is an edge whose early differs from the early of the previous
-// decision (the first decision after reset or a preset load has no predecessor and is not
-// a sign change). The count saturates at 255. At the edge where the count reaches
-// shift_after the gear becomes 1 (tracking) and stays until reset or the next preset load;
-// shift_after = 0 shifts at the first decision. (A sequencer and lock detector will refine
-// this later.)
+// Gear shift (the loop bandwidth changed in stages, as in "Integration Techniques of Phase
+// Locked Loops for SoCs in Fine Design-Rule Process", section 4.3.5): each gear's gains are a
+// quarter (proportional) and about a tenth (integral) of the gear before, and a gear shifts to
+// the next when its integrator has settled, judged over windows of W = 2^(1+shift_win)
+// decisions: at the window's last decision, if |sum of s over the window| <= shift_net (the
+// integrator moved by at most shift_net integral steps in the window: the decisions are
+// balanced) and the window held at least shift_chg sign changes of early (the phase sits at the
+// detector's threshold rather than slipping cycles), the gear goes up by one, up to gear 3 (the
+// tracking gear). Every window starts afresh. A sign change is a decision that differs from the
+// previous one; the first decision after a load or a gear reset has no predecessor.
+// gear_force_en = 1 holds the gear at gear_force and clears the window.
 //
-// preset_load: integ = preset_code << F, e = 0, sign-change count = 0, gear = 0,
-// code = preset_code, sat = 0.
-//
-// Sizes: the integrator is 16 bits (8 + F); y and the update are worked in 18-bit signed
-// arithmetic (the largest step is 2^15, so integ +- step lies in -2^15 .. 2^16 + 2^15).
-module pi_filter (
-    input  logic       clk_ref,
-    input  logic       rst_n,
-    input  logic       early,
-    input  logic       preset_load,
-    input  logic [7:0] preset_code,
-    input  logic [3:0] kp_acq,
-    input  logic [3:0] ki_acq,
-    input  logic [3:0] kp_trk,
-    input  logic [3:0] ki_trk,
-    input  logic [7:0] shift_after,
-    output logic [7:0] code,
-    output logic       gear,
-    output logic       sat
+// Sizes: IW = DAC_BITS + F bits for the integrator; the update is worked in IW + 2 signed bits
+// (the largest step is 2^(IW-1), so integ +- step lies inside -2^(IW-1) .. 2^IW + 2^(IW-1)).
+module pi_filter #(
+    parameter int DAC_BITS = 8
+) (
+    input  logic                clk_ref,
+    input  logic                rst_n,
+    input  logic                early,
+    input  logic                en,
+    input  logic                load,
+    input  logic [DAC_BITS-1:0] load_code,
+    input  logic                gear_rst,
+    input  logic [4:0]          kp,
+    input  logic [4:0]          ki,
+    input  logic [2:0]          shift_win,
+    input  logic [3:0]          shift_net,
+    input  logic [3:0]          shift_chg,
+    input  logic                gear_force_en,
+    input  logic [1:0]          gear_force,
+    output logic [DAC_BITS-1:0] code,
+    output logic [1:0]          gear,
+    output logic                rail_lo,
+    output logic                rail_hi
 );
-    localparam int F = 8;
-    localparam logic signed [17:0] IMAX = 18'sd65280;  // 255 << F
+    localparam int F  = 16;
+    localparam int IW = DAC_BITS + F;
+    localparam int SW = IW + 2;
+    localparam logic [IW-1:0] IMAX = ((1 << DAC_BITS) - 1) << F;
+    localparam logic [4:0]    GMAX = 5'(IW);        // fields above this count as this
 
-    logic [15:0] integ;       // integrator, 8.F unsigned
-    logic [7:0]  ds_err;      // delta-sigma error (fraction carried to the next edge)
-    logic [7:0]  sign_cnt;    // sign changes of early since reset or preset load
-    logic        prev_early;  // early of the previous decision
-    logic        have_prev;   // a previous decision exists
+    logic [IW-1:0] integ;
+    logic [F-1:0]  ds_err;
+    logic          prev_early, have_prev;
+    logic [8:0]    wcnt;       // decisions in the current window
+    logic signed [9:0] net;    // sum of s over the window
+    logic [8:0]    chg;        // sign changes in the window
 
-    // gains of the gear in force
-    logic [3:0] kp_sel, ki_sel;
-    assign kp_sel = gear ? kp_trk : kp_acq;
-    assign ki_sel = gear ? ki_trk : ki_acq;
+    // gain steps
+    logic [4:0] kp_f, ki_f;
+    assign kp_f = (kp > GMAX) ? GMAX : kp;
+    assign ki_f = (ki > GMAX) ? GMAX : ki;
+    logic signed [SW-1:0] kp_step, ki_step;
+    assign kp_step = (kp_f == 5'd0) ? '0 : (SW'(1) <<< (kp_f - 5'd1));
+    assign ki_step = (ki_f == 5'd0) ? '0 : (SW'(1) <<< (ki_f - 5'd1));
 
-    logic signed [17:0] kp_step, ki_step;
-    assign kp_step = 18'sd1 <<< kp_sel;
-    assign ki_step = 18'sd1 <<< ki_sel;
-
-    // integrator update with saturation
-    localparam logic [15:0] IMAX16 = 16'hFF00;
-    logic signed [17:0] integ_raw, y_raw;
-    logic [15:0]        integ_next, y_clip;
-    logic               integ_hi, integ_lo, y_hi, y_lo, integ_clip, y_clipped;
-
+    // integrator and proportional path with saturation
+    logic signed [SW-1:0] integ_raw, y_raw;
+    logic [IW-1:0]        integ_next, y_clip;
     assign integ_raw  = $signed({2'b00, integ}) + (early ? ki_step : -ki_step);
-    assign integ_hi   = (integ_raw > IMAX);
-    assign integ_lo   = (integ_raw < 18'sd0);
-    assign integ_next = integ_hi ? IMAX16 : (integ_lo ? 16'd0 : integ_raw[15:0]);
-    assign integ_clip = integ_hi | integ_lo;
-
+    assign integ_next = (integ_raw > $signed({2'b00, IMAX})) ? IMAX :
+                        (integ_raw < 0) ? '0 : integ_raw[IW-1:0];
     assign y_raw      = $signed({2'b00, integ_next}) + (early ? kp_step : -kp_step);
-    assign y_hi       = (y_raw > IMAX);
-    assign y_lo       = (y_raw < 18'sd0);
-    assign y_clip     = y_hi ? IMAX16 : (y_lo ? 16'd0 : y_raw[15:0]);
-    assign y_clipped  = y_hi | y_lo;
+    assign y_clip     = (y_raw > $signed({2'b00, IMAX})) ? IMAX :
+                        (y_raw < 0) ? '0 : y_raw[IW-1:0];
 
-    // first-order delta-sigma (error feedback): y_clip <= 0xFF00 and ds_err <= 0xFF, so
-    // the sum fits in 16 bits and its integer part never exceeds 255
-    logic [15:0] ds_sum;
-    assign ds_sum = y_clip + {8'd0, ds_err};
+    // first-order delta-sigma: y_clip <= IMAX and ds_err < 2^F, so the sum fits in IW bits
+    logic [IW-1:0] ds_sum;
+    assign ds_sum = y_clip + {{DAC_BITS{1'b0}}, ds_err};
 
-    // sign-change count and gear shift
-    logic       sign_change;
-    logic [7:0] sign_cnt_next;
-    assign sign_change   = have_prev && (early != prev_early);
-    assign sign_cnt_next = (sign_change && sign_cnt != 8'hFF) ? sign_cnt + 8'd1 : sign_cnt;
+    // gear-shift window
+    logic [8:0]        wlen;          // W - 1
+    logic              sign_change;
+    logic signed [9:0] net_next;
+    logic [8:0]        chg_next;
+    logic [9:0]        net_abs;
+    logic              win_end, settled;
+    assign wlen        = 9'((2 << shift_win) - 1);
+    assign sign_change = have_prev && (early != prev_early);
+    assign net_next    = net + (early ? 10'sd1 : -10'sd1);
+    assign chg_next    = chg + {8'd0, sign_change};
+    assign net_abs     = net_next[9] ? 10'(-net_next) : 10'(net_next);
+    assign win_end     = (wcnt == wlen);
+    assign settled     = (net_abs <= {6'd0, shift_net}) && (chg_next >= {5'd0, shift_chg});
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            integ      <= 16'd0;
-            ds_err     <= 8'd0;
-            sign_cnt   <= 8'd0;
+            integ      <= '0;
+            ds_err     <= '0;
+            code       <= '0;
+            gear       <= 2'd0;
             prev_early <= 1'b0;
             have_prev  <= 1'b0;
-            gear       <= 1'b0;
-            code       <= 8'd0;
-            sat        <= 1'b0;
-        end else if (preset_load) begin
-            integ      <= {preset_code, 8'd0};
-            ds_err     <= 8'd0;
-            sign_cnt   <= 8'd0;
+            wcnt       <= '0;
+            net        <= '0;
+            chg        <= '0;
+            rail_lo    <= 1'b1;
+            rail_hi    <= 1'b0;
+        end else if (load) begin
+            integ      <= {load_code, {F{1'b0}}};
+            ds_err     <= '0;
+            code       <= load_code;
+            gear       <= gear_force_en ? gear_force : 2'd0;
             prev_early <= 1'b0;
             have_prev  <= 1'b0;
-            gear       <= 1'b0;
-            code       <= preset_code;
-            sat        <= 1'b0;
-        end else begin
+            wcnt       <= '0;
+            net        <= '0;
+            chg        <= '0;
+            rail_lo    <= (load_code == '0);
+            rail_hi    <= (load_code == {DAC_BITS{1'b1}});
+        end else if (gear_rst) begin
+            gear       <= gear_force_en ? gear_force : 2'd0;
+            have_prev  <= 1'b0;
+            wcnt       <= '0;
+            net        <= '0;
+            chg        <= '0;
+        end else if (en) begin
             integ      <= integ_next;
-            ds_err     <= ds_sum[7:0];
-            code       <= ds_sum[15:8];
-            sat        <= integ_clip | y_clipped;
+            ds_err     <= ds_sum[F-1:0];
+            code       <= ds_sum[IW-1:F];
+            rail_lo    <= (integ_next == '0);
+            rail_hi    <= (integ_next == IMAX);
             prev_early <= early;
             have_prev  <= 1'b1;
-            if (!gear) begin
-                sign_cnt <= sign_cnt_next;
-                if (sign_cnt_next >= shift_after) gear <= 1'b1;
+            if (gear_force_en) begin
+                gear <= gear_force;
+                wcnt <= '0;
+                net  <= '0;
+                chg  <= '0;
+            end else if (win_end) begin
+                if (settled && gear != 2'd3) gear <= gear + 2'd1;
+                wcnt <= '0;
+                net  <= '0;
+                chg  <= '0;
+            end else begin
+                wcnt <= wcnt + 9'd1;
+                net  <= net_next;
+                chg  <= chg_next;
             end
         end
     end

@@ -91,15 +91,17 @@ def test_tb_egal_ctrl_reset(tmp_path):
 # ---------------------------------------------------------------- Yosys
 def test_yosys_reads_and_synthesises(tmp_path):
     yosys = tool("yosys")
-    files = " ".join(str(ROOT / "rtl" / f) for f in ("pi_filter.sv", "egal_ctrl.sv"))
-    r = subprocess.run([yosys, "-p", f"read_slang {files}; synth -top egal_ctrl; stat"],
+    files = " ".join(RTL)
+    r = subprocess.run([yosys, "-p", f"read_slang {files} --top egal_ctrl; synth -top egal_ctrl; stat"],
                        capture_output=True, text=True, timeout=300, cwd=tmp_path)
     assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
     assert not re.search(r"^ERROR", r.stdout, re.MULTILINE), r.stdout[-3000:]
+    latches = re.findall(r"Latch inferred.*|\$_DLATCH\w*", r.stdout)
+    assert not latches, f"latches inferred: {latches[:5]}"
     cells = re.findall(r"^\s+(\d+)\s+cells\s*$", r.stdout, re.MULTILINE)
     assert cells, "no cell count in the Yosys statistics"
     print(f"egal_ctrl: {cells[-1]} generic cells after synth")
-    assert int(cells[-1]) > 100   # a filter of this size cannot be a handful of cells
+    assert int(cells[-1]) > 1000   # the whole controller cannot be a handful of cells
 
 
 # ---------------------------------------------------------------- co-simulation wrapper
@@ -115,22 +117,32 @@ def compile_wrapper(tmp_path, extra=()):
 def test_wrapper_reads_plusargs(tmp_path):
     vvpfile = compile_wrapper(tmp_path)
     vvp = tool("vvp")
-    r = subprocess.run([vvp, "-n", str(vvpfile), "+preset_band=5", "+preset_dac=100",
-                        "+kp_acq=9", "+ki_acq=6", "+kp_trk=4", "+ki_trk=2",
-                        "+shift_after=16", "+rst_edges=3"],
+    r = subprocess.run([vvp, "-n", str(vvpfile), "+mode=preset", "+preset_band=5",
+                        "+preset_dac=100", "+skip_trim=1", "+rst_edges=3"],
                        capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stderr
-    assert ("egal_cosim: preset_band=5 preset_dac=100 kp_acq=9 ki_acq=6 kp_trk=4 ki_trk=2 "
-            "shift_after=16 rst_edges=3") in r.stdout, r.stdout
+    assert ("egal_cosim: mode=preset preset_band=5 preset_dac=100 skip_trim=1 rst_edges=3"
+            in r.stdout), r.stdout
+    assert "ERROR" not in r.stdout
     d = subprocess.run([vvp, "-n", str(vvpfile)], capture_output=True, text=True, timeout=60)
-    assert ("egal_cosim: preset_band=8 preset_dac=128 kp_acq=10 ki_acq=6 kp_trk=8 ki_trk=3 "
-            "shift_after=32 rst_edges=4") in d.stdout, d.stdout
+    assert ("egal_cosim: mode=cold preset_band=8 preset_dac=128 skip_trim=0 rst_edges=4"
+            in d.stdout), d.stdout
+    bad = subprocess.run([vvp, "-n", str(vvpfile), "+mode=warm"], capture_output=True,
+                         text=True, timeout=60)
+    assert "ERROR" in bad.stdout, bad.stdout
+    # the form for ngspice decks
+    f = subprocess.run([vvp, "-n", str(vvpfile), "+mode_preset"], capture_output=True,
+                       text=True, timeout=60)
+    assert "egal_cosim: mode=preset" in f.stdout, f.stdout
 
 
 T = 3.2e-9           # reference period
 EDGE = 42e-12        # 0-100 % edge: about 25 ps 20-80 %
-PLUSARGS = ["+preset_band=5", "+preset_dac=100", "+kp_acq=8", "+ki_acq=6", "+kp_trk=4",
-            "+ki_trk=2", "+shift_after=16", "+rst_edges=3"]
+PLUSARGS = ["+mode_preset", "+preset_band=5", "+preset_dac=100", "+skip_trim=1", "+rst_edges=3"]
+# the output vector, most significant bit first (the A-device's order)
+OUTS = (["gear1", "gear0", "dcc_done", "cal_fail", "lol", "lock"]
+        + [f"trim{i}" for i in range(4, -1, -1)] + [f"b{i}" for i in range(3, -1, -1)]
+        + [f"d{i}" for i in range(7, -1, -1)])
 
 
 def early_sequence(n):
@@ -140,8 +152,8 @@ def early_sequence(n):
 
 REF_TB = r"""`timescale 1ps/1ps
 module ref_tb;
-    reg [2:0] din = 3'b000;
-    wire [12:0] dout;
+    reg [3:0] din = 4'b0000;
+    wire [22:0] dout;
     egal_cosim dut(.din(din), .dout(dout));
     integer fd, k, n, v, r;
     integer seq [0:4095];
@@ -155,11 +167,11 @@ module ref_tb;
         din[1] = seq[0][0];
         for (k = 0; k < n; k = k + 1) begin
             din[0] = 1;
-            #800  din[2] = 1;
-            #200  $display("%0d %0d %0d %0d", k, dout[12], dout[11:8], dout[7:0]);
+            #800  if (k % 2 == 0) din[2] = 1;
+            #200  $display("%0d %0d", k, dout);
             #600  din[0] = 0;
             if (k + 1 < n) din[1] = seq[k+1][0];
-            #800  din[2] = 0;
+            #800  if (k % 2 == 1) din[2] = 0;
             #800;
         end
         $finish;
@@ -176,10 +188,9 @@ def cosim_deck(n, vvpname):
             t = k * T - T / 2
             pts += [(t, seq[k - 1]), (t + EDGE, seq[k])]
     pwl = " ".join(f"{t:.6e} {0.7 * v:.3f}" for t, v in pts)
-    outs = ["gear", "b3", "b2", "b1", "b0"] + [f"d{i}" for i in range(7, -1, -1)]
-    dnodes = " ".join("x_" + o for o in outs)
+    dnodes = " ".join("x_" + o for o in OUTS)
     sim_args = " ".join(f'"{a}"' for a in [vvpname] + PLUSARGS)
-    loads = "\n".join(f"Cl_{o} {o} 0 {{2f*cap_scale}}" for o in outs)
+    loads = "\n".join(f"Cl_{o} {o} 0 {{2f*cap_scale}}" for o in OUTS)
     return f"""* egal_cosim in d_cosim (Icarus): short check deck
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1 avt_mv_um=1.2
 .options method=trap
@@ -192,20 +203,27 @@ Cear e 0 {{2f*cap_scale}}
 Vfb fbs 0 pulse(0 0.7 {T / 4} {EDGE} {EDGE} {T - EDGE} {2 * T})
 Rfb fbs f {{100*res_scale}}
 Cfb f 0 {{2f*cap_scale}}
+Vdh dh 0 0
 * fb runs at half the reference rate here, so that a swap of fb and clk_ref is seen
-aadc [f e clk] [x_f x_e x_clk] a2d
+aadc [dh f e clk] [x_dh x_f x_e x_clk] a2d
 .model a2d adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)
-a1 [x_f x_e x_clk] [{dnodes}] null cosim
+a1 [x_dh x_f x_e x_clk] [{dnodes}] null cosim
 .model cosim d_cosim simulation="ivlng" delay=10e-12 sim_args=[{sim_args}]
-adac [{dnodes}] [{' '.join(outs)}] d2a
+adac [{dnodes}] [{' '.join(OUTS)}] d2a
 .model d2a dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
 {loads}
 .control
 tran 5p {n * T:.4e}
-wrdata cosim_out.txt {' '.join('v(' + o + ')' for o in outs)}
+wrdata cosim_out.txt {' '.join('v(' + o + ')' for o in OUTS)}
 .endc
 .end
 """
+
+
+def fields(word):
+    """(gear, dcc_done, cal_fail, lol, lock, trim, band, dac) of a 23-bit output word."""
+    return ((word >> 21) & 3, (word >> 20) & 1, (word >> 19) & 1, (word >> 18) & 1,
+            (word >> 17) & 1, (word >> 12) & 31, (word >> 8) & 15, word & 255)
 
 
 def test_wrapper_in_ngspice_d_cosim(tmp_path):
@@ -224,7 +242,7 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     # a real loss of lock-step would show the cosim time ahead of the analog time
     for a, b in re.findall(r"XSPICE ([0-9.eE+-]+)\s+Cosim\s+([0-9.eE+-]+)", log):
         assert float(a) >= float(b), f"d_cosim ran ahead of ngspice: {a} < {b}"
-    assert "egal_cosim: preset_band=5 preset_dac=100" in log, "plusargs did not reach vvp"
+    assert "egal_cosim: mode=preset preset_band=5 preset_dac=100" in log, "plusargs did not reach vvp"
 
     # the same stimulus in Icarus alone
     (tmp_path / "ref_tb.sv").write_text(REF_TB)
@@ -234,7 +252,7 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     ref_run = subprocess.run([vvp, "-n", "ref.vvp", *PLUSARGS], capture_output=True,
                              text=True, timeout=120, cwd=tmp_path)
     ref = [tuple(map(int, ln.split())) for ln in ref_run.stdout.splitlines()
-           if re.fullmatch(r"\d+ \d+ \d+ \d+", ln.strip())]
+           if re.fullmatch(r"\d+ \d+", ln.strip())]
     assert len(ref) == n, ref_run.stdout[-2000:]
 
     rows = []
@@ -245,13 +263,17 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     assert rows, "no ngspice output"
     times = [row[0] for row in rows]
     import bisect
-    moved = set()
-    for k, g, b, c_ in ref:
+    seen = []
+    for k, word in ref:
         i = bisect.bisect_left(times, k * T + 1.0e-9)
         assert i < len(rows), f"ngspice output ends before cycle {k}"
         bits = [1 if v > 0.35 else 0 for v in rows[i][1::2]]
-        got = (bits[0], int("".join(map(str, bits[1:5])), 2), int("".join(map(str, bits[5:13])), 2))
-        assert got == (g, b, c_), f"cycle {k}: ngspice (gear, band, dac) {got}, Icarus {(g, b, c_)}"
-        moved.add(got)
-    # the run must exercise the outputs: the presets, a ramp and the gear shift
-    assert (0, 5, 100) in moved and any(x[0] == 1 for x in moved) and len(moved) > 10
+        got = int("".join(map(str, bits)), 2)
+        assert got == word, f"cycle {k}: ngspice {fields(got)}, Icarus {fields(word)}"
+        seen.append(fields(word))
+    # the run must exercise the outputs: the default presets in reset, the written presets,
+    # a ramp, a gear shift, the trim at its mid code
+    bands_codes = {(f[6], f[7]) for f in seen}
+    assert (8, 128) in bands_codes and (5, 100) in bands_codes
+    assert len({f[7] for f in seen}) > 10
+    assert any(f[0] >= 1 for f in seen) and all(f[5] == 16 for f in seen)

@@ -1,75 +1,93 @@
 `timescale 1ps/1ps
-// tb_egal_ctrl_reset: reset test of rtl/egal_ctrl.sv in Icarus; fails on any unknown output.
+// tb_egal_ctrl_reset: reset test of rtl/egal_ctrl.sv in Icarus; fails on any unknown output bit.
 //
-// The presets and gains are register values with known reset values, so they are valid from
-// time 0; early and fb are x while rst_n is low (the clock runs). The test
-//   1. asserts rst_n at time 0 and checks, 1 ps later and at every edge of clk_ref in reset,
-//      that every output bit is 0 or 1 (no x, no z) and that the outputs show the presets
-//      (band = preset_band, dac = preset_dac, gear = 0);
-//   2. releases rst_n between clock edges, with early valid, and checks that band and dac stay
-//      at the presets through the two loading edges, that gear is 0, and that every output bit
-//      is known at every edge after the release;
-//   3. lets the filter run on a known early pattern and checks the first code move;
-//   4. asserts rst_n again between edges, with early and fb back to x and other presets: the
-//      outputs show the new presets at once (asynchronous), and stay known;
-//   5. releases it again and checks the new presets hold and the filter starts from them.
-// Prints "FAIL: ..." for each failure and "PASS" at the end when there was none.
+// While rst_n is held low, early, fb and duty_hi are x (the clock runs) and the register port
+// is idle (reg_we = 0, reg_addr = 0: the read data is an output too, and an address is needed
+// to read it). Every output bit (band, dac, trim, gear, lock, lol, cal_fail, dcc_done,
+// reg_rdata) is checked 1 ps after each assertion of reset and 1 ps after every edge of
+// clk_ref from the first assertion on; each unknown bit found is counted. The test
+//   1. asserts rst_n at time 0 with the inputs x: the outputs show the register defaults
+//      (band 8, dac 128, trim 16, gear 0, flags 0) at once and through six clock edges;
+//   2. releases rst_n between edges with the inputs valid, writes CTRL (preset mode),
+//      PRESET_BAND = 3 and PRESET_CODE = 77 at the third to fifth edges after the release, and
+//      checks that the outputs show the written presets and that the filter starts from them;
+//   3. runs 120 edges with a toggling early, fb a clock and duty_hi 0;
+//   4. asserts rst_n again between edges with the inputs back to x: the defaults at once;
+//   5. releases it in cold mode (no writes) and runs 60 edges of the band search.
+// Prints "x_outputs = N" (unknown output bits found) and "PASS" when N = 0 and no check failed.
 module tb_egal_ctrl_reset;
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       early, fb;
-    logic [3:0] preset_band, kp_acq, ki_acq, kp_trk, ki_trk;
-    logic [7:0] preset_dac, shift_after;
-    wire  [3:0] band;
-    wire  [7:0] dac;
-    wire        gear;
-    // all output bits in one vector; the reduction XOR of a vector with any x or z bit is x.
-    // ($isunknown is not used: Icarus 13 returns 1 for it on a concatenation of known bits.)
-    wire [12:0] outs = {band, dac, gear};
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        early, fb, duty_hi;
+    logic        reg_we;
+    logic [4:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    wire  [15:0] reg_rdata;
+    wire  [3:0]  band;
+    wire  [7:0]  dac;
+    wire  [4:0]  trim;
+    wire  [1:0]  gear;
+    wire         lock, lol, cal_fail, dcc_done;
+    // all output bits in one declared vector; unknown bits are counted one by one
+    wire [38:0] outs = {reg_rdata, band, dac, trim, gear, lock, lol, cal_fail, dcc_done};
 
     egal_ctrl dut (
-        .clk_ref(clk), .rst_n(rst_n), .early(early), .fb(fb),
-        .preset_band(preset_band), .preset_dac(preset_dac),
-        .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk), .ki_trk(ki_trk),
-        .shift_after(shift_after), .band(band), .dac(dac), .gear(gear)
+        .clk_ref(clk), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
+        .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+        .band(band), .dac(dac), .trim(trim), .gear(gear), .lock(lock), .lol(lol),
+        .cal_fail(cal_fail), .dcc_done(dcc_done)
     );
 
     always #1600 clk = ~clk;   // 312.5 MHz
+    // fb: a 312.5 MHz clock offset from the reference while the inputs are valid
+    logic fb_run = 1'b0;
+    always #1590 if (fb_run) fb = ~fb;
 
-    integer errors = 0;
-    integer checks = 0;
+    integer errors = 0, checks = 0, x_bits = 0;
 
     task automatic fail(input string what);
         errors = errors + 1;
-        $display("FAIL: t = %0t ps: %s (band %b dac %b gear %b)", $time, what, band, dac, gear);
+        $display("FAIL: t = %0t ps: %s (band %b dac %b trim %b gear %b flags %b%b%b%b rdata %h)",
+                 $time, what, band, dac, trim, gear, lock, lol, cal_fail, dcc_done, reg_rdata);
     endtask
 
     task automatic check_known(input string where);
+        integer i, n;
         checks = checks + 1;
-        if ((^outs) === 1'bx) fail({"unknown output bit ", where});
+        n = 0;
+        for (i = 0; i < 39; i = i + 1) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n = n + 1;
+        if (n != 0) begin
+            x_bits = x_bits + n;
+            fail($sformatf("%0d unknown output bits %s", n, where));
+        end
     endtask
 
-    task automatic check_preset(input string where);
+    task automatic check_defaults(input string where);
         check_known(where);
-        if (outs !== {preset_band, preset_dac, 1'b0}) fail({"outputs do not show the presets ", where});
+        if ({band, dac, trim, gear, lock, lol, cal_fail, dcc_done} !== {4'd8, 8'd128, 5'd16, 2'd0, 4'd0})
+            fail({"outputs are not the register defaults ", where});
     endtask
 
     task automatic inputs_x();
-        early = 1'bx; fb = 1'bx;
-    endtask
-
-    task automatic presets(input integer pb, input integer pd);
-        preset_band = pb[3:0]; preset_dac = pd[7:0]; shift_after = 8'd16;
-        kp_acq = 4'd10; ki_acq = 4'd8; kp_trk = 4'd8; ki_trk = 4'd4;
+        early = 1'bx; fb = 1'bx; duty_hi = 1'bx; fb_run = 1'b0;
+        reg_we = 1'b0; reg_addr = 5'd0; reg_wdata = 16'hxxxx;
     endtask
 
     task automatic inputs_valid();
-        early = 1'b1; fb = 1'b0;
+        early = 1'b1; fb = 1'b0; duty_hi = 1'b0; fb_run = 1'b1;
+        reg_we = 1'b0; reg_addr = 5'd0; reg_wdata = 16'd0;
+    endtask
+
+    // a register write set up at a falling edge, taken at the next rising edge
+    task automatic write_reg(input [4:0] a, input [15:0] d);
+        @(negedge clk);
+        reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+        @(posedge clk); #1;
+        @(negedge clk);
+        reg_we = 1'b0; reg_addr = 5'd0;
     endtask
 
     integer k;
-
-    // known outputs on every clock edge from the first reset on
     logic watching = 1'b0;
     always @(posedge clk or negedge clk) if (watching) begin
         #1;
@@ -78,64 +96,65 @@ module tb_egal_ctrl_reset;
 
     initial begin
         inputs_x();
-        presets(9, 173);
         rst_n = 1'b0;                    // x -> 0 at time 0
-        #1;
-        check_preset("1 ps after reset assertion");
+        #1 check_defaults("1 ps after reset assertion");
         watching = 1'b1;
-        // 1. in reset with x on early and fb, several clock edges
+        // 1. in reset with x inputs
         for (k = 0; k < 6; k = k + 1) begin
             @(posedge clk); #1;
-            check_preset("at a rising edge in reset with x inputs");
+            check_defaults("at a rising edge in reset with x inputs");
         end
-        // 2. early valid while in reset, then release between edges
+        // 2. release between edges, then the writes at R3, R4, R5
         @(negedge clk);
         inputs_valid();
-        #1 check_preset("in reset with valid inputs");
-        #800 rst_n = 1'b1;               // release 0.8 ns before a rising edge
-        #1 check_preset("just after the release");
-        @(posedge clk); #1;              // first edge after release: presets load
-        if (band !== 4'd9)    fail("band did not take preset_band at the first edge");
-        if (dac !== 8'd173)   fail("dac did not take preset_dac at the first edge");
-        if (gear !== 1'b0)    fail("gear not 0 after reset");
-        @(posedge clk); #1;              // second edge: still loading
-        if (dac !== 8'd173)   fail("dac moved during the second preset edge");
-        // 3. running: early = 1, kp = 4 LSB, ki = 1 LSB: 173 -> 178 at the third edge
-        @(posedge clk); #1;
-        if (dac !== 8'd178)   fail($sformatf("dac %0d at the first decision, expected 178", dac));
-        if (band !== 4'd9)    fail("band moved while running");
-        for (k = 0; k < 20; k = k + 1) begin
-            @(negedge clk) early = k[0];
-            @(posedge clk); #1;
+        #400 rst_n = 1'b1;
+        @(posedge clk); #1;              // R1
+        @(posedge clk); #1;              // R2: the core leaves reset
+        check_defaults("at the second edge after the release");
+        // R3, R4, R5: each write is set up at the falling edge before the edge
+        @(negedge clk); reg_we = 1'b1; reg_addr = 5'h00; reg_wdata = 16'h0003;   // preset mode, no trim
+        @(negedge clk); reg_addr = 5'h01; reg_wdata = 16'd3;
+        @(negedge clk); reg_addr = 5'h02; reg_wdata = 16'd77;
+        @(negedge clk); reg_we = 1'b0; reg_addr = 5'h10;
+        #1;
+        if (band !== 4'd3 || dac !== 8'd77) fail("the written presets are not shown");
+        // the sequencer leaves its idle state 8 edges after R2 and the filter runs after that
+        repeat (5) @(posedge clk);   // R6 .. R10
+        #1;
+        if (dac !== 8'd77 || gear !== 2'd0) fail("the filter did not start from the preset code");
+        @(posedge clk); #1;               // the first decision: early = 1, kp 4 + ki 1/4
+        if (dac !== 8'd81) fail($sformatf("dac %0d at the first decision, expected 81", dac));
+        // 3. running
+        for (k = 0; k < 120; k = k + 1) begin
+            @(negedge clk) early = k[1];
+            @(posedge clk);
         end
-        // 4. asynchronous reset between edges, inputs back to x
+        // 4. reset again between edges, inputs x
         @(negedge clk);
         #400 inputs_x();
-        presets(3, 20);
         rst_n = 1'b0;
-        #1 check_preset("1 ps after the second reset assertion");
+        #1 check_defaults("1 ps after the second reset assertion");
         for (k = 0; k < 4; k = k + 1) begin
             @(posedge clk); #1;
-            check_preset("at a rising edge in the second reset");
+            check_defaults("at a rising edge in the second reset");
         end
-        // 5. second release
+        // 5. release in cold mode (the registers are back at their defaults)
         @(negedge clk);
         inputs_valid();
-        #800 rst_n = 1'b1;
-        @(posedge clk); #1;
-        if (band !== 4'd3 || dac !== 8'd20 || gear !== 1'b0)
-            fail("presets not reloaded after the second reset");
-        repeat (4) @(posedge clk);
+        #400 rst_n = 1'b1;
+        for (k = 0; k < 60; k = k + 1) @(posedge clk);
         #2;
+        if (dut.state !== 3'd1) fail($sformatf("state %0d after the cold release, expected 1 (band search)", dut.state));
         watching = 1'b0;
 
+        $display("x_outputs = %0d", x_bits);
         if (errors == 0) $display("PASS (%0d output checks)", checks);
         else             $display("FAIL: %0d failures", errors);
         $finish;
     end
 
     initial begin
-        #(3200 * 200);
+        #(3200 * 400);
         $display("FAIL: watchdog");
         $finish;
     end

@@ -1,77 +1,83 @@
 `timescale 1ps/1ps
-// tb_pi_filter: self-checking Icarus bench of rtl/pi_filter.sv.
-//
-// Every clk_ref edge is compared, bit for bit, with an integer reference model of the
-// filter written here from its specification (code, gear, sat and the integrator). On top
-// of that, each phase checks values that were worked out by hand:
-//   A  constant early = 1, kp = 4 LSB, ki = 1 LSB: the code ramps 100 -> 105 (kp + ki at
-//      the first edge), then +1 a cycle (ki)
-//   B  constant early = 1, kp = 1 LSB, ki = 1/4 LSB: the dithered ramp, exact codes
-//   C  saturation at 255 (no wrap, the integrator frozen at 255 << 8: one late decision
-//      moves the code down by exactly kp + ki)
-//   D  saturation at 0 (no wrap, frozen at 0)
-//   E  gear shift after shift_after sign changes of early, none before, stays after;
-//      preset_load returns the gear to acquisition and clears the count; shift_after = 0
-//   F  delta-sigma: the average of code over 256 edges equals the average of the
-//      integrator over the same edges within 1/256 LSB
+// tb_pi_filter: self-checking Icarus bench of rtl/pi_filter.sv (DAC_BITS = 8, F = 16).
+// A reference model in integers (below) is stepped with the filter and compared at every edge
+// (code, gear, integrator, rails); on top of that, each phase checks values worked out by hand:
+//   A  constant early = 1, kp = 4 codes (field 19), ki = 1 code (17): 100 -> 105, then +1 a cycle
+//   B  kp = 1 code (17), ki = 1/4 code (15): the dithered ramp, exact codes
+//   C  saturation at 255 (no wrap, the integrator frozen at 255 << 16; one late decision moves
+//      the code down by exactly kp + ki); rail_hi
+//   D  saturation at 0 (frozen at 0); rail_lo
+//   E  gear shift: windows of 16 decisions; alternating decisions (net 0, 15 or 16 sign changes)
+//      shift one gear a window up to 3; a run of equal decisions (net 16) never shifts; a
+//      window with net 2 and only 2 sign changes does not shift; gear_rst and load return to 0;
+//      gear_force holds the gear
+//   F  delta-sigma: the mean of code over 256 edges equals the mean of the integrator within
+//      1/256 code; en = 0 holds everything
 // Prints "FAIL: ..." for each failure and "PASS" at the end when there was none.
 module tb_pi_filter;
     logic       clk = 1'b0;
-    logic       rst_n;          // driven from time 0 by the initial block (x -> 0 is a negedge)
-    logic       early = 1'b0;
-    logic       preset_load = 1'b0;
-    logic [7:0] preset_code = 8'd0;
-    logic [3:0] kp_acq = 4'd0, ki_acq = 4'd0, kp_trk = 4'd0, ki_trk = 4'd0;
-    logic [7:0] shift_after = 8'd255;
+    logic       rst_n;
+    logic       early = 1'b0, en = 1'b0, load = 1'b0, gear_rst = 1'b0;
+    logic [7:0] load_code = 8'd0;
+    logic [4:0] kpg [0:3];
+    logic [4:0] kig [0:3];
+    logic [2:0] shift_win = 3'd3;
+    logic [3:0] shift_net = 4'd2, shift_chg = 4'd3;
+    logic       gear_force_en = 1'b0;
+    logic [1:0] gear_force = 2'd0;
     wire  [7:0] code;
-    wire        gear, sat;
+    wire  [1:0] gear;
+    wire        rail_lo, rail_hi;
 
-    pi_filter dut (
-        .clk_ref(clk), .rst_n(rst_n), .early(early), .preset_load(preset_load),
-        .preset_code(preset_code), .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk),
-        .ki_trk(ki_trk), .shift_after(shift_after), .code(code), .gear(gear), .sat(sat)
+    pi_filter #(.DAC_BITS(8)) dut (
+        .clk_ref(clk), .rst_n(rst_n), .early(early), .en(en), .load(load), .load_code(load_code),
+        .gear_rst(gear_rst), .kp(kpg[gear]), .ki(kig[gear]), .shift_win(shift_win),
+        .shift_net(shift_net), .shift_chg(shift_chg), .gear_force_en(gear_force_en),
+        .gear_force(gear_force), .code(code), .gear(gear), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 
-    always #1600 clk = ~clk;   // 312.5 MHz
+    always #1600 clk = ~clk;
 
-    integer errors = 0;
-    integer n_edges = 0;
+    integer errors = 0, n_edges = 0;
+    localparam integer IMAX = 255 * 65536;
 
-    // ---------------- reference model (integers) ----------------
-    integer m_integ, m_err, m_cnt, m_prev, m_have, m_gear, m_code, m_sat;
+    // ---------------- reference model ----------------
+    integer m_integ, m_err, m_code, m_gear, m_prev, m_have, m_w, m_net, m_chg;
 
-    task automatic model_reset();
-        m_integ = 0; m_err = 0; m_cnt = 0; m_prev = 0; m_have = 0; m_gear = 0;
-        m_code = 0; m_sat = 0;
-    endtask
+    function automatic integer stepsz(input integer g);
+        stepsz = (g == 0) ? 0 : (1 << (((g > 24) ? 24 : g) - 1));
+    endfunction
 
-    task automatic model_preset(input integer p);
-        m_integ = p * 256; m_err = 0; m_cnt = 0; m_prev = 0; m_have = 0; m_gear = 0;
-        m_code = p; m_sat = 0;
+    task automatic model_load(input integer p);
+        m_integ = p * 65536; m_err = 0; m_code = p; m_gear = 0; m_have = 0; m_prev = 0;
+        m_w = 0; m_net = 0; m_chg = 0;
     endtask
 
     task automatic model_step(input integer e);
-        integer kp, ki, s, t, y, v;
-        kp = m_gear ? kp_trk : kp_acq;
-        ki = m_gear ? ki_trk : ki_acq;
+        integer s, t, y, v, nn, cc;
         s = e ? 1 : -1;
-        m_sat = 0;
-        t = m_integ + s * (1 << ki);
-        if (t > 65280) begin t = 65280; m_sat = 1; end
-        if (t < 0)     begin t = 0;     m_sat = 1; end
+        t = m_integ + s * stepsz(kig[m_gear]);
+        if (t > IMAX) t = IMAX;
+        if (t < 0) t = 0;
         m_integ = t;
-        y = t + s * (1 << kp);
-        if (y > 65280) begin y = 65280; m_sat = 1; end
-        if (y < 0)     begin y = 0;     m_sat = 1; end
+        y = t + s * stepsz(kpg[m_gear]);
+        if (y > IMAX) y = IMAX;
+        if (y < 0) y = 0;
         v = y + m_err;
-        m_code = v / 256;
-        m_err = v % 256;
-        if (!m_gear) begin
-            if (m_have && (e != m_prev) && m_cnt < 255) m_cnt = m_cnt + 1;
-            if (m_cnt >= shift_after) m_gear = 1;
+        m_code = v / 65536;
+        m_err = v % 65536;
+        nn = m_net + s;
+        cc = m_chg + ((m_have && e != m_prev) ? 1 : 0);
+        m_prev = e; m_have = 1;
+        if (gear_force_en) begin
+            m_gear = gear_force; m_w = 0; m_net = 0; m_chg = 0;
+        end else if (m_w == (2 << shift_win) - 1) begin
+            if ((nn <= shift_net && -nn <= shift_net) && cc >= shift_chg && m_gear != 3)
+                m_gear = m_gear + 1;
+            m_w = 0; m_net = 0; m_chg = 0;
+        end else begin
+            m_w = m_w + 1; m_net = nn; m_chg = cc;
         end
-        m_prev = e;
-        m_have = 1;
     endtask
 
     task automatic fail(input string what);
@@ -80,21 +86,17 @@ module tb_pi_filter;
     endtask
 
     task automatic compare_model();
-        if (code !== m_code[7:0]) fail($sformatf("code %0d, model %0d", code, m_code));
-        if (gear !== m_gear[0])   fail($sformatf("gear %b, model %0d", gear, m_gear));
-        if (sat !== m_sat[0])     fail($sformatf("sat %b, model %0d", sat, m_sat));
-        if (dut.integ !== m_integ[15:0])
-            fail($sformatf("integrator %0d, model %0d", dut.integ, m_integ));
+        if (code !== m_code[7:0])      fail($sformatf("code %0d, model %0d", code, m_code));
+        if (gear !== m_gear[1:0])      fail($sformatf("gear %0d, model %0d", gear, m_gear));
+        if (dut.integ !== m_integ[23:0]) fail($sformatf("integrator %0d, model %0d", dut.integ, m_integ));
+        if (rail_hi !== (m_integ == IMAX)) fail("rail_hi differs from the model");
+        if (rail_lo !== (m_integ == 0))    fail("rail_lo differs from the model");
     endtask
 
-    // one decision: early is set at the falling edge, sampled at the next rising edge;
-    // the outputs are read 1 ps after that edge
     task automatic step(input logic e);
         @(negedge clk);
-        preset_load = 1'b0;
-        early = e;
-        @(posedge clk);
-        #1;
+        load = 1'b0; gear_rst = 1'b0; en = 1'b1; early = e;
+        @(posedge clk); #1;
         n_edges = n_edges + 1;
         model_step(e);
         compare_model();
@@ -102,167 +104,139 @@ module tb_pi_filter;
 
     task automatic preset(input integer p);
         @(negedge clk);
-        preset_load = 1'b1;
-        preset_code = p[7:0];
-        @(posedge clk);
-        #1;
+        load = 1'b1; load_code = p[7:0]; en = 1'b1;
+        @(posedge clk); #1;
         n_edges = n_edges + 1;
-        model_preset(p);
+        model_load(p);
         compare_model();
     endtask
 
-    task automatic gains(input integer kpa, input integer kia, input integer kpt,
-                         input integer kit, input integer sa);
-        kp_acq = kpa[3:0]; ki_acq = kia[3:0]; kp_trk = kpt[3:0]; ki_trk = kit[3:0];
-        shift_after = sa[7:0];
+    task automatic gains_all(input integer kp, input integer ki);
+        integer g;
+        for (g = 0; g < 4; g = g + 1) begin kpg[g] = kp[4:0]; kig[g] = ki[4:0]; end
     endtask
 
-    integer k, prev_code, cnt_changes, last_e, e, i;
+    integer k, prev_code, i0, e;
     integer rampA [0:7];
     integer rampB [0:11];
     longint sum_code, sum_integ;
-    integer nchg_before;
 
     initial begin
-        // hand-worked expected codes
         rampA = '{105, 106, 107, 108, 109, 110, 111, 112};
         rampB = '{101, 101, 102, 102, 102, 103, 103, 103, 103, 103, 104, 104};
-
-        // ---------- reset ----------
+        gains_all(0, 0);
         rst_n = 1'b0;
-        model_reset();
         #100;
-        if ({code, gear, sat} !== 10'd0) fail("outputs not 0 in reset");
+        if (code !== 8'd0 || gear !== 2'd0) fail("outputs not 0 in reset");
         repeat (2) @(posedge clk);
-        #800 rst_n = 1'b1;   // a quarter cycle after a rising edge, before the next falling edge
-        // from here every rising edge is driven by step() or preset(), which set the inputs
-        // at the falling edge before it
+        #800 rst_n = 1'b1;
 
-        // ---------- A: ramp, kp = 2^10 (4 LSB), ki = 2^8 (1 LSB) ----------
-        gains(10, 8, 10, 8, 255);
+        // A
+        gains_all(19, 17);
+        shift_win = 3'd7; shift_net = 4'd0; shift_chg = 4'd15;   // no shift in A..D, F
         preset(100);
-        if (code !== 8'd100) fail("A: preset code is not 100");
         for (k = 0; k < 8; k = k + 1) begin
             step(1'b1);
-            if (code !== rampA[k][7:0]) fail($sformatf("A: ramp code %0d, expected %0d", code, rampA[k]));
-            if (sat !== 1'b0) fail("A: sat set in the middle of the range");
+            if (code !== rampA[k][7:0]) fail($sformatf("A: code %0d, expected %0d", code, rampA[k]));
         end
-        // one late decision: both the proportional and the integral step reverse
-        step(1'b0);   // integ 108 - 1 = 107, y = 107 - 4 = 103
-        if (code !== 8'd103) fail($sformatf("A: code after one late decision %0d, expected 103", code));
+        step(1'b0);   // integ 108 - 1 = 107, y = 103
+        if (code !== 8'd103) fail($sformatf("A: code %0d after one late decision, expected 103", code));
 
-        // ---------- B: dithered ramp, kp = 2^8 (1 LSB), ki = 2^6 (1/4 LSB) ----------
-        gains(8, 6, 8, 6, 255);
+        // B
+        gains_all(17, 15);
         preset(100);
         for (k = 0; k < 12; k = k + 1) begin
             step(1'b1);
-            if (code !== rampB[k][7:0]) fail($sformatf("B: ramp code %0d, expected %0d", code, rampB[k]));
+            if (code !== rampB[k][7:0]) fail($sformatf("B: code %0d, expected %0d", code, rampB[k]));
         end
 
-        // ---------- C: saturation at 255 ----------
-        gains(10, 8, 10, 8, 255);
+        // C
+        gains_all(19, 17);
         preset(240);
         prev_code = 240;
         for (k = 0; k < 40; k = k + 1) begin
             step(1'b1);
-            if (code < prev_code) fail($sformatf("C: code fell from %0d to %0d (wrap?)", prev_code, code));
+            if (code < prev_code) fail("C: the code fell (wrap?)");
             prev_code = code;
         end
-        if (code !== 8'd255) fail($sformatf("C: code %0d after 40 early decisions, expected 255", code));
-        if (sat !== 1'b1) fail("C: sat not set at the top rail");
-        if (dut.integ !== 16'hFF00) fail($sformatf("C: integrator %h, expected ff00", dut.integ));
-        step(1'b0);   // integ 255 - 1 = 254, y = 254 - 4 = 250: no windup
+        if (code !== 8'd255 || rail_hi !== 1'b1) fail("C: not at the top rail");
+        step(1'b0);
         if (code !== 8'd250) fail($sformatf("C: code %0d after one late decision, expected 250", code));
-        if (sat !== 1'b0) fail("C: sat still set after leaving the rail");
 
-        // ---------- D: saturation at 0 ----------
+        // D
         preset(10);
-        prev_code = 10;
-        for (k = 0; k < 30; k = k + 1) begin
-            step(1'b0);
-            if (code > prev_code) fail($sformatf("D: code rose from %0d to %0d (wrap?)", prev_code, code));
-            prev_code = code;
-        end
-        if (code !== 8'd0) fail($sformatf("D: code %0d after 30 late decisions, expected 0", code));
-        if (sat !== 1'b1) fail("D: sat not set at the bottom rail");
-        if (dut.integ !== 16'h0000) fail($sformatf("D: integrator %h, expected 0000", dut.integ));
-        step(1'b1);   // integ 0 + 1 = 1, y = 1 + 4 = 5
+        for (k = 0; k < 30; k = k + 1) step(1'b0);
+        if (code !== 8'd0 || rail_lo !== 1'b1) fail("D: not at the bottom rail");
+        step(1'b1);   // integ 1, y 5
         if (code !== 8'd5) fail($sformatf("D: code %0d after one early decision, expected 5", code));
 
-        // ---------- E: gear shift ----------
-        gains(10, 8, 8, 4, 10);
+        // E: gear shift, windows of 16
+        gains_all(13, 5);
+        shift_win = 3'd3; shift_net = 4'd2; shift_chg = 4'd3;
         preset(128);
-        // runs of three equal decisions: a sign change every third decision; 9 changes
-        last_e = 1; cnt_changes = 0;
-        for (k = 0; k < 28; k = k + 1) begin
-            e = ((k / 3) % 2 == 0) ? 1 : 0;
-            if (k > 0 && e != last_e) cnt_changes = cnt_changes + 1;
-            last_e = e;
+        for (k = 0; k < 16; k = k + 1) step(1'b1);          // a run: net 16, no shift
+        if (gear !== 2'd0) fail("E: a run of equal decisions shifted the gear");
+        for (k = 0; k < 15; k = k + 1) step(k[0]);
+        if (gear !== 2'd0) fail("E: shifted before the window's last decision");
+        step(1'b1);                                          // 16th: alternating window
+        if (gear !== 2'd1) fail("E: an alternating window did not shift the gear");
+        for (k = 0; k < 16; k = k + 1) step(k[0]);
+        if (gear !== 2'd2) fail("E: second shift missing");
+        // net 2 with 2 sign changes: 9 ones, 7 zeros as 1..1 0..0 1: changes 2
+        for (k = 0; k < 16; k = k + 1) begin
+            e = (k < 8) ? 1 : ((k < 15) ? 0 : 1);
             step(e[0]);
-            if (gear !== 1'b0) fail($sformatf("E: gear shifted after %0d sign changes (shift_after 10)", cnt_changes));
         end
-        if (cnt_changes != 9) fail($sformatf("E: bench error, %0d sign changes instead of 9", cnt_changes));
-        // stay on the same sign: still no shift
-        step(last_e[0]);
-        if (gear !== 1'b0) fail("E: gear shifted without a 10th sign change");
-        // the 10th sign change shifts the gear at that edge
-        last_e = 1 - last_e;
-        step(last_e[0]);
-        if (gear !== 1'b1) fail("E: gear not shifted at the 10th sign change");
-        // tracking gains from the next edge: integral step 2^4
-        i = dut.integ;
-        step(last_e[0]);
-        if (dut.integ - i != (last_e ? 16 : -16))
-            fail($sformatf("E: integrator step %0d in tracking, expected +-16", dut.integ - i));
-        // the gear stays
+        if (gear !== 2'd2) fail("E: a window with 2 sign changes shifted the gear");
+        for (k = 0; k < 16; k = k + 1) step(k[0]);
+        if (gear !== 2'd3) fail("E: third shift missing");
+        for (k = 0; k < 32; k = k + 1) step(k[0]);
+        if (gear !== 2'd3) fail("E: the gear went past 3");
+        @(negedge clk); gear_rst = 1'b1; en = 1'b1; i0 = dut.integ;
+        @(posedge clk); #1;
+        n_edges = n_edges + 1;
+        m_gear = 0; m_have = 0; m_w = 0; m_net = 0; m_chg = 0;
+        if (gear !== 2'd0 || dut.integ !== i0[23:0]) fail("E: gear_rst did not return to gear 0 keeping the integrator");
+        compare_model();
+        gear_force_en = 1'b1; gear_force = 2'd2;
         for (k = 0; k < 40; k = k + 1) begin
             step(k[0]);
-            if (gear !== 1'b1) fail("E: gear left tracking");
+            if (gear !== 2'd2) fail("E: gear_force did not hold gear 2");
         end
-        // preset_load: back to acquisition, count cleared
+        gear_force_en = 1'b0;
         preset(128);
-        if (gear !== 1'b0) fail("E: preset_load did not return the gear to acquisition");
-        for (k = 0; k < 10; k = k + 1) begin   // alternating: the first is no change: 9 changes
-            step(k[0]);
-            if (gear !== 1'b0) fail($sformatf("E: gear shifted after preset at decision %0d", k + 1));
-        end
-        step(1'b0);                              // 10th change
-        if (gear !== 1'b1) fail("E: gear not shifted at the 10th sign change after preset");
-        // shift_after = 0: the first decision shifts
-        gains(10, 8, 8, 4, 0);
-        preset(128);
-        if (gear !== 1'b0) fail("E: gear not 0 right after preset");
-        step(1'b1);
-        if (gear !== 1'b1) fail("E: shift_after = 0 did not shift at the first decision");
+        if (gear !== 2'd0) fail("E: load did not return the gear to 0");
 
-        // ---------- F: delta-sigma average ----------
-        // gears with equal gains, so the shift does not matter; a fraction in the integrator
-        gains(5, 2, 5, 2, 255);
+        // F
+        gains_all(14, 11);
+        shift_win = 3'd7; shift_net = 4'd0; shift_chg = 4'd15;
         preset(77);
-        for (k = 0; k < 37; k = k + 1) step(1'b1);   // integ = 77*256 + 148, fraction 0.578
+        for (k = 0; k < 37; k = k + 1) step(1'b1);
         sum_code = 0; sum_integ = 0;
         for (k = 0; k < 256; k = k + 1) begin
             step(k[0]);
             sum_code  = sum_code + code;
             sum_integ = sum_integ + dut.integ;
         end
-        // |mean(code) - mean(integ)/256| <= 1/256  <=>  |256*sum(code) - sum(integ)| <= 256
-        if (256 * sum_code - sum_integ > 256 || sum_integ - 256 * sum_code > 256)
-            fail($sformatf("F: sum(code) = %0d, sum(integ)/256 = %0.4f: the average is off by more than 1/256 LSB",
-                           sum_code, sum_integ / 256.0));
+        if (65536 * 256 * sum_code - 256 * sum_integ > 65536 * 256 ||
+            256 * sum_integ - 65536 * 256 * sum_code > 65536 * 256)
+            fail($sformatf("F: mean code %0.5f, mean integrator %0.5f", sum_code / 256.0, sum_integ / 65536.0 / 256.0));
         else
-            $display("F: mean(code) = %0.6f, mean(integ)/256 = %0.6f", sum_code / 256.0, sum_integ / 65536.0);
-        // the code must actually dither (two values at least)
+            $display("F: mean(code) = %0.6f, mean(integ) = %0.6f", sum_code / 256.0, sum_integ / 65536.0 / 256.0);
         if (sum_code == 256 * code) fail("F: the code did not dither");
+        i0 = dut.integ;
+        @(negedge clk); en = 1'b0; early = 1'b1;
+        repeat (5) @(posedge clk);
+        #1;
+        if (dut.integ !== i0[23:0] || code !== m_code[7:0]) fail("F: en = 0 did not hold the filter");
 
         if (errors == 0) $display("PASS (%0d edges checked)", n_edges);
         else             $display("FAIL: %0d failures", errors);
         $finish;
     end
 
-    // watchdog: the bench is bounded by count; this only guards a hang
     initial begin
-        #(3200 * 2000);
+        #(3200 * 3000);
         $display("FAIL: watchdog");
         $finish;
     end

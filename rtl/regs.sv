@@ -1,0 +1,187 @@
+`timescale 1ps/1ps
+// regs: the register block of egal_ctrl. Clocked by clk_ref; asynchronous active-low reset
+// rst_n loads every register with its default (below), so every field is known from the
+// assertion of reset on. Writes: at a rising edge of clk_ref with reg_we = 1 and rst_n = 1, the
+// register at reg_addr takes reg_wdata (bits that a register does not hold are dropped). Reads:
+// reg_rdata is combinational from reg_addr; an address that holds no register reads 0.
+//
+// The defaults are kept here and nowhere else in the RTL; egal/ctrl.py mirrors this map
+// (REG_MAP, DEFAULTS) and tests/test_ctrl.py compares the two.
+//
+// Register map (16-bit data, 5-bit address)
+//   0x00 CTRL        [0]    mode_preset   1 = start from PRESET_BAND/PRESET_CODE, no band search (0)
+//                    [1]    skip_trim     1 = no duty trim after lock (0)
+//                    [2]    gear_force_en 1 = the filter stays in gear_force, no gear shift (0)
+//                    [4:3]  gear_force    the gear held when gear_force_en = 1 (0)
+//                    [5]    restart       write 1: the sequencer starts again from its idle state
+//                                         (a one-cycle pulse; reads 0)
+//   0x01 PRESET_BAND [3:0]  preset band (8)
+//   0x02 PRESET_CODE [DAC_BITS-1:0] preset DAC code (2^(DAC_BITS-1), 128 for 8 bits)
+//   0x03 GAIN0       [4:0]  kp, [9:5] ki of gear 0 (first acquisition gear)
+//   0x04 GAIN1       gear 1, 0x05 GAIN2 gear 2, 0x06 GAIN3 gear 3 (the tracking gear)
+//                    a gain field g gives a step of 0 when g = 0, else 2^(g-1) in units of
+//                    2^-16 DAC code (g = 17 is one code): defaults, in DAC codes a decision,
+//                      gear 0: kp 4     (19), ki 1/4    (15)
+//                      gear 1: kp 1     (17), ki 1/32   (12)
+//                      gear 2: kp 1/4   (15), ki 1/256  (9)
+//                      gear 3: kp 1/16  (13), ki 1/4096 (5)
+//   0x07 SHIFT       [2:0]  window: W = 2^(1+field) decisions (3: 16)
+//                    [7:4]  net: the largest |sum of +-1 decisions| over a window that lets the
+//                           gear shift (2)
+//                    [11:8] chg: the fewest sign changes of early in that window (3)
+//   0x08 CAL         [2:0]  band-search window: 16 << field reference cycles (2: 64)
+//                    [6:4]  code-search window: 16 << field (4: 256)
+//                    [10:8] lock-detector window: 16 << field (4: 256)
+//   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (48)
+//                    [11:8] lock_n: good windows in a row that assert lock (2)
+//                    [15:12] ferr_tol: the largest |fb count - window| of a good window (1)
+//   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (3: 32)
+//                    [4]    invert the duty decision (0: a larger trim code lowers the duty)
+//   0x10 STATUS (read only) [1:0] gear, [2] lock, [3] lol, [4] cal_fail, [5] dcc_done,
+//                    [9:6] band, [12:10] sequencer state
+//   0x11 CODE   (read only) [DAC_BITS-1:0] DAC code
+//   0x12 TRIM   (read only) [TRIM_BITS-1:0] trim code
+module regs #(
+    parameter int DAC_BITS  = 8,
+    parameter int TRIM_BITS = 5
+) (
+    input  logic                 clk_ref,
+    input  logic                 rst_n,
+    input  logic                 reg_we,
+    input  logic [4:0]           reg_addr,
+    input  logic [15:0]          reg_wdata,
+    output logic [15:0]          reg_rdata,
+    // status
+    input  logic [1:0]           st_gear,
+    input  logic                 st_lock,
+    input  logic                 st_lol,
+    input  logic                 st_cal_fail,
+    input  logic                 st_dcc_done,
+    input  logic [3:0]           st_band,
+    input  logic [2:0]           st_state,
+    input  logic [DAC_BITS-1:0]  st_code,
+    input  logic [TRIM_BITS-1:0] st_trim,
+    // fields
+    output logic                 mode_preset,
+    output logic                 skip_trim,
+    output logic                 gear_force_en,
+    output logic [1:0]           gear_force,
+    output logic                 restart,
+    output logic [3:0]           preset_band,
+    output logic [DAC_BITS-1:0]  preset_code,
+    output logic [4:0]           kp0, ki0, kp1, ki1, kp2, ki2, kp3, ki3,
+    output logic [2:0]           shift_win,
+    output logic [3:0]           shift_net,
+    output logic [3:0]           shift_chg,
+    output logic [2:0]           band_win,
+    output logic [2:0]           code_win,
+    output logic [2:0]           lock_win,
+    output logic [7:0]           run_max,
+    output logic [3:0]           lock_n,
+    output logic [3:0]           ferr_tol,
+    output logic [2:0]           dcc_wait,
+    output logic                 dcc_invert
+);
+    // ---- defaults (the only place in the RTL) ----
+    localparam logic [15:0] D_CTRL  = 16'h0000;
+    localparam logic [3:0]  D_BAND  = 4'd8;
+    localparam logic [DAC_BITS-1:0] D_CODE = 1 << (DAC_BITS - 1);
+    localparam logic [9:0]  D_GAIN0 = {5'd15, 5'd19};   // {ki, kp}
+    localparam logic [9:0]  D_GAIN1 = {5'd12, 5'd17};
+    localparam logic [9:0]  D_GAIN2 = {5'd9,  5'd15};
+    localparam logic [9:0]  D_GAIN3 = {5'd5,  5'd13};
+    localparam logic [11:0] D_SHIFT = {4'd3, 4'd2, 1'b0, 3'd3};
+    localparam logic [10:0] D_CAL   = {3'd4, 1'b0, 3'd4, 1'b0, 3'd2};
+    localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd48};
+    localparam logic [4:0]  D_DCC   = {1'b0, 1'b0, 3'd3};
+
+    logic [4:0]          ctrl_q;     // {gear_force, gear_force_en, skip_trim, mode_preset}
+    logic [3:0]          band_q;
+    logic [DAC_BITS-1:0] code_q;
+    logic [9:0]          gain0_q, gain1_q, gain2_q, gain3_q;
+    logic [11:0]         shift_q;
+    logic [10:0]         cal_q;
+    logic [15:0]         lock_q;
+    logic [4:0]          dcc_q;
+    logic                restart_q;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            ctrl_q    <= D_CTRL[4:0];
+            band_q    <= D_BAND;
+            code_q    <= D_CODE;
+            gain0_q   <= D_GAIN0;
+            gain1_q   <= D_GAIN1;
+            gain2_q   <= D_GAIN2;
+            gain3_q   <= D_GAIN3;
+            shift_q   <= D_SHIFT;
+            cal_q     <= D_CAL;
+            lock_q    <= D_LOCK;
+            dcc_q     <= D_DCC;
+            restart_q <= 1'b0;
+        end else begin
+            restart_q <= reg_we && (reg_addr == 5'h00) && reg_wdata[5];
+            if (reg_we) begin
+                case (reg_addr)
+                    5'h00: ctrl_q  <= reg_wdata[4:0];
+                    5'h01: band_q  <= reg_wdata[3:0];
+                    5'h02: code_q  <= reg_wdata[DAC_BITS-1:0];
+                    5'h03: gain0_q <= reg_wdata[9:0];
+                    5'h04: gain1_q <= reg_wdata[9:0];
+                    5'h05: gain2_q <= reg_wdata[9:0];
+                    5'h06: gain3_q <= reg_wdata[9:0];
+                    5'h07: shift_q <= reg_wdata[11:0];
+                    5'h08: cal_q   <= reg_wdata[10:0];
+                    5'h09: lock_q  <= reg_wdata[15:0];
+                    5'h0A: dcc_q   <= reg_wdata[4:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    assign mode_preset   = ctrl_q[0];
+    assign skip_trim     = ctrl_q[1];
+    assign gear_force_en = ctrl_q[2];
+    assign gear_force    = ctrl_q[4:3];
+    assign restart       = restart_q;
+    assign preset_band   = band_q;
+    assign preset_code   = code_q;
+    assign kp0 = gain0_q[4:0];  assign ki0 = gain0_q[9:5];
+    assign kp1 = gain1_q[4:0];  assign ki1 = gain1_q[9:5];
+    assign kp2 = gain2_q[4:0];  assign ki2 = gain2_q[9:5];
+    assign kp3 = gain3_q[4:0];  assign ki3 = gain3_q[9:5];
+    assign shift_win  = shift_q[2:0];
+    assign shift_net  = shift_q[7:4];
+    assign shift_chg  = shift_q[11:8];
+    assign band_win   = cal_q[2:0];
+    assign code_win   = cal_q[6:4];
+    assign lock_win   = cal_q[10:8];
+    assign run_max    = lock_q[7:0];
+    assign lock_n     = lock_q[11:8];
+    assign ferr_tol   = lock_q[15:12];
+    assign dcc_wait   = dcc_q[2:0];
+    assign dcc_invert = dcc_q[4];
+
+    always_comb begin
+        reg_rdata = 16'd0;
+        case (reg_addr)
+            5'h00: reg_rdata = {11'd0, ctrl_q};
+            5'h01: reg_rdata = {12'd0, band_q};
+            5'h02: reg_rdata = 16'(code_q);
+            5'h03: reg_rdata = {6'd0, gain0_q};
+            5'h04: reg_rdata = {6'd0, gain1_q};
+            5'h05: reg_rdata = {6'd0, gain2_q};
+            5'h06: reg_rdata = {6'd0, gain3_q};
+            5'h07: reg_rdata = {4'd0, shift_q};
+            5'h08: reg_rdata = {5'd0, cal_q};
+            5'h09: reg_rdata = lock_q;
+            5'h0A: reg_rdata = {11'd0, dcc_q};
+            5'h10: reg_rdata = {3'd0, st_state, st_band, st_dcc_done, st_cal_fail, st_lol,
+                                st_lock, st_gear};
+            5'h11: reg_rdata = 16'(st_code);
+            5'h12: reg_rdata = 16'(st_trim);
+            default: reg_rdata = 16'd0;
+        endcase
+    end
+endmodule

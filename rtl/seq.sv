@@ -1,0 +1,130 @@
+`timescale 1ps/1ps
+// seq: start-up sequencer of EGAL, on clk_ref; rst_n is the core's reset (asynchronous
+// assertion, released two clk_ref edges after egal_ctrl's rst_n rises).
+//
+// States (state, also in register STATUS[12:10])
+//   0 IDLE   after reset or a restart: WAIT = 8 reference cycles, the window in which the SoC
+//            programs the registers (the outputs show PRESET_BAND and PRESET_CODE); then
+//            mode_preset = 1: the band takes PRESET_BAND and the filter's integrator PRESET_CODE
+//            -> ACQ;  mode_preset = 0: the band search starts -> CAL
+//   1 CAL    band and code search by counting (band_search); at its end the band and the
+//            integrator take its result: -> ACQ, or -> FAIL when it reports fail
+//   2 ACQ    the filter runs in its acquisition gears 0..2; -> TRACK when it reaches gear 3
+//            (or at once when the gear is forced by register); -> CAL when the integrator sits
+//            at a rail (the band cannot reach the target: search again)
+//   3 TRACK  tracking gear; lock_det enabled; -> DONE at lock when skip_trim or the trim is
+//            already done, else -> TRIM (the trim search starts unless it is still running)
+//   4 TRIM   duty trim search (dcc_search) with the loop tracking; -> DONE when it is done
+//   5 DONE   tracking, locked, trimmed
+//   6 FAIL   calibration cannot succeed (cal_fail = 1); stays until reset or a restart
+// Loss of lock (lol_event from lock_det, in TRACK, TRIM or DONE): lol = 1, and back to ACQ
+// (gear 0, the integrator kept), or to CAL when the integrator sits at a rail. lol stays 1
+// until lock asserts again (or reset, or a restart).
+// restart (register CTRL bit 5) returns to IDLE from any state and clears lol and cal_fail.
+module seq (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       restart,
+    input  logic       mode_preset,
+    input  logic       skip_trim,
+    input  logic       gear_force_en,
+    input  logic       bs_done,
+    input  logic       bs_fail,
+    input  logic [1:0] gear,
+    input  logic       rail,
+    input  logic       lock,
+    input  logic       lol_event,
+    input  logic       dcc_busy,
+    input  logic       dcc_done,
+    output logic [2:0] state,
+    output logic       bs_start,     // the band search starts at this edge
+    output logic       load_preset,  // band and integrator take the presets at this edge
+    output logic       load_search,  // band and integrator take the search result at this edge
+    output logic       pi_en,        // the filter decides at this edge
+    output logic       gear_rst,     // the filter returns to gear 0 at this edge
+    output logic       ld_en,        // lock detector enabled
+    output logic       dcc_start,    // the trim search starts at this edge
+    output logic       cal_fail,
+    output logic       lol
+);
+    // The pulses are decoded from the state and the inputs (not registered), so that each takes
+    // effect at the same edge as the state change it belongs to: the outputs never show a
+    // block that has not been loaded yet.
+    localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_ACQ = 3'd2, S_TRACK = 3'd3,
+                           S_TRIM = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;
+    localparam int WAIT = 8;
+
+    logic [3:0] wait_cnt;
+    logic [2:0] state_next;
+    logic       wait_end, locked_state, lol_take;
+
+    assign wait_end     = (state == S_IDLE) && (wait_cnt == 4'(WAIT - 1));
+    assign locked_state = (state == S_TRACK) || (state == S_TRIM) || (state == S_DONE);
+    assign lol_take     = locked_state && lol_event;
+    assign pi_en        = (state == S_ACQ) || locked_state;
+    assign ld_en        = locked_state;
+
+    always_comb begin
+        state_next  = state;
+        bs_start    = 1'b0;
+        load_preset = 1'b0;
+        load_search = 1'b0;
+        gear_rst    = 1'b0;
+        dcc_start   = 1'b0;
+        if (restart) begin
+            state_next = S_IDLE;
+        end else begin
+            case (state)
+                S_IDLE: if (wait_end) begin
+                    if (mode_preset) begin load_preset = 1'b1; state_next = S_ACQ; end
+                    else             begin bs_start    = 1'b1; state_next = S_CAL; end
+                end
+                S_CAL: if (bs_done) begin
+                    load_search = 1'b1;
+                    state_next  = bs_fail ? S_FAIL : S_ACQ;
+                end
+                S_ACQ: begin
+                    if (rail) begin
+                        bs_start = 1'b1; state_next = S_CAL;
+                    end else if (gear == 2'd3 || gear_force_en) begin
+                        state_next = S_TRACK;
+                    end
+                end
+                S_TRACK, S_TRIM, S_DONE: begin
+                    if (lol_event) begin
+                        if (rail) begin bs_start = 1'b1; state_next = S_CAL; end
+                        else      begin gear_rst = 1'b1; state_next = S_ACQ; end
+                    end else if (state == S_TRACK) begin
+                        if (lock) begin
+                            if (skip_trim || dcc_done) begin
+                                state_next = S_DONE;
+                            end else begin
+                                dcc_start  = !dcc_busy;
+                                state_next = S_TRIM;
+                            end
+                        end
+                    end else if (state == S_TRIM) begin
+                        if (dcc_done && !dcc_busy) state_next = S_DONE;
+                    end
+                end
+                default: ;   // S_FAIL holds
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state    <= S_IDLE;
+            wait_cnt <= '0;
+            cal_fail <= 1'b0;
+            lol      <= 1'b0;
+        end else begin
+            state    <= state_next;
+            wait_cnt <= (state == S_IDLE && !wait_end && !restart) ? wait_cnt + 4'd1 : 4'd0;
+            if (restart)                                   cal_fail <= 1'b0;
+            else if (state == S_CAL && bs_done && bs_fail) cal_fail <= 1'b1;
+            if (restart || lock)   lol <= 1'b0;
+            else if (lol_take)     lol <= 1'b1;
+        end
+    end
+endmodule
