@@ -48,8 +48,9 @@
 // edge. egal_ctrl's core leaves reset two rising edges later (R2), and takes register writes
 // from the third rising edge after the release (R3). The wrapper writes CTRL at R3,
 // PRESET_BAND at R4 and PRESET_CODE at R5 (the outputs show the written presets from R4 and
-// R5), while the sequencer waits in its idle state; the sequencer leaves it at R10 (preset
-// mode: the filter starts from the presets; the first decision is taken at R11).
+// R5), while the sequencer waits in its idle state (until 8 edges pass with no write); it
+// leaves that state at R13 (preset mode: the band and the filter take the presets there; the
+// filter's first decision is taken at R14).
 module egal_cosim #(
     parameter int DAC_BITS  = 8,
     parameter int TRIM_BITS = 5

@@ -64,7 +64,7 @@ module egal_ctrl #(
     logic [1:0] gear_force;
     logic [3:0] preset_band;
     logic [DAC_BITS-1:0] preset_code;
-    logic [4:0] kp0, ki0, kp1, ki1, kp2, ki2, kp3, ki3;
+    logic [6:0] kp0, ki0, kp1, ki1, kp2, ki2, kp3, ki3;
     logic [2:0] shift_win, band_win, code_win, lock_win, dcc_wait;
     logic [3:0] shift_net, shift_chg, lock_n, ferr_tol;
     logic [7:0] run_max;
@@ -100,7 +100,7 @@ module egal_ctrl #(
     );
 
     // loop filter: the gains of the gear in force
-    logic [4:0] kp_g, ki_g;
+    logic [6:0] kp_g, ki_g;
     always_comb begin
         case (gear)
             2'd0:    begin kp_g = kp0; ki_g = ki0; end
@@ -149,7 +149,8 @@ module egal_ctrl #(
 
     // sequencer
     seq u_seq (
-        .clk_ref(clk_ref), .rst_n(rst_core_n), .restart(restart), .mode_preset(mode_preset),
+        .clk_ref(clk_ref), .rst_n(rst_core_n), .restart(restart), .reg_write(reg_we),
+        .mode_preset(mode_preset),
         .skip_trim(skip_trim), .gear_force_en(gear_force_en), .bs_done(bs_done),
         .bs_fail(bs_fail), .gear(gear), .rail(rail_lo | rail_hi), .lock(lock),
         .lol_event(lol_event), .dcc_busy(dcc_busy), .dcc_done(dcc_done), .state(state),

@@ -13,8 +13,10 @@
 //                 error 0), the gear returns to 0 and the shift window restarts; wins over en
 //   gear_rst      the gear returns to 0 and the shift window restarts (the integrator keeps
 //                 its value; the answer to a loss of lock)
-//   kp, ki        gain fields of the gear in force (from regs: step 0 for field 0, else
-//                 2^(field-1) units of 2^-F code; fields above DAC_BITS+F count as DAC_BITS+F)
+//   kp, ki        gain fields of the gear in force (from regs), each {e[4:0], m[1:0]}: the step
+//                 is 0 when e = 0, else ((4 + m) << (e - 1)) >> 2 units of 2^-F code, that is
+//                 (1 + m/4) * 2^(e-17) DAC code (e = 17, m = 0: one code; quarter-octave steps
+//                 between powers of two); e above DAC_BITS + F counts as DAC_BITS + F
 //   shift_win/net/chg, gear_force_en, gear_force: the gear shift (below)
 //   code          DAC code (registered); gear (registered); rail_lo/rail_hi: the integrator
 //                 sits at 0 / at its top (registered with it)
@@ -55,8 +57,8 @@ module pi_filter #(
     input  logic                load,
     input  logic [DAC_BITS-1:0] load_code,
     input  logic                gear_rst,
-    input  logic [4:0]          kp,
-    input  logic [4:0]          ki,
+    input  logic [6:0]          kp,
+    input  logic [6:0]          ki,
     input  logic [2:0]          shift_win,
     input  logic [3:0]          shift_net,
     input  logic [3:0]          shift_chg,
@@ -80,13 +82,17 @@ module pi_filter #(
     logic signed [9:0] net;    // sum of s over the window
     logic [8:0]    chg;        // sign changes in the window
 
-    // gain steps
-    logic [4:0] kp_f, ki_f;
-    assign kp_f = (kp > GMAX) ? GMAX : kp;
-    assign ki_f = (ki > GMAX) ? GMAX : ki;
+    // gain steps: (4 + m) << (e - 1) worked in SW + 3 bits, then >> 2 (at most 7 * 2^(IW-3))
+    function automatic logic signed [SW-1:0] step_of(input logic [6:0] g);
+        logic [4:0]      e;
+        logic [SW+2:0]   wide;
+        e = (g[6:2] > GMAX) ? GMAX : g[6:2];
+        wide = (e == 5'd0) ? '0 : ((SW+3)'(4 + g[1:0]) << (e - 5'd1));
+        return $signed(wide[SW+1:2]);
+    endfunction
     logic signed [SW-1:0] kp_step, ki_step;
-    assign kp_step = (kp_f == 5'd0) ? '0 : (SW'(1) <<< (kp_f - 5'd1));
-    assign ki_step = (ki_f == 5'd0) ? '0 : (SW'(1) <<< (ki_f - 5'd1));
+    assign kp_step = step_of(kp);
+    assign ki_step = step_of(ki);
 
     // integrator and proportional path with saturation
     logic signed [SW-1:0] integ_raw, y_raw;

@@ -17,10 +17,12 @@
 //                                         (a one-cycle pulse; reads 0)
 //   0x01 PRESET_BAND [3:0]  preset band (8)
 //   0x02 PRESET_CODE [DAC_BITS-1:0] preset DAC code (2^(DAC_BITS-1), 128 for 8 bits)
-//   0x03 GAIN0       [4:0]  kp, [9:5] ki of gear 0 (first acquisition gear)
+//   0x03 GAIN0       [6:0]  kp, [13:7] ki of gear 0 (first acquisition gear)
 //   0x04 GAIN1       gear 1, 0x05 GAIN2 gear 2, 0x06 GAIN3 gear 3 (the tracking gear)
-//                    a gain field g gives a step of 0 when g = 0, else 2^(g-1) in units of
-//                    2^-16 DAC code (g = 17 is one code): defaults, in DAC codes a decision,
+//                    a gain field is {e[4:0], m[1:0]}: step 0 when e = 0, else
+//                    ((4 + m) << (e - 1)) >> 2 units of 2^-16 DAC code, (1 + m/4) * 2^(e-17)
+//                    codes (e = 17, m = 0 is one code). Defaults, in DAC codes a decision
+//                    (written as e.m),
 //                      gear 0: kp 4     (19), ki 1/4    (15)
 //                      gear 1: kp 1     (17), ki 1/32   (12)
 //                      gear 2: kp 1/4   (15), ki 1/256  (9)
@@ -69,7 +71,7 @@ module regs #(
     output logic                 restart,
     output logic [3:0]           preset_band,
     output logic [DAC_BITS-1:0]  preset_code,
-    output logic [4:0]           kp0, ki0, kp1, ki1, kp2, ki2, kp3, ki3,
+    output logic [6:0]           kp0, ki0, kp1, ki1, kp2, ki2, kp3, ki3,
     output logic [2:0]           shift_win,
     output logic [3:0]           shift_net,
     output logic [3:0]           shift_chg,
@@ -86,10 +88,10 @@ module regs #(
     localparam logic [15:0] D_CTRL  = 16'h0000;
     localparam logic [3:0]  D_BAND  = 4'd8;
     localparam logic [DAC_BITS-1:0] D_CODE = 1 << (DAC_BITS - 1);
-    localparam logic [9:0]  D_GAIN0 = {5'd15, 5'd19};   // {ki, kp}
-    localparam logic [9:0]  D_GAIN1 = {5'd12, 5'd17};
-    localparam logic [9:0]  D_GAIN2 = {5'd9,  5'd15};
-    localparam logic [9:0]  D_GAIN3 = {5'd5,  5'd13};
+    localparam logic [13:0] D_GAIN0 = {5'd15, 2'd0, 5'd19, 2'd0};   // {ki e, ki m, kp e, kp m}
+    localparam logic [13:0] D_GAIN1 = {5'd12, 2'd0, 5'd17, 2'd0};
+    localparam logic [13:0] D_GAIN2 = {5'd9,  2'd0, 5'd15, 2'd0};
+    localparam logic [13:0] D_GAIN3 = {5'd5,  2'd0, 5'd13, 2'd0};
     localparam logic [11:0] D_SHIFT = {4'd3, 4'd2, 1'b0, 3'd3};
     localparam logic [10:0] D_CAL   = {3'd4, 1'b0, 3'd4, 1'b0, 3'd2};
     localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd48};
@@ -98,7 +100,7 @@ module regs #(
     logic [4:0]          ctrl_q;     // {gear_force, gear_force_en, skip_trim, mode_preset}
     logic [3:0]          band_q;
     logic [DAC_BITS-1:0] code_q;
-    logic [9:0]          gain0_q, gain1_q, gain2_q, gain3_q;
+    logic [13:0]         gain0_q, gain1_q, gain2_q, gain3_q;
     logic [11:0]         shift_q;
     logic [10:0]         cal_q;
     logic [15:0]         lock_q;
@@ -126,10 +128,10 @@ module regs #(
                     5'h00: ctrl_q  <= reg_wdata[4:0];
                     5'h01: band_q  <= reg_wdata[3:0];
                     5'h02: code_q  <= reg_wdata[DAC_BITS-1:0];
-                    5'h03: gain0_q <= reg_wdata[9:0];
-                    5'h04: gain1_q <= reg_wdata[9:0];
-                    5'h05: gain2_q <= reg_wdata[9:0];
-                    5'h06: gain3_q <= reg_wdata[9:0];
+                    5'h03: gain0_q <= reg_wdata[13:0];
+                    5'h04: gain1_q <= reg_wdata[13:0];
+                    5'h05: gain2_q <= reg_wdata[13:0];
+                    5'h06: gain3_q <= reg_wdata[13:0];
                     5'h07: shift_q <= reg_wdata[11:0];
                     5'h08: cal_q   <= reg_wdata[10:0];
                     5'h09: lock_q  <= reg_wdata[15:0];
@@ -147,10 +149,10 @@ module regs #(
     assign restart       = restart_q;
     assign preset_band   = band_q;
     assign preset_code   = code_q;
-    assign kp0 = gain0_q[4:0];  assign ki0 = gain0_q[9:5];
-    assign kp1 = gain1_q[4:0];  assign ki1 = gain1_q[9:5];
-    assign kp2 = gain2_q[4:0];  assign ki2 = gain2_q[9:5];
-    assign kp3 = gain3_q[4:0];  assign ki3 = gain3_q[9:5];
+    assign kp0 = gain0_q[6:0];  assign ki0 = gain0_q[13:7];
+    assign kp1 = gain1_q[6:0];  assign ki1 = gain1_q[13:7];
+    assign kp2 = gain2_q[6:0];  assign ki2 = gain2_q[13:7];
+    assign kp3 = gain3_q[6:0];  assign ki3 = gain3_q[13:7];
     assign shift_win  = shift_q[2:0];
     assign shift_net  = shift_q[7:4];
     assign shift_chg  = shift_q[11:8];
@@ -169,10 +171,10 @@ module regs #(
             5'h00: reg_rdata = {11'd0, ctrl_q};
             5'h01: reg_rdata = {12'd0, band_q};
             5'h02: reg_rdata = 16'(code_q);
-            5'h03: reg_rdata = {6'd0, gain0_q};
-            5'h04: reg_rdata = {6'd0, gain1_q};
-            5'h05: reg_rdata = {6'd0, gain2_q};
-            5'h06: reg_rdata = {6'd0, gain3_q};
+            5'h03: reg_rdata = {2'd0, gain0_q};
+            5'h04: reg_rdata = {2'd0, gain1_q};
+            5'h05: reg_rdata = {2'd0, gain2_q};
+            5'h06: reg_rdata = {2'd0, gain3_q};
             5'h07: reg_rdata = {4'd0, shift_q};
             5'h08: reg_rdata = {5'd0, cal_q};
             5'h09: reg_rdata = lock_q;

@@ -3,7 +3,8 @@
 // assertion, released two clk_ref edges after egal_ctrl's rst_n rises).
 //
 // States (state, also in register STATUS[12:10])
-//   0 IDLE   after reset or a restart: WAIT = 8 reference cycles, the window in which the SoC
+//   0 IDLE   after reset or a restart: waits until WAIT = 8 reference cycles have passed with no
+//            register write (each write starts the wait again), the window in which the SoC
 //            programs the registers (the outputs show PRESET_BAND and PRESET_CODE); then
 //            mode_preset = 1: the band takes PRESET_BAND and the filter's integrator PRESET_CODE
 //            -> ACQ;  mode_preset = 0: the band search starts -> CAL
@@ -25,6 +26,7 @@ module seq (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       restart,
+    input  logic       reg_write,    // a register write at this edge
     input  logic       mode_preset,
     input  logic       skip_trim,
     input  logic       gear_force_en,
@@ -120,7 +122,7 @@ module seq (
             lol      <= 1'b0;
         end else begin
             state    <= state_next;
-            wait_cnt <= (state == S_IDLE && !wait_end && !restart) ? wait_cnt + 4'd1 : 4'd0;
+            wait_cnt <= (state == S_IDLE && !wait_end && !restart && !reg_write) ? wait_cnt + 4'd1 : 4'd0;
             if (restart)                                   cal_fail <= 1'b0;
             else if (state == S_CAL && bs_done && bs_fail) cal_fail <= 1'b1;
             if (restart || lock)   lol <= 1'b0;

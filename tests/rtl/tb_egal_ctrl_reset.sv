@@ -118,8 +118,9 @@ module tb_egal_ctrl_reset;
         @(negedge clk); reg_we = 1'b0; reg_addr = 5'h10;
         #1;
         if (band !== 4'd3 || dac !== 8'd77) fail("the written presets are not shown");
-        // the sequencer leaves its idle state 8 edges after R2 and the filter runs after that
-        repeat (5) @(posedge clk);   // R6 .. R10
+        // the sequencer leaves its idle state 8 edges after the last write (R13); the filter
+        // takes its first decision at R14
+        repeat (8) @(posedge clk);   // R6 .. R13
         #1;
         if (dac !== 8'd77 || gear !== 2'd0) fail("the filter did not start from the preset code");
         @(posedge clk); #1;               // the first decision: early = 1, kp 4 + ki 1/4

@@ -2,8 +2,8 @@
 // tb_pi_filter: self-checking Icarus bench of rtl/pi_filter.sv (DAC_BITS = 8, F = 16).
 // A reference model in integers (below) is stepped with the filter and compared at every edge
 // (code, gear, integrator, rails); on top of that, each phase checks values worked out by hand:
-//   A  constant early = 1, kp = 4 codes (field 19), ki = 1 code (17): 100 -> 105, then +1 a cycle
-//   B  kp = 1 code (17), ki = 1/4 code (15): the dithered ramp, exact codes
+//   A  constant early = 1, kp = 4 codes (field e.m = 19.0), ki = 1 code (17.0): 100 -> 105, then +1
+//   B  kp = 1 code (17.0), ki = 1/4 code (15.0): the dithered ramp, exact codes
 //   C  saturation at 255 (no wrap, the integrator frozen at 255 << 16; one late decision moves
 //      the code down by exactly kp + ki); rail_hi
 //   D  saturation at 0 (frozen at 0); rail_lo
@@ -12,15 +12,15 @@
 //      window with net 2 and only 2 sign changes does not shift; gear_rst and load return to 0;
 //      gear_force holds the gear
 //   F  delta-sigma: the mean of code over 256 edges equals the mean of the integrator within
-//      1/256 code; en = 0 holds everything
+//      1/256 code (kp 14.2 = 3/16 code, ki 11.1 = 5/256: quarter-octave mantissas); en = 0 holds
 // Prints "FAIL: ..." for each failure and "PASS" at the end when there was none.
 module tb_pi_filter;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       early = 1'b0, en = 1'b0, load = 1'b0, gear_rst = 1'b0;
     logic [7:0] load_code = 8'd0;
-    logic [4:0] kpg [0:3];
-    logic [4:0] kig [0:3];
+    logic [6:0] kpg [0:3];
+    logic [6:0] kig [0:3];
     logic [2:0] shift_win = 3'd3;
     logic [3:0] shift_net = 4'd2, shift_chg = 4'd3;
     logic       gear_force_en = 1'b0;
@@ -45,7 +45,10 @@ module tb_pi_filter;
     integer m_integ, m_err, m_code, m_gear, m_prev, m_have, m_w, m_net, m_chg;
 
     function automatic integer stepsz(input integer g);
-        stepsz = (g == 0) ? 0 : (1 << (((g > 24) ? 24 : g) - 1));
+        integer e;
+        e = g / 4;
+        if (e > 24) e = 24;
+        stepsz = (e == 0) ? 0 : (((4 + g % 4) << (e - 1)) / 4);
     endfunction
 
     task automatic model_load(input integer p);
@@ -113,7 +116,7 @@ module tb_pi_filter;
 
     task automatic gains_all(input integer kp, input integer ki);
         integer g;
-        for (g = 0; g < 4; g = g + 1) begin kpg[g] = kp[4:0]; kig[g] = ki[4:0]; end
+        for (g = 0; g < 4; g = g + 1) begin kpg[g] = kp[6:0]; kig[g] = ki[6:0]; end
     endtask
 
     integer k, prev_code, i0, e;
@@ -132,7 +135,7 @@ module tb_pi_filter;
         #800 rst_n = 1'b1;
 
         // A
-        gains_all(19, 17);
+        gains_all(76, 68);
         shift_win = 3'd7; shift_net = 4'd0; shift_chg = 4'd15;   // no shift in A..D, F
         preset(100);
         for (k = 0; k < 8; k = k + 1) begin
@@ -143,7 +146,7 @@ module tb_pi_filter;
         if (code !== 8'd103) fail($sformatf("A: code %0d after one late decision, expected 103", code));
 
         // B
-        gains_all(17, 15);
+        gains_all(68, 60);
         preset(100);
         for (k = 0; k < 12; k = k + 1) begin
             step(1'b1);
@@ -151,7 +154,7 @@ module tb_pi_filter;
         end
 
         // C
-        gains_all(19, 17);
+        gains_all(76, 68);
         preset(240);
         prev_code = 240;
         for (k = 0; k < 40; k = k + 1) begin
@@ -171,7 +174,7 @@ module tb_pi_filter;
         if (code !== 8'd5) fail($sformatf("D: code %0d after one early decision, expected 5", code));
 
         // E: gear shift, windows of 16
-        gains_all(13, 5);
+        gains_all(52, 20);
         shift_win = 3'd3; shift_net = 4'd2; shift_chg = 4'd3;
         preset(128);
         for (k = 0; k < 16; k = k + 1) step(1'b1);          // a run: net 16, no shift
@@ -208,7 +211,7 @@ module tb_pi_filter;
         if (gear !== 2'd0) fail("E: load did not return the gear to 0");
 
         // F
-        gains_all(14, 11);
+        gains_all(58, 45);
         shift_win = 3'd7; shift_net = 4'd0; shift_chg = 4'd15;
         preset(77);
         for (k = 0; k < 37; k = k + 1) step(1'b1);

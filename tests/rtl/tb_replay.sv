@@ -1,0 +1,76 @@
+`timescale 1ps/1ps
+// tb_replay: drives rtl/egal_ctrl.sv with a recorded stimulus and prints its outputs at every
+// rising edge of clk_ref, for the edge-by-edge comparison with egal/ctrl.py (tests/test_ctrl.py).
+//
+// Stimulus file (plusarg +stim=FILE), one line a clk_ref edge k:
+//   rst_n early m duty_hi we addr wdata
+// The line's levels are applied at the falling edge before edge k (rst_n too: a release or an
+// assertion happens there), and m fb rising edges are placed after that falling edge and before
+// edge k, at 150, 650, 1150 ... ps after it (fb has a 100 ps high time). For m > 3 the clock's
+// low phase is stretched to hold them (a reference that stopped while fb ran on).
+// Output (plusarg +out=FILE), one line an edge, 100 ps after it:
+//   k word rdata     word = {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}
+module tb_replay;
+    logic        clk = 1'b0, rst_n = 1'b0, early = 1'b0, fb = 1'b0, duty_hi = 1'b0, we = 1'b0;
+    logic [4:0]  addr = 5'd0;
+    logic [15:0] wdata = 16'd0;
+    wire  [15:0] rdata;
+    wire  [3:0]  band;
+    wire  [7:0]  dac;
+    wire  [4:0]  trim;
+    wire  [1:0]  gear;
+    wire         lock, lol, cal_fail, dcc_done;
+
+    egal_ctrl dut (
+        .clk_ref(clk), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
+        .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
+        .band(band), .dac(dac), .trim(trim), .gear(gear), .lock(lock), .lol(lol),
+        .cal_fail(cal_fail), .dcc_done(dcc_done)
+    );
+
+    integer fi, fo, r, k, v_rst, v_early, v_m, v_duty, v_we, v_addr, v_wdata, j;
+    reg [8*256-1:0] stim, outf;
+
+    initial begin
+        if (!$value$plusargs("stim=%s", stim) || !$value$plusargs("out=%s", outf)) begin
+            $display("FAIL: +stim and +out are needed");
+            $finish;
+        end
+        fi = $fopen(stim, "r");
+        fo = $fopen(outf, "w");
+        if (fi == 0 || fo == 0) begin
+            $display("FAIL: cannot open the stimulus or the output file");
+            $finish;
+        end
+        rst_n = 1'b1;
+        #0 rst_n = 1'b0;
+        k = 0;
+        #1600;                       // first falling edge: clk starts low, rises at 3200 k + 3200
+        while (!$feof(fi)) begin
+            r = $fscanf(fi, "%d %d %d %d %d %d %d\n", v_rst, v_early, v_m, v_duty, v_we, v_addr, v_wdata);
+            if (r != 7) begin
+                if (!$feof(fi)) $display("FAIL: stimulus line %0d is garbled", k);
+                break;
+            end
+            // falling edge: apply the levels
+            clk = 1'b0;
+            rst_n = v_rst[0]; early = v_early[0]; duty_hi = v_duty[0]; we = v_we[0];
+            addr = v_addr[4:0]; wdata = v_wdata[15:0];
+            for (j = 0; j < ((v_m > 3) ? v_m : 3); j = j + 1) begin
+                #150;
+                if (j < v_m) fb = 1'b1;
+                #100 fb = 1'b0;
+                #250;
+            end
+            #100;                    // 1600 ps after the falling edge (longer for m > 3)
+            clk = 1'b1;              // rising edge k
+            #100;
+            $fwrite(fo, "%0d %0d %0d\n", k, {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}, rdata);
+            #1500;
+            k = k + 1;
+        end
+        $fclose(fo);
+        $display("PASS (%0d edges)", k);
+        $finish;
+    end
+endmodule
