@@ -57,10 +57,10 @@ DEFAULTS = {
     "GAIN0": _gain(gain_field(19), gain_field(15)),      # kp 4 codes, ki 1/4
     "GAIN1": _gain(gain_field(17), gain_field(12)),      # kp 1, ki 1/32
     "GAIN2": _gain(gain_field(15), gain_field(9)),       # kp 1/4, ki 1/256
-    "GAIN3": _gain(gain_field(13), gain_field(5)),       # kp 1/16, ki 1/4096 (the tracking gear)
-    "SHIFT": (3 << 8) | (2 << 4) | 3,          # chg 3, net 2, window 2^(1+3) = 16
+    "GAIN3": _gain(gain_field(13, 1), gain_field(5, 2)), # kp 5/64, ki 3/8192 (the tracking gear)
+    "SHIFT": (2 << 8) | (2 << 4) | 2,          # chg 2, net 2, gear 0's window 2^(1+2) = 8
     "CAL": (4 << 8) | (4 << 4) | 2,            # lock window 256, code window 256, band window 64
-    "LOCK": (1 << 12) | (2 << 8) | 48,         # ferr_tol 1, lock_n 2, run_max 48
+    "LOCK": (1 << 12) | (2 << 8) | 192,        # ferr_tol 1, lock_n 2, run_max 192
     "DCC": 3,                                  # wait 4 << 3 = 32 cycles, not inverted
 }
 
@@ -158,7 +158,7 @@ class Ctrl:
         self.bs_phase, self.bs_idx, self.bs_timer, self.bs_c0 = 0, 3, 0, 0
         # pi_filter
         self.integ, self.ds_err, self.pi_code, self.gear = 0, 0, 0, 0
-        self.prev_early, self.have_prev, self.wcnt, self.net, self.chg = 0, 0, 0, 0, 0
+        self.prev_early, self.have_prev, self.wcnt, self.net, self.chg, self.pacc = 0, 0, 0, 0, 0, 0
         self.rail_lo, self.rail_hi = 1, 0
         self.band_q = 8
         # lock_det
@@ -327,14 +327,15 @@ class Ctrl:
         ki_step = gain_step(f["ki"][self.gear])
         pi = dict(integ=self.integ, ds_err=self.ds_err, code=self.pi_code, gear=self.gear,
                   prev=self.prev_early, have=self.have_prev, wcnt=self.wcnt, net=self.net, chg=self.chg,
-                  rail_lo=self.rail_lo, rail_hi=self.rail_hi)
+                  pacc=self.pacc, rail_lo=self.rail_lo, rail_hi=self.rail_hi)
         load = load_preset | load_search
         if load:
             lc = f["preset_code"] if load_preset else self.bs_code
             pi.update(integ=lc << F_BITS, ds_err=0, code=lc, gear=f["gear_force"] if f["gear_force_en"] else 0,
-                      prev=0, have=0, wcnt=0, net=0, chg=0, rail_lo=int(lc == 0), rail_hi=int(lc == (1 << DB) - 1))
+                      prev=0, have=0, wcnt=0, net=0, chg=0, pacc=0, rail_lo=int(lc == 0),
+                      rail_hi=int(lc == (1 << DB) - 1))
         elif gear_rst:
-            pi.update(gear=f["gear_force"] if f["gear_force_en"] else 0, have=0, wcnt=0, net=0, chg=0)
+            pi.update(gear=f["gear_force"] if f["gear_force_en"] else 0, have=0, wcnt=0, net=0, chg=0, pacc=0)
         elif pi_en:
             s = 1 if early else -1
             integ_next = min(max(self.integ + s * ki_step, 0), IMAX)
@@ -343,17 +344,21 @@ class Ctrl:
             pi.update(integ=integ_next, ds_err=v & ((1 << F_BITS) - 1), code=v >> F_BITS,
                       rail_lo=int(integ_next == 0), rail_hi=int(integ_next == IMAX), prev=early, have=1)
             if f["gear_force_en"]:
-                pi.update(gear=f["gear_force"], wcnt=0, net=0, chg=0)
+                pi.update(gear=f["gear_force"], wcnt=0, net=0, chg=0, pacc=0)
             else:
-                wlen = (2 << f["shift_win"]) - 1
+                wexp = min(f["shift_win"] + self.gear, 7)
+                wlen = (2 << wexp) - 1
                 net_next = self.net + s
                 chg_next = self.chg + int(self.have_prev and early != self.prev_early)
+                pacc_next = self.pacc + s * kp_step
                 if self.wcnt == wlen:
                     if abs(net_next) <= f["shift_net"] and chg_next >= f["shift_chg"] and self.gear != 3:
-                        pi["gear"] = self.gear + 1
-                    pi.update(wcnt=0, net=0, chg=0)
+                        # bumpless shift: the integrator takes the proportional path's mean over the window
+                        ish = min(max(integ_next + (pacc_next >> (wexp + 1)), 0), IMAX)
+                        pi.update(gear=self.gear + 1, integ=ish, rail_lo=int(ish == 0), rail_hi=int(ish == IMAX))
+                    pi.update(wcnt=0, net=0, chg=0, pacc=0)
                 else:
-                    pi.update(wcnt=self.wcnt + 1, net=net_next, chg=chg_next)
+                    pi.update(wcnt=self.wcnt + 1, net=net_next, chg=chg_next, pacc=pacc_next)
 
         n_band_q = self.band_q
         if load_preset:
@@ -430,9 +435,9 @@ class Ctrl:
          self.bs_timer, self.bs_c0) = (bs["band"], bs["code"], bs["busy"], bs["done"], bs["fail"], bs["phase"],
                                        bs["idx"], bs["timer"], bs["c0"])
         (self.integ, self.ds_err, self.pi_code, self.gear, self.prev_early, self.have_prev, self.wcnt, self.net,
-         self.chg, self.rail_lo, self.rail_hi) = (pi["integ"], pi["ds_err"], pi["code"], pi["gear"], pi["prev"],
-                                                  pi["have"], pi["wcnt"], pi["net"], pi["chg"], pi["rail_lo"],
-                                                  pi["rail_hi"])
+         self.chg, self.pacc, self.rail_lo, self.rail_hi) = (pi["integ"], pi["ds_err"], pi["code"], pi["gear"],
+                                                             pi["prev"], pi["have"], pi["wcnt"], pi["net"], pi["chg"],
+                                                             pi["pacc"], pi["rail_lo"], pi["rail_hi"])
         self.band_q = n_band_q
         (self.ld_started, self.ld_wcnt, self.ld_c0, self.ld_run, self.ld_prev, self.ld_have, self.ld_run_bad,
          self.ld_good, self.lock, self.lol_event) = (ld["started"], ld["wcnt"], ld["c0"], ld["run"], ld["prev"],

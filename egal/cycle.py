@@ -40,7 +40,7 @@ from . import ctrl as ctrlmod
 from . import design
 from .tuning import Tuning
 
-__all__ = ["Plant", "Trace", "run", "sweep", "review_tuning", "exact_code", "jitter_transfer", "preset_for"]
+__all__ = ["Plant", "Trace", "Loop", "programming", "run", "sweep", "review_tuning", "exact_code", "jitter_transfer", "preset_for"]
 
 T_REF = design.T_REF
 N_DIV = design.N_DIV
@@ -172,14 +172,112 @@ def _events(events):
     return out
 
 
+class Loop:
+    """The plant side of one run, stepped a reference edge at a time around any logic (egal.ctrl.Ctrl, or the
+    RTL in a bench). For each reference edge k in turn:
+
+        ev = loop.advance(k)          the ring runs from the previous edge to t_ref[k]: ev holds t_s, the fb
+                                      edges placed on the way (fb_edges_s), stopped (no reference edge: the
+                                      logic is not clocked), err_s and the decision at this edge, and the
+                                      logic's inputs for this edge (rst_n, early, n_fb, duty_hi, we, addr, wdata)
+        loop.settle(band, dac, trim)  the logic's outputs after the edge (not called for a stopped edge)
+
+    n_fb counts the fb edges since the last reset release (the release falls half a period before the first
+    edge out of reset); a bench that places the edges itself may count them itself from fb_edges_s."""
+
+    def __init__(self, plant, *, n_cycles, seed, writes=None, reset_edges=(), stopped=(), phi0=0.5):
+        self.p = plant
+        rng = np.random.default_rng(seed)
+        self.ref_noise = plant.ref_jitter_s * rng.standard_normal(n_cycles)
+        self.osc_noise = plant.osc_jitter_s * rng.standard_normal(n_cycles)
+        k_all = np.arange(n_cycles)
+        self.t_ref = k_all * T_REF + self.ref_noise
+        if plant.ref_pm_s:
+            self.t_ref = self.t_ref + plant.ref_pm_s * np.sin(2 * np.pi * plant.ref_pm_hz * k_all * T_REF)
+        self.writes = dict(writes or {})
+        self.reset_edges, self.stopped = set(reset_edges), set(stopped)
+        self.phi = phi0
+        self.rate_old = self.rate_new = plant.rate(8, 1 << (design.DAC_BITS - 1))   # the reset outputs
+        self.trim = 1 << (design.TRIM_BITS - 1)
+        self.decisions, self.in_reset, self.released_phi, self.t_prev = [], True, None, None
+
+    def advance(self, k):
+        p, t = self.p, self.t_ref[k]
+        fb = []
+        if self.t_prev is not None:
+            dt = t - self.t_prev
+            ts = self.t_prev + min(p.dac_settle_s, dt)
+            noise_rate = self.osc_noise[k] * self.rate_new / dt     # timing noise as phase, spread evenly
+            for a, b, r in ((self.t_prev, ts, self.rate_old + noise_rate), (ts, t, self.rate_new + noise_rate)):
+                if b <= a:
+                    continue
+                phi_b = self.phi + r * (b - a)
+                for m in range(int(np.floor(self.phi)) + 1, int(np.floor(phi_b)) + 1):
+                    fb.append(a + (m - self.phi) / r)
+                self.phi = phi_b
+            self.rate_old = self.rate_new
+        self.t_prev = t
+        ev = {"k": k, "t_s": t, "fb_edges_s": fb, "stopped": k in self.stopped}
+        if ev["stopped"]:
+            return ev
+        frac = self.phi - np.floor(self.phi)
+        r_now = self.rate_old
+        err = (1.0 - frac) / r_now if frac >= 0.5 else -frac / r_now
+        e = int(err + p.det_offset_s > 0)
+        self.decisions.append(e)
+        early_in = self.decisions[-1 - p.latency] if len(self.decisions) > p.latency else 0
+        rst = 0 if k in self.reset_edges else 1
+        if rst == 0:
+            self.in_reset, self.released_phi = True, None
+        elif self.in_reset:
+            self.in_reset = False
+            self.released_phi = self.phi - (T_REF / 2) * r_now
+        n_fb = 0 if self.released_phi is None else int(np.floor(self.phi) - np.floor(self.released_phi))
+        duty_hi = int(p.duty(self.trim) > 0.5 + p.duty_offset)
+        a_d = self.writes.get(k)
+        ev.update(err_s=err, decision=e, rst_n=rst, early=early_in, n_fb=n_fb, duty_hi=duty_hi,
+                  we=1 if a_d else 0, addr=a_d[0] if a_d else 0, wdata=a_d[1] if a_d else 0)
+        return ev
+
+    def settle(self, band, dac, trim):
+        self.rate_new = self.p.rate(band, dac)
+        self.trim = trim
+
+
+def programming(mode, preset_band, preset_code, regs, events, rst_edges):
+    """The register writes by edge (the wrapper's schedule: from the third edge after the release), the edges in
+    reset and the edges with no reference, for run() and the benches."""
+    evs = _events(events)
+    words = ctrlmod._regs_dict(regs)
+    prog = []
+    if regs is not None:
+        for name, value in words.items():
+            if value != ctrlmod.DEFAULTS[name] or name == "CTRL":
+                prog.append((ctrlmod.ADDR[name], value))
+    if mode == "preset":
+        prog = [p for p in prog if p[0] != 0] + [(0x00, words["CTRL"] | 1), (0x01, int(preset_band)),
+                                                  (0x02, int(preset_code))]
+    writes = {rst_edges + 2 + i: ad for i, ad in enumerate(prog)}
+    reset_edges, stopped = set(range(rst_edges)), set()
+    for ev in evs:
+        if ev[0] == "write":
+            writes[ev[1]] = (ev[2], ev[3])
+        elif ev[0] == "reset":
+            reset_edges |= set(range(ev[1], ev[1] + ev[2]))
+        else:
+            stopped |= set(range(ev[1], ev[1] + ev[2]))
+    return writes, reset_edges, stopped
+
+
 def run(plant, *, n_cycles, seed, mode="cold", preset_band=None, preset_code=None, step_s=0.0, regs=None,
         events=(), rst_edges=4, settle_frac=0.2):
-    """Run the loop for n_cycles reference periods (edges 0 .. n_cycles-1) and return a Trace.
+    """Run the loop for n_cycles reference periods (edges 0 .. n_cycles-1) with egal.ctrl.Ctrl as the logic
+    and return a Trace.
 
     mode "cold": band search from reset. mode "preset": the registers take preset_band and preset_code (and
     the mode bit) as the cosim wrapper writes them, and the phase is placed so that err = step_s at the edge
-    where the filter starts (step_s = None: not placed). regs: register words by name (egal.ctrl.DEFAULTS' names) written at the first
-    programming edge before the presets (CTRL's mode bit is added in preset mode).
+    where the filter starts (step_s = None: not placed). regs: register words by name (egal.ctrl.DEFAULTS'
+    names), written from the third edge after the release, before the presets.
     events: ('ref_stop', k, n) no reference edges for n periods from period k (the logic is not clocked, the
     ring runs on); ('write', k, addr, data) a register write at edge k; ('reset', k, n) rst_n low at edges
     k .. k+n-1.
@@ -195,105 +293,31 @@ def run(plant, *, n_cycles, seed, mode="cold", preset_band=None, preset_code=Non
         raise ValueError("run: preset mode needs preset_band and preset_code")
     if seed is None:
         raise ValueError("run: a seed is needed (fixed seeds for anything random)")
-    evs = _events(events)
-    rng = np.random.default_rng(seed)
-    regs_words = ctrlmod._regs_dict(regs)
-
-    # register programming (the wrapper's schedule: writes at the 3rd..5th edges after the release)
-    prog = []
-    if regs is not None:
-        for name, value in regs_words.items():
-            if value != ctrlmod.DEFAULTS[name] or name == "CTRL":
-                prog.append((ctrlmod.ADDR[name], value))
-    if mode == "preset":
-        ctrl_word = regs_words["CTRL"] | 1
-        prog = [p for p in prog if p[0] != 0] + [(0x00, ctrl_word), (0x01, int(preset_band)),
-                                                  (0x02, int(preset_code))]
-    writes = {}
-    for i, (a, d) in enumerate(prog):
-        writes[rst_edges + 2 + i] = (a, d)        # edge index: release after edge rst_edges-1
-    for ev in evs:
-        if ev[0] == "write":
-            writes[ev[1]] = (ev[2], ev[3])
-    reset_edges = set(range(rst_edges))
-    for ev in evs:
-        if ev[0] == "reset":
-            reset_edges |= set(range(ev[1], ev[1] + ev[2]))
-    stopped = set()
-    for ev in evs:
-        if ev[0] == "ref_stop":
-            stopped |= set(range(ev[1], ev[1] + ev[2]))
-
-    # noise, drawn once for the whole run (same draws whatever the phase placement)
-    ref_noise = plant.ref_jitter_s * rng.standard_normal(n_cycles)
-    osc_noise = plant.osc_jitter_s * rng.standard_normal(n_cycles)
-    k_all = np.arange(n_cycles)
-    t_ref_all = k_all * T_REF + ref_noise
-    if plant.ref_pm_s:
-        t_ref_all = t_ref_all + plant.ref_pm_s * np.sin(2 * np.pi * plant.ref_pm_hz * k_all * T_REF)
+    writes, reset_edges, stopped = programming(mode, preset_band, preset_code, regs, events, rst_edges)
 
     def simulate(phi0):
         c = ctrlmod.Ctrl()
-        phi = phi0                       # fb cycles at t_ref_all[0]
-        t_prev = t_ref_all[0]
-        rate_old = plant.rate(c.band, c.dac)
-        rate_new = rate_old
-        released_phi = None              # phi at the last reset release
-        decisions = []                   # early of each clocked edge, in order
+        loop = Loop(plant, n_cycles=n_cycles, seed=seed, writes=writes, reset_edges=reset_edges,
+                    stopped=stopped, phi0=phi0)
         rec = {n: [] for n in ("t", "err", "early", "code", "band", "gear", "lock", "lol", "cal_fail", "trim",
                                "dcc_done", "state", "word", "nfb", "inputs")}
         fb_edges = []
         start_index = -1
-        in_reset = True
         for k in range(n_cycles):
-            t = t_ref_all[k]
-            # advance the ring from t_prev to t (old rate until the settle point, new rate after)
-            if k > 0:
-                dt = t - t_prev
-                ts = t_prev + min(plant.dac_settle_s, dt)
-                noise_rate = osc_noise[k] * rate_new / dt     # timing noise as phase, spread over the interval
-                segs = [(t_prev, ts, rate_old + noise_rate), (ts, t, rate_new + noise_rate)]
-                for a, b, r in segs:
-                    if b <= a:
-                        continue
-                    phi_b = phi + r * (b - a)
-                    for m in range(int(np.floor(phi)) + 1, int(np.floor(phi_b)) + 1):
-                        fb_edges.append(a + (m - phi) / r)
-                    phi = phi_b
-                rate_old = rate_new
-            t_prev = t
-            if k in stopped:
+            ev = loop.advance(k)
+            fb_edges += ev["fb_edges_s"]
+            if ev["stopped"]:
                 continue
-            # detector: the fb edge nearest to this reference edge
-            frac = phi - np.floor(phi)
-            r_now = rate_old
-            err = (1.0 - frac) / r_now if frac >= 0.5 else -frac / r_now
-            e = int(err + plant.det_offset_s > 0)
-            decisions.append(e)
-            early_in = decisions[-1 - plant.latency] if len(decisions) > plant.latency else 0
-            rst = 0 if k in reset_edges else 1
-            if rst == 0:
-                in_reset = True
-                released_phi = None
-            elif in_reset:
-                # the release falls half a period before this edge: count fb edges from there
-                in_reset = False
-                released_phi = phi - (T_REF / 2) * r_now
-            n_fb = 0 if released_phi is None else int(np.floor(phi) - np.floor(released_phi))
-            # an fb edge at or after the reference edge counts at the next edge (fb_counter's note)
-            duty_hi = int(plant.duty(c.trim) > 0.5 + plant.duty_offset)
-            a_d = writes.get(k)
+            inp = (ev["rst_n"], ev["early"], ev["n_fb"], ev["duty_hi"], ev["we"], ev["addr"], ev["wdata"])
             state_before = c.state
-            c.edge(rst_n=rst, early=early_in, n_fb=n_fb, duty_hi=duty_hi,
-                   we=1 if a_d else 0, addr=a_d[0] if a_d else 0, wdata=a_d[1] if a_d else 0)
+            c.edge(*inp)
+            loop.settle(c.band, c.dac, c.trim)
             if start_index < 0 and state_before in (ctrlmod.S_IDLE, ctrlmod.S_CAL) and c.state == ctrlmod.S_ACQ:
                 start_index = len(rec["t"])
-            rate_new = plant.rate(c.band, c.dac)
-            for n, v in (("t", t), ("err", err), ("early", e), ("code", c.dac), ("band", c.band),
-                         ("gear", c.gear), ("lock", c.lock), ("lol", c.lol), ("cal_fail", c.cal_fail),
-                         ("trim", c.trim), ("dcc_done", c.dcc_done), ("state", c.state), ("word", c.word()),
-                         ("nfb", n_fb), ("inputs", (rst, early_in, n_fb, duty_hi, 1 if a_d else 0,
-                                                   a_d[0] if a_d else 0, a_d[1] if a_d else 0))):
+            for n, v in (("t", ev["t_s"]), ("err", ev["err_s"]), ("early", ev["decision"]), ("code", c.dac),
+                         ("band", c.band), ("gear", c.gear), ("lock", c.lock), ("lol", c.lol),
+                         ("cal_fail", c.cal_fail), ("trim", c.trim), ("dcc_done", c.dcc_done), ("state", c.state),
+                         ("word", c.word()), ("nfb", ev["n_fb"]), ("inputs", inp)):
                 rec[n].append(v)
         return rec, np.array(fb_edges), start_index
 
@@ -318,6 +342,7 @@ def run(plant, *, n_cycles, seed, mode="cold", preset_band=None, preset_code=Non
         first = 0 if off.size == 0 else off[-1] + 1
         tr.lock_time_s = float(tr.t_s[first] - tr.t_s[0])
     tr.settle_cycles = settle_cycles(tr.err_s, start, step_s or 0.0, settle_frac)
+    tr.extra["phi0"] = phi0
     return tr
 
 
@@ -398,3 +423,59 @@ def jitter_transfer(plant, freqs_hz, *, amp_s=1e-12, n_cycles=12000, seed=1, reg
         H.append(abs(2 * np.mean(x_out * ph)) / amp_s)
         rms.append(float(np.std(tr.err_s[m])))
     return np.array(H), np.array(rms)
+
+
+# ----------------------------------------------------------------------------------------------- command line
+def _main(argv=None):
+    """python3 -m egal.cycle sweep|transfer CORNER [OSC_JITTER_PS]: the handover sweep or the tracking gear's
+    jitter transfer at a corner's review tuning, with seeded noise (the figures of docs/notes/logic-gains.md)."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m egal.cycle", description=_main.__doc__)
+    ap.add_argument("what", choices=("sweep", "transfer"))
+    ap.add_argument("corner", choices=tuple(_REVIEW))
+    ap.add_argument("osc_ps", nargs="?", type=float, default=1.0)
+    ap.add_argument("--cycles", type=int, default=250)
+    a = ap.parse_args(argv)
+    p = Plant(review_tuning(a.corner), osc_jitter_s=a.osc_ps * 1e-12, ref_jitter_s=0.285e-12)
+    if a.what == "sweep":
+        locked, ran, misses, settles = sweep(p, n_cycles=a.cycles)
+        s = np.array(settles)
+        print(f"{a.corner}: locked {locked} of {ran} (osc {a.osc_ps} ps, {a.cycles} cycles); settle cycles of the "
+              f"locked: median {np.median(s):.0f}, 90th percentile {np.percentile(s, 90):.0f}, max {s.max()}")
+        for m in misses:
+            print(f"  miss: step {m[0] * 1e12:+.0f} ps, preset {m[1]:+d} codes, fraction {m[2]:.2f}: {m[3]}")
+        # the settle aim: +-150 ps at the nearest codes, noiseless
+        b, c5 = preset_for(p.tuning)
+        out = []
+        for frac in (0.0, 0.25, 0.5, 0.75):
+            scale = design.F_TARGET / p.tuning.freq(b, np.floor(c5) + frac)
+            q = Plant(p.tuning, freq_scale=scale)
+            for off in (0, 1):
+                for sg in (1, -1):
+                    tr = run(q, n_cycles=160, seed=2, mode="preset", preset_band=b,
+                             preset_code=int(np.floor(c5)) + off, step_s=sg * 150e-12)
+                    out.append(tr.settle_cycles)
+        out = np.array(out)
+        print(f"  settle from +-150 ps at the two codes around 5 GHz, noiseless: {out.tolist()} (median "
+              f"{np.median(out):.1f}, within 15 cycles: {int(np.sum((out >= 0) & (out <= 15)))} of {out.size})")
+    else:
+        fs = np.array([0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 14]) * 1e6
+        Hs, rs = [], []
+        for seed in (3, 4, 5):
+            H, rms = jitter_transfer(p, fs, amp_s=2e-12, n_cycles=25000, seed=seed)
+            Hs.append(H)
+            rs.append(rms)
+        db = 20 * np.log10(np.mean(Hs, axis=0))
+        sigma = float(np.mean(rs))
+        i = np.nonzero(db < -3)[0]
+        bw = float("nan")
+        if i.size and i[0] > 0:
+            j = i[0]
+            bw = float(np.exp(np.interp(-3, [db[j], db[j - 1]], [np.log(fs[j]), np.log(fs[j - 1])])))
+        print(f"{a.corner}: osc {a.osc_ps} ps: rms err {sigma * 1e12:.2f} ps (K_bb = sqrt(2/pi)/sigma = "
+              f"{np.sqrt(2 / np.pi) / sigma * 1e-12:.3f} /ps), -3 dB {bw / 1e6:.2f} MHz, peak {db.max():.2f} dB")
+        print("  |H| dB: " + " ".join(f"{f / 1e6:g} MHz {d:+.2f}" for f, d in zip(fs, db)))
+
+
+if __name__ == "__main__":
+    _main()

@@ -41,7 +41,8 @@
 // integrator moved by at most shift_net integral steps in the window: the decisions are
 // balanced) and the window held at least shift_chg sign changes of early (the phase sits at the
 // detector's threshold rather than slipping cycles), the gear goes up by one, up to gear 3 (the
-// tracking gear). Every window starts afresh. A sign change is a decision that differs from the
+// tracking gear). At the shift the integrator also takes the mean of the proportional path over
+// the window (below: a bumpless shift). Every window starts afresh. A sign change is a decision that differs from the
 // previous one; the first decision after a load or a gear reset has no predecessor.
 // gear_force_en = 1 holds the gear at gear_force and clears the window.
 //
@@ -81,6 +82,7 @@ module pi_filter #(
     logic [8:0]    wcnt;       // decisions in the current window
     logic signed [9:0] net;    // sum of s over the window
     logic [8:0]    chg;        // sign changes in the window
+    logic signed [SW+9:0] pacc;   // sum of the proportional steps s * kp_step over the window
 
     // gain steps: (4 + m) << (e - 1) worked in SW + 3 bits, then >> 2 (at most 7 * 2^(IW-3))
     function automatic logic signed [SW-1:0] step_of(input logic [6:0] g);
@@ -115,13 +117,28 @@ module pi_filter #(
     logic [8:0]        chg_next;
     logic [9:0]        net_abs;
     logic              win_end, settled;
-    assign wlen        = 9'((2 << shift_win) - 1);
+    logic [3:0]        wexp;
+    assign wexp        = ({1'b0, shift_win} + {2'b00, gear} > 4'd7) ? 4'd7 : {1'b0, shift_win} + {2'b00, gear};
+    assign wlen        = 9'((2 << wexp) - 1);
     assign sign_change = have_prev && (early != prev_early);
     assign net_next    = net + (early ? 10'sd1 : -10'sd1);
     assign chg_next    = chg + {8'd0, sign_change};
     assign net_abs     = net_next[9] ? 10'(-net_next) : 10'(net_next);
     assign win_end     = (wcnt == wlen);
     assign settled     = (net_abs <= {6'd0, shift_net}) && (chg_next >= {5'd0, shift_chg});
+
+    // bumpless gear shift: at a shift the integrator takes the proportional path's mean over the
+    // window, pacc / W, so the mean code (the frequency) does not step when the proportional
+    // step shrinks: the residual that the faster gear's proportional path was holding moves into
+    // the integrator (an arithmetic shift: floor of the mean, in 2^-F code)
+    logic signed [SW+9:0] pacc_next, transfer;
+    logic signed [SW+1:0] integ_shift_raw;
+    logic [IW-1:0]        integ_shift;
+    assign pacc_next       = pacc + (early ? SW'(kp_step) : -SW'(kp_step));
+    assign transfer        = pacc_next >>> (wexp + 4'd1);
+    assign integ_shift_raw = $signed({4'b0000, integ_next}) + transfer[SW+1:0];
+    assign integ_shift     = (integ_shift_raw > $signed({4'b0000, IMAX})) ? IMAX :
+                             (integ_shift_raw < 0) ? '0 : integ_shift_raw[IW-1:0];
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -134,6 +151,7 @@ module pi_filter #(
             wcnt       <= '0;
             net        <= '0;
             chg        <= '0;
+            pacc       <= '0;
             rail_lo    <= 1'b1;
             rail_hi    <= 1'b0;
         end else if (load) begin
@@ -146,6 +164,7 @@ module pi_filter #(
             wcnt       <= '0;
             net        <= '0;
             chg        <= '0;
+            pacc       <= '0;
             rail_lo    <= (load_code == '0);
             rail_hi    <= (load_code == {DAC_BITS{1'b1}});
         end else if (gear_rst) begin
@@ -154,6 +173,7 @@ module pi_filter #(
             wcnt       <= '0;
             net        <= '0;
             chg        <= '0;
+            pacc       <= '0;
         end else if (en) begin
             integ      <= integ_next;
             ds_err     <= ds_sum[F-1:0];
@@ -167,15 +187,23 @@ module pi_filter #(
                 wcnt <= '0;
                 net  <= '0;
                 chg  <= '0;
+                pacc <= '0;
             end else if (win_end) begin
-                if (settled && gear != 2'd3) gear <= gear + 2'd1;
+                if (settled && gear != 2'd3) begin
+                    gear    <= gear + 2'd1;
+                    integ   <= integ_shift;
+                    rail_lo <= (integ_shift == '0);
+                    rail_hi <= (integ_shift == IMAX);
+                end
                 wcnt <= '0;
                 net  <= '0;
                 chg  <= '0;
+                pacc <= '0;
             end else begin
                 wcnt <= wcnt + 9'd1;
                 net  <= net_next;
                 chg  <= chg_next;
+                pacc <= pacc_next;
             end
         end
     end

@@ -23,14 +23,16 @@
 //                    ((4 + m) << (e - 1)) >> 2 units of 2^-16 DAC code, (1 + m/4) * 2^(e-17)
 //                    codes (e = 17, m = 0 is one code). Defaults, in DAC codes a decision
 //                    (written as e.m),
-//                      gear 0: kp 4     (19), ki 1/4    (15)
-//                      gear 1: kp 1     (17), ki 1/32   (12)
-//                      gear 2: kp 1/4   (15), ki 1/256  (9)
-//                      gear 3: kp 1/16  (13), ki 1/4096 (5)
-//   0x07 SHIFT       [2:0]  window: W = 2^(1+field) decisions (3: 16)
+//                      gear 0: kp 4     (19.0), ki 1/4    (15.0)
+//                      gear 1: kp 1     (17.0), ki 1/32   (12.0)
+//                      gear 2: kp 1/4   (15.0), ki 1/256  (9.0)
+//                      gear 3: kp 5/64  (13.1), ki 3/8192 (5.2)
+//                    (the design and its checks: docs/notes/logic-gains.md)
+//   0x07 SHIFT       [2:0]  window of gear 0: W = 2^(1+field) decisions (2: 8), doubled for
+//                           each gear after it (16, 32), at most 256
 //                    [7:4]  net: the largest |sum of +-1 decisions| over a window that lets the
 //                           gear shift (2)
-//                    [11:8] chg: the fewest sign changes of early in that window (3)
+//                    [11:8] chg: the fewest sign changes of early in that window (2)
 //   0x08 CAL         [2:0]  band-search window: 16 << field reference cycles (2: 64)
 //                    [6:4]  code-search window: 16 << field (4: 256)
 //                    [10:8] lock-detector window: 16 << field (4: 256)
@@ -91,10 +93,10 @@ module regs #(
     localparam logic [13:0] D_GAIN0 = {5'd15, 2'd0, 5'd19, 2'd0};   // {ki e, ki m, kp e, kp m}
     localparam logic [13:0] D_GAIN1 = {5'd12, 2'd0, 5'd17, 2'd0};
     localparam logic [13:0] D_GAIN2 = {5'd9,  2'd0, 5'd15, 2'd0};
-    localparam logic [13:0] D_GAIN3 = {5'd5,  2'd0, 5'd13, 2'd0};
-    localparam logic [11:0] D_SHIFT = {4'd3, 4'd2, 1'b0, 3'd3};
+    localparam logic [13:0] D_GAIN3 = {5'd5,  2'd2, 5'd13, 2'd1};
+    localparam logic [11:0] D_SHIFT = {4'd2, 4'd2, 1'b0, 3'd2};
     localparam logic [10:0] D_CAL   = {3'd4, 1'b0, 3'd4, 1'b0, 3'd2};
-    localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd48};
+    localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd192};
     localparam logic [4:0]  D_DCC   = {1'b0, 1'b0, 3'd3};
 
     logic [4:0]          ctrl_q;     // {gear_force, gear_force_en, skip_trim, mode_preset}

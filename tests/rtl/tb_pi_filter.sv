@@ -7,9 +7,9 @@
 //   C  saturation at 255 (no wrap, the integrator frozen at 255 << 16; one late decision moves
 //      the code down by exactly kp + ki); rail_hi
 //   D  saturation at 0 (frozen at 0); rail_lo
-//   E  gear shift: windows of 16 decisions; alternating decisions (net 0, 15 or 16 sign changes)
-//      shift one gear a window up to 3; a run of equal decisions (net 16) never shifts; a
-//      window with net 2 and only 2 sign changes does not shift; gear_rst and load return to 0;
+//   E  gear shift: windows of 8, 16 and 32 decisions in gears 0, 1, 2; alternating decisions
+//      shift one gear a window up to 3; a run of equal decisions never shifts; a window with
+//      net 2 and only 2 sign changes does not shift; gear_rst and load return to 0;
 //      gear_force holds the gear
 //   F  delta-sigma: the mean of code over 256 edges equals the mean of the integrator within
 //      1/256 code (kp 14.2 = 3/16 code, ki 11.1 = 5/256: quarter-octave mantissas); en = 0 holds
@@ -74,7 +74,7 @@ module tb_pi_filter;
         m_prev = e; m_have = 1;
         if (gear_force_en) begin
             m_gear = gear_force; m_w = 0; m_net = 0; m_chg = 0;
-        end else if (m_w == (2 << shift_win) - 1) begin
+        end else if (m_w == (2 << (((shift_win + m_gear) > 7) ? 7 : (shift_win + m_gear))) - 1) begin
             if ((nn <= shift_net && -nn <= shift_net) && cc >= shift_chg && m_gear != 3)
                 m_gear = m_gear + 1;
             m_w = 0; m_net = 0; m_chg = 0;
@@ -173,27 +173,29 @@ module tb_pi_filter;
         step(1'b1);   // integ 1, y 5
         if (code !== 8'd5) fail($sformatf("D: code %0d after one early decision, expected 5", code));
 
-        // E: gear shift, windows of 16
+        // E: gear shift, windows of 8, 16, 32 in gears 0, 1, 2 (shift_win = 2)
         gains_all(52, 20);
-        shift_win = 3'd3; shift_net = 4'd2; shift_chg = 4'd3;
+        shift_win = 3'd2; shift_net = 4'd2; shift_chg = 4'd3;
         preset(128);
-        for (k = 0; k < 16; k = k + 1) step(1'b1);          // a run: net 16, no shift
+        for (k = 0; k < 8; k = k + 1) step(1'b1);           // a run: net 8, no shift
         if (gear !== 2'd0) fail("E: a run of equal decisions shifted the gear");
-        for (k = 0; k < 15; k = k + 1) step(k[0]);
+        for (k = 0; k < 7; k = k + 1) step(k[0]);
         if (gear !== 2'd0) fail("E: shifted before the window's last decision");
-        step(1'b1);                                          // 16th: alternating window
+        step(1'b1);                                          // 8th: alternating window
         if (gear !== 2'd1) fail("E: an alternating window did not shift the gear");
-        for (k = 0; k < 16; k = k + 1) step(k[0]);
+        for (k = 0; k < 15; k = k + 1) step(k[0]);
+        if (gear !== 2'd1) fail("E: gear 1 shifted before its 16th decision");
+        step(1'b1);
         if (gear !== 2'd2) fail("E: second shift missing");
-        // net 2 with 2 sign changes: 9 ones, 7 zeros as 1..1 0..0 1: changes 2
-        for (k = 0; k < 16; k = k + 1) begin
-            e = (k < 8) ? 1 : ((k < 15) ? 0 : 1);
+        // net 2 with 2 sign changes over gear 2's 32: 16 ones, 15 zeros, 1 one
+        for (k = 0; k < 32; k = k + 1) begin
+            e = (k < 16) ? 1 : ((k < 31) ? 0 : 1);
             step(e[0]);
         end
         if (gear !== 2'd2) fail("E: a window with 2 sign changes shifted the gear");
-        for (k = 0; k < 16; k = k + 1) step(k[0]);
-        if (gear !== 2'd3) fail("E: third shift missing");
         for (k = 0; k < 32; k = k + 1) step(k[0]);
+        if (gear !== 2'd3) fail("E: third shift missing");
+        for (k = 0; k < 64; k = k + 1) step(k[0]);
         if (gear !== 2'd3) fail("E: the gear went past 3");
         @(negedge clk); gear_rst = 1'b1; en = 1'b1; i0 = dut.integ;
         @(posedge clk); #1;

@@ -1,0 +1,220 @@
+"""The cases of bench logic: the logic's loops closed around the cycle model (egal.cycle), each with the outcome
+expected of it written here, before it runs.
+
+A case is a plant (egal.cycle.Plant on a corner's tuning), a start (cold, or preset band and code with a phase
+step), events (egal.cycle.run's), a number of reference cycles, and expect(rec) -> list of the expectations that
+failed (empty: the case passed). rec holds the per-edge record of the run (numpy arrays: err_s, band, dac, trim,
+gear, lock, lol, cal_fail, dcc_done, state) and the plant. On top of its expectations every case is compared edge
+by edge with egal.ctrl (any difference fails it).
+
+The tunings: egal.cycle.review_tuning until measured tables of each corner exist (tests/cases/tuning_*.csv).
+Noise: a seeded random walk of 0.5 ps rms a reference cycle on the ring and 0.285 ps rms of white jitter on the
+reference (the specification's -150 dBc/Hz floor at 312.5 MHz over the Nyquist band), so the cases run with the
+kind of noise the loop will see.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from egal import ctrl, cycle, design
+
+T = design.T_REF
+OSC_J, REF_J = 0.5e-12, 0.285e-12
+TUNING = {c: cycle.review_tuning(c) for c in ("typical", "slow", "fast")}
+
+
+@dataclass
+class Case:
+    name: str
+    plant: cycle.Plant
+    n_cycles: int
+    mode: str = "cold"
+    preset_band: int = None
+    preset_code: int = None
+    step_s: float = None
+    events: tuple = ()
+    expect: object = None           # function(rec) -> list of failed expectations
+    expects_cal_fail: bool = False
+    seed: int = 1
+    about: str = ""
+    regs: dict = field(default=None)
+
+
+def plant(corner, **kw):
+    return cycle.Plant(TUNING[corner], osc_jitter_s=kw.pop("osc", OSC_J), ref_jitter_s=REF_J, **kw)
+
+
+# ------------------------------------------------------------------------------------------------ checks
+def held(rec, n=64, pp_max=20e-12):
+    e = rec["err_s"][-n:]
+    pp = float(e.max() - e.min())
+    return [] if pp <= pp_max else [f"phase not held: {pp * 1e12:.1f} ps peak to peak over the last {n} cycles"]
+
+
+def ends_locked(rec, n=64):
+    bad = []
+    if not np.all(rec["lock"][-n:] == 1):
+        bad.append(f"lock is not 1 through the last {n} cycles")
+    if rec["lol"][-1] != 0:
+        bad.append("lol is 1 at the end")
+    if np.any(rec["cal_fail"] == 1):
+        bad.append("cal_fail was raised")
+    return bad
+
+
+def in_tracking(rec, n=64):
+    return [] if np.all(rec["gear"][-n:] == 3) else [f"not in the tracking gear through the last {n} cycles"]
+
+
+def expected_band(tuning, scale=1.0):
+    """The band the search must end in: the slowest band fast enough at the mid code (bands are monotonic)."""
+    mid = 1 << (design.DAC_BITS - 1)
+    fast = [b for b in tuning.bands() if scale * tuning.freq(b, mid) >= design.F_TARGET]
+    return max(fast) if fast else 0
+
+
+def cold_expect(corner):
+    def expect(rec):
+        bad = ends_locked(rec, 256) + held(rec) + in_tracking(rec)
+        tu = TUNING[corner]
+        b_exp = expected_band(tu)
+        # within one band of the exact answer: the count resolves 1/64 near a band's edge
+        if abs(int(rec["band"][-1]) - b_exp) > 1:
+            bad.append(f"band {rec['band'][-1]}, expected {b_exp} (+-1)")
+        c5 = tu.code_for(int(rec["band"][-1]), design.F_TARGET)
+        mean_code = rec["dac"][-256:].mean()
+        if abs(mean_code - c5) > 1.0:
+            bad.append(f"mean code {mean_code:.2f} over the last 256 cycles, 5 GHz code {c5:.2f}")
+        t_lock = rec["lock_time_s"]
+        if not t_lock <= 20e-6:
+            bad.append(f"lock at {t_lock * 1e6:.2f} us, the specification's limit is 20 us")
+        if rec["dcc_done"][-1] != 1:
+            bad.append("the duty trim did not end")
+        return bad
+    return expect
+
+
+def preset_expect(rec):
+    return held(rec) + in_tracking(rec)
+
+
+def ref_stop_expect(k_stop):
+    def expect(rec):
+        bad = []
+        idx = rec["k"]
+        before = rec["lock"][idx < k_stop]
+        if not before.size or before[-1] != 1:
+            bad.append("not locked before the reference stopped")
+        after = idx >= k_stop
+        if not np.any(rec["lol"][after] == 1):
+            bad.append("no loss of lock after the reference stopped")
+        return bad + ends_locked(rec) + held(rec)
+    return expect
+
+
+def cal_fail_expect(rec):
+    bad = []
+    if rec["cal_fail"][-1] != 1:
+        bad.append("cal_fail is not 1 at the end")
+    if rec["state"][-1] != ctrl.S_FAIL:
+        bad.append(f"sequencer state {rec['state'][-1]}, expected FAIL ({ctrl.S_FAIL})")
+    if np.any(rec["lock"] == 1):
+        bad.append("lock asserted although calibration cannot succeed")
+    return bad
+
+
+def duty_trim_answer(p):
+    """The trim the binary search must end at: the largest code whose duty is still above the detector's
+    threshold 50% + duty_offset (duty falls by trim_step a code), or 0 when none is."""
+    above = [t for t in range(1 << design.TRIM_BITS) if p.duty(t) > 0.5 + p.duty_offset]
+    return max(above) if above else 0
+
+
+def duty_expect(rec):
+    bad = ends_locked(rec)
+    p = rec["plant"]
+    if rec["dcc_done"][-1] != 1:
+        bad.append("dcc_done is not 1 at the end")
+    want = duty_trim_answer(p)
+    got = int(rec["trim"][-1])
+    if got != want:
+        bad.append(f"trim {got}, expected {want} (duty {p.duty(got) * 100:.2f}%)")
+    d = p.duty(got)
+    if abs(d - 0.5) > 0.02:
+        bad.append(f"duty {d * 100:.2f}% after the trim: outside the specification's 50 +- 2%")
+    return bad
+
+
+def gains_expect(k_write):
+    def expect(rec):
+        bad = held(rec) + in_tracking(rec)
+        idx = rec["k"]
+        before = rec["dac"][(idx < k_write) & (idx >= k_write - 200)]
+        after = rec["dac"][-200:]
+        # the tracking proportional step went from 5/64 to 1/2 code: the code must swing wider
+        if not np.ptp(after) > np.ptp(before):
+            bad.append(f"the code's swing did not grow after the gain write ({np.ptp(before)} -> {np.ptp(after)})")
+        return bad
+    return expect
+
+
+def reset_expect(k_rst, n_rst):
+    def expect(rec):
+        idx = rec["k"]
+        bad = []
+        during = (idx >= k_rst) & (idx < k_rst + n_rst)
+        if not (np.all(rec["band"][during] == 8) and np.all(rec["dac"][during] == 1 << (design.DAC_BITS - 1))):
+            bad.append("outputs were not the register defaults during the reset")
+        if not np.all(rec["lock"][during] == 0):
+            bad.append("lock not cleared by the reset")
+        return bad + held(rec) + in_tracking(rec)
+    return expect
+
+
+# ------------------------------------------------------------------------------------------------ the cases
+def cases():
+    out = []
+    for corner in ("typical", "slow", "fast"):
+        out.append(Case(f"cold_{corner}", plant(corner), 4300, expect=cold_expect(corner), seed=11,
+                        about=f"cold start on the {corner} tuning: band and code search, gears, lock, trim"))
+    b, c5 = cycle.preset_for(TUNING["typical"])
+    c0 = int(round(c5))
+    for sgn, nm in ((1, "plus"), (-1, "minus")):
+        out.append(Case(f"freq_offset_{nm}", plant("typical"), 500, mode="preset", preset_band=b,
+                        preset_code=c0 + sgn * 10, step_s=0.0, expect=preset_expect, seed=12,
+                        about=f"preset {sgn * 10:+d} codes ({sgn * 1.5:+.1f}% in frequency) from the 5 GHz code"))
+    for sgn, nm in ((1, "plus"), (-1, "minus")):
+        out.append(Case(f"phase_step_{nm}", plant("typical"), 400, mode="preset", preset_band=b, preset_code=c0,
+                        step_s=sgn * 800e-12, expect=preset_expect, seed=13,
+                        about=f"phase step of {sgn * 800:+d} ps at the 5 GHz code"))
+    k_stop = 1400
+    out.append(Case("ref_stop", plant("typical"), 2700, mode="preset", preset_band=b, preset_code=c0, step_s=100e-12,
+                    events=(("ref_stop", k_stop, 60),), expect=ref_stop_expect(k_stop), seed=14,
+                    regs={"CTRL": 2},
+                    about="the reference stops for 60 periods while locked and restarts: loss of lock, relock"))
+    out.append(Case("cal_fail_slow", plant("typical", freq_scale=0.45), 2700, expect=cal_fail_expect,
+                    expects_cal_fail=True, seed=15,
+                    about="every band too slow (frequencies x 0.45: the fastest band tops out at 4.1 GHz)"))
+    out.append(Case("cal_fail_fast", plant("typical", freq_scale=2.4), 2700, expect=cal_fail_expect,
+                    expects_cal_fail=True, seed=16,
+                    about="every band too fast (frequencies x 2.4: the slowest band starts at 5.4 GHz)"))
+    for d0, nm in ((0.44, "low"), (0.56, "high")):
+        out.append(Case(f"duty_{nm}", plant("typical", duty0=d0, duty_offset=0.003), 1700, mode="preset",
+                        preset_band=b, preset_code=c0, step_s=50e-12, expect=duty_expect, seed=17,
+                        about=f"duty {d0 * 100:.0f}% at the mid trim (detector offset +0.3%): the search ends at the "
+                              "largest code above the detector's threshold, within 50 +- 2%"))
+    k_w = 700
+    word = ctrl.gain_field(16) | ctrl.gain_field(5, 2) << 7            # kp 1/2 code, ki as the default
+    out.append(Case("gain_write", plant("typical"), 1100, mode="preset", preset_band=b, preset_code=c0,
+                    step_s=100e-12, events=(("write", k_w, 0x06, word),), expect=gains_expect(k_w), seed=18,
+                    regs={"CTRL": 2},
+                    about="a register write makes the tracking gear's proportional step 1/2 code in mid-run"))
+    k_r, n_r = 600, 6
+    prog = ((k_r + n_r + 2, 0x00, 3), (k_r + n_r + 3, 0x01, b), (k_r + n_r + 4, 0x02, c0))
+    out.append(Case("reset_mid_run", plant("typical"), 1200, mode="preset", preset_band=b, preset_code=c0,
+                    step_s=-100e-12,
+                    events=(("reset", k_r, n_r),) + tuple(("write", k, a, d) for k, a, d in prog),
+                    expect=reset_expect(k_r, n_r), seed=19, regs={"CTRL": 2},
+                    about="rst_n low for 6 edges in mid-run, then the presets written again: defaults in reset, relock"))
+    return out

@@ -1,0 +1,147 @@
+"""Tests of egal/cycle.py, the phase-domain cycle model, against closed forms.
+
+The tunings here are written out: a linear stand-in (f = (8 GHz + 8 MHz * code) / (1 + 0.1 * band)) whose numbers
+give the closed forms, and egal.cycle.review_tuning, which is built from the figures of the project's dco bench
+table in the README and the comment of blocks/dco.sp until the measured tables of each corner
+(tests/cases/tuning_<corner>_<temp>c.csv) exist.
+"""
+import numpy as np
+import pytest
+
+from egal import ctrl, cycle, design
+from egal.tuning import Tuning
+
+T, N = design.T_REF, design.N_DIV
+
+
+def linear_tuning(f0=8e9, df=8e6, a=0.1):
+    pts = [(b, c, (f0 + df * c) / (1 + a * b)) for b in range(16) for c in (0, 255)]
+    return Tuning(pts)
+
+
+LIN = linear_tuning()
+OPEN = {"CTRL": 0b11110, "GAIN0": 0, "GAIN1": 0, "GAIN2": 0, "GAIN3": 0}   # gear 3 forced, no gains, no trim
+
+
+def test_frequency_offset_is_a_phase_ramp():
+    """Loop open (no gains): at a constant code the error grows by N/f - T a cycle, exactly."""
+    p = cycle.Plant(LIN)
+    band, code = 8, 122
+    tr = cycle.run(p, n_cycles=60, seed=1, mode="preset", preset_band=band, preset_code=code, step_s=-200e-12,
+                   regs=OPEN)
+    s = tr.start_index
+    f = LIN.freq(band, code)
+    slope = np.diff(tr.err_s[s + 2:s + 40])
+    assert np.allclose(slope, N / f - T, rtol=1e-6, atol=1e-16)
+    # the sign: a slow oscillator (f below 5 GHz) makes the feedback lag more and more
+    assert f < design.F_TARGET and slope.mean() > 0
+    # the other side
+    tr2 = cycle.run(p, n_cycles=60, seed=1, mode="preset", preset_band=band, preset_code=128, step_s=200e-12,
+                    regs=OPEN)
+    assert np.allclose(np.diff(tr2.err_s[tr2.start_index + 2:tr2.start_index + 40]), N / LIN.freq(band, 128) - T,
+                       rtol=1e-6, atol=1e-16)
+
+
+def test_fb_count_against_a_known_frequency():
+    """Every band too slow: the logic holds band 0 at its top code in FAIL; the fb edges counted over 1000
+    reference cycles are f / N * 1000 T within one."""
+    p = cycle.Plant(LIN, freq_scale=0.45)
+    tr = cycle.run(p, n_cycles=3400, seed=1, mode="cold")
+    assert tr.cal_fail[-1] == 1 and tr.state[-1] == ctrl.S_FAIL
+    b, c = int(tr.band[-1]), int(tr.code[-1])
+    assert (b, c) == (0, 255)
+    got = tr.n_fb[-1] - tr.n_fb[-1001]
+    want = 0.45 * LIN.freq(b, c) / N * 1000 * T
+    assert abs(got - want) <= 1.0
+
+
+def test_band_search_finds_band_and_code():
+    """f = (8 GHz + 8 MHz c) / (1 + 0.1 b): at the mid code 128 the slowest band fast enough for 5 GHz is band 8
+    (9.024 / 1.8 = 5.013 GHz; band 9 gives 4.75); in band 8, 5 GHz is code 125.0, resolved by the 256-cycle count
+    to 1/256 (4.4 codes of 4.44 MHz)."""
+    p = cycle.Plant(LIN)
+    tr = cycle.run(p, n_cycles=2500, seed=1, mode="cold")
+    k = np.nonzero(tr.state == ctrl.S_ACQ)[0][0]
+    assert tr.band[k] == 8
+    assert abs(tr.code[k] - 125.0) <= 5
+
+
+def test_open_loop_dither_mean_equals_the_integrator():
+    """Tracking gear forced, kp = 0, ki = 5/16 code, decisions alternating: the integrator alternates between
+    c + 5/16 and c; the mean code over 256 edges equals the integrator's mean within 1/256 code."""
+    c = ctrl.Ctrl()
+    c.edge(rst_n=0)
+    c.edge()
+    c.edge()
+    for a, d in ((0x00, 0b11111), (0x01, 4), (0x02, 100), (0x06, ctrl.gain_field(15, 1) << 7)):
+        c.edge(we=1, addr=a, wdata=d)
+    for _ in range(8):
+        c.edge()
+    assert c.state == ctrl.S_TRACK or c.state == ctrl.S_ACQ
+    codes, integ = [], []
+    for k in range(256):
+        c.edge(early=k % 2 == 0)
+        codes.append(c.dac)
+        integ.append(c.integ / 65536)
+    assert abs(np.mean(codes) - np.mean(integ)) <= 1 / 256
+    assert abs(np.mean(integ) - (100 + 5 / 32)) < 1e-9
+    assert len(set(codes)) == 2                                  # it dithers
+
+
+def test_limit_cycle_period_and_amplitude():
+    """Noiseless, the code exactly at 5 GHz, proportional only (kp = 2 codes in a forced gear), one cycle of
+    detector latency, the DAC taking effect at the edge: e[k+1] = e[k] - x s[k-1] with x the phase a cycle of
+    kp codes. The limit cycle has period 2 (2 L + 1) = 6 and peak-to-peak (2 L + 1) x = 3 x."""
+    c0 = 125                                         # band 8: f(125) = 9.0 / 1.8 GHz = 5 GHz exactly
+    assert LIN.freq(8, c0) == pytest.approx(design.F_TARGET, rel=1e-12)
+    p = cycle.Plant(LIN, dac_settle_s=0.0)
+    regs = {"CTRL": 0b00110, "GAIN0": ctrl.gain_field(18)}      # gear 0 forced: kp 2 codes, ki 0
+    tr = cycle.run(p, n_cycles=300, seed=1, mode="preset", preset_band=8, preset_code=c0, step_s=30e-12, regs=regs)
+    e = tr.err_s[-120:]
+    x = N / LIN.freq(8, c0 - 2) - T                  # phase a cycle with the code 2 below (the larger side)
+    x2 = T - N / LIN.freq(8, c0 + 2)
+    assert np.ptp(e) == pytest.approx(1.5 * (x + x2), rel=0.02)
+    s = np.sign(e)
+    changes = np.nonzero(np.diff(s) != 0)[0]
+    period = 2 * np.mean(np.diff(changes))
+    assert period == pytest.approx(6.0, abs=0.05)
+
+
+def test_review_tuning_figures():
+    """The stand-in passes through the README's corner figures and puts 5 GHz near the review's codes."""
+    for corner, (hi, lo) in {"typical": (9.209e9, 2.262e9), "slow": (7.345e9, 1.587e9),
+                             "fast": (11.474e9, 3.258e9)}.items():
+        tu = cycle.review_tuning(corner)
+        assert tu.freq(0, 255) == pytest.approx(hi, rel=1e-9)
+        assert tu.freq(15, 0) == pytest.approx(lo, rel=1e-9)
+        b, c5 = cycle.preset_for(tu)
+        assert 6.3e6 < tu.gain(b, c5) < 8.0e6                   # the review's 6.8 .. 7.5 MHz a code
+    with pytest.raises(ValueError):
+        cycle.review_tuning("nokit")
+
+
+def test_bad_inputs_raise():
+    with pytest.raises(ValueError):
+        cycle.Plant(None)
+    with pytest.raises(ValueError):
+        cycle.Plant(LIN, latency=0)
+    with pytest.raises(ValueError):
+        cycle.Plant(LIN, osc_jitter_s=-1e-12)
+    p = cycle.Plant(LIN)
+    with pytest.raises(ValueError):
+        cycle.run(p, n_cycles=10, seed=None)
+    with pytest.raises(ValueError):
+        cycle.run(p, n_cycles=10, seed=1, mode="warm")
+    with pytest.raises(ValueError):
+        cycle.run(p, n_cycles=10, seed=1, mode="preset")
+    with pytest.raises(ValueError):
+        cycle.run(p, n_cycles=10, seed=1, events=(("stop", 3, 4),))
+    with pytest.raises(ValueError):
+        cycle.run(p, n_cycles=10, seed=1, regs={"GAIN7": 0})
+
+
+def test_settle_cycles_closed_form():
+    e = np.r_[np.linspace(150, 0, 11), np.zeros(80)] * 1e-12       # 45 ps at index 7, 30 ps (20%) at 8
+    assert cycle.settle_cycles(e, 0, 150e-12) == 8
+    assert cycle.settle_cycles(e, 0, 0.0) == -1
+    assert cycle.settle_cycles(e[:50], 0, 150e-12) == -1              # too short for the final mean
