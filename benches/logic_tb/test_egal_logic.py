@@ -136,7 +136,10 @@ async def run_case(dut, case):
     if lk.size and lk[-1] == 1:
         off = np.nonzero(lk == 0)[0]
         r["lock_time_s"] = float(r["k"][off[-1] + 1] * cycle.T_REF) if off.size else 0.0
-    failed = list(case.expect(r))
+    try:
+        failed = list(case.expect(r))
+    except Exception as exc:             # an outcome the check cannot even read is a failed case
+        failed = [f"the case's check could not read the outcome: {type(exc).__name__}: {exc}"]
     if mismatches:
         failed.append(f"{mismatches} edges differ from egal.ctrl (first: {first_mismatch})")
     if x_seen:
