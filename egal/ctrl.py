@@ -54,7 +54,7 @@ DEFAULTS = {
     "CTRL": 0x0000,
     "PRESET_BAND": 8,
     "PRESET_CODE": 1 << (design.DAC_BITS - 1),
-    "GAIN0": _gain(gain_field(19), gain_field(15)),      # kp 4 codes, ki 1/4
+    "GAIN0": _gain(gain_field(18, 3), gain_field(14, 2)),  # kp 7/2 codes, ki 3/16
     "GAIN1": _gain(gain_field(17), gain_field(12)),      # kp 1, ki 1/32
     "GAIN2": _gain(gain_field(15), gain_field(9)),       # kp 1/4, ki 1/256
     "GAIN3": _gain(gain_field(13, 1), gain_field(5, 2)), # kp 5/64, ki 3/8192 (the tracking gear)

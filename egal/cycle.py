@@ -6,8 +6,9 @@ phase is counted in feedback cycles (one fb cycle = N_DIV oscillator cycles):
     phi(t) grows at the rate f(band, code) / N_DIV,         f from the measured tuning (egal.tuning.Tuning)
 
 and a fb rising edge falls where phi crosses a whole number. The logic's outputs after reference edge k take
-effect dac_settle_s after that edge (the DAC and the ring follow within that time), so within the interval
-from t_ref[k] to t_ref[k+1] the rate is the old code's until t_ref[k] + dac_settle_s and the new code's after.
+effect dac_settle seconds after that edge (the DAC and the ring follow within that time), so within the
+interval from t_ref[k] to t_ref[k+1] the rate is the old code's until t_ref[k] + dac_settle and the new code's
+after.
 The ring's random-walk phase noise adds to phi a Gaussian step of rms osc_jitter_s * f / N_DIV over each
 reference interval (osc_jitter_s: the rms of the free ring's accumulated timing error over one reference period),
 spread evenly over the interval. The reference's edges are t_ref[k] = k T + ref_jitter_s * N(0, 1) (white)
@@ -103,7 +104,7 @@ class Plant:
     latency: int = 1
     ref_jitter_s: float = 0.0
     osc_jitter_s: float = 0.0
-    dac_settle_s: float = 0.3e-9
+    dac_settle: float = 0.3e-9       # seconds from a reference edge to the new code taking effect
     freq_scale: float = 1.0          # multiplies every frequency of the tuning (a shifted stand-in)
     ref_pm_s: float = 0.0
     ref_pm_hz: float = 0.0
@@ -116,12 +117,12 @@ class Plant:
             raise ValueError("Plant: tuning must be an egal.tuning.Tuning")
         if not isinstance(self.latency, int) or self.latency < 1:
             raise ValueError(f"Plant: latency must be a whole number of cycles >= 1, not {self.latency!r}")
-        for name in ("ref_jitter_s", "osc_jitter_s", "dac_settle_s", "ref_pm_s", "trim_step"):
+        for name in ("ref_jitter_s", "osc_jitter_s", "dac_settle", "ref_pm_s", "trim_step"):
             v = getattr(self, name)
             if not np.isfinite(v) or v < 0:
                 raise ValueError(f"Plant: {name} must be finite and >= 0, not {v!r}")
-        if not 0 <= self.dac_settle_s < T_REF:
-            raise ValueError("Plant: dac_settle_s must lie within one reference period")
+        if not 0 <= self.dac_settle < T_REF:
+            raise ValueError("Plant: dac_settle must lie within one reference period")
         if not np.isfinite(self.freq_scale) or self.freq_scale <= 0:
             raise ValueError("Plant: freq_scale must be > 0")
 
@@ -206,7 +207,7 @@ class Loop:
         fb = []
         if self.t_prev is not None:
             dt = t - self.t_prev
-            ts = self.t_prev + min(p.dac_settle_s, dt)
+            ts = self.t_prev + min(p.dac_settle, dt)
             noise_rate = self.osc_noise[k] * self.rate_new / dt     # timing noise as phase, spread evenly
             for a, b, r in ((self.t_prev, ts, self.rate_old + noise_rate), (ts, t, self.rate_new + noise_rate)):
                 if b <= a:
@@ -363,15 +364,17 @@ def settle_cycles(err, start, step_s, frac=0.2, tail=64):
 # ----------------------------------------------------------------------------------------------- sweep
 def sweep(plant, *, steps_s=(20e-12, 50e-12, 100e-12, 150e-12, 200e-12, 400e-12, 800e-12, 1.59e-9),
           code_offsets=tuple(range(-10, 11, 2)), fractions=(0.0, 0.25, 0.5, 0.75), n_cycles=200, seed=1,
-          hold=64, pp_max_s=20e-12, regs=None):
+          hold=64, pp_max_s=20e-12, regs=None, settles=None):
     """The handover sweep: preset mode from the band nearest 5 GHz, codes offset from the 5 GHz code by
     code_offsets, the 5 GHz code's fraction set to each of fractions (by a small freq_scale), and phase steps of
     both signs. A case is locked when the last `hold` cycles hold err within pp_max_s peak to peak and no
-    fb cycle was slipped in them. Returns (locked, run, misses, settles): misses lists (step_s, offset,
-    fraction, cause); settles the settle_cycles of each locked case."""
+    fb cycle was slipped in them. Returns (locked, run, misses): misses lists (step_s, offset, fraction,
+    cause). A list passed as settles gets the settle_cycles of each locked case."""
     band, c5 = preset_for(plant.tuning)
     locked = ran = 0
-    misses, settles = [], []
+    misses = []
+    if settles is None:
+        settles = []
     for frac in fractions:
         # scale the frequencies so that the 5 GHz code of this band has the wanted fraction
         target = np.floor(c5) + frac
@@ -394,7 +397,7 @@ def sweep(plant, *, steps_s=(20e-12, 50e-12, 100e-12, 150e-12, 200e-12, 400e-12,
                         cause = (f"held {pp * 1e12:.1f} ps pp over the last {hold} cycles"
                                  + (", cycle slips" if slips.any() else "") + f", gear {tr.gear[-1]}")
                         misses.append((sgn * st, off, frac, cause))
-    return locked, ran, misses, settles
+    return locked, ran, misses
 
 
 # ----------------------------------------------------------------------------------------------- jitter transfer
@@ -438,7 +441,8 @@ def _main(argv=None):
     a = ap.parse_args(argv)
     p = Plant(review_tuning(a.corner), osc_jitter_s=a.osc_ps * 1e-12, ref_jitter_s=0.285e-12)
     if a.what == "sweep":
-        locked, ran, misses, settles = sweep(p, n_cycles=a.cycles)
+        settles = []
+        locked, ran, misses = sweep(p, n_cycles=a.cycles, settles=settles)
         s = np.array(settles)
         print(f"{a.corner}: locked {locked} of {ran} (osc {a.osc_ps} ps, {a.cycles} cycles); settle cycles of the "
               f"locked: median {np.median(s):.0f}, 90th percentile {np.percentile(s, 90):.0f}, max {s.max()}")

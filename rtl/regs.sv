@@ -23,7 +23,7 @@
 //                    ((4 + m) << (e - 1)) >> 2 units of 2^-16 DAC code, (1 + m/4) * 2^(e-17)
 //                    codes (e = 17, m = 0 is one code). Defaults, in DAC codes a decision
 //                    (written as e.m),
-//                      gear 0: kp 4     (19.0), ki 1/4    (15.0)
+//                      gear 0: kp 7/2   (18.3), ki 3/16   (14.2)
 //                      gear 1: kp 1     (17.0), ki 1/32   (12.0)
 //                      gear 2: kp 1/4   (15.0), ki 1/256  (9.0)
 //                      gear 3: kp 5/64  (13.1), ki 3/8192 (5.2)
@@ -90,7 +90,7 @@ module regs #(
     localparam logic [15:0] D_CTRL  = 16'h0000;
     localparam logic [3:0]  D_BAND  = 4'd8;
     localparam logic [DAC_BITS-1:0] D_CODE = 1 << (DAC_BITS - 1);
-    localparam logic [13:0] D_GAIN0 = {5'd15, 2'd0, 5'd19, 2'd0};   // {ki e, ki m, kp e, kp m}
+    localparam logic [13:0] D_GAIN0 = {5'd14, 2'd2, 5'd18, 2'd3};   // {ki e, ki m, kp e, kp m}
     localparam logic [13:0] D_GAIN1 = {5'd12, 2'd0, 5'd17, 2'd0};
     localparam logic [13:0] D_GAIN2 = {5'd9,  2'd0, 5'd15, 2'd0};
     localparam logic [13:0] D_GAIN3 = {5'd5,  2'd2, 5'd13, 2'd1};

@@ -108,9 +108,9 @@ def test_tracking_gains_follow_the_registers():
 
 
 def test_first_decisions_by_hand():
-    """Preset 100, early = 1 with the gear 0 defaults (kp 4, ki 1/4): y = 104.25, 104.5, 104.75 with the
-    dither's carry 0, 0.25, 0.75 gives v = 104.25, 104.75, 105.5: codes 104, 104, 105; then one late
-    decision: integ 100.5, y 96.5, v 97.0: code 97."""
+    """Preset 100, early = 1 with the gear 0 defaults (kp 7/2, ki 3/16): y = 103.6875, 103.875, 104.0625 with
+    the dither's carry 0, 0.6875, 0.5625 gives v = 103.6875, 104.5625, 104.625: codes 103, 104, 104; then one
+    late decision: integ 100.375, y 96.875, v 97.5: code 97."""
     c = ctrl.Ctrl()
     c.edge(rst_n=0)
     c.edge()                                    # R1
@@ -123,7 +123,7 @@ def test_first_decisions_by_hand():
         c.edge()
     assert (c.state, c.dac) == (ctrl.S_ACQ, 100)
     codes = [c.edge(early=1)[-1] for _ in range(3)]
-    assert codes == [104, 104, 105]
+    assert codes == [103, 104, 104]
     assert c.edge(early=0)[-1] == 97
     assert c.read(0x11) == 97 and c.read(0x02) == 100 and (c.read(0x10) >> 10) & 7 == ctrl.S_ACQ
 

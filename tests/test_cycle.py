@@ -94,7 +94,7 @@ def test_limit_cycle_period_and_amplitude():
     kp codes. The limit cycle has period 2 (2 L + 1) = 6 and peak-to-peak (2 L + 1) x = 3 x."""
     c0 = 125                                         # band 8: f(125) = 9.0 / 1.8 GHz = 5 GHz exactly
     assert LIN.freq(8, c0) == pytest.approx(design.F_TARGET, rel=1e-12)
-    p = cycle.Plant(LIN, dac_settle_s=0.0)
+    p = cycle.Plant(LIN, dac_settle=0.0)
     regs = {"CTRL": 0b00110, "GAIN0": ctrl.gain_field(18)}      # gear 0 forced: kp 2 codes, ki 0
     tr = cycle.run(p, n_cycles=300, seed=1, mode="preset", preset_band=8, preset_code=c0, step_s=30e-12, regs=regs)
     e = tr.err_s[-120:]
@@ -145,3 +145,16 @@ def test_settle_cycles_closed_form():
     assert cycle.settle_cycles(e, 0, 150e-12) == 8
     assert cycle.settle_cycles(e, 0, 0.0) == -1
     assert cycle.settle_cycles(e[:50], 0, 150e-12) == -1              # too short for the final mean
+
+
+def test_sweep_counts_and_lists():
+    """Two noiseless cases at the 5 GHz code lock; a hold limit of 0 ps turns both into listed misses."""
+    p = cycle.Plant(cycle.review_tuning("typical"))
+    settles = []
+    locked, ran, misses = cycle.sweep(p, steps_s=(100e-12,), code_offsets=(0,), fractions=(0.0,), n_cycles=200,
+                                      settles=settles)
+    assert (locked, ran, misses) == (2, 2, []) and len(settles) == 2
+    locked, ran, misses = cycle.sweep(p, steps_s=(100e-12,), code_offsets=(0,), fractions=(0.0,), n_cycles=200,
+                                      pp_max_s=0.0)
+    assert (locked, ran) == (0, 2) and len(misses) == 2
+    assert {m[0] for m in misses} == {100e-12, -100e-12} and all("held" in m[3] for m in misses)

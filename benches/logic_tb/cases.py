@@ -148,13 +148,20 @@ def duty_expect(rec):
 
 def gains_expect(k_write):
     def expect(rec):
-        bad = held(rec) + in_tracking(rec)
         idx = rec["k"]
-        before = rec["dac"][(idx < k_write) & (idx >= k_write - 200)]
+        pre = {n: rec[n][(idx < k_write) & (idx >= k_write - 200)] for n in ("err_s", "dac", "gear", "lock")}
+        bad = held(pre, n=200) + in_tracking(pre, n=200)
         after = rec["dac"][-200:]
-        # the tracking proportional step went from 5/64 to 1/2 code: the code must swing wider
-        if not np.ptp(after) > np.ptp(before):
-            bad.append(f"the code's swing did not grow after the gain write ({np.ptp(before)} -> {np.ptp(after)})")
+        # the tracking proportional step went from 5/64 code to 2 codes: the code now swings by 2 kp = 4
+        if np.ptp(pre["dac"]) > 2:
+            bad.append(f"the code swung by {np.ptp(pre['dac'])} before the write (expected at most 2)")
+        if np.ptp(after) < 4:
+            bad.append(f"the code swings by {np.ptp(after)} after the write (expected 4 or more)")
+        bad += held(rec, n=200, pp_max=45e-12) + in_tracking(rec, n=200)
+        if pre["lock"][-1] != 1:
+            bad.append("not locked when the gains were written")
+        if not np.all(rec["lock"][idx >= k_write] == 1):
+            bad.append("lock dropped after the gain write")
         return bad
     return expect
 
@@ -204,12 +211,13 @@ def cases():
                         preset_band=b, preset_code=c0, step_s=50e-12, expect=duty_expect, seed=17,
                         about=f"duty {d0 * 100:.0f}% at the mid trim (detector offset +0.3%): the search ends at the "
                               "largest code above the detector's threshold, within 50 +- 2%"))
-    k_w = 700
-    word = ctrl.gain_field(16) | ctrl.gain_field(5, 2) << 7            # kp 1/2 code, ki as the default
-    out.append(Case("gain_write", plant("typical"), 1100, mode="preset", preset_band=b, preset_code=c0,
+    k_w = 1000
+    word = ctrl.gain_field(18) | ctrl.gain_field(5, 2) << 7            # kp 2 codes, ki as the default
+    out.append(Case("gain_write", plant("typical"), 1400, mode="preset", preset_band=b, preset_code=c0,
                     step_s=100e-12, events=(("write", k_w, 0x06, word),), expect=gains_expect(k_w), seed=18,
                     regs={"CTRL": 2},
-                    about="a register write makes the tracking gear's proportional step 1/2 code in mid-run"))
+                    about="a register write makes the tracking gear's proportional step 2 codes in mid-run: the "
+                          "code swings by 4, the phase by three steps (28 ps), lock holds"))
     k_r, n_r = 600, 6
     prog = ((k_r + n_r + 2, 0x00, 3), (k_r + n_r + 3, 0x01, b), (k_r + n_r + 4, 0x02, c0))
     out.append(Case("reset_mid_run", plant("typical"), 1200, mode="preset", preset_band=b, preset_code=c0,

@@ -123,8 +123,8 @@ module tb_egal_ctrl_reset;
         repeat (8) @(posedge clk);   // R6 .. R13
         #1;
         if (dac !== 8'd77 || gear !== 2'd0) fail("the filter did not start from the preset code");
-        @(posedge clk); #1;               // the first decision: early = 1, kp 4 + ki 1/4
-        if (dac !== 8'd81) fail($sformatf("dac %0d at the first decision, expected 81", dac));
+        @(posedge clk); #1;               // the first decision: early = 1, 77 + ki 3/16 + kp 7/2 = 80.69
+        if (dac !== 8'd80) fail($sformatf("dac %0d at the first decision, expected 80", dac));
         // 3. running
         for (k = 0; k < 120; k = k + 1) begin
             @(negedge clk) early = k[1];

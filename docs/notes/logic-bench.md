@@ -1,0 +1,63 @@
+# Logic: bench logic, its cases, its cost, and what failed while building it
+
+`python3 benches/logic.py` (the command bench "logic"): rtl/egal_ctrl.sv in Icarus 13 under cocotb 2.1,
+its loops closed around egal.cycle's plant, edge by edge. egal.cycle.Loop runs the ring to the next
+reference edge from the RTL's band, dac and trim, places the fb edges on the way, and gives the
+detector's decision (read by the logic one edge later) and duty_hi; the cocotb module drives clk_ref
+(rising at each reference edge), fb (a 700 ps pulse at each edge the model places, kept 2 ps or more
+from a clk_ref rising edge), early, duty_hi, rst_n and the register writes (at the falling edge before
+the rising edge they belong to), reads every output 1 ps after the rising edge, and steps egal.ctrl on
+the same inputs with the fb edges it placed. Every output bit and the register read data are compared
+at every edge. Then the reset test (tests/rtl/tb_egal_ctrl_reset.sv) runs in Icarus and gives
+x_outputs.
+
+## Cases (benches/logic_tb/cases.py: the expected outcome of each is written there)
+
+| case | start | expected |
+|---|---|---|
+| cold_typical, cold_slow, cold_fast | cold, each corner's tuning | band within one of the slowest band fast enough at the mid code; mean code within 1 of the 5 GHz code; lock by 20 us and held for the last 256 cycles; tracking gear; phase held within 20 ps pp; trim done |
+| freq_offset_plus / _minus | preset +-10 codes (+-1.5%) | tracking gear and held within 20 ps pp at the end (500 cycles) |
+| phase_step_plus / _minus | preset, +-800 ps | the same (400 cycles) |
+| ref_stop | preset, locked, no reference for 60 periods at cycle 1400 | locked before the stop, lol after it, locked again and held at the end |
+| cal_fail_slow / _fast | cold, frequencies x 0.45 / x 2.4 (every band too slow / too fast) | cal_fail = 1 and the sequencer in FAIL at the end; lock never asserted |
+| duty_low / _high | preset, duty 44% / 56% at the mid trim, detector offset +0.3% | dcc_done; the trim is the largest code whose duty is above the detector's threshold (closed form); duty within 50 +- 2% |
+| gain_write | preset; GAIN3 written to kp 2 codes at cycle 1000, locked | before: code swing at most 2, held within 20 ps; after: code swing 4 or more (2 kp), held within 45 ps (three 9.4 ps steps and noise), lock held |
+| reset_mid_run | preset; rst_n low for 6 edges at cycle 600, presets written again | register defaults on the outputs and lock 0 during the reset; relock and held at the end |
+
+Noise in every case: 0.5 ps rms a cycle of random walk on the ring, 0.285 ps of white jitter on the
+reference, fixed seeds. Tunings: egal.cycle.review_tuning (the README's dco figures and blocks/dco.sp's
+comment) until measured tables exist.
+
+## Figures and cost (run here, 14 cases)
+
+failures = 0, cases = 14, cal_fail_cases = 2, x_outputs = 0; no edge differed between the RTL and
+egal.ctrl in any case. Cold starts locked at 9.80 us (typical), 10.11 us (slow), 9.83 us (fast), within
+the specification's 20 us (these are the bench's cycle-model runs with the review tunings, not the model
+bench's figure). The whole bench took 28 s of wall time and 0.47 CPU-minutes (user + system of the bench
+and its children, from getrusage; 28.2 s user by /usr/bin/time), against an aim of 3 CPU-minutes. No halving check applies:
+the bench has no time step (the cycle model moves by reference edges, Icarus by picoseconds).
+
+## The planted fault (tests/faults/band_search_sense.patch)
+
+The band search's decision turned round (a trial band bit kept when the band is too slow). Applied to
+a copy of the tree (git archive of the branch, then `patch -p1`) and run: failures = 5 (the three cold
+starts and both cal_fail cases: every one of them differs from egal.ctrl from edge 81, the end of the
+first band-search step, and the cold starts end at band 15 or 0 with the code at a rail), cases = 14,
+cal_fail_cases = 0, x_outputs = 0.
+
+## What failed while building it
+
+- **The duty cases failed on a rounding.** The first check asked for a duty within one trim step of 50%;
+  the search ends at the largest code above 50% + the detector's offset, 51.5% here, and |0.515 - 0.5|
+  came out a hair above 0.015 in floating point. The check now asks for the exact answer of the search
+  (duty_trim_answer: the largest code whose duty is above the threshold) and for the specification's
+  50 +- 2%.
+- **The gain-write case could not see its write.** Written first as "the code swings wider after GAIN3
+  goes from kp 5/64 to 1/2 code": with the integrator near 138.5 both gains dither the code between 138
+  and 139 (swing 1 before and after), and the write at cycle 700 came before lock. The write is now to
+  kp 2 codes at cycle 1000, after lock, and the case checks the swing (at most 2 before, 4 or more
+  after), the phase and that lock holds.
+- **A check that raised stopped the bench.** Under the planted fault the cold-start check asked the tuning
+  for the 5 GHz code of band 15, which does not reach 5 GHz, and the exception ended the cocotb test:
+  the bench reported that it could not run. A check that cannot read its outcome now fails its case
+  with the reason, and the bench goes on.
