@@ -102,7 +102,12 @@ module pi_filter #(
     assign integ_raw  = $signed({2'b00, integ}) + (early ? ki_step : -ki_step);
     assign integ_next = (integ_raw > $signed({2'b00, IMAX})) ? IMAX :
                         (integ_raw < 0) ? '0 : integ_raw[IW-1:0];
-    assign y_raw      = $signed({2'b00, integ_next}) + (early ? kp_step : -kp_step);
+    // y from integ in parallel with integ_next: kp and ki steps have the same sign, so
+    // clamp(integ + s (ki + kp)) equals clamp(clamp(integ + s ki) + s kp) at every value (a
+    // clamp in the direction of s is followed by a step in that direction, clamped again)
+    logic signed [SW-1:0] kpi_step;
+    assign kpi_step   = kp_step + ki_step;
+    assign y_raw      = $signed({2'b00, integ}) + (early ? kpi_step : -kpi_step);
     assign y_clip     = (y_raw > $signed({2'b00, IMAX})) ? IMAX :
                         (y_raw < 0) ? '0 : y_raw[IW-1:0];
 

@@ -78,8 +78,8 @@ the last 64 cycles hold the phase within 20 ps peak to peak and slip no cycle.
 | corner | locked in 250 cycles | in 400 cycles | settle of the locked, 250-cycle runs (median, 90th pct, max) |
 |---|---|---|---|
 | typical | 644 / 704 | 704 / 704 | 48, 105, 163 |
-| slow | 643 / 704 | SLOW400 | 48, 107, 161 |
-| fast | 638 / 704 | FAST400 | 47, 103, 156 |
+| slow | 643 / 704 | 704 / 704 | 48, 107, 161 |
+| fast | 638 / 704 | 704 / 704 | 47, 103, 156 |
 
 (The review's cycle model of the first cut, for comparison: 64 of 90 phase-step cases and 19 of 180
 with a 1.2% preset error.) The cases not locked in 250 cycles are listed by the command with their
