@@ -74,3 +74,14 @@ def test_cases_are_enough_and_named_once():
     assert sum(c.expects_cal_fail for c in cs) >= 1
     assert all(callable(c.expect) for c in cs)
     assert {"cold_typical", "cold_slow", "cold_fast"} <= set(names)
+
+
+def test_bench_fails_when_it_cannot_run(tmp_path):
+    """With no Icarus on PATH the bench exits non-zero and prints no figure."""
+    import os
+    import subprocess
+    env = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path / "run"))
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
+                       env=env, timeout=120)
+    assert r.returncode != 0
+    assert "failures =" not in r.stdout and "cannot run" in r.stderr

@@ -33,8 +33,8 @@ comment) until measured tables exist.
 failures = 0, cases = 14, cal_fail_cases = 2, x_outputs = 0; no edge differed between the RTL and
 egal.ctrl in any case. Cold starts locked at 9.80 us (typical), 10.11 us (slow), 9.83 us (fast), within
 the specification's 20 us (these are the bench's cycle-model runs with the review tunings, not the model
-bench's figure). The whole bench took 28 s of wall time and 0.47 CPU-minutes (user + system of the bench
-and its children, from getrusage; 28.2 s user by /usr/bin/time), against an aim of 3 CPU-minutes. No halving check applies:
+bench's figure). The whole bench took 25 s of wall time and 0.43 CPU-minutes (user + system of the bench
+and its children, from getrusage; 25.6 s user by /usr/bin/time), against an aim of 3 CPU-minutes. No halving check applies:
 the bench has no time step (the cycle model moves by reference edges, Icarus by picoseconds).
 
 ## The planted fault (tests/faults/band_search_sense.patch)
