@@ -34,17 +34,19 @@
 // Latency: a decision sampled at edge k sets the code register at edge k (visible after it).
 //
 // Gear shift (the loop bandwidth changed in stages, as in "Integration Techniques of Phase
-// Locked Loops for SoCs in Fine Design-Rule Process", section 4.3.5): each gear's gains are a
-// quarter (proportional) and about a tenth (integral) of the gear before, and a gear shifts to
-// the next when its integrator has settled, judged over windows of W = 2^(1+shift_win)
-// decisions: at the window's last decision, if |sum of s over the window| <= shift_net (the
-// integrator moved by at most shift_net integral steps in the window: the decisions are
-// balanced) and the window held at least shift_chg sign changes of early (the phase sits at the
-// detector's threshold rather than slipping cycles), the gear goes up by one, up to gear 3 (the
-// tracking gear). At the shift the integrator also takes the mean of the proportional path over
-// the window (below: a bumpless shift). Every window starts afresh. A sign change is a decision that differs from the
-// previous one; the first decision after a load or a gear reset has no predecessor.
-// gear_force_en = 1 holds the gear at gear_force and clears the window.
+// Locked Loops for SoCs in Fine Design-Rule Process", section 4.3.5): each gear's proportional
+// step is a quarter to a third of the gear before and its integral step a sixth to a tenth
+// (the defaults in regs.sv), and a gear shifts to the next when its integrator has settled,
+// judged over windows of W = 2^(1 + shift_win + gear) decisions (8, 16, 32 at the defaults:
+// each gear's window twice the one before, as its integrator settles more slowly; at most
+// 256). At the window's last decision, if |sum of s over the window| <= shift_net (the
+// integrator moved by at most shift_net integral steps: the decisions are balanced) and the
+// window held at least shift_chg sign changes of early (the phase sits at the detector's
+// threshold rather than slewing or slipping cycles), the gear goes up by one, up to gear 3 (the
+// tracking gear), and the integrator also takes the mean of the proportional path over the
+// window (the bumpless shift, below). Every window starts afresh. A sign change is a decision
+// that differs from the previous one; the first decision after a load or a gear reset has no
+// predecessor. gear_force_en = 1 holds the gear at gear_force and clears the window.
 //
 // Sizes: IW = DAC_BITS + F bits for the integrator; the update is worked in IW + 2 signed bits
 // (the largest step is 2^(IW-1), so integ +- step lies inside -2^(IW-1) .. 2^IW + 2^(IW-1)).

@@ -1,9 +1,12 @@
 `timescale 1ps/1ps
-// regs: the register block of egal_ctrl. Clocked by clk_ref; asynchronous active-low reset
-// rst_n loads every register with its default (below), so every field is known from the
-// assertion of reset on. Writes: at a rising edge of clk_ref with reg_we = 1 and rst_n = 1, the
-// register at reg_addr takes reg_wdata (bits that a register does not hold are dropped). Reads:
-// reg_rdata is combinational from reg_addr; an address that holds no register reads 0.
+// regs: the register block of egal_ctrl. Clocked by clk_ref; its asynchronous active-low reset
+// rst_n is egal_ctrl's core reset (asserted with egal_ctrl's rst_n, released two clk_ref edges
+// after it), which loads every register with its default (below), so every field is known from
+// the assertion of reset on. Writes: at a rising edge of clk_ref with reg_we = 1 out of reset
+// (from the third edge after egal_ctrl's rst_n rises), the register at reg_addr takes reg_wdata
+// (bits that a register does not hold are dropped); while the sequencer is idle each write
+// starts its programming wait again (seq.sv). Reads: reg_rdata is combinational from reg_addr;
+// an address that holds no register reads 0.
 //
 // The defaults are kept here and nowhere else in the RTL; egal/ctrl.py mirrors this map
 // (REG_MAP, DEFAULTS) and tests/test_ctrl.py compares the two.
@@ -36,7 +39,7 @@
 //   0x08 CAL         [2:0]  band-search window: 16 << field reference cycles (2: 64)
 //                    [6:4]  code-search window: 16 << field (4: 256)
 //                    [10:8] lock-detector window: 16 << field (4: 256)
-//   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (48)
+//   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (192)
 //                    [11:8] lock_n: good windows in a row that assert lock (2)
 //                    [15:12] ferr_tol: the largest |fb count - window| of a good window (1)
 //   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (3: 32)
