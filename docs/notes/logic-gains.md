@@ -112,7 +112,10 @@ estimates from the cycle model with an assumed noise, not the model bench's figu
 | slow | 1.0 ps | 3.11 ps | 0.257 /ps | 5.06 MHz | 0.35 dB |
 | fast | 0.5 ps | 2.42 ps | 0.330 /ps | 7.19 MHz | 0.25 dB |
 | fast | 1.0 ps | 3.26 ps | 0.245 /ps | 5.02 MHz | 0.36 dB |
-| every corner | 2.0 ps | - | - | the tracking gear lost lock in the run (a run of equal decisions beyond run_max) | - |
+| typical | 1.25 ps | 4.13 ps | 0.193 /ps | 3.80 MHz | 0.44 dB |
+| fast | 1.25 ps | 4.14 ps | 0.193 /ps | 4.03 MHz | 0.32 dB |
+| typical, slow | 1.5 ps | - | - | the tracking gear lost lock in the run (a run of equal decisions beyond run_max) | - |
+| every corner | 2.0 ps | - | - | the same | - |
 
 The peaking figures sit within the measurement's scatter (some +-0.3 dB between seeds at the low
 frequencies); none of the runs shows a peak above 0.4 dB.
@@ -125,8 +128,9 @@ The bandwidth is set by the ring's noise: a bang-bang loop's gain is inversely p
 phase error, which here is the ring's random walk tracked by the loop plus the delta-sigma dither of the
 DAC code (a first-order dither at the reference rate wanders the phase by up to one code's 4.7 ps,
 1.4 ps rms). The tracking gear meets the specification's 1.5 to 9 MHz and 1 dB for a ring noise from
-about 0.55 to 1.5 ps a cycle; at 0.5 ps it gives 9.5 MHz at typical (over the limit), and at 2 ps the
-tracking gear cannot follow the ring (0.37 ps a cycle against 2 ps of random walk) and loses lock.
+about 0.55 to 1.25 ps a cycle (slow at 1.25 ps was not run); at 0.5 ps it gives 9.5 MHz at typical
+(over the limit), and from 1.5 ps on the tracking gear cannot follow the ring (0.37 ps a cycle against
+1.5 to 2 ps of random walk) and loses lock.
 GAIN3's default is to be set again from the model bench's estimate of the ring's noise at each corner
 (a quarter-octave step of kp moves the bandwidth by some 1.5 times); a finer DAC would lower the
 dither's share.
