@@ -15,6 +15,9 @@ Gamma's mean, that is the mean of h times the noise's own modulation sqrt(K(x)))
 
     L_fl(df) = n_nodes * sum_devices < h sqrt(K) >^2 / (2 (2 pi df)^2 df)   (1/f^3 region)
 
+(a device that takes its current from the current-fed itune node gets the weight
+h sqrt(K) - 2 pi K_i sqrt(K_t) instead: see ring_coefficients).
+
 where < > is the mean over one cycle. So L_ring(df) = a_w / df^2 + a_fl / df^3 (free running).
 
 DAC. The idac's output current noise S_i(df) (A^2/Hz) modulates the frequency through the
@@ -108,7 +111,8 @@ def _num(name, x, positive=True):
     return v
 
 
-def ring_coefficients(h_per_c, s_white, s_flicker_k, n_nodes):
+def ring_coefficients(h_per_c, s_white, s_flicker_k, n_nodes, s_flicker_kt=None, w_itune=0.0,
+                      shared_frac=1e-3):
     """(a_w, a_fl) of the free-running ring, L(df) = a_w / df^2 + a_fl / df^3.
 
     h_per_c: the ISF per charge h(x) (rad/C) at M equally spaced phases of one cycle;
@@ -116,6 +120,14 @@ def ring_coefficients(h_per_c, s_white, s_flicker_k, n_nodes):
     s_flicker_k: a 2-D array (devices x M) of each device's flicker coefficient K(x) (A^2,
     S_fl = K / df) into the node at the same phases; n_nodes: ring nodes with the same ISF and
     noise (by symmetry). See the module's docstring for the formulas.
+
+    The ring is fed by a current (the idac into itune). A device between itune and the node (a ring
+    PMOS) takes its slow noise current i from itune: into the node it acts through h(x), and drawn
+    from itune, whose current the DAC fixes at these offsets, it takes i from the rest of the ring,
+    which moves the frequency by -K_i * i. s_flicker_kt (devices x M, the same devices' flicker into
+    itune) and w_itune = 2 pi K_i (rad/C) give such a device the weight h(x) sqrt(K) - w_itune
+    sqrt(K_t) in place of h(x) sqrt(K). Only devices whose flicker into the node reaches shared_frac
+    of the largest get the itune term (the others belong to other nodes, counted by n_nodes).
     """
     h = _vec("h_per_c", h_per_c)
     m = h.size
@@ -131,9 +143,18 @@ def ring_coefficients(h_per_c, s_white, s_flicker_k, n_nodes):
         raise ValueError("s_flicker_k: non-finite or negative coefficient")
     if isinstance(n_nodes, bool) or not isinstance(n_nodes, (int, np.integer)) or n_nodes < 1:
         raise ValueError(f"n_nodes must be a whole number >= 1, got {n_nodes!r}")
+    w_itune = _num("w_itune", w_itune, positive=False)
     two_w2 = 2.0 * (2.0 * math.pi) ** 2
     a_w = n_nodes * float(np.mean(h * h * sw)) / two_w2
-    a_fl = n_nodes * float(np.sum(np.mean(h[None, :] * np.sqrt(k), axis=1) ** 2)) / two_w2
+    weight = h[None, :] * np.sqrt(k)
+    if s_flicker_kt is not None:
+        kt = np.asarray(s_flicker_kt, dtype=float)
+        if kt.shape != k.shape or not np.all(np.isfinite(kt)) or np.any(kt < 0):
+            raise ValueError(f"s_flicker_kt: expected {k.shape} coefficients >= 0, got shape {kt.shape}")
+        peak = k.max(axis=1)
+        shared = peak >= shared_frac * peak.max()
+        weight = weight - np.where(shared[:, None], w_itune * np.sqrt(kt), 0.0)
+    a_fl = n_nodes * float(np.sum(np.mean(weight, axis=1) ** 2)) / two_w2
     return a_w, a_fl
 
 

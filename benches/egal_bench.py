@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+"""EGAL command benches of the sign-off command: `model` (the phase-domain model, fed by block
+simulations at this corner); `loop` is to come in this same script (see main).
+
+    python3 benches/egal_bench.py model
+
+Bench model, one run a corner (three corners, and once more at the slow corner with wire_scale 2).
+It works in $SIGNOFF_DIR and builds every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+1. Block measurements at this corner (egal.tuning.sweep and egal.blocks), all schematic:
+   - tuning: every band at the band search's mid code, then five codes (the mid code +- 16 and
+     +- 32) of the band nearest 5.0 GHz, through egal.tuning.sweep; the 5.0 GHz code and the
+     DAC's step (Hz a code) there by interpolation. The other bands, measured at the mid code
+     only, take that band's relative tuning (f(b, c) = f(b, mid) * f(b5, c) / f(b5, mid)): the
+     cycle model's band search reads them at the mid code, where they are measured;
+   - the ring's impulse sensitivity function from charge kicks in one transient, at the band
+     and code of 5.0 GHz (idac and d2s attached, as in the loop);
+   - the ring's noise currents from .noise at bias points of the cycle (flicker included);
+   - the idac's output current noise into the ring's itune voltage, and the oscillator's current
+     gain (Hz/A) from the two measured codes around the 5.0 GHz code;
+   - the supply sensitivity, frequency at vdd +- 10 mV (for the record);
+   - the detector's decision offset is not measured here (reason printed on stderr): the plant's
+     detector offset is 0.
+2. The model: the cycle model (egal.cycle, with the bit-exact logic egal.ctrl and its register
+   defaults) on the measured tuning, and the linearised loop (egal.linear) with the noise model
+   (egal.noise).
+
+Figures (standard output, `name = number`). Every figure comes from the model, fed by block
+simulations made at this corner in this run; the jitter figures are estimates from .noise and the
+impulse sensitivity function (ngspice has no periodic noise analysis and its devices are silent in
+a transient), with the bang-bang limit cycle from the noiseless cycle model:
+  bw_track_mhz    -3 dB bandwidth of the jitter transfer in the tracking gear, the detector
+                  linearised at the rms phase error that the model predicts (noise and limit cycle)
+  peaking_db      peak of that jitter transfer
+  lock_us         cold start (sequencer, band search, gears) until the lock detector asserts and the
+                  phase holds, in the cycle model with the estimated noise (seeded)
+  jitter_ps       rms jitter integrated from 1 to 100 MHz at the output (estimate)
+  jitter_ring_ps, jitter_dac_ps, jitter_ref_ps, jitter_limit_cycle_ps   the budget by source (estimate)
+  sigma_ps        the self-consistent rms phase error at the detector (estimate)
+  supply_mhz_per_mv   the oscillator's supply sensitivity at the 5.0 GHz point (schematic)
+  sweep_locked, sweep_cases   the cycle model's handover sweep (egal.cycle.sweep, noiseless plant):
+                  cases that lock, cases run; every case that does not lock goes to stderr with its cause
+and for the record: lock_noiseless_us (the same cold start without noise), kdac_mhz_code, ki_ghz_per_ma, ring_l1m_dbc, dac_l1m_dbc, ring_bound_l1m_dbc,
+isf_gamma_rms, isf_gamma_dc, band5g, code5g.
+$SIGNOFF_DIR/phase_noise.csv holds the offset frequency and L (dBc/Hz) of each source at the output and
+the total (docs/plots/phase_noise.png is drawn from it by egal.plots). A failed or unparsed simulation,
+a missing module or input, or a model that cannot give a figure makes the bench exit non-zero.
+"""
+
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from egal import blocks, design, linear, noise  # noqa: E402
+
+REF_FLOOR_DBC = -150.0      # the reference's white phase-noise floor at 312.5 MHz (blocks and ports page)
+N_KICKS = 24                # charge kicks of the ISF transient
+Q_KICK = 0.1e-15            # C, each kick (about 2 % of the node's charge swing at typical)
+LC_CYCLES = 4096            # noiseless cycle-model cycles whose tracking-gear phase error is the limit cycle
+LC_SETTLE = 512             # cycles run before them (preset at the 5 GHz code, the gears shift meanwhile)
+LOCK_CYCLES = 8000          # cycles of the cold-start run (25.6 us, beyond the specification's 20 us)
+LOCK_HOLD = 256             # cycles after the lock that must follow it, with no cycle slip
+SEED = 1
+N_NODES = 6                 # ring nodes: three differential stages, each node with the same ISF and noise
+
+
+def die(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def say(message):
+    print(f"model: {message}", file=sys.stderr)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        die(f"${name} is not set: run this bench through the sign-off command")
+    return value
+
+
+def need_modules():
+    """egal.tuning.sweep, egal.cycle and egal.ctrl: the bench cannot run without them."""
+    try:
+        from egal import tuning
+    except ImportError as exc:
+        die(f"egal.tuning cannot be imported ({exc})")
+    if not hasattr(tuning, "sweep"):
+        die("egal.tuning.sweep is not available: the tuning sweep of the blocks cannot run")
+    try:
+        from egal import ctrl, cycle
+    except ImportError as exc:
+        die(f"egal.cycle or egal.ctrl cannot be imported ({exc}): the cycle model cannot run")
+    for mod, names in ((cycle, ("Plant", "run", "sweep")), (ctrl, ("tracking_gains",))):
+        for n in names:
+            if not hasattr(mod, n):
+                die(f"{mod.__name__}.{n} is not available")
+    return tuning, cycle, ctrl
+
+
+# ------------------------------------------------------------------------------------------------
+# Block measurements
+# ------------------------------------------------------------------------------------------------
+def measure_tuning(corner, tuning):
+    """Every band at the mid code, then five codes of the band nearest 5 GHz. Returns (Tuning,
+    band, code5 (float), kdac (Hz a code), the five (code, f) of that band)."""
+    mid = 1 << (design.DAC_BITS - 1)
+    n_bands = 1 << design.BAND_BITS
+    pts = tuning.sweep([(b, mid) for b in range(n_bands)], corner.folder, corner.header, corner.netlist,
+                       corner.vdd, name="tuning_bands")
+    if len(pts) != n_bands:
+        raise RuntimeError(f"tuning sweep returned {len(pts)} points for {n_bands} asked")
+    f_mid = {}
+    for p in pts:
+        if p.stalled or not p.freq_hz > 0:
+            raise RuntimeError(f"band {p.band} at code {mid} does not oscillate")
+        f_mid[p.band] = p.freq_hz
+        say(f"band {p.band} code {mid}: {p.freq_hz / 1e9:.4f} GHz")
+    band = min(f_mid, key=lambda b: abs(f_mid[b] - design.F_TARGET))
+    codes = [mid - 32, mid - 16, mid, mid + 16, mid + 32]
+    pts5 = tuning.sweep([(band, c) for c in codes], corner.folder, corner.header, corner.netlist,
+                        corner.vdd, name="tuning_codes")
+    fc = []
+    for c, p in zip(codes, pts5):
+        if p.band != band or p.code != c or p.stalled or not p.freq_hz > 0:
+            raise RuntimeError(f"tuning point ({band}, {c}) came back as {p!r}")
+        fc.append(p.freq_hz)
+        say(f"band {band} code {c}: {p.freq_hz / 1e9:.4f} GHz")
+    fc = np.array(fc)
+    if not np.all(np.diff(fc) > 0):
+        raise RuntimeError(f"band {band}: frequency not monotonic in the code: {fc}")
+    if not fc[0] <= design.F_TARGET <= fc[-1]:
+        raise RuntimeError(f"band {band} spans {fc[0] / 1e9:.4f}..{fc[-1] / 1e9:.4f} GHz over codes "
+                           f"{codes[0]}..{codes[-1]}: 5.0 GHz is outside")
+    code5 = float(np.interp(design.F_TARGET, fc, codes))
+    k = int(np.clip(np.searchsorted(fc, design.F_TARGET), 1, len(codes) - 1))
+    kdac = (fc[k] - fc[k - 1]) / (codes[k] - codes[k - 1])
+    # the other bands: measured at the mid code, the measured band's relative shape elsewhere
+    shape = fc / f_mid[band]
+    table = []
+    for b in range(n_bands):
+        for c, s in zip(codes, shape):
+            table.append((b, c, f_mid[b] * s if b != band else fc[codes.index(c)]))
+    return tuning.Tuning(table), band, code5, kdac, list(zip(codes, fc))
+
+
+def measure_blocks(tuning):
+    """Every block measurement at this corner; returns a dict of results and their CPU seconds."""
+    corner = blocks.Corner(Path(env("SIGNOFF_DIR")), Path(env("SIGNOFF_HEADER")),
+                           Path(env("SIGNOFF_NETLIST")), float(env("SIGNOFF_VDD")))
+    cpu = {}
+    out = {}
+    t0 = blocks.cpu_children_s()
+    out["tuning"], band, code5, kdac, fc = measure_tuning(corner, tuning)
+    cpu["tuning"] = blocks.cpu_children_s() - t0
+    out.update(band=band, code5=code5, kdac=kdac, fc=fc)
+    code = int(round(code5))
+    f_code = out["tuning"].freq(band, code)
+    say(f"5.0 GHz at band {band}, code {code5:.2f}; {kdac / 1e6:.3f} MHz a code")
+
+    t0 = blocks.cpu_children_s()
+    isf = blocks.isf(corner, band, code, f_code, n_kicks=N_KICKS, q_kick=Q_KICK)
+    cpu["isf"] = blocks.cpu_children_s() - t0
+    out["isf"] = isf
+
+    t0 = blocks.cpu_children_s()
+    out["ring_noise"] = blocks.ring_noise(corner, band, isf.nodes, isf.bias_phase)
+    cpu["ring_noise"] = blocks.cpu_children_s() - t0
+
+    # the current gain from the two measured codes that bracket the 5 GHz code
+    codes = [c for c, _ in fc]
+    k = int(np.clip(np.searchsorted([f for _, f in fc], design.F_TARGET), 1, len(codes) - 1))
+    c_lo, c_hi = codes[k - 1], codes[k]
+    t0 = blocks.cpu_children_s()
+    dn = blocks.dac_noise(corner, code, isf.itune_v, codes=(c_lo, c_hi))
+    cpu["dac_noise"] = blocks.cpu_children_s() - t0
+    di = dn.current_a[c_hi] - dn.current_a[c_lo]
+    if not di > 0:
+        raise RuntimeError(f"idac current does not rise from code {c_lo} to {c_hi}: {dn.current_a}")
+    out["dac_noise"] = dn
+    out["ki"] = (fc[k][1] - fc[k - 1][1]) / di
+
+    t0 = blocks.cpu_children_s()
+    f_lo, f_hi, slope = blocks.supply_sensitivity(corner, band, code, f_code)
+    cpu["supply"] = blocks.cpu_children_s() - t0
+    out["supply"] = slope
+    say(f"supply: {f_lo / 1e9:.4f} GHz at vdd - 10 mV, {f_hi / 1e9:.4f} GHz at vdd + 10 mV")
+    say("detector offset: not measured in this bench (0 in the plant): its bisection from both "
+        "previous decisions (egal.blocks.detector_offset, 15 transients of the bbpd with refbuf and "
+        "kit loads) took 181 CPU-s at typical, more than half of this bench's budget; it shifts the "
+        "locked phase only, not the bandwidth or the jitter")
+    out["cpu"] = cpu
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# The model
+# ------------------------------------------------------------------------------------------------
+def limit_cycle(cycle, plant, band, code):
+    """The noiseless cycle model's phase error in the tracking gear (s), LC_CYCLES values."""
+    tr = cycle.run(plant, n_cycles=LC_SETTLE + LC_CYCLES, seed=SEED, mode="preset", preset_band=band,
+                   preset_code=code, step_s=0.0)
+    err = tr.err_s[-LC_CYCLES:]
+    gear = tr.gear[-LC_CYCLES:]
+    if np.any(gear != gear.max()) or tr.start_index < 0:
+        raise RuntimeError("limit cycle: the cycle model is not in its last gear all through the window")
+    if np.ptp(err) > design.T_REF / 4:
+        raise RuntimeError(f"limit cycle: the noiseless loop does not hold ({np.ptp(err) * 1e12:.1f} ps pp)")
+    return err
+
+
+def run_model(meas, cycle, ctrl):
+    tuning, band, code5, kdac = meas["tuning"], meas["band"], meas["code5"], meas["kdac"]
+    isf, rn, dn = meas["isf"], meas["ring_noise"], meas["dac_noise"]
+    f0 = design.F_TARGET
+    figs, rec = {}, {}
+
+    # ring: the ISF on the bias phases of the noise, and the coefficients
+    h = isf.on_grid(rn.bias_phase.size)
+    aw, afl = noise.ring_coefficients(h, rn.s_white, rn.flicker_k, N_NODES, rn.flicker_kt,
+                                      2 * math.pi * meas["ki"])
+    q_max = dn.current_a[dn.code] / (2 * 3 * f0)         # the node's charge swing, I / (2 N f)
+    hf = isf.on_grid(240)
+    rec["isf_gamma_rms"] = float(np.sqrt(np.mean(hf ** 2)) * q_max)
+    rec["isf_gamma_dc"] = float(np.mean(hf) * q_max)
+    say(f"ISF: q_max {q_max * 1e15:.2f} fC (I / 6 f0), kick {Q_KICK / q_max * 100:.1f} % of it")
+
+    kp, ki = ctrl.tracking_gains()
+    loop = linear.Loop(kp=kp, ki=ki, kdac_hz=kdac, latency=1)
+    say(f"tracking gear: kp {kp:g}, ki {ki:g} codes a decision; one code moves the phase "
+        f"{loop.g_s * 1e12:.3f} ps a cycle")
+
+    plant0 = cycle.Plant(tuning=tuning, latency=1)
+    lc = limit_cycle(cycle, plant0, band, int(round(code5)))
+    src = noise.Sources(f0=f0, ring_aw=aw, ring_afl=afl, dac_f=dn.f, dac_s=dn.s_i,
+                        ki_hz_per_a=meas["ki"], ref_floor_dbc=REF_FLOOR_DBC, lc_err_s=lc)
+    sigma, kbb = linear.solve_sigma(loop, lambda k: noise.error_variance(src, loop, k), src.lc_rms_s)
+    figs["bw_track_mhz"] = linear.bandwidth_hz(loop, kbb) / 1e6
+    figs["peaking_db"] = linear.peaking_db(loop, kbb)
+    jit, f, out = noise.budget(src, loop, kbb)
+    figs["jitter_ps"] = jit["total"] * 1e12
+    for k in ("ring", "dac", "ref", "limit_cycle"):
+        figs[f"jitter_{k}_ps"] = jit[k] * 1e12
+    figs["sigma_ps"] = sigma * 1e12
+    say(f"limit cycle: {src.lc_rms_s * 1e12:.3f} ps rms (noiseless cycle model), "
+        f"closed form {linear.limit_cycle_rms(loop) * 1e12:.3f} ps")
+
+    free = noise.free_running(src, np.array([1e6]))
+    rec["ring_l1m_dbc"] = float(noise.lin_to_db(free["ring"])[0])
+    rec["dac_l1m_dbc"] = float(noise.lin_to_db(free["dac"])[0])
+    p_ring = dn.current_a[dn.code] * float(env("SIGNOFF_VDD"))      # the ring's current from the supply
+    kt = 1.380649e-23 * (float(env("SIGNOFF_TEMP")) + 273.15)
+    rec["ring_bound_l1m_dbc"] = 10 * math.log10(7.33 * kt / p_ring * (f0 / 1e6) ** 2)
+
+    # the phase-noise table, 10 kHz to just below F_REF / 2
+    fg = noise.offset_grid(1e4, design.F_REF * 0.48, 400)
+    cl = noise.closed_loop(src, loop, kbb, fg)
+    with open(Path(env("SIGNOFF_DIR")) / "phase_noise.csv", "w") as fh:
+        fh.write(f"# bench model, corner {env('SIGNOFF_CORNER')}, wire_scale {env('SIGNOFF_WIRE_SCALE')}: "
+                 "phase noise at the output by source, an estimate from .noise and the impulse sensitivity "
+                 "function (model)\n")
+        fh.write("f_hz,ring_dbc,dac_dbc,ref_dbc,limit_cycle_dbc,total_dbc\n")
+        for n, fr in enumerate(fg):
+            vals = [cl[k][n] for k in ("ring", "dac", "ref", "limit_cycle", "total")]
+            fh.write(f"{fr:.6e}," + ",".join(f"{10 * math.log10(max(v, 1e-300)):.3f}" for v in vals) + "\n")
+
+    # lock from cold start with the estimated noise: the ring's and the DAC's random walk over a
+    # reference period, and the reference's white floor sampled at F_REF
+    osc_jit = math.sqrt((aw + meas["ki"] ** 2 * float(dn.s_i[np.argmin(abs(dn.f - 1e7))]) / 2)
+                        * design.T_REF) / f0
+    ref_jit = math.sqrt(2 * 10 ** (REF_FLOOR_DBC / 10) * design.F_REF / 2) / (2 * math.pi * design.F_REF)
+    plant = cycle.Plant(tuning=tuning, latency=1, osc_jitter_s=osc_jit, ref_jitter_s=ref_jit)
+    say(f"cycle model noise: ring and DAC {osc_jit * 1e12:.3f} ps a reference cycle (random walk), "
+        f"reference {ref_jit * 1e12:.3f} ps (white)")
+    tr = cycle.run(plant, n_cycles=LOCK_CYCLES, seed=SEED, mode="cold")
+    lock = tr.lock_time_s
+    if not math.isfinite(lock):
+        say(f"cold start: no lock within {LOCK_CYCLES} cycles ({LOCK_CYCLES * design.T_REF * 1e6:.1f} us); "
+            f"final state {int(tr.state[-1])}, gear {int(tr.gear[-1])}, cal_fail {int(tr.cal_fail[-1])}")
+    else:
+        after = np.flatnonzero(tr.t_s - tr.t_s[0] >= lock)
+        slips = np.abs(np.diff(tr.err_s[after])) > design.T_REF / 4
+        if after.size < LOCK_HOLD or slips.any():
+            say(f"cold start: lock at {lock * 1e6:.2f} us but the phase does not hold after it "
+                f"({after.size} cycles, {int(slips.sum())} slips)")
+            lock = float("nan")
+    if math.isfinite(lock):
+        figs["lock_us"] = lock * 1e6
+    # for the record: the same cold start with a noiseless plant
+    tr0 = cycle.run(plant0, n_cycles=LOCK_CYCLES, seed=SEED, mode="cold")
+    if math.isfinite(tr0.lock_time_s):
+        rec["lock_noiseless_us"] = tr0.lock_time_s * 1e6
+    else:
+        say(f"cold start, noiseless plant: no lock within {LOCK_CYCLES} cycles")
+
+    # the handover sweep, noiseless plant
+    locked, ran, misses, _ = cycle.sweep(plant0)
+    figs["sweep_locked"] = locked
+    figs["sweep_cases"] = ran
+    for m in misses:
+        say(f"sweep case not locked: step {m[0] * 1e12:+.0f} ps, code offset {m[1]:+d}, fraction {m[2]}: {m[3]}")
+
+    rec.update(kdac_mhz_code=kdac / 1e6, ki_ghz_per_ma=meas["ki"] / 1e12, band5g=band, code5g=code5)
+    figs["supply_mhz_per_mv"] = meas["supply"]
+    return figs, rec, jit
+
+
+def model():
+    tuning, cycle, ctrl = need_modules()
+    for tool in ("ngspice",):
+        if subprocess.run(["which", tool], capture_output=True).returncode != 0:
+            die(f"{tool} is not on PATH")
+    cpu_py0 = time.process_time()
+    meas = measure_blocks(tuning)
+    t_model = time.process_time()
+    figs, rec, _ = run_model(meas, cycle, ctrl)
+    cpu_model = time.process_time() - t_model
+    for k, v in meas["cpu"].items():
+        say(f"CPU of {k}: {v:.1f} s (ngspice)")
+    say(f"CPU of the model (Python): {cpu_model:.1f} s; whole bench: "
+        f"{blocks.cpu_children_s() + time.process_time() - cpu_py0:.1f} s")
+    for k in ("bw_track_mhz", "peaking_db", "lock_us", "jitter_ps", "jitter_ring_ps", "jitter_dac_ps",
+              "jitter_ref_ps", "jitter_limit_cycle_ps", "sigma_ps", "supply_mhz_per_mv",
+              "sweep_locked", "sweep_cases"):
+        if k in figs:
+            v = figs[k]
+            print(f"{k} = {v}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.4f}")
+    for k, v in rec.items():
+        print(f"{k} = {v}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.4f}")
+
+
+def main(mode):
+    if mode == "model":
+        model()
+    else:
+        die(f"unknown mode {mode!r} (known: model)")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        die("usage: egal_bench.py model")
+    try:
+        main(sys.argv[1])
+    except (RuntimeError, ValueError) as error:
+        die(str(error))

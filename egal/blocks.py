@@ -1,0 +1,666 @@
+"""Block measurements of EGAL at one corner, for the phase-domain model (bench model).
+
+Each function writes its own ngspice deck in a run folder, built from the corner's header
+($SIGNOFF_HEADER: models, temperature, corner parameters) and netlist ($SIGNOFF_NETLIST: the leaf
+blocks and the kit cells) and the parent netlists of blocks/, runs it through egal.spice.run (which
+fails on any error in the log) and returns numbers. A failed run, a missing vector, an unparsed
+line or a result outside its physical range raises (RuntimeError or ValueError): nothing returns
+0 or a guess in place of a figure. The oscillator's tuning sweep is egal.tuning.sweep, not here.
+
+Fixture of the oscillator (isf, supply_sensitivity): the loop's idac -> dco -> d2s, the d2s output
+loaded with 1.0 fF of wire, the link's 5 fF and a kit INVx4_ASAP7_75t_R (as bench dco), the band and
+code bits tied to the rails (static logic levels), started from bench dco's balanced state (every
+ring node at 0.20 V, osc_p at 0.21 V) with `uic`. Trap integration at a 1 ps maximum step; the ISF was
+checked against a halved step once (docs/notes/model-isf-step.md).
+
+Measurements:
+  isf                 the ring's impulse sensitivity function: charge kicks into osc_p at different
+                      phases of successive cycles in ONE transient, each phase shift taken from the
+                      zero crossings of osc_p - osc_n before and after the kick
+  ring_noise          .noise at bias points of the cycle: the six ring nodes and itune held (DC
+                      sources) at the voltages of the unkicked cycle at several phases; the noise
+                      current into osc_p through its holding source, white and each device's flicker
+  dac_noise           .noise of the idac's output current into a source at the ring's itune voltage,
+                      and its DC current at given codes
+  supply_sensitivity  the oscillator's frequency at vdd - 10 mV and vdd + 10 mV (MHz per mV)
+  detector_offset     the bbpd's trip point (feedback edge minus reference edge at its pins at which
+                      the decision flips), bisected from both previous decisions
+Every deck runs one ngspice thread (egal.spice.write_spiceinit) and is limited by count (stop time,
+step, points), never by wall time.
+"""
+
+import math
+import os
+import resource
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+__all__ = [
+    "Corner",
+    "IsfResult",
+    "isf",
+    "isf_from_waveform",
+    "RingNoise",
+    "ring_noise",
+    "read_noise_table",
+    "DacNoise",
+    "dac_noise",
+    "supply_sensitivity",
+    "detector_offset",
+    "cpu_children_s",
+]
+
+ROOT = Path(__file__).resolve().parents[1]
+RING_NODES = ("osc_p", "osc_n", "xdco.a1p", "xdco.a1n", "xdco.a2p", "xdco.a2n")
+TSTEP = "1p"
+BALANCED_IC = (".ic v(osc_p)=0.21 v(osc_n)=0.20 v(xdco.a1p)=0.20 v(xdco.a1n)=0.20 "
+               "v(xdco.a2p)=0.20 v(xdco.a2n)=0.20")
+
+
+def cpu_children_s():
+    """CPU seconds (user + system) used so far by this process's finished children (ngspice runs)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+@dataclass(frozen=True)
+class Corner:
+    """Where and how to run: folder (existing run folder), header and netlist (the sign-off
+    command's files), vdd (V), and the project's root (for blocks/*.sp)."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    root: Path = ROOT
+
+    def __post_init__(self):
+        for name in ("folder", "header", "netlist"):
+            if getattr(self, name) is None or str(getattr(self, name)) == "":
+                raise ValueError(f"{name}: missing")
+        if not Path(self.folder).is_dir():
+            raise ValueError(f"folder {self.folder} is not an existing directory")
+        for name in ("header", "netlist"):
+            if not Path(getattr(self, name)).is_file():
+                raise ValueError(f"{name} {getattr(self, name)} does not exist")
+        v = float(self.vdd)
+        if not (0.3 < v < 1.2):
+            raise ValueError(f"vdd {self.vdd!r} V is not a plausible supply")
+
+    def top(self, title, parents=("blocks/dco.sp",)):
+        lines = [f"* {title}", f".include {Path(self.header).resolve()}",
+                 f".include {Path(self.netlist).resolve()}"]
+        for p in parents:
+            path = Path(self.root) / p
+            if not path.is_file():
+                raise ValueError(f"missing parent netlist {path}")
+            lines.append(f".include {path}")
+        return "\n".join(lines) + "\n"
+
+
+def _bits(value, width, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be a whole number, got {value!r}")
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"{name} {value} outside 0..{(1 << width) - 1}")
+    return [(int(value) >> k) & 1 for k in reversed(range(width))]
+
+
+def _osc_fixture(band, code, vdd_node="vdd"):
+    """idac -> dco -> d2s -> link load, band and code bits tied to vdd_node or 0."""
+    b = ["vdd" if x else "0" for x in _bits(band, 4, "band")]
+    c = ["vdd" if x else "0" for x in _bits(code, 8, "code")]
+    return f"""* oscillator fixture: idac -> dco -> d2s -> 1 fF + 5 fF + INVx4 (bench dco's load)
+xidac {' '.join(c)} itune vdd 0 idac
+xdco osc_p osc_n {' '.join(b)} itune 0 dco
+xd2s osc_p osc_n clk vdd 0 d2s
+Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
+Cl_link clk 0 {{5f*wire_scale*cap_scale}}
+xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
+{BALANCED_IC}
+"""
+
+
+def _ceil_ps(t):
+    return math.ceil(t * 1e12) * 1e-12
+
+
+# ------------------------------------------------------------------------------------------------
+# ISF
+# ------------------------------------------------------------------------------------------------
+@dataclass
+class IsfResult:
+    """phase: kick phases in [0, 1) (from the rising zero crossing of osc_p - osc_n); h_per_c:
+    phase shift per charge (rad/C, positive = the ring advanced); q_kick (C); period_s (s, the
+    unkicked cycle); t_ref_cycle: (t0, period) of the unkicked cycle used for the bias points;
+    nodes: dict node -> voltages at `bias_phase` (the unkicked cycle, for ring_noise); itune_v: the
+    mean itune voltage over the unkicked stretch."""
+
+    phase: np.ndarray
+    h_per_c: np.ndarray
+    q_kick: float
+    period_s: float
+    bias_phase: np.ndarray
+    nodes: dict
+    itune_v: float
+    cpu_s: float = 0.0
+
+    def on_grid(self, m):
+        """h(x) interpolated (periodic, linear) at m equally spaced phases x = k / m."""
+        x = np.arange(m) / m
+        order = np.argsort(self.phase)
+        xp, fp = self.phase[order], self.h_per_c[order]
+        return np.interp(x, np.concatenate((xp - 1, xp, xp + 1)), np.tile(fp, 3))
+
+    def gamma(self, q_max):
+        """Gamma(x) = h(x) * q_max at the kick phases (dimensionless)."""
+        return self.h_per_c * float(q_max)
+
+
+def _kick_times(t_first, period, n_kicks, spacing):
+    # kick j lands at phase (j + 0.5) / n_kicks of cycle j * spacing after t_first
+    return np.array([t_first + (j * spacing + (j + 0.5) / n_kicks) * period for j in range(n_kicks)])
+
+
+def isf_from_waveform(t, vd, kick_t, q_kick, settle_cycles=1.0):
+    """Phase shift of each kick from the zero crossings of the differential vd(t).
+
+    kick_t: kick times (s), increasing, at least two cycles apart; q_kick: charge of each (C).
+    For each kick the rising and the falling zero crossings of the stretch before it (after the
+    previous kick has settled for settle_cycles) and of the stretch after it (from settle_cycles
+    after it to the next kick) are each fitted with a line (time against crossing count); the
+    jump of the two lines at the kick time, averaged over rising and falling, is the time shift
+    dt, and the phase shift is -2 pi dt / T. Returns (phase in [0, 1) of each kick from the last
+    rising crossing before it, h = dphi / q_kick in rad/C, period T).
+    """
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    kick_t = np.asarray(kick_t, dtype=float)
+    if kick_t.ndim != 1 or kick_t.size < 1 or np.any(np.diff(kick_t) <= 0):
+        raise ValueError("kick_t: needs increasing kick times")
+    q_kick = float(q_kick)
+    if not math.isfinite(q_kick) or q_kick == 0:
+        raise ValueError("q_kick must be a non-zero charge")
+    rise = measure.edge_times(t, vd, 0.0, "rise")
+    fall = measure.edge_times(t, vd, 0.0, "fall")
+    before_first = rise[rise < kick_t[0]]
+    if before_first.size < 4:
+        raise ValueError("fewer than 4 rising crossings before the first kick: no unkicked stretch")
+    period = float(np.median(np.diff(before_first[-4:])))
+    if not period > 0:
+        raise ValueError("no period before the first kick")
+    bounds = np.concatenate(([before_first[-4] - 0.25 * period], kick_t, [t[-1]]))
+    if np.any(np.diff(kick_t) < (2 * settle_cycles + 1.5) * period):
+        raise ValueError("kicks are too close together for the settling and the fits")
+    phases, hs = [], []
+    for j, tk in enumerate(kick_t):
+        lo_b = bounds[j] + (settle_cycles * period if j > 0 else 0.0)
+        hi_b = tk
+        lo_a = tk + settle_cycles * period
+        hi_a = bounds[j + 2]
+        jumps = []
+        for cross in (rise, fall):
+            idx = np.arange(cross.size)
+            b = (cross > lo_b) & (cross < hi_b)
+            a = (cross > lo_a) & (cross < hi_a)
+            if np.count_nonzero(b) < 2 or np.count_nonzero(a) < 2:
+                continue
+            pb = np.polyfit(idx[b], cross[b], 1)
+            pa = np.polyfit(idx[a], cross[a], 1)
+            # the crossing count at the kick from the fit before it
+            i_k = (tk - pb[1]) / pb[0]
+            jumps.append(np.polyval(pa, i_k) - np.polyval(pb, i_k))
+        if not jumps:
+            raise ValueError(f"kick {j} at {tk:.4e} s: too few crossings around it to fit")
+        dt = float(np.mean(jumps))
+        last_rise = rise[rise <= tk]
+        if last_rise.size == 0:
+            raise ValueError(f"kick {j}: no rising crossing before it")
+        phases.append(((tk - last_rise[-1]) / period) % 1.0)
+        hs.append(-2.0 * math.pi * dt / period / q_kick)
+    return np.array(phases), np.array(hs), period
+
+
+def isf(corner, band, code, f_est_hz, *, n_kicks=24, q_kick=0.1e-15, spacing=4, settle_ns=2.0,
+        n_bias=12, kick_width_s=2e-12, tstep=TSTEP, name="isf"):
+    """The ring's ISF at (band, code) from n_kicks charge kicks of q_kick (C) into osc_p in one
+    transient (see the module's docstring). f_est_hz places the kicks (any error there only moves
+    their phases, which are measured). Returns an IsfResult; n_bias phases of the unkicked cycle
+    give the bias points of ring_noise."""
+    f_est_hz = float(f_est_hz)
+    if not 1e9 < f_est_hz < 2e10:
+        raise ValueError(f"f_est_hz {f_est_hz!r} is not a ring frequency")
+    if not 4 <= n_kicks <= 100:
+        raise ValueError(f"n_kicks {n_kicks} outside 4..100")
+    q_kick = float(q_kick)
+    if not 0 < q_kick < 1e-14:
+        raise ValueError(f"q_kick {q_kick!r} C is not a small kick")
+    period = 1.0 / f_est_hz
+    t_first = settle_ns * 1e-9 + 4 * period
+    kicks = _kick_times(t_first, period, n_kicks, spacing)
+    tstop = _ceil_ps(kicks[-1] + spacing * period)
+    i_pk = 2.0 * q_kick / kick_width_s          # triangle of base kick_width_s
+    pwl = ["0 0"]
+    for tk in kicks:
+        a = tk - kick_width_s / 2
+        pwl += [f"{a:.6e} 0", f"{tk:.6e} {i_pk:.6e}", f"{a + kick_width_s:.6e} 0"]
+    record = f"{name}.txt"
+    vecs = ["v(osc_p)", "v(osc_n)"] + [f"v({n})" for n in RING_NODES[2:]] + ["v(itune)"]
+    deck = corner.top(f"model bench: impulse sensitivity of the ring, band {band}, code {code}") + f"""
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6
+Vdd vdd 0 {{vdd}}
+{_osc_fixture(band, code)}
+* the kicks: a bench current source into osc_p, a triangle of {kick_width_s * 1e12:g} ps base and
+* {q_kick * 1e15:g} fC each, at a different phase of every {spacing}th cycle
+Ikick 0 osc_p pwl({' '.join(pwl)})
+.save {' '.join(vecs)}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {tstep} {tstop:.6e} uic
+wrdata {record} {' '.join(vecs)}
+.endc
+.end
+"""
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    cpu0 = cpu_children_s()
+    spice.run(f"{name}.sp", folder, f"{name}.log")
+    cpu = cpu_children_s() - cpu0
+    data = spice.drop_repeated_times(spice.read_wrdata(folder / record, ["time"] + vecs))
+    (folder / record).unlink()
+    t = data["time"]
+    vd = data["v(osc_p)"] - data["v(osc_n)"]
+    if np.ptp(vd[t > settle_ns * 1e-9]) < 0.1:
+        raise RuntimeError(f"{name}: the ring does not oscillate (swing {np.ptp(vd):.3f} V)")
+    phase, h, per = isf_from_waveform(t, vd, kicks, q_kick)
+    # the unkicked cycle: the last full rising-to-rising cycle before the first kick
+    rise = measure.edge_times(t, vd, 0.0, "rise")
+    r = rise[rise < kicks[0] - 0.1 * per]
+    if r.size < 2:
+        raise RuntimeError(f"{name}: no full unkicked cycle before the first kick")
+    t0, t1 = r[-2], r[-1]
+    bias_phase = np.arange(n_bias) / n_bias
+    tb = t0 + bias_phase * (t1 - t0)
+    nodes = {n: np.interp(tb, t, data[f"v({n})"]) for n in RING_NODES}
+    stretch = (t > settle_ns * 1e-9) & (t < kicks[0])
+    itune_v = float(np.mean(data["v(itune)"][stretch]))
+    nodes["itune"] = np.full(n_bias, itune_v)
+    return IsfResult(phase=phase, h_per_c=h, q_kick=q_kick, period_s=per, bias_phase=bias_phase,
+                     nodes=nodes, itune_v=itune_v, cpu_s=cpu)
+
+
+# ------------------------------------------------------------------------------------------------
+# .noise tables
+# ------------------------------------------------------------------------------------------------
+def read_noise_table(path, flicker_suffix="_1overf"):
+    """Read a `wrdata ... all` file of a noise1 plot: returns (f, total, flicker) with f (Hz), the
+    total output noise density (V/sqrt(Hz), here A/sqrt(Hz) through the unit-gain sense), and a
+    dict device -> flicker density of each device's `*_1overf` vector. Names that repeat in the
+    header are allowed only where not read. Raises on a missing file, a ragged or non-numeric row,
+    or a missing frequency or total column."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"noise table {path} does not exist")
+    lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no data rows")
+    header = lines[0].split()
+    rows = []
+    for n, ln in enumerate(lines[1:], 2):
+        fields = ln.split()
+        if len(fields) != len(header):
+            raise ValueError(f"{path}: line {n} has {len(fields)} values, header has {len(header)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise ValueError(f"{path}: line {n} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+
+    def col(name):
+        hits = [k for k, h in enumerate(header) if h.lower() == name.lower()]
+        if not hits:
+            raise ValueError(f"{path}: no column {name}")
+        if len(hits) > 1 and name.lower() != "frequency":
+            raise ValueError(f"{path}: column {name} repeats")
+        return data[:, hits[0]]
+
+    f = col("frequency")
+    total = col("onoise_spectrum")
+    flick = {}
+    for k, h in enumerate(header):
+        if h.lower().startswith("onoise_") and h.lower().endswith(flicker_suffix):
+            dev = h[len("onoise_"):-len(flicker_suffix)]
+            if dev in flick:
+                raise ValueError(f"{path}: flicker column of {dev} repeats")
+            flick[dev] = data[:, k]
+    if np.any(np.diff(f) <= 0):
+        raise ValueError(f"{path}: frequencies not increasing")
+    return f, total, flick
+
+
+@dataclass
+class RingNoise:
+    """Noise current into osc_p at each bias phase: s_white (A^2/Hz), flicker_k (devices x phases,
+    A^2: S_fl = K / f, read at f_flicker), flicker_kt (the same devices' flicker current into the
+    held itune), devices (names), f (Hz) and total (A^2/Hz into osc_p, phases x f)."""
+
+    bias_phase: np.ndarray
+    s_white: np.ndarray
+    flicker_k: np.ndarray
+    flicker_kt: np.ndarray
+    devices: list
+    f: np.ndarray
+    total: np.ndarray
+    f_white: float
+    f_flicker: float
+    cpu_s: float = 0.0
+
+
+def ring_noise(corner, band, nodes, bias_phase, *, f_white=1e9, f_flicker=1e6, name="ringnoise"):
+    """.noise of the current into osc_p with every ring node and itune held at the voltages of
+    each bias phase (nodes: dict from IsfResult.nodes), and of the current into itune. The white
+    density is the total into osc_p at f_white less every device's flicker there; each device's
+    flicker coefficient is its flicker density at f_flicker times f_flicker, into osc_p and into
+    itune (a device between itune and osc_p, a ring PMOS, shows in both). Returns a RingNoise."""
+    bias_phase = np.asarray(bias_phase, dtype=float)
+    m = bias_phase.size
+    need = list(RING_NODES) + ["itune"]
+    for n in need:
+        if n not in nodes or np.asarray(nodes[n]).size != m:
+            raise ValueError(f"nodes: missing or short voltages of {n}")
+        if not np.all(np.isfinite(nodes[n])):
+            raise ValueError(f"nodes: non-finite voltage of {n}")
+    b = ["vdd" if x else "0" for x in _bits(band, 4, "band")]
+    src_names = {"osc_p": "vhp", "osc_n": "vhn", "xdco.a1p": "vh1p", "xdco.a1n": "vh1n",
+                 "xdco.a2p": "vh2p", "xdco.a2n": "vh2n", "itune": "vht"}
+    hold = []
+    for n, s in src_names.items():
+        v0 = float(nodes[n][0])
+        if n == "osc_p":
+            # osc_p is held through a 0 V sense source, whose current is the output (Hs, gain 1 V/A)
+            hold.append(f"{s} hp 0 dc {v0:.6f} ac 1")
+            hold.append("vsense hp osc_p 0")
+        elif n == "itune":
+            # itune likewise, for the devices that take their noise current from itune (Ht)
+            hold.append(f"{s} ht 0 dc {v0:.6f}")
+            hold.append("vtsense ht itune 0")
+        else:
+            hold.append(f"{s} {n} 0 dc {v0:.6f}")
+    ctl = ["set wr_singlescale", "set wr_vecnames", "set numdgt=8"]
+    for k in range(m):
+        for n, s in src_names.items():
+            ctl.append(f"alter {s} dc = {float(nodes[n][k]):.6f}")
+        for out, tag in (("nout", ""), ("tout", "t")):
+            ctl.append(f"noise v({out}) vhp dec 5 1e5 1e10 1")
+            ctl.append("setplot noise1")
+            ctl.append(f"wrdata {name}{tag}_{k}.txt all")
+            ctl.append("destroy all")
+    deck = corner.top(f"model bench: noise currents of the ring at bias points of the cycle, band {band}") + f"""
+* the ring (dco, band bits tied to the rails) with d2s and its load; every ring node and itune held
+* at one bias point of the cycle by DC sources (ideal: this is a measurement fixture, not the loop)
+Vdd vdd 0 {{vdd}}
+xdco osc_p osc_n {' '.join(b)} itune 0 dco
+xd2s osc_p osc_n clk vdd 0 d2s
+Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
+Cl_link clk 0 {{5f*wire_scale*cap_scale}}
+xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
+{chr(10).join(hold)}
+Hs nout 0 vsense 1
+Ht tout 0 vtsense 1
+.control
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    cpu0 = cpu_children_s()
+    spice.run(f"{name}.sp", folder, f"{name}.log")
+    cpu = cpu_children_s() - cpu0
+    s_white, k_rows, kt_rows, totals, devices, f_ref = [], [], [], [], None, None
+
+    def at(freq, lf, r):
+        return float(np.exp(np.interp(math.log(freq), lf, np.log(np.maximum(r, 1e-300)))))
+
+    for k in range(m):
+        f, total, flick = read_noise_table(folder / f"{name}_{k}.txt")
+        ft, _, flick_t = read_noise_table(folder / f"{name}t_{k}.txt")
+        (folder / f"{name}_{k}.txt").unlink()
+        (folder / f"{name}t_{k}.txt").unlink()
+        if not flick:
+            raise RuntimeError(f"{name}: no device flicker noise in the table (the `_1overf` vectors)")
+        if devices is None:
+            devices = sorted(flick)
+            f_ref = f
+        elif sorted(flick) != devices or f.size != f_ref.size:
+            raise RuntimeError(f"{name}: bias point {k} lists other devices or frequencies")
+        if sorted(flick_t) != devices or ft.size != f.size or np.any(ft != f):
+            raise RuntimeError(f"{name}: bias point {k}: the itune table lists other devices or frequencies")
+        if not (f[0] <= f_flicker <= f[-1] and f[0] <= f_white <= f[-1]):
+            raise ValueError("f_white and f_flicker must lie inside the noise sweep")
+        s_tot = total ** 2
+        lf = np.log(f)
+        fl_w = sum(at(f_white, lf, flick[d] ** 2) for d in devices)
+        w = at(f_white, lf, s_tot) - fl_w
+        if not w > 0:
+            raise RuntimeError(f"{name}: bias point {k}: no white noise left at {f_white:g} Hz")
+        s_white.append(w)
+        k_rows.append([at(f_flicker, lf, flick[d] ** 2) * f_flicker for d in devices])
+        kt_rows.append([at(f_flicker, lf, flick_t[d] ** 2) * f_flicker for d in devices])
+        totals.append(s_tot)
+    return RingNoise(bias_phase=bias_phase, s_white=np.array(s_white), flicker_k=np.array(k_rows).T,
+                     flicker_kt=np.array(kt_rows).T, devices=devices, f=f_ref, total=np.array(totals),
+                     f_white=f_white, f_flicker=f_flicker, cpu_s=cpu)
+
+
+@dataclass
+class DacNoise:
+    """The idac's output current noise density s_i (A^2/Hz) at f (Hz), at `code`, into v_out (V);
+    current_a: dict code -> DC output current (A) into the same voltage."""
+
+    code: int
+    v_out: float
+    f: np.ndarray
+    s_i: np.ndarray
+    current_a: dict
+    cpu_s: float = 0.0
+
+
+def dac_noise(corner, code, v_out, codes=(), *, name="dacnoise"):
+    """.noise of the idac's output current at `code` into a DC source at v_out (the ring's itune
+    voltage), and the DC output current at `code` and at each of `codes`. Returns a DacNoise."""
+    v_out = float(v_out)
+    if not 0.05 < v_out < float(corner.vdd):
+        raise ValueError(f"v_out {v_out!r} V outside the idac's range")
+    all_codes = [int(code)] + [int(c) for c in codes if int(c) != int(code)]
+    for c in all_codes:
+        _bits(c, 8, "code")
+    sources = "\n".join(f"vc{k} c{k} 0 dc 0" for k in range(7, -1, -1))
+    ctl = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+
+    def set_code(c):
+        return [f"alter vc{k} dc = {bit * float(corner.vdd):.4f}"
+                for k, bit in zip(range(7, -1, -1), _bits(c, 8, "code"))]
+
+    # the noise first (its spectrum is then plot noise1), then the currents
+    ctl += set_code(int(code))
+    ctl += ["noise v(nout) vho dec 5 1e5 1e10", "setplot noise1", f"wrdata {name}.txt all", "destroy all"]
+    for c in all_codes:
+        ctl += set_code(c) + ["op", "print i(vsense)"]
+    deck = corner.top(f"model bench: idac output current and its noise, code {code}", parents=()) + f"""
+* the idac with its code bits from DC levels (static logic levels) and 2.0 fF of wire each; iout
+* held at the ring's itune voltage through a 0 V sense source (ideal: a measurement fixture)
+Vdd vdd 0 {{vdd}}
+{sources}
+""" + "\n".join(f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}" for k in range(8)) + f"""
+xidac c7 c6 c5 c4 c3 c2 c1 c0 iout vdd 0 idac
+vsense iout ho 0
+vho ho 0 dc {v_out:.6f} ac 1
+Hs nout 0 vsense 1
+.control
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    cpu0 = cpu_children_s()
+    log = spice.run(f"{name}.sp", folder, f"{name}.log")
+    cpu = cpu_children_s() - cpu0
+    import re
+    vals = re.findall(r"^\s*i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(vals) != len(all_codes):
+        raise RuntimeError(f"{name}: found {len(vals)} printed currents, expected {len(all_codes)}")
+    # the current flows from the idac through vsense into vho: positive i(vsense)
+    current = {c: float(v) for c, v in zip(all_codes, vals)}
+    for c, i in current.items():
+        if not 1e-6 < i < 5e-3:
+            raise RuntimeError(f"{name}: code {c} gives {i!r} A, not a DAC current")
+    f, total, _ = read_noise_table(folder / f"{name}.txt")
+    (folder / f"{name}.txt").unlink()
+    s = total ** 2
+    if not np.all(s > 0):
+        raise RuntimeError(f"{name}: zero noise density")
+    return DacNoise(code=int(code), v_out=v_out, f=f, s_i=s, current_a=current, cpu_s=cpu)
+
+
+# ------------------------------------------------------------------------------------------------
+# Supply sensitivity
+# ------------------------------------------------------------------------------------------------
+def supply_sensitivity(corner, band, code, f_est_hz, *, dv=0.010, settle_ns=2.0, periods=10,
+                       tstep=TSTEP, name="supply"):
+    """Frequency (Hz) at vdd - dv and vdd + dv and the slope (MHz per mV) at (band, code): two
+    transients of the oscillator fixture from the balanced start, the frequency counted over
+    `periods` rising zero crossings of osc_p - osc_n after settle_ns. Returns (f_lo, f_hi, slope)."""
+    f_est_hz = float(f_est_hz)
+    if not 1e9 < f_est_hz < 2e10:
+        raise ValueError(f"f_est_hz {f_est_hz!r} is not a ring frequency")
+    vdd = float(corner.vdd)
+    tstop = _ceil_ps(settle_ns * 1e-9 + (periods + 2) / f_est_hz)
+    ctl = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for k, v in enumerate((vdd - dv, vdd + dv)):
+        ctl += [f"alter vdd dc = {v:.6f}", f"tran {tstep} {tstop:.6e} uic",
+                f"wrdata {name}_{k}.txt v(osc_p) v(osc_n)", "destroy all"]
+    deck = corner.top(f"model bench: supply sensitivity of the oscillator, band {band}, code {code}") + f"""
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6
+Vdd vdd 0 {{vdd}}
+{_osc_fixture(band, code)}
+.save v(osc_p) v(osc_n)
+.control
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    spice.run(f"{name}.sp", folder, f"{name}.log")
+    freqs = []
+    for k in range(2):
+        d = spice.drop_repeated_times(spice.read_wrdata(folder / f"{name}_{k}.txt", ["time", "v(osc_p)", "v(osc_n)"]))
+        (folder / f"{name}_{k}.txt").unlink()
+        e = measure.edge_times(d["time"], d["v(osc_p)"] - d["v(osc_n)"], 0.0, "rise")
+        e = e[e > settle_ns * 1e-9]
+        if e.size < periods + 1:
+            raise RuntimeError(f"{name}: {e.size} rising crossings after {settle_ns} ns, "
+                               f"fewer than the {periods + 1} counted")
+        freqs.append(measure.frequency(e[:periods + 1]))
+    slope = (freqs[1] - freqs[0]) / (2 * dv * 1e3) / 1e6
+    return freqs[0], freqs[1], slope
+
+
+# ------------------------------------------------------------------------------------------------
+# Detector offset
+# ------------------------------------------------------------------------------------------------
+def detector_offset(corner, *, span_ps=4.0, steps=7, tstep="0.5p", name="bbpd_offset"):
+    """The bbpd's decision offset (s): the feedback-minus-reference edge time at its pins at which
+    the decision flips, bisected over +-span_ps in `steps` counted steps from each previous
+    decision (100 ps early and 100 ps late in the cycle before), and the mean of the two trip
+    points. The reference comes through refbuf from a 100 ohm source with 25 ps 20-80% edges, as
+    in the loop; the feedback from a 100 ohm source with the same edges; q and qb each load a kit
+    BUFx2_ASAP7_75t_R and 2.0 fF. Edge times are the sources' 50% points for the feedback and the
+    refbuf output's rising vdd/2 crossing for the reference (measured in each run).
+    Returns (offset_s, trip_after_late_s, trip_after_early_s)."""
+    per = 3.2e-9
+    tr = 25e-12 / 0.6
+    deck = corner.top("model bench: bbpd decision offset", parents=()) + f"""
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6
+.param dly=0 prev=100p tc1=0.4n
+Vdd vdd 0 {{vdd}}
+Vddb vddb 0 {{vdd}}
+Vref refs 0 pulse(0 {{vdd}} {{tc1-{tr / 2:.6e}}} {tr:.6e} {tr:.6e} {per / 2 - tr:.6e} {per:.6e})
+Rref refs ref 100
+xrb ref ckr vddb 0 refbuf
+Cw_ckr ckr 0 {{3.0f*wire_scale*cap_scale}}
+xbl 0 vdd ckr ckl BUFx2_ASAP7_75t_R
+Vd ds 0 pwl(0 0 {{tc1+prev+rd-{tr / 2:.6e}}} 0 {{tc1+prev+rd+{tr / 2:.6e}}} {{vdd}} {{tc1+prev+rd+{per / 2 - tr / 2:.6e}}} {{vdd}}
++ {{tc1+prev+rd+{per / 2 + tr / 2:.6e}}} 0 {{tc1+{per:.6e}+rd+dly-{tr / 2:.6e}}} 0 {{tc1+{per:.6e}+rd+dly+{tr / 2:.6e}}} {{vdd}})
+.param rd=0
+Rd ds d 100
+Cw_d d 0 {{3.0f*wire_scale*cap_scale}}
+xpd ckr d q qb vddb 0 bbpd
+xlq 0 vdd q yq BUFx2_ASAP7_75t_R
+xlqb 0 vdd qb yqb BUFx2_ASAP7_75t_R
+Cwq q 0 {{2f*wire_scale*cap_scale}}
+Cwqb qb 0 {{2f*wire_scale*cap_scale}}
+.control
+set wr_singlescale
+"""
+    # the reference edge at the detector lags the source by the refbuf's delay: a first run
+    # measures it (rd), then each bisection run places d relative to the detector's clock pin
+    lines = [
+        "setplot const", "alterparam prev = 100p", "alterparam dly = 0", "reset",
+        f"tran {tstep} {0.4e-9 + per + 0.5e-9:.6e} 0 {tstep} uic",
+        "let vh = v(vdd)[0]/2",
+        "meas tran tck when v(ckr)=$&vh rise=2",
+        "meas tran tsrc when v(refs)=$&vh rise=2",
+        "let rdl = tck - tsrc",
+        'set rds = "$&rdl"',
+        "setplot const", "destroy all",
+        "echo rd_s = $rds",
+        "alterparam rd = $rds",
+    ]
+    # vectors live in the const plot; each run's result passes through a shell variable because
+    # destroy all removes the run's plot (as in benches/bbpd_check.sp)
+    for tag, pv in (("late", "100p"), ("early", "-100p")):
+        lines += [f"alterparam prev = {pv}", f"let lo = {-span_ps * 1e-12:.6e}", f"let hi = {span_ps * 1e-12:.6e}",
+                  "let n = 0", f"while n < {steps}", "  let mid = (lo + hi)/2", "  alterparam dly = $&mid",
+                  "  reset", f"  tran {tstep} {0.4e-9 + 1.6 * per:.6e} 0 {tstep} uic",
+                  "  let vh = v(vdd)[0]/2",
+                  f"  meas tran qs find v(q) at={0.4e-9 + 1.5 * per:.6e}",
+                  "  let qhi = qs gt vh", '  set qh = "$&qhi"', "  setplot const", "  destroy all",
+                  # q = 1: the feedback lagged, so the trip point lies below mid
+                  "  if $qh = 1", "    let hi = mid", "  else", "    let lo = mid", "  end",
+                  "  let n = n + 1", "end", "let trip = (lo + hi)/2", f"echo trip_{tag}_s = $&trip"]
+    deck += "\n".join(lines) + "\n.endc\n.end\n"
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = spice.run(f"{name}.sp", folder, f"{name}.log")
+    import re
+    found = {}
+    for key in ("rd_s", "trip_late_s", "trip_early_s"):
+        m = re.findall(rf"^\s*{key}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if len(m) != 1:
+            raise RuntimeError(f"{name}: {key} printed {len(m)} times, expected once")
+        found[key] = float(m[0])
+    if not 0 < found["rd_s"] < 100e-12:
+        raise RuntimeError(f"{name}: refbuf delay {found['rd_s']!r} s is not plausible")
+    for key in ("trip_late_s", "trip_early_s"):
+        if abs(found[key]) > 0.99 * span_ps * 1e-12:
+            raise RuntimeError(f"{name}: {key} = {found[key]!r} s at the end of the bisection span: "
+                               "the trip point lies outside it")
+    off = 0.5 * (found["trip_late_s"] + found["trip_early_s"])
+    return off, found["trip_late_s"], found["trip_early_s"]
