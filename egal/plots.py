@@ -85,3 +85,46 @@ def main(argv):
 
 if __name__ == "__main__":
     main(sys.argv)
+
+
+def phase_noise(path, out=None):
+    """docs/plots/phase_noise.png from bench model's phase_noise.csv (f_hz and L in dBc/Hz of each source
+    at the output and the total): the estimate from .noise and the impulse sensitivity function (model).
+    The corner is read from the file's first comment line. Returns the path written."""
+    path = Path(path)
+    with open(path) as f:
+        first = f.readline().strip()
+    if not first.startswith("#"):
+        raise ValueError(f"{path}: no comment line naming the run")
+    data = rows(path)
+    need = ["f_hz", "ring_dbc", "dac_dbc", "ref_dbc", "limit_cycle_dbc", "total_dbc"]
+    missing = [k for k in need if k not in data[0]]
+    if missing:
+        raise ValueError(f"{path}: missing columns {missing}")
+    f = [float(r["f_hz"]) for r in data]
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for key, label, style in (("ring_dbc", "ring (ISF and .noise)", "-"), ("dac_dbc", "DAC current noise", "-"),
+                              ("ref_dbc", "reference floor x N^2", "--"),
+                              ("limit_cycle_dbc", "bang-bang limit cycle", ":"), ("total_dbc", "total", "-")):
+        ax.semilogx(f, [float(r[key]) for r in data], style, lw=2.0 if key == "total_dbc" else 1.0,
+                    color="k" if key == "total_dbc" else None, label=label)
+    ax.axvspan(1e6, 1e8, color="0.93", zorder=0)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L (dBc/Hz) at 5.0 GHz")
+    head = first.lstrip("# ").split(":")[0]
+    corner = head.split("corner", 1)[1].strip() if "corner" in head else head
+    ax.set_title(f"EGAL phase noise by source, closed loop ({corner}; model, an estimate)", fontsize=9)
+    ax.set_ylim(bottom=max(-170.0, ax.get_ylim()[0]))
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    try:
+        shown = path.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = path
+    fig.text(0.01, 0.01, f"data: {shown}; shaded: the 1-100 MHz band of the jitter figure", fontsize=6)
+    fig.tight_layout()
+    target = Path(out) if out else OUT / "phase_noise.png"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(target)
+    plt.close(fig)
+    return target

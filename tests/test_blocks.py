@@ -1,0 +1,196 @@
+"""Tests of egal.blocks: the ISF from zero crossings of a waveform with known phase kicks, the noise
+table reader, the fixtures' inputs, one short real .noise run of the idac, and bench model's refusal to
+run without its inputs."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from egal import blocks
+
+ROOT = Path(__file__).resolve().parents[1]
+T = 200e-12
+
+
+def _kicked_wave(h_true, q, n_kicks=12, spacing=4, dt=0.25e-12, t_first=2e-9):
+    """A differential sine at period T whose phase jumps by h_true(x) * q at each kick (x its phase)."""
+    kicks = blocks._kick_times(t_first, T, n_kicks, spacing)
+    t = np.arange(0.0, kicks[-1] + spacing * T, dt)
+    phase = t / T
+    jumps = []
+    done = 0.0                                     # cycles advanced by the kicks before
+    for tk in kicks:
+        x = (tk / T + done) % 1.0                  # the kick's phase in the (kicked) waveform
+        dphi = h_true(x) * q                       # rad; positive = advanced
+        jumps.append((x, dphi))
+        done += dphi / (2 * math.pi)
+        phase = phase + np.where(t >= tk, dphi / (2 * math.pi), 0.0)
+    return t, 0.3 * np.sin(2 * math.pi * phase), kicks, jumps
+
+
+def test_isf_from_a_waveform_with_known_kicks():
+    q = 1e-16
+
+    def h_true(x):
+        return 1e14 * (math.cos(2 * math.pi * x) + 0.4)
+
+    t, vd, kicks, jumps = _kicked_wave(h_true, q)
+    phase, h, period = blocks.isf_from_waveform(t, vd, kicks, q)
+    assert period == pytest.approx(T, rel=1e-6)
+    for (x, dphi), xm, hm in zip(jumps, phase, h):
+        assert xm == pytest.approx(x, abs=1e-3)
+        assert hm == pytest.approx(dphi / q, abs=0.01 * 1.4e14)
+    # the sign: a kick that delays the ring (negative jump) gives a negative h
+    t, vd, kicks, jumps = _kicked_wave(lambda x: -2e14, q)
+    _, h, _ = blocks.isf_from_waveform(t, vd, kicks, q)
+    assert np.all(h == pytest.approx(-2e14, rel=0.01))
+    # twice the charge for the same jumps halves h
+    _, h2, _ = blocks.isf_from_waveform(t, vd, kicks, 2 * q)
+    assert np.all(h2 == pytest.approx(-1e14, rel=0.01))
+
+
+def test_isf_on_grid_is_periodic():
+    r = blocks.IsfResult(phase=np.array([0.1, 0.6]), h_per_c=np.array([1.0, 3.0]), q_kick=1e-16,
+                         period_s=T, bias_phase=np.zeros(4), nodes={}, itune_v=0.4)
+    g = r.on_grid(10)
+    assert g[1] == pytest.approx(1.0)           # x = 0.1
+    assert g[6] == pytest.approx(3.0)           # x = 0.6
+    assert g[0] == pytest.approx(1.4)           # x = 0.0 lies between 0.6 - 1 and 0.1
+    assert r.gamma(5e-15)[1] == pytest.approx(1.5e-14)
+
+
+def test_isf_from_waveform_bad_inputs():
+    q = 1e-16
+    t, vd, kicks, _ = _kicked_wave(lambda x: 1e14, q)
+    with pytest.raises(ValueError):
+        blocks.isf_from_waveform(t, vd, kicks, 0.0)
+    with pytest.raises(ValueError):
+        blocks.isf_from_waveform(t, vd, kicks[::-1], q)
+    with pytest.raises(ValueError):                  # no unkicked stretch before the first kick
+        blocks.isf_from_waveform(t, vd, kicks - kicks[0] + 0.3e-9, q)
+    with pytest.raises(ValueError):                  # kicks closer than the settling and the fits
+        blocks.isf_from_waveform(t, vd, np.array([kicks[0], kicks[0] + 1.5 * T]), q)
+    with pytest.raises(ValueError):
+        blocks.isf_from_waveform(t, np.zeros_like(vd), kicks, q)
+
+
+def _noise_table(path, rows, header=None):
+    header = header or ["frequency", "frequency", "inoise_spectrum", "onoise_spectrum",
+                        "onoise_n.x.m1_1overf", "onoise_n.x.m1_id", "onoise_n.x.m1_id", "onoise_n.x.m2_1overf"]
+    lines = [" ".join(header)] + [" ".join(f"{v:.6e}" for v in r) for r in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_noise_table(tmp_path):
+    # a table written here in the form of ngspice's `wrdata ... all` of a noise1 plot (made by this test)
+    p = tmp_path / "n.txt"
+    _noise_table(p, [[1e6, 1e6, 1, 3e-12, 2e-12, 1e-12, 0, 1e-13],
+                     [1e7, 1e7, 1, 2e-12, 6e-13, 1e-12, 0, 3e-14]])
+    f, total, flick = blocks.read_noise_table(p)
+    assert list(f) == [1e6, 1e7]
+    assert list(total) == [3e-12, 2e-12]
+    assert sorted(flick) == ["n.x.m1", "n.x.m2"]
+    assert flick["n.x.m2"][1] == pytest.approx(3e-14)
+
+
+def test_read_noise_table_refuses_garbled_input(tmp_path):
+    p = tmp_path / "n.txt"
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # missing
+    _noise_table(p, [[1e6, 1e6, 1, 3e-12, 2e-12, 1e-12, 0, 1e-13], [1e7, 1e7, 1, 2e-12]])
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # ragged
+    _noise_table(p, [[1e6, 1e6, 1, 3e-12], [1e7, 1e7, 1, 2e-12]],
+                 header=["frequency", "frequency", "inoise_spectrum", "onoise_other"])
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # no total
+    p.write_text("frequency onoise_spectrum\n1e6 abc\n1e7 1e-12\n")
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # not numeric
+    p.write_text("frequency onoise_spectrum onoise_spectrum\n1e6 1 1\n1e7 1 1\n")
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # the total repeats
+
+
+def test_corner_and_fixture_inputs(tmp_path):
+    h = tmp_path / "h.sp"
+    h.write_text("* header\n")
+    with pytest.raises(ValueError):
+        blocks.Corner(tmp_path / "nowhere", h, h, 0.7)
+    with pytest.raises(ValueError):
+        blocks.Corner(tmp_path, tmp_path / "missing.sp", h, 0.7)
+    with pytest.raises(ValueError):
+        blocks.Corner(tmp_path, h, h, 7.0)
+    with pytest.raises(ValueError):
+        blocks._osc_fixture(16, 0)
+    with pytest.raises(ValueError):
+        blocks._osc_fixture(0, 256)
+    text = blocks._osc_fixture(5, 0b10000001)
+    # band 0101 and code 10000001, most significant bit first, tied to the rails
+    assert "xdco osc_p osc_n 0 vdd 0 vdd itune 0 dco" in text
+    assert "xidac vdd 0 0 0 0 0 0 vdd itune vdd 0 idac" in text
+    c = blocks.Corner(tmp_path, h, h, 0.7)
+    with pytest.raises(ValueError):
+        blocks.isf(c, 5, 120, 1e6)                    # not a ring frequency
+    with pytest.raises(ValueError):
+        blocks.isf(c, 5, 120, 5e9, q_kick=1e-13)      # not a small kick
+    with pytest.raises(ValueError):
+        blocks.dac_noise(c, 120, 2.0)                 # outside the idac's range
+    with pytest.raises(ValueError):
+        blocks.ring_noise(c, 5, {"osc_p": np.zeros(4)}, np.zeros(4))
+
+
+PDK = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "asap7" / "models"
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_dac_noise_real_run(tmp_path):
+    """One short real run (about 0.5 CPU-s): the idac at typical into 0.39 V. The base leg is 305 units
+    and each code step one unit, so I(0) / I(128) = 305 / 433 and I(160) - I(128) = I(128) - I(96);
+    its noise lies between shot noise of the output and a hundred times it."""
+    if not (PDK / "ngspice" / "7nm_TT.pm").is_file():
+        pytest.fail(f"the kit's models are missing under {PDK}")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {PDK / 'ngspice' / '7nm_TT.pm'}\n.temp 25\n.param vdd=0.7\n"
+                      ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n.param avt_mv_um=1.2\n")
+    c = blocks.Corner(tmp_path, header, ROOT / "blocks" / "idac.sp", 0.7)
+    dn = blocks.dac_noise(c, 128, 0.39, codes=(0, 96, 160))
+    i = dn.current_a
+    assert i[0] / i[128] == pytest.approx(305 / 433, rel=0.03)
+    assert (i[160] - i[128]) == pytest.approx(i[128] - i[96], rel=0.03)
+    assert 100e-6 < i[128] < 300e-6
+    shot = 2 * 1.602e-19 * i[128]
+    k = int(np.argmin(abs(dn.f - 1e7)))
+    assert shot < dn.s_i[k] < 100 * shot
+
+
+def _bench(env_extra, tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(env_extra)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "egal_bench.py"), "model"],
+                          capture_output=True, text=True, env=env, cwd=tmp_path)
+
+
+def test_bench_fails_plainly_without_its_inputs(tmp_path):
+    done = _bench({}, tmp_path)
+    assert done.returncode != 0
+    assert done.stdout.strip() == ""                 # no figure
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "egal_bench.py"), "nomode"],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0 and "unknown mode" in done.stderr
+
+
+def test_bench_needs_the_tuning_sweep_and_the_cycle_model(monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    import egal.tuning
+    monkeypatch.delattr(egal.tuning, "sweep", raising=False)
+    with pytest.raises(SystemExit) as exc:
+        egal_bench.need_modules()
+    assert exc.value.code == 1
