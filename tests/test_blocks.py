@@ -194,3 +194,48 @@ def test_bench_needs_the_tuning_sweep_and_the_cycle_model(monkeypatch):
     with pytest.raises(SystemExit) as exc:
         egal_bench.need_modules()
     assert exc.value.code == 1
+
+
+def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
+    """bench model's model part on made-up block results (no ngspice): the review tuning of the cycle
+    model, a cosine ISF, flat noise currents and a flat idac noise. Checks that every row's figure comes
+    out, that the budget adds up in power, and that the phase-noise table is written."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    from egal import cycle, ctrl
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "1.0")
+    # the handover sweep is the cycle model's own (tested there); a fixed answer keeps this test short
+    monkeypatch.setattr(cycle, "sweep", lambda plant, **kw: (3, 4, [(20e-12, 0, 0.0, "made up")], [10, 11, 12]))
+    tu = cycle.review_tuning("typical")
+    band, code5 = cycle.preset_for(tu)
+    m = 12
+    x = np.arange(m) / m
+    isf = blocks.IsfResult(phase=(np.arange(24) + 0.5) / 24, h_per_c=1e14 * (np.cos(2 * np.pi * (np.arange(24) + 0.5) / 24) + 0.5),
+                           q_kick=1e-16, period_s=200e-12, bias_phase=x, nodes={}, itune_v=0.39)
+    rn = blocks.RingNoise(bias_phase=x, s_white=np.full(m, 2e-23), flicker_k=np.full((2, m), 1e-17),
+                          flicker_kt=np.zeros((2, m)), devices=["a", "b"], f=np.geomspace(1e5, 1e10, 26),
+                          total=np.full((m, 26), 2e-23), f_white=1e9, f_flicker=1e6)
+    dn = blocks.DacNoise(code=int(round(code5)), v_out=0.39, f=np.geomspace(1e5, 1e10, 26), s_i=np.full(26, 1e-23),
+                         current_a={int(round(code5)): 172e-6})
+    meas = dict(tuning=tu, band=band, code5=code5, kdac=tu.gain(band, code5), isf=isf, ring_noise=rn,
+                dac_noise=dn, ki=1.8e13, supply=7.9)
+    figs, rec, jit = egal_bench.run_model(meas, cycle, ctrl)
+    for k in ("bw_track_mhz", "peaking_db", "jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_ref_ps",
+              "jitter_limit_cycle_ps", "sigma_ps", "supply_mhz_per_mv"):
+        assert math.isfinite(figs[k]), k
+    assert figs["sweep_locked"] == 3 and figs["sweep_cases"] == 4
+    parts = sum(figs[f"jitter_{k}_ps"] ** 2 for k in ("ring", "dac", "ref", "limit_cycle"))
+    assert figs["jitter_ps"] ** 2 == pytest.approx(parts, rel=1e-4)
+    assert 0 < figs["bw_track_mhz"] < 156.25
+    text = (tmp_path / "phase_noise.csv").read_text().splitlines()
+    assert text[0].startswith("# bench model, corner typical")
+    assert text[1] == "f_hz,ring_dbc,dac_dbc,ref_dbc,limit_cycle_dbc,total_dbc"
+    assert len(text) > 100
+    # more ring noise means more jitter from the ring
+    rn2 = blocks.RingNoise(**{**rn.__dict__, "s_white": 4 * rn.s_white})
+    figs2, _, _ = egal_bench.run_model({**meas, "ring_noise": rn2}, cycle, ctrl)
+    assert figs2["jitter_ring_ps"] > figs["jitter_ring_ps"]
