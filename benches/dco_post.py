@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Post script of bench dco: oscillator tuning figures from the deck's log.
+"""Figures of bench dco from its swept points (used by benches/dco.py).
 
-Reads $SIGNOFF_DIR/run.log, where benches/dco.sp printed one line "pt BAND CODE FREQ_HZ" for each swept
-point (FREQ_HZ = 0 marks a stall: the ring did not oscillate from its balanced start), and prints:
+Bench dco sweeps every band at the codes in CODES through egal/tuning.py sweep(); this module checks
+that the sweep is complete and turns it into the bench's figures:
 
     f_low_ghz = X      lowest frequency of the lowest band
     f_high_ghz = X     highest frequency of the highest band
@@ -10,57 +10,56 @@ point (FREQ_HZ = 0 marks a stall: the ring did not oscillate from its balanced s
                        (top of the lower band - bottom of the upper band) / span of the lower band
     stalls = N         swept points where the ring did not oscillate
 
-and writes $SIGNOFF_DIR/dco_tuning.csv (band,code,freq_ghz,stalled).
+and writes the table dco_tuning.csv (band,code,freq_ghz,stalled; the Tuning CSV form of egal/tuning.py).
 
-It fails (exit 1, message on standard error) when the log shows a simulator failure, when any of the
-16 x 3 points is missing, repeated or garbled, or when fewer than two bands have two oscillating points.
+Every function raises PostError when a point of the 16 x 3 is missing, repeated, outside the sweep or
+garbled (a negative or non-finite frequency, a stall with a frequency), or when fewer than two bands
+have two oscillating points.
 """
-import os
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from egal import measure  # noqa: E402
+from egal import design, measure  # noqa: E402
 
-BANDS = tuple(range(16))
-CODES = (0, 128, 255)
-# ngspice failures that void the run. Failed measures of a stalled point are expected and are not
-# listed here: the deck turns them into a frequency of 0.
-FATAL = ("aborted", "timestep too small", "op failed", "dc solution failed", "no simulations run",
-         "fatal", "segmentation")
+BANDS = tuple(range(1 << design.BAND_BITS))
+# code 0 and the top code are a band's bottom and top (the DAC is monotonic); the MSB alone, the worst
+# major carry, is the middle point
+CODES = (0, 1 << (design.DAC_BITS - 1), (1 << design.DAC_BITS) - 1)
 
 
 class PostError(Exception):
     pass
 
 
-def parse_points(text):
-    """Return {(band, code): freq_hz} from the log text; raise PostError on anything wrong."""
-    low = text.lower()
-    for word in FATAL:
-        if word in low:
-            raise PostError(f"simulator failure in the log: '{word}'")
+def sweep_points():
+    """The swept (band, code) points, band by band, codes increasing."""
+    return [(b, c) for b in BANDS for c in CODES]
+
+
+def points_from_sweep(results):
+    """{(band, code): freq_hz} (0.0 for a stall) from a list of egal.tuning.Point; raises PostError."""
+    if results is None:
+        raise PostError("no sweep results")
     points = {}
-    for n, line in enumerate(text.splitlines(), 1):
-        f = line.split()
-        if not f or f[0] != "pt":
-            continue
-        if len(f) != 4:
-            raise PostError(f"line {n}: garbled point line: {line!r}")
+    for p in results:
         try:
-            band, code, freq = int(f[1]), int(f[2]), float(f[3])
-        except ValueError:
-            raise PostError(f"line {n}: garbled point line: {line!r}") from None
-        if band not in BANDS or code not in CODES:
-            raise PostError(f"line {n}: point outside the sweep: {line!r}")
-        if not np.isfinite(freq) or freq < 0:
-            raise PostError(f"line {n}: bad frequency: {line!r}")
+            band, code, freq, stalled = p.band, p.code, p.freq_hz, p.stalled
+        except AttributeError:
+            raise PostError(f"not a swept point: {p!r}") from None
+        if (band, code) not in set(sweep_points()):
+            raise PostError(f"point band {band} code {code} is outside the sweep")
         if (band, code) in points:
-            raise PostError(f"line {n}: point band {band} code {code} repeated")
+            raise PostError(f"point band {band} code {code} repeated")
+        if not isinstance(freq, float) or not math.isfinite(freq) or freq < 0:
+            raise PostError(f"point band {band} code {code}: bad frequency {freq!r}")
+        if bool(stalled) != (freq == 0.0):
+            raise PostError(f"point band {band} code {code}: stalled={stalled!r} with frequency {freq!r}")
         points[(band, code)] = freq
-    missing = [(b, c) for b in BANDS for c in CODES if (b, c) not in points]
+    missing = [bc for bc in sweep_points() if bc not in points]
     if missing:
         raise PostError(f"{len(missing)} points missing, first band {missing[0][0]} code {missing[0][1]}")
     return points
@@ -89,32 +88,11 @@ def figures(points):
     return f_low, f_high, overlap, stalls
 
 
-def main():
-    out_dir = os.environ.get("SIGNOFF_DIR")
-    if not out_dir:
-        print("dco_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    log = os.path.join(out_dir, "run.log")
-    try:
-        with open(log, errors="replace") as fh:
-            text = fh.read()
-        points = parse_points(text)
-        f_low, f_high, overlap, stalls = figures(points)
-    except (OSError, PostError) as exc:
-        print(f"dco_post: {exc}", file=sys.stderr)
-        return 1
-    with open(os.path.join(out_dir, "dco_tuning.csv"), "w") as fh:
-        fh.write("band,code,freq_ghz,stalled\n")
-        for b in BANDS:
-            for c in CODES:
-                v = points[(b, c)]
-                fh.write(f"{b},{c},{v / 1e9:.6f},{1 if v <= 0 else 0}\n")
-    print(f"f_low_ghz = {f_low:.4f}")
-    print(f"f_high_ghz = {f_high:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
-    print(f"stalls = {stalls}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def write_csv(path, points, comment=""):
+    """Write the table (Tuning CSV form); comment lines first, each after '# '."""
+    out = [f"# {c}" for c in comment.splitlines() if c.strip()]
+    out.append("band,code,freq_ghz,stalled")
+    for b, c in sweep_points():
+        v = points[(b, c)]
+        out.append(f"{b},{c},{v / 1e9:.6f},{1 if v <= 0 else 0}")
+    Path(path).write_text("\n".join(out) + "\n")

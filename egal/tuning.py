@@ -9,17 +9,25 @@ two outermost points. A stalled point (frequency 0) is kept out of the interpola
 CSV form (what bench dco writes as dco_tuning.csv and what tests/cases holds): a header line
 `band,code,freq_ghz,stalled`, then one row a point; lines starting with '#' are comments (the run and
 commit that made the table).
+
+sweep() writes and runs the tuning fixture (bench dco's circuit) for a list of (band, code) points in one
+ngspice run and returns a Point for each; see its docstring.
 """
 
 import csv
 import io
+import math
+import re
+import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import design
+from . import design, measure, spice
 
-__all__ = ["Tuning"]
+__all__ = ["Tuning", "Point", "sweep", "sweep_deck", "parse_sweep_log", "check_sweep_log", "guess_period",
+           "T_SETTLE", "STEPS_PER_PERIOD", "T_MAX_CAP", "MAX_TRIES", "MIN_SWING_V"]
 
 
 class Tuning:
@@ -154,3 +162,463 @@ class Tuning:
         for band, code, f in sorted(rows):
             out.append(f"{band},{code},{f / 1e9:.6f},{1 if f == 0 else 0}")
         Path(path).write_text("\n".join(out) + "\n")
+
+
+# ---- The sweep: one ngspice run of the tuning fixture over a list of points ------------------------
+#
+# Sizing of each point's transient (checked by halving in docs/notes/dco-bench-speed.md):
+T_SETTLE = 0.4e-9          # s: counting starts at the first rising crossing after this time. From the
+                           # balanced start the ring has full swing within its first period; its period
+                           # then settles with a time constant of about 0.1 ns (the idac and itune), so
+                           # by 0.4 ns it is within about 0.02 % of its value a few ns later.
+STEPS_PER_PERIOD = 64      # maximum time step = expected period / 64 (trap integration); a point is rerun
+                           # when its measured period holds fewer than 0.8 * 64 = 51 of its steps
+T_MAX_CAP = 10e-12         # s: the maximum step never exceeds 10 ps
+SPICE_OPTIONS = "method=trap"
+# At maximum steps of about 5 ps and more, a run now and then aborts ("timestep too small", trouble
+# reported at xidac.sr) on a fast edge of the d2s output into its kit INVx4 load, whose extracted netlist
+# holds resistors of 0.03 ohm; with the INVx4 left out the same runs went through. Such a run is run
+# again at half its step (MAX_TRIES, check_sweep_log; docs/notes/dco-bench-speed.md).
+MAX_TRIES = 4              # runs of one point at most: the first from the guessed period, the others from
+                           # the period measured in the run before (or twice the guess when none was seen);
+                           # a run that aborts ("timestep too small") is run again at half its step
+MIN_SWING_V = 0.1          # V: a point whose osc_p swings less over its last two periods is stalled
+MARGIN_PERIODS = 1.3       # periods run beyond the first crossing after T_SETTLE plus the counted ones
+FB_EDGES = 4               # rising fb edges that a run with the divider must hold
+# Periods for the first guess (sizing only; a wrong guess costs a rerun, never a figure): the band adds
+# capacitance linearly (about 12 % of band 0's node capacitance a band step at typical) and the
+# frequency goes about as the DAC current to the power 0.65, the current being (305 + code) units.
+_T0_GUESS = 155e-12
+_BAND_SLOPE = 0.12
+_BASE_UNITS = 305
+_CODE_EXPONENT = 0.65
+
+
+@dataclass(frozen=True)
+class Point:
+    """One swept point: band, code, frequency (Hz; 0.0 when stalled), the peak-to-peak swing of osc_p
+    (V) over the run's last two expected periods, whether the ring stalled, and the rising-edge times
+    (s, from t = 0) of fb at vdd/2 (empty unless the sweep ran with the divider)."""
+    band: int
+    code: int
+    freq_hz: float
+    swing_v: float
+    stalled: bool
+    fb_edges_s: tuple = ()
+
+
+def guess_period(band, code):
+    """Rough period (s) of (band, code), used only to size a point's run (see the constants above)."""
+    return (_T0_GUESS * (1 + _BAND_SLOPE * band) / (1 + _BAND_SLOPE * 0)
+            * (_BASE_UNITS / (_BASE_UNITS + code)) ** _CODE_EXPONENT)
+
+
+def _check_points(points):
+    if points is None or isinstance(points, (str, bytes)):
+        raise ValueError("sweep: points must be a list of (band, code)")
+    points = list(points)
+    if not points:
+        raise ValueError("sweep: no points")
+    n_bands = 1 << design.BAND_BITS
+    n_codes = 1 << design.DAC_BITS
+    out = []
+    for item in points:
+        try:
+            band, code = item
+        except (TypeError, ValueError):
+            raise ValueError(f"sweep: a point is not (band, code): {item!r}") from None
+        for v in (band, code):
+            if isinstance(v, bool) or not isinstance(v, (int, np.integer)):
+                raise ValueError(f"sweep: band and code must be whole numbers: {item!r}")
+        band, code = int(band), int(code)
+        if not 0 <= band < n_bands:
+            raise ValueError(f"sweep: band {band} outside 0..{n_bands - 1}")
+        if not 0 <= code < n_codes:
+            raise ValueError(f"sweep: code {code} outside 0..{n_codes - 1}")
+        out.append((band, code))
+    return out
+
+
+def _check_name(name):
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise ValueError(f"sweep: name must be a plain identifier, got {name!r}")
+    return name
+
+
+def _check_vdd(vdd):
+    try:
+        v = float(vdd)
+    except (TypeError, ValueError):
+        raise ValueError(f"sweep: vdd must be a number, got {vdd!r}") from None
+    if not (math.isfinite(v) and 0.3 <= v <= 1.2):
+        raise ValueError(f"sweep: vdd {vdd!r} V is not a supply of this kit")
+    return v
+
+
+def _bits(value, width):
+    """Bits of value, most significant first."""
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def _nodeset(vdd):
+    hi, mid = f"{vdd:.4f}", f"{vdd / 2:.4f}"
+    items = [f"v(itune)={0.63 * vdd:.4f}", f"v(xidac.pbias)={0.51 * vdd:.4f}",
+             f"v(xidac.sr)={hi}", f"v(xidac.sb)={hi}"]
+    items += [f"v(xidac.s{k})={hi} v(xidac.g{k})={hi}" for k in range(design.DAC_BITS)]
+    items += [f"v(xd2s.{n})={mid}" for n in ("gp", "gn", "ap", "an", "bp", "bn", "nd")]
+    items += [f"v(clk)={mid}", f"v(clk_b)={mid}"]
+    return ".nodeset " + " ".join(items)
+
+
+def sweep_deck(points, header, netlist, vdd, *, name="tuning", with_divider=False, n_periods=5,
+               root=None):
+    """The text of the sweep deck (see sweep()); writes nothing, runs nothing."""
+    points = _check_points(points)
+    name = _check_name(name)
+    vdd = _check_vdd(vdd)
+    if isinstance(n_periods, bool) or not isinstance(n_periods, (int, np.integer)) or not 1 <= n_periods <= 50:
+        raise ValueError(f"sweep: n_periods must be a whole number 1..50, got {n_periods!r}")
+    n_periods = int(n_periods)
+    for label, path in (("header", header), ("netlist", netlist)):
+        if path is None or str(path) == "":
+            raise ValueError(f"sweep: {label} path missing")
+    root = Path(root) if root is not None else Path(__file__).resolve().parents[1]
+    parents = [root / "blocks" / "dco.sp"] + ([root / "blocks" / "div16.sp"] if with_divider else [])
+    nb, nc = design.BAND_BITS, design.DAC_BITS
+    lines = [
+        f"* tuning fixture of EGAL ({name}): idac -> dco -> d2s -> link load"
+        + (" -> div16" if with_divider else "") + ", written by egal/tuning.py sweep()",
+        f".include {header}",
+        f".include {netlist}",
+    ] + [f".include {p}" for p in parents] + [
+        "* trap; the maximum step of each point is its expected period / "
+        f"{STEPS_PER_PERIOD} (at most {T_MAX_CAP * 1e12:g} ps)",
+        f".options {SPICE_OPTIONS}",
+        "vdd vdd 0 {vdd}",
+        "* static band and code levels from DC sources (0 or vdd): they stand for the static levels",
+        "* that the logic's kit-cell drivers hold during a band or a code; altered for each point",
+    ]
+    lines += [f"vb{k} b{k} 0 0" for k in reversed(range(nb))]
+    lines += [f"vc{k} c{k} 0 0" for k in reversed(range(nc))]
+    lines.append("* the code bits' 2.0 fF of wire from the logic (the dco writes its band bits' own)")
+    lines += [f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}" for k in reversed(range(nc))]
+    code_ports = " ".join(f"c{k}" for k in reversed(range(nc)))
+    band_ports = " ".join(f"b{k}" for k in reversed(range(nb)))
+    lines += [
+        f"xidac {code_ports} itune vdd 0 idac",
+        f"xdco osc_p osc_n {band_ports} itune 0 dco",
+        "xd2s osc_p osc_n clk vdd 0 d2s",
+        "* clk: 1.0 fF joining d2s to the next block, the link's 5 fF and a kit INVx4 input",
+        "Cw_clk clk 0 {1.0f*wire_scale*cap_scale}",
+        "Cl_link clk 0 {5f*wire_scale*cap_scale}",
+        "xl 0 vdd clk clk_b INVx4_ASAP7_75t_R",
+    ]
+    if with_divider:
+        lines += ["xdiv clk fb vdd 0 div16",
+                  "* fb: 3.0 fF as in egal_analog (1.0 fF to the detector, 2.0 fF on to the logic)",
+                  "Cw_fb fb 0 {3.0f*wire_scale*cap_scale}"]
+    lines += [
+        "* balanced start: the operating point is solved with every ring node held at 0.20 V and osc_p",
+        "* at 0.21 V (a stated 10 mV imbalance on one stage), released at t = 0",
+        ".ic v(osc_p)=0.21 v(osc_n)=0.20 v(xdco.a1p)=0.20 v(xdco.a1n)=0.20 v(xdco.a2p)=0.20 v(xdco.a2n)=0.20",
+        "* starting guesses for the operating point, not forced (a guess on a node that a block no longer",
+        "* has is ignored with a warning): the idac's switch and source nodes at vdd, its bias near half of",
+        "* vdd, the d2s's self-biased nodes and clk at half of vdd. With them and noopiter (straight to",
+        "* gmin stepping) an operating point took about 140 iterations instead of 560.",
+        ".options noopiter",
+        _nodeset(vdd),
+        ".save v(osc_p) v(osc_n)" + (" v(fb)" if with_divider else ""),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+    ]
+    td = f"{T_SETTLE:.6g}"
+    for i, (band, code) in enumerate(points):
+        # the period guess: the measured period of the last earlier point at the same code (else the
+        # last earlier point), scaled by the rough model; the model alone for the first point
+        earlier = [j for j in range(i) if points[j][1] == code] or list(range(i))
+        g_i = guess_period(band, code)
+        lines.append(f"* point {i}: band {band} code {code}")
+        if earlier:
+            j = earlier[-1]
+            r = g_i / guess_period(*points[j])
+            lines += [f"if per{j} > 0", f"  let tg = per{j}*{r:.6g}", "else", f"  let tg = {g_i:.6g}", "end"]
+        else:
+            lines.append(f"let tg = {g_i:.6g}")
+        lines += ["let tries = 0", "let fr = 0", "let sw = 0", "let per = 0", "let tm = 0", "let sf = 1"]
+        lines += ["while tries < %d" % MAX_TRIES]
+        lines += ["  reset"]
+        lines += [f"  alter vb{k} dc={bit * vdd:.6g}" for k, bit in zip(reversed(range(nb)), _bits(band, nb))]
+        lines += [f"  alter vc{k} dc={bit * vdd:.6g}" for k, bit in zip(reversed(range(nc)), _bits(code, nc))]
+        lines += [
+            f"  let tm = tg/{STEPS_PER_PERIOD}",
+            f"  if tm > {T_MAX_CAP:.6g}",
+            f"    let tm = {T_MAX_CAP:.6g}",
+            "  end",
+            "  * sf halves after each aborted run of this point",
+            "  let tm = 1e-15*floor(sf*tm/1e-15)",
+        ]
+        length = f"{td} + {n_periods + MARGIN_PERIODS:g}*tg"
+        if with_divider:
+            # the divider's first fb edge may come anywhere in its first 16 periods
+            length = f"{length} + {16 * FB_EDGES + 2}*tg"
+        lines += [
+            "  * the stop time on a whole picosecond (docs/notes/dco-bench-stop-time.md)",
+            f"  let ts = 1e-12*ceil(({length})/1e-12)",
+            "  let tw = ts - 2*tg",
+            '  set tmv = "$&tm"',
+            '  set tsv = "$&ts"',
+            '  set twv = "$&tw"',
+            f"  echo sweep_try {i} $&tries $tmv $tsv",
+            "  tran $tmv $tsv 0 $tmv",
+            "  * an aborted run ends before its stop time",
+            "  let tl = time[length(time) - 1]",
+            "  let ab = 0",
+            "  if tl < ts - 0.5*tm",
+            "    let ab = 1",
+            "  end",
+            '  set abv = "$&ab"',
+            "  let ta = -1",
+            "  let tb = -1",
+            "  let t2 = -1",
+            "  let t3 = -1",
+            "  let sp = 0",
+            f"  meas tran ta when v(osc_p)=v(osc_n) rise=1 td={td}",
+            f"  meas tran tb when v(osc_p)=v(osc_n) rise={1 + n_periods} td={td}",
+            "  meas tran t2 when v(osc_p)=v(osc_n) rise=2",
+            "  meas tran t3 when v(osc_p)=v(osc_n) rise=3",
+            "  meas tran sp pp v(osc_p) from=$twv to=$tsv",
+        ]
+        if with_divider:
+            lines += ["  let f4 = -1",
+                      f"  meas tran f4 when v(fb)={vdd / 2:.6g} rise={FB_EDGES}",
+                      f"  wrdata {name}_fb_{i}.txt v(fb)",
+                      '  set f4v = "$&f4"']
+        lines += [
+            "  * ta and tb pass through shell variables (six digits each) as whole picoseconds and the",
+            "  * fraction of a picosecond, so that they keep attosecond precision",
+            "  let tai = floor(ta*1e12)",
+            "  let taf = ta*1e12 - tai",
+            "  let tbi = floor(tb*1e12)",
+            "  let tbf = tb*1e12 - tbi",
+            '  set taiv = "$&tai"',
+            '  set tafv = "$&taf"',
+            '  set tbiv = "$&tbi"',
+            '  set tbfv = "$&tbf"',
+            '  set t2v = "$&t2"',
+            '  set t3v = "$&t3"',
+            '  set spv = "$&sp"',
+            "  destroy all",
+            "  let ta = 1e-12*($taiv + $tafv)",
+            "  let tb = 1e-12*($tbiv + $tbfv)",
+            "  let t2 = $t2v",
+            "  let t3 = $t3v",
+            "  let sw = $spv",
+            "  let ab = $abv",
+            "  let tries = tries + 1",
+            "  if ab > 0",
+            f"    echo sweep_abort {i} $&tries",
+            "    let sf = sf/2",
+            "    let fr = 0",
+            "    let per = 0",
+            f"  else",
+            f"  if ta > 0 and tb > ta and sw > {MIN_SWING_V:g}",
+            f"    let per = (tb - ta)/{n_periods}",
+            "    let fr = 1/per",
+            f"    if tm > per/{0.8 * STEPS_PER_PERIOD:g}",
+            "      let tg = per",
+            "    else",
+            f"      let tries = {MAX_TRIES}",
+            "    end",
+            "  else",
+            "    let fr = 0",
+            "    let per = 0",
+            "    if t3 > t2 and t2 > 0",
+            "      let tg = t3 - t2",
+            "    else",
+            "      let tg = 2*tg",
+            "    end",
+            "  end",
+            "  end",
+            "end",
+            f"let ab{i} = ab",
+            f"let per{i} = per",
+            # print (numdgt digits) rather than echo (six): "ptI_f = value" and so on, read by
+            # parse_sweep_log
+            f"let pt{i}_f = fr",
+            f"let pt{i}_sw = sw",
+            f"let pt{i}_tm = tm",
+            f"let pt{i}_per = per",
+            f"let pt{i}_ab = ab",
+        ] + ([f"let pt{i}_fb4 = $f4v"] if with_divider else []) + [
+            f"echo sweep_pt {i} {band} {code}",
+            f"print pt{i}_f pt{i}_sw pt{i}_tm pt{i}_per pt{i}_ab" + (f" pt{i}_fb4" if with_divider else ""),
+        ]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+_PT = re.compile(r"^sweep_pt\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+_VAL = re.compile(r"^pt(\d+)_(f|sw|tm|per|ab|fb4)\s*=\s*(\S+)\s*$")
+
+
+def parse_sweep_log(text, points, with_divider=False):
+    """[(freq_hz, swing_v, tmax_s, period_s, fb4_s)] for each point from the deck's log, in order.
+
+    The deck prints "sweep_pt I BAND CODE", then "ptI_f = ...", "ptI_sw = ...", "ptI_tm = ...",
+    "ptI_per = ..." (and "ptI_fb4 = ..." with the divider). Raises RuntimeError when a point or a value
+    is missing, repeated or garbled, names another point than the sweep's, or shows a step coarser than
+    the sweep allows."""
+    points = _check_points(points)
+    if text is None:
+        raise RuntimeError("sweep: no log text")
+    keys = ["f", "sw", "tm", "per", "ab"] + (["fb4"] if with_divider else [])
+    heads, vals = set(), {}
+    for line in text.splitlines():
+        line = line.strip()
+        m = _PT.match(line)
+        if m:
+            try:
+                i, band, code = (int(x) for x in m.groups())
+            except ValueError:
+                raise RuntimeError(f"sweep: garbled point line {line!r}") from None
+            if not 0 <= i < len(points) or points[i] != (band, code):
+                raise RuntimeError(f"sweep: point line {line!r} is not point {i} of the sweep")
+            if i in heads:
+                raise RuntimeError(f"sweep: point {i} reported twice")
+            heads.add(i)
+            continue
+        if line.startswith("sweep_pt"):
+            raise RuntimeError(f"sweep: garbled point line {line!r}")
+        m = _VAL.match(line)
+        if m:
+            i, key = int(m.group(1)), m.group(2)
+            try:
+                v = float(m.group(3))
+            except ValueError:
+                raise RuntimeError(f"sweep: garbled value line {line!r}") from None
+            if not math.isfinite(v):
+                raise RuntimeError(f"sweep: non-finite value in {line!r}")
+            if (i, key) in vals:
+                raise RuntimeError(f"sweep: value {key} of point {i} printed twice")
+            vals[(i, key)] = v
+    rows = []
+    for i, (band, code) in enumerate(points):
+        if i not in heads or any((i, k) not in vals for k in keys):
+            raise RuntimeError(f"sweep: point {i} (band {band} code {code}) is missing from the log")
+        freq, swing, tmax, per = (vals[(i, k)] for k in ("f", "sw", "tm", "per"))
+        fb4 = vals[(i, "fb4")] if with_divider else 0.0
+        if vals[(i, "ab")] != 0:
+            raise RuntimeError(f"sweep: point {i} (band {band} code {code}): its last run aborted "
+                               f"(timestep too small) after {MAX_TRIES} runs")
+        if freq < 0 or swing < 0 or tmax <= 0 or per < 0:
+            raise RuntimeError(f"sweep: point {i}: impossible values f={freq} sw={swing} tm={tmax} per={per}")
+        if freq > 0:
+            if abs(freq * per - 1) > 1e-6:
+                raise RuntimeError(f"sweep: point {i}: frequency {freq} and period {per} disagree")
+            if tmax > per / (0.8 * STEPS_PER_PERIOD) * (1 + 1e-9):
+                raise RuntimeError(f"sweep: point {i} ran at a step of {tmax:.4g} s, coarser than its "
+                                   f"period {per:.4g} s / {0.8 * STEPS_PER_PERIOD:g}")
+        elif per != 0:
+            raise RuntimeError(f"sweep: point {i}: stalled with a period {per}")
+        rows.append((freq, swing, tmax, per, fb4))
+    return rows
+
+
+_ABORT_LINES = (re.compile(r"^\s*doAnalyses: TRAN:\s+Timestep too small;"),
+                re.compile(r"^\s*tran simulation\(s\) aborted\s*$"))
+
+
+def check_sweep_log(text, may_fail=()):
+    """Problems in a sweep's log (empty when clean), as egal.spice.check_log finds them, except the two
+    lines that each aborted run prints ("doAnalyses: TRAN: Timestep too small; ..." and "tran
+    simulation(s) aborted"): those are allowed only as many times as the deck reported an aborted run
+    ("sweep_abort I K", after which the point is run again at half the step)."""
+    if text is None:
+        raise ValueError("log text: missing")
+    reported = sum(1 for ln in text.splitlines() if ln.strip().startswith("sweep_abort "))
+    seen = [0, 0]
+    kept = []
+    for ln in text.splitlines():
+        hit = [k for k, pat in enumerate(_ABORT_LINES) if pat.search(ln)]
+        if hit:
+            seen[hit[0]] += 1
+        else:
+            kept.append(ln)
+    problems = spice.check_log("\n".join(kept), (), may_fail)
+    if seen[0] != reported or seen[1] != reported:
+        problems.insert(0, f"{seen[0]} 'timestep too small' and {seen[1]} 'aborted' lines, but {reported} "
+                           "aborted runs reported by the deck")
+    return problems
+
+
+def _run(deck, folder, log_name, may_fail):
+    """Run ngspice on deck in folder; the log text, or RuntimeError (see check_sweep_log)."""
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except OSError as exc:
+        raise RuntimeError(f"could not start ngspice: {exc}") from None
+    text = proc.stdout.decode("utf-8", errors="replace")
+    log_path = Path(folder) / log_name
+    log_path.write_text(text)
+    problems = check_sweep_log(text, may_fail)
+    if proc.returncode != 0:
+        problems.insert(0, f"ngspice exited with code {proc.returncode}")
+    if problems:
+        quoted = "\n  ".join(problems[:10])
+        raise RuntimeError(f"sweep: ngspice run of {deck} failed (log {log_path}):\n  {quoted}")
+    return text
+
+
+def sweep(points, folder, header, netlist, vdd, *, name="tuning", with_divider=False, n_periods=5):
+    """Run the tuning fixture at every (band, code) of points in one ngspice run; a Point each, in order.
+
+    The fixture is bench dco's: idac -> dco -> d2s, the d2s output clk loaded with 1.0 fF of wire, the
+    link's 5 fF and a kit INVx4_ASAP7_75t_R; the code bits carry 2.0 fF of wire each; with_divider adds
+    the div16 on clk, its fb loaded with 3.0 fF as in egal_analog. The deck includes header and netlist
+    (the files that the sign-off command names in $SIGNOFF_HEADER and $SIGNOFF_NETLIST), then
+    blocks/dco.sp, and with the divider blocks/div16.sp. vdd: the corner's supply (V).
+
+    Each point starts from the balanced state (operating point with every ring node at 0.20 V and
+    osc_p at 0.21 V, released at t = 0). Its frequency is n_periods over the time between the first
+    rising zero crossing of v(osc_p) - v(osc_n) after T_SETTLE and the one n_periods later; its
+    maximum step is the expected period / STEPS_PER_PERIOD (at most T_MAX_CAP), and a point is run
+    again (at most MAX_TRIES runs) when its crossings are missing or its step came out coarser than
+    its measured period / (0.8 * STEPS_PER_PERIOD). A point is stalled (freq_hz 0.0) when its last
+    run still misses the crossings or osc_p swings less than MIN_SWING_V over the run's last two
+    expected periods. With the divider the run also holds at least FB_EDGES rising fb edges, and
+    fb_edges_s gives every rising fb edge at vdd/2 from t = 0.
+
+    folder: an existing run folder (the deck NAME.sp, its log NAME.log, a .spiceinit and, with the
+    divider, NAME_fb_I.txt go there). Raises ValueError on bad input and RuntimeError when ngspice
+    fails, aborts, or leaves a point unreported.
+    """
+    points = _check_points(points)
+    if folder is None or str(folder) == "" or not Path(folder).is_dir():
+        raise ValueError(f"sweep: folder {folder!r} is not an existing directory")
+    folder = Path(folder)
+    for label, path in (("header", header), ("netlist", netlist)):
+        if path is None or str(path) == "" or not Path(path).is_file():
+            raise ValueError(f"sweep: {label} file {path!r} does not exist")
+    text = sweep_deck(points, Path(header).resolve(), Path(netlist).resolve(), vdd, name=name,
+                      with_divider=with_divider, n_periods=n_periods)
+    vdd = float(vdd)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    spice.write_spiceinit(folder)
+    may_fail = ["ta", "tb", "t2", "t3", "sp"] + (["f4"] if with_divider else [])
+    log = _run(deck, folder, f"{name}.log", may_fail)
+    rows = parse_sweep_log(log, points, with_divider)
+    out = []
+    for i, ((band, code), (freq, swing, _tmax, _per, fb4)) in enumerate(zip(points, rows)):
+        edges = ()
+        if with_divider:
+            data = spice.drop_repeated_times(spice.read_wrdata(folder / f"{name}_fb_{i}.txt", ["time", "v(fb)"]))
+            edges = tuple(float(t) for t in measure.edge_times(data["time"], data["v(fb)"], vdd / 2, "rise"))
+            if freq > 0 and len(edges) < FB_EDGES:
+                raise RuntimeError(f"sweep: point {i} (band {band} code {code}) has {len(edges)} rising fb "
+                                   f"edges, fewer than {FB_EDGES}: the divider does not divide")
+        out.append(Point(band, code, float(freq), float(swing), freq <= 0, edges))
+    return out
