@@ -1,7 +1,5 @@
-"""Tests of the post script of bench dco (benches/dco_post.py) on logs written here, with known answers."""
+"""Tests of bench dco's figures (benches/dco_post.py) on sweeps written here, with known answers."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,8 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import dco_post  # noqa: E402
+from egal.tuning import Point  # noqa: E402
 
 
 def plan(step=0.25e9, span=0.5e9, base=3.0e9, pair_steps=None):
@@ -25,12 +25,9 @@ def plan(step=0.25e9, span=0.5e9, base=3.0e9, pair_steps=None):
     return points
 
 
-def log_text(points, extra=""):
-    lines = ["Circuit: bench dco", "Note: no compatibility mode selected"]
-    for (b, c), f in points.items():
-        lines.append(f"pt {b} {c} {f:.6e}")
-        lines.append(f"swing {b} {c} 0.3")
-    return "\n".join(lines) + "\n" + extra
+def sweep(points):
+    """Points as egal.tuning.sweep returns them, in the bench's order."""
+    return [Point(b, c, float(f), 0.3, f == 0.0) for (b, c), f in points.items()]
 
 
 def test_known_answer():
@@ -63,58 +60,57 @@ def test_stall_is_counted_and_left_out_of_the_range():
     assert f_low == pytest.approx(3.0 + 0.5 * 128 / 255)
 
 
-def test_parse_reads_every_point():
+def test_points_from_sweep_reads_every_point():
     points = plan()
-    read = dco_post.parse_points(log_text(points))
+    read = dco_post.points_from_sweep(sweep(points))
     assert read.keys() == points.keys()
-    assert read[(5, 128)] == pytest.approx(points[(5, 128)], rel=1e-6)
+    assert read[(5, 128)] == pytest.approx(points[(5, 128)], rel=1e-12)
+    assert dco_post.sweep_points()[:4] == [(0, 0), (0, 128), (0, 255), (1, 0)]
+    assert len(dco_post.sweep_points()) == 48
 
 
-@pytest.mark.parametrize("change", ["missing", "repeated", "garbled", "outside", "negative", "fatal"])
-def test_parse_fails_on_a_bad_log(change):
-    points = plan()
-    text = log_text(points)
+@pytest.mark.parametrize("change", ["missing", "repeated", "outside", "negative", "nan", "stall_flag",
+                                    "not_a_point", "none"])
+def test_points_from_sweep_fails_on_a_bad_sweep(change):
+    res = sweep(plan())
     if change == "missing":
-        text = text.replace("pt 3 128 ", "xx 3 128 ")
+        res = res[:-1]
     elif change == "repeated":
-        text += "pt 3 128 4.0e9\n"
-    elif change == "garbled":
-        text = text.replace("pt 3 128 ", "pt 3 128 4.0e9 ")
+        res.append(res[7])
     elif change == "outside":
-        text += "pt 16 0 4.0e9\n"
+        res[3] = Point(16, 0, 4e9, 0.3, False)
     elif change == "negative":
-        text = text.replace("pt 3 128 ", "pt 3 128 -")
-    elif change == "fatal":
-        text += "doAnalyses: TRAN:  Timestep too small\n"
+        res[3] = Point(res[3].band, res[3].code, -4e9, 0.3, False)
+    elif change == "nan":
+        res[3] = Point(res[3].band, res[3].code, float("nan"), 0.3, False)
+    elif change == "stall_flag":
+        res[3] = Point(res[3].band, res[3].code, 4e9, 0.3, True)
+    elif change == "not_a_point":
+        res[3] = (1, 0, 4e9)
+    elif change == "none":
+        res = None
     with pytest.raises(dco_post.PostError):
-        dco_post.parse_points(text)
+        dco_post.points_from_sweep(res)
 
 
-def run_post(tmp_path, text):
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, str(ROOT / "benches/dco_post.py")], env=env,
+def test_csv_is_the_tuning_form(tmp_path):
+    from egal.tuning import Tuning
+    points = plan()
+    points[(9, 255)] = 0.0
+    path = tmp_path / "dco_tuning.csv"
+    dco_post.write_csv(path, points, comment="made by a test\nsecond line")
+    rows = path.read_text().splitlines()
+    assert rows[:3] == ["# made by a test", "# second line", "band,code,freq_ghz,stalled"]
+    assert len(rows) == 3 + 48
+    t = Tuning.from_csv(path)
+    assert t.stalled == [(9, 255)]
+    assert t.freq(5, 128) == pytest.approx(points[(5, 128)], rel=1e-6)
+
+
+def test_bench_fails_outside_the_sign_off_command(tmp_path):
+    import os
+    import subprocess
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/dco.py")], env=env, cwd=tmp_path,
                           capture_output=True, text=True)
-
-
-def test_main_prints_figures_and_writes_curves(tmp_path):
-    done = run_post(tmp_path, log_text(plan()))
-    assert done.returncode == 0, done.stderr
-    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(lines["f_low_ghz"]) == pytest.approx(3.0, abs=1e-4)
-    assert float(lines["overlap_pct"]) == pytest.approx(50.0, abs=0.01)
-    assert int(lines["stalls"]) == 0
-    rows = (tmp_path / "dco_tuning.csv").read_text().splitlines()
-    assert rows[0] == "band,code,freq_ghz,stalled" and len(rows) == 1 + 48
-
-
-def test_main_fails_without_a_log(tmp_path):
-    done = run_post(tmp_path, None)
-    assert done.returncode == 1 and "dco_post:" in done.stderr and done.stdout == ""
-
-
-def test_main_fails_on_a_truncated_log(tmp_path):
-    text = log_text(plan())
-    done = run_post(tmp_path, text[: len(text) // 2])
-    assert done.returncode == 1 and "missing" in done.stderr and done.stdout == ""
+    assert done.returncode == 1 and "SIGNOFF_DIR" in done.stderr and done.stdout == ""

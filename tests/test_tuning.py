@@ -2,6 +2,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -70,3 +71,198 @@ def test_bad_csv_raises(text):
 def test_unmeasured_band_raises():
     with pytest.raises(ValueError):
         Tuning(PTS).freq(3, 10)
+
+
+# ---- sweep(): the deck it writes, its log reading, bad inputs, one real run ---------------------------
+import math  # noqa: E402
+import os  # noqa: E402
+import re  # noqa: E402
+import resource  # noqa: E402
+
+from egal import design, tuning  # noqa: E402
+from egal.tuning import Point, check_sweep_log, parse_sweep_log, sweep, sweep_deck  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def deck(points=((5, 128),), **kw):
+    return sweep_deck(list(points), "/h/header.spice", "/h/cells.spice", 0.7, **kw)
+
+
+def test_deck_holds_the_fixture_in_order():
+    text = deck()
+    inc = [ln.split(None, 1)[1] for ln in text.splitlines() if ln.startswith(".include")]
+    assert inc == ["/h/header.spice", "/h/cells.spice", str(ROOT / "blocks/dco.sp")]
+    for line in ["xidac c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac", "xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco",
+                 "xd2s osc_p osc_n clk vdd 0 d2s", "Cw_clk clk 0 {1.0f*wire_scale*cap_scale}",
+                 "Cl_link clk 0 {5f*wire_scale*cap_scale}", "xl 0 vdd clk clk_b INVx4_ASAP7_75t_R",
+                 "Cw_c0 c0 0 {2.0f*wire_scale*cap_scale}", "vdd vdd 0 {vdd}",
+                 ".ic v(osc_p)=0.21 v(osc_n)=0.20 v(xdco.a1p)=0.20 v(xdco.a1n)=0.20 v(xdco.a2p)=0.20 "
+                 "v(xdco.a2n)=0.20", ".save v(osc_p) v(osc_n)"]:
+        assert line in text.splitlines(), line
+    assert "div16" not in text and "v(fb)" not in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_deck_sets_band_and_code_bits_msb_first():
+    text = deck([(5, 129)])
+    alters = re.findall(r"alter (v[bc]\d) dc=(\S+)", text)
+    got = {name: float(v) for name, v in alters}
+    assert {k: got[k] for k in ("vb3", "vb2", "vb1", "vb0")} == {"vb3": 0, "vb2": 0.7, "vb1": 0, "vb0": 0.7}
+    assert got["vc7"] == 0.7 and got["vc0"] == 0.7 and all(got[f"vc{k}"] == 0 for k in range(1, 7))
+    # a swapped band (10 = 1010) differs
+    other = dict(re.findall(r"alter (vb\d) dc=(\S+)", deck([(10, 0)])))
+    assert float(other["vb3"]) == 0.7 and float(other["vb0"]) == 0
+
+
+def test_deck_counts_n_periods_after_the_settling_time():
+    text = deck(n_periods=3)
+    assert "meas tran ta when v(osc_p)=v(osc_n) rise=1 td=4e-10" in text
+    assert "meas tran tb when v(osc_p)=v(osc_n) rise=4 td=4e-10" in text
+    assert "let per = (tb - ta)/3" in text
+    assert "let tm = tg/64" in text and "tran $tmv $tsv 0 $tmv" in text
+
+
+def test_deck_with_divider():
+    text = deck(with_divider=True)
+    inc = [ln.split(None, 1)[1] for ln in text.splitlines() if ln.startswith(".include")]
+    assert inc[-1] == str(ROOT / "blocks/div16.sp")
+    assert "xdiv clk fb vdd 0 div16" in text and "Cw_fb fb 0 {3.0f*wire_scale*cap_scale}" in text
+    assert ".save v(osc_p) v(osc_n) v(fb)" in text and "rise=4" in text and "wrdata tuning_fb_0.txt v(fb)" in text
+
+
+def test_deck_follows_the_design_widths(monkeypatch):
+    monkeypatch.setattr(design, "DAC_BITS", 6)
+    text = deck([(3, 63)])
+    assert "vc5 c5 0 0" in text and "vc6" not in text
+    with pytest.raises(ValueError):
+        deck([(3, 64)])
+
+
+def test_guess_chain_uses_the_same_code_of_an_earlier_band():
+    text = deck([(0, 0), (0, 255), (1, 0)])
+    block = text[text.index("* point 2: band 1 code 0"):]
+    assert block.splitlines()[1] == "if per0 > 0"
+
+
+@pytest.mark.parametrize("kw", [
+    dict(points=None), dict(points=[]), dict(points=[(5,)]), dict(points=[(16, 0)]), dict(points=[(-1, 0)]),
+    dict(points=[(5, 256)]), dict(points=[(5, 1.5)]), dict(points=[(True, 0)]), dict(points="5,128"),
+    dict(vdd="x"), dict(vdd=7.0), dict(vdd=float("nan")), dict(name="bad name"), dict(name=""),
+    dict(n_periods=0), dict(n_periods=2.0), dict(header=""), dict(netlist=None),
+])
+def test_deck_bad_input_raises(kw):
+    args = dict(points=[(5, 128)], header="/h/a", netlist="/h/b", vdd=0.7)
+    args.update(kw)
+    extra = {k: args.pop(k) for k in ("name", "n_periods") if k in args}
+    with pytest.raises(ValueError):
+        sweep_deck(args["points"], args["header"], args["netlist"], args["vdd"], **extra)
+
+
+def test_sweep_bad_paths_raise(tmp_path):
+    h = tmp_path / "h.spice"
+    h.write_text("* header\n")
+    with pytest.raises(ValueError):
+        sweep([(5, 128)], tmp_path / "nofolder", h, h, 0.7)
+    with pytest.raises(ValueError):
+        sweep([(5, 128)], tmp_path, tmp_path / "missing.spice", h, 0.7)
+    with pytest.raises(ValueError):
+        sweep([(5, 128)], tmp_path, h, tmp_path / "missing.spice", 0.7)
+
+
+def log_of(rows, divider=False):
+    """A log as the deck prints it: rows of (i, band, code, f, sw, tm, per, ab[, fb4])."""
+    out = ["Circuit: tuning fixture"]
+    for r in rows:
+        out.append(f"sweep_pt {r[0]} {r[1]} {r[2]}")
+        for key, v in zip(["f", "sw", "tm", "per", "ab"] + (["fb4"] if divider else []), r[3:]):
+            out.append(f"pt{r[0]}_{key} = {v:.12e}")
+    return "\n".join(out) + "\n"
+
+
+GOOD = [(0, 5, 128, 5e9, 0.4, 3.0e-12, 2e-10, 0), (1, 15, 0, 0.0, 0.01, 5e-12, 0.0, 0)]
+
+
+def test_parse_log_known_answer():
+    rows = parse_sweep_log(log_of(GOOD), [(5, 128), (15, 0)])
+    assert rows[0][:4] == pytest.approx((5e9, 0.4, 3.0e-12, 2e-10))
+    assert rows[1][0] == 0.0 and rows[1][3] == 0.0
+
+
+@pytest.mark.parametrize("change", ["missing", "order", "repeated", "coarse", "aborted", "disagree",
+                                    "garbled", "stall_period"])
+def test_parse_log_bad_raises(change):
+    rows = [list(r) for r in GOOD]
+    pts = [(5, 128), (15, 0)]
+    text = None
+    if change == "missing":
+        text = log_of([rows[0]])
+    elif change == "order":
+        pts = [(15, 0), (5, 128)]
+    elif change == "repeated":
+        text = log_of(rows) + log_of([rows[0]]).split("\n", 1)[1]
+    elif change == "coarse":
+        rows[0][5] = 2e-10 / 40           # 40 steps a period, fewer than 0.8 * 64
+    elif change == "aborted":
+        rows[0][7] = 1
+    elif change == "disagree":
+        rows[0][6] = 2.1e-10
+    elif change == "garbled":
+        text = log_of(rows).replace("pt0_f = ", "pt0_f = x")
+    elif change == "stall_period":
+        rows[1][6] = 4e-10
+    with pytest.raises(RuntimeError):
+        parse_sweep_log(text if text is not None else log_of(rows), pts)
+
+
+ABORT = ('doAnalyses: TRAN:  Timestep too small; time = 7.9e-10, timestep = 6e-24: trouble with node "xidac.sr"\n'
+         "\ntran simulation(s) aborted\n")
+
+
+def test_check_log_allows_reported_aborts_only():
+    assert check_sweep_log("sweep_try 0 0 5E-12 1E-9\n" + ABORT + "sweep_abort 0 1\n") == []
+    assert check_sweep_log("sweep_try 0 0 5E-12 1E-9\n" + ABORT) != []
+    assert check_sweep_log(ABORT + ABORT + "sweep_abort 0 1\n") != []
+    assert check_sweep_log("Error: no such vector tl\n") != []
+    assert check_sweep_log("Error: measure  tb  when(WHEN) : out of interval\n", may_fail=["tb"]) == []
+    with pytest.raises(ValueError):
+        check_sweep_log(None)
+
+
+def kit_cell(name):
+    """The kit's SPICE of one standard cell and its parasitic subcircuits."""
+    kit = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "asap7/netlist/asap7sc7p5t_28_R.sp"
+    out, keep = [], False
+    for line in kit.read_text().splitlines():
+        low = line.lower()
+        if low.startswith(".subckt"):
+            sub = line.split()[1]
+            keep = sub == name or sub.startswith(f"PM_{name}%")
+        if keep:
+            out.append(line)
+        if low.startswith(".ends"):
+            keep = False
+    assert any(ln.split()[1] == name for ln in out if ln.lower().startswith(".subckt"))
+    return "\n".join(out) + "\n"
+
+
+def test_one_real_point_with_the_divider(tmp_path):
+    """One point run in ngspice (about 10 CPU-s): band 0101, code 128 at typical, 25 C ran 5.07 GHz in
+    bench dco; the fb edges come 16 periods apart."""
+    pdk = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
+                      ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n.param avt_mv_um=1.2\n")
+    cells = "".join((ROOT / f"blocks/{c}.sp").read_text() for c in ("idac", "dco_cell", "dco_band", "d2s", "tspc_div2"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells + kit_cell("INVx4_ASAP7_75t_R"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (p,) = sweep([(5, 128)], tmp_path, header, netlist, 0.7, name="one", with_divider=True, n_periods=1)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert (p.band, p.code, p.stalled) == (5, 128, False)
+    assert p.freq_hz == pytest.approx(5.07e9, rel=0.02)
+    assert 0.3 < p.swing_v < 0.6
+    edges = np.array(p.fb_edges_s)
+    assert edges.size >= 4
+    assert np.diff(edges) == pytest.approx(16 / p.freq_hz, rel=0.01)
+    assert after.ru_utime - before.ru_utime < 20
