@@ -8,8 +8,8 @@ Bench model, one run a corner (three corners, and once more at the slow corner w
 It works in $SIGNOFF_DIR and builds every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
 1. Block measurements at this corner (egal.tuning.sweep and egal.blocks), all schematic:
-   - tuning: every band at the band search's mid code, then five codes (the mid code +- 16 and
-     +- 32) of the band nearest 5.0 GHz, through egal.tuning.sweep; the 5.0 GHz code and the
+   - tuning: every band at the band search's mid code, then five codes (the mid code +- 24 and
+     +- 48) of the band nearest 5.0 GHz, through egal.tuning.sweep; the 5.0 GHz code and the
      DAC's step (Hz a code) there by interpolation. The other bands, measured at the mid code
      only, take that band's relative tuning (f(b, c) = f(b, mid) * f(b5, c) / f(b5, mid)): the
      cycle model's band search reads them at the mid code, where they are measured;
@@ -126,7 +126,9 @@ def measure_tuning(corner, tuning):
         f_mid[p.band] = p.freq_hz
         say(f"band {p.band} code {mid}: {p.freq_hz / 1e9:.4f} GHz")
     band = min(f_mid, key=lambda b: abs(f_mid[b] - design.F_TARGET))
-    codes = [mid - 32, mid - 16, mid, mid + 16, mid + 32]
+    # +-48 codes (about +-7 % at 0.145 % a code) hold 5.0 GHz whenever the nearest band's mid code is
+    # within half a band step of it (band steps of 7 to 11 % measured)
+    codes = [mid - 48, mid - 24, mid, mid + 24, mid + 48]
     pts5 = tuning.sweep([(band, c) for c in codes], corner.folder, corner.header, corner.netlist,
                         corner.vdd, name="tuning_codes")
     fc = []
