@@ -32,7 +32,9 @@ Reading: the self-consistent sigma agrees within 8%; above the bandwidth the two
 near and below it the bang-bang loop under this much noise follows the reference less than the
 Gaussian linearisation says (its error is dominated by a slow random walk, not a Gaussian of fixed
 rms), so the row's figure, 0.86 to 0.90 MHz at typical, is if anything above what the cycle model
-shows. Both lie below the specification's 1.5 MHz. The same comparison with the noiseless cycle
-model, and at 1.0 ps a cycle, ended the tracking gear on loss-of-lock events (11 in 16000 cycles at
-1.0 ps), so the tracking-gear transfer could not be measured there.
+shows. Both lie below the specification's 1.5 MHz. For the record, the same preset runs with less
+noise: noiseless and at 0.3 ps a cycle the logic stayed locked in the tracking gear (1.21 and 1.37 ps
+rms); at 1.0 ps a cycle it left the tracking gear now and then (11 loss-of-lock events in 16000
+cycles, in the tracking gear 95.7% of the time, 4.1 ps rms); at 2.7 ps it stayed in the tracking gear
+with lock never asserted.
 Not run: this comparison at the slow and fast corners, or with the measured tuning tables.
