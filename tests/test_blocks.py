@@ -239,3 +239,56 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     rn2 = blocks.RingNoise(**{**rn.__dict__, "s_white": 4 * rn.s_white})
     figs2, _, _ = egal_bench.run_model({**meas, "ring_noise": rn2}, cycle, ctrl)
     assert figs2["jitter_ring_ps"] > figs["jitter_ring_ps"]
+
+
+class _FakeTuningModule:
+    """Stands in for egal.tuning in bench model's tuning step: answers each point from a function."""
+
+    def __init__(self, f_of):
+        from egal import tuning as real
+        self.Tuning = real.Tuning
+        self.Point = real.Point
+        self.f_of = f_of
+        self.calls = []
+
+    def sweep(self, points, folder, header, netlist, vdd, *, name="tuning", with_divider=False, n_periods=5):
+        self.calls.append((name, list(points)))
+        return [self.Point(b, c, self.f_of(b, c), 0.4, self.f_of(b, c) == 0.0) for b, c in points]
+
+
+def _corner(tmp_path):
+    h = tmp_path / "h.sp"
+    h.write_text("* header\n")
+    return blocks.Corner(tmp_path, h, h, 0.7)
+
+
+@pytest.mark.parametrize("near", [3, 4])
+def test_bench_tuning_picks_the_band_nearest_5ghz_either_order(tmp_path, near):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    # band `near` runs 4.99 GHz at code 128, its neighbour (the other of 3 and 4) 5.02 GHz; both near
+    other = 7 - near
+
+    def f_of(b, c):
+        base = {near: 4.99e9, other: 5.02e9}.get(b, 5.0e9 * (1.2 if b < 3 else 0.8) ** abs(b - 3.5))
+        return base * (1 + 0.0015 * (c - 128))
+    fake = _FakeTuningModule(f_of)
+    tu, band, code5, kdac, fc = egal_bench.measure_tuning(_corner(tmp_path), fake)
+    assert band == near
+    # 5.0 GHz lies 2.004 codes above 128 in band `near` (0.15 % of 4.99 GHz a code: 7.485 MHz)
+    assert code5 == pytest.approx(128 + 0.01e9 / (4.99e9 * 0.0015), rel=1e-6)
+    assert kdac == pytest.approx(4.99e9 * 0.0015, rel=1e-9)
+    assert [c for c, _ in fc] == [80, 104, 128, 152, 176]
+    # the other bands take the measured band's relative tuning
+    assert tu.freq(other, 152) == pytest.approx(f_of(other, 128) * f_of(near, 152) / f_of(near, 128), rel=1e-9)
+
+
+def test_bench_tuning_refuses_a_stalled_or_unreachable_band(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    with pytest.raises(RuntimeError):
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 0.0 if b == 7 else 4e9 + b * 1e8))
+    with pytest.raises(RuntimeError):        # every band far below 5 GHz: 5 GHz outside the measured codes
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 3e9 * (1 + 0.0015 * (c - 128))))
+    with pytest.raises(RuntimeError):        # frequency falling with the code
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 5e9 * (1 - 0.0015 * (c - 128))))
