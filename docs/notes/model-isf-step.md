@@ -18,4 +18,9 @@ part by 0.09 dB and the flicker part by 0.6 dB; the halved kick raises them by 0
 The kick of 0.1 fC is 1.7% of the node's charge swing (q_max = I / (6 f0), 6.0 fC at typical), and
 the response is linear in it to within the figures above. Kept: 1 ps and 0.1 fC, half the CPU of the
 halved step, with the white part within 0.1 dB.
-Not run: the check at the slow or fast corner.
+
+The step was checked once more at slow (ss, 0.665 V, 105 C, resistors and capacitors +20%), band 2,
+code 105 (5.009 GHz), 0.1 fC kicks: h rms 1.3178e14 rad/C at 1 ps against 1.3110e14 at 0.5 ps (-0.5%),
+h mean 6.403e13 against 6.314e13 (-1.4%), period 199.645 against 199.615 ps; CPU 75 s and 118 s.
+That is -0.05 dB on the white part and -0.1 dB on the flicker part.
+Not run: the kick size at slow; either check at the fast corner.
