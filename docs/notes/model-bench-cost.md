@@ -14,7 +14,9 @@ the rusage of the finished children, the model's from the process's own CPU time
 | the model (Python): limit cycle, self-consistent sigma, budget, two cold starts of 8000 cycles, the handover sweep of 704 cases | 35.8 s | 34.8 s |
 | whole bench | 163.3 s | 159.4 s |
 
-The whole `signoff sim` (both runs) took 328.5 CPU-s, 3 min 6 s of wall time. The target is at most
+The whole `signoff sim` (both runs) took 328.5 CPU-s, 3 min 6 s of wall time. The same bench cost
+173.4 s at slow and 209.0 s at fast, and 199.9 s at typical in a later run; the machine's load (other
+simulations on its cores) moved these figures by some 25%. The target is at most
 6 CPU-minutes a run; with four runs in CI (typical, slow, fast, slow with wire_scale 2) the bench
 takes about 11 CPU-minutes.
 

@@ -29,7 +29,9 @@ impulse sensitivity function.
 logic was in its tracking state and gear 3 at the end, with no cal_fail. The limit cycle's share
 depends on the fraction of the 5 GHz code (its dither pattern): 2.18 ps at slow (code 104.99) against
 0.73 to 1.34 ps elsewhere. (The tuning codes of these runs were the mid code +- 16 and +- 32; the bench
-now takes +- 24 and +- 48.)
+now takes +- 24 and +- 48. Rerun with those at typical, 07:41 UTC: jitter 10.68 ps (ring 5.52, DAC
+9.10, reference 0.016, limit cycle 0.90), bw 0.90 MHz, peaking 1.39 dB, sigma 16.8 ps, 7.31 MHz a
+code at code 118.5 of band 5; wire_scale 2: 10.65 ps, 0.96 MHz, 1.30 dB.)
 
 **Why.**
 1. The idac's output current noise is the largest source: 2.6e-22 A^2/Hz into the ring at
