@@ -1,0 +1,294 @@
+"""Tests of egal.blocks: the ISF from zero crossings of a waveform with known phase kicks, the noise
+table reader, the fixtures' inputs, one short real .noise run of the idac, and bench model's refusal to
+run without its inputs."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from egal import blocks
+
+ROOT = Path(__file__).resolve().parents[1]
+T = 200e-12
+
+
+def _kicked_wave(h_true, q, n_kicks=12, spacing=4, dt=0.25e-12, t_first=2e-9):
+    """A differential sine at period T whose phase jumps by h_true(x) * q at each kick (x its phase)."""
+    kicks = blocks._kick_times(t_first, T, n_kicks, spacing)
+    t = np.arange(0.0, kicks[-1] + spacing * T, dt)
+    phase = t / T
+    jumps = []
+    done = 0.0                                     # cycles advanced by the kicks before
+    for tk in kicks:
+        x = (tk / T + done) % 1.0                  # the kick's phase in the (kicked) waveform
+        dphi = h_true(x) * q                       # rad; positive = advanced
+        jumps.append((x, dphi))
+        done += dphi / (2 * math.pi)
+        phase = phase + np.where(t >= tk, dphi / (2 * math.pi), 0.0)
+    return t, 0.3 * np.sin(2 * math.pi * phase), kicks, jumps
+
+
+def test_isf_from_a_waveform_with_known_kicks():
+    q = 1e-16
+
+    def h_true(x):
+        return 1e14 * (math.cos(2 * math.pi * x) + 0.4)
+
+    t, vd, kicks, jumps = _kicked_wave(h_true, q)
+    phase, h, period = blocks.isf_from_waveform(t, vd, kicks, q)
+    assert period == pytest.approx(T, rel=1e-6)
+    for (x, dphi), xm, hm in zip(jumps, phase, h):
+        assert xm == pytest.approx(x, abs=1e-3)
+        assert hm == pytest.approx(dphi / q, abs=0.01 * 1.4e14)
+    # the sign: a kick that delays the ring (negative jump) gives a negative h
+    t, vd, kicks, jumps = _kicked_wave(lambda x: -2e14, q)
+    _, h, _ = blocks.isf_from_waveform(t, vd, kicks, q)
+    assert np.all(h == pytest.approx(-2e14, rel=0.01))
+    # twice the charge for the same jumps halves h
+    _, h2, _ = blocks.isf_from_waveform(t, vd, kicks, 2 * q)
+    assert np.all(h2 == pytest.approx(-1e14, rel=0.01))
+
+
+def test_isf_on_grid_is_periodic():
+    r = blocks.IsfResult(phase=np.array([0.1, 0.6]), h_per_c=np.array([1.0, 3.0]), q_kick=1e-16,
+                         period_s=T, bias_phase=np.zeros(4), nodes={}, itune_v=0.4)
+    g = r.on_grid(10)
+    assert g[1] == pytest.approx(1.0)           # x = 0.1
+    assert g[6] == pytest.approx(3.0)           # x = 0.6
+    assert g[0] == pytest.approx(1.4)           # x = 0.0 lies between 0.6 - 1 and 0.1
+    assert r.gamma(5e-15)[1] == pytest.approx(1.5e-14)
+
+
+def test_isf_from_waveform_bad_inputs():
+    q = 1e-16
+    t, vd, kicks, _ = _kicked_wave(lambda x: 1e14, q)
+    with pytest.raises(ValueError):
+        blocks.isf_from_waveform(t, vd, kicks, 0.0)
+    with pytest.raises(ValueError):
+        blocks.isf_from_waveform(t, vd, kicks[::-1], q)
+    with pytest.raises(ValueError):                  # no unkicked stretch before the first kick
+        blocks.isf_from_waveform(t, vd, kicks - kicks[0] + 0.3e-9, q)
+    with pytest.raises(ValueError):                  # kicks closer than the settling and the fits
+        blocks.isf_from_waveform(t, vd, np.array([kicks[0], kicks[0] + 1.5 * T]), q)
+    with pytest.raises(ValueError):
+        blocks.isf_from_waveform(t, np.zeros_like(vd), kicks, q)
+
+
+def _noise_table(path, rows, header=None):
+    header = header or ["frequency", "frequency", "inoise_spectrum", "onoise_spectrum",
+                        "onoise_n.x.m1_1overf", "onoise_n.x.m1_id", "onoise_n.x.m1_id", "onoise_n.x.m2_1overf"]
+    lines = [" ".join(header)] + [" ".join(f"{v:.6e}" for v in r) for r in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_noise_table(tmp_path):
+    # a table written here in the form of ngspice's `wrdata ... all` of a noise1 plot (made by this test)
+    p = tmp_path / "n.txt"
+    _noise_table(p, [[1e6, 1e6, 1, 3e-12, 2e-12, 1e-12, 0, 1e-13],
+                     [1e7, 1e7, 1, 2e-12, 6e-13, 1e-12, 0, 3e-14]])
+    f, total, flick = blocks.read_noise_table(p)
+    assert list(f) == [1e6, 1e7]
+    assert list(total) == [3e-12, 2e-12]
+    assert sorted(flick) == ["n.x.m1", "n.x.m2"]
+    assert flick["n.x.m2"][1] == pytest.approx(3e-14)
+
+
+def test_read_noise_table_refuses_garbled_input(tmp_path):
+    p = tmp_path / "n.txt"
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # missing
+    _noise_table(p, [[1e6, 1e6, 1, 3e-12, 2e-12, 1e-12, 0, 1e-13], [1e7, 1e7, 1, 2e-12]])
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # ragged
+    _noise_table(p, [[1e6, 1e6, 1, 3e-12], [1e7, 1e7, 1, 2e-12]],
+                 header=["frequency", "frequency", "inoise_spectrum", "onoise_other"])
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # no total
+    p.write_text("frequency onoise_spectrum\n1e6 abc\n1e7 1e-12\n")
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # not numeric
+    p.write_text("frequency onoise_spectrum onoise_spectrum\n1e6 1 1\n1e7 1 1\n")
+    with pytest.raises(ValueError):
+        blocks.read_noise_table(p)                                   # the total repeats
+
+
+def test_corner_and_fixture_inputs(tmp_path):
+    h = tmp_path / "h.sp"
+    h.write_text("* header\n")
+    with pytest.raises(ValueError):
+        blocks.Corner(tmp_path / "nowhere", h, h, 0.7)
+    with pytest.raises(ValueError):
+        blocks.Corner(tmp_path, tmp_path / "missing.sp", h, 0.7)
+    with pytest.raises(ValueError):
+        blocks.Corner(tmp_path, h, h, 7.0)
+    with pytest.raises(ValueError):
+        blocks._osc_fixture(16, 0)
+    with pytest.raises(ValueError):
+        blocks._osc_fixture(0, 256)
+    text = blocks._osc_fixture(5, 0b10000001)
+    # band 0101 and code 10000001, most significant bit first, tied to the rails
+    assert "xdco osc_p osc_n 0 vdd 0 vdd itune 0 dco" in text
+    assert "xidac vdd 0 0 0 0 0 0 vdd itune vdd 0 idac" in text
+    c = blocks.Corner(tmp_path, h, h, 0.7)
+    with pytest.raises(ValueError):
+        blocks.isf(c, 5, 120, 1e6)                    # not a ring frequency
+    with pytest.raises(ValueError):
+        blocks.isf(c, 5, 120, 5e9, q_kick=1e-13)      # not a small kick
+    with pytest.raises(ValueError):
+        blocks.dac_noise(c, 120, 2.0)                 # outside the idac's range
+    with pytest.raises(ValueError):
+        blocks.ring_noise(c, 5, {"osc_p": np.zeros(4)}, np.zeros(4))
+
+
+PDK = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "asap7" / "models"
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_dac_noise_real_run(tmp_path):
+    """One short real run (about 0.5 CPU-s): the idac at typical into 0.39 V. The base leg is 305 units
+    and each code step one unit, so I(0) / I(128) = 305 / 433 and I(160) - I(128) = I(128) - I(96);
+    its noise lies between shot noise of the output and a hundred times it."""
+    if not (PDK / "ngspice" / "7nm_TT.pm").is_file():
+        pytest.fail(f"the kit's models are missing under {PDK}")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {PDK / 'ngspice' / '7nm_TT.pm'}\n.temp 25\n.param vdd=0.7\n"
+                      ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n.param avt_mv_um=1.2\n")
+    c = blocks.Corner(tmp_path, header, ROOT / "blocks" / "idac.sp", 0.7)
+    dn = blocks.dac_noise(c, 128, 0.39, codes=(0, 96, 160))
+    i = dn.current_a
+    assert i[0] / i[128] == pytest.approx(305 / 433, rel=0.03)
+    assert (i[160] - i[128]) == pytest.approx(i[128] - i[96], rel=0.03)
+    assert 100e-6 < i[128] < 300e-6
+    shot = 2 * 1.602e-19 * i[128]
+    k = int(np.argmin(abs(dn.f - 1e7)))
+    assert shot < dn.s_i[k] < 100 * shot
+
+
+def _bench(env_extra, tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(env_extra)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "egal_bench.py"), "model"],
+                          capture_output=True, text=True, env=env, cwd=tmp_path)
+
+
+def test_bench_fails_plainly_without_its_inputs(tmp_path):
+    done = _bench({}, tmp_path)
+    assert done.returncode != 0
+    assert done.stdout.strip() == ""                 # no figure
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "egal_bench.py"), "nomode"],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0 and "unknown mode" in done.stderr
+
+
+def test_bench_needs_the_tuning_sweep_and_the_cycle_model(monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    import egal.tuning
+    monkeypatch.delattr(egal.tuning, "sweep", raising=False)
+    with pytest.raises(SystemExit) as exc:
+        egal_bench.need_modules()
+    assert exc.value.code == 1
+
+
+def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
+    """bench model's model part on made-up block results (no ngspice): the review tuning of the cycle
+    model, a cosine ISF, flat noise currents and a flat idac noise. Checks that every row's figure comes
+    out, that the budget adds up in power, and that the phase-noise table is written."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    from egal import cycle, ctrl
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "1.0")
+    # the handover sweep is the cycle model's own (tested there); a fixed answer keeps this test short
+    monkeypatch.setattr(cycle, "sweep", lambda plant, **kw: (3, 4, [(20e-12, 0, 0.0, "made up")], [10, 11, 12]))
+    tu = cycle.review_tuning("typical")
+    band, code5 = cycle.preset_for(tu)
+    m = 12
+    x = np.arange(m) / m
+    isf = blocks.IsfResult(phase=(np.arange(24) + 0.5) / 24, h_per_c=1e14 * (np.cos(2 * np.pi * (np.arange(24) + 0.5) / 24) + 0.5),
+                           q_kick=1e-16, period_s=200e-12, bias_phase=x, nodes={}, itune_v=0.39)
+    rn = blocks.RingNoise(bias_phase=x, s_white=np.full(m, 2e-23), flicker_k=np.full((2, m), 1e-17),
+                          flicker_kt=np.zeros((2, m)), devices=["a", "b"], f=np.geomspace(1e5, 1e10, 26),
+                          total=np.full((m, 26), 2e-23), f_white=1e9, f_flicker=1e6)
+    dn = blocks.DacNoise(code=int(round(code5)), v_out=0.39, f=np.geomspace(1e5, 1e10, 26), s_i=np.full(26, 1e-23),
+                         current_a={int(round(code5)): 172e-6})
+    meas = dict(tuning=tu, band=band, code5=code5, kdac=tu.gain(band, code5), isf=isf, ring_noise=rn,
+                dac_noise=dn, ki=1.8e13, supply=7.9)
+    figs, rec, jit = egal_bench.run_model(meas, cycle, ctrl)
+    for k in ("bw_track_mhz", "peaking_db", "jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_ref_ps",
+              "jitter_limit_cycle_ps", "sigma_ps", "supply_mhz_per_mv"):
+        assert math.isfinite(figs[k]), k
+    assert figs["sweep_locked"] == 3 and figs["sweep_cases"] == 4
+    parts = sum(figs[f"jitter_{k}_ps"] ** 2 for k in ("ring", "dac", "ref", "limit_cycle"))
+    assert figs["jitter_ps"] ** 2 == pytest.approx(parts, rel=1e-4)
+    assert 0 < figs["bw_track_mhz"] < 156.25
+    text = (tmp_path / "phase_noise.csv").read_text().splitlines()
+    assert text[0].startswith("# bench model, corner typical")
+    assert text[1] == "f_hz,ring_dbc,dac_dbc,ref_dbc,limit_cycle_dbc,total_dbc"
+    assert len(text) > 100
+    # more ring noise means more jitter from the ring
+    rn2 = blocks.RingNoise(**{**rn.__dict__, "s_white": 4 * rn.s_white})
+    figs2, _, _ = egal_bench.run_model({**meas, "ring_noise": rn2}, cycle, ctrl)
+    assert figs2["jitter_ring_ps"] > figs["jitter_ring_ps"]
+
+
+class _FakeTuningModule:
+    """Stands in for egal.tuning in bench model's tuning step: answers each point from a function."""
+
+    def __init__(self, f_of):
+        from egal import tuning as real
+        self.Tuning = real.Tuning
+        self.Point = real.Point
+        self.f_of = f_of
+        self.calls = []
+
+    def sweep(self, points, folder, header, netlist, vdd, *, name="tuning", with_divider=False, n_periods=5):
+        self.calls.append((name, list(points)))
+        return [self.Point(b, c, self.f_of(b, c), 0.4, self.f_of(b, c) == 0.0) for b, c in points]
+
+
+def _corner(tmp_path):
+    h = tmp_path / "h.sp"
+    h.write_text("* header\n")
+    return blocks.Corner(tmp_path, h, h, 0.7)
+
+
+@pytest.mark.parametrize("near", [3, 4])
+def test_bench_tuning_picks_the_band_nearest_5ghz_either_order(tmp_path, near):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    # band `near` runs 4.99 GHz at code 128, its neighbour (the other of 3 and 4) 5.02 GHz; both near
+    other = 7 - near
+
+    def f_of(b, c):
+        base = {near: 4.99e9, other: 5.02e9}.get(b, 5.0e9 * (1.2 if b < 3 else 0.8) ** abs(b - 3.5))
+        return base * (1 + 0.0015 * (c - 128))
+    fake = _FakeTuningModule(f_of)
+    tu, band, code5, kdac, fc = egal_bench.measure_tuning(_corner(tmp_path), fake)
+    assert band == near
+    # 5.0 GHz lies 2.004 codes above 128 in band `near` (0.15 % of 4.99 GHz a code: 7.485 MHz)
+    assert code5 == pytest.approx(128 + 0.01e9 / (4.99e9 * 0.0015), rel=1e-6)
+    assert kdac == pytest.approx(4.99e9 * 0.0015, rel=1e-9)
+    assert [c for c, _ in fc] == [80, 104, 128, 152, 176]
+    # the other bands take the measured band's relative tuning
+    assert tu.freq(other, 152) == pytest.approx(f_of(other, 128) * f_of(near, 152) / f_of(near, 128), rel=1e-9)
+
+
+def test_bench_tuning_refuses_a_stalled_or_unreachable_band(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import egal_bench
+    with pytest.raises(RuntimeError):
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 0.0 if b == 7 else 4e9 + b * 1e8))
+    with pytest.raises(RuntimeError):        # every band far below 5 GHz: 5 GHz outside the measured codes
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 3e9 * (1 + 0.0015 * (c - 128))))
+    with pytest.raises(RuntimeError):        # frequency falling with the code
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 5e9 * (1 - 0.0015 * (c - 128))))
