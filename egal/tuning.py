@@ -209,8 +209,7 @@ class Point:
 
 def guess_period(band, code):
     """Rough period (s) of (band, code), used only to size a point's run (see the constants above)."""
-    return (_T0_GUESS * (1 + _BAND_SLOPE * band) / (1 + _BAND_SLOPE * 0)
-            * (_BASE_UNITS / (_BASE_UNITS + code)) ** _CODE_EXPONENT)
+    return _T0_GUESS * (1 + _BAND_SLOPE * band) * (_BASE_UNITS / (_BASE_UNITS + code)) ** _CODE_EXPONENT
 
 
 def _check_points(points):
