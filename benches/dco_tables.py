@@ -44,9 +44,10 @@ def main(argv):
         return 1
     commit = git("log", "-1", "--format=%h", "--", *SOURCES)
     for corner, temp in runs:
-        out = ROOT / "build" / "dco_tables" / f"{corner}_{temp}"
+        rel = f"build/dco_tables/{corner}_{temp}"       # relative to the project's root
+        out = ROOT / rel
         cmd = ["signoff", "sim", "signoff/egal.toml", "dco", "--corner", corner, "--at", f"temp={temp}",
-               "--at", "wire_scale=1", "-j", "1", "--out", str(out)]
+               "--at", "wire_scale=1", "-j", "1", "--out", rel]
         print("dco_tables: " + " ".join(cmd), file=sys.stderr)
         done = subprocess.run(cmd, cwd=ROOT)
         if done.returncode != 0:

@@ -313,9 +313,20 @@ def sweep_deck(points, header, netlist, vdd, *, name="tuning", with_divider=Fals
         "xl 0 vdd clk clk_b INVx4_ASAP7_75t_R",
     ]
     if with_divider:
+        ic = " ".join([f"v(xdiv.q{k})={vdd:.6g}" for k in range(1, 5)]
+                      + [f"v(xdiv.x{k}.n1)=0 v(xdiv.x{k}.n2)={vdd:.6g}" for k in range(1, 5)])
+        rest = " ".join([f"v(xdiv.x{k}.{n})=0" for k in range(1, 5) for n in ("na", "nb", "nc")]
+                        + ["v(xdiv.c2)=0 v(xdiv.c4)=0 v(xdiv.c8)=0 v(fb)=0"])
         lines += ["xdiv clk fb vdd 0 div16",
                   "* fb: 3.0 fF as in egal_analog (1.0 fF to the detector, 2.0 fF on to the logic)",
-                  "Cw_fb fb 0 {3.0f*wire_scale*cap_scale}"]
+                  "Cw_fb fb 0 {3.0f*wire_scale*cap_scale}",
+                  "* the divider's stated known start (blocks/div16.sp: q at vdd, n1 at 0, n2 at vdd, every",
+                  "* other divider net at 0), every net of it held for the operating point. With only q, n1",
+                  "* and n2 held, the operating point failed at most points at 0 C (scratch: 16 bands x codes",
+                  "* 64, 128, 192 at every corner); with every net held all 288 converged",
+                  "* (docs/notes/div-operating-point.md)",
+                  f".ic {ic}",
+                  f".ic {rest}"]
     lines += [
         "* balanced start: the operating point is solved with every ring node held at 0.20 V and osc_p",
         "* at 0.21 V (a stated 10 mV imbalance on one stage), released at t = 0",
@@ -360,8 +371,9 @@ def sweep_deck(points, header, netlist, vdd, *, name="tuning", with_divider=Fals
         ]
         length = f"{td} + {n_periods + MARGIN_PERIODS:g}*tg"
         if with_divider:
-            # the divider's first fb edge may come anywhere in its first 16 periods
-            length = f"{length} + {16 * FB_EDGES + 2}*tg"
+            # from its stated start the divider's first fb edge comes within the first period (0.13 ns
+            # at typical, 5.07 GHz); FB_EDGES edges then need 16 * (FB_EDGES - 1) periods more
+            length = f"{T_SETTLE:.6g} + {16 * (FB_EDGES - 1) + 4}*tg"
         lines += [
             "  * the stop time on a whole picosecond (docs/notes/dco-bench-stop-time.md)",
             f"  let ts = 1e-12*ceil(({length})/1e-12)",
@@ -587,8 +599,10 @@ def sweep(points, folder, header, netlist, vdd, *, name="tuning", with_divider=F
     again (at most MAX_TRIES runs) when its crossings are missing or its step came out coarser than
     its measured period / (0.8 * STEPS_PER_PERIOD). A point is stalled (freq_hz 0.0) when its last
     run still misses the crossings or osc_p swings less than MIN_SWING_V over the run's last two
-    expected periods. With the divider the run also holds at least FB_EDGES rising fb edges, and
-    fb_edges_s gives every rising fb edge at vdd/2 from t = 0.
+    expected periods. With the divider, which starts from its stated known state (.ic on every divider
+    net: q1..q4 and each stage's n2 at vdd, all others at 0; blocks/div16.sp), the run lasts T_SETTLE + 52 expected
+    periods, holds at least FB_EDGES rising fb edges (else RuntimeError), and fb_edges_s gives every
+    rising fb edge at vdd/2 from t = 0.
 
     folder: an existing run folder (the deck NAME.sp, its log NAME.log, a .spiceinit and, with the
     divider, NAME_fb_I.txt go there). Raises ValueError on bad input and RuntimeError when ngspice
