@@ -11,7 +11,7 @@ step and counted 5 periods after 0.4 ns. Two points (bands 0000 and 1111 at code
 loading the matrix (evaluating the BSIM-CMG devices, 90 %), 1.1 s factoring, 0.4 s solving. Each
 operating point took some 530 iterations (0.45 s) of dynamic gmin stepping. So the cost is the number of
 time steps, about 1 ms an iteration: a 1 ps step puts 108 to 740 steps into one period (9.2 to 1.35 GHz
-over the corners), and the whole old deck ran about 110 ns of circuit time a run.
+over the corners), and the whole old deck ran about 120 ns of circuit time a run.
 The same old deck, run whole in scratch alongside the new runs (typical, 0 C, wire_scale 1), took
 358 CPU-s (`/usr/bin/time -v`: 356.9 s user, 1.5 s system, 25 MB resident).
 
@@ -27,9 +27,10 @@ The same old deck, run whole in scratch alongside the new runs (typical, 0 C, wi
   instead of 530 to 560. The balanced state itself (.ic on the ring nodes) is unchanged.
 - `.save` of osc_p and osc_n only.
 - Aborted runs. With steps of about 5 ps and more a run now and then aborted with "Timestep too small ...
-  trouble with node xidac.sr", always while clk (the d2s output) was switching. With the kit
-  INVx4_ASAP7_75t_R (its extracted netlist holds resistors of 0.03 ohm) left out of a scratch copy, the
-  same runs went through; method=gear, abstol=1e-10, vntol=1e-4, gmin=1e-10, itl4=100, reltol=3e-3,
+  trouble with node xidac.sr"; in the two runs looked at closely, clk (the d2s output) was switching at
+  that time. With the kit INVx4_ASAP7_75t_R (its extracted netlist holds resistors of 0.03 ohm) left out
+  of a scratch copy, that run (band 1111, code 0, 8.8 ps steps, typical) went through; method=gear,
+  abstol=1e-10, vntol=1e-4 with abstol=1e-9, gmin=1e-10, itl4=100, reltol=3e-3,
   pivrel=1e-2, xmu=0.45 and KLU did not help; trtol=1 or chgtol=1e-17 helped in some runs only
   (trtol=1 still aborted at 6 to 7 ps steps at typical) and chgtol=1e-17 cost 40 to 60 % more. So a run
   that ends before its stop time (ngspice goes on with the next command after an abort) is run again at
@@ -51,12 +52,14 @@ compared with the final bench):
 | final | slow 105 C, wire_scale 2 | 1.4796 | 6.3751 | 66.89 | 0 |
 | step halved | slow 105 C, wire_scale 2 | 1.4803 | 6.3789 | 66.89 | 0 |
 
-Halving the step raised every frequency by 0.04 to 0.06 %: trap's period error goes as the step
-squared, so the final step leaves the frequencies about 0.07 % low, alike on every band, which moves the
-overlap by 0.01 points. Counting 2 or 5 periods instead of one moved the frequencies by at most 0.03 %
-and the overlap by at most 0.11 points; counting after 0.8 ns instead of 0.4 ns moved them by at most
-0.04 % and 0.15 points (the slow settling of the d2s bias that is left). All of it is far below one DAC
-step (0.145 % of the frequency near 5 GHz) and one band step (about 10 %). The old bench's own halving
+Point by point (the 48 frequencies against the final bench's): halving the step raised them by +0.046
+to +0.070 % at typical 0 C and by +0.052 to +0.065 % at slow 105 C 2x. Trap's period error goes as the
+step squared, so the final step leaves the frequencies about 0.07 % low, nearly alike on every band,
+which moves the overlap by 0.01 points. Counting 2 periods moved them by -0.062 to -0.005 %, 5 periods by
+-0.104 to +0.016 %, and counting after 0.8 ns by -0.131 to +0.005 %: after the balanced start the period
+still drifts slowly (most on the fastest bands), so every such choice moves the figures by up to about
+0.1 %; the overlap moved by at most 0.15 points. All of it is below one DAC step (0.145 % of the frequency
+near 5 GHz) and far below one band step (about 10 %). The old bench's own halving
 check (1 ps to 0.5 ps) had moved one point by 0.006 %.
 
 **Figures at every corner** (the final bench through `signoff sim signoff/egal.toml dco --corner C
