@@ -79,19 +79,24 @@ point at typical, 0 C (the old deck's scratch run above against the final bench)
 differ by -0.054 % to +0.042 % (mean -0.018 %).
 
 **CPU a run** (ngspice's CPU as benches/dco.py reports it from its children's rusage; the machine's 8
-cores were shared with other runs, load 7 to 10, so the figures carry some 10 to 20 % of spread):
+cores were shared with other runs at a load of 5 to 10, and the same deterministic run (the same steps,
+the same figures) measured up to 20 % apart at different times):
 
 | run | CPU s |
 |---|---|
 | old deck, typical 0 C, wire_scale 1 (scratch, whole, /usr/bin/time) | 358.4 |
-| typical 0 C / 0 C 2x / 105 C / 105 C 2x | 66.8 / 65.8 / 65.2 / 61.8 |
-| slow 0 C / 0 C 2x / 105 C / 105 C 2x | 56.0 / 56.0 / 43.5 / 40.1 |
-| fast 0 C / 0 C 2x / 105 C / 105 C 2x | 60.3 / 51.8 / 71.6 / 65.2 |
+| typical 0 C / 0 C 2x / 105 C / 105 C 2x (two at a time) | 66.8 / 65.8 / 65.2 / 61.8 |
+| slow 0 C / 0 C 2x / 105 C / 105 C 2x (two at a time) | 56.0 / 56.0 / 43.5 / 40.1 |
+| fast 0 C / 0 C 2x / 105 C / 105 C 2x (two at a time) | 60.3 / 51.8 / 71.6 / 65.2 |
+| the table runs (one at a time, wire_scale 1): typical 0 / 105 C, slow 0 / 105 C, fast 0 / 105 C | 61.1 / 62.7 / 55.6 / 49.3 / 80.2 / 78.9 |
+| fast 0 C, wire_scale 1, once more alone (signoff sim's own CPU included: 80.6 s) | 78.0 |
 | the wide-latch fault (tests/faults/dco_latch_wide.patch), slow 105 C 2x | 46.7 (signoff sim's user time) |
 
-The twelve runs took 704 CPU-s together (11.7 CPU-minutes); the old bench, at 358 CPU-s for its
-typical 0 C run, took 5 to 8 CPU-minutes a run. The most a run took was 71.6 s (fast, 105 C), within
-the 90 s that it may take.
+The twelve sign-off runs took 704 CPU-s together (11.7 CPU-minutes) in the first set; the old bench took
+5 to 8 CPU-minutes a run (358 CPU-s at typical, 0 C). The fast corner costs most (its bands run fastest, so
+the 0.4 ns of settling holds the most steps): 60 to 80 CPU-s a run as measured, within the 90 s that a run
+may take but with little to spare. If it must come down, 56 steps a period would take some 12 % off and
+leave the frequencies about 0.09 % low (the step error goes as its square); this was not run.
 
 **The fault still runs.** On a scratch copy with tests/faults/dco_latch_wide.patch applied, bench dco at
 slow, 105 C, wire_scale 2 ran through (no stall) and gave f_high_2x = 4.6688 GHz, below the
