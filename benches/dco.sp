@@ -1,15 +1,15 @@
-* bench dco: oscillator tuning of EGAL (idac -> dco -> d2s -> link load), every band at codes 0, 128, 255
+* bench dco: oscillator tuning of EGAL (idac -> dco -> d2s -> link load), every band at codes 0, 512, 1023
 *
 * Circuit: the idac's iout drives the dco's itune; the dco's osc_p/osc_n drive the d2s buffer
 * (blocks/d2s.sp), whose clk output is loaded by a kit INVx4_ASAP7_75t_R and 5 fF of link wire.
-* The code bits (code7..code0) and band bits (band3..band0) come from DC voltage sources at 0 or vdd:
+* The code bits (code9..code0) and band bits (band3..band0) come from DC voltage sources at 0 or vdd:
 * they stand for the static logic levels that the logic's kit-cell drivers hold during a band or a code.
 * Wire loads: the dco writes its own (ring nodes, osc_p, osc_n, itune 1.0 fF; band bits 2.0 fF); the
 * code bits' 2.0 fF from the logic are written here, as egal_analog does.
 *
-* Sweep: all 16 bands, each at codes 0, 128 and 255. The DAC is binary weighted from one mirror with
+* Sweep: all 16 bands, each at codes 0, 512 and 1023. The DAC is binary weighted from one mirror with
 * equal current per fin in every leg, so its current and the ring's frequency are monotonic in the code:
-* code 0 and code 255 are a band's bottom and top (what f_low, f_high and the overlap need), and 128
+* code 0 and code 1023 are a band's bottom and top (what f_low, f_high and the overlap need), and 512
 * (the MSB alone, the worst major carry) is the middle point.
 * Each point is a fresh transient (reset, then tran) from a balanced start: the operating point is solved
 * with every ring node held at 0.20 V except osc_p at 0.21 V (a stated 10 mV imbalance on one stage,
@@ -17,11 +17,11 @@
 * The frequency is counted over 5 periods of v(osc_p) - v(osc_n) (rising zero crossings 1 and 6 after
 * 0.4 ns; in scratch runs the ring had full swing within the first period). The run lasts 0.4 ns + 6.5 expected periods: a
 * band's code 0 expects 1.3 times the period of the band before's code 0 (bands get slower with the
-* band number), codes 128 and 255 expect the period of their band's code 0 (the frequency rises with
+* band number), codes 512 and 1023 expect the period of their band's code 0 (the frequency rises with
 * the code); the first point expects 0.39 ns. A point that misses its crossings is run once more, twice
 * as long. A point stalls when the crossings are still missing or the swing of osc_p over the last two
 * expected periods is below 0.1 V; a stalled point prints a frequency of 0.
-* Printed: one line "pt BAND CODE FREQ_HZ" a point (BAND 0..15 as the binary band3..band0, CODE 0..255),
+* Printed: one line "pt BAND CODE FREQ_HZ" a point (BAND 0..15 as the binary band3..band0, CODE 0..1023),
 * then "swing BAND CODE V"; benches/dco_post.py reads them from the log.
 * Step: 1 ps maximum, trap integration. Halving it once to 0.5 ps moved the frequency by 0.006 %
 * (scratch check at typical, 25 C, band 0101, code 120, 5.018 GHz over 20 periods), far below one
@@ -31,7 +31,9 @@
 .options method=trap
 vdd vdd 0 {vdd}
 * static code and band levels: parameters that the control loop alters (then reset: a fresh circuit a point)
-.param lc7=0 lc6=0 lc5=0 lc4=0 lc3=0 lc2=0 lc1=0 lc0=0 lb3=0 lb2=0 lb1=0 lb0=0
+.param lc9=0 lc8=0 lc7=0 lc6=0 lc5=0 lc4=0 lc3=0 lc2=0 lc1=0 lc0=0 lb3=0 lb2=0 lb1=0 lb0=0
+vc9 c9 0 {lc9}
+vc8 c8 0 {lc8}
 vc7 c7 0 {lc7}
 vc6 c6 0 {lc6}
 vc5 c5 0 {lc5}
@@ -44,6 +46,8 @@ vb3 b3 0 {lb3}
 vb2 b2 0 {lb2}
 vb1 b1 0 {lb1}
 vb0 b0 0 {lb0}
+Cw_c9 c9 0 {2.0f*wire_scale*cap_scale}
+Cw_c8 c8 0 {2.0f*wire_scale*cap_scale}
 Cw_c7 c7 0 {2.0f*wire_scale*cap_scale}
 Cw_c6 c6 0 {2.0f*wire_scale*cap_scale}
 Cw_c5 c5 0 {2.0f*wire_scale*cap_scale}
@@ -52,7 +56,7 @@ Cw_c3 c3 0 {2.0f*wire_scale*cap_scale}
 Cw_c2 c2 0 {2.0f*wire_scale*cap_scale}
 Cw_c1 c1 0 {2.0f*wire_scale*cap_scale}
 Cw_c0 c0 0 {2.0f*wire_scale*cap_scale}
-xidac c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac
+xidac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac
 xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco
 xd2s osc_p osc_n clk vdd 0 d2s
 Cw_clk clk 0 {1.0f*wire_scale*cap_scale}
@@ -65,8 +69,8 @@ xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
 let vv = @vdd[dc]
 let codes = vector(3)
 let codes[0] = 0
-let codes[1] = 128
-let codes[2] = 255
+let codes[1] = 512
+let codes[2] = 1023
 * tper: the period expected at the next point, to size the run (0.4 ns start + 6.5 periods)
 let tper = 0.3n
 let b = 0
@@ -88,7 +92,7 @@ while b < 16
   while ci < 3
     let code = codes[ci]
     let cc = code
-    let bit = 7
+    let bit = 9
     while bit >= 0
       let w = 2^bit
       if cc >= w

@@ -19,15 +19,21 @@
 *   band3..band0: static band select from the logic (CMOS levels, most significant bit first).
 *   itune: the current node; the idac's iout drives it.
 *
+* Fixed load Cf_* 6 fF (times cap_scale) on every ring node: the ring's current is set by the idac
+*   (about 700 uA at 5 GHz, chosen for phase noise), and f = I / (2 N C V) then asks for a node
+*   capacitance; without Cf_* (and with 2.4 fF band units) the bands ran about 20 % too fast
+*   for that current (scratch copy of bench dco: 3.02 to 9.79 GHz at typical, 25 C, and the
+*   slowest point at fast, 105 C, 4.35 GHz, above the specification's 4.0 GHz). 6 fF on some 30 fF a node moves every band down alike
+*   and leaves the ratio of band unit to node capacitance (the overlap of the fastest bands) as it was.
+*
 * Wire loads (stated loads): 1.0 fF on every net that joins two blocks here (every ring node, osc_p,
 * osc_n and itune), 2.0 fF on each band select net (they come from the logic), each times wire_scale
 * and cap_scale. The leaves carry their own 0.15 fF loads.
 *
-* Measured (bench dco, schematic, with idac and d2s; figures of the runs made while designing):
-*   typical, 25 C, wire_scale 1: 2.31 GHz (band 1111, code 0) to 9.20 GHz (band 0000, code 255),
-*   least band overlap 72 %; band 0101 runs 4.07 / 5.07 / 5.93 GHz at codes 0 / 128 / 255, so 5.0 GHz
-*   sits near code 118 of band 0101 (5.018 GHz at code 120, 5.025 GHz at code 121: 7.3 MHz a DAC step,
-*   0.145 %). Ring current at 5.0 GHz 173 uA, itune 0.39 V.
+* Measured (bench dco, schematic, with idac and d2s; figures of the design runs, 10 code bits):
+*   typical, 0 C, wire_scale 1: 2.46 GHz (band 1111, code 0) to 8.08 GHz (band 0000, code 1023), least
+*   band overlap 40 %; band 0100 runs 4.66 / 5.16 / 5.61 GHz at codes 0 / 512 / 1023. Every range row
+*   at typical, 0 and 105 C, single and doubled wire loads, is in docs/notes/ring-current-and-dac-step.md.
 .subckt dco osc_p osc_n band3 band2 band1 band0 itune vss
 xs1 osc_n osc_p a1p a1n itune vss dco_cell
 xs2 a1p a1n a2p a2n itune vss dco_cell
@@ -43,6 +49,13 @@ Cw_band3 band3 vss {2.0f*wire_scale*cap_scale}
 Cw_band2 band2 vss {2.0f*wire_scale*cap_scale}
 Cw_band1 band1 vss {2.0f*wire_scale*cap_scale}
 Cw_band0 band0 vss {2.0f*wire_scale*cap_scale}
+* fixed node loads (see above)
+Cf_a1p a1p vss {6f*cap_scale}
+Cf_a1n a1n vss {6f*cap_scale}
+Cf_a2p a2p vss {6f*cap_scale}
+Cf_a2n a2n vss {6f*cap_scale}
+Cf_osc_p osc_p vss {6f*cap_scale}
+Cf_osc_n osc_n vss {6f*cap_scale}
 * band loads of stage s1
 xb1_0 a1p a1n band0 vss dco_band units=1
 xb1_1 a1p a1n band1 vss dco_band units=2

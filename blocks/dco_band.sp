@@ -13,26 +13,32 @@
 *   the binary-weighted set of 1, 2, 4, 8 units a stage with 4 instances a stage instead of 15.
 *
 * Sizes and reasons:
-*   - Cu = 0.6 fF a side (times cap_scale): the dco puts 1, 2, 4, 8 units on each stage for the band
-*     bits band0..band3, so 15 units add about twice the fastest band's node capacitance; that range,
-*     with the DAC's range within a band, covers 4.0 to 5.0 GHz over the corners (measured in the dco bench).
-*   - Switch nfin = 2, l = 20n, slvt: the switch passes the ring swing (0 to vtop, up to about 0.5 V)
+*   - Cu = 3.0 fF a side (times cap_scale): the dco puts 1, 2, 4, 8 units on each stage for the band
+*     bits band0..band3. The largest frequency step between adjacent bands is the one from band 0000
+*     to 0001 (one unit on the lightest node), about Cu over the fastest band's node capacitance
+*     (some 27 fF with the dco's fixed 6 fF): 8 to 14 % over the corners (bench dco). The DAC's span
+*     within a band is 16 to 18 % (10 code bits at under 1 MHz a code), so that step leaves some 30 %
+*     overlap; 15 units add about 1.7 times the fastest band's node capacitance, which with the DAC's
+*     span covers 4.0 to 5.0 GHz (typical, 0 C: 2.46 to 8.08 GHz, least overlap 40 %; the other
+*     corners in docs/notes/ring-current-and-dac-step.md).
+*   - Switch nfin = 8, l = 20n, slvt: the switch passes the ring swing (0 to vtop, up to about 0.45 V)
 *     with its gate at vdd; at the top of the swing its gate drive is only vdd - vtop, so the lowest
-*     threshold flavour is used; 2 fins keep the switch's on resistance (a few kohm, estimated) times Cu well
-*     below a tenth of the 200 ps period while the off drain stays small.
+*     threshold flavour is used; 8 fins (four times the first design's 2, with four times its Cu)
+*     keep the switch's on resistance (some 2 kohm, estimated) times Cu near 6 ps, a thirtieth of the
+*     200 ps period, while an off switch adds only its small drain to the ring node.
 *   - Rbp/Rbn 10 Mohm (times res_scale, divided by units): a DC path for the capacitor node, which an
 *     off switch leaves floating. Without it the operating point of the fastest bands does not converge
 *     (measured: ngspice fails gmin and source stepping at band 0000). With the switch on, 10 Mohm
-*     bleeds at most 0.05 uA a unit side (0.5 V, the top of the swing); the 90 unit sides of band 1111
-*     take about 2 uA together on average, under 2 % of the ring current at code 0. Its time constant
-*     with Cu (6 us) is far beyond a period, so the load stays a capacitor.
+*     bleeds at most 0.045 uA a unit side (0.45 V, the top of the swing); the 90 unit sides of band
+*     1111 take about 2 uA together on average, under 0.5 % of the ring current at code 0. Its time
+*     constant with Cu (30 us) is far beyond a period, so the load stays a capacitor.
 *   - Wire load 0.15 fF on each internal node (capacitor side of each switch), times units (one for
 *     each unit's node that the merged node stands for).
 .subckt dco_band outp outn sel vss units=1
-Nsp outp sel xp vss nmos_slvt l=20n nfin={2*units} asej={2*units*0.73e-15} adej={2*units*0.73e-15} psej={2*units*54e-9} pdej={2*units*54e-9}
-Nsn outn sel xn vss nmos_slvt l=20n nfin={2*units} asej={2*units*0.73e-15} adej={2*units*0.73e-15} psej={2*units*54e-9} pdej={2*units*54e-9}
-Cbp xp vss {units*0.6f*cap_scale}
-Cbn xn vss {units*0.6f*cap_scale}
+Nsp outp sel xp vss nmos_slvt l=20n nfin={8*units} asej={8*units*0.73e-15} adej={8*units*0.73e-15} psej={8*units*54e-9} pdej={8*units*54e-9}
+Nsn outn sel xn vss nmos_slvt l=20n nfin={8*units} asej={8*units*0.73e-15} adej={8*units*0.73e-15} psej={8*units*54e-9} pdej={8*units*54e-9}
+Cbp xp vss {units*3.0f*cap_scale}
+Cbn xn vss {units*3.0f*cap_scale}
 Cw_xp xp vss {units*0.15f*wire_scale*cap_scale}
 Cw_xn xn vss {units*0.15f*wire_scale*cap_scale}
 Rbp xp vss {10meg*res_scale/units}

@@ -15,7 +15,7 @@
 * Ports: inp inn outp outn vtop vss
 *
 * Sizes and reasons:
-*   - Inverter-to-latch width ratio 16 : 8 fins (2 : 1), every device l = 40n.
+*   - Inverter-to-latch width ratio 64 : 32 fins (2 : 1), every device l = 40n.
 *     The section says that the transconductance of the latch transistors must stay below that of the
 *     corresponding charge/discharge transistors, or the two outputs latch and the oscillation stops,
 *     and that this is met by making the inverter pairs wider than the latch pairs at equal length.
@@ -23,29 +23,30 @@
 *     temperature move both pairs alike), so the latch's gm is half the inverters' at every corner and
 *     an inverter whose input has switched always overpowers the latch that holds its output: the ring
 *     cannot stall. A ratio of 2 keeps enough latch gain to hold the outputs in anti-phase.
-*     Measured (scratch, three-stage ring of this cell): with the ratio 2 : 1 no swept point stalled at
-*     any corner or temperature run. With the latch as wide as the inverters (the planted fault) the
-*     ring still started at every point of a reduced sweep at tt, ss and ff, 0 and 105 C, but ran about
-*     30 % slower, so the fastest band at ss, 105 C with doubled wire loads fell to 4.67 GHz.
-*   - 16 fins on the inverters: the ring runs on 0.10 to 0.30 mA (measured over the corners) at vtop
-*     of 0.36 to 0.44 V; fewer fins raise vtop at a given current and eat the DAC's headroom under a
-*     0.665 V supply.
+*     Measured (bench dco, schematic): no swept point stalled at any corner, temperature or wire load
+*     run (typical, 0 and 105 C, wire loads single and doubled, 48 points each). The earlier 16 : 8 cell, with the latch made as wide as the inverters (the
+*     planted fault), still started at every point of a reduced sweep but ran about 30 % slower.
+*   - 64 fins on the inverters, 32 on the latch: four times the 16 : 8 of the first design, for four
+*     times its current. The ring's phase-noise bound falls as 1 / P (the ideal-ring bound
+*     L = 7.33 kT/P (f0/df)^2), so the ring runs on about 0.7 mA at 5 GHz (0.17 mA before, 6 dB lower
+*     bound). With fins and current scaled together the current density, and so vtop (0.37 to 0.43 V
+*     over the corners and codes, bench dco), stays as it was, inside the DAC's headroom under a
+*     0.665 V supply; fewer fins at that current would raise vtop into the mirror's headroom.
 *   - l = 40n (twice the minimum) on every ring device for lower flicker noise; the speed allows it
-*     with the slvt flavour (bench dco: 7.4 GHz, and 6.4 GHz with doubled wire loads, at the top of the
-*     fastest band at the slow corner, 105 C).
+*     with the slvt flavour.
 *   - slvt flavour: the ring must run from a starved vtop of about 0.5 V or less below a 0.665 V supply
-*     (the DAC's PMOS mirror and switch need the rest). Measured in scratch, three stages of 16 fins at
-*     l = 40n fed by an ideal current, ss, 105 C, explicit load a node times 1.2: rvt gave 5.2 GHz at
-*     vtop 0.68 V with 5 fF; lvt 5.5 GHz at 0.47 V and slvt 6.1 GHz at 0.40 V with 2 fF. Only slvt
-*     leaves margin for band parasitics and doubled wire loads.
+*     (the DAC's PMOS mirror and switch need the rest). Measured in scratch with the 16-fin cell,
+*     three stages at l = 40n fed by an ideal current, ss, 105 C, explicit load a node times 1.2: rvt
+*     gave 5.2 GHz at vtop 0.68 V with 5 fF; lvt 5.5 GHz at 0.47 V and slvt 6.1 GHz at 0.40 V with
+*     2 fF. Only slvt leaves margin for band parasitics and doubled wire loads.
 *   - No wire load here: every net of the cell is a port (the parent, dco, loads the nets that join cells).
 .subckt dco_cell inp inn outp outn vtop vss
-Nmp1 outn inp vtop vtop pmos_slvt l=40n nfin=16 asej={16*0.73e-15} adej={16*0.73e-15} psej={16*54e-9} pdej={16*54e-9}
-Nmn1 outn inp vss vss nmos_slvt l=40n nfin=16 asej={16*0.73e-15} adej={16*0.73e-15} psej={16*54e-9} pdej={16*54e-9}
-Nmp2 outp inn vtop vtop pmos_slvt l=40n nfin=16 asej={16*0.73e-15} adej={16*0.73e-15} psej={16*54e-9} pdej={16*54e-9}
-Nmn2 outp inn vss vss nmos_slvt l=40n nfin=16 asej={16*0.73e-15} adej={16*0.73e-15} psej={16*54e-9} pdej={16*54e-9}
-Nmp3 outp outn vtop vtop pmos_slvt l=40n nfin=8 asej={8*0.73e-15} adej={8*0.73e-15} psej={8*54e-9} pdej={8*54e-9}
-Nmn3 outp outn vss vss nmos_slvt l=40n nfin=8 asej={8*0.73e-15} adej={8*0.73e-15} psej={8*54e-9} pdej={8*54e-9}
-Nmp4 outn outp vtop vtop pmos_slvt l=40n nfin=8 asej={8*0.73e-15} adej={8*0.73e-15} psej={8*54e-9} pdej={8*54e-9}
-Nmn4 outn outp vss vss nmos_slvt l=40n nfin=8 asej={8*0.73e-15} adej={8*0.73e-15} psej={8*54e-9} pdej={8*54e-9}
+Nmp1 outn inp vtop vtop pmos_slvt l=40n nfin=64 asej={64*0.73e-15} adej={64*0.73e-15} psej={64*54e-9} pdej={64*54e-9}
+Nmn1 outn inp vss vss nmos_slvt l=40n nfin=64 asej={64*0.73e-15} adej={64*0.73e-15} psej={64*54e-9} pdej={64*54e-9}
+Nmp2 outp inn vtop vtop pmos_slvt l=40n nfin=64 asej={64*0.73e-15} adej={64*0.73e-15} psej={64*54e-9} pdej={64*54e-9}
+Nmn2 outp inn vss vss nmos_slvt l=40n nfin=64 asej={64*0.73e-15} adej={64*0.73e-15} psej={64*54e-9} pdej={64*54e-9}
+Nmp3 outp outn vtop vtop pmos_slvt l=40n nfin=32 asej={32*0.73e-15} adej={32*0.73e-15} psej={32*54e-9} pdej={32*54e-9}
+Nmn3 outp outn vss vss nmos_slvt l=40n nfin=32 asej={32*0.73e-15} adej={32*0.73e-15} psej={32*54e-9} pdej={32*54e-9}
+Nmp4 outn outp vtop vtop pmos_slvt l=40n nfin=32 asej={32*0.73e-15} adej={32*0.73e-15} psej={32*54e-9} pdej={32*54e-9}
+Nmn4 outn outp vss vss nmos_slvt l=40n nfin=32 asej={32*0.73e-15} adej={32*0.73e-15} psej={32*54e-9} pdej={32*54e-9}
 .ends dco_cell

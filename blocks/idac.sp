@@ -1,4 +1,4 @@
-* idac: the EGAL oscillator's current DAC, a PMOS mirror biased from a resistor reference.
+* idac: the EGAL oscillator's current DAC, a PMOS mirror biased from a resistor reference, 10 code bits.
 *
 * Topology:
 *   - reference: vdd -> Nswr (PMOS switch, always on: gate at vss) -> Nmr (diode-connected PMOS) -> node
@@ -7,38 +7,72 @@
 *     mirror's source voltage is the same in the reference and in every leg.
 *   - legs: each is a series PMOS switch at vdd (Nsw*) and a mirror PMOS (Nmo*) with its gate on pbias,
 *     drains joined on iout. Unit cell = one fin of switch and one fin of mirror; leg k (code bit k)
-*     has 2^k unit cells (1, 2, 4 ... 128 fins), so every switch carries the same current per fin and
-*     drops the same voltage: the legs stay binary weighted and the current is monotonic in the code.
-*   - a base leg of 305 units, always on (switch gate at vss), so that code 0 keeps the ring running.
+*     has 2^k unit cells (1, 2, 4 ... 512 fins), so every switch carries the same current per fin and
+*     drops the same voltage: the legs stay binary weighted and the current is monotonic in the code
+*     (one mirror, no second branch: no segment boundary whose ratio could break monotonicity).
+*   - a base leg of 3000 units, always on (switch gate at vss), that carries most of the ring's current,
+*     so that code 0 keeps the ring running and one code is a small fraction of the total.
 *   - one CMOS inverter per code bit (Ninp*/Ninn*, from vdd) gives the switch gate: code bit 1 -> gate
 *     low -> leg on. Code bits are CMOS levels.
 *   iout sources current into the dco's itune: a larger code gives more current and a higher frequency.
 *
-* Ports: code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
+* Ports: code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
 *
 * Sizes and reasons:
+*   - The frequency step: near 5 GHz the ring's frequency goes about as I^0.5 (bench dco, typical:
+*     8.40 to 9.79 GHz for 625 to 837 uA from code 0 to 1023 in band 0000), so one unit over N units
+*     on moves the frequency by about 0.5 / N. With 3000 base units and 0 to 1023 code units, N runs
+*     from 3000 to 4023: 0.017 % to 0.012 % a code, 0.83 to 0.62 MHz at 5 GHz (the specification's
+*     jitter budget asks for about 1 MHz or less). The code's span is then 1.34 : 1 in current and
+*     about 1.16 to 1.18 : 1 in frequency within a band; the bands (dco_band) are spaced for that span.
 *   - Unit: 1 fin, mirror l = 60n (three times the minimum: better matching and output resistance
-*     than 20n; a unit current of about 0.4 uA sits near threshold, so the mirror stays saturated
-*     with about 0.2 V across it: at full scale in band 0000, the fastest and highest-current point,
-*     itune averaged 0.44 V at ss 105 C, 0.42 V at ss 0 C, 0.43 V at ff 0 C and at tt 25 C (scratch runs)).
-*   - Reference 64 units and Rref = 14k (times res_scale): Iref is about 26 uA at typical (pbias
-*     0.368 V), so a unit is about 0.41 uA; measured ring current at typical, 25 C: 125 uA at code 0,
-*     226 uA at code 255 (band 0000), 173 uA at 5.0 GHz (band 0101, code 120).
-*   - Base leg 305 units: near 5 GHz the ring's frequency goes about as I^0.65, so a step of one unit
-*     over about 430 units on gives about 0.15 % of the frequency a step (the loop's tracking gear
-*     needs 0.1 to 0.2 % of 5 GHz). Measured at typical, 25 C, band 0101: 7.3 MHz from code 120 to
-*     121 at 5.01 GHz (0.145 %); the code's range gives about 1.4 : 1 in frequency within a band.
-*   - Switches: rvt, l = 20n, 1 fin a unit: at 0.4 uA a fin with the gate at vss they drop about 3 mV (reference switch, typical).
+*     than 20n). A fraction of a fin is not possible, so the fine LSB comes from a low current per fin:
+*     the reference sets 0.2 uA a fin (128 fins, about 25.5 uA, Rref 15.6k at typical), which puts the
+*     mirror near weak inversion (gm/Id = 27 /V at typical, 25 C). That keeps Vsg low (pbias 0.40 V
+*     at typical, 0.70 V supply), so the mirror stays saturated with vtop up to 0.43 V under the
+*     0.665 V supply of the slow corner. Longer mirror devices would give the same unit current at a
+*     higher Vsg and less headroom; a second, scaled mirror for the low bits would add a ratio between
+*     two mirrors, whose error shows as a step at its boundary.
+*   - Reference 128 units and Rref = 15.6k (times res_scale): Iref about 25.5 uA at typical, 25 C, so a
+*     unit is about 0.199 uA: 597 uA at code 0, 801 uA at code 1023 into 0.40 V (DC, scratch run).
+*     The mirror ratio is 32 : 1 at mid code; the reference's own noise, mirrored 32 times, is some
+*     50 dB below the ring's own noise bound at 1 MHz (hand estimate, white noise only).
+*   - Base leg 3000 units: about 700 uA at 5 GHz at typical, four times the ring current of the 8-bit
+*     design (173 uA), which lowers the ideal-ring phase-noise bound by 6 dB.
+*   - DNL, nominal (no mismatch; scratch DC run of each leg's current at itune 0.40 V, typical, 25 C):
+*     within 0.003 LSB at every carry, the largest at the carry into code9. Under the stated threshold
+*     mismatch (sigma = avt / sqrt(nfin 0.0705 um L), 18 mV for one fin at l = 60n) a binary leg of 2^k
+*     unit fins has a current sigma of about 0.5 sqrt(2^k) LSB, so the carry into code9 has a sigma of
+*     about 16 LSB (hand estimate from gm/Id): this DAC is monotonic by construction only without
+*     mismatch, and no bench checks its DNL under mismatch.
+*   - Rbl9..Rbl0 100 Mohm (times res_scale) from each leg's source node to vdd: an off switch leaves
+*     that node with no DC path but leakage, and with all ten legs off (code 0) and the ring's nodes
+*     held for the balanced start, ngspice failed the operating point at some bands (bench dco,
+*     typical, 0 C: every node NaN, "timestep too small", trouble named at node sr); a 1 Gohm bleed
+*     still failed at band 0010, 100 Mohm and 10 Mohm solved it. Through an off leg the bleed passes
+*     1.3 to 2.5 nA (0.007 to 0.013 LSB; the off leg's mirror carries it to iout), 16 pA when it is on,
+*     so the carry into code9, which turns nine legs off, moves by under 0.1 LSB.
+*   - Switches: rvt, l = 20n, 1 fin a unit: at 0.2 uA a fin with the gate at vss they drop about 1.6 mV.
 *   - Code inverters: rvt, l = 20n, 2 fins each: they drive only switch gates, statically.
 *   - Wire loads 0.15 fF on every internal node (pbias, the reference and leg source nodes, the switch gates).
-.subckt idac code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
+.subckt idac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
 * reference
-Nswr sr vss vdd vdd pmos_rvt l=20n nfin=64 asej={64*0.73e-15} adej={64*0.73e-15} psej={64*54e-9} pdej={64*54e-9}
-Nmr pbias pbias sr vdd pmos_rvt l=60n nfin=64 asej={64*0.73e-15} adej={64*0.73e-15} psej={64*54e-9} pdej={64*54e-9}
-Rref pbias vss {14k*res_scale}
+Nswr sr vss vdd vdd pmos_rvt l=20n nfin=128 asej={128*0.73e-15} adej={128*0.73e-15} psej={128*54e-9} pdej={128*54e-9}
+Nmr pbias pbias sr vdd pmos_rvt l=60n nfin=128 asej={128*0.73e-15} adej={128*0.73e-15} psej={128*54e-9} pdej={128*54e-9}
+Rref pbias vss {15.6k*res_scale}
 * base leg (always on)
-Nswb sb vss vdd vdd pmos_rvt l=20n nfin=305 asej={305*0.73e-15} adej={305*0.73e-15} psej={305*54e-9} pdej={305*54e-9}
-Nmob iout pbias sb vdd pmos_rvt l=60n nfin=305 asej={305*0.73e-15} adej={305*0.73e-15} psej={305*54e-9} pdej={305*54e-9}
+Nswb sb vss vdd vdd pmos_rvt l=20n nfin=3000 asej={3000*0.73e-15} adej={3000*0.73e-15} psej={3000*54e-9} pdej={3000*54e-9}
+Nmob iout pbias sb vdd pmos_rvt l=60n nfin=3000 asej={3000*0.73e-15} adej={3000*0.73e-15} psej={3000*54e-9} pdej={3000*54e-9}
+* code bit 9: 512 units
+Ninp9 g9 code9 vdd vdd pmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
+Ninn9 g9 code9 vss vss nmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
+Nsw9 s9 g9 vdd vdd pmos_rvt l=20n nfin=512 asej={512*0.73e-15} adej={512*0.73e-15} psej={512*54e-9} pdej={512*54e-9}
+Nmo9 iout pbias s9 vdd pmos_rvt l=60n nfin=512 asej={512*0.73e-15} adej={512*0.73e-15} psej={512*54e-9} pdej={512*54e-9}
+* code bit 8: 256 units
+Ninp8 g8 code8 vdd vdd pmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
+Ninn8 g8 code8 vss vss nmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
+Nsw8 s8 g8 vdd vdd pmos_rvt l=20n nfin=256 asej={256*0.73e-15} adej={256*0.73e-15} psej={256*54e-9} pdej={256*54e-9}
+Nmo8 iout pbias s8 vdd pmos_rvt l=60n nfin=256 asej={256*0.73e-15} adej={256*0.73e-15} psej={256*54e-9} pdej={256*54e-9}
 * code bit 7: 128 units
 Ninp7 g7 code7 vdd vdd pmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
 Ninn7 g7 code7 vss vss nmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
@@ -79,6 +113,17 @@ Ninp0 g0 code0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15}
 Ninn0 g0 code0 vss vss nmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
 Nsw0 s0 g0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*0.73e-15} adej={1*0.73e-15} psej={1*54e-9} pdej={1*54e-9}
 Nmo0 iout pbias s0 vdd pmos_rvt l=60n nfin=1 asej={1*0.73e-15} adej={1*0.73e-15} psej={1*54e-9} pdej={1*54e-9}
+* off-leg source bleeds (see above)
+Rbl9 s9 vdd {100meg*res_scale}
+Rbl8 s8 vdd {100meg*res_scale}
+Rbl7 s7 vdd {100meg*res_scale}
+Rbl6 s6 vdd {100meg*res_scale}
+Rbl5 s5 vdd {100meg*res_scale}
+Rbl4 s4 vdd {100meg*res_scale}
+Rbl3 s3 vdd {100meg*res_scale}
+Rbl2 s2 vdd {100meg*res_scale}
+Rbl1 s1 vdd {100meg*res_scale}
+Rbl0 s0 vdd {100meg*res_scale}
 * wire loads on internal nodes
 Cw_pbias pbias vss {0.15f*wire_scale*cap_scale}
 Cw_sr sr vss {0.15f*wire_scale*cap_scale}
@@ -91,6 +136,8 @@ Cw_s4 s4 vss {0.15f*wire_scale*cap_scale}
 Cw_s5 s5 vss {0.15f*wire_scale*cap_scale}
 Cw_s6 s6 vss {0.15f*wire_scale*cap_scale}
 Cw_s7 s7 vss {0.15f*wire_scale*cap_scale}
+Cw_s8 s8 vss {0.15f*wire_scale*cap_scale}
+Cw_s9 s9 vss {0.15f*wire_scale*cap_scale}
 Cw_g0 g0 vss {0.15f*wire_scale*cap_scale}
 Cw_g1 g1 vss {0.15f*wire_scale*cap_scale}
 Cw_g2 g2 vss {0.15f*wire_scale*cap_scale}
@@ -99,4 +146,6 @@ Cw_g4 g4 vss {0.15f*wire_scale*cap_scale}
 Cw_g5 g5 vss {0.15f*wire_scale*cap_scale}
 Cw_g6 g6 vss {0.15f*wire_scale*cap_scale}
 Cw_g7 g7 vss {0.15f*wire_scale*cap_scale}
+Cw_g8 g8 vss {0.15f*wire_scale*cap_scale}
+Cw_g9 g9 vss {0.15f*wire_scale*cap_scale}
 .ends idac
