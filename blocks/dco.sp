@@ -32,8 +32,11 @@
 *
 * Measured (bench dco, schematic, with idac and d2s; figures of the design runs, 10 code bits):
 *   typical, 0 C, wire_scale 1: 2.46 GHz (band 1111, code 0) to 8.08 GHz (band 0000, code 1023), least
-*   band overlap 40 %; band 0100 runs 4.66 / 5.16 / 5.61 GHz at codes 0 / 512 / 1023. Every range row
-*   at typical, 0 and 105 C, single and doubled wire loads, is in docs/notes/ring-current-and-dac-step.md.
+*   band overlap 40 %; band 0100 runs 4.66 / 5.16 / 5.61 GHz at codes 0 / 512 / 1023. At typical,
+*   25 C, 5.0 GHz falls at code 399 of band 0100 with 680 uA in the ring and 0.92 MHz a code.
+*   Over the corners (0 and 105 C, wire loads single and doubled) the range runs from 3.73 GHz
+*   (the highest bottom, fast, 105 C) to 6.06 GHz (the lowest top, slow, 0 C, doubled loads), the
+*   least overlap 26.8 % (slow, 105 C), no stall: every figure in docs/notes/ring-current-and-dac-step.md.
 .subckt dco osc_p osc_n band3 band2 band1 band0 itune vss
 xs1 osc_n osc_p a1p a1n itune vss dco_cell
 xs2 a1p a1n a2p a2n itune vss dco_cell

@@ -24,7 +24,7 @@
 *     an inverter whose input has switched always overpowers the latch that holds its output: the ring
 *     cannot stall. A ratio of 2 keeps enough latch gain to hold the outputs in anti-phase.
 *     Measured (bench dco, schematic): no swept point stalled at any corner, temperature or wire load
-*     run (typical, 0 and 105 C, wire loads single and doubled, 48 points each). The earlier 16 : 8 cell, with the latch made as wide as the inverters (the
+*     run (typical, slow and fast, 0 and 105 C, wire loads single and doubled, 48 points each). The earlier 16 : 8 cell, with the latch made as wide as the inverters (the
 *     planted fault), still started at every point of a reduced sweep but ran about 30 % slower.
 *   - 64 fins on the inverters, 32 on the latch: four times the 16 : 8 of the first design, for four
 *     times its current. The ring's phase-noise bound falls as 1 / P (the ideal-ring bound

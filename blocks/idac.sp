@@ -19,12 +19,15 @@
 * Ports: code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
 *
 * Sizes and reasons:
-*   - The frequency step: near 5 GHz the ring's frequency goes about as I^0.5 (bench dco, typical:
-*     8.40 to 9.79 GHz for 625 to 837 uA from code 0 to 1023 in band 0000), so one unit over N units
-*     on moves the frequency by about 0.5 / N. With 3000 base units and 0 to 1023 code units, N runs
-*     from 3000 to 4023: 0.017 % to 0.012 % a code, 0.83 to 0.62 MHz at 5 GHz (the specification's
-*     jitter budget asks for about 1 MHz or less). The code's span is then 1.34 : 1 in current and
-*     about 1.16 to 1.18 : 1 in frequency within a band; the bands (dco_band) are spaced for that span.
+*   - The frequency step: the ring's frequency goes about as I^0.5 to I^0.62 (bench dco, typical, 0 C:
+*     band 0000 runs 6.80 to 8.08 GHz from code 0 to 1023; scratch step deck, typical, 25 C, band 0100,
+*     codes 280 and 344: 1.20 % more frequency for 1.94 % more current), so one unit over N units on
+*     moves the frequency by about 0.62 / N. With 3000 base units and 0 to 1023 code units, N runs
+*     from 3000 to 4023: about 0.021 % to 0.015 % a code, 1.0 to 0.8 MHz at 5 GHz (measured at
+*     typical, 25 C, where 5 GHz falls at code 399 of band 0100: 0.92 MHz a code, 0.018 %; the
+*     specification's jitter budget asks for about 1 MHz or less). The code's span is then 1.34 : 1
+*     in current and 1.16 to 1.22 : 1 in frequency within a band (bench dco, every corner); the bands (dco_band) are spaced
+*     for that span.
 *   - Unit: 1 fin, mirror l = 60n (three times the minimum: better matching and output resistance
 *     than 20n). A fraction of a fin is not possible, so the fine LSB comes from a low current per fin:
 *     the reference sets 0.2 uA a fin (128 fins, about 25.5 uA, Rref 15.6k at typical), which puts the
@@ -40,7 +43,8 @@
 *   - Base leg 3000 units: about 700 uA at 5 GHz at typical, four times the ring current of the 8-bit
 *     design (173 uA), which lowers the ideal-ring phase-noise bound by 6 dB.
 *   - DNL, nominal (no mismatch; scratch DC run of each leg's current at itune 0.40 V, typical, 25 C):
-*     within 0.003 LSB at every carry, the largest at the carry into code9. Under the stated threshold
+*     within 0.004 LSB at every carry (typical 25 C, slow 0 and 105 C, fast 0 C), the largest at the
+*     carry into code9; the off-leg bleeds (below) add under 0.1 LSB there. Under the stated threshold
 *     mismatch (sigma = avt / sqrt(nfin 0.0705 um L), 18 mV for one fin at l = 60n) a binary leg of 2^k
 *     unit fins has a current sigma of about 0.5 sqrt(2^k) LSB, so the carry into code9 has a sigma of
 *     about 16 LSB (hand estimate from gm/Id): this DAC is monotonic by construction only without
