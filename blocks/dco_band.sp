@@ -17,13 +17,13 @@
 *     bits band0..band3. The largest frequency step between adjacent bands is the one from band 0000
 *     to 0001 (one unit on the lightest node), about Cu over the fastest band's node capacitance
 *     (some 30 fF with the dco's fixed 6 fF): 9 to 14 % over the corners (bench dco). The DAC's span
-*     within a band is 16 to 22 % (10 code bits at about 1 MHz a code or less), so that step leaves some 30 %
-*     overlap; 15 units add about 1.7 times the fastest band's node capacitance, which with the DAC's
+*     within a band is 16 to 22 % (10 code bits at about 1 MHz a code or less), so that step leaves
+*     27 to 50 % overlap; 15 units add about 1.7 times the fastest band's node capacitance, which with the DAC's
 *     span covers 4.0 to 5.0 GHz at every corner (bench dco, least overlap 26.8 % at slow, 105 C;
 *     every corner in docs/notes/ring-current-and-dac-step.md).
 *   - Switch nfin = 8, l = 20n, slvt: the switch passes the ring swing (0 to vtop, up to about 0.45 V)
 *     with its gate at vdd; at the top of the swing its gate drive is only vdd - vtop, so the lowest
-*     threshold flavour is used; 8 fins (four times the first design's 2, with four times its Cu)
+*     threshold flavour is used; 8 fins (four times the first design's 2; Cu is five times its 0.6 fF)
 *     keep the switch's on resistance (some 2 kohm, estimated) times Cu near 6 ps, a thirtieth of the
 *     200 ps period, while an off switch adds only its small drain to the ring node.
 *   - Rbp/Rbn 10 Mohm (times res_scale, divided by units): a DC path for the capacitor node, which an
