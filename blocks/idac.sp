@@ -26,8 +26,8 @@
 *     from 3000 to 4023: about 0.021 % to 0.015 % a code, 1.0 to 0.8 MHz at 5 GHz (measured at
 *     typical, 25 C, where 5 GHz falls at code 399 of band 0100: 0.92 MHz a code, 0.018 %; the
 *     specification's jitter budget asks for about 1 MHz or less). The code's span is then 1.34 : 1
-*     in current and 1.16 to 1.22 : 1 in frequency within a band (bench dco, every corner); the bands (dco_band) are spaced
-*     for that span.
+*     in current and 1.16 to 1.22 : 1 in frequency within a band (bench dco, every corner); the bands
+*     (dco_band) are spaced for that span.
 *   - Unit: 1 fin, mirror l = 60n (three times the minimum: better matching and output resistance
 *     than 20n). A fraction of a fin is not possible, so the fine LSB comes from a low current per fin:
 *     the reference sets 0.2 uA a fin (128 fins, about 25.5 uA, Rref 15.6k at typical), which puts the
@@ -38,10 +38,10 @@
 *     two mirrors, whose error shows as a step at its boundary.
 *   - Reference 128 units and Rref = 15.6k (times res_scale): Iref about 25.5 uA at typical, 25 C, so a
 *     unit is about 0.199 uA: 597 uA at code 0, 801 uA at code 1023 into 0.40 V (DC, scratch run).
-*     The mirror ratio is 32 : 1 at mid code; the reference's own noise, mirrored 32 times, is some
+*     The mirror ratio is 27 : 1 at mid code; the reference's own noise, mirrored 27 times, is some
 *     50 dB below the ring's own noise bound at 1 MHz (hand estimate, white noise only).
-*   - Base leg 3000 units: about 700 uA at 5 GHz at typical, four times the ring current of the 8-bit
-*     design (173 uA), which lowers the ideal-ring phase-noise bound by 6 dB.
+*   - Base leg 3000 units: 680 uA in the ring at 5 GHz at typical, 25 C (measured), 3.9 times the ring
+*     current of the 8-bit design (173 uA), which lowers the ideal-ring phase-noise bound by 5.9 dB.
 *   - DNL, nominal (no mismatch; scratch DC run of each leg's current at itune 0.40 V, typical, 25 C):
 *     within 0.004 LSB at every carry (typical 25 C, slow 0 and 105 C, fast 0 C), the largest at the
 *     carry into code9; the off-leg bleeds (below) add under 0.1 LSB there. Under the stated threshold
