@@ -29,8 +29,9 @@
 *   - 64 fins on the inverters, 32 on the latch: four times the 16 : 8 of the first design, for four
 *     times its current. The ring's phase-noise bound falls as 1 / P (the ideal-ring bound
 *     L = 7.33 kT/P (f0/df)^2), so the ring runs on 0.55 to 0.90 mA at 5 GHz over the corners
-*     (0.68 mA at typical, 25 C, against 0.17 mA before: a bound 5.9 dB lower). With fins and current scaled together the current density, and so vtop (0.37 to 0.43 V
-*     over the corners and codes, bench dco), stays as it was, inside the DAC's headroom under a
+*     (0.68 mA at typical, 25 C, against 0.17 mA before: a bound 5.9 dB lower). With fins and
+*     current scaled together the current density, and so vtop (0.37 to 0.43 V over the corners and
+*     codes, bench dco), stays as it was, inside the DAC's headroom under a
 *     0.665 V supply; fewer fins at that current would raise vtop into the mirror's headroom.
 *   - l = 40n (twice the minimum) on every ring device for lower flicker noise; the speed allows it
 *     with the slvt flavour.
