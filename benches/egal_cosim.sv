@@ -52,7 +52,7 @@
 // leaves that state at R13 (preset mode: the band and the filter take the presets there; the
 // filter's first decision is taken at R14).
 module egal_cosim #(
-    parameter int DAC_BITS  = 8,
+    parameter int DAC_BITS  = 10,
     parameter int TRIM_BITS = 5
 ) (
     input  [3:0]                   din,

@@ -80,7 +80,7 @@ endmodule
 // start (a pulse) begins a search from any state; done is a one-cycle pulse at the end, with
 // band/code holding the result.
 module band_search #(
-    parameter int DAC_BITS = 8,
+    parameter int DAC_BITS = 10,
     parameter int CW       = 13
 ) (
     input  logic                clk_ref,

@@ -27,7 +27,7 @@
 // from ACQ on the band register and the filter's code (both loaded at the edge that leaves IDLE
 // or CAL). Every output is a register or a multiplexer of registers by the state register.
 module egal_ctrl #(
-    parameter int DAC_BITS  = 8,
+    parameter int DAC_BITS  = 10,
     parameter int TRIM_BITS = 5
 ) (
     input  logic                 clk_ref,

@@ -51,7 +51,7 @@
 // Sizes: IW = DAC_BITS + F bits for the integrator; the update is worked in IW + 2 signed bits
 // (the largest step is 2^(IW-1), so integ +- step lies inside -2^(IW-1) .. 2^IW + 2^(IW-1)).
 module pi_filter #(
-    parameter int DAC_BITS = 8
+    parameter int DAC_BITS = 10
 ) (
     input  logic                clk_ref,
     input  logic                rst_n,

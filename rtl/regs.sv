@@ -49,7 +49,7 @@
 //   0x11 CODE   (read only) [DAC_BITS-1:0] DAC code
 //   0x12 TRIM   (read only) [TRIM_BITS-1:0] trim code
 module regs #(
-    parameter int DAC_BITS  = 8,
+    parameter int DAC_BITS  = 10,
     parameter int TRIM_BITS = 5
 ) (
     input  logic                 clk_ref,
