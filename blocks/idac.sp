@@ -52,9 +52,9 @@
 *     at 1 MHz the reference's noise is 46 dB down. The resistor's own noise, 4kT Rf shaped by the
 *     same low-pass, reaches pg as about 4kT / (Rf (2 pi f Cf)^2) above the corner and iout times
 *     the mirror's gm squared (about 18 mS at code 399, typical, from gm/Id): it falls as
-*     1 / (Rf Cf^2), so Cf, not Rf, buys it down. Rf Cf^2 = 9e-15 puts it at 1.4e-23 A^2/Hz at 1 MHz, 7 % of the output's noise
-*     at typical (3 % at slow, 105 C; 18 % at fast, 0 C, where Rf and Cf are 0.8 times and gm is
-*     highest). Below some 50 kHz the resistor's noise is larger than the reference's was (4kT Rf
+*     1 / (Rf Cf^2), so Cf, not Rf, buys it down. Rf Cf^2 = 9e-15 puts it at 1.4e-23 A^2/Hz at
+*     1 MHz, 7 % of the output's noise at typical (3 % at slow, 105 C; 18 % at fast, 0 C, where Rf
+*     and Cf are 0.8 times and gm is highest). Below some 50 kHz the resistor's noise is larger than the reference's was (4kT Rf
 *     gm^2, some 5.6e-19 A^2/Hz, below the corner; 1.1e-19 at 10 kHz against 8.2e-21 unfiltered,
 *     1.6e-21 at 100 kHz against 4.8e-21, typical); the loop, whose bandwidth the specification
 *     puts at 1.5 MHz or more, suppresses that range.
@@ -62,8 +62,8 @@
 *     (the base leg's mirror Nmob 76 %, its switch 6 %, the code legs that are on 10 %), -87.2 dBc/Hz
 *     at 1 MHz, 3.9 dB below the ring's -83.3 (scratch .noise, tuning and ISF runs with the fixtures
 *     of bench model; an estimate, as every phase-noise figure here). That floor is the legs' shot
-*     noise in weak inversion (Nmob gives 0.73 x 2qI); no filter lowers it, only a lower gm/Id, which needs more headroom than the
-*     0.665 V supply leaves above the ring's vtop.
+*     noise in weak inversion (Nmob gives 0.73 x 2qI); no filter lowers it, only a lower gm/Id,
+*     which needs more headroom than the 0.665 V supply leaves above the ring's vtop.
 *     Cf, 300 pF, is the large item: a thin-oxide MOS capacitor at about 10 fF/um^2 (a figure for
 *     sizing: the kit's capacitors are ideal) takes some 30 000 um^2, a square of about 175 um.
 *     Rf, 100k, is some 100 squares of a 1 kohm/square high-resistance poly.
