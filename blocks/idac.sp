@@ -55,9 +55,9 @@
 *     1 / (Rf Cf^2), so Cf, not Rf, buys it down. Rf Cf^2 = 9e-15 puts it at 1.4e-23 A^2/Hz at
 *     1 MHz, 7 % of the output's noise at typical (3 % at slow, 105 C; 18 % at fast, 0 C, where Rf
 *     and Cf are 0.8 times and gm is highest). Below some 50 kHz the resistor's noise is larger
-*     than the reference's was (4kT Rf gm^2, some 5.6e-19 A^2/Hz, below the corner; 1.1e-19 at 10 kHz against 8.2e-21 unfiltered,
-*     1.6e-21 at 100 kHz against 4.8e-21, typical); the loop, whose bandwidth the specification
-*     puts at 1.5 MHz or more, suppresses that range.
+*     than the reference's was (4kT Rf gm^2, some 5.6e-19 A^2/Hz, below the corner; 1.1e-19 at
+*     10 kHz against 8.2e-21 unfiltered, 1.6e-21 at 100 kHz against 4.8e-21, typical); the loop,
+*     whose bandwidth the specification puts at 1.5 MHz or more, suppresses that range.
 *     With the filter the output's own legs set the DAC's noise: 1.84e-22 A^2/Hz at 1 MHz, typical
 *     (the base leg's mirror Nmob 76 %, its switch 6 %, the code legs that are on 10 %), -87.2 dBc/Hz
 *     at 1 MHz, 3.9 dB below the ring's -83.3 (scratch .noise, tuning and ISF runs with the fixtures
