@@ -82,9 +82,11 @@
 *     reference cycles (42 ns) after reset, so the design needs a stated power-up wait: the logic's
 *     reset must stay asserted for at least 400 us after the supply is up. There is no fast-start
 *     switch (it would need a start-up input); the model's cold start begins at the release of that
-*     reset, with the bias settled. A transient started with uic and no .ic on pg starts the gates at 0 V (the
-*     mirror fully on) and does not settle within any bench's run: a deck with this idac starts from
-*     an operating point, or sets pg to its operating-point voltage with .ic.
+*     reset, with the bias settled. A transient started with uic and no .ic on pg starts Cf empty,
+*     pg at vdd and the mirror off (scratch run, typical, the oscillator fixture: pg 0.700 V and
+*     itune 0.14 V from 0.9 to 1.5 ns, against 0.398 V and 0.39 V from an operating point), and it
+*     does not settle within any bench's run: a deck with this idac starts from an operating point,
+*     or sets pg to its operating-point voltage with .ic.
 *   - Base leg 3000 units: 680 uA in the ring at 5 GHz at typical, 25 C (measured), 3.9 times the ring
 *     current of the 8-bit design (173 uA), which lowers the ideal-ring phase-noise bound by 5.9 dB.
 *   - DNL, nominal (no mismatch; scratch DC run of each leg's current at itune 0.40 V, typical, 25 C):
