@@ -68,6 +68,20 @@ and the result 16 dB above the ideal-ring bound. A ring's ISF changes sign over 
 the frequency during the kicked transient would give such a ramp. This was not looked into
 further here (egal/blocks.py and the ring are not in this change).
 
+## In the linearised loop (model, typical; scratch /work/scratch/filter/budget.py)
+
+egal.linear and egal.noise with the ring's coefficients above (a_w 4661, a_fl 3.37e7), the DAC's
+spectrum of each design from 1 kHz to 10 GHz, K_i 4.55 GHz/mA, 0.92 MHz a code, the reference
+floor at -150 dBc/Hz and no limit cycle (so these are the noise's share only), detector linearised
+at its self-consistent sigma. With the tracking gains of egal.ctrl as they stand (kp 0.078, ki
+0.00037 codes a decision): jitter 1-100 MHz 10.12 ps before (DAC 9.64, ring 3.07), 3.63 ps after
+(DAC 1.91, ring 3.08); sigma 99 ps before, 28 ps after. With kp doubled (ki in proportion): 10.17
+and 3.63 ps; sigma 46.8 and 6.8 ps, bandwidth 0.22 and 0.77 MHz. The filter's larger noise below
+its corner (the resistor's, below some 50 kHz) gives 1.2 ps of the 6.8 ps sigma in that case (the
+DAC's spectrum below 100 kHz alone), 11 ps of 28 ps with the present gains, whose bandwidth of
+0.2 MHz lets it through; the design before the filter gave 9.1 and 81 ps there. These are
+estimates of the model for the record: the gains are being retuned, and bench model was not run.
+
 ## Range rows (bench dco, `signoff sim signoff/egal.toml dco --corner C`, schematic)
 
 | corner, temperature | before f_low / f_high / overlap | after f_low / f_high / overlap | stalls |
