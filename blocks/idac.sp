@@ -66,7 +66,8 @@
 *     which needs more headroom than the 0.665 V supply leaves above the ring's vtop.
 *     Cf, 300 pF, is the large item: a thin-oxide MOS capacitor at about 10 fF/um^2 (a figure for
 *     sizing: the kit's capacitors are ideal) takes some 30 000 um^2, a square of about 175 um.
-*     Rf, 100k, is some 100 squares of a 1 kohm/square high-resistance poly.
+*     Rf, 100k, is some 100 squares of a high-resistance poly at about 1 kohm a square (a figure
+*     for sizing as well).
 *     Gate leakage of the 3 000+ mirror fins through Rf lifts pg above pbias by 42 uV at typical and
 *     85 uV at slow, 105 C: the current falls by 0.11 % (typical) to 0.17 % (slow); the carry into
 *     code9 stayed at +0.07 LSB at typical, slow and fast (DC runs, full-scale LSB; the runs' own
