@@ -126,9 +126,11 @@ def measure_tuning(corner, tuning):
         f_mid[p.band] = p.freq_hz
         say(f"band {p.band} code {mid}: {p.freq_hz / 1e9:.4f} GHz")
     band = min(f_mid, key=lambda b: abs(f_mid[b] - design.F_TARGET))
-    # +-48 codes (about +-7 % at 0.145 % a code) hold 5.0 GHz whenever the nearest band's mid code is
-    # within half a band step of it (band steps of 7 to 11 % measured)
-    codes = [mid - 48, mid - 24, mid, mid + 24, mid + 48]
+    # five codes across the whole band (a band spans some 16 % in frequency over its codes, its
+    # neighbours lie 4 to 12 % away, so the band whose mid code is nearest 5.0 GHz holds it), then two
+    # codes 16 apart around the 5.0 GHz code for the local step
+    top = (1 << design.DAC_BITS) - 1
+    codes = [0, top // 4, mid, (3 * top) // 4, top]
     pts5 = tuning.sweep([(band, c) for c in codes], corner.folder, corner.header, corner.netlist,
                         corner.vdd, name="tuning_codes")
     fc = []
@@ -143,6 +145,22 @@ def measure_tuning(corner, tuning):
     if not fc[0] <= design.F_TARGET <= fc[-1]:
         raise RuntimeError(f"band {band} spans {fc[0] / 1e9:.4f}..{fc[-1] / 1e9:.4f} GHz over codes "
                            f"{codes[0]}..{codes[-1]}: 5.0 GHz is outside")
+    c5 = int(round(float(np.interp(design.F_TARGET, fc, codes))))
+    fine = [min(max(c5 - 8, 1), top - 17), 0]
+    fine[1] = fine[0] + 16
+    fine = [c for c in fine if c not in codes]
+    if len(fine) == 2:
+        ptsf = tuning.sweep([(band, c) for c in fine], corner.folder, corner.header, corner.netlist,
+                            corner.vdd, name="tuning_fine")
+        for c, p in zip(fine, ptsf):
+            if p.band != band or p.code != c or p.stalled or not p.freq_hz > 0:
+                raise RuntimeError(f"tuning point ({band}, {c}) came back as {p!r}")
+            say(f"band {band} code {c}: {p.freq_hz / 1e9:.4f} GHz")
+        order = np.argsort(codes + fine)
+        codes = [int((codes + fine)[k]) for k in order]
+        fc = np.concatenate((fc, [p.freq_hz for p in ptsf]))[order]
+        if not np.all(np.diff(fc) > 0):
+            raise RuntimeError(f"band {band}: frequency not monotonic in the code: {fc}")
     code5 = float(np.interp(design.F_TARGET, fc, codes))
     k = int(np.clip(np.searchsorted(fc, design.F_TARGET), 1, len(codes) - 1))
     kdac = (fc[k] - fc[k - 1]) / (codes[k] - codes[k - 1])
@@ -170,7 +188,11 @@ def measure_blocks(tuning):
     say(f"5.0 GHz at band {band}, code {code5:.2f}; {kdac / 1e6:.3f} MHz a code")
 
     t0 = blocks.cpu_children_s()
-    isf = blocks.isf(corner, band, code, f_code, n_kicks=N_KICKS, q_kick=Q_KICK)
+    # the idac's filtered mirror gate starts each uic transient at its operating point
+    pg = blocks.idac_gate_bias(corner)
+    out["pg_v"] = pg
+    say(f"idac gate bias pg = {pg:.4f} V")
+    isf = blocks.isf(corner, band, code, f_code, pg, n_kicks=N_KICKS, q_kick=Q_KICK)
     cpu["isf"] = blocks.cpu_children_s() - t0
     out["isf"] = isf
 
@@ -192,7 +214,7 @@ def measure_blocks(tuning):
     out["ki"] = (fc[k][1] - fc[k - 1][1]) / di
 
     t0 = blocks.cpu_children_s()
-    f_lo, f_hi, slope = blocks.supply_sensitivity(corner, band, code, f_code)
+    f_lo, f_hi, slope = blocks.supply_sensitivity(corner, band, code, f_code, pg)
     cpu["supply"] = blocks.cpu_children_s() - t0
     out["supply"] = slope
     say(f"supply: {f_lo / 1e9:.4f} GHz at vdd - 10 mV, {f_hi / 1e9:.4f} GHz at vdd + 10 mV")

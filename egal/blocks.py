@@ -10,7 +10,9 @@ line or a result outside its physical range raises (RuntimeError or ValueError):
 Fixture of the oscillator (isf, supply_sensitivity): the loop's idac -> dco -> d2s, the d2s output
 loaded with 1.0 fF of wire, the link's 5 fF and a kit INVx4_ASAP7_75t_R (as bench dco), the band and
 code bits tied to the rails (static logic levels), started from bench dco's balanced state (every
-ring node at 0.20 V, osc_p at 0.21 V) with `uic`. Trap integration at a 1 ps maximum step; the ISF was
+ring node at 0.20 V, osc_p at 0.21 V) with `uic`. The idac's filtered mirror gate (node pg, whose
+low-pass holds it for tens of microseconds, blocks/idac.sp) starts at its operating point, which
+idac_gate_bias solves first: a uic start would leave its capacitor empty and the mirror off. Trap integration at a 1 ps maximum step; the ISF was
 checked against a halved step once (docs/notes/model-isf-step.md).
 
 Measurements:
@@ -38,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import design, measure, spice
 
 __all__ = [
     "Corner",
@@ -51,6 +53,7 @@ __all__ = [
     "DacNoise",
     "dac_noise",
     "supply_sensitivity",
+    "idac_gate_bias",
     "detector_offset",
     "cpu_children_s",
 ]
@@ -111,10 +114,14 @@ def _bits(value, width, name):
     return [(int(value) >> k) & 1 for k in reversed(range(width))]
 
 
-def _osc_fixture(band, code, vdd_node="vdd"):
-    """idac -> dco -> d2s -> link load, band and code bits tied to vdd_node or 0."""
-    b = ["vdd" if x else "0" for x in _bits(band, 4, "band")]
-    c = ["vdd" if x else "0" for x in _bits(code, 8, "code")]
+def _osc_fixture(band, code, pg_v, vdd_node="vdd"):
+    """idac -> dco -> d2s -> link load, band and code bits tied to vdd_node or 0; the idac's
+    filtered mirror gate starts at pg_v (V, from idac_gate_bias)."""
+    b = ["vdd" if x else "0" for x in _bits(band, design.BAND_BITS, "band")]
+    c = ["vdd" if x else "0" for x in _bits(code, design.DAC_BITS, "code")]
+    pg_v = float(pg_v)
+    if not 0.05 < pg_v < 1.0:
+        raise ValueError(f"pg_v {pg_v!r} V is not a mirror gate bias")
     return f"""* oscillator fixture: idac -> dco -> d2s -> 1 fF + 5 fF + INVx4 (bench dco's load)
 xidac {' '.join(c)} itune vdd 0 idac
 xdco osc_p osc_n {' '.join(b)} itune 0 dco
@@ -123,7 +130,40 @@ Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
 Cl_link clk 0 {{5f*wire_scale*cap_scale}}
 xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
 {BALANCED_IC}
+* the idac's filtered mirror gate at its operating point (its filter holds it for tens of us)
+.ic v(xidac.pg)={pg_v:.6f}
 """
+
+
+def idac_gate_bias(corner, *, name="idacbias"):
+    """Operating point (V) of the idac's filtered mirror gate pg at this corner: the idac alone, its
+    code bits low, iout into a DC source at 0.40 V (pg is set by the reference branch alone: the
+    legs' gates draw no DC current but leakage). One .op, a fraction of a CPU-second."""
+    nb = design.DAC_BITS
+    codes = " ".join(f"c{k}" for k in reversed(range(nb)))
+    deck = corner.top("model bench: the idac's filtered gate bias", parents=()) + f"""
+Vdd vdd 0 {{vdd}}
+""" + "\n".join(f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))) + f"""
+xidac {codes} iout vdd 0 idac
+vho iout 0 dc 0.40
+.control
+op
+print v(xidac.pg)
+.endc
+.end
+"""
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = spice.run(f"{name}.sp", folder, f"{name}.log")
+    import re
+    vals = re.findall(r"^\s*v\(xidac\.pg\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(vals) != 1:
+        raise RuntimeError(f"{name}: found {len(vals)} printed values of v(xidac.pg), expected 1")
+    pg = float(vals[0])
+    if not 0.05 < pg < float(corner.vdd):
+        raise RuntimeError(f"{name}: pg = {pg!r} V is not a mirror gate bias at vdd {corner.vdd}")
+    return pg
 
 
 def _ceil_ps(t):
@@ -226,10 +266,10 @@ def isf_from_waveform(t, vd, kick_t, q_kick, settle_cycles=1.0):
     return np.array(phases), np.array(hs), period
 
 
-def isf(corner, band, code, f_est_hz, *, n_kicks=24, q_kick=0.1e-15, spacing=4, settle_ns=2.0,
+def isf(corner, band, code, f_est_hz, pg_v, *, n_kicks=24, q_kick=0.1e-15, spacing=4, settle_ns=2.0,
         n_bias=12, kick_width_s=2e-12, tstep=TSTEP, name="isf"):
     """The ring's ISF at (band, code) from n_kicks charge kicks of q_kick (C) into osc_p in one
-    transient (see the module's docstring). f_est_hz places the kicks (any error there only moves
+    transient (see the module's docstring); pg_v: the idac's gate bias (idac_gate_bias). f_est_hz places the kicks (any error there only moves
     their phases, which are measured). Returns an IsfResult; n_bias phases of the unkicked cycle
     give the bias points of ring_noise."""
     f_est_hz = float(f_est_hz)
@@ -254,7 +294,7 @@ def isf(corner, band, code, f_est_hz, *, n_kicks=24, q_kick=0.1e-15, spacing=4, 
     deck = corner.top(f"model bench: impulse sensitivity of the ring, band {band}, code {code}") + f"""
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6
 Vdd vdd 0 {{vdd}}
-{_osc_fixture(band, code)}
+{_osc_fixture(band, code, pg_v)}
 * the kicks: a bench current source into osc_p, a triangle of {kick_width_s * 1e12:g} ps base and
 * {q_kick * 1e15:g} fC each, at a different phase of every {spacing}th cycle
 Ikick 0 osc_p pwl({' '.join(pwl)})
@@ -484,14 +524,15 @@ def dac_noise(corner, code, v_out, codes=(), *, name="dacnoise"):
     if not 0.05 < v_out < float(corner.vdd):
         raise ValueError(f"v_out {v_out!r} V outside the idac's range")
     all_codes = [int(code)] + [int(c) for c in codes if int(c) != int(code)]
+    nb = design.DAC_BITS
     for c in all_codes:
-        _bits(c, 8, "code")
-    sources = "\n".join(f"vc{k} c{k} 0 dc 0" for k in range(7, -1, -1))
+        _bits(c, nb, "code")
+    sources = "\n".join(f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb)))
     ctl = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
 
     def set_code(c):
         return [f"alter vc{k} dc = {bit * float(corner.vdd):.4f}"
-                for k, bit in zip(range(7, -1, -1), _bits(c, 8, "code"))]
+                for k, bit in zip(reversed(range(nb)), _bits(c, nb, "code"))]
 
     # the noise first (its spectrum is then plot noise1), then the currents
     ctl += set_code(int(code))
@@ -503,8 +544,8 @@ def dac_noise(corner, code, v_out, codes=(), *, name="dacnoise"):
 * held at the ring's itune voltage through a 0 V sense source (ideal: a measurement fixture)
 Vdd vdd 0 {{vdd}}
 {sources}
-""" + "\n".join(f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}" for k in range(8)) + f"""
-xidac c7 c6 c5 c4 c3 c2 c1 c0 iout vdd 0 idac
+""" + "\n".join(f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}" for k in range(nb)) + f"""
+xidac {' '.join(f"c{k}" for k in reversed(range(nb)))} iout vdd 0 idac
 vsense iout ho 0
 vho ho 0 dc {v_out:.6f} ac 1
 Hs nout 0 vsense 1
@@ -539,34 +580,40 @@ Hs nout 0 vsense 1
 # ------------------------------------------------------------------------------------------------
 # Supply sensitivity
 # ------------------------------------------------------------------------------------------------
-def supply_sensitivity(corner, band, code, f_est_hz, *, dv=0.010, settle_ns=2.0, periods=10,
+def supply_sensitivity(corner, band, code, f_est_hz, pg_v, *, dv=0.010, settle_ns=2.0, periods=10,
                        tstep=TSTEP, name="supply"):
     """Frequency (Hz) at vdd - dv and vdd + dv and the slope (MHz per mV) at (band, code): two
     transients of the oscillator fixture from the balanced start, the frequency counted over
-    `periods` rising zero crossings of osc_p - osc_n after settle_ns. Returns (f_lo, f_hi, slope)."""
+    `periods` rising zero crossings of osc_p - osc_n after settle_ns. Returns (f_lo, f_hi, slope).
+    pg_v: the idac's gate bias at the nominal vdd (idac_gate_bias). The idac's filter capacitor
+    holds pg to vdd, so over the transient's few nanoseconds pg moves with the supply: each run starts
+    pg at pg_v + (its vdd - the nominal vdd). The slope is therefore the sensitivity to supply noise
+    above the filter's corner (some 5 kHz), the band where the link's supply noise becomes jitter."""
     f_est_hz = float(f_est_hz)
     if not 1e9 < f_est_hz < 2e10:
         raise ValueError(f"f_est_hz {f_est_hz!r} is not a ring frequency")
     vdd = float(corner.vdd)
     tstop = _ceil_ps(settle_ns * 1e-9 + (periods + 2) / f_est_hz)
-    ctl = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    pg_v = float(pg_v)
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
     for k, v in enumerate((vdd - dv, vdd + dv)):
-        ctl += [f"alter vdd dc = {v:.6f}", f"tran {tstep} {tstop:.6e} uic",
-                f"wrdata {name}_{k}.txt v(osc_p) v(osc_n)", "destroy all"]
-    deck = corner.top(f"model bench: supply sensitivity of the oscillator, band {band}, code {code}") + f"""
+        # one deck a supply: the .ic of the filtered gate differs between the two
+        ctl = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+               f"tran {tstep} {tstop:.6e} uic", f"wrdata {name}_{k}.txt v(osc_p) v(osc_n)"]
+        deck = corner.top(f"model bench: supply sensitivity of the oscillator, band {band}, code {code}, "
+                          f"vdd {v:.4f} V") + f"""
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6
-Vdd vdd 0 {{vdd}}
-{_osc_fixture(band, code)}
+Vdd vdd 0 {v:.6f}
+{_osc_fixture(band, code, pg_v + v - vdd)}
 .save v(osc_p) v(osc_n)
 .control
 {chr(10).join(ctl)}
 .endc
 .end
 """
-    folder = Path(corner.folder)
-    spice.write_spiceinit(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    spice.run(f"{name}.sp", folder, f"{name}.log")
+        (folder / f"{name}_{k}.sp").write_text(deck)
+        spice.run(f"{name}_{k}.sp", folder, f"{name}_{k}.log")
     freqs = []
     for k in range(2):
         d = spice.drop_repeated_times(spice.read_wrdata(folder / f"{name}_{k}.txt", ["time", "v(osc_p)", "v(osc_n)"]))

@@ -128,18 +128,21 @@ def test_corner_and_fixture_inputs(tmp_path):
     with pytest.raises(ValueError):
         blocks.Corner(tmp_path, h, h, 7.0)
     with pytest.raises(ValueError):
-        blocks._osc_fixture(16, 0)
+        blocks._osc_fixture(16, 0, 0.4)
     with pytest.raises(ValueError):
-        blocks._osc_fixture(0, 256)
-    text = blocks._osc_fixture(5, 0b10000001)
-    # band 0101 and code 10000001, most significant bit first, tied to the rails
+        blocks._osc_fixture(0, 1024, 0.4)
+    with pytest.raises(ValueError):
+        blocks._osc_fixture(0, 3, 1.5)                # not a gate bias
+    text = blocks._osc_fixture(5, 0b1000000001, 0.41)
+    # band 0101 and code 1000000001 (10 bits), most significant bit first, tied to the rails
     assert "xdco osc_p osc_n 0 vdd 0 vdd itune 0 dco" in text
-    assert "xidac vdd 0 0 0 0 0 0 vdd itune vdd 0 idac" in text
+    assert "xidac vdd 0 0 0 0 0 0 0 0 vdd itune vdd 0 idac" in text
+    assert ".ic v(xidac.pg)=0.410000" in text
     c = blocks.Corner(tmp_path, h, h, 0.7)
     with pytest.raises(ValueError):
-        blocks.isf(c, 5, 120, 1e6)                    # not a ring frequency
+        blocks.isf(c, 5, 120, 1e6, 0.4)               # not a ring frequency
     with pytest.raises(ValueError):
-        blocks.isf(c, 5, 120, 5e9, q_kick=1e-13)      # not a small kick
+        blocks.isf(c, 5, 120, 5e9, 0.4, q_kick=1e-13)  # not a small kick
     with pytest.raises(ValueError):
         blocks.dac_noise(c, 120, 2.0)                 # outside the idac's range
     with pytest.raises(ValueError):
@@ -151,23 +154,26 @@ PDK = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "asap7" / "models"
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_dac_noise_real_run(tmp_path):
-    """One short real run (about 0.5 CPU-s): the idac at typical into 0.39 V. The base leg is 305 units
-    and each code step one unit, so I(0) / I(128) = 305 / 433 and I(160) - I(128) = I(128) - I(96);
-    its noise lies between shot noise of the output and a hundred times it."""
+    """One short real run (about 0.5 CPU-s): the idac at typical into 0.39 V. The base leg is 3000 units
+    and each code step one unit (blocks/idac.sp), so I(0) / I(512) = 3000 / 3512 and
+    I(640) - I(512) = I(512) - I(384); its noise lies between shot noise of the output and a hundred
+    times it; and the filtered gate's operating point lies between the rails."""
     if not (PDK / "ngspice" / "7nm_TT.pm").is_file():
         pytest.fail(f"the kit's models are missing under {PDK}")
     header = tmp_path / "header.spice"
     header.write_text(f".include {PDK / 'ngspice' / '7nm_TT.pm'}\n.temp 25\n.param vdd=0.7\n"
                       ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n.param avt_mv_um=1.2\n")
     c = blocks.Corner(tmp_path, header, ROOT / "blocks" / "idac.sp", 0.7)
-    dn = blocks.dac_noise(c, 128, 0.39, codes=(0, 96, 160))
+    dn = blocks.dac_noise(c, 512, 0.39, codes=(0, 384, 640))
     i = dn.current_a
-    assert i[0] / i[128] == pytest.approx(305 / 433, rel=0.03)
-    assert (i[160] - i[128]) == pytest.approx(i[128] - i[96], rel=0.03)
-    assert 100e-6 < i[128] < 300e-6
-    shot = 2 * 1.602e-19 * i[128]
+    assert i[0] / i[512] == pytest.approx(3000 / 3512, rel=0.03)
+    assert (i[640] - i[512]) == pytest.approx(i[512] - i[384], rel=0.03)
+    assert 400e-6 < i[512] < 1200e-6
+    pg = blocks.idac_gate_bias(c)
+    assert 0.2 < pg < 0.6
+    shot = 2 * 1.602e-19 * i[512]
     k = int(np.argmin(abs(dn.f - 1e7)))
-    assert shot < dn.s_i[k] < 100 * shot
+    assert 0.4 * shot < dn.s_i[k] < 1.6 * shot
 
 
 def _bench(env_extra, tmp_path):
@@ -266,21 +272,22 @@ def _corner(tmp_path):
 def test_bench_tuning_picks_the_band_nearest_5ghz_either_order(tmp_path, near):
     sys.path.insert(0, str(ROOT / "benches"))
     import egal_bench
-    # band `near` runs 4.99 GHz at code 128, its neighbour (the other of 3 and 4) 5.02 GHz; both near
+    # band `near` runs 4.99 GHz at code 512, its neighbour (the other of 3 and 4) 5.02 GHz; both near
     other = 7 - near
 
     def f_of(b, c):
         base = {near: 4.99e9, other: 5.02e9}.get(b, 5.0e9 * (1.2 if b < 3 else 0.8) ** abs(b - 3.5))
-        return base * (1 + 0.0015 * (c - 128))
+        return base * (1 + 0.0002 * (c - 512))
     fake = _FakeTuningModule(f_of)
     tu, band, code5, kdac, fc = egal_bench.measure_tuning(_corner(tmp_path), fake)
     assert band == near
-    # 5.0 GHz lies 2.004 codes above 128 in band `near` (0.15 % of 4.99 GHz a code: 7.485 MHz)
-    assert code5 == pytest.approx(128 + 0.01e9 / (4.99e9 * 0.0015), rel=1e-6)
-    assert kdac == pytest.approx(4.99e9 * 0.0015, rel=1e-9)
-    assert [c for c, _ in fc] == [80, 104, 128, 152, 176]
+    # 5.0 GHz lies 10.02 codes above 512 in band `near` (0.02 % of 4.99 GHz a code: 0.998 MHz)
+    assert code5 == pytest.approx(512 + 0.01e9 / (4.99e9 * 0.0002), rel=1e-6)
+    assert kdac == pytest.approx(4.99e9 * 0.0002, rel=1e-9)
+    # five codes across the band, then two 16 apart around the 5.0 GHz code (522)
+    assert [c for c, _ in fc] == [0, 255, 512, 514, 530, 767, 1023]
     # the other bands take the measured band's relative tuning
-    assert tu.freq(other, 152) == pytest.approx(f_of(other, 128) * f_of(near, 152) / f_of(near, 128), rel=1e-9)
+    assert tu.freq(other, 767) == pytest.approx(f_of(other, 512) * f_of(near, 767) / f_of(near, 512), rel=1e-9)
 
 
 def test_bench_tuning_refuses_a_stalled_or_unreachable_band(tmp_path):
@@ -289,6 +296,6 @@ def test_bench_tuning_refuses_a_stalled_or_unreachable_band(tmp_path):
     with pytest.raises(RuntimeError):
         egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 0.0 if b == 7 else 4e9 + b * 1e8))
     with pytest.raises(RuntimeError):        # every band far below 5 GHz: 5 GHz outside the measured codes
-        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 3e9 * (1 + 0.0015 * (c - 128))))
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 3e9 * (1 + 0.0002 * (c - 512))))
     with pytest.raises(RuntimeError):        # frequency falling with the code
-        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 5e9 * (1 - 0.0015 * (c - 128))))
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 5e9 * (1 - 0.0002 * (c - 512))))
