@@ -6,19 +6,19 @@ its decks from $SIGNOFF_HEADER (models, temperature, corner parameters), $SIGNOF
 leaf block and the kit cells) and the parent netlists blocks/dco.sp, blocks/div16.sp and
 blocks/egal_analog.sp. Steps, all at this corner:
 
-1. Oscillator gain. The idac, dco, d2s and div16 of the loop, with static codes, are run open
-   loop: every band at code 128, then the band nearest 5.0 GHz at five codes. The code that gives
-   5.0 GHz (interpolated) and the local gain (Hz per LSB) come from these runs; nothing is typed in.
-2. Loop gains from the measured gain: the acquisition gear moves the phase by about ACQ_PS a
-   reference cycle, the tracking gear by about TRK_PS (powers of two of a 1/256 LSB step).
-3. Placing the step. A short closed-loop run with the logic held at its presets finds the
-   feedback edges at the detector's d pin; the reference is then delayed so that, at the detector,
-   the feedback lags the reference by STEP_PS when the logic starts.
-4. The closed loop: egal_analog as transistors, the logic through d_cosim (Icarus), every logic
-   output through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link load on
-   clk_out, the reference from a 100 ohm source with 25 ps 20-80% edges. N_CYCLES reference cycles.
+1. Open-loop tuning (the presets). egal_analog with static band and code levels, no reference edge,
+   its clk_out loaded by the link, from the closed loop's own start (divider stages high). A binary
+   search over the bands at code 128 finds the band nearest 5.0 GHz; one more code of that band gives
+   the code for 5.0 GHz (interpolated) and the local gain; a run at that preset band and code gives
+   the feedback edges at the detector's d pin, from the same start as the closed loop.
+2. Placing the step: the reference source is delayed so that, at the detector, the feedback (its
+   edge train from step 1, extended at its measured period) lags the reference by STEP_PS at the edge
+   whose decision the logic first acts on.
+3. The closed loop (egal.loopdeck): egal_analog as transistors, the logic through d_cosim (Icarus),
+   every logic output through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
+   load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. N_CYCLES reference cycles.
 
-Figures (standard output, `name = number`):
+Figures (standard output, `name = number`; egal.loopdeck.figures):
   step_ps      |phase error| at the detector's pins at the edge whose decision the logic first acts on
   phase_pp_ps  peak-to-peak phase error over the last HOLD reference cycles of the run
   hold_cycles  reference cycles from settling to the end of the run; settled = the phase error stays
@@ -26,15 +26,15 @@ Figures (standard output, `name = number`):
   gear_shifts  gear changes the logic made in the run
   power_mw     mean power of egal_analog (loop and buffer; the corrector is not built yet) over the
                last HOLD cycles, from its own supply source
-and, for the record: kdco_mhz_lsb, preset_band, preset_code, settle_cycles.
-The per-cycle data (phase error, DAC code, gear) goes to $SIGNOFF_DIR/loop_cycles.csv for the
-plot of the lock transient. Phase error is taken between the rising edges of the reference and
-the feedback at the detector's pins (the nets clk_ref and fb of egal_analog), at vdd/2.
-A simulation that fails, aborts or measures nothing makes the bench exit non-zero.
+and, for the record: kdco_mhz_lsb, preset_band, preset_code, preset_f_ghz, settle_cycles.
+The per-cycle data (phase error, DAC code, gear) goes to $SIGNOFF_DIR/loop_cycles.csv. The CPU time
+of each part goes to standard error. A simulation that fails, aborts or measures nothing makes the
+bench exit non-zero.
 """
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -43,29 +43,42 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from egal import measure, spice  # noqa: E402
+from egal import design, loopdeck, measure, spice  # noqa: E402
 
-F_TARGET = 5.0e9          # Hz, 16 x 312.5 MHz
-F_REF = 312.5e6           # Hz
-T_REF = 1.0 / F_REF
+T_REF = design.T_REF
+F_TARGET = design.F_TARGET
 STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
-ACQ_PS = 20.0             # ps a cycle, acquisition gear's proportional phase move
-TRK_PS = 2.5              # ps a cycle, tracking gear's proportional phase move
-SHIFT_AFTER = 4           # sign changes of the decision before the shift to tracking
 RST_EDGES = 3             # reference edges held in reset while the ring starts
-N_CYCLES = 110            # reference cycles of the closed-loop run: settling took 20 to 23 cycles in
-                          # this bench at the three corners (counted from the first cycle), 64 more are held
+N_CYCLES = 100            # reference cycles of the closed-loop run
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
-TSTEP = "2p"              # maximum time step (trap), 100 steps a 5 GHz period; checked by halving it
-                          # once (docs/notes/loop-step-check.md)
-GAIN_NS = 4.5             # ns, length of each open-loop point of the gain step
-FRAC_BITS = 8             # fractional bits of the logic's gains (one DAC LSB = 2^8)
+TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period; checked by halving
+                          # it once (docs/notes/loop-cost.md)
+OPEN_NS = 3.0             # ns, length of each open-loop point of the band search and code step
+OPEN_SKIP_NS = 1.0        # ns, the ring's start, left out of the frequency
+PLACE_NS = 6.0            # ns, length of the open-loop run at the presets (feedback edges)
+CODE_MID = 128
+PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run at the presets
 PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
+# The logic's first cut: its wrapper has no register defaults for the gains, so the bench passes them
+# (powers of two in 1/256 LSB, from the measured gain: ACQ_PS and TRK_PS of phase a cycle).
+ACQ_PS, TRK_PS, SHIFT_AFTER, FRAC_BITS = 20.0, 2.5, 4, 8
+WRAPPER = loopdeck.Wrapper(
+    inputs=(loopdeck.Port("fb"), loopdeck.Port("early"), loopdeck.Port("clk_ref")),
+    outputs=(loopdeck.Port("gear", False),) + loopdeck._bus("band", design.BAND_BITS)
+    + loopdeck._bus("dac", design.DAC_BITS),
+)
+# the edge (0 = first) whose decision the logic first acts on: reset over RST_EDGES edges, released at
+# the next falling edge, two edges load the presets, and the third acts on the decision of the second
+FIRST_ACT = RST_EDGES + 1
 
 
 def die(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def note(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
 def env(name):
@@ -82,20 +95,19 @@ VDD = float(env("SIGNOFF_VDD"))
 CORNER = env("SIGNOFF_CORNER")
 
 
-def deck_top(title):
-    """Title, corner header, leaf and kit cells, parent netlists, solver options."""
-    lines = [f"* {title} ({CORNER})", f".include {HEADER}", f".include {NETLIST}"]
-    for parent in PARENTS:
-        path = ROOT / parent
-        if not path.is_file():
-            die(f"missing parent netlist {parent}")
-        lines.append(f".include {path}")
-    # abstol=1e-10: at 1e-12 the OSDI devices stall Newton (docs/notes/loop-abstol.md).
-    # xtrtol=7: the XSPICE bridges and d_cosim would otherwise cut trtol to 1 for the whole
-    # circuit, and the time step then falls to some 10 fs; 7 is SPICE's usual truncation
-    # tolerance, and the step is bounded by TSTEP anyway (checked by halving it, see the loop note).
-    lines.append(".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7")
-    return "\n".join(lines) + "\n"
+def run_stats(log_text):
+    """(accepted time points, transient Newton iterations) from a log with `rusage all`."""
+    import re
+    pts = re.search(r"Accepted timepoints\s*=\s*(\d+)", log_text)
+    its = re.search(r"Transient iterations\s*=\s*(\d+)", log_text)
+    if not (pts and its):
+        raise RuntimeError("the log holds no rusage figures (accepted time points, iterations)")
+    return int(pts.group(1)), int(its.group(1))
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def bits(value, width):
@@ -103,99 +115,138 @@ def bits(value, width):
 
 
 # --------------------------------------------------------------------------------------------
-# 1. Oscillator gain, open loop
+# 1. Open-loop tuning
 # --------------------------------------------------------------------------------------------
-def gain_deck(points, tstop_ns):
-    """Deck that runs each (band, code) point from a balanced start and writes clk to a file."""
-    src = []
-    for k in range(4):
-        src.append(f"Vb{k} b{k} 0 0")
-    for k in range(8):
-        src.append(f"Vc{k} c{k} 0 0")
-    body = f"""
-* Open-loop oscillator fixture: the loop's idac -> dco -> d2s -> div16, clk loaded as in the loop.
-* The static code and band bits are DC levels from sources: they stand for static logic levels.
+def open_deck(band, code, tstop_ns, record, ref_delay=None):
+    """egal_analog with static band and code levels, from the closed loop's start. ref_delay: None
+    holds the reference input low; a delay (s) feeds the closed loop's reference from that time."""
+    parents = "\n".join(f".include {(ROOT / p).resolve()}" for p in PARENTS)
+    band_src = "\n".join(f"Vb{k} band{k} 0 {b * VDD:.4f}" for k, b in zip(range(3, -1, -1), bits(band, 4)))
+    dac_src = "\n".join(f"Vc{k} dac{k} 0 {b * VDD:.4f}" for k, b in zip(range(7, -1, -1), bits(code, 8)))
+    ic = " ".join(f"v(xana.xdiv.q{k})={VDD:.4f}" for k in range(1, 5))
+    if ref_delay is None:
+        ref = "* the reference input is held low (no edge)\nVref ref 0 0"
+    else:
+        tr = loopdeck.REF_RISE_S
+        ref = ("* the reference: a pulse through 100 ohm with 25 ps 20-80% edges, as in the closed loop\n"
+               f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {tr:.4e} {tr:.4e} {T_REF / 2 - tr:.6e} {T_REF:.6e})\n"
+               "Rref refsrc ref 100")
+    return f"""* loop bench: open-loop tuning, band {band} code {code} ({CORNER})
+.include {HEADER}
+.include {NETLIST}
+{parents}
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7 klu
+* The static band and code bits are DC levels from sources: they stand for static logic levels.
+* fb and clk_ref are loaded by kit BUFx2 cells, the logic's input cells.
 Vdd vdd 0 {{vdd}}
-{chr(10).join(src)}
-xidac c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac
-xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco
-xd2s osc_p osc_n clk vdd 0 d2s
-xdiv clk fb vdd 0 div16
-Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
-Cw_fb fb 0 {{3.0f*wire_scale*cap_scale}}
-Clink clk 0 {{5f*wire_scale*cap_scale}}
-xlink 0 vdd clk clk_b INVx4_ASAP7_75t_R
+{ref}
+{band_src}
+{dac_src}
+xana ref clk_out band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 early fb clk_ref vdd 0 egal_analog
+xi_fb 0 vdd fb i_fb BUFx2_ASAP7_75t_R
+xi_clk 0 vdd clk_ref i_clk BUFx2_ASAP7_75t_R
+Clink clk_out 0 {{5f*wire_scale*cap_scale}}
+xlink 0 vdd clk_out clk_link INVx4_ASAP7_75t_R
+.ic {ic}
+.save v(clk_out) v(fb) v(clk_ref)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+tran {TSTEP:.4e} {tstop_ns}n uic
+rusage all
+wrdata {record} v(clk_out) v(fb) v(clk_ref)
+.endc
+.end
 """
-    ctl = []
-    for n, (band, code) in enumerate(points):
-        for k, b in zip(range(3, -1, -1), bits(band, 4)):
-            ctl.append(f"alter vb{k} dc={b * VDD}")
-        for k, b in zip(range(7, -1, -1), bits(code, 8)):
-            ctl.append(f"alter vc{k} dc={b * VDD}")
-        ctl.append(f"tran {TSTEP} {tstop_ns}n uic")
-        ctl.append(f"wrdata gain_{n}.txt v(clk)")
-        ctl.append("destroy all")
-    return deck_top("loop bench: oscillator gain") + body + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
-def run_gain(points, name):
+def open_point(band, code, tstop_ns=OPEN_NS, ref_delay=None):
+    """Frequency (Hz) of clk_out after OPEN_SKIP_NS, the feedback's and the detector's reference
+    rising edges (s)."""
+    name = f"open_b{band}_c{code}_{int(tstop_ns)}"
     deck = DIR / f"{name}.sp"
-    # 4.5 ns: at least 5 rising edges after the first nanosecond down to 1.4 GHz (the slowest band
-    # at code 128 at the slow corner runs at about 1.9 GHz; a 3 ns run was too short for it)
-    deck.write_text(gain_deck(points, GAIN_NS))
+    deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay))
     spice.run(deck, DIR, f"{name}.log")
-    freqs = []
-    for n, _ in enumerate(points):
-        data = spice.drop_repeated_times(spice.read_wrdata(DIR / f"gain_{n}.txt", ["time", "v(clk)"]))
-        edges = measure.edge_times(data["time"], data["v(clk)"], VDD / 2, "rise")
-        edges = edges[edges > 1.0e-9]          # the first nanosecond is the ring's start
-        if edges.size < 5:
-            die(f"{name}: point {points[n]} gave {edges.size} rising edges between 1 and {GAIN_NS} ns, "
-                "fewer than the 5 that its frequency needs (bench dco counts stalls)")
-        freqs.append(measure.frequency(edges))
-        (DIR / f"gain_{n}.txt").unlink()
-    return np.array(freqs)
+    data = spice.drop_repeated_times(
+        spice.read_wrdata(DIR / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)"]))
+    (DIR / f"{name}.txt").unlink()
+    clk = measure.edge_times(data["time"], data["v(clk_out)"], VDD / 2, "rise")
+    clk = clk[clk > OPEN_SKIP_NS * 1e-9]
+    if clk.size < 3:
+        die(f"band {band} code {code}: {clk.size} rising edges of clk_out between {OPEN_SKIP_NS} and "
+            f"{tstop_ns} ns, fewer than the 3 that its frequency needs (bench dco counts stalls)")
+    fb = measure.edge_times(data["time"], data["v(fb)"], VDD / 2, "rise")
+    ref = measure.edge_times(data["time"], data["v(clk_ref)"], VDD / 2, "rise")
+    f = measure.frequency(clk)
+    note(f"open loop: band {band} code {code}: {f / 1e9:.4f} GHz")
+    return f, fb, ref
 
 
-def oscillator_gain():
-    bands = list(range(16))
-    f_mid = run_gain([(b, 128) for b in bands], "gain_bands")
-    for b, f in zip(bands, f_mid):
-        print(f"loop: band {b} code 128: {f / 1e9:.4f} GHz", file=sys.stderr)
-    band = int(np.argmin(np.abs(f_mid - F_TARGET)))
-    codes = np.array([64, 96, 128, 160, 192])
-    f_codes = run_gain([(band, int(c)) for c in codes], "gain_codes")
-    for c, f in zip(codes, f_codes):
-        print(f"loop: band {band} code {c}: {f / 1e9:.4f} GHz", file=sys.stderr)
-    if not np.all(np.diff(f_codes) > 0):
-        die(f"band {band}: frequency is not monotonic in the code: {f_codes}")
-    if not (f_codes[0] <= F_TARGET <= f_codes[-1]):
-        die(f"band {band} does not reach 5.0 GHz between codes 64 and 192: {f_codes / 1e9} GHz")
-    code = float(np.interp(F_TARGET, f_codes, codes))
-    k = int(np.clip(np.searchsorted(f_codes, F_TARGET), 1, len(codes) - 1))
-    kdco = (f_codes[k] - f_codes[k - 1]) / (codes[k] - codes[k - 1])
-    return band, int(round(code)), kdco
+def find_band():
+    """Binary search (frequency falls as the band rises) for the band whose code-128 frequency is
+    nearest F_TARGET. Returns (band, {band: frequency})."""
+    n = 1 << design.BAND_BITS
+    seen = {}
+
+    def f_at(b):
+        if b not in seen:
+            seen[b] = open_point(b, CODE_MID)[0]
+        return seen[b]
+
+    lo, hi = 0, n - 1                 # invariant once tested: f(lo) >= target > f(hi)
+    if f_at(lo) < F_TARGET:
+        return lo, seen
+    if f_at(hi) >= F_TARGET:
+        return hi, seen
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if f_at(mid) >= F_TARGET:
+            lo = mid
+        else:
+            hi = mid
+    band = lo if abs(seen[lo] - F_TARGET) <= abs(seen[hi] - F_TARGET) else hi
+    return band, seen
+
+
+def presets():
+    """Preset band and code for 5.0 GHz, the local gain (Hz per LSB), the frequency at the presets
+    and the feedback edges of the run at the presets."""
+    band, seen = find_band()
+    f_mid = seen[band]
+    other = CODE_MID - 32 if f_mid > F_TARGET else CODE_MID + 32
+    f_other = open_point(band, other)[0]
+    kdco = (f_mid - f_other) / (CODE_MID - other)
+    if not kdco > 0:
+        die(f"band {band}: frequency does not rise with the code ({f_other / 1e9:.4f} GHz at {other}, "
+            f"{f_mid / 1e9:.4f} GHz at {CODE_MID})")
+    code = int(round(CODE_MID + (F_TARGET - f_mid) / kdco))
+    if not 0 <= code < (1 << design.DAC_BITS):
+        die(f"band {band}: 5.0 GHz lies outside the codes (code {code})")
+    f_preset, fb, ref = open_point(band, code, PLACE_NS, ref_delay=PLACE_REF_S)
+    if fb.size < 1 or ref.size < 1:
+        die(f"open loop at the presets: {fb.size} feedback and {ref.size} reference edges in {PLACE_NS} ns")
+    # from the source's start to the reference edge at the detector: half the source's ramp and the refbuf
+    ref_lag = ref[0] - PLACE_REF_S
+    return band, code, kdco, f_preset, fb, ref_lag
+
+
+def place_step(fb, f_preset, ref_lag):
+    """Delay of the reference source so that the feedback lags the reference edge number FIRST_ACT
+    by STEP_PS at the detector. fb: the feedback's rising edges of the open-loop run; its later
+    edges are taken at its measured period N_DIV / f_preset. ref_lag: the delay from the source's
+    start to the reference edge at the detector."""
+    t_fb = fb[-1]
+    t_div = design.N_DIV / f_preset
+    delay = t_fb - STEP_PS * 1e-12 - ref_lag - FIRST_ACT * T_REF
+    # the feedback edge train continues: move the target by whole feedback periods so that the
+    # source's first edge comes 0.3 ns or later
+    k = math.ceil((0.3e-9 - delay) / t_div)
+    return delay + max(k, 0) * t_div
 
 
 # --------------------------------------------------------------------------------------------
-# 2. Loop gains from the measured gain
-# --------------------------------------------------------------------------------------------
-def loop_gains(kdco):
-    """Powers of two (in 1/256 LSB) for the proportional and integral paths of both gears."""
-    ps_per_lsb = kdco / F_TARGET * T_REF * 1e12        # phase move in one cycle for one LSB held
-    def shift(target_ps):
-        return int(np.clip(round(math.log2(target_ps / ps_per_lsb * 2 ** FRAC_BITS)), 0, 15))
-    kp_acq, kp_trk = shift(ACQ_PS), shift(TRK_PS)
-    ki_acq, ki_trk = max(kp_acq - 4, 0), max(kp_trk - 5, 0)
-    return dict(kp_acq=kp_acq, ki_acq=ki_acq, kp_trk=kp_trk, ki_trk=ki_trk), ps_per_lsb
-
-
-# --------------------------------------------------------------------------------------------
-# 3 and 4. The closed loop
+# 2. The closed loop
 # --------------------------------------------------------------------------------------------
 def compile_logic():
     vvp = DIR / "egal_cosim.vvp"
@@ -206,91 +257,15 @@ def compile_logic():
     return vvp
 
 
-def loop_deck(vvp, settings, ref_delay, tstop, rst_edges, record):
-    args = [str(vvp)] + [f"+{k}={v}" for k, v in settings.items()]
-    args.append(f"+rst_edges={rst_edges}")
-    sim_args = " ".join(f'"{a}"' for a in args)
-    dac = " ".join(f"dac{k}" for k in range(7, -1, -1))
-    band = " ".join(f"band{k}" for k in range(3, -1, -1))
-    ldac = " ".join(f"ld{k}" for k in range(7, -1, -1))
-    lband = " ".join(f"lb{k}" for k in range(3, -1, -1))
-    ddac = " ".join(f"dd{k}" for k in range(7, -1, -1))
-    dband = " ".join(f"db{k}" for k in range(3, -1, -1))
-    outbufs = "\n".join(
-        [f"xo_d{k} 0 vddl ld{k} dac{k} BUFx2_ASAP7_75t_R" for k in range(8)]
-        + [f"xo_b{k} 0 vddl lb{k} band{k} BUFx2_ASAP7_75t_R" for k in range(4)]
-    )
-    tr = 25e-12 / 0.6                       # 0-100% time of a ramp with 25 ps 20-80%
-    pw = T_REF / 2 - tr
-    vecs = " ".join(["v(clk_ref)", "v(fb)"] + [f"v(dac{k})" for k in range(8)] + ["v(lgear)", "i(vdda)"])
-    body = f"""
-* Closed loop. egal_analog is transistors; the logic (egal_ctrl) runs in Icarus through d_cosim.
-* The reference: a pulse through 100 ohm with 25 ps 20-80% edges (a real source impedance and edge).
-Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {tr:.4e} {tr:.4e} {pw:.6e} {T_REF:.6e})
-Rref refsrc ref 100
-* The analog half from its own source (its current is the measured power); the kit cells of the
-* logic's inputs and outputs and the link load from another source at the same vdd.
-Vdda vdda 0 {{vdd}}
-Vddl vddl 0 {{vdd}}
-xana ref clk_out {band} {dac} early fb clk_ref vdda 0 egal_analog
-* clk_out drives the link: 5 fF of wire and a kit INVx4.
-Clink clk_out 0 {{5f*wire_scale*cap_scale}}
-xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R
-* Logic inputs taken from kit cells.
-xi_clk 0 vddl clk_ref li_clk BUFx2_ASAP7_75t_R
-xi_early 0 vddl early li_early BUFx2_ASAP7_75t_R
-xi_fb 0 vddl fb li_fb BUFx2_ASAP7_75t_R
-aadc [li_fb li_early li_clk] [d_fb d_early d_clk] adc_in
-* one threshold (in_low = in_high) so that no input passes through UNKNOWN
-.model adc_in adc_bridge in_low={0.5 * VDD:.4f} in_high={0.5 * VDD:.4f} rise_delay=1e-12 fall_delay=1e-12
-acosim [d_fb d_early d_clk] [d_gear {dband} {ddac}] null egal_logic
-.model egal_logic d_cosim simulation="ivlng" delay=1e-12 sim_args=[{sim_args}]
-adac [d_gear {dband} {ddac}] [lgear {lband} {ldac}] dac_out
-.model dac_out dac_bridge out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=1e-15 t_rise=20e-12 t_fall=20e-12
-* Logic outputs through kit cells with real edges.
-{outbufs}
-Cgear lgear 0 1f
-"""
-    ic = ".ic v(xana.xdiv.q1)={v} v(xana.xdiv.q2)={v} v(xana.xdiv.q3)={v} v(xana.xdiv.q4)={v}\n".format(v=VDD)
-    ctl = f"""
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-tran {TSTEP} {tstop:.6e} uic
-wrdata {record} {vecs}
-.endc
-.end
-"""
-    return deck_top("loop bench: closed loop") + body + ic + ctl
+def loop_gains(kdco):
+    """The first cut's gains (see WRAPPER): powers of two in 1/256 LSB for both gears."""
+    ps_per_lsb = kdco / F_TARGET * T_REF * 1e12
 
-
-def run_loop(vvp, settings, ref_delay, tstop, rst_edges, name):
-    deck = DIR / f"{name}.sp"
-    record = f"{name}.txt"
-    deck.write_text(loop_deck(vvp, settings, ref_delay, tstop, rst_edges, record))
-    spice.run(deck, DIR, f"{name}.log")
-    names = ["time", "v(clk_ref)", "v(fb)"] + [f"v(dac{k})" for k in range(8)] + ["v(lgear)", "i(vdda)"]
-    return spice.drop_repeated_times(spice.read_wrdata(DIR / record, names))
-
-
-def per_cycle(data, t_first):
-    """Phase error, DAC code and gear at each reference edge after t_first."""
-    t = data["time"]
-    ref = measure.edge_times(t, data["v(clk_ref)"], VDD / 2, "rise")
-    fb = measure.edge_times(t, data["v(fb)"], VDD / 2, "rise")
-    ref = ref[ref > t_first]
-    fb = fb[fb > t_first - T_REF / 2]
-    if ref.size < 3 or fb.size < 3:
-        die(f"too few edges at the detector (reference {ref.size}, feedback {fb.size})")
-    tr, err = measure.phase_error(ref, fb)
-    # the code and gear half a cycle after each reference edge (settled logic outputs)
-    ts = np.minimum(tr + T_REF / 2, t[-1])
-    code = np.zeros(ts.size, dtype=int)
-    for k in range(8):
-        code += (np.interp(ts, t, data[f"v(dac{k})"]) > VDD / 2).astype(int) << k
-    gear = (np.interp(ts, t, data["v(lgear)"]) > VDD / 2).astype(int)
-    return tr, err, code, gear
+    def shift(target_ps):
+        return int(np.clip(round(math.log2(target_ps / ps_per_lsb * 2 ** FRAC_BITS)), 0, 15))
+    kp_acq, kp_trk = shift(ACQ_PS), shift(TRK_PS)
+    return dict(kp_acq=kp_acq, ki_acq=max(kp_acq - 4, 0), kp_trk=kp_trk, ki_trk=max(kp_trk - 5, 0),
+                shift_after=SHIFT_AFTER)
 
 
 def main():
@@ -298,66 +273,49 @@ def main():
         if subprocess.run(["which", tool], capture_output=True).returncode != 0:
             die(f"{tool} is not on PATH")
     spice.write_spiceinit(DIR)
+    cpu0 = cpu_children()
 
-    band, code, kdco = oscillator_gain()
-    settings, ps_per_lsb = loop_gains(kdco)
-    settings = dict(preset_band=band, preset_dac=code, **settings, shift_after=SHIFT_AFTER)
-    print(f"loop: band {band}, code {code}, {kdco / 1e6:.3f} MHz/LSB, {ps_per_lsb:.3f} ps/cycle/LSB; "
-          f"settings {settings}", file=sys.stderr)
+    band, code, kdco, f_preset, fb, ref_lag = presets()
+    cpu1 = cpu_children()
+    note(f"CPU of the open-loop tuning: {cpu1 - cpu0:.1f} s")
+    ref_delay = place_step(fb, f_preset, ref_lag)
+    settings = dict(preset_band=band, preset_dac=code, rst_edges=RST_EDGES, **loop_gains(kdco))
+    note(f"presets band {band}, code {code} ({f_preset / 1e9:.4f} GHz), {kdco / 1e6:.3f} MHz/LSB; "
+         f"reference delay {ref_delay * 1e9:.4f} ns; settings {settings}")
     vvp = compile_logic()
 
-    # Placing the step: the logic held at its presets, the feedback edges found at the detector.
-    t_place = (RST_EDGES + 4) * T_REF
-    probe = run_loop(vvp, settings, 1.0e-9, t_place, 1000, "loop_place")
-    fb = measure.edge_times(probe["time"], probe["v(fb)"], VDD / 2, "rise")
-    ref = measure.edge_times(probe["time"], probe["v(clk_ref)"], VDD / 2, "rise")
-    if fb.size < 3 or ref.size < 3:
-        die(f"placing run: too few edges (reference {ref.size}, feedback {fb.size})")
-    # ref[0] is the first reference edge at the detector for a source delay of 1 ns: the
-    # difference is the refbuf's delay plus half the source's ramp. Delay the source so that a
-    # reference edge at the detector comes STEP_PS before a feedback edge of the running ring.
-    lag = ref[0] - 1.0e-9
-    t_fb = fb[-1]
-    ref_delay = t_fb - STEP_PS * 1e-12 - lag
-    ref_delay -= math.floor((ref_delay - 0.3e-9) / T_REF) * T_REF
-    print(f"loop: feedback edge at {t_fb * 1e9:.4f} ns, reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
-
     tstop = ref_delay + N_CYCLES * T_REF
-    data = run_loop(vvp, settings, ref_delay, tstop, RST_EDGES, "loop_run")
-    tr, err, codes, gear = per_cycle(data, 0.0)
-    if tr.size < HOLD + 10:
-        die(f"only {tr.size} reference cycles have a feedback edge nearby")
-    moved = np.flatnonzero(codes != code)
-    if moved.size == 0:
-        die("the DAC code never left its preset: the logic did not act")
-    first = max(int(moved[0]) - 1, 0)
-    step = abs(err[first]) * 1e12
-    final = float(np.mean(err[-HOLD:]))
-    outside = np.flatnonzero(np.abs(err - final) > 0.2 * step * 1e-12)
-    settle = int(outside[-1]) + 1 if outside.size else 0
-    hold = int(tr.size - settle)
-    pp = float(np.ptp(err[-HOLD:])) * 1e12
-    shifts = int(np.count_nonzero(np.diff(gear)))
-    t_from, t_to = tr[-HOLD], tr[-1]
-    power = measure.mean_power(data["time"], data["i(vdda)"], VDD, t_from, t_to) * 1e3
+    deck = DIR / "loop_run.sp"
+    deck.write_text(loopdeck.closed_loop_deck(
+        title=f"loop bench: closed loop ({CORNER})", header=HEADER, netlist=NETLIST,
+        parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=settings, vdd=VDD,
+        ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt", wrapper=WRAPPER))
+    log = spice.run(deck, DIR, "loop_run.log")
+    cpu2 = cpu_children()
+    pts, its = run_stats(log)
+    note(f"CPU of the closed loop: {cpu2 - cpu1:.1f} s ({(cpu2 - cpu1) / (tstop * 1e9):.2f} s a simulated ns; "
+         f"{pts} time points, {its / pts:.2f} Newton iterations a point)")
+    data = loopdeck.read_record(DIR / "loop_run.txt", WRAPPER)
+    rec = loopdeck.per_cycle(data, VDD)
+    if rec.t.size < HOLD + 10:
+        die(f"only {rec.t.size} reference cycles have a feedback edge nearby")
+    fig = loopdeck.figures(rec, code, HOLD)
+    power = measure.mean_power(data["time"], data["i(vdda)"], VDD, rec.t[-HOLD], rec.t[-1]) * 1e3
+    loopdeck.write_cycles_csv(DIR / "loop_cycles.csv", rec,
+                              f"bench loop, corner {CORNER}: per reference cycle at the detector's pins")
+    (DIR / "loop_run.txt").unlink()
+    note(f"CPU of the bench's simulations: {cpu2 - cpu0:.1f} s")
 
-    with open(DIR / "loop_cycles.csv", "w") as out:
-        out.write(f"# bench loop, corner {CORNER}: per reference cycle at the detector's pins\n")
-        out.write("cycle,t_ns,phase_error_ps,dac_code,gear\n")
-        for n in range(tr.size):
-            out.write(f"{n},{tr[n] * 1e9:.5f},{err[n] * 1e12:.3f},{codes[n]},{gear[n]}\n")
-    for name in ("loop_run.txt", "loop_place.txt"):
-        (DIR / name).unlink()
-
-    print(f"step_ps = {step:.3f}")
-    print(f"phase_pp_ps = {pp:.3f}")
-    print(f"hold_cycles = {hold}")
-    print(f"gear_shifts = {shifts}")
+    print(f"step_ps = {fig.step_ps:.3f}")
+    print(f"phase_pp_ps = {fig.phase_pp_ps:.3f}")
+    print(f"hold_cycles = {fig.hold_cycles}")
+    print(f"gear_shifts = {fig.gear_shifts}")
     print(f"power_mw = {power:.4f}")
     print(f"kdco_mhz_lsb = {kdco / 1e6:.4f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
-    print(f"settle_cycles = {settle}")
+    print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
+    print(f"settle_cycles = {fig.settle_cycles}")
 
 
 if __name__ == "__main__":

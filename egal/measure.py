@@ -18,6 +18,8 @@ __all__ = [
     "mean_power",
     "band_overlap_pct",
     "settle_time",
+    "settle_cycles",
+    "step_agreement",
 ]
 
 # Relative tolerance on window limits: wrdata prints 9 significant digits,
@@ -269,3 +271,68 @@ def settle_time(t, e, step, final_mean, frac=0.2):
     bound = math.copysign(tol, dev[k])
     f = (dev[k] - bound) / (dev[k] - dev[k + 1])
     return float(t[k] + f * (t[k + 1] - t[k]))
+
+
+def settle_cycles(err, step, n_final, frac=0.2):
+    """Reference cycles until a per-cycle phase error stays within frac * |step| of its final mean.
+
+    err: the phase error at each reference cycle (any unit; cycle 0 is the first cycle of the
+    response); step: the step that was applied (unit of err, non-zero); n_final: the final mean is
+    the mean of the last n_final values (>= 1, at most len(err)); frac: the band as a fraction of
+    |step| (> 0; the specification's settling uses 0.2). Returns the index of the first cycle from
+    which every later value lies inside the band (0 when all do). Raises when the last value lies
+    outside the band (not settled within the data).
+    """
+    e = _vector("err", err)
+    step = _scalar("step", step)
+    frac = _scalar("frac", frac)
+    if step == 0:
+        raise ValueError("step must be non-zero")
+    if not frac > 0:
+        raise ValueError(f"frac must be > 0, got {frac!r}")
+    if isinstance(n_final, (bool, np.bool_)) or not isinstance(n_final, (int, np.integer)):
+        raise ValueError(f"n_final must be a whole number, got {n_final!r}")
+    if not 1 <= n_final <= e.size:
+        raise ValueError(f"n_final must lie in 1..{e.size}, got {n_final}")
+    final = float(np.mean(e[-n_final:]))
+    out = np.flatnonzero(np.abs(e - final) > frac * abs(step))
+    if out.size == 0:
+        return 0
+    if out[-1] == e.size - 1:
+        raise ValueError("not settled: the last cycle lies outside the final mean +/- frac * |step|")
+    return int(out[-1]) + 1
+
+
+def step_agreement(err_model, err_tr, step, n_final, frac=0.2):
+    """The model's phase-step response against the transistors' (the specification's agree_* figures).
+
+    err_model, err_tr: phase error a reference cycle (same unit), cycle 0 of each being the cycle of
+    the step (the first decision the logic acts on), from the same preset; step: the transistor run's
+    step (unit of the errors, non-zero); n_final: cycles at the end of each record whose mean is its
+    final value (settle_cycles). settle = cycles until the error stays within frac * |step| of its
+    final mean, each record against its own final mean. Returns a dict:
+      settle_model, settle_tr     cycles
+      agree_settle_pct            |settle_model - settle_tr| / settle_tr * 100
+      agree_rms_pct               rms of (err_model - err_tr) over the first 3 * settle_tr cycles,
+                                  over |step|, * 100
+    Raises when the transistors' record settles at cycle 0 (no response to compare), when either
+    record is shorter than 3 * settle_tr cycles, or on any bad input.
+    """
+    m = _vector("err_model", err_model)
+    t = _vector("err_tr", err_tr)
+    step = _scalar("step", step)
+    s_m = settle_cycles(m, step, n_final, frac)
+    s_t = settle_cycles(t, step, n_final, frac)
+    if s_t == 0:
+        raise ValueError("the transistors' record is settled from cycle 0: no step response to compare")
+    n = 3 * s_t
+    if m.size < n or t.size < n:
+        raise ValueError(f"records of {m.size} (model) and {t.size} (transistors) cycles; "
+                         f"3 transistor settling times need {n}")
+    d = m[:n] - t[:n]
+    return {
+        "settle_model": s_m,
+        "settle_tr": s_t,
+        "agree_settle_pct": abs(s_m - s_t) / s_t * 100.0,
+        "agree_rms_pct": float(np.sqrt(np.mean(d * d))) / abs(step) * 100.0,
+    }

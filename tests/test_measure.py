@@ -375,3 +375,78 @@ def test_settle_time_rejects_bad_input(e, step, final, frac):
     t = [0.0, 1e-9, 2e-9, 3e-9]
     with pytest.raises(ValueError):
         m.settle_time(t, e, step, final, frac)
+
+
+# ---------------------------------------------------------------- settle_cycles, step_agreement
+
+def decay(step, tau, n, final=0.0):
+    """Per-cycle error step * exp(-k / tau) + final, k = 0..n-1."""
+    return step * np.exp(-np.arange(n) / tau) + final
+
+
+def test_settle_cycles_known_answer():
+    # 150 * exp(-k/5) stays within 30 (20% of 150) from k = 9 on: 150 e^-1.6 = 30.3, 150 e^-1.8 = 24.8
+    e = decay(150.0, 5.0, 80)
+    assert m.settle_cycles(e, 150.0, 20) == 9
+    # a final offset of +2 moves the band with the final mean; the answer is the same cycle
+    assert m.settle_cycles(e + 2.0, 150.0, 20) == 9
+    # a band of 10% takes longer: 150 e^-k/5 <= 15 from k = 12 (150 e^-2.4 = 13.6; e^-2.2 = 16.6)
+    assert m.settle_cycles(e, 150.0, 20, frac=0.1) == 12
+    # the sign of the step does not matter
+    assert m.settle_cycles(-e, -150.0, 20) == 9
+    assert m.settle_cycles(np.zeros(10), 150.0, 5) == 0
+
+
+def test_settle_cycles_bad_input_raises():
+    e = decay(150.0, 5.0, 80)
+    with pytest.raises(ValueError):
+        m.settle_cycles(e, 0.0, 20)
+    with pytest.raises(ValueError):
+        m.settle_cycles(e, 150.0, 0)
+    with pytest.raises(ValueError):
+        m.settle_cycles(e, 150.0, 81)
+    with pytest.raises(ValueError):
+        m.settle_cycles(None, 150.0, 20)
+    with pytest.raises(ValueError):
+        m.settle_cycles(np.append(e[:-1], np.nan), 150.0, 20)
+    with pytest.raises(ValueError):
+        # the last cycle is out of the band: not settled
+        m.settle_cycles(np.append(np.zeros(30), 100.0), 150.0, 10)
+
+
+def test_step_agreement_known_answer_both_orders():
+    step = 150.0
+    tr = decay(step, 5.0, 100)        # settles at 9
+    mod = decay(step, 6.0, 100)       # 150 e^-k/6 <= 30 from k = 10 (e^-1.667*150 = 28.3; k=9: 33.5)
+    a = m.step_agreement(mod, tr, step, 20)
+    assert (a["settle_model"], a["settle_tr"]) == (10, 9)
+    assert a["agree_settle_pct"] == pytest.approx(100.0 / 9)
+    k = np.arange(27)
+    rms = np.sqrt(np.mean((step * (np.exp(-k / 6) - np.exp(-k / 5))) ** 2)) / step * 100
+    assert a["agree_rms_pct"] == pytest.approx(rms)
+    # swapped: the transistors' settling is the denominator and sets the window (3 x 10 cycles)
+    b = m.step_agreement(tr, mod, step, 20)
+    assert b["agree_settle_pct"] == pytest.approx(10.0)
+    k = np.arange(30)
+    rms = np.sqrt(np.mean((step * (np.exp(-k / 6) - np.exp(-k / 5))) ** 2)) / step * 100
+    assert b["agree_rms_pct"] == pytest.approx(rms)
+    # equal trajectories agree exactly; a constant 15 ps offset is 10% of the step
+    same = m.step_agreement(tr, tr, step, 20)
+    assert same["agree_settle_pct"] == 0 and same["agree_rms_pct"] == 0
+    off = m.step_agreement(tr + 15.0, tr, step, 20)
+    assert off["agree_rms_pct"] == pytest.approx(10.0)
+    assert off["agree_settle_pct"] == 0
+
+
+def test_step_agreement_bad_input_raises():
+    tr = decay(150.0, 5.0, 100)
+    with pytest.raises(ValueError):
+        m.step_agreement(tr, np.zeros(100), 150.0, 20)     # transistors settled at cycle 0
+    with pytest.raises(ValueError):
+        m.step_agreement(tr[:20], tr, 150.0, 10)           # model shorter than 3 x 9 cycles
+    with pytest.raises(ValueError):
+        m.step_agreement(tr, tr, 0.0, 20)
+    with pytest.raises(ValueError):
+        m.step_agreement(None, tr, 150.0, 20)
+    with pytest.raises(ValueError):
+        m.step_agreement(tr, "garbled", 150.0, 20)

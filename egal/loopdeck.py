@@ -1,0 +1,341 @@
+"""The closed-loop transistor deck of bench loop: its writer, its reader and the per-cycle analysis.
+
+The deck (closed_loop_deck) holds egal_analog as transistors and the logic (egal_ctrl inside the
+simulation wrapper benches/egal_cosim.sv) through ngspice's d_cosim running Icarus. Between the two
+halves every signal passes through a kit cell with real edges:
+
+  logic outputs:  d_cosim -> dac_bridge (20 ps edges) -> BUFx2_ASAP7_75t_R -> the net. An output that
+                  reaches egal_analog drives its port (egal_analog carries the stated 2.0 fF
+                  logic-to-analog wire load on it). The corrector's trim, whose block (dcc_trim) is not
+                  built, drives the stated 2.0 fF logic-to-analog wire and a kit INVx1_ASAP7_75t_R input
+                  standing for its trim input. The status bits and the gear, which go to the register
+                  block, each drive a kit INVx1_ASAP7_75t_R input, their next stage.
+  logic inputs:   the analog net -> BUFx2_ASAP7_75t_R -> adc_bridge (one threshold at vdd/2) -> d_cosim.
+                  An input whose analog source is not built (duty_hi, until the duty detector exists)
+                  comes from a kit TIELOx1_ASAP7_75t_R: a kit cell holding a real logic low.
+
+The reference comes from a pulse source through 100 ohm with 25 ps 20-80% edges. clk_out drives the
+link: 5 fF of wire and a kit INVx4_ASAP7_75t_R. The analog half has its own supply source Vdda (its
+current is the power figure); the kit cells of the interface and the link load have Vddl at the same
+voltage. Only the vectors that the analysis reads are saved (.save), so the run does not hold every node.
+
+The reader (read_record) takes the wrdata file back; per_cycle() turns it into one row a reference
+cycle: the time of the reference edge at the detector, the phase error at the detector's pins
+(t_fb - t_ref at vdd/2 of the rising edges of egal_analog's clk_ref and fb: positive = the feedback
+lags), and the DAC code and gear read half a reference period after that edge. figures() gives the
+bench's figures from that record. Units: seconds, volts, amperes, watts unless a name says otherwise.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import design, measure, spice
+
+__all__ = [
+    "Port",
+    "Wrapper",
+    "WRAPPER",
+    "REF_RISE_S",
+    "closed_loop_deck",
+    "record_vectors",
+    "read_record",
+    "CycleRecord",
+    "per_cycle",
+    "Figures",
+    "figures",
+    "write_cycles_csv",
+]
+
+REF_RISE_S = 25e-12 / 0.6       # 0-100% ramp of a linear edge that takes 25 ps from 20% to 80%
+REF_SOURCE_OHM = 100.0          # the reference's source impedance (page of blocks and ports)
+LOGIC_WIRE_F = 2.0e-15          # stated wire load of a net between the logic and an analog block
+LINK_WIRE_F = 5.0e-15           # stated wire of clk_out to the link
+
+
+@dataclass(frozen=True)
+class Port:
+    """One bit of the wrapper's port. name: the net in the deck (an egal_analog port name where the bit
+    reaches the analog half); to_analog: True where the bit is a pin of egal_analog; wire: an output
+    that does not reach egal_analog but stands for a logic-to-analog net (its 2.0 fF wire is written
+    in the deck); tie_low: an input whose source is not built, held low by a kit cell (reason says why)."""
+
+    name: str
+    to_analog: bool = True
+    tie_low: bool = False
+    reason: str = ""
+    wire: bool = False
+
+
+@dataclass(frozen=True)
+class Wrapper:
+    """The d_cosim wrapper's vectors, each most significant bit first (d_cosim matches a bracket
+    list to the port bits from the most significant bit down)."""
+
+    inputs: tuple
+    outputs: tuple
+
+
+def _bus(prefix, width, to_analog=True, wire=False):
+    return tuple(Port(f"{prefix}{k}", to_analog, wire=wire) for k in reversed(range(width)))
+
+
+# benches/egal_cosim.sv: din = {duty_hi, fb, early, clk_ref};
+# dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[4:0], band[3:0], dac[DAC_BITS-1:0]}
+WRAPPER = Wrapper(
+    inputs=(
+        Port("duty_hi", to_analog=False, tie_low=True,
+             reason="the duty detector is not built yet: duty_hi is held low by a kit cell"),
+        Port("fb"),
+        Port("early"),
+        Port("clk_ref"),
+    ),
+    outputs=(Port("gear1", False), Port("gear0", False), Port("dcc_done", False), Port("cal_fail", False),
+             Port("lol", False), Port("lock", False))
+    + _bus("trim", design.TRIM_BITS, to_analog=False, wire=True)
+    + _bus("band", design.BAND_BITS)
+    + _bus("dac", design.DAC_BITS),
+)
+
+
+def _spice_path(p):
+    p = Path(p)
+    if not p.is_file():
+        raise ValueError(f"missing file {p}")
+    return str(p.resolve())
+
+
+def record_vectors(wrapper=WRAPPER):
+    """The vectors that the deck saves and writes, in the record's column order (time first)."""
+    names = {p.name for p in wrapper.outputs}
+    dac = [f"dac{k}" for k in reversed(range(design.DAC_BITS))]
+    gears = [g for g in ("gear1", "gear0", "gear") if g in names]
+    missing = [d for d in dac if d not in names]
+    if missing or not gears:
+        raise ValueError(f"wrapper outputs lack {missing or 'a gear bit'}")
+    return ["time", "v(clk_ref)", "v(fb)"] + [f"v({d})" for d in dac] + [f"v(o_{g})" for g in gears] + ["i(vdda)"]
+
+
+def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref_delay_s, tstop_s,
+                     tstep_s, record, wrapper=WRAPPER, div_ic=True, klu=True):
+    """Text of the closed-loop deck (see the module's docstring).
+
+    header, netlist: the sign-off command's corner header and cell netlist; parents: the parent netlists
+    (dco, div16, egal_analog), .include'd in order; vvp: the compiled wrapper; plusargs: dict of the
+    wrapper's settings (+name=value); vdd: the corner's supply (V, for the bridges' levels);
+    ref_delay_s: delay of the reference source's first edge; tstop_s, tstep_s: stop time and maximum
+    step of the transient (trap); record: the wrdata file name written in the run's folder;
+    div_ic: start the divider's stages high (the state the open-loop tuning run starts from);
+    klu: use the KLU solver (never for .noise; this deck has none).
+    """
+    vdd = float(vdd)
+    if not 0.3 < vdd < 1.2:
+        raise ValueError(f"vdd {vdd!r} V is not a supply of this kit")
+    if not (tstep_s > 0 and tstop_s > 10 * tstep_s and ref_delay_s >= 0):
+        raise ValueError(f"bad times: tstep {tstep_s!r}, tstop {tstop_s!r}, reference delay {ref_delay_s!r}")
+    if not record or Path(record).name != record:
+        raise ValueError(f"record must be a plain file name, got {record!r}")
+    t_ref = design.T_REF
+    tr = REF_RISE_S
+    pw = t_ref / 2 - tr
+    lines = [f"* {title}", f".include {_spice_path(header)}", f".include {_spice_path(netlist)}"]
+    lines += [f".include {_spice_path(p)}" for p in parents]
+    # abstol=1e-10: at 1e-12 the OSDI devices stall Newton (docs/notes/loop-abstol.md). xtrtol=7: the
+    # XSPICE bridges and d_cosim would otherwise cut trtol to 1 for the whole circuit; the step is
+    # bounded by tstep_s anyway (checked by halving, docs/notes/loop-cost.md).
+    opts = "method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7"
+    if klu:
+        opts += " klu"
+    lines.append(f".options {opts}")
+    band = " ".join(f"band{k}" for k in reversed(range(design.BAND_BITS)))
+    dac = " ".join(f"dac{k}" for k in reversed(range(design.DAC_BITS)))
+    lines += [
+        "* The reference: a pulse through 100 ohm with 25 ps 20-80% edges (a real source impedance and edge).",
+        f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay_s:.6e} {tr:.4e} {tr:.4e} {pw:.6e} {t_ref:.6e})",
+        f"Rref refsrc ref {REF_SOURCE_OHM:g}",
+        "* The analog half from its own source (its current is the power figure); the interface's kit",
+        "* cells and the link load from Vddl at the same voltage.",
+        "Vdda vdda 0 {vdd}",
+        "Vddl vddl 0 {vdd}",
+        f"xana ref clk_out {band} {dac} early fb clk_ref vdda 0 egal_analog",
+        "* clk_out drives the link: 5 fF of wire and a kit INVx4.",
+        f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
+        "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R",
+        "* Logic inputs, each taken from a kit cell.",
+    ]
+    digital_in = []
+    for p in wrapper.inputs:
+        if p.tie_low:
+            lines.append(f"* {p.name}: {p.reason}")
+            lines.append(f"xi_{p.name} 0 vddl i_{p.name} TIELOx1_ASAP7_75t_R")
+        else:
+            lines.append(f"xi_{p.name} 0 vddl {p.name} i_{p.name} BUFx2_ASAP7_75t_R")
+        digital_in.append(p.name)
+    ain = " ".join(f"i_{n}" for n in digital_in)
+    din = " ".join(f"d_{n}" for n in digital_in)
+    dout = " ".join(f"q_{p.name}" for p in wrapper.outputs)
+    lout = " ".join(f"l_{p.name}" for p in wrapper.outputs)
+    sim_args = " ".join(f'"{a}"' for a in [str(vvp)] + [f"+{k}={v}" for k, v in plusargs.items()])
+    half = 0.5 * vdd
+    lines += [
+        f"aadc [{ain}] [{din}] adc_in",
+        "* one threshold (in_low = in_high) so that no input passes through UNKNOWN",
+        f".model adc_in adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=1e-12 fall_delay=1e-12",
+        f"acosim [{din}] [{dout}] null egal_logic",
+        "* delay=1e-12: d_cosim's default output delay is 1 ns (docs/notes/cosim-output-delay.md)",
+        f'.model egal_logic d_cosim simulation="ivlng" delay=1e-12 sim_args=[{sim_args}]',
+        f"adac [{dout}] [{lout}] dac_out",
+        f".model dac_out dac_bridge out_low=0 out_high={vdd:.4f} out_undef={half:.4f} input_load=1e-15 "
+        "t_rise=20e-12 t_fall=20e-12",
+        "* Logic outputs, each through a kit BUFx2 with real edges. To egal_analog: its port (which carries",
+        "* the 2.0 fF logic-to-analog wire). Elsewhere: a kit INVx1 input as the next stage, with the",
+        "* 2.0 fF logic-to-analog wire where the bit stands for a net to an analog block not built yet.",
+    ]
+    for p in wrapper.outputs:
+        if p.to_analog:
+            lines.append(f"xo_{p.name} 0 vddl l_{p.name} {p.name} BUFx2_ASAP7_75t_R")
+        else:
+            lines.append(f"xo_{p.name} 0 vddl l_{p.name} o_{p.name} BUFx2_ASAP7_75t_R")
+            if p.wire:
+                lines.append(f"Cw_{p.name} o_{p.name} 0 {{{LOGIC_WIRE_F:.3g}*wire_scale*cap_scale}}")
+            lines.append(f"xn_{p.name} 0 vddl o_{p.name} n_{p.name} INVx1_ASAP7_75t_R")
+    if div_ic:
+        lines.append(".ic " + " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5)))
+    vecs = record_vectors(wrapper)[1:]
+    lines += [
+        f".save {' '.join(vecs)}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"tran {tstep_s:.4e} {tstop_s:.6e} uic",
+        "rusage all",
+        f"wrdata {record} {' '.join(vecs)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_record(path, wrapper=WRAPPER):
+    """The closed-loop record (wrdata) as a dict of arrays, repeated breakpoint times dropped.
+    Raises on a missing file or vector (spice.read_wrdata)."""
+    return spice.drop_repeated_times(spice.read_wrdata(path, record_vectors(wrapper)))
+
+
+@dataclass
+class CycleRecord:
+    """One row a reference cycle: t (s, the reference edge at the detector), err (s, t_fb - t_ref),
+    code (DAC code), gear (the logic's gear), all read half a reference period after the edge."""
+
+    t: np.ndarray
+    err: np.ndarray
+    code: np.ndarray
+    gear: np.ndarray
+
+
+def per_cycle(data, vdd, t_first=0.0, t_ref=design.T_REF):
+    """Per-cycle record from the run's vectors (see CycleRecord).
+
+    data: dict with "time", "v(clk_ref)", "v(fb)", "v(dacK)" for every DAC bit and the gear bits
+    ("v(o_gear1)", "v(o_gear0)"; or "v(o_gear)" for a one-bit gear); vdd: the threshold is vdd/2.
+    Only reference edges after t_first count. Raises on a missing vector or fewer than 3 edges.
+    """
+    vdd = float(vdd)
+    if not vdd > 0:
+        raise ValueError(f"vdd must be > 0, got {vdd!r}")
+    for name in ["time", "v(clk_ref)", "v(fb)"] + [f"v(dac{k})" for k in range(design.DAC_BITS)]:
+        if name not in data:
+            raise ValueError(f"record has no vector {name}")
+    if "v(o_gear1)" in data and "v(o_gear0)" in data:
+        gear_bits = ["v(o_gear1)", "v(o_gear0)"]
+    elif "v(o_gear)" in data:
+        gear_bits = ["v(o_gear)"]
+    else:
+        raise ValueError("record has no gear vector (v(o_gear1) and v(o_gear0))")
+    t = np.asarray(data["time"], dtype=float)
+    ref = measure.edge_times(t, data["v(clk_ref)"], vdd / 2, "rise")
+    fb = measure.edge_times(t, data["v(fb)"], vdd / 2, "rise")
+    ref = ref[ref > t_first]
+    fb = fb[fb > t_first - t_ref / 2]
+    if ref.size < 3 or fb.size < 3:
+        raise ValueError(f"too few edges at the detector (reference {ref.size}, feedback {fb.size})")
+    tr, err = measure.phase_error(ref, fb)
+    ts = np.minimum(tr + t_ref / 2, t[-1])
+    code = np.zeros(ts.size, dtype=int)
+    for k in range(design.DAC_BITS):
+        code += (np.interp(ts, t, data[f"v(dac{k})"]) > vdd / 2).astype(int) << k
+    gear = np.zeros(ts.size, dtype=int)
+    for name in gear_bits:
+        gear = (gear << 1) | (np.interp(ts, t, data[name]) > vdd / 2).astype(int)
+    return CycleRecord(tr, err, code, gear)
+
+
+@dataclass
+class Figures:
+    """The bench's figures from one record: step_ps, phase_pp_ps, hold_cycles, gear_shifts; first (the
+    index of the cycle whose decision the logic first acts on), settle_cycles (cycles from first until
+    the error stays within 20% of the step from its final mean), final_ps (that mean)."""
+
+    step_ps: float
+    phase_pp_ps: float
+    hold_cycles: int
+    gear_shifts: int
+    first: int
+    settle_cycles: int
+    final_ps: float
+
+
+def figures(rec, preset_code, hold):
+    """Figures of a CycleRecord (see Figures).
+
+    The step is |err| at the cycle before the first whose code differs from preset_code (the edge whose
+    decision moved the code first). The final mean and the peak-to-peak are taken over the last `hold`
+    cycles; settled = from the cycle after the last one whose error lies more than 20% of the step from
+    that mean; hold_cycles = the cycles of the record from there to its end. gear_shifts counts the
+    changes of the gear from cycle to cycle. Raises when the first cycle's code is not the preset, when
+    the logic never moved the code, when the record
+    is shorter than hold + 2 cycles, or when the step is zero.
+    """
+    hold = int(hold)
+    if hold < 2:
+        raise ValueError(f"hold must be >= 2 cycles, got {hold}")
+    err = np.asarray(rec.err, dtype=float)
+    code = np.asarray(rec.code)
+    gear = np.asarray(rec.gear)
+    if not (err.size == code.size == gear.size):
+        raise ValueError("record vectors differ in length")
+    if err.size < hold + 2:
+        raise ValueError(f"record holds {err.size} cycles, fewer than hold + 2 = {hold + 2}")
+    moved = np.flatnonzero(code != int(preset_code))
+    if moved.size == 0:
+        raise ValueError("the DAC code never left its preset: the logic did not act")
+    if moved[0] == 0:
+        raise ValueError(f"the DAC code at the first cycle is {code[0]}, not the preset {preset_code}")
+    first = max(int(moved[0]) - 1, 0)
+    step = abs(float(err[first]))
+    if step == 0:
+        raise ValueError("the phase error at the first decision is zero: no step")
+    final = float(np.mean(err[-hold:]))
+    outside = np.flatnonzero(np.abs(err - final) > 0.2 * step)
+    settled_at = int(outside[-1]) + 1 if outside.size else 0
+    return Figures(
+        step_ps=step * 1e12,
+        phase_pp_ps=float(np.ptp(err[-hold:])) * 1e12,
+        hold_cycles=int(err.size - settled_at),
+        gear_shifts=int(np.count_nonzero(np.diff(gear))),
+        first=first,
+        settle_cycles=max(settled_at - first, 0),
+        final_ps=final * 1e12,
+    )
+
+
+def write_cycles_csv(path, rec, comment):
+    """The per-cycle record as CSV (cycle, t_ns, phase_error_ps, dac_code, gear) after '# comment'."""
+    with open(path, "w") as out:
+        for c in str(comment).splitlines():
+            out.write(f"# {c}\n")
+        out.write("cycle,t_ns,phase_error_ps,dac_code,gear\n")
+        for n in range(rec.t.size):
+            out.write(f"{n},{rec.t[n] * 1e9:.5f},{rec.err[n] * 1e12:.3f},{rec.code[n]},{rec.gear[n]}\n")

@@ -1,0 +1,175 @@
+"""Tests of egal.loopdeck: the per-cycle analysis of a closed-loop record, the bench's figures, the
+record's reader and the deck writer. Synthetic records with known answers; swapped edges; missing
+vectors and bad input raise."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from egal import design, loopdeck as ld  # noqa: E402
+
+PS = 1e-12
+VDD = 0.7
+T = design.T_REF
+
+
+def square(t, rises, high):
+    """0..VDD clock with 10 ps linear edges rising at `rises`, each high for `high` seconds."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v = np.maximum(v, np.clip((t - r) / (10 * PS), 0, 1) * np.clip((r + high - t) / (10 * PS) + 1, 0, 1))
+    return v * VDD
+
+
+def synthetic(errors, codes, gears, gear_bits=2):
+    """A record with reference edges at (k + 1) * T, feedback edges at (k + 1) * T + errors[k], the
+    DAC code and gear set 0.2 T after each reference edge (as the logic's outputs would be)."""
+    n = len(errors)
+    t = np.arange(0, (n + 1.5) * T, 2 * PS)
+    ref = (np.arange(n) + 1) * T
+    data = {"time": t, "v(clk_ref)": square(t, ref, T / 2), "v(fb)": square(t, ref + np.asarray(errors), T / 2)}
+    k = np.clip(np.floor((t - ref[0] - 0.2 * T) / T).astype(int), -1, n - 1)
+    code_t = np.where(k >= 0, np.asarray(codes)[np.maximum(k, 0)], codes[0])
+    gear_t = np.where(k >= 0, np.asarray(gears)[np.maximum(k, 0)], gears[0])
+    for b in range(design.DAC_BITS):
+        data[f"v(dac{b})"] = ((code_t >> b) & 1) * VDD
+    if gear_bits == 2:
+        data["v(o_gear1)"] = ((gear_t >> 1) & 1) * VDD
+        data["v(o_gear0)"] = (gear_t & 1) * VDD
+    else:
+        data["v(o_gear)"] = (gear_t & 1) * VDD
+    return data
+
+
+def test_per_cycle_known_errors_codes_and_gears():
+    errors = np.array([150, 120, -80, 40, -20, 5, -5, 3]) * PS
+    codes = [118, 118, 140, 101, 255, 0, 7, 128]
+    gears = [0, 0, 1, 1, 2, 3, 3, 0]
+    rec = ld.per_cycle(synthetic(errors, codes, gears), VDD)
+    np.testing.assert_allclose(rec.t, (np.arange(8) + 1) * T + 5 * PS, atol=0.05 * PS)
+    np.testing.assert_allclose(rec.err, errors, atol=0.05 * PS)
+    assert rec.code.tolist() == codes
+    assert rec.gear.tolist() == gears
+
+
+def test_per_cycle_swapped_edges_flip_the_sign():
+    errors = np.array([150, -60, 30, 10]) * PS
+    data = synthetic(errors, [1, 2, 3, 4], [0, 0, 1, 1])
+    data["v(clk_ref)"], data["v(fb)"] = data["v(fb)"], data["v(clk_ref)"]
+    rec = ld.per_cycle(data, VDD)
+    np.testing.assert_allclose(rec.err, -errors, atol=0.05 * PS)
+
+
+def test_per_cycle_one_bit_gear_and_t_first():
+    errors = np.array([10, 20, 30, 40, 50]) * PS
+    rec = ld.per_cycle(synthetic(errors, [9] * 5, [0, 1, 1, 0, 1], gear_bits=1), VDD, t_first=1.5 * T)
+    np.testing.assert_allclose(rec.err, errors[1:], atol=0.05 * PS)
+    assert rec.gear.tolist() == [1, 1, 0, 1]
+
+
+def test_per_cycle_missing_vector_or_edges_raises():
+    data = synthetic(np.array([10, 20, 30, 40]) * PS, [1] * 4, [0] * 4)
+    for name in ("v(fb)", "v(dac3)", "v(o_gear0)"):
+        broken = dict(data)
+        del broken[name]
+        with pytest.raises(ValueError):
+            ld.per_cycle(broken, VDD)
+    flat = dict(data)
+    flat["v(fb)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        ld.per_cycle(flat, VDD)
+    with pytest.raises(ValueError):
+        ld.per_cycle(data, 0.0)
+
+
+def record(n=100, preset=118, step_at=4, tau=4.0):
+    """A per-cycle record: the error holds 150 ps until step_at (the free-running ring), then decays
+    as 150 exp(-(k - step_at) / tau) ps (0 from cycle 30) with a +-4 ps square dither on top from k = 40; the code moves
+    from the cycle after step_at; gear 0, 1 from cycle 20, 3 from cycle 30."""
+    k = np.arange(n)
+    err = np.where(k <= step_at, 150.0, 150.0 * np.exp(-(k - step_at) / tau))
+    err = np.where(k >= 30, 0.0, err)
+    err = err + np.where(k >= 40, np.where(k % 2 == 0, 4.0, -4.0), 0.0)
+    code = np.where(k <= step_at, preset, preset + 1 + (k % 3))
+    gear = np.where(k < 20, 0, np.where(k < 30, 1, 3))
+    return ld.CycleRecord(t=(k + 1) * T, err=err * PS, code=code, gear=gear)
+
+
+def test_figures_known_answer():
+    fig = ld.figures(record(), 118, 64)
+    assert fig.first == 4
+    assert fig.step_ps == pytest.approx(150.0)
+    assert fig.phase_pp_ps == pytest.approx(8.0)
+    assert fig.final_ps == pytest.approx(0.0, abs=1e-6)
+    # 150 exp(-j/4) <= 30 from j = 7 (150 e^-1.5 = 33.5 at j = 6; 26.1 at j = 7): cycle 11 of the record
+    assert fig.settle_cycles == 7
+    assert fig.hold_cycles == 100 - 11
+    assert fig.gear_shifts == 2
+
+
+def test_figures_negative_step_and_unmoved_code():
+    rec = record()
+    neg = ld.CycleRecord(rec.t, -rec.err, rec.code, rec.gear)
+    fig = ld.figures(neg, 118, 64)
+    assert fig.step_ps == pytest.approx(150.0) and fig.settle_cycles == 7
+    with pytest.raises(ValueError):
+        ld.figures(rec, 119, 64)                  # the first cycle's code is not the preset
+    still = ld.CycleRecord(rec.t, rec.err, np.full(100, 118), rec.gear)
+    with pytest.raises(ValueError):
+        ld.figures(still, 118, 64)                # the logic did not act
+    with pytest.raises(ValueError):
+        ld.figures(record(n=60), 118, 64)         # shorter than hold + 2
+    short = ld.CycleRecord(rec.t, rec.err[:-1], rec.code, rec.gear)
+    with pytest.raises(ValueError):
+        ld.figures(short, 118, 64)
+
+
+def test_read_record_missing_vector_raises(tmp_path):
+    names = ld.record_vectors()
+    rows = [" ".join(names[:-1])] + [" ".join(["1e-9"] * (len(names) - 1))] * 3
+    path = tmp_path / "rec.txt"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(ValueError):
+        ld.read_record(path)
+    with pytest.raises(ValueError):
+        ld.read_record(tmp_path / "absent.txt")
+
+
+def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
+    files = {}
+    for name in ("header.spice", "cells.spice", "dco.sp"):
+        files[name] = tmp_path / name
+        files[name].write_text("* stand-in\n")
+    text = ld.closed_loop_deck(
+        title="t", header=files["header.spice"], netlist=files["cells.spice"], parents=[files["dco.sp"]],
+        vvp="egal_cosim.vvp", plusargs={"mode": "preset", "preset_band": 5}, vdd=0.7, ref_delay_s=1e-9,
+        tstop_s=100e-9, tstep_s=4e-12, record="run.txt")
+    lines = text.splitlines()
+    assert "Rref refsrc ref 100" in lines
+    # 25 ps from 20% to 80% of a linear ramp is 41.7 ps from 0 to 100%
+    assert any(ln.startswith("Vref refsrc 0 pulse(0 {vdd} 1.000000e-09 4.1667e-11 4.1667e-11") for ln in lines)
+    # every output bit through a kit BUFx2; those that do not reach egal_analog loaded by another one
+    n_out = len(ld.WRAPPER.outputs)
+    assert sum(ln.startswith("xo_") and ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == n_out
+    assert sum(ln.startswith("xn_") for ln in lines) == sum(not p.to_analog for p in ld.WRAPPER.outputs)
+    assert "xo_dac0 0 vddl l_dac0 dac0 BUFx2_ASAP7_75t_R" in lines
+    assert "xi_duty_hi 0 vddl i_duty_hi TIELOx1_ASAP7_75t_R" in lines
+    assert "xn_lock 0 vddl o_lock n_lock INVx1_ASAP7_75t_R" in lines
+    assert sum(ln.startswith("Cw_trim") for ln in lines) == design.TRIM_BITS
+    assert not any(ln.startswith("Cw_lock") for ln in lines)
+    assert any(ln.startswith("aadc [i_duty_hi i_fb i_early i_clk_ref]") for ln in lines)
+    assert '"+mode=preset" "+preset_band=5"' in text
+    assert any(ln.startswith(".save v(clk_ref) v(fb) v(dac7)") for ln in lines)
+    assert "tran 4.0000e-12 1.000000e-07 uic" in lines
+    with pytest.raises(ValueError):
+        ld.closed_loop_deck(title="t", header=tmp_path / "missing.spice", netlist=files["cells.spice"],
+                            parents=[], vvp="x", plusargs={}, vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
+                            tstep_s=4e-12, record="r.txt")
+    with pytest.raises(ValueError):
+        ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
+                            parents=[], vvp="x", plusargs={}, vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
+                            tstep_s=4e-12, record="sub/r.txt")
