@@ -48,28 +48,28 @@ from egal import design, loopdeck, measure, spice  # noqa: E402
 T_REF = design.T_REF
 F_TARGET = design.F_TARGET
 STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
-RST_EDGES = 3             # reference edges held in reset while the ring starts
 N_CYCLES = 100            # reference cycles of the closed-loop run
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
 TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period; checked by halving
                           # it once (docs/notes/loop-cost.md)
 OPEN_NS = 3.0             # ns, length of each open-loop point of the band search and code step
 OPEN_SKIP_NS = 1.0        # ns, the ring's start, left out of the frequency
-PLACE_NS = 6.0            # ns, length of the open-loop run at the presets (feedback edges)
 CODE_MID = 128
-PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run at the presets
+PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run of the placement
+PLACE_AFTER = 3           # reference periods that the placement run goes on at the presets; the feedback
+                          # is carried on from there to the first decision at its measured period
 PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
-# The logic's first cut: its wrapper has no register defaults for the gains, so the bench passes them
-# (powers of two in 1/256 LSB, from the measured gain: ACQ_PS and TRK_PS of phase a cycle).
-ACQ_PS, TRK_PS, SHIFT_AFTER, FRAC_BITS = 20.0, 2.5, 4, 8
-WRAPPER = loopdeck.Wrapper(
-    inputs=(loopdeck.Port("fb"), loopdeck.Port("early"), loopdeck.Port("clk_ref")),
-    outputs=(loopdeck.Port("gear", False),) + loopdeck._bus("band", design.BAND_BITS)
-    + loopdeck._bus("dac", design.DAC_BITS),
-)
-# the edge (0 = first) whose decision the logic first acts on: reset over RST_EDGES edges, released at
-# the next falling edge, two edges load the presets, and the third acts on the decision of the second
-FIRST_ACT = RST_EDGES + 1
+# The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
+# the first reference edge (rst_edges 0 or 1); the rising edges after the release are R1, R2, ...
+# (R1 = edge 1, counting the first edge as 0). Until R4 the outputs show the register defaults
+# (band 8, code 128); the written PRESET_BAND shows from R4, PRESET_CODE from R5; the first decision is
+# taken at R11, on the detector's decision of R10. The gains are the logic's register defaults.
+RST_EDGES = 1
+DEFAULT_BAND, DEFAULT_CODE = 8, 128
+EDGE_BAND, EDGE_CODE = 4, 5        # reference edges (0 = first) after which band and code show the presets
+FIRST_ACT = 10                     # the edge whose decision the logic first acts on
+LOGIC_DELAY_S = 40e-12             # from a reference edge at the detector to a logic output at the analog
+                                   # pins (buffer, bridges, kit BUFx2): the open-loop run switches then
 
 
 def die(message):
@@ -117,13 +117,23 @@ def bits(value, width):
 # --------------------------------------------------------------------------------------------
 # 1. Open-loop tuning
 # --------------------------------------------------------------------------------------------
+def level_source(name, node, before, after, t_switch):
+    """A source of a static logic level on node: `before` (0 or 1) until t_switch, then `after`, with a
+    20 ps edge (the logic's output edge); t_switch None: `after` from time 0."""
+    if t_switch is None or before == after:
+        return f"{name} {node} 0 {after * VDD:.4f}"
+    return (f"{name} {node} 0 pwl(0 {before * VDD:.4f} {t_switch:.6e} {before * VDD:.4f} "
+            f"{t_switch + 20e-12:.6e} {after * VDD:.4f})")
+
+
 def open_deck(band, code, tstop_ns, record, ref_delay=None):
-    """egal_analog with static band and code levels, from the closed loop's start. ref_delay: None
-    holds the reference input low; a delay (s) feeds the closed loop's reference from that time."""
+    """egal_analog with static band and code levels, from the closed loop's start (divider stages high).
+    ref_delay None: the reference input is held low and band and code hold from time 0. A delay (s):
+    the closed loop's reference from that time, and the band and code start at the logic's register
+    defaults and switch to `band` and `code` when the logic's outputs would (EDGE_BAND, EDGE_CODE)."""
     parents = "\n".join(f".include {(ROOT / p).resolve()}" for p in PARENTS)
-    band_src = "\n".join(f"Vb{k} band{k} 0 {b * VDD:.4f}" for k, b in zip(range(3, -1, -1), bits(band, 4)))
-    dac_src = "\n".join(f"Vc{k} dac{k} 0 {b * VDD:.4f}" for k, b in zip(range(7, -1, -1), bits(code, 8)))
     ic = " ".join(f"v(xana.xdiv.q{k})={VDD:.4f}" for k in range(1, 5))
+    t_band = t_code = None
     if ref_delay is None:
         ref = "* the reference input is held low (no edge)\nVref ref 0 0"
     else:
@@ -131,17 +141,24 @@ def open_deck(band, code, tstop_ns, record, ref_delay=None):
         ref = ("* the reference: a pulse through 100 ohm with 25 ps 20-80% edges, as in the closed loop\n"
                f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {tr:.4e} {tr:.4e} {T_REF / 2 - tr:.6e} {T_REF:.6e})\n"
                "Rref refsrc ref 100")
+        t_band = ref_delay + EDGE_BAND * T_REF + LOGIC_DELAY_S
+        t_code = ref_delay + EDGE_CODE * T_REF + LOGIC_DELAY_S
+    b0, c0 = (DEFAULT_BAND, DEFAULT_CODE) if ref_delay is not None else (band, code)
+    src = [level_source(f"Vb{k}", f"band{k}", x, y, t_band)
+           for k, x, y in zip(range(3, -1, -1), bits(b0, 4), bits(band, 4))]
+    src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code)
+            for k, x, y in zip(range(7, -1, -1), bits(c0, 8), bits(code, 8))]
+    src = "\n".join(src)
     return f"""* loop bench: open-loop tuning, band {band} code {code} ({CORNER})
 .include {HEADER}
 .include {NETLIST}
 {parents}
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7 klu
-* The static band and code bits are DC levels from sources: they stand for static logic levels.
+* The band and code bits are levels from sources: they stand for static logic levels.
 * fb and clk_ref are loaded by kit BUFx2 cells, the logic's input cells.
 Vdd vdd 0 {{vdd}}
 {ref}
-{band_src}
-{dac_src}
+{src}
 xana ref clk_out band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 early fb clk_ref vdd 0 egal_analog
 xi_fb 0 vdd fb i_fb BUFx2_ASAP7_75t_R
 xi_clk 0 vdd clk_ref i_clk BUFx2_ASAP7_75t_R
@@ -153,7 +170,7 @@ xlink 0 vdd clk_out clk_link INVx4_ASAP7_75t_R
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran {TSTEP:.4e} {tstop_ns}n uic
+tran {TSTEP:.4e} {tstop_ns:.4f}n uic
 rusage all
 wrdata {record} v(clk_out) v(fb) v(clk_ref)
 .endc
@@ -161,61 +178,64 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref)
 """
 
 
-def open_point(band, code, tstop_ns=OPEN_NS, ref_delay=None):
-    """Frequency (Hz) of clk_out after OPEN_SKIP_NS, the feedback's and the detector's reference
-    rising edges (s)."""
-    name = f"open_b{band}_c{code}_{int(tstop_ns)}"
+def open_run(band, code, tstop_ns, ref_delay=None):
+    """Run open_deck; returns the rising edges (s) of clk_out, fb and clk_ref."""
+    name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place")
     deck = DIR / f"{name}.sp"
     deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay))
     spice.run(deck, DIR, f"{name}.log")
     data = spice.drop_repeated_times(
         spice.read_wrdata(DIR / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)"]))
     (DIR / f"{name}.txt").unlink()
-    clk = measure.edge_times(data["time"], data["v(clk_out)"], VDD / 2, "rise")
-    clk = clk[clk > OPEN_SKIP_NS * 1e-9]
-    if clk.size < 3:
-        die(f"band {band} code {code}: {clk.size} rising edges of clk_out between {OPEN_SKIP_NS} and "
-            f"{tstop_ns} ns, fewer than the 3 that its frequency needs (bench dco counts stalls)")
-    fb = measure.edge_times(data["time"], data["v(fb)"], VDD / 2, "rise")
-    ref = measure.edge_times(data["time"], data["v(clk_ref)"], VDD / 2, "rise")
-    f = measure.frequency(clk)
+    return [measure.edge_times(data["time"], data[v], VDD / 2, "rise") for v in ("v(clk_out)", "v(fb)", "v(clk_ref)")]
+
+
+def freq_between(edges, t_from, t_to, what):
+    e = edges[(edges > t_from) & (edges < t_to)]
+    if e.size < 3:
+        die(f"{what}: {e.size} rising edges of clk_out between {t_from * 1e9:.2f} and {t_to * 1e9:.2f} ns, "
+            "fewer than the 3 that its frequency needs (bench dco counts stalls)")
+    return measure.frequency(e)
+
+
+def open_point(band, code):
+    """Frequency (Hz) of clk_out between OPEN_SKIP_NS and OPEN_NS at a static band and code."""
+    clk = open_run(band, code, OPEN_NS)[0]
+    f = freq_between(clk, OPEN_SKIP_NS * 1e-9, OPEN_NS * 1e-9, f"band {band} code {code}")
     note(f"open loop: band {band} code {code}: {f / 1e9:.4f} GHz")
-    return f, fb, ref
+    return f
 
 
 def find_band():
-    """Binary search (frequency falls as the band rises) for the band whose code-128 frequency is
-    nearest F_TARGET. Returns (band, {band: frequency})."""
-    n = 1 << design.BAND_BITS
+    """Binary search (the frequency falls as the band rises) for the band whose code-128 frequency is
+    nearest F_TARGET: the bracket lo, hi with f(lo) >= F_TARGET > f(hi) is narrowed to adjacent bands,
+    and the nearer of the two is taken. The ends 0 and the last band are measured only when the search
+    reaches them (then every band is faster, or slower, than the target, and the end is the nearest).
+    Returns (band, {band: frequency})."""
     seen = {}
 
     def f_at(b):
         if b not in seen:
-            seen[b] = open_point(b, CODE_MID)[0]
+            seen[b] = open_point(b, CODE_MID)
         return seen[b]
 
-    lo, hi = 0, n - 1                 # invariant once tested: f(lo) >= target > f(hi)
-    if f_at(lo) < F_TARGET:
-        return lo, seen
-    if f_at(hi) >= F_TARGET:
-        return hi, seen
+    lo, hi = 0, (1 << design.BAND_BITS) - 1
     while hi - lo > 1:
         mid = (lo + hi) // 2
         if f_at(mid) >= F_TARGET:
             lo = mid
         else:
             hi = mid
-    band = lo if abs(seen[lo] - F_TARGET) <= abs(seen[hi] - F_TARGET) else hi
+    band = lo if abs(f_at(lo) - F_TARGET) <= abs(f_at(hi) - F_TARGET) else hi
     return band, seen
 
 
 def presets():
-    """Preset band and code for 5.0 GHz, the local gain (Hz per LSB), the frequency at the presets
-    and the feedback edges of the run at the presets."""
+    """Preset band and code for 5.0 GHz and the local gain (Hz per LSB), with the measured points."""
     band, seen = find_band()
     f_mid = seen[band]
     other = CODE_MID - 32 if f_mid > F_TARGET else CODE_MID + 32
-    f_other = open_point(band, other)[0]
+    f_other = open_point(band, other)
     kdco = (f_mid - f_other) / (CODE_MID - other)
     if not kdco > 0:
         die(f"band {band}: frequency does not rise with the code ({f_other / 1e9:.4f} GHz at {other}, "
@@ -223,26 +243,45 @@ def presets():
     code = int(round(CODE_MID + (F_TARGET - f_mid) / kdco))
     if not 0 <= code < (1 << design.DAC_BITS):
         die(f"band {band}: 5.0 GHz lies outside the codes (code {code})")
-    f_preset, fb, ref = open_point(band, code, PLACE_NS, ref_delay=PLACE_REF_S)
-    if fb.size < 1 or ref.size < 1:
-        die(f"open loop at the presets: {fb.size} feedback and {ref.size} reference edges in {PLACE_NS} ns")
-    # from the source's start to the reference edge at the detector: half the source's ramp and the refbuf
-    ref_lag = ref[0] - PLACE_REF_S
-    return band, code, kdco, f_preset, fb, ref_lag
+    points = [(b, CODE_MID, f) for b, f in seen.items()] + [(band, other, f_other)]
+    return band, code, kdco, points
 
 
-def place_step(fb, f_preset, ref_lag):
-    """Delay of the reference source so that the feedback lags the reference edge number FIRST_ACT
-    by STEP_PS at the detector. fb: the feedback's rising edges of the open-loop run; its later
-    edges are taken at its measured period N_DIV / f_preset. ref_lag: the delay from the source's
-    start to the reference edge at the detector."""
-    t_fb = fb[-1]
-    t_div = design.N_DIV / f_preset
-    delay = t_fb - STEP_PS * 1e-12 - ref_lag - FIRST_ACT * T_REF
-    # the feedback edge train continues: move the target by whole feedback periods so that the
-    # source's first edge comes 0.3 ns or later
-    k = math.ceil((0.3e-9 - delay) / t_div)
-    return delay + max(k, 0) * t_div
+def place_step(band, code):
+    """Delay of the reference source so that the feedback lags the reference edge FIRST_ACT by STEP_PS
+    at the detector, and the ring's frequency at the presets.
+
+    One open-loop run with the reference from PLACE_REF_S and the band and code switched from the
+    register defaults to the presets when the logic's outputs would (open_deck), PLACE_AFTER reference
+    periods past the code's switch, gives the error e0 at edge FIRST_ACT (the feedback's last edges
+    carried on at their measured period). Delaying the reference by d moves the switches by d as well: the ring runs d longer
+    at the defaults' frequency f0 and the rest of its history moves by d, so the error becomes
+    e0 - d * f0 / fp (fp: the frequency at the presets), modulo a feedback period. d is chosen to give
+    STEP_PS, the smallest that keeps the source's start at 0.3 ns or later.
+    """
+    t_band = PLACE_REF_S + EDGE_BAND * T_REF
+    t_code = PLACE_REF_S + EDGE_CODE * T_REF
+    t_stop = t_code + PLACE_AFTER * T_REF
+    clk, fb, ref = open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
+    f0 = freq_between(clk, OPEN_SKIP_NS * 1e-9, t_band, f"band {DEFAULT_BAND} code {DEFAULT_CODE}")
+    fp = freq_between(clk, t_code + 0.5 * T_REF, t_stop, f"band {band} code {code}")
+    note(f"open loop, placement: {f0 / 1e9:.4f} GHz at the defaults, {fp / 1e9:.4f} GHz at the presets")
+    fb = fb[fb > t_code + 0.5 * T_REF]
+    if ref.size < 1 or fb.size < 1:
+        die(f"placement run: {ref.size} reference and {fb.size} settled feedback edges")
+    # the reference edge of the first decision, and the feedback train carried on at its period there
+    t_div = design.N_DIV / fp
+    t_ref = ref[0] + FIRST_ACT * T_REF
+    n = math.floor((t_ref - fb[-1]) / t_div + 0.5)
+    e0 = fb[-1] + n * t_div - t_ref
+    # e0 - d f0/fp = STEP (mod t_div)  ->  d = (e0 - STEP + m t_div) fp / f0, the least with a start >= 0.3 ns
+    base = (e0 - STEP_PS * 1e-12) * fp / f0
+    per = t_div * fp / f0
+    m = math.ceil((0.3e-9 - PLACE_REF_S - base) / per)
+    delay = PLACE_REF_S + base + m * per
+    note(f"placement: error {e0 * 1e12:.1f} ps at edge {FIRST_ACT} for a reference at {PLACE_REF_S * 1e9:.2f} ns; "
+         f"reference delay {delay * 1e9:.4f} ns")
+    return delay, fp
 
 
 # --------------------------------------------------------------------------------------------
@@ -257,17 +296,6 @@ def compile_logic():
     return vvp
 
 
-def loop_gains(kdco):
-    """The first cut's gains (see WRAPPER): powers of two in 1/256 LSB for both gears."""
-    ps_per_lsb = kdco / F_TARGET * T_REF * 1e12
-
-    def shift(target_ps):
-        return int(np.clip(round(math.log2(target_ps / ps_per_lsb * 2 ** FRAC_BITS)), 0, 15))
-    kp_acq, kp_trk = shift(ACQ_PS), shift(TRK_PS)
-    return dict(kp_acq=kp_acq, ki_acq=max(kp_acq - 4, 0), kp_trk=kp_trk, ki_trk=max(kp_trk - 5, 0),
-                shift_after=SHIFT_AFTER)
-
-
 def main():
     for tool in ("ngspice", "iverilog"):
         if subprocess.run(["which", tool], capture_output=True).returncode != 0:
@@ -275,31 +303,33 @@ def main():
     spice.write_spiceinit(DIR)
     cpu0 = cpu_children()
 
-    band, code, kdco, f_preset, fb, ref_lag = presets()
+    band, code, kdco, points = presets()
+    ref_delay, f_preset = place_step(band, code)
     cpu1 = cpu_children()
-    note(f"CPU of the open-loop tuning: {cpu1 - cpu0:.1f} s")
-    ref_delay = place_step(fb, f_preset, ref_lag)
-    settings = dict(preset_band=band, preset_dac=code, rst_edges=RST_EDGES, **loop_gains(kdco))
+    note(f"CPU of the open-loop tuning and placement: {cpu1 - cpu0:.1f} s")
+    plusargs = ["mode_preset", f"preset_band={band}", f"preset_dac={code}", "skip_trim=1", f"rst_edges={RST_EDGES}"]
     note(f"presets band {band}, code {code} ({f_preset / 1e9:.4f} GHz), {kdco / 1e6:.3f} MHz/LSB; "
-         f"reference delay {ref_delay * 1e9:.4f} ns; settings {settings}")
+         f"reference delay {ref_delay * 1e9:.4f} ns; plusargs {plusargs}")
     vvp = compile_logic()
 
     tstop = ref_delay + N_CYCLES * T_REF
     deck = DIR / "loop_run.sp"
     deck.write_text(loopdeck.closed_loop_deck(
         title=f"loop bench: closed loop ({CORNER})", header=HEADER, netlist=NETLIST,
-        parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=settings, vdd=VDD,
-        ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt", wrapper=WRAPPER))
+        parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=VDD,
+        ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt"))
     log = spice.run(deck, DIR, "loop_run.log")
     cpu2 = cpu_children()
     pts, its = run_stats(log)
     note(f"CPU of the closed loop: {cpu2 - cpu1:.1f} s ({(cpu2 - cpu1) / (tstop * 1e9):.2f} s a simulated ns; "
          f"{pts} time points, {its / pts:.2f} Newton iterations a point)")
-    data = loopdeck.read_record(DIR / "loop_run.txt", WRAPPER)
+    data = loopdeck.read_record(DIR / "loop_run.txt")
     rec = loopdeck.per_cycle(data, VDD)
     if rec.t.size < HOLD + 10:
         die(f"only {rec.t.size} reference cycles have a feedback edge nearby")
     fig = loopdeck.figures(rec, code, HOLD)
+    if fig.first != FIRST_ACT:
+        note(f"the logic first acted on the decision of edge {fig.first}, not {FIRST_ACT} as placed")
     power = measure.mean_power(data["time"], data["i(vdda)"], VDD, rec.t[-HOLD], rec.t[-1]) * 1e3
     loopdeck.write_cycles_csv(DIR / "loop_cycles.csv", rec,
                               f"bench loop, corner {CORNER}: per reference cycle at the detector's pins")
@@ -316,6 +346,7 @@ def main():
     print(f"preset_code = {code}")
     print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
     print(f"settle_cycles = {fig.settle_cycles}")
+    print(f"first_cycle = {fig.first}")
 
 
 if __name__ == "__main__":

@@ -176,7 +176,15 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     din = " ".join(f"d_{n}" for n in digital_in)
     dout = " ".join(f"q_{p.name}" for p in wrapper.outputs)
     lout = " ".join(f"l_{p.name}" for p in wrapper.outputs)
-    sim_args = " ".join(f'"{a}"' for a in [str(vvp)] + [f"+{k}={v}" for k, v in plusargs.items()])
+    if isinstance(plusargs, (str, dict)):
+        raise ValueError("plusargs must be a list of strings (name=value or name)")
+    for a in plusargs:
+        if not isinstance(a, str) or not a or a.startswith("+") or any(c in a for c in ' "[]'):
+            raise ValueError(f"bad plusarg {a!r}")
+        if "=" in a and not a.split("=", 1)[1].lstrip("-").isdigit():
+            # ngspice reads "=word" inside sim_args as a parameter reference and stops
+            raise ValueError(f"plusarg {a!r}: a value after '=' must be a whole number in an ngspice deck")
+    sim_args = " ".join(f'"{a}"' for a in [str(vvp)] + [f"+{a}" for a in plusargs])
     half = 0.5 * vdd
     lines += [
         f"aadc [{ain}] [{din}] adc_in",
@@ -290,13 +298,14 @@ class Figures:
 def figures(rec, preset_code, hold):
     """Figures of a CycleRecord (see Figures).
 
-    The step is |err| at the cycle before the first whose code differs from preset_code (the edge whose
-    decision moved the code first). The final mean and the peak-to-peak are taken over the last `hold`
-    cycles; settled = from the cycle after the last one whose error lies more than 20% of the step from
-    that mean; hold_cycles = the cycles of the record from there to its end. gear_shifts counts the
-    changes of the gear from cycle to cycle. Raises when the first cycle's code is not the preset, when
-    the logic never moved the code, when the record
-    is shorter than hold + 2 cycles, or when the step is zero.
+    The logic may show other codes before its presets (the register defaults, while the presets are
+    written). The step is |err| at the cycle before the first cycle, after the code has shown
+    preset_code, whose code differs from it (the edge whose decision moved the code first). The
+    final mean and the peak-to-peak are taken over the last `hold` cycles; settled = from the cycle
+    after the last one whose error lies more than 20% of the step from that mean; hold_cycles = the
+    cycles of the record from there to its end. gear_shifts counts the changes of the gear from cycle
+    to cycle after the first decision. Raises when the code never shows the preset, when the logic
+    never moved it from there, when the record is shorter than hold + 2 cycles, or when the step is zero.
     """
     hold = int(hold)
     if hold < 2:
@@ -308,12 +317,13 @@ def figures(rec, preset_code, hold):
         raise ValueError("record vectors differ in length")
     if err.size < hold + 2:
         raise ValueError(f"record holds {err.size} cycles, fewer than hold + 2 = {hold + 2}")
-    moved = np.flatnonzero(code != int(preset_code))
+    shown = np.flatnonzero(code == int(preset_code))
+    if shown.size == 0:
+        raise ValueError(f"the DAC code never shows the preset {preset_code}")
+    moved = np.flatnonzero((code != int(preset_code)) & (np.arange(code.size) > shown[0]))
     if moved.size == 0:
         raise ValueError("the DAC code never left its preset: the logic did not act")
-    if moved[0] == 0:
-        raise ValueError(f"the DAC code at the first cycle is {code[0]}, not the preset {preset_code}")
-    first = max(int(moved[0]) - 1, 0)
+    first = int(moved[0]) - 1
     step = abs(float(err[first]))
     if step == 0:
         raise ValueError("the phase error at the first decision is zero: no step")
@@ -324,7 +334,7 @@ def figures(rec, preset_code, hold):
         step_ps=step * 1e12,
         phase_pp_ps=float(np.ptp(err[-hold:])) * 1e12,
         hold_cycles=int(err.size - settled_at),
-        gear_shifts=int(np.count_nonzero(np.diff(gear))),
+        gear_shifts=int(np.count_nonzero(np.diff(gear[first:]))),
         first=first,
         settle_cycles=max(settled_at - first, 0),
         final_ps=final * 1e12,

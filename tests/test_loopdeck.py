@@ -95,6 +95,7 @@ def record(n=100, preset=118, step_at=4, tau=4.0):
     err = np.where(k >= 30, 0.0, err)
     err = err + np.where(k >= 40, np.where(k % 2 == 0, 4.0, -4.0), 0.0)
     code = np.where(k <= step_at, preset, preset + 1 + (k % 3))
+    code = np.where(k < 2, 128, code)             # the register default until the preset is written
     gear = np.where(k < 20, 0, np.where(k < 30, 1, 3))
     return ld.CycleRecord(t=(k + 1) * T, err=err * PS, code=code, gear=gear)
 
@@ -111,14 +112,24 @@ def test_figures_known_answer():
     assert fig.gear_shifts == 2
 
 
+def test_figures_gear_shifts_count_after_the_first_decision():
+    rec = record()
+    gear = rec.gear.copy()
+    gear[1] = 2                                   # before the first decision (cycle 4): not counted
+    fig = ld.figures(ld.CycleRecord(rec.t, rec.err, rec.code, gear), 118, 64)
+    assert fig.gear_shifts == 2
+    gear[50:] = 2                                 # 3 -> 2 at cycle 50: one more
+    assert ld.figures(ld.CycleRecord(rec.t, rec.err, rec.code, gear), 118, 64).gear_shifts == 3
+
+
 def test_figures_negative_step_and_unmoved_code():
     rec = record()
     neg = ld.CycleRecord(rec.t, -rec.err, rec.code, rec.gear)
     fig = ld.figures(neg, 118, 64)
     assert fig.step_ps == pytest.approx(150.0) and fig.settle_cycles == 7
     with pytest.raises(ValueError):
-        ld.figures(rec, 119, 64)                  # the first cycle's code is not the preset
-    still = ld.CycleRecord(rec.t, rec.err, np.full(100, 118), rec.gear)
+        ld.figures(rec, 117, 64)                  # the code never shows the preset
+    still = ld.CycleRecord(rec.t, rec.err, np.where(np.arange(100) < 2, 128, 118), rec.gear)
     with pytest.raises(ValueError):
         ld.figures(still, 118, 64)                # the logic did not act
     with pytest.raises(ValueError):
@@ -146,7 +157,7 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
         files[name].write_text("* stand-in\n")
     text = ld.closed_loop_deck(
         title="t", header=files["header.spice"], netlist=files["cells.spice"], parents=[files["dco.sp"]],
-        vvp="egal_cosim.vvp", plusargs={"mode": "preset", "preset_band": 5}, vdd=0.7, ref_delay_s=1e-9,
+        vvp="egal_cosim.vvp", plusargs=["mode_preset", "preset_band=5"], vdd=0.7, ref_delay_s=1e-9,
         tstop_s=100e-9, tstep_s=4e-12, record="run.txt")
     lines = text.splitlines()
     assert "Rref refsrc ref 100" in lines
@@ -162,14 +173,19 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
     assert sum(ln.startswith("Cw_trim") for ln in lines) == design.TRIM_BITS
     assert not any(ln.startswith("Cw_lock") for ln in lines)
     assert any(ln.startswith("aadc [i_duty_hi i_fb i_early i_clk_ref]") for ln in lines)
-    assert '"+mode=preset" "+preset_band=5"' in text
+    assert '"+mode_preset" "+preset_band=5"' in text
     assert any(ln.startswith(".save v(clk_ref) v(fb) v(dac7)") for ln in lines)
     assert "tran 4.0000e-12 1.000000e-07 uic" in lines
+    for bad in (["mode=preset"], {"preset_band": 5}, ["+rst_edges=1"], ["a b"]):
+        with pytest.raises(ValueError):
+            ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
+                                parents=[], vvp="x", plusargs=bad, vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
+                                tstep_s=4e-12, record="r.txt")
     with pytest.raises(ValueError):
         ld.closed_loop_deck(title="t", header=tmp_path / "missing.spice", netlist=files["cells.spice"],
-                            parents=[], vvp="x", plusargs={}, vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
+                            parents=[], vvp="x", plusargs=[], vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
                             tstep_s=4e-12, record="r.txt")
     with pytest.raises(ValueError):
         ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
-                            parents=[], vvp="x", plusargs={}, vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
+                            parents=[], vvp="x", plusargs=[], vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
                             tstep_s=4e-12, record="sub/r.txt")
