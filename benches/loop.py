@@ -16,7 +16,11 @@ blocks/egal_analog.sp. Steps, all at this corner:
    whose decision the logic first acts on.
 3. The closed loop (egal.loopdeck): egal_analog as transistors, the logic through d_cosim (Icarus),
    every logic output through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
-   load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. N_CYCLES reference cycles.
+   load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. Its length in reference cycles
+   comes from the phase-domain model's run from the same presets and step (run_length): the later of
+   the logic's entry into gear 2 and the settling, plus HOLD, plus N_MARGIN.
+4. The model's response to the same step from the same presets against the transistors'
+   (agree_settle_pct, agree_rms_pct; egal.measure.step_agreement).
 
 Figures (standard output, `name = number`; egal.loopdeck.figures):
   step_ps      |phase error| at the detector's pins at the edge whose decision the logic first acts on
@@ -26,7 +30,9 @@ Figures (standard output, `name = number`; egal.loopdeck.figures):
   gear_shifts  gear changes the logic made in the run
   power_mw     mean power of egal_analog (loop and buffer; the corrector is not built yet) over the
                last HOLD cycles, from its own supply source
-and, for the record: kdco_mhz_lsb, preset_band, preset_code, preset_f_ghz, settle_cycles.
+  agree_settle_pct, agree_rms_pct   the model against the transistors, as the limits file defines them
+and, for the record: kdco_mhz_lsb, preset_band, preset_code, preset_f_ghz, settle_cycles (from the
+first decision), first_cycle, model_settle_cycles.
 The per-cycle data (phase error, DAC code, gear) goes to $SIGNOFF_DIR/loop_cycles.csv. The CPU time
 of each part goes to standard error. A simulation that fails, aborts or measures nothing makes the
 bench exit non-zero.
@@ -48,7 +54,8 @@ from egal import design, loopdeck, measure, spice  # noqa: E402
 T_REF = design.T_REF
 F_TARGET = design.F_TARGET
 STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
-N_CYCLES = 100            # reference cycles of the closed-loop run
+N_MARGIN = 20             # reference cycles added to the model's length (about one gear-shift window)
+N_MAX = 220               # the longest closed-loop run (reference cycles): a bound, not a target
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
 TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period; checked by halving
                           # it once (docs/notes/loop-cost.md)
@@ -62,12 +69,13 @@ PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
 # The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
 # the first reference edge (rst_edges 0 or 1); the rising edges after the release are R1, R2, ...
 # (R1 = edge 1, counting the first edge as 0). Until R4 the outputs show the register defaults
-# (band 8, code 128); the written PRESET_BAND shows from R4, PRESET_CODE from R5; the first decision is
-# taken at R11, on the detector's decision of R10. The gains are the logic's register defaults.
+# (band 8, code 128); the written PRESET_BAND shows from R4, PRESET_CODE from R5; the sequencer leaves
+# its idle state at R13 and the filter's first decision is taken at R14, on the detector's decision of
+# R13. The gains are the logic's register defaults.
 RST_EDGES = 1
 DEFAULT_BAND, DEFAULT_CODE = 8, 128
 EDGE_BAND, EDGE_CODE = 4, 5        # reference edges (0 = first) after which band and code show the presets
-FIRST_ACT = 10                     # the edge whose decision the logic first acts on
+FIRST_ACT = 13                     # the edge whose decision the logic first acts on
 LOGIC_DELAY_S = 40e-12             # from a reference edge at the detector to a logic output at the analog
                                    # pins (buffer, bridges, kit BUFx2): the open-loop run switches then
 
@@ -243,7 +251,7 @@ def presets():
     code = int(round(CODE_MID + (F_TARGET - f_mid) / kdco))
     if not 0 <= code < (1 << design.DAC_BITS):
         die(f"band {band}: 5.0 GHz lies outside the codes (code {code})")
-    points = [(b, CODE_MID, f) for b, f in seen.items()] + [(band, other, f_other)]
+    points = [(band, CODE_MID, f_mid), (band, other, f_other)]
     return band, code, kdco, points
 
 
@@ -281,7 +289,52 @@ def place_step(band, code):
     delay = PLACE_REF_S + base + m * per
     note(f"placement: error {e0 * 1e12:.1f} ps at edge {FIRST_ACT} for a reference at {PLACE_REF_S * 1e9:.2f} ns; "
          f"reference delay {delay * 1e9:.4f} ns")
-    return delay, fp
+    return delay, fp, f0
+
+
+def model_trace(points, band, code, step_s, n_cycles):
+    """The phase-domain model (egal.cycle: the logic's bit-exact model around a plant made from this
+    corner's measured tuning) from the same presets and step, placed at the filter's start."""
+    from egal import cycle, tuning
+    plant = cycle.Plant(tuning=tuning.Tuning(points))
+    model = cycle.run(plant, n_cycles=n_cycles, seed=1, mode="preset", preset_band=band,
+                      preset_code=code, step_s=step_s, rst_edges=RST_EDGES)
+    if model.start_index < 0:
+        raise RuntimeError("the model's filter never started")
+    return model
+
+
+def run_length(points, band, code):
+    """Reference cycles of the closed-loop run: the model's run from the same presets and step gives the
+    cycle at which the logic enters gear 2 (from there the held peak-to-peak is the tracking gears';
+    gear 1's limit cycle alone is some 25 to 50 ps in the model) and its settling; the run is the later
+    of (gear 2) and (settled) plus HOLD cycles, plus N_MARGIN. Raises when that exceeds N_MAX."""
+    model = model_trace(points, band, code, STEP_PS * 1e-12, N_MAX)
+    g2 = np.flatnonzero(model.gear >= 2)
+    if g2.size == 0:
+        raise RuntimeError(f"the model does not reach gear 2 in {N_MAX} cycles")
+    settled = model.start_index + max(model.settle_cycles, 0)
+    n = int(max(g2[0], settled)) + HOLD + N_MARGIN
+    note(f"model: filter starts at edge {model.start_index}, gear 2 at {g2[0]}, settled at {settled}: "
+         f"closed loop of {n} cycles")
+    if n > N_MAX:
+        raise RuntimeError(f"the closed loop would need {n} reference cycles, more than N_MAX = {N_MAX}")
+    return n
+
+
+def model_agreement(points, band, code, rec, fig):
+    """The phase-domain model's response to the same step from the same presets (egal.cycle, the logic's
+    bit-exact model around a plant made from this corner's measured tuning), against the transistors'
+    (egal.measure.step_agreement). points: measured (band, code, Hz) of the preset band and of the
+    register defaults' band, which the model's ring runs at before the presets. Both records are taken
+    from the edge whose decision the logic first acts on; the model places the same signed step there."""
+    step_s = float(rec.err[fig.first])
+    n_tr = rec.err.size - fig.first
+    model = model_trace(points, band, code, step_s, FIRST_ACT + n_tr + 4)
+    m = model.err_s[model.start_index:][:n_tr]
+    if m.size < n_tr:
+        raise RuntimeError(f"the model's record holds {m.size} cycles after its start, {n_tr} needed")
+    return measure.step_agreement(m, rec.err[fig.first:], step_s, HOLD)
 
 
 # --------------------------------------------------------------------------------------------
@@ -304,7 +357,13 @@ def main():
     cpu0 = cpu_children()
 
     band, code, kdco, points = presets()
-    ref_delay, f_preset = place_step(band, code)
+    ref_delay, f_preset, f_default = place_step(band, code)
+    if code not in [c for b, c, f in points]:
+        points.append((band, code, f_preset))
+    # the model's ring runs at the register defaults before the presets: a second code of that band
+    if DEFAULT_BAND != band:
+        points += [(DEFAULT_BAND, DEFAULT_CODE, f_default), (DEFAULT_BAND, DEFAULT_CODE - 32,
+                                                             open_point(DEFAULT_BAND, DEFAULT_CODE - 32))]
     cpu1 = cpu_children()
     note(f"CPU of the open-loop tuning and placement: {cpu1 - cpu0:.1f} s")
     plusargs = ["mode_preset", f"preset_band={band}", f"preset_dac={code}", "skip_trim=1", f"rst_edges={RST_EDGES}"]
@@ -312,7 +371,8 @@ def main():
          f"reference delay {ref_delay * 1e9:.4f} ns; plusargs {plusargs}")
     vvp = compile_logic()
 
-    tstop = ref_delay + N_CYCLES * T_REF
+    n_cycles = run_length(points, band, code)
+    tstop = ref_delay + n_cycles * T_REF
     deck = DIR / "loop_run.sp"
     deck.write_text(loopdeck.closed_loop_deck(
         title=f"loop bench: closed loop ({CORNER})", header=HEADER, netlist=NETLIST,
@@ -347,6 +407,11 @@ def main():
     print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
     print(f"settle_cycles = {fig.settle_cycles}")
     print(f"first_cycle = {fig.first}")
+    agree = model_agreement(points, band, code, rec, fig)
+    note(f"model against transistors: settle {agree['settle_model']} and {agree['settle_tr']} cycles")
+    print(f"agree_settle_pct = {agree['agree_settle_pct']:.3f}")
+    print(f"agree_rms_pct = {agree['agree_rms_pct']:.3f}")
+    print(f"model_settle_cycles = {agree['settle_model']}")
 
 
 if __name__ == "__main__":
