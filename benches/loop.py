@@ -282,11 +282,7 @@ def place_step(band, code):
     t_ref = ref[0] + FIRST_ACT * T_REF
     n = math.floor((t_ref - fb[-1]) / t_div + 0.5)
     e0 = fb[-1] + n * t_div - t_ref
-    # e0 - d f0/fp = STEP (mod t_div)  ->  d = (e0 - STEP + m t_div) fp / f0, the least with a start >= 0.3 ns
-    base = (e0 - STEP_PS * 1e-12) * fp / f0
-    per = t_div * fp / f0
-    m = math.ceil((0.3e-9 - PLACE_REF_S - base) / per)
-    delay = PLACE_REF_S + base + m * per
+    delay = loopdeck.place_delay(e0, f0, fp, STEP_PS * 1e-12, PLACE_REF_S, 0.3e-9)
     note(f"placement: error {e0 * 1e12:.1f} ps at edge {FIRST_ACT} for a reference at {PLACE_REF_S * 1e9:.2f} ns; "
          f"reference delay {delay * 1e9:.4f} ns")
     return delay, fp, f0
@@ -388,8 +384,10 @@ def main():
     if rec.t.size < HOLD + 10:
         die(f"only {rec.t.size} reference cycles have a feedback edge nearby")
     fig = loopdeck.figures(rec, code, HOLD)
-    if fig.first != FIRST_ACT:
-        note(f"the logic first acted on the decision of edge {fig.first}, not {FIRST_ACT} as placed")
+    ref_all = measure.edge_times(data["time"], data["v(clk_ref)"], VDD / 2, "rise")
+    k_first = int(round((rec.t[fig.first] - ref_all[0]) / T_REF))
+    if k_first != FIRST_ACT:
+        note(f"the logic first acted on the decision of edge {k_first}, not {FIRST_ACT} as placed")
     power = measure.mean_power(data["time"], data["i(vdda)"], VDD, rec.t[-HOLD], rec.t[-1]) * 1e3
     loopdeck.write_cycles_csv(DIR / "loop_cycles.csv", rec,
                               f"bench loop, corner {CORNER}: per reference cycle at the detector's pins")
@@ -406,7 +404,7 @@ def main():
     print(f"preset_code = {code}")
     print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
     print(f"settle_cycles = {fig.settle_cycles}")
-    print(f"first_cycle = {fig.first}")
+    print(f"first_cycle = {k_first}")
     agree = model_agreement(points, band, code, rec, fig)
     note(f"model against transistors: settle {agree['settle_model']} and {agree['settle_tr']} cycles")
     print(f"agree_settle_pct = {agree['agree_settle_pct']:.3f}")

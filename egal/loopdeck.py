@@ -46,6 +46,7 @@ __all__ = [
     "Figures",
     "figures",
     "write_cycles_csv",
+    "place_delay",
 ]
 
 REF_RISE_S = 25e-12 / 0.6       # 0-100% ramp of a linear edge that takes 25 ps from 20% to 80%
@@ -349,3 +350,25 @@ def write_cycles_csv(path, rec, comment):
         out.write("cycle,t_ns,phase_error_ps,dac_code,gear\n")
         for n in range(rec.t.size):
             out.write(f"{n},{rec.t[n] * 1e9:.5f},{rec.err[n] * 1e12:.3f},{rec.code[n]},{rec.gear[n]}\n")
+
+
+def place_delay(e0_s, f0_hz, fp_hz, step_s, delay0_s, t_min_s):
+    """Delay of the reference source that gives a phase error of step_s at the first decision.
+
+    An open-loop run with the reference source starting at delay0_s, the ring at f0_hz until the logic's
+    outputs switch to the presets (at times that follow the reference) and at fp_hz after, gave the error
+    e0_s (t_fb - t_ref) at the reference edge of the first decision. Starting the reference d later moves
+    the switches by d too: the ring runs d longer at f0 and the rest of its history moves by d, so the
+    error becomes e0 - d * f0 / fp, modulo a feedback period N_DIV / fp. Returns the least source delay
+    >= t_min_s that gives step_s. Raises on a non-positive frequency or a non-finite input.
+    """
+    vals = [e0_s, f0_hz, fp_hz, step_s, delay0_s, t_min_s]
+    if any(v is None or not np.isfinite(float(v)) for v in vals):
+        raise ValueError(f"place_delay: a missing or non-finite input in {vals!r}")
+    if not (f0_hz > 0 and fp_hz > 0):
+        raise ValueError(f"place_delay: frequencies must be > 0, got {f0_hz!r}, {fp_hz!r}")
+    t_div = design.N_DIV / fp_hz
+    base = (e0_s - step_s) * fp_hz / f0_hz
+    per = t_div * fp_hz / f0_hz
+    m = np.ceil((t_min_s - delay0_s - base) / per)
+    return float(delay0_s + base + m * per)

@@ -189,3 +189,27 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
         ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
                             parents=[], vvp="x", plusargs=[], vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
                             tstep_s=4e-12, record="sub/r.txt")
+
+
+def test_place_delay_known_answer_and_the_relation():
+    f0, fp, t_div = 4.0e9, 5.0e9, 16 / 5.0e9
+    # e0 = 1.0 ns at a 1 ns delay: d = (1.0 ns - 150 ps) * 5/4 = 1.0625 ns -> 2.0625 ns, less one period
+    # of 3.2 ns * 5/4 = 4 ns would fall below 0.3 ns
+    d = ld.place_delay(1.0e-9, f0, fp, 150e-12, 1.0e-9, 0.3e-9)
+    assert d == pytest.approx(2.0625e-9, rel=1e-9)
+    # the error that delay gives, e0 - (d - delay0) f0 / fp, is the step modulo a feedback period
+    e = 1.0e-9 - (d - 1.0e-9) * f0 / fp
+    assert np.mod(e - 150e-12 + t_div / 2, t_div) - t_div / 2 == pytest.approx(0, abs=1e-18)
+    # the least delay at or above t_min: a later t_min moves it by whole periods of t_div * fp / f0
+    assert ld.place_delay(1.0e-9, f0, fp, 150e-12, 1.0e-9, 2.1e-9) == pytest.approx(6.0625e-9, rel=1e-9)
+    # f0 and fp swapped give another answer: (0.85 ns) * 4/5 + 1 ns = 1.68 ns
+    assert ld.place_delay(1.0e-9, fp, f0, 150e-12, 1.0e-9, 0.3e-9) == pytest.approx(1.68e-9, rel=1e-9)
+    # a negative step (feedback leads) asks for 300 ps more
+    assert ld.place_delay(1.0e-9, f0, fp, -150e-12, 1.0e-9, 0.3e-9) == pytest.approx(2.4375e-9, rel=1e-9)
+
+
+def test_place_delay_bad_input_raises():
+    for args in ((None, 4e9, 5e9, 1e-10, 1e-9, 3e-10), (1e-9, 0.0, 5e9, 1e-10, 1e-9, 3e-10),
+                 (1e-9, 4e9, -5e9, 1e-10, 1e-9, 3e-10), (float("nan"), 4e9, 5e9, 1e-10, 1e-9, 3e-10)):
+        with pytest.raises(ValueError):
+            ld.place_delay(*args)
