@@ -6,14 +6,15 @@ its decks from $SIGNOFF_HEADER (models, temperature, corner parameters), $SIGNOF
 leaf block and the kit cells) and the parent netlists blocks/dco.sp, blocks/div16.sp and
 blocks/egal_analog.sp. Steps, all at this corner:
 
-1. Open-loop tuning (the presets). egal_analog with static band and code levels, no reference edge,
-   its clk_out loaded by the link, from the closed loop's own start (divider stages high). A binary
-   search over the bands at code 128 finds the band nearest 5.0 GHz; one more code of that band gives
-   the code for 5.0 GHz (interpolated) and the local gain; a run at that preset band and code gives
-   the feedback edges at the detector's d pin, from the same start as the closed loop.
-2. Placing the step: the reference source is delayed so that, at the detector, the feedback (its
-   edge train from step 1, extended at its measured period) lags the reference by STEP_PS at the edge
-   whose decision the logic first acts on.
+1. Open-loop tuning (the presets). egal_analog with static band and code levels, its clk_out loaded
+   by the link, fb and clk_ref by the logic's input cells, from the closed loop's own start (divider
+   stages high). A binary search over the bands at code 128 finds the band nearest 5.0 GHz; one more
+   code of that band gives the code for 5.0 GHz (interpolated) and the local gain.
+2. Placing the step: one open-loop run with the closed loop's reference, whose band and code start at
+   the logic's register defaults and switch to the presets when the logic's outputs would, gives the
+   phase error at the edge whose decision the logic first acts on; the reference source is then
+   delayed so that there the feedback lags the reference by STEP_PS (egal.loopdeck.place_delay).
+   One more point (the defaults' band at a second code) completes the tuning that the model needs.
 3. The closed loop (egal.loopdeck): egal_analog as transistors, the logic through d_cosim (Icarus),
    every logic output through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
    load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. Its length in reference cycles
