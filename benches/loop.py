@@ -150,8 +150,9 @@ def open_deck(band, code, tstop_ns, record, ref_delay=None):
         ref = ("* the reference: a pulse through 100 ohm with 25 ps 20-80% edges, as in the closed loop\n"
                f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {tr:.4e} {tr:.4e} {T_REF / 2 - tr:.6e} {T_REF:.6e})\n"
                "Rref refsrc ref 100")
-        t_band = ref_delay + EDGE_BAND * T_REF + LOGIC_DELAY_S
-        t_code = ref_delay + EDGE_CODE * T_REF + LOGIC_DELAY_S
+        edge_band, edge_code, _ = logic_edges()
+        t_band = ref_delay + edge_band * T_REF + LOGIC_DELAY_S
+        t_code = ref_delay + edge_code * T_REF + LOGIC_DELAY_S
     b0, c0 = (DEFAULT_BAND, DEFAULT_CODE) if ref_delay is not None else (band, code)
     src = [level_source(f"Vb{k}", f"band{k}", x, y, t_band)
            for k, x, y in zip(range(3, -1, -1), bits(b0, 4), bits(band, 4))]
@@ -174,29 +175,31 @@ xi_clk 0 vdd clk_ref i_clk BUFx2_ASAP7_75t_R
 Clink clk_out 0 {{5f*wire_scale*cap_scale}}
 xlink 0 vdd clk_out clk_link INVx4_ASAP7_75t_R
 .ic {ic}
-.save v(clk_out) v(fb) v(clk_ref)
+.save v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran {TSTEP:.4e} {tstop_ns:.4f}n uic
 rusage all
-wrdata {record} v(clk_out) v(fb) v(clk_ref)
+wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .endc
 .end
 """
 
 
 def open_run(band, code, tstop_ns, ref_delay=None):
-    """Run open_deck; returns the rising edges (s) of clk_out, fb and clk_ref."""
+    """Run open_deck; returns the rising edges (s) of clk_out, fb, clk_ref and i_clk (the output of the
+    logic's input cell on clk_ref)."""
     name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place")
     deck = DIR / f"{name}.sp"
     deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay))
     spice.run(deck, DIR, f"{name}.log")
     data = spice.drop_repeated_times(
-        spice.read_wrdata(DIR / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)"]))
+        spice.read_wrdata(DIR / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)"]))
     (DIR / f"{name}.txt").unlink()
-    return [measure.edge_times(data["time"], data[v], VDD / 2, "rise") for v in ("v(clk_out)", "v(fb)", "v(clk_ref)")]
+    return [measure.edge_times(data["time"], data[v], VDD / 2, "rise")
+            for v in ("v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)")]
 
 
 def freq_between(edges, t_from, t_to, what):
@@ -207,9 +210,16 @@ def freq_between(edges, t_from, t_to, what):
     return measure.frequency(e)
 
 
+START_EDGES = []                  # rising edges of the logic's clk_ref input cell with the reference low
+
+
 def open_point(band, code):
-    """Frequency (Hz) of clk_out between OPEN_SKIP_NS and OPEN_NS at a static band and code."""
-    clk = open_run(band, code, OPEN_NS)[0]
+    """Frequency (Hz) of clk_out between OPEN_SKIP_NS and OPEN_NS at a static band and code. The logic's
+    input cell on clk_ref is watched too: from the all-zero start (uic) its output rises above vdd/2 for
+    a few ps while its first stage comes up, and the logic counts that as a reference edge; the number
+    of such edges (the reference is held low in these runs) goes to START_EDGES."""
+    clk, _, _, i_clk = open_run(band, code, OPEN_NS)
+    START_EDGES.append(int(i_clk.size))
     f = freq_between(clk, OPEN_SKIP_NS * 1e-9, OPEN_NS * 1e-9, f"band {band} code {code}")
     note(f"open loop: band {band} code {code}: {f / 1e9:.4f} GHz")
     return f
@@ -256,6 +266,20 @@ def presets():
     return band, code, kdco, points
 
 
+def logic_edges():
+    """(EDGE_BAND, EDGE_CODE, FIRST_ACT) counted in reference edges at the detector: the logic's count
+    less the start-up edges of its input cell (START_EDGES, the same in every open-loop run)."""
+    if not START_EDGES or len(set(START_EDGES)) != 1:
+        raise RuntimeError(f"the logic's clk_ref input cell gave {START_EDGES} start-up edges in the open-loop runs")
+    g = START_EDGES[0]
+    if g > 1:
+        raise RuntimeError(f"the logic's clk_ref input cell rose {g} times at the start")
+    if g:
+        note("the logic's clk_ref input cell rises above vdd/2 at the start (uic): the logic counts one "
+             "reference edge more than the detector sees")
+    return EDGE_BAND - g, EDGE_CODE - g, FIRST_ACT - g
+
+
 def place_step(band, code):
     """Delay of the reference source so that the feedback lags the reference edge FIRST_ACT by STEP_PS
     at the detector, and the ring's frequency at the presets.
@@ -268,10 +292,11 @@ def place_step(band, code):
     e0 - d * f0 / fp (fp: the frequency at the presets), modulo a feedback period. d is chosen to give
     STEP_PS, the smallest that keeps the source's start at 0.3 ns or later.
     """
-    t_band = PLACE_REF_S + EDGE_BAND * T_REF
-    t_code = PLACE_REF_S + EDGE_CODE * T_REF
+    edge_band, edge_code, first_act = logic_edges()
+    t_band = PLACE_REF_S + edge_band * T_REF
+    t_code = PLACE_REF_S + edge_code * T_REF
     t_stop = t_code + PLACE_AFTER * T_REF
-    clk, fb, ref = open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
+    clk, fb, ref, _ = open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
     f0 = freq_between(clk, OPEN_SKIP_NS * 1e-9, t_band, f"band {DEFAULT_BAND} code {DEFAULT_CODE}")
     fp = freq_between(clk, t_code + 0.5 * T_REF, t_stop, f"band {band} code {code}")
     note(f"open loop, placement: {f0 / 1e9:.4f} GHz at the defaults, {fp / 1e9:.4f} GHz at the presets")
@@ -280,11 +305,11 @@ def place_step(band, code):
         die(f"placement run: {ref.size} reference and {fb.size} settled feedback edges")
     # the reference edge of the first decision, and the feedback train carried on at its period there
     t_div = design.N_DIV / fp
-    t_ref = ref[0] + FIRST_ACT * T_REF
+    t_ref = ref[0] + first_act * T_REF
     n = math.floor((t_ref - fb[-1]) / t_div + 0.5)
     e0 = fb[-1] + n * t_div - t_ref
     delay = loopdeck.place_delay(e0, f0, fp, STEP_PS * 1e-12, PLACE_REF_S, 0.3e-9)
-    note(f"placement: error {e0 * 1e12:.1f} ps at edge {FIRST_ACT} for a reference at {PLACE_REF_S * 1e9:.2f} ns; "
+    note(f"placement: error {e0 * 1e12:.1f} ps at edge {first_act} for a reference at {PLACE_REF_S * 1e9:.2f} ns; "
          f"reference delay {delay * 1e9:.4f} ns")
     return delay, fp, f0
 
@@ -387,8 +412,8 @@ def main():
     fig = loopdeck.figures(rec, code, HOLD)
     ref_all = measure.edge_times(data["time"], data["v(clk_ref)"], VDD / 2, "rise")
     k_first = int(round((rec.t[fig.first] - ref_all[0]) / T_REF))
-    if k_first != FIRST_ACT:
-        note(f"the logic first acted on the decision of edge {k_first}, not {FIRST_ACT} as placed")
+    if k_first != logic_edges()[2]:
+        note(f"the logic first acted on the decision of edge {k_first}, not {logic_edges()[2]} as placed")
     power = measure.mean_power(data["time"], data["i(vdda)"], VDD, rec.t[-HOLD], rec.t[-1]) * 1e3
     loopdeck.write_cycles_csv(DIR / "loop_cycles.csv", rec,
                               f"bench loop, corner {CORNER}: per reference cycle at the detector's pins")
