@@ -48,14 +48,39 @@ the Newton iterations. What was kept: a 4 ps maximum step (50 a 5 GHz period, ch
 - The loop's length comes from the model's run from the same presets and step (egal.cycle): the later
   of its entry into gear 2 and its settling, plus 64, plus 20.
 
+Measured at typical (`signoff sim signoff/egal.toml loop --corner typical`, 07:04 to 07:49 UTC, the
+logic of the register-programmed wrapper with its default gains; the bench's rusage of its children,
+and `/usr/bin/time -v` around the whole command):
+
 | part, typical | before | after |
 |---|---|---|
-| open-loop tuning and placement | 376 s | 66 to 88 s (7 runs, 43 ns) |
-| closed loop | about 2300 s (355 ns, 2 ps) | PENDING |
+| open-loop tuning and placement | 376 s (gain step 241 s, placing run 135 s) | 65.9 s (8 runs, 46 ns) |
+| closed loop | about 2300 s (110 cycles, 355 ns, 2 ps) | 2363.7 s (161 cycles, 518 ns, 4 ps) |
+| per simulated ns of the closed loop | 6.5 s | 4.56 s (131738 points, 3.69 iterations a point) |
+| whole bench (user + system CPU of the command) | about 2680 s | 2438 s (40.6 minutes) |
+
+So the bench is no cheaper: each simulated nanosecond costs 30% less, but the run is 46% longer and the
+deck 33% larger. In the closed loop, device evaluation took 2111 s of 2614 s of analysis (81%), 4.34 ms
+an iteration against 3.27 ms in the first-cut deck under a similar load: the ratio of their transistor
+counts (about 363 against 273).
 
 ## Why the closed loop does not fit 12 CPU-minutes
 
-PENDING
+- **Length.** With the logic's default gains the held peak-to-peak meets its 20 ps only in gear 2 or
+  above: in the model (egal.cycle, typical tuning) gear 1's limit cycle spans 25 to 50 ps peak to peak
+  and gear 2's 8 to 16 ps. Each gear shifts only at the end of a window of 16 decisions with balanced
+  decisions, so gear 2 comes at cycle 61 to 109 of the model's runs (steps of +-150 and 120 ps, codes 117 to
+  120), at cycle 108 in the transistor run above; the run must reach gear 2 and then hold 64 cycles.
+  The bench takes its length from the model's run from the same presets and step (gear 2 or settling,
+  whichever is later, plus 64, plus 20): 161 cycles at typical. Before the first decision the logic
+  spends 13 reference cycles in reset, register writes and its idle wait (8 cycles after the last write).
+- **Size.** Every logic output (23 bits) and input (3 bits) passes through a kit BUFx2_ASAP7_75t_R of 6
+  transistors, the 11 outputs that go elsewhere drive a kit INVx1 each, and duty_hi comes from a TIELOx1:
+  about 190 kit transistors beside egal_analog's 175. Device evaluation is 81% of the run.
+- **What would fit.** At 4.56 s a simulated ns, 12 CPU-minutes less the open loop's minute hold some
+  145 ns, 45 reference cycles: the 13 cycles before the first decision, the settling (12 cycles at
+  typical) and 20 held cycles. The row asks 64 held cycles, so the target needs a cheaper deck or a
+  logic that reaches its tracking regime within some 10 cycles of the step; neither is in this change.
 
 ## The step, checked by halving it once
 
