@@ -297,6 +297,7 @@ def place_step(band, code):
     t_code = PLACE_REF_S + edge_code * T_REF
     t_stop = t_code + PLACE_AFTER * T_REF
     clk, fb, ref, _ = open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
+    ref = ref[ref > PLACE_REF_S]          # the reference's edges at the detector (none before its source)
     f0 = freq_between(clk, OPEN_SKIP_NS * 1e-9, t_band, f"band {DEFAULT_BAND} code {DEFAULT_CODE}")
     fp = freq_between(clk, t_code + 0.5 * T_REF, t_stop, f"band {band} code {code}")
     note(f"open loop, placement: {f0 / 1e9:.4f} GHz at the defaults, {fp / 1e9:.4f} GHz at the presets")
@@ -411,6 +412,7 @@ def main():
         die(f"only {rec.t.size} reference cycles have a feedback edge nearby")
     fig = loopdeck.figures(rec, code, HOLD)
     ref_all = measure.edge_times(data["time"], data["v(clk_ref)"], VDD / 2, "rise")
+    ref_all = ref_all[ref_all > ref_delay]
     k_first = int(round((rec.t[fig.first] - ref_all[0]) / T_REF))
     if k_first != logic_edges()[2]:
         note(f"the logic first acted on the decision of edge {k_first}, not {logic_edges()[2]} as placed")
