@@ -211,6 +211,7 @@ def freq_between(edges, t_from, t_to, what):
 
 
 START_EDGES = []                  # rising edges of the logic's clk_ref input cell with the reference low
+START_NOTED = []
 
 
 def open_point(band, code):
@@ -274,7 +275,8 @@ def logic_edges():
     g = START_EDGES[0]
     if g > 1:
         raise RuntimeError(f"the logic's clk_ref input cell rose {g} times at the start")
-    if g:
+    if g and not START_NOTED:
+        START_NOTED.append(True)
         note("the logic's clk_ref input cell rises above vdd/2 at the start (uic): the logic counts one "
              "reference edge more than the detector sees")
     return EDGE_BAND - g, EDGE_CODE - g, FIRST_ACT - g
