@@ -404,6 +404,7 @@ def main():
         parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=VDD,
         ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt"))
     log = spice.run(deck, DIR, "loop_run.log")
+    loopdeck.check_cosim_log(log)
     cpu2 = cpu_children()
     pts, its = run_stats(log)
     note(f"CPU of the closed loop: {cpu2 - cpu1:.1f} s ({(cpu2 - cpu1) / (tstop * 1e9):.2f} s a simulated ns; "

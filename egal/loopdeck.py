@@ -47,6 +47,7 @@ __all__ = [
     "figures",
     "write_cycles_csv",
     "place_delay",
+    "check_cosim_log",
 ]
 
 REF_RISE_S = 25e-12 / 0.6       # 0-100% ramp of a linear edge that takes 25 ps from 20% to 80%
@@ -177,6 +178,10 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     din = " ".join(f"d_{n}" for n in digital_in)
     dout = " ".join(f"q_{p.name}" for p in wrapper.outputs)
     lout = " ".join(f"l_{p.name}" for p in wrapper.outputs)
+    if str(vvp) != str(vvp).lower():
+        # ngspice lowercases the deck, sim_args included: vvp would not find the file, and the run
+        # would go on with no logic (docs/notes/loop-cosim-path-case.md)
+        raise ValueError(f"the wrapper's path {vvp} holds capitals, which ngspice lowercases")
     if isinstance(plusargs, (str, dict)):
         raise ValueError("plusargs must be a list of strings (name=value or name)")
     for a in plusargs:
@@ -372,3 +377,18 @@ def place_delay(e0_s, f0_hz, fp_hz, step_s, delay0_s, t_min_s):
     per = t_div * fp_hz / f0_hz
     m = np.ceil((t_min_s - delay0_s - base) / per)
     return float(delay0_s + base + m * per)
+
+
+def check_cosim_log(text):
+    """Raise unless a closed-loop log shows the logic running: the wrapper's start line
+    ("egal_cosim: mode=") and none of d_cosim's signs of a wrapper that did not load (vvp's "Unable to
+    open input file", "mismatched XSPICE/co-simulator" port counts). ngspice goes on in those cases with
+    the logic's outputs held, and its exit code and its own error words do not show it."""
+    if text is None:
+        raise ValueError("log text: missing")
+    bad = [ln.strip() for ln in text.splitlines()
+           if "Unable to open input file" in ln or "mismatched XSPICE/co-simulator" in ln]
+    if bad:
+        raise RuntimeError("the logic did not run in d_cosim: " + "; ".join(bad[:3]))
+    if "egal_cosim: mode=" not in text:
+        raise RuntimeError("the closed-loop log has no start line of the logic's wrapper (egal_cosim: mode=)")

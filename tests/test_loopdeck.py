@@ -176,6 +176,10 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
     assert '"+mode_preset" "+preset_band=5"' in text
     assert any(ln.startswith(".save v(clk_ref) v(fb) v(dac7)") for ln in lines)
     assert "tran 4.0000e-12 1.000000e-07 uic" in lines
+    with pytest.raises(ValueError):
+        ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
+                            parents=[], vvp="/x/halfB/egal_cosim.vvp", plusargs=[], vdd=0.7, ref_delay_s=0,
+                            tstop_s=1e-9, tstep_s=4e-12, record="r.txt")
     for bad in (["mode=preset"], {"preset_band": 5}, ["+rst_edges=1"], ["a b"]):
         with pytest.raises(ValueError):
             ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
@@ -213,3 +217,15 @@ def test_place_delay_bad_input_raises():
                  (1e-9, 4e9, -5e9, 1e-10, 1e-9, 3e-10), (float("nan"), 4e9, 5e9, 1e-10, 1e-9, 3e-10)):
         with pytest.raises(ValueError):
             ld.place_delay(*args)
+
+
+def test_check_cosim_log():
+    good = "Using KLU\negal_cosim: mode=preset preset_band=5 preset_dac=118 skip_trim=1 rst_edges=1\n"
+    ld.check_cosim_log(good)
+    for bad in ("/x/halfb/egal_cosim.vvp: Unable to open input file.\n" + good,
+                good + "Instance: acosim   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.\n",
+                "Using KLU\nNo. of Data Rows : 70\n"):
+        with pytest.raises(RuntimeError):
+            ld.check_cosim_log(bad)
+    with pytest.raises(ValueError):
+        ld.check_cosim_log(None)
