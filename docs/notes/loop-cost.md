@@ -64,6 +64,29 @@ deck 33% larger. In the closed loop, device evaluation took 2111 s of 2614 s of 
 an iteration against 3.27 ms in the first-cut deck under a similar load: the ratio of their transistor
 counts (about 363 against 273).
 
+Slow (`signoff sim ... --corner slow` of a copy of this tree, 07:54 to 08:37 UTC, with the start-up
+edge counted, docs/notes/loop-start-glitch.md): open loop 76.1 s, closed loop 2467.5 s (161 cycles,
+4.78 s a simulated ns, 131310 points, 3.56 iterations a point), whole command 2554 s (42.6 minutes).
+Fast: started at 08:38 UTC, not finished when this was written.
+
+| row (limit) | typical | slow |
+|---|---|---|
+| lock_typical / lock_corners: phase_pp_ps (at most 20) | 15.77 | 7.68 |
+| lock_step: step_ps (at least 100) | 378.55 (placed 150 at the wrong edge, see the start-up note) | 187.91 |
+| lock_hold: hold_cycles (at least 64) | 137 | 111 |
+| lock_gear: gear_shifts (at least 1) | 2 | 3 |
+| power: power_mw (at most 40, typical) | 0.2074 | (0.1749) |
+| agree_settle: agree_settle_pct (at most 20) | 50.0, missed | 42.1, missed |
+| agree_rms: agree_rms_pct (at most 20) | 5.85 | 7.28 |
+| for the record: preset band, code (GHz); MHz/LSB; settle cycles transistors, model | 5, 118 (4.9958); 7.29; 12, 18 | 2, 104 (4.9911); 6.78; 38, 22 |
+
+agree_settle is a count of whole cycles against a band edge: at typical the transistors' overshoot
+after the -378.5 ps step peaks at +65 ps and the model's at +78 ps, against a band of +-75.7 ps (20% of
+the step), so the model leaves the band once more and settles at 18 cycles against 12. The model's
+plant takes the DAC's settling time as 0.3 ns (egal.cycle's default, not measured); with 0.1 ns it
+settles at 12 cycles too (0%), at 0.5 ns at 18. Nothing in the bench was changed for it: the row is
+missed as measured.
+
 ## Why the closed loop does not fit 12 CPU-minutes
 
 - **Length.** With the logic's default gains the held peak-to-peak meets its 20 ps only in gear 2 or
@@ -84,4 +107,32 @@ counts (about 363 against 273).
 
 ## The step, checked by halving it once
 
-PENDING
+The typical closed-loop deck of the run above (build/signoff/egal.sim.loop/spec/loop/typical/loop_run.sp,
+161 cycles at 4 ps) was run again from a scratch copy with the step halved to 2 ps and the stop time cut
+to 195 ns, 59 reference cycles (the whole 518 ns at 2 ps would have taken some 75 CPU-minutes, past the
+time there was); nothing else changed. Both records were read with the bench's own functions
+(egal.loopdeck.per_cycle and figures) over the same 59 cycles, with 20 cycles for the final mean and the
+peak-to-peak (the 59 cycles end in gear 0, so these are not the rows' held figures).
+
+| figure over cycles 0 to 58 | 4 ps (the bench) | 2 ps (halved) | difference |
+|---|---|---|---|
+| edge of the first decision (record index) | 11 | 11 | none |
+| phase error at the first decision (step_ps, signed) | -378.55 ps | -409.10 ps | -30.6 ps (8%) |
+| free-running drift before it, the ring against 5 GHz | | | 2.75 ps a cycle: the ring runs 0.086% faster at 4 ps |
+| settle_cycles (20% of the step, final mean of the last 20) | 12 | 14 | +2 |
+| peak-to-peak over the last 20 cycles (gear 0) | 72.55 ps | 73.11 ps | +0.6 ps |
+| rms / mean over the last 20 cycles | 20.02 / 6.49 ps | 19.96 / 7.93 ps | -0.06 / +1.4 ps |
+| DAC codes over the last 20 cycles | 113 to 115, 122, 123 | 113, 114, 121, 122 | one code |
+| gear shifts | 0 | 0 | none |
+| power_mw (last 20 cycles) | (0.2074, last 64 of 161) | 0.2070 | -0.2% |
+| CPU | 2363.7 s for 518 ns (4.56 s/ns) | 1631 s for 195 ns (8.4 s/ns; 98217 points, 3.21 iterations a point) | |
+
+**Reading.** The coarser step makes the ring run 0.086% faster (4.3 MHz, 0.6 of a DAC step), against
+0.02% between 2 and 1 ps (docs/notes/loop-step-check.md): the error goes with the square of the step.
+The loop takes it up in its integrator, and the presets and the model's plant come from open-loop runs
+at the same 4 ps step, so they carry the same shift. It moves the phase error at the first decision by
+31 ps (8% of the step) through the 11 free-running cycles, and from there the two runs take different
+decision sequences (the codes part at cycle 26, by two cycles); their gear-0 limit cycles agree within
+0.6 ps peak to peak. The step of 4 ps is kept, with this shift stated. **Not run:** the rows' held
+figures (phase_pp_ps over the 64 held cycles, hold_cycles, gear_shifts, the held power) at 2 ps, which
+need the whole 161 cycles; a halving at the slow or fast corner.
