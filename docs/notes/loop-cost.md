@@ -118,7 +118,7 @@ peak-to-peak (the 59 cycles end in gear 0, so these are not the rows' held figur
 |---|---|---|---|
 | edge of the first decision (record index) | 11 | 11 | none |
 | phase error at the first decision (step_ps, signed) | -378.55 ps | -409.10 ps | -30.6 ps (8%) |
-| free-running drift before it, the ring against 5 GHz | | | 2.75 ps a cycle: the ring runs 0.086% faster at 4 ps |
+| free-running drift before it, the ring against 5 GHz | | | 2.75 ps a cycle: the ring runs 0.086% slower at 4 ps |
 | settle_cycles (20% of the step, final mean of the last 20) | 12 | 14 | +2 |
 | peak-to-peak over the last 20 cycles (gear 0) | 72.55 ps | 73.11 ps | +0.6 ps |
 | rms / mean over the last 20 cycles | 20.02 / 6.49 ps | 19.96 / 7.93 ps | -0.06 / +1.4 ps |
@@ -127,8 +127,8 @@ peak-to-peak (the 59 cycles end in gear 0, so these are not the rows' held figur
 | power_mw (last 20 cycles) | (0.2074, last 64 of 161) | 0.2070 | -0.2% |
 | CPU | 2363.7 s for 518 ns (4.56 s/ns) | 1631 s for 195 ns (8.4 s/ns; 98217 points, 3.21 iterations a point) | |
 
-**Reading.** The coarser step makes the ring run 0.086% faster (4.3 MHz, 0.6 of a DAC step), against
-0.02% between 2 and 1 ps (docs/notes/loop-step-check.md): the error goes with the square of the step.
+**Reading.** The coarser step makes the ring run 0.086% slower (4.3 MHz, 0.6 of a DAC step), against a
+size of 0.02% between 2 and 1 ps (docs/notes/loop-step-check.md): the error goes with the square of the step.
 The loop takes it up in its integrator, and the presets and the model's plant come from open-loop runs
 at the same 4 ps step, so they carry the same shift. It moves the phase error at the first decision by
 31 ps (8% of the step) through the 11 free-running cycles, and from there the two runs take different
