@@ -144,8 +144,7 @@ def open_deck(band, code, tstop_ns, record, ref_delay=None):
     ic = " ".join(f"v(xana.xdiv.q{k})={VDD:.4f}" for k in range(1, 5))
     t_band = t_code = None
     if ref_delay is None:
-        # held low through the closed loop's 100 ohm: with the source on the pin itself, KLU stopped at
-        # the fast corner (docs/notes/loop-open-klu.md)
+        # held low through the closed loop's 100 ohm, its source impedance (docs/notes/loop-fast-step.md)
         ref = "* the reference input is held low (no edge), through 100 ohm\nVref refsrc 0 0\nRref refsrc ref 100"
     else:
         tr = loopdeck.REF_RISE_S
