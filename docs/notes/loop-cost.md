@@ -67,7 +67,7 @@ counts (about 363 against 273).
 Slow (`signoff sim ... --corner slow` of a copy of this tree, 07:54 to 08:37 UTC, with the start-up
 edge counted, docs/notes/loop-start-glitch.md): open loop 76.1 s, closed loop 2467.5 s (161 cycles,
 4.78 s a simulated ns, 131310 points, 3.56 iterations a point), whole command 2554 s (42.6 minutes).
-Fast: started at 08:38 UTC, not finished when this was written.
+Fast: the bench stops in its open-loop runs at the 4 ps step (docs/notes/loop-fast-step.md); no fast figure.
 
 | row (limit) | typical | slow |
 |---|---|---|
