@@ -6,19 +6,24 @@ its decks from $SIGNOFF_HEADER (models, temperature, corner parameters), $SIGNOF
 leaf block and the kit cells) and the parent netlists blocks/dco.sp, blocks/div16.sp and
 blocks/egal_analog.sp. Steps, all at this corner:
 
-1. Oscillator gain. The idac, dco, d2s and div16 of the loop, with static codes, are run open
-   loop: every band at code 128, then the band nearest 5.0 GHz at five codes. The code that gives
-   5.0 GHz (interpolated) and the local gain (Hz per LSB) come from these runs; nothing is typed in.
-2. Loop gains from the measured gain: the acquisition gear moves the phase by about ACQ_PS a
-   reference cycle, the tracking gear by about TRK_PS (powers of two of a 1/256 LSB step).
-3. Placing the step. A short closed-loop run with the logic held at its presets finds the
-   feedback edges at the detector's d pin; the reference is then delayed so that, at the detector,
-   the feedback lags the reference by STEP_PS when the logic starts.
-4. The closed loop: egal_analog as transistors, the logic through d_cosim (Icarus), every logic
-   output through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link load on
-   clk_out, the reference from a 100 ohm source with 25 ps 20-80% edges. N_CYCLES reference cycles.
+1. Open-loop tuning (the presets). egal_analog with static band and code levels, its clk_out loaded
+   by the link, fb and clk_ref by the logic's input cells, from the closed loop's own start (divider
+   stages high). A binary search over the bands at code 128 finds the band nearest 5.0 GHz; one more
+   code of that band gives the code for 5.0 GHz (interpolated) and the local gain.
+2. Placing the step: one open-loop run with the closed loop's reference, whose band and code start at
+   the logic's register defaults and switch to the presets when the logic's outputs would, gives the
+   phase error at the edge whose decision the logic first acts on; the reference source is then
+   delayed so that there the feedback lags the reference by STEP_PS (egal.loopdeck.place_delay).
+   One more point (the defaults' band at a second code) completes the tuning that the model needs.
+3. The closed loop (egal.loopdeck): egal_analog as transistors, the logic through d_cosim (Icarus),
+   every logic output through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
+   load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. Its length in reference cycles
+   comes from the phase-domain model's run from the same presets and step (run_length): the later of
+   the logic's entry into gear 2 and the settling, plus HOLD, plus N_MARGIN.
+4. The model's response to the same step from the same presets against the transistors'
+   (agree_settle_pct, agree_rms_pct; egal.measure.step_agreement).
 
-Figures (standard output, `name = number`):
+Figures (standard output, `name = number`; egal.loopdeck.figures):
   step_ps      |phase error| at the detector's pins at the edge whose decision the logic first acts on
   phase_pp_ps  peak-to-peak phase error over the last HOLD reference cycles of the run
   hold_cycles  reference cycles from settling to the end of the run; settled = the phase error stays
@@ -26,15 +31,17 @@ Figures (standard output, `name = number`):
   gear_shifts  gear changes the logic made in the run
   power_mw     mean power of egal_analog (loop and buffer; the corrector is not built yet) over the
                last HOLD cycles, from its own supply source
-and, for the record: kdco_mhz_lsb, preset_band, preset_code, settle_cycles.
-The per-cycle data (phase error, DAC code, gear) goes to $SIGNOFF_DIR/loop_cycles.csv for the
-plot of the lock transient. Phase error is taken between the rising edges of the reference and
-the feedback at the detector's pins (the nets clk_ref and fb of egal_analog), at vdd/2.
-A simulation that fails, aborts or measures nothing makes the bench exit non-zero.
+  agree_settle_pct, agree_rms_pct   the model against the transistors, as the limits file defines them
+and, for the record: kdco_mhz_lsb, preset_band, preset_code, preset_f_ghz, settle_cycles (from the
+first decision), first_cycle, model_settle_cycles.
+The per-cycle data (phase error, DAC code, gear) goes to $SIGNOFF_DIR/loop_cycles.csv. The CPU time
+of each part goes to standard error. A simulation that fails, aborts or measures nothing makes the
+bench exit non-zero.
 """
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -43,29 +50,44 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from egal import measure, spice  # noqa: E402
+from egal import design, loopdeck, measure, spice  # noqa: E402
 
-F_TARGET = 5.0e9          # Hz, 16 x 312.5 MHz
-F_REF = 312.5e6           # Hz
-T_REF = 1.0 / F_REF
+T_REF = design.T_REF
+F_TARGET = design.F_TARGET
 STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
-ACQ_PS = 20.0             # ps a cycle, acquisition gear's proportional phase move
-TRK_PS = 2.5              # ps a cycle, tracking gear's proportional phase move
-SHIFT_AFTER = 4           # sign changes of the decision before the shift to tracking
-RST_EDGES = 3             # reference edges held in reset while the ring starts
-N_CYCLES = 110            # reference cycles of the closed-loop run: settling took 20 to 23 cycles in
-                          # this bench at the three corners (counted from the first cycle), 64 more are held
+N_MARGIN = 20             # reference cycles added to the model's length (about one gear-shift window)
+N_MAX = 220               # the longest closed-loop run (reference cycles): a bound, not a target
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
-TSTEP = "2p"              # maximum time step (trap), 100 steps a 5 GHz period; checked by halving it
-                          # once (docs/notes/loop-step-check.md)
-GAIN_NS = 4.5             # ns, length of each open-loop point of the gain step
-FRAC_BITS = 8             # fractional bits of the logic's gains (one DAC LSB = 2^8)
+TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period; checked by halving
+                          # it once (docs/notes/loop-cost.md)
+OPEN_NS = 3.0             # ns, length of each open-loop point of the band search and code step
+OPEN_SKIP_NS = 1.0        # ns, the ring's start, left out of the frequency
+CODE_MID = 128
+PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run of the placement
+PLACE_AFTER = 3           # reference periods that the placement run goes on at the presets; the feedback
+                          # is carried on from there to the first decision at its measured period
 PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
+# The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
+# the first reference edge (rst_edges 0 or 1); the rising edges after the release are R1, R2, ...
+# (R1 = edge 1, counting the first edge as 0). Until R4 the outputs show the register defaults
+# (band 8, code 128); the written PRESET_BAND shows from R4, PRESET_CODE from R5; the sequencer leaves
+# its idle state at R13 and the filter's first decision is taken at R14, on the detector's decision of
+# R13. The gains are the logic's register defaults.
+RST_EDGES = 1
+DEFAULT_BAND, DEFAULT_CODE = 8, 128
+EDGE_BAND, EDGE_CODE = 4, 5        # reference edges (0 = first) after which band and code show the presets
+FIRST_ACT = 13                     # the edge whose decision the logic first acts on
+LOGIC_DELAY_S = 40e-12             # from a reference edge at the detector to a logic output at the analog
+                                   # pins (buffer, bridges, kit BUFx2): the open-loop run switches then
 
 
 def die(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def note(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
 def env(name):
@@ -82,20 +104,19 @@ VDD = float(env("SIGNOFF_VDD"))
 CORNER = env("SIGNOFF_CORNER")
 
 
-def deck_top(title):
-    """Title, corner header, leaf and kit cells, parent netlists, solver options."""
-    lines = [f"* {title} ({CORNER})", f".include {HEADER}", f".include {NETLIST}"]
-    for parent in PARENTS:
-        path = ROOT / parent
-        if not path.is_file():
-            die(f"missing parent netlist {parent}")
-        lines.append(f".include {path}")
-    # abstol=1e-10: at 1e-12 the OSDI devices stall Newton (docs/notes/loop-abstol.md).
-    # xtrtol=7: the XSPICE bridges and d_cosim would otherwise cut trtol to 1 for the whole
-    # circuit, and the time step then falls to some 10 fs; 7 is SPICE's usual truncation
-    # tolerance, and the step is bounded by TSTEP anyway (checked by halving it, see the loop note).
-    lines.append(".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7")
-    return "\n".join(lines) + "\n"
+def run_stats(log_text):
+    """(accepted time points, transient Newton iterations) from a log with `rusage all`."""
+    import re
+    pts = re.search(r"Accepted timepoints\s*=\s*(\d+)", log_text)
+    its = re.search(r"Transient iterations\s*=\s*(\d+)", log_text)
+    if not (pts and its):
+        raise RuntimeError("the log holds no rusage figures (accepted time points, iterations)")
+    return int(pts.group(1)), int(its.group(1))
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def bits(value, width):
@@ -103,99 +124,247 @@ def bits(value, width):
 
 
 # --------------------------------------------------------------------------------------------
-# 1. Oscillator gain, open loop
+# 1. Open-loop tuning
 # --------------------------------------------------------------------------------------------
-def gain_deck(points, tstop_ns):
-    """Deck that runs each (band, code) point from a balanced start and writes clk to a file."""
-    src = []
-    for k in range(4):
-        src.append(f"Vb{k} b{k} 0 0")
-    for k in range(8):
-        src.append(f"Vc{k} c{k} 0 0")
-    body = f"""
-* Open-loop oscillator fixture: the loop's idac -> dco -> d2s -> div16, clk loaded as in the loop.
-* The static code and band bits are DC levels from sources: they stand for static logic levels.
+def level_source(name, node, before, after, t_switch):
+    """A source of a static logic level on node: `before` (0 or 1) until t_switch, then `after`, with a
+    20 ps edge (the logic's output edge); t_switch None: `after` from time 0."""
+    if t_switch is None or before == after:
+        return f"{name} {node} 0 {after * VDD:.4f}"
+    return (f"{name} {node} 0 pwl(0 {before * VDD:.4f} {t_switch:.6e} {before * VDD:.4f} "
+            f"{t_switch + 20e-12:.6e} {after * VDD:.4f})")
+
+
+def open_deck(band, code, tstop_ns, record, ref_delay=None):
+    """egal_analog with static band and code levels, from the closed loop's start (divider stages high).
+    ref_delay None: the reference input is held low and band and code hold from time 0. A delay (s):
+    the closed loop's reference from that time, and the band and code start at the logic's register
+    defaults and switch to `band` and `code` when the logic's outputs would (EDGE_BAND, EDGE_CODE)."""
+    parents = "\n".join(f".include {(ROOT / p).resolve()}" for p in PARENTS)
+    ic = " ".join(f"v(xana.xdiv.q{k})={VDD:.4f}" for k in range(1, 5))
+    t_band = t_code = None
+    if ref_delay is None:
+        # held low through the closed loop's 100 ohm, its source impedance (docs/notes/loop-fast-step.md)
+        ref = "* the reference input is held low (no edge), through 100 ohm\nVref refsrc 0 0\nRref refsrc ref 100"
+    else:
+        tr = loopdeck.REF_RISE_S
+        ref = ("* the reference: a pulse through 100 ohm with 25 ps 20-80% edges, as in the closed loop\n"
+               f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {tr:.4e} {tr:.4e} {T_REF / 2 - tr:.6e} {T_REF:.6e})\n"
+               "Rref refsrc ref 100")
+        edge_band, edge_code, _ = logic_edges()
+        t_band = ref_delay + edge_band * T_REF + LOGIC_DELAY_S
+        t_code = ref_delay + edge_code * T_REF + LOGIC_DELAY_S
+    b0, c0 = (DEFAULT_BAND, DEFAULT_CODE) if ref_delay is not None else (band, code)
+    src = [level_source(f"Vb{k}", f"band{k}", x, y, t_band)
+           for k, x, y in zip(range(3, -1, -1), bits(b0, 4), bits(band, 4))]
+    src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code)
+            for k, x, y in zip(range(7, -1, -1), bits(c0, 8), bits(code, 8))]
+    src = "\n".join(src)
+    return f"""* loop bench: open-loop tuning, band {band} code {code} ({CORNER})
+.include {HEADER}
+.include {NETLIST}
+{parents}
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7 klu
+* The band and code bits are levels from sources: they stand for static logic levels.
+* fb and clk_ref are loaded by kit BUFx2 cells, the logic's input cells.
 Vdd vdd 0 {{vdd}}
-{chr(10).join(src)}
-xidac c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac
-xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco
-xd2s osc_p osc_n clk vdd 0 d2s
-xdiv clk fb vdd 0 div16
-Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
-Cw_fb fb 0 {{3.0f*wire_scale*cap_scale}}
-Clink clk 0 {{5f*wire_scale*cap_scale}}
-xlink 0 vdd clk clk_b INVx4_ASAP7_75t_R
+{ref}
+{src}
+xana ref clk_out band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 early fb clk_ref vdd 0 egal_analog
+xi_fb 0 vdd fb i_fb BUFx2_ASAP7_75t_R
+xi_clk 0 vdd clk_ref i_clk BUFx2_ASAP7_75t_R
+Clink clk_out 0 {{5f*wire_scale*cap_scale}}
+xlink 0 vdd clk_out clk_link INVx4_ASAP7_75t_R
+.ic {ic}
+.save v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+tran {TSTEP:.4e} {tstop_ns:.4f}n uic
+rusage all
+wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
+.endc
+.end
 """
-    ctl = []
-    for n, (band, code) in enumerate(points):
-        for k, b in zip(range(3, -1, -1), bits(band, 4)):
-            ctl.append(f"alter vb{k} dc={b * VDD}")
-        for k, b in zip(range(7, -1, -1), bits(code, 8)):
-            ctl.append(f"alter vc{k} dc={b * VDD}")
-        ctl.append(f"tran {TSTEP} {tstop_ns}n uic")
-        ctl.append(f"wrdata gain_{n}.txt v(clk)")
-        ctl.append("destroy all")
-    return deck_top("loop bench: oscillator gain") + body + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
-def run_gain(points, name):
+def open_run(band, code, tstop_ns, ref_delay=None):
+    """Run open_deck; returns the rising edges (s) of clk_out, fb, clk_ref and i_clk (the output of the
+    logic's input cell on clk_ref)."""
+    name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place")
     deck = DIR / f"{name}.sp"
-    # 4.5 ns: at least 5 rising edges after the first nanosecond down to 1.4 GHz (the slowest band
-    # at code 128 at the slow corner runs at about 1.9 GHz; a 3 ns run was too short for it)
-    deck.write_text(gain_deck(points, GAIN_NS))
+    deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay))
     spice.run(deck, DIR, f"{name}.log")
-    freqs = []
-    for n, _ in enumerate(points):
-        data = spice.drop_repeated_times(spice.read_wrdata(DIR / f"gain_{n}.txt", ["time", "v(clk)"]))
-        edges = measure.edge_times(data["time"], data["v(clk)"], VDD / 2, "rise")
-        edges = edges[edges > 1.0e-9]          # the first nanosecond is the ring's start
-        if edges.size < 5:
-            die(f"{name}: point {points[n]} gave {edges.size} rising edges between 1 and {GAIN_NS} ns, "
-                "fewer than the 5 that its frequency needs (bench dco counts stalls)")
-        freqs.append(measure.frequency(edges))
-        (DIR / f"gain_{n}.txt").unlink()
-    return np.array(freqs)
+    data = spice.drop_repeated_times(
+        spice.read_wrdata(DIR / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)"]))
+    (DIR / f"{name}.txt").unlink()
+    return [measure.edge_times(data["time"], data[v], VDD / 2, "rise")
+            for v in ("v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)")]
 
 
-def oscillator_gain():
-    bands = list(range(16))
-    f_mid = run_gain([(b, 128) for b in bands], "gain_bands")
-    for b, f in zip(bands, f_mid):
-        print(f"loop: band {b} code 128: {f / 1e9:.4f} GHz", file=sys.stderr)
-    band = int(np.argmin(np.abs(f_mid - F_TARGET)))
-    codes = np.array([64, 96, 128, 160, 192])
-    f_codes = run_gain([(band, int(c)) for c in codes], "gain_codes")
-    for c, f in zip(codes, f_codes):
-        print(f"loop: band {band} code {c}: {f / 1e9:.4f} GHz", file=sys.stderr)
-    if not np.all(np.diff(f_codes) > 0):
-        die(f"band {band}: frequency is not monotonic in the code: {f_codes}")
-    if not (f_codes[0] <= F_TARGET <= f_codes[-1]):
-        die(f"band {band} does not reach 5.0 GHz between codes 64 and 192: {f_codes / 1e9} GHz")
-    code = float(np.interp(F_TARGET, f_codes, codes))
-    k = int(np.clip(np.searchsorted(f_codes, F_TARGET), 1, len(codes) - 1))
-    kdco = (f_codes[k] - f_codes[k - 1]) / (codes[k] - codes[k - 1])
-    return band, int(round(code)), kdco
+def freq_between(edges, t_from, t_to, what):
+    e = edges[(edges > t_from) & (edges < t_to)]
+    if e.size < 3:
+        die(f"{what}: {e.size} rising edges of clk_out between {t_from * 1e9:.2f} and {t_to * 1e9:.2f} ns, "
+            "fewer than the 3 that its frequency needs (bench dco counts stalls)")
+    return measure.frequency(e)
+
+
+START_EDGES = []                  # rising edges of the logic's clk_ref input cell with the reference low
+START_NOTED = []
+
+
+def open_point(band, code):
+    """Frequency (Hz) of clk_out between OPEN_SKIP_NS and OPEN_NS at a static band and code. The logic's
+    input cell on clk_ref is watched too: from the all-zero start (uic) its output rises above vdd/2 for
+    a few ps while its first stage comes up, and the logic counts that as a reference edge; the number
+    of such edges (the reference is held low in these runs) goes to START_EDGES."""
+    clk, _, _, i_clk = open_run(band, code, OPEN_NS)
+    START_EDGES.append(int(i_clk.size))
+    f = freq_between(clk, OPEN_SKIP_NS * 1e-9, OPEN_NS * 1e-9, f"band {band} code {code}")
+    note(f"open loop: band {band} code {code}: {f / 1e9:.4f} GHz")
+    return f
+
+
+def find_band():
+    """Binary search (the frequency falls as the band rises) for the band whose code-128 frequency is
+    nearest F_TARGET: the bracket lo, hi with f(lo) >= F_TARGET > f(hi) is narrowed to adjacent bands,
+    and the nearer of the two is taken. The ends 0 and the last band are measured only when the search
+    reaches them (then every band is faster, or slower, than the target, and the end is the nearest).
+    Returns (band, {band: frequency})."""
+    seen = {}
+
+    def f_at(b):
+        if b not in seen:
+            seen[b] = open_point(b, CODE_MID)
+        return seen[b]
+
+    lo, hi = 0, (1 << design.BAND_BITS) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if f_at(mid) >= F_TARGET:
+            lo = mid
+        else:
+            hi = mid
+    band = lo if abs(f_at(lo) - F_TARGET) <= abs(f_at(hi) - F_TARGET) else hi
+    return band, seen
+
+
+def presets():
+    """Preset band and code for 5.0 GHz and the local gain (Hz per LSB), with the measured points."""
+    band, seen = find_band()
+    f_mid = seen[band]
+    other = CODE_MID - 32 if f_mid > F_TARGET else CODE_MID + 32
+    f_other = open_point(band, other)
+    kdco = (f_mid - f_other) / (CODE_MID - other)
+    if not kdco > 0:
+        die(f"band {band}: frequency does not rise with the code ({f_other / 1e9:.4f} GHz at {other}, "
+            f"{f_mid / 1e9:.4f} GHz at {CODE_MID})")
+    code = int(round(CODE_MID + (F_TARGET - f_mid) / kdco))
+    if not 0 <= code < (1 << design.DAC_BITS):
+        die(f"band {band}: 5.0 GHz lies outside the codes (code {code})")
+    points = [(band, CODE_MID, f_mid), (band, other, f_other)]
+    return band, code, kdco, points
+
+
+def logic_edges():
+    """(EDGE_BAND, EDGE_CODE, FIRST_ACT) counted in reference edges at the detector: the logic's count
+    less the start-up edges of its input cell (START_EDGES, the same in every open-loop run)."""
+    if not START_EDGES or len(set(START_EDGES)) != 1:
+        raise RuntimeError(f"the logic's clk_ref input cell gave {START_EDGES} start-up edges in the open-loop runs")
+    g = START_EDGES[0]
+    if g > 1:
+        raise RuntimeError(f"the logic's clk_ref input cell rose {g} times at the start")
+    if g and not START_NOTED:
+        START_NOTED.append(True)
+        note("the logic's clk_ref input cell rises above vdd/2 at the start (uic): the logic counts one "
+             "reference edge more than the detector sees")
+    return EDGE_BAND - g, EDGE_CODE - g, FIRST_ACT - g
+
+
+def place_step(band, code):
+    """Delay of the reference source so that the feedback lags the reference edge FIRST_ACT by STEP_PS
+    at the detector, and the ring's frequency at the presets.
+
+    One open-loop run with the reference from PLACE_REF_S and the band and code switched from the
+    register defaults to the presets when the logic's outputs would (open_deck), PLACE_AFTER reference
+    periods past the code's switch, gives the error e0 at edge FIRST_ACT (the feedback's last edges
+    carried on at their measured period). Delaying the reference by d moves the switches by d as well: the ring runs d longer
+    at the defaults' frequency f0 and the rest of its history moves by d, so the error becomes
+    e0 - d * f0 / fp (fp: the frequency at the presets), modulo a feedback period. d is chosen to give
+    STEP_PS, the smallest that keeps the source's start at 0.3 ns or later.
+    """
+    edge_band, edge_code, first_act = logic_edges()
+    t_band = PLACE_REF_S + edge_band * T_REF
+    t_code = PLACE_REF_S + edge_code * T_REF
+    t_stop = t_code + PLACE_AFTER * T_REF
+    clk, fb, ref, _ = open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
+    ref = ref[ref > PLACE_REF_S]          # the reference's edges at the detector (none before its source)
+    f0 = freq_between(clk, OPEN_SKIP_NS * 1e-9, t_band, f"band {DEFAULT_BAND} code {DEFAULT_CODE}")
+    fp = freq_between(clk, t_code + 0.5 * T_REF, t_stop, f"band {band} code {code}")
+    note(f"open loop, placement: {f0 / 1e9:.4f} GHz at the defaults, {fp / 1e9:.4f} GHz at the presets")
+    fb = fb[fb > t_code + 0.5 * T_REF]
+    if ref.size < 1 or fb.size < 1:
+        die(f"placement run: {ref.size} reference and {fb.size} settled feedback edges")
+    # the reference edge of the first decision, and the feedback train carried on at its period there
+    t_div = design.N_DIV / fp
+    t_ref = ref[0] + first_act * T_REF
+    n = math.floor((t_ref - fb[-1]) / t_div + 0.5)
+    e0 = fb[-1] + n * t_div - t_ref
+    delay = loopdeck.place_delay(e0, f0, fp, STEP_PS * 1e-12, PLACE_REF_S, 0.3e-9)
+    note(f"placement: error {e0 * 1e12:.1f} ps at edge {first_act} for a reference at {PLACE_REF_S * 1e9:.2f} ns; "
+         f"reference delay {delay * 1e9:.4f} ns")
+    return delay, fp, f0
+
+
+def model_trace(points, band, code, step_s, n_cycles):
+    """The phase-domain model (egal.cycle: the logic's bit-exact model around a plant made from this
+    corner's measured tuning) from the same presets and step, placed at the filter's start."""
+    from egal import cycle, tuning
+    plant = cycle.Plant(tuning=tuning.Tuning(points))
+    model = cycle.run(plant, n_cycles=n_cycles, seed=1, mode="preset", preset_band=band,
+                      preset_code=code, step_s=step_s, rst_edges=RST_EDGES)
+    if model.start_index < 0:
+        raise RuntimeError("the model's filter never started")
+    return model
+
+
+def run_length(points, band, code):
+    """Reference cycles of the closed-loop run: the model's run from the same presets and step gives the
+    cycle at which the logic enters gear 2 (from there the held peak-to-peak is the tracking gears';
+    gear 1's limit cycle alone is some 25 to 50 ps in the model) and its settling; the run is the later
+    of (gear 2) and (settled) plus HOLD cycles, plus N_MARGIN. Raises when that exceeds N_MAX."""
+    model = model_trace(points, band, code, STEP_PS * 1e-12, N_MAX)
+    g2 = np.flatnonzero(model.gear >= 2)
+    if g2.size == 0:
+        raise RuntimeError(f"the model does not reach gear 2 in {N_MAX} cycles")
+    settled = model.start_index + max(model.settle_cycles, 0)
+    n = int(max(g2[0], settled)) + HOLD + N_MARGIN
+    note(f"model: filter starts at edge {model.start_index}, gear 2 at {g2[0]}, settled at {settled}: "
+         f"closed loop of {n} cycles")
+    if n > N_MAX:
+        raise RuntimeError(f"the closed loop would need {n} reference cycles, more than N_MAX = {N_MAX}")
+    return n
+
+
+def model_agreement(points, band, code, rec, fig):
+    """The phase-domain model's response to the same step from the same presets (egal.cycle, the logic's
+    bit-exact model around a plant made from this corner's measured tuning), against the transistors'
+    (egal.measure.step_agreement). points: measured (band, code, Hz) of the preset band and of the
+    register defaults' band, which the model's ring runs at before the presets. Both records are taken
+    from the edge whose decision the logic first acts on; the model places the same signed step there."""
+    step_s = float(rec.err[fig.first])
+    n_tr = rec.err.size - fig.first
+    model = model_trace(points, band, code, step_s, FIRST_ACT + n_tr + 4)
+    m = model.err_s[model.start_index:][:n_tr]
+    if m.size < n_tr:
+        raise RuntimeError(f"the model's record holds {m.size} cycles after its start, {n_tr} needed")
+    return measure.step_agreement(m, rec.err[fig.first:], step_s, HOLD)
 
 
 # --------------------------------------------------------------------------------------------
-# 2. Loop gains from the measured gain
-# --------------------------------------------------------------------------------------------
-def loop_gains(kdco):
-    """Powers of two (in 1/256 LSB) for the proportional and integral paths of both gears."""
-    ps_per_lsb = kdco / F_TARGET * T_REF * 1e12        # phase move in one cycle for one LSB held
-    def shift(target_ps):
-        return int(np.clip(round(math.log2(target_ps / ps_per_lsb * 2 ** FRAC_BITS)), 0, 15))
-    kp_acq, kp_trk = shift(ACQ_PS), shift(TRK_PS)
-    ki_acq, ki_trk = max(kp_acq - 4, 0), max(kp_trk - 5, 0)
-    return dict(kp_acq=kp_acq, ki_acq=ki_acq, kp_trk=kp_trk, ki_trk=ki_trk), ps_per_lsb
-
-
-# --------------------------------------------------------------------------------------------
-# 3 and 4. The closed loop
+# 2. The closed loop
 # --------------------------------------------------------------------------------------------
 def compile_logic():
     vvp = DIR / "egal_cosim.vvp"
@@ -206,158 +375,73 @@ def compile_logic():
     return vvp
 
 
-def loop_deck(vvp, settings, ref_delay, tstop, rst_edges, record):
-    args = [str(vvp)] + [f"+{k}={v}" for k, v in settings.items()]
-    args.append(f"+rst_edges={rst_edges}")
-    sim_args = " ".join(f'"{a}"' for a in args)
-    dac = " ".join(f"dac{k}" for k in range(7, -1, -1))
-    band = " ".join(f"band{k}" for k in range(3, -1, -1))
-    ldac = " ".join(f"ld{k}" for k in range(7, -1, -1))
-    lband = " ".join(f"lb{k}" for k in range(3, -1, -1))
-    ddac = " ".join(f"dd{k}" for k in range(7, -1, -1))
-    dband = " ".join(f"db{k}" for k in range(3, -1, -1))
-    outbufs = "\n".join(
-        [f"xo_d{k} 0 vddl ld{k} dac{k} BUFx2_ASAP7_75t_R" for k in range(8)]
-        + [f"xo_b{k} 0 vddl lb{k} band{k} BUFx2_ASAP7_75t_R" for k in range(4)]
-    )
-    tr = 25e-12 / 0.6                       # 0-100% time of a ramp with 25 ps 20-80%
-    pw = T_REF / 2 - tr
-    vecs = " ".join(["v(clk_ref)", "v(fb)"] + [f"v(dac{k})" for k in range(8)] + ["v(lgear)", "i(vdda)"])
-    body = f"""
-* Closed loop. egal_analog is transistors; the logic (egal_ctrl) runs in Icarus through d_cosim.
-* The reference: a pulse through 100 ohm with 25 ps 20-80% edges (a real source impedance and edge).
-Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {tr:.4e} {tr:.4e} {pw:.6e} {T_REF:.6e})
-Rref refsrc ref 100
-* The analog half from its own source (its current is the measured power); the kit cells of the
-* logic's inputs and outputs and the link load from another source at the same vdd.
-Vdda vdda 0 {{vdd}}
-Vddl vddl 0 {{vdd}}
-xana ref clk_out {band} {dac} early fb clk_ref vdda 0 egal_analog
-* clk_out drives the link: 5 fF of wire and a kit INVx4.
-Clink clk_out 0 {{5f*wire_scale*cap_scale}}
-xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R
-* Logic inputs taken from kit cells.
-xi_clk 0 vddl clk_ref li_clk BUFx2_ASAP7_75t_R
-xi_early 0 vddl early li_early BUFx2_ASAP7_75t_R
-xi_fb 0 vddl fb li_fb BUFx2_ASAP7_75t_R
-aadc [li_fb li_early li_clk] [d_fb d_early d_clk] adc_in
-* one threshold (in_low = in_high) so that no input passes through UNKNOWN
-.model adc_in adc_bridge in_low={0.5 * VDD:.4f} in_high={0.5 * VDD:.4f} rise_delay=1e-12 fall_delay=1e-12
-acosim [d_fb d_early d_clk] [d_gear {dband} {ddac}] null egal_logic
-.model egal_logic d_cosim simulation="ivlng" delay=1e-12 sim_args=[{sim_args}]
-adac [d_gear {dband} {ddac}] [lgear {lband} {ldac}] dac_out
-.model dac_out dac_bridge out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=1e-15 t_rise=20e-12 t_fall=20e-12
-* Logic outputs through kit cells with real edges.
-{outbufs}
-Cgear lgear 0 1f
-"""
-    ic = ".ic v(xana.xdiv.q1)={v} v(xana.xdiv.q2)={v} v(xana.xdiv.q3)={v} v(xana.xdiv.q4)={v}\n".format(v=VDD)
-    ctl = f"""
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-tran {TSTEP} {tstop:.6e} uic
-wrdata {record} {vecs}
-.endc
-.end
-"""
-    return deck_top("loop bench: closed loop") + body + ic + ctl
-
-
-def run_loop(vvp, settings, ref_delay, tstop, rst_edges, name):
-    deck = DIR / f"{name}.sp"
-    record = f"{name}.txt"
-    deck.write_text(loop_deck(vvp, settings, ref_delay, tstop, rst_edges, record))
-    spice.run(deck, DIR, f"{name}.log")
-    names = ["time", "v(clk_ref)", "v(fb)"] + [f"v(dac{k})" for k in range(8)] + ["v(lgear)", "i(vdda)"]
-    return spice.drop_repeated_times(spice.read_wrdata(DIR / record, names))
-
-
-def per_cycle(data, t_first):
-    """Phase error, DAC code and gear at each reference edge after t_first."""
-    t = data["time"]
-    ref = measure.edge_times(t, data["v(clk_ref)"], VDD / 2, "rise")
-    fb = measure.edge_times(t, data["v(fb)"], VDD / 2, "rise")
-    ref = ref[ref > t_first]
-    fb = fb[fb > t_first - T_REF / 2]
-    if ref.size < 3 or fb.size < 3:
-        die(f"too few edges at the detector (reference {ref.size}, feedback {fb.size})")
-    tr, err = measure.phase_error(ref, fb)
-    # the code and gear half a cycle after each reference edge (settled logic outputs)
-    ts = np.minimum(tr + T_REF / 2, t[-1])
-    code = np.zeros(ts.size, dtype=int)
-    for k in range(8):
-        code += (np.interp(ts, t, data[f"v(dac{k})"]) > VDD / 2).astype(int) << k
-    gear = (np.interp(ts, t, data["v(lgear)"]) > VDD / 2).astype(int)
-    return tr, err, code, gear
-
-
 def main():
     for tool in ("ngspice", "iverilog"):
         if subprocess.run(["which", tool], capture_output=True).returncode != 0:
             die(f"{tool} is not on PATH")
     spice.write_spiceinit(DIR)
+    cpu0 = cpu_children()
 
-    band, code, kdco = oscillator_gain()
-    settings, ps_per_lsb = loop_gains(kdco)
-    settings = dict(preset_band=band, preset_dac=code, **settings, shift_after=SHIFT_AFTER)
-    print(f"loop: band {band}, code {code}, {kdco / 1e6:.3f} MHz/LSB, {ps_per_lsb:.3f} ps/cycle/LSB; "
-          f"settings {settings}", file=sys.stderr)
+    band, code, kdco, points = presets()
+    ref_delay, f_preset, f_default = place_step(band, code)
+    if code not in [c for b, c, f in points]:
+        points.append((band, code, f_preset))
+    # the model's ring runs at the register defaults before the presets: a second code of that band
+    if DEFAULT_BAND != band:
+        points += [(DEFAULT_BAND, DEFAULT_CODE, f_default), (DEFAULT_BAND, DEFAULT_CODE - 32,
+                                                             open_point(DEFAULT_BAND, DEFAULT_CODE - 32))]
+    cpu1 = cpu_children()
+    note(f"CPU of the open-loop tuning and placement: {cpu1 - cpu0:.1f} s")
+    plusargs = ["mode_preset", f"preset_band={band}", f"preset_dac={code}", "skip_trim=1", f"rst_edges={RST_EDGES}"]
+    note(f"presets band {band}, code {code} ({f_preset / 1e9:.4f} GHz), {kdco / 1e6:.3f} MHz/LSB; "
+         f"reference delay {ref_delay * 1e9:.4f} ns; plusargs {plusargs}")
     vvp = compile_logic()
 
-    # Placing the step: the logic held at its presets, the feedback edges found at the detector.
-    t_place = (RST_EDGES + 4) * T_REF
-    probe = run_loop(vvp, settings, 1.0e-9, t_place, 1000, "loop_place")
-    fb = measure.edge_times(probe["time"], probe["v(fb)"], VDD / 2, "rise")
-    ref = measure.edge_times(probe["time"], probe["v(clk_ref)"], VDD / 2, "rise")
-    if fb.size < 3 or ref.size < 3:
-        die(f"placing run: too few edges (reference {ref.size}, feedback {fb.size})")
-    # ref[0] is the first reference edge at the detector for a source delay of 1 ns: the
-    # difference is the refbuf's delay plus half the source's ramp. Delay the source so that a
-    # reference edge at the detector comes STEP_PS before a feedback edge of the running ring.
-    lag = ref[0] - 1.0e-9
-    t_fb = fb[-1]
-    ref_delay = t_fb - STEP_PS * 1e-12 - lag
-    ref_delay -= math.floor((ref_delay - 0.3e-9) / T_REF) * T_REF
-    print(f"loop: feedback edge at {t_fb * 1e9:.4f} ns, reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
+    n_cycles = run_length(points, band, code)
+    tstop = ref_delay + n_cycles * T_REF
+    deck = DIR / "loop_run.sp"
+    deck.write_text(loopdeck.closed_loop_deck(
+        title=f"loop bench: closed loop ({CORNER})", header=HEADER, netlist=NETLIST,
+        parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=VDD,
+        ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt"))
+    log = spice.run(deck, DIR, "loop_run.log")
+    loopdeck.check_cosim_log(log)
+    cpu2 = cpu_children()
+    pts, its = run_stats(log)
+    note(f"CPU of the closed loop: {cpu2 - cpu1:.1f} s ({(cpu2 - cpu1) / (tstop * 1e9):.2f} s a simulated ns; "
+         f"{pts} time points, {its / pts:.2f} Newton iterations a point)")
+    data = loopdeck.read_record(DIR / "loop_run.txt")
+    rec = loopdeck.per_cycle(data, VDD)
+    if rec.t.size < HOLD + 10:
+        die(f"only {rec.t.size} reference cycles have a feedback edge nearby")
+    fig = loopdeck.figures(rec, code, HOLD)
+    ref_all = measure.edge_times(data["time"], data["v(clk_ref)"], VDD / 2, "rise")
+    ref_all = ref_all[ref_all > ref_delay]
+    k_first = int(round((rec.t[fig.first] - ref_all[0]) / T_REF))
+    if k_first != logic_edges()[2]:
+        note(f"the logic first acted on the decision of edge {k_first}, not {logic_edges()[2]} as placed")
+    power = measure.mean_power(data["time"], data["i(vdda)"], VDD, rec.t[-HOLD], rec.t[-1]) * 1e3
+    loopdeck.write_cycles_csv(DIR / "loop_cycles.csv", rec,
+                              f"bench loop, corner {CORNER}: per reference cycle at the detector's pins")
+    (DIR / "loop_run.txt").unlink()
+    note(f"CPU of the bench's simulations: {cpu2 - cpu0:.1f} s")
 
-    tstop = ref_delay + N_CYCLES * T_REF
-    data = run_loop(vvp, settings, ref_delay, tstop, RST_EDGES, "loop_run")
-    tr, err, codes, gear = per_cycle(data, 0.0)
-    if tr.size < HOLD + 10:
-        die(f"only {tr.size} reference cycles have a feedback edge nearby")
-    moved = np.flatnonzero(codes != code)
-    if moved.size == 0:
-        die("the DAC code never left its preset: the logic did not act")
-    first = max(int(moved[0]) - 1, 0)
-    step = abs(err[first]) * 1e12
-    final = float(np.mean(err[-HOLD:]))
-    outside = np.flatnonzero(np.abs(err - final) > 0.2 * step * 1e-12)
-    settle = int(outside[-1]) + 1 if outside.size else 0
-    hold = int(tr.size - settle)
-    pp = float(np.ptp(err[-HOLD:])) * 1e12
-    shifts = int(np.count_nonzero(np.diff(gear)))
-    t_from, t_to = tr[-HOLD], tr[-1]
-    power = measure.mean_power(data["time"], data["i(vdda)"], VDD, t_from, t_to) * 1e3
-
-    with open(DIR / "loop_cycles.csv", "w") as out:
-        out.write(f"# bench loop, corner {CORNER}: per reference cycle at the detector's pins\n")
-        out.write("cycle,t_ns,phase_error_ps,dac_code,gear\n")
-        for n in range(tr.size):
-            out.write(f"{n},{tr[n] * 1e9:.5f},{err[n] * 1e12:.3f},{codes[n]},{gear[n]}\n")
-    for name in ("loop_run.txt", "loop_place.txt"):
-        (DIR / name).unlink()
-
-    print(f"step_ps = {step:.3f}")
-    print(f"phase_pp_ps = {pp:.3f}")
-    print(f"hold_cycles = {hold}")
-    print(f"gear_shifts = {shifts}")
+    print(f"step_ps = {fig.step_ps:.3f}")
+    print(f"phase_pp_ps = {fig.phase_pp_ps:.3f}")
+    print(f"hold_cycles = {fig.hold_cycles}")
+    print(f"gear_shifts = {fig.gear_shifts}")
     print(f"power_mw = {power:.4f}")
     print(f"kdco_mhz_lsb = {kdco / 1e6:.4f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
-    print(f"settle_cycles = {settle}")
+    print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
+    print(f"settle_cycles = {fig.settle_cycles}")
+    print(f"first_cycle = {k_first}")
+    agree = model_agreement(points, band, code, rec, fig)
+    note(f"model against transistors: settle {agree['settle_model']} and {agree['settle_tr']} cycles")
+    print(f"agree_settle_pct = {agree['agree_settle_pct']:.3f}")
+    print(f"agree_rms_pct = {agree['agree_rms_pct']:.3f}")
+    print(f"model_settle_cycles = {agree['settle_model']}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,138 @@
+# Bench loop: where its time went, what changed, and the step checked by halving
+
+All CPU times here are ngspice's own (`rusage all`, or `/usr/bin/time -v` around one ngspice run, or
+the bench's rusage of its children), one thread a run, on this 8-core machine while other runs shared
+it (load 3 to 10): the same deck's CPU time moved by up to 40% with the load, so the time points and
+Newton iterations, which do not move, are given beside it.
+
+## Before: the bench as it was (typical corner)
+
+Measured on the bench as committed before this change (`signoff sim signoff/egal.toml loop --corner
+typical`, 06:43 to 06:51 UTC; the gain step and the placing run from the files' times, one thread):
+
+| part | simulated | CPU |
+|---|---|---|
+| gain step: 16 bands at code 128, 4.5 ns each | 72 ns | 179 s |
+| gain step: 5 codes of band 5 | 22.5 ns | 62 s |
+| placing run (closed loop, logic held at its presets) | 22.4 ns | 135 s |
+| closed loop, 110 cycles at 2 ps | 355 ns | about 2300 s: its first 15 ns took 97 s (below) |
+| total | | about 2680 s, 45 minutes |
+
+The closed loop's first 15 ns, as the bench wrote it (2 ps, Sparse 1.3, no `.save`, the first-cut
+logic): 97.0 s, 7580 time points, 24280 Newton iterations (3.2 a point), 157 MB resident. Trials on
+the same 15 ns (scratch copies of the deck):
+
+| trial | CPU | time points | iterations (a point) | resident |
+|---|---|---|---|---|
+| as written: 2 ps, Sparse, every vector kept | 97.0 s | 7580 | 24280 (3.20) | 157 MB |
+| 4 ps, `.save` of the read vectors, KLU | 54.8 s | 3828 | 14168 (3.70) | 24 MB |
+| the same, vntol 1e-5 | 38.7 s | 3828 | 13934 (3.64) | 24 MB |
+| the same, reltol 2e-3 | 43.2 s | 3827 | 13926 (3.64) | 24 MB |
+
+Device evaluation (ngspice's "load time") was 80 to 83% of each run. Looser vntol or reltol left the
+iterations where they were (the CPU differences of those rows are the machine's load), so the
+tolerances stay as they were: the step sits at its maximum and the devices, not the tolerances, set
+the Newton iterations. What was kept: a 4 ps maximum step (50 a 5 GHz period, checked below),
+`.save` of the vectors that the bench reads, and KLU (the deck has no .noise).
+
+## After
+
+- The gain step and the placing run are gone. The presets come from an open-loop run of egal_analog
+  with static levels on its band and code pins and its own loads, from the closed loop's start (the
+  divider's stages high): a binary search over the bands at code 128 (4 runs of 3 ns at typical), one
+  more code of the chosen band, and one placement run of about 25 ns that starts at the logic's register
+  defaults (band 8, code 128), switches to the presets when the logic's outputs would, and gives the
+  feedback's phase at the first decision; the reference is then delayed to place the step (the
+  relation is exact while the ring holds its frequency in each stretch; benches/loop.py, place_step).
+  One more 3 ns point (band 8 at code 96) gives the model the band that the logic shows before its presets.
+- The loop's length comes from the model's run from the same presets and step (egal.cycle): the later
+  of its entry into gear 2 and its settling, plus 64, plus 20.
+
+Measured at typical (`signoff sim signoff/egal.toml loop --corner typical`, 07:04 to 07:49 UTC, the
+logic of the register-programmed wrapper with its default gains; the bench's rusage of its children,
+and `/usr/bin/time -v` around the whole command):
+
+| part, typical | before | after |
+|---|---|---|
+| open-loop tuning and placement | 376 s (gain step 241 s, placing run 135 s) | 65.9 s (8 runs, 46 ns) |
+| closed loop | about 2300 s (110 cycles, 355 ns, 2 ps) | 2363.7 s (161 cycles, 518 ns, 4 ps) |
+| per simulated ns of the closed loop | 6.5 s | 4.56 s (131738 points, 3.69 iterations a point) |
+| whole bench (user + system CPU of the command) | about 2680 s | 2438 s (40.6 minutes) |
+
+So the bench is no cheaper: each simulated nanosecond costs 30% less, but the run is 46% longer and the
+deck 33% larger. In the closed loop, device evaluation took 2111 s of 2614 s of analysis (81%), 4.34 ms
+an iteration against 3.27 ms in the first-cut deck under a similar load: the ratio of their transistor
+counts (about 363 against 273).
+
+Slow (`signoff sim ... --corner slow` of a copy of this tree, 07:54 to 08:37 UTC, with the start-up
+edge counted, docs/notes/loop-start-glitch.md): open loop 76.1 s, closed loop 2467.5 s (161 cycles,
+4.78 s a simulated ns, 131310 points, 3.56 iterations a point), whole command 2554 s (42.6 minutes).
+Fast: the bench stops in its open-loop runs at the 4 ps step (docs/notes/loop-fast-step.md); no fast figure.
+
+| row (limit) | typical | slow |
+|---|---|---|
+| lock_typical / lock_corners: phase_pp_ps (at most 20) | 15.77 | 7.68 |
+| lock_step: step_ps (at least 100) | 378.55 (placed 150 at the wrong edge, see the start-up note) | 187.91 |
+| lock_hold: hold_cycles (at least 64) | 137 | 111 |
+| lock_gear: gear_shifts (at least 1) | 2 | 3 |
+| power: power_mw (at most 40, typical) | 0.2074 | (0.1749) |
+| agree_settle: agree_settle_pct (at most 20) | 50.0, missed | 42.1, missed |
+| agree_rms: agree_rms_pct (at most 20) | 5.85 | 7.28 |
+| for the record: preset band, code (GHz); MHz/LSB; settle cycles transistors, model | 5, 118 (4.9958); 7.29; 12, 18 | 2, 104 (4.9911); 6.78; 38, 22 |
+
+agree_settle is a count of whole cycles against a band edge: at typical the transistors' overshoot
+after the -378.5 ps step peaks at +65 ps and the model's at +78 ps, against a band of +-75.7 ps (20% of
+the step), so the model leaves the band once more and settles at 18 cycles against 12. The model's
+plant takes the DAC's settling time as 0.3 ns (egal.cycle's default, not measured); with 0.1 ns it
+settles at 12 cycles too (0%), at 0.5 ns at 18. Nothing in the bench was changed for it: the row is
+missed as measured.
+
+## Why the closed loop does not fit 12 CPU-minutes
+
+- **Length.** With the logic's default gains the held peak-to-peak meets its 20 ps only in gear 2 or
+  above: in the model (egal.cycle, typical tuning) gear 1's limit cycle spans 25 to 50 ps peak to peak
+  and gear 2's 8 to 16 ps. Each gear shifts only at the end of a window of 16 decisions with balanced
+  decisions, so gear 2 comes at cycle 61 to 109 of the model's runs (steps of +-150 and 120 ps, codes 117 to
+  120), at cycle 108 in the transistor run above; the run must reach gear 2 and then hold 64 cycles.
+  The bench takes its length from the model's run from the same presets and step (gear 2 or settling,
+  whichever is later, plus 64, plus 20): 161 cycles at typical. Before the first decision the logic
+  spends 13 reference cycles in reset, register writes and its idle wait (8 cycles after the last write).
+- **Size.** Every logic output (23 bits) and input (3 bits) passes through a kit BUFx2_ASAP7_75t_R of 6
+  transistors, the 11 outputs that go elsewhere drive a kit INVx1 each, and duty_hi comes from a TIELOx1:
+  about 190 kit transistors beside egal_analog's 175. Device evaluation is 81% of the run.
+- **What would fit.** At 4.56 s a simulated ns, 12 CPU-minutes less the open loop's minute hold some
+  145 ns, 45 reference cycles: the 13 cycles before the first decision, the settling (12 cycles at
+  typical) and 20 held cycles. The row asks 64 held cycles, so the target needs a cheaper deck or a
+  logic that reaches its tracking regime within some 10 cycles of the step; neither is in this change.
+
+## The step, checked by halving it once
+
+The typical closed-loop deck of the run above (build/signoff/egal.sim.loop/spec/loop/typical/loop_run.sp,
+161 cycles at 4 ps) was run again from a scratch copy with the step halved to 2 ps and the stop time cut
+to 195 ns, 59 reference cycles (the whole 518 ns at 2 ps would have taken some 75 CPU-minutes, past the
+time there was); nothing else changed. Both records were read with the bench's own functions
+(egal.loopdeck.per_cycle and figures) over the same 59 cycles, with 20 cycles for the final mean and the
+peak-to-peak (the 59 cycles end in gear 0, so these are not the rows' held figures).
+
+| figure over cycles 0 to 58 | 4 ps (the bench) | 2 ps (halved) | difference |
+|---|---|---|---|
+| edge of the first decision (record index) | 11 | 11 | none |
+| phase error at the first decision (step_ps, signed) | -378.55 ps | -409.10 ps | -30.6 ps (8%) |
+| free-running drift before it, the ring against 5 GHz | | | 2.75 ps a cycle: the ring runs 0.086% slower at 4 ps |
+| settle_cycles (20% of the step, final mean of the last 20) | 12 | 14 | +2 |
+| peak-to-peak over the last 20 cycles (gear 0) | 72.55 ps | 73.11 ps | +0.6 ps |
+| rms / mean over the last 20 cycles | 20.02 / 6.49 ps | 19.96 / 7.93 ps | -0.06 / +1.4 ps |
+| DAC codes over the last 20 cycles | 113 to 115, 122, 123 | 113, 114, 121, 122 | one code |
+| gear shifts | 0 | 0 | none |
+| power_mw (last 20 cycles) | (0.2074, last 64 of 161) | 0.2070 | -0.2% |
+| CPU | 2363.7 s for 518 ns (4.56 s/ns) | 1631 s for 195 ns (8.4 s/ns; 98217 points, 3.21 iterations a point) | |
+
+**Reading.** The coarser step makes the ring run 0.086% slower (4.3 MHz, 0.6 of a DAC step), against a
+size of 0.02% between 2 and 1 ps (docs/notes/loop-step-check.md): the error goes with the square of the step.
+The loop takes it up in its integrator, and the presets and the model's plant come from open-loop runs
+at the same 4 ps step, so they carry the same shift. It moves the phase error at the first decision by
+31 ps (8% of the step) through the 11 free-running cycles, and from there the two runs take different
+decision sequences (the codes part at cycle 26, by two cycles); their gear-0 limit cycles agree within
+0.6 ps peak to peak. The step of 4 ps is kept, with this shift stated. **Not run:** the rows' held
+figures (phase_pp_ps over the 64 held cycles, hold_cycles, gear_shifts, the held power) at 2 ps, which
+need the whole 161 cycles; a halving at the slow or fast corner.
