@@ -8,7 +8,7 @@ blocks/egal_analog.sp. Steps, all at this corner:
 
 1. Open-loop tuning (the presets). egal_analog with static band and code levels, its clk_out loaded
    by the link, fb and clk_ref by the logic's input cells, from the closed loop's own start (divider
-   stages high). A binary search over the bands at code 128 finds the band nearest 5.0 GHz; one more
+   stages high). A binary search over the bands at the mid code finds the band nearest 5.0 GHz; one more
    code of that band gives the code for 5.0 GHz (interpolated) and the local gain.
 2. Placing the step: one open-loop run with the closed loop's reference, whose band and code start at
    the logic's register defaults and switch to the presets when the logic's outputs would, gives the
@@ -16,7 +16,7 @@ blocks/egal_analog.sp. Steps, all at this corner:
    delayed so that there the feedback lags the reference by STEP_PS (egal.loopdeck.place_delay).
    One more point (the defaults' band at a second code) completes the tuning that the model needs.
 3. The closed loop (egal.loopdeck): egal_analog as transistors, the logic through d_cosim (Icarus),
-   every logic output through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
+   every logic output to egal_analog through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
    load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. Its length in reference cycles
    comes from the phase-domain model's run from the same presets and step (run_length): the later of
    the logic's entry into gear 2 and the settling, plus HOLD, plus N_MARGIN.
@@ -62,7 +62,9 @@ TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period
                           # it once (docs/notes/loop-cost.md)
 OPEN_NS = 3.0             # ns, length of each open-loop point of the band search and code step
 OPEN_SKIP_NS = 1.0        # ns, the ring's start, left out of the frequency
-CODE_MID = 128
+CODE_MID = 1 << (design.DAC_BITS - 1)   # the band search's mid code (512)
+CODE_SPAN = 256           # codes between the two open-loop points of the preset band (a quarter of the
+                          # 10-bit range: a chord of the tuning whose bend is far below one code at 5 GHz)
 PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run of the placement
 PLACE_AFTER = 3           # reference periods that the placement run goes on at the presets; the feedback
                           # is carried on from there to the first decision at its measured period
@@ -70,11 +72,11 @@ PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
 # The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
 # the first reference edge (rst_edges 0 or 1); the rising edges after the release are R1, R2, ...
 # (R1 = edge 1, counting the first edge as 0). Until R4 the outputs show the register defaults
-# (band 8, code 128); the written PRESET_BAND shows from R4, PRESET_CODE from R5; the sequencer leaves
+# (band 8, code 512); the written PRESET_BAND shows from R4, PRESET_CODE from R5; the sequencer leaves
 # its idle state at R13 and the filter's first decision is taken at R14, on the detector's decision of
 # R13. The gains are the logic's register defaults.
 RST_EDGES = 1
-DEFAULT_BAND, DEFAULT_CODE = 8, 128
+DEFAULT_BAND, DEFAULT_CODE = 8, 1 << (design.DAC_BITS - 1)
 EDGE_BAND, EDGE_CODE = 4, 5        # reference edges (0 = first) after which band and code show the presets
 FIRST_ACT = 13                     # the edge whose decision the logic first acts on
 LOGIC_DELAY_S = 40e-12             # from a reference edge at the detector to a logic output at the analog
@@ -135,7 +137,19 @@ def level_source(name, node, before, after, t_switch):
             f"{t_switch + 20e-12:.6e} {after * VDD:.4f})")
 
 
-def open_deck(band, code, tstop_ns, record, ref_delay=None):
+PG = []
+
+
+def pg_bias():
+    """The idac's filtered gate bias at this corner (egal.blocks.idac_gate_bias, solved once)."""
+    if not PG:
+        from egal import blocks
+        PG.append(blocks.idac_gate_bias(blocks.Corner(DIR, HEADER, NETLIST, VDD)))
+        note(f"idac gate bias pg = {PG[0]:.4f} V")
+    return PG[0]
+
+
+def open_deck(band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP):
     """egal_analog with static band and code levels, from the closed loop's start (divider stages high).
     ref_delay None: the reference input is held low and band and code hold from time 0. A delay (s):
     the closed loop's reference from that time, and the band and code start at the logic's register
@@ -155,11 +169,13 @@ def open_deck(band, code, tstop_ns, record, ref_delay=None):
         t_band = ref_delay + edge_band * T_REF + LOGIC_DELAY_S
         t_code = ref_delay + edge_code * T_REF + LOGIC_DELAY_S
     b0, c0 = (DEFAULT_BAND, DEFAULT_CODE) if ref_delay is not None else (band, code)
+    nb, nd = design.BAND_BITS, design.DAC_BITS
     src = [level_source(f"Vb{k}", f"band{k}", x, y, t_band)
-           for k, x, y in zip(range(3, -1, -1), bits(b0, 4), bits(band, 4))]
+           for k, x, y in zip(reversed(range(nb)), bits(b0, nb), bits(band, nb))]
     src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code)
-            for k, x, y in zip(range(7, -1, -1), bits(c0, 8), bits(code, 8))]
+            for k, x, y in zip(reversed(range(nd)), bits(c0, nd), bits(code, nd))]
     src = "\n".join(src)
+    pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))])
     return f"""* loop bench: open-loop tuning, band {band} code {code} ({CORNER})
 .include {HEADER}
 .include {NETLIST}
@@ -170,18 +186,20 @@ def open_deck(band, code, tstop_ns, record, ref_delay=None):
 Vdd vdd 0 {{vdd}}
 {ref}
 {src}
-xana ref clk_out band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 early fb clk_ref vdd 0 egal_analog
+xana ref clk_out {pins} early fb clk_ref vdd 0 egal_analog
 xi_fb 0 vdd fb i_fb BUFx2_ASAP7_75t_R
 xi_clk 0 vdd clk_ref i_clk BUFx2_ASAP7_75t_R
 Clink clk_out 0 {{5f*wire_scale*cap_scale}}
 xlink 0 vdd clk_out clk_link INVx4_ASAP7_75t_R
 .ic {ic}
+* the idac's filtered mirror gate at its operating point (a uic start would leave its capacitor empty)
+.ic v(xana.xidac.pg)={pg_bias():.6f}
 .save v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran {TSTEP:.4e} {tstop_ns:.4f}n uic
+tran {tstep:.4e} {tstop_ns:.4f}n uic
 rusage all
 wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .endc
@@ -194,8 +212,17 @@ def open_run(band, code, tstop_ns, ref_delay=None):
     logic's input cell on clk_ref)."""
     name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place")
     deck = DIR / f"{name}.sp"
-    deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay))
-    spice.run(deck, DIR, f"{name}.log")
+    # at the fast corner a 4 ps step has stopped an open-loop run with "timestep too small"
+    # (docs/notes/loop-fast-step.md): such a run is made once more at half the step, and fails then
+    for tstep in (TSTEP, TSTEP / 2):
+        deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay, tstep))
+        try:
+            spice.run(deck, DIR, f"{name}.log")
+            break
+        except RuntimeError as exc:
+            if "timestep too small" not in str(exc).lower() or tstep < TSTEP:
+                raise
+            note(f"{name}: timestep too small at {tstep * 1e12:g} ps; run again at {tstep * 0.5e12:g} ps")
     data = spice.drop_repeated_times(
         spice.read_wrdata(DIR / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)"]))
     (DIR / f"{name}.txt").unlink()
@@ -228,7 +255,7 @@ def open_point(band, code):
 
 
 def find_band():
-    """Binary search (the frequency falls as the band rises) for the band whose code-128 frequency is
+    """Binary search (the frequency falls as the band rises) for the band whose mid-code frequency is
     nearest F_TARGET: the bracket lo, hi with f(lo) >= F_TARGET > f(hi) is narrowed to adjacent bands,
     and the nearer of the two is taken. The ends 0 and the last band are measured only when the search
     reaches them (then every band is faster, or slower, than the target, and the end is the nearest).
@@ -255,7 +282,7 @@ def presets():
     """Preset band and code for 5.0 GHz and the local gain (Hz per LSB), with the measured points."""
     band, seen = find_band()
     f_mid = seen[band]
-    other = CODE_MID - 32 if f_mid > F_TARGET else CODE_MID + 32
+    other = CODE_MID - CODE_SPAN if f_mid > F_TARGET else CODE_MID + CODE_SPAN
     f_other = open_point(band, other)
     kdco = (f_mid - f_other) / (CODE_MID - other)
     if not kdco > 0:
@@ -388,8 +415,8 @@ def main():
         points.append((band, code, f_preset))
     # the model's ring runs at the register defaults before the presets: a second code of that band
     if DEFAULT_BAND != band:
-        points += [(DEFAULT_BAND, DEFAULT_CODE, f_default), (DEFAULT_BAND, DEFAULT_CODE - 32,
-                                                             open_point(DEFAULT_BAND, DEFAULT_CODE - 32))]
+        points += [(DEFAULT_BAND, DEFAULT_CODE, f_default),
+                   (DEFAULT_BAND, DEFAULT_CODE - CODE_SPAN, open_point(DEFAULT_BAND, DEFAULT_CODE - CODE_SPAN))]
     cpu1 = cpu_children()
     note(f"CPU of the open-loop tuning and placement: {cpu1 - cpu0:.1f} s")
     plusargs = ["mode_preset", f"preset_band={band}", f"preset_dac={code}", "skip_trim=1", f"rst_edges={RST_EDGES}"]
@@ -403,7 +430,7 @@ def main():
     deck.write_text(loopdeck.closed_loop_deck(
         title=f"loop bench: closed loop ({CORNER})", header=HEADER, netlist=NETLIST,
         parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=VDD,
-        ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt"))
+        ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt", pg_v=pg_bias()))
     log = spice.run(deck, DIR, "loop_run.log")
     loopdeck.check_cosim_log(log)
     cpu2 = cpu_children()

@@ -4,12 +4,14 @@ The deck (closed_loop_deck) holds egal_analog as transistors and the logic (egal
 simulation wrapper benches/egal_cosim.sv) through ngspice's d_cosim running Icarus. Between the two
 halves every signal passes through a kit cell with real edges:
 
-  logic outputs:  d_cosim -> dac_bridge (20 ps edges) -> BUFx2_ASAP7_75t_R -> the net. An output that
-                  reaches egal_analog drives its port (egal_analog carries the stated 2.0 fF
-                  logic-to-analog wire load on it). The corrector's trim, whose block (dcc_trim) is not
-                  built, drives the stated 2.0 fF logic-to-analog wire and a kit INVx1_ASAP7_75t_R input
-                  standing for its trim input. The status bits and the gear, which go to the register
-                  block, each drive a kit INVx1_ASAP7_75t_R input, their next stage.
+  logic outputs:  d_cosim -> dac_bridge (20 ps edges) -> BUFx2_ASAP7_75t_R -> the net, for every output
+                  that reaches egal_analog (band and dac): it drives the port, and egal_analog carries
+                  the stated 2.0 fF logic-to-analog wire load on it. The outputs that reach no analog
+                  block in this deck are observed at the bridge's output node (o_NAME) with no kit cell
+                  and no load: the status bits and the gear, which go to the register block and the
+                  SoC's logic, and the corrector's trim, whose block (dcc_trim) is not built yet. They
+                  are not nets of the analog half, and each kit cell costs device evaluations in every
+                  time step of the run (docs/notes/loop-cost.md).
   logic inputs:   the analog net -> BUFx2_ASAP7_75t_R -> adc_bridge (one threshold at vdd/2) -> d_cosim.
                   An input whose analog source is not built (duty_hi, until the duty detector exists)
                   comes from a kit TIELOx1_ASAP7_75t_R: a kit cell holding a real logic low.
@@ -120,7 +122,7 @@ def record_vectors(wrapper=WRAPPER):
 
 
 def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref_delay_s, tstop_s,
-                     tstep_s, record, wrapper=WRAPPER, div_ic=True, klu=True):
+                     tstep_s, record, pg_v, wrapper=WRAPPER, div_ic=True, klu=True):
     """Text of the closed-loop deck (see the module's docstring).
 
     header, netlist: the sign-off command's corner header and cell netlist; parents: the parent netlists
@@ -129,8 +131,13 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     ref_delay_s: delay of the reference source's first edge; tstop_s, tstep_s: stop time and maximum
     step of the transient (trap); record: the wrdata file name written in the run's folder;
     div_ic: start the divider's stages high (the state the open-loop tuning run starts from);
-    klu: use the KLU solver (never for .noise; this deck has none).
+    klu: use the KLU solver (never for .noise; this deck has none); pg_v: the operating point (V) of
+    the idac's filtered mirror gate (egal.blocks.idac_gate_bias), where the uic start puts it: its
+    filter holds it for tens of microseconds, and a uic start would leave its capacitor empty.
     """
+    pg_v = float(pg_v)
+    if not 0.05 < pg_v < 1.0:
+        raise ValueError(f"pg_v {pg_v!r} V is not a mirror gate bias")
     vdd = float(vdd)
     if not 0.3 < vdd < 1.2:
         raise ValueError(f"vdd {vdd!r} V is not a supply of this kit")
@@ -177,7 +184,9 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     ain = " ".join(f"i_{n}" for n in digital_in)
     din = " ".join(f"d_{n}" for n in digital_in)
     dout = " ".join(f"q_{p.name}" for p in wrapper.outputs)
-    lout = " ".join(f"l_{p.name}" for p in wrapper.outputs)
+    # an output that reaches egal_analog leaves the bridge on l_NAME for its kit BUFx2; the others are
+    # observed on the bridge's output o_NAME
+    lout = " ".join(f"l_{p.name}" if p.to_analog else f"o_{p.name}" for p in wrapper.outputs)
     if str(vvp) != str(vvp).lower():
         # ngspice lowercases the deck, sim_args included: vvp would not find the file, and the run
         # would go on with no logic (docs/notes/loop-cosim-path-case.md)
@@ -202,20 +211,16 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         f"adac [{dout}] [{lout}] dac_out",
         f".model dac_out dac_bridge out_low=0 out_high={vdd:.4f} out_undef={half:.4f} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12",
-        "* Logic outputs, each through a kit BUFx2 with real edges. To egal_analog: its port (which carries",
-        "* the 2.0 fF logic-to-analog wire). Elsewhere: a kit INVx1 input as the next stage, with the",
-        "* 2.0 fF logic-to-analog wire where the bit stands for a net to an analog block not built yet.",
+        "* Logic outputs to egal_analog, each through a kit BUFx2 with real edges into its port (which",
+        "* carries the 2.0 fF logic-to-analog wire). The status bits, the gear and the trim (whose block is",
+        "* not built) reach no analog block here: they are observed at their bridge outputs o_NAME.",
     ]
     for p in wrapper.outputs:
         if p.to_analog:
             lines.append(f"xo_{p.name} 0 vddl l_{p.name} {p.name} BUFx2_ASAP7_75t_R")
-        else:
-            lines.append(f"xo_{p.name} 0 vddl l_{p.name} o_{p.name} BUFx2_ASAP7_75t_R")
-            if p.wire:
-                lines.append(f"Cw_{p.name} o_{p.name} 0 {{{LOGIC_WIRE_F:.3g}*wire_scale*cap_scale}}")
-            lines.append(f"xn_{p.name} 0 vddl o_{p.name} n_{p.name} INVx1_ASAP7_75t_R")
     if div_ic:
         lines.append(".ic " + " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5)))
+    lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f}")
     vecs = record_vectors(wrapper)[1:]
     lines += [
         f".save {' '.join(vecs)}",

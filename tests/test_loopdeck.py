@@ -158,41 +158,49 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
     text = ld.closed_loop_deck(
         title="t", header=files["header.spice"], netlist=files["cells.spice"], parents=[files["dco.sp"]],
         vvp="egal_cosim.vvp", plusargs=["mode_preset", "preset_band=5"], vdd=0.7, ref_delay_s=1e-9,
-        tstop_s=100e-9, tstep_s=4e-12, record="run.txt")
+        tstop_s=100e-9, tstep_s=4e-12, record="run.txt", pg_v=0.41)
     lines = text.splitlines()
     assert "Rref refsrc ref 100" in lines
     # 25 ps from 20% to 80% of a linear ramp is 41.7 ps from 0 to 100%
     assert any(ln.startswith("Vref refsrc 0 pulse(0 {vdd} 1.000000e-09 4.1667e-11 4.1667e-11") for ln in lines)
-    # every output bit through a kit BUFx2; those that do not reach egal_analog loaded by another one
-    n_out = len(ld.WRAPPER.outputs)
-    assert sum(ln.startswith("xo_") and ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == n_out
-    assert sum(ln.startswith("xn_") for ln in lines) == sum(not p.to_analog for p in ld.WRAPPER.outputs)
-    assert "xo_dac0 0 vddl l_dac0 dac0 BUFx2_ASAP7_75t_R" in lines
+    # every output bit that reaches egal_analog (band, dac) through a kit BUFx2; the others observed
+    # at their bridge outputs with no kit cell
+    n_analog = sum(p.to_analog for p in ld.WRAPPER.outputs)
+    assert n_analog == design.BAND_BITS + design.DAC_BITS
+    assert sum(ln.startswith("xo_") and ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == n_analog
+    assert not any(ln.startswith("xn_") for ln in lines)
+    assert f"xo_dac0 0 vddl l_dac0 dac0 BUFx2_ASAP7_75t_R" in lines
     assert "xi_duty_hi 0 vddl i_duty_hi TIELOx1_ASAP7_75t_R" in lines
-    assert "xn_lock 0 vddl o_lock n_lock INVx1_ASAP7_75t_R" in lines
-    assert sum(ln.startswith("Cw_trim") for ln in lines) == design.TRIM_BITS
-    assert not any(ln.startswith("Cw_lock") for ln in lines)
+    assert not any(ln.startswith("xo_lock") for ln in lines)
+    adac = next(ln for ln in lines if ln.startswith("adac "))
+    assert "o_lock" in adac and "l_dac0" in adac and "l_lock" not in adac
+    # the filtered gate of the idac starts at its operating point
+    assert ".ic v(xana.xidac.pg)=0.410000" in lines
     assert any(ln.startswith("aadc [i_duty_hi i_fb i_early i_clk_ref]") for ln in lines)
     assert '"+mode_preset" "+preset_band=5"' in text
-    assert any(ln.startswith(".save v(clk_ref) v(fb) v(dac7)") for ln in lines)
+    assert any(ln.startswith(f".save v(clk_ref) v(fb) v(dac{design.DAC_BITS - 1})") for ln in lines)
     assert "tran 4.0000e-12 1.000000e-07 uic" in lines
     with pytest.raises(ValueError):
         ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
                             parents=[], vvp="/x/halfB/egal_cosim.vvp", plusargs=[], vdd=0.7, ref_delay_s=0,
-                            tstop_s=1e-9, tstep_s=4e-12, record="r.txt")
+                            tstop_s=1e-9, tstep_s=4e-12, record="r.txt", pg_v=0.41)
     for bad in (["mode=preset"], {"preset_band": 5}, ["+rst_edges=1"], ["a b"]):
         with pytest.raises(ValueError):
             ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
                                 parents=[], vvp="x", plusargs=bad, vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
-                                tstep_s=4e-12, record="r.txt")
+                                tstep_s=4e-12, record="r.txt", pg_v=0.41)
     with pytest.raises(ValueError):
         ld.closed_loop_deck(title="t", header=tmp_path / "missing.spice", netlist=files["cells.spice"],
                             parents=[], vvp="x", plusargs=[], vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
-                            tstep_s=4e-12, record="r.txt")
+                            tstep_s=4e-12, record="r.txt", pg_v=0.41)
     with pytest.raises(ValueError):
         ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
                             parents=[], vvp="x", plusargs=[], vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
-                            tstep_s=4e-12, record="sub/r.txt")
+                            tstep_s=4e-12, record="sub/r.txt", pg_v=0.41)
+    with pytest.raises(ValueError):          # a gate bias outside the rails
+        ld.closed_loop_deck(title="t", header=files["header.spice"], netlist=files["cells.spice"],
+                            parents=[], vvp="x", plusargs=[], vdd=0.7, ref_delay_s=0, tstop_s=1e-9,
+                            tstep_s=4e-12, record="r.txt", pg_v=1.5)
 
 
 def test_place_delay_known_answer_and_the_relation():
