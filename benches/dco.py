@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
-"""Bench dco: oscillator tuning of EGAL (idac -> dco -> d2s -> link load), every band at codes 0, 128, 255.
+"""Bench dco: oscillator tuning of EGAL (idac -> dco -> d2s -> link load), every band at codes 0, 512, 1023.
 
 A command bench of the sign-off command (one run a corner and `at` setting). It works in $SIGNOFF_DIR and
 runs the tuning fixture of egal/tuning.py sweep() (which includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-blocks/dco.sp) over all 16 bands, each at codes 0, 128 and 255, in one ngspice run:
+blocks/dco.sp) over all 16 bands, each at codes 0, 512 and 1023 (dco_post.CODES, from DAC_BITS), in one ngspice run:
 
   Circuit: the idac's iout drives the dco's itune; the dco's osc_p/osc_n drive the d2s buffer, whose clk
   output is loaded with 1.0 fF of wire, the link's 5 fF and a kit INVx4_ASAP7_75t_R. The code and band
   bits come from DC sources at 0 or vdd (the static levels that the logic's drivers hold); the code
   bits carry 2.0 fF of wire each, the band bits the dco's own 2.0 fF.
   Sweep: the DAC is binary weighted from one mirror with equal current per fin in every leg, so its
-  current and the ring's frequency are monotonic in the code: code 0 and code 255 are a band's bottom
-  and top (what f_low, f_high and the overlap need), and 128 (the MSB alone, the worst major carry) is
+  current and the ring's frequency are monotonic in the code: code 0 and code 1023 are a band's bottom
+  and top (what f_low, f_high and the overlap need), and 512 (the MSB alone, the worst major carry) is
   the middle point.
   Each point starts from the balanced state: the operating point is solved with every ring node held
   at 0.20 V and osc_p at 0.21 V (a stated 10 mV imbalance on one stage), released at t = 0.

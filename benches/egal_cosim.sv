@@ -6,14 +6,14 @@
 // and code model d_cosim") matches the nodes of each bracket list to the port bits from the
 // MOST significant bit down, so the A-device lists its nodes most significant first:
 //   din  = {duty_hi, fb, early, clk_ref}                    din[0] = clk_ref
-//   dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[4:0], band[3:0], dac[7:0]}
-//          dac in the low bits: dout[7:0] = dac, [11:8] = band, [16:12] = trim, [17] = lock,
-//          [18] = lol, [19] = cal_fail, [20] = dcc_done, [22:21] = gear (for DAC_BITS = 8;
-//          with DAC_BITS = N every field above dac moves up by N - 8)
+//   dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[4:0], band[3:0], dac[9:0]}
+//          (25 bits) dac in the low bits: dout[9:0] = dac, [13:10] = band, [18:14] = trim,
+//          [19] = lock, [20] = lol, [21] = cal_fail, [22] = dcc_done, [24:23] = gear (for
+//          DAC_BITS = 10; with DAC_BITS = N every field above dac moves up by N - 10)
 // and the A-device's node order is therefore
 //   a1 [duty_hi fb early clk_ref]
 //   +  [gear1 gear0 dcc_done cal_fail lol lock trim4 trim3 trim2 trim1 trim0
-//   +   band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] null cosim
+//   +   band3 band2 band1 band0 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] null cosim
 // (each name standing for the digital node of that bit, between the bench's bridges).
 //
 // The timescale (1ps/1ps) must be set for d_cosim even though the logic has no delays: VVP
@@ -23,7 +23,7 @@
 // Recipe (tests/test_rtl.py runs it with ngspice 45 and Icarus Verilog 13):
 //   compile:  iverilog -g2012 -o egal_cosim.vvp benches/egal_cosim.sv rtl/*.sv
 //   deck:     .model cosim d_cosim simulation="ivlng" delay=1e-12
-//             + sim_args=["egal_cosim.vvp" "+mode_preset" "+preset_band=5" "+preset_dac=118" "+skip_trim=1"]
+//             + sim_args=["egal_cosim.vvp" "+mode_preset" "+preset_band=5" "+preset_dac=472" "+skip_trim=1"]
 //   The first sim_args string is the vvp file (relative to ngspice's working directory);
 //   every further string is passed to vvp as on its command line, so plusargs go there.
 //
@@ -37,14 +37,14 @@
 //                      In an ngspice deck write +mode_preset or +mode_cold instead: ngspice
 //                      reads "=preset" in sim_args as a parameter and stops
 //                      ("Undefined parameter [preset]"); vvp's own command line takes either.
-//   +preset_band=8 +preset_dac=128   the presets (registers PRESET_BAND, PRESET_CODE)
+//   +preset_band=8 +preset_dac=512   the presets (registers PRESET_BAND, PRESET_CODE)
 //   +skip_trim=0       1: no duty trim after lock (CTRL.skip_trim)
 //   +rst_edges=4       rising edges of clk_ref with rst_n held low (from time 0)
 // No gain is set here: the gains are the registers' defaults (rtl/regs.sv).
 //
 // Reset and register programming (the wrapper stands for the SoC): rst_n is low from time 0
 // (asynchronous reset: every output is known at once and shows the default presets, band 8
-// and code 128) through rst_edges rising edges of clk_ref, and rises at the next falling
+// and code 512) through rst_edges rising edges of clk_ref, and rises at the next falling
 // edge. egal_ctrl's core leaves reset two rising edges later (R2), and takes register writes
 // from the third rising edge after the release (R3). The wrapper writes CTRL at R3,
 // PRESET_BAND at R4 and PRESET_CODE at R5 (the outputs show the written presets from R4 and
@@ -59,7 +59,7 @@ module egal_cosim #(
     output [DAC_BITS+TRIM_BITS+9:0] dout
 );
     integer preset_band = 8;
-    integer preset_dac  = 128;
+    integer preset_dac  = 512;
     integer skip_trim   = 0;
     integer rst_edges   = 4;
     integer mode_preset = 0;

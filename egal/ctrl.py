@@ -54,10 +54,10 @@ DEFAULTS = {
     "CTRL": 0x0000,
     "PRESET_BAND": 8,
     "PRESET_CODE": 1 << (design.DAC_BITS - 1),
-    "GAIN0": _gain(gain_field(18, 3), gain_field(14, 2)),  # kp 7/2 codes, ki 3/16
-    "GAIN1": _gain(gain_field(17), gain_field(12)),      # kp 1, ki 1/32
-    "GAIN2": _gain(gain_field(15), gain_field(9)),       # kp 1/4, ki 1/256
-    "GAIN3": _gain(gain_field(13, 1), gain_field(5, 2)), # kp 5/64, ki 3/8192 (the tracking gear)
+    "GAIN0": _gain(gain_field(21, 3), gain_field(17, 2)),  # kp 28 codes, ki 3/2
+    "GAIN1": _gain(gain_field(20), gain_field(15)),      # kp 8, ki 1/4
+    "GAIN2": _gain(gain_field(18), gain_field(12)),      # kp 2, ki 1/32
+    "GAIN3": _gain(gain_field(16, 1), gain_field(8, 2)), # kp 5/8, ki 3/1024 (the tracking gear)
     "SHIFT": (2 << 8) | (2 << 4) | 2,          # chg 2, net 2, gear 0's window 2^(1+2) = 8
     "CAL": (4 << 8) | (4 << 4) | 2,            # lock window 256, code window 256, band window 64
     "LOCK": (1 << 12) | (2 << 8) | 192,        # ferr_tol 1, lock_n 2, run_max 192

@@ -28,12 +28,15 @@ as benches/egal_cosim.sv does (CTRL, PRESET_BAND, PRESET_CODE at the third to fi
 and places the phase so that err equals step_s at the edge where the filter starts. Events change the run at
 given reference edges (see run). No random number is drawn without the seed.
 
-review_tuning(corner) is a stand-in for a measured table: a two-parameter fit to the figures of the project's
-dco bench table (the README's band 0 top and band 15 bottom at 0 C) and blocks/dco.sp's comment (band 0101 at
-codes 0 / 128 / 255 at typical), used until the measured tables (tests/cases/tuning_<corner>_<temp>c.csv) exist.
+corner_tuning(corner) is the measured tuning table of a corner: bench dco's table (egal.tuning's CSV form) as
+benches/dco_tables.py copied it to tests/cases/tuning_<corner>_<temp>c.csv (every band at codes 0, 2^(DAC_BITS-1)
+and 2^DAC_BITS - 1, wire loads single), at the corner's default temperature TABLE_TEMP (typical 0 C, slow
+105 C, fast 0 C: the slowest and fastest ends of the range, where the ring's step a code is smallest and
+largest) or at a temperature given.
 """
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -41,38 +44,27 @@ from . import ctrl as ctrlmod
 from . import design
 from .tuning import Tuning
 
-__all__ = ["Plant", "Trace", "Loop", "programming", "run", "sweep", "review_tuning", "exact_code", "jitter_transfer", "preset_for"]
+__all__ = ["Plant", "Trace", "Loop", "programming", "run", "sweep", "corner_tuning", "TABLE_TEMP", "exact_code", "jitter_transfer", "preset_for"]
 
 T_REF = design.T_REF
 N_DIV = design.N_DIV
 
 
 # ----------------------------------------------------------------------------------------------- tuning
-# blocks/dco.sp, typical: band 5 runs 4.07 / 5.07 / 5.93 GHz at codes 0 / 128 / 255; README (0 C): band 0 at
-# code 255 and band 15 at code 0 at each corner. The stand-in is f(b, c) = k * A(c) / (1 + a * b), A a quadratic
-# through band 5's three points (times 1 + 5 a_typ), k and a per corner from the two README figures.
-_REVIEW = {"typical": (9.209e9, 2.262e9), "slow": (7.345e9, 1.587e9), "fast": (11.474e9, 3.258e9)}
+TABLE_DIR = Path(__file__).resolve().parents[1] / "tests" / "cases"
+TABLE_TEMP = {"typical": 0, "slow": 105, "fast": 0}
 
 
-def review_tuning(corner):
-    """A Tuning for 'typical', 'slow' or 'fast' from the review figures (see the module's docstring)."""
-    if corner not in _REVIEW:
-        raise ValueError(f"no review figures for corner {corner!r} (have {', '.join(_REVIEW)})")
-    f_high_typ, f_low_typ = _REVIEW["typical"]
-    codes5 = np.array([0.0, 128.0, 255.0])
-    f5 = np.array([4.07e9, 5.07e9, 5.93e9])
-    # typical: a from band 5 at code 255 against band 0 at code 255
-    a_typ = (f_high_typ / f5[2] - 1.0) / 5.0
-    quad = np.polyfit(codes5, f5 * (1 + 5 * a_typ), 2)          # A(c), Hz
-    A = lambda c: np.polyval(quad, c)
-    f_high, f_low = _REVIEW[corner]
-    k = f_high / A(255.0)
-    a = (k * A(0.0) / f_low - 1.0) / 15.0
-    pts = []
-    for b in range(1 << design.BAND_BITS):
-        for c in (0, 32, 64, 96, 128, 160, 192, 224, 255):
-            pts.append((b, c, float(k * A(c) / (1 + a * b))))
-    return Tuning(pts)
+def corner_tuning(corner, temp=None):
+    """The measured Tuning of 'typical', 'slow' or 'fast' at temp (C; default TABLE_TEMP[corner]) from
+    tests/cases/tuning_<corner>_<temp>c.csv (see the module's docstring); raises when it is missing."""
+    if corner not in TABLE_TEMP:
+        raise ValueError(f"no tuning table for corner {corner!r} (have {', '.join(TABLE_TEMP)})")
+    t = TABLE_TEMP[corner] if temp is None else temp
+    path = TABLE_DIR / f"tuning_{corner}_{t}c.csv"
+    if not path.is_file():
+        raise ValueError(f"no tuning table {path}")
+    return Tuning.from_csv(path)
 
 
 def exact_code(tuning, band, f_hz=design.F_TARGET):
@@ -363,7 +355,7 @@ def settle_cycles(err, start, step_s, frac=0.2, tail=64):
 
 # ----------------------------------------------------------------------------------------------- sweep
 def sweep(plant, *, steps_s=(20e-12, 50e-12, 100e-12, 150e-12, 200e-12, 400e-12, 800e-12, 1.59e-9),
-          code_offsets=tuple(range(-10, 11, 2)), fractions=(0.0, 0.25, 0.5, 0.75), n_cycles=200, seed=1,
+          code_offsets=tuple(range(-80, 81, 16)), fractions=(0.0, 0.25, 0.5, 0.75), n_cycles=200, seed=1,
           hold=64, pp_max_s=20e-12, regs=None, settles=None):
     """The handover sweep: preset mode from the band nearest 5 GHz, codes offset from the 5 GHz code by
     code_offsets, the 5 GHz code's fraction set to each of fractions (by a small freq_scale), and phase steps of
@@ -431,15 +423,16 @@ def jitter_transfer(plant, freqs_hz, *, amp_s=1e-12, n_cycles=12000, seed=1, reg
 # ----------------------------------------------------------------------------------------------- command line
 def _main(argv=None):
     """python3 -m egal.cycle sweep|transfer CORNER [OSC_JITTER_PS]: the handover sweep or the tracking gear's
-    jitter transfer at a corner's review tuning, with seeded noise (the figures of docs/notes/logic-gains.md)."""
+    jitter transfer at a corner's measured tuning table, with seeded noise (the figures of docs/notes/logic-gains.md)."""
     import argparse
     ap = argparse.ArgumentParser(prog="python3 -m egal.cycle", description=_main.__doc__)
     ap.add_argument("what", choices=("sweep", "transfer"))
-    ap.add_argument("corner", choices=tuple(_REVIEW))
+    ap.add_argument("corner", choices=tuple(TABLE_TEMP))
     ap.add_argument("osc_ps", nargs="?", type=float, default=1.0)
     ap.add_argument("--cycles", type=int, default=250)
+    ap.add_argument("--temp", type=int, default=None, help="the table's temperature (C)")
     a = ap.parse_args(argv)
-    p = Plant(review_tuning(a.corner), osc_jitter_s=a.osc_ps * 1e-12, ref_jitter_s=0.285e-12)
+    p = Plant(corner_tuning(a.corner, a.temp), osc_jitter_s=a.osc_ps * 1e-12, ref_jitter_s=0.285e-12)
     if a.what == "sweep":
         settles = []
         locked, ran, misses = sweep(p, n_cycles=a.cycles, settles=settles)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from egal import blocks
+from egal import blocks, design
 
 ROOT = Path(__file__).resolve().parents[1]
 T = 200e-12
@@ -151,21 +151,22 @@ PDK = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "asap7" / "models"
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_dac_noise_real_run(tmp_path):
-    """One short real run (about 0.5 CPU-s): the idac at typical into 0.39 V. The base leg is 305 units
-    and each code step one unit, so I(0) / I(128) = 305 / 433 and I(160) - I(128) = I(128) - I(96);
-    its noise lies between shot noise of the output and a hundred times it."""
+    """One short real run (about 0.5 CPU-s): the idac at typical into 0.39 V. blocks/idac.sp: the base leg
+    is 3000 units and each code step one unit (about 0.2 uA; 597 uA at code 0 and 801 uA at code 1023 into
+    0.40 V), so I(0) / I(512) = 3000 / 3512 and I(640) - I(512) = I(512) - I(384); its noise lies between
+    shot noise of the output and a hundred times it."""
     if not (PDK / "ngspice" / "7nm_TT.pm").is_file():
         pytest.fail(f"the kit's models are missing under {PDK}")
     header = tmp_path / "header.spice"
     header.write_text(f".include {PDK / 'ngspice' / '7nm_TT.pm'}\n.temp 25\n.param vdd=0.7\n"
                       ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n.param avt_mv_um=1.2\n")
     c = blocks.Corner(tmp_path, header, ROOT / "blocks" / "idac.sp", 0.7)
-    dn = blocks.dac_noise(c, 128, 0.39, codes=(0, 96, 160))
+    dn = blocks.dac_noise(c, 512, 0.39, codes=(0, 384, 640))
     i = dn.current_a
-    assert i[0] / i[128] == pytest.approx(305 / 433, rel=0.03)
-    assert (i[160] - i[128]) == pytest.approx(i[128] - i[96], rel=0.03)
-    assert 100e-6 < i[128] < 300e-6
-    shot = 2 * 1.602e-19 * i[128]
+    assert i[0] / i[512] == pytest.approx(3000 / 3512, rel=0.03)
+    assert (i[640] - i[512]) == pytest.approx(i[512] - i[384], rel=0.03)
+    assert 500e-6 < i[512] < 900e-6
+    shot = 2 * 1.602e-19 * i[512]
     k = int(np.argmin(abs(dn.f - 1e7)))
     assert shot < dn.s_i[k] < 100 * shot
 
@@ -197,7 +198,7 @@ def test_bench_needs_the_tuning_sweep_and_the_cycle_model(monkeypatch):
 
 
 def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
-    """bench model's model part on made-up block results (no ngspice): the review tuning of the cycle
+    """bench model's model part on made-up block results (no ngspice): the measured typical tuning of the cycle
     model, a cosine ISF, flat noise currents and a flat idac noise. Checks that every row's figure comes
     out, that the budget adds up in power, and that the phase-noise table is written."""
     sys.path.insert(0, str(ROOT / "benches"))
@@ -210,7 +211,7 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "1.0")
     # the handover sweep is the cycle model's own (tested there); a fixed answer keeps this test short
     monkeypatch.setattr(cycle, "sweep", lambda plant, **kw: (3, 4, [(20e-12, 0, 0.0, "made up")], [10, 11, 12]))
-    tu = cycle.review_tuning("typical")
+    tu = cycle.corner_tuning("typical")
     band, code5 = cycle.preset_for(tu)
     m = 12
     x = np.arange(m) / m
@@ -266,21 +267,24 @@ def _corner(tmp_path):
 def test_bench_tuning_picks_the_band_nearest_5ghz_either_order(tmp_path, near):
     sys.path.insert(0, str(ROOT / "benches"))
     import egal_bench
-    # band `near` runs 4.99 GHz at code 128, its neighbour (the other of 3 and 4) 5.02 GHz; both near
+    # band `near` runs 4.99 GHz at the mid code (512 at 10 bits), its neighbour (the other of 3 and 4)
+    # 5.02 GHz; both near. The 0.15 % a code is made up (round numbers), not the ring's step.
     other = 7 - near
+    mid = 1 << (design.DAC_BITS - 1)
 
     def f_of(b, c):
         base = {near: 4.99e9, other: 5.02e9}.get(b, 5.0e9 * (1.2 if b < 3 else 0.8) ** abs(b - 3.5))
-        return base * (1 + 0.0015 * (c - 128))
+        return base * (1 + 0.0015 * (c - mid))
     fake = _FakeTuningModule(f_of)
     tu, band, code5, kdac, fc = egal_bench.measure_tuning(_corner(tmp_path), fake)
     assert band == near
-    # 5.0 GHz lies 2.004 codes above 128 in band `near` (0.15 % of 4.99 GHz a code: 7.485 MHz)
-    assert code5 == pytest.approx(128 + 0.01e9 / (4.99e9 * 0.0015), rel=1e-6)
+    # 5.0 GHz lies 2.004 codes above the mid code in band `near` (0.15 % of 4.99 GHz a code: 7.485 MHz)
+    assert code5 == pytest.approx(mid + 0.01e9 / (4.99e9 * 0.0015), rel=1e-6)
     assert kdac == pytest.approx(4.99e9 * 0.0015, rel=1e-9)
-    assert [c for c, _ in fc] == [80, 104, 128, 152, 176]
+    assert [c for c, _ in fc] == [mid - 48, mid - 24, mid, mid + 24, mid + 48]
     # the other bands take the measured band's relative tuning
-    assert tu.freq(other, 152) == pytest.approx(f_of(other, 128) * f_of(near, 152) / f_of(near, 128), rel=1e-9)
+    assert tu.freq(other, mid + 24) == pytest.approx(f_of(other, mid) * f_of(near, mid + 24) / f_of(near, mid),
+                                                     rel=1e-9)
 
 
 def test_bench_tuning_refuses_a_stalled_or_unreachable_band(tmp_path):
@@ -289,6 +293,6 @@ def test_bench_tuning_refuses_a_stalled_or_unreachable_band(tmp_path):
     with pytest.raises(RuntimeError):
         egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 0.0 if b == 7 else 4e9 + b * 1e8))
     with pytest.raises(RuntimeError):        # every band far below 5 GHz: 5 GHz outside the measured codes
-        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 3e9 * (1 + 0.0015 * (c - 128))))
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 3e9 * (1 + 0.0015 * (c - 512))))
     with pytest.raises(RuntimeError):        # frequency falling with the code
-        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 5e9 * (1 - 0.0015 * (c - 128))))
+        egal_bench.measure_tuning(_corner(tmp_path), _FakeTuningModule(lambda b, c: 5e9 * (1 - 0.0015 * (c - 512))))

@@ -84,7 +84,7 @@ def test_gain_step_and_fields():
     assert ctrl.gain_step(ctrl.gain_field(17, 2)) == 3 << 15       # 1.5 codes
     assert ctrl.gain_step(ctrl.gain_field(1, 1)) == 1              # (5 << 0) >> 2
     assert ctrl.gain_step(0) == 0 and ctrl.gain_step(ctrl.gain_field(0, 3)) == 0
-    assert ctrl.gain_step(ctrl.gain_field(31)) == ctrl.gain_step(ctrl.gain_field(24))   # clamped
+    assert ctrl.gain_step(ctrl.gain_field(31)) == ctrl.gain_step(ctrl.gain_field(design.DAC_BITS + 16))   # clamped
     for bad in (-1, 128, 1.5, True, None):
         with pytest.raises(ValueError):
             ctrl.gain_step(bad)
@@ -108,9 +108,9 @@ def test_tracking_gains_follow_the_registers():
 
 
 def test_first_decisions_by_hand():
-    """Preset 100, early = 1 with the gear 0 defaults (kp 7/2, ki 3/16): y = 103.6875, 103.875, 104.0625 with
-    the dither's carry 0, 0.6875, 0.5625 gives v = 103.6875, 104.5625, 104.625: codes 103, 104, 104; then one
-    late decision: integ 100.375, y 96.875, v 97.5: code 97."""
+    """Preset 100, early = 1 with the gear 0 defaults (kp 28, ki 3/2): integ 101.5, 103, 104.5; y = 129.5,
+    131, 132.5 with the dither's carry 0, 0.5, 0.5 gives v = 129.5, 131.5, 133.0: codes 129, 131, 133; then one
+    late decision: integ 103, y 75, v 75: code 75."""
     c = ctrl.Ctrl()
     c.edge(rst_n=0)
     c.edge()                                    # R1
@@ -123,9 +123,9 @@ def test_first_decisions_by_hand():
         c.edge()
     assert (c.state, c.dac) == (ctrl.S_ACQ, 100)
     codes = [c.edge(early=1)[-1] for _ in range(3)]
-    assert codes == [103, 104, 104]
-    assert c.edge(early=0)[-1] == 97
-    assert c.read(0x11) == 97 and c.read(0x02) == 100 and (c.read(0x10) >> 10) & 7 == ctrl.S_ACQ
+    assert codes == [129, 131, 133]
+    assert c.edge(early=0)[-1] == 75
+    assert c.read(0x11) == 75 and c.read(0x02) == 100 and (c.read(0x10) >> 10) & 7 == ctrl.S_ACQ
 
 
 def test_model_rejects_a_wrong_width():
@@ -172,7 +172,7 @@ def compare(tr, rows):
     return None
 
 
-TYP = cycle.review_tuning("typical")
+TYP = cycle.corner_tuning("typical")
 
 
 def test_replay_cold_start(tmp_path):

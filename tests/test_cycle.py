@@ -1,9 +1,8 @@
 """Tests of egal/cycle.py, the phase-domain cycle model, against closed forms.
 
-The tunings here are written out: a linear stand-in (f = (8 GHz + 8 MHz * code) / (1 + 0.1 * band)) whose numbers
-give the closed forms, and egal.cycle.review_tuning, which is built from the figures of the project's dco bench
-table in the README and the comment of blocks/dco.sp until the measured tables of each corner
-(tests/cases/tuning_<corner>_<temp>c.csv) exist.
+The tunings here are a linear stand-in written out (f = (8 GHz + 2 MHz * code) / (1 + 0.1 * band) over the
+10-bit codes 0..1023) whose numbers give the closed forms, and egal.cycle.corner_tuning, the measured tables of
+bench dco (tests/cases/tuning_<corner>_<temp>c.csv).
 """
 import numpy as np
 import pytest
@@ -14,8 +13,11 @@ from egal.tuning import Tuning
 T, N = design.T_REF, design.N_DIV
 
 
-def linear_tuning(f0=8e9, df=8e6, a=0.1):
-    pts = [(b, c, (f0 + df * c) / (1 + a * b)) for b in range(16) for c in (0, 255)]
+TOP = (1 << design.DAC_BITS) - 1
+
+
+def linear_tuning(f0=8e9, df=2e6, a=0.1):
+    pts = [(b, c, (f0 + df * c) / (1 + a * b)) for b in range(16) for c in (0, TOP)]
     return Tuning(pts)
 
 
@@ -26,7 +28,7 @@ OPEN = {"CTRL": 0b11110, "GAIN0": 0, "GAIN1": 0, "GAIN2": 0, "GAIN3": 0}   # gea
 def test_frequency_offset_is_a_phase_ramp():
     """Loop open (no gains): at a constant code the error grows by N/f - T a cycle, exactly."""
     p = cycle.Plant(LIN)
-    band, code = 8, 122
+    band, code = 8, 488
     tr = cycle.run(p, n_cycles=60, seed=1, mode="preset", preset_band=band, preset_code=code, step_s=-200e-12,
                    regs=OPEN)
     s = tr.start_index
@@ -36,9 +38,9 @@ def test_frequency_offset_is_a_phase_ramp():
     # the sign: a slow oscillator (f below 5 GHz) makes the feedback lag more and more
     assert f < design.F_TARGET and slope.mean() > 0
     # the other side
-    tr2 = cycle.run(p, n_cycles=60, seed=1, mode="preset", preset_band=band, preset_code=128, step_s=200e-12,
+    tr2 = cycle.run(p, n_cycles=60, seed=1, mode="preset", preset_band=band, preset_code=512, step_s=200e-12,
                     regs=OPEN)
-    assert np.allclose(np.diff(tr2.err_s[tr2.start_index + 2:tr2.start_index + 40]), N / LIN.freq(band, 128) - T,
+    assert np.allclose(np.diff(tr2.err_s[tr2.start_index + 2:tr2.start_index + 40]), N / LIN.freq(band, 512) - T,
                        rtol=1e-6, atol=1e-16)
 
 
@@ -49,21 +51,21 @@ def test_fb_count_against_a_known_frequency():
     tr = cycle.run(p, n_cycles=3400, seed=1, mode="cold")
     assert tr.cal_fail[-1] == 1 and tr.state[-1] == ctrl.S_FAIL
     b, c = int(tr.band[-1]), int(tr.code[-1])
-    assert (b, c) == (0, 255)
+    assert (b, c) == (0, TOP)
     got = tr.n_fb[-1] - tr.n_fb[-1001]
     want = 0.45 * LIN.freq(b, c) / N * 1000 * T
     assert abs(got - want) <= 1.0
 
 
 def test_band_search_finds_band_and_code():
-    """f = (8 GHz + 8 MHz c) / (1 + 0.1 b): at the mid code 128 the slowest band fast enough for 5 GHz is band 8
-    (9.024 / 1.8 = 5.013 GHz; band 9 gives 4.75); in band 8, 5 GHz is code 125.0, resolved by the 256-cycle count
-    to 1/256 (4.4 codes of 4.44 MHz)."""
+    """f = (8 GHz + 2 MHz c) / (1 + 0.1 b): at the mid code 512 the slowest band fast enough for 5 GHz is band 8
+    (9.024 / 1.8 = 5.013 GHz; band 9 gives 4.75); in band 8, 5 GHz is code 500.0, resolved by the 256-cycle count
+    to 1/256 (19.5 MHz: 17.6 codes of 1.11 MHz)."""
     p = cycle.Plant(LIN)
-    tr = cycle.run(p, n_cycles=2500, seed=1, mode="cold")
+    tr = cycle.run(p, n_cycles=3400, seed=1, mode="cold")
     k = np.nonzero(tr.state == ctrl.S_ACQ)[0][0]
     assert tr.band[k] == 8
-    assert abs(tr.code[k] - 125.0) <= 5
+    assert abs(tr.code[k] - 500.0) <= 18
 
 
 def test_open_loop_dither_mean_equals_the_integrator():
@@ -92,14 +94,14 @@ def test_limit_cycle_period_and_amplitude():
     """Noiseless, the code exactly at 5 GHz, proportional only (kp = 2 codes in a forced gear), one cycle of
     detector latency, the DAC taking effect at the edge: e[k+1] = e[k] - x s[k-1] with x the phase a cycle of
     kp codes. The limit cycle has period 2 (2 L + 1) = 6 and peak-to-peak (2 L + 1) x = 3 x."""
-    c0 = 125                                         # band 8: f(125) = 9.0 / 1.8 GHz = 5 GHz exactly
+    c0 = 500                                         # band 8: f(500) = 9.0 / 1.8 GHz = 5 GHz exactly
     assert LIN.freq(8, c0) == pytest.approx(design.F_TARGET, rel=1e-12)
     p = cycle.Plant(LIN, dac_settle=0.0)
-    regs = {"CTRL": 0b00110, "GAIN0": ctrl.gain_field(18)}      # gear 0 forced: kp 2 codes, ki 0
+    regs = {"CTRL": 0b00110, "GAIN0": ctrl.gain_field(20)}      # gear 0 forced: kp 8 codes, ki 0
     tr = cycle.run(p, n_cycles=300, seed=1, mode="preset", preset_band=8, preset_code=c0, step_s=30e-12, regs=regs)
     e = tr.err_s[-120:]
-    x = N / LIN.freq(8, c0 - 2) - T                  # phase a cycle with the code 2 below (the larger side)
-    x2 = T - N / LIN.freq(8, c0 + 2)
+    x = N / LIN.freq(8, c0 - 8) - T                  # phase a cycle with the code 8 below (the larger side)
+    x2 = T - N / LIN.freq(8, c0 + 8)
     assert np.ptp(e) == pytest.approx(1.5 * (x + x2), rel=0.02)
     s = np.sign(e)
     changes = np.nonzero(np.diff(s) != 0)[0]
@@ -107,17 +109,22 @@ def test_limit_cycle_period_and_amplitude():
     assert period == pytest.approx(6.0, abs=0.05)
 
 
-def test_review_tuning_figures():
-    """The stand-in passes through the README's corner figures and puts 5 GHz near the review's codes."""
-    for corner, (hi, lo) in {"typical": (9.209e9, 2.262e9), "slow": (7.345e9, 1.587e9),
-                             "fast": (11.474e9, 3.258e9)}.items():
-        tu = cycle.review_tuning(corner)
-        assert tu.freq(0, 255) == pytest.approx(hi, rel=1e-9)
-        assert tu.freq(15, 0) == pytest.approx(lo, rel=1e-9)
+def test_corner_tuning_figures():
+    """The measured tables: every band at codes 0, 512 and 1023; at 5 GHz in the band preset_for picks, the step
+    a code (the chord between the measured codes around it) is 0.68 MHz (slow, 105 C, code 808) to 0.93 MHz
+    (fast, 0 C, code 510) in these tables, so within 0.6 .. 1.1 MHz (the 8-bit DAC's 6.8 .. 7.5 MHz fails);
+    the table's points come back exactly (typical, 0 C: band 0 at code 1023 ran 8.202154 GHz)."""
+    for corner in ("typical", "slow", "fast"):
+        tu = cycle.corner_tuning(corner)
+        assert all(tu.codes(b) == [0, 512, TOP] for b in tu.bands())
         b, c5 = cycle.preset_for(tu)
-        assert 6.3e6 < tu.gain(b, c5) < 8.0e6                   # the review's 6.8 .. 7.5 MHz a code
+        assert 0.6e6 < tu.gain(b, c5) < 1.1e6
+    assert cycle.corner_tuning("typical", 0).freq(0, TOP) == pytest.approx(8.202154e9, rel=1e-9)
+    assert cycle.corner_tuning("slow").freq(0, 0) == cycle.corner_tuning("slow", 105).freq(0, 0)
     with pytest.raises(ValueError):
-        cycle.review_tuning("nokit")
+        cycle.corner_tuning("nokit")
+    with pytest.raises(ValueError):
+        cycle.corner_tuning("typical", 25)          # no table at 25 C
 
 
 def test_bad_inputs_raise():
@@ -149,7 +156,7 @@ def test_settle_cycles_closed_form():
 
 def test_sweep_counts_and_lists():
     """Two noiseless cases at the 5 GHz code lock; a hold limit of 0 ps turns both into listed misses."""
-    p = cycle.Plant(cycle.review_tuning("typical"))
+    p = cycle.Plant(cycle.corner_tuning("typical"))
     settles = []
     locked, ran, misses = cycle.sweep(p, steps_s=(100e-12,), code_offsets=(0,), fractions=(0.0,), n_cycles=200,
                                       settles=settles)

@@ -10,18 +10,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import dco_post  # noqa: E402
+from egal import design  # noqa: E402
 from egal.tuning import Point  # noqa: E402
+
+TOP = (1 << design.DAC_BITS) - 1          # the top code (1023)
+MID = 1 << (design.DAC_BITS - 1)          # the MSB alone (512)
 
 
 def plan(step=0.25e9, span=0.5e9, base=3.0e9, pair_steps=None):
-    """{(band, code): Hz}: band b runs from base + b*step up by span over the codes 0..255."""
+    """{(band, code): Hz}: band b runs from base + b*step up by span over the codes 0..TOP."""
     pair_steps = pair_steps or {}
     points, bottom = {}, base
     for b in dco_post.BANDS:
         if b:
             bottom += pair_steps.get(b, step)
         for c in dco_post.CODES:
-            points[(b, c)] = bottom + span * c / 255
+            points[(b, c)] = bottom + span * c / TOP
     return points
 
 
@@ -52,20 +56,20 @@ def test_gap_gives_negative_overlap():
 
 
 def test_stall_is_counted_and_left_out_of_the_range():
-    points = plan(step=0.3e9)                  # band 1 starts above band 0's code 128
+    points = plan(step=0.3e9)                  # band 1 starts above band 0's mid code
     points[(0, 0)] = 0.0                       # the slowest point does not oscillate
-    points[(9, 255)] = 0.0
+    points[(9, TOP)] = 0.0
     f_low, _, _, stalls = dco_post.figures(points)
     assert stalls == 2
-    assert f_low == pytest.approx(3.0 + 0.5 * 128 / 255)
+    assert f_low == pytest.approx(3.0 + 0.5 * MID / TOP)
 
 
 def test_points_from_sweep_reads_every_point():
     points = plan()
     read = dco_post.points_from_sweep(sweep(points))
     assert read.keys() == points.keys()
-    assert read[(5, 128)] == pytest.approx(points[(5, 128)], rel=1e-12)
-    assert dco_post.sweep_points()[:4] == [(0, 0), (0, 128), (0, 255), (1, 0)]
+    assert read[(5, MID)] == pytest.approx(points[(5, MID)], rel=1e-12)
+    assert dco_post.sweep_points()[:4] == [(0, 0), (0, MID), (0, TOP), (1, 0)]
     assert len(dco_post.sweep_points()) == 48
 
 
@@ -96,15 +100,15 @@ def test_points_from_sweep_fails_on_a_bad_sweep(change):
 def test_csv_is_the_tuning_form(tmp_path):
     from egal.tuning import Tuning
     points = plan()
-    points[(9, 255)] = 0.0
+    points[(9, TOP)] = 0.0
     path = tmp_path / "dco_tuning.csv"
     dco_post.write_csv(path, points, comment="made by a test\nsecond line")
     rows = path.read_text().splitlines()
     assert rows[:3] == ["# made by a test", "# second line", "band,code,freq_ghz,stalled"]
     assert len(rows) == 3 + 48
     t = Tuning.from_csv(path)
-    assert t.stalled == [(9, 255)]
-    assert t.freq(5, 128) == pytest.approx(points[(5, 128)], rel=1e-6)
+    assert t.stalled == [(9, TOP)]
+    assert t.freq(5, MID) == pytest.approx(points[(5, MID)], rel=1e-6)
 
 
 def test_bench_fails_outside_the_sign_off_command(tmp_path):

@@ -50,8 +50,10 @@ def test_ends_locked_and_tracking():
 
 
 def test_expected_band_on_a_linear_tuning():
-    """f = (8 GHz + 8 MHz c) / (1 + 0.1 b): at the mid code band 8 gives 5.013 GHz, band 9 4.749 GHz."""
-    tu = Tuning([(b, c, (8e9 + 8e6 * c) / (1 + 0.1 * b)) for b in range(16) for c in (0, 255)])
+    """f = (8 GHz + 2 MHz c) / (1 + 0.1 b) over the codes 0..1023: at the mid code 512 band 8 gives 5.013 GHz,
+    band 9 4.749 GHz."""
+    top = (1 << design.DAC_BITS) - 1
+    tu = Tuning([(b, c, (8e9 + 2e6 * c) / (1 + 0.1 * b)) for b in range(16) for c in (0, top)])
     assert lc.expected_band(tu) == 8
     assert lc.expected_band(tu, scale=0.45) == 0          # none fast enough: the search ends at band 0
     assert lc.expected_band(tu, scale=3.0) == 15
@@ -59,11 +61,11 @@ def test_expected_band_on_a_linear_tuning():
 
 def test_duty_trim_answer_both_signs():
     """duty = d0 - 1.5% * (trim - 16); the answer is the largest trim still above 50% + offset."""
-    p = cycle.Plant(cycle.review_tuning("typical"), duty0=0.44, duty_offset=0.003)
+    p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.44, duty_offset=0.003)
     assert lc.duty_trim_answer(p) == 11                   # 44 + 7.5 = 51.5% > 50.3; trim 12 gives 50.0
-    p = cycle.Plant(cycle.review_tuning("typical"), duty0=0.56, duty_offset=0.003)
+    p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.56, duty_offset=0.003)
     assert lc.duty_trim_answer(p) == 19                   # 56 - 4.5 = 51.5%; trim 20 gives 50.0
-    p = cycle.Plant(cycle.review_tuning("typical"), duty0=0.10)
+    p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.10)
     assert lc.duty_trim_answer(p) == 0
 
 

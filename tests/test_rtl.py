@@ -125,7 +125,7 @@ def test_wrapper_reads_plusargs(tmp_path):
             in r.stdout), r.stdout
     assert "ERROR" not in r.stdout
     d = subprocess.run([vvp, "-n", str(vvpfile)], capture_output=True, text=True, timeout=60)
-    assert ("egal_cosim: mode=cold preset_band=8 preset_dac=128 skip_trim=0 rst_edges=4"
+    assert ("egal_cosim: mode=cold preset_band=8 preset_dac=512 skip_trim=0 rst_edges=4"
             in d.stdout), d.stdout
     bad = subprocess.run([vvp, "-n", str(vvpfile), "+mode=warm"], capture_output=True,
                          text=True, timeout=60)
@@ -142,7 +142,7 @@ PLUSARGS = ["+mode_preset", "+preset_band=5", "+preset_dac=100", "+skip_trim=1",
 # the output vector, most significant bit first (the A-device's order)
 OUTS = (["gear1", "gear0", "dcc_done", "cal_fail", "lol", "lock"]
         + [f"trim{i}" for i in range(4, -1, -1)] + [f"b{i}" for i in range(3, -1, -1)]
-        + [f"d{i}" for i in range(7, -1, -1)])
+        + [f"d{i}" for i in range(9, -1, -1)])
 
 
 def early_sequence(n):
@@ -153,7 +153,7 @@ def early_sequence(n):
 REF_TB = r"""`timescale 1ps/1ps
 module ref_tb;
     reg [3:0] din = 4'b0000;
-    wire [22:0] dout;
+    wire [24:0] dout;
     egal_cosim dut(.din(din), .dout(dout));
     integer fd, k, n, v, r;
     integer seq [0:4095];
@@ -221,9 +221,9 @@ wrdata cosim_out.txt {' '.join('v(' + o + ')' for o in OUTS)}
 
 
 def fields(word):
-    """(gear, dcc_done, cal_fail, lol, lock, trim, band, dac) of a 23-bit output word."""
-    return ((word >> 21) & 3, (word >> 20) & 1, (word >> 19) & 1, (word >> 18) & 1,
-            (word >> 17) & 1, (word >> 12) & 31, (word >> 8) & 15, word & 255)
+    """(gear, dcc_done, cal_fail, lol, lock, trim, band, dac) of a 25-bit output word (DAC_BITS = 10)."""
+    return ((word >> 23) & 3, (word >> 22) & 1, (word >> 21) & 1, (word >> 20) & 1,
+            (word >> 19) & 1, (word >> 14) & 31, (word >> 10) & 15, word & 1023)
 
 
 def test_wrapper_in_ngspice_d_cosim(tmp_path):
@@ -274,6 +274,6 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     # the run must exercise the outputs: the default presets in reset, the written presets,
     # a ramp, a gear shift, the trim at its mid code
     bands_codes = {(f[6], f[7]) for f in seen}
-    assert (8, 128) in bands_codes and (5, 100) in bands_codes
+    assert (8, 512) in bands_codes and (5, 100) in bands_codes
     assert len({f[7] for f in seen}) > 10
     assert any(f[0] >= 1 for f in seen) and all(f[5] == 16 for f in seen)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from egal import design  # noqa: E402
 from egal.tuning import Tuning  # noqa: E402
 
 # band 5: 4.0 GHz at code 0, 5.0 at 128, 5.9 at 255 (two slopes); band 6 slower
@@ -51,7 +52,7 @@ def test_csv_round_trip(tmp_path):
 @pytest.mark.parametrize("points", [
     None, [], [(5, 0, 4e9)], [(5, 0, 4e9), (5, 0, 4.1e9)], [(16, 0, 4e9), (16, 1, 5e9)],
     [(5, 0, -1.0), (5, 1, 4e9)], [(5, 0.5, 4e9), (5, 1, 4e9)], [(5, 0, float("nan")), (5, 1, 4e9)],
-    [(5, 0)], [(5, 300, 4e9), (5, 1, 4e9)],
+    [(5, 0)], [(5, 1 << design.DAC_BITS, 4e9), (5, 1, 4e9)],
 ])
 def test_bad_points_raise(points):
     with pytest.raises(ValueError):
@@ -93,7 +94,7 @@ def test_deck_holds_the_fixture_in_order():
     text = deck()
     inc = [ln.split(None, 1)[1] for ln in text.splitlines() if ln.startswith(".include")]
     assert inc == ["/h/header.spice", "/h/cells.spice", str(ROOT / "blocks/dco.sp")]
-    for line in ["xidac c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac", "xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco",
+    for line in ["xidac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac", "xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco",
                  "xd2s osc_p osc_n clk vdd 0 d2s", "Cw_clk clk 0 {1.0f*wire_scale*cap_scale}",
                  "Cl_link clk 0 {5f*wire_scale*cap_scale}", "xl 0 vdd clk clk_b INVx4_ASAP7_75t_R",
                  "Cw_c0 c0 0 {2.0f*wire_scale*cap_scale}", "vdd vdd 0 {vdd}",
@@ -105,11 +106,11 @@ def test_deck_holds_the_fixture_in_order():
 
 
 def test_deck_sets_band_and_code_bits_msb_first():
-    text = deck([(5, 129)])
+    text = deck([(5, 513)])                   # 10 bits: code9 and code0
     alters = re.findall(r"alter (v[bc]\d) dc=(\S+)", text)
     got = {name: float(v) for name, v in alters}
     assert {k: got[k] for k in ("vb3", "vb2", "vb1", "vb0")} == {"vb3": 0, "vb2": 0.7, "vb1": 0, "vb0": 0.7}
-    assert got["vc7"] == 0.7 and got["vc0"] == 0.7 and all(got[f"vc{k}"] == 0 for k in range(1, 7))
+    assert got["vc9"] == 0.7 and got["vc0"] == 0.7 and all(got[f"vc{k}"] == 0 for k in range(1, 9))
     # a swapped band (10 = 1010) differs
     other = dict(re.findall(r"alter (vb\d) dc=(\S+)", deck([(10, 0)])))
     assert float(other["vb3"]) == 0.7 and float(other["vb0"]) == 0
@@ -151,7 +152,7 @@ def test_guess_chain_uses_the_same_code_of_an_earlier_band():
 
 @pytest.mark.parametrize("kw", [
     dict(points=None), dict(points=[]), dict(points=[(5,)]), dict(points=[(16, 0)]), dict(points=[(-1, 0)]),
-    dict(points=[(5, 256)]), dict(points=[(5, 1.5)]), dict(points=[(True, 0)]), dict(points="5,128"),
+    dict(points=[(5, 1 << design.DAC_BITS)]), dict(points=[(5, 1.5)]), dict(points=[(True, 0)]), dict(points="5,128"),
     dict(vdd="x"), dict(vdd=7.0), dict(vdd=float("nan")), dict(name="bad name"), dict(name=""),
     dict(n_periods=0), dict(n_periods=2.0), dict(header=""), dict(netlist=None),
 ])
@@ -254,8 +255,10 @@ def kit_cell(name):
 
 
 def test_one_real_point(tmp_path):
-    """One point run in ngspice (about 2 CPU-s): band 0101, code 128 at typical, 25 C ran 5.07 GHz in
-    bench dco. (The same point with the divider took 26 CPU-s in scratch, too long for make test; its
+    """One point run in ngspice (a few CPU-s): band 0100, code 280 at typical, 25 C. Bench dco's tables
+    (tests/cases/tuning_typical_0c.csv and _105c.csv, commit f451da0 of the bench's sources) give 5.0621 GHz
+    at 0 C and 5.1205 GHz at 105 C at that code (linear between codes 0 and 512); 5.0760 GHz at 25 C
+    by a linear interpolation in temperature. (The same point with the divider took 26 CPU-s in scratch, too long for make test; its
     deck is checked in test_deck_with_divider.)"""
     pdk = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
     header = tmp_path / "header.spice"
@@ -265,10 +268,10 @@ def test_one_real_point(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells + kit_cell("INVx4_ASAP7_75t_R"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (p,) = sweep([(5, 128)], tmp_path, header, netlist, 0.7, name="one", n_periods=1)
+    (p,) = sweep([(4, 280)], tmp_path, header, netlist, 0.7, name="one", n_periods=1)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    assert (p.band, p.code, p.stalled, p.fb_edges_s) == (5, 128, False, ())
-    assert p.freq_hz == pytest.approx(5.07e9, rel=0.02)
+    assert (p.band, p.code, p.stalled, p.fb_edges_s) == (4, 280, False, ())
+    assert p.freq_hz == pytest.approx(5.0760e9, rel=0.005)
     assert 0.3 < p.swing_v < 0.6
     assert (tmp_path / "one.log").is_file() and (tmp_path / ".spiceinit").is_file()
     assert after.ru_utime - before.ru_utime < 20
@@ -278,15 +281,17 @@ def test_one_real_point(tmp_path):
 @pytest.mark.parametrize("temp", [0, 105])
 def test_tuning_tables_of_the_cases(corner, temp):
     """tests/cases/tuning_<corner>_<temp>c.csv (written by benches/dco_tables.py) read as Tunings of all
-    16 bands at codes 0, 128, 255, say what made them, and reach 5.0 GHz in some band."""
+    16 bands at codes 0, 2^(DAC_BITS-1), 2^DAC_BITS - 1 (0, 512, 1023), say what made them, and reach 5.0 GHz
+    in some band."""
     path = ROOT / "tests" / "cases" / f"tuning_{corner}_{temp}c.csv"
     text = path.read_text()
     assert text.startswith(f"# generated by bench dco (egal/tuning.py), corner {corner}, {temp} C, wire_scale 1,")
     assert re.search(r"^# commit [0-9a-f]{7,40} of the bench's sources", text, re.MULTILINE)
     t = Tuning.from_csv(path)
     assert t.bands() == list(range(16)) and t.stalled == []
-    assert all(t.codes(b) == [0, 128, 255] for b in t.bands())
+    mid, top = 1 << (design.DAC_BITS - 1), (1 << design.DAC_BITS) - 1
+    assert all(t.codes(b) == [0, mid, top] for b in t.bands())
     # band 0 is the fastest and every band rises with the code
     assert t.range(0)[1] == max(t.range(b)[1] for b in t.bands())
-    assert all(t.freq(b, 0) < t.freq(b, 128) < t.freq(b, 255) for b in t.bands())
+    assert all(t.freq(b, 0) < t.freq(b, mid) < t.freq(b, top) for b in t.bands())
     assert any(t.range(b)[0] <= design.F_TARGET <= t.range(b)[1] for b in t.bands())

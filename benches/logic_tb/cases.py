@@ -7,7 +7,7 @@ failed (empty: the case passed). rec holds the per-edge record of the run (numpy
 gear, lock, lol, cal_fail, dcc_done, state) and the plant. On top of its expectations every case is compared edge
 by edge with egal.ctrl (any difference fails it).
 
-The tunings: egal.cycle.review_tuning until measured tables of each corner exist (tests/cases/tuning_*.csv).
+The tunings: egal.cycle.corner_tuning, bench dco's measured tables of each corner (tests/cases/tuning_*.csv).
 Noise: a seeded random walk of 0.5 ps rms a reference cycle on the ring and 0.285 ps rms of white jitter on the
 reference (the specification's -150 dBc/Hz floor at 312.5 MHz over the Nyquist band), so the cases run with the
 kind of noise the loop will see.
@@ -21,7 +21,8 @@ from egal import ctrl, cycle, design
 
 T = design.T_REF
 OSC_J, REF_J = 0.5e-12, 0.285e-12
-TUNING = {c: cycle.review_tuning(c) for c in ("typical", "slow", "fast")}
+TUNING = {c: cycle.corner_tuning(c) for c in ("typical", "slow", "fast")}
+OFF_1P5 = 80      # codes: about 1.5 % in frequency at the 10-bit step (0.7 .. 0.93 MHz a code at 5 GHz)
 
 
 @dataclass
@@ -183,14 +184,15 @@ def reset_expect(k_rst, n_rst):
 def cases():
     out = []
     for corner in ("typical", "slow", "fast"):
-        out.append(Case(f"cold_{corner}", plant(corner), 4300, expect=cold_expect(corner), seed=11,
+        out.append(Case(f"cold_{corner}", plant(corner), 4900, expect=cold_expect(corner), seed=11,
                         about=f"cold start on the {corner} tuning: band and code search, gears, lock, trim"))
     b, c5 = cycle.preset_for(TUNING["typical"])
     c0 = int(round(c5))
     for sgn, nm in ((1, "plus"), (-1, "minus")):
         out.append(Case(f"freq_offset_{nm}", plant("typical"), 500, mode="preset", preset_band=b,
-                        preset_code=c0 + sgn * 10, step_s=0.0, expect=preset_expect, seed=12,
-                        about=f"preset {sgn * 10:+d} codes ({sgn * 1.5:+.1f}% in frequency) from the 5 GHz code"))
+                        preset_code=c0 + sgn * OFF_1P5, step_s=0.0, expect=preset_expect, seed=12,
+                        about=f"preset {sgn * OFF_1P5:+d} codes (about {sgn * 1.5:+.1f}% in frequency) from the "
+                              "5 GHz code"))
     for sgn, nm in ((1, "plus"), (-1, "minus")):
         out.append(Case(f"phase_step_{nm}", plant("typical"), 400, mode="preset", preset_band=b, preset_code=c0,
                         step_s=sgn * 800e-12, expect=preset_expect, seed=13,
@@ -200,12 +202,12 @@ def cases():
                     events=(("ref_stop", k_stop, 60),), expect=ref_stop_expect(k_stop), seed=14,
                     regs={"CTRL": 2},
                     about="the reference stops for 60 periods while locked and restarts: loss of lock, relock"))
-    out.append(Case("cal_fail_slow", plant("typical", freq_scale=0.45), 2700, expect=cal_fail_expect,
+    out.append(Case("cal_fail_slow", plant("typical", freq_scale=0.45), 3300, expect=cal_fail_expect,
                     expects_cal_fail=True, seed=15,
-                    about="every band too slow (frequencies x 0.45: the fastest band tops out at 4.1 GHz)"))
-    out.append(Case("cal_fail_fast", plant("typical", freq_scale=2.4), 2700, expect=cal_fail_expect,
+                    about="every band too slow (frequencies x 0.45: the fastest band tops out at 3.7 GHz)"))
+    out.append(Case("cal_fail_fast", plant("typical", freq_scale=2.4), 3300, expect=cal_fail_expect,
                     expects_cal_fail=True, seed=16,
-                    about="every band too fast (frequencies x 2.4: the slowest band starts at 5.4 GHz)"))
+                    about="every band too fast (frequencies x 2.4: the slowest band starts at 6.1 GHz)"))
     for d0, nm in ((0.44, "low"), (0.56, "high")):
         out.append(Case(f"duty_{nm}", plant("typical", duty0=d0, duty_offset=0.003), 1700, mode="preset",
                         preset_band=b, preset_code=c0, step_s=50e-12, expect=duty_expect, seed=17,

@@ -7,7 +7,7 @@
 // reg_rdata) is checked 1 ps after each assertion of reset and 1 ps after every edge of
 // clk_ref from the first assertion on; each unknown bit found is counted. The test
 //   1. asserts rst_n at time 0 with the inputs x: the outputs show the register defaults
-//      (band 8, dac 128, trim 16, gear 0, flags 0) at once and through six clock edges;
+//      (band 8, dac 512, trim 16, gear 0, flags 0) at once and through six clock edges;
 //   2. releases rst_n between edges with the inputs valid, writes CTRL (preset mode),
 //      PRESET_BAND = 3 and PRESET_CODE = 77 at the third to fifth edges after the release, and
 //      checks that the outputs show the written presets and that the filter starts from them;
@@ -24,12 +24,12 @@ module tb_egal_ctrl_reset;
     logic [15:0] reg_wdata;
     wire  [15:0] reg_rdata;
     wire  [3:0]  band;
-    wire  [7:0]  dac;
+    wire  [9:0]  dac;
     wire  [4:0]  trim;
     wire  [1:0]  gear;
     wire         lock, lol, cal_fail, dcc_done;
     // all output bits in one declared vector; unknown bits are counted one by one
-    wire [38:0] outs = {reg_rdata, band, dac, trim, gear, lock, lol, cal_fail, dcc_done};
+    wire [40:0] outs = {reg_rdata, band, dac, trim, gear, lock, lol, cal_fail, dcc_done};
 
     egal_ctrl dut (
         .clk_ref(clk), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
@@ -55,7 +55,7 @@ module tb_egal_ctrl_reset;
         integer i, n;
         checks = checks + 1;
         n = 0;
-        for (i = 0; i < 39; i = i + 1) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n = n + 1;
+        for (i = 0; i < 41; i = i + 1) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n = n + 1;
         if (n != 0) begin
             x_bits = x_bits + n;
             fail($sformatf("%0d unknown output bits %s", n, where));
@@ -64,7 +64,7 @@ module tb_egal_ctrl_reset;
 
     task automatic check_defaults(input string where);
         check_known(where);
-        if ({band, dac, trim, gear, lock, lol, cal_fail, dcc_done} !== {4'd8, 8'd128, 5'd16, 2'd0, 4'd0})
+        if ({band, dac, trim, gear, lock, lol, cal_fail, dcc_done} !== {4'd8, 10'd512, 5'd16, 2'd0, 4'd0})
             fail({"outputs are not the register defaults ", where});
     endtask
 
@@ -117,14 +117,14 @@ module tb_egal_ctrl_reset;
         @(negedge clk); reg_addr = 5'h02; reg_wdata = 16'd77;
         @(negedge clk); reg_we = 1'b0; reg_addr = 5'h10;
         #1;
-        if (band !== 4'd3 || dac !== 8'd77) fail("the written presets are not shown");
+        if (band !== 4'd3 || dac !== 10'd77) fail("the written presets are not shown");
         // the sequencer leaves its idle state 8 edges after the last write (R13); the filter
         // takes its first decision at R14
         repeat (8) @(posedge clk);   // R6 .. R13
         #1;
-        if (dac !== 8'd77 || gear !== 2'd0) fail("the filter did not start from the preset code");
-        @(posedge clk); #1;               // the first decision: early = 1, 77 + ki 3/16 + kp 7/2 = 80.69
-        if (dac !== 8'd80) fail($sformatf("dac %0d at the first decision, expected 80", dac));
+        if (dac !== 10'd77 || gear !== 2'd0) fail("the filter did not start from the preset code");
+        @(posedge clk); #1;               // the first decision: early = 1, 77 + ki 3/2 + kp 28 = 106.5
+        if (dac !== 10'd106) fail($sformatf("dac %0d at the first decision, expected 106", dac));
         // 3. running
         for (k = 0; k < 120; k = k + 1) begin
             @(negedge clk) early = k[1];

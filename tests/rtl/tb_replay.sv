@@ -16,7 +16,7 @@ module tb_replay;
     logic [15:0] wdata = 16'd0;
     wire  [15:0] rdata;
     wire  [3:0]  band;
-    wire  [7:0]  dac;
+    wire  [9:0]  dac;
     wire  [4:0]  trim;
     wire  [1:0]  gear;
     wire         lock, lol, cal_fail, dcc_done;
