@@ -29,7 +29,7 @@
 //                      gear 0: kp 28    (21.3), ki 3/2    (17.2)
 //                      gear 1: kp 8     (20.0), ki 1/4    (15.0)
 //                      gear 2: kp 2     (18.0), ki 1/32   (12.0)
-//                      gear 3: kp 5/8   (16.1), ki 3/1024 (8.2)
+//                      gear 3: kp 7/16  (15.3), ki 1/512  (8.0)
 //                    (the design and its checks: docs/notes/logic-gains.md)
 //   0x07 SHIFT       [2:0]  window of gear 0: W = 2^(1+field) decisions (2: 8), doubled for
 //                           each gear after it (16, 32), at most 256
@@ -39,7 +39,7 @@
 //   0x08 CAL         [2:0]  band-search window: 16 << field reference cycles (2: 64)
 //                    [6:4]  code-search window: 16 << field (4: 256)
 //                    [10:8] lock-detector window: 16 << field (4: 256)
-//   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (192)
+//   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (254; the count saturates at 255)
 //                    [11:8] lock_n: good windows in a row that assert lock (2)
 //                    [15:12] ferr_tol: the largest |fb count - window| of a good window (1)
 //   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (3: 32)
@@ -96,10 +96,10 @@ module regs #(
     localparam logic [13:0] D_GAIN0 = {5'd17, 2'd2, 5'd21, 2'd3};   // {ki e, ki m, kp e, kp m}
     localparam logic [13:0] D_GAIN1 = {5'd15, 2'd0, 5'd20, 2'd0};
     localparam logic [13:0] D_GAIN2 = {5'd12, 2'd0, 5'd18, 2'd0};
-    localparam logic [13:0] D_GAIN3 = {5'd8,  2'd2, 5'd16, 2'd1};
+    localparam logic [13:0] D_GAIN3 = {5'd8,  2'd0, 5'd15, 2'd3};
     localparam logic [11:0] D_SHIFT = {4'd2, 4'd2, 1'b0, 3'd2};
     localparam logic [10:0] D_CAL   = {3'd4, 1'b0, 3'd4, 1'b0, 3'd2};
-    localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd192};
+    localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd254};
     localparam logic [4:0]  D_DCC   = {1'b0, 1'b0, 3'd3};
 
     logic [4:0]          ctrl_q;     // {gear_force, gear_force_en, skip_trim, mode_preset}
