@@ -7,7 +7,7 @@ failed (empty: the case passed). rec holds the per-edge record of the run (numpy
 gear, lock, lol, cal_fail, dcc_done, state) and the plant. On top of its expectations every case is compared edge
 by edge with egal.ctrl (any difference fails it).
 
-The tunings: egal.cycle.review_tuning until measured tables of each corner exist (tests/cases/tuning_*.csv).
+The tunings: egal.cycle.corner_tuning, bench dco's measured tables of each corner (tests/cases/tuning_*.csv).
 Noise: a seeded random walk of 0.5 ps rms a reference cycle on the ring and 0.285 ps rms of white jitter on the
 reference (the specification's -150 dBc/Hz floor at 312.5 MHz over the Nyquist band), so the cases run with the
 kind of noise the loop will see.
@@ -21,7 +21,8 @@ from egal import ctrl, cycle, design
 
 T = design.T_REF
 OSC_J, REF_J = 0.5e-12, 0.285e-12
-TUNING = {c: cycle.review_tuning(c) for c in ("typical", "slow", "fast")}
+TUNING = {c: cycle.corner_tuning(c) for c in ("typical", "slow", "fast")}
+OFF_1P5 = 80      # codes: about 1.5 % in frequency at the 10-bit step (0.7 .. 0.93 MHz a code at 5 GHz)
 
 
 @dataclass
@@ -152,7 +153,7 @@ def gains_expect(k_write):
         pre = {n: rec[n][(idx < k_write) & (idx >= k_write - 200)] for n in ("err_s", "dac", "gear", "lock")}
         bad = held(pre, n=200) + in_tracking(pre, n=200)
         after = rec["dac"][-200:]
-        # the tracking proportional step went from 5/64 code to 2 codes: the code now swings by 2 kp = 4
+        # the tracking proportional step went from 7/16 code to 2 codes: the code now swings by 2 kp = 4
         if np.ptp(pre["dac"]) > 2:
             bad.append(f"the code swung by {np.ptp(pre['dac'])} before the write (expected at most 2)")
         if np.ptp(after) < 4:
@@ -183,14 +184,15 @@ def reset_expect(k_rst, n_rst):
 def cases():
     out = []
     for corner in ("typical", "slow", "fast"):
-        out.append(Case(f"cold_{corner}", plant(corner), 4300, expect=cold_expect(corner), seed=11,
+        out.append(Case(f"cold_{corner}", plant(corner), 4900, expect=cold_expect(corner), seed=11,
                         about=f"cold start on the {corner} tuning: band and code search, gears, lock, trim"))
     b, c5 = cycle.preset_for(TUNING["typical"])
     c0 = int(round(c5))
     for sgn, nm in ((1, "plus"), (-1, "minus")):
         out.append(Case(f"freq_offset_{nm}", plant("typical"), 500, mode="preset", preset_band=b,
-                        preset_code=c0 + sgn * 10, step_s=0.0, expect=preset_expect, seed=12,
-                        about=f"preset {sgn * 10:+d} codes ({sgn * 1.5:+.1f}% in frequency) from the 5 GHz code"))
+                        preset_code=c0 + sgn * OFF_1P5, step_s=0.0, expect=preset_expect, seed=12,
+                        about=f"preset {sgn * OFF_1P5:+d} codes (about {sgn * 1.5:+.1f}% in frequency) from the "
+                              "5 GHz code"))
     for sgn, nm in ((1, "plus"), (-1, "minus")):
         out.append(Case(f"phase_step_{nm}", plant("typical"), 400, mode="preset", preset_band=b, preset_code=c0,
                         step_s=sgn * 800e-12, expect=preset_expect, seed=13,
@@ -200,24 +202,24 @@ def cases():
                     events=(("ref_stop", k_stop, 60),), expect=ref_stop_expect(k_stop), seed=14,
                     regs={"CTRL": 2},
                     about="the reference stops for 60 periods while locked and restarts: loss of lock, relock"))
-    out.append(Case("cal_fail_slow", plant("typical", freq_scale=0.45), 2700, expect=cal_fail_expect,
+    out.append(Case("cal_fail_slow", plant("typical", freq_scale=0.45), 3300, expect=cal_fail_expect,
                     expects_cal_fail=True, seed=15,
-                    about="every band too slow (frequencies x 0.45: the fastest band tops out at 4.1 GHz)"))
-    out.append(Case("cal_fail_fast", plant("typical", freq_scale=2.4), 2700, expect=cal_fail_expect,
+                    about="every band too slow (frequencies x 0.45: the fastest band tops out at 3.7 GHz)"))
+    out.append(Case("cal_fail_fast", plant("typical", freq_scale=2.4), 3300, expect=cal_fail_expect,
                     expects_cal_fail=True, seed=16,
-                    about="every band too fast (frequencies x 2.4: the slowest band starts at 5.4 GHz)"))
+                    about="every band too fast (frequencies x 2.4: the slowest band starts at 6.1 GHz)"))
     for d0, nm in ((0.44, "low"), (0.56, "high")):
         out.append(Case(f"duty_{nm}", plant("typical", duty0=d0, duty_offset=0.003), 1700, mode="preset",
                         preset_band=b, preset_code=c0, step_s=50e-12, expect=duty_expect, seed=17,
                         about=f"duty {d0 * 100:.0f}% at the mid trim (detector offset +0.3%): the search ends at the "
                               "largest code above the detector's threshold, within 50 +- 2%"))
     k_w = 1000
-    word = ctrl.gain_field(18) | ctrl.gain_field(5, 2) << 7            # kp 2 codes, ki as the default
+    word = ctrl.gain_field(18) | ctrl.gain_field(8) << 7               # kp 2 codes, ki as the default (1/512)
     out.append(Case("gain_write", plant("typical"), 1400, mode="preset", preset_band=b, preset_code=c0,
                     step_s=100e-12, events=(("write", k_w, 0x06, word),), expect=gains_expect(k_w), seed=18,
                     regs={"CTRL": 2},
                     about="a register write makes the tracking gear's proportional step 2 codes in mid-run: the "
-                          "code swings by 4, the phase by three steps (28 ps), lock holds"))
+                          "code swings by 4, the phase by three steps (about 3 ps), lock holds"))
     k_r, n_r = 600, 6
     prog = ((k_r + n_r + 2, 0x00, 3), (k_r + n_r + 3, 0x01, b), (k_r + n_r + 4, 0x02, c0))
     out.append(Case("reset_mid_run", plant("typical"), 1200, mode="preset", preset_band=b, preset_code=c0,
