@@ -203,7 +203,7 @@ def test_bench_needs_the_tuning_sweep_and_the_cycle_model(monkeypatch):
 
 
 def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
-    """bench model's model part on made-up block results (no ngspice): the review tuning of the cycle
+    """bench model's model part on made-up block results (no ngspice): the typical tuning table of the cycle
     model, a cosine ISF, flat noise currents and a flat idac noise. Checks that every row's figure comes
     out, that the budget adds up in power, and that the phase-noise table is written."""
     sys.path.insert(0, str(ROOT / "benches"))
@@ -216,7 +216,7 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "1.0")
     # the handover sweep is the cycle model's own (tested there); a fixed answer keeps this test short
     monkeypatch.setattr(cycle, "sweep", lambda plant, **kw: (3, 4, [(20e-12, 0, 0.0, "made up")], [10, 11, 12]))
-    tu = cycle.review_tuning("typical")
+    tu = cycle.corner_tuning("typical")
     band, code5 = cycle.preset_for(tu)
     m = 12
     x = np.arange(m) / m
