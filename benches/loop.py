@@ -182,18 +182,21 @@ def open_deck(band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP):
 {parents}
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7 klu
 * The band and code bits are levels from sources: they stand for static logic levels.
-* fb and clk_ref are loaded by kit BUFx2 cells, the logic's input cells.
+* fb and clk_ref are loaded by kit BUFx2 cells, the logic's input cells. As in the closed loop, the
+* analog half has its own supply (vdd) and the kit cells another (vddl) at the same voltage.
 Vdd vdd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
 {ref}
 {src}
 xana ref clk_out {pins} early fb clk_ref vdd 0 egal_analog
-xi_fb 0 vdd fb i_fb BUFx2_ASAP7_75t_R
-xi_clk 0 vdd clk_ref i_clk BUFx2_ASAP7_75t_R
+xi_fb 0 vddl fb i_fb BUFx2_ASAP7_75t_R
+xi_clk 0 vddl clk_ref i_clk BUFx2_ASAP7_75t_R
 Clink clk_out 0 {{5f*wire_scale*cap_scale}}
-xlink 0 vdd clk_out clk_link INVx4_ASAP7_75t_R
+xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R
 .ic {ic}
-* the idac's filtered mirror gate at its operating point (a uic start would leave its capacitor empty)
-.ic v(xana.xidac.pg)={pg_bias():.6f}
+* the idac's filtered mirror gate at its operating point and the analog supply node at vdd (uic takes
+* every other node at 0 V: the filter capacitor between them then starts with its operating charge)
+.ic v(xana.xidac.pg)={pg_bias():.6f} v(vdd)={VDD:.6f}
 .save v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .control
 set wr_singlescale

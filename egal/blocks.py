@@ -114,13 +114,17 @@ def _bits(value, width, name):
     return [(int(value) >> k) & 1 for k in reversed(range(width))]
 
 
-def _osc_fixture(band, code, pg_v, vdd_node="vdd"):
+def _osc_fixture(band, code, pg_v, vdd_v, vdd_node="vdd"):
     """idac -> dco -> d2s -> link load, band and code bits tied to vdd_node or 0; the idac's
-    filtered mirror gate starts at pg_v (V, from idac_gate_bias)."""
+    filtered mirror gate starts at pg_v (V, from idac_gate_bias) and the supply node at vdd_v (V): a
+    uic start takes every node without an .ic at 0 V, so the filter capacitor between pg and vdd would
+    start charged to pg_v and lift pg to vdd_v + pg_v when the supply comes up."""
     b = ["vdd" if x else "0" for x in _bits(band, design.BAND_BITS, "band")]
     c = ["vdd" if x else "0" for x in _bits(code, design.DAC_BITS, "code")]
-    pg_v = float(pg_v)
-    if not 0.05 < pg_v < 1.0:
+    pg_v, vdd_v = float(pg_v), float(vdd_v)
+    if not 0.3 < vdd_v < 1.2:
+        raise ValueError(f"vdd_v {vdd_v!r} V is not a supply of this kit")
+    if not 0.05 < pg_v < vdd_v:
         raise ValueError(f"pg_v {pg_v!r} V is not a mirror gate bias")
     return f"""* oscillator fixture: idac -> dco -> d2s -> 1 fF + 5 fF + INVx4 (bench dco's load)
 xidac {' '.join(c)} itune vdd 0 idac
@@ -130,8 +134,9 @@ Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
 Cl_link clk 0 {{5f*wire_scale*cap_scale}}
 xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
 {BALANCED_IC}
-* the idac's filtered mirror gate at its operating point (its filter holds it for tens of us)
-.ic v(xidac.pg)={pg_v:.6f}
+* the idac's filtered mirror gate at its operating point (its filter holds it for tens of us), and
+* the supply node at the supply, so that the filter capacitor starts with its operating-point charge
+.ic v(xidac.pg)={pg_v:.6f} v({vdd_node})={vdd_v:.6f}
 """
 
 
@@ -294,7 +299,7 @@ def isf(corner, band, code, f_est_hz, pg_v, *, n_kicks=24, q_kick=0.1e-15, spaci
     deck = corner.top(f"model bench: impulse sensitivity of the ring, band {band}, code {code}") + f"""
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6
 Vdd vdd 0 {{vdd}}
-{_osc_fixture(band, code, pg_v)}
+{_osc_fixture(band, code, pg_v, corner.vdd)}
 * the kicks: a bench current source into osc_p, a triangle of {kick_width_s * 1e12:g} ps base and
 * {q_kick * 1e15:g} fC each, at a different phase of every {spacing}th cycle
 Ikick 0 osc_p pwl({' '.join(pwl)})
@@ -605,7 +610,7 @@ def supply_sensitivity(corner, band, code, f_est_hz, pg_v, *, dv=0.010, settle_n
                           f"vdd {v:.4f} V") + f"""
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6
 Vdd vdd 0 {v:.6f}
-{_osc_fixture(band, code, pg_v + v - vdd)}
+{_osc_fixture(band, code, pg_v + v - vdd, v)}
 .save v(osc_p) v(osc_n)
 .control
 {chr(10).join(ctl)}

@@ -128,16 +128,18 @@ def test_corner_and_fixture_inputs(tmp_path):
     with pytest.raises(ValueError):
         blocks.Corner(tmp_path, h, h, 7.0)
     with pytest.raises(ValueError):
-        blocks._osc_fixture(16, 0, 0.4)
+        blocks._osc_fixture(16, 0, 0.4, 0.7)
     with pytest.raises(ValueError):
-        blocks._osc_fixture(0, 1024, 0.4)
+        blocks._osc_fixture(0, 1024, 0.4, 0.7)
     with pytest.raises(ValueError):
-        blocks._osc_fixture(0, 3, 1.5)                # not a gate bias
-    text = blocks._osc_fixture(5, 0b1000000001, 0.41)
+        blocks._osc_fixture(0, 3, 0.9, 0.7)           # not a gate bias
+    with pytest.raises(ValueError):
+        blocks._osc_fixture(0, 3, 0.4, 7.0)           # not a supply
+    text = blocks._osc_fixture(5, 0b1000000001, 0.41, 0.7)
     # band 0101 and code 1000000001 (10 bits), most significant bit first, tied to the rails
     assert "xdco osc_p osc_n 0 vdd 0 vdd itune 0 dco" in text
     assert "xidac vdd 0 0 0 0 0 0 0 0 vdd itune vdd 0 idac" in text
-    assert ".ic v(xidac.pg)=0.410000" in text
+    assert ".ic v(xidac.pg)=0.410000 v(vdd)=0.700000" in text
     c = blocks.Corner(tmp_path, h, h, 0.7)
     with pytest.raises(ValueError):
         blocks.isf(c, 5, 120, 1e6, 0.4)               # not a ring frequency
