@@ -4,15 +4,16 @@
 #                 then the list of what is still pending
 #   make dco      bench dco at typical (while designing)
 #   make loop     bench loop at typical (while designing)
-#   make closure  the closure deck, behavioural and with each block swapped in (a design aid,
-#                 not a sign-off bench)
+#   make model    bench model at typical (while designing)
+#   make logic-bench  bench logic (cocotb in Icarus around the cycle model)
+#   make tables   tuning tables of bench dco for the logic's tests (tests/cases/tuning_*.csv)
 #   make plots    draw docs/plots/*.png from the last runs' data
 PYTHON ?= python3
 CONFIG := signoff/egal.toml
 BUILD  := build
 SV     := $(wildcard rtl/*.sv)
 
-.PHONY: all logic test pytest signoff dco loop closure plots clean $(addprefix closure-,behavioural pd div osc)
+.PHONY: all logic test pytest signoff dco loop model logic-bench tables plots clean
 
 all: logic loop
 
@@ -37,13 +38,14 @@ dco:
 loop: logic
 	signoff sim $(CONFIG) loop --corner typical
 
-# the four variants at once, one ngspice thread each (behavioural, then each block swapped in)
-CLOSURE_VARIANTS := behavioural pd div osc
-closure: logic
-	$(MAKE) -j4 $(addprefix closure-,$(CLOSURE_VARIANTS))
+model:
+	signoff sim $(CONFIG) model --corner typical
 
-$(addprefix closure-,$(CLOSURE_VARIANTS)): closure-%: logic
-	$(PYTHON) benches/closure.py $*
+logic-bench:
+	signoff sim $(CONFIG) logic --corner typical
+
+tables:
+	$(PYTHON) benches/dco_tables.py
 
 plots:
 	$(PYTHON) -m egal.plots

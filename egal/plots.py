@@ -1,9 +1,11 @@
-"""Plots for the EGAL datasheet: docs/plots/dco_tuning.png and docs/plots/lock_typical.png.
+"""Plots for the EGAL datasheet: docs/plots/dco_tuning.png, docs/plots/lock_typical.png and
+docs/plots/phase_noise.png.
 
 `python3 -m egal.plots` (make plots) draws them from the data that the benches wrote in the last
 sign-off run or design run under build/signoff/: bench dco's dco_tuning.csv at the typical corner,
-0 C, stated wire loads (schematic; the rows run the bench at 0 and 105 C only) and bench loop's
-loop_cycles.csv at the typical corner (schematic, closed loop). Each plot names the file that it was drawn from.
+0 C, stated wire loads (schematic; the rows run the bench at 0 and 105 C only), bench loop's
+loop_cycles.csv at the typical corner (schematic, closed loop) and bench model's phase_noise.csv at
+the slow corner (model, an estimate). Each plot names the file that it was drawn from.
 A missing data file is an error.
 """
 
@@ -20,10 +22,10 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "docs" / "plots"
 
 
-def newest(pattern):
-    found = sorted(ROOT.glob(pattern), key=lambda p: p.stat().st_mtime)
+def newest(*patterns):
+    found = sorted((p for pat in patterns for p in ROOT.glob(pat)), key=lambda p: p.stat().st_mtime)
     if not found:
-        raise FileNotFoundError(f"no file matches {pattern}: run the bench first")
+        raise FileNotFoundError(f"no file matches {' or '.join(patterns)}: run the bench first")
     return found[-1]
 
 
@@ -47,6 +49,7 @@ def dco_tuning(path):
     ax.set_xlabel("DAC code")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title("EGAL oscillator tuning by band, typical, 0 C (schematic, bench dco)", fontsize=10)
+    ax.set_xlim(left=0)
     ax.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     fig.text(0.01, 0.01, f"data: {path.relative_to(ROOT)}", fontsize=6)
     fig.tight_layout()
@@ -65,26 +68,13 @@ def lock_transient(path):
     axes[1].set_ylabel("DAC code")
     axes[2].step(t, [int(r["gear"]) for r in data], where="post", lw=0.8)
     axes[2].set_ylabel("gear")
-    axes[2].set_yticks([0, 1], ["acq", "track"])
+    axes[2].set_yticks([0, 1, 2, 3], ["0 acq", "1", "2", "3 track"])
     axes[2].set_xlabel("time (ns)")
     axes[0].set_title("EGAL lock from a phase step at typical (schematic, bench loop)", fontsize=10)
     fig.text(0.01, 0.01, f"data: {path.relative_to(ROOT)}", fontsize=6)
     fig.tight_layout()
     fig.savefig(OUT / "lock_typical.png")
     plt.close(fig)
-
-
-def main(argv):
-    OUT.mkdir(parents=True, exist_ok=True)
-    dco = Path(argv[1]) if len(argv) > 1 else newest("build/signoff/*/spec/dco/typical_temp_0/dco_tuning.csv")
-    loop = Path(argv[2]) if len(argv) > 2 else newest("build/signoff/*/spec/loop/typical/loop_cycles.csv")
-    dco_tuning(dco.resolve())
-    lock_transient(loop.resolve())
-    print(f"plots: docs/plots/dco_tuning.png from {dco}, docs/plots/lock_typical.png from {loop}")
-
-
-if __name__ == "__main__":
-    main(sys.argv)
 
 
 def phase_noise(path, out=None):
@@ -128,3 +118,21 @@ def phase_noise(path, out=None):
     fig.savefig(target)
     plt.close(fig)
     return target
+
+
+def main(argv):
+    OUT.mkdir(parents=True, exist_ok=True)
+    dco = Path(argv[1]) if len(argv) > 1 else newest(
+        "build/signoff/*/spec/dco/typical_temp_0/dco_tuning.csv",
+        "build/signoff/*/spec/dco/typical_temp_0.0_wire_scale_1.0/dco_tuning.csv")
+    loop = Path(argv[2]) if len(argv) > 2 else newest("build/signoff/*/spec/loop/typical/loop_cycles.csv")
+    pn = Path(argv[3]) if len(argv) > 3 else newest("build/signoff/*/spec/model/slow/phase_noise.csv")
+    dco_tuning(dco.resolve())
+    lock_transient(loop.resolve())
+    phase_noise(pn.resolve())
+    print(f"plots: docs/plots/dco_tuning.png from {dco}, docs/plots/lock_typical.png from {loop}, "
+          f"docs/plots/phase_noise.png from {pn}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
