@@ -327,7 +327,7 @@ def run_model(meas, cycle, ctrl):
         say(f"cold start, noiseless plant: no lock within {LOCK_CYCLES} cycles")
 
     # the handover sweep, noiseless plant
-    locked, ran, misses, _ = cycle.sweep(plant0)
+    locked, ran, misses = cycle.sweep(plant0)
     figs["sweep_locked"] = locked
     figs["sweep_cases"] = ran
     for m in misses:

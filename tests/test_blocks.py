@@ -217,7 +217,7 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "1.0")
     # the handover sweep is the cycle model's own (tested there); a fixed answer keeps this test short
-    monkeypatch.setattr(cycle, "sweep", lambda plant, **kw: (3, 4, [(20e-12, 0, 0.0, "made up")], [10, 11, 12]))
+    monkeypatch.setattr(cycle, "sweep", lambda plant, **kw: (3, 4, [(20e-12, 0, 0.0, "made up")]))
     tu = cycle.corner_tuning("typical")
     band, code5 = cycle.preset_for(tu)
     m = 12
