@@ -443,7 +443,7 @@ def _main(argv=None):
             print(f"  miss: step {m[0] * 1e12:+.0f} ps, preset {m[1]:+d} codes, fraction {m[2]:.2f}: {m[3]}")
         # the settle aim: +-150 ps at the nearest codes, noiseless
         b, c5 = preset_for(p.tuning)
-        out = []
+        out, g3 = [], []
         for frac in (0.0, 0.25, 0.5, 0.75):
             scale = design.F_TARGET / p.tuning.freq(b, np.floor(c5) + frac)
             q = Plant(p.tuning, freq_scale=scale)
@@ -452,9 +452,13 @@ def _main(argv=None):
                     tr = run(q, n_cycles=160, seed=2, mode="preset", preset_band=b,
                              preset_code=int(np.floor(c5)) + off, step_s=sg * 150e-12)
                     out.append(tr.settle_cycles)
-        out = np.array(out)
+                    k3 = np.nonzero(tr.gear[tr.start_index:] == 3)[0]
+                    g3.append(int(k3[0]) if k3.size else -1)
+        out, g3 = np.array(out), np.array(g3)
         print(f"  settle from +-150 ps at the two codes around 5 GHz, noiseless: {out.tolist()} (median "
               f"{np.median(out):.1f}, within 15 cycles: {int(np.sum((out >= 0) & (out <= 15)))} of {out.size})")
+        print(f"  cycles from the start to the tracking gear in those runs: {g3.tolist()} (median {np.median(g3):.1f}, "
+              f"max {g3.max()})")
     else:
         fs = np.array([0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 14]) * 1e6
         Hs, rs = [], []

@@ -26,10 +26,10 @@
 //                    ((4 + m) << (e - 1)) >> 2 units of 2^-16 DAC code, (1 + m/4) * 2^(e-17)
 //                    codes (e = 17, m = 0 is one code). Defaults, in DAC codes a decision
 //                    (written as e.m),
-//                      gear 0: kp 28    (21.3), ki 3/2    (17.2)
+//                      gear 0: kp 32    (22.0), ki 7/4    (17.3)
 //                      gear 1: kp 8     (20.0), ki 1/4    (15.0)
 //                      gear 2: kp 2     (18.0), ki 1/32   (12.0)
-//                      gear 3: kp 7/16  (15.3), ki 1/512  (8.0)
+//                      gear 3: kp 1/2   (16.0), ki 5/2048 (8.1)
 //                    (the design and its checks: docs/notes/logic-gains.md)
 //   0x07 SHIFT       [2:0]  window of gear 0: W = 2^(1+field) decisions (2: 8), doubled for
 //                           each gear after it (16, 32), at most 256
@@ -93,10 +93,10 @@ module regs #(
     localparam logic [15:0] D_CTRL  = 16'h0000;
     localparam logic [3:0]  D_BAND  = 4'd8;
     localparam logic [DAC_BITS-1:0] D_CODE = 1 << (DAC_BITS - 1);
-    localparam logic [13:0] D_GAIN0 = {5'd17, 2'd2, 5'd21, 2'd3};   // {ki e, ki m, kp e, kp m}
+    localparam logic [13:0] D_GAIN0 = {5'd17, 2'd3, 5'd22, 2'd0};   // {ki e, ki m, kp e, kp m}
     localparam logic [13:0] D_GAIN1 = {5'd15, 2'd0, 5'd20, 2'd0};
     localparam logic [13:0] D_GAIN2 = {5'd12, 2'd0, 5'd18, 2'd0};
-    localparam logic [13:0] D_GAIN3 = {5'd8,  2'd0, 5'd15, 2'd3};
+    localparam logic [13:0] D_GAIN3 = {5'd8,  2'd1, 5'd16, 2'd0};
     localparam logic [11:0] D_SHIFT = {4'd2, 4'd2, 1'b0, 3'd2};
     localparam logic [10:0] D_CAL   = {3'd4, 1'b0, 3'd4, 1'b0, 3'd2};
     localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd254};

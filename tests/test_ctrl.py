@@ -108,9 +108,9 @@ def test_tracking_gains_follow_the_registers():
 
 
 def test_first_decisions_by_hand():
-    """Preset 100, early = 1 with the gear 0 defaults (kp 28, ki 3/2): integ 101.5, 103, 104.5; y = 129.5,
-    131, 132.5 with the dither's carry 0, 0.5, 0.5 gives v = 129.5, 131.5, 133.0: codes 129, 131, 133; then one
-    late decision: integ 103, y 75, v 75: code 75."""
+    """Preset 100, early = 1 with the gear 0 defaults (kp 32, ki 7/4): integ 101.75, 103.5, 105.25; y = 133.75,
+    135.5, 137.25 with the dither's carry 0, 0.75, 0.25 gives v = 133.75, 136.25, 137.5: codes 133, 136, 137;
+    then one late decision: integ 103.5, y 71.5, v 72.0: code 72."""
     c = ctrl.Ctrl()
     c.edge(rst_n=0)
     c.edge()                                    # R1
@@ -123,9 +123,9 @@ def test_first_decisions_by_hand():
         c.edge()
     assert (c.state, c.dac) == (ctrl.S_ACQ, 100)
     codes = [c.edge(early=1)[-1] for _ in range(3)]
-    assert codes == [129, 131, 133]
-    assert c.edge(early=0)[-1] == 75
-    assert c.read(0x11) == 75 and c.read(0x02) == 100 and (c.read(0x10) >> 10) & 7 == ctrl.S_ACQ
+    assert codes == [133, 136, 137]
+    assert c.edge(early=0)[-1] == 72
+    assert c.read(0x11) == 72 and c.read(0x02) == 100 and (c.read(0x10) >> 10) & 7 == ctrl.S_ACQ
 
 
 def test_model_rejects_a_wrong_width():

@@ -153,7 +153,7 @@ def gains_expect(k_write):
         pre = {n: rec[n][(idx < k_write) & (idx >= k_write - 200)] for n in ("err_s", "dac", "gear", "lock")}
         bad = held(pre, n=200) + in_tracking(pre, n=200)
         after = rec["dac"][-200:]
-        # the tracking proportional step went from 7/16 code to 2 codes: the code now swings by 2 kp = 4
+        # the tracking proportional step went from 1/2 code to 2 codes: the code now swings by 2 kp = 4
         if np.ptp(pre["dac"]) > 2:
             bad.append(f"the code swung by {np.ptp(pre['dac'])} before the write (expected at most 2)")
         if np.ptp(after) < 4:
@@ -214,7 +214,7 @@ def cases():
                         about=f"duty {d0 * 100:.0f}% at the mid trim (detector offset +0.3%): the search ends at the "
                               "largest code above the detector's threshold, within 50 +- 2%"))
     k_w = 1000
-    word = ctrl.gain_field(18) | ctrl.gain_field(8) << 7               # kp 2 codes, ki as the default (1/512)
+    word = ctrl.gain_field(18) | ctrl.gain_field(8, 1) << 7            # kp 2 codes, ki as the default (5/2048)
     out.append(Case("gain_write", plant("typical"), 1400, mode="preset", preset_band=b, preset_code=c0,
                     step_s=100e-12, events=(("write", k_w, 0x06, word),), expect=gains_expect(k_w), seed=18,
                     regs={"CTRL": 2},

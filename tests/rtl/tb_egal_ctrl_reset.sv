@@ -123,8 +123,8 @@ module tb_egal_ctrl_reset;
         repeat (8) @(posedge clk);   // R6 .. R13
         #1;
         if (dac !== 10'd77 || gear !== 2'd0) fail("the filter did not start from the preset code");
-        @(posedge clk); #1;               // the first decision: early = 1, 77 + ki 3/2 + kp 28 = 106.5
-        if (dac !== 10'd106) fail($sformatf("dac %0d at the first decision, expected 106", dac));
+        @(posedge clk); #1;               // the first decision: early = 1, 77 + ki 7/4 + kp 32 = 110.75
+        if (dac !== 10'd110) fail($sformatf("dac %0d at the first decision, expected 110", dac));
         // 3. running
         for (k = 0; k < 120; k = k + 1) begin
             @(negedge clk) early = k[1];
