@@ -15,18 +15,29 @@ x_outputs.
 
 | case | start | expected |
 |---|---|---|
-| cold_typical, cold_slow, cold_fast | cold, each corner's tuning | band within one of the slowest band fast enough at the mid code; mean code within 1 of the 5 GHz code; lock by 20 us and held for the last 256 cycles; tracking gear; phase held within 20 ps pp; trim done |
-| freq_offset_plus / _minus | preset +-10 codes (+-1.5%) | tracking gear and held within 20 ps pp at the end (500 cycles) |
+| cold_typical, cold_slow, cold_fast | cold, each corner's tuning (4900 cycles) | band within one of the slowest band fast enough at the mid code; mean code within 1 of the 5 GHz code; lock by 20 us and held for the last 256 cycles; tracking gear; phase held within 20 ps pp; trim done |
+| freq_offset_plus / _minus | preset +-80 codes (about +-1.5%) | tracking gear and held within 20 ps pp at the end (500 cycles) |
 | phase_step_plus / _minus | preset, +-800 ps | the same (400 cycles) |
 | ref_stop | preset, locked, no reference for 60 periods at cycle 1400 | locked before the stop, lol after it, locked again and held at the end |
-| cal_fail_slow / _fast | cold, frequencies x 0.45 / x 2.4 (every band too slow / too fast) | cal_fail = 1 and the sequencer in FAIL at the end; lock never asserted |
+| cal_fail_slow / _fast | cold, frequencies x 0.45 / x 2.4 (every band too slow / too fast; 3300 cycles) | cal_fail = 1 and the sequencer in FAIL at the end; lock never asserted |
 | duty_low / _high | preset, duty 44% / 56% at the mid trim, detector offset +0.3% | dcc_done; the trim is the largest code whose duty is above the detector's threshold (closed form); duty within 50 +- 2% |
-| gain_write | preset; GAIN3 written to kp 2 codes at cycle 1000, locked | before: code swing at most 2, held within 20 ps; after: code swing 4 or more (2 kp), held within 45 ps (three 9.4 ps steps and noise), lock held |
+| gain_write | preset; GAIN3 written to kp 2 codes at cycle 1000, locked | before: code swing at most 2, held within 20 ps; after: code swing 4 or more (2 kp), held within 45 ps, lock held |
 | reset_mid_run | preset; rst_n low for 6 edges at cycle 600, presets written again | register defaults on the outputs and lock 0 during the reset; relock and held at the end |
 
 Noise in every case: 0.5 ps rms a cycle of random walk on the ring, 0.285 ps of white jitter on the
-reference, fixed seeds. Tunings: egal.cycle.review_tuning (the README's dco figures and blocks/dco.sp's
-comment) until measured tables exist.
+reference, fixed seeds. Tunings: egal.cycle.corner_tuning, bench dco's measured tables (10-bit DAC,
+tests/cases/tuning_*.csv).
+
+## Figures at DAC_BITS = 10 (the 4x ring, the 10-bit idac, the gains of docs/notes/logic-gains.md)
+
+`signoff sim signoff/egal.toml logic --corner typical`: logic_failures 0, logic_cases 14, logic_cal_fail
+2, logic_reset_x 0; no edge differed between the RTL and egal.ctrl. Cold starts locked at 11.55 us
+(typical), 11.52 us (slow), 11.52 us (fast), ending in band 4 / 1 / 10 at a mean code of 215.7 / 117.3 /
+509.7 (the 5 GHz codes of those bands: 215.6, 117.2, 509.6) and holding 4.3 / 3.5 / 4.1 ps peak to peak.
+The bench took 31 s of wall time, 0.52 CPU-minutes (its own report; /usr/bin/time of signoff sim: 32.6 s
+user, 0.4 s system). The planted fault (below), applied to a git archive of the commit and run the same
+way: failures = 5 (cold_typical, cold_slow, cold_fast, cal_fail_slow, cal_fail_fast), cases = 14,
+cal_fail_cases = 0, x_outputs = 0: caught. The figures below this section are of the 8-bit design.
 
 ## Figures and cost (run here, 14 cases)
 
