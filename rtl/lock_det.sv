@@ -6,8 +6,10 @@
 //      default) the fb edges counted (fb_cnt, from fb_counter) must be W within ferr_tol
 //      (1 by default: one count in 256 is 0.4%, but a locked loop counts W exactly or W +- 1
 //      from the sampling of an edge close to the reference's);
-//   2. alternating decisions: no run of equal decisions longer than run_max (192 by default:
-//      the tracking gear with the ring's random-walk noise makes runs of up to some 150).
+//   2. alternating decisions: no run of equal decisions longer than run_max (254 by default, the
+//      largest that still checks, as run saturates at 255: with the 10-bit DAC the tracking gear
+//      slews only 0.2 to 0.3 ps a decision, and a 0.9 ps a cycle random walk of the ring at the
+//      slow corner made runs of over 224 in the cycle model; docs/notes/logic-gains.md).
 // A window is good when both held all through it. lock asserts at the end of the lock_n-th good
 // window in a row (2 by default: 512 cycles, 1.6 us, after the detector is enabled).
 // Loss of lock, while locked: a run longer than run_max (at once), or a window whose count is

@@ -115,3 +115,27 @@ failure messages at each 0 C run, none at 105 C). Holding every net of the divid
 all 288 of those operating points converge. From that start the first fb edge came at 0.13 ns and
 the next ones 16 periods apart (typical, 0 C, band 0101 and 0110 at code 128: 5.022 and 4.672 GHz, 4
 fb edges each in a run of 0.4 ns + 52 periods; 42 CPU-s for the two points).
+
+## The tuning tables at DAC_BITS = 10 (the 4x ring, the 10-bit idac)
+
+`python3 benches/dco_tables.py`, two invocations side by side (typical 0 / 105 C and fast 0 C; slow 0 /
+105 C and fast 105 C), each running bench dco one corner at a time through the sign-off command (codes
+0, 512, 1023 at every band, wire_scale 1), from commit f451da0 of the bench's sources; the tables are
+commit d305be7 (tests/cases/tuning_<corner>_<temp>c.csv). Figures that the runs printed:
+
+| corner, temperature | f_low GHz | f_high GHz | overlap % | stalls | ngspice CPU s |
+|---|---|---|---|---|---|
+| typical, 0 C | 2.5445 | 8.2022 | 37.35 | 0 | 67.2 |
+| typical, 105 C | 2.6477 | 8.0279 | 33.26 | 0 | 65.9 |
+| slow, 0 C | 1.7672 | 6.3989 | 27.60 | 0 | 62.1 |
+| slow, 105 C | 1.8734 | 6.3591 | 23.42 | 0 | 62.4 |
+| fast, 0 C | 3.5933 | 10.3474 | 47.30 | 0 | 86.1 |
+| fast, 105 C | 3.7431 | 10.0567 | 41.41 | 0 | 73.5 |
+
+All six within the 1.5 CPU-minutes a run (the most: fast, 0 C, 86 s); /usr/bin/time of the two
+invocations: 225.6 s and 204.2 s of user time for three runs each. Every range row holds. The figures
+differ from the scratch range table of docs/notes/ring-current-and-dac-step.md (for example typical,
+0 C: f_low 2.5445 against 2.464 GHz, overlap 37.35 against 40.14 %; slow, 105 C: overlap 23.42 against
+26.79 %); the runs here are the project's own deck and post script. Within a band the step a code
+falls with the code (typical, 0 C, band 4: 0.964 MHz a code from 0 to 512, 0.862 MHz from 512 to 1023).
+No halving check was run for these tables (the bench's step and length are unchanged).
