@@ -137,5 +137,5 @@ invocations: 225.6 s and 204.2 s of user time for three runs each. Every range r
 differ from the scratch range table of docs/notes/ring-current-and-dac-step.md (for example typical,
 0 C: f_low 2.5445 against 2.464 GHz, overlap 37.35 against 40.14 %; slow, 105 C: overlap 23.42 against
 26.79 %); the runs here are the project's own deck and post script. Within a band the step a code
-falls with the code (typical, 0 C, band 4: 0.964 MHz a code from 0 to 512, 0.862 MHz from 512 to 1023).
+falls with the code (typical, 0 C, band 4: 0.964 MHz a code from 0 to 512, 0.863 MHz from 512 to 1023).
 No halving check was run for these tables (the bench's step and length are unchanged).
