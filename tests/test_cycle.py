@@ -113,13 +113,13 @@ def test_corner_tuning_figures():
     """The measured tables: every band at codes 0, 512 and 1023; at 5 GHz in the band preset_for picks, the step
     a code (the chord between the measured codes around it) is 0.68 MHz (slow, 105 C, code 808) to 0.93 MHz
     (fast, 0 C, code 510) in these tables, so within 0.6 .. 1.1 MHz (the 8-bit DAC's 6.8 .. 7.5 MHz fails);
-    the table's points come back exactly (typical, 0 C: band 0 at code 1023 ran 8.202154 GHz)."""
+    the table's points come back exactly (typical, 0 C: band 0 at code 1023 ran 7.845125 GHz)."""
     for corner in ("typical", "slow", "fast"):
         tu = cycle.corner_tuning(corner)
         assert all(tu.codes(b) == [0, 512, TOP] for b in tu.bands())
         b, c5 = cycle.preset_for(tu)
         assert 0.6e6 < tu.gain(b, c5) < 1.1e6
-    assert cycle.corner_tuning("typical", 0).freq(0, TOP) == pytest.approx(8.202154e9, rel=1e-9)
+    assert cycle.corner_tuning("typical", 0).freq(0, TOP) == pytest.approx(7.845125e9, rel=1e-9)
     assert cycle.corner_tuning("slow").freq(0, 0) == cycle.corner_tuning("slow", 105).freq(0, 0)
     with pytest.raises(ValueError):
         cycle.corner_tuning("nokit")

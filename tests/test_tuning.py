@@ -256,8 +256,8 @@ def kit_cell(name):
 
 def test_one_real_point(tmp_path):
     """One point run in ngspice (a few CPU-s): band 0100, code 280 at typical, 25 C. Bench dco's tables
-    (tests/cases/tuning_typical_0c.csv and _105c.csv, commit f451da0 of the bench's sources) give 5.0621 GHz
-    at 0 C and 5.1205 GHz at 105 C at that code (linear between codes 0 and 512); 5.0760 GHz at 25 C
+    (tests/cases/tuning_typical_0c.csv and _105c.csv, made with the idac's reference filter) give 4.7983 GHz
+    at 0 C and 5.0456 GHz at 105 C at that code (linear between codes 0 and 512); 4.8572 GHz at 25 C
     by a linear interpolation in temperature. (The same point with the divider took 26 CPU-s in scratch, too long for make test; its
     deck is checked in test_deck_with_divider.)"""
     pdk = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
@@ -271,7 +271,7 @@ def test_one_real_point(tmp_path):
     (p,) = sweep([(4, 280)], tmp_path, header, netlist, 0.7, name="one", n_periods=1)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     assert (p.band, p.code, p.stalled, p.fb_edges_s) == (4, 280, False, ())
-    assert p.freq_hz == pytest.approx(5.0760e9, rel=0.005)
+    assert p.freq_hz == pytest.approx(4.8572e9, rel=0.005)
     assert 0.3 < p.swing_v < 0.6
     assert (tmp_path / "one.log").is_file() and (tmp_path / ".spiceinit").is_file()
     assert after.ru_utime - before.ru_utime < 20
