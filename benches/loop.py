@@ -18,8 +18,9 @@ blocks/egal_analog.sp. Steps, all at this corner:
 3. The closed loop (egal.loopdeck): egal_analog as transistors, the logic through d_cosim (Icarus),
    every logic output to egal_analog through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
    load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. Its length in reference cycles
-   comes from the phase-domain model's run from the same presets and step (run_length): the later of
-   the logic's entry into gear 2 and the settling, plus HOLD, plus N_MARGIN.
+   comes from the phase-domain model's run from the same presets and step (run_length): the first
+   cycle after its settling from which HOLD cycles stay within PP_AIM_S peak to peak, plus HOLD,
+   plus N_MARGIN.
 4. The model's response to the same step from the same presets against the transistors'
    (agree_settle_pct, agree_rms_pct; egal.measure.step_agreement).
 
@@ -55,7 +56,8 @@ from egal import design, loopdeck, measure, spice  # noqa: E402
 T_REF = design.T_REF
 F_TARGET = design.F_TARGET
 STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
-N_MARGIN = 20             # reference cycles added to the model's length (about one gear-shift window)
+N_MARGIN = 10             # reference cycles added to the model's length
+PP_AIM_S = 15e-12         # s, the model's held peak-to-peak that places the hold (the row's limit is 20 ps)
 N_MAX = 220               # the longest closed-loop run (reference cycles): a bound, not a target
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
 TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period; checked by halving
@@ -196,7 +198,7 @@ xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R
 .ic {ic}
 * the idac's filtered mirror gate at its operating point and the analog supply node at vdd (uic takes
 * every other node at 0 V: the filter capacitor between them then starts with its operating charge)
-.ic v(xana.xidac.pg)={pg_bias():.6f} v(vdd)={VDD:.6f}
+.ic v(xana.xidac.pg)={pg_bias():.6f} v(xana.xidac.pbias)={pg_bias():.6f} v(vdd)={VDD:.6f}
 .save v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .control
 set wr_singlescale
@@ -361,17 +363,25 @@ def model_trace(points, band, code, step_s, n_cycles):
 
 
 def run_length(points, band, code):
-    """Reference cycles of the closed-loop run: the model's run from the same presets and step gives the
-    cycle at which the logic enters gear 2 (from there the held peak-to-peak is the tracking gears';
-    gear 1's limit cycle alone is some 25 to 50 ps in the model) and its settling; the run is the later
-    of (gear 2) and (settled) plus HOLD cycles, plus N_MARGIN. Raises when that exceeds N_MAX."""
+    """Reference cycles of the closed-loop run, from the model's run from the same presets and step: the
+    first cycle n0 after the model has settled from which HOLD cycles of its phase error stay within
+    PP_AIM peak to peak (a quarter below the row's 20 ps, for the model's own error against the
+    transistors), plus HOLD, plus N_MARGIN. Which gear holds it is the logic's: with the 10-bit DAC the
+    second gear's limit cycle already spans less than PP_AIM in the model. Raises when that exceeds N_MAX."""
     model = model_trace(points, band, code, STEP_PS * 1e-12, N_MAX)
-    g2 = np.flatnonzero(model.gear >= 2)
-    if g2.size == 0:
-        raise RuntimeError(f"the model does not reach gear 2 in {N_MAX} cycles")
     settled = model.start_index + max(model.settle_cycles, 0)
-    n = int(max(g2[0], settled)) + HOLD + N_MARGIN
-    note(f"model: filter starts at edge {model.start_index}, gear 2 at {g2[0]}, settled at {settled}: "
+    err = np.asarray(model.err_s)
+    n0 = None
+    for k in range(settled, err.size - HOLD + 1):
+        if np.ptp(err[k:k + HOLD]) <= PP_AIM_S:
+            n0 = k
+            break
+    if n0 is None:
+        raise RuntimeError(f"the model does not hold {PP_AIM_S * 1e12:.0f} ps peak to peak over {HOLD} cycles "
+                           f"within {N_MAX} cycles")
+    n = n0 + HOLD + N_MARGIN
+    note(f"model: filter starts at edge {model.start_index}, settled at {settled}, gear {int(model.gear[n0])} at "
+         f"the hold's start {n0} ({np.ptp(err[n0:n0 + HOLD]) * 1e12:.1f} ps peak to peak over {HOLD}): "
          f"closed loop of {n} cycles")
     if n > N_MAX:
         raise RuntimeError(f"the closed loop would need {n} reference cycles, more than N_MAX = {N_MAX}")

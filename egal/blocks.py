@@ -134,9 +134,10 @@ Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
 Cl_link clk 0 {{5f*wire_scale*cap_scale}}
 xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
 {BALANCED_IC}
-* the idac's filtered mirror gate at its operating point (its filter holds it for tens of us), and
-* the supply node at the supply, so that the filter capacitor starts with its operating-point charge
-.ic v(xidac.pg)={pg_v:.6f} v({vdd_node})={vdd_v:.6f}
+* the idac's filtered mirror gate and the diode node that feeds it at their operating point (the
+* filter holds pg for tens of us; the two differ by the gates' leakage through Rf, some 40 uV), and the
+* supply node at the supply, so that the filter capacitor starts with its operating-point charge
+.ic v(xidac.pg)={pg_v:.6f} v(xidac.pbias)={pg_v:.6f} v({vdd_node})={vdd_v:.6f}
 """
 
 

@@ -222,7 +222,9 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         lines.append(".ic " + " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5)))
     # and the analog supply node at vdd: uic takes every node without an .ic at 0 V, so the filter
     # capacitor between pg and vdda would start charged to pg_v and lift pg above the supply
-    lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(vdda)={vdd:.6f}")
+    # (pbias, the diode node that feeds pg through the filter's resistor, with it: they differ by the
+    # gates' leakage through it, some 40 uV)
+    lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f}")
     vecs = record_vectors(wrapper)[1:]
     lines += [
         f".save {' '.join(vecs)}",

@@ -175,7 +175,7 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
     adac = next(ln for ln in lines if ln.startswith("adac "))
     assert "o_lock" in adac and "l_dac0" in adac and "l_lock" not in adac
     # the filtered gate of the idac starts at its operating point
-    assert ".ic v(xana.xidac.pg)=0.410000 v(vdda)=0.700000" in lines
+    assert ".ic v(xana.xidac.pg)=0.410000 v(xana.xidac.pbias)=0.410000 v(vdda)=0.700000" in lines
     assert any(ln.startswith("aadc [i_duty_hi i_fb i_early i_clk_ref]") for ln in lines)
     assert '"+mode_preset" "+preset_band=5"' in text
     assert any(ln.startswith(f".save v(clk_ref) v(fb) v(dac{design.DAC_BITS - 1})") for ln in lines)
