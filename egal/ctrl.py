@@ -57,7 +57,7 @@ DEFAULTS = {
     "GAIN0": _gain(gain_field(22), gain_field(17, 3)),     # kp 32 codes, ki 7/4
     "GAIN1": _gain(gain_field(20), gain_field(15)),      # kp 8, ki 1/4
     "GAIN2": _gain(gain_field(18), gain_field(12)),      # kp 2, ki 1/32
-    "GAIN3": _gain(gain_field(16), gain_field(8, 1)),    # kp 1/2, ki 5/2048 (the tracking gear)
+    "GAIN3": _gain(gain_field(15, 2), gain_field(7, 3)),    # kp 3/8, ki 7/4096 (the tracking gear)
     "SHIFT": (2 << 8) | (2 << 4) | 2,          # chg 2, net 2, gear 0's window 2^(1+2) = 8
     "CAL": (4 << 8) | (4 << 4) | 2,            # lock window 256, code window 256, band window 64
     "LOCK": (1 << 12) | (2 << 8) | 254,        # ferr_tol 1, lock_n 2, run_max 254

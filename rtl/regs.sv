@@ -29,7 +29,7 @@
 //                      gear 0: kp 32    (22.0), ki 7/4    (17.3)
 //                      gear 1: kp 8     (20.0), ki 1/4    (15.0)
 //                      gear 2: kp 2     (18.0), ki 1/32   (12.0)
-//                      gear 3: kp 1/2   (16.0), ki 5/2048 (8.1)
+//                      gear 3: kp 3/8   (15.2), ki 7/4096 (7.3)
 //                    (the design and its checks: docs/notes/logic-gains.md)
 //   0x07 SHIFT       [2:0]  window of gear 0: W = 2^(1+field) decisions (2: 8), doubled for
 //                           each gear after it (16, 32), at most 256
@@ -96,7 +96,7 @@ module regs #(
     localparam logic [13:0] D_GAIN0 = {5'd17, 2'd3, 5'd22, 2'd0};   // {ki e, ki m, kp e, kp m}
     localparam logic [13:0] D_GAIN1 = {5'd15, 2'd0, 5'd20, 2'd0};
     localparam logic [13:0] D_GAIN2 = {5'd12, 2'd0, 5'd18, 2'd0};
-    localparam logic [13:0] D_GAIN3 = {5'd8,  2'd1, 5'd16, 2'd0};
+    localparam logic [13:0] D_GAIN3 = {5'd7,  2'd3, 5'd15, 2'd2};
     localparam logic [11:0] D_SHIFT = {4'd2, 4'd2, 1'b0, 3'd2};
     localparam logic [10:0] D_CAL   = {3'd4, 1'b0, 3'd4, 1'b0, 3'd2};
     localparam logic [15:0] D_LOCK  = {4'd1, 4'd2, 8'd254};

@@ -214,7 +214,7 @@ def cases():
                         about=f"duty {d0 * 100:.0f}% at the mid trim (detector offset +0.3%): the search ends at the "
                               "largest code above the detector's threshold, within 50 +- 2%"))
     k_w = 1000
-    word = ctrl.gain_field(18) | ctrl.gain_field(8, 1) << 7            # kp 2 codes, ki as the default (5/2048)
+    word = ctrl.gain_field(18) | ctrl.gain_field(7, 3) << 7            # kp 2 codes, ki as the default (7/4096)
     out.append(Case("gain_write", plant("typical"), 1400, mode="preset", preset_band=b, preset_code=c0,
                     step_s=100e-12, events=(("write", k_w, 0x06, word),), expect=gains_expect(k_w), seed=18,
                     regs={"CTRL": 2},

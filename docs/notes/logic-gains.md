@@ -258,3 +258,30 @@ about 0.55 to 1.25 ps a cycle (slow at 1.25 ps was not run); at 0.5 ps it gives 
 GAIN3's default is to be set again from the model bench's estimate of the ring's noise at each corner
 (a quarter-octave step of kp moves the bandwidth by some 1.5 times); a finer DAC would lower the
 dither's share.
+
+## The tracking gear set from bench model's noise (GAIN3 kp 3/8, ki 7/4096)
+
+**What failed.** With GAIN3 at kp 1/2, ki 5/2048, bench model (the ring's noise from its ISF and .noise,
+the filtered idac's noise, the detector linearised at the rms error that the model predicts) gave a
+tracking bandwidth of 13.76 MHz at the fast corner, over the specification's 9 MHz: the fast ring is the
+quietest (a self-consistent rms error of 1.22 ps at the detector), so the bang-bang detector's gain
+sqrt(2/pi)/sigma is the largest there. Typical gave 6.46 MHz and slow 5.58 MHz.
+
+**What was run.** bench model (`signoff sim signoff/egal.toml model --corner C`, stated wire loads) with
+the tracking gear's default changed in scratch copies of egal/ctrl.py (the model reads the defaults
+from there), figures (model; jitter: estimate):
+
+| GAIN3 kp, ki (codes a decision) | slow: bw MHz, peaking dB, jitter ps | fast: bw MHz, peaking dB, jitter ps |
+|---|---|---|
+| 1/2, 5/2048 (the default before) | 5.58, 0.37, 2.32 | 13.76, 0.20, 1.13 |
+| 3/8, 7/4096 | 3.18, 0.53, 2.82 | 7.60, 0.28, 1.29 |
+| 5/16, 3/2048 | 2.27, 0.73, 3.16 | 5.25, 0.37, 1.46 |
+| 1/4, 5/4096 | 1.53, 1.06, 3.54 | not run |
+
+The bandwidth falls much faster than kp: a smaller proportional step suppresses less of the ring's noise,
+the rms error grows and the detector's gain falls with it. ki was kept near kp / 210 in every trial.
+
+**The fix.** kp 3/8, ki 7/4096 (fields 15.2 and 7.3): the bandwidth sits 2.1 times above the lower limit
+at slow and 15 % below the upper one at fast, with peaking at most 0.53 dB, and jitter at slow stays
+within the stretch row (4 ps). A gain that follows the corner's measured noise or step (not built) would
+centre the fast corner better; with one default the fast corner's 15 % is the margin that is left.
