@@ -136,3 +136,41 @@ decision sequences (the codes part at cycle 26, by two cycles); their gear-0 lim
 0.6 ps peak to peak. The step of 4 ps is kept, with this shift stated. **Not run:** the rows' held
 figures (phase_pp_ps over the 64 held cycles, hold_cycles, gear_shifts, the held power) at 2 ps, which
 need the whole 161 cycles; a halving at the slow or fast corner.
+
+## At 10 DAC bits, with the ring at four times its current and the idac's filtered gate
+
+**What failed first.** The first run of the bench on the new oscillator stopped in its first open-loop
+point ("1 rising edge of clk_out between 1 and 3 ns"): with `uic`, every node without an `.ic` starts at
+0 V, the supply node too, so the idac's 300 pF filter capacitor between its mirror gates (pg) and vdd
+started charged to pg's voltage and lifted pg to vdd + 0.40 V when the supply came up; the mirror was off
+and the ring starved (a scratch copy of the deck: pg 1.098 V, itune falling from 0.61 V to 0.13 V over
+3 ns). **Fix:** every uic deck of the bench (and egal.blocks' uic fixtures) sets `.ic` on pg and on the
+diode node pbias at pg's operating point (egal.blocks.idac_gate_bias, one .op of the idac) and on the
+analog supply node at vdd; the open-loop decks now power the interface's kit cells from their own source,
+as the closed loop does, so that the start-up edge of the logic's clock input cell is the same in both.
+
+**What changed for cost.** The kit cells stay on every logic output that reaches egal_analog (band and dac,
+14 kit BUFx2) and on every logic input; the status bits, the gear and the trim (whose block is not built)
+are observed at their bridge outputs with no kit cell and no INVx1 load (11 BUFx2 and 11 INVx1 fewer).
+The run's length comes from the model's run from the same presets and step: the first cycle after the
+model's settling from which 64 cycles stay within 15 ps peak to peak (a quarter below the row's 20 ps),
+plus 64, plus 10. With the 10-bit DAC the logic's second gear already holds that in the model.
+
+**Measured** (`signoff sim signoff/egal.toml loop --corner typical`, the commit before the tracking gear
+was set from bench model, so with the first 10-bit gains and the old length rule of gear 2 plus 64 plus 20;
+CPU from the bench's rusage of its children, the machine shared at load 3 to 9):
+
+| part, typical | CPU |
+|---|---|
+| open-loop tuning and placement (8 runs) | 92.8 s |
+| closed loop, 169 cycles, 541 ns at 4 ps | 1914.0 s: 3.52 s a simulated ns, 138422 points, 3.70 iterations a point |
+| whole bench | 2006.7 s (33.4 minutes) |
+
+Figures of that run (schematic): step_ps 176.86, phase_pp_ps 6.57, hold_cycles 146, gear_shifts 3,
+power_mw 0.564; the transistors settled 11 cycles after the first decision. With the new length rule the
+lengths at the three corners are 129 (typical), 115 (slow) and 143 (fast) cycles, some 24 CPU-minutes a
+corner at 3.5 s a simulated ns: still twice the 12-minute target. What sets it is the model's settling
+(28 to 30 cycles after the first decision, against the transistors' 11 at typical: the agreement row
+agree_settle misses for the same reason, see signoff/pending) and the 64 held cycles themselves (205 ns,
+some 12 CPU-minutes alone at this deck's cost).
+**Not run:** the halving of the 4 ps step on the 10-bit design.
