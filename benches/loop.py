@@ -440,11 +440,22 @@ def main():
     n_cycles = run_length(points, band, code)
     tstop = ref_delay + n_cycles * T_REF
     deck = DIR / "loop_run.sp"
-    deck.write_text(loopdeck.closed_loop_deck(
-        title=f"loop bench: closed loop ({CORNER})", header=HEADER, netlist=NETLIST,
-        parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=VDD,
-        ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=TSTEP, record="loop_run.txt", pg_v=pg_bias()))
-    log = spice.run(deck, DIR, "loop_run.log")
+    # At the fast corner the closed loop has stopped at a 4 ps step with "timestep too small" a few
+    # nanoseconds into the run (docs/notes/loop-fast-step.md): such a run is made again at 3 ps, then
+    # at 2 ps, and the bench fails if that stops too. The step used is printed for the record.
+    for tstep in (TSTEP, 0.75 * TSTEP, 0.5 * TSTEP):
+        deck.write_text(loopdeck.closed_loop_deck(
+            title=f"loop bench: closed loop ({CORNER})", header=HEADER, netlist=NETLIST,
+            parents=[ROOT / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=VDD,
+            ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=tstep, record="loop_run.txt", pg_v=pg_bias()))
+        try:
+            log = spice.run(deck, DIR, "loop_run.log")
+            break
+        except RuntimeError as exc:
+            if "timestep too small" not in str(exc).lower() or tstep <= 0.5 * TSTEP:
+                raise
+            note(f"closed loop: timestep too small at {tstep * 1e12:g} ps; run again at a smaller step")
+            cpu1 = cpu_children()
     loopdeck.check_cosim_log(log)
     cpu2 = cpu_children()
     pts, its = run_stats(log)
@@ -477,6 +488,7 @@ def main():
     print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
     print(f"settle_cycles = {fig.settle_cycles}")
     print(f"first_cycle = {k_first}")
+    print(f"tstep_ps = {tstep * 1e12:g}")
     agree = model_agreement(points, band, code, rec, fig)
     note(f"model against transistors: settle {agree['settle_model']} and {agree['settle_tr']} cycles")
     print(f"agree_settle_pct = {agree['agree_settle_pct']:.3f}")

@@ -7,8 +7,12 @@ proportional-integral filter in SystemVerilog, running at the reference rate, st
 current-controlled ring. The ring is built from latch-coupled feed-forward differential delay
 cells (the Type-A cell of "Integration Techniques of Phase Locked Loops for SoCs in Fine
 Design-Rule Process", section 3.2.3), its range set by switched capacitor bands and tuned within a
-band by a PMOS-mirror current DAC; the filter's gains shift from an acquisition gear to a
-tracking gear once the decisions start to alternate. A duty-cycle corrector will follow the loop.
+band by a 10-bit PMOS-mirror current DAC whose resistor reference is low-pass filtered. The
+logic starts the loop itself: a binary band search by counting the divided clock against the
+reference, then a proportional-integral filter whose gains shift through four gears, each on its
+integrator's own settling, from acquisition to tracking, with lock and loss-of-lock detection and a
+register port. A duty-cycle corrector will follow the loop (its search is in the logic; its
+circuits are not built yet).
 
 ```
  ref --> refbuf --+--> bbpd (sense-amp flop) --early--+

@@ -19,3 +19,18 @@ so fails at the fast corner today. Candidates: 3 ps for every deck (66 steps a 5
 third more CPU than 4 ps; not run on the closed loop, and its own halving check would be needed), or
 Gear integration, which the design conventions rule out. Not run: the fast corner's closed loop at
 any step with this bench.
+
+## With the 10-bit oscillator: the closed loop stops at 4 ps too; a run again at a smaller step
+
+**What failed.** On the 10-bit design (ring at four times its current, idac with its filtered gate) the
+fast corner's placement run stopped at 4 ps again (it ran through at 2 ps, the open-loop decks' retry),
+and then the closed loop itself stopped: `doAnalyses: TRAN: Timestep too small; time = 5.69422e-09,
+timestep = 5e-24: cause unrecorded` (`signoff sim signoff/egal.toml loop -j 3`, 09:36 UTC; typical and
+slow ran through at 4 ps: held 17.17 and 17.11 ps peak to peak).
+
+**Fix (a stand-in, not a cure).** A closed loop that stops with "timestep too small" is run again at
+3 ps, then at 2 ps; the bench fails if that stops too, and prints the step it used (tstep_ps). The cost
+at fast is one more run at three quarters of the step, about a third more CPU than at 4 ps. The cause
+(the smallest, fastest nodes of the loop: the refbuf's inner node, fb, and the kit INVx4's 0.03 ohm
+resistors that bench dco met, docs/notes/dco-bench-speed.md) is not found. **Not run:** a halving check
+of 3 ps, or the fast corner's closed loop at 3 ps before the CI run that carries this change.
