@@ -28,69 +28,117 @@ circuits are not built yet).
 ## Results
 
 Every row of the specification at every corner, from `signoff run signoff/egal.toml` as `make test`
-runs it in CI: `.ci/run` in a clean clone of commit 10baccb with an empty HOME, started
-2026-12-19 02:23 UTC (its build/signoff/egal; the commits after it change only docs and comments).
-It ended SIGNOFF OPEN, exit 0: every failing item is on signoff/pending. Every figure here
-comes from the schematic: transistor netlists of blocks/ with junction areas and the stated wire
-loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; nothing is drawn or extracted.
-Corners: typical (tt, 0.70 V), slow (ss, 0.665 V, resistors and capacitors +20%), fast (ff,
-0.735 V, -20%).
+runs it in CI: `.ci/run` in a clean clone of commit 7b0fbd9 with an empty HOME, started 2026-12-19
+10:01 UTC on this machine (8 cores). It ended SIGNOFF OPEN, exit 0: every failing item is on
+signoff/pending (the commits after it change only the README, the plots, a note and the wording of a
+pending reason). Where each figure comes from: (schematic) is a transistor netlist of blocks/
+with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
+cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
+in the same run; (logic) is the SystemVerilog bench. Nothing is drawn or extracted: every wire load
+doubled (wire_scale 2) stands in for extraction. Corners: typical (tt, 0.70 V, 25 C), slow (ss,
+0.665 V, 105 C, resistors and capacitors +20%), fast (ff, 0.735 V, 0 C, -20%); bench dco runs each at
+0 and 105 C.
 
-**Oscillator tuning, bench dco** (every band 0..15 at codes 0, 128, 255 from a balanced start;
-idac, dco, d2s and the link load as transistors). Limits: f_low at most 4.0 GHz, f_high at least
-5.0 GHz, overlap at least 10%, stalls 0. "2x": every wire load doubled (the rows *_2x).
+**Oscillator tuning, bench dco** (schematic; every band 0..15 at codes 0, 512 and 1023 from a
+balanced start; idac, dco, d2s and the link load as transistors). Limits: f_low at most 4.0 GHz,
+f_high at least 5.0 GHz, overlap at least 10%, stalls 0; "2x": every wire load doubled.
 
 | corner, temperature | f_low GHz | f_high GHz | overlap % | stalls | f_low 2x | f_high 2x | overlap 2x | stalls 2x |
 |---|---|---|---|---|---|---|---|---|
-| typical, 0 C   | 2.262 | 9.209 | 72.96 | 0 | 1.956 | 8.130 | 72.84 | 0 |
-| typical, 105 C | 2.443 | 9.172 | 70.68 | 0 | 2.117 | 8.142 | 70.43 | 0 |
-| slow, 0 C      | 1.587 | 7.345 | 69.27 | 0 | 1.352 | 6.287 | 69.85 | 0 |
-| slow, 105 C    | 1.735 | 7.408 | 66.53 | 0 | 1.480 | 6.381 | 66.94 | 0 |
-| fast, 0 C      | 3.258 | 11.474 | 76.48 | 0 | 2.874 | 10.449 | 76.00 | 0 |
-| fast, 105 C    | 3.465 | 11.255 | 74.73 | 0 | 3.064 | 10.298 | 74.10 | 0 |
+| typical, 0 C   | 2.423 | 7.845 | 42.47 | 0 | 2.337 | 7.610 | 42.25 | 0 |
+| typical, 105 C | 2.607 | 7.988 | 38.30 | 0 | 2.516 | 7.759 | 38.01 | 0 |
+| slow, 0 C      | 1.698 | 6.121 | 35.54 | 0 | 1.631 | 5.896 | 35.57 | 0 |
+| slow, 105 C    | 1.850 | 6.324 | 30.55 | 0 | 1.778 | 6.100 | 30.51 | 0 |
+| fast, 0 C      | 3.501 | 10.020 | 49.49 | 0 | 3.394 | 9.790 | 49.11 | 0 |
+| fast, 105 C    | 3.710 | 10.026 | 46.20 | 0 | 3.598 | 9.808 | 45.74 | 0 |
 
-Every dco row is met at every corner and both temperatures (rows dco_f_low, dco_f_high,
-dco_overlap, dco_stalls and their _2x rows). The tightest margin is the top of the range at slow
-with doubled wire loads, 6.29 GHz against 5.0.
+Every dco row is met at every corner and both temperatures, single and doubled wire loads. The
+tightest margins: the bottom of the range at fast, 105 C (3.71 GHz against at most 4.0) and the top
+at slow, 0 C with doubled loads (5.90 GHz against at least 5.0; the ratio f_high / 5.0 GHz kept with
+doubled loads is 1.18 at slow, 1.52 at typical and 1.96 at fast, at the lower of the two temperatures).
+The ring runs on some 0.55 to 0.9 mA (0.68 mA at typical) from a 10-bit DAC whose step is 0.82 to
+0.90 MHz a code at 5.0 GHz.
 
-**Closed loop on transistors, bench loop** (egal_analog as transistors, egal_ctrl in Icarus through
-d_cosim, a phase step at the detector, 110 reference cycles, 2 ps step; docs/notes/loop-step-check.md).
-The bench measures the oscillator's gain first and picks the preset band, code and loop gains from it.
+**Phase-domain model, bench model** (model, fed by this corner's block simulations: the tuning sweep,
+the ring's impulse sensitivity function from 24 charge kicks in one transient, .noise of the ring at 12
+bias points of its cycle, .noise of the idac, the supply sensitivity; jitter is an estimate from .noise
+and the impulse sensitivity function, with the bang-bang limit cycle from the noiseless cycle model;
+ngspice has no periodic noise analysis and its devices are silent in a transient).
+
+| row (limit) | typical | slow | fast | slow, wire loads 2x |
+|---|---|---|---|---|
+| bw_track: tracking-gear bandwidth (1.5 to 9 MHz) | 4.77 | 3.18 | 7.60 | (3.06) |
+| peaking (at most 1 dB) | 0.39 | 0.53 | 0.28 | (0.55) |
+| lock_cold: cold start to lock, band search included (at most 20 us) | 11.37 | 11.39 | 11.16 | (11.29) |
+| jitter, 1 to 100 MHz, estimate (at most 5 ps at slow; stretch 4 ps) | (1.99) | 2.82 | (1.29) | |
+| jitter_2x, the same with wire loads doubled (at most 5 ps at slow) | | | | 2.68 |
+| for the record: rms phase error at the detector, ps | 2.18 | 3.15 | 1.42 | 3.01 |
+| for the record: free-running ring / DAC L at 1 MHz, dBc/Hz (ideal-ring bound) | -85.0 / -87.2 (-88.0) | -82.5 / -87.1 (-85.8) | -88.3 / -88.1 (-89.8) | -83.1 / -87.5 |
+| for the record: supply sensitivity above the DAC filter's corner, MHz/mV | 0.57 | 0.75 | 0.48 | 0.77 |
+| for the record: handover sweep, noiseless, cases locked of run (250 cycles) | 609 / 704 | 600 / 704 | 614 / 704 | 595 / 704 |
+
+Figures in brackets are printed for the record at corners where the specification does not judge the
+row. Every model row is met at every corner where it applies; the stretch row jitter_stretch (4 ps)
+is met at slow too. The handover sweep (phase steps of both signs from 20 ps to half a reference
+period, presets up to 80 codes, about 1.5 %, off in frequency, four fractions of the 5 GHz code) lists
+each case that does not lock within 250 cycles on the bench's standard error with its cause; most are
+steps of half a reference period, which slip a cycle.
+
+The budget by source at slow (estimate, ps rms 1-100 MHz): ring 2.42, DAC 1.41, limit cycle 0.30, reference 0.04 (total 2.82, added in power). The detector's decision offset
+is not measured in bench model (its bisection costs more than half of the bench's budget; it moves
+the locked phase, not the bandwidth or the jitter): the plant's offset is 0, and the bench says so.
+
+**Closed loop on transistors, bench loop** (schematic: egal_analog as transistors, egal_ctrl in
+Icarus through d_cosim with its register defaults, every logic output to egal_analog through a kit
+BUFx2 and every logic input from one, the reference from 100 ohm with 25 ps edges, a phase step at
+the detector; presets from an open-loop band search at the corner; 4 ps step).
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
-| lock_typical (typical), lock_corners (every corner): phase_pp_ps, held peak-to-peak | at most 20 ps | 12.59 | 9.81 | 12.10 |
-| lock_step: step_ps, the step the run starts from | at least 100 ps | 147.77 | 141.16 | 151.87 |
-| lock_hold: hold_cycles, cycles held after settling | at least 64 | 89 | 87 | 87 |
-| lock_gear: gear_shifts | at least 1 | 1 | 1 | 1 |
-| power: power_mw of the loop (the corrector is not built) | at most 40 mW, typical | 0.207 | (0.175) | (0.263) |
-| for the record: preset band, code; gain MHz/LSB; settle cycles | | 5, 118; 7.31; 21 | 2, 104; 6.83; 23 | 10, 113; 7.53; 23 |
+| lock_typical (typical), lock_corners (every corner): phase_pp_ps, held peak-to-peak | at most 20 ps | 17.17 | 17.11 | 14.60 |
+| lock_step: step_ps, the step the run starts from | at least 100 ps | 176.86 | 117.09 | 167.46 |
+| lock_hold: hold_cycles, cycles held after settling | at least 64 | 89 | 78 | 116 |
+| lock_gear: gear_shifts | at least 1 | 2 | 2 | 2 |
+| agree_settle: model against transistors, settling time | at most 20 % | 57.1 (missed) | 4.0 | 53.3 (missed) |
+| agree_rms: model against transistors, rms of the difference over the step | at most 20 % | 13.1 | 9.1 | 10.9 |
+| power: power_mw of the loop and buffer (the corrector is not built) | at most 40 mW, typical | 0.564 | (0.447) | (0.758) |
+| for the record: preset band, code; settle cycles; step of the run | | 4, 452; 28; 4 ps | 1, 232; 25; 4 ps | 9, 471; 15; 3 ps |
 
-Power is judged at typical only; the other corners' figures are printed for the record. The
-logic's own power (synthesised egal_ctrl) is not in the figure: the logic is simulated in Icarus.
+The held peak-to-peak is that of the logic's second gear, in which the run's 64 held cycles fall (the
+run's length comes from the model's run from the same presets and step: the first cycle after its
+settling from which 64 cycles stay within 15 ps, plus 64, plus 10). At fast the closed loop stopped
+at a 4 ps step with "timestep too small" a few nanoseconds in and was run again at 3 ps
+(docs/notes/loop-fast-step.md). Power is judged at typical; the figures of the other corners are
+printed for the record. It covers
+egal_analog (the loop and the buffer; the corrector is not built). The logic's own power is not in it:
+the logic is simulated in Icarus.
 
-**Not measured yet**: the rows of the phase-domain model (bw_track, peaking, lock_cold, jitter,
-jitter_2x, the stretch row jitter_stretch), the model's agreement with the transistors
-(agree_settle, agree_rms), the corrector (duty_low, duty_high, trim_step, dcc_samples, dcc_freq),
-the logic bench (logic_*) and the logic's flow (flow_*): their benches are not built, and each is
-on signoff/pending. No jitter figure is given: a noiseless transient has none, and the estimate
-from .noise and the impulse sensitivity function comes with the model.
+**Logic, bench logic** (logic: cocotb cases in Icarus closing the logic's loops around the cycle
+model, each case's expected outcome written before it runs, the RTL compared edge by edge with
+egal/ctrl.py; then a reset test in Icarus): failures 0 of 14 cases (at least 8), 2 cases where calibration cannot succeed end in cal_fail (at least 1), no output bit unknown after reset (rows logic_failures, logic_cases, logic_cal_fail, logic_reset_x, all met).
+
+**Not measured yet**: the corrector's rows (duty_low, duty_high, trim_step, dcc_samples, dcc_freq:
+dcc_trim and duty_det are not built) and the logic's flow (flow_*): their benches are not built,
+and each is on signoff/pending.
 
 ![oscillator tuning](docs/plots/dco_tuning.png)
 ![lock transient](docs/plots/lock_typical.png)
+![phase noise by source](docs/plots/phase_noise.png)
 
-The plots: docs/plots/dco_tuning.png (bench dco at typical, 0 C) and docs/plots/lock_typical.png
-(bench loop at typical) from that CI run's dco_tuning.csv and loop_cycles.csv, copied to
-build/signoff/egal.ci/ and drawn with `python3 -m egal.plots DCO_CSV LOOP_CSV`. `make plots` draws them again from the last runs.
+The plots: docs/plots/dco_tuning.png (bench dco at typical, 0 C; schematic), docs/plots/lock_typical.png
+(bench loop at typical; schematic) and docs/plots/phase_noise.png (bench model at slow; model, an
+estimate), drawn with `make plots` (`python3 -m egal.plots`) from that run's dco_tuning.csv,
+loop_cycles.csv and phase_noise.csv.
 
 ## Commands
 
     make            compile the logic for d_cosim and run bench loop at typical
     make test       pytest and Icarus tests, then `signoff run signoff/egal.toml` whole, then signoff/pending
 
-`make test` is the test command; `.ci/run` installs what it needs and calls it. While designing:
-`make dco` and `make loop` run one bench at typical, `make closure` runs the behavioural closure
-deck in its four variants (a design aid, never a sign-off bench), `make plots` draws
+`make test` is the test command; `.ci/run` installs what it needs, calls it, and prints the CPU time
+of all its children (the budget is 150 CPU-minutes: the machine kind's stated size is 2 cores). While
+designing: `make dco`, `make model`, `make loop` and `make logic-bench` run one bench at typical,
+`make tables` makes the tuning tables of tests/cases/ again from bench dco, `make plots` draws
 docs/plots/*.png from the last runs' data.
 
 ## Sign-off
@@ -106,32 +154,43 @@ that failed is on signoff/pending.
 signoff/pending lists, each with its reason, everything that fails in the sign-off run and
 every part of the specification not built yet; `make test` prints it after the run. In short:
 
-- **Rows whose bench is not built yet**: bench model (bw_track, peaking, lock_cold, jitter,
-  jitter_2x; the stretch row jitter_stretch is printed as not measured and gates nothing), the
-  model's agreement with bench loop (agree_settle, agree_rms), bench dcc (duty_low, duty_high,
-  trim_step, dcc_samples, dcc_freq), bench logic (logic_failures, logic_cases, logic_cal_fail,
-  logic_reset_x) and bench flow (flow_*).
+- **Rows whose bench is not built yet**: bench dcc (duty_low, duty_high, trim_step, dcc_samples,
+  dcc_freq: the corrector's circuits dcc_trim and duty_det are not built; the logic's dcc_search is)
+  and bench flow (flow_*: the logic's OpenROAD flow script is not written).
+- **Rows measured and not met**: agree_settle at typical (the model settles in 12 cycles where the
+  transistors take 28; the settling is read where gear 0's overshoot crosses the 20 % band, a
+  threshold that a few picoseconds move). One attempt is recorded.
 - **Cells not built yet**: dcc_trim and duty_det (until then clk_out is the d2s output, loaded as
-  stated), and the logic modules seq, band_search, lock_det, dcc_search and regs; egal_ctrl has
-  only the ports that the filter needs.
-- **Faults**: the planted wide latch (tests/faults/dco_latch_wide.patch) is a listed miss against
-  dco_stalls: the three-stage ring with a latch as wide as its inverters slows down but does not
-  stall at any corner measured (docs/notes/dco-latch-fault-no-stall.md); the same patch is caught
-  through dco_f_high_2x by a second entry. Not written yet: a circuit fault that moves a row of the
-  model, a fault in the logic and one in the flow.
+  stated, and the logic's duty_hi is held low by a kit tie cell in bench loop).
+- **Faults**: four entries run. band_search_sense (the band search's decision turned round, caught
+  by bench logic), idac_filter_to_pbias (the idac's filter capacitor tied to the wrong node, caught
+  by bench model's jitter with doubled wire loads at slow) and dco_latch_wide_speed (the latch as wide
+  as the inverters, caught through dco_f_high_2x). dco_latch_wide (the same patch against dco_stalls)
+  is a listed miss: the three-stage ring with a latch as wide as its inverters slows down but does
+  not stall at any corner measured (docs/notes/dco-latch-fault-no-stall.md). Not written yet: a fault
+  in the layout of the logic (it needs the flow).
 
-Durations on this machine (8 cores, one ngspice thread a run), measured in the CI run above:
-bench loop took 51 min 24 s at typical, 48 min 38 s at slow and 52 min 41 s at fast (run side by
-side, each one core: the gain step, the placing run and the 110-cycle closed loop, most of it the
-last at some 6.6 s of CPU a simulated nanosecond); the whole `.ci/run` took 83 min 18 s (4998 s, of which `make test` 4995 s), within the
-two-hour limit and over the 30-minute aim. The sign-off run's spec check took 63 min (3796 s), its
-faults check 20 min (1188 s). The run ended SIGNOFF OPEN: everything that failed
-is on signoff/pending; fault dco_latch_wide_speed was caught, and dco_latch_wide (the same patch against
-dco_stalls) is a listed miss.
+## Cost and durations
+
+Measured in that CI run (8 cores here, one ngspice thread a run; CPU from bash's `times` over every
+child of .ci/run, and each bench's own rusage of its simulations):
+
+- The whole `.ci/run`: 2794 s of wall time (46.6 minutes; the aim is 30, the limit 120) and
+  **140.5 CPU-minutes** of its children, within the house budget of 150 CPU-minutes (the machine
+  kind's stated size is 2 cores) and over the 120 that the logic, the model and every corner were
+  to fit in, to leave the flow and the corrector room. The spec check took 2510 s of wall time, the
+  faults check 249 s, pytest (287 tests) 33 s.
+- Bench loop is most of it: 1450 CPU-s at slow, 1578 at typical and 2329 at fast (3.3 to 3.7 CPU-s a
+  simulated nanosecond at 4 ps; at fast the closed loop stopped at 4 ps and ran again at 3 ps, 4.7 s a
+  nanosecond), against a target of 12 CPU-minutes a corner. Its runs are 115 to 143 reference cycles:
+  the 64 held cycles, the 13 cycles of reset and register writes before the first decision, and the
+  model's settling into the logic's second gear (docs/notes/loop-cost.md).
+- Bench model: 226 to 256 CPU-s a run (four runs); bench dco: 40 to 86 CPU-s a run (twelve runs, and
+  twelve more under the wide-latch faults); bench logic: about 30 CPU-s.
 
 ## Layout of the project
 
     blocks/   SPICE subcircuits, one block a file      rtl/     SystemVerilog logic
-    benches/  ngspice decks and bench scripts           egal/    Python: measurements, plots
+    benches/  bench scripts, the cosim wrapper, checks  egal/    Python: measurements, the model, decks, plots
     signoff/  egal.toml, the locked limits, pending     tests/   pytest, Icarus benches, cases, faults
     docs/     design conventions, plots/, notes/ (one note per design failure: what, why, the fix)
