@@ -104,13 +104,13 @@ the detector; presets from an open-loop band search at the corner; 4 ps step).
 | power: power_mw of the loop and buffer (the corrector is not built) | at most 40 mW, typical | 0.564 | (0.447) | (0.758) |
 | for the record: preset band, code; settle cycles; step of the run | | 4, 452; 28; 4 ps | 1, 232; 25; 4 ps | 9, 471; 15; 3 ps |
 
-The held peak-to-peak is that of the logic's second gear, in which the run's 64 held cycles fall (the
+The held peak-to-peak is mostly that of the logic's gear 1 (the second of its four gears; at typical
+the last 64 cycles reach into gear 2), in which the run's 64 held cycles fall (the
 run's length comes from the model's run from the same presets and step: the first cycle after its
 settling from which 64 cycles stay within 15 ps, plus 64, plus 10). At fast the closed loop stopped
 at a 4 ps step with "timestep too small" a few nanoseconds in and was run again at 3 ps
 (docs/notes/loop-fast-step.md). Power is judged at typical; the figures of the other corners are
-printed for the record. It covers
-egal_analog (the loop and the buffer; the corrector is not built). The logic's own power is not in it:
+printed for the record. It covers egal_analog (the loop and the buffer; the corrector is not built). The logic's own power is not in it:
 the logic is simulated in Icarus.
 
 **Logic, bench logic** (logic: cocotb cases in Icarus closing the logic's loops around the cycle
