@@ -30,13 +30,14 @@
 * osc_n and itune), 2.0 fF on each band select net (they come from the logic), each times wire_scale
 * and cap_scale. The leaves carry their own 0.15 fF loads.
 *
-* Measured (bench dco, schematic, with idac and d2s; figures of the design runs, 10 code bits):
-*   typical, 0 C, wire_scale 1: 2.46 GHz (band 1111, code 0) to 8.08 GHz (band 0000, code 1023), least
-*   band overlap 40 %; band 0100 runs 4.66 / 5.16 / 5.61 GHz at codes 0 / 512 / 1023. At typical,
-*   25 C, 5.0 GHz falls at code 399 of band 0100 with 680 uA in the ring and 0.92 MHz a code.
-*   Over the corners (0 and 105 C, wire loads single and doubled) the range runs from 3.73 GHz
-*   (the highest bottom, fast, 105 C) to 6.06 GHz (the lowest top, slow, 0 C, doubled loads), the
-*   least overlap 26.8 % (slow, 105 C), no stall: every figure in docs/notes/ring-current-and-dac-step.md.
+* Measured (bench dco, schematic, with idac and d2s, 10 code bits, the idac's reference filter in; the
+* clean-clone CI run of commit 7b0fbd9): typical, 0 C, wire_scale 1: 2.42 GHz (band 1111, code 0) to
+*   7.85 GHz (band 0000, code 1023), least band overlap 42 %; band 0100 runs 4.54 / 5.01 / 5.46 GHz at
+*   codes 0 / 512 / 1023 (tests/cases/tuning_typical_0c.csv). At typical, 25 C, bench model put 5.0 GHz
+*   at code 428 of band 0100, 0.90 MHz a code. Over the corners (0 and 105 C, wire loads single and
+*   doubled) the range runs from 3.71 GHz (the highest bottom, fast, 105 C) to 5.90 GHz (the lowest top,
+*   slow, 0 C, doubled loads), the least overlap 30.5 % (slow, 105 C, doubled loads), no stall. The
+*   design runs before the filter (docs/notes/ring-current-and-dac-step.md) ran 2 to 5 % faster.
 .subckt dco osc_p osc_n band3 band2 band1 band0 itune vss
 xs1 osc_n osc_p a1p a1n itune vss dco_cell
 xs2 a1p a1n a2p a2n itune vss dco_cell
