@@ -19,8 +19,9 @@
 *     (some 30 fF with the dco's fixed 6 fF): 9 to 14 % over the corners (bench dco). The DAC's span
 *     within a band is 16 to 22 % (10 code bits at about 1 MHz a code or less), so that step leaves
 *     27 to 50 % overlap; 15 units add about 1.7 times the fastest band's node capacitance, which with the DAC's
-*     span covers 4.0 to 5.0 GHz at every corner (bench dco, least overlap 26.8 % at slow, 105 C;
-*     every corner in docs/notes/ring-current-and-dac-step.md).
+*     span covers 4.0 to 5.0 GHz at every corner (bench dco in the clean-clone CI run of commit 7b0fbd9, the idac's filter in: least overlap
+*     30.5 % at slow, 105 C, doubled wire loads; the design runs before the filter in
+*     docs/notes/ring-current-and-dac-step.md).
 *   - Switch nfin = 8, l = 20n, slvt: the switch passes the ring swing (0 to vtop, up to about 0.45 V)
 *     with its gate at vdd; at the top of the swing its gate drive is only vdd - vtop, so the lowest
 *     threshold flavour is used; 8 fins (four times the first design's 2; Cu is five times its 0.6 fF)

@@ -27,9 +27,11 @@
 *     band 0000 runs 6.80 to 8.08 GHz from code 0 to 1023; scratch step deck, typical, 25 C, band 0100,
 *     codes 280 and 344: 1.20 % more frequency for 1.94 % more current), so one unit over N units on
 *     moves the frequency by about 0.62 / N. With 3000 base units and 0 to 1023 code units, N runs
-*     from 3000 to 4023: about 0.021 % to 0.015 % a code, 1.0 to 0.8 MHz at 5 GHz (measured at
-*     typical, 25 C, where 5 GHz falls at code 399 of band 0100: 0.92 MHz a code, 0.018 %; the
-*     specification's jitter budget asks for about 1 MHz or less). The code's span is then 1.34 : 1
+*     from 3000 to 4023: about 0.021 % to 0.015 % a code, 1.0 to 0.8 MHz at 5 GHz (bench model in
+*     the clean-clone CI run of commit 7b0fbd9, with this filter: 5 GHz at code 428 of band 0100 at
+*     typical, 25 C, 0.90 MHz a code, 0.018 %; 0.82 to 0.89 MHz at slow and fast; the scratch runs
+*     below at code 399 came before the filter, which slowed the ring 2 to 5 %; the specification's
+*     jitter budget asks for about 1 MHz or less). The code's span is then 1.34 : 1
 *     in current and 1.16 to 1.22 : 1 in frequency within a band (bench dco, every corner); the bands
 *     (dco_band) are spaced for that span.
 *   - Unit: 1 fin, mirror l = 60n (three times the minimum: better matching and output resistance
