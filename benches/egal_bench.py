@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """EGAL command benches of the sign-off command: `model` (the phase-domain model, fed by block
-simulations at this corner); `loop` is to come in this same script (see main).
+simulations at this corner) and `loop` (the loop closed on transistors, and the model against it).
 
     python3 benches/egal_bench.py model
+    python3 benches/egal_bench.py loop
+
+Both work in $SIGNOFF_DIR and build every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the work is
+in egal/ (block measurements egal.tuning and egal.blocks, the model egal.cycle, egal.linear and
+egal.noise, the loop's decks and steps egal.loopdeck and egal.loopbench), and this script sequences it.
 
 Bench model, one run a corner (three corners, and once more at the slow corner with wire_scale 2).
 It works in $SIGNOFF_DIR and builds every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
@@ -45,6 +50,28 @@ isf_gamma_rms, isf_gamma_dc, band5g, code5g.
 $SIGNOFF_DIR/phase_noise.csv holds the offset frequency and L (dBc/Hz) of each source at the output and
 the total (docs/plots/phase_noise.png is drawn from it by egal.plots). A failed or unparsed simulation,
 a missing module or input, or a model that cannot give a figure makes the bench exit non-zero.
+
+Bench loop, one run a corner (egal.loopbench, whose docstring gives each step):
+1. open-loop tuning of egal_analog at static band and code levels: a binary band search at the mid
+   code and one more code, giving the presets for 5.0 GHz and the local gain;
+2. one open-loop placement run, which places the step (the feedback lagging the reference by 150 ps at
+   the edge whose decision the logic first acts on);
+3. the closed loop: egal_analog as transistors, the logic (its register defaults) in d_cosim through kit
+   cells, run in stages until the record holds, after the transistors' own settling, 64 + 4 cycles;
+4. the model (egal.cycle) from the same presets and the same signed step, against the transistors.
+Figures (standard output):
+  step_ps      |phase error| at the detector's pins at the edge whose decision the logic first acts on
+  phase_pp_ps  peak-to-peak phase error over the last 64 reference cycles of the run
+  hold_cycles  reference cycles from settling to the end of the run; settled = the phase error stays
+               within 20% of the step from its mean over the last 64 cycles
+  gear_shifts  gear changes the logic made in the run
+  power_mw     mean power of egal_analog (loop and buffer; the corrector is not built yet) over the
+               last 64 cycles, from its own supply source
+  agree_settle_pct, agree_rms_pct   the model against the transistors, as the limits file defines them
+and, for the record: kdco_mhz_lsb, preset_band, preset_code, preset_f_ghz, settle_cycles (from the
+first decision), first_cycle, tstep_ps, model_settle_cycles. The per-cycle data (phase error, DAC code,
+gear) goes to $SIGNOFF_DIR/loop_cycles.csv; the CPU time of each part goes to standard error. A
+simulation that fails, aborts or measures nothing makes the bench exit non-zero.
 """
 
 import math
@@ -72,13 +99,16 @@ SEED = 1
 N_NODES = 6                 # ring nodes: three differential stages, each node with the same ISF and noise
 
 
+MODE = ["model"]
+
+
 def die(message):
-    print(f"model: {message}", file=sys.stderr)
+    print(f"{MODE[0]}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
 def say(message):
-    print(f"model: {message}", file=sys.stderr)
+    print(f"{MODE[0]}: {message}", file=sys.stderr, flush=True)
 
 
 def env(name):
@@ -362,16 +392,91 @@ def model():
         print(f"{k} = {v}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.4f}")
 
 
+def loop():
+    """Bench loop (the module's docstring): sequences egal.loopbench at this corner."""
+    from egal import loopbench, loopdeck
+    for tool in ("ngspice", "iverilog"):
+        if subprocess.run(["which", tool], capture_output=True).returncode != 0:
+            die(f"{tool} is not on PATH")
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    lb = loopbench.LoopBench(folder=folder, header=Path(env("SIGNOFF_HEADER")), netlist=Path(env("SIGNOFF_NETLIST")),
+                             vdd=vdd, corner=corner, root=ROOT, note=say)
+    from egal import spice
+    spice.write_spiceinit(folder)
+    cpu0 = blocks.cpu_children_s()
+
+    band, code, kdco, points = lb.presets()
+    ref_delay, f_preset, f_default = lb.place_step(band, code)
+    if code not in [c for b, c, f in points]:
+        points.append((band, code, f_preset))
+    # the model's ring runs at the register defaults before the presets: a second code of that band
+    if loopbench.DEFAULT_BAND != band:
+        d_band, d_code, span = loopbench.DEFAULT_BAND, loopbench.DEFAULT_CODE, loopbench.CODE_SPAN
+        points += [(d_band, d_code, f_default), (d_band, d_code - span, lb.open_point(d_band, d_code - span))]
+    cpu1 = blocks.cpu_children_s()
+    say(f"CPU of the open-loop tuning and placement: {cpu1 - cpu0:.1f} s")
+    say(f"presets band {band}, code {code} ({f_preset / 1e9:.4f} GHz), {kdco / 1e6:.3f} MHz/LSB; "
+        f"reference delay {ref_delay * 1e9:.4f} ns")
+    vvp = lb.compile_logic()
+
+    log, data, tstep = lb.closed_loop(band, code, ref_delay, vvp)
+    cpu2 = blocks.cpu_children_s()
+    pts, its = loopbench.run_stats(log)
+    t_sim = float(data["time"][-1])
+    say(f"CPU of the closed loop: {cpu2 - cpu1:.1f} s for {t_sim * 1e9:.1f} ns at {tstep * 1e12:g} ps "
+        f"(the last attempt: {pts} time points, {its / pts:.2f} Newton iterations a point)")
+    rec = loopdeck.per_cycle(data, vdd)
+    if rec.t.size < loopbench.HOLD + 10:
+        die(f"only {rec.t.size} reference cycles have a feedback edge nearby")
+    fig = loopdeck.figures(rec, code, loopbench.HOLD)
+    from egal import measure
+    ref_all = measure.edge_times(data["time"], data["v(clk_ref)"], vdd / 2, "rise")
+    ref_all = ref_all[ref_all > ref_delay]
+    k_first = int(round((rec.t[fig.first] - ref_all[0]) / loopbench.T_REF))
+    if k_first != lb.logic_edges()[2]:
+        say(f"the logic first acted on the decision of edge {k_first}, not {lb.logic_edges()[2]} as placed")
+    hold = loopbench.HOLD
+    power = measure.mean_power(data["time"], data["i(vdda)"], vdd, rec.t[-hold], rec.t[-1]) * 1e3
+    loopdeck.write_cycles_csv(folder / "loop_cycles.csv", rec,
+                              f"bench loop, corner {corner}: per reference cycle at the detector's pins")
+    (folder / "loop_run.txt").unlink()
+    say(f"CPU of the bench's simulations: {cpu2 - cpu0:.1f} s")
+
+    print(f"step_ps = {fig.step_ps:.3f}")
+    print(f"phase_pp_ps = {fig.phase_pp_ps:.3f}")
+    print(f"hold_cycles = {fig.hold_cycles}")
+    print(f"gear_shifts = {fig.gear_shifts}")
+    print(f"power_mw = {power:.4f}")
+    print(f"kdco_mhz_lsb = {kdco / 1e6:.4f}")
+    print(f"preset_band = {band}")
+    print(f"preset_code = {code}")
+    print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
+    print(f"settle_cycles = {fig.settle_cycles}")
+    print(f"first_cycle = {k_first}")
+    print(f"run_cycles = {rec.t.size}")
+    print(f"tstep_ps = {tstep * 1e12:g}")
+    agree = lb.model_agreement(points, band, code, rec, fig)
+    say(f"model against transistors: settle {agree['settle_model']} and {agree['settle_tr']} cycles")
+    print(f"agree_settle_pct = {agree['agree_settle_pct']:.3f}")
+    print(f"agree_rms_pct = {agree['agree_rms_pct']:.3f}")
+    print(f"model_settle_cycles = {agree['settle_model']}")
+
+
 def main(mode):
+    MODE[0] = mode
     if mode == "model":
         model()
+    elif mode == "loop":
+        loop()
     else:
-        die(f"unknown mode {mode!r} (known: model)")
+        die(f"unknown mode {mode!r} (known: model, loop)")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        die("usage: egal_bench.py model")
+        die("usage: egal_bench.py model|loop")
     try:
         main(sys.argv[1])
     except (RuntimeError, ValueError) as error:

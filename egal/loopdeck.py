@@ -122,7 +122,7 @@ def record_vectors(wrapper=WRAPPER):
 
 
 def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref_delay_s, tstop_s,
-                     tstep_s, record, pg_v, wrapper=WRAPPER, div_ic=True, klu=True):
+                     tstep_s, record, pg_v, wrapper=WRAPPER, div_ic=True, klu=True, control=True):
     """Text of the closed-loop deck (see the module's docstring).
 
     header, netlist: the sign-off command's corner header and cell netlist; parents: the parent netlists
@@ -134,6 +134,8 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     klu: use the KLU solver (never for .noise; this deck has none); pg_v: the operating point (V) of
     the idac's filtered mirror gate (egal.blocks.idac_gate_bias), where the uic start puts it: its
     filter holds it for tens of microseconds, and a uic start would leave its capacitor empty.
+    control: end the deck with the .control section that runs the transient and writes the record;
+    False: no .control section (egal.spice.run_staged sends those commands, halting the run on the way).
     """
     pg_v = float(pg_v)
     if not 0.05 < pg_v < 1.0:
@@ -226,8 +228,10 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     # gates' leakage through it, some 40 uV)
     lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f}")
     vecs = record_vectors(wrapper)[1:]
+    lines.append(f".save {' '.join(vecs)}")
+    if not control:
+        return "\n".join(lines + [".end"]) + "\n"
     lines += [
-        f".save {' '.join(vecs)}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

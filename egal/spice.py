@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-__all__ = ["write_spiceinit", "check_log", "run", "read_wrdata", "drop_repeated_times"]
+__all__ = ["write_spiceinit", "check_log", "run", "run_staged", "read_wrdata", "drop_repeated_times"]
 
 # Log lines that mean the run failed. "error" is matched as a whole word in
 # any case, so a measure named phase_error or error_ps does not trip it.
@@ -161,6 +161,129 @@ def run(deck, folder, log_name, must_have=(), may_fail=()):
         tail = f"\n  ... and {more} more" if more > 0 else ""
         raise RuntimeError(f"ngspice run of {deck_path} failed (log {log_path}):\n  {quoted}{tail}")
     return text
+
+
+# Lines that a halted transient prints in pipe mode (run_staged): expected there, and no sign of failure.
+_PAUSE_LINES = re.compile(r"^\s*doAnalyses:\s*pause requested\s*$", re.IGNORECASE)
+_MARK = "@@egal-staged-"
+
+
+def run_staged(deck, folder, log_name, *, tstep, tstop, first_stop, record, vectors, next_stop,
+               max_stages=50):
+    """Run one transient of deck in ngspice's pipe mode (`ngspice -p`), halting it to read the record
+    and deciding from what has been simulated whether, and how far, it goes on.
+
+    deck: a deck with no .control section (its title, circuit, .options and .save only), in folder
+    (see run); the transient is `tran tstep tstop uic`, halted at the first time point past
+    first_stop (`stop when time > T`). At each halt the vectors (names as ngspice takes them) are
+    written to folder/record (wrdata, one scale) and read back (read_wrdata, repeated breakpoint
+    times dropped); next_stop(data) returns the next halt time, which must lie beyond the last one,
+    or None to end the run there. A halt at or beyond tstop ends it too (the transient is then
+    complete). At the end `rusage all` is printed into the log. The run is limited by count: at most
+    max_stages halts. Returns (log text, data of the last record).
+
+    The halts do not change the integration: ngspice pauses at an accepted time point and resumes
+    from it. Raises RuntimeError when ngspice cannot start, exits, ends its output before a command
+    is done, or prints a problem (check_log; the pause line of a halt is expected), or when
+    next_stop goes backwards or max_stages halts are spent; the log is written in every case.
+    """
+    if folder is None or str(folder) == "":
+        raise ValueError("folder: missing")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ValueError(f"folder {folder} is not an existing directory")
+    deck_path = Path(deck) if deck else None
+    if deck_path is None:
+        raise ValueError("deck: missing")
+    if not deck_path.is_absolute():
+        deck_path = folder / deck_path
+    if not deck_path.is_file():
+        raise ValueError(f"deck {deck_path} does not exist")
+    if re.search(r"^\s*\.control\b", deck_path.read_text(), re.IGNORECASE | re.MULTILINE):
+        raise ValueError(f"deck {deck_path} holds a .control section; run_staged sends the commands")
+    for name, value in (("log_name", log_name), ("record", record)):
+        if value is None or str(value) == "" or Path(str(value)).name != str(value):
+            raise ValueError(f"{name} must be a plain file name, got {value!r}")
+    if isinstance(vectors, str) or not vectors:
+        raise ValueError("vectors must be a non-empty list of vector names")
+    tstep, tstop, first_stop = float(tstep), float(tstop), float(first_stop)
+    if not (tstep > 0 and tstop > 10 * tstep and 0 < first_stop):
+        raise ValueError(f"bad times: tstep {tstep!r}, tstop {tstop!r}, first_stop {first_stop!r}")
+    if not callable(next_stop):
+        raise ValueError("next_stop must be a function of the record")
+    log_path = folder / log_name
+    names = ["time"] + list(vectors)
+    chunks = []
+    try:
+        proc = subprocess.Popen(["ngspice", "-p", str(deck_path.resolve())], cwd=folder,
+                                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, errors="replace", bufsize=1)
+    except OSError as exc:
+        raise RuntimeError(f"could not start ngspice: {exc}") from None
+    count = [0]
+
+    def fail(message):
+        log_path.write_text("".join(chunks))
+        if proc.poll() is None:
+            proc.kill()
+        proc.wait()
+        raise RuntimeError(f"staged ngspice run of {deck_path} failed (log {log_path}): {message}")
+
+    def send(*commands):
+        """Send commands and an echo of a mark; return ngspice's output up to the mark."""
+        count[0] += 1
+        mark = f"{_MARK}{count[0]}"
+        try:
+            proc.stdin.write("".join(c + "\n" for c in commands) + f"echo {mark}\n")
+            proc.stdin.flush()
+        except OSError as exc:
+            fail(f"ngspice stopped reading commands ({exc})")
+        out = []
+        for line in proc.stdout:
+            if line.strip() == mark:
+                break
+            out.append(line)
+        else:
+            chunks.extend(out)
+            fail(f"ngspice's output ended before {commands[-1]!r} was done")
+        text = "".join(out)
+        chunks.append(text)
+        problems = [p for p in check_log(text) if not _PAUSE_LINES.match(p)]
+        if problems:
+            fail("; ".join(problems[:_MAX_QUOTED]))
+        return text
+
+    vec = " ".join(names[1:])
+    send("set wr_singlescale", "set wr_vecnames", "set numdgt=12")
+    halt = min(first_stop, tstop)
+    send(f"stop when time > {halt:.9e}", f"tran {tstep:.4e} {tstop:.6e} uic", f"wrdata {record} {vec}")
+    for stage in range(max_stages + 1):
+        data = drop_repeated_times(read_wrdata(folder / record, names))
+        if data["time"][-1] >= tstop * (1 - 1e-9):
+            break
+        nxt = next_stop(data)
+        if nxt is None:
+            break
+        nxt = float(nxt)
+        if not nxt > halt:
+            fail(f"next_stop gave {nxt!r} s, not beyond the last halt at {halt!r} s")
+        if stage == max_stages:
+            fail(f"{max_stages} halts spent and the run is not done")
+        halt = min(nxt, tstop)
+        send("delete all", f"stop when time > {halt:.9e}", "resume", f"wrdata {record} {vec}")
+    send("rusage all")
+    try:
+        proc.stdin.write("quit\n")
+        proc.stdin.close()
+    except OSError:
+        pass
+    chunks.append(proc.stdout.read())
+    code = proc.wait()
+    text = "".join(chunks)
+    log_path.write_text(text)
+    if code != 0:
+        raise RuntimeError(f"staged ngspice run of {deck_path}: ngspice exited with code {code} (log {log_path})")
+    return text, data
 
 
 def _is_number(s):

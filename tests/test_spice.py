@@ -219,3 +219,89 @@ def test_run_rejects_bad_arguments(tmp_path):
         spice.run(CASES / "rc_ok.sp", tmp_path, "sub/x.log")
     with pytest.raises(ValueError):
         spice.run(CASES / "rc_ok.sp", tmp_path, "x.log", must_have="t63")
+
+
+# ---------------------------------------------------------------- run_staged
+
+RC_STAGED = """* staged RC: 1k, 1p (tau 1 ns) from a 1 GHz square wave
+V1 in 0 pulse(0 1 0 10p 10p 0.49n 1n)
+R1 in out 1k
+C1 out 0 1p
+.options method=trap
+.end
+"""
+
+
+@needs_ngspice
+def test_run_staged_halts_and_matches_one_run(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_STAGED)
+    halts = []
+
+    def next_stop(data):
+        halts.append(float(data["time"][-1]))
+        return halts[-1] + 2e-9 if halts[-1] < 7e-9 else None
+
+    text, data = spice.run_staged("rc.sp", tmp_path, "rc.log", tstep=1e-12, tstop=10e-9, first_stop=3e-9,
+                                  record="rc.txt", vectors=["v(out)"], next_stop=next_stop)
+    # halted just past 3, 5 and 7 ns (the first accepted points beyond), and ended at the third halt
+    assert [round(h * 1e9, 2) for h in halts] == [3.0, 5.0, 7.0]
+    assert 7e-9 < data["time"][-1] < 7.01e-9
+    assert "Total analysis time" in (tmp_path / "rc.log").read_text() and text.count("pause requested") == 3
+    # the same transient in one batch run: the same time points and values up to the last halt
+    (tmp_path / "one.sp").write_text(RC_STAGED.replace(".end\n", ".control\nset wr_singlescale\n"
+                                     "set wr_vecnames\nset numdgt=12\ntran 1e-12 10e-9 uic\n"
+                                     "wrdata one.txt v(out)\n.endc\n.end\n"))
+    spice.run("one.sp", tmp_path, "one.log")
+    one = spice.drop_repeated_times(spice.read_wrdata(tmp_path / "one.txt", ["time", "v(out)"]))
+    # a halt adds a time point or two, as a breakpoint does; the waveform is the same
+    t = data["time"]
+    assert np.max(np.abs(np.interp(t, one["time"], one["v(out)"]) - data["v(out)"])) < 1e-4
+    assert abs(t.size - np.count_nonzero(one["time"] <= t[-1])) <= 12
+    # and the known answer: at 6 ns, the end of a low half, the RC (tau 1 ns) driven by a square wave
+    # high for 0.5 ns of each 1 ns sits at its periodic low, e^-0.5 / (1 + e^-0.5) of the swing (its
+    # start from 0 V has decayed by e^-6 by then)
+    k = np.searchsorted(data["time"], 6.0e-9)
+    low = math.exp(-0.5) / (1 + math.exp(-0.5))
+    assert data["v(out)"][k] == pytest.approx(low, abs=0.01)
+
+
+@needs_ngspice
+def test_run_staged_runs_to_tstop_when_never_told_to_end(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_STAGED)
+    text, data = spice.run_staged("rc.sp", tmp_path, "rc.log", tstep=1e-12, tstop=4e-9, first_stop=1e-9,
+                                  record="rc.txt", vectors=["v(out)"], next_stop=lambda d: d["time"][-1] + 1e-9)
+    assert data["time"][-1] == pytest.approx(4e-9)
+
+
+@needs_ngspice
+def test_run_staged_failures(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_STAGED)
+    # a next halt that does not move forward
+    with pytest.raises(RuntimeError, match="not beyond"):
+        spice.run_staged("rc.sp", tmp_path, "rc.log", tstep=1e-12, tstop=10e-9, first_stop=2e-9,
+                         record="rc.txt", vectors=["v(out)"], next_stop=lambda d: 1e-9)
+    # the halts are limited by count
+    with pytest.raises(RuntimeError, match="halts spent"):
+        spice.run_staged("rc.sp", tmp_path, "rc.log", tstep=1e-12, tstop=10e-9, first_stop=1e-9,
+                         record="rc.txt", vectors=["v(out)"], next_stop=lambda d: d["time"][-1] + 0.1e-9,
+                         max_stages=3)
+    # a vector the circuit does not have
+    with pytest.raises(RuntimeError):
+        spice.run_staged("rc.sp", tmp_path, "rc.log", tstep=1e-12, tstop=10e-9, first_stop=2e-9,
+                         record="rc.txt", vectors=["v(nowhere)"], next_stop=lambda d: None)
+    # a deck that does not parse
+    (tmp_path / "bad.sp").write_text("* bad\nR1 in out\n.end\n")
+    with pytest.raises(RuntimeError):
+        spice.run_staged("bad.sp", tmp_path, "bad.log", tstep=1e-12, tstop=10e-9, first_stop=2e-9,
+                         record="bad.txt", vectors=["v(out)"], next_stop=lambda d: None)
+    # a deck with its own control section, and bad arguments
+    (tmp_path / "ctl.sp").write_text(RC_STAGED.replace(".end\n", ".control\ntran 1p 1n\n.endc\n.end\n"))
+    with pytest.raises(ValueError, match="control"):
+        spice.run_staged("ctl.sp", tmp_path, "c.log", tstep=1e-12, tstop=10e-9, first_stop=2e-9,
+                         record="c.txt", vectors=["v(out)"], next_stop=lambda d: None)
+    with pytest.raises(ValueError):
+        spice.run_staged("rc.sp", tmp_path, "rc.log", tstep=1e-12, tstop=10e-9, first_stop=2e-9,
+                         record="sub/rc.txt", vectors=["v(out)"], next_stop=lambda d: None)
+    with pytest.raises(ValueError):
+        spice.run_staged("rc.sp", tmp_path, "rc.log", tstep=1e-12, tstop=10e-9, first_stop=2e-9,
+                         record="rc.txt", vectors="v(out)", next_stop=lambda d: None)

@@ -1,0 +1,422 @@
+"""Bench loop's steps: the open-loop tuning and placement, the closed loop on transistors (staged:
+its length from the transistors' own settling), and the model's response to the same step.
+
+benches/egal_bench.py (mode loop) sequences them; this module holds the work, each step a method of
+LoopBench, which carries the corner (its folder, header, cell netlist, supply) and what earlier steps
+measured. Every deck is built from the sign-off command's header and cell netlist and the parent
+netlists blocks/dco.sp, blocks/div16.sp and blocks/egal_analog.sp.
+
+1. Open-loop tuning (presets): egal_analog with static band and code levels, clk_out loaded by the
+   link, fb and clk_ref by the logic's input cells, from the closed loop's own start (divider stages
+   high). A binary search over the bands at the mid code finds the band nearest 5.0 GHz; one more code
+   of that band gives the code for 5.0 GHz (interpolated) and the local gain.
+2. Placing the step (place_step): one open-loop run with the closed loop's reference, whose band and
+   code start at the logic's register defaults and switch to the presets when the logic's outputs
+   would, gives the phase error at the edge whose decision the logic first acts on; the reference source
+   is then delayed so that there the feedback lags the reference by the step
+   (egal.loopdeck.place_delay).
+3. The closed loop (closed_loop): egal.loopdeck's deck, run in stages (egal.spice.run_staged): it
+   halts first FIRST_ACT + MIN_SETTLE + HOLD + MARGIN reference cycles after the reference starts and
+   then goes on, stage by stage, until the record holds, after the transistors' own settling, HOLD +
+   MARGIN cycles (cycles_needed); at most N_MAX cycles.
+4. The model (model_agreement): the phase-domain model's response to the same step from the same
+   presets against the transistors' (egal.measure.step_agreement).
+
+Units: seconds, hertz, volts unless a name says otherwise.
+"""
+
+import math
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import design, loopdeck, measure, spice
+
+__all__ = ["LoopBench", "cycles_needed", "next_halt", "run_stats", "level_source", "bits"]
+
+T_REF = design.T_REF
+F_TARGET = design.F_TARGET
+STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
+HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
+MARGIN = 4                # reference cycles run beyond the HOLD held cycles (the settling is measured on
+                          # the transistors themselves; the margin covers the final mean's move as the run
+                          # grows, which moves the settling edge by a cycle or two)
+MIN_SETTLE = 10           # cycles from the first decision that the first halt allows for the settling
+                          # (the least measured on transistors at any corner: 11)
+STAGE_MIN = 4             # least cycles a stage adds
+N_MAX = 220               # the longest closed-loop run (reference cycles): a bound, not a target
+TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period; checked by halving
+                          # it once (docs/notes/loop-cost.md)
+OPEN_NS = 3.0             # ns, length of each open-loop point of the band search and code step
+OPEN_SKIP_NS = 1.0        # ns, the ring's start, left out of the frequency
+CODE_MID = 1 << (design.DAC_BITS - 1)   # the band search's mid code (512)
+CODE_SPAN = 256           # codes between the two open-loop points of the preset band (a quarter of the
+                          # 10-bit range: a chord of the tuning whose bend is far below one code at 5 GHz)
+PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run of the placement
+PLACE_AFTER = 3           # reference periods that the placement run goes on at the presets; the feedback
+                          # is carried on from there to the first decision at its measured period
+PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
+# The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
+# the first reference edge (rst_edges 0 or 1); the rising edges after the release are R1, R2, ...
+# (R1 = edge 1, counting the first edge as 0). Until R4 the outputs show the register defaults
+# (band 8, code 512); the written PRESET_BAND shows from R4, PRESET_CODE from R5; the sequencer leaves
+# its idle state at R13 and the filter's first decision is taken at R14, on the detector's decision of
+# R13. The gains are the logic's register defaults.
+RST_EDGES = 1
+DEFAULT_BAND, DEFAULT_CODE = 8, 1 << (design.DAC_BITS - 1)
+EDGE_BAND, EDGE_CODE = 4, 5        # reference edges (0 = first) after which band and code show the presets
+FIRST_ACT = 13                     # the edge whose decision the logic first acts on
+LOGIC_DELAY_S = 40e-12             # from a reference edge at the detector to a logic output at the analog
+                                   # pins (buffer, bridges, kit BUFx2): the open-loop run switches then
+
+
+def run_stats(log_text):
+    """(accepted time points, transient Newton iterations) from a log with `rusage all`."""
+    import re
+    pts = re.findall(r"Accepted timepoints\s*=\s*(\d+)", log_text)
+    its = re.findall(r"Transient iterations\s*=\s*(\d+)", log_text)
+    if not (pts and its):
+        raise RuntimeError("the log holds no rusage figures (accepted time points, iterations)")
+    return int(pts[-1]), int(its[-1])
+
+
+def bits(value, width):
+    """The bits of value, most significant first."""
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def level_source(name, node, before, after, t_switch, vdd):
+    """A source of a static logic level on node: `before` (0 or 1) until t_switch, then `after`, with a
+    20 ps edge (the logic's output edge); t_switch None: `after` from time 0."""
+    if t_switch is None or before == after:
+        return f"{name} {node} 0 {after * vdd:.4f}"
+    return (f"{name} {node} 0 pwl(0 {before * vdd:.4f} {t_switch:.6e} {before * vdd:.4f} "
+            f"{t_switch + 20e-12:.6e} {after * vdd:.4f})")
+
+
+def cycles_needed(fig, hold=HOLD, margin=MARGIN):
+    """Reference cycles the record must hold: through the transistors' settling (the cycle after the
+    last one outside 20% of the step from the final mean, egal.loopdeck.figures), then hold + margin."""
+    return int(fig.first + fig.settle_cycles + hold + margin)
+
+
+def next_halt(rec, preset_code, *, hold=HOLD, margin=MARGIN, stage_min=STAGE_MIN, t_ref=T_REF):
+    """Where the staged closed loop halts next (s), or None when its record is long enough.
+
+    rec: the per-cycle record so far (egal.loopdeck.per_cycle). While the record is shorter than the
+    figures need (hold + 2 cycles) or the logic has not yet moved the code from its preset, the run goes
+    on by stage_min cycles; otherwise it needs cycles_needed(figures) cycles, and the halt is placed 0.6
+    of a period after that cycle's reference edge (its feedback edge and the half-period read of the
+    code lie before it). A stage adds at least stage_min cycles, since the final mean, and so the
+    settling, move as the record grows. A record that egal.loopdeck.figures rejects for another reason
+    (vectors of unequal length, no step, a code that never shows the preset) raises ValueError."""
+    n = int(rec.t.size)
+    code = np.asarray(rec.code)
+    shown = np.flatnonzero(code == int(preset_code))
+    acted = shown.size > 0 and np.any((code != int(preset_code)) & (np.arange(code.size) > shown[0]))
+    if n < hold + 2 or (shown.size > 0 and not acted):
+        return float(rec.t[0] + (n + stage_min - 1 + 0.6) * t_ref)
+    need = cycles_needed(loopdeck.figures(rec, preset_code, hold), hold, margin)
+    if n >= need:
+        return None
+    return float(rec.t[0] + (max(need, n + stage_min) - 1 + 0.6) * t_ref)
+
+
+@dataclass
+class LoopBench:
+    """The loop bench at one corner: folder (the run's), header and netlist (the sign-off command's),
+    vdd (V), corner (its name), root (the project), note (a function taking a message for the log)."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    corner: str
+    root: Path
+    note: object = print
+    start_edges: list = field(default_factory=list)
+    small_step: bool = False          # an open-loop run of this bench needed half the step
+    _pg: list = field(default_factory=list)
+    _start_noted: bool = False
+
+    # ---------------------------------------------------------------- 1. open-loop tuning
+    def pg_bias(self):
+        """The idac's filtered gate bias at this corner (egal.blocks.idac_gate_bias, solved once)."""
+        if not self._pg:
+            from . import blocks
+            self._pg.append(blocks.idac_gate_bias(blocks.Corner(self.folder, self.header, self.netlist, self.vdd)))
+            self.note(f"idac gate bias pg = {self._pg[0]:.4f} V")
+        return self._pg[0]
+
+    def open_deck(self, band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP):
+        """egal_analog with static band and code levels, from the closed loop's start (divider stages
+        high). ref_delay None: the reference input is held low and band and code hold from time 0. A
+        delay (s): the closed loop's reference from that time, and the band and code start at the
+        logic's register defaults and switch to `band` and `code` when the logic's outputs would
+        (EDGE_BAND, EDGE_CODE)."""
+        vdd = self.vdd
+        parents = "\n".join(f".include {(self.root / p).resolve()}" for p in PARENTS)
+        ic = " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5))
+        t_band = t_code = None
+        if ref_delay is None:
+            # held low through the closed loop's 100 ohm, its source impedance (docs/notes/loop-fast-step.md)
+            ref = "* the reference input is held low (no edge), through 100 ohm\nVref refsrc 0 0\nRref refsrc ref 100"
+        else:
+            tr = loopdeck.REF_RISE_S
+            ref = ("* the reference: a pulse through 100 ohm with 25 ps 20-80% edges, as in the closed loop\n"
+                   f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {tr:.4e} {tr:.4e} {T_REF / 2 - tr:.6e} {T_REF:.6e})\n"
+                   "Rref refsrc ref 100")
+            edge_band, edge_code, _ = self.logic_edges()
+            t_band = ref_delay + edge_band * T_REF + LOGIC_DELAY_S
+            t_code = ref_delay + edge_code * T_REF + LOGIC_DELAY_S
+        b0, c0 = (DEFAULT_BAND, DEFAULT_CODE) if ref_delay is not None else (band, code)
+        nb, nd = design.BAND_BITS, design.DAC_BITS
+        src = [level_source(f"Vb{k}", f"band{k}", x, y, t_band, vdd)
+               for k, x, y in zip(reversed(range(nb)), bits(b0, nb), bits(band, nb))]
+        src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code, vdd)
+                for k, x, y in zip(reversed(range(nd)), bits(c0, nd), bits(code, nd))]
+        src = "\n".join(src)
+        pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))])
+        pg = self.pg_bias()
+        return f"""* loop bench: open-loop tuning, band {band} code {code} ({self.corner})
+.include {self.header}
+.include {self.netlist}
+{parents}
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7 klu
+* The band and code bits are levels from sources: they stand for static logic levels.
+* fb and clk_ref are loaded by kit BUFx2 cells, the logic's input cells. As in the closed loop, the
+* analog half has its own supply (vdd) and the kit cells another (vddl) at the same voltage.
+Vdd vdd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
+{ref}
+{src}
+xana ref clk_out {pins} early fb clk_ref vdd 0 egal_analog
+xi_fb 0 vddl fb i_fb BUFx2_ASAP7_75t_R
+xi_clk 0 vddl clk_ref i_clk BUFx2_ASAP7_75t_R
+Clink clk_out 0 {{5f*wire_scale*cap_scale}}
+xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R
+.ic {ic}
+* the idac's filtered mirror gate at its operating point and the analog supply node at vdd (uic takes
+* every other node at 0 V: the filter capacitor between them then starts with its operating charge)
+.ic v(xana.xidac.pg)={pg:.6f} v(xana.xidac.pbias)={pg:.6f} v(vdd)={vdd:.6f}
+.save v(clk_out) v(fb) v(clk_ref) v(i_clk)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {tstep:.4e} {tstop_ns:.4f}n uic
+rusage all
+wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
+.endc
+.end
+"""
+
+    def open_run(self, band, code, tstop_ns, ref_delay=None):
+        """Run open_deck; returns the rising edges (s) of clk_out, fb, clk_ref and i_clk (the output of
+        the logic's input cell on clk_ref)."""
+        name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place")
+        deck = self.folder / f"{name}.sp"
+        # at the fast corner a 4 ps step has stopped an open-loop run with "timestep too small"
+        # (docs/notes/loop-fast-step.md): such a run is made once more at half the step, and fails then
+        for tstep in (TSTEP, TSTEP / 2):
+            deck.write_text(self.open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay, tstep))
+            try:
+                spice.run(deck, self.folder, f"{name}.log")
+                break
+            except RuntimeError as exc:
+                if "timestep too small" not in str(exc).lower() or tstep < TSTEP:
+                    raise
+                self.small_step = True
+                self.note(f"{name}: timestep too small at {tstep * 1e12:g} ps; run again at {tstep * 0.5e12:g} ps")
+        data = spice.drop_repeated_times(spice.read_wrdata(
+            self.folder / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)"]))
+        (self.folder / f"{name}.txt").unlink()
+        return [measure.edge_times(data["time"], data[v], self.vdd / 2, "rise")
+                for v in ("v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)")]
+
+    @staticmethod
+    def freq_between(edges, t_from, t_to, what):
+        e = edges[(edges > t_from) & (edges < t_to)]
+        if e.size < 3:
+            raise RuntimeError(f"{what}: {e.size} rising edges of clk_out between {t_from * 1e9:.2f} and "
+                               f"{t_to * 1e9:.2f} ns, fewer than the 3 that its frequency needs "
+                               "(bench dco counts stalls)")
+        return measure.frequency(e)
+
+    def open_point(self, band, code):
+        """Frequency (Hz) of clk_out between OPEN_SKIP_NS and OPEN_NS at a static band and code. The
+        logic's input cell on clk_ref is watched too: from the all-zero start (uic) its output rises above
+        vdd/2 for a few ps while its first stage comes up, and the logic counts that as a reference
+        edge; the number of such edges (the reference is held low in these runs) goes to start_edges."""
+        clk, _, _, i_clk = self.open_run(band, code, OPEN_NS)
+        self.start_edges.append(int(i_clk.size))
+        f = self.freq_between(clk, OPEN_SKIP_NS * 1e-9, OPEN_NS * 1e-9, f"band {band} code {code}")
+        self.note(f"open loop: band {band} code {code}: {f / 1e9:.4f} GHz")
+        return f
+
+    def find_band(self):
+        """Binary search (the frequency falls as the band rises) for the band whose mid-code frequency
+        is nearest F_TARGET: the bracket lo, hi with f(lo) >= F_TARGET > f(hi) is narrowed to adjacent
+        bands, and the nearer of the two is taken. The ends 0 and the last band are measured only when
+        the search reaches them. Returns (band, {band: frequency})."""
+        seen = {}
+
+        def f_at(b):
+            if b not in seen:
+                seen[b] = self.open_point(b, CODE_MID)
+            return seen[b]
+
+        lo, hi = 0, (1 << design.BAND_BITS) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if f_at(mid) >= F_TARGET:
+                lo = mid
+            else:
+                hi = mid
+        band = lo if abs(f_at(lo) - F_TARGET) <= abs(f_at(hi) - F_TARGET) else hi
+        return band, seen
+
+    def presets(self):
+        """Preset band and code for 5.0 GHz and the local gain (Hz per LSB), with the measured points."""
+        band, seen = self.find_band()
+        f_mid = seen[band]
+        other = CODE_MID - CODE_SPAN if f_mid > F_TARGET else CODE_MID + CODE_SPAN
+        f_other = self.open_point(band, other)
+        kdco = (f_mid - f_other) / (CODE_MID - other)
+        if not kdco > 0:
+            raise RuntimeError(f"band {band}: frequency does not rise with the code ({f_other / 1e9:.4f} GHz "
+                               f"at {other}, {f_mid / 1e9:.4f} GHz at {CODE_MID})")
+        code = int(round(CODE_MID + (F_TARGET - f_mid) / kdco))
+        if not 0 <= code < (1 << design.DAC_BITS):
+            raise RuntimeError(f"band {band}: 5.0 GHz lies outside the codes (code {code})")
+        return band, code, kdco, [(band, CODE_MID, f_mid), (band, other, f_other)]
+
+    def logic_edges(self):
+        """(EDGE_BAND, EDGE_CODE, FIRST_ACT) counted in reference edges at the detector: the logic's
+        count less the start-up edges of its input cell (start_edges, the same in every open-loop run)."""
+        if not self.start_edges or len(set(self.start_edges)) != 1:
+            raise RuntimeError(f"the logic's clk_ref input cell gave {self.start_edges} start-up edges "
+                               "in the open-loop runs")
+        g = self.start_edges[0]
+        if g > 1:
+            raise RuntimeError(f"the logic's clk_ref input cell rose {g} times at the start")
+        if g and not self._start_noted:
+            self._start_noted = True
+            self.note("the logic's clk_ref input cell rises above vdd/2 at the start (uic): the logic counts "
+                      "one reference edge more than the detector sees")
+        return EDGE_BAND - g, EDGE_CODE - g, FIRST_ACT - g
+
+    # ---------------------------------------------------------------- 2. the step
+    def place_step(self, band, code):
+        """Delay of the reference source so that the feedback lags the reference edge FIRST_ACT by
+        STEP_PS at the detector, and the ring's frequencies at the presets and at the defaults.
+
+        One open-loop run with the reference from PLACE_REF_S and the band and code switched from the
+        register defaults to the presets when the logic's outputs would (open_deck), PLACE_AFTER
+        reference periods past the code's switch, gives the error e0 at edge FIRST_ACT (the feedback's
+        last edges carried on at their measured period). Delaying the reference by d moves the switches
+        by d as well: the ring runs d longer at the defaults' frequency f0 and the rest of its history
+        moves by d, so the error becomes e0 - d * f0 / fp (fp: the frequency at the presets), modulo a
+        feedback period. d is chosen to give STEP_PS, the smallest that keeps the source's start at
+        0.3 ns or later."""
+        edge_band, edge_code, first_act = self.logic_edges()
+        t_band = PLACE_REF_S + edge_band * T_REF
+        t_code = PLACE_REF_S + edge_code * T_REF
+        t_stop = t_code + PLACE_AFTER * T_REF
+        clk, fb, ref, _ = self.open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
+        ref = ref[ref > PLACE_REF_S]
+        f0 = self.freq_between(clk, OPEN_SKIP_NS * 1e-9, t_band, f"band {DEFAULT_BAND} code {DEFAULT_CODE}")
+        fp = self.freq_between(clk, t_code + 0.5 * T_REF, t_stop, f"band {band} code {code}")
+        self.note(f"open loop, placement: {f0 / 1e9:.4f} GHz at the defaults, {fp / 1e9:.4f} GHz at the presets")
+        fb = fb[fb > t_code + 0.5 * T_REF]
+        if ref.size < 1 or fb.size < 1:
+            raise RuntimeError(f"placement run: {ref.size} reference and {fb.size} settled feedback edges")
+        t_div = design.N_DIV / fp
+        t_ref = ref[0] + first_act * T_REF
+        n = math.floor((t_ref - fb[-1]) / t_div + 0.5)
+        e0 = fb[-1] + n * t_div - t_ref
+        delay = loopdeck.place_delay(e0, f0, fp, STEP_PS * 1e-12, PLACE_REF_S, 0.3e-9)
+        self.note(f"placement: error {e0 * 1e12:.1f} ps at edge {first_act} for a reference at "
+                  f"{PLACE_REF_S * 1e9:.2f} ns; reference delay {delay * 1e9:.4f} ns")
+        return delay, fp, f0
+
+    # ---------------------------------------------------------------- 3. the closed loop
+    def compile_logic(self):
+        """The simulation wrapper and the logic compiled for d_cosim (Icarus); returns the .vvp path."""
+        vvp = self.folder / "egal_cosim.vvp"
+        sources = [str(self.root / "benches/egal_cosim.sv")] + sorted(str(p) for p in (self.root / "rtl").glob("*.sv"))
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RuntimeError(f"iverilog failed:\n{done.stdout}{done.stderr}")
+        return vvp
+
+    def closed_loop(self, band, code, ref_delay, vvp):
+        """The closed loop, run in stages (module docstring, step 3). Returns (log text, the run's data,
+        the step used). A run that stops with "timestep too small" is made again at three quarters of
+        the step, then at half (docs/notes/loop-fast-step.md); where an open-loop run of this bench
+        already needed half the step, the closed loop starts at three quarters."""
+        plusargs = ["mode_preset", f"preset_band={band}", f"preset_dac={code}", "skip_trim=1",
+                    f"rst_edges={RST_EDGES}"]
+        self.note(f"plusargs {plusargs}")
+        tstop = ref_delay + N_MAX * T_REF
+        first = ref_delay + (FIRST_ACT + MIN_SETTLE + HOLD + MARGIN + 0.6) * T_REF
+        vectors = loopdeck.record_vectors()[1:]
+        deck = self.folder / "loop_run.sp"
+        halts = []
+
+        def halt_after(data):
+            rec = loopdeck.per_cycle(data, self.vdd)
+            nxt = next_halt(rec, code)
+            halts.append(int(rec.t.size))
+            self.note(f"closed loop: halted at {data['time'][-1] * 1e9:.2f} ns with {rec.t.size} cycles; "
+                      + ("done" if nxt is None else f"on to {nxt * 1e9:.2f} ns"))
+            return nxt
+
+        steps = (0.75 * TSTEP, 0.5 * TSTEP) if self.small_step else (TSTEP, 0.75 * TSTEP, 0.5 * TSTEP)
+        for tstep in steps:
+            deck.write_text(loopdeck.closed_loop_deck(
+                title=f"loop bench: closed loop ({self.corner})", header=self.header, netlist=self.netlist,
+                parents=[self.root / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=self.vdd,
+                ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=tstep, record="loop_run.txt",
+                pg_v=self.pg_bias(), control=False))
+            try:
+                log, data = spice.run_staged(deck, self.folder, "loop_run.log", tstep=tstep, tstop=tstop,
+                                             first_stop=first, record="loop_run.txt", vectors=vectors,
+                                             next_stop=halt_after)
+                break
+            except RuntimeError as exc:
+                if "timestep too small" not in str(exc).lower() or tstep <= 0.5 * TSTEP:
+                    raise
+                self.note(f"closed loop: timestep too small at {tstep * 1e12:g} ps; run again at a smaller step")
+                halts.clear()
+        loopdeck.check_cosim_log(log)
+        return log, data, tstep
+
+    # ---------------------------------------------------------------- 4. the model
+    @staticmethod
+    def model_trace(points, band, code, step_s, n_cycles):
+        """The phase-domain model (egal.cycle: the logic's bit-exact model around a plant made from this
+        corner's measured tuning) from the same presets and step, placed at the filter's start."""
+        from . import cycle, tuning
+        plant = cycle.Plant(tuning=tuning.Tuning(points))
+        model = cycle.run(plant, n_cycles=n_cycles, seed=1, mode="preset", preset_band=band,
+                          preset_code=code, step_s=step_s, rst_edges=RST_EDGES)
+        if model.start_index < 0:
+            raise RuntimeError("the model's filter never started")
+        return model
+
+    def model_agreement(self, points, band, code, rec, fig):
+        """The model's response to the same step from the same presets (model_trace), against the
+        transistors' (egal.measure.step_agreement). points: measured (band, code, Hz) of the preset band
+        and of the register defaults' band, which the model's ring runs at before the presets. Both
+        records are taken from the edge whose decision the logic first acts on; the model places the same
+        signed step there."""
+        step_s = float(rec.err[fig.first])
+        n_tr = rec.err.size - fig.first
+        model = self.model_trace(points, band, code, step_s, FIRST_ACT + n_tr + 4)
+        m = model.err_s[model.start_index:][:n_tr]
+        if m.size < n_tr:
+            raise RuntimeError(f"the model's record holds {m.size} cycles after its start, {n_tr} needed")
+        return measure.step_agreement(m, rec.err[fig.first:], step_s, HOLD)

@@ -34,3 +34,30 @@ at fast is one more run at three quarters of the step, about a third more CPU th
 (the smallest, fastest nodes of the loop: the refbuf's inner node, fb, and the kit INVx4's 0.03 ohm
 resistors that bench dco met, docs/notes/dco-bench-speed.md) is not found. **Not run:** a halving check
 of 3 ps, or the fast corner's closed loop at 3 ps before the CI run that carries this change.
+
+## Trials on the fast corner's decks (scratch copies, 12:00 UTC of the session that made the stages)
+
+The fast corner's closed-loop deck (the bench's own, cut to 6.5 ns) stops at 4 ps at 5.694 ns, "cause
+unrecorded", and its placement run (23.4 ns) at 1.17 ns, "trouble with node ref". Each trial changed one
+thing in a scratch copy; none was taken into the bench:
+
+| trial | closed loop, 6.5 ns | placement run, 23.4 ns |
+|---|---|---|
+| as the bench writes it | stops at 5.694 ns | stops at 1.17 ns (node ref) |
+| itl4 = 40, vntol = 1e-5, abstol = 1e-9 or gmin = 1e-15 | stops at 5.694 ns, the same iterations | not run |
+| rshunt = 1e10 (0.1 nS from every node to ground) | runs through | stops at 17.7 ns (node ref) |
+| rshunt = 1e9 | stops at 3.06 ns (run to 60 ns) | runs through |
+| xmu = 0.49, 0.45, 0.40 (trapezoidal damping) | 0.49: runs through | stops at 21.9, 17.5, 10.9 ns (nodes xbbpd.db, fb, ref) |
+| the kit cells' parasitic resistors merged (all cells; INVx4 alone) | runs through (both) | not run |
+| the same, BUFx2 alone or TIELOx1 alone | stops at 0.42 ns; at 2.87 ns (node xidac.pg) | not run |
+
+**Reading.** No option and no one cell removes it: each change moves the stop to another time and node.
+The kit cells' extracted netlists hold resistors of 1e-5 ohm (BUFx2) and 0.03 ohm (INVx4, BUFx2)
+against capacitors of 0.002 to 0.1 fF, and the reference node is driven through 100 ohm into 1 fF and
+the refbuf's gate (a time constant of about 0.1 ps against the 4 ps step), so the trapezoidal rule runs
+at the edge of its stability there; which step fails depends on where the edges fall. The kit's
+netlists are what the sign-off command simulates and are not edited.
+
+**What the bench does now.** Where an open-loop run of the bench needed half the step (as the fast
+corner's placement run does), the closed loop starts at 3 ps instead of trying 4 ps first (the retry at
+3 ps, then 2 ps, stays); typical and slow, whose open-loop runs go through at 4 ps, start at 4 ps.
