@@ -18,7 +18,8 @@ netlists blocks/dco.sp, blocks/div16.sp and blocks/egal_analog.sp.
 3. The closed loop (closed_loop): egal.loopdeck's deck, run in stages (egal.spice.run_staged): it
    halts first FIRST_ACT + MIN_SETTLE + HOLD + MARGIN reference cycles after the reference starts and
    then goes on, stage by stage, until the record holds, after the transistors' own settling, HOLD +
-   MARGIN cycles (cycles_needed); at most N_MAX cycles.
+   MARGIN cycles (cycles_needed) and its last HOLD cycles lie within the rows' 20 ps peak to peak
+   (next_halt); at most N_MAX cycles.
 4. The model (model_agreement): the phase-domain model's response to the same step from the same
    presets against the transistors' (egal.measure.step_agreement).
 
@@ -46,6 +47,10 @@ MARGIN = 4                # reference cycles run beyond the HOLD held cycles (th
 MIN_SETTLE = 10           # cycles from the first decision that the first halt allows for the settling
                           # (the least measured on transistors at any corner: 11)
 STAGE_MIN = 4             # least cycles a stage adds
+PP_MAX_S = 20e-12         # s, the held peak-to-peak that ends the run: the specification's limit of the
+                          # rows lock_typical and lock_corners. The run goes on while the last HOLD
+                          # cycles swing wider (a first gear's overshoot, a shift), up to N_MAX: the
+                          # question the rows ask is whether the loop comes to hold it for HOLD cycles
 N_MAX = 220               # the longest closed-loop run (reference cycles): a bound, not a target
 TSTEP = 4e-12             # s, maximum time step (trap): 50 steps a 5 GHz period; checked by halving
                           # it once (docs/notes/loop-cost.md)
@@ -102,24 +107,28 @@ def cycles_needed(fig, hold=HOLD, margin=MARGIN):
     return int(fig.first + fig.settle_cycles + hold + margin)
 
 
-def next_halt(rec, preset_code, *, hold=HOLD, margin=MARGIN, stage_min=STAGE_MIN, t_ref=T_REF):
+def next_halt(rec, preset_code, *, hold=HOLD, margin=MARGIN, stage_min=STAGE_MIN, pp_max_s=PP_MAX_S,
+              t_ref=T_REF):
     """Where the staged closed loop halts next (s), or None when its record is long enough.
 
-    rec: the per-cycle record so far (egal.loopdeck.per_cycle). While the record is shorter than the
-    figures need (hold + 2 cycles) or the logic has not yet moved the code from its preset, the run goes
-    on by stage_min cycles; otherwise it needs cycles_needed(figures) cycles, and the halt is placed 0.6
-    of a period after that cycle's reference edge (its feedback edge and the half-period read of the
-    code lie before it). A stage adds at least stage_min cycles, since the final mean, and so the
-    settling, move as the record grows. A record that egal.loopdeck.figures rejects for another reason
-    (vectors of unequal length, no step, a code that never shows the preset) raises ValueError."""
+    rec: the per-cycle record so far (egal.loopdeck.per_cycle). The record is long enough when it holds
+    cycles_needed(figures) cycles (the transistors' settling, then hold + margin) and its last `hold`
+    cycles lie within pp_max_s peak to peak. While the record is shorter than the figures need
+    (hold + 2 cycles) or the logic has not yet moved the code from its preset, the run goes on by
+    stage_min cycles; short of cycles_needed it goes on to that many; with those but a wider swing, by
+    stage_min cycles. The halt is placed 0.6 of a period after the last wanted cycle's reference edge
+    (its feedback edge and the half-period read of the code lie before it). A record that
+    egal.loopdeck.figures rejects for another reason (vectors of unequal length, no step, a code that
+    never shows the preset) raises ValueError."""
     n = int(rec.t.size)
     code = np.asarray(rec.code)
     shown = np.flatnonzero(code == int(preset_code))
     acted = shown.size > 0 and np.any((code != int(preset_code)) & (np.arange(code.size) > shown[0]))
     if n < hold + 2 or (shown.size > 0 and not acted):
         return float(rec.t[0] + (n + stage_min - 1 + 0.6) * t_ref)
-    need = cycles_needed(loopdeck.figures(rec, preset_code, hold), hold, margin)
-    if n >= need:
+    fig = loopdeck.figures(rec, preset_code, hold)
+    need = cycles_needed(fig, hold, margin)
+    if n >= need and fig.phase_pp_ps <= pp_max_s * 1e12:
         return None
     return float(rec.t[0] + (max(need, n + stage_min) - 1 + 0.6) * t_ref)
 

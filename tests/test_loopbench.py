@@ -63,6 +63,23 @@ def test_next_halt_waits_while_the_logic_has_not_acted_or_the_record_is_short():
     assert loopbench.next_halt(short, 452) == pytest.approx(T0 + (40 + loopbench.STAGE_MIN - 1 + 0.6) * T)
 
 
+def test_next_halt_goes_on_while_the_held_swing_is_wider_than_the_limit():
+    # an overshoot of 25 ps over cycles 24 to 27 (inside the 30 ps settling band): 88 cycles hold it in
+    # their last 64 (33 ps peak to peak, and settled one cycle later, as the overshoot moves the final
+    # mean), 92 do not (8 ps)
+    def bumped(n):
+        rec = record(n)
+        err = rec.err.copy()
+        err[24:28] += 25e-12
+        return loopdeck.CycleRecord(rec.t, err, rec.code, rec.gear)
+    assert loopdeck.figures(bumped(88), 452, 64).phase_pp_ps == pytest.approx(33.0)
+    assert loopbench.next_halt(bumped(88), 452) == pytest.approx(T0 + (88 + loopbench.STAGE_MIN - 1 + 0.6) * T)
+    assert loopbench.next_halt(bumped(92), 452) is None
+    # a limit given in seconds, not picoseconds: 20 ps holds the 8 ps limit cycle, 5 ps does not
+    assert loopbench.next_halt(record(100), 452, pp_max_s=20e-12) is None
+    assert loopbench.next_halt(record(100), 452, pp_max_s=5e-12) is not None
+
+
 def test_next_halt_rejects_a_garbled_record():
     rec = record(100)
     bad = loopdeck.CycleRecord(rec.t, rec.err[:-1], rec.code, rec.gear)

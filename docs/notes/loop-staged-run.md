@@ -11,8 +11,9 @@ corner) were simulated for nothing.
 **Fix.** The closed loop runs in ngspice's pipe mode (egal.spice.run_staged): it halts at FIRST_ACT +
 10 + 64 + 4 reference cycles, reads what has been simulated, and goes on stage by stage until the
 record holds, after the transistors' own settling (egal.loopdeck.figures: the cycle after the last one
-outside 20% of the step from the mean of the last 64), 64 + 4 cycles (egal.loopbench.cycles_needed and
-next_halt, with their tests in tests/test_loopbench.py); at most 220 cycles. A halt does not change the
+outside 20% of the step from the mean of the last 64), 64 + 4 cycles, and its last 64 cycles lie
+within the rows' 20 ps peak to peak (egal.loopbench.cycles_needed and next_halt, with their tests in
+tests/test_loopbench.py); at most 220 cycles, where the rows then fail. A halt does not change the
 integration: ngspice pauses at an accepted time point and resumes from it (tests/test_spice.py runs an
 RC deck both ways; it adds a time point or two, as a breakpoint does).
 
@@ -35,3 +36,15 @@ the first gear's last overshoot (the shift to it is at cycle 43, and the window 
 108): phase_pp_ps rises from 17.17 to 18.43 ps, which is what the loop holds right after settling.
 At slow the same rule on the commit before's record (settled at cycle 37, 105 cycles) gives 17.11 ps,
 as the whole 114 did.
+
+**The first rule (settling + 68 alone) was not enough.** At the fast corner the 20% band (34 ps of a
+167 ps step) already holds the first gear's limit cycle: the transistors settle at cycle 27 while the
+logic is still in gear 0 (it shifts at 36 and 84), so 95 cycles would have ended with 43 ps peak to
+peak in the last 64 (read on the record of the commit before, fast, 143 cycles at 3 ps), and the
+rows would have failed on a run cut short rather than on the loop. The run therefore also goes on
+while the last 64 cycles swing wider than the rows' 20 ps. On the records of the commit before, the
+first 64-cycle window within 20 ps ends at cycle 109 at typical (18.4 ps), 101 at slow (17.1) and 113
+at fast (19.0; 16.2 from cycle 130 on, in the third gear): each is the plateau that follows the last
+overshoot leaving the window, not a value that creeps under the limit. So phase_pp_ps is the swing
+held once the loop first holds the rows' limit for 64 cycles after settling; the steady swing of the
+tracking gear is bench model's (its limit cycle).
