@@ -8,7 +8,13 @@ phase is counted in feedback cycles (one fb cycle = N_DIV oscillator cycles):
 and a fb rising edge falls where phi crosses a whole number. The logic's outputs after reference edge k take
 effect dac_settle seconds after that edge (the DAC and the ring follow within that time), so within the
 interval from t_ref[k] to t_ref[k+1] the rate is the old code's until t_ref[k] + dac_settle and the new code's
-after.
+after. With dac_bit_delays (one (on, off) pair of seconds a code bit, bit 0 first) the code instead changes
+bit by bit: a bit that turns on takes effect its `on` delay after the edge and one that turns off its `off`
+delay, and between those times the ring runs at the code of the bits that have changed so far (a leg that
+turns off late while another turns on early gives the union of the two codes for a while: the carry's
+glitch). Each delay is the integral delay of that leg's current (egal.blocks.dac_step_response), so the
+phase at the next edge is the one of the leg's real response once it has settled within the period; the
+band still changes at dac_settle.
 The ring's random-walk phase noise adds to phi a Gaussian step of rms osc_jitter_s * f / N_DIV over each
 reference interval (osc_jitter_s: the rms of the free ring's accumulated timing error over one reference period),
 spread evenly over the interval. The reference's edges are t_ref[k] = k T + ref_jitter_s * N(0, 1) (white)
@@ -97,6 +103,7 @@ class Plant:
     ref_jitter_s: float = 0.0
     osc_jitter_s: float = 0.0
     dac_settle: float = 0.3e-9       # seconds from a reference edge to the new code taking effect
+    dac_bit_delays: tuple = None     # ((on, off) seconds from the edge, for bit 0 .. the top bit) or None
     freq_scale: float = 1.0          # multiplies every frequency of the tuning (a shifted stand-in)
     ref_pm_s: float = 0.0
     ref_pm_hz: float = 0.0
@@ -115,12 +122,39 @@ class Plant:
                 raise ValueError(f"Plant: {name} must be finite and >= 0, not {v!r}")
         if not 0 <= self.dac_settle < T_REF:
             raise ValueError("Plant: dac_settle must lie within one reference period")
+        if self.dac_bit_delays is not None:
+            d = np.asarray(self.dac_bit_delays, dtype=float)
+            if d.shape != (design.DAC_BITS, 2):
+                raise ValueError(f"Plant: dac_bit_delays must hold {design.DAC_BITS} (on, off) pairs, "
+                                 f"not an array of shape {d.shape}")
+            if not np.all(np.isfinite(d)) or np.any(d < 0) or np.any(d >= T_REF):
+                raise ValueError("Plant: every dac_bit_delays entry must lie in [0, T_REF)")
+            self.dac_bit_delays = tuple((float(a), float(b)) for a, b in d)
         if not np.isfinite(self.freq_scale) or self.freq_scale <= 0:
             raise ValueError("Plant: freq_scale must be > 0")
 
     def rate(self, band, code):
         """fb cycles a second at a band and code."""
         return self.freq_scale * self.tuning.freq(band, code) / N_DIV
+
+    def code_changes(self, old, new):
+        """The bit-by-bit change from code old to code new (dac_bit_delays): [(delay_s, code from then on)],
+        in increasing delay, the last one being new; [] when old == new. Bits with equal delays change
+        together."""
+        if self.dac_bit_delays is None:
+            raise ValueError("Plant: code_changes needs dac_bit_delays")
+        old, new = int(old), int(new)
+        times = {}
+        for k in range(design.DAC_BITS):
+            a, b = (old >> k) & 1, (new >> k) & 1
+            if a != b:
+                times.setdefault(self.dac_bit_delays[k][0 if b else 1], []).append(k)
+        out, code = [], old
+        for t in sorted(times):
+            for k in times[t]:
+                code ^= 1 << k
+            out.append((t, code))
+        return out
 
     def duty(self, trim):
         return self.duty0 - self.trim_step * (trim - (1 << (design.TRIM_BITS - 1)))
@@ -191,6 +225,7 @@ class Loop:
         self.reset_edges, self.stopped = set(reset_edges), set(stopped)
         self.phi = phi0
         self.rate_old = self.rate_new = plant.rate(8, 1 << (design.DAC_BITS - 1))   # the reset outputs
+        self.bc_old = self.bc_new = (8, 1 << (design.DAC_BITS - 1))                # (band, code) likewise
         self.trim = 1 << (design.TRIM_BITS - 1)
         self.decisions, self.in_reset, self.released_phi, self.t_prev = [], True, None, None
 
@@ -201,7 +236,11 @@ class Loop:
             dt = t - self.t_prev
             ts = self.t_prev + min(p.dac_settle, dt)
             noise_rate = self.osc_noise[k] * self.rate_new / dt     # timing noise as phase, spread evenly
-            for a, b, r in ((self.t_prev, ts, self.rate_old + noise_rate), (ts, t, self.rate_new + noise_rate)):
+            if p.dac_bit_delays is None:
+                segments = ((self.t_prev, ts, self.rate_old + noise_rate), (ts, t, self.rate_new + noise_rate))
+            else:
+                segments = self._bit_segments(ts, t, noise_rate)
+            for a, b, r in segments:
                 if b <= a:
                     continue
                 phi_b = self.phi + r * (b - a)
@@ -232,8 +271,30 @@ class Loop:
                   we=1 if a_d else 0, addr=a_d[0] if a_d else 0, wdata=a_d[1] if a_d else 0)
         return ev
 
+    def _bit_segments(self, ts, t, noise_rate):
+        """(start, end, rate) pieces of the interval from t_prev to t with dac_bit_delays: the band changes
+        at ts, the code bit by bit (Plant.code_changes)."""
+        p, t0 = self.p, self.t_prev
+        (b_old, c_old), (b_new, c_new) = self.bc_old, self.bc_new
+        events = [(min(d, t - t0), "code", c) for d, c in p.code_changes(c_old, c_new)]
+        if b_new != b_old:
+            events.append((ts - t0, "band", b_new))
+        events.sort(key=lambda e: e[0])
+        band, code, start, out = b_old, c_old, t0, []
+        for d, what, v in events:
+            out.append((start, t0 + d, p.rate(band, code) + noise_rate))
+            start = t0 + d
+            if what == "code":
+                code = v
+            else:
+                band = v
+        out.append((start, t, p.rate(band, code) + noise_rate))
+        self.bc_old = self.bc_new
+        return out
+
     def settle(self, band, dac, trim):
         self.rate_new = self.p.rate(band, dac)
+        self.bc_new = (int(band), int(dac))
         self.trim = trim
 
 

@@ -49,6 +49,9 @@ __all__ = [
     "figures",
     "write_cycles_csv",
     "place_delay",
+    "history_codes",
+    "history_frequencies",
+    "model_points",
     "check_cosim_log",
 ]
 
@@ -386,6 +389,52 @@ def place_delay(e0_s, f0_hz, fp_hz, step_s, delay0_s, t_min_s):
     per = t_div * fp_hz / f0_hz
     m = np.ceil((t_min_s - delay0_s - base) / per)
     return float(delay0_s + base + m * per)
+
+
+def history_codes(preset_code, span, n_codes=1 << design.DAC_BITS):
+    """The codes that the open-loop run of the model's tuning holds after the presets, in order: the
+    preset plus span, the preset less span, the preset again (each kept within the codes)."""
+    c, span = int(preset_code), int(span)
+    if not 0 <= c < n_codes or span <= 0:
+        raise ValueError(f"history_codes: preset {preset_code!r} or span {span!r} out of range")
+    return [min(c + span, n_codes - 1), max(c - span, 0), c]
+
+
+def history_frequencies(edges_s, starts_s, codes, hold_s, skip_s):
+    """Frequency (Hz) of each hold of the model's tuning run: hold j starts at starts_s[j] with code
+    codes[j] and lasts hold_s; its frequency is measured from the rising edges (edges_s) between
+    starts_s[j] + skip_s and starts_s[j] + hold_s. Returns [(code, Hz)]. Raises when a window holds
+    fewer than 3 edges or the holds overlap."""
+    e = np.asarray(edges_s, dtype=float)
+    if len(starts_s) != len(codes) or not len(codes):
+        raise ValueError("history_frequencies: one start a code, at least one")
+    if not 0 <= skip_s < hold_s:
+        raise ValueError(f"history_frequencies: need 0 <= skip < hold, got {skip_s!r}, {hold_s!r}")
+    st = np.asarray(starts_s, dtype=float)
+    if np.any(np.diff(st) < hold_s * (1 - 1e-9)):
+        raise ValueError("history_frequencies: the holds overlap")
+    out = []
+    for t0, c in zip(st, codes):
+        w = e[(e > t0 + skip_s) & (e < t0 + hold_s)]
+        if w.size < 3:
+            raise ValueError(f"history_frequencies: {w.size} edges in the hold of code {c}")
+        out.append((int(c), float(measure.frequency(w))))
+    return out
+
+
+def model_points(static_points, history, preset_band):
+    """The tuning points (band, code, Hz) that the phase-domain model of bench loop runs on: the preset
+    band's from the open-loop run that follows the closed loop's start and then holds codes around the
+    presets (history: [(code, Hz)], at least two codes), every other band's from static_points. The
+    static points of the preset band are left out: measured from an all-zero start (uic), the legs of
+    the idac that have never been on start with their source nodes discharged, and the frequency there
+    is some 5 MHz below the one the loop sees at the same code (docs/notes/agree-settle.md)."""
+    codes = [int(c) for c, _ in history]
+    if len(set(codes)) < 2 or len(set(codes)) != len(codes):
+        raise ValueError(f"model_points: the history needs two or more distinct codes, got {codes}")
+    out = [(int(b), int(c), float(f)) for b, c, f in static_points if int(b) != int(preset_band)]
+    out += [(int(preset_band), int(c), float(f)) for c, f in history]
+    return out
 
 
 def check_cosim_log(text):

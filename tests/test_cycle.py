@@ -165,3 +165,35 @@ def test_sweep_counts_and_lists():
                                       pp_max_s=0.0)
     assert (locked, ran) == (0, 2) and len(misses) == 2
     assert {m[0] for m in misses} == {100e-12, -100e-12} and all("held" in m[3] for m in misses)
+
+
+def test_dac_bit_delays_against_the_closed_form():
+    """With dac_bit_delays the ring runs, between two edges, at the code of the bits changed so far: from
+    511 to 512 (nine legs off, the top one on) with the top leg on after 0.1 ns and the others off after
+    0.4 ns, it runs at 511 for 0.1 ns, at 1023 (both) for 0.3 ns and at 512 after: the phase over the
+    period is the sum of the three pieces. Equal delays give dac_settle's single switch."""
+    d = tuple([(0.2e-9, 0.4e-9)] * 9 + [(0.1e-9, 0.3e-9)])
+    p = cycle.Plant(LIN, dac_bit_delays=d)
+    assert p.code_changes(511, 512) == [(0.1e-9, 1023), (0.4e-9, 512)]
+    assert p.code_changes(512, 511) == [(0.2e-9, 1023), (0.3e-9, 511)]
+    assert p.code_changes(5, 5) == []
+    loop = cycle.Loop(p, n_cycles=3, seed=1, phi0=0.0)
+    loop.advance(0)
+    loop.settle(8, 511, 8)
+    loop.advance(1)                                  # a whole period at 511 (the change came at edge 0)
+    phi1 = loop.phi
+    loop.settle(8, 512, 8)
+    loop.advance(2)
+    r = lambda c: LIN.freq(8, c) / N
+    want = r(511) * 0.1e-9 + r(1023) * 0.3e-9 + r(512) * (T - 0.4e-9)
+    assert loop.phi - phi1 == pytest.approx(want, rel=1e-12)
+    # a plant with every delay at 0.3 ns and one with dac_settle = 0.3 ns run the same
+    kw = dict(n_cycles=120, seed=1, mode="preset", preset_band=8, preset_code=470, step_s=150e-12)
+    a = cycle.run(cycle.Plant(LIN, dac_settle=0.3e-9), **kw)
+    b = cycle.run(cycle.Plant(LIN, dac_bit_delays=((0.3e-9, 0.3e-9),) * design.DAC_BITS), **kw)
+    assert np.array_equal(a.code, b.code)
+    assert np.allclose(a.err_s, b.err_s, rtol=0, atol=1e-18)
+    with pytest.raises(ValueError):
+        cycle.Plant(LIN, dac_bit_delays=((0.1e-9, 0.2e-9),) * 3)              # not one pair a bit
+    with pytest.raises(ValueError):
+        cycle.Plant(LIN, dac_bit_delays=((0.1e-9, 4e-9),) * design.DAC_BITS)  # past a reference period

@@ -237,3 +237,34 @@ def test_check_cosim_log():
             ld.check_cosim_log(bad)
     with pytest.raises(ValueError):
         ld.check_cosim_log(None)
+
+
+def test_history_codes_and_frequencies():
+    assert ld.history_codes(452, 48) == [500, 404, 452]
+    assert ld.history_codes(1000, 48) == [1023, 952, 1000]            # kept within the codes
+    assert ld.history_codes(20, 48) == [68, 0, 20]
+    with pytest.raises(ValueError):
+        ld.history_codes(452, 0)
+    T = design.T_REF
+    # three holds of 2 T at 5.00, 5.05 and 4.95 GHz
+    starts, codes, freqs = [10e-9, 10e-9 + 2 * T, 10e-9 + 4 * T], [500, 404, 452], [5.00e9, 5.05e9, 4.95e9]
+    edges = np.concatenate([t0 + np.arange(50e-12, 2 * T - 50e-12, 1 / f) for t0, f in zip(starts, freqs)])
+    got = ld.history_frequencies(edges, starts, codes, 2 * T, 0.5 * T)
+    assert [c for c, _ in got] == codes
+    assert [f for _, f in got] == pytest.approx(freqs, rel=1e-9)
+    with pytest.raises(ValueError):                                    # overlapping holds
+        ld.history_frequencies(edges, [0.0, T], [1, 2], 2 * T, 0.5 * T)
+    with pytest.raises(ValueError):                                    # no edges in a hold
+        ld.history_frequencies(edges, [0.0], [1], 2 * T, 0.5 * T)
+
+
+def test_model_points_take_the_preset_band_from_the_history():
+    static = [(4, 512, 5.05e9), (4, 256, 4.82e9), (4, 452, 5.006e9), (8, 512, 3.86e9), (8, 256, 3.68e9)]
+    hist = [(500, 5.048e9), (404, 4.963e9), (452, 5.0057e9)]
+    pts = ld.model_points(static, hist, 4)
+    assert sorted(pts) == sorted([(8, 512, 3.86e9), (8, 256, 3.68e9), (4, 500, 5.048e9), (4, 404, 4.963e9),
+                                  (4, 452, 5.0057e9)])
+    with pytest.raises(ValueError):
+        ld.model_points(static, [(452, 5e9)], 4)                       # one code is no tuning
+    with pytest.raises(ValueError):
+        ld.model_points(static, [(452, 5e9), (452, 5.1e9)], 4)         # the same code twice
