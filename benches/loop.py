@@ -14,7 +14,12 @@ blocks/egal_analog.sp. Steps, all at this corner:
    the logic's register defaults and switch to the presets when the logic's outputs would, gives the
    phase error at the edge whose decision the logic first acts on; the reference source is then
    delayed so that there the feedback lags the reference by STEP_PS (egal.loopdeck.place_delay).
-   One more point (the defaults' band at a second code) completes the tuning that the model needs.
+   The same run then holds the presets' code plus and less HIST_SPAN and the code again: their
+   frequencies are the model's tuning of the preset band (egal.loopdeck.model_points). One more point
+   (the defaults' band at a second code) completes the tuning that the model needs, and one transient
+   of the oscillator with DAC code steps at the presets (egal.blocks.dac_step_response) gives the
+   model's DAC: each leg's delay when it turns on and when it turns off, the ring's lag and the
+   logic's delay (egal.cycle.Plant, dac_bit_delays).
 3. The closed loop (egal.loopdeck): egal_analog as transistors, the logic through d_cosim (Icarus),
    every logic output to egal_analog through a kit BUFx2_ASAP7_75t_R and every logic input taken from one, the link
    load on clk_out, the reference from 100 ohm with 25 ps 20-80% edges. Its length in reference cycles
@@ -22,7 +27,10 @@ blocks/egal_analog.sp. Steps, all at this corner:
    cycle after its settling from which HOLD cycles stay within PP_AIM_S peak to peak, plus HOLD,
    plus N_MARGIN.
 4. The model's response to the same step from the same presets against the transistors'
-   (agree_settle_pct, agree_rms_pct; egal.measure.step_agreement).
+   (agree_settle_pct, agree_rms_pct; egal.measure.step_agreement). When the closed loop ran at another
+   step than the placement run (a retry at 3 or 2 ps), the holds are run again at the closed loop's
+   step for this comparison. Every open-loop run that stops with "timestep too small" is run again at
+   3 ps, then at 2 ps, as the closed loop is.
 
 Figures (standard output, `name = number`; egal.loopdeck.figures):
   step_ps      |phase error| at the detector's pins at the edge whose decision the logic first acts on
@@ -70,6 +78,12 @@ CODE_SPAN = 256           # codes between the two open-loop points of the preset
 PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run of the placement
 PLACE_AFTER = 3           # reference periods that the placement run goes on at the presets; the feedback
                           # is carried on from there to the first decision at its measured period
+HIST_SPAN = 48            # codes: the placement run then holds the presets' code plus and less this and
+                          # the code again, for the model's tuning of the preset band (loopdeck.model_points):
+                          # gear 0's codes lay within some 48 of the presets' in the loop's records (415 to
+                          # 498 about 452 at typical; docs/notes/agree-settle.md)
+HIST_HOLD = 2             # reference periods each of those codes is held
+HIST_SKIP = 0.5           # reference periods after each switch left out of its frequency
 PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
 # The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
 # the first reference edge (rst_edges 0 or 1); the rising edges after the release are R1, R2, ...
@@ -139,6 +153,19 @@ def level_source(name, node, before, after, t_switch):
             f"{t_switch + 20e-12:.6e} {after * VDD:.4f})")
 
 
+def levels_source(name, node, first, changes):
+    """A source of logic levels on node: `first` (0 or 1) from time 0, then each (t_switch, level) of
+    changes in turn, with 20 ps edges (the logic's output edge)."""
+    pts, prev = [f"0 {first * VDD:.4f}"], first
+    for t, b in changes:
+        if b != prev:
+            pts += [f"{t:.6e} {prev * VDD:.4f}", f"{t + 20e-12:.6e} {b * VDD:.4f}"]
+        prev = b
+    if len(pts) == 1:
+        return f"{name} {node} 0 {first * VDD:.4f}"
+    return f"{name} {node} 0 pwl({' '.join(pts)})"
+
+
 PG = []
 
 
@@ -151,11 +178,12 @@ def pg_bias():
     return PG[0]
 
 
-def open_deck(band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP):
+def open_deck(band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP, later=()):
     """egal_analog with static band and code levels, from the closed loop's start (divider stages high).
     ref_delay None: the reference input is held low and band and code hold from time 0. A delay (s):
     the closed loop's reference from that time, and the band and code start at the logic's register
-    defaults and switch to `band` and `code` when the logic's outputs would (EDGE_BAND, EDGE_CODE)."""
+    defaults and switch to `band` and `code` when the logic's outputs would (EDGE_BAND, EDGE_CODE);
+    later: (time, code) switches of the code after that (the model's tuning holds)."""
     parents = "\n".join(f".include {(ROOT / p).resolve()}" for p in PARENTS)
     ic = " ".join(f"v(xana.xdiv.q{k})={VDD:.4f}" for k in range(1, 5))
     t_band = t_code = None
@@ -174,8 +202,15 @@ def open_deck(band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP):
     nb, nd = design.BAND_BITS, design.DAC_BITS
     src = [level_source(f"Vb{k}", f"band{k}", x, y, t_band)
            for k, x, y in zip(reversed(range(nb)), bits(b0, nb), bits(band, nb))]
-    src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code)
-            for k, x, y in zip(reversed(range(nd)), bits(c0, nd), bits(code, nd))]
+    if later and ref_delay is None:
+        raise ValueError("open_deck: later code switches need the reference's run (ref_delay)")
+    if later:
+        src += [levels_source(f"Vc{k}", f"dac{k}", (c0 >> k) & 1,
+                              [(t_code, (code >> k) & 1)] + [(t, (c >> k) & 1) for t, c in later])
+                for k in reversed(range(nd))]
+    else:
+        src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code)
+                for k, x, y in zip(reversed(range(nd)), bits(c0, nd), bits(code, nd))]
     src = "\n".join(src)
     pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))])
     return f"""* loop bench: open-loop tuning, band {band} code {code} ({CORNER})
@@ -212,27 +247,32 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
 """
 
 
-def open_run(band, code, tstop_ns, ref_delay=None):
+STEP_LADDER = (TSTEP, 0.75 * TSTEP, 0.5 * TSTEP)   # the steps tried in turn on "timestep too small"
+
+
+def open_run(band, code, tstop_ns, ref_delay=None, later=(), steps=STEP_LADDER, tag=""):
     """Run open_deck; returns the rising edges (s) of clk_out, fb, clk_ref and i_clk (the output of the
-    logic's input cell on clk_ref)."""
-    name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place")
+    logic's input cell on clk_ref), and the step (s) the run was made at."""
+    name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place") + tag
     deck = DIR / f"{name}.sp"
     # at the fast corner a 4 ps step has stopped an open-loop run with "timestep too small"
-    # (docs/notes/loop-fast-step.md): such a run is made once more at half the step, and fails then
-    for tstep in (TSTEP, TSTEP / 2):
-        deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay, tstep))
+    # (docs/notes/loop-fast-step.md): such a run is made again at 3 ps, then at 2 ps (the closed loop's
+    # own steps, so that the model's tuning and the closed loop come from the same step where both stop
+    # at 4 ps), and fails then
+    for tstep in steps:
+        deck.write_text(open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay, tstep, later))
         try:
             spice.run(deck, DIR, f"{name}.log")
             break
         except RuntimeError as exc:
-            if "timestep too small" not in str(exc).lower() or tstep < TSTEP:
+            if "timestep too small" not in str(exc).lower() or tstep == steps[-1]:
                 raise
-            note(f"{name}: timestep too small at {tstep * 1e12:g} ps; run again at {tstep * 0.5e12:g} ps")
+            note(f"{name}: timestep too small at {tstep * 1e12:g} ps; run again at a smaller step")
     data = spice.drop_repeated_times(
         spice.read_wrdata(DIR / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)"]))
     (DIR / f"{name}.txt").unlink()
     return [measure.edge_times(data["time"], data[v], VDD / 2, "rise")
-            for v in ("v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)")]
+            for v in ("v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)")] + [tstep]
 
 
 def freq_between(edges, t_from, t_to, what):
@@ -252,7 +292,7 @@ def open_point(band, code):
     input cell on clk_ref is watched too: from the all-zero start (uic) its output rises above vdd/2 for
     a few ps while its first stage comes up, and the logic counts that as a reference edge; the number
     of such edges (the reference is held low in these runs) goes to START_EDGES."""
-    clk, _, _, i_clk = open_run(band, code, OPEN_NS)
+    clk, _, _, i_clk, _ = open_run(band, code, OPEN_NS)
     START_EDGES.append(int(i_clk.size))
     f = freq_between(clk, OPEN_SKIP_NS * 1e-9, OPEN_NS * 1e-9, f"band {band} code {code}")
     note(f"open loop: band {band} code {code}: {f / 1e9:.4f} GHz")
@@ -315,9 +355,35 @@ def logic_edges():
     return EDGE_BAND - g, EDGE_CODE - g, FIRST_ACT - g
 
 
+def placement_run(band, code, steps=STEP_LADDER, tag=""):
+    """The open-loop run of the placement and of the model's tuning holds (see place_step). Returns a dict:
+    the edges (clk, fb, ref: the reference's at the detector), the switch times t_band, t_code, the end
+    of the placement's stretch t_stop, the holds (starts, codes) and the step the run was made at."""
+    edge_band, edge_code, first_act = logic_edges()
+    t_band = PLACE_REF_S + edge_band * T_REF
+    t_code = PLACE_REF_S + edge_code * T_REF
+    t_stop = t_code + PLACE_AFTER * T_REF
+    hist = loopdeck.history_codes(code, HIST_SPAN)
+    starts = [t_stop + LOGIC_DELAY_S + j * HIST_HOLD * T_REF for j in range(len(hist))]
+    t_end = starts[-1] + HIST_HOLD * T_REF
+    clk, fb, ref, _, step = open_run(band, code, t_end * 1e9, ref_delay=PLACE_REF_S,
+                                     later=list(zip(starts, hist)), steps=steps, tag=tag)
+    return dict(clk=clk, fb=fb, ref=ref[ref > PLACE_REF_S], t_band=t_band, t_code=t_code, t_stop=t_stop,
+                first_act=first_act, starts=starts, hist=hist, step=step)
+
+
+def held_points(run, band):
+    """The model's tuning of the preset band from a placement_run: [(code, Hz)] of its holds."""
+    held = loopdeck.history_frequencies(run["clk"], run["starts"], run["hist"], HIST_HOLD * T_REF, HIST_SKIP * T_REF)
+    for c, f in held:
+        note(f"open loop, after the presets ({run['step'] * 1e12:g} ps): band {band} code {c}: {f / 1e9:.5f} GHz")
+    return held
+
+
 def place_step(band, code):
     """Delay of the reference source so that the feedback lags the reference edge FIRST_ACT by STEP_PS
-    at the detector, and the ring's frequency at the presets.
+    at the detector, the ring's frequency at the presets and at the defaults, and the model's tuning of
+    the preset band.
 
     One open-loop run with the reference from PLACE_REF_S and the band and code switched from the
     register defaults to the presets when the logic's outputs would (open_deck), PLACE_AFTER reference
@@ -326,17 +392,22 @@ def place_step(band, code):
     at the defaults' frequency f0 and the rest of its history moves by d, so the error becomes
     e0 - d * f0 / fp (fp: the frequency at the presets), modulo a feedback period. d is chosen to give
     STEP_PS, the smallest that keeps the source's start at 0.3 ns or later.
+
+    The same run then goes on, from the reference edge that ends the placement, through the codes of
+    loopdeck.history_codes (the presets' code plus and less HIST_SPAN, and the code again), each held
+    HIST_HOLD reference periods and switched when the logic's outputs would; the frequency of each,
+    over its hold less the first HIST_SKIP periods, is the model's tuning of the preset band
+    (loopdeck.model_points): the idac's legs then hold the states the closed loop gives them. Nothing
+    of the placement is read past the end of its stretch, so the holds leave it as it was.
+    Returns (delay, fp, f0, [(code, Hz)] of the holds, the step of the run).
     """
-    edge_band, edge_code, first_act = logic_edges()
-    t_band = PLACE_REF_S + edge_band * T_REF
-    t_code = PLACE_REF_S + edge_code * T_REF
-    t_stop = t_code + PLACE_AFTER * T_REF
-    clk, fb, ref, _ = open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
-    ref = ref[ref > PLACE_REF_S]          # the reference's edges at the detector (none before its source)
+    run = placement_run(band, code)
+    clk, fb, ref = run["clk"], run["fb"], run["ref"]
+    t_band, t_code, t_stop, first_act = run["t_band"], run["t_code"], run["t_stop"], run["first_act"]
     f0 = freq_between(clk, OPEN_SKIP_NS * 1e-9, t_band, f"band {DEFAULT_BAND} code {DEFAULT_CODE}")
     fp = freq_between(clk, t_code + 0.5 * T_REF, t_stop, f"band {band} code {code}")
     note(f"open loop, placement: {f0 / 1e9:.4f} GHz at the defaults, {fp / 1e9:.4f} GHz at the presets")
-    fb = fb[fb > t_code + 0.5 * T_REF]
+    fb = fb[(fb > t_code + 0.5 * T_REF) & (fb < t_stop)]
     if ref.size < 1 or fb.size < 1:
         die(f"placement run: {ref.size} reference and {fb.size} settled feedback edges")
     # the reference edge of the first decision, and the feedback train carried on at its period there
@@ -347,14 +418,32 @@ def place_step(band, code):
     delay = loopdeck.place_delay(e0, f0, fp, STEP_PS * 1e-12, PLACE_REF_S, 0.3e-9)
     note(f"placement: error {e0 * 1e12:.1f} ps at edge {first_act} for a reference at {PLACE_REF_S * 1e9:.2f} ns; "
          f"reference delay {delay * 1e9:.4f} ns")
-    return delay, fp, f0
+    return delay, fp, f0, held_points(run, band), run["step"]
 
 
-def model_trace(points, band, code, step_s, n_cycles):
+def dac_response(band, code, tstep):
+    """The DAC-to-ring settling at the presets (egal.blocks.dac_step_response, from the step tstep at
+    which the placement run went through, so that a corner whose runs stop at 4 ps does not pay for a
+    stopped run again): every leg's delay both ways, the ring's lag and the logic's delay, as the
+    model's plant takes them (Plant.dac_bit_delays)."""
+    from egal import blocks
+    r = blocks.dac_step_response(blocks.Corner(DIR, HEADER, NETLIST, VDD), band, code, pg_bias(), tstep=tstep)
+    note(f"DAC steps at band {band} code {code} ({r.tstep_s * 1e12:g} ps, {r.cpu_s:.1f} CPU-s): logic delay "
+         f"{r.logic_delay_s * 1e12:.1f} ps, ring lag {r.ring_lag_s * 1e12:.1f} ps (fit {r.ring_fit_ps:.3f} ps rms); "
+         "legs on/off (ps), top bit first: " + ", ".join(f"{r.bit_on_s[k] * 1e12:.0f}/{r.bit_off_s[k] * 1e12:.0f}"
+                                                         for k in sorted(r.measured_bits, reverse=True)))
+    for st in r.steps:
+        note(f"DAC step {st.from_code} -> {st.to_code}: {st.f0_hz / 1e9:.5f} -> {st.f1_hz / 1e9:.5f} GHz, "
+             "fraction of the new frequency after " + ", ".join(f"{t * 1e9:g} ns {v:.2f}" for t, v in st.fractions.items()))
+    return r.plant_delays()
+
+
+def model_trace(points, band, code, step_s, n_cycles, dac_delays):
     """The phase-domain model (egal.cycle: the logic's bit-exact model around a plant made from this
-    corner's measured tuning) from the same presets and step, placed at the filter's start."""
+    corner's measured tuning and its DAC's measured leg delays, dac_response) from the same presets and
+    step, placed at the filter's start."""
     from egal import cycle, tuning
-    plant = cycle.Plant(tuning=tuning.Tuning(points))
+    plant = cycle.Plant(tuning=tuning.Tuning(points), dac_bit_delays=dac_delays)
     model = cycle.run(plant, n_cycles=n_cycles, seed=1, mode="preset", preset_band=band,
                       preset_code=code, step_s=step_s, rst_edges=RST_EDGES)
     if model.start_index < 0:
@@ -362,13 +451,13 @@ def model_trace(points, band, code, step_s, n_cycles):
     return model
 
 
-def run_length(points, band, code):
+def run_length(points, band, code, dac_delays):
     """Reference cycles of the closed-loop run, from the model's run from the same presets and step: the
     first cycle n0 after the model has settled from which HOLD cycles of its phase error stay within
     PP_AIM peak to peak (a quarter below the row's 20 ps, for the model's own error against the
     transistors), plus HOLD, plus N_MARGIN. Which gear holds it is the logic's: with the 10-bit DAC the
     second gear's limit cycle already spans less than PP_AIM in the model. Raises when that exceeds N_MAX."""
-    model = model_trace(points, band, code, STEP_PS * 1e-12, N_MAX)
+    model = model_trace(points, band, code, STEP_PS * 1e-12, N_MAX, dac_delays)
     settled = model.start_index + max(model.settle_cycles, 0)
     err = np.asarray(model.err_s)
     n0 = None
@@ -388,15 +477,16 @@ def run_length(points, band, code):
     return n
 
 
-def model_agreement(points, band, code, rec, fig):
+def model_agreement(points, band, code, rec, fig, dac_delays):
     """The phase-domain model's response to the same step from the same presets (egal.cycle, the logic's
     bit-exact model around a plant made from this corner's measured tuning), against the transistors'
-    (egal.measure.step_agreement). points: measured (band, code, Hz) of the preset band and of the
-    register defaults' band, which the model's ring runs at before the presets. Both records are taken
+    (egal.measure.step_agreement). points: the model's tuning (loopdeck.model_points: the preset band
+    from the holds after the presets, and the register defaults' band, which the model's ring runs at
+    before the presets). Both records are taken
     from the edge whose decision the logic first acts on; the model places the same signed step there."""
     step_s = float(rec.err[fig.first])
     n_tr = rec.err.size - fig.first
-    model = model_trace(points, band, code, step_s, FIRST_ACT + n_tr + 4)
+    model = model_trace(points, band, code, step_s, FIRST_ACT + n_tr + 4, dac_delays)
     m = model.err_s[model.start_index:][:n_tr]
     if m.size < n_tr:
         raise RuntimeError(f"the model's record holds {m.size} cycles after its start, {n_tr} needed")
@@ -423,21 +513,26 @@ def main():
     cpu0 = cpu_children()
 
     band, code, kdco, points = presets()
-    ref_delay, f_preset, f_default = place_step(band, code)
+    ref_delay, f_preset, f_default, held, place_tstep = place_step(band, code)
     if code not in [c for b, c, f in points]:
         points.append((band, code, f_preset))
     # the model's ring runs at the register defaults before the presets: a second code of that band
     if DEFAULT_BAND != band:
         points += [(DEFAULT_BAND, DEFAULT_CODE, f_default),
                    (DEFAULT_BAND, DEFAULT_CODE - CODE_SPAN, open_point(DEFAULT_BAND, DEFAULT_CODE - CODE_SPAN))]
+    static = list(points)
+    # the model's tuning: the preset band from the holds after the presets (loopdeck.model_points); its
+    # DAC: every leg's measured delay (dac_response)
+    points = loopdeck.model_points(static, held, band)
+    dac_delays = dac_response(band, code, place_tstep)
     cpu1 = cpu_children()
-    note(f"CPU of the open-loop tuning and placement: {cpu1 - cpu0:.1f} s")
+    note(f"CPU of the open-loop tuning, the placement and the DAC steps: {cpu1 - cpu0:.1f} s")
     plusargs = ["mode_preset", f"preset_band={band}", f"preset_dac={code}", "skip_trim=1", f"rst_edges={RST_EDGES}"]
     note(f"presets band {band}, code {code} ({f_preset / 1e9:.4f} GHz), {kdco / 1e6:.3f} MHz/LSB; "
          f"reference delay {ref_delay * 1e9:.4f} ns; plusargs {plusargs}")
     vvp = compile_logic()
 
-    n_cycles = run_length(points, band, code)
+    n_cycles = run_length(points, band, code, dac_delays)
     tstop = ref_delay + n_cycles * T_REF
     deck = DIR / "loop_run.sp"
     # At the fast corner the closed loop has stopped at a 4 ps step with "timestep too small" a few
@@ -489,7 +584,13 @@ def main():
     print(f"settle_cycles = {fig.settle_cycles}")
     print(f"first_cycle = {k_first}")
     print(f"tstep_ps = {tstep * 1e12:g}")
-    agree = model_agreement(points, band, code, rec, fig)
+    if abs(tstep - place_tstep) > 1e-15:
+        # the ring's frequency moves with the step (docs/notes/loop-cost.md): the model's tuning for the
+        # comparison is measured again at the closed loop's step
+        note(f"the closed loop ran at {tstep * 1e12:g} ps and the placement run at {place_tstep * 1e12:g} ps: "
+             "its holds are run again at the closed loop's step for the model")
+        points = loopdeck.model_points(static, held_points(placement_run(band, code, (tstep,), "_model"), band), band)
+    agree = model_agreement(points, band, code, rec, fig, dac_delays)
     note(f"model against transistors: settle {agree['settle_model']} and {agree['settle_tr']} cycles")
     print(f"agree_settle_pct = {agree['agree_settle_pct']:.3f}")
     print(f"agree_rms_pct = {agree['agree_rms_pct']:.3f}")
