@@ -2,15 +2,15 @@
 
 The row (signoff/egal.limits.toml): settle = the reference cycles until the phase error stays within 20%
 of the step from its final mean; agree_settle_pct = |model - transistors| / transistors, at most 20 %,
-at every corner. In the CI run of commit 24f5ce1 (bench loop, one run a corner, the records below) it was
-missed at typical (model 12 against transistors 28 cycles, 57.1 %) and fast (23 against 15, 53.3 %) and
+at every corner. In bench loop's runs of commit 24f5ce1 (one a corner, the records below; their figures
+are the last CI run's) it was missed at typical (model 12 against transistors 28 cycles, 57.1 %) and fast (23 against 15, 53.3 %) and
 met at slow (24 against 25, 4.0 %). Attempt 1 (docs/notes/loop-cost.md, the 8-bit design) changed
 nothing. This note records attempts 2 and 3 and what is wired into bench loop.
 
 ## The records and how they were read again
 
-The transistor records are those of bench loop on commit 24f5ce1, one run a corner (loop_cycles.csv
-and command.log of each run folder; typical and slow at 4 ps, fast with its closed loop at 3 ps after
+The transistor records are those of bench loop's runs of commit 24f5ce1 (`signoff sim signoff/egal.toml
+loop`, one a corner; loop_cycles.csv and command.log of each run folder; typical and slow at 4 ps, fast with its closed loop at 3 ps after
 4 ps stopped, and its placement run at 2 ps). Every figure below comes from rebuilding the bench's
 model_agreement offline from those files: the static tuning points and the placement's frequencies were
 taken at full precision by running the run folders' own open-loop decks again (copies, one thread; the
@@ -162,11 +162,11 @@ held points with the legs' delays, the measured logic delay and the ring's lag (
 for the run's length as well as for the comparison. The model's run length changes with it: 129 -> 123
 cycles at typical, 115 -> 151 at slow, 143 -> 154 at fast. The bench's steps before the closed loop,
 run from scratch folders with the change (typical and fast, both at once with other runs on the
-machine): typical 131.7 CPU-s against the CI run's 80.3 (placement with holds, 4 ps; DAC steps 40.8 s),
+machine): typical 131.7 CPU-s against the records' run's 80.3 (placement with holds, 4 ps; DAC steps 40.8 s),
 fast 201.7 s against 114.3 (placement at 3 ps after 4 ps stopped, 77.1 s; DAC steps 89.9 s, of which
 the stopped 4 ps try was a part: the DAC run now starts at the placement's step, 47.7 s at 3 ps). The
-placement, presets and step at typical came out as in the CI run; at fast the placement at 3 ps gives
-a reference delay of 2.3079 ns (2.2946 at 2 ps). With this CI run's closed-loop costs (2.74, 2.72 and
+placement, presets and step at typical came out as in the records' run; at fast the placement at 3 ps gives
+a reference delay of 2.3079 ns (2.2946 at 2 ps). With the records' closed-loop costs (2.74, 2.72 and
 3.44 CPU-s a simulated ns), the whole bench: typical about as before (-53 s of closed loop, +51 s
 before it), slow some +350 s (36 cycles more), fast some +200 s (11 cycles more, +50 s before it). The figures above are offline: the closed loops themselves were not run again
 with the change, and their lengths, and at fast the placement's step, will differ from the records
