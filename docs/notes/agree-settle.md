@@ -3,8 +3,8 @@
 The row (signoff/egal.limits.toml): settle = the reference cycles until the phase error stays within 20%
 of the step from its final mean; agree_settle_pct = |model - transistors| / transistors, at most 20 %,
 at every corner. In bench loop's runs of commit 24f5ce1 (one a corner, the records below; their figures
-are the last CI run's) it was missed at typical (model 12 against transistors 28 cycles, 57.1 %) and fast (23 against 15, 53.3 %) and
-met at slow (24 against 25, 4.0 %). Attempt 1 (docs/notes/loop-cost.md, the 8-bit design) changed
+are the last CI run's) it was missed at typical (model 12 against transistors 28 cycles, 57.1 %) and
+fast (23 against 15, 53.3 %) and met at slow (24 against 25, 4.0 %). Attempt 1 (docs/notes/loop-cost.md, the 8-bit design) changed
 nothing. This note records attempts 2 and 3 and what is wired into bench loop.
 
 ## The records and how they were read again
