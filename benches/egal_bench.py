@@ -55,7 +55,9 @@ Bench loop, one run a corner (egal.loopbench, whose docstring gives each step):
 1. open-loop tuning of egal_analog at static band and code levels: a binary band search at the mid
    code and one more code, giving the presets for 5.0 GHz and the local gain;
 2. one open-loop placement run, which places the step (the feedback lagging the reference by 150 ps at
-   the edge whose decision the logic first acts on);
+   the edge whose decision the logic first acts on) and then holds three codes about the presets for
+   the model's tuning; one transient of DAC code steps at the presets for the model's DAC (each leg's
+   delay on and off);
 3. the closed loop: egal_analog as transistors, the logic (its register defaults) in d_cosim through kit
    cells, run in stages until the record holds, after the transistors' own settling, 64 + 4 cycles;
 4. the model (egal.cycle) from the same presets and the same signed step, against the transistors.
@@ -408,15 +410,20 @@ def loop():
     cpu0 = blocks.cpu_children_s()
 
     band, code, kdco, points = lb.presets()
-    ref_delay, f_preset, f_default = lb.place_step(band, code)
+    ref_delay, f_preset, f_default, held, place_tstep = lb.place_step(band, code)
     if code not in [c for b, c, f in points]:
         points.append((band, code, f_preset))
     # the model's ring runs at the register defaults before the presets: a second code of that band
     if loopbench.DEFAULT_BAND != band:
         d_band, d_code, span = loopbench.DEFAULT_BAND, loopbench.DEFAULT_CODE, loopbench.CODE_SPAN
         points += [(d_band, d_code, f_default), (d_band, d_code - span, lb.open_point(d_band, d_code - span))]
+    static = list(points)
+    # the model's tuning: the preset band from the holds after the presets (loopdeck.model_points); its
+    # DAC: every leg's measured delay (dac_response)
+    points = loopdeck.model_points(static, held, band)
+    dac_delays = lb.dac_response(band, code, place_tstep)
     cpu1 = blocks.cpu_children_s()
-    say(f"CPU of the open-loop tuning and placement: {cpu1 - cpu0:.1f} s")
+    say(f"CPU of the open-loop tuning, the placement and the DAC steps: {cpu1 - cpu0:.1f} s")
     say(f"presets band {band}, code {code} ({f_preset / 1e9:.4f} GHz), {kdco / 1e6:.3f} MHz/LSB; "
         f"reference delay {ref_delay * 1e9:.4f} ns")
     vvp = lb.compile_logic()
@@ -457,7 +464,14 @@ def loop():
     print(f"first_cycle = {k_first}")
     print(f"run_cycles = {rec.t.size}")
     print(f"tstep_ps = {tstep * 1e12:g}")
-    agree = lb.model_agreement(points, band, code, rec, fig)
+    if abs(tstep - place_tstep) > 1e-15:
+        # the ring's frequency moves with the step (docs/notes/loop-cost.md): the model's tuning for the
+        # comparison is measured again at the closed loop's step
+        say(f"the closed loop ran at {tstep * 1e12:g} ps and the placement run at {place_tstep * 1e12:g} ps: "
+            "its holds are run again at the closed loop's step for the model")
+        points = loopdeck.model_points(static, lb.held_points(lb.placement_run(band, code, (tstep,), "_model"), band),
+                                       band)
+    agree = lb.model_agreement(points, band, code, rec, fig, dac_delays)
     say(f"model against transistors: settle {agree['settle_model']} and {agree['settle_tr']} cycles")
     print(f"agree_settle_pct = {agree['agree_settle_pct']:.3f}")
     print(f"agree_rms_pct = {agree['agree_rms_pct']:.3f}")

@@ -14,14 +14,22 @@ netlists blocks/dco.sp, blocks/div16.sp and blocks/egal_analog.sp.
    code start at the logic's register defaults and switch to the presets when the logic's outputs
    would, gives the phase error at the edge whose decision the logic first acts on; the reference source
    is then delayed so that there the feedback lags the reference by the step
-   (egal.loopdeck.place_delay).
+   (egal.loopdeck.place_delay). The same run then holds the presets' code plus and less HIST_SPAN and
+   the code again: their frequencies are the model's tuning of the preset band
+   (egal.loopdeck.model_points). One more point (the defaults' band at a second code) completes the
+   tuning that the model needs, and one transient of the oscillator with DAC code steps at the presets
+   (egal.blocks.dac_step_response, dac_response) gives the model's DAC: each leg's delay when it turns
+   on and when it turns off, the ring's lag and the logic's delay (egal.cycle.Plant, dac_bit_delays).
 3. The closed loop (closed_loop): egal.loopdeck's deck, run in stages (egal.spice.run_staged): it
    halts first FIRST_ACT + MIN_SETTLE + HOLD + MARGIN reference cycles after the reference starts and
    then goes on, stage by stage, until the record holds, after the transistors' own settling, HOLD +
    MARGIN cycles (cycles_needed) and its last HOLD cycles lie within the rows' 20 ps peak to peak
    (next_halt); at most N_MAX cycles.
 4. The model (model_agreement): the phase-domain model's response to the same step from the same
-   presets against the transistors' (egal.measure.step_agreement).
+   presets against the transistors' (egal.measure.step_agreement). When the closed loop ran at another
+   step than the placement run, the holds are run again at the closed loop's step for this comparison
+   (the ring's frequency moves with the step). Every open-loop run that stops with "timestep too small"
+   is run again at 3 ps, then at 2 ps, as the closed loop is (docs/notes/agree-settle.md).
 
 Units: seconds, hertz, volts unless a name says otherwise.
 """
@@ -35,7 +43,7 @@ import numpy as np
 
 from . import design, loopdeck, measure, spice
 
-__all__ = ["LoopBench", "cycles_needed", "next_halt", "run_stats", "level_source", "bits"]
+__all__ = ["LoopBench", "cycles_needed", "next_halt", "run_stats", "level_source", "levels_source", "bits"]
 
 T_REF = design.T_REF
 F_TARGET = design.F_TARGET
@@ -62,6 +70,13 @@ CODE_SPAN = 256           # codes between the two open-loop points of the preset
 PLACE_REF_S = 1.0e-9      # s, start of the reference source in the open-loop run of the placement
 PLACE_AFTER = 3           # reference periods that the placement run goes on at the presets; the feedback
                           # is carried on from there to the first decision at its measured period
+HIST_SPAN = 48            # codes: the placement run then holds the presets' code plus and less this and
+                          # the code again, for the model's tuning of the preset band (loopdeck.model_points):
+                          # gear 0's codes lay within some 48 of the presets' in the loop's records (415 to
+                          # 498 about 452 at typical; docs/notes/agree-settle.md)
+HIST_HOLD = 2             # reference periods each of those codes is held
+HIST_SKIP = 0.5           # reference periods after each switch left out of its frequency
+STEP_LADDER = (TSTEP, 0.75 * TSTEP, 0.5 * TSTEP)   # the steps tried in turn on "timestep too small"
 PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
 # The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
 # the first reference edge (rst_edges 0 or 1); the rising edges after the release are R1, R2, ...
@@ -99,6 +114,19 @@ def level_source(name, node, before, after, t_switch, vdd):
         return f"{name} {node} 0 {after * vdd:.4f}"
     return (f"{name} {node} 0 pwl(0 {before * vdd:.4f} {t_switch:.6e} {before * vdd:.4f} "
             f"{t_switch + 20e-12:.6e} {after * vdd:.4f})")
+
+
+def levels_source(name, node, first, changes, vdd):
+    """A source of logic levels on node: `first` (0 or 1) from time 0, then each (t_switch, level) of
+    changes in turn, with 20 ps edges (the logic's output edge)."""
+    pts, prev = [f"0 {first * vdd:.4f}"], first
+    for t, b in changes:
+        if b != prev:
+            pts += [f"{t:.6e} {prev * vdd:.4f}", f"{t + 20e-12:.6e} {b * vdd:.4f}"]
+        prev = b
+    if len(pts) == 1:
+        return f"{name} {node} 0 {first * vdd:.4f}"
+    return f"{name} {node} 0 pwl({' '.join(pts)})"
 
 
 def cycles_needed(fig, hold=HOLD, margin=MARGIN):
@@ -159,12 +187,13 @@ class LoopBench:
             self.note(f"idac gate bias pg = {self._pg[0]:.4f} V")
         return self._pg[0]
 
-    def open_deck(self, band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP):
+    def open_deck(self, band, code, tstop_ns, record, ref_delay=None, tstep=TSTEP, later=()):
         """egal_analog with static band and code levels, from the closed loop's start (divider stages
         high). ref_delay None: the reference input is held low and band and code hold from time 0. A
         delay (s): the closed loop's reference from that time, and the band and code start at the
         logic's register defaults and switch to `band` and `code` when the logic's outputs would
-        (EDGE_BAND, EDGE_CODE)."""
+        (EDGE_BAND, EDGE_CODE); later: (time, code) switches of the code after that (the model's
+        tuning holds)."""
         vdd = self.vdd
         parents = "\n".join(f".include {(self.root / p).resolve()}" for p in PARENTS)
         ic = " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5))
@@ -184,8 +213,15 @@ class LoopBench:
         nb, nd = design.BAND_BITS, design.DAC_BITS
         src = [level_source(f"Vb{k}", f"band{k}", x, y, t_band, vdd)
                for k, x, y in zip(reversed(range(nb)), bits(b0, nb), bits(band, nb))]
-        src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code, vdd)
-                for k, x, y in zip(reversed(range(nd)), bits(c0, nd), bits(code, nd))]
+        if later and ref_delay is None:
+            raise ValueError("open_deck: later code switches need the reference's run (ref_delay)")
+        if later:
+            src += [levels_source(f"Vc{k}", f"dac{k}", (c0 >> k) & 1,
+                                  [(t_code, (code >> k) & 1)] + [(t, (c >> k) & 1) for t, c in later], vdd)
+                    for k in reversed(range(nd))]
+        else:
+            src += [level_source(f"Vc{k}", f"dac{k}", x, y, t_code, vdd)
+                    for k, x, y in zip(reversed(range(nd)), bits(c0, nd), bits(code, nd))]
         src = "\n".join(src)
         pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))])
         pg = self.pg_bias()
@@ -222,28 +258,30 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
 .end
 """
 
-    def open_run(self, band, code, tstop_ns, ref_delay=None):
+    def open_run(self, band, code, tstop_ns, ref_delay=None, later=(), steps=STEP_LADDER, tag=""):
         """Run open_deck; returns the rising edges (s) of clk_out, fb, clk_ref and i_clk (the output of
-        the logic's input cell on clk_ref)."""
-        name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place")
+        the logic's input cell on clk_ref), and the step (s) the run was made at."""
+        name = f"open_b{band}_c{code}" + ("" if ref_delay is None else "_place") + tag
         deck = self.folder / f"{name}.sp"
         # at the fast corner a 4 ps step has stopped an open-loop run with "timestep too small"
-        # (docs/notes/loop-fast-step.md): such a run is made once more at half the step, and fails then
-        for tstep in (TSTEP, TSTEP / 2):
-            deck.write_text(self.open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay, tstep))
+        # (docs/notes/loop-fast-step.md): such a run is made again at 3 ps, then at 2 ps (the closed
+        # loop's own steps, so that the model's tuning and the closed loop come from the same step where
+        # both stop at 4 ps), and fails then
+        for tstep in steps:
+            deck.write_text(self.open_deck(band, code, tstop_ns, f"{name}.txt", ref_delay, tstep, later))
             try:
                 spice.run(deck, self.folder, f"{name}.log")
                 break
             except RuntimeError as exc:
-                if "timestep too small" not in str(exc).lower() or tstep < TSTEP:
+                if "timestep too small" not in str(exc).lower() or tstep == steps[-1]:
                     raise
                 self.small_step = True
-                self.note(f"{name}: timestep too small at {tstep * 1e12:g} ps; run again at {tstep * 0.5e12:g} ps")
+                self.note(f"{name}: timestep too small at {tstep * 1e12:g} ps; run again at a smaller step")
         data = spice.drop_repeated_times(spice.read_wrdata(
             self.folder / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)"]))
         (self.folder / f"{name}.txt").unlink()
         return [measure.edge_times(data["time"], data[v], self.vdd / 2, "rise")
-                for v in ("v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)")]
+                for v in ("v(clk_out)", "v(fb)", "v(clk_ref)", "v(i_clk)")] + [tstep]
 
     @staticmethod
     def freq_between(edges, t_from, t_to, what):
@@ -259,7 +297,7 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
         logic's input cell on clk_ref is watched too: from the all-zero start (uic) its output rises above
         vdd/2 for a few ps while its first stage comes up, and the logic counts that as a reference
         edge; the number of such edges (the reference is held low in these runs) goes to start_edges."""
-        clk, _, _, i_clk = self.open_run(band, code, OPEN_NS)
+        clk, _, _, i_clk, _ = self.open_run(band, code, OPEN_NS)
         self.start_edges.append(int(i_clk.size))
         f = self.freq_between(clk, OPEN_SKIP_NS * 1e-9, OPEN_NS * 1e-9, f"band {band} code {code}")
         self.note(f"open loop: band {band} code {code}: {f / 1e9:.4f} GHz")
@@ -318,9 +356,36 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
         return EDGE_BAND - g, EDGE_CODE - g, FIRST_ACT - g
 
     # ---------------------------------------------------------------- 2. the step
+    def placement_run(self, band, code, steps=STEP_LADDER, tag=""):
+        """The open-loop run of the placement and of the model's tuning holds (see place_step). Returns
+        a dict: the edges (clk, fb, ref: the reference's at the detector), the switch times t_band,
+        t_code, the end of the placement's stretch t_stop, the holds (starts, codes) and the step the
+        run was made at."""
+        edge_band, edge_code, first_act = self.logic_edges()
+        t_band = PLACE_REF_S + edge_band * T_REF
+        t_code = PLACE_REF_S + edge_code * T_REF
+        t_stop = t_code + PLACE_AFTER * T_REF
+        hist = loopdeck.history_codes(code, HIST_SPAN)
+        starts = [t_stop + LOGIC_DELAY_S + j * HIST_HOLD * T_REF for j in range(len(hist))]
+        t_end = starts[-1] + HIST_HOLD * T_REF
+        clk, fb, ref, _, step = self.open_run(band, code, t_end * 1e9, ref_delay=PLACE_REF_S,
+                                              later=list(zip(starts, hist)), steps=steps, tag=tag)
+        return dict(clk=clk, fb=fb, ref=ref[ref > PLACE_REF_S], t_band=t_band, t_code=t_code, t_stop=t_stop,
+                    first_act=first_act, starts=starts, hist=hist, step=step)
+
+    def held_points(self, run, band):
+        """The model's tuning of the preset band from a placement_run: [(code, Hz)] of its holds."""
+        held = loopdeck.history_frequencies(run["clk"], run["starts"], run["hist"], HIST_HOLD * T_REF,
+                                            HIST_SKIP * T_REF)
+        for c, f in held:
+            self.note(f"open loop, after the presets ({run['step'] * 1e12:g} ps): band {band} code {c}: "
+                      f"{f / 1e9:.5f} GHz")
+        return held
+
     def place_step(self, band, code):
         """Delay of the reference source so that the feedback lags the reference edge FIRST_ACT by
-        STEP_PS at the detector, and the ring's frequencies at the presets and at the defaults.
+        STEP_PS at the detector, the ring's frequencies at the presets and at the defaults, and the
+        model's tuning of the preset band.
 
         One open-loop run with the reference from PLACE_REF_S and the band and code switched from the
         register defaults to the presets when the logic's outputs would (open_deck), PLACE_AFTER
@@ -329,17 +394,22 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
         by d as well: the ring runs d longer at the defaults' frequency f0 and the rest of its history
         moves by d, so the error becomes e0 - d * f0 / fp (fp: the frequency at the presets), modulo a
         feedback period. d is chosen to give STEP_PS, the smallest that keeps the source's start at
-        0.3 ns or later."""
-        edge_band, edge_code, first_act = self.logic_edges()
-        t_band = PLACE_REF_S + edge_band * T_REF
-        t_code = PLACE_REF_S + edge_code * T_REF
-        t_stop = t_code + PLACE_AFTER * T_REF
-        clk, fb, ref, _ = self.open_run(band, code, t_stop * 1e9, ref_delay=PLACE_REF_S)
-        ref = ref[ref > PLACE_REF_S]
+        0.3 ns or later.
+
+        The same run then goes on, from the reference edge that ends the placement, through the codes
+        of loopdeck.history_codes (the presets' code plus and less HIST_SPAN, and the code again), each
+        held HIST_HOLD reference periods and switched when the logic's outputs would; the frequency of
+        each, over its hold less the first HIST_SKIP periods, is the model's tuning of the preset band
+        (loopdeck.model_points): the idac's legs then hold the states the closed loop gives them.
+        Nothing of the placement is read past the end of its stretch, so the holds leave it as it was.
+        Returns (delay, fp, f0, [(code, Hz)] of the holds, the step of the run)."""
+        run = self.placement_run(band, code)
+        clk, fb, ref = run["clk"], run["fb"], run["ref"]
+        t_band, t_code, t_stop, first_act = run["t_band"], run["t_code"], run["t_stop"], run["first_act"]
         f0 = self.freq_between(clk, OPEN_SKIP_NS * 1e-9, t_band, f"band {DEFAULT_BAND} code {DEFAULT_CODE}")
         fp = self.freq_between(clk, t_code + 0.5 * T_REF, t_stop, f"band {band} code {code}")
         self.note(f"open loop, placement: {f0 / 1e9:.4f} GHz at the defaults, {fp / 1e9:.4f} GHz at the presets")
-        fb = fb[fb > t_code + 0.5 * T_REF]
+        fb = fb[(fb > t_code + 0.5 * T_REF) & (fb < t_stop)]
         if ref.size < 1 or fb.size < 1:
             raise RuntimeError(f"placement run: {ref.size} reference and {fb.size} settled feedback edges")
         t_div = design.N_DIV / fp
@@ -349,7 +419,26 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
         delay = loopdeck.place_delay(e0, f0, fp, STEP_PS * 1e-12, PLACE_REF_S, 0.3e-9)
         self.note(f"placement: error {e0 * 1e12:.1f} ps at edge {first_act} for a reference at "
                   f"{PLACE_REF_S * 1e9:.2f} ns; reference delay {delay * 1e9:.4f} ns")
-        return delay, fp, f0
+        return delay, fp, f0, self.held_points(run, band), run["step"]
+
+    def dac_response(self, band, code, tstep):
+        """The DAC-to-ring settling at the presets (egal.blocks.dac_step_response, from the step tstep at
+        which the placement run went through, so that a corner whose runs stop at 4 ps does not pay for
+        a stopped run again): every leg's delay both ways, the ring's lag and the logic's delay, as the
+        model's plant takes them (Plant.dac_bit_delays)."""
+        from . import blocks
+        r = blocks.dac_step_response(blocks.Corner(self.folder, self.header, self.netlist, self.vdd), band, code,
+                                     self.pg_bias(), tstep=tstep)
+        self.note(f"DAC steps at band {band} code {code} ({r.tstep_s * 1e12:g} ps, {r.cpu_s:.1f} CPU-s): logic delay "
+                  f"{r.logic_delay_s * 1e12:.1f} ps, ring lag {r.ring_lag_s * 1e12:.1f} ps (fit {r.ring_fit_ps:.3f} ps "
+                  "rms); legs on/off (ps), top bit first: "
+                  + ", ".join(f"{r.bit_on_s[k] * 1e12:.0f}/{r.bit_off_s[k] * 1e12:.0f}"
+                              for k in sorted(r.measured_bits, reverse=True)))
+        for st in r.steps:
+            self.note(f"DAC step {st.from_code} -> {st.to_code}: {st.f0_hz / 1e9:.5f} -> {st.f1_hz / 1e9:.5f} GHz, "
+                      "fraction of the new frequency after "
+                      + ", ".join(f"{t * 1e9:g} ns {v:.2f}" for t, v in st.fractions.items()))
+        return r.plant_delays()
 
     # ---------------------------------------------------------------- 3. the closed loop
     def compile_logic(self):
@@ -405,26 +494,28 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
 
     # ---------------------------------------------------------------- 4. the model
     @staticmethod
-    def model_trace(points, band, code, step_s, n_cycles):
+    def model_trace(points, band, code, step_s, n_cycles, dac_delays):
         """The phase-domain model (egal.cycle: the logic's bit-exact model around a plant made from this
-        corner's measured tuning) from the same presets and step, placed at the filter's start."""
+        corner's measured tuning and its DAC's measured leg delays, dac_response) from the same presets
+        and step, placed at the filter's start."""
         from . import cycle, tuning
-        plant = cycle.Plant(tuning=tuning.Tuning(points))
+        plant = cycle.Plant(tuning=tuning.Tuning(points), dac_bit_delays=dac_delays)
         model = cycle.run(plant, n_cycles=n_cycles, seed=1, mode="preset", preset_band=band,
                           preset_code=code, step_s=step_s, rst_edges=RST_EDGES)
         if model.start_index < 0:
             raise RuntimeError("the model's filter never started")
         return model
 
-    def model_agreement(self, points, band, code, rec, fig):
+    def model_agreement(self, points, band, code, rec, fig, dac_delays):
         """The model's response to the same step from the same presets (model_trace), against the
-        transistors' (egal.measure.step_agreement). points: measured (band, code, Hz) of the preset band
-        and of the register defaults' band, which the model's ring runs at before the presets. Both
+        transistors' (egal.measure.step_agreement). points: the model's tuning (loopdeck.model_points:
+        the preset band from the holds after the presets, and the register defaults' band, which the
+        model's ring runs at before the presets). Both
         records are taken from the edge whose decision the logic first acts on; the model places the same
         signed step there."""
         step_s = float(rec.err[fig.first])
         n_tr = rec.err.size - fig.first
-        model = self.model_trace(points, band, code, step_s, FIRST_ACT + n_tr + 4)
+        model = self.model_trace(points, band, code, step_s, FIRST_ACT + n_tr + 4, dac_delays)
         m = model.err_s[model.start_index:][:n_tr]
         if m.size < n_tr:
             raise RuntimeError(f"the model's record holds {m.size} cycles after its start, {n_tr} needed")
