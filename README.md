@@ -91,7 +91,12 @@ the locked phase, not the bandwidth or the jitter): the plant's offset is 0, and
 **Closed loop on transistors, bench loop** (schematic: egal_analog as transistors, egal_ctrl in
 Icarus through d_cosim with its register defaults, every logic output to egal_analog through a kit
 BUFx2 and every logic input from one, the reference from 100 ohm with 25 ps edges, a phase step at
-the detector; presets from an open-loop band search at the corner; 4 ps step).
+the detector; presets from an open-loop band search at the corner; 4 ps step, 3 ps where an open-loop
+run of the bench needed a smaller one). The same script as bench model (`benches/egal_bench.py loop`,
+its steps in egal/loopbench.py). The closed loop runs in stages (ngspice's pipe mode, halted and
+resumed): it goes on until the transistors have settled (within 20% of the step from the final mean),
+held 64 + 4 cycles after that, and the last 64 cycles lie within the rows' 20 ps; at most 220 cycles
+(docs/notes/loop-staged-run.md).
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -157,9 +162,6 @@ every part of the specification not built yet; `make test` prints it after the r
 - **Rows whose bench is not built yet**: bench dcc (duty_low, duty_high, trim_step, dcc_samples,
   dcc_freq: the corrector's circuits dcc_trim and duty_det are not built; the logic's dcc_search is)
   and bench flow (flow_*: the logic's OpenROAD flow script is not written).
-- **Rows measured and not met**: agree_settle at typical (the model settles in 12 cycles where the
-  transistors take 28; the settling is read where gear 0's overshoot crosses the 20 % band, a
-  threshold that a few picoseconds move). One attempt is recorded.
 - **Cells not built yet**: dcc_trim and duty_det (until then clk_out is the d2s output, loaded as
   stated, and the logic's duty_hi is held low by a kit tie cell in bench loop).
 - **Faults**: four entries run. band_search_sense (the band search's decision turned round, caught

@@ -156,24 +156,29 @@ the transistors' settling (28, 25) nor the model's by more than one cycle.
 
 ## What is wired in, and its cost
 
-bench loop now measures the DAC at the presets (egal.blocks.dac_step_response, from the step at which
-the placement run went through), runs the placement with the three holds, and runs the model on the
-held points with the legs' delays, the measured logic delay and the ring's lag (Plant.dac_bit_delays),
-for the run's length as well as for the comparison. The model's run length changes with it: 129 -> 123
-cycles at typical, 115 -> 151 at slow, 143 -> 154 at fast. The bench's steps before the closed loop,
-run from scratch folders with the change (typical and fast, both at once with other runs on the
-machine): typical 131.7 CPU-s against the records' run's 80.3 (placement with holds, 4 ps; DAC steps 40.8 s),
-fast 201.7 s against 114.3 (placement at 3 ps after 4 ps stopped, 77.1 s; DAC steps 89.9 s, of which
-the stopped 4 ps try was a part: the DAC run now starts at the placement's step, 47.7 s at 3 ps). The
-placement, presets and step at typical came out as in the records' run; at fast the placement at 3 ps gives
-a reference delay of 2.3079 ns (2.2946 at 2 ps). With the records' closed-loop costs (2.74, 2.72 and
-3.44 CPU-s a simulated ns), the whole bench: typical about as before (-53 s of closed loop, +51 s
-before it), slow some +350 s (36 cycles more), fast some +200 s (11 cycles more, +50 s before it). The figures above are offline: the closed loops themselves were not run again
-with the change, and their lengths, and at fast the placement's step, will differ from the records
-used here.
+Bench loop (egal/loopbench.py, sequenced by benches/egal_bench.py loop) now measures the DAC at the
+presets (egal.blocks.dac_step_response, from the step at which the placement run went through), runs
+the placement with the three holds, and runs the model on the held points with the legs' delays, the
+measured logic delay and the ring's lag (Plant.dac_bit_delays) for the comparison. The closed loop's
+length no longer comes from the model: it runs in stages on the transistors' own settling
+(docs/notes/loop-staged-run.md).
 
-**Not done.** A bench loop run with the change at any corner; the DAC steps at other codes than the
-presets (the legs' delays were measured once, around the presets, and taken for every code); the slow
-nodes behind the 0.1 % start-up drift of the static points (the presets come from those points, and
-land at 5.0064, 5.0031 and 5.0089 GHz); the detector's offset in the plant (egal.blocks.detector_offset,
-docs/notes/model-detector-offset.md), which the cycle-by-cycle comparison did not point to.
+**Measured with the change** (`signoff sim signoff/egal.toml loop --corner C` of 2546001 in copies of
+the tree, 12:38 to 13:14 UTC, the three corners at once with three other runs on the machine; CPU from
+the bench's rusage of its children):
+
+| corner | model / transistors settle (cycles) | agree_settle_pct | agree_rms_pct | steps before the closed loop | closed loop | whole bench |
+|---|---|---|---|---|---|---|
+| typical | 25 / 29 | 13.8 | 8.56 | 143.4 s (DAC steps 35.6 s) | 1049.8 s, 109 cycles at 4 ps | 1193.2 s |
+| slow | 24 / 25 | 4.0 | 12.59 | 141.5 s (DAC steps 39.5 s) | 977.4 s, 106 cycles at 4 ps | |
+| fast | 21 / 25 | 16.0 | 2.71 | 176.1 s (placement at 3 ps after 4 ps stopped; DAC steps 41.4 s) | 1314.2 s, 105 cycles at 3 ps | 1490.3 s |
+
+The row is met at every corner, by 6, 16 and 4 points. At fast the placement at 3 ps moved the step
+from 167.5 to 153.4 ps. The transistor figures at typical and slow are those of the commit before
+(the change touches only the placement's holds after the stretch it reads, and the model).
+
+**Not done.** The DAC steps at other codes than the presets (the legs' delays were measured once,
+around the presets, and taken for every code); the slow nodes behind the 0.1 % start-up drift of the
+static points (the presets come from those points, and land at 5.0064, 5.0031 and 5.0071 GHz); the
+detector's offset in the plant (egal.blocks.detector_offset, docs/notes/model-detector-offset.md),
+which the cycle-by-cycle comparison did not point to.

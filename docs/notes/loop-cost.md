@@ -174,3 +174,31 @@ corner at 3.5 s a simulated ns: still twice the 12-minute target. What sets it i
 agree_settle misses for the same reason, see signoff/pending) and the 64 held cycles themselves (205 ns,
 some 12 CPU-minutes alone at this deck's cost).
 **Not run:** the halving of the 4 ps step on the 10-bit design.
+
+## The 4 ps step halved once on the 10-bit design (typical)
+
+Bench loop at typical was run from a scratch copy of the tree with its maximum step halved to 2 ps
+(every deck of the bench: the open-loop tuning, the placement and the staged closed loop; the code of
+dbbf436, whose staged run stopped at the settling plus 68 cycles), beside the same bench at 4 ps
+(12:10 to 12:50 UTC, the machine shared with five other runs). Both records were read with the bench's
+own functions.
+
+| figure | 4 ps | 2 ps | difference |
+|---|---|---|---|
+| presets (open-loop tuning at the bench's step) | band 4, code 452, 5.0064 GHz | band 4, code 447, 5.0066 GHz | 5 codes: the ring runs 0.1% slower at 4 ps, as measured before |
+| step_ps | 176.86 | 175.80 | -0.6% |
+| gear shifts (cycle) | 43, 91 | 35, 67 | the decision sequences part in gear 0 |
+| settle_cycles | 29 | 26 | -3 |
+| gear 1's swing, 32-cycle windows | 17.2 to 18.4 ps | 17.8 ps | within 1 ps |
+| gear 2's swing, 32-cycle windows | 10.1 ps | 7.4 ps | |
+| phase_pp_ps (last 64 cycles; the run stopped at the settling plus 68) | 18.43 | 23.24 (the window holds gear 1's entry overshoot of -46.6 ps) | |
+| power_mw | 0.5642 | 0.5636 | -0.1% |
+| closed-loop CPU | 863 s for 353.5 ns (2.4 s/ns) | 1327 s for 343.9 ns (3.9 s/ns) | |
+
+**Reading.** The step moves the ring's frequency by 0.1% (taken up by the presets and the integrator)
+and, from there, which decision the detector takes near a zero crossing; the two runs then shift
+gears at different cycles (35 and 67 against 43 and 91). The swing each gear holds agrees within 1 ps in
+gear 1, and gear 2's is smaller at 2 ps. phase_pp_ps as that run read it is not comparable: the halved
+run stopped where its last 64 cycles still held gear 1's entry overshoot, which is why the staged run
+now also goes on until its last 64 cycles lie within the rows' 20 ps (docs/notes/loop-staged-run.md).
+The 4 ps step is kept. **Not run:** the halving at slow or fast, or of the 3 ps step at fast.

@@ -58,6 +58,7 @@ the refbuf's gate (a time constant of about 0.1 ps against the 4 ps step), so th
 at the edge of its stability there; which step fails depends on where the edges fall. The kit's
 netlists are what the sign-off command simulates and are not edited.
 
-**What the bench does now.** Where an open-loop run of the bench needed half the step (as the fast
-corner's placement run does), the closed loop starts at 3 ps instead of trying 4 ps first (the retry at
-3 ps, then 2 ps, stays); typical and slow, whose open-loop runs go through at 4 ps, start at 4 ps.
+**What the bench does now.** An open-loop run that stops at 4 ps is made again at 3 ps, then at 2 ps;
+where one of them needed a smaller step than 4 ps (as the fast corner's placement run does), the closed
+loop starts at 3 ps instead of trying 4 ps first (its retry at 2 ps stays); typical and slow, whose
+open-loop runs go through at 4 ps, start at 4 ps.
