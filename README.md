@@ -28,10 +28,9 @@ circuits are not built yet).
 ## Results
 
 Every row of the specification at every corner, from `signoff run signoff/egal.toml` as `make test`
-runs it in CI: `.ci/run` in a clean clone of commit 7b0fbd9 with an empty HOME, started 2026-12-19
-10:01 UTC on this machine (8 cores). It ended SIGNOFF OPEN, exit 0: every failing item is on
-signoff/pending (the commits after it change only the README, the plots, a note and the wording of a
-pending reason). Where each figure comes from: (schematic) is a transistor netlist of blocks/
+runs it in CI: `.ci/run` in a clean clone of commit dff6d57 with an empty HOME, started 2026-12-19
+13:16 UTC on this machine (8 cores). It ended SIGNOFF OPEN, exit 0: every failing item is on
+signoff/pending (the commit after it changes only the README and the plots, drawn from that run). Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench. Nothing is drawn or extracted: every wire load
@@ -100,23 +99,25 @@ held 64 + 4 cycles after that, and the last 64 cycles lie within the rows' 20 ps
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
-| lock_typical (typical), lock_corners (every corner): phase_pp_ps, held peak-to-peak | at most 20 ps | 17.17 | 17.11 | 14.60 |
-| lock_step: step_ps, the step the run starts from | at least 100 ps | 176.86 | 117.09 | 167.46 |
-| lock_hold: hold_cycles, cycles held after settling | at least 64 | 89 | 78 | 116 |
+| lock_typical (typical), lock_corners (every corner): phase_pp_ps, held peak-to-peak | at most 20 ps | 18.43 | 17.11 | 19.18 |
+| lock_step: step_ps, the step the run starts from | at least 100 ps | 176.86 | 117.09 | 153.38 |
+| lock_hold: hold_cycles, cycles held after settling | at least 64 | 69 | 70 | 68 |
 | lock_gear: gear_shifts | at least 1 | 2 | 2 | 2 |
-| agree_settle: model against transistors, settling time | at most 20 % | 57.1 (missed) | 4.0 | 53.3 (missed) |
-| agree_rms: model against transistors, rms of the difference over the step | at most 20 % | 13.1 | 9.1 | 10.9 |
+| agree_settle: model against transistors, settling time | at most 20 % | 13.8 | 4.0 | 16.0 |
+| agree_rms: model against transistors, rms of the difference over the step | at most 20 % | 8.6 | 12.6 | 2.7 |
 | power: power_mw of the loop and buffer (the corrector is not built) | at most 40 mW, typical | 0.564 | (0.447) | (0.758) |
-| for the record: preset band, code; settle cycles; step of the run | | 4, 452; 28; 4 ps | 1, 232; 25; 4 ps | 9, 471; 15; 3 ps |
+| for the record: preset band, code; settle cycles, model / transistors; cycles run; step | | 4, 452; 25 / 29; 109; 4 ps | 1, 232; 24 / 25; 106; 4 ps | 9, 471; 21 / 25; 105; 3 ps |
 
-The held peak-to-peak is mostly that of the logic's gear 1 (the second of its four gears; at typical
-the last 64 cycles reach into gear 2), in which the run's 64 held cycles fall (the
-run's length comes from the model's run from the same presets and step: the first cycle after its
-settling from which 64 cycles stay within 15 ps, plus 64, plus 10). At fast the closed loop stopped
-at a 4 ps step with "timestep too small" a few nanoseconds in and was run again at 3 ps
-(docs/notes/loop-fast-step.md). Power is judged at typical; the figures of the other corners are
-printed for the record. It covers egal_analog (the loop and the buffer; the corrector is not built). The logic's own power is not in it:
-the logic is simulated in Icarus.
+The held window is the 64 cycles that end the run, which stops once the loop has settled, held 68
+cycles and holds the rows' 20 ps over its last 64: at every corner they span the logic's gear 1 and the
+start of gear 2 (the second and third of its four gears; the shifts come at cycles 43 and 91 at
+typical). At fast the bench's placement run stopped at a 4 ps step and ran at 3 ps, and the closed loop
+then started at 3 ps (docs/notes/loop-fast-step.md). The 4 ps step was halved once at typical
+(docs/notes/loop-cost.md): each gear's swing agrees within 1 ps. The model's response to the same
+step takes the DAC's measured leg delays and the preset band's tuning from holds after the presets
+(docs/notes/agree-settle.md). Power is judged at typical; the figures of the other corners are
+printed for the record. It covers egal_analog (the loop and the buffer; the corrector is not built).
+The logic's own power is not in it: the logic is simulated in Icarus.
 
 **Logic, bench logic** (logic: cocotb cases in Icarus closing the logic's loops around the cycle
 model, each case's expected outcome written before it runs, the RTL compared edge by edge with
@@ -177,17 +178,18 @@ every part of the specification not built yet; `make test` prints it after the r
 Measured in that CI run (8 cores here, one ngspice thread a run; CPU from bash's `times` over every
 child of .ci/run, and each bench's own rusage of its simulations):
 
-- The whole `.ci/run`: 2794 s of wall time (46.6 minutes; the aim is 30, the limit 120) and
-  **140.5 CPU-minutes** of its children, within the house budget of 150 CPU-minutes (the machine
-  kind's stated size is 2 cores) and over the 120 that the logic, the model and every corner were
-  to fit in, to leave the flow and the corrector room. The spec check took 2510 s of wall time, the
-  faults check 249 s, pytest (287 tests) 33 s.
-- Bench loop is most of it: 1450 CPU-s at slow, 1578 at typical and 2329 at fast (3.3 to 3.7 CPU-s a
-  simulated nanosecond at 4 ps; at fast the closed loop stopped at 4 ps and ran again at 3 ps, 4.7 s a
-  nanosecond), against a target of 12 CPU-minutes a corner. Its runs are 115 to 143 reference cycles:
-  the 64 held cycles, the 13 cycles of reset and register writes before the first decision, and the
-  model's settling into the logic's second gear (docs/notes/loop-cost.md).
-- Bench model: 226 to 256 CPU-s a run (four runs); bench dco: 40 to 86 CPU-s a run (twelve runs, and
+- The whole `.ci/run`: 1906 s of wall time (31.8 minutes; the limit 120) and **102.8 CPU-minutes**
+  of its children, within the 120 that the logic, the model and every corner were to fit in (the
+  house budget is 150 CPU-minutes: the machine kind's stated size is 2 cores). The spec check took
+  1704 s of wall time, the faults check 171 s, pytest (308 tests) 28 s.
+- Bench loop is most of it: 1281 CPU-s at typical, 1213 at slow and 1529 at fast (21 to 25
+  CPU-minutes a corner, against a target of 12; 3.2 CPU-s a simulated nanosecond at 4 ps, 4.1 at 3 ps
+  at fast). Its closed loops run 105 to 109 reference cycles (they were 115 to 143): the 13 cycles of
+  reset and register writes before the first decision, the transistors' settling (25 to 29 cycles),
+  the 64 held cycles and 4 more (docs/notes/loop-staged-run.md). The 64 held cycles alone take some
+  650 to 850 CPU-s at this deck's cost, in which the kit cells of the logic's interface are about a
+  third (docs/notes/loop-cost.md): the 12-minute target is not met.
+- Bench model: 141 to 152 CPU-s a run (four runs); bench dco: 44 to 67 CPU-s a run (twelve runs, and
   twelve more under the wide-latch faults); bench logic: about 30 CPU-s.
 
 ## Layout of the project

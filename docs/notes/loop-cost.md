@@ -202,3 +202,14 @@ gear 1, and gear 2's is smaller at 2 ps. phase_pp_ps as that run read it is not 
 run stopped where its last 64 cycles still held gear 1's entry overshoot, which is why the staged run
 now also goes on until its last 64 cycles lie within the rows' 20 ps (docs/notes/loop-staged-run.md).
 The 4 ps step is kept. **Not run:** the halving at slow or fast, or of the 3 ps step at fast.
+
+## What the interface's kit cells cost (typical, 15 ns)
+
+The typical closed-loop deck of the 10-bit design (its first 15 ns, scratch copies, 11:49 UTC of the
+session that made the staged run, the machine shared with three other runs): as the bench writes it,
+295 BSIM-CMG devices (112 of them in the kit cells of the logic's interface and the link load), 1582
+resistors and 1203 capacitors (nearly all from the kit cells' extracted netlists), 78.8 s, 3825 time
+points, 13734 Newton iterations. The same deck with the 17 kit BUFx2 cells taken out (the bridges
+driving the nets; an experiment only, not a bench: the specification puts a kit cell on every logic
+signal) took 50.4 s for 3821 points and 13684 iterations. The kit cells are thus some 36% of the
+closed loop's cost, in proportion to their share of the devices; they stay.
