@@ -3,8 +3,8 @@
 For every case of cases.py, reference edge by reference edge: egal.cycle.Loop runs the ring up to the next
 reference edge from the RTL's outputs and gives the fb edges on the way, the detector's decision and the
 logic's inputs; this module drives them into the RTL as real edges in simulated time (clk_ref rises at each
-reference edge and falls half a period later; the inputs and register writes change at the falling edge, as a
-flop's output would; fb rises at the times the model places, each 700 ps high), reads the RTL's outputs 1 ps
+reference edge and falls half a period later; the inputs and register writes change a quarter period after the
+rising edge, as a flop's output would, so that they are stable at the falling edge too; fb rises at the times the model places, each 700 ps high), reads the RTL's outputs 1 ps
 after the rising edge, hands them back to the loop, and steps egal.ctrl.Ctrl on the same inputs (the fb edges
 the bench placed since the reset's release), comparing every output bit and the register read data.
 
@@ -27,7 +27,7 @@ from egal import ctrl, cycle  # noqa: E402
 
 PS = 1e-12
 FB_HIGH_PS = 700
-GUARD_PS = 2          # an fb edge is kept this far from a clk_ref rising edge (no coincident edges)
+GUARD_PS = 2          # an fb edge is kept this far from a clk_ref edge, rising or falling (no coincident edges)
 
 
 def read(sig):
@@ -65,16 +65,21 @@ async def run_case(dut, case):
         ev = loop.advance(k)
         t_edge = t_base + int(round(ev["t_s"] / PS))
         actions = []
-        # the falling edge before this rising edge, where the inputs change
-        t_fall = (prev_edge_ps + (t_edge - prev_edge_ps) // 2) if prev_edge_ps is not None else t_edge - 1600
+        # the falling edge before this rising edge, and a quarter period after the rising edge before it, where
+        # the inputs change (so that they are stable at the falling edge as well as at the rising one)
+        t_prev = prev_edge_ps if prev_edge_ps is not None else t_edge - 3200
+        t_fall = t_prev + (t_edge - t_prev) // 2
+        t_in = t_prev + (t_edge - t_prev) // 4
         if not ev["stopped"]:
-            actions.append((t_fall, 0, "inputs"))
+            actions.append((t_in, 0, "inputs"))
+            actions.append((t_fall, 0, "fall"))
         for tf in ev["fb_edges_s"]:
             tp = t_base + int(round(tf / PS))
-            if abs(tp - t_edge) < GUARD_PS:
-                tp = t_edge - GUARD_PS if tp <= t_edge else t_edge + GUARD_PS
-            if prev_edge_ps is not None and abs(tp - prev_edge_ps) < GUARD_PS:
-                tp = prev_edge_ps + GUARD_PS
+            if abs(tp - t_prev) < GUARD_PS:               # never before the edge already passed
+                tp = t_prev + GUARD_PS
+            for te in (t_fall, t_edge):
+                if abs(tp - te) < GUARD_PS:
+                    tp = te - GUARD_PS if tp <= te else te + GUARD_PS
             actions.append((tp, 1, "fb"))
         if not ev["stopped"]:
             actions.append((t_edge, 2, "clk"))
@@ -89,13 +94,14 @@ async def run_case(dut, case):
                 if not ev["rst_n"] or not rst_level:
                     n_fb_since_release = 0            # in reset, or the release: counting starts here
                 rst_level = ev["rst_n"]
-                dut.clk_ref.value = 0
                 dut.rst_n.value = ev["rst_n"]
                 dut.early.value = ev["early"]
                 dut.duty_hi.value = ev["duty_hi"]
                 dut.reg_we.value = ev["we"]
                 dut.reg_addr.value = ev["addr"]
                 dut.reg_wdata.value = ev["wdata"]
+            elif what == "fall":
+                dut.clk_ref.value = 0
             elif what == "fb":
                 dut.fb.value = 1
                 if rst_level:
