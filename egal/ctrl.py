@@ -180,6 +180,7 @@ class Ctrl:
         self.s1 = self.s2 = self.s3 = 0       # fb count (mod 16) through the synchroniser's two flops and a third
         self.timer, self.acc = 0, 0           # the shared window timer and count
         self.bs_step = 0                      # band_search
+        self.bs_retry = 0                     # band_search: the code search under way is the retry
         # pi_filter
         self.integ, self.ds_err, self.gear = 0, 0, 0
         self.prev_early, self.have_prev, self.wcnt, self.net, self.chg = 0, 0, 0, 0, 0
@@ -261,6 +262,12 @@ class Ctrl:
         fast = int(acc >= w)
         bs_step_end = bs_run and not bs_done and timer >= SETTLE - 1 + w
         bs_aclr = bs_run and not bs_done and timer == SETTLE - 1
+        # the last code step ends at a rail: retry once in the adjacent band (rtl/band_search.sv)
+        bs_last = bs_step_end and self.bs_step == NSTEP - 1
+        bs_to_slower = (bs_last and not self.bs_retry and self.band_q != 15 and fast
+                        and self.dac_q >> 1 == 0)
+        bs_to_faster = (bs_last and not self.bs_retry and self.band_q != 0 and not fast
+                        and self.dac_q >> 1 == top >> 1)
 
         # ---- lock_det, combinational
         locked_state = st in (S_TRACK, S_TRIM, S_DONE)
@@ -325,9 +332,14 @@ class Ctrl:
 
         # ---- band_search: the trial band and code after this edge, and its step
         bs_band, bs_code = self.band_q, self.dac_q
-        n_step = self.bs_step
+        n_step, n_retry = self.bs_step, self.bs_retry
         if bs_start:
-            bs_band, bs_code, n_step = 8, MID, 0
+            bs_band, bs_code, n_step, n_retry = 8, MID, 0, 0
+        elif bs_to_slower:
+            # the slower band, the code's top bit known to be 1 (its mid code was counted slow)
+            bs_band, bs_code, n_step, n_retry = self.band_q + 1, MID | (MID >> 1), 5, 1
+        elif bs_to_faster:
+            bs_band, bs_code, n_step, n_retry = self.band_q - 1, MID, 4, 1
         elif bs_step_end:
             n_step = self.bs_step + 1
             if not phase:
@@ -439,7 +451,7 @@ class Ctrl:
 
         # ---- commit every register at once
         self.state, self.lol = n_state, n_lol
-        self.timer, self.acc, self.bs_step = n_timer, n_acc, n_step
+        self.timer, self.acc, self.bs_step, self.bs_retry = n_timer, n_acc, n_step, n_retry
         self.band_q, self.dac_q = n_band, n_dac
         (self.integ, self.ds_err, self.gear, self.prev_early, self.have_prev, self.wcnt, self.net,
          self.chg) = (pi["integ"], pi["ds_err"], pi["gear"], pi["prev"], pi["have"], pi["wcnt"], pi["net"], pi["chg"])

@@ -67,8 +67,9 @@ endmodule
 // sequencer shows them in CAL): this module reads them (band, code) and gives their values after
 // this edge (band_d, code_d), which egal_ctrl's output registers take while the sequencer stays
 // in CAL. Its own state is step: 0 .. 3 the band's bits 3 .. 0, 4 .. 3 + DAC_BITS the code's
-// bits DAC_BITS-1 .. 0, 4 + DAC_BITS done. It advances only while the sequencer is in CAL (run),
-// and start sets it (so it needs no reset).
+// bits DAC_BITS-1 .. 0, 4 + DAC_BITS done; and retry: the code search under way is the retry (below).
+// They advance only while the sequencer is in CAL (run), and start sets them (so they need no
+// reset).
 //
 // One step: the trial band and code are applied at edge k0 (egal_ctrl's output registers take
 // them); at edge k0 + SETTLE (SETTLE = 5) the window's count starts (acc_clr: acc takes that
@@ -92,10 +93,34 @@ endmodule
 //   code search: in that band, code starts at the mid code; at the step of bit j the trial is the
 //     result with bit j set; the bit is kept when n < W (still too slow: more current).
 //     The result is the largest code found too slow, the code above it fast enough. DAC_BITS steps.
-//   fail: the code search ended at the top code (too slow at the top code of the band: every band
-//     is too slow) or at code 0 (code 1 was already fast enough: every band is too fast); no band
-//     brackets the target. It is decoded from the code while done.
-// Time at the defaults: 4 * (5 + 64) + 10 * (5 + 256) = 2886 reference cycles, 9.2 us.
+//   retry: the choice by the mid code assumes that each band's bottom lies below the next slower
+//     band's mid frequency (some 50 % overlap); the specification promises only 10 %. A target
+//     between band b+1's mid frequency and band b's bottom is then reachable in band b+1 above its
+//     mid code, while the search takes band b and its code search rails at code 0. So when the code
+//     search ends at a rail, the adjacent band is tried once with a new code search: after a rail
+//     at code 0 (code 1 was fast enough) the slower band b+1, after a rail at the top code (the top
+//     code was too slow) the faster band b-1. The retry replaces the last code step's result at
+//     that step's end (before done), so the sequencer sees one search that ends once.
+//     The retry in b+1 starts with the code's top bit known to be 1: b+1 is exactly the trial of the
+//     band search's step for b's lowest clear bit (that bit was cleared because the trial b+1, with
+//     the bits below at 0, was counted slow at the mid code), and a slow verdict is sound: n < W
+//     fb edges in W reference periods means fewer than W fb periods fit in them, so b+1 is slower
+//     than the target at the mid code and its 5 GHz code lies above it (a fast verdict, n >= W, is
+//     not: a band up to 1/W slower than the target can count W). The retry's first trial is then
+//     the mid code with the next bit set, and it takes DAC_BITS - 1 steps; when every one of them
+//     is fast the result is the mid code itself (counted slow by the band search, the code above it
+//     fast), not a rail. Nothing is known of b-1's mid code (b was counted fast at its mid code,
+//     which may be wrong by 1/W, and then its top code too slow), so the retry in b-1 takes all
+//     DAC_BITS steps from the mid code. One retry only (the flop retry): a band 15 after a rail at
+//     0 or a band 0 after a rail at the top has no neighbour to try, and a retry that rails too
+//     ends the search with fail.
+//   fail: the search (after its retry, if any) ended at the top code (too slow at the top code of
+//     the band) or at code 0 (code 1 was already fast enough): no band brackets the target (every
+//     band too fast, every band too slow, or the target in a gap between two bands). It is decoded
+//     from the code while done (a retry in b+1 ends at the mid code or above: only its top rail).
+// Time at the defaults: 4 * (5 + 64) + 10 * (5 + 256) = 2886 reference cycles, 9.2 us; a retry in
+// the slower band adds 9 * (5 + 256) = 2349 cycles (7.5 us: 5235 cycles, 16.75 us in all), one in
+// the faster band 10 * (5 + 256) = 2610 (8.35 us: 5496 cycles, 17.6 us in all).
 // start (a pulse) begins a search from any state; done holds from the edge after the last step
 // until the next start, with band/code holding the result.
 module band_search #(
@@ -124,6 +149,7 @@ module band_search #(
     localparam logic [DAC_BITS-1:0] MID = 1 << (DAC_BITS - 1);
 
     logic [SB-1:0] step;
+    logic          retry;       // the code search under way is the retry in an adjacent band
 
     logic          phase;       // 0: band search, 1: code search
     logic [3:0]    bi;          // band bit under trial
@@ -131,6 +157,9 @@ module band_search #(
     logic [11:0]   w;           // window of this step, reference cycles
     logic          fast;        // n >= W (biased to 1 when a CAL write shortened W: above)
     logic          step_end;
+    logic          last;        // the last code step (bit 0) ends at this edge
+    logic          to_slower;   // ... at code 0 (code 1 fast): retry in band + 1
+    logic          to_faster;   // ... at the top code (too slow): retry in band - 1
     assign done     = (step == SB'(NSTEP));
     assign phase    = (step >= SB'(4));
     assign bi       = 4'(3 - step);
@@ -141,6 +170,11 @@ module band_search #(
     assign acc_clr  = run && !done && (timer == 12'(SETTLE - 1));
     assign timer_clr = step_end;
     assign fail     = done && ((code == '0) || (code == '1));
+    // the code after the last step would be {code[DAC_BITS-1:1], ~fast}: a rail when the bits above
+    // bit 0 are all 0 and bit 0 is fast (cleared), or all 1 and bit 0 is slow (set)
+    assign last      = step_end && (step == SB'(NSTEP - 1));
+    assign to_slower = last && !retry && (band != 4'd15) && fast && (code[DAC_BITS-1:1] == '0);
+    assign to_faster = last && !retry && (band != 4'd0) && !fast && (code[DAC_BITS-1:1] == '1);
 
     always_comb begin
         band_d = band;
@@ -153,6 +187,12 @@ module band_search #(
                 band_d[bi] = fast;
                 if (bi != 4'd0) band_d[bi - 4'd1] = 1'b1;
                 else            code_d = MID;
+            end else if (to_slower) begin
+                band_d = band + 4'd1;                  // the top bit known (above): 11000..0b
+                code_d = MID | (MID >> 1);
+            end else if (to_faster) begin
+                band_d = band - 4'd1;
+                code_d = MID;
             end else begin
                 code_d[ci] = ~fast;
                 if (ci != 4'd0) code_d[ci - 4'd1] = 1'b1;
@@ -161,7 +201,17 @@ module band_search #(
     end
 
     always_ff @(posedge clk_ref) begin
-        if (start)         step <= '0;
-        else if (step_end) step <= step + 1'b1;
+        if (start) begin
+            step  <= '0;
+            retry <= 1'b0;
+        end else if (to_slower) begin
+            step  <= SB'(5);                           // the code's bit DAC_BITS-2 next
+            retry <= 1'b1;
+        end else if (to_faster) begin
+            step  <= SB'(4);                           // every code bit again
+            retry <= 1'b1;
+        end else if (step_end) begin
+            step  <= step + 1'b1;
+        end
     end
 endmodule

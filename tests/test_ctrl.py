@@ -12,6 +12,7 @@
 A tool that is missing makes its test fail, not skip.
 """
 import re
+import sys
 import shutil
 import subprocess
 from pathlib import Path
@@ -479,3 +480,138 @@ def test_band_search_time():
     assert states[r10 - 1] == ctrl.S_IDLE and states[r10] == ctrl.S_CAL
     left = states.index(ctrl.S_FAIL)
     assert left - r10 == 4 * (5 + 64) + 10 * (5 + 256) + 1 == 2887 and set(states[r10:left]) == {ctrl.S_CAL}
+
+
+# ------------------------------------------------------------------------------------ the band search's retry
+sys.path.insert(0, str(ROOT / "benches" / "logic_tb"))
+import overlap_tables  # noqa: E402
+
+R10 = 4 + 9                 # index of R10, the first trial's edge (four edges in reset before R1)
+STEP_B, STEP_C = 5 + 64, 5 + 256
+SEARCH = 4 * STEP_B + 10 * STEP_C          # 2886: one band search and one code search
+
+
+def closed_stimulus(rate, n_edges):
+    """Cold-start inputs with fb edges from a stand-in plant: rate(c) gives the fb edges a reference cycle for the
+    model's state after the edge before (its band and code, and the search's step), accumulated from half an edge;
+    four edges in reset first. Returns (rows, [(state, band, dac) after each edge])."""
+    c = ctrl.Ctrl()
+    rows, after = [], []
+    for _ in range(4):
+        rows.append((0, 0, 0, 0, 0, 0, 0))
+        c.edge(*rows[-1])
+        after.append((c.state, c.band, c.dac))
+    ph = 0.5
+    for _ in range(n_edges):
+        ph += rate(c)
+        rows.append((1, 0, int(ph), 0, 0, 0, 0))
+        c.edge(*rows[-1])
+        after.append((c.state, c.band, c.dac))
+    return rows, after
+
+
+def cal_trials(after):
+    """The (band, code) trials in CAL in order, each once, and the index of the edge that left CAL."""
+    trials, left = [], None
+    for k, (st, b, d) in enumerate(after):
+        if st == ctrl.S_CAL and (not trials or trials[-1] != (b, d)):
+            trials.append((b, d))
+        if k >= R10 and st != ctrl.S_CAL and after[k - 1][0] == ctrl.S_CAL:
+            left = k
+            break
+    return trials, left
+
+
+def table_rate(name):
+    tu = overlap_tables.table(name)
+    return (lambda c: tu.freq(c.band, c.dac) * design.T_REF / design.N_DIV), tu
+
+
+def replay_agrees(tmp_path, rows, name):
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, name)
+    assert compare(tr, out) is None, (name, compare(tr, out))
+
+
+def test_retry_after_a_rail_at_code_0(tmp_path):
+    """5 GHz at band 7's code 700, above band 7's mid code and below band 6's bottom (the synthetic table above_mid,
+    10 % overlap): the band search ends in band 6 (band 7 counted slow at its mid code), band 6's code search rails at
+    code 0 (its last trial, code 1, fast), and the retry takes band 7 from code 768 (the top bit known: band 7's mid
+    code was counted slow), 9 code steps more: CAL ends 2886 + 9 * 261 = 5235 edges after R10 (at the edge after the
+    last step), in band 7 at the largest code counted slow: slower than 5 GHz, the code above it within 1/256 of
+    5 GHz or faster. The RTL gives the model's outputs at every edge."""
+    rate, tu = table_rate("above_mid")
+    rows, after = closed_stimulus(rate, SEARCH + 9 * STEP_C + 40)
+    trials, left = cal_trials(after)
+    assert [b for b, _ in trials[:4]] == [8, 4, 6, 7] and trials[4] == (6, 512)
+    k_retry = [i for i, (b, d) in enumerate(trials) if (b, d) == (7, 768)]
+    assert k_retry and trials[k_retry[0] - 1] == (6, 1), trials          # band 6's last trial, code 1, then the retry
+    assert left - R10 == SEARCH + 9 * STEP_C + 1 == 5236, left - R10
+    st, b, code = after[left]
+    assert (st, b) == (ctrl.S_ACQ, 7)
+    assert tu.freq(7, code) < design.F_TARGET <= tu.freq(7, code + 1) * (1 + 1 / 256), code
+    assert abs(code - tu.code_for(7, design.F_TARGET)) < 40
+    replay_agrees(tmp_path, rows, "retry_lo")
+
+
+def search_rate(band_fast, code_rate):
+    """A stand-in stimulus, not a plant: in the band search (step 0..3) bands up to band_fast count fast at the mid
+    code (fb at 1.03 of the reference) and the others slow (0.97: both beyond the count's 1/64); in the code search the rate is code_rate(band,
+    code). It stands for the 1/64 count's wrong verdict (a band up to 1/64 slower than the target may count fast)
+    followed by a code search that finds the band too slow at its top code (0.99 of the reference over 256 cycles
+    counts 253 or 254: slow)."""
+    def rate(c):
+        if c.state == ctrl.S_CAL and c.bs_step < 4:
+            return 1.03 if c.band <= band_fast else 0.97
+        return code_rate(c.band, c.dac)
+    return rate
+
+
+def test_retry_after_a_rail_at_the_top_code(tmp_path):
+    """Band 5 counted fast at its mid code, then too slow at every code (fb at 0.99 of the reference): the code search
+    rails at the top code and the retry takes band 4 from the mid code, all 10 code steps: CAL ends 2886 + 10 * 261 =
+    5496 edges after R10, in band 4 at the largest code counted slow (band 4: fb at 0.98 + 0.04 code / 1023 of the
+    reference, the target at code 511.5). The RTL gives the model's outputs at every edge."""
+    def code_rate(band, code):
+        return 0.99 if band == 5 else 0.98 + 0.04 * code / 1023
+    rows, after = closed_stimulus(search_rate(5, code_rate), SEARCH + 10 * STEP_C + 40)
+    trials, left = cal_trials(after)
+    # band 5's last band step and its first code step are both (5, 512): one entry
+    assert trials[:5] == [(8, 512), (4, 512), (6, 512), (5, 512), (5, 768)], trials[:5]
+    i = len(trials) - 1 - trials[::-1].index((4, 512))         # the retry's first trial (not the band step's)
+    assert trials[i - 1] == (5, 1023), trials                  # band 5's last trial, the top code, then the retry
+    assert left - R10 == SEARCH + 10 * STEP_C + 1 == 5497, left - R10
+    st, b, code = after[left]
+    assert (st, b) == (ctrl.S_ACQ, 4)
+    assert code_rate(4, code) < 1.0 <= code_rate(4, code + 1) * (1 + 1 / 256), code
+    replay_agrees(tmp_path, rows, "retry_hi")
+
+
+def test_retry_that_rails_again_fails(tmp_path):
+    """One retry only, and cal_fail when it rails too: 5 GHz in a gap between bands 6 and 7 (the synthetic table gap):
+    band 6 rails at code 0, band 7 from code 768 rails at the top code (every trial slow): FAIL at 5236 edges after
+    R10 with code 1023. A retry in the faster band that rails at code 0 (band 5 too slow at every code, band 4 too fast
+    at every code): FAIL at 5497 with code 0. Neither tries a third band. The RTL gives the model's outputs."""
+    rate, _tu = table_rate("gap")
+    rows, after = closed_stimulus(rate, SEARCH + 9 * STEP_C + 40)
+    trials, left = cal_trials(after)
+    assert left - R10 == 5236 and after[left] == (ctrl.S_FAIL, 7, 1023)
+    assert {b for b, _ in trials[4:]} == {6, 7} and trials[-1] == (7, 1023)
+    replay_agrees(tmp_path, rows, "retry_lo_fail")
+
+    rows, after = closed_stimulus(search_rate(5, lambda band, code: 0.99 if band == 5 else 1.05),
+                                  SEARCH + 10 * STEP_C + 40)
+    trials, left = cal_trials(after)
+    assert left - R10 == 5497 and after[left] == (ctrl.S_FAIL, 4, 0)
+    assert {b for b, _ in trials[4:]} == {5, 4}
+    replay_agrees(tmp_path, rows, "retry_hi_fail")
+
+
+def test_no_neighbour_no_retry(tmp_path):
+    """A rail in band 15 at code 0 (every band fast: fb at 1.01 of the reference) or in band 0 at the top code (every
+    band slow: 0.9) has no band to retry: FAIL 2887 edges after R10, as before the retry existed."""
+    for r, want in ((1.01, (ctrl.S_FAIL, 15, 0)), (0.9, (ctrl.S_FAIL, 0, 1023))):
+        rows, after = closed_stimulus(lambda c, r=r: r, SEARCH + 40)
+        trials, left = cal_trials(after)
+        assert left - R10 == SEARCH + 1 and after[left] == want, (r, left - R10, after[left])
+        replay_agrees(tmp_path, rows, f"no_retry_{r}")

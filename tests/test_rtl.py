@@ -104,6 +104,33 @@ def test_yosys_reads_and_synthesises(tmp_path):
     assert int(cells[-1]) > 1000   # the whole controller cannot be a handful of cells
 
 
+def flop_bits(stat_text):
+    """Flip-flop cells ($_DFF*, $_SDFF*, $_DFFE*, ...: each one bit) in a Yosys `stat` after synth; a missing
+    statistics section raises."""
+    if "cells" not in stat_text:
+        raise ValueError("no cell statistics in the Yosys output")
+    return sum(int(n) for n, _ in re.findall(r"^\s+(\d+)\s+\$_(S?DFF\w*)\s*$", stat_text, re.MULTILINE))
+
+
+def test_flop_bits_reads_a_stat():
+    text = "  288 cells\n    4   $_SDFFE_PP0P_\n   78   $_AND_\n    1   $_DFF_P_\n"
+    assert flop_bits(text) == 5
+    with pytest.raises(ValueError):
+        flop_bits("")
+
+
+def test_band_search_flops(tmp_path):
+    """band_search holds its step (4 bits) and the retry flag (1 bit), nothing more: the retry in an adjacent band
+    costs one flop (the logic's flow counts area), and no latch."""
+    yosys = tool("yosys")
+    r = subprocess.run([yosys, "-p", f"read_slang {ROOT / 'rtl/band_search.sv'} --top band_search; "
+                        "synth -top band_search; stat"], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
+    assert not re.findall(r"Latch inferred.*|\$_DLATCH\w*", r.stdout)
+    stats = r.stdout[r.stdout.rindex("Printing statistics"):]
+    assert flop_bits(stats) == 5, stats
+
+
 # ---------------------------------------------------------------- co-simulation wrapper
 def compile_wrapper(tmp_path, extra=()):
     iverilog = tool("iverilog")

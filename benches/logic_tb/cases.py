@@ -7,7 +7,9 @@ failed (empty: the case passed). rec holds the per-edge record of the run (numpy
 gear, lock, lol, cal_fail, dcc_done, state) and the plant. On top of its expectations every case is compared edge
 by edge with egal.ctrl (any difference fails it).
 
-The tunings: egal.cycle.corner_tuning, bench dco's measured tables of each corner (tests/cases/tuning_*.csv).
+The tunings: egal.cycle.corner_tuning, bench dco's measured tables of each corner (tests/cases/tuning_*.csv), and
+for the band-search cases the synthetic tables of benches/logic_tb/overlap_tables.py (tests/cases/tuning_overlap_*.csv:
+adjacent bands overlapping by 10 to 15 %, the specification's least, with 5 GHz placed where each case needs it).
 Noise: a seeded random walk of 0.5 ps rms a reference cycle on the ring and 0.285 ps rms of white jitter on the
 reference (the specification's -150 dBc/Hz floor at 312.5 MHz over the Nyquist band), so the cases run with the
 kind of noise the loop will see.
@@ -18,10 +20,13 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from egal import ctrl, cycle, design
+from egal.tuning import Tuning
 
 T = design.T_REF
 OSC_J, REF_J = 0.5e-12, 0.285e-12
 TUNING = {c: cycle.corner_tuning(c) for c in ("typical", "slow", "fast")}
+OVERLAP = {n: Tuning.from_csv(cycle.TABLE_DIR / f"tuning_overlap_{n}.csv")
+           for n in ("above_mid", "overlap", "mid_up_a", "mid_up_b", "mid_down", "gap")}
 OFF_1P5 = 80      # codes: about 1.5 % in frequency at the 10-bit step (0.7 .. 0.93 MHz a code at 5 GHz)
 
 
@@ -43,7 +48,8 @@ class Case:
 
 
 def plant(corner, **kw):
-    return cycle.Plant(TUNING[corner], osc_jitter_s=kw.pop("osc", OSC_J), ref_jitter_s=REF_J, **kw)
+    tuning = OVERLAP[corner[len("overlap_"):]] if corner.startswith("overlap_") else TUNING[corner]
+    return cycle.Plant(tuning, osc_jitter_s=kw.pop("osc", OSC_J), ref_jitter_s=REF_J, **kw)
 
 
 # ------------------------------------------------------------------------------------------------ checks
@@ -86,6 +92,27 @@ def cold_expect(corner):
         c5 = tu.code_for(int(rec["band"][-1]), design.F_TARGET)
         mean_code = rec["dac"][-256:].mean()
         if abs(mean_code - c5) > 1.0:
+            bad.append(f"mean code {mean_code:.2f} over the last 256 cycles, 5 GHz code {c5:.2f}")
+        t_lock = rec["lock_time_s"]
+        if not t_lock <= 20e-6:
+            bad.append(f"lock at {t_lock * 1e6:.2f} us, the specification's limit is 20 us")
+        if rec["dcc_done"][-1] != 1:
+            bad.append("the duty trim did not end")
+        return bad
+    return expect
+
+
+def band_expect(table, band):
+    """A cold start on a synthetic overlap table that must end locked in the given band (the one the search must
+    end in: it holds 5 GHz), at a mean code within one code of its 5 GHz code, by the specification's 20 us."""
+    def expect(rec):
+        bad = ends_locked(rec, 256) + held(rec) + in_tracking(rec)
+        got = int(rec["band"][-1])
+        if got != band:
+            bad.append(f"band {got}, expected {band}")
+        c5 = OVERLAP[table].code_for(band, design.F_TARGET)
+        mean_code = rec["dac"][-256:].mean()
+        if got == band and abs(mean_code - c5) > 1.0:
             bad.append(f"mean code {mean_code:.2f} over the last 256 cycles, 5 GHz code {c5:.2f}")
         t_lock = rec["lock_time_s"]
         if not t_lock <= 20e-6:
@@ -228,4 +255,24 @@ def cases():
                     events=(("reset", k_r, n_r),) + tuple(("write", k, a, d) for k, a, d in prog),
                     expect=reset_expect(k_r, n_r), seed=19, regs={"CTRL": 2},
                     about="rst_n low for 6 edges in mid-run, then the presets written again: defaults in reset, relock"))
+    # the band search on tables at the specification's least overlap (10 to 15 %), 5 GHz placed by the table
+    for name, table, band, n, about in (
+            ("band_above_mid", "above_mid", 7, 6500,
+             "5 GHz at band 7's code 700: above band 7's mid code, below band 6's bottom (overlap 10 %); the search "
+             "at the mid code takes band 6, whose code search rails at 0: band 7 is retried"),
+            ("band_overlap", "overlap", 6, 4300,
+             "5 GHz in the middle of the overlap of bands 6 and 7 (15 %): band 6 at code 66, no retry"),
+            ("band_mid_up_a", "mid_up_a", 7, 6500,
+             "5 GHz 24 codes (0.29 %) above band 7's mid code: the 64-cycle count may judge band 7 fast (then no "
+             "retry) or slow (band 6, a rail at 0, band 7 retried)"),
+            ("band_mid_up_b", "mid_up_b", 7, 6500,
+             "5 GHz 96 codes (1.2 %) above band 7's mid code: as band_mid_up_a, the count nearer the slow side"),
+            ("band_mid_down", "mid_down", 7, 4300,
+             "5 GHz 42 codes (0.5 %) below band 7's mid code: band 7 is fast at its mid code, and a band that is "
+             "fast is always counted fast; no retry")):
+        out.append(Case(name, plant(f"overlap_{table}"), n, expect=band_expect(table, band), seed=21,
+                        about=about))
+    out.append(Case("band_gap", plant("overlap_gap"), 5400, expect=cal_fail_expect, expects_cal_fail=True, seed=21,
+                    about="5 GHz in a gap between bands 6 and 7 (band 6's bottom above band 7's top): band 6 rails "
+                          "at code 0, band 7 retried rails at the top code: cal_fail"))
     return out
