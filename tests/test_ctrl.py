@@ -519,6 +519,7 @@ def cal_trials(after):
         if k >= R10 and st != ctrl.S_CAL and after[k - 1][0] == ctrl.S_CAL:
             left = k
             break
+    assert left is not None, f"the search did not leave CAL within the stimulus (trials {trials[-3:]})"
     return trials, left
 
 

@@ -23,6 +23,7 @@ x_outputs.
 | duty_low / _high | preset, duty 44% / 56% at the mid trim, detector offset +0.3% | dcc_done; the trim is the largest code whose duty is above the detector's threshold (closed form); duty within 50 +- 2% |
 | gain_write | preset; GAIN3 written to kp 2 codes at cycle 1000, locked | before: code swing at most 2, held within 20 ps; after: code swing 4 or more (2 kp), held within 45 ps, lock held |
 | reset_mid_run | preset; rst_n low for 6 edges at cycle 600, presets written again | register defaults on the outputs and lock 0 during the reset; relock and held at the end |
+| band_above_mid, band_overlap, band_mid_up_a / _b, band_mid_down, band_gap | cold, synthetic tables at 10 to 15 % band overlap (the note "Band search: a false cal_fail at 10 % band overlap, and the retry in the adjacent band") | lock in the band stated, within a code of its 5 GHz code, by 20 us; band_gap: cal_fail |
 
 Noise in every case: 0.5 ps rms a cycle of random walk on the ring, 0.285 ps of white jitter on the
 reference, fixed seeds. Tunings: egal.cycle.corner_tuning, bench dco's measured tables (10-bit DAC,
