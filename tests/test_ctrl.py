@@ -8,6 +8,8 @@
   largest gain fields at both ends of the integrator's range, and fb edges missing at the band step's bounds;
 - fb_counter's synchroniser (Yosys: the first flop feeds only the second; fb_delta from the second and third),
   the count's latency and the band search's step and total time in the model;
+- the band search's retry in the adjacent band after a rail at code 0 and at the top code, a retry that rails
+  again (cal_fail) and a rail with no adjacent band (no retry), from stand-in fb stimuli, replayed into the RTL;
 - gain fields, hand-worked values, and bad inputs that must raise.
 A tool that is missing makes its test fail, not skip.
 """
