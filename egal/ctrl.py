@@ -7,8 +7,14 @@ are named as the RTL's; those that the RTL leaves without a reset (they are load
 start at 0 here, which no output can show.
 
 Inputs at an edge: rst_n (its level at the edge; rst_n = 0 is the asynchronous reset), early, n_fb (the
-number of fb rising edges since rst_n last rose, up to this clk_ref edge: what fb_counter has counted; it
-keeps only n_fb mod 16), duty_hi, and the register port (we, addr, wdata).
+number of fb rising edges since rst_n last rose, up to the falling edge of clk_ref before this rising edge:
+what fb_counter's first synchroniser flop took at that falling edge; it keeps only n_fb mod 16), duty_hi, and
+the register port (we, addr, wdata).
+
+Loss of lock (rtl/lock_det.sv, rtl/seq.sv): a cycle slip (fb_delta != 1), a run longer than run_max or a window
+whose count is off, in TRACK before lock as after it, drops lock and sends the sequencer back to acquisition;
+lol is sticky until reset, a start, or a write of STATUS with bit 3 set (STATUS_LOL_CLR; a loss of lock at the
+same edge wins).
 
 The register map and the defaults mirror rtl/regs.sv (REG_MAP, DEFAULTS); a gain field is {e[4:0], m[1:0]}
 with a step of 0 for e = 0 and ((4 + m) << (e - 1)) >> 2 units of 2^-16 DAC code otherwise, (1 + m/4) *
@@ -27,6 +33,7 @@ from . import design
 
 __all__ = ["Ctrl", "Regs", "REG_MAP", "DEFAULTS", "F_BITS", "gain_step", "gear_gains", "tracking_gains",
            "gains_table", "gain_field", "preset_word", "CTRL_MODE_PRESET", "CTRL_SKIP_TRIM", "CTRL_START",
+           "STATUS_LOL_CLR",
            "S_IDLE", "S_CAL", "S_ACQ", "S_TRACK", "S_TRIM", "S_DONE", "S_FAIL"]
 
 F_BITS = 16              # fractional bits of the integrator
@@ -36,10 +43,12 @@ SETTLE = 5               # band_search: edges from a trial to the count's start
 SEQ_WAIT = 8             # seq: cycles in IDLE with no write before it starts by itself
 N_GEARS = 4
 CTRL_MODE_PRESET, CTRL_SKIP_TRIM, CTRL_START = 0x01, 0x02, 0x20     # CTRL's bits
+STATUS_LOL_CLR = 0x08    # STATUS (0x10) written with this bit: lol clears (write one to clear)
 
 S_IDLE, S_CAL, S_ACQ, S_TRACK, S_TRIM, S_DONE, S_FAIL = range(7)
 
-# address -> (name, mask of the bits the register holds); read-only status registers have mask 0
+# address -> (name, mask of the bits the register holds); status registers hold no bits (mask 0): they are read
+# from the logic's state, and a write of STATUS with STATUS_LOL_CLR clears lol (Ctrl.edge) without being held
 REG_MAP = {
     0x00: ("CTRL", 0x001F), 0x01: ("PRESET", (1 << (design.DAC_BITS + 4)) - 1),
     0x03: ("GAIN0", 0x3FFF), 0x04: ("GAIN1", 0x3FFF), 0x05: ("GAIN2", 0x3FFF), 0x06: ("GAIN3", 0x3FFF),
@@ -78,7 +87,7 @@ DEFAULTS = {
     "GAIN3": _gain(gain_field(15, 2), gain_field(7, 3)),    # kp 3/8, ki 7/4096 (the tracking gear)
     "SHIFT": (2 << 8) | (2 << 4) | 2,          # chg 2, net 2, gear 0's window 2^(1+2) = 8
     "CAL": (4 << 8) | (4 << 4) | 2,            # lock window 256, code window 256, band window 64
-    "LOCK": (1 << 12) | (2 << 8) | 254,        # ferr_tol 1, lock_n 2, run_max 254
+    "LOCK": (0 << 12) | (2 << 8) | 254,        # ferr_tol 0, lock_n 2, run_max 254
     "DCC": 3,                                  # wait 4 << 3 = 32 cycles, not inverted
 }
 
@@ -178,13 +187,14 @@ class Ctrl:
         f = self.regs.fields()
         self.band_q, self.dac_q = f["preset_band"], f["preset_code"]     # the output registers
         self.s1 = self.s2 = self.s3 = 0       # fb count (mod 16) through the synchroniser's two flops and a third
+                                              # (s1 taken at the falling edge before each rising edge)
         self.timer, self.acc = 0, 0           # the shared window timer and count
         self.bs_step = 0                      # band_search
         # pi_filter
         self.integ, self.ds_err, self.gear = 0, 0, 0
         self.prev_early, self.have_prev, self.wcnt, self.net, self.chg = 0, 0, 0, 0, 0
         # lock_det
-        self.ld_run, self.ld_run_bad, self.ld_good, self.lock, self.lol_event = 0, 0, 0, 0, 0
+        self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event = 0, 0, 0, 0, 0
         # dcc_search
         self.duty_s1 = self.duty_s2 = 0
         self.trim, self.dcc_state, self.dcc_timer = 1 << (self.TB - 1), self.TB + 1, 0
@@ -230,16 +240,18 @@ class Ctrl:
             self.reset()
             return self.outputs()
         early, duty_hi, we = int(bool(early)), int(bool(duty_hi)), int(bool(we))
-        fb_now = int(n_fb) & ((1 << FB_BITS) - 1)
+        # the synchroniser's first flop took the count at the falling edge before this rising edge
+        self.s1 = int(n_fb) & ((1 << FB_BITS) - 1)
         core_run = (self.rst_sync >> 1) & 1          # the core's reset was released before this edge
         # flops on the raw reset or on none: the release synchroniser and the fb count's synchroniser
         new_sync = ((self.rst_sync << 1) | 1) & 3
-        # fb_counter reads the second and third flops only (the fb edges between edges k-3 and k-2)
+        # fb_counter reads the second and third flops only (the fb edges between the falling edges k-5/2 and
+        # k-3/2)
         fb_delta = (self.s2 - self.s3) & ((1 << FB_BITS) - 1)
-        new_s1, new_s2, new_s3 = fb_now, self.s1, self.s2
+        new_s2, new_s3 = self.s1, self.s2
         if core_run:
             self._core_edge(early, fb_delta, duty_hi, we, addr, wdata)
-        self.rst_sync, self.s1, self.s2, self.s3 = new_sync, new_s1, new_s2, new_s3
+        self.rst_sync, self.s2, self.s3 = new_sync, new_s2, new_s3
         self._outputs()
         return self.outputs()
 
@@ -271,7 +283,10 @@ class Ctrl:
         run_next = (min(self.ld_run + 1, 255) if early == self.prev_early else 1)
         long_run = run_next > f["run_max"]
         ld_win_end = timer >= ld_wlen
-        win_good = ferr_abs <= f["ferr_tol"] and not self.ld_run_bad and not long_run
+        slip = fb_delta != 1
+        count_ok = ferr_abs <= f["ferr_tol"]
+        ld_event = ld_en and (slip or (ld_started and (long_run or (ld_win_end and not count_ok))))
+        win_good = not ld_event and not self.ld_bad
         ld_clr = ld_en and (not ld_started or ld_win_end)
 
         # ---- seq, combinational
@@ -308,16 +323,19 @@ class Ctrl:
             elif st == S_TRIM:
                 if self.dcc_done and not self.dcc_busy:
                     st_next = S_DONE
-        lol_take = locked_state and self.lol_event
+        lol_take = locked_state and self.lol_event and not start
+        lol_clr = bool(we and addr == 0x10 and wdata & STATUS_LOL_CLR)
         seq_tclr = bs_start or (st == S_IDLE and we)
 
-        # ---- next values: seq
+        # ---- next values: seq (lol sticky: a start clears it, a loss of lock sets it, then a clear write)
         n_state = st_next
         n_lol = self.lol
-        if start or self.lock:
+        if start:
             n_lol = 0
         elif lol_take:
             n_lol = 1
+        elif lol_clr:
+            n_lol = 0
 
         # ---- the window timer and count
         n_timer = 0 if (seq_tclr or bs_step_end or ld_clr) else (timer + 1) & 0xFFF
@@ -381,28 +399,23 @@ class Ctrl:
                 pi.update(wcnt=self.wcnt + 1, net=net_next, chg=chg_next)
 
         # ---- lock_det
-        ld = dict(run=self.ld_run, run_bad=self.ld_run_bad, good=self.ld_good, lock=self.lock,
+        ld = dict(run=self.ld_run, bad=self.ld_bad, good=self.ld_good, lock=self.lock,
                   lol_event=self.lol_event)
         if not ld_en:
-            ld.update(run=0, run_bad=0, good=0, lock=0, lol_event=0)
+            ld.update(run=0, bad=0, good=0, lock=0, lol_event=0)
         elif not ld_started:
-            ld.update(run=1, lol_event=0)
+            ld.update(run=1, lol_event=int(ld_event), bad=int(ld_event))
         else:
-            ld.update(run=run_next, lol_event=0)
+            ld.update(run=run_next, lol_event=int(ld_event))
+            if ld_event:
+                ld["lock"] = 0                  # at once, whatever lock read
+            elif ld_win_end:
+                ld["lock"] = int(win_good and (self.lock or self.ld_good + 1 >= f["lock_n"]))
             if ld_win_end:
-                ld["run_bad"] = 0
-                if win_good:
-                    ld["good"] = min(self.ld_good + 1, 15)
-                    if self.lock or self.ld_good + 1 >= f["lock_n"]:
-                        ld["lock"] = 1
-                else:
-                    ld.update(good=0, lock=0)
-                    if self.lock:
-                        ld["lol_event"] = 1
-            elif long_run:
-                ld.update(run_bad=1, good=0, lock=0)
-                if self.lock:
-                    ld["lol_event"] = 1
+                ld["bad"] = int(ld_event)       # the next window starts here; an event here marks it too
+                ld["good"] = min(self.ld_good + 1, 15) if win_good else 0
+            elif ld_event:
+                ld.update(bad=1, good=0)
 
         # ---- dcc_search
         dc = dict(trim=self.trim, state=self.dcc_state)
@@ -443,8 +456,8 @@ class Ctrl:
         self.band_q, self.dac_q = n_band, n_dac
         (self.integ, self.ds_err, self.gear, self.prev_early, self.have_prev, self.wcnt, self.net,
          self.chg) = (pi["integ"], pi["ds_err"], pi["gear"], pi["prev"], pi["have"], pi["wcnt"], pi["net"], pi["chg"])
-        (self.ld_run, self.ld_run_bad, self.ld_good, self.lock, self.lol_event) = (
-            ld["run"], ld["run_bad"], ld["good"], ld["lock"], ld["lol_event"])
+        (self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event) = (
+            ld["run"], ld["bad"], ld["good"], ld["lock"], ld["lol_event"])
         self.trim, self.dcc_state, self.dcc_timer = dc["trim"], dc["state"], n_dcc_timer
         self.duty_s1, self.duty_s2 = n_duty_s1, n_duty_s2
         self.start_q = n_start

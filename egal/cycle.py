@@ -28,7 +28,9 @@ The detector at reference edge k sees the fb edge nearest to it:
 
 and the logic takes early[k] at edge k + latency (latency = 1: the bbpd resolves after the edge at which it
 samples, so the logic reads it at the next one). The logic also gets n_fb, the fb edges since its reset was
-released, and duty_hi = (duty > 0.5 + duty_offset) with duty = duty0 - trim_step * (trim - 2^(TRIM_BITS-1))
+released up to the falling edge of clk_ref before this rising edge (where fb_counter's first flop samples the
+count; the falling edge is taken midway between the previous reference edge that clocked the logic and this
+one), and duty_hi = (duty > 0.5 + duty_offset) with duty = duty0 - trim_step * (trim - 2^(TRIM_BITS-1))
 (a larger trim code lowers the duty, the sense stated in rtl/dcc_search.sv).
 
 run() starts with the logic in reset for rst_edges reference edges; in mode "preset" it programs the registers
@@ -125,6 +127,8 @@ class Plant:
     duty0: float = 0.5
     trim_step: float = 0.015         # duty per trim code (3 ps of a 200 ps period)
     duty_offset: float = 0.0
+    drift_hz_per_s: float = 0.0      # a drift of the ring (temperature, supply): from drift_start_s on, every
+    drift_start_s: float = 0.0       # frequency moves by drift_hz_per_s * (t - drift_start_s) (Hz, added)
 
     def __post_init__(self):
         if not isinstance(self.tuning, Tuning):
@@ -147,6 +151,16 @@ class Plant:
             self.dac_bit_delays = tuple((float(a), float(b)) for a, b in d)
         if not np.isfinite(self.freq_scale) or self.freq_scale <= 0:
             raise ValueError("Plant: freq_scale must be > 0")
+        for name in ("drift_hz_per_s", "drift_start_s"):
+            v = getattr(self, name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v):
+                raise ValueError(f"Plant: {name} must be a finite number, not {v!r}")
+        if self.drift_start_s < 0:
+            raise ValueError("Plant: drift_start_s must be >= 0")
+
+    def drift_hz(self, t):
+        """The drift's frequency offset (Hz, added to every frequency) at time t (seconds)."""
+        return self.drift_hz_per_s * max(0.0, t - self.drift_start_s)
 
     def rate(self, band, code):
         """fb cycles a second at a band and code."""
@@ -224,8 +238,11 @@ class Loop:
                                       logic's inputs for this edge (rst_n, early, n_fb, duty_hi, we, addr, wdata)
         loop.settle(band, dac, trim)  the logic's outputs after the edge (not called for a stopped edge)
 
-    n_fb counts the fb edges since the last reset release (the release falls half a period before the first
-    edge out of reset); a bench that places the edges itself may count them itself from fb_edges_s."""
+    n_fb counts the fb edges since the last reset release up to the falling edge before this edge (midway
+    between the previous edge that clocked the logic and this one; the release falls at the falling edge before
+    the first edge out of reset, so that edge gets 0); a bench that places the edges itself may count them
+    itself from fb_edges_s. The plant's drift (Plant.drift_hz) is taken at the middle of each interval and held
+    through it."""
 
     def __init__(self, plant, *, n_cycles, seed, writes=None, reset_edges=(), stopped=(), phi0=0.5):
         self.p = plant
@@ -242,7 +259,8 @@ class Loop:
         self.rate_old = self.rate_new = plant.rate(8, 1 << (design.DAC_BITS - 1))   # the reset outputs
         self.bc_old = self.bc_new = (8, 1 << (design.DAC_BITS - 1))                # (band, code) likewise
         self.trim = 1 << (design.TRIM_BITS - 1)
-        self.decisions, self.in_reset, self.released_phi, self.t_prev = [], True, None, None
+        self.decisions, self.in_reset, self.t_prev = [], True, None
+        self.fb_total, self.pending, self.t_clk, self.released_n = 0, [], None, None
 
     def advance(self, k):
         p, t = self.p, self.t_ref[k]
@@ -251,6 +269,7 @@ class Loop:
             dt = t - self.t_prev
             ts = self.t_prev + min(p.dac_settle, dt)
             noise_rate = self.osc_noise[k] * self.rate_new / dt     # timing noise as phase, spread evenly
+            noise_rate += p.drift_hz(self.t_prev + dt / 2) / N_DIV   # the drift, held through the interval
             if p.dac_bit_delays is None:
                 segments = ((self.t_prev, ts, self.rate_old + noise_rate), (ts, t, self.rate_new + noise_rate))
             else:
@@ -264,22 +283,28 @@ class Loop:
                 self.phi = phi_b
             self.rate_old = self.rate_new
         self.t_prev = t
+        self.fb_total += len(fb)
+        self.pending += fb
         ev = {"k": k, "t_s": t, "fb_edges_s": fb, "stopped": k in self.stopped}
         if ev["stopped"]:
             return ev
+        # the fb edges up to the falling edge before this edge (one that coincides counts at the next)
+        t_fall = t - T_REF / 2 if self.t_clk is None else (self.t_clk + t) / 2
+        n_fall = self.fb_total - sum(1 for tf in self.pending if tf >= t_fall)
+        self.pending, self.t_clk = [], t
         frac = self.phi - np.floor(self.phi)
-        r_now = self.rate_old
+        r_now = self.rate_old + p.drift_hz(t) / N_DIV
         err = (1.0 - frac) / r_now if frac >= 0.5 else -frac / r_now
         e = int(err + p.det_offset_s > 0)
         self.decisions.append(e)
         early_in = self.decisions[-1 - p.latency] if len(self.decisions) > p.latency else 0
         rst = 0 if k in self.reset_edges else 1
         if rst == 0:
-            self.in_reset, self.released_phi = True, None
+            self.in_reset, self.released_n = True, None
         elif self.in_reset:
             self.in_reset = False
-            self.released_phi = self.phi - (T_REF / 2) * r_now
-        n_fb = 0 if self.released_phi is None else int(np.floor(self.phi) - np.floor(self.released_phi))
+            self.released_n = n_fall                 # released at the falling edge before this edge
+        n_fb = 0 if self.released_n is None else n_fall - self.released_n
         duty_hi = int(p.duty(self.trim) > 0.5 + p.duty_offset)
         a_d = self.writes.get(k)
         ev.update(err_s=err, decision=e, rst_n=rst, early=early_in, n_fb=n_fb, duty_hi=duty_hi,

@@ -6,22 +6,30 @@
 // ---------------------------------------------------------------------------------------------
 // fb_counter: the ONLY logic of EGAL clocked by fb. A 4-bit Gray counter of fb's rising edges is
 // registered on fb (the next Gray count from the present one, so the register itself holds
-// Gray code); it is synchronised into clk_ref by two flops (gray_s1, gray_s2) and converted back
-// to binary after them, from gray_s2 and a third flop (gray_s3, one reference cycle older).
+// Gray code); it is synchronised into clk_ref by two flops (gray_s1 on clk_ref's FALLING edge,
+// gray_s2 on the rising edge) and converted back to binary after them, from gray_s2 and a third
+// flop (gray_s3, on the rising edge, one reference cycle older).
 // Gray code: consecutive counts differ in one bit, and fb's edges are some 1.4 ns apart or more
 // (fb is at most about 2.3 times the reference at the fastest band), so when clk_ref samples the
 // Gray register at most one bit is in transition: the first flop settles to the count before or
 // after that fb edge, never to a mixture. The first flop drives the second flop's input alone,
-// with no logic between, so that it has a full reference cycle to leave a metastable state; the
-// difference, and the count (acc) after it, read only gray_s2 and gray_s3.
-// fb_delta at a clk_ref edge k is the difference of the two counts, mod 16: the fb edges between
-// clk_ref edges k-3 and k-2 (those that gray_s1 took at edge k-2 and not at k-3; a fb edge that
-// coincides with a clk_ref edge counts at the later one). It is 3 or less while the reference
-// runs (fb at most 2.3 times the reference); egal_ctrl sums it over each counting window (acc).
+// with no logic between, so that it has the half reference period from the falling edge to the
+// rising one (1.6 ns) to leave a metastable state; the difference, and the count (acc) after it,
+// read only gray_s2 and gray_s3.
+// Why the falling edge: in lock every fb edge at the logic lies within a couple of hundred ps of
+// clk_ref's rising edge, so the count is sampled half a period away from any fb edge. Between two
+// falling edges a locked loop has exactly one fb edge, and fb_delta is 1 at every edge; a cycle
+// slip gives 0 or 2, with no sampling ambiguity (the lock detector checks every edge: lock_det).
+// fb_delta at a clk_ref rising edge k is the difference of the two counts, mod 16: the fb edges
+// between the falling edges before edges k-2 and k-1 (those that gray_s1 took at the falling
+// edge k-3/2 and not at k-5/2; a fb edge that coincides with a falling edge counts at the later
+// one). It is 3 or less while the reference runs (fb at most 2.3 times the reference); egal_ctrl
+// sums it over each counting window (acc).
 // Only differences are used, so the count's value is free: rst_n clears the Gray register
 // asynchronously (so that simulation starts from a known count) and the synchroniser needs no
 // reset. A reference that stops while fb runs on: gray_s1 takes the fb edges of the stop at the
-// first clk_ref edge after it, and fb_delta shows them (modulo 16) two edges later.
+// first falling edge of clk_ref after it, and fb_delta shows them (modulo 16) at the second
+// rising edge after that falling edge.
 module fb_counter (
     input  logic       fb,
     input  logic       clk_ref,
@@ -29,7 +37,7 @@ module fb_counter (
     output logic [3:0] fb_delta     // clk_ref domain, binary
 );
     logic [3:0] gray_fb;             // fb domain
-    logic [3:0] gray_s1, gray_s2;    // clk_ref domain synchroniser
+    logic [3:0] gray_s1, gray_s2;    // clk_ref domain synchroniser (s1 on the falling edge)
     logic [3:0] gray_s3;             // gray_s2 one reference cycle earlier
     logic [3:0] bin_fb, bin_next, bin_s2, bin_s3;
 
@@ -46,8 +54,12 @@ module fb_counter (
         else        gray_fb <= bin_next ^ (bin_next >> 1);
     end
 
-    always_ff @(posedge clk_ref) begin
+    // the synchroniser's first flop on the falling edge (above), the other two on the rising edge
+    always_ff @(negedge clk_ref) begin
         gray_s1 <= gray_fb;
+    end
+
+    always_ff @(posedge clk_ref) begin
         gray_s2 <= gray_s1;
         gray_s3 <= gray_s2;
     end
@@ -72,10 +84,11 @@ endmodule
 //
 // One step: the trial band and code are applied at edge k0 (egal_ctrl's output registers take
 // them); at edge k0 + SETTLE (SETTLE = 5) the window's count starts (acc_clr: acc takes that
-// edge's fb_delta, the fb edges between edges k0 + 2 and k0 + 3: fb_counter's three flops), so
-// the counted fb edges begin two reference cycles after the trial is applied (the DAC and the
-// ring settle within one, and a full reference cycle of margin follows). At edge k0 + SETTLE + W
-// the count is n = acc, fb's edges between edges k0 + 2 and k0 + 2 + W, W reference periods
+// edge's fb_delta, the fb edges between the falling edges k0 + 5/2 and k0 + 7/2: fb_counter's
+// three flops, the first on the falling edge), so the counted fb edges begin two and a half
+// reference cycles after the trial is applied (the DAC and the ring settle within one, and more
+// than a full reference cycle of margin follows). At edge k0 + SETTLE + W the count is n = acc,
+// fb's edges between the falling edges k0 + 5/2 and k0 + 5/2 + W, W reference periods
 // (mod 2^CW); the target is n = W (fb at the reference frequency, the oscillator at N_DIV times
 // it). The window timer (timer, egal_ctrl's, shared with the lock detector and the sequencer's
 // wait, which are never active in CAL) counts the step from 0; timer_clr starts it again at the

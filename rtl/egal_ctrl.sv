@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 // egal_ctrl: top of the EGAL logic. Synthesisable; one clock, clk_ref (312.5 MHz), for
 // everything except fb_counter's Gray register (inside band_search.sv), the only logic clocked
-// by fb.
+// by fb. Every clk_ref flop takes the rising edge but fb_counter's first synchroniser flop,
+// which samples the fb count on the falling edge (half a period away from fb's edges in lock).
 //
 // Ports (inputs)
 //   clk_ref      reference clock (from a kit cell after refbuf)
@@ -11,16 +12,18 @@
 //                among them), the window timer, the sequencer, the filter's gear, lock, and the
 //                trim search's trim and state. In fb_counter only the fb-domain Gray register is
 //                reset, by rst_n itself (only its differences are used). 119 flops have no reset,
-//                as each is loaded or cleared before it is read: fb_counter's three clk_ref flops,
+//                as each is loaded or cleared before it is read: fb_counter's three clk_ref flops (the
+//                first on the falling edge),
 //                the window count (acc), the filter's integrator, dither error, previous decision
 //                (prev_early, have_prev) and window counters, the band search's step, the lock
-//                detector's run, run_bad, good and lol_event, and the trim search's duty
+//                detector's run, bad, good and lol_event, and the trim search's duty
 //                synchroniser and wait timer.
 //   early        the bbpd's decision: 1 = the reference edge came first, speed up (code up)
 //   fb           divided feedback (312.5 MHz in lock), counted by fb_counter
 //   duty_hi      the duty detector: 1 = clk_out's duty is above 50%
 //   reg_we, reg_addr[4:0], reg_wdata[15:0], reg_rdata[15:0]: register port on clk_ref (map in
-//                rtl/regs.sv); writes are taken from the third clk_ref edge after rst_n rises
+//                rtl/regs.sv); writes are taken from the third clk_ref edge after rst_n rises;
+//                a write of STATUS with bit 3 set clears the sticky lol (seq.sv)
 // Ports (outputs)
 //   band[3:0]    capacitor band (a 1 adds capacitance: band 0 is the fastest)
 //   dac[DAC_BITS-1:0]  DAC code (larger = more current = higher frequency)
@@ -79,7 +82,7 @@ module egal_ctrl #(
     assign rst_core_n = rst_sync[1];
 
     // registers
-    logic mode_preset, skip_trim, gear_force_en, start, dcc_invert;
+    logic mode_preset, skip_trim, gear_force_en, start, lol_clr, dcc_invert;
     logic [1:0] gear_force;
     logic [3:0] preset_band, preset_band_next;
     logic [DAC_BITS-1:0] preset_code, preset_code_next;
@@ -102,7 +105,7 @@ module egal_ctrl #(
         .st_gear(gear), .st_lock(lock), .st_lol(lol), .st_cal_fail(cal_fail),
         .st_dcc_done(dcc_done), .st_band(band), .st_state(state), .st_code(dac), .st_trim(trim),
         .mode_preset(mode_preset), .skip_trim(skip_trim), .gear_force_en(gear_force_en),
-        .gear_force(gear_force), .start(start), .preset_band(preset_band),
+        .gear_force(gear_force), .start(start), .lol_clr(lol_clr), .preset_band(preset_band),
         .preset_code(preset_code), .preset_band_next(preset_band_next),
         .preset_code_next(preset_code_next), .band_n(band_n), .dac_n(dac_n), .band_q(band_q),
         .dac_q(dac_q),
@@ -169,11 +172,12 @@ module egal_ctrl #(
     );
 
     // lock detector (the filter's previous decision: it decides at every edge where the
-    // detector is enabled)
+    // detector is enabled; fb_delta, for a slip at any edge: fb_delta at rising edge k counts the
+    // fb edges between the falling edges k-5/2 and k-3/2)
     logic lol_event;
     lock_det #(.CW(CW)) u_ld (
         .clk_ref(clk_ref), .rst_n(rst_core_n), .en(ld_en), .early(early),
-        .prev_early(prev_early), .timer(timer), .acc(acc),
+        .prev_early(prev_early), .fb_delta(fb_delta), .timer(timer), .acc(acc),
         .lock_win(lock_win), .run_max(run_max), .lock_n(lock_n), .ferr_tol(ferr_tol),
         .timer_clr(ld_tclr), .acc_clr(ld_aclr), .lock(lock), .lol_event(lol_event)
     );
@@ -192,7 +196,7 @@ module egal_ctrl #(
         .mode_preset(mode_preset),
         .skip_trim(skip_trim), .gear_force_en(gear_force_en), .bs_done(bs_done),
         .bs_fail(bs_fail), .gear(gear), .rail(rail_lo | rail_hi), .lock(lock),
-        .lol_event(lol_event), .dcc_busy(dcc_busy), .dcc_done(dcc_done), .timer(timer),
+        .lol_event(lol_event), .lol_clr(lol_clr), .dcc_busy(dcc_busy), .dcc_done(dcc_done), .timer(timer),
         .state(state), .state_next(state_next),
         .bs_start(bs_start), .load_preset(load_preset), .load_search(load_search),
         .pi_en(pi_en), .gear_rst(gear_rst), .ld_en(ld_en), .dcc_start(dcc_start),

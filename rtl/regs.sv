@@ -48,11 +48,14 @@
 //                    [10:8] lock-detector window: 16 << field (4: 256)
 //   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (254; the count saturates at 255)
 //                    [11:8] lock_n: good windows in a row that assert lock (2)
-//                    [15:12] ferr_tol: the largest |fb count - window| of a good window (1)
+//                    [15:12] ferr_tol: the largest |fb count - window| of a good window (0)
 //   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (3: 32)
 //                    [4]    invert the duty decision (0: a larger trim code lowers the duty)
-//   0x10 STATUS (read only) [1:0] gear, [2] lock, [3] lol, [4] cal_fail, [5] dcc_done,
+//   0x10 STATUS      read: [1:0] gear, [2] lock, [3] lol, [4] cal_fail, [5] dcc_done,
 //                    [9:6] band, [12:10] sequencer state
+//                    write: [3] 1 clears lol (write one to clear: lol is sticky from a loss of
+//                    lock until reset, a start or this write; a loss of lock at the same edge
+//                    sets it: seq.sv); the other bits are dropped, and STATUS holds no bits
 //   0x11 CODE   (read only) [DAC_BITS-1:0] DAC code
 //   0x12 TRIM   (read only) [TRIM_BITS-1:0] trim code
 // A register window that a write shortens takes effect at once: every window end compares with
@@ -83,6 +86,7 @@ module regs #(
     output logic                 gear_force_en,
     output logic [1:0]           gear_force,
     output logic                 start,
+    output logic                 lol_clr,     // a write of STATUS with bit 3 set at this edge
     output logic [3:0]           preset_band,
     output logic [DAC_BITS-1:0]  preset_code,
     // PRESET as it is after this edge (a write at this edge included): the outputs show it while
@@ -120,7 +124,7 @@ module regs #(
     localparam logic [13:0]         D_GAIN3  = {5'd7,  2'd3, 5'd15, 2'd2};
     localparam logic [10:0]         D_SHIFT  = {4'd2, 4'd2, 3'd2};           // {chg, net, win}
     localparam logic [8:0]          D_CAL    = {3'd4, 3'd4, 3'd2};           // {lock, code, band}
-    localparam logic [15:0]         D_LOCK   = {4'd1, 4'd2, 8'd254};
+    localparam logic [15:0]         D_LOCK   = {4'd0, 4'd2, 8'd254};
     localparam logic [3:0]          D_DCC    = {1'b0, 3'd3};                 // {invert, wait}
 
     logic [4:0]          ctrl_q;     // {gear_force, gear_force_en, skip_trim, mode_preset}
@@ -177,6 +181,7 @@ module regs #(
     assign gear_force_en = ctrl_q[2];
     assign gear_force    = ctrl_q[4:3];
     assign start         = start_q;
+    assign lol_clr       = reg_we && (reg_addr == 5'h10) && reg_wdata[3];
     assign preset_band   = preset_q[PW-1:DAC_BITS];
     assign preset_code   = preset_q[DAC_BITS-1:0];
     assign preset_band_next = wr_preset ? reg_wdata[PW-1:DAC_BITS] : preset_band;

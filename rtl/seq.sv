@@ -20,9 +20,13 @@
 //   5 DONE   tracking, locked, trimmed
 //   6 FAIL   calibration cannot succeed (cal_fail = 1: cal_fail is this state); stays until
 //            reset or a start
-// Loss of lock (lol_event from lock_det, in TRACK, TRIM or DONE): lol = 1, and back to ACQ
-// (gear 0, the integrator kept), or to CAL when the integrator sits at a rail. lol stays 1
-// until lock asserts again (or reset, or a start).
+// Loss of lock (lol_event from lock_det, in TRACK, TRIM or DONE, before lock as after it): lol = 1,
+// and back to ACQ (gear 0, the integrator kept), or to CAL when the integrator sits at a rail.
+// lol is sticky: it stays 1 through relocks until reset, a start, or a write of register STATUS
+// with bit 3 set (lol_clr, write one to clear: the register port has no read strobe, so the SoC
+// clears it with a write after it has read it). A lol_event taken at the same edge as a clear
+// write sets lol (the set wins); a start at the same edge as a lol_event clears it (the start
+// leaves the state at that edge, and the event is not acted on).
 // start (register CTRL bit 5, a pulse the edge after its write) leaves any state at this edge
 // as IDLE's end does (-> ACQ with the presets, or -> CAL), and clears lol and cal_fail. A
 // preset start written at edge k is acted on at edge k + 1; the filter's first decision is
@@ -45,6 +49,7 @@ module seq (
     input  logic        rail,
     input  logic        lock,
     input  logic        lol_event,
+    input  logic        lol_clr,      // a write of STATUS with bit 3 set at this edge
     input  logic        dcc_busy,
     input  logic        dcc_done,
     input  logic [11:0] timer,
@@ -72,7 +77,7 @@ module seq (
 
     assign wait_end     = (state == S_IDLE) && (timer >= 12'(WAIT - 1));
     assign locked_state = (state == S_TRACK) || (state == S_TRIM) || (state == S_DONE);
-    assign lol_take     = locked_state && lol_event;
+    assign lol_take     = locked_state && lol_event && !start;
     assign pi_en        = (state == S_ACQ) || locked_state;
     assign ld_en        = locked_state;
     assign cal_fail     = (state == S_FAIL);
@@ -129,8 +134,9 @@ module seq (
             lol   <= 1'b0;
         end else begin
             state <= state_next;
-            if (start || lock)   lol <= 1'b0;
+            if (start)           lol <= 1'b0;
             else if (lol_take)   lol <= 1'b1;
+            else if (lol_clr)    lol <= 1'b0;
         end
     end
 endmodule

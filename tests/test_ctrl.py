@@ -349,11 +349,13 @@ def largest_gains_inputs():
     the bottom of the 10-bit range and decisions of both signs. Returns (inputs, checks): checks maps an edge to
     the DAC code that the model must give after it (worked by hand)."""
     rows, checks = [], {}
-    n_fb = 0
+    n_fb, prev_rst = 0, 0
 
     def edge(rst=1, early=0, we=0, addr=0, wdata=0):
-        nonlocal n_fb
-        n_fb = n_fb + 1 if rst else 0               # fb at the reference's rate, counted from the release
+        nonlocal n_fb, prev_rst
+        # fb at the reference's rate, counted from the release (at the falling edge before R1: R1 counts none)
+        n_fb = n_fb + 1 if rst and prev_rst else 0
+        prev_rst = rst
         rows.append((rst, early, n_fb, 0, we, addr, wdata))
 
     for _ in range(4):
@@ -419,39 +421,43 @@ def test_fb_counter_first_flop_feeds_only_the_second(tmp_path):
 
 
 def fb_stimulus(n_edges, skip=(), rst_edges=4):
-    """Cold-start inputs with fb at the reference's rate (one fb edge before each edge from the release on),
-    except before the edges in skip (counted from the first edge after the release, R1 = 1), which have none."""
+    """Cold-start inputs with fb at the reference's rate: one fb edge in the high phase before the falling edge
+    before each edge from R2 on (R1 counts none: the reset is released at the falling edge before it), except
+    before the edges in skip (counted from the first edge after the release, R1 = 1), which have none."""
     rows, n_fb = [], 0
     for _ in range(rst_edges):
         rows.append((0, 0, 0, 0, 0, 0, 0))
     for r in range(1, n_edges + 1):
-        n_fb += 0 if r in skip else 1
+        n_fb += 0 if r == 1 or r in skip else 1
         rows.append((1, 0, n_fb, 0, 0, 0, 0))
     return rows
 
 
 def test_fb_count_latency():
-    """fb_delta at edge k is the fb edges between edges k-3 and k-2: three fb edges just before R4 reach the count
-    (acc, which adds every edge in the idle state) after R6, not before."""
-    c = ctrl.Ctrl()
-    for _ in range(4):
-        c.edge(rst_n=0)
-    acc, n_fb = [], 0
-    for r in range(1, 10):                      # R1 .. R9: the sequencer is idle until R10
-        n_fb += 3 if r == 4 else 0
-        c.edge(n_fb=n_fb)
-        acc.append(c.acc)
-        assert c.state == ctrl.S_IDLE
-    assert acc == [0, 0, 0, 0, 0, 3, 3, 3, 3], acc
+    """fb_delta at rising edge k is the fb edges between the falling edges k-5/2 and k-3/2 (the synchroniser's first
+    flop on the falling edge): three fb edges in the high phase after R3 (n_fb at R4 counts up to the falling edge
+    before R4) reach the count (acc, which adds every edge in the idle state) after R5, not before; three in the
+    high phase after R5 (n_fb at R6) after R7."""
+    for at, want in ((4, [0, 0, 0, 0, 3, 3, 3, 3, 3]), (6, [0, 0, 0, 0, 0, 0, 3, 3, 3])):
+        c = ctrl.Ctrl()
+        for _ in range(4):
+            c.edge(rst_n=0)
+        acc, n_fb = [], 0
+        for r in range(1, 10):                      # R1 .. R9: the sequencer is idle until R10
+            n_fb += 3 if r == at else 0
+            c.edge(n_fb=n_fb)
+            acc.append(c.acc)
+            assert c.state == ctrl.S_IDLE
+        assert acc == want, (at, acc)
 
 
 def test_band_step_counts_two_cycles_after_the_trial(tmp_path):
-    """The first band step: the trial (band 8) is applied at R10; its count covers the fb edges between edges
-    R10 + 2 and R10 + 2 + 64, and the step ends at R10 + 5 + 64 = R79. With fb at the reference's rate the count
-    is 64 (fast: band bit 3 kept, band 12 after R79); one fb edge missing inside the window (before R13 or R76)
-    makes it 63 (bit 3 cleared, band 4); one missing just outside it (before R12 or R77) changes nothing. The RTL
-    gives the model's outputs at every edge."""
-    for skip, band in ((None, 12), (13, 4), (76, 4), (12, 12), (77, 12)):
+    """The first band step: the trial (band 8) is applied at R10; its count covers the fb edges between the falling
+    edges R10 + 5/2 and R10 + 5/2 + 64, and the step ends at R10 + 5 + 64 = R79. With fb at the reference's rate the
+    count is 64 (fast: band bit 3 kept, band 12 after R79); one fb edge missing inside the window (in the high
+    phase before the falling edge before R14 or R77: skip 14 or 77) makes it 63 (bit 3 cleared, band 4); one
+    missing just outside it (skip 13 or 78) changes nothing. The RTL gives the model's outputs at every edge."""
+    for skip, band in ((None, 12), (14, 4), (77, 4), (13, 12), (78, 12)):
         rows = fb_stimulus(85, skip=() if skip is None else (skip,))
         c = ctrl.Ctrl()
         bands = []

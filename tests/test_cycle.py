@@ -69,20 +69,26 @@ def test_band_search_finds_band_and_code():
 
 
 def test_open_loop_dither_mean_equals_the_integrator():
-    """Tracking gear forced, kp = 0, ki = 5/16 code, decisions alternating: the integrator alternates between
-    c + 5/16 and c; the mean code over 256 edges equals the integrator's mean within 1/256 code."""
+    """Tracking gear forced, kp = 0, ki = 5/16 code, decisions alternating, fb at the reference's rate (no slip,
+    so the lock detector keeps the sequencer in the tracking states): the integrator alternates between c + 5/16
+    and c; the mean code over 256 edges equals the integrator's mean within 1/256 code."""
     c = ctrl.Ctrl()
     c.edge(rst_n=0)
-    c.edge()
-    c.edge()
+    n = 0                                       # fb locked at the reference's rate: one fb edge an edge
+    c.edge(n_fb=n)
+    n += 1
+    c.edge(n_fb=n)
     for a, d in ((0x01, ctrl.preset_word(4, 100)), (0x06, ctrl.gain_field(15, 1) << 7),
                  (0x00, 0b11111 | ctrl.CTRL_START)):
-        c.edge(we=1, addr=a, wdata=d)
-    c.edge()
+        n += 1
+        c.edge(n_fb=n, we=1, addr=a, wdata=d)
+    n += 1
+    c.edge(n_fb=n)
     assert c.state == ctrl.S_TRACK or c.state == ctrl.S_ACQ
     codes, integ = [], []
     for k in range(256):
-        c.edge(early=k % 2 == 0)
+        n += 1
+        c.edge(n_fb=n, early=k % 2 == 0)
         codes.append(c.dac)
         integ.append(c.integ / 65536)
     assert abs(np.mean(codes) - np.mean(integ)) <= 1 / 256

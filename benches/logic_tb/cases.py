@@ -3,9 +3,15 @@ expected of it written here, before it runs.
 
 A case is a plant (egal.cycle.Plant on a corner's tuning), a start (cold, or preset band and code with a phase
 step), events (egal.cycle.run's), a number of reference cycles, and expect(rec) -> list of the expectations that
-failed (empty: the case passed). rec holds the per-edge record of the run (numpy arrays: err_s, band, dac, trim,
-gear, lock, lol, cal_fail, dcc_done, state) and the plant. On top of its expectations every case is compared edge
-by edge with egal.ctrl (any difference fails it).
+failed (empty: the case passed). rec holds the per-edge record of the run (numpy arrays: k, err_s, band, dac, trim,
+gear, lock, lol, cal_fail, dcc_done, state, nfb: the fb edges counted since the reset's release up to the falling
+edge before each edge, what fb_counter's first flop took there) and the plant. On top of its expectations every
+case is compared edge by edge with egal.ctrl (any difference fails it).
+
+A cycle slip, from the record: the fb edges between two falling edges of clk_ref (nfb[i] - nfb[i-1]) are not 1.
+The logic judges that count at edge i + 1 (fb_counter's latency), in the state after edge i; a slip judged in
+TRACK, TRIM or DONE must drop lock at that edge (lock[i + 1] = 0), raise the sticky lol one edge later
+(lol[i + 2] = 1) and send the sequencer back to acquisition (state[i + 2] ACQ, or CAL at a rail).
 
 The tunings: egal.cycle.corner_tuning, bench dco's measured tables of each corner (tests/cases/tuning_*.csv).
 Noise: a seeded random walk of 0.5 ps rms a reference cycle on the ring and 0.285 ps rms of white jitter on the
@@ -100,17 +106,121 @@ def preset_expect(rec):
     return held(rec) + in_tracking(rec)
 
 
-def ref_stop_expect(k_stop):
+def ref_stop_expect(k_stop, k_clear):
     def expect(rec):
         bad = []
         idx = rec["k"]
         before = rec["lock"][idx < k_stop]
         if not before.size or before[-1] != 1:
             bad.append("not locked before the reference stopped")
+        if np.any(rec["lol"][idx < k_stop] == 1):
+            bad.append("lol rose before the reference stopped")
         after = idx >= k_stop
         if not np.any(rec["lol"][after] == 1):
             bad.append("no loss of lock after the reference stopped")
-        return bad + ends_locked(rec) + held(rec)
+        if rec["lock"][idx == k_clear][0] != 1:
+            bad.append(f"not locked again when lol is cleared (edge {k_clear})")
+        return bad + lol_sticky(rec, k_clear) + ends_locked(rec) + held(rec)
+    return expect
+
+
+LOCKED_STATES = (ctrl.S_TRACK, ctrl.S_TRIM, ctrl.S_DONE)
+
+
+def judged_slips(rec):
+    """Indexes i (into the record) of the slips that the logic judges in TRACK, TRIM or DONE (module docstring)."""
+    n = np.asarray(rec["nfb"], dtype=np.int64)
+    d = np.diff(n)                                  # d[i - 1]: the fb edges between the falling edges before i-1, i
+    i = np.arange(1, n.size)
+    st = np.asarray(rec["state"])
+    sel = (d != 1) & (i + 2 < n.size) & np.isin(st[i], LOCKED_STATES) & (d >= 0)
+    return i[sel]
+
+
+def slips_seen(rec):
+    """Every judged slip drops lock at once, raises lol an edge later and leaves for acquisition."""
+    bad = []
+    for i in judged_slips(rec):
+        if rec["lock"][i + 1] != 0 or rec["lol"][i + 2] != 1 or rec["state"][i + 2] not in (ctrl.S_ACQ, ctrl.S_CAL):
+            bad.append(f"a slip at edge {rec['k'][i]} (state {rec['state'][i]}): lock {rec['lock'][i + 1]} after "
+                       f"the next edge, lol {rec['lol'][i + 2]} and state {rec['state'][i + 2]} after the one after")
+    return bad[:3] + ([f"... {len(bad) - 3} more"] if len(bad) > 3 else [])
+
+
+def lol_sticky(rec, clear_at=None):
+    """lol, once 1, stays 1 to the end (or up to the STATUS clear written at edge clear_at, and is 0 from that edge
+    on: the write clears it at its own edge)."""
+    lol, k = np.asarray(rec["lol"]), np.asarray(rec["k"])
+    on = np.nonzero(lol == 1)[0]
+    if on.size == 0:
+        return ["lol never rose"]
+    first = on[0]
+    if clear_at is None:
+        return [] if np.all(lol[first:] == 1) else [f"lol fell after edge {k[first]} with no clear"]
+    bad = []
+    if not np.all(lol[first:][k[first:] < clear_at] == 1):
+        bad.append(f"lol fell between edge {k[first]} and the clear written at edge {clear_at}")
+    if not np.all(lol[k >= clear_at] == 0):
+        bad.append(f"lol is not 0 from the clear written at edge {clear_at} on")
+    return bad
+
+
+def slip_forced_expect(min_slips):
+    def expect(rec):
+        bad = []
+        n = judged_slips(rec).size
+        if n < min_slips:
+            bad.append(f"{n} slips judged in the tracking states, expected {min_slips} or more (the loop cannot "
+                       "pull in with the tracking gear forced)")
+        bad += slips_seen(rec) + lol_sticky(rec)
+        if np.any(rec["lock"] == 1):
+            bad.append(f"lock was 1 on {int(np.sum(rec['lock'] == 1))} edges while the loop slipped")
+        return bad
+    return expect
+
+
+def drift_code(rec, tol, tail=256):
+    """The mean code over the last `tail` edges is within tol of the code that runs at 5 GHz with the drift of the
+    middle of that stretch (the tuning's exact code at 5 GHz minus the drift: the drift was applied, with its sign)."""
+    p = rec["plant"]
+    t_mid = (rec["k"][-1] - tail / 2) * T
+    want = p.tuning.code_for(int(rec["band"][-1]), (design.F_TARGET - p.drift_hz(t_mid)) / p.freq_scale)
+    got = float(rec["dac"][-tail:].mean())
+    return [] if abs(got - want) <= tol else [f"mean code {got:.2f} over the last {tail} edges, the drifted 5 GHz "
+                                              f"code {want:.2f} (+-{tol})"]
+
+
+def drift_slow_expect(k_drift):
+    def expect(rec):
+        bad = []
+        k = rec["k"]
+        if rec["lock"][k == k_drift][0] != 1:
+            bad.append(f"not locked when the drift starts (edge {k_drift})")
+        if not np.all(rec["lock"][k >= k_drift] == 1):
+            bad.append("lock dropped during the drift")
+        if np.any(rec["lol"] == 1):
+            bad.append("lol rose")
+        d = np.diff(np.asarray(rec["nfb"], dtype=np.int64))
+        if np.any(d[k[1:] >= k_drift] != 1):
+            bad.append(f"{int(np.sum(d[k[1:] >= k_drift] != 1))} cycle slips during the drift")
+        return bad + held(rec) + in_tracking(rec) + drift_code(rec, 0.5)
+    return expect
+
+
+def drift_fast_expect(k_drift, min_returns):
+    def expect(rec):
+        bad = []
+        k, st, g = rec["k"], np.asarray(rec["state"]), np.asarray(rec["gear"])
+        if rec["lock"][k == k_drift][0] != 1:
+            bad.append(f"not locked when the drift starts (edge {k_drift})")
+        # each loss of lock (a slip, or a run beyond run_max before a slip) leaves for ACQ in gear 0
+        leave = np.nonzero(np.isin(st[:-1], LOCKED_STATES) & ~np.isin(st[1:], LOCKED_STATES))[0] + 1
+        if leave.size < min_returns:
+            bad.append(f"{leave.size} returns to acquisition, expected {min_returns} or more")
+        wrong = [int(k[j]) for j in leave if st[j] != ctrl.S_ACQ or g[j] != 0]
+        if wrong:
+            bad.append(f"left the tracking states for another state than ACQ in gear 0 at edges {wrong[:5]}")
+        return bad + slips_seen(rec) + lol_sticky(rec) + drift_code(rec, 1.5)
     return expect
 
 
@@ -197,11 +307,12 @@ def cases():
         out.append(Case(f"phase_step_{nm}", plant("typical"), 400, mode="preset", preset_band=b, preset_code=c0,
                         step_s=sgn * 800e-12, expect=preset_expect, seed=13,
                         about=f"phase step of {sgn * 800:+d} ps at the 5 GHz code"))
-    k_stop = 1400
+    k_stop, k_clear = 1400, 2400
     out.append(Case("ref_stop", plant("typical"), 2700, mode="preset", preset_band=b, preset_code=c0, step_s=100e-12,
-                    events=(("ref_stop", k_stop, 60),), expect=ref_stop_expect(k_stop), seed=14,
-                    regs={"CTRL": 2},
-                    about="the reference stops for 60 periods while locked and restarts: loss of lock, relock"))
+                    events=(("ref_stop", k_stop, 60), ("write", k_clear, 0x10, ctrl.STATUS_LOL_CLR)),
+                    expect=ref_stop_expect(k_stop, k_clear), seed=14, regs={"CTRL": 2},
+                    about="the reference stops for 60 periods while locked and restarts: loss of lock, relock; lol "
+                          "stays 1 until STATUS bit 3 is written"))
     out.append(Case("cal_fail_slow", plant("typical", freq_scale=0.45), 3300, expect=cal_fail_expect,
                     expects_cal_fail=True, seed=15,
                     about="every band too slow (frequencies x 0.45: the fastest band tops out at 3.7 GHz)"))
@@ -228,4 +339,23 @@ def cases():
                     events=(("reset", k_r, n_r),) + tuple(("write", k, a, d) for k, a, d in prog),
                     expect=reset_expect(k_r, n_r), seed=19, regs={"CTRL": 2},
                     about="rst_n low for 6 edges in mid-run, then the presets written again: defaults in reset, relock"))
+    # the tracking gear forced from presets it cannot pull in: it slips, and every slip must be seen
+    forced = {"CTRL": ctrl.CTRL_SKIP_TRIM | 0x04 | (3 << 3)}          # gear_force_en, gear_force = 3
+    for frac, nm, seed in ((+0.003, "plus", 20), (-0.0025, "minus", 21)):
+        code = int(round(TUNING["typical"].code_for(b, design.F_TARGET * (1 + frac))))
+        out.append(Case(f"slip_forced_{nm}", plant("typical"), 2400, mode="preset", preset_band=b, preset_code=code,
+                        step_s=0.0, regs=forced, expect=slip_forced_expect(4), seed=seed,
+                        about=f"preset {code - c0:+d} codes ({frac * 100:+.2f}% in frequency), the tracking gear "
+                              "forced: it cannot pull in; every slip drops lock and raises lol, lock never asserts"))
+    # a drift of the ring while locked: well inside the tracking gear's integral slew, and several times it
+    ki = ctrl.tracking_gains()[1]
+    slew = ki * TUNING["typical"].gain(b, c5) / T                       # Hz/s: ki codes a cycle, K_dco, f_ref
+    k_d = 1000
+    for mult, nm, n, expect in ((0.25, "slow", 4000, drift_slow_expect(k_d)),
+                                (4.0, "fast", 4000, drift_fast_expect(k_d, 2))):
+        out.append(Case(f"drift_{nm}", plant("typical", drift_hz_per_s=mult * slew, drift_start_s=k_d * T), n,
+                        mode="preset", preset_band=b, preset_code=c0, step_s=50e-12, regs={"CTRL": 2},
+                        expect=expect, seed=22,
+                        about=f"locked, then the ring drifts at {mult:g} x the tracking gear's integral slew "
+                              f"({mult * slew / 1e9:.0f} MHz/ms) from edge {k_d}"))
     return out

@@ -6,7 +6,8 @@ logic's inputs; this module drives them into the RTL as real edges in simulated 
 reference edge and falls half a period later; the inputs and register writes change a quarter period after the
 rising edge, as a flop's output would, so that they are stable at the falling edge too; fb rises at the times the model places, each 700 ps high), reads the RTL's outputs 1 ps
 after the rising edge, hands them back to the loop, and steps egal.ctrl.Ctrl on the same inputs (the fb edges
-the bench placed since the reset's release), comparing every output bit and the register read data.
+the bench placed since the reset's release up to the falling edge before the rising edge, where fb_counter's
+first flop samples the count), comparing every output bit and the register read data.
 
 The per-case results go as JSON lines to the file named by $LOGIC_RESULTS (benches/logic.py reads them).
 """
@@ -53,7 +54,7 @@ async def run_case(dut, case):
     loop = cycle.Loop(case.plant, n_cycles=case.n_cycles, seed=case.seed, writes=writes, reset_edges=reset_edges,
                       stopped=stopped, phi0=phi0)
     rec = {n: [] for n in ("k", "err_s", "band", "dac", "trim", "gear", "lock", "lol", "cal_fail", "dcc_done",
-                           "state")}
+                           "state", "nfb")}
     mismatches, x_seen, first_mismatch = 0, 0, None
     t_now = int(round(float(cocotb.utils.get_sim_time("ps"))))
     t_base = t_now + 1600            # the case's time zero: one half period from now
@@ -102,13 +103,14 @@ async def run_case(dut, case):
                 dut.reg_wdata.value = ev["wdata"]
             elif what == "fall":
                 dut.clk_ref.value = 0
+                n_fb_at_fall = n_fb_since_release     # what fb_counter's first flop takes here
             elif what == "fb":
                 dut.fb.value = 1
                 if rst_level:
                     n_fb_since_release += 1
                 cocotb.start_soon(fb_fall(dut))
             elif what == "clk":
-                n_fb_at_edge = n_fb_since_release
+                n_fb_at_edge = n_fb_at_fall
                 dut.clk_ref.value = 1
                 prev_edge_ps = t_edge
             else:
@@ -133,7 +135,7 @@ async def run_case(dut, case):
         for n, v in (("k", k), ("err_s", ev["err_s"]), ("band", band), ("dac", dac), ("trim", trim),
                      ("gear", got["gear"] or 0), ("lock", got["lock"] or 0), ("lol", got["lol"] or 0),
                      ("cal_fail", got["cal_fail"] or 0), ("dcc_done", got["dcc_done"] or 0),
-                     ("state", model.state)):
+                     ("state", model.state), ("nfb", n_fb_at_edge)):
             rec[n].append(v)
     r = {n: np.array(v) for n, v in rec.items()}
     r["plant"] = case.plant

@@ -12,8 +12,9 @@
 //      third edge after the release (R3) and CTRL (preset mode, start) at R4, and checks that the
 //      outputs show the written presets after R3, that the filter starts from them at R5 and
 //      takes its first decision at R6;
-//   3. runs 400 edges with a toggling early, fb a clock and duty_hi 0: the filter shifts up to
-//      the tracking gear (some 60 decisions), the lock detector starts in TRACK and its first
+//   3. runs 400 edges with a toggling early, fb a clock at the reference's rate and duty_hi 0:
+//      the filter shifts up to the tracking gear (some 60 decisions), the lock detector starts in
+//      TRACK (with no slip: fb is locked in frequency) and its first
 //      256-edge window closes (checked: at least one window end), so its count (acc) and
 //      counters, flops without reset, are read into lock;
 //   4. asserts rst_n again between edges with the inputs back to x: the defaults at once;
@@ -45,9 +46,14 @@ module tb_egal_ctrl_reset;
     );
 
     always #1600 clk = ~clk;   // 312.5 MHz
-    // fb: a 312.5 MHz clock offset from the reference while the inputs are valid
+    // fb: a 312.5 MHz clock a quarter period from the reference's edges while the inputs are
+    // valid (the loop locked in frequency: one fb edge between two falling edges of clk_ref, so
+    // the lock detector sees no slip and its windows close)
     logic fb_run = 1'b0;
-    always #1590 if (fb_run) fb = ~fb;
+    initial begin
+        #800;
+        forever #1600 if (fb_run) fb = ~fb;
+    end
 
     integer errors = 0, checks = 0, x_bits = 0;
 

@@ -5,9 +5,10 @@
 // Stimulus file (plusarg +stim=FILE), one line a clk_ref edge k:
 //   rst_n early m duty_hi we addr wdata
 // The line's levels are applied at the falling edge before edge k (rst_n too: a release or an
-// assertion happens there), and m fb rising edges are placed after that falling edge and before
-// edge k, at 150, 650, 1150 ... ps after it (fb has a 100 ps high time). For m > 3 the clock's
-// low phase is stretched to hold them (a reference that stopped while fb ran on).
+// assertion happens there), and m fb rising edges are placed before that falling edge, in the
+// high phase after edge k-1, at 250, 750, 1250 ... ps after edge k-1 (fb has a 100 ps high time):
+// m is what fb_counter's first flop, on the falling edge, adds to its count there. For m > 3 the
+// clock's high phase is stretched to hold them (a reference that stopped while fb ran on).
 // Output (plusarg +out=FILE), one line an edge, 100 ps after it:
 //   k word rdata     word = {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}
 module tb_replay;
@@ -45,28 +46,28 @@ module tb_replay;
         rst_n = 1'b1;
         #0 rst_n = 1'b0;
         k = 0;
-        #1600;                       // first falling edge: clk starts low, rises at 3200 k + 3200
+        #100;                        // clk starts low, falls (again) at 1600, rises at 3200 k + 3200
         while (!$feof(fi)) begin
             r = $fscanf(fi, "%d %d %d %d %d %d %d\n", v_rst, v_early, v_m, v_duty, v_we, v_addr, v_wdata);
             if (r != 7) begin
                 if (!$feof(fi)) $display("FAIL: stimulus line %0d is garbled", k);
                 break;
             end
-            // falling edge: apply the levels
-            clk = 1'b0;
-            rst_n = v_rst[0]; early = v_early[0]; duty_hi = v_duty[0]; we = v_we[0];
-            addr = v_addr[4:0]; wdata = v_wdata[15:0];
+            // the high phase after edge k-1 (100 ps after it): this line's fb edges
             for (j = 0; j < ((v_m > 3) ? v_m : 3); j = j + 1) begin
                 #150;
                 if (j < v_m) fb = 1'b1;
                 #100 fb = 1'b0;
                 #250;
             end
-            #100;                    // 1600 ps after the falling edge (longer for m > 3)
+            // falling edge: apply the levels
+            clk = 1'b0;
+            rst_n = v_rst[0]; early = v_early[0]; duty_hi = v_duty[0]; we = v_we[0];
+            addr = v_addr[4:0]; wdata = v_wdata[15:0];
+            #1600;
             clk = 1'b1;              // rising edge k
             #100;
             $fwrite(fo, "%0d %0d %0d\n", k, {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}, rdata);
-            #1500;
             k = k + 1;
         end
         $fclose(fo);
