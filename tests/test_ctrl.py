@@ -485,3 +485,142 @@ def test_band_search_time():
     assert states[r10 - 1] == ctrl.S_IDLE and states[r10] == ctrl.S_CAL
     left = states.index(ctrl.S_FAIL)
     assert left - r10 == 4 * (5 + 64) + 10 * (5 + 256) + 1 == 2887 and set(states[r10:left]) == {ctrl.S_CAL}
+
+
+# ------------------------------------------------------------------------------------ lock and loss of lock
+STATUS_LOL_CLR = getattr(ctrl, "STATUS_LOL_CLR", 0x08)
+FORCED = ctrl.CTRL_MODE_PRESET | ctrl.CTRL_SKIP_TRIM | 0x04 | (3 << 3) | ctrl.CTRL_START   # gear 3 forced, start
+
+
+def track_stimulus(n_edges, skip=(), extra=(), writes=None, early=None, rst_edges=4):
+    """Inputs of a preset start with the tracking gear forced (PRESET at R3, CTRL at R4: ACQ after R5, TRACK after
+    R6), fb at the reference's rate (one fb edge between two falling edges; R1 counts none), decisions alternating
+    (early[r] overrides at R r). skip: edges R r whose count misses one fb edge (the fb edges between the falling
+    edges before R r-1 and R r: 0), extra: edges with one fb edge more (2). writes: {R r: (addr, data)}.
+    Returns the rows (index rst_edges - 1 + r is R r)."""
+    writes = dict(writes or {})
+    writes.setdefault(3, (0x01, ctrl.preset_word(4, 496)))
+    writes.setdefault(4, (0x00, FORCED))
+    rows, n_fb = [(0, 0, 0, 0, 0, 0, 0)] * rst_edges, 0
+    for r in range(1, n_edges + 1):
+        if r > 1:
+            n_fb += 0 if r in skip else 2 if r in extra else 1
+        e = (early or {}).get(r, r % 2)
+        a, d = writes.get(r, (0, 0))
+        rows.append((1, e, n_fb, 0, int(r in writes), a, d))
+    return rows
+
+
+def run_rows(rows):
+    """The model on the rows: per edge (state, lock, lol, gear) after it."""
+    c = ctrl.Ctrl()
+    out = []
+    for inp in rows:
+        c.edge(*inp)
+        out.append((c.state, c.lock, c.lol, c.gear))
+    return np.array(out)
+
+
+def r_index(r, rst_edges=4):
+    return rst_edges - 1 + r
+
+
+def test_slip_before_and_after_lock_and_sticky_lol(tmp_path):
+    """The tracking gear forced, fb at the reference's rate. Counted from R6 (TRACK after it), the detector starts at
+    R7 and lock asserts at the end of its second 256-edge window, R7 + 512 = R519; a slip judged before that is a loss
+    of lock although lock is 0; lol is sticky through relocks until a write of STATUS with bit 3 (a write without
+    it does nothing; a loss of lock at the same edge as the clear sets lol). All worked by hand:
+    - R100: one fb edge missing (its count, fb_delta 0, is judged at R101): lock 0, lol_event after R101, lol 1 and
+      ACQ after R102 (gear 0 of the filter: the forced gear 3), TRACK after R103, the detector again from R104,
+      lock after R104 + 512 = R616 and not before; lol stays 1 (lock does not clear it);
+    - R700, in DONE: one fb edge extra (2): lock 0 after R701, ACQ after R702, lol still 1;
+    - R800: STATUS written with every bit but bit 3: lol stays 1; R900: STATUS with bit 3: lol 0 from R900 on;
+    - R1000: a slip again (lol_event after R1001) and a clear write at R1002, the edge that takes it: lol 1.
+    The RTL gives the model's outputs at every edge."""
+    S = ctrl
+    rows = track_stimulus(1100, skip={100, 1000}, extra={700},
+                          writes={800: (0x10, 0xFFFF & ~STATUS_LOL_CLR), 900: (0x10, STATUS_LOL_CLR),
+                                  1002: (0x10, STATUS_LOL_CLR)})
+    o = run_rows(rows)
+    st, lock, lol = o[:, 0], o[:, 1], o[:, 2]
+    R = r_index
+    assert st[R(5)] == S.S_ACQ and st[R(6)] == S.S_TRACK
+    # before lock
+    assert np.all(lock[:R(101)] == 0) and np.all(lol[:R(102)] == 0)
+    assert lol[R(102)] == 1 and st[R(101)] == S.S_TRACK and st[R(102)] == S.S_ACQ and st[R(103)] == S.S_TRACK
+    assert o[R(102), 3] == 3, "the forced gear after the return to ACQ"
+    assert np.all(lock[R(102):R(616)] == 0) and lock[R(616)] == 1, np.nonzero(lock)[0][:1]
+    assert st[R(617)] == S.S_DONE
+    assert np.all(lol[R(102):R(800) + 1] == 1), "lol must stay 1 through the relock and a write without bit 3"
+    # after lock
+    assert lock[R(700)] == 1 and lock[R(701)] == 0 and st[R(702)] == S.S_ACQ
+    # the clear, and a set at the clear's edge
+    assert lol[R(899)] == 1 and np.all(lol[R(900):R(1002)] == 0)
+    assert lock[R(1001)] == 0 and np.all(lol[R(1002):] == 1), "a loss of lock and a clear at one edge: lol is set"
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "slips")
+    assert compare(tr, out) is None, compare(tr, out)
+
+
+def test_start_clears_lol_and_status_holds_no_bits():
+    """A start clears lol (and wins over a loss of lock at its edge); STATUS written holds nothing (it reads the
+    state), and an address that holds no register is unchanged by a write of bit 3."""
+    rows = track_stimulus(300, skip={100}, writes={200: (0x00, FORCED), 250: (0x02, STATUS_LOL_CLR)})
+    o = run_rows(rows)
+    R = r_index
+    assert o[R(102), 2] == 1 and o[R(200), 2] == 1 and np.all(o[R(201):, 2] == 0)
+    c = ctrl.Ctrl()
+    for inp in rows[:R(150) + 1]:
+        c.edge(*inp)
+    before = c.read(0x10)
+    c.edge(*rows[R(151)][:4], we=1, addr=0x10, wdata=0xFFFF & ~STATUS_LOL_CLR)
+    assert c.read(0x10) >> 2 & 3 == before >> 2 & 3 and c.lol == 1
+
+
+def track_stays(st, lock):
+    """Lengths of the stretches of consecutive edges after which the sequencer is in TRACK with lock 0."""
+    out, n = [], 0
+    for s, lk in zip(st, lock):
+        if s == ctrl.S_TRACK and not lk:
+            n += 1
+        elif n:
+            out.append(n)
+            n = 0
+    return out + ([n] if n else [])
+
+
+@pytest.mark.parametrize("lock_word", [None, (2 << 8) | 254, (3 << 8) | 254])
+def test_track_is_bounded(lock_word, tmp_path):
+    """TRACK either reaches lock within lock_n windows or returns to acquisition: with fb slipping at random (one
+    edge missing or extra, each with probability 1/300 an edge) and decisions at random with long runs now and then,
+    no stay in TRACK without lock lasts more than lock_n * W + 2 edges (514 at the defaults: W = 256, lock_n = 2;
+    the LOCK and CAL words of the other cases: W = 64 with lock_n 2 and 3, 130 and 194), and stays of more than
+    one window do occur (the windows run). Before, a slip or a bad window before lock sent nothing back. The RTL
+    gives the model's outputs on the first 6000 edges of the lock_n = 3 stimulus."""
+    rng = np.random.default_rng(31)
+    n = 20000
+    u = rng.random(n + 1)
+    skip = {r for r in range(2, n + 1) if u[r] < 1 / 300}
+    extra = {r for r in range(2, n + 1) if 1 / 300 <= u[r] < 2 / 300}
+    early, e, r = {}, 0, 1
+    while r <= n:                                    # runs of 1 to 3, and of 300 now and then
+        length = 300 if rng.random() < 0.002 else int(rng.integers(1, 4))
+        for j in range(r, min(r + length, n + 1)):
+            early[j] = e
+        e, r = 1 - e, r + length
+    writes = {}
+    w, lock_n = 256, 2
+    if lock_word is not None:
+        writes = {5: (0x09, lock_word), 6: (0x08, (2 << 8) | (4 << 4) | 2)}     # lock window 64
+        w, lock_n = 64, lock_word >> 8
+    bound = lock_n * w + 2
+    rows = track_stimulus(n, skip=skip, extra=extra, writes=writes, early=early)
+    o = run_rows(rows)
+    stays = track_stays(o[:, 0], o[:, 1])
+    assert max(stays) <= bound, (max(stays), bound)
+    assert sum(s > w for s in stays) >= 3, sorted(stays)[-5:]
+    assert np.any(o[:, 1] == 1), "lock never asserted: the bound was not put to the test"
+    if lock_n == 3:                                  # the RTL on the first 6000 edges of one of them
+        tr = type("Stim", (), {"inputs": np.array(rows[:6000], dtype=np.int64)})()
+        out = replay(tmp_path, tr, "bounded")
+        assert compare(tr, out) is None, compare(tr, out)

@@ -228,3 +228,76 @@ def test_the_plant_counts_the_logics_output_delay():
     c = cycle.run(cycle.Plant(LIN, dac_settle=0.0), **kw)
     assert np.allclose(a.err_s, b.err_s, rtol=0, atol=1e-18)
     assert not np.allclose(a.err_s, c.err_s, rtol=0, atol=1e-15)
+
+
+# ------------------------------------------------------------------------------------ the fb count and the drift
+@pytest.mark.parametrize("step_s, before_rise", [(-0.8e-9, 1), (0.8e-9, 0)])
+def test_fb_count_up_to_the_falling_edge(step_s, before_rise):
+    """n_fb at an edge counts the fb edges since the release (at the falling edge before R1) up to the falling edge
+    before it, midway between two reference edges: at exactly 5 GHz with the loop open and fb 0.8 ns before each
+    reference edge (after the falling edge) the count up to the rising edge is one more; 0.8 ns after, the same."""
+    p = cycle.Plant(LIN)                              # band 8, code 500: exactly 5 GHz
+    tr = cycle.run(p, n_cycles=80, seed=1, mode="preset", preset_band=8, preset_code=500, step_s=step_s, regs=OPEN)
+    s = tr.start_index
+    assert np.allclose(tr.err_s[s:], step_s, atol=1e-15)
+    fb, t = tr.fb_edges_s, tr.t_s
+    t_rel = t[4] - T / 2                              # rst_edges = 4: R1 is edge 4
+    for j in range(s, t.size):
+        at_fall = int(np.sum((fb >= t_rel) & (fb < t[j] - T / 2)))
+        at_rise = int(np.sum((fb >= t_rel) & (fb < t[j])))
+        assert tr.n_fb[j] == at_fall and at_rise - at_fall == before_rise, (j, tr.n_fb[j], at_fall, at_rise)
+    assert np.all(np.diff(tr.n_fb[s:]) == 1) and np.all(tr.lol == 0)
+
+
+def test_drift_is_a_frequency_ramp():
+    """The loop open at exactly 5 GHz, the ring drifting at D = +1 MHz/us from edge 40: the error's step a cycle is 0
+    before and N / f(t) - T after, f(t) = 5 GHz + D (t - t0) at the interval's middle, so its second difference is
+    -N D T / f^2 = -2.05 fs a cycle squared (the ring speeds up: the feedback leads more and more); -D turns it
+    round; no drift, none."""
+    t0 = 40 * T
+    for d_rate, sign in ((1e12, -1), (-1e12, 1), (0.0, 0)):
+        p = cycle.Plant(LIN, drift_hz_per_s=d_rate, drift_start_s=t0)
+        tr = cycle.run(p, n_cycles=140, seed=1, mode="preset", preset_band=8, preset_code=500, step_s=0.0, regs=OPEN)
+        k = np.arange(tr.t_s.size)
+        slope = np.diff(tr.err_s)
+        assert np.allclose(slope[(k[1:] > tr.start_index) & (k[1:] <= 40)], 0, atol=1e-16)
+        after = (k[1:] > 41)
+        f_mid = design.F_TARGET + d_rate * ((tr.t_s[:-1] + tr.t_s[1:]) / 2 - t0)
+        assert np.allclose(slope[after], N / f_mid[after] - T, rtol=1e-3, atol=1e-17)
+        curv = np.diff(slope[after])
+        assert np.allclose(curv, -N * d_rate * T / design.F_TARGET ** 2, rtol=2e-2, atol=1e-19)
+        assert np.sign(curv.mean()) == sign if sign else np.allclose(curv, 0, atol=1e-19)
+    assert cycle.Plant(LIN, drift_hz_per_s=2e12, drift_start_s=1e-6).drift_hz(3e-6) == pytest.approx(4e6)
+    assert cycle.Plant(LIN, drift_hz_per_s=2e12, drift_start_s=1e-6).drift_hz(0.5e-6) == 0.0
+
+
+def test_drift_bad_inputs_raise():
+    for bad in (dict(drift_hz_per_s=float("nan")), dict(drift_hz_per_s="1e9"), dict(drift_hz_per_s=None),
+                dict(drift_start_s=-1e-9), dict(drift_start_s=float("inf")), dict(drift_hz_per_s=True)):
+        with pytest.raises(ValueError):
+            cycle.Plant(LIN, **bad)
+
+
+@pytest.mark.parametrize("frac, lost", [(0.9, False), (1.1, True)])
+def test_tracking_gear_drift_limit(frac, lost):
+    """The tracking gear follows a ramp of the ring up to its integral slew, ki codes a decision x K_dco at the 5 GHz
+    code x f_ref (typical table, 0 C: 7/4096 x 0.934 MHz x 312.5 MHz = 499 MHz/ms), noiseless: at 0.9 of it, both
+    signs, lock holds and lol stays 0 for 5000 edges of drift; at 1.1 of it the integrator falls behind, a run of
+    equal decisions passes run_max and lol rises (no cycle slip yet: the run test sees it first)."""
+    tu = cycle.corner_tuning("typical")
+    b, c5 = cycle.preset_for(tu)
+    ki = ctrl.tracking_gains()[1]
+    slew = ki * tu.gain(b, c5) / T
+    assert slew == pytest.approx(499e9, rel=2e-3)
+    for sgn in (1, -1):
+        p = cycle.Plant(tu, drift_hz_per_s=sgn * frac * slew, drift_start_s=1000 * T)
+        tr = cycle.run(p, n_cycles=6000, seed=1, mode="preset", preset_band=b, preset_code=int(round(c5)),
+                       step_s=50e-12, regs={"CTRL": ctrl.CTRL_SKIP_TRIM})
+        assert tr.lock[1000] == 1
+        assert bool(np.any(tr.lol == 1)) == lost, (frac, sgn)
+        assert np.all(np.diff(tr.n_fb[1000:]) == 1)
+        if not lost:
+            assert np.all(tr.lock[1000:] == 1)
+            # the code followed the drift: 5000 edges x frac x ki codes, the sign opposite to the drift's
+            moved = tr.code[-256:].mean() - tr.code[744:1000].mean()
+            assert moved == pytest.approx(-sgn * frac * ki * 5000, abs=0.6)

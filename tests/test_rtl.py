@@ -104,6 +104,69 @@ def test_yosys_reads_and_synthesises(tmp_path):
     assert int(cells[-1]) > 1000   # the whole controller cannot be a handful of cells
 
 
+def test_fb_counter_first_flop_on_the_falling_edge(tmp_path):
+    """fb_counter's synchroniser: gray_s1 is a flop on clk_ref's falling edge (the count sampled half a period
+    from fb's edges in lock), gray_s2 and gray_s3 flops on its rising edge, and no other clk_ref flop of the
+    counter takes the falling edge (Yosys on rtl/band_search.sv; a failed assertion makes Yosys exit non-zero);
+    the same script fails on a counter whose first flop takes the rising edge."""
+    yosys = tool("yosys")
+    script = ("read_slang {f} --top fb_counter; proc; opt_clean; "
+              "select -assert-count 1 w:gray_s1 %ci1 t:$dff %i r:CLK_POLARITY=0 %i; "
+              "select -assert-count 2 w:gray_s2 w:gray_s3 %u %ci1 t:$dff %i r:CLK_POLARITY=1 %i; "
+              "select -assert-count 1 t:$dff r:CLK_POLARITY=0 %i")
+    src = (ROOT / "rtl/band_search.sv").read_text()
+    r = subprocess.run([yosys, "-q", "-p", script.format(f=ROOT / "rtl/band_search.sv")], capture_output=True,
+                       text=True, timeout=120, cwd=tmp_path)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    bad = tmp_path / "rising.sv"
+    bad.write_text(src.replace("always_ff @(negedge clk_ref) begin", "always_ff @(posedge clk_ref) begin"))
+    assert bad.read_text() != src
+    r = subprocess.run([yosys, "-q", "-p", script.format(f=bad)], capture_output=True, text=True, timeout=120,
+                       cwd=tmp_path)
+    assert r.returncode != 0
+
+
+def test_regs_status_write_clears_lol_only_with_bit_3(tmp_path):
+    """regs' lol_clr is a write of STATUS (0x10) with bit 3 set, and nothing else: every other address with bit 3,
+    STATUS without it, and no write give 0 (Icarus, every address and a few data words)."""
+    tb = tmp_path / "tb_lol_clr.sv"
+    tb.write_text("""`timescale 1ps/1ps
+module tb_lol_clr;
+    logic clk = 0, rst_n = 0, we = 0;
+    logic [4:0] addr = 0;
+    logic [15:0] wdata = 0, rdata;
+    logic lol_clr;
+    integer a, d, errors = 0;
+    logic [15:0] words [0:3];
+    regs u (.clk_ref(clk), .rst_n(rst_n), .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
+            .st_gear(2'd0), .st_lock(1'b0), .st_lol(1'b1), .st_cal_fail(1'b0), .st_dcc_done(1'b0),
+            .st_band(4'd0), .st_state(3'd0), .st_code(10'd0), .st_trim(5'd0), .lol_clr(lol_clr),
+            .band_n(4'd8), .dac_n(10'd512));
+    initial begin
+        words[0] = 16'h0008; words[1] = 16'hFFFF; words[2] = 16'hFFF7; words[3] = 16'h0000;
+        for (a = 0; a < 32; a = a + 1)
+            for (d = 0; d < 4; d = d + 1) begin
+                addr = a[4:0]; wdata = words[d];
+                we = 1'b1; #1;
+                if (lol_clr !== ((a == 16) && wdata[3])) begin
+                    errors = errors + 1;
+                    $display("FAIL: addr %0h data %h: lol_clr %b", a, wdata, lol_clr);
+                end
+                we = 1'b0; #1;
+                if (lol_clr !== 1'b0) begin
+                    errors = errors + 1;
+                    $display("FAIL: addr %0h data %h with no write: lol_clr %b", a, wdata, lol_clr);
+                end
+            end
+        if (errors == 0) $display("PASS");
+        $finish;
+    end
+endmodule
+""")
+    reasons = run_bench(tmp_path, str(tb), [str(ROOT / "rtl/regs.sv")])
+    assert reasons == [], "\n".join(reasons)
+
+
 # ---------------------------------------------------------------- co-simulation wrapper
 def compile_wrapper(tmp_path, extra=()):
     iverilog = tool("iverilog")
