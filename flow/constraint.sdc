@@ -27,7 +27,10 @@ set_clock_uncertainty -hold 10 [all_clocks]
 # fb and clk_ref are asynchronous (fb's phase is free until lock). The only crossing is the Gray
 # copy of the fb count into clk_ref's two-flop synchroniser: one bit changes at a time, and the
 # bits must reach the first flop within half of the fastest fb period (695 ps) of each other, so
-# that the first flop never sees two counts at once. No hold check across the crossing.
+# that the first flop never sees two counts at once. No hold check across the crossing. The first
+# flop (gray_s1) takes clk_ref's falling edge, half a period from fb's edges in lock, and the second
+# its rising edge: that path is a half-period path (1600 ps, its metastability margin), timed as
+# such from the clock's two edges with no constraint of its own.
 set_max_delay 695 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
 

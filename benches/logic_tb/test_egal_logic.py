@@ -23,7 +23,7 @@ from cocotb.triggers import Timer
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from cases import cases  # noqa: E402
+from cases import LOCKED_STATES, cases, judged_slips  # noqa: E402
 from egal import ctrl, cycle  # noqa: E402
 
 PS = 1e-12
@@ -148,6 +148,13 @@ async def run_case(dut, case):
         failed = list(case.expect(r))
     except Exception as exc:             # an outcome the check cannot even read is a failed case
         failed = [f"the case's check could not read the outcome: {type(exc).__name__}: {exc}"]
+    try:                                 # for the record: slips judged in the tracking states, returns from them
+        slips = int(judged_slips(r).size)
+        st = r["state"]
+        returns = int(np.sum(np.isin(st[:-1], LOCKED_STATES) & ~np.isin(st[1:], LOCKED_STATES)))
+    except Exception as exc:
+        slips = returns = None
+        failed.append(f"the record's slips could not be read: {type(exc).__name__}: {exc}")
     if mismatches:
         failed.append(f"{mismatches} edges differ from egal.ctrl (first: {first_mismatch})")
     if x_seen:
@@ -156,7 +163,8 @@ async def run_case(dut, case):
                 cal_fail_expected=case.expects_cal_fail, cal_fail_seen=int(r["cal_fail"][-1]),
                 lock_time_us=r["lock_time_s"] * 1e6 if np.isfinite(r["lock_time_s"]) else None,
                 final_band=int(r["band"][-1]), final_code_mean=float(r["dac"][-64:].mean()),
-                final_pp_ps=float(np.ptp(r["err_s"][-64:]) * 1e12), mismatches=mismatches)
+                final_pp_ps=float(np.ptp(r["err_s"][-64:]) * 1e12), mismatches=mismatches, slips_judged=slips,
+                returns_to_acq=returns, lock_edges=int(np.sum(r["lock"] == 1)))
 
 
 async def fb_fall(dut):

@@ -18,11 +18,15 @@ x_outputs.
 | cold_typical, cold_slow, cold_fast | cold, each corner's tuning (4900 cycles) | band within one of the slowest band fast enough at the mid code; mean code within 1 of the 5 GHz code; lock by 20 us and held for the last 256 cycles; tracking gear; phase held within 20 ps pp; trim done |
 | freq_offset_plus / _minus | preset +-80 codes (about +-1.5%) | tracking gear and held within 20 ps pp at the end (500 cycles) |
 | phase_step_plus / _minus | preset, +-800 ps | the same (400 cycles) |
-| ref_stop | preset, locked, no reference for 60 periods at cycle 1400 | locked before the stop, lol after it, locked again and held at the end |
+| ref_stop | preset, locked, no reference for 60 periods at cycle 1400; STATUS bit 3 written at 2400 | locked before the stop, lol after it and sticky until the write, 0 from it on; locked again and held at the end |
 | cal_fail_slow / _fast | cold, frequencies x 0.45 / x 2.4 (every band too slow / too fast; 3300 cycles) | cal_fail = 1 and the sequencer in FAIL at the end; lock never asserted |
 | duty_low / _high | preset, duty 44% / 56% at the mid trim, detector offset +0.3% | dcc_done; the trim is the largest code whose duty is above the detector's threshold (closed form); duty within 50 +- 2% |
 | gain_write | preset; GAIN3 written to kp 2 codes at cycle 1000, locked | before: code swing at most 2, held within 20 ps; after: code swing 4 or more (2 kp), held within 45 ps, lock held |
 | reset_mid_run | preset; rst_n low for 6 edges at cycle 600, presets written again | register defaults on the outputs and lock 0 during the reset; relock and held at the end |
+| slip_forced_plus / _minus | preset +0.30% / -0.25% off the 5 GHz code, gear 3 forced | every slip judged in TRACK/TRIM/DONE drops lock at once, lol and ACQ after; lol sticky; lock never 1 |
+| drift_slow / drift_fast | preset, locked; the ring drifts at 0.25 / 4 x the tracking gear's integral slew from cycle 1000 | slow: no slip, lock held, lol 0; fast: each loss seen, ACQ in gear 0 after each, lol sticky; both: the code follows the drifted 5 GHz code |
+
+(The last four rows and ref_stop's clear: note "Logic: lock means lock".)
 
 Noise in every case: 0.5 ps rms a cycle of random walk on the ring, 0.285 ps of white jitter on the
 reference, fixed seeds. Tunings: egal.cycle.corner_tuning, bench dco's measured tables (10-bit DAC,
