@@ -144,6 +144,8 @@ class Regs:
         return dict(self.words)
 
     def write(self, addr, data):
+        """A register write; the status registers hold no bits (a write of STATUS with STATUS_LOL_CLR clears lol:
+        Ctrl.edge does that, as the sequencer's lol is not a register of this block)."""
         if addr in REG_MAP and REG_MAP[addr][1]:
             name, mask = REG_MAP[addr]
             self.words[name] = data & mask
@@ -211,7 +213,7 @@ class Ctrl:
         self.rail_lo, self.rail_hi = int(self.integ == 0), int(self.integ == self.IMAX)
 
     def read(self, addr):
-        """reg_rdata for an address (combinational in the RTL)."""
+        """reg_rdata for an address (combinational in the RTL); STATUS's bit 3 is the sticky lol."""
         if addr in REG_MAP and REG_MAP[addr][1]:
             return self.regs.words[REG_MAP[addr][0]]
         if addr == 0x10:

@@ -28,8 +28,9 @@
 // lock_n * W + 2 edges (514 edges, 1.64 us, at the defaults) without lock.
 // A reference that stops and restarts is seen as a slip two rising edges after the first falling
 // edge that follows the restart: fb kept running, so fb_delta holds the fb edges of the stop
-// (modulo 16, fb_counter's width: a stop of a multiple of 16 fb cycles that reads 1 there is
-// still a phase lost, which the run test sees) and the window's count is off.
+// (modulo 16, fb_counter's width). A stop whose fb edges come to 1 modulo 16 reads no slip there;
+// the phase after the restart is then a new one, which the tracking gear slews only by long runs
+// of equal decisions, and the run test sees those.
 // en = 0 clears everything (the sequencer enables the detector in the tracking gear); the first
 // enabled edge (run = 0: run is 1 or more once started) starts the first window. The slip test
 // judges every enabled edge, the first too (its fb_delta is the first of the first window's

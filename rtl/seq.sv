@@ -15,7 +15,9 @@
 //            (or at once when the gear is forced by register); -> CAL when the integrator sits
 //            at a rail (the band cannot reach the target: search again)
 //   3 TRACK  tracking gear; lock_det enabled; -> DONE at lock when skip_trim or the trim is
-//            already done, else -> TRIM (the trim search starts unless it is still running)
+//            already done, else -> TRIM (the trim search starts unless it is still running);
+//            a loss of lock before lock -> ACQ as below, so TRACK lasts at most lock_n windows
+//            and two edges without lock (lock_det)
 //   4 TRIM   duty trim search (dcc_search) with the loop tracking; -> DONE when it is done
 //   5 DONE   tracking, locked, trimmed
 //   6 FAIL   calibration cannot succeed (cal_fail = 1: cal_fail is this state); stays until

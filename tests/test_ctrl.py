@@ -563,8 +563,8 @@ def test_slip_before_and_after_lock_and_sticky_lol(tmp_path):
 
 
 def test_start_clears_lol_and_status_holds_no_bits():
-    """A start clears lol (and wins over a loss of lock at its edge); STATUS written holds nothing (it reads the
-    state), and an address that holds no register is unchanged by a write of bit 3."""
+    """A start clears lol; a write of bit 3 to another address (0x02, no register) does not set or clear anything;
+    STATUS written without bit 3 holds nothing (it still reads the state, lol 1)."""
     rows = track_stimulus(300, skip={100}, writes={200: (0x00, FORCED), 250: (0x02, STATUS_LOL_CLR)})
     o = run_rows(rows)
     R = r_index
