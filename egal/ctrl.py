@@ -40,6 +40,7 @@ F_BITS = 16              # fractional bits of the integrator
 CW = 13                  # width of the window count (acc)
 FB_BITS = 4              # fb_counter's Gray counter
 SETTLE = 5               # band_search: edges from a trial to the count's start
+ACQ_MAX = 2048           # seq: the longest stay in ACQ, edges, before the band search starts again
 SEQ_WAIT = 8             # seq: cycles in IDLE with no write before it starts by itself
 N_GEARS = 4
 CTRL_MODE_PRESET, CTRL_SKIP_TRIM, CTRL_START = 0x01, 0x02, 0x20     # CTRL's bits
@@ -312,7 +313,7 @@ class Ctrl:
                 load_search = 1
                 st_next = S_FAIL if bs_fail else S_ACQ
         elif st == S_ACQ:
-            if rail:
+            if (rail and self.gear != 0) or timer >= ACQ_MAX - 1:
                 bs_start, st_next = 1, S_CAL
             elif self.gear == 3 or f["gear_force_en"]:
                 st_next = S_TRACK
@@ -334,7 +335,7 @@ class Ctrl:
                     st_next = S_DONE
         lol_take = locked_state and self.lol_event and not start
         lol_clr = bool(we and addr == 0x10 and wdata & STATUS_LOL_CLR)
-        seq_tclr = bs_start or (st == S_IDLE and we)
+        seq_tclr = bs_start or (st == S_IDLE and we) or load_preset or load_search or gear_rst
 
         # ---- next values: seq (lol sticky: a start clears it, a loss of lock sets it, then a clear write)
         n_state = st_next

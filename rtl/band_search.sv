@@ -98,7 +98,8 @@ endmodule
 // that step's comparison is biased to fast = 1 (a band bit kept, a code bit cleared).
 // The count is whole, so one step resolves the frequency to 1/W (band steps W = 16 << band_win,
 // 64 by default: 1.6%, against bands some 10% apart; code steps W = 16 << code_win, 256 by
-// default: 0.4%, under 3 codes).
+// default: 0.4%, some 20 to 28 codes at the DAC's 0.7 to 0.93 MHz a code: the acquisition gears
+// take up the rest, and the sequencer does not act on a rail in gear 0, seq.sv).
 //   band search: band starts at 1000b; at the step of bit i the trial is the result so far with
 //     bit i set; the bit is kept when n >= W (the trial band is fast enough at the mid code;
 //     a larger band is slower, so the search ends at the slowest band that is fast enough, and

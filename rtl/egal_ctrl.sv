@@ -44,7 +44,7 @@
 // edge k + 3 (seq.sv).
 //
 // The window timer (timer, 12 bits) and the window count (acc, CW bits: fb_counter's deltas
-// summed) are shared by the sequencer's idle wait, the band search (CAL) and the lock detector
+// summed) are shared by the sequencer's idle wait and its bound on ACQ, the band search (CAL) and the lock detector
 // (TRACK, TRIM, DONE), which are never active together: each asks for a clear at an edge, and
 // the timer otherwise counts up (acc adds fb_delta at every edge).
 module egal_ctrl #(

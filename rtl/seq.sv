@@ -12,8 +12,18 @@
 //   1 CAL    band and code search by counting (band_search); at its end the band and the
 //            integrator take its result: -> ACQ, or -> FAIL when it reports fail
 //   2 ACQ    the filter runs in its acquisition gears 0..2; -> TRACK when it reaches gear 3
-//            (or at once when the gear is forced by register); -> CAL when the integrator sits
-//            at a rail (the band cannot reach the target: search again)
+//            (or at once when the gear is forced by register); -> CAL (search again) when the
+//            integrator sits at a rail in gear 1 or 2 (the band cannot reach the target), or
+//            when ACQ has lasted ACQ_MAX = 2048 edges (6.6 us) without reaching TRACK. A rail
+//            in gear 0 is not acted on: gear 0 slews the phase step of the start, and near a
+//            band's end (at the specification's 10 % overlap a target in an overlap lies within
+//            some 15 % of the codes from a rail in either band) its integrator can touch the rail
+//            for tens of edges while the band holds the target; the code search's count resolves
+//            1/256 in frequency, some 20 to 28 codes at the DAC's 0.7 to 0.93 MHz a code, so its
+//            result can lie that far from the 5 GHz code. A target that the band truly cannot
+//            reach keeps gear 0 slipping cycles, so that it never settles and shifts, and ACQ_MAX
+//            ends it. The longest stay in ACQ in bench logic's cases is some 950 edges (the ring
+//            drifting at 4 times the tracking gear's slew); a normal acquisition takes 100 to 330.
 //   3 TRACK  tracking gear; lock_det enabled; -> DONE at lock when skip_trim or the trim is
 //            already done, else -> TRIM (the trim search starts unless it is still running);
 //            a loss of lock before lock -> ACQ as below, so TRACK lasts at most lock_n windows
@@ -34,9 +44,10 @@
 // preset start written at edge k is acted on at edge k + 1; the filter's first decision is
 // taken at edge k + 2.
 //
-// The IDLE wait is counted by egal_ctrl's window timer (timer: 0 when the core leaves reset,
-// one more at each edge, cleared at each register write while idle; band_search and lock_det
-// use the same timer in CAL and in the tracking states); timer_clr clears it at this edge.
+// The IDLE wait and the stay in ACQ are counted by egal_ctrl's window timer (timer: 0 when the
+// core leaves reset, one more at each edge, cleared at each register write while idle and at
+// each entry to ACQ; band_search and lock_det use the same timer in CAL and in the tracking
+// states); timer_clr clears it at this edge.
 module seq (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -64,7 +75,7 @@ module seq (
     output logic        gear_rst,     // the filter returns to gear 0 at this edge
     output logic        ld_en,        // lock detector enabled
     output logic        dcc_start,    // the trim search starts at this edge
-    output logic        timer_clr,    // the window timer restarts at this edge (IDLE's wait, CAL)
+    output logic        timer_clr,    // the window timer restarts at this edge (IDLE's wait, CAL, ACQ)
     output logic        cal_fail,
     output logic        lol
 );
@@ -74,8 +85,9 @@ module seq (
     localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_ACQ = 3'd2, S_TRACK = 3'd3,
                            S_TRIM = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;
     localparam int WAIT = 8;
+    localparam int ACQ_MAX = 2048;   // the longest stay in ACQ, edges (above)
 
-    logic wait_end, locked_state, lol_take;
+    logic wait_end, acq_end, locked_state, lol_take;
 
     assign wait_end     = (state == S_IDLE) && (timer >= 12'(WAIT - 1));
     assign locked_state = (state == S_TRACK) || (state == S_TRIM) || (state == S_DONE);
@@ -83,7 +95,11 @@ module seq (
     assign pi_en        = (state == S_ACQ) || locked_state;
     assign ld_en        = locked_state;
     assign cal_fail     = (state == S_FAIL);
-    assign timer_clr    = bs_start || ((state == S_IDLE) && reg_write);
+    assign acq_end      = (state == S_ACQ) && (timer >= 12'(ACQ_MAX - 1));
+    // the timer also restarts at each entry to ACQ (a load, or a loss of lock's gear reset), where
+    // it counts the stay in ACQ
+    assign timer_clr    = bs_start || ((state == S_IDLE) && reg_write) || load_preset ||
+                          load_search || gear_rst;
 
     always_comb begin
         state_next  = state;
@@ -102,7 +118,7 @@ module seq (
                     state_next  = bs_fail ? S_FAIL : S_ACQ;
                 end
                 S_ACQ: begin
-                    if (rail) begin
+                    if ((rail && gear != 2'd0) || acq_end) begin
                         bs_start = 1'b1; state_next = S_CAL;
                     end else if (gear == 2'd3 || gear_force_en) begin
                         state_next = S_TRACK;

@@ -737,8 +737,6 @@ def track_stays(st, lock):
 
 
 @pytest.mark.parametrize("lock_word", [None, (2 << 8) | 254, (3 << 8) | 254])
-
-
 def test_track_is_bounded(lock_word, tmp_path):
     """TRACK either reaches lock within lock_n windows or returns to acquisition: with fb slipping at random (one
     edge missing or extra, each with probability 1/300 an edge) and decisions at random with long runs now and then,
@@ -773,3 +771,71 @@ def test_track_is_bounded(lock_word, tmp_path):
         tr = type("Stim", (), {"inputs": np.array(rows[:6000], dtype=np.int64)})()
         out = replay(tmp_path, tr, "bounded")
         assert compare(tr, out) is None, compare(tr, out)
+
+
+# ------------------------------------------------------------------------------------ the stay in ACQ
+PRESET_START = ctrl.CTRL_MODE_PRESET | ctrl.CTRL_SKIP_TRIM | ctrl.CTRL_START
+
+
+def acq_stimulus(code, early, n_edges):
+    """A preset start (band 4 at code, not forced: ACQ after R5) with the decision of R r early(r); fb at the
+    reference's rate."""
+    return track_stimulus(n_edges, writes={3: (0x01, ctrl.preset_word(4, code)), 4: (0x00, PRESET_START)},
+                          early={r: early(r) for r in range(1, n_edges + 1)})
+
+
+def test_rail_in_gear_0_is_not_acted_on(tmp_path):
+    """From code 6, every decision 'slow down': gear 0's integral step (1.75 codes) takes the integrator to 0 within
+    four decisions, and it stays there; ACQ holds in gear 0 (before, the first rail sent the sequencer to CAL)
+    until ACQ_MAX edges after its entry, when the band search starts again. The RTL agrees edge by edge."""
+    n = 2200
+    rows = acq_stimulus(6, lambda r: 0, n)
+    c, rail_at, st = ctrl.Ctrl(), None, []
+    for i, inp in enumerate(rows):
+        c.edge(*inp)
+        st.append(c.state)
+        if rail_at is None and c.rail_lo:
+            rail_at = i
+    R = r_index
+    assert st[R(5)] == ctrl.S_ACQ and rail_at is not None and rail_at <= R(10), rail_at
+    left = st.index(ctrl.S_CAL, R(5))
+    assert set(st[R(5):left]) == {ctrl.S_ACQ}
+    assert left - R(5) == ctrl.ACQ_MAX == 2048, left - R(5)
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "acq_rail0")
+    assert compare(tr, out) is None, compare(tr, out)
+
+
+def test_rail_in_gear_1_sends_to_cal(tmp_path):
+    """From code 40: decisions alternating until gear 0's first window of 8 ends settled (gear 1 after R13), then
+    every decision 'slow down': gear 1's integral step (1/4 code) and its bumpless transfer take the integrator to 0
+    within some 170 decisions, and at the rail (in gear 1) the band search starts at once. The RTL agrees."""
+    n = 400
+    rows = acq_stimulus(40, lambda r: r % 2 if r < 14 else 0, n)
+    c, out_rows = ctrl.Ctrl(), []
+    for inp in rows:
+        c.edge(*inp)
+        out_rows.append((c.state, c.gear, c.rail_lo))
+    st = [o[0] for o in out_rows]
+    R = r_index
+    g1 = next(i for i, o in enumerate(out_rows) if o[1] == 1)
+    rail = next(i for i, o in enumerate(out_rows) if i >= r_index(5) and o[2] == 1)
+    assert g1 <= R(14) < rail and out_rows[rail][1] == 1, (g1, rail)
+    assert st[rail] == ctrl.S_ACQ and st[rail + 1] == ctrl.S_CAL, st[rail - 1:rail + 2]
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "acq_rail1")
+    assert compare(tr, out) is None, compare(tr, out)
+
+
+def test_acq_is_bounded_away_from_the_rails():
+    """Decisions in runs of 10 at the mid code never settle gear 0 (each window of 8 nets 4 or more) and never reach
+    a rail (the integrator swings by 17.5 codes): ACQ ends ACQ_MAX edges after its entry, at a band search; a
+    return to ACQ (a start again) counts afresh."""
+    n = 4500
+    rows = acq_stimulus(512, lambda r: (r // 10) % 2, n)
+    rows[r_index(2400)] = rows[r_index(2400)][:4] + (1, 0x00, PRESET_START)
+    st = list(run_rows(rows)[:, 0])
+    R = r_index
+    left = st.index(ctrl.S_CAL, R(5))
+    assert left - R(5) == 2048 and set(st[R(5):left]) == {ctrl.S_ACQ}
+    assert st[R(2401)] == ctrl.S_ACQ and st.index(ctrl.S_CAL, R(2401)) - R(2401) == 2048
