@@ -46,20 +46,32 @@ set soc_out [get_ports {reg_rdata[*] gear[*] lock lol cal_fail dcc_done}]
 set_load 2.53 $soc_out
 
 # ---- inputs from the analog half -----------------------------------------------------------------
-# early: the detector's decision, made at a reference edge and read by the logic at the next one
-# (the loop model's latency of one cycle). It leaves the sense-amplifier flop at its clock-to-q after
-# the edge and passes a kit BUFx2, as clk_ref does. The earliest change at the logic's port is the
-# clk_ref edge itself (min 0: no credit for the detector's clock-to-q). Near a tie the detector
-# resolves slowly: at the slow corner its clock-to-q was 83 to 101 ps at 20 ps from its trip point,
-# 119 to 273 ps at 1 ps, 150 to 362 ps at 0.5 ps and 348 to 574 ps at 0.1 ps (benches/bbpd_check.sp
-# at ss, 0.665 V, 105 C), and it grows without bound closer in. That deck requires the output at a
-# rail by the falling reference edge, half a period on: max 1600.
+# early: the detector's decision, made at a rising reference edge and acted on at the next one (the loop
+# model's latency of one cycle). It leaves the sense-amplifier flop at its clock-to-q after the edge and
+# passes a kit BUFx2, as clk_ref does. Near a tie the detector resolves slowly: at the slow corner its
+# clock-to-q was 83 to 101 ps at 20 ps from its trip point, 119 to 273 ps at 1 ps, 150 to 362 ps at 0.5 ps
+# and 348 to 574 ps at 0.1 ps (benches/bbpd_check.sp at ss, 0.665 V, 105 C), and it grows without bound
+# closer in. The logic takes early with one flop on clk_ref's falling edge (early_q in rtl/egal_ctrl.sv),
+# whose Q alone the filter and the lock detector read. The detector's budget is that flop's: the half
+# period less the flop's setup (at most 40 ps in the slow Liberty's table of DFFLQNx1_ASAP7_75t_R) and the
+# setup uncertainty (20 ps): max 1600 - 40 - 20 = 1540. The earliest change at the logic's port is the
+# clk_ref edge itself (min 0: no credit for the detector's clock-to-q).
 set_input_delay -clock clk_ref -min 0 [get_ports early]
-set_input_delay -clock clk_ref -max 1600 [get_ports early]
+set_input_delay -clock clk_ref -max 1540 [get_ports early]
+
+# The capture flop's own resolution time: a detector that resolves at the falling edge leaves the flop
+# itself near its tie, and the flop then has only what its path to the rising edge leaves it. Its Q
+# reaches the selects of the 2:1 multiplexers between next values worked out for both decisions (the
+# filter's integrator, proportional path, dither, code and window counters, the code register) and the
+# lock detector's few gates; it is the only flop on clk_ref's falling edge, so -fall_from names it alone.
+# Its path (clock-to-q, the buffers of its fanout, those gates, setup and uncertainty) is held to 600 ps
+# of the half period, so that the flop keeps 1000 ps to resolve beyond its nominal clock-to-q and
+# synthesis and repair cannot put an adder behind it.
+set_max_delay 600 -fall_from [get_clocks clk_ref]
 
 # duty_hi: the duty detector's output, clocked by the oscillator's clock, hence asynchronous to
 # clk_ref; two flops synchronise it (rtl/dcc_search.sv). It is bounded, not timed: it reaches the
-# first flop within half a reference period, the same bound as early, and has no hold check.
+# first flop within half a reference period, and has no hold check.
 set_input_delay -clock clk_ref 0 [get_ports duty_hi]
 set_max_delay 1600 -from [get_ports duty_hi]
 set_false_path -hold -from [get_ports duty_hi]

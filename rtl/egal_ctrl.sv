@@ -10,13 +10,16 @@
 //                (rst_core_n) resets the registers (regs, the output registers band_q and dac_q
 //                among them), the window timer, the sequencer, the filter's gear, lock, and the
 //                trim search's trim and state. In fb_counter only the fb-domain Gray register is
-//                reset, by rst_n itself (only its differences are used). 119 flops have no reset,
-//                as each is loaded or cleared before it is read: fb_counter's three clk_ref flops,
+//                reset, by rst_n itself (only its differences are used). 120 flops have no reset,
+//                as each is loaded or cleared before it is read: the capture flop of early (below),
+//                fb_counter's three clk_ref flops,
 //                the window count (acc), the filter's integrator, dither error, previous decision
 //                (prev_early, have_prev) and window counters, the band search's step, the lock
 //                detector's run, run_bad, good and lol_event, and the trim search's duty
 //                synchroniser and wait timer.
-//   early        the bbpd's decision: 1 = the reference edge came first, speed up (code up)
+//   early        the bbpd's decision: 1 = the reference edge came first, speed up (code up);
+//                made at a rising edge, taken by a flop on the falling edge (early_q, below) and
+//                acted on at the next rising edge
 //   fb           divided feedback (312.5 MHz in lock), counted by fb_counter
 //   duty_hi      the duty detector: 1 = clk_out's duty is above 50%
 //   reg_we, reg_addr[4:0], reg_wdata[15:0], reg_rdata[15:0]: register port on clk_ref (map in
@@ -77,6 +80,18 @@ module egal_ctrl #(
         else        rst_sync <= {rst_sync[0], 1'b1};
     end
     assign rst_core_n = rst_sync[1];
+
+    // the detector's decision, captured on clk_ref's falling edge. The detector decides at a rising
+    // reference edge and must be at a rail by the falling edge half a period on; near a tie its
+    // resolution time has no bound. This flop alone takes early, and its Q (early_q) is all that
+    // the filter and the lock detector read, at the next rising edge (the latency of one cycle is
+    // kept: the decision made at edge k is acted on at edge k + 1). In the filter and at the code
+    // register, early_q only selects between next values worked out for both decisions, so that a
+    // late resolution of this flop, too, has most of the half period to the rising edge
+    // (constraint.sdc bounds its path). No reset: while the core is in reset nothing acts on it,
+    // and each register it selects for holds the same value for both decisions there.
+    logic early_q;
+    always_ff @(negedge clk_ref) early_q <= early;
 
     // registers
     logic mode_preset, skip_trim, gear_force_en, start, dcc_invert;
@@ -156,15 +171,16 @@ module egal_ctrl #(
     end
 
     logic load_preset, load_search, pi_en, gear_rst, ld_en, dcc_start;
-    logic [DAC_BITS-1:0] pi_code;
+    logic [DAC_BITS-1:0] pi_code_up, pi_code_dn;
     logic pi_code_we, prev_early, rail_lo, rail_hi;
 
     pi_filter #(.DAC_BITS(DAC_BITS)) u_pi (
-        .clk_ref(clk_ref), .rst_n(rst_core_n), .early(early), .en(pi_en),
+        .clk_ref(clk_ref), .rst_n(rst_core_n), .early(early_q), .en(pi_en),
         .load(load_preset | load_search), .load_code(load_preset ? preset_code : dac_q),
         .gear_rst(gear_rst), .kp(kp_g), .ki(ki_g), .shift_win(shift_win),
         .shift_net(shift_net), .shift_chg(shift_chg), .gear_force_en(gear_force_en),
-        .gear_force(gear_force), .code_d(pi_code), .code_we(pi_code_we), .gear(gear),
+        .gear_force(gear_force), .code_d(), .code_d_up(pi_code_up),
+        .code_d_dn(pi_code_dn), .code_we(pi_code_we), .gear(gear),
         .prev_early(prev_early), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 
@@ -172,7 +188,7 @@ module egal_ctrl #(
     // detector is enabled)
     logic lol_event;
     lock_det #(.CW(CW)) u_ld (
-        .clk_ref(clk_ref), .rst_n(rst_core_n), .en(ld_en), .early(early),
+        .clk_ref(clk_ref), .rst_n(rst_core_n), .en(ld_en), .early(early_q),
         .prev_early(prev_early), .timer(timer), .acc(acc),
         .lock_win(lock_win), .run_max(run_max), .lock_n(lock_n), .ferr_tol(ferr_tol),
         .timer_clr(ld_tclr), .acc_clr(ld_aclr), .lock(lock), .lol_event(lol_event)
@@ -201,21 +217,26 @@ module egal_ctrl #(
 
     // the output registers' next values, by the state after this edge: idle, PRESET (a write at
     // this edge included); CAL, the search's trial; a load, the presets (the search's result is
-    // already in the registers); from ACQ on, the band held and the filter's code
+    // already in the registers); from ACQ on, the band held and the filter's code. The code's next
+    // value is worked out for both decisions (the filter's code for each) and early_q selects
+    // between the two in front of the register (above).
+    logic                dac_take_pi;          // the code register takes the filter's code
+    logic [DAC_BITS-1:0] dac_other, dac_n_up, dac_n_dn;
+    always_comb begin
+        dac_take_pi = 1'b0;
+        dac_other   = dac_q;
+        if (state_next == S_IDLE)               dac_other   = preset_code_next;
+        else if (state_next == S_CAL)           dac_other   = bs_code;
+        else if (load_preset)                   dac_other   = preset_code;
+        else if (!load_search && pi_code_we)    dac_take_pi = 1'b1;
+    end
+    assign dac_n_up = dac_take_pi ? pi_code_up : dac_other;
+    assign dac_n_dn = dac_take_pi ? pi_code_dn : dac_other;
+    assign dac_n    = early_q ? dac_n_up : dac_n_dn;
     always_comb begin
         band_n = band_q;
-        dac_n  = dac_q;
-        if (state_next == S_IDLE) begin
-            band_n = preset_band_next;
-            dac_n  = preset_code_next;
-        end else if (state_next == S_CAL) begin
-            band_n = bs_band;
-            dac_n  = bs_code;
-        end else if (load_preset) begin
-            band_n = preset_band;
-            dac_n  = preset_code;
-        end else if (!load_search && pi_code_we) begin
-            dac_n  = pi_code;
-        end
+        if (state_next == S_IDLE)     band_n = preset_band_next;
+        else if (state_next == S_CAL) band_n = bs_band;
+        else if (load_preset)         band_n = preset_band;
     end
 endmodule

@@ -7,6 +7,9 @@
 // Ports
 //   early         bang-bang decision: 1 = the reference edge came first (the feedback lags),
 //                 the oscillator must speed up: s = +1 and the code goes up; 0: s = -1
+//                 (egal_ctrl's capture flop, which takes the detector's output at the falling edge
+//                 before this edge; early drives only the selects of the 2:1 multiplexers in front
+//                 of the flops, between next values worked out for both decisions)
 //   en            1: the filter takes a decision at this edge (the sequencer's acquisition and
 //                 tracking states); 0: everything holds
 //   load          the integrator and the code take load_code (integ = load_code << F, dither
@@ -21,6 +24,9 @@
 //   code_d, code_we  the DAC code that this edge gives (code_we = 1: at a load, load_code; at a
 //                 decision, the dithered code below): egal_ctrl's output register takes it, so the
 //                 code leaves the IP straight from a flop; code_we = 0: the code holds
+//   code_d_up, code_d_dn  code_d for early = 1 and for early = 0, both worked out from registers
+//                 alone: egal_ctrl's output register selects between its next values by the
+//                 decision, so that early reaches it only at a multiplexer's select
 //   gear          (registered); rail_lo/rail_hi: the integrator sits at 0 / at its top
 //                 (decoded from the integrator); prev_early: the decision of the last edge with
 //                 en = 1 (the lock detector's previous decision too)
@@ -86,6 +92,8 @@ module pi_filter #(
     input  logic                gear_force_en,
     input  logic [1:0]          gear_force,
     output logic [DAC_BITS-1:0] code_d,
+    output logic [DAC_BITS-1:0] code_d_up,
+    output logic [DAC_BITS-1:0] code_d_dn,
     output logic                code_we,
     output logic [1:0]          gear,
     output logic                prev_early,
@@ -118,115 +126,138 @@ module pi_filter #(
     assign kp_step = step_of(kp);
     assign ki_step = step_of(ki);
 
-    // integrator and proportional path with saturation
-    logic signed [SW-1:0] integ_raw, y_raw;
-    logic [IW-1:0]        integ_next, y_clip;
-    assign integ_raw  = $signed({2'b00, integ}) + (early ? ki_step : -ki_step);
-    assign integ_next = (integ_raw > $signed({2'b00, IMAX})) ? IMAX :
-                        (integ_raw < 0) ? '0 : integ_raw[IW-1:0];
-    // y from integ in parallel with integ_next: kp and ki steps have the same sign, so
-    // clamp(integ + s (ki + kp)) equals clamp(clamp(integ + s ki) + s kp) at every value (a
-    // clamp in the direction of s is followed by a step in that direction, clamped again)
+    // The decision arrives late in the cycle: egal_ctrl's capture flop takes it at the falling
+    // edge before this rising edge. Every register's next value is therefore worked out for both
+    // decisions, s = +1 (index 1) and s = -1 (index 0), from the registers alone, and early only
+    // selects between the two (the last 2:1 multiplexer in front of each flop), so that its path
+    // to the flops is a multiplexer's select and the capture flop keeps most of its half period
+    // to resolve. Nothing else reads early.
+    logic [1:0][IW-1:0]       integ_d;     // integ's next value at this edge, for each s
+    logic [1:0][F-1:0]        ds_err_d;
+    logic [1:0]               prev_d;
+    logic [1:0][8:0]          net_d;
+    logic [1:0][3:0]          chg_d;
+    logic [1:0][1:0]          gear_d;
+    logic [1:0][DAC_BITS-1:0] code_s;      // the dithered code, for each s
+
+    // gear-shift window: what does not depend on the decision
+    logic [7:0] wlen;          // W - 1
+    logic       win_end;
+    logic [3:0] wexp;
+    assign wexp    = ({1'b0, shift_win} + {2'b00, gear} > 4'd7) ? 4'd7 : {1'b0, shift_win} + {2'b00, gear};
+    assign wlen    = 8'((2 << wexp) - 1);
+    assign win_end = (wcnt >= wlen);
+
+    // kp_step = kp_m << kp_s exactly (e >= 3: (4 + m) << (e - 3); e = 2: (4 + m) >> 1; e = 1: 1)
+    logic [4:0] kp_e;
+    logic [2:0] kp_m;
+    logic [4:0] kp_s;
+    assign kp_e = (kp[6:2] > GMAX) ? GMAX : kp[6:2];
+    assign kp_m = (kp_e == 5'd0) ? 3'd0 : (kp_e == 5'd1) ? 3'd1 :
+                  (kp_e == 5'd2) ? 3'(({1'b1, kp[1:0]}) >> 1) : {1'b1, kp[1:0]};
+    assign kp_s = (kp_e >= 5'd3) ? kp_e - 5'd3 : 5'd0;
+
     logic signed [SW-1:0] kpi_step;
-    assign kpi_step   = kp_step + ki_step;
-    assign y_raw      = $signed({2'b00, integ}) + (early ? kpi_step : -kpi_step);
-    assign y_clip     = (y_raw > $signed({2'b00, IMAX})) ? IMAX :
-                        (y_raw < 0) ? '0 : y_raw[IW-1:0];
+    assign kpi_step = kp_step + ki_step;
 
-    // first-order delta-sigma: y_clip <= IMAX and ds_err < 2^F, so the sum fits in IW bits
-    logic [IW-1:0] ds_sum;
-    assign ds_sum = y_clip + {{DAC_BITS{1'b0}}, ds_err};
+    for (genvar d = 0; d < 2; d++) begin : g_s
+        localparam bit UP = (d == 1);          // s = +1 (early = 1)
 
-    assign rail_lo = (integ == '0);
-    assign rail_hi = (integ == IMAX);
-    assign code_we = load || (en && !gear_rst);
-    assign code_d  = load ? load_code : ds_sum[IW-1:F];
+        // integrator and proportional path with saturation
+        logic signed [SW-1:0] integ_raw, y_raw;
+        logic [IW-1:0]        integ_next, y_clip;
+        assign integ_raw  = $signed({2'b00, integ}) + (UP ? ki_step : -ki_step);
+        assign integ_next = (integ_raw > $signed({2'b00, IMAX})) ? IMAX :
+                            (integ_raw < 0) ? '0 : integ_raw[IW-1:0];
+        // y from integ in parallel with integ_next: kp and ki steps have the same sign, so
+        // clamp(integ + s (ki + kp)) equals clamp(clamp(integ + s ki) + s kp) at every value (a
+        // clamp in the direction of s is followed by a step in that direction, clamped again)
+        assign y_raw      = $signed({2'b00, integ}) + (UP ? kpi_step : -kpi_step);
+        assign y_clip     = (y_raw > $signed({2'b00, IMAX})) ? IMAX :
+                            (y_raw < 0) ? '0 : y_raw[IW-1:0];
 
-    // gear-shift window
-    logic [7:0]        wlen;          // W - 1
-    logic              sign_change;
-    logic signed [9:0] net_next;
-    logic [3:0]        chg_next;
-    logic [9:0]        net_abs;
-    logic              win_end, settled;
-    logic [3:0]        wexp;
-    assign wexp        = ({1'b0, shift_win} + {2'b00, gear} > 4'd7) ? 4'd7 : {1'b0, shift_win} + {2'b00, gear};
-    assign wlen        = 8'((2 << wexp) - 1);
-    assign sign_change = have_prev && (early != prev_early);
-    assign net_next    = 10'(net) + (early ? 10'sd1 : -10'sd1);
-    assign chg_next    = (chg == 4'hF) ? chg : chg + {3'd0, sign_change};
-    assign net_abs     = net_next[9] ? 10'(-net_next) : 10'(net_next);
-    assign win_end     = (wcnt >= wlen);
-    assign settled     = (net_abs <= {6'd0, shift_net}) && (chg_next >= shift_chg);
+        // first-order delta-sigma: y_clip <= IMAX and ds_err < 2^F, so the sum fits in IW bits
+        logic [IW-1:0] ds_sum;
+        assign ds_sum = y_clip + {{DAC_BITS{1'b0}}, ds_err};
 
-    // bumpless gear shift: at a shift the integrator takes the proportional path's mean over the
-    // window, net_next * kp_step / W (the proportional path's sum over the window, with the gain
-    // in force at the window's end), so the mean code (the frequency) does not step when the
-    // proportional step shrinks: the residual that the faster gear's proportional path was
-    // holding moves into the integrator (an arithmetic shift: floor of the mean, in 2^-F code).
-    // W is the window in force at this decision: after a SHIFT write that shortened the window
-    // past its count, net_next sums more than W decisions and the transfer exceeds the mean.
-    // kp_step = kp_m << kp_s exactly (e >= 3: (4 + m) << (e - 3); e = 2: (4 + m) >> 1; e = 1: 1),
-    // and the shift is taken only when |net_next| <= shift_net <= 15, so net_next's low five bits
-    // (signed) carry it: the product needs no wide multiplier.
-    logic [4:0]           kp_e;
-    logic [2:0]           kp_m;
-    logic [4:0]           kp_s;
-    logic signed [7:0]    prod;
-    logic signed [TW+1:0] transfer_w;      // |prod| <= 112, shifted by up to GMAX - 3 = IW - 3
-    logic signed [TW-1:0] transfer, integ_shift_raw;
-    logic [IW-1:0]        integ_shift;
-    assign kp_e            = (kp[6:2] > GMAX) ? GMAX : kp[6:2];
-    assign kp_m            = (kp_e == 5'd0) ? 3'd0 : (kp_e == 5'd1) ? 3'd1 :
-                             (kp_e == 5'd2) ? 3'(({1'b1, kp[1:0]}) >> 1) : {1'b1, kp[1:0]};
-    assign kp_s            = (kp_e >= 5'd3) ? kp_e - 5'd3 : 5'd0;
-    assign prod            = $signed(net_next[4:0]) * $signed({1'b0, kp_m});
-    assign transfer_w      = ((TW+2)'(prod) <<< kp_s) >>> (wexp + 4'd1);
-    assign transfer        = transfer_w[TW-1:0];  // at most 105 * 2^(IW-4) in size when taken
-    assign integ_shift_raw = $signed({2'b00, integ_next}) + transfer;
-    assign integ_shift     = (integ_shift_raw > $signed({2'b00, IMAX})) ? IMAX :
-                             (integ_shift_raw < 0) ? '0 : integ_shift_raw[IW-1:0];
+        // the window's sum and sign changes with this decision
+        logic              sign_change, settled;
+        logic signed [9:0] net_next;
+        logic [3:0]        chg_next;
+        logic [9:0]        net_abs;
+        assign sign_change = have_prev && (prev_early != UP);
+        assign net_next    = 10'(net) + (UP ? 10'sd1 : -10'sd1);
+        assign chg_next    = (chg == 4'hF) ? chg : chg + {3'd0, sign_change};
+        assign net_abs     = net_next[9] ? 10'(-net_next) : 10'(net_next);
+        assign settled     = (net_abs <= {6'd0, shift_net}) && (chg_next >= shift_chg);
+
+        // bumpless gear shift: at a shift the integrator takes the proportional path's mean over
+        // the window, net_next * kp_step / W (the proportional path's sum over the window, with the
+        // gain in force at the window's end), so the mean code (the frequency) does not step when
+        // the proportional step shrinks: the residual that the faster gear's proportional path was
+        // holding moves into the integrator (an arithmetic shift: floor of the mean, in 2^-F code).
+        // W is the window in force at this decision: after a SHIFT write that shortened the window
+        // past its count, net_next sums more than W decisions and the transfer exceeds the mean.
+        // The shift is taken only when |net_next| <= shift_net <= 15, so net_next's low five bits
+        // (signed) carry it: the product needs no wide multiplier.
+        logic signed [7:0]    prod;
+        logic signed [TW+1:0] transfer_w;      // |prod| <= 112, shifted by up to GMAX - 3 = IW - 3
+        logic signed [TW-1:0] transfer, integ_shift_raw;
+        logic [IW-1:0]        integ_shift;
+        logic                 shift_up;
+        assign prod            = $signed(net_next[4:0]) * $signed({1'b0, kp_m});
+        assign transfer_w      = ((TW+2)'(prod) <<< kp_s) >>> (wexp + 4'd1);
+        assign transfer        = transfer_w[TW-1:0];  // at most 105 * 2^(IW-4) in size when taken
+        assign integ_shift_raw = $signed({2'b00, integ_next}) + transfer;
+        assign integ_shift     = (integ_shift_raw > $signed({2'b00, IMAX})) ? IMAX :
+                                 (integ_shift_raw < 0) ? '0 : integ_shift_raw[IW-1:0];
+        assign shift_up        = !gear_force_en && win_end && settled && gear != 2'd3;
+
+        // the registers' next values with this decision (load first, then gear_rst, then en)
+        assign code_s[d]   = ds_sum[IW-1:F];
+        assign integ_d[d]  = load ? {load_code, {F{1'b0}}} :
+                             (gear_rst || !en) ? integ :
+                             shift_up ? integ_shift : integ_next;
+        assign ds_err_d[d] = load ? '0 : (gear_rst || !en) ? ds_err : ds_sum[F-1:0];
+        assign prev_d[d]   = load ? 1'b0 : (gear_rst || !en) ? prev_early : UP;
+        assign net_d[d]    = (load || gear_rst) ? '0 : !en ? net :
+                             (gear_force_en || win_end) ? '0 : net_next[8:0];
+        assign chg_d[d]    = (load || gear_rst) ? '0 : !en ? chg :
+                             (gear_force_en || win_end) ? '0 : chg_next;
+        assign gear_d[d]   = (load || gear_rst) ? (gear_force_en ? gear_force : 2'd0) :
+                             !en ? gear :
+                             gear_force_en ? gear_force :
+                             shift_up ? gear + 2'd1 : gear;
+    end
+
+    assign rail_lo   = (integ == '0);
+    assign rail_hi   = (integ == IMAX);
+    assign code_we   = load || (en && !gear_rst);
+    assign code_d_up = load ? load_code : code_s[1];
+    assign code_d_dn = load ? load_code : code_s[0];
+    assign code_d    = early ? code_d_up : code_d_dn;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            gear <= 2'd0;
-        end else if (load || gear_rst) begin
-            gear <= gear_force_en ? gear_force : 2'd0;
-        end else if (en) begin
-            if (gear_force_en)                          gear <= gear_force;
-            else if (win_end && settled && gear != 2'd3) gear <= gear + 2'd1;
-        end
+        if (!rst_n) gear <= 2'd0;
+        else        gear <= early ? gear_d[1] : gear_d[0];
     end
 
     always_ff @(posedge clk_ref) begin
-        if (load) begin
-            integ      <= {load_code, {F{1'b0}}};
-            ds_err     <= '0;
-            prev_early <= 1'b0;
-            have_prev  <= 1'b0;
-            wcnt       <= '0;
-            net        <= '0;
-            chg        <= '0;
-        end else if (gear_rst) begin
-            have_prev  <= 1'b0;
-            wcnt       <= '0;
-            net        <= '0;
-            chg        <= '0;
+        integ      <= early ? integ_d[1]  : integ_d[0];
+        ds_err     <= early ? ds_err_d[1] : ds_err_d[0];
+        prev_early <= early ? prev_d[1]   : prev_d[0];
+        net        <= early ? net_d[1]    : net_d[0];
+        chg        <= early ? chg_d[1]    : chg_d[0];
+    end
+
+    // the window's count and the previous decision's presence do not depend on the decision
+    always_ff @(posedge clk_ref) begin
+        if (load || gear_rst) begin
+            have_prev <= 1'b0;
+            wcnt      <= '0;
         end else if (en) begin
-            integ      <= integ_next;
-            ds_err     <= ds_sum[F-1:0];
-            prev_early <= early;
-            have_prev  <= 1'b1;
-            if (gear_force_en || win_end) begin
-                if (!gear_force_en && settled && gear != 2'd3) integ <= integ_shift;
-                wcnt <= '0;
-                net  <= '0;
-                chg  <= '0;
-            end else begin
-                wcnt <= wcnt + 8'd1;
-                net  <= net_next[8:0];
-                chg  <= chg_next;
-            end
+            have_prev <= 1'b1;
+            wcnt      <= (gear_force_en || win_end) ? '0 : wcnt + 8'd1;
         end
     end
 endmodule

@@ -88,6 +88,12 @@ def test_tb_egal_ctrl_reset(tmp_path):
     assert reasons == [], "\n".join(reasons)
 
 
+def test_tb_capture(tmp_path):
+    """early that changes after the falling edge must not reach the update at the next rising edge."""
+    reasons = run_bench(tmp_path, str(ROOT / "tests/rtl/tb_capture.sv"), RTL)
+    assert reasons == [], "\n".join(reasons)
+
+
 # ---------------------------------------------------------------- Yosys
 def test_yosys_reads_and_synthesises(tmp_path):
     yosys = tool("yosys")

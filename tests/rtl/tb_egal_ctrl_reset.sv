@@ -136,9 +136,11 @@ module tb_egal_ctrl_reset;
         @(posedge clk); #1;               // R6, the first decision: early = 1, 77 + ki 7/4 + kp 32 = 110.75
         if (dac !== 10'd110) fail($sformatf("dac %0d at the first decision, expected 110", dac));
         // 3. running, through the first lock window's end
+        // early changes a quarter period after each rising edge (away from the capture flop's
+        // falling edge)
         for (k = 0; k < 400; k = k + 1) begin
-            @(negedge clk) early = k[1];
-            @(posedge clk);
+            #799 early = k[1];
+            @(posedge clk); #1;
         end
         #1;
         if (dut.state !== 3'd3 || lock_windows < 1)

@@ -4,7 +4,7 @@
 //
 // Stimulus file (plusarg +stim=FILE), one line a clk_ref edge k:
 //   rst_n early m duty_hi we addr wdata
-// The line's levels are applied at the falling edge before edge k (rst_n too: a release or an
+// The line's levels are applied 1 ps before the falling edge before edge k (rst_n too: a release or an
 // assertion happens there), and m fb rising edges are placed after that falling edge and before
 // edge k, at 150, 650, 1150 ... ps after it (fb has a 100 ps high time). For m > 3 the clock's
 // low phase is stretched to hold them (a reference that stopped while fb ran on).
@@ -52,17 +52,18 @@ module tb_replay;
                 if (!$feof(fi)) $display("FAIL: stimulus line %0d is garbled", k);
                 break;
             end
-            // falling edge: apply the levels
-            clk = 1'b0;
+            // the levels, 1 ps before the falling edge, so that egal_ctrl's falling-edge capture
+            // flop takes early's new level at this falling edge (the model's early at edge k)
             rst_n = v_rst[0]; early = v_early[0]; duty_hi = v_duty[0]; we = v_we[0];
             addr = v_addr[4:0]; wdata = v_wdata[15:0];
+            #1 clk = 1'b0;
             for (j = 0; j < ((v_m > 3) ? v_m : 3); j = j + 1) begin
                 #150;
                 if (j < v_m) fb = 1'b1;
                 #100 fb = 1'b0;
                 #250;
             end
-            #100;                    // 1600 ps after the falling edge (longer for m > 3)
+            #99;                     // 1600 ps after the falling edge (longer for m > 3)
             clk = 1'b1;              // rising edge k
             #100;
             $fwrite(fo, "%0d %0d %0d\n", k, {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}, rdata);
