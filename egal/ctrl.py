@@ -8,7 +8,11 @@ start at 0 here, which no output can show.
 
 Inputs at an edge: rst_n (its level at the edge; rst_n = 0 is the asynchronous reset), early, n_fb (the
 number of fb rising edges since rst_n last rose, up to this clk_ref edge: what fb_counter has counted; it
-keeps only n_fb mod 16), duty_hi, and the register port (we, addr, wdata).
+keeps only n_fb mod 16), duty_hi, and the register port (we, addr, wdata). early at an edge is the level of
+the RTL's early at the falling clk_ref edge before it: egal_ctrl takes early with a flop on the falling edge
+(early_q) and the filter and the lock detector read only that flop at the rising edge, so the level after
+the falling edge never reaches the edge. The benches change every input a quarter period after a rising
+edge, so the level at the falling edge is the level at the rising edge too.
 
 The register map and the defaults mirror rtl/regs.sv (REG_MAP, DEFAULTS); a gain field is {e[4:0], m[1:0]}
 with a step of 0 for e = 0 and ((4 + m) << (e - 1)) >> 2 units of 2^-16 DAC code otherwise, (1 + m/4) *
@@ -225,7 +229,8 @@ class Ctrl:
 
     # ------------------------------------------------------------------------------------------ one edge
     def edge(self, rst_n=1, early=0, n_fb=0, duty_hi=0, we=0, addr=0, wdata=0):
-        """One rising edge of clk_ref with these input levels; returns outputs()."""
+        """One rising edge of clk_ref with these input levels (early: its level at the falling edge before this
+        edge); returns outputs()."""
         if not rst_n:
             self.reset()
             return self.outputs()
