@@ -5,16 +5,20 @@
 * 312.5 MHz; q and qb each drive a kit BUFx2_ASAP7_75t_R and 2.0 fF of wire; two clk cycles a run, the first
 * setting the previous decision (prev = +100 ps: q = 1 before; -100 ps: q = 0 before), the second sampling
 * d at dly after clk (50% points of the sources).
-*   1. Trip point for each previous decision: a bisection of dly over [-6, +6] ps in 32 counted steps
-*      (12 ps / 2^32, some 3e-9 ps), the decision read as q at the next falling clk edge.
-*   2. For each previous decision, the decision that changes q: after q = 0, d at trip + dt (q rises);
-*      after q = 1, d at trip - dt (q falls), at dt = 1, 0.5, 0.2, 0.1 ... 1e-8 ps. Each point prints its
-*      clock-to-q (clk 50% to q 50%). A point whose q has not crossed 50% by the falling clk edge (1.6 ns
-*      after the sampling edge: the decision's deadline) is unresolved: it is printed as such and ends
-*      that history's sweep. A point whose q crosses the wrong way (a wrong decision) is printed wrong.
-* Lines: "meta_trip hist=H trip_ps=X", "meta_point hist=H dt_ps=X tcq_ps=Y", "meta_unresolved hist=H
-* dt_ps=X", "meta_wrong hist=H dt_ps=X", and "meta_done" at the end (egal/meta.py reads them; a run
-* without meta_done is a failed run).
+*   1. Trip point for each previous decision: a bisection of dly over [-6, +6] ps in 30 counted steps
+*      (12 ps / 2^30, some 1e-8 ps), the decision read as q at the next falling clk edge (bbpd_check.sp's).
+*   2. For each previous decision and each side of its trip point, d at trip +- dt, dt = 1, 0.3, 0.1 ... 1e-7
+*      ps: side flip, the decision that changes q (after q = 0, d later than the trip point); side hold, the
+*      decision that keeps it. Each point prints tcq, from clk 50% to q's last 50% crossing after the
+*      sampling edge (0 when q never left its level), and q's final level. Near a tie the StrongARM's
+*      outputs both sag and the SR latch can flip before the StrongARM has decided: on the flip side q then
+*      settles early, on the hold side q turns over and comes back when the StrongARM decides, so tcq is the
+*      time at which the output is final. The run goes on 600 ps past the falling edge (the StrongARM's
+*      precharge, which leaves q to the SR latch): a point whose q is not within 10% of a rail by then, or
+*      crossed within 50 ps of the end, is unresolved, is printed as such and ends that side's sweep.
+* Lines: "meta_trip hist=H trip_ps=X", "meta_point hist=H side=S dt_ps=X tcq_ps=Y final=F",
+* "meta_unresolved hist=H side=S dt_ps=X" and "meta_done" at the end (egal/meta.py reads them; a run without
+* meta_done is a failed run).
 * Trap integration, 0.25 ps maximum step, as bbpd_check.sp. One ngspice thread; run from the project
 * root (or a folder with blocks/ beside it): ngspice -b benches/bbpd_meta.sp
 *
@@ -43,7 +47,7 @@ Xlq 0 vdd q yq BUFx2_ASAP7_75t_R
 Xlqb 0 vdd qb yqb BUFx2_ASAP7_75t_R
 Cwq q 0 {2f*wire_scale*cap_scale}
 Cwqb qb 0 {2f*wire_scale*cap_scale}
-.tran 0.25p 5.3n 0 0.25p
+.tran 0.25p 5.9n 0 0.25p
 .save v(q) v(qb) v(clk) v(d) v(vdd) i(vddb)
 .control
 let trip1 = 0
@@ -54,7 +58,7 @@ foreach pv 100e-12 -100e-12
   let lo = -6e-12
   let hi = 6e-12
   let n = 0
-  while n < 32
+  while n < 30
     let mid = (lo + hi)/2
     alterparam dly = $&mid
     reset
@@ -85,48 +89,63 @@ foreach pv 100e-12 -100e-12
     echo "meta_trip hist=0 trip_ps=$&x"
   end
 end
-* ---- 2. clock-to-q against dt, for each previous decision ----------------------------------------
+* ---- 2. the output's settling against dt, each history, each side -------------------------------
+* side flip: the decision differs from the previous one (after q = 0, d at trip + dt); side hold: it is
+* the previous one (after q = 0, d at trip - dt). tcq: clk 50% to q's last 50% crossing after the edge
+* (0: q never left its level); final: q's level at the end, 1 or 0; unresolved: q not within 10% of a rail
+* at the end (600 ps after the falling edge), or its last crossing within 50 ps of the end.
 foreach h 0 1
-  if $h = 0
-    alterparam prev = -100e-12
-    let base = trip0
-    let sg = 1
-  else
-    alterparam prev = 100e-12
-    let base = trip1
-    let sg = -1
-  end
-  let going = 1
-  foreach dt 1 0.5 0.2 0.1 0.05 0.02 0.01 5e-3 2e-3 1e-3 5e-4 2e-4 1e-4 5e-5 2e-5 1e-5 5e-6 2e-6 1e-6 5e-7 2e-7 1e-7 5e-8 2e-8 1e-8
-    if going = 1
-      let dl = base + sg*$dt*1e-12
-      alterparam dly = $&dl
-      reset
-      run
-      let vhalf = v(vdd)[0]/2
-      set vhs = "$&vhalf"
-      meas tran tcs when v(clk)=$vhs rise=2
-      let tdec = tcs + 1.6e-9
-      meas tran qs find v(q) at=$&tdec
-      let tq = 0
-      meas tran tq when v(q)=$vhs td=3.55n cross=1
-      let qright = (qs gt vhalf) eq (1 - $h)
-      let crossed = (tq gt 0) * (tq lt tdec)
-      let tcq = (tq - tcs)*1e12
-      set qr = "$&qright"
-      set cr = "$&crossed"
-      set tcqs = "$&tcq"
-      setplot const
-      destroy all
-      if $cr = 0
-        echo "meta_unresolved hist=$h dt_ps=$dt"
-        let going = 0
-      else
-        if $qr = 0
-          echo "meta_wrong hist=$h dt_ps=$dt"
+  foreach sd 0 1
+    if $sd = 0
+      set sname = flip
+    else
+      set sname = hold
+    end
+    if $h = 0
+      alterparam prev = -100e-12
+      let base = trip0
+      let sg = 1
+    else
+      alterparam prev = 100e-12
+      let base = trip1
+      let sg = -1
+    end
+    if $sd = 1
+      let sg = -sg
+    end
+    let going = 1
+    foreach dt 1 0.3 0.1 0.03 0.01 3e-3 1e-3 3e-4 1e-4 3e-5 1e-5 3e-6 1e-6 3e-7 1e-7
+      if going = 1
+        let dl = base + sg*$dt*1e-12
+        alterparam dly = $&dl
+        reset
+        run
+        let vdv = v(vdd)[0]
+        let vhalf = vdv/2
+        set vhs = "$&vhalf"
+        meas tran tcs when v(clk)=$vhs rise=2
+        let tend = tcs + 2.2e-9
+        meas tran qe find v(q) at=$&tend
+        let tql = 0
+        meas tran tql when v(q)=$vhs td=3.55n cross=LAST
+        let atrail = (qe gt 0.9*vdv) + (qe lt 0.1*vdv)
+        let late = tql gt (tend - 50e-12)
+        let fin = qe gt vhalf
+        let tcq = 0
+        if tql gt 0
+          let tcq = (tql - tcs)*1e12
+        end
+        set rl = "$&atrail"
+        set lt = "$&late"
+        set fs = "$&fin"
+        set tcqs = "$&tcq"
+        setplot const
+        destroy all
+        if ($rl = 0) or ($lt = 1)
+          echo "meta_unresolved hist=$h side=$sname dt_ps=$dt"
           let going = 0
         else
-          echo "meta_point hist=$h dt_ps=$dt tcq_ps=$tcqs"
+          echo "meta_point hist=$h side=$sname dt_ps=$dt tcq_ps=$tcqs final=$fs"
         end
       end
     end

@@ -9,12 +9,13 @@
 *   1. Trip point: a bisection of dly over [-100, +100] ps in 36 counted steps (200 ps / 2^36, some
 *      3e-9 ps), the decision read as QN at the next rising CLK edge (1.6 ns after the falling edge: the
 *      half period that the capture flop has at most).
-*   2. D at trip - dt (D earlier: the flop takes 1, QN falls) at dt = 1, 0.5, 0.2, 0.1 ... 1e-8 ps. Each
-*      point prints its clock-to-QN (CLK 50% to QN 50%). A point whose QN has not crossed 50% by the next
-*      rising edge is unresolved: it is printed as such and ends the sweep; a point where the flop takes 0
-*      is printed wrong.
-* Lines: "meta_trip hist=0 trip_ps=X", "meta_point hist=0 dt_ps=X tcq_ps=Y", "meta_unresolved hist=0
-* dt_ps=X", "meta_wrong hist=0 dt_ps=X", and "meta_done" at the end (egal/meta.py reads them).
+*   2. D at trip - dt (side take: D earlier, the flop takes 1, QN falls) and at trip + dt (side miss: the
+*      flop keeps 0), dt = 1, 0.3, 0.1 ... 1e-8 ps. Each point prints tcq, from CLK 50% to QN's last 50%
+*      crossing after the edge (0 when QN never left its level), and the level taken. A point whose QN is
+*      not within 10% of a rail at the next rising edge, or crossed within 50 ps of it, is unresolved, is
+*      printed as such and ends that side's sweep.
+* Lines: "meta_trip hist=0 trip_ps=X", "meta_point hist=0 side=S dt_ps=X tcq_ps=Y final=F",
+* "meta_unresolved hist=0 side=S dt_ps=X", and "meta_done" at the end (egal/meta.py reads them).
 * Trap integration, 0.25 ps maximum step. One ngspice thread; run from any folder: ngspice -b
 * benches/dff_meta.sp
 *
@@ -74,38 +75,52 @@ end
 let trip = (lo + hi)/2
 let x = trip*1e12
 echo "meta_trip hist=0 trip_ps=$&x"
-* ---- 2. clock-to-QN against dt ------------------------------------------------------------------
-let going = 1
-foreach dt 1 0.5 0.2 0.1 0.05 0.02 0.01 5e-3 2e-3 1e-3 5e-4 2e-4 1e-4 5e-5 2e-5 1e-5 5e-6 2e-6 1e-6 5e-7 2e-7 1e-7 5e-8 2e-8 1e-8
-  if going = 1
-    let dl = trip - $dt*1e-12
-    alterparam dly = $&dl
-    reset
-    run
-    let vhalf = v(vdd)[0]/2
-    set vhs = "$&vhalf"
-    meas tran tcs when v(clk)=$vhs fall=2
-    let tdec = tcs + 1.6e-9
-    meas tran qs find v(qn) at=$&tdec
-    let tq = 0
-    meas tran tq when v(qn)=$vhs td=3.55n cross=1
-    let qright = qs lt vhalf
-    let crossed = (tq gt 0) * (tq lt tdec)
-    let tcq = (tq - tcs)*1e12
-    set qr = "$&qright"
-    set cr = "$&crossed"
-    set tcqs = "$&tcq"
-    setplot const
-    destroy all
-    if $cr = 0
-      echo "meta_unresolved hist=0 dt_ps=$dt"
-      let going = 0
-    else
-      if $qr = 0
-        echo "meta_wrong hist=0 dt_ps=$dt"
+* ---- 2. the output's settling against dt, each side ---------------------------------------------
+* side take: D earlier than the trip point by dt (the flop takes 1, QN falls); side miss: D later by dt
+* (the flop keeps 0). tcq: CLK 50% to QN's last 50% crossing after the edge (0: QN never left its level);
+* final: the level taken (1: QN low); unresolved: QN not within 10% of a rail at the next rising edge, or
+* its last crossing within 50 ps of it.
+foreach sd 0 1
+  if $sd = 0
+    set sname = take
+    let sg = -1
+  else
+    set sname = miss
+    let sg = 1
+  end
+  let going = 1
+  foreach dt 1 0.3 0.1 0.03 0.01 3e-3 1e-3 3e-4 1e-4 3e-5 1e-5 3e-6 1e-6 3e-7 1e-7 3e-8 1e-8
+    if going = 1
+      let dl = trip + sg*$dt*1e-12
+      alterparam dly = $&dl
+      reset
+      run
+      let vdv = v(vdd)[0]
+      let vhalf = vdv/2
+      set vhs = "$&vhalf"
+      meas tran tcs when v(clk)=$vhs fall=2
+      let tend = tcs + 1.6e-9
+      meas tran qe find v(qn) at=$&tend
+      let tql = 0
+      meas tran tql when v(qn)=$vhs td=3.55n cross=LAST
+      let atrail = (qe gt 0.9*vdv) + (qe lt 0.1*vdv)
+      let late = tql gt (tend - 50e-12)
+      let fin = qe lt vhalf
+      let tcq = 0
+      if tql gt 0
+        let tcq = (tql - tcs)*1e12
+      end
+      set rl = "$&atrail"
+      set lt = "$&late"
+      set fs = "$&fin"
+      set tcqs = "$&tcq"
+      setplot const
+      destroy all
+      if ($rl = 0) or ($lt = 1)
+        echo "meta_unresolved hist=0 side=$sname dt_ps=$dt"
         let going = 0
       else
-        echo "meta_point hist=0 dt_ps=$dt tcq_ps=$tcqs"
+        echo "meta_point hist=0 side=$sname dt_ps=$dt tcq_ps=$tcqs final=$fs"
       end
     end
   end

@@ -43,9 +43,8 @@ T0_S = 1e-12      # the fit's reference distance from the trip point (s)
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINES = {
     "meta_trip": re.compile(rf"^meta_trip hist=(\d) trip_ps=({_NUM})\s*$"),
-    "meta_point": re.compile(rf"^meta_point hist=(\d) dt_ps=({_NUM}) tcq_ps=({_NUM})\s*$"),
-    "meta_unresolved": re.compile(rf"^meta_unresolved hist=(\d) dt_ps=({_NUM})\s*$"),
-    "meta_wrong": re.compile(rf"^meta_wrong hist=(\d) dt_ps=({_NUM})\s*$"),
+    "meta_point": re.compile(rf"^meta_point hist=(\d) side=([a-z]+) dt_ps=({_NUM}) tcq_ps=({_NUM}) final=([01])\s*$"),
+    "meta_unresolved": re.compile(rf"^meta_unresolved hist=(\d) side=([a-z]+) dt_ps=({_NUM})\s*$"),
     "meta_done": re.compile(r"^meta_done\s*$"),
 }
 
@@ -124,28 +123,37 @@ def fit(dt_s, tcq_s, min_points=3):
 
 @dataclass
 class MetaLog:
-    """What a meta deck printed: trips {hist: s}, points {hist: [(dt_s, tcq_s)]}, unresolved {hist: dt_s},
-    wrong {hist: dt_s}."""
+    """What a meta deck printed: trips {hist: s}; points {(hist, side): [(dt_s, tcq_s, final)]}, tcq_s 0 where the
+    output never left its level; unresolved {(hist, side): dt_s}, the first distance that did not resolve."""
     trips: dict
     points: dict
     unresolved: dict
-    wrong: dict
 
-    def fit(self, hist, min_points=3):
-        if hist not in self.points:
-            raise ValueError(f"no points for history {hist}")
-        p = self.points[hist]
+    def moved(self, key):
+        """The points of a side at which the output moved: [(dt_s, tcq_s)]."""
+        if key not in self.points:
+            raise ValueError(f"no points for {key}")
+        return [(d, t) for d, t, _ in self.points[key] if t > 0]
+
+    def latest(self, key):
+        """The latest settling of the output on a side over its points (s; 0 if it never moved)."""
+        return max([t for _, t in self.moved(key)], default=0.0)
+
+    def fit(self, key, dt_max_s=None, min_points=3):
+        """The fit of a side's moved points, those at dt <= dt_max_s if given."""
+        p = [(d, t) for d, t in self.moved(key) if dt_max_s is None or d <= dt_max_s * (1 + 1e-9)]
         return fit([a for a, _ in p], [b for _, b in p], min_points=min_points)
 
 
 def read_log(text):
-    """Read a meta deck's log (str). Every line that starts with "meta_" must parse; the log must end its sweep
-    with meta_done, hold a trip point and points for each history it names, and no wrong decision."""
+    """Read a meta deck's log (str). Every line that starts with "meta_" must parse; the log must end with
+    meta_done, hold a trip point and points for each history it names, and each side's distances must shrink
+    from point to point, with no point after that side's unresolved one."""
     if text is None:
         raise ValueError("read_log: missing log (None)")
     if not isinstance(text, str):
         raise ValueError("read_log: the log must be text")
-    trips, points, unresolved, wrong = {}, {}, {}, {}
+    trips, points, unresolved = {}, {}, {}
     done = False
     for n, line in enumerate(text.splitlines(), 1):
         s = line.strip()
@@ -162,79 +170,84 @@ def read_log(text):
             done = True
             continue
         h = int(m.group(1))
-        v = float(m.group(2)) * 1e-12
-        if not math.isfinite(v):
-            raise ValueError(f"read_log: line {n}: not finite: {s!r}")
         if kind == "meta_trip":
+            v = float(m.group(2)) * 1e-12
             if h in trips:
                 raise ValueError(f"read_log: line {n}: a second trip point for history {h}")
             trips[h] = v
-        elif kind == "meta_point":
-            if h in unresolved:
-                raise ValueError(f"read_log: line {n}: a point after history {h}'s sweep ended")
-            tq = float(m.group(3)) * 1e-12
-            if not (math.isfinite(tq) and tq > 0 and v > 0):
-                raise ValueError(f"read_log: line {n}: a point needs dt > 0 and a clock-to-q > 0: {s!r}")
-            points.setdefault(h, []).append((v, tq))
-        elif kind == "meta_unresolved":
-            if h in unresolved:
-                raise ValueError(f"read_log: line {n}: history {h} ended twice")
-            unresolved[h] = v
+            continue
+        key = (h, m.group(2))
+        v = float(m.group(3)) * 1e-12
+        if not (math.isfinite(v) and v > 0):
+            raise ValueError(f"read_log: line {n}: dt must be > 0: {s!r}")
+        if key in unresolved:
+            raise ValueError(f"read_log: line {n}: a line after {key}'s sweep ended")
+        if kind == "meta_point":
+            tq = float(m.group(4)) * 1e-12
+            if not (math.isfinite(tq) and tq >= 0):
+                raise ValueError(f"read_log: line {n}: a clock-to-q must be >= 0: {s!r}")
+            points.setdefault(key, []).append((v, tq, int(m.group(5))))
         else:
-            wrong[h] = v
+            unresolved[key] = v
     if not done:
         raise ValueError("read_log: no meta_done line: the deck did not finish")
     if not trips:
         raise ValueError("read_log: no trip point")
-    if wrong:
-        raise ValueError(f"read_log: a wrong decision (history: dt s) {wrong}")
-    for h in trips:
-        if h not in points:
-            raise ValueError(f"read_log: history {h} has a trip point but no point")
-    for h in points:
+    hists = {h for h, _ in points} | {h for h, _ in unresolved}
+    for h in hists:
         if h not in trips:
             raise ValueError(f"read_log: history {h} has points but no trip point")
-        dts = [a for a, _ in points[h]]
+    for h in trips:
+        if h not in hists:
+            raise ValueError(f"read_log: history {h} has a trip point but no point")
+    for key, p in points.items():
+        dts = [a for a, _, _ in p]
         if any(b >= a for a, b in zip(dts, dts[1:])):
-            raise ValueError(f"read_log: history {h}'s distances do not shrink from point to point")
-    return MetaLog(trips, points, unresolved, wrong)
+            raise ValueError(f"read_log: {key}'s distances do not shrink from point to point")
+    return MetaLog(trips, points, unresolved)
 
 
-def _fits(fits):
+def _fits(fits, weights=None):
     if fits is None:
         raise ValueError("fits: missing (None)")
     fits = list(fits) if not isinstance(fits, Fit) else [fits]
     if not fits or not all(isinstance(f, Fit) for f in fits):
         raise ValueError("fits: one Fit or more needed")
-    return fits
+    if weights is None:
+        weights = [1.0] * len(fits)
+    weights = [_positive("weight", w) for w in weights]
+    if len(weights) != len(fits):
+        raise ValueError(f"fits: {len(fits)} fits but {len(weights)} weights")
+    return list(zip(fits, weights))
 
 
-def window(fits, t_s):
-    """The width of input times (s) left unresolved t_s after the clock, summed over the fits (sides)."""
+def window(fits, t_s, weights=None):
+    """The width of input times (s) left unresolved t_s after the clock, summed over the fits (sides), each
+    times its weight (the share of samples to which that side applies; 1 by default)."""
     t = _finite("t_s", t_s)
-    return float(sum(f.dt_at(t) for f in _fits(fits)))
+    return float(sum(w * f.dt_at(t) for f, w in _fits(fits, weights)))
 
 
-def crossing_density(fits, t_s):
-    """The output's crossing-time density at t_s after the clock, per second of input: sum of (T0 / tau)
+def crossing_density(fits, t_s, weights=None):
+    """The output's crossing-time density at t_s after the clock, per second of input: sum of w (T0 / tau)
     exp(-(t - t0) / tau) over the fits (dimensionless)."""
     t = _finite("t_s", t_s)
-    return float(sum(f.dt_at(t) / f.tau_s for f in _fits(fits)))
+    return float(sum(w * f.dt_at(t) / f.tau_s for f, w in _fits(fits, weights)))
 
 
-def rate_direct(f_ref_hz, p0_per_s, fits, t_avail_s):
+def rate_direct(f_ref_hz, p0_per_s, fits, t_avail_s, weights=None):
     """Failures a second of a decision read directly by logic that needs it t_avail_s after the clock."""
     f = _positive("f_ref_hz", f_ref_hz)
     p0 = _positive("p0_per_s", p0_per_s)
-    return f * p0 * window(fits, t_avail_s)
+    return f * p0 * window(fits, t_avail_s, weights)
 
 
-def rate_captured(f_ref_hz, p0_per_s, det_fits, t_sample_s, ff_fits, t_ff_s):
+def rate_captured(f_ref_hz, p0_per_s, det_fits, t_sample_s, ff_fits, t_ff_s, det_weights=None, ff_weights=None):
     """Failures a second with a flop that samples the detector t_sample_s after the detector's clock and must
     itself resolve within t_ff_s of its own clock."""
     f = _positive("f_ref_hz", f_ref_hz)
     p0 = _positive("p0_per_s", p0_per_s)
-    return f * p0 * crossing_density(det_fits, t_sample_s) * window(ff_fits, t_ff_s)
+    return f * p0 * crossing_density(det_fits, t_sample_s, det_weights) * window(ff_fits, t_ff_s, ff_weights)
 
 
 def density_at_zero(err_s, half_width_s):
@@ -283,14 +296,41 @@ def tie_density(corner="slow", osc_jitter_s=0.9e-12, ref_jitter_s=0.285e-12, see
     return density_at_zero(e, half_width_s), int(e.size), float(np.std(e))
 
 
+def _sides(m, name):
+    """Each side's fit where its settling grew until it did not resolve (it regenerates toward the trip point),
+    and the latest settling of each side that resolved at every distance down to its sweep's end. Prints both."""
+    fits = {}
+    for key in sorted(m.points):
+        h, side = key
+        pts = m.points[key]
+        moved = m.moved(key)
+        print(f"{name} history {h} ({'trip ' + format(m.trips[h] * 1e12, '+.6f') + ' ps'}), side {side}:")
+        for dt, tq, fin in pts:
+            print(f"    dt {dt * 1e12:g} ps: " + (f"settled {tq * 1e12:.1f} ps" if tq > 0 else "never moved")
+                  + f", decision {fin}")
+        if key in m.unresolved:
+            f = m.fit(key)
+            fits[key] = f
+            print(f"    unresolved from dt {m.unresolved[key] * 1e12:g} ps; tau {f.tau_s * 1e12:.2f} ps, t0 "
+                  f"{f.t0_s * 1e12:.1f} ps at {T0_S * 1e12:g} ps (fit of its {f.n} moved points, {f.dt_max_s * 1e12:g} "
+                  f"to {f.dt_min_s * 1e12:g} ps, rms residual {f.rms_s * 1e12:.2f} ps)")
+        else:
+            last = pts[-1][0]
+            print(f"    resolved down to dt {last * 1e12:g} ps, the latest at {m.latest(key) * 1e12:.1f} ps: bounded, "
+                  "no window past that time" if moved else f"    never moved down to dt {last * 1e12:g} ps")
+    return fits
+
+
 def _main(argv=None):
     """python3 -m egal.meta BBPD_LOG DFF_LOG --direct-ps T --sample-ps T --ff-ps T [--osc-ps J ...]: the fits of
     the two decks' logs (benches/bbpd_meta.sp, benches/dff_meta.sp) and the failure rates, without the capture
     flop (the detector read directly, needed settled --direct-ps after its clock) and with it (sampled
     --sample-ps after the detector's clock; the flop needing to resolve within --ff-ps of its own clock), at the
-    cycle model's density at the tie at the slow table for each ring walk given (--osc-ps). The detector's
-    window counts both sides of its trip point, one from each history's fit (after q = 0 the side where q
-    rises, after q = 1 the side where it falls); the flop's, its one fitted side twice."""
+    cycle model's density at the tie at the slow table for each ring walk given (--osc-ps). A side whose
+    settling grew until it did not resolve is fitted and counts in the window; a side that resolved at every
+    distance by a bounded time leaves no window past it. The detector's sides each apply after one previous
+    decision, half of the samples at a tie (weight 1/2); the flop's two sides (D earlier and later than its
+    trip point) apply to each sample (weight 1)."""
     import argparse
     from . import design
     ap = argparse.ArgumentParser(prog="python3 -m egal.meta", description=_main.__doc__)
@@ -306,29 +346,21 @@ def _main(argv=None):
         det = read_log(fh.read())
     with open(a.dff_log) as fh:
         ff = read_log(fh.read())
-    det_fits = [det.fit(h) for h in sorted(det.points)]
-    if len(det_fits) != 2:
-        raise SystemExit("the detector's log must hold both histories")
-    ff_fit = ff.fit(0)
-    for name, m, fits in (("detector", det, det_fits), ("flop", ff, [ff_fit])):
-        for h, f in zip(sorted(m.points), fits):
-            un = m.unresolved.get(h)
-            un_txt = f"{un * 1e12:g} ps" if un is not None else "none down to the sweep's end"
-            print(f"{name} history {h}: trip {m.trips[h] * 1e12:+.6f} ps; tau {f.tau_s * 1e12:.2f} ps, "
-                  f"t0 {f.t0_s * 1e12:.1f} ps at {T0_S * 1e12:g} ps (fit of {f.n} points, {f.dt_max_s * 1e12:g} to "
-                  f"{f.dt_min_s * 1e12:g} ps, rms residual {f.rms_s * 1e12:.2f} ps); first unresolved: {un_txt}")
-            for dt, tq in m.points[h]:
-                print(f"    dt {dt * 1e12:g} ps: t_cq {tq * 1e12:.1f} ps (fit {f.tcq(dt) * 1e12:.1f})")
+    dfits = _sides(det, "detector")
+    ffits = _sides(ff, "flop")
+    if not dfits or not ffits:
+        raise SystemExit("no side regenerated in one of the logs: no window to state")
+    d_list, f_list = list(dfits.values()), list(ffits.values())
+    d_w, f_w = [0.5] * len(d_list), [1.0] * len(f_list)
     t_dir, t_s, t_ff = a.direct_ps * 1e-12, a.sample_ps * 1e-12, a.ff_ps * 1e-12
-    w_dir = window(det_fits, t_dir)
-    g = crossing_density(det_fits, t_s)
-    w_ff = window([ff_fit, ff_fit], t_ff)
-    print(f"detector's window at {a.direct_ps:g} ps: {w_dir:.3g} s; its crossing density at {a.sample_ps:g} ps: "
-          f"{g:.3g}; flop's window at {a.ff_ps:g} ps: {w_ff:.3g} s")
+    print(f"detector's window at {a.direct_ps:g} ps: {window(d_list, t_dir, d_w):.3g} s; its crossing density at "
+          f"{a.sample_ps:g} ps: {crossing_density(d_list, t_s, d_w):.3g}; its window there {window(d_list, t_s, d_w):.3g} s; "
+          f"the flop's window at {a.ff_ps:g} ps: {window(f_list, t_ff, f_w):.3g} s")
     for osc in a.osc_ps:
         p0, n, rms = tie_density(a.corner, osc_jitter_s=osc * 1e-12)
-        r0 = rate_direct(design.F_REF, p0, det_fits, t_dir)
-        r1 = rate_captured(design.F_REF, p0, det_fits, t_s, [ff_fit, ff_fit], t_ff)
+        r0 = rate_direct(design.F_REF, p0, d_list, t_dir, d_w)
+        r1 = rate_captured(design.F_REF, p0, d_list, t_s, f_list, t_ff, d_w, f_w)
+
         def mtbf(r):
             return "never (rate 0)" if r == 0 else f"{1 / r:.3g} s ({1 / r / 3.156e7:.3g} years)"
         print(f"ring walk {osc:g} ps: p0 {p0 * 1e-12:.4f} /ps ({n} samples, rms err {rms * 1e12:.2f} ps); "

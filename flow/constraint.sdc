@@ -63,11 +63,14 @@ set_input_delay -clock clk_ref -max 1540 [get_ports early]
 # itself near its tie, and the flop then has only what its path to the rising edge leaves it. Its Q
 # reaches the selects of the 2:1 multiplexers between next values worked out for both decisions (the
 # filter's integrator, proportional path, dither, code and window counters, the code register) and the
-# lock detector's few gates; it is the only flop on clk_ref's falling edge, so -fall_from names it alone.
-# Its path (clock-to-q, the buffers of its fanout, those gates, setup and uncertainty) is held to 600 ps
-# of the half period, so that the flop keeps 1000 ps to resolve beyond its nominal clock-to-q and
-# synthesis and repair cannot put an adder behind it.
-set_max_delay 600 -fall_from [get_clocks clk_ref]
+# lock detector's few gates (its run of equal decisions against run_max, some 550 ps at slow on a layout
+# without this bound). Its path from the flop's clock pin (clock-to-q, the buffers of its fanout, those
+# gates, setup, uncertainty and the clock trees' skew) is held to 800 ps of the half period: the lock
+# detector's gates fit, an adder (1.3 to 1.5 ns at slow) does not, and the flop keeps the rest of the half
+# period, 800 ps and the slack on this bound, to resolve beyond its nominal clock-to-q. The flop is the
+# one cell that synthesis names after early_q (a bound from a clock edge would take in the clock tree's
+# own pins as well).
+set_max_delay 800 -from [get_cells early_q*]
 
 # duty_hi: the duty detector's output, clocked by the oscillator's clock, hence asynchronous to
 # clk_ref; two flops synchronise it (rtl/dcc_search.sv). It is bounded, not timed: it reaches the

@@ -232,7 +232,10 @@ module egal_ctrl #(
     end
     assign dac_n_up = dac_take_pi ? pi_code_up : dac_other;
     assign dac_n_dn = dac_take_pi ? pi_code_dn : dac_other;
-    assign dac_n    = early_q ? dac_n_up : dac_n_dn;
+    // and-or, not ?: (Yosys's resource sharing would merge a ?: choice back into the filter's adders;
+    // rtl/pi_filter.sv says more); the last term keeps the bits that both choices share known in
+    // simulation when early_q is unknown
+    assign dac_n    = (dac_n_up & {DAC_BITS{early_q}}) | (dac_n_dn & {DAC_BITS{~early_q}}) | (dac_n_up & dac_n_dn);
     always_comb begin
         band_n = band_q;
         if (state_next == S_IDLE)     band_n = preset_band_next;

@@ -131,7 +131,15 @@ module pi_filter #(
     // decisions, s = +1 (index 1) and s = -1 (index 0), from the registers alone, and early only
     // selects between the two (the last 2:1 multiplexer in front of each flop), so that its path
     // to the flops is a multiplexer's select and the capture flop keeps most of its half period
-    // to resolve. Nothing else reads early.
+    // to resolve. Nothing else reads early. The selects are written as and-or (sel), not as ?:
+    // Yosys's resource sharing (its share pass) merges arithmetic whose results a multiplexer
+    // picks by one select into one adder with the select on its input, which put early back in
+    // front of the integrator's adder (a path of some 1.3 ns from the capture flop at the slow
+    // corner); it does not see through and-or. The term a & b keeps a bit that both choices
+    // share known in simulation when s is unknown, as ?: does (synthesis drops it as redundant).
+    function automatic logic [IW-1:0] sel(input logic s, input logic [IW-1:0] a, input logic [IW-1:0] b);
+        return (a & {IW{s}}) | (b & {IW{~s}}) | (a & b);      // s ? a : b
+    endfunction
     logic [1:0][IW-1:0]       integ_d;     // integ's next value at this edge, for each s
     logic [1:0][F-1:0]        ds_err_d;
     logic [1:0]               prev_d;
@@ -235,19 +243,19 @@ module pi_filter #(
     assign code_we   = load || (en && !gear_rst);
     assign code_d_up = load ? load_code : code_s[1];
     assign code_d_dn = load ? load_code : code_s[0];
-    assign code_d    = early ? code_d_up : code_d_dn;
+    assign code_d    = DAC_BITS'(sel(early, IW'(code_d_up), IW'(code_d_dn)));
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) gear <= 2'd0;
-        else        gear <= early ? gear_d[1] : gear_d[0];
+        else        gear <= 2'(sel(early, IW'(gear_d[1]), IW'(gear_d[0])));
     end
 
     always_ff @(posedge clk_ref) begin
-        integ      <= early ? integ_d[1]  : integ_d[0];
-        ds_err     <= early ? ds_err_d[1] : ds_err_d[0];
-        prev_early <= early ? prev_d[1]   : prev_d[0];
-        net        <= early ? net_d[1]    : net_d[0];
-        chg        <= early ? chg_d[1]    : chg_d[0];
+        integ      <= sel(early, integ_d[1], integ_d[0]);
+        ds_err     <= F'(sel(early, IW'(ds_err_d[1]), IW'(ds_err_d[0])));
+        prev_early <= 1'(sel(early, IW'(prev_d[1]), IW'(prev_d[0])));
+        net        <= 9'(sel(early, IW'(net_d[1]), IW'(net_d[0])));
+        chg        <= 4'(sel(early, IW'(chg_d[1]), IW'(chg_d[0])));
     end
 
     // the window's count and the previous decision's presence do not depend on the decision

@@ -69,14 +69,17 @@ Circuit: bbpd_meta
 meta_trip hist=1 trip_ps=0.2543
 meta_trip hist=0 trip_ps=0.1502
 Total analysis time (seconds) = 10.5
-meta_point hist=0 dt_ps=1 tcq_ps=180.0
-meta_point hist=0 dt_ps=0.1 tcq_ps=240.0
-meta_point hist=0 dt_ps=0.01 tcq_ps=300.0
-meta_unresolved hist=0 dt_ps=0.001
-meta_point hist=1 dt_ps=1 tcq_ps=190.0
-meta_point hist=1 dt_ps=0.1 tcq_ps=260.0
-meta_point hist=1 dt_ps=0.01 tcq_ps=330.0
-meta_unresolved hist=1 dt_ps=0.001
+meta_point hist=0 side=flip dt_ps=1 tcq_ps=150.0 final=1
+meta_point hist=0 side=flip dt_ps=0.1 tcq_ps=160.0 final=1
+meta_point hist=0 side=hold dt_ps=1 tcq_ps=0 final=0
+meta_point hist=0 side=hold dt_ps=0.1 tcq_ps=240.0 final=0
+meta_point hist=0 side=hold dt_ps=0.01 tcq_ps=300.0 final=0
+meta_point hist=0 side=hold dt_ps=0.001 tcq_ps=360.0 final=0
+meta_unresolved hist=0 side=hold dt_ps=0.0001
+meta_point hist=1 side=hold dt_ps=1 tcq_ps=190.0 final=1
+meta_point hist=1 side=hold dt_ps=0.1 tcq_ps=260.0 final=1
+meta_point hist=1 side=hold dt_ps=0.01 tcq_ps=330.0 final=1
+meta_unresolved hist=1 side=hold dt_ps=0.001
 meta_done
 """
 
@@ -84,21 +87,30 @@ meta_done
 def test_read_log_known_answer():
     m = meta.read_log(LOG)
     assert m.trips == {0: pytest.approx(0.1502e-12), 1: pytest.approx(0.2543e-12)}
-    assert m.unresolved == {0: pytest.approx(1e-15), 1: pytest.approx(1e-15)}
-    f0, f1 = m.fit(0), m.fit(1)
+    assert m.unresolved == {(0, "hold"): pytest.approx(1e-16), (1, "hold"): pytest.approx(1e-15)}
+    assert m.moved((0, "hold")) == [(pytest.approx(1e-13), pytest.approx(240e-12)),
+                                    (pytest.approx(1e-14), pytest.approx(300e-12)),
+                                    (pytest.approx(1e-15), pytest.approx(360e-12))]
+    assert m.latest((0, "flip")) == pytest.approx(160e-12)
+    f0, f1 = m.fit((0, "hold")), m.fit((1, "hold"))
     assert f0.tau_s == pytest.approx(60e-12 / math.log(10))
     assert f1.tau_s == pytest.approx(70e-12 / math.log(10))
     assert f0.t0_s == pytest.approx(180e-12)
+    # the points never moved are no part of the fit; a range can be given
+    assert f0.n == 3
+    assert m.fit((0, "hold"), dt_max_s=1e-14, min_points=2).n == 2
 
 
 @pytest.mark.parametrize("bad", [
-    LOG.replace("meta_done\n", ""),                                             # did not finish
-    LOG.replace("tcq_ps=240.0", "tcq_ps=24O.0"),                                # garbled number
-    LOG.replace("meta_point hist=0 dt_ps=0.1", "meta_point hist=0 dt=0.1"),     # garbled field
-    LOG.replace("meta_unresolved hist=0 dt_ps=0.001", "meta_wrong hist=0 dt_ps=0.001"),   # wrong decision
-    LOG.replace("meta_trip hist=0 trip_ps=0.1502\n", ""),                       # points with no trip
-    LOG.replace("meta_point hist=0 dt_ps=0.01", "meta_point hist=0 dt_ps=1"),   # dt not shrinking
-    LOG.replace("meta_done\n", "meta_done\nmeta_point hist=0 dt_ps=0.0001 tcq_ps=1\n"),
+    LOG.replace("meta_done\n", ""),                                                    # did not finish
+    LOG.replace("tcq_ps=240.0", "tcq_ps=24O.0"),                                       # garbled number
+    LOG.replace("side=hold dt_ps=0.1 ", "side=hold dt=0.1 "),                          # garbled field
+    LOG.replace("final=0\nmeta_point hist=0 side=hold dt_ps=0.01", "final=2\nmeta_point hist=0 side=hold dt_ps=0.01"),
+    LOG.replace("meta_trip hist=0 trip_ps=0.1502\n", ""),                              # points with no trip
+    LOG.replace("side=hold dt_ps=0.01 tcq_ps=300.0", "side=hold dt_ps=1 tcq_ps=300.0"),   # dt not shrinking
+    LOG.replace("meta_done\n", "meta_point hist=1 side=hold dt_ps=0.0001 tcq_ps=400 final=1\nmeta_done\n"),
+    LOG.replace("meta_done\n", "meta_done\nmeta_point hist=0 side=flip dt_ps=0.0001 tcq_ps=1 final=1\n"),
+    LOG.replace("tcq_ps=190.0", "tcq_ps=-190.0"),
     "".join(ln + "\n" for ln in LOG.splitlines() if ln.startswith("meta_trip") or ln == "meta_done"),
     "",
     None,
@@ -140,6 +152,16 @@ def test_rates_reject_bad_input(args):
         meta.rate_direct(args[0], args[1], det, args[2])
     with pytest.raises(ValueError):
         meta.window([], 1e-10)
+    with pytest.raises(ValueError):
+        meta.window([det], 1e-10, weights=[0.5, 0.5])
+    with pytest.raises(ValueError):
+        meta.window([det], 1e-10, weights=[-1])
+
+
+def test_weights_scale_the_window():
+    det = meta.fit(DTS, curve(100e-12, 50e-12))
+    assert meta.window([det, det], 300e-12, weights=[0.5, 0.5]) == pytest.approx(meta.window(det, 300e-12))
+    assert meta.crossing_density([det], 300e-12, weights=[0.5]) == pytest.approx(0.5 * meta.crossing_density(det, 300e-12))
 
 
 def test_density_at_zero_of_a_known_gaussian():
