@@ -1,17 +1,17 @@
-* dff_meta: regeneration of the kit's falling-edge flop DFFLQNx1_ASAP7_75t_R, the cell that the logic's flow
-* maps the capture flop of early onto (rtl/egal_ctrl.sv, early_q): clock-to-QN against D's distance from the
-* flop's trip point, for the fit t_cq = t0 + tau ln(T0 / dt) (egal/meta.py). Not a sign-off bench.
+* dff_meta: regeneration of the kit's falling-edge flop DFFLQx4_ASAP7_75t_R, the cell that the logic's flow
+* maps the capture flop of early onto (rtl/egal_ctrl.sv, early_q; synthesis maps DFFLQNx1 and the flow's repair
+* sizes it up): clock-to-Q against D's distance from the flop's trip point, for the fit t_cq = t0 + tau ln(T0 / dt) (egal/meta.py). Not a sign-off bench.
 *
 * CLK and D come from clean sources through 100 ohm with 20 ps 20-80% edges (linear 0-100% ramps of
-* 33.3 ps), as in benches/bbpd_check.sp; the clock is 312.5 MHz and falls at 0.4 ns (D low: QN = 1) and at
-* 3.6 ns, the edge under test. QN drives the input of a kit BUFx2_ASAP7_75t_R and 2.0 fF of wire. D rises
+* 33.3 ps), as in benches/bbpd_check.sp; the clock is 312.5 MHz and falls at 0.4 ns (D low: Q = 0) and at
+* 3.6 ns, the edge under test. Q drives the input of a kit BUFx2_ASAP7_75t_R and 2.0 fF of wire. D rises
 * once, its 50% point dly after the 50% point of the falling CLK edge under test (dly < 0: before it).
 *   1. Trip point: a bisection of dly over [-100, +100] ps in 36 counted steps (200 ps / 2^36, some
-*      3e-9 ps), the decision read as QN at the next rising CLK edge (1.6 ns after the falling edge: the
+*      3e-9 ps), the decision read as Q at the next rising CLK edge (1.6 ns after the falling edge: the
 *      half period that the capture flop has at most).
-*   2. D at trip - dt (side take: D earlier, the flop takes 1, QN falls) and at trip + dt (side miss: the
-*      flop keeps 0), dt = 1, 0.3, 0.1 ... 1e-8 ps. Each point prints tcq, from CLK 50% to QN's last 50%
-*      crossing after the edge (0 when QN never left its level), and the level taken. A point whose QN is
+*   2. D at trip - dt (side take: D earlier, the flop takes 1, Q rises) and at trip + dt (side miss: the
+*      flop keeps 0), dt = 1, 0.3, 0.1 ... 1e-8 ps. Each point prints tcq, from CLK 50% to Q's last 50%
+*      crossing after the edge (0 when Q never left its level), and the level taken. A point whose Q is
 *      not within 10% of a rail at the next rising edge, or crossed within 50 ps of it, is unresolved, is
 *      printed as such and ends that side's sweep.
 * Lines: "meta_trip hist=0 trip_ps=X", "meta_point hist=0 side=S dt_ps=X tcq_ps=Y final=F",
@@ -24,7 +24,7 @@
 * The deck needs a .spiceinit with set num_threads=1, set ng_nomodcheck and the bsimcmg osdi line.
 *
 * The kit's standard-cell SPICE cannot be .include'd as it stands here (benches/bbpd_check.sp's header
-* says why), so the kit's DFFLQNx1_ASAP7_75t_R and BUFx2_ASAP7_75t_R, from the ASAP7 7.5-track R
+* says why), so the kit's DFFLQx4_ASAP7_75t_R and BUFx2_ASAP7_75t_R, from the ASAP7 7.5-track R
 * standard-cell netlist (BSD 3-clause, Clark, Vashishtha, Arizona State University), are copied at the end
 * of this deck with only these changes: M -> NM instance names, W= and the $-annotations dropped, 1e-5 ohm
 * shorts set to 1e-3 ohm.
@@ -40,11 +40,11 @@ Vclk clks 0 PULSE({vdd} 0 {tf1-trc/2} {trc} {trc} {per/2-trc} {per})
 Rclk clks clk 100
 Vd ds 0 PWL(0 0 {td} 0 {td+trd} {vdd})
 Rd ds d 100
-Xdut 0 vdd clk d qn DFFLQNx1_ASAP7_75t_R
-Xl 0 vdd qn yl BUFx2_ASAP7_75t_R
-Cw qn 0 {2f*wire_scale*cap_scale}
+Xdut 0 vdd clk d q DFFLQx4_ASAP7_75t_R
+Xl 0 vdd q yl BUFx2_ASAP7_75t_R
+Cw q 0 {2f*wire_scale*cap_scale}
 .tran 0.25p 5.3n 0 0.25p
-.save v(qn) v(clk) v(d) v(vdd)
+.save v(q) v(clk) v(d) v(vdd)
 .control
 let trip = 0
 * ---- 1. trip point --------------------------------------------------------------------------------
@@ -60,8 +60,8 @@ while n < 36
   set vhs = "$&vhalf"
   meas tran tcs when v(clk)=$vhs fall=2
   let tdec = tcs + 1.6e-9
-  meas tran qs find v(qn) at=$&tdec
-  let took1 = qs lt vhalf
+  meas tran qs find v(q) at=$&tdec
+  let took1 = qs gt vhalf
   set t1 = "$&took1"
   setplot const
   destroy all
@@ -76,9 +76,9 @@ let trip = (lo + hi)/2
 let x = trip*1e12
 echo "meta_trip hist=0 trip_ps=$&x"
 * ---- 2. the output's settling against dt, each side ---------------------------------------------
-* side take: D earlier than the trip point by dt (the flop takes 1, QN falls); side miss: D later by dt
-* (the flop keeps 0). tcq: CLK 50% to QN's last 50% crossing after the edge (0: QN never left its level);
-* final: the level taken (1: QN low); unresolved: QN not within 10% of a rail at the next rising edge, or
+* side take: D earlier than the trip point by dt (the flop takes 1, Q rises); side miss: D later by dt
+* (the flop keeps 0). tcq: CLK 50% to Q's last 50% crossing after the edge (0: Q never left its level);
+* final: the level taken; unresolved: Q not within 10% of a rail at the next rising edge, or
 * its last crossing within 50 ps of it.
 foreach sd 0 1
   if $sd = 0
@@ -100,12 +100,12 @@ foreach sd 0 1
       set vhs = "$&vhalf"
       meas tran tcs when v(clk)=$vhs fall=2
       let tend = tcs + 1.6e-9
-      meas tran qe find v(qn) at=$&tend
+      meas tran qe find v(q) at=$&tend
       let tql = 0
-      meas tran tql when v(qn)=$vhs td=3.55n cross=LAST
+      meas tran tql when v(q)=$vhs td=3.55n cross=LAST
       let atrail = (qe gt 0.9*vdv) + (qe lt 0.1*vdv)
       let late = tql gt (tend - 50e-12)
-      let fin = qe lt vhalf
+      let fin = qe gt vhalf
       let tcq = 0
       if tql gt 0
         let tcq = (tql - tcs)*1e12
@@ -128,15 +128,15 @@ end
 echo "meta_done"
 .endc
 
-* ---- kit cells: DFFLQNx1_ASAP7_75t_R and BUFx2_ASAP7_75t_R (ASAP7 7.5-track R standard-cell netlist, BSD 3-clause), adapted as stated above ----
-.subckt PM_DFFLQNx1_ASAP7_75t_R%CLK vss 18 9 15 3 7 1 8 4 5 6
-c1 1 vss 0.00387049f
-c2 3 vss 0.0688328f
-c3 4 vss 0.0025202f
-c4 5 vss 0.00221198f
-c5 6 vss 0.00127623f
-c6 7 vss 0.00416006f
-c7 8 vss 0.00395463f
+* ---- kit cells: DFFLQx4_ASAP7_75t_R and BUFx2_ASAP7_75t_R (ASAP7 7.5-track R standard-cell netlist, BSD 3-clause), adapted as stated above ----
+.subckt PM_DFFLQx4_ASAP7_75t_R%CLK vss 18 9 15 3 5 7 1 8 6 4
+c1 1 vss 0.00364604f
+c2 3 vss 0.0695598f
+c3 4 vss 0.00244471f
+c4 5 vss 0.00212977f
+c5 6 vss 0.00119532f
+c6 7 vss 0.00407764f
+c7 8 vss 0.00387251f
 r1 8 24 3.22357
 r2 7 22 3.22357
 r3 23 24 0.502848
@@ -160,16 +160,10 @@ r20 9 10 14.6259
 r21 9 3 10.0341
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%15 vss 2 3 1
-c1 1 vss 0.000540312f
-r1 2 1 0.62963
-r2 3 1 0.62963
-.ends
-
-.subckt PM_DFFLQNx1_ASAP7_75t_R%13 vss 7 12 5 1 4
-c1 1 vss 0.00590971f
-c2 4 vss 0.00165179f
-c3 5 vss 0.00205205f
+.subckt PM_DFFLQx4_ASAP7_75t_R%14 vss 7 12 4 1 5
+c1 1 vss 0.00590625f
+c2 4 vss 0.00165085f
+c3 5 vss 0.002051f
 r1 12 11 0.0925926
 r2 5 11 0.462963
 r3 9 5 9.64198
@@ -179,29 +173,66 @@ r6 4 1 0.462963
 r7 7 4 0.0925926
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%16 vss 2 3 1
-c1 1 vss 0.000763154f
+.subckt PM_DFFLQx4_ASAP7_75t_R%16 vss 2 3 1
+c1 1 vss 0.00056326f
+r1 2 1 0.62963
+r2 3 1 0.62963
+.ends
+
+.subckt PM_DFFLQx4_ASAP7_75t_R%17 vss 2 3 1
+c1 1 vss 0.000762816f
 r1 2 1 0.209877
 r2 3 1 0.209877
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%8 vss 21 25 51 54 60 63 10 18 13 3 19 16 11 1
-+ 20 4 12 17 9 14 15
-c1 1 vss 0.000240625f
-c2 3 vss 0.00466138f
-c3 4 vss 0.0047363f
-c4 9 vss 0.0386545f
-c5 10 vss 0.00194739f
-c6 11 vss 0.00031642f
-c7 12 vss 0.00203508f
-c8 13 vss 0.000384626f
-c9 14 vss 0.0059446f
-c10 15 vss 1.30905e-20
-c11 16 vss 0.00259764f
-c12 17 vss 0.00692084f
-c13 18 vss 0.00124841f
-c14 19 vss 0.000656561f
-c15 20 vss 0.000780666f
+.subckt PM_DFFLQx4_ASAP7_75t_R%D vss 16 7 13 3 1 6 5 4
+c1 1 vss 0.00503455f
+c2 3 vss 0.0918697f
+c3 4 vss 0.00537146f
+c4 5 vss 0.00512684f
+c5 6 vss 0.00581987f
+r1 5 20 3.48349
+r2 4 15 5.17411
+r3 19 20 9.44419
+r4 18 19 8.97781
+r5 16 17 2.85657
+r6 16 15 4.37231
+r7 6 17 5.07188
+r8 6 18 4.43061
+r9 1 10 10.4265
+r10 1 18 19.3796
+r11 13 12 14.6259
+r12 11 12 2.7211
+r13 10 11 5.79936
+r14 9 10 5.79936
+r15 8 9 2.7211
+r16 7 8 14.6259
+r17 7 3 14.6259
+.ends
+
+.subckt PM_DFFLQx4_ASAP7_75t_R%18 vss 2 3 1
+c1 1 vss 0.000581326f
+r1 2 1 0.62963
+r2 3 1 0.62963
+.ends
+
+.subckt PM_DFFLQx4_ASAP7_75t_R%8 vss 21 25 51 54 60 63 10 18 13 3 19 16 11 1 20
++ 4 12 17 9 14 15
+c1 1 vss 0.000240175f
+c2 3 vss 0.00466348f
+c3 4 vss 0.0047385f
+c4 9 vss 0.0386684f
+c5 10 vss 0.0019602f
+c6 11 vss 0.00031883f
+c7 12 vss 0.00203256f
+c8 13 vss 0.00038698f
+c9 14 vss 0.00594797f
+c10 15 vss 1.31178e-20
+c11 16 vss 0.00259883f
+c12 17 vss 0.00692637f
+c13 18 vss 0.00124979f
+c14 19 vss 0.000656976f
+c15 20 vss 0.0008392f
 r1 13 3 0.231482
 r2 63 62 0.0925926
 r3 61 62 0.166667
@@ -249,43 +280,37 @@ r44 21 22 15.6464
 r45 21 9 5.44221
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%17 vss 2 3 1
-c1 1 vss 0.000559311f
-r1 2 1 0.62963
-r2 3 1 0.62963
-.ends
-
-.subckt PM_DFFLQNx1_ASAP7_75t_R%4 vss 41 47 95 104 108 113 116 118 23 24 26 9
-+ 27 8 33 21 22 31 1 30 32 36 28 16 34 2 17 4 5 35 10 3 20 18 19
-c1 1 vss 0.00239114f
-c2 2 vss 0.000504511f
-c3 3 vss 7.75207e-20
-c4 4 vss 4.35097e-20
-c5 5 vss 0.00088554f
-c6 8 vss 0.0082986f
-c7 9 vss 0.00821923f
-c8 10 vss 0.00457598f
-c9 16 vss 0.0708112f
-c10 17 vss 0.00802326f
-c11 18 vss 0.00663012f
-c12 19 vss 0.00614701f
-c13 20 vss 0.007362f
-c14 21 vss 0.0329162f
-c15 22 vss 0.0329825f
-c16 23 vss 0.00428381f
-c17 24 vss 0.00331015f
-c18 25 vss 0.00410053f
-c19 26 vss 0.00146407f
-c20 27 vss 0.000716168f
-c21 28 vss 0.0122199f
-c22 29 vss 0.00257724f
-c23 30 vss 0.0049999f
-c24 31 vss 0.00396037f
-c25 32 vss 0.00135743f
-c26 33 vss 0.000508196f
-c27 34 vss 0.00133449f
-c28 35 vss 0.00148936f
-c29 36 vss 0.0327374f
+.subckt PM_DFFLQx4_ASAP7_75t_R%4 vss 41 47 95 104 108 113 116 118 23 24 26 27 9
++ 8 33 21 22 32 31 1 30 36 28 16 34 2 17 4 5 35 3 10 18 20 19
+c1 1 vss 0.00233934f
+c2 2 vss 0.000505106f
+c3 3 vss 7.75729e-20
+c4 4 vss 4.35482e-20
+c5 5 vss 0.000934205f
+c6 8 vss 0.00830728f
+c7 9 vss 0.00822871f
+c8 10 vss 0.00457677f
+c9 16 vss 0.0708136f
+c10 17 vss 0.00795728f
+c11 18 vss 0.00668344f
+c12 19 vss 0.00616124f
+c13 20 vss 0.00737809f
+c14 21 vss 0.0329266f
+c15 22 vss 0.0329335f
+c16 23 vss 0.004293f
+c17 24 vss 0.00331665f
+c18 25 vss 0.00410487f
+c19 26 vss 0.00146453f
+c20 27 vss 0.000717248f
+c21 28 vss 0.0122284f
+c22 29 vss 0.00258643f
+c23 30 vss 0.00499991f
+c24 31 vss 0.00396113f
+c25 32 vss 0.00137471f
+c26 33 vss 0.0005087f
+c27 34 vss 0.0013372f
+c28 35 vss 0.00148332f
+c29 36 vss 0.0327809f
 r1 118 117 0.0462963
 r2 22 117 0.231482
 r3 116 115 0.0462963
@@ -377,24 +402,24 @@ r88 9 22 1e-3
 r89 8 21 1e-3
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%6 vss 26 30 61 64 67 69 5 6 18 17 14 12 16 13
-+ 22 2 11 21 20 19 1 15
-c1 1 vss 0.000299918f
-c2 2 vss 0.000515217f
-c3 5 vss 0.00775608f
-c4 6 vss 0.00754606f
-c5 11 vss 0.0074763f
-c6 12 vss 0.00770285f
-c7 13 vss 0.0325338f
-c8 14 vss 0.0326011f
-c9 15 vss 0.00308672f
-c10 16 vss 0.0028145f
-c11 17 vss 0.00936644f
-c12 18 vss 0.00834759f
-c13 19 vss 0.00725362f
-c14 20 vss 0.000665346f
-c15 21 vss 0.00199104f
-c16 22 vss 0.0193025f
+.subckt PM_DFFLQx4_ASAP7_75t_R%6 vss 26 30 61 64 67 69 19 5 6 18 17 14 12 16 13
++ 22 11 2 21 20 1 15
+c1 1 vss 0.000376f
+c2 2 vss 0.00043243f
+c3 5 vss 0.00775841f
+c4 6 vss 0.0075487f
+c5 11 vss 0.00749591f
+c6 12 vss 0.00772515f
+c7 13 vss 0.0325699f
+c8 14 vss 0.0326378f
+c9 15 vss 0.00308542f
+c10 16 vss 0.00281543f
+c11 17 vss 0.00927038f
+c12 18 vss 0.00835507f
+c13 19 vss 0.0072691f
+c14 20 vss 0.000999896f
+c15 21 vss 0.00196789f
+c16 22 vss 0.0193092f
 r1 14 6 0.231482
 r2 69 14 0.0462963
 r3 13 5 0.231482
@@ -443,21 +468,21 @@ r45 26 27 16.4967
 r46 26 11 14.6259
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%7 vss 20 24 44 45 50 52 3 1 4 12 13 17 19 11 10
+.subckt PM_DFFLQx4_ASAP7_75t_R%7 vss 20 24 44 45 50 52 3 1 4 12 13 17 19 11 10
 + 18 14 16
-c1 1 vss 0.00215702f
-c2 3 vss 0.004598f
-c3 4 vss 0.00838629f
-c4 10 vss 0.0523752f
-c5 11 vss 0.00397223f
-c6 12 vss 0.00374259f
-c7 13 vss 0.00335085f
-c8 14 vss 0.000534789f
-c9 15 vss 0.00263742f
-c10 16 vss 0.00224061f
-c11 17 vss 0.00401339f
-c12 18 vss 0.00320667f
-c13 19 vss 0.00165169f
+c1 1 vss 0.0021552f
+c2 3 vss 0.00459811f
+c3 4 vss 0.00838271f
+c4 10 vss 0.0524642f
+c5 11 vss 0.00398743f
+c6 12 vss 0.00374465f
+c7 13 vss 0.00335768f
+c8 14 vss 0.00052728f
+c9 15 vss 0.00264192f
+c10 16 vss 0.00214012f
+c11 17 vss 0.00401641f
+c12 18 vss 0.00321071f
+c13 19 vss 0.00165029f
 r1 52 51 0.0925926
 r2 13 51 0.462963
 r3 12 4 0.462963
@@ -495,21 +520,20 @@ r34 20 21 8.84359
 r35 20 10 5.44221
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%9 vss 19 23 35 44 9 10 13 18 4 3 1 17 12 15 16
-+ 11
-c1 1 vss 0.00162888f
-c2 3 vss 0.00643634f
-c3 4 vss 0.00666391f
-c4 9 vss 0.0414017f
-c5 10 vss 0.0187298f
-c6 11 vss 0.0188564f
-c7 12 vss 0.00283307f
-c8 13 vss 0.00299594f
-c9 14 vss 0.00300552f
-c10 15 vss 0.00212562f
-c11 16 vss 0.0139244f
-c12 17 vss 0.009183f
-c13 18 vss 0.00715161f
+.subckt PM_DFFLQx4_ASAP7_75t_R%9 vss 19 23 35 44 9 14 18 4 3 1 17 12 15 16 11 10
+c1 1 vss 0.00154114f
+c2 3 vss 0.00637418f
+c3 4 vss 0.00666295f
+c4 9 vss 0.0413853f
+c5 10 vss 0.018702f
+c6 11 vss 0.0187376f
+c7 12 vss 0.00283216f
+c8 13 vss 0.00369525f
+c9 14 vss 0.00364704f
+c10 15 vss 0.00202176f
+c11 16 vss 0.0138964f
+c12 17 vss 0.00915607f
+c13 18 vss 0.00880786f
 r1 11 4 0.462963
 r2 44 11 0.0925926
 r3 4 41 19.3796
@@ -518,13 +542,13 @@ r5 17 42 7.34548
 r6 14 39 6.74572
 r7 14 17 4.64701
 r8 38 39 6.7625
-r9 37 38 6.29612
-r10 36 37 8.97781
-r11 18 36 8.39483
+r9 37 38 5.71315
+r10 36 37 5.82974
+r11 18 36 8.97781
 r12 10 3 0.462963
 r13 35 10 0.0925926
 r14 13 33 4.64701
-r15 13 18 5.69636
+r15 13 18 8.84443
 r16 3 31 19.3796
 r17 32 33 6.29612
 r18 31 32 6.29612
@@ -542,37 +566,91 @@ r29 19 20 11.3946
 r30 19 9 5.44221
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%QN vss 19 13 25 2 8 1 7 11
-c1 1 vss 0.00862681f
-c2 2 vss 0.00863863f
-c3 7 vss 0.0384229f
-c4 8 vss 0.0384362f
-c5 9 vss 0.00598682f
-c6 10 vss 0.00601905f
-c7 11 vss 0.00513986f
-r1 8 2 0.154321
-r2 25 8 0.0308642
-r3 2 22 19.3796
-r4 22 23 3.14806
-r5 10 20 1.09329
-r6 10 23 1.96775
-r7 19 20 0.291487
-r8 19 18 6.58761
-r9 17 18 15.4488
-r10 11 16 6.16517
-r11 11 17 14.2246
-r12 15 16 1.96775
-r13 14 15 3.14806
-r14 9 14 2.68168
-r15 1 14 19.3796
-r16 7 1 0.154321
-r17 13 7 0.0308642
+.subckt PM_DFFLQx4_ASAP7_75t_R%11 vss 23 27 40 43 50 53 57 61 73 74 77 78 14 18
++ 19 20 21 4 13 9 3 1 10 15 17 11 22 12
+c1 1 vss 0.0174395f
+c2 3 vss 0.00964545f
+c3 4 vss 0.0102658f
+c4 9 vss 0.0804332f
+c5 10 vss 0.0804618f
+c6 11 vss 0.0807089f
+c7 12 vss 0.0926137f
+c8 13 vss 0.0119825f
+c9 14 vss 0.0119091f
+c10 15 vss 0.00279097f
+c11 16 vss 0.000240432f
+c12 17 vss 0.0027907f
+c13 18 vss 0.00900769f
+c14 19 vss 0.00889525f
+c15 20 vss 0.00489315f
+c16 21 vss 0.00425478f
+c17 22 vss 0.00351855f
+r1 78 76 0.0308642
+r2 4 76 0.179012
+r3 14 4 0.179012
+r4 77 14 0.0308642
+r5 74 72 0.0308642
+r6 3 72 0.179012
+r7 13 3 0.179012
+r8 73 13 0.0308642
+r9 4 69 19.3796
+r10 3 67 19.3796
+r11 69 70 7.34548
+r12 19 69 2.68168
+r13 67 68 7.34548
+r14 18 67 2.68168
+r15 17 66 3.24787
+r16 17 70 5.69637
+r17 15 64 3.24787
+r18 15 68 5.69637
+r19 65 66 6.7625
+r20 21 65 6.52931
+r21 63 64 8.97781
+r22 20 63 6.7625
+r23 16 48 4.06646
+r24 16 20 1.50137
+r25 16 21 3.48349
+r26 61 60 14.6259
+r27 59 60 2.55104
+r28 57 58 14.6259
+r29 55 58 2.89117
+r30 12 37 6.54019
+r31 12 55 5.96942
+r32 12 59 5.62929
+r33 53 52 16.3266
+r34 50 51 16.6668
+r35 11 35 6.54019
+r36 11 51 6.81977
+r37 11 52 6.47963
+r38 47 48 5.24677
+r39 22 45 3.14806
+r40 22 47 3.14806
+r41 43 42 16.3266
+r42 40 41 16.6668
+r43 10 32 6.27904
+r44 10 41 6.81977
+r45 10 42 6.47963
+r46 36 37 12.6539
+r47 35 36 12.6539
+r48 34 35 12.6539
+r49 33 34 10.1729
+r50 32 33 2.48102
+r51 32 45 19.3796
+r52 31 32 2.48102
+r53 30 31 10.1729
+r54 1 25 6.54019
+r55 1 30 12.6539
+r56 27 26 16.3266
+r57 25 26 6.47963
+r58 24 25 6.81977
+r59 23 24 16.6668
+r60 23 9 14.6259
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%14 vss 7 12 1 4 5
-c1 1 vss 0.00632332f
-c2 4 vss 0.00175233f
-c3 5 vss 0.00218784f
+.subckt PM_DFFLQx4_ASAP7_75t_R%15 vss 7 12 1 5 4
+c1 1 vss 0.00632529f
+c2 4 vss 0.00177532f
+c3 5 vss 0.00217702f
 r1 12 11 0.0925926
 r2 5 11 0.462963
 r3 9 5 8.23096
@@ -582,97 +660,108 @@ r6 4 1 0.462963
 r7 7 4 0.0925926
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%10 vss 31 37 67 68 71 75 79 80 14 15 6 13 23 21
-+ 22 5 17 20 18 19 11 27 2 25 1 16 24 26 28 12
-c1 1 vss 0.00175038f
-c2 2 vss 0.00440773f
-c3 5 vss 0.00451486f
-c4 6 vss 0.00456922f
-c5 11 vss 0.0527199f
-c6 12 vss 0.087496f
-c7 13 vss 0.00315195f
-c8 14 vss 0.00331285f
-c9 15 vss 0.00605513f
-c10 16 vss 0.00262346f
-c11 17 vss 0.000151018f
-c12 18 vss 0.000283076f
-c13 19 vss 0.000952525f
-c14 20 vss 0.00790758f
-c15 21 vss 0.00149056f
-c16 22 vss 0.00165034f
-c17 23 vss 0.00204025f
-c18 24 vss 0.000652422f
-c19 25 vss 0.000696945f
-c20 26 vss 0.00102986f
-c21 27 vss 0.00276806f
-c22 28 vss 0.00643443f
-r1 80 78 0.0925926
-r2 5 78 0.537037
-r3 13 5 0.537037
-r4 79 13 0.0925926
-r5 75 74 14.6259
-r6 73 74 2.7211
-r7 71 72 14.6259
-r8 69 72 2.7211
-r9 12 69 5.79936
-r10 12 73 5.79936
-r11 68 66 0.0925926
-r12 6 66 0.537037
-r13 14 6 0.537037
-r14 67 14 0.0925926
-r15 5 61 19.3796
-r16 2 56 19.3796
-r17 2 12 10.4265
-r18 6 54 19.3796
-r19 61 62 3.14806
-r20 59 62 3.14806
-r21 58 59 2.56509
-r22 20 58 4.19742
-r23 27 56 8.39483
-r24 54 55 3.14806
-r25 15 22 7.21452
-r26 15 55 1.96775
-r27 16 47 4.64701
-r28 16 20 4.18063
-r29 51 56 19.5347
-r30 50 51 12.5922
-r31 49 50 12.5922
-r32 28 49 2.68168
-r33 48 49 39.0693
-r34 26 48 4.19742
-r35 22 43 6.50021
-r36 46 47 6.29612
-r37 45 46 4.43061
-r38 21 45 6.29612
-r39 19 44 0.9184
-r40 19 48 1.50855
-r41 19 49 39.0693
-r42 17 43 0.9184
-r43 17 21 4.67854
-r44 42 44 4.19024
-r45 25 42 4.19742
-r46 41 43 4.4015
-r47 40 41 6.29612
-r48 23 40 6.29612
-r49 18 39 4.88263
-r50 18 23 5.11582
-r51 18 25 1.38478
-r52 24 39 4.19742
-r53 1 34 10.4265
-r54 1 39 19.3796
-r55 37 36 14.6259
-r56 35 36 11.9048
-r57 34 35 5.79936
-r58 33 34 5.79936
-r59 32 33 11.9048
-r60 31 32 14.6259
-r61 31 11 5.44221
+.subckt PM_DFFLQx4_ASAP7_75t_R%10 vss 32 38 75 76 79 83 86 89 93 94 18 16 6 14
++ 24 22 23 15 5 21 2 19 27 20 28 26 11 1 17 25 29 13 12
+c1 1 vss 0.00177673f
+c2 2 vss 0.00788434f
+c3 5 vss 0.00460958f
+c4 6 vss 0.00461961f
+c5 11 vss 0.0533201f
+c6 12 vss 0.0864184f
+c7 13 vss 0.0812149f
+c8 14 vss 0.00384791f
+c9 15 vss 0.00396616f
+c10 16 vss 0.00621614f
+c11 17 vss 0.0026477f
+c12 18 vss 0.000159274f
+c13 19 vss 0.000302235f
+c14 20 vss 0.00115468f
+c15 21 vss 0.00828199f
+c16 22 vss 0.00173018f
+c17 23 vss 0.00178915f
+c18 24 vss 0.00229729f
+c19 25 vss 0.000769442f
+c20 26 vss 0.000745402f
+c21 27 vss 0.00113789f
+c22 28 vss 0.00211549f
+c23 29 vss 0.00811011f
+r1 94 92 0.0925926
+r2 5 92 0.537037
+r3 14 5 0.537037
+r4 93 14 0.0925926
+r5 89 88 16.3266
+r6 86 87 16.6668
+r7 13 69 6.54019
+r8 13 87 6.81977
+r9 13 88 6.47963
+r10 83 82 14.6259
+r11 81 82 2.55104
+r12 79 80 14.6259
+r13 77 80 2.89117
+r14 12 65 6.27904
+r15 12 77 5.96942
+r16 12 81 5.62929
+r17 76 74 0.0925926
+r18 6 74 0.537037
+r19 15 6 0.537037
+r20 75 15 0.0925926
+r21 5 63 19.3796
+r22 68 69 12.6539
+r23 66 68 10.1729
+r24 65 66 2.48102
+r25 2 65 2.48102
+r26 6 56 19.3796
+r27 63 64 3.14806
+r28 61 64 3.14806
+r29 60 61 2.56509
+r30 21 60 4.19742
+r31 58 65 19.3796
+r32 28 58 4.6638
+r33 56 57 3.14806
+r34 16 23 7.21452
+r35 16 57 1.96775
+r36 17 49 4.64701
+r37 17 21 4.18063
+r38 53 58 19.5347
+r39 52 53 12.5922
+r40 51 52 12.5922
+r41 29 51 2.68168
+r42 50 51 39.0693
+r43 27 50 4.19742
+r44 23 45 6.50021
+r45 48 49 6.29612
+r46 47 48 4.43061
+r47 22 47 6.29612
+r48 20 46 0.9184
+r49 20 50 1.50855
+r50 20 51 39.0693
+r51 18 45 0.9184
+r52 18 22 4.67854
+r53 44 46 4.19024
+r54 26 44 4.19742
+r55 43 45 4.4015
+r56 42 43 6.29612
+r57 24 42 6.29612
+r58 19 41 4.88263
+r59 19 24 5.11582
+r60 19 26 1.38478
+r61 25 41 4.19742
+r62 40 41 19.3796
+r63 1 35 4.22396
+r64 1 40 6.49795
+r65 38 37 14.6259
+r66 36 37 11.9048
+r67 35 36 5.79936
+r68 34 35 5.79936
+r69 33 34 11.9048
+r70 32 33 14.6259
+r71 32 11 5.44221
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%12 vss 7 9 4 5 1
-c1 1 vss 0.00828908f
-c2 4 vss 0.00286021f
-c3 5 vss 0.00175486f
+.subckt PM_DFFLQx4_ASAP7_75t_R%13 vss 7 9 4 5 1
+c1 1 vss 0.00828241f
+c2 4 vss 0.00288478f
+c3 5 vss 0.0017562f
 r1 9 8 0.0308642
 r2 5 8 0.154321
 r3 4 1 0.154321
@@ -680,44 +769,78 @@ r4 7 4 0.0308642
 r5 1 5 1e-3
 .ends
 
-.subckt PM_DFFLQNx1_ASAP7_75t_R%D vss 16 7 13 3 1 6 5 4
-c1 1 vss 0.00504354f
-c2 3 vss 0.0918305f
-c3 4 vss 0.00537186f
-c4 5 vss 0.00512704f
-c5 6 vss 0.00581844f
-r1 5 20 3.48349
-r2 4 15 5.17411
-r3 19 20 9.44419
-r4 18 19 8.97781
-r5 16 17 2.85657
-r6 16 15 4.37231
-r7 6 17 5.07188
-r8 6 18 4.43061
-r9 1 10 10.4265
-r10 1 18 19.3796
-r11 13 12 14.6259
-r12 11 12 2.7211
-r13 10 11 5.79936
-r14 9 10 5.79936
-r15 8 9 2.7211
-r16 7 8 14.6259
-r17 7 3 14.6259
+.subckt PM_DFFLQx4_ASAP7_75t_R%Q vss 35 26 27 41 42 50 51 54 55 16 3 2 4 1 18
++ 17 14 13 15
+c1 1 vss 0.00721849f
+c2 2 vss 0.00717556f
+c3 3 vss 0.00853352f
+c4 4 vss 0.00849091f
+c5 13 vss 0.00435816f
+c6 14 vss 0.00443023f
+c7 15 vss 0.00432066f
+c8 16 vss 0.00442067f
+c9 17 vss 0.00289023f
+c10 18 vss 0.00315681f
+c11 19 vss 0.00300626f
+c12 20 vss 0.00300626f
+c13 21 vss 0.0152963f
+c14 22 vss 0.0151783f
+c15 23 vss 0.00889638f
+r1 55 53 0.0308642
+r2 2 53 0.179012
+r3 15 2 0.179012
+r4 54 15 0.0308642
+r5 2 47 19.3796
+r6 51 49 0.0308642
+r7 4 49 0.179012
+r8 16 4 0.179012
+r9 50 16 0.0308642
+r10 18 45 4.64944
+r11 18 47 3.01711
+r12 4 43 19.3796
+r13 43 44 9.32759
+r14 22 43 8.86121
+r15 22 45 10.4935
+r16 20 38 2.48126
+r17 20 44 7.66726
+r18 42 40 0.0308642
+r19 3 40 0.179012
+r20 14 3 0.179012
+r21 41 14 0.0308642
+r22 37 38 6.8096
+r23 36 37 5.66048
+r24 35 36 0.97888
+r25 35 34 0.6384
+r26 33 34 5.49024
+r27 23 33 6.97984
+r28 3 31 19.3796
+r29 19 32 7.66726
+r30 19 23 2.48126
+r31 31 32 9.32759
+r32 30 31 8.86121
+r33 21 29 4.64944
+r34 21 30 10.4935
+r35 17 29 3.01711
+r36 1 17 19.3796
+r37 27 25 0.0308642
+r38 1 25 0.179012
+r39 13 1 0.179012
+r40 26 13 0.0308642
 .ends
 
 
-* End of included file DFFLQNx1_ASAP7_75t_R.pex.sp.pex
+* End of included file DFFLQx4_ASAP7_75t_R.pex.sp.pex
 
 
 
 *
-.subckt DFFLQNx1_ASAP7_75t_R VSS VDD CLK D QN
+.subckt DFFLQx4_ASAP7_75t_R VSS VDD CLK D Q
 *
 * VSS VSS
 * VDD VDD
 * CLK CLK
 * D D
-* QN QN
+* Q Q
 *
 *
 
@@ -733,331 +856,374 @@ NM8 N_M8_d N_M8_g N_M8_s VSS nmos_rvt L=2e-08 nfin=1
 NM9 VSS N_M9_g N_M9_s VSS nmos_rvt L=2e-08 nfin=1
 NM10 N_M10_d N_M10_g VSS VSS nmos_rvt L=2e-08 nfin=1
 NM11 N_M11_d N_M11_g VSS VSS nmos_rvt L=2e-08 nfin=3
-NM12 VDD N_M12_g N_M12_s VDD pmos_rvt L=2e-08 nfin=2
-NM13 N_M13_d N_M13_g VDD VDD pmos_rvt L=2e-08 nfin=2
-NM14 N_M14_d N_M14_g VDD VDD pmos_rvt L=2e-08 nfin=3
-NM15 N_M15_d N_M15_g N_M15_s VDD pmos_rvt L=2e-08 nfin=3
-NM16 N_M16_d N_M16_g N_M16_s VDD pmos_rvt L=2e-08 nfin=1
-NM17 VDD N_M17_g N_M17_s VDD pmos_rvt L=2e-08 nfin=1
-NM18 N_M18_d N_M18_g VDD VDD pmos_rvt L=2e-08 nfin=1
-NM19 N_M19_d N_M19_g N_M19_s VDD pmos_rvt L=2e-08 nfin=1
-NM20 N_M20_d N_M20_g N_M20_s VDD pmos_rvt L=2e-08 nfin=1
-NM21 VDD N_M21_g N_M21_s VDD pmos_rvt L=2e-08 nfin=1
-NM22 N_M22_d N_M22_g VDD VDD pmos_rvt L=2e-08 nfin=1
-NM23 N_M23_d N_M23_g VDD VDD pmos_rvt L=2e-08 nfin=3
+NM12 N_M12_d N_M12_g VSS VSS nmos_rvt L=2e-08 nfin=3
+NM13 N_M13_d N_M13_g VSS VSS nmos_rvt L=2e-08 nfin=3
+NM14 N_M14_d N_M14_g VSS VSS nmos_rvt L=2e-08 nfin=3
+NM15 N_M15_d N_M15_g VSS VSS nmos_rvt L=2e-08 nfin=3
+NM16 N_M16_d N_M16_g VSS VSS nmos_rvt L=2e-08 nfin=3
+NM17 VDD N_M17_g N_M17_s VDD pmos_rvt L=2e-08 nfin=2
+NM18 N_M18_d N_M18_g VDD VDD pmos_rvt L=2e-08 nfin=2
+NM19 N_M19_d N_M19_g VDD VDD pmos_rvt L=2e-08 nfin=3
+NM20 N_M20_d N_M20_g N_M20_s VDD pmos_rvt L=2e-08 nfin=3
+NM21 N_M21_d N_M21_g N_M21_s VDD pmos_rvt L=2e-08 nfin=1
+NM22 VDD N_M22_g N_M22_s VDD pmos_rvt L=2e-08 nfin=1
+NM23 N_M23_d N_M23_g VDD VDD pmos_rvt L=2e-08 nfin=1
+NM24 N_M24_d N_M24_g N_M24_s VDD pmos_rvt L=2e-08 nfin=1
+NM25 N_M25_d N_M25_g N_M25_s VDD pmos_rvt L=2e-08 nfin=1
+NM26 VDD N_M26_g N_M26_s VDD pmos_rvt L=2e-08 nfin=1
+NM27 N_M27_d N_M27_g VDD VDD pmos_rvt L=2e-08 nfin=1
+NM28 N_M28_d N_M28_g VDD VDD pmos_rvt L=2e-08 nfin=3
+NM29 N_M29_d N_M29_g VDD VDD pmos_rvt L=2e-08 nfin=3
+NM30 N_M30_d N_M30_g VDD VDD pmos_rvt L=2e-08 nfin=3
+NM31 N_M31_d N_M31_g VDD VDD pmos_rvt L=2e-08 nfin=3
+NM32 N_M32_d N_M32_g VDD VDD pmos_rvt L=2e-08 nfin=3
+NM33 N_M33_d N_M33_g VDD VDD pmos_rvt L=2e-08 nfin=3
 
 
-* .include "DFFLQNx1_ASAP7_75t_R.pex.sp.pxi"
+* .include "DFFLQx4_ASAP7_75t_R.pex.sp.pxi"
 
-* Start of included file DFFLQNx1_ASAP7_75t_R.pex.sp.pxi
-x_PM_DFFLQNx1_ASAP7_75t_R%CLK vss CLK N_M0_g N_M12_g N_CLK_3 N_CLK_7 N_CLK_1
-+ N_CLK_8 N_CLK_4 N_CLK_5 N_CLK_6 PM_DFFLQNx1_ASAP7_75t_R%CLK
-x_PM_DFFLQNx1_ASAP7_75t_R%15 vss N_M4_d N_M5_s N_15_1 PM_DFFLQNx1_ASAP7_75t_R%15
-cc_1 N_15_1 N_4_18 0.00756214f
-cc_2 N_15_1 N_7_10 0.00766126f
-x_PM_DFFLQNx1_ASAP7_75t_R%13 vss N_M16_d N_M17_s N_13_5 N_13_1 N_13_4
-+ PM_DFFLQNx1_ASAP7_75t_R%13
-cc_3 N_13_5 N_4_10 0.00112956f
-cc_4 N_13_1 N_4_3 0.000800492f
-cc_5 N_13_1 N_4_18 0.00190557f
-cc_6 N_13_4 N_4_18 0.00639188f
-cc_7 N_13_5 N_4_18 0.0229f
-cc_8 N_13_4 N_6_11 0.0139434f
-cc_9 N_13_5 N_7_10 0.0185566f
-cc_10 N_13_1 N_8_19 0.00039748f
-cc_11 N_13_1 N_8_17 0.000404706f
-cc_12 N_13_4 N_8_3 0.000508622f
-cc_13 N_13_1 N_8_16 0.00260095f
-x_PM_DFFLQNx1_ASAP7_75t_R%16 vss N_M14_d N_M15_s N_16_1
-+ PM_DFFLQNx1_ASAP7_75t_R%16
-cc_14 N_16_1 N_4_17 0.0168193f
-cc_15 N_16_1 N_D_3 0.0166235f
-x_PM_DFFLQNx1_ASAP7_75t_R%8 vss N_M6_g N_M18_g N_M3_d N_M4_s N_M15_d N_M16_s
+* Start of included file DFFLQx4_ASAP7_75t_R.pex.sp.pxi
+x_PM_DFFLQx4_ASAP7_75t_R%CLK vss CLK N_M0_g N_M17_g N_CLK_3 N_CLK_5 N_CLK_7
++ N_CLK_1 N_CLK_8 N_CLK_6 N_CLK_4 PM_DFFLQx4_ASAP7_75t_R%CLK
+x_PM_DFFLQx4_ASAP7_75t_R%14 vss N_M21_d N_M22_s N_14_4 N_14_1 N_14_5
++ PM_DFFLQx4_ASAP7_75t_R%14
+cc_1 N_14_4 N_4_10 0.000106089f
+cc_2 N_14_1 N_4_3 0.000800105f
+cc_3 N_14_5 N_4_10 0.00102275f
+cc_4 N_14_1 N_4_18 0.00190472f
+cc_5 N_14_5 N_4_18 0.00655165f
+cc_6 N_14_4 N_4_18 0.0227223f
+cc_7 N_14_4 N_6_11 0.0139038f
+cc_8 N_14_5 N_7_10 0.0186213f
+cc_9 N_14_1 N_8_19 0.000397231f
+cc_10 N_14_1 N_8_17 0.000404452f
+cc_11 N_14_4 N_8_3 0.000508354f
+cc_12 N_14_1 N_8_16 0.00259891f
+x_PM_DFFLQx4_ASAP7_75t_R%16 vss N_M4_d N_M5_s N_16_1 PM_DFFLQx4_ASAP7_75t_R%16
+cc_13 N_16_1 N_4_18 0.00756851f
+cc_14 N_16_1 N_7_10 0.00767709f
+x_PM_DFFLQx4_ASAP7_75t_R%17 vss N_M19_d N_M20_s N_17_1 PM_DFFLQx4_ASAP7_75t_R%17
+cc_15 N_17_1 N_4_17 0.0168092f
+cc_16 N_17_1 N_D_3 0.0166346f
+x_PM_DFFLQx4_ASAP7_75t_R%D vss D N_M2_g N_M19_g N_D_3 N_D_1 N_D_6 N_D_5 N_D_4
++ PM_DFFLQx4_ASAP7_75t_R%D
+cc_17 N_D_3 N_4_27 9.63616e-20
+cc_18 N_D_3 N_4_33 9.85815e-20
+cc_19 N_D_3 N_4_34 0.000904788f
+cc_20 N_D_1 N_4_2 0.00227663f
+cc_21 N_D_6 N_4_36 0.000984234f
+cc_22 N_D_6 N_4_34 0.00426818f
+cc_23 N_D_3 N_4_17 0.00509496f
+x_PM_DFFLQx4_ASAP7_75t_R%18 vss N_M25_d N_M26_s N_18_1 PM_DFFLQx4_ASAP7_75t_R%18
+cc_24 N_18_1 N_4_20 0.0075837f
+cc_25 N_18_1 N_9_9 0.00764497f
+x_PM_DFFLQx4_ASAP7_75t_R%8 vss N_M6_g N_M23_g N_M3_d N_M4_s N_M20_d N_M21_s
 + N_8_10 N_8_18 N_8_13 N_8_3 N_8_19 N_8_16 N_8_11 N_8_1 N_8_20 N_8_4 N_8_12
-+ N_8_17 N_8_9 N_8_14 N_8_15 PM_DFFLQNx1_ASAP7_75t_R%8
-cc_16 N_8_10 N_4_35 0.00013367f
-cc_17 N_8_10 N_4_17 0.000143528f
-cc_18 N_8_10 N_4_4 0.000168599f
-cc_19 N_8_10 N_4_34 0.000183994f
-cc_20 N_8_18 N_4_35 0.000222199f
-cc_21 N_8_13 N_4_17 0.0237506f
-cc_22 N_8_3 N_4_34 0.00154346f
-cc_23 N_8_3 N_4_2 0.000303832f
-cc_24 N_8_19 N_4_35 0.00272206f
-cc_25 N_8_16 N_4_35 0.000417183f
-cc_26 N_8_11 N_4_18 0.00542596f
-cc_27 N_8_1 N_4_10 0.00202397f
-cc_28 N_8_20 N_4_10 0.000585851f
-cc_29 N_8_4 N_4_18 0.000614012f
-cc_30 N_8_12 N_4_2 0.000736657f
-cc_31 N_8_19 N_4_3 0.00100574f
-cc_32 N_8_17 N_4_34 0.00140625f
-cc_33 N_8_17 N_4_36 0.00150245f
-cc_34 N_8_3 N_4_17 0.00168682f
-cc_35 N_8_20 N_4_35 0.00313714f
-cc_36 N_8_9 N_4_10 0.00421276f
-cc_37 N_8_12 N_4_17 0.00960446f
-cc_38 N_8_9 N_4_19 0.0117747f
-cc_39 N_8_10 N_4_18 0.0308724f
-cc_40 N_8_3 N_D_5 0.000402203f
-cc_41 N_8_17 N_D_5 0.00159225f
-cc_42 N_8_17 N_6_20 0.00028037f
-cc_43 N_8_19 N_6_20 0.00200093f
-cc_44 N_8_13 N_6_11 0.00540583f
-cc_45 N_8_14 N_6_20 0.000431024f
-cc_46 N_8_3 N_6_1 0.000799619f
-cc_47 N_8_4 N_6_11 0.00100881f
-cc_48 N_8_3 N_6_11 0.00103454f
-cc_49 N_8_18 N_6_20 0.00104738f
-cc_50 N_8_20 N_6_22 0.00139328f
-cc_51 N_8_12 N_6_1 0.00160739f
-cc_52 N_8_19 N_6_22 0.00220602f
-cc_53 N_8_15 N_6_20 0.00260591f
-cc_54 N_8_10 N_6_11 0.00933813f
-cc_55 N_8_12 N_6_11 0.0104871f
-cc_56 N_8_11 N_6_11 0.0443634f
-cc_57 N_8_9 N_7_12 0.00646153f
-cc_58 N_8_4 N_7_1 0.000329076f
-cc_59 N_8_20 N_7_14 0.000463493f
-cc_60 N_8_20 N_7_1 0.00088457f
-cc_61 N_8_1 N_7_16 0.000978408f
-cc_62 N_8_20 N_7_19 0.00100274f
-cc_63 N_8_18 N_7_16 0.00108407f
-cc_64 N_8_1 N_7_10 0.0011183f
-cc_65 N_8_9 N_7_3 0.00113406f
-cc_66 N_8_9 N_7_1 0.00114627f
-cc_67 N_8_9 N_7_11 0.00612648f
-cc_68 N_8_20 N_7_16 0.00670966f
-cc_69 N_8_9 N_7_10 0.0290141f
-x_PM_DFFLQNx1_ASAP7_75t_R%17 vss N_M20_d N_M21_s N_17_1
-+ PM_DFFLQNx1_ASAP7_75t_R%17
-cc_70 N_17_1 N_4_20 0.0075774f
-cc_71 N_17_1 N_9_9 0.00762793f
-x_PM_DFFLQNx1_ASAP7_75t_R%4 vss N_M1_g N_M13_g N_M15_g N_M4_g N_M7_g N_M20_g
-+ N_M0_s N_M12_s N_4_23 N_4_24 N_4_26 N_4_9 N_4_27 N_4_8 N_4_33 N_4_21 N_4_22
-+ N_4_31 N_4_1 N_4_30 N_4_32 N_4_36 N_4_28 N_4_16 N_4_34 N_4_2 N_4_17 N_4_4
-+ N_4_5 N_4_35 N_4_10 N_4_3 N_4_20 N_4_18 N_4_19 PM_DFFLQNx1_ASAP7_75t_R%4
-cc_72 N_4_23 N_CLK_3 8.08444e-20
-cc_73 N_4_24 N_CLK_3 0.000221004f
-cc_74 N_4_26 N_CLK_3 0.000224667f
-cc_75 N_4_9 N_CLK_3 0.0010554f
-cc_76 N_4_27 N_CLK_3 0.000264708f
-cc_77 N_4_8 N_CLK_3 0.00112698f
-cc_78 N_4_33 N_CLK_3 0.000293521f
-cc_79 N_4_21 N_CLK_3 0.0110362f
-cc_80 N_4_22 N_CLK_3 0.0110998f
-cc_81 N_4_31 N_CLK_3 0.000684074f
-cc_82 N_4_1 N_CLK_3 0.000785371f
-cc_83 N_4_30 N_CLK_7 0.000863422f
-cc_84 N_4_32 N_CLK_1 0.000881094f
-cc_85 N_4_31 N_CLK_8 0.00134292f
-cc_86 N_4_32 N_CLK_4 0.00150096f
-cc_87 N_4_36 N_CLK_5 0.0015644f
-cc_88 N_4_28 N_CLK_6 0.00183043f
-cc_89 N_4_32 N_CLK_6 0.00201601f
-cc_90 N_4_30 N_CLK_4 0.00213612f
-cc_91 N_4_32 N_CLK_5 0.00229266f
-cc_92 N_4_1 N_CLK_1 0.00241733f
-cc_93 N_4_26 N_CLK_5 0.00245515f
-cc_94 N_4_24 N_CLK_5 0.00250889f
-cc_95 N_4_16 N_CLK_3 0.0355655f
-x_PM_DFFLQNx1_ASAP7_75t_R%6 vss N_M3_g N_M16_g N_M8_g N_M19_g N_M1_d N_M13_d
-+ N_6_5 N_6_6 N_6_18 N_6_17 N_6_14 N_6_12 N_6_16 N_6_13 N_6_22 N_6_2 N_6_11
-+ N_6_21 N_6_20 N_6_19 N_6_1 N_6_15 PM_DFFLQNx1_ASAP7_75t_R%6
-cc_96 N_6_5 N_CLK_7 0.000466939f
-cc_97 N_6_6 N_CLK_7 0.000194572f
-cc_98 N_6_18 N_CLK_7 0.00117913f
-cc_99 N_6_17 N_CLK_7 0.00230789f
-cc_100 N_6_14 N_4_8 9.35035e-20
-cc_101 N_6_14 N_4_31 5.19961e-20
-cc_102 N_6_14 N_4_9 5.45547e-20
-cc_103 N_6_14 N_4_24 5.82752e-20
-cc_104 N_6_5 N_4_28 7.50096e-20
-cc_105 N_6_5 N_4_16 0.000765064f
-cc_106 N_6_17 N_4_30 0.000148594f
-cc_107 N_6_12 N_4_4 0.000190373f
-cc_108 N_6_16 N_4_26 0.000229396f
-cc_109 N_6_12 N_4_5 0.000244847f
-cc_110 N_6_18 N_4_26 0.00461554f
-cc_111 N_6_13 N_4_16 0.0110874f
-cc_112 N_6_22 N_4_35 0.000900134f
-cc_113 N_6_6 N_4_1 0.000398564f
-cc_114 N_6_6 N_4_26 0.000427882f
-cc_115 N_6_2 N_4_10 0.0024285f
-cc_116 N_6_11 N_4_3 0.000469478f
-cc_117 N_6_22 N_4_34 0.000514389f
-cc_118 N_6_21 N_4_10 0.000535553f
-cc_119 N_6_20 N_4_36 0.000561037f
-cc_120 N_6_17 N_4_27 0.000604114f
-cc_121 N_6_13 N_4_1 0.000672326f
-cc_122 N_6_19 N_4_36 0.000693028f
-cc_123 N_6_6 N_4_32 0.000856626f
-cc_124 N_6_1 N_4_2 0.00243806f
-cc_125 N_6_19 N_4_33 0.000975523f
-cc_126 N_6_6 N_4_16 0.00111469f
-cc_127 N_6_11 N_4_17 0.00164501f
-cc_128 N_6_20 N_4_34 0.00297306f
-cc_129 N_6_19 N_4_27 0.00342797f
-cc_130 N_6_12 N_4_10 0.00375601f
-cc_131 N_6_12 N_4_20 0.00553264f
-cc_132 N_6_11 N_4_18 0.00850303f
-cc_133 N_6_12 N_4_19 0.0171904f
-cc_134 N_6_22 N_4_36 0.0254372f
-cc_135 N_6_14 N_4_16 0.0391736f
-cc_136 N_6_16 N_D_5 0.0010218f
-cc_137 N_6_22 N_D_6 0.00112611f
-cc_138 N_6_15 N_D_4 0.0012609f
-cc_139 N_6_19 N_D_6 0.00812526f
-x_PM_DFFLQNx1_ASAP7_75t_R%7 vss N_M5_g N_M17_g N_M6_d N_M7_s N_M18_d N_M19_s
++ N_8_17 N_8_9 N_8_14 N_8_15 PM_DFFLQx4_ASAP7_75t_R%8
+cc_26 N_8_10 N_4_35 0.000133674f
+cc_27 N_8_10 N_4_17 0.000138016f
+cc_28 N_8_10 N_4_4 0.000168689f
+cc_29 N_8_10 N_4_34 0.0001841f
+cc_30 N_8_18 N_4_35 0.000222311f
+cc_31 N_8_13 N_4_17 0.0238447f
+cc_32 N_8_3 N_4_34 0.00155505f
+cc_33 N_8_3 N_4_2 0.000303936f
+cc_34 N_8_19 N_4_35 0.0027163f
+cc_35 N_8_16 N_4_35 0.000417315f
+cc_36 N_8_11 N_4_18 0.00542819f
+cc_37 N_8_1 N_4_10 0.00202323f
+cc_38 N_8_20 N_4_10 0.000586475f
+cc_39 N_8_4 N_4_18 0.000614234f
+cc_40 N_8_12 N_4_2 0.000737022f
+cc_41 N_8_19 N_4_3 0.001006f
+cc_42 N_8_17 N_4_34 0.00140665f
+cc_43 N_8_17 N_4_36 0.00150295f
+cc_44 N_8_3 N_4_17 0.0016875f
+cc_45 N_8_20 N_4_35 0.00319579f
+cc_46 N_8_9 N_4_10 0.00421462f
+cc_47 N_8_12 N_4_17 0.00961059f
+cc_48 N_8_9 N_4_19 0.0118227f
+cc_49 N_8_10 N_4_18 0.0308966f
+cc_50 N_8_3 N_D_5 0.00040237f
+cc_51 N_8_17 N_D_5 0.00159246f
+cc_52 N_8_17 N_6_20 0.000280453f
+cc_53 N_8_19 N_6_20 0.00200151f
+cc_54 N_8_13 N_6_11 0.00540805f
+cc_55 N_8_14 N_6_20 0.0004313f
+cc_56 N_8_4 N_6_1 0.00084257f
+cc_57 N_8_4 N_6_11 0.0010092f
+cc_58 N_8_3 N_6_11 0.00103521f
+cc_59 N_8_18 N_6_20 0.00104796f
+cc_60 N_8_20 N_6_22 0.00144143f
+cc_61 N_8_12 N_6_1 0.0016078f
+cc_62 N_8_19 N_6_22 0.00219139f
+cc_63 N_8_15 N_6_20 0.00257847f
+cc_64 N_8_10 N_6_11 0.00938959f
+cc_65 N_8_12 N_6_11 0.010492f
+cc_66 N_8_11 N_6_11 0.0443904f
+cc_67 N_8_9 N_7_11 0.00633579f
+cc_68 N_8_4 N_7_1 0.000329478f
+cc_69 N_8_20 N_7_14 0.000463724f
+cc_70 N_8_20 N_7_1 0.000887798f
+cc_71 N_8_1 N_7_16 0.000978364f
+cc_72 N_8_20 N_7_19 0.00100329f
+cc_73 N_8_18 N_7_16 0.00108464f
+cc_74 N_8_1 N_7_10 0.00111784f
+cc_75 N_8_9 N_7_3 0.00113449f
+cc_76 N_8_9 N_7_1 0.0011549f
+cc_77 N_8_9 N_7_12 0.00624089f
+cc_78 N_8_20 N_7_16 0.00668089f
+cc_79 N_8_9 N_7_10 0.0290395f
+x_PM_DFFLQx4_ASAP7_75t_R%4 vss N_M1_g N_M18_g N_M20_g N_M4_g N_M7_g N_M25_g
++ N_M0_s N_M17_s N_4_23 N_4_24 N_4_26 N_4_27 N_4_9 N_4_8 N_4_33 N_4_21 N_4_22
++ N_4_32 N_4_31 N_4_1 N_4_30 N_4_36 N_4_28 N_4_16 N_4_34 N_4_2 N_4_17 N_4_4
++ N_4_5 N_4_35 N_4_3 N_4_10 N_4_18 N_4_20 N_4_19 PM_DFFLQx4_ASAP7_75t_R%4
+cc_80 N_4_23 N_CLK_3 7.93955e-20
+cc_81 N_4_24 N_CLK_3 0.000221911f
+cc_82 N_4_26 N_CLK_3 0.000224634f
+cc_83 N_4_27 N_CLK_3 0.000240257f
+cc_84 N_4_9 N_CLK_3 0.00105993f
+cc_85 N_4_8 N_CLK_3 0.00112714f
+cc_86 N_4_33 N_CLK_3 0.000293586f
+cc_87 N_4_21 N_CLK_3 0.0110378f
+cc_88 N_4_22 N_CLK_3 0.0110339f
+cc_89 N_4_32 N_CLK_3 0.000603004f
+cc_90 N_4_31 N_CLK_3 0.000684059f
+cc_91 N_4_1 N_CLK_5 0.000785167f
+cc_92 N_4_30 N_CLK_7 0.000863219f
+cc_93 N_4_32 N_CLK_1 0.000880698f
+cc_94 N_4_31 N_CLK_8 0.00134256f
+cc_95 N_4_36 N_CLK_5 0.00156473f
+cc_96 N_4_28 N_CLK_6 0.00183012f
+cc_97 N_4_32 N_CLK_6 0.00202601f
+cc_98 N_4_30 N_CLK_4 0.00213502f
+cc_99 N_4_26 N_CLK_5 0.00245511f
+cc_100 N_4_24 N_CLK_5 0.00250974f
+cc_101 N_4_32 N_CLK_4 0.00318913f
+cc_102 N_4_1 N_CLK_1 0.0032742f
+cc_103 N_4_16 N_CLK_3 0.0354738f
+x_PM_DFFLQx4_ASAP7_75t_R%6 vss N_M3_g N_M21_g N_M8_g N_M24_g N_M1_d N_M18_d
++ N_6_19 N_6_5 N_6_6 N_6_18 N_6_17 N_6_14 N_6_12 N_6_16 N_6_13 N_6_22 N_6_11
++ N_6_2 N_6_21 N_6_20 N_6_1 N_6_15 PM_DFFLQx4_ASAP7_75t_R%6
+cc_104 N_6_19 N_CLK_7 0.000143281f
+cc_105 N_6_5 N_CLK_7 0.000466899f
+cc_106 N_6_6 N_CLK_7 0.00019453f
+cc_107 N_6_18 N_CLK_7 0.00117928f
+cc_108 N_6_17 N_CLK_7 0.00222765f
+cc_109 N_6_14 N_4_8 9.35086e-20
+cc_110 N_6_14 N_4_31 5.20113e-20
+cc_111 N_6_14 N_4_1 5.35581e-20
+cc_112 N_6_14 N_4_9 5.41537e-20
+cc_113 N_6_18 N_4_24 5.83114e-20
+cc_114 N_6_5 N_4_28 7.46344e-20
+cc_115 N_6_5 N_4_16 0.000765077f
+cc_116 N_6_17 N_4_30 0.000148448f
+cc_117 N_6_12 N_4_4 0.000190372f
+cc_118 N_6_16 N_4_26 0.000229425f
+cc_119 N_6_12 N_4_5 0.000244854f
+cc_120 N_6_18 N_4_26 0.00461521f
+cc_121 N_6_13 N_4_16 0.0110842f
+cc_122 N_6_22 N_4_35 0.000886896f
+cc_123 N_6_5 N_4_1 0.000398553f
+cc_124 N_6_6 N_4_26 0.00042788f
+cc_125 N_6_11 N_4_3 0.000469405f
+cc_126 N_6_2 N_4_10 0.00244952f
+cc_127 N_6_21 N_4_10 0.00050147f
+cc_128 N_6_22 N_4_34 0.000514487f
+cc_129 N_6_17 N_4_27 0.00055977f
+cc_130 N_6_20 N_4_36 0.000561126f
+cc_131 N_6_19 N_4_36 0.00069675f
+cc_132 N_6_5 N_4_32 0.000849161f
+cc_133 N_6_1 N_4_2 0.00244003f
+cc_134 N_6_19 N_4_33 0.000975834f
+cc_135 N_6_6 N_4_16 0.00111465f
+cc_136 N_6_20 N_4_34 0.00305483f
+cc_137 N_6_11 N_4_18 0.00330642f
+cc_138 N_6_19 N_4_27 0.00343117f
+cc_139 N_6_12 N_4_10 0.00375614f
+cc_140 N_6_12 N_4_20 0.00552826f
+cc_141 N_6_11 N_4_17 0.00683922f
+cc_142 N_6_12 N_4_19 0.0171396f
+cc_143 N_6_22 N_4_36 0.0253229f
+cc_144 N_6_14 N_4_16 0.0391787f
+cc_145 N_6_16 N_D_5 0.00102181f
+cc_146 N_6_22 N_D_6 0.001116f
+cc_147 N_6_15 N_D_4 0.00126396f
+cc_148 N_6_19 N_D_6 0.00810225f
+x_PM_DFFLQx4_ASAP7_75t_R%7 vss N_M5_g N_M22_g N_M6_d N_M7_s N_M23_d N_M24_s
 + N_7_3 N_7_1 N_7_4 N_7_12 N_7_13 N_7_17 N_7_19 N_7_11 N_7_10 N_7_18 N_7_14
-+ N_7_16 PM_DFFLQNx1_ASAP7_75t_R%7
-cc_140 N_7_3 N_4_35 0.000230621f
-cc_141 N_7_3 N_4_3 0.00010497f
-cc_142 N_7_3 N_4_10 0.000337309f
-cc_143 N_7_1 N_4_18 0.00069346f
-cc_144 N_7_4 N_4_10 0.00652078f
-cc_145 N_7_12 N_4_19 0.00764213f
-cc_146 N_7_13 N_4_19 0.00767924f
-cc_147 N_7_17 N_4_35 0.000342061f
-cc_148 N_7_17 N_4_10 0.000479617f
-cc_149 N_7_4 N_4_4 0.000871281f
-cc_150 N_7_19 N_4_10 0.0016401f
-cc_151 N_7_4 N_4_19 0.00228889f
-cc_152 N_7_11 N_4_19 0.00629443f
-cc_153 N_7_10 N_4_18 0.0136882f
-cc_154 N_7_3 N_4_19 0.0291273f
-cc_155 N_7_13 N_6_21 0.00015435f
-cc_156 N_7_13 N_6_22 0.000213276f
-cc_157 N_7_13 N_6_2 0.000222687f
-cc_158 N_7_18 N_6_21 0.000255635f
-cc_159 N_7_19 N_6_21 0.00455886f
-cc_160 N_7_19 N_6_2 0.000355934f
-cc_161 N_7_14 N_6_21 0.000751356f
-cc_162 N_7_16 N_6_22 0.00269425f
-cc_163 N_7_13 N_6_12 0.0156326f
-x_PM_DFFLQNx1_ASAP7_75t_R%9 vss N_M9_g N_M21_g N_M10_d N_M22_d N_9_9 N_9_10
-+ N_9_13 N_9_18 N_9_4 N_9_3 N_9_1 N_9_17 N_9_12 N_9_15 N_9_16 N_9_11
-+ PM_DFFLQNx1_ASAP7_75t_R%9
-cc_164 N_9_9 N_4_10 0.000207779f
-cc_165 N_9_9 N_4_5 0.000410434f
-cc_166 N_9_9 N_4_20 0.012866f
-x_PM_DFFLQNx1_ASAP7_75t_R%QN vss QN N_M11_d N_M23_d N_QN_2 N_QN_8 N_QN_1 N_QN_7
-+ N_QN_11 PM_DFFLQNx1_ASAP7_75t_R%QN
-cc_167 N_QN_2 N_9_13 0.000504075f
-cc_168 N_QN_2 N_9_18 0.00198345f
-cc_169 N_QN_8 N_10_27 0.00076581f
-cc_170 N_QN_8 N_10_2 0.000722882f
-cc_171 N_QN_8 N_10_28 0.000733342f
-cc_172 N_QN_1 N_10_12 0.00111205f
-cc_173 N_QN_7 N_10_2 0.00166216f
-cc_174 N_QN_11 N_10_27 0.0051618f
-cc_175 N_QN_7 N_10_12 0.0148798f
-cc_176 N_QN_8 N_10_12 0.0555159f
-x_PM_DFFLQNx1_ASAP7_75t_R%14 vss N_M8_d N_M9_s N_14_1 N_14_4 N_14_5
-+ PM_DFFLQNx1_ASAP7_75t_R%14
-cc_177 N_14_1 N_4_20 0.000699355f
-cc_178 N_14_4 N_4_20 0.00672387f
-cc_179 N_14_5 N_4_20 0.0256911f
-cc_180 N_14_4 N_6_12 0.0147904f
-cc_181 N_14_1 N_9_9 0.00088527f
-cc_182 N_14_5 N_9_9 0.0149827f
-cc_183 N_14_1 N_10_13 0.000289741f
-cc_184 N_14_1 N_10_20 0.000423781f
-cc_185 N_14_1 N_10_21 0.000529927f
-cc_186 N_14_4 N_10_5 0.000557146f
-cc_187 N_14_1 N_10_16 0.00239777f
-x_PM_DFFLQNx1_ASAP7_75t_R%10 vss N_M10_g N_M22_g N_M19_d N_M20_s N_M11_g
-+ N_M23_g N_M7_d N_M8_s N_10_14 N_10_15 N_10_6 N_10_13 N_10_23 N_10_21 N_10_22
-+ N_10_5 N_10_17 N_10_20 N_10_18 N_10_19 N_10_11 N_10_27 N_10_2 N_10_25 N_10_1
-+ N_10_16 N_10_24 N_10_26 N_10_28 N_10_12 PM_DFFLQNx1_ASAP7_75t_R%10
-cc_188 N_10_14 N_4_10 0.00231016f
-cc_189 N_10_15 N_4_10 0.000205617f
-cc_190 N_10_6 N_4_10 0.000209185f
-cc_191 N_10_13 N_4_19 0.00653393f
-cc_192 N_10_23 N_4_5 0.000358074f
-cc_193 N_10_21 N_4_10 0.000482991f
-cc_194 N_10_22 N_4_10 0.00056005f
-cc_195 N_10_6 N_4_20 0.000927852f
-cc_196 N_10_14 N_4_5 0.0013197f
-cc_197 N_10_5 N_4_19 0.00946056f
-cc_198 N_10_14 N_4_20 0.0166988f
-cc_199 N_10_5 N_6_21 0.000128391f
-cc_200 N_10_5 N_6_22 0.000129136f
-cc_201 N_10_6 N_6_12 0.000132205f
-cc_202 N_10_14 N_6_12 0.00644481f
-cc_203 N_10_13 N_6_12 0.0065187f
-cc_204 N_10_15 N_6_21 0.000372724f
-cc_205 N_10_17 N_6_21 0.000947816f
-cc_206 N_10_22 N_6_21 0.000503754f
-cc_207 N_10_21 N_6_2 0.000505057f
-cc_208 N_10_5 N_6_2 0.000506675f
-cc_209 N_10_20 N_6_21 0.000607534f
-cc_210 N_10_20 N_6_22 0.00101351f
-cc_211 N_10_21 N_6_21 0.00376369f
-cc_212 N_10_5 N_6_12 0.0187756f
-cc_213 N_10_15 N_7_3 0.00018693f
-cc_214 N_10_14 N_7_3 0.000433971f
-cc_215 N_10_13 N_7_11 0.000459362f
-cc_216 N_10_15 N_7_4 0.000264426f
-cc_217 N_10_6 N_7_4 0.000727389f
-cc_218 N_10_15 N_7_19 0.000565296f
-cc_219 N_10_14 N_7_4 0.000574655f
-cc_220 N_10_20 N_7_18 0.000596031f
-cc_221 N_10_20 N_7_14 0.00153204f
-cc_222 N_10_5 N_7_3 0.00356299f
-cc_223 N_10_18 N_9_9 0.000212908f
-cc_224 N_10_19 N_9_9 0.000216916f
-cc_225 N_10_11 N_9_10 0.00671004f
-cc_226 N_10_27 N_9_13 0.000242133f
-cc_227 N_10_27 N_9_18 0.00193811f
-cc_228 N_10_2 N_9_18 0.000305358f
-cc_229 N_10_25 N_9_4 0.000372453f
-cc_230 N_10_19 N_9_18 0.00126193f
-cc_231 N_10_11 N_9_3 0.000396596f
-cc_232 N_10_11 N_9_4 0.000538562f
-cc_233 N_10_1 N_9_1 0.000606623f
-cc_234 N_10_25 N_9_17 0.000689055f
-cc_235 N_10_16 N_9_12 0.000791702f
-cc_236 N_10_24 N_9_15 0.000835238f
-cc_237 N_10_21 N_9_1 0.000971974f
-cc_238 N_10_1 N_9_9 0.00109099f
-cc_239 N_10_26 N_9_16 0.00112991f
-cc_240 N_10_11 N_9_1 0.00118373f
-cc_241 N_10_19 N_9_17 0.0012027f
-cc_242 N_10_23 N_9_15 0.00141201f
-cc_243 N_10_28 N_9_18 0.00171182f
-cc_244 N_10_11 N_9_11 0.00658377f
-cc_245 N_10_21 N_9_15 0.00455521f
-cc_246 N_10_26 N_9_18 0.006516f
-cc_247 N_10_11 N_9_9 0.0306659f
-x_PM_DFFLQNx1_ASAP7_75t_R%12 vss N_M2_d N_M3_s N_12_4 N_12_5 N_12_1
-+ PM_DFFLQNx1_ASAP7_75t_R%12
-cc_248 N_12_4 N_4_34 0.000183138f
-cc_249 N_12_4 N_4_2 0.00194101f
-cc_250 N_12_4 N_4_17 0.0721786f
-cc_251 N_12_4 N_D_6 0.000706173f
-cc_252 N_12_4 N_D_3 0.0356993f
-cc_253 N_12_5 N_6_20 0.000283086f
-cc_254 N_12_5 N_6_1 0.000626114f
-cc_255 N_12_5 N_6_11 0.034306f
-cc_256 N_12_1 N_8_11 0.000581298f
-cc_257 N_12_1 N_8_4 0.00106571f
-cc_258 N_12_1 N_8_10 0.00259202f
-x_PM_DFFLQNx1_ASAP7_75t_R%D vss D N_M2_g N_M14_g N_D_3 N_D_1 N_D_6 N_D_5 N_D_4
-+ PM_DFFLQNx1_ASAP7_75t_R%D
-cc_259 N_D_3 N_4_27 9.64591e-20
-cc_260 N_D_3 N_4_33 9.84682e-20
-cc_261 N_D_3 N_4_34 0.000904816f
-cc_262 N_D_1 N_4_2 0.00225005f
-cc_263 N_D_6 N_4_36 0.000984321f
-cc_264 N_D_6 N_4_34 0.00427952f
-cc_265 N_D_3 N_4_17 0.00508196f
++ N_7_16 PM_DFFLQx4_ASAP7_75t_R%7
+cc_149 N_7_3 N_4_3 0.000104964f
+cc_150 N_7_3 N_4_35 0.000248954f
+cc_151 N_7_3 N_4_10 0.000337308f
+cc_152 N_7_1 N_4_18 0.000694141f
+cc_153 N_7_4 N_4_10 0.00652176f
+cc_154 N_7_12 N_4_19 0.00763052f
+cc_155 N_7_13 N_4_19 0.00766482f
+cc_156 N_7_17 N_4_35 0.000342067f
+cc_157 N_7_17 N_4_10 0.000479534f
+cc_158 N_7_4 N_4_4 0.000871237f
+cc_159 N_7_19 N_4_10 0.00163986f
+cc_160 N_7_4 N_4_19 0.00229355f
+cc_161 N_7_11 N_4_19 0.00629449f
+cc_162 N_7_10 N_4_18 0.01371f
+cc_163 N_7_3 N_4_19 0.0291213f
+cc_164 N_7_13 N_6_21 0.000154464f
+cc_165 N_7_13 N_6_22 0.000213192f
+cc_166 N_7_19 N_6_2 0.000561187f
+cc_167 N_7_18 N_6_21 0.000255642f
+cc_168 N_7_19 N_6_21 0.00453428f
+cc_169 N_7_14 N_6_21 0.000751376f
+cc_170 N_7_16 N_6_22 0.00272402f
+cc_171 N_7_13 N_6_12 0.0155769f
+x_PM_DFFLQx4_ASAP7_75t_R%9 vss N_M9_g N_M26_g N_M10_d N_M27_d N_9_9 N_9_14
++ N_9_18 N_9_4 N_9_3 N_9_1 N_9_17 N_9_12 N_9_15 N_9_16 N_9_11 N_9_10
++ PM_DFFLQx4_ASAP7_75t_R%9
+cc_172 N_9_9 N_4_10 0.000207783f
+cc_173 N_9_9 N_4_5 0.000410438f
+cc_174 N_9_9 N_4_20 0.0128917f
+x_PM_DFFLQx4_ASAP7_75t_R%11 vss N_M13_g N_M30_g N_M14_g N_M31_g N_M15_g N_M32_g
++ N_M16_g N_M33_g N_M11_d N_M12_d N_M28_d N_M29_d N_11_14 N_11_18 N_11_19
++ N_11_20 N_11_21 N_11_4 N_11_13 N_11_9 N_11_3 N_11_1 N_11_10 N_11_15 N_11_17
++ N_11_11 N_11_22 N_11_12 PM_DFFLQx4_ASAP7_75t_R%11
+cc_175 N_11_14 N_10_13 0.0591183f
+cc_176 N_11_14 N_10_2 0.00614197f
+cc_177 N_11_14 N_10_28 0.00033503f
+cc_178 N_11_18 N_10_28 0.000443201f
+cc_179 N_11_19 N_10_28 0.000475936f
+cc_180 N_11_20 N_10_2 0.000482763f
+cc_181 N_11_21 N_10_2 0.000588306f
+cc_182 N_11_4 N_10_2 0.000629649f
+cc_183 N_11_19 N_10_29 0.000699516f
+cc_184 N_11_13 N_10_13 0.0114744f
+cc_185 N_11_4 N_10_28 0.00115414f
+cc_186 N_11_9 N_10_13 0.00175093f
+cc_187 N_11_3 N_10_13 0.00175098f
+cc_188 N_11_4 N_10_13 0.00190878f
+cc_189 N_11_13 N_10_12 0.018837f
+cc_190 N_11_14 N_10_12 0.0496111f
+x_PM_DFFLQx4_ASAP7_75t_R%15 vss N_M8_d N_M9_s N_15_1 N_15_5 N_15_4
++ PM_DFFLQx4_ASAP7_75t_R%15
+cc_191 N_15_1 N_4_20 0.000699534f
+cc_192 N_15_5 N_4_20 0.00667193f
+cc_193 N_15_4 N_4_20 0.0257324f
+cc_194 N_15_4 N_6_12 0.0148658f
+cc_195 N_15_1 N_9_9 0.000886654f
+cc_196 N_15_5 N_9_9 0.0149494f
+cc_197 N_15_1 N_10_14 0.000319165f
+cc_198 N_15_1 N_10_21 0.000417678f
+cc_199 N_15_1 N_10_22 0.000546458f
+cc_200 N_15_4 N_10_5 0.000557441f
+cc_201 N_15_1 N_10_17 0.00237587f
+x_PM_DFFLQx4_ASAP7_75t_R%10 vss N_M10_g N_M27_g N_M24_d N_M25_s N_M11_g N_M28_g
++ N_M12_g N_M29_g N_M7_d N_M8_s N_10_18 N_10_16 N_10_6 N_10_14 N_10_24 N_10_22
++ N_10_23 N_10_15 N_10_5 N_10_21 N_10_2 N_10_19 N_10_27 N_10_20 N_10_28 N_10_26
++ N_10_11 N_10_1 N_10_17 N_10_25 N_10_29 N_10_13 N_10_12
++ PM_DFFLQx4_ASAP7_75t_R%10
+cc_202 N_10_18 N_4_10 0.000194235f
+cc_203 N_10_16 N_4_10 0.000205714f
+cc_204 N_10_6 N_4_10 0.000209205f
+cc_205 N_10_14 N_4_19 0.00657233f
+cc_206 N_10_24 N_4_5 0.000358043f
+cc_207 N_10_22 N_4_10 0.000479195f
+cc_208 N_10_23 N_4_10 0.000564991f
+cc_209 N_10_6 N_4_20 0.000929901f
+cc_210 N_10_15 N_4_5 0.00131971f
+cc_211 N_10_15 N_4_10 0.00211574f
+cc_212 N_10_5 N_4_19 0.00946297f
+cc_213 N_10_15 N_4_20 0.0166976f
+cc_214 N_10_5 N_6_22 0.000116286f
+cc_215 N_10_24 N_6_21 0.000128191f
+cc_216 N_10_6 N_6_12 0.000136627f
+cc_217 N_10_15 N_6_12 0.00644126f
+cc_218 N_10_14 N_6_12 0.00654164f
+cc_219 N_10_16 N_6_21 0.000372398f
+cc_220 N_10_22 N_6_21 0.00414507f
+cc_221 N_10_23 N_6_21 0.000502311f
+cc_222 N_10_5 N_6_2 0.000506838f
+cc_223 N_10_18 N_6_21 0.000510042f
+cc_224 N_10_22 N_6_2 0.000528325f
+cc_225 N_10_21 N_6_21 0.00059559f
+cc_226 N_10_21 N_6_22 0.00100761f
+cc_227 N_10_5 N_6_12 0.0187773f
+cc_228 N_10_16 N_7_3 0.000187116f
+cc_229 N_10_15 N_7_3 0.00043998f
+cc_230 N_10_14 N_7_11 0.000477045f
+cc_231 N_10_16 N_7_4 0.000263775f
+cc_232 N_10_6 N_7_4 0.000711693f
+cc_233 N_10_16 N_7_19 0.000565186f
+cc_234 N_10_15 N_7_4 0.000574823f
+cc_235 N_10_21 N_7_18 0.000596151f
+cc_236 N_10_21 N_7_14 0.00152352f
+cc_237 N_10_5 N_7_3 0.00350541f
+cc_238 N_10_2 N_9_9 0.000177797f
+cc_239 N_10_19 N_9_9 0.000212886f
+cc_240 N_10_27 N_9_9 0.000229167f
+cc_241 N_10_20 N_9_14 0.000238481f
+cc_242 N_10_28 N_9_18 0.00613256f
+cc_243 N_10_2 N_9_18 0.000366746f
+cc_244 N_10_26 N_9_4 0.000372271f
+cc_245 N_10_20 N_9_18 0.00127277f
+cc_246 N_10_11 N_9_3 0.000396596f
+cc_247 N_10_11 N_9_4 0.000538516f
+cc_248 N_10_1 N_9_1 0.000606584f
+cc_249 N_10_26 N_9_17 0.000689645f
+cc_250 N_10_17 N_9_12 0.000791346f
+cc_251 N_10_25 N_9_15 0.000831811f
+cc_252 N_10_22 N_9_1 0.00097353f
+cc_253 N_10_1 N_9_9 0.00109115f
+cc_254 N_10_27 N_9_16 0.00112138f
+cc_255 N_10_11 N_9_1 0.00118356f
+cc_256 N_10_20 N_9_17 0.00120374f
+cc_257 N_10_27 N_9_18 0.00135282f
+cc_258 N_10_24 N_9_15 0.0014095f
+cc_259 N_10_29 N_9_18 0.00177276f
+cc_260 N_10_11 N_9_11 0.00655455f
+cc_261 N_10_11 N_9_10 0.0065307f
+cc_262 N_10_22 N_9_15 0.00457643f
+cc_263 N_10_11 N_9_9 0.0307605f
+x_PM_DFFLQx4_ASAP7_75t_R%13 vss N_M2_d N_M3_s N_13_4 N_13_5 N_13_1
++ PM_DFFLQx4_ASAP7_75t_R%13
+cc_264 N_13_4 N_4_34 0.000183325f
+cc_265 N_13_4 N_4_2 0.00193951f
+cc_266 N_13_4 N_4_17 0.0721698f
+cc_267 N_13_4 N_D_6 0.000705735f
+cc_268 N_13_4 N_D_3 0.0356698f
+cc_269 N_13_5 N_6_20 0.000277373f
+cc_270 N_13_5 N_6_1 0.000625669f
+cc_271 N_13_5 N_6_11 0.0342422f
+cc_272 N_13_1 N_8_11 0.000586211f
+cc_273 N_13_1 N_8_4 0.00106466f
+cc_274 N_13_1 N_8_10 0.00260605f
+x_PM_DFFLQx4_ASAP7_75t_R%Q vss Q N_M13_d N_M14_d N_M15_d N_M16_d N_M32_d
++ N_M33_d N_M30_d N_M31_d N_Q_16 N_Q_3 N_Q_2 N_Q_4 N_Q_1 N_Q_18 N_Q_17 N_Q_14
++ N_Q_13 N_Q_15 PM_DFFLQx4_ASAP7_75t_R%Q
+cc_275 N_Q_16 N_11_1 0.0107167f
+cc_276 N_Q_16 N_11_21 0.000607748f
+cc_277 N_Q_16 N_11_20 0.000608063f
+cc_278 N_Q_16 N_11_10 0.0016379f
+cc_279 N_Q_16 N_11_15 0.000981293f
+cc_280 N_Q_16 N_11_17 0.000990233f
+cc_281 N_Q_3 N_11_11 0.0015716f
+cc_282 N_Q_2 N_11_22 0.00161993f
+cc_283 N_Q_4 N_11_11 0.00166384f
+cc_284 N_Q_1 N_11_10 0.00200608f
+cc_285 N_Q_2 N_11_10 0.00207915f
+cc_286 N_Q_18 N_11_21 0.00229514f
+cc_287 N_Q_17 N_11_20 0.00233414f
+cc_288 N_Q_14 N_11_12 0.0102799f
+cc_289 N_Q_13 N_11_10 0.0180597f
+cc_290 N_Q_14 N_11_11 0.0542992f
+cc_291 N_Q_16 N_11_11 0.0182403f
+cc_292 N_Q_15 N_11_9 0.0182531f
+cc_293 N_Q_13 N_11_9 0.0462247f
+cc_294 N_Q_15 N_11_10 0.0463766f
+cc_295 N_Q_16 N_11_12 0.0496881f
 
 
-* End of included file DFFLQNx1_ASAP7_75t_R.pex.sp.pxi
+* End of included file DFFLQx4_ASAP7_75t_R.pex.sp.pxi
 .ends
 
-* ---- kit cell: BUFx2_ASAP7_75t_R (ASAP7 7.5-track R standard-cell netlist, BSD 3-clause), adapted as stated above ----
 .subckt PM_BUFx2_ASAP7_75t_R%Y vss 23 16 17 30 31 8 11 12 13 1 2 7
 c1 1 vss 0.00900524f
 c2 2 vss 0.00908327f

@@ -110,6 +110,97 @@ def test_yosys_reads_and_synthesises(tmp_path):
     assert int(cells[-1]) > 1000   # the whole controller cannot be a handful of cells
 
 
+def capture_depths(netlist):
+    """Gates on the longest path from the net early_q to each flop's inputs in a Yosys JSON gate netlist of
+    egal_ctrl, by the flop's Q net name (without its bit index): {name: gates}."""
+    mod = netlist["modules"]["egal_ctrl"]
+    cells = mod["cells"]
+    if "early_q" not in mod["netnames"]:
+        raise AssertionError("no net early_q in the netlist: no capture flop")
+    loads = {}
+    for name, c in cells.items():
+        for pin, bits in c["connections"].items():
+            if c["port_directions"][pin] != "output":
+                for b in bits:
+                    loads.setdefault(b, []).append(name)
+    qname = {}
+    bitname = {}
+    for nn, info in mod["netnames"].items():
+        if not nn.startswith("$"):
+            for b in info["bits"]:
+                bitname.setdefault(b, nn)
+    for name, c in cells.items():
+        if "DFF" in c["type"]:
+            qb = (c["connections"].get("Q") or [None])[0]
+            qname[name] = bitname.get(qb, name)
+    start = mod["netnames"]["early_q"]["bits"][0]
+    depth = {start: 0}
+    todo = [start]
+    out = {}
+    while todo:
+        b = todo.pop()
+        for cn in loads.get(b, []):
+            c = cells[cn]
+            if "DFF" in c["type"]:
+                key = qname[cn]
+                out[key] = max(out.get(key, 0), depth[b])
+                continue
+            for op, bits in c["connections"].items():
+                if c["port_directions"][op] == "output":
+                    for ob in bits:
+                        if depth.get(ob, -1) < depth[b] + 1:
+                            depth[ob] = depth[b] + 1
+                            todo.append(ob)
+    return out
+
+
+def test_capture_flop_reaches_only_short_paths(tmp_path):
+    """Synthesised as the flow does (flattened, Yosys's coarse and fine steps with resource sharing, then ABC
+    on simple gates), the capture flop's Q must reach the filter's and the code register's flops through a few
+    gates (the selects of their 2:1 multiplexers), not through an adder (some 75 gates when the decision went
+    into the integrator's sum); the lock detector's gates after it are allowed more."""
+    import json
+    yosys = tool("yosys")
+    files = " ".join(RTL)
+    script = (f"read_slang {files} --top egal_ctrl; hierarchy -check -top egal_ctrl; "
+              "synth -flatten -run :fine; synth -top egal_ctrl -run fine:; opt -purge; "
+              "abc -g AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT,MUX; opt_clean -purge; write_json net.json")
+    r = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
+    d = capture_depths(json.loads((tmp_path / "net.json").read_text()))
+    print(d)
+    # the lock detector's flops: its own, and lock and lol_event (named after egal_ctrl's nets)
+    datapath = {k: v for k, v in d.items() if not (k.startswith("u_ld.") or k in ("lock", "lol_event"))}
+    for reg in ("u_pi.integ", "u_pi.ds_err", "u_pi.net", "u_pi.chg", "gear", "prev_early"):
+        assert any(k == reg or k.endswith(reg) for k in datapath), f"{reg} not reached from early_q: {sorted(d)}"
+    assert any("dac_q" in k or k == "dac" for k in datapath), f"the code register not reached: {sorted(d)}"
+    worst = max(datapath.items(), key=lambda kv: kv[1])
+    assert worst[1] <= 12, f"early_q reaches {worst[0]} through {worst[1]} gates"
+    assert max(d.values()) <= 30, f"early_q's longest path: {max(d.values())} gates"
+
+
+def test_capture_depths_known_answer():
+    # early_q -> NOT -> AND -> flop a; early_q -> flop b; another flop's Q not reached
+    net = {"modules": {"egal_ctrl": {
+        "netnames": {"early_q": {"bits": [2]}, "a": {"bits": [10]}, "b": {"bits": [11]}, "c": {"bits": [12]}},
+        "cells": {
+            "n1": {"type": "$_NOT_", "port_directions": {"A": "input", "Y": "output"},
+                   "connections": {"A": [2], "Y": [3]}},
+            "g1": {"type": "$_AND_", "port_directions": {"A": "input", "B": "input", "Y": "output"},
+                   "connections": {"A": [3], "B": [2], "Y": [4]}},
+            "fa": {"type": "$_DFF_P_", "port_directions": {"C": "input", "D": "input", "Q": "output"},
+                   "connections": {"C": [1], "D": [4], "Q": [10]}},
+            "fb": {"type": "$_DFF_P_", "port_directions": {"C": "input", "D": "input", "Q": "output"},
+                   "connections": {"C": [1], "D": [2], "Q": [11]}},
+            "fc": {"type": "$_DFF_P_", "port_directions": {"C": "input", "D": "input", "Q": "output"},
+                   "connections": {"C": [1], "D": [10], "Q": [12]}},
+        }}}}
+    assert capture_depths(net) == {"a": 2, "b": 0}
+    del net["modules"]["egal_ctrl"]["netnames"]["early_q"]
+    with pytest.raises(AssertionError):
+        capture_depths(net)
+
+
 # ---------------------------------------------------------------- co-simulation wrapper
 def compile_wrapper(tmp_path, extra=()):
     iverilog = tool("iverilog")
