@@ -296,41 +296,61 @@ def tie_density(corner="slow", osc_jitter_s=0.9e-12, ref_jitter_s=0.285e-12, see
     return density_at_zero(e, half_width_s), int(e.size), float(np.std(e))
 
 
-def _sides(m, name):
-    """Each side's fit where its settling grew until it did not resolve (it regenerates toward the trip point),
-    and the latest settling of each side that resolved at every distance down to its sweep's end. Prints both."""
+def settled_bound(m, t_s):
+    """For a log whose every point on every side settled before t_s (s): the sum over the sides of the smallest
+    distance that each side's sweep reached, a bound on the width of input times still moving at t_s (each
+    side counted whole; the distances below a side's last point are not resolved by the sweep). A side whose
+    latest settling is t_s or later, or that ended unresolved, has no such bound: ValueError."""
+    t = _finite("t_s", t_s)
+    total = 0.0
+    for key, pts in m.points.items():
+        if key in m.unresolved:
+            raise ValueError(f"{key} ended unresolved: no bound from its sweep")
+        if m.latest(key) >= t:
+            raise ValueError(f"{key} settled at {m.latest(key):.4g} s, not before {t:.4g} s")
+        total += min(d for d, _, _ in pts)
+    if total <= 0:
+        raise ValueError("no point in the log")
+    return total
+
+
+def _print_sides(m, name, ranges):
     fits = {}
     for key in sorted(m.points):
         h, side = key
-        pts = m.points[key]
-        moved = m.moved(key)
-        print(f"{name} history {h} ({'trip ' + format(m.trips[h] * 1e12, '+.6f') + ' ps'}), side {side}:")
-        for dt, tq, fin in pts:
+        print(f"{name} history {h} (trip {m.trips[h] * 1e12:+.6f} ps), side {side}:")
+        for dt, tq, fin in m.points[key]:
             print(f"    dt {dt * 1e12:g} ps: " + (f"settled {tq * 1e12:.1f} ps" if tq > 0 else "never moved")
                   + f", decision {fin}")
         if key in m.unresolved:
-            f = m.fit(key)
-            fits[key] = f
-            print(f"    unresolved from dt {m.unresolved[key] * 1e12:g} ps; tau {f.tau_s * 1e12:.2f} ps, t0 "
-                  f"{f.t0_s * 1e12:.1f} ps at {T0_S * 1e12:g} ps (fit of its {f.n} moved points, {f.dt_max_s * 1e12:g} "
-                  f"to {f.dt_min_s * 1e12:g} ps, rms residual {f.rms_s * 1e12:.2f} ps)")
+            print(f"    unresolved from dt {m.unresolved[key] * 1e12:g} ps")
         else:
-            last = pts[-1][0]
-            print(f"    resolved down to dt {last * 1e12:g} ps, the latest at {m.latest(key) * 1e12:.1f} ps: bounded, "
-                  "no window past that time" if moved else f"    never moved down to dt {last * 1e12:g} ps")
+            print(f"    resolved at every dt down to {m.points[key][-1][0] * 1e12:g} ps, the latest at "
+                  f"{m.latest(key) * 1e12:.1f} ps")
+        lo_hi = ranges.get(f"{h}:{side}")
+        if lo_hi is not None:
+            pts = [(d, t) for d, t in m.moved(key) if lo_hi[1] * (1 - 1e-9) <= d <= lo_hi[0] * (1 + 1e-9)]
+            f = fit([d for d, _ in pts], [t for _, t in pts])
+            fits[key] = f
+            print(f"    fit over dt {lo_hi[0] * 1e12:g} to {lo_hi[1] * 1e12:g} ps: tau {f.tau_s * 1e12:.1f} ps, t0 "
+                  f"{f.t0_s * 1e12:.1f} ps at {T0_S * 1e12:g} ps ({f.n} points, rms residual {f.rms_s * 1e12:.2f} ps)")
     return fits
 
 
 def _main(argv=None):
-    """python3 -m egal.meta BBPD_LOG DFF_LOG --direct-ps T --sample-ps T --ff-ps T [--osc-ps J ...]: the fits of
-    the two decks' logs (benches/bbpd_meta.sp, benches/dff_meta.sp) and the failure rates, without the capture
-    flop (the detector read directly, needed settled --direct-ps after its clock) and with it (sampled
-    --sample-ps after the detector's clock; the flop needing to resolve within --ff-ps of its own clock), at the
-    cycle model's density at the tie at the slow table for each ring walk given (--osc-ps). A side whose
-    settling grew until it did not resolve is fitted and counts in the window; a side that resolved at every
-    distance by a bounded time leaves no window past it. The detector's sides each apply after one previous
-    decision, half of the samples at a tie (weight 1/2); the flop's two sides (D earlier and later than its
-    trip point) apply to each sample (weight 1)."""
+    """python3 -m egal.meta BBPD_LOG DFF_LOG --direct-ps T --sample-ps T --ff-ps T --fit H:SIDE=DTMAX:DTMIN ...:
+    the two decks' points (benches/bbpd_meta.sp, benches/dff_meta.sp), the fits asked for (--fit, distances in
+    ps; each of the flop's sides is always fitted over its every moved point), and the failure rates at the
+    cycle model's density at the tie (the slow table; each ring walk of --osc-ps):
+      without the capture flop: the logic needs the detector's output settled --direct-ps after the detector's
+        clock; every point settled before that, so the window is bounded by the distances that the sweep did not
+        reach (settled_bound), each history's sides weighted 1/2 (a previous decision of each kind half the time
+        at a tie): a rate bound, f p0 W;
+      with it: the flop samples --sample-ps after the detector's clock, where the detector's output moves only
+        inside that same bound (sampled later than the latest settling seen), and the flop must itself resolve
+        within --ff-ps of its own clock: a failure needs both, bounded by f p0 W (w_ff / T0), w_ff the flop's
+        window (its two sides' fits) and T0 = 1 ps the scale of its input's distance from its trip point (an
+        output still moving at the sampling instant taken as within T0 of the flop's trip point)."""
     import argparse
     from . import design
     ap = argparse.ArgumentParser(prog="python3 -m egal.meta", description=_main.__doc__)
@@ -339,32 +359,42 @@ def _main(argv=None):
     ap.add_argument("--direct-ps", type=float, required=True)
     ap.add_argument("--sample-ps", type=float, required=True)
     ap.add_argument("--ff-ps", type=float, required=True)
+    ap.add_argument("--fit", nargs="*", default=[])
     ap.add_argument("--osc-ps", type=float, nargs="+", default=[0.9, 0.5])
     ap.add_argument("--corner", default="slow")
     a = ap.parse_args(argv)
+    ranges = {}
+    for item in a.fit:
+        try:
+            k, v = item.split("=")
+            hi, lo = (float(x) * 1e-12 for x in v.split(":"))
+        except ValueError:
+            raise SystemExit(f"--fit {item!r}: H:SIDE=DTMAX:DTMIN") from None
+        ranges[k] = (hi, lo)
     with open(a.bbpd_log) as fh:
         det = read_log(fh.read())
     with open(a.dff_log) as fh:
         ff = read_log(fh.read())
-    dfits = _sides(det, "detector")
-    ffits = _sides(ff, "flop")
-    if not dfits or not ffits:
-        raise SystemExit("no side regenerated in one of the logs: no window to state")
-    d_list, f_list = list(dfits.values()), list(ffits.values())
-    d_w, f_w = [0.5] * len(d_list), [1.0] * len(f_list)
+    _print_sides(det, "detector", ranges)
+    ffits = []
+    for key in sorted(ff.points):
+        f = ff.fit(key)
+        ffits.append(f)
+    _print_sides(ff, "flop", {f"{h}:{s}": (ff.points[(h, s)][0][0], ff.points[(h, s)][-1][0])
+                              for h, s in ff.points})
     t_dir, t_s, t_ff = a.direct_ps * 1e-12, a.sample_ps * 1e-12, a.ff_ps * 1e-12
-    print(f"detector's window at {a.direct_ps:g} ps: {window(d_list, t_dir, d_w):.3g} s; its crossing density at "
-          f"{a.sample_ps:g} ps: {crossing_density(d_list, t_s, d_w):.3g}; its window there {window(d_list, t_s, d_w):.3g} s; "
-          f"the flop's window at {a.ff_ps:g} ps: {window(f_list, t_ff, f_w):.3g} s")
+    w_det = 0.5 * settled_bound(det, min(t_dir, t_s))
+    w_ff = window(ffits, t_ff)
+    print(f"detector: every point settled by {max(det.latest(k) for k in det.points) * 1e12:.1f} ps; the width still "
+          f"moving at {a.direct_ps:g} ps and at {a.sample_ps:g} ps is below {w_det:.3g} s (weighted by history)")
+    print(f"flop: window at {a.ff_ps:g} ps {w_ff:.3g} s (its two sides), {w_ff / T0_S:.3g} of T0")
     for osc in a.osc_ps:
         p0, n, rms = tie_density(a.corner, osc_jitter_s=osc * 1e-12)
-        r0 = rate_direct(design.F_REF, p0, d_list, t_dir, d_w)
-        r1 = rate_captured(design.F_REF, p0, d_list, t_s, f_list, t_ff, d_w, f_w)
-
-        def mtbf(r):
-            return "never (rate 0)" if r == 0 else f"{1 / r:.3g} s ({1 / r / 3.156e7:.3g} years)"
+        r0 = design.F_REF * p0 * w_det
+        r1 = r0 * w_ff / T0_S
         print(f"ring walk {osc:g} ps: p0 {p0 * 1e-12:.4f} /ps ({n} samples, rms err {rms * 1e12:.2f} ps); "
-              f"without the flop {r0:.3g} failures/s, MTBF {mtbf(r0)}; with it {r1:.3g} failures/s, MTBF {mtbf(r1)}")
+              f"without the flop below {r0:.3g} failures/s (MTBF above {1 / r0:.3g} s); with it below {r1:.3g} "
+              f"failures/s (MTBF above {1 / r1:.3g} s, {1 / r1 / 3.156e7:.3g} years)")
 
 
 if __name__ == "__main__":

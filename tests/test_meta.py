@@ -185,3 +185,15 @@ def test_density_at_zero_sees_an_offset():
 def test_density_at_zero_rejects_bad_input(e, w):
     with pytest.raises(ValueError):
         meta.density_at_zero(e, w)
+
+
+def test_settled_bound_sums_each_sides_smallest_distance():
+    log = LOG.replace("meta_unresolved hist=0 side=hold dt_ps=0.0001\n", "").replace(
+        "meta_unresolved hist=1 side=hold dt_ps=0.001\n", "")
+    m = meta.read_log(log)
+    # sides: (0, flip) down to 0.1 ps, (0, hold) to 0.001 ps, (1, hold) to 0.01 ps
+    assert meta.settled_bound(m, 400e-12) == pytest.approx(0.1e-12 + 0.001e-12 + 0.01e-12)
+    with pytest.raises(ValueError):
+        meta.settled_bound(m, 350e-12)         # (0, hold) settled at 360 ps: no bound before it
+    with pytest.raises(ValueError):
+        meta.settled_bound(meta.read_log(LOG), 400e-12)   # a side that ended unresolved
