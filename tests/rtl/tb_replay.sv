@@ -4,11 +4,13 @@
 //
 // Stimulus file (plusarg +stim=FILE), one line a clk_ref edge k:
 //   rst_n early m duty_hi we addr wdata
-// The line's levels are applied at the falling edge before edge k (rst_n too: a release or an
-// assertion happens there), and m fb rising edges are placed before that falling edge, in the
-// high phase after edge k-1, at 250, 750, 1250 ... ps after edge k-1 (fb has a 100 ps high time):
-// m is what fb_counter's first flop, on the falling edge, adds to its count there. For m > 3 the
-// clock's high phase is stretched to hold them (a reference that stopped while fb ran on).
+// The line's levels are applied 1 ps before the falling edge before edge k (rst_n too: a release
+// or an assertion happens there), so that egal_ctrl's falling-edge capture flop takes early's new
+// level at that falling edge (the model's early at edge k), and m fb rising edges are placed before
+// that falling edge, in the high phase after edge k-1, at 250, 750, 1250 ... ps after edge k-1 (fb
+// has a 100 ps high time): m is what fb_counter's first flop, on the falling edge, adds to its count
+// there. For m > 3 the clock's high phase is stretched to hold them (a reference that stopped while
+// fb ran on).
 // Output (plusarg +out=FILE), one line an edge, 100 ps after it:
 //   k word rdata     word = {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}
 module tb_replay;
@@ -58,12 +60,14 @@ module tb_replay;
                 #150;
                 if (j < v_m) fb = 1'b1;
                 #100 fb = 1'b0;
-                #250;
+                if (j + 1 < ((v_m > 3) ? v_m : 3)) #250;
+                else                                #249;
             end
-            // falling edge: apply the levels
-            clk = 1'b0;
+            // the levels, 1 ps before the falling edge, so that egal_ctrl's falling-edge capture
+            // flop takes early's new level at this falling edge (the model's early at edge k)
             rst_n = v_rst[0]; early = v_early[0]; duty_hi = v_duty[0]; we = v_we[0];
             addr = v_addr[4:0]; wdata = v_wdata[15:0];
+            #1 clk = 1'b0;           // falling edge
             #1600;
             clk = 1'b1;              // rising edge k
             #100;
