@@ -73,15 +73,24 @@ module lock_det #(
     logic          started;
     logic [11:0]   wlen;
     logic [CW-1:0] wn, ferr_abs;
-    logic [7:0]    run_next;
+    logic [7:0]    run_next, run_inc;
+    logic          same, long_inc, long_one;
     logic          slip, long_run, win_end, count_ok, event_now, win_good;
     assign started   = (run != 8'd0);
     assign wlen      = (12'd16 << lock_win) - 12'd1;
     assign wn        = CW'(wlen + 12'd1);
     assign ferr_abs  = (acc >= wn) ? (acc - wn) : (wn - acc);
-    assign run_next  = (early == prev_early) ? ((run == 8'hFF) ? run : run + 8'd1) : 8'd1;
+    // early (egal_ctrl's capture flop, taken at the falling edge) only selects: the run's next
+    // length and its compare with run_max are worked out from registers for both outcomes, so that
+    // the capture flop's path to this block's flops is a select and a few gates (constraint.sdc
+    // bounds it; the compare after the choice made that path some 600 ps at the slow corner)
+    assign same      = ~(early ^ prev_early);
+    assign run_inc   = (run == 8'hFF) ? run : run + 8'd1;
+    assign long_inc  = (run_inc > run_max);
+    assign long_one  = (run_max == 8'd0);      // a run of 1 against run_max
+    assign run_next  = same ? run_inc : 8'd1;
     assign slip      = (fb_delta != 4'd1);
-    assign long_run  = (run_next > run_max);
+    assign long_run  = same ? long_inc : long_one;
     assign win_end   = (timer >= wlen);
     assign count_ok  = (ferr_abs <= CW'(ferr_tol));
     assign event_now = en && (slip || (started && (long_run || (win_end && !count_ok))));
