@@ -296,11 +296,23 @@ def tie_density(corner="slow", osc_jitter_s=0.9e-12, ref_jitter_s=0.285e-12, see
     return density_at_zero(e, half_width_s), int(e.size), float(np.std(e))
 
 
+def resolution_floor(points):
+    """The smallest distance at which a side's sweep still told its points apart: the first of the last run of
+    points whose settling times are equal (the simulation no longer resolves smaller distances there), else the
+    last point's distance. points: [(dt_s, tcq_s, final)] in shrinking dt."""
+    if not points:
+        raise ValueError("resolution_floor: no point")
+    k = len(points) - 1
+    while k > 0 and points[k - 1][1] == points[k][1] and points[k - 1][2] == points[k][2]:
+        k -= 1
+    return points[k][0]
+
+
 def settled_bound(m, t_s):
-    """For a log whose every point on every side settled before t_s (s): the sum over the sides of the smallest
-    distance that each side's sweep reached, a bound on the width of input times still moving at t_s (each
-    side counted whole; the distances below a side's last point are not resolved by the sweep). A side whose
-    latest settling is t_s or later, or that ended unresolved, has no such bound: ValueError."""
+    """For a log whose every point on every side settled before t_s (s): the sum over the sides of each side's
+    resolution floor (resolution_floor), a bound on the width of input times still moving at t_s (the distances
+    below a side's floor are not resolved by the simulation; each side counted whole). A side whose latest
+    settling is t_s or later, or that ended unresolved, has no such bound: ValueError."""
     t = _finite("t_s", t_s)
     total = 0.0
     for key, pts in m.points.items():
@@ -308,7 +320,7 @@ def settled_bound(m, t_s):
             raise ValueError(f"{key} ended unresolved: no bound from its sweep")
         if m.latest(key) >= t:
             raise ValueError(f"{key} settled at {m.latest(key):.4g} s, not before {t:.4g} s")
-        total += min(d for d, _, _ in pts)
+        total += resolution_floor(pts)
     if total <= 0:
         raise ValueError("no point in the log")
     return total
@@ -326,7 +338,8 @@ def _print_sides(m, name, ranges):
             print(f"    unresolved from dt {m.unresolved[key] * 1e12:g} ps")
         else:
             print(f"    resolved at every dt down to {m.points[key][-1][0] * 1e12:g} ps, the latest at "
-                  f"{m.latest(key) * 1e12:.1f} ps")
+                  f"{m.latest(key) * 1e12:.1f} ps; the simulation told points apart down to "
+                  f"{resolution_floor(m.points[key]) * 1e12:g} ps")
         lo_hi = ranges.get(f"{h}:{side}")
         if lo_hi is not None:
             pts = [(d, t) for d, t in m.moved(key) if lo_hi[1] * (1 - 1e-9) <= d <= lo_hi[0] * (1 + 1e-9)]
@@ -376,12 +389,21 @@ def _main(argv=None):
     with open(a.dff_log) as fh:
         ff = read_log(fh.read())
     _print_sides(det, "detector", ranges)
-    ffits = []
-    for key in sorted(ff.points):
-        f = ff.fit(key)
-        ffits.append(f)
-    _print_sides(ff, "flop", {f"{h}:{s}": (ff.points[(h, s)][0][0], ff.points[(h, s)][-1][0])
-                              for h, s in ff.points})
+    franges = {}
+    for h, sd in ff.points:
+        pts = ff.points[(h, sd)]
+        moved = [d for d, t in ff.moved((h, sd))]
+        floor = resolution_floor(pts)
+        if floor != pts[-1][0] and any(d > floor for d, _, _ in pts):
+            # the floor's own point opens the run of equal times: it may already be the simulation's limit
+            floor = min(d for d, _, _ in pts if d > floor)
+        if moved:
+            franges[f"{h}:{sd}"] = (max(moved), max(floor, min(moved)))
+    ffits = list(_print_sides(ff, "flop", franges).values())
+    if not ffits:
+        raise SystemExit("the flop's log has no side that moved: no window")
+    if len(ffits) == 1:
+        ffits = ffits * 2     # one side measured: the other taken as its mirror
     t_dir, t_s, t_ff = a.direct_ps * 1e-12, a.sample_ps * 1e-12, a.ff_ps * 1e-12
     w_det = 0.5 * settled_bound(det, min(t_dir, t_s))
     w_ff = window(ffits, t_ff)

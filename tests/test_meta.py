@@ -193,7 +193,21 @@ def test_settled_bound_sums_each_sides_smallest_distance():
     m = meta.read_log(log)
     # sides: (0, flip) down to 0.1 ps, (0, hold) to 0.001 ps, (1, hold) to 0.01 ps
     assert meta.settled_bound(m, 400e-12) == pytest.approx(0.1e-12 + 0.001e-12 + 0.01e-12)
+    # a run of equal settling times at the end: the floor is its first point
+    m2 = meta.read_log(log.replace("tcq_ps=360.0", "tcq_ps=300.0"))
+    assert meta.settled_bound(m2, 400e-12) == pytest.approx(0.1e-12 + 0.01e-12 + 0.01e-12)
     with pytest.raises(ValueError):
         meta.settled_bound(m, 350e-12)         # (0, hold) settled at 360 ps: no bound before it
     with pytest.raises(ValueError):
         meta.settled_bound(meta.read_log(LOG), 400e-12)   # a side that ended unresolved
+
+
+def test_resolution_floor():
+    pts = [(1e-12, 100e-12, 1), (1e-13, 150e-12, 1), (1e-14, 180e-12, 1), (1e-15, 180e-12, 1), (1e-16, 180e-12, 1)]
+    assert meta.resolution_floor(pts) == 1e-14
+    assert meta.resolution_floor(pts[:3]) == 1e-14
+    assert meta.resolution_floor(pts[:1]) == 1e-12
+    # equal times but a different decision still tell the points apart
+    assert meta.resolution_floor(pts[:3] + [(1e-15, 180e-12, 0)]) == 1e-15
+    with pytest.raises(ValueError):
+        meta.resolution_floor([])

@@ -86,19 +86,46 @@ of both trip points, the output was final (its last 50% crossing, at a rail 600 
 edge) by 1615.6 ps after the sampling edge; closer than 1e-4 ps the decision is the SR latch's, made
 at the precharge, and may go either way.
 
-The kit's flop: RESULTS PENDING.
+The kit's flop, DFFLQx4_ASAP7_75t_R, from the kit's transistor netlist with the changes that
+benches/bbpd_check.sp's header names (CLK and D through 100 ohm with 20 ps edges, Q into a kit BUFx2
+and 2 fF): trip point +9.30 ps (D's 50% point after CLK's falling 50% point); D earlier by dt, Q settles
+at 138.6 ps at 1 ps, 254.8 ps at 0.001 ps, 324.0 ps at 3e-5 ps: tau = 17.8 ps, t0 = 133.6 ps at 1 ps
+(10 points, 1 to 3e-5 ps, rms residual 2.6 ps). Below 1e-5 ps the simulation no longer tells the points
+apart (358.4 ps at every distance from 1e-5 to 1e-8 ps). With D later, Q never moved, at any distance
+down to 1e-8 ps; the window counts the measured side twice.
 
 **Failure rates at slow.** The phase error's density at the tie in lock: the cycle model's held error
 at the slow table (egal.cycle, preset mode at the code nearest 5 GHz, three seeds of 20,000 cycles,
 from 1,000 cycles after the tracking gear is reached), 0.161 /ps at the slow corner's ring walk of
 0.9 ps a cycle (rms error 3.11 ps), 0.354 /ps at 0.5 ps (1.18 ps).
 
-RATES PENDING.
+- Without the capture flop (today): the datapath needs `early` final 1685.5 ps after the reference edge
+  (the half period and the 85.5 ps of its worst path). Every swept point of the detector was final by
+  1615.6 ps, so only the distances the simulation could not resolve (its floor: 3e-7 to 1e-6 ps from
+  each trip point, 1.3e-18 s in all, each history weighted 1/2) can still move after that. That bounds
+  the rate, it does not measure it: below 65 failures a second (MTBF above 15 ms) at 0.9 ps, below 144
+  at 0.5 ps. The detector's own regeneration would give far more if it ran on past the falling edge
+  (tau 249 ps leaves 2e-4 ps unresolved at 1685.5 ps, some 10^4 failures a second): it does not, because
+  the precharge ends it and the SR latch decides within about 16 ps. What remains unmeasured is the SR
+  latch's own regeneration at the precharge, inside that floor.
+- With it: the flop samples the detector 1699.9 ps after the reference edge (its clock 120.3 ps after the
+  falling edge at the earliest, D 29.6 ps after the port, its trip point 9.3 ps after its clock), later
+  than every swept settling, and must settle within 936.5 ps of its clock. A failure needs the detector
+  still moving at the sampling instant (the same bound) and the flop then unresolved for 936.5 ps, whose
+  window is 5.7e-32 s (5.7e-20 of T0 = 1 ps, the scale of its input's distance from the trip point): below
+  3.7e-18 failures a second (MTBF above 2.7e17 s, 8.5e9 years) at 0.9 ps, below 8.3e-18 (above 3.8e9
+  years) at 0.5 ps. A looser figure that needs no bound on the detector, its output taken to cross the
+  flop's trip point with the phase error's own density (as if the detector passed its input straight
+  on), is f p0 w = 2.9e-12 failures a second (MTBF 3.5e11 s, some 11,000 years) at 0.9 ps: 936.5 ps is 45
+  of the flop's time constants.
+
+The numbers come from `python3 -m egal.meta bbpd_slow.log dff_slow.log --direct-ps 1685.5 --sample-ps
+1699.9 --ff-ps 936.5 --fit 1:flip=0.03:0.001 0:flip=1:0.03 0:hold=0.01:0.001` on the decks' logs.
 
 **What was run.** Bench flow twice (`signoff sim signoff/egal.toml flow`): at 12:29 UTC with the `?:`
 selects and the bound from the clock's edge (it stopped in the final report's GUI picture; its
 report showed -869 ps from the capture flop into the integrator), and at 13:16 UTC as committed
-(every row met). bbpd_meta.sp once at slow (about 116 runs, 34 CPU-minutes), dff_meta.sp once at
-slow; an earlier cut of bbpd_meta.sp that timed q's first crossing was stopped after one side (it
+(every row met). bbpd_meta.sp once at slow (124 runs, 34 CPU-minutes), dff_meta.sp once at slow (70 runs,
+some 20 CPU-minutes); an earlier cut of bbpd_meta.sp that timed q's first crossing was stopped after one side (it
 read the SR latch's early turn-over as the decision). Bench logic (0 failures, 14 cases, x_outputs 0)
 and `python3 -m pytest -q tests` (448 passed). Not run: the decks at typical or fast.
