@@ -86,6 +86,30 @@ of both trip points, the output was final (its last 50% crossing, at a rail 600 
 edge) by 1615.6 ps after the sampling edge; closer than 1e-4 ps the decision is the SR latch's, made
 at the precharge, and may go either way.
 
+The last 50% crossing of the output after the sampling edge (ps; - : it never moved), with the
+decision it ended in, against the distance from the trip point (the flop's column: its Q; it took 1 at
+every distance, and with D later it never moved):
+
+| dt (ps) | after q = 0, q turns | after q = 0, q kept | after q = 1, q turns | after q = 1, q kept | flop, D earlier |
+|---|---|---|---|---|---|
+| 1 | 267.3 (1) | - (0) | 117.2 (0) | - (1) | 138.6 (1) |
+| 0.3 | 412.4 (1) | - (0) | 174.4 (0) | - (1) | 155.1 (1) |
+| 0.1 | 525.5 (1) | - (0) | 271.7 (0) | - (1) | 173.1 (1) |
+| 0.03 | 612.4 (1) | - (0) | 464.3 (0) | - (1) | 194.1 (1) |
+| 0.01 | 658.7 (1) | 1098.8 (0) | 738.7 (0) | - (1) | 214.6 (1) |
+| 0.003 | 681.7 (1) | 1338.0 (0) | 1059.1 (0) | - (1) | 234.7 (1) |
+| 0.001 | 689.4 (1) | 1483.7 (0) | 1302.2 (0) | - (1) | 254.8 (1) |
+| 0.0003 | 692.2 (1) | 1559.8 (0) | 1476.2 (0) | - (1) | 277.2 (1) |
+| 0.0001 | 1614.7 (0) | 1586.0 (0) | 1552.7 (0) | - (1) | 298.4 (1) |
+| 3e-05 | 1604.4 (0) | 1595.8 (0) | 1585.0 (0) | 1615.6 (0) | 324.0 (1) |
+| 1e-05 | 1601.4 (0) | 1598.6 (0) | 1594.9 (0) | 1605.1 (0) | 358.4 (1) |
+| 3e-06 | 1600.4 (0) | 1599.6 (0) | 1598.4 (0) | 1601.5 (0) | 358.4 (1) |
+| 1e-06 | 1600.2 (0) | 1599.8 (0) | 1599.4 (0) | 1600.5 (0) | 358.4 (1) |
+| 3e-07 | 1600.0 (0) | 1599.8 (0) | 1599.9 (0) | 1600.5 (0) | 358.4 (1) |
+| 1e-07 | 1600.0 (0) | 1599.8 (0) | 1599.9 (0) | 1600.5 (0) | 358.4 (1) |
+| 3e-08 |  |  |  |  | 358.4 (1) |
+| 1e-08 |  |  |  |  | 358.4 (1) |
+
 The kit's flop, DFFLQx4_ASAP7_75t_R, from the kit's transistor netlist with the changes that
 benches/bbpd_check.sp's header names (CLK and D through 100 ohm with 20 ps edges, Q into a kit BUFx2
 and 2 fF): trip point +9.30 ps (D's 50% point after CLK's falling 50% point); D earlier by dt, Q settles
