@@ -21,14 +21,15 @@ and the code take different decisions in the same cycle.
   s = -1 from the registers alone, and `early` only selects between the two in front of each flop;
   `egal_ctrl` does the same for the code register's next value. The selects are written as and-or,
   not `?:`: with `?:`, Yosys's resource sharing (its `share` pass) merged the two adders back into
-  one with the select on its input, and the first layout had a 1.3 ns path from the capture flop into
-  the integrator (-869 ps of slack against the bound below). The and-or form keeps a bit that both
+  one with the select on its input, and the first layout had a path of some 1.3 ns from the capture
+  flop's clock into the integrator (-869 ps of slack in the flow's own final report against that first
+  cut's bound of 600 ps). The and-or form keeps a bit that both
   choices share known in simulation when the select is unknown, as `?:` does.
 - `flow/constraint.sdc`: `early` now goes to a falling-edge flop, and its input delay states the
   detector's budget: the half period less the flop's setup (at most 40 ps in the slow Liberty's table
   of DFFLQNx1) and the setup uncertainty (20 ps), max 1540 ps. The capture flop's paths are bounded by
   `set_max_delay 800 -from [get_cells early_q*]`: the lock detector's gates fit, an adder does not. A
-  first cut bounded them from the clock's falling edge (`-fall_from [get_clocks clk_ref]`), which
+  first cut bounded them from the clock's falling edge (`-fall_from [get_clocks clk_ref]`, 600 ps), which
   also took in the clock tree's own pins (a CTS dummy load's unconnected output became an endpoint)
   and stopped the flow's final report in the GUI's worst-path picture; the bound is now from the cell.
 - `egal/ctrl.py`: the model's `early` at an edge is the level at the falling edge before it
