@@ -147,10 +147,19 @@ from 1,000 cycles after the tracking gear is reached), 0.161 /ps at the slow cor
 The numbers come from `python3 -m egal.meta bbpd_slow.log dff_slow.log --direct-ps 1685.5 --sample-ps
 1699.9 --ff-ps 936.5 --fit 1:flip=0.03:0.001 0:flip=1:0.03 0:hold=0.01:0.001` on the decks' logs.
 
+**Bench loop** (`signoff sim signoff/egal.toml loop --corner typical`, 13:40 to 14:06 UTC, the logic
+with the capture flop in d_cosim): phase_pp_ps 14.843, step_ps 157.91, hold_cycles 92, gear_shifts 3,
+agree_settle_pct 6.522, agree_rms_pct 3.459, power_mw 0.5643, every row met: the same figures as before
+the change (14.84, 157.91, 92, 3, 6.5, 3.5, 0.564). The decisions are at a rail long before the falling
+edge in that run, so the flop takes the same decisions a cycle after they are made, as the logic read
+them before.
+
 **What was run.** Bench flow twice (`signoff sim signoff/egal.toml flow`): at 12:29 UTC with the `?:`
 selects and the bound from the clock's edge (it stopped in the final report's GUI picture; its
 report showed -869 ps from the capture flop into the integrator), and at 13:16 UTC as committed
 (every row met). bbpd_meta.sp once at slow (124 runs, 34 CPU-minutes), dff_meta.sp once at slow (70 runs,
 some 20 CPU-minutes); an earlier cut of bbpd_meta.sp that timed q's first crossing was stopped after one side (it
 read the SR latch's early turn-over as the decision). Bench logic (0 failures, 14 cases, x_outputs 0)
-and `python3 -m pytest -q tests` (448 passed). Not run: the decks at typical or fast.
+and `python3 -m pytest -q tests` (449 passed, after the last change). Bench loop once at typical
+(above). Not run: the metastability decks at typical or fast, and a deck for the detector's SR latch
+alone, which would turn today's bound into a rate.
