@@ -21,14 +21,15 @@ and the code take different decisions in the same cycle.
   s = -1 from the registers alone, and `early` only selects between the two in front of each flop;
   `egal_ctrl` does the same for the code register's next value. The selects are written as and-or,
   not `?:`: with `?:`, Yosys's resource sharing (its `share` pass) merged the two adders back into
-  one with the select on its input, and the first layout had a 1.3 ns path from the capture flop into
-  the integrator (-869 ps of slack against the bound below). The and-or form keeps a bit that both
+  one with the select on its input, and the first layout had a path of some 1.3 ns from the capture
+  flop's clock into the integrator (-869 ps of slack in the flow's own final report against that first
+  cut's bound of 600 ps). The and-or form keeps a bit that both
   choices share known in simulation when the select is unknown, as `?:` does.
 - `flow/constraint.sdc`: `early` now goes to a falling-edge flop, and its input delay states the
   detector's budget: the half period less the flop's setup (at most 40 ps in the slow Liberty's table
   of DFFLQNx1) and the setup uncertainty (20 ps), max 1540 ps. The capture flop's paths are bounded by
   `set_max_delay 800 -from [get_cells early_q*]`: the lock detector's gates fit, an adder does not. A
-  first cut bounded them from the clock's falling edge (`-fall_from [get_clocks clk_ref]`), which
+  first cut bounded them from the clock's falling edge (`-fall_from [get_clocks clk_ref]`, 600 ps), which
   also took in the clock tree's own pins (a CTS dummy load's unconnected output became an endpoint)
   and stopped the flow's final report in the GUI's worst-path picture; the bound is now from the cell.
 - `egal/ctrl.py`: the model's `early` at an edge is the level at the falling edge before it
@@ -86,19 +87,79 @@ of both trip points, the output was final (its last 50% crossing, at a rail 600 
 edge) by 1615.6 ps after the sampling edge; closer than 1e-4 ps the decision is the SR latch's, made
 at the precharge, and may go either way.
 
-The kit's flop: RESULTS PENDING.
+The last 50% crossing of the output after the sampling edge (ps; - : it never moved), with the
+decision it ended in, against the distance from the trip point (the flop's column: its Q; it took 1 at
+every distance, and with D later it never moved):
+
+| dt (ps) | after q = 0, q turns | after q = 0, q kept | after q = 1, q turns | after q = 1, q kept | flop, D earlier |
+|---|---|---|---|---|---|
+| 1 | 267.3 (1) | - (0) | 117.2 (0) | - (1) | 138.6 (1) |
+| 0.3 | 412.4 (1) | - (0) | 174.4 (0) | - (1) | 155.1 (1) |
+| 0.1 | 525.5 (1) | - (0) | 271.7 (0) | - (1) | 173.1 (1) |
+| 0.03 | 612.4 (1) | - (0) | 464.3 (0) | - (1) | 194.1 (1) |
+| 0.01 | 658.7 (1) | 1098.8 (0) | 738.7 (0) | - (1) | 214.6 (1) |
+| 0.003 | 681.7 (1) | 1338.0 (0) | 1059.1 (0) | - (1) | 234.7 (1) |
+| 0.001 | 689.4 (1) | 1483.7 (0) | 1302.2 (0) | - (1) | 254.8 (1) |
+| 0.0003 | 692.2 (1) | 1559.8 (0) | 1476.2 (0) | - (1) | 277.2 (1) |
+| 0.0001 | 1614.7 (0) | 1586.0 (0) | 1552.7 (0) | - (1) | 298.4 (1) |
+| 3e-05 | 1604.4 (0) | 1595.8 (0) | 1585.0 (0) | 1615.6 (0) | 324.0 (1) |
+| 1e-05 | 1601.4 (0) | 1598.6 (0) | 1594.9 (0) | 1605.1 (0) | 358.4 (1) |
+| 3e-06 | 1600.4 (0) | 1599.6 (0) | 1598.4 (0) | 1601.5 (0) | 358.4 (1) |
+| 1e-06 | 1600.2 (0) | 1599.8 (0) | 1599.4 (0) | 1600.5 (0) | 358.4 (1) |
+| 3e-07 | 1600.0 (0) | 1599.8 (0) | 1599.9 (0) | 1600.5 (0) | 358.4 (1) |
+| 1e-07 | 1600.0 (0) | 1599.8 (0) | 1599.9 (0) | 1600.5 (0) | 358.4 (1) |
+| 3e-08 |  |  |  |  | 358.4 (1) |
+| 1e-08 |  |  |  |  | 358.4 (1) |
+
+The kit's flop, DFFLQx4_ASAP7_75t_R, from the kit's transistor netlist with the changes that
+benches/bbpd_check.sp's header names (CLK and D through 100 ohm with 20 ps edges, Q into a kit BUFx2
+and 2 fF): trip point +9.30 ps (D's 50% point after CLK's falling 50% point); D earlier by dt, Q settles
+at 138.6 ps at 1 ps, 254.8 ps at 0.001 ps, 324.0 ps at 3e-5 ps: tau = 17.8 ps, t0 = 133.6 ps at 1 ps
+(10 points, 1 to 3e-5 ps, rms residual 2.6 ps). Below 1e-5 ps the simulation no longer tells the points
+apart (358.4 ps at every distance from 1e-5 to 1e-8 ps). With D later, Q never moved, at any distance
+down to 1e-8 ps; the window counts the measured side twice.
 
 **Failure rates at slow.** The phase error's density at the tie in lock: the cycle model's held error
 at the slow table (egal.cycle, preset mode at the code nearest 5 GHz, three seeds of 20,000 cycles,
 from 1,000 cycles after the tracking gear is reached), 0.161 /ps at the slow corner's ring walk of
 0.9 ps a cycle (rms error 3.11 ps), 0.354 /ps at 0.5 ps (1.18 ps).
 
-RATES PENDING.
+- Without the capture flop (today): the datapath needs `early` final 1685.5 ps after the reference edge
+  (the half period and the 85.5 ps of its worst path). Every swept point of the detector was final by
+  1615.6 ps, so only the distances the simulation could not resolve (its floor: 3e-7 to 1e-6 ps from
+  each trip point, 1.3e-18 s in all, each history weighted 1/2) can still move after that. That bounds
+  the rate, it does not measure it: below 65 failures a second (MTBF above 15 ms) at 0.9 ps, below 144
+  at 0.5 ps. The detector's own regeneration would give far more if it ran on past the falling edge
+  (tau 249 ps leaves 2e-4 ps unresolved at 1685.5 ps, some 10^4 failures a second): it does not, because
+  the precharge ends it and the SR latch decides within about 16 ps. What remains unmeasured is the SR
+  latch's own regeneration at the precharge, inside that floor.
+- With it: the flop samples the detector 1699.9 ps after the reference edge (its clock 120.3 ps after the
+  falling edge at the earliest, D 29.6 ps after the port, its trip point 9.3 ps after its clock), later
+  than every swept settling, and must settle within 936.5 ps of its clock. A failure needs the detector
+  still moving at the sampling instant (the same bound) and the flop then unresolved for 936.5 ps, whose
+  window is 5.7e-32 s (5.7e-20 of T0 = 1 ps, the scale of its input's distance from the trip point): below
+  3.7e-18 failures a second (MTBF above 2.7e17 s, 8.5e9 years) at 0.9 ps, below 8.3e-18 (above 3.8e9
+  years) at 0.5 ps. A looser figure that needs no bound on the detector, its output taken to cross the
+  flop's trip point with the phase error's own density (as if the detector passed its input straight
+  on), is f p0 w = 2.9e-12 failures a second (MTBF 3.5e11 s, some 11,000 years) at 0.9 ps: 936.5 ps is 45
+  of the flop's time constants.
+
+The numbers come from `python3 -m egal.meta bbpd_slow.log dff_slow.log --direct-ps 1685.5 --sample-ps
+1699.9 --ff-ps 936.5 --fit 1:flip=0.03:0.001 0:flip=1:0.03 0:hold=0.01:0.001` on the decks' logs.
+
+**Bench loop** (`signoff sim signoff/egal.toml loop --corner typical`, 13:40 to 14:06 UTC, the logic
+with the capture flop in d_cosim): phase_pp_ps 14.843, step_ps 157.91, hold_cycles 92, gear_shifts 3,
+agree_settle_pct 6.522, agree_rms_pct 3.459, power_mw 0.5643, every row met: the same figures as before
+the change (14.84, 157.91, 92, 3, 6.5, 3.5, 0.564). The decisions are at a rail long before the falling
+edge in that run, so the flop takes the same decisions a cycle after they are made, as the logic read
+them before.
 
 **What was run.** Bench flow twice (`signoff sim signoff/egal.toml flow`): at 12:29 UTC with the `?:`
 selects and the bound from the clock's edge (it stopped in the final report's GUI picture; its
 report showed -869 ps from the capture flop into the integrator), and at 13:16 UTC as committed
-(every row met). bbpd_meta.sp once at slow (about 116 runs, 34 CPU-minutes), dff_meta.sp once at
-slow; an earlier cut of bbpd_meta.sp that timed q's first crossing was stopped after one side (it
+(every row met). bbpd_meta.sp once at slow (124 runs, 34 CPU-minutes), dff_meta.sp once at slow (70 runs,
+some 20 CPU-minutes); an earlier cut of bbpd_meta.sp that timed q's first crossing was stopped after one side (it
 read the SR latch's early turn-over as the decision). Bench logic (0 failures, 14 cases, x_outputs 0)
-and `python3 -m pytest -q tests` (448 passed). Not run: the decks at typical or fast.
+and `python3 -m pytest -q tests` (449 passed, after the last change). Bench loop once at typical
+(above). Not run: the metastability decks at typical or fast, and a deck for the detector's SR latch
+alone, which would turn today's bound into a rate.
