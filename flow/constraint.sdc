@@ -66,8 +66,10 @@ set_input_delay -clock clk_ref -max 1540 [get_ports early]
 # itself near its tie, and the flop then has only what its path to the rising edge leaves it. Its Q
 # reaches the selects of the 2:1 multiplexers between next values worked out for both decisions (the
 # filter's integrator, proportional path, dither, code and window counters, the code register) and the
-# lock detector's few gates (its run of equal decisions against run_max, some 550 ps at slow on a layout
-# without this bound). Its path from the flop's clock pin (clock-to-q, the buffers of its fanout, those
+# lock detector's few gates (its run of equal decisions against run_max, also worked out for both
+# decisions: the latest endpoint, its good-window count, 518 ps after the flop's clock pin at slow on the
+# routed layout of bench flow, 216.7 ps inside this bound; 597 ps when the compare came after the choice,
+# 14.75 ps inside it on the first layout, and 2.75 ps with the slip detector's gates added). Its path from the flop's clock pin (clock-to-q, the buffers of its fanout, those
 # gates, setup, uncertainty and the clock trees' skew) is held to 800 ps of the half period: the lock
 # detector's gates fit, an adder (1.3 to 1.5 ns at slow) does not, and the flop keeps the rest of the half
 # period, 800 ps and the slack on this bound, to resolve beyond its nominal clock-to-q. The flop is the
