@@ -57,19 +57,30 @@ the bound the worst endpoint has 814.8 ps of slack, so the flop has 936.5 ps fro
 
 **Flow figures** (bench flow of 13:16 UTC against the clean-clone CI run of fdf5abe):
 
-| | today | with the capture flop |
-|---|---|---|
-| setup slack, slow | 85.5 ps | 14.75 ps (the capture flop's 800 ps bound, `u_ld.good[1]`) |
-| hold slack, slow | 57.9 ps | 52.4 ps (`rst_sync`) |
-| setup slack, fast | 240.3 ps | 77.4 ps (`early` into the capture flop) |
-| hold slack, fast | 24.8 ps | 18.75 ps (`rst_sync`) |
-| routing violations | 0 | 0 |
-| cells | 5,156 | 5,889 |
-| design area | 566 um^2 | 630 um^2 |
-| power at typical | 3.68 mW | 3.42 mW |
+| | today | with the capture flop | merged, lock detector's compare split |
+|---|---|---|---|
+| setup slack, slow | 85.5 ps | 14.75 ps (the capture flop's 800 ps bound, `u_ld.good[1]`) | 90.23 ps (`dac[7]`; the bound: 216.7 ps) |
+| hold slack, slow | 57.9 ps | 52.4 ps (`rst_sync`) | 57.9 ps |
+| setup slack, fast | 240.3 ps | 77.4 ps (`early` into the capture flop) | 75.7 ps |
+| hold slack, fast | 24.8 ps | 18.75 ps (`rst_sync`) | 24.8 ps |
+| routing violations | 0 | 0 | 0 |
+| cells | 5,156 | 5,889 | 5,776 |
+| design area | 566 um^2 | 630 um^2 | 620 um^2 |
+| power at typical | 3.68 mW | 3.42 mW | 3.18 mW |
 
 Every row of bench flow is met. The next values worked out twice cost the area (the filter's adders
 and clamps are duplicated). The run took 1,112 CPU-s.
+
+The last column: the capture flop merged with the lock detector's slip test and the band search's
+retry. On that logic the first flow run (14:00 UTC) met every row but with 2.75 ps of setup slack at
+slow, on the capture flop's bound: early_q, an XNOR with the previous decision, the run's increment and
+its compare with run_max, then the new event logic into the good-window count (`u_ld.good[2]`). The
+lock detector now works out the run's next length and its compare for both outcomes and early_q
+selects (rtl/lock_det.sv); the second run (bench flow, 14:02 to 14:19 UTC, 1,021 CPU-s) gives the last
+column, and a scratch OpenROAD session on its routed layout with the SDC (derate included) puts the
+capture flop's latest endpoint, `u_ld.good[2]`, 658.6 ps after the falling edge at the port, 518 ps
+after the flop's clock pin (Q at 143.8 ps), 216.7 ps inside the 800 ps bound: against the half period
+the flop keeps some 1.0 ns beyond its clock-to-q to resolve.
 
 **Metastability at slow** (7nm_SS.pm, 0.665 V, 105 C, res and cap scale 1.2, wire scale 1; 0.25 ps
 maximum step; decks `benches/bbpd_meta.sp` and `benches/dff_meta.sp`, fits and rates by
