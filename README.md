@@ -28,11 +28,11 @@ circuits are not built yet).
 ## Results
 
 Every row of the specification at every corner, from `signoff run signoff/egal.toml` as `make test`
-runs it in CI: `.ci/run` in a clean clone of commit fdf5abe with an empty HOME, started 2026-12-20
-09:56 UTC on this machine (8 cores, the sign-off run on 2 of them). It ended SIGNOFF OPEN, exit 0:
-every failing item is on signoff/pending (the corrector's five rows, whose bench is not built, and
-the listed miss dco_latch_wide). The commits after it change only the README, notes and the plots,
-which are drawn from that run. Where each figure comes from: (schematic) is a transistor netlist of blocks/
+runs it in CI: `.ci/run` in a clean clone of commit 1b17d09 with an empty HOME, started 2026-12-20
+14:21 UTC on this machine (8 cores, the sign-off run on 2 of them). It ended SIGNOFF OPEN, exit 0:
+spec 32 of 37 items and faults 4 of 5; every failing item is on signoff/pending (the corrector's
+five rows, whose bench is not built, and the listed miss dco_latch_wide). The commits after it
+change only the README, notes, a comment in rtl/egal_ctrl.sv and the plots, which are drawn from that run. Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench or the logic's flow. Nothing analog is drawn or
@@ -115,7 +115,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 |---|---|---|---|---|
 | bw_track: tracking-gear bandwidth (1.5 to 9 MHz) | 4.76 | 3.17 | 7.63 | (3.16) |
 | peaking (at most 1 dB) | 0.39 | 0.54 | 0.27 | (0.54) |
-| lock_cold: cold start to lock, band search included (at most 20 us) | 11.56 | 11.26 | 11.62 | (11.49) |
+| lock_cold: reset release to lock, band search included, the reset held 400 us after the supply is up: not from a cold start (at most 20 us) | 11.56 | 11.82 | 11.77 | (11.44) |
 | jitter, 1 to 100 MHz, estimate (at most 5 ps at slow; stretch 4 ps) | (2.00) | 2.82 | (1.29) | |
 | jitter_2x, the same with wire loads doubled (at most 5 ps at slow) | | | | 2.62 |
 | for the record: rms phase error at the detector, ps | 2.18 | 3.15 | 1.41 | 2.93 |
@@ -125,9 +125,10 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 Figures in brackets are printed for the record at corners where the specification does not judge the
 row. Every model row is met at every corner where it applies; the stretch row jitter_stretch (4 ps)
-is met at slow too. lock_cold counts from the release of the logic's reset with the DAC's reference
-filter already settled (the logic's reset is held 400 us after the supply is up; a fast start of that
-filter is not built yet). The handover sweep (phase steps of both signs from 20 ps to half a
+is met at slow too. lock_cold counts from the release of the logic's reset, not from a cold start:
+the reset is held 400 us after the supply is up, so that the DAC's reference filter (Rf 100k, Cf
+300 pF, a 30 to 44 us time constant) has settled first; a fast start of that filter is not built yet,
+and until it is, a start from power-up takes some 400 us more than this row. The handover sweep (phase steps of both signs from 20 ps to half a
 reference period, presets up to 80 codes, about 1.5 %, off in frequency, four fractions of the 5 GHz
 code) lists each case that does not lock within 200 cycles on the bench's standard error with its
 cause: 60 of the 73 misses at typical (62 of 79 at slow, 57 of 73 at fast) are steps of half a
@@ -184,46 +185,100 @@ The logic's own power is not in it: the logic is simulated in Icarus (its flow's
 
 **Logic, bench logic** (logic: cocotb cases in Icarus closing the logic's loops around the cycle
 model, each case's expected outcome written before it runs, the RTL compared edge by edge with
-egal/ctrl.py; then a reset test in Icarus): failures 0 of 14 cases (at least 8), 2 cases where
+egal/ctrl.py; then a reset test in Icarus): failures 0 of 24 cases (at least 8), 3 cases where
 calibration cannot succeed end in cal_fail (at least 1), no output bit unknown after reset (rows
-logic_failures, logic_cases, logic_cal_fail, logic_reset_x, all met). The logic holds 282 flip-flops,
-119 of them without a reset (it held 422 before the rework of docs/notes/logic-flops.md: the same loop
-arithmetic, one timer and one count shared by the sequencer, the band search and the lock detector, a
-Gray counter on fb read through three flops, no reset on flops that are loaded before they are read);
-band and dac leave it straight from flops. The filter's update is worked wide enough for the largest
-gain fields, and the fb count's synchroniser feeds no logic from its first flop
-(docs/notes/logic-sync-and-width.md); the band search takes 2886 reference cycles (9.2 us) at the
-register defaults.
+logic_failures, logic_cases, logic_cal_fail, logic_reset_x, all met). The logic holds 284 flip-flops,
+121 of them without a reset (Yosys's generic synthesis; it held 422 before the rework of
+docs/notes/logic-flops.md: the same loop arithmetic, one timer and one count shared by the sequencer,
+the band search and the lock detector, a Gray counter on fb read through three flops, no reset on
+flops that are loaded before they are read); band and dac leave it straight from flops. The filter's
+update is worked wide enough for the largest gain fields, and the fb count's synchroniser feeds no
+logic from its first flop (docs/notes/logic-sync-and-width.md). What its cases hold, beyond the cold
+starts at each corner, the steps, the reference stop, the reset and the duty trim:
+
+- **Lock means lock** (docs/notes/lock-slip.md). The fb count's first flop samples on clk_ref's
+  falling edge, half a period from fb's edges in lock, so a locked loop counts exactly one fb edge a
+  reference period and every cycle slip shows (a count of 0 or 2). A slip, a run of equal decisions
+  longer than run_max or a window whose count is off drops lock at once and sends the loop back to
+  acquisition whatever lock reads; the tracking state therefore locks within lock_n windows or leaves
+  (at most 514 edges, 1.64 us, at the register defaults). lol is sticky: it stays 1 until reset, a
+  start or a write of STATUS with bit 3 set (write one to clear, after the SoC has read it: the
+  register port has no read strobe). Cases slip_forced_plus / _minus (presets +0.30 % and -0.25 % off
+  with the tracking gear forced: 7 and 6 slips, each seen, lock never 1; before this logic lock read 1
+  on 1878 of 2400 edges and no slip was seen), drift_slow / drift_fast (the ring drifting at 0.25 and 4
+  times the tracking gear's slew while locked) and ref_stop's sticky lol; each new case failed on the
+  logic before it (the note says how).
+- **The tracking gear's drift limit.** Its integral step (7/4096 code a decision) times the DAC's step
+  at the 5 GHz code times the reference rate: 499 / 403 MHz/ms at typical (0 / 105 C), 496 / 464 at
+  slow, 500 / 447 at fast (cycle model, noiseless: held at 0.95 of it, lost at 1.00; with the bench's
+  noise held at 0.6 of it, and at slow, 105 C with the ring's 0.9 ps a cycle at 0.4, 186 MHz/ms).
+  Temperature moves the ring by 2.24 / 2.55 / 1.97 MHz/C at a fixed code (tables at 0 and 105 C): a
+  slew of 10 C/ms, a figure of ours (the specification states none), is 25.5 MHz/ms, 7 times under the
+  slowest limit. The supply, at 0.57 / 0.76 / 0.48 MHz/mV above the DAC filter's corner, may drift at
+  0.52 / 0.24 / 0.62 mV/us before the tracking gear loses it. A supply step is not a drift: a step of
+  the ring's frequency larger than some 0.8 code (0.75 MHz, about 1.3 mV; 0.5 MHz with noise) makes a
+  run over run_max and a loss of lock, with no cycle slipped up to 5 MHz (scratch runs of the cycle
+  model; the same before this logic). The DAC's sensitivity below its filter's corner is not measured
+  here.
+- **Band search within the specified overlap** (docs/notes/band-search-overlap.md). When the code
+  search ends at a rail, the adjacent band is tried once before cal_fail (a retry in the slower band
+  knows its top code bit: 9 steps). A retried search takes 5235 reference cycles (16.75 us) instead
+  of 2886 (9.2 us), and its cold start locks at some 19.4 us, within the specification's 20 us by
+  0.5 us (bench logic; the model's row lock_cold is judged on the corner tables, where no retry
+  happens). Cases on synthetic tables at 10 to 15 % overlap (tests/cases/tuning_overlap_*.csv, made by
+  benches/logic_tb/overlap_tables.py): 5 GHz above a band's mid code and below the faster band's
+  bottom (a false cal_fail before), in an overlap, near a band's mid code on either side, and in a
+  gap between two bands (cal_fail). In acquisition a rail in gear 0 is no longer taken as a band that
+  cannot reach (gear 0 slews the start's phase near a band's end), and acquisition is bounded at 2048
+  edges (docs/notes/acq-rail-gear0.md).
+- **One flop between the detector and the datapath** (docs/notes/bbpd-capture.md). A flop on
+  clk_ref's falling edge takes early; the filter and the lock detector read only it, at the next
+  rising edge (the latency is kept), and it only selects between next values worked out for both
+  decisions. The detector has 1540 ps from the reference edge (the SDC); at slow (ss, 0.665 V, 105 C)
+  its StrongARM regenerates with a time constant of about 250 ps, but its output was final by 1615.6 ps
+  at every distance from its trip point swept (1 ps down to 1e-7 ps: the precharge ends the StrongARM
+  and the SR latch keeps its state), and the kit's flop (DFFLQx4, tau 17.8 ps) keeps about 1.0 ns
+  beyond its clock-to-q on the routed layout. Failure rate at slow, an estimate from these simulated
+  sensitivities and the cycle model's phase error at the tie (0.161 /ps), and a bound: below 3.7e-18 a
+  second (a mean time between failures above 8e9 years); without the flop the decks bound it only
+  below 65 a second.
 
 **Logic, bench flow** (logic: egal_ctrl through the kit's stock OpenROAD flow from synthesis to
 detailed routing, then the routed design timed with OpenRCX parasitics at the slow and at the fast
 corner, one corner loaded at a time, with the SDC's 5% derate early and late; flow/flow.py). In the
 sign-off run above: clk_ref at 3.2 ns; derate 5%, read from the timing done (the worst setup and
 hold paths timed again without the derate: 1.050 and 0.950 of their delay at each corner,
-docs/notes/flow-derate-read.md); worst slack at slow 85.5 ps setup and 57.9 ps hold, at fast 240.3
-ps setup and 24.8 ps hold; 0 violations after detailed routing (rows flow_period, flow_derate,
+docs/notes/flow-derate-read.md); worst slack at slow 90.2 ps setup (dac[7] at its port) and 57.9 ps
+hold, at fast 75.7 ps setup (early into its capture flop) and 24.8 ps hold; 0 violations after detailed routing (rows flow_period, flow_derate,
 flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations, all met). The
 timing uses the kit's Liberty views, SS at 0.63 V and 100 C and FF at 0.77 V and 0 C, both beyond the
 specification's supplies. The SDC bounds band and dac within 400 ps of the clk_ref edge at their
-ports (docs/notes/flow-code-window.md, flow-dac-budget.md): in the routed design they arrive 223.4
-to 287.7 ps after it at slow (skew 64.3 ps) and 112.7 to 139.7 ps at fast, and the loop model and
-bench loop take the bound, 400 ps.
+ports (docs/notes/flow-code-window.md, flow-dac-budget.md): in the routed design they arrive 225.0
+to 289.8 ps after it at slow (skew 64.8 ps) and 113.2 to 140.3 ps at fast, and the loop model and
+bench loop take the bound, 400 ps. The detector's decision has 1540 ps from the reference edge to its
+capture flop (the half period less that flop's setup and the uncertainty), and the capture flop's own
+paths are held to 800 ps (docs/notes/bbpd-capture.md): on a scratch timing of a bench flow run of this
+logic's layout (14:02 UTC, the same figures as this run's) its latest endpoint lay 216.7 ps inside
+that bound at slow.
 
-| logic, flow (the flow's final report) | 422 flops, the flow of 2026-12-19 | 278 flops, the same flow | 278 flops, the flow as committed | 282 flops (this logic), the flow as committed |
-|---|---|---|---|---|
-| cells (fill and tap cells aside) | 6,485 | 5,145 | 5,001 | 5,156 |
-| design area | 776 um^2 | 624 um^2 | 544 um^2 | 566 um^2 |
-| power at typical, vectorless | 4.19 mW | 3.80 mW | 3.21 mW | 3.68 mW |
-| worst setup slack slow / fast | 75.3 / 530.1 ps | 119.1 / 611.9 ps | 90.9 / 241.3 ps | 85.5 / 240.3 ps |
-| worst hold slack slow / fast | 52.3 / 18.8 ps | 57.5 / 24.3 ps | 58.0 / 24.8 ps | 57.9 / 24.8 ps |
-| bench flow's CPU | 2,405 s (CI, 2026-12-19) | 2,415 s | 810 s | 790 s |
+| logic, flow (the flow's final report) | 422 flops, the flow of 2026-12-19 | 278 flops, the same flow | 278 flops, the flow as committed | 282 flops, the flow as committed | 284 flops (this logic), the flow as committed |
+|---|---|---|---|---|---|
+| cells (fill and tap cells aside) | 6,485 | 5,145 | 5,001 | 5,156 | 5,776 |
+| design area | 776 um^2 | 624 um^2 | 544 um^2 | 566 um^2 | 620 um^2 |
+| power at typical, vectorless | 4.19 mW | 3.80 mW | 3.21 mW | 3.68 mW | 3.18 mW |
+| worst setup slack slow / fast | 75.3 / 530.1 ps | 119.1 / 611.9 ps | 90.9 / 241.3 ps | 85.5 / 240.3 ps | 90.2 / 75.7 ps |
+| worst hold slack slow / fast | 52.3 / 18.8 ps | 57.5 / 24.3 ps | 58.0 / 24.8 ps | 57.9 / 24.8 ps | 57.9 / 24.8 ps |
+| bench flow's CPU | 2,405 s (CI, 2026-12-19) | 2,415 s | 810 s | 790 s | 919 s |
 
 The first column is the clean-clone CI run of 0ecdd71 (2026-12-19, 18:45 UTC), the second a run of
 2026-12-20 02:47 UTC (docs/notes/flow-cost.md), the third the clean-clone CI run of c5ac363
-(2026-12-20, 08:47 UTC), the fourth this CI run (the third flop of the fb synchroniser and the
-filter's update in three more bits: docs/notes/logic-sync-and-width.md). The vectorless power rose
-by 0.47 mW with them; the flow's estimate counts OpenSTA's default activity on every net, and the
-run to run change of synthesis and placement was not separated from the change of the logic. The
+(2026-12-20, 08:47 UTC), the fourth the clean-clone CI run of fdf5abe (the third flop of the fb
+synchroniser and the filter's update in three more bits: docs/notes/logic-sync-and-width.md), the fifth
+this CI run (the slip detector, the band search's retry, the detector's capture flop and the next
+values worked out for both decisions: some 10% more area; docs/notes/bbpd-capture.md). The vectorless
+power moves by some 0.5 mW from one of these runs to the next (3.68 mW, then 3.18 mW with more
+cells); the flow's estimate counts OpenSTA's default activity on every net, and the run to run change
+of synthesis and placement was not separated from the change of the logic. The
 flow as committed adds
 synthesis for area (ABC_AREA), setup repair on the worst endpoint and 5% of the others
 (TNS_END_PERCENT), half of M2's tracks kept from global routing (flow/fastroute.tcl), the bounds on
@@ -233,8 +288,8 @@ from 695.74 to 587.21 um^2 (docs/notes/logic-flops.md). Power is the flow's fina
 typical, a vectorless estimate with OpenSTA's default activity (0.1 transitions a clock period at
 each data input, duty 0.5, propagated through the logic; the flow annotates none). The layout fault
 flow_pin_spacing (a pin spacing of the designer's own, 5 read as microns where tracks were meant)
-stops the flow in pin placement, and bench flow prints the 36 pins left without a position as
-route_violations (row flow_violations, caught in this run in 60 CPU-s; docs/notes/flow-layout-fault.md).
+stops the flow in pin placement, and bench flow prints the pins left without a position as
+route_violations (row flow_violations: 32 in this run, caught in 61 CPU-s; docs/notes/flow-layout-fault.md).
 The constraints and their reasons are in flow/constraint.sdc; docs/notes/flow-*.md record what
 failed on the way.
 
@@ -248,7 +303,7 @@ dcc_trim and duty_det are not built): their bench is not built, and each is on s
 The plots: docs/plots/dco_tuning.png (bench dco at typical, 0 C; schematic), docs/plots/dco_tuning_2x.png
 (bench dco at slow, 105 C, at the stated and the doubled wire loads; schematic), docs/plots/lock_typical.png
 (bench loop at typical; schematic) and docs/plots/phase_noise.png (bench model at slow; model, an
-estimate), drawn with `make plots` (`python3 -m egal.plots`) from the CI run of fdf5abe's
+estimate), drawn with `make plots` (`python3 -m egal.plots`) from the CI run of 1b17d09's
 dco_tuning.csv, loop_cycles.csv and phase_noise.csv.
 
 ## Commands
@@ -297,24 +352,29 @@ every part of the specification not built yet; `make test` prints it after the r
 Measured in that CI run (8 cores here, the sign-off run on 2 of them, one ngspice thread a run; CPU
 from bash's `times` over every child of .ci/run, and each bench's own report of its simulations):
 
-- The whole `.ci/run`: `make test` took 2631 s of wall time (44 minutes; the limit 120) and the
-  children of .ci/run **83.8 CPU-minutes**, against the house budget of 150 (the machine kind's stated
-  size is 2 cores) and the aim of 130 that leaves room for the corrector. The spec check took 2322 s
-  of wall time, the faults check 277 s, pytest (404 tests) 27 s. The clean-clone CI run of c5ac363
-  (08:47 UTC, the logic before its third synchroniser flop) took 2631 s and 84.4 CPU-minutes.
-- Bench loop: 1062.4 CPU-s at typical (141 cycles), 759.8 at slow (100) and 922.2 at fast (94 at
-  3 ps): 46 CPU-minutes, 55% of the run. Its closed loop costs 6.5 to 8.6 CPU-s a reference cycle
+- The whole `.ci/run`: `make test` took 2902 s of wall time (48 minutes; the limit 120) and the
+  children of .ci/run **93.2 CPU-minutes**, against the house budget of 150 (the machine kind's stated
+  size is 2 cores) and the aim of 130 that leaves room for the corrector. The spec check took 2530 s
+  of wall time, the faults check 323 s, pytest (475 tests) 45 s. The clean-clone CI run of fdf5abe
+  (09:56 UTC, the logic before the slip detector, the retry and the capture flop) took 2631 s and 83.8
+  CPU-minutes.
+- Bench loop: 1184.6 CPU-s at typical (141 cycles), 854.1 at slow (100) and 1148.5 at fast (94 at
+  3 ps): 53 CPU-minutes, 57% of the run. Its closed loop costs 7.5 to 10.8 CPU-s a reference cycle
   (device evaluation is most of it; the kit cells of the logic's interface some 44%, docs/notes/loop-cost.md),
-  and its open-loop tuning, placement and DAC steps 110 to 121 CPU-s a corner.
-- Bench flow: 790 CPU-s (581 of them in detailed routing), its fault 60; bench model: four runs of
-  102 to 118 CPU-s and one more under its fault (98); bench dco: twelve runs of 31 to 44 CPU-s (446 in
-  all) and twelve more under the two wide-latch faults (330); bench logic: 16 CPU-s, and 20 under
-  its fault.
+  and its open-loop tuning, placement and DAC steps 96 to 135 CPU-s a corner. The rise over the run of
+  fdf5abe (1062.4 / 759.8 / 922.2) is not the logic's: at typical the closed loop took the same 115,726
+  time points at 3.69 Newton iterations a point, and the open-loop parts, which hold no logic, rose
+  alike (83.5 to 96.2 CPU-s, the DAC steps 25.9 to 33.1): the machine ran slower in this run.
+- Bench flow: 919 CPU-s (688 of them in detailed routing), its fault 61; bench model: four runs of
+  87 to 101 CPU-s and one more under its fault (103); bench dco: twelve runs of 19 to 35 CPU-s (332 in
+  all) and twelve more under the two wide-latch faults (409); bench logic: 51 CPU-s (24 cases), and 43
+  under its fault.
 - The same work costs more on other machines and beside other runs: bench loop at fast took 1771 CPU-s
   on the branch of its last change beside other simulations, the model's runs 197 to 274 CPU-s on the
   machine of 2026-12-19 (docs/notes/ci-cpu-parallel.md), and the landing CI of commit c5ac363 on the
-  machine that ran it took 4450 s of wall time, 1.7 times this run's. A machine that much slower in
-  CPU too would print some 140 CPU-minutes: within the budget of 150, not within the aim of 130.
+  machine that ran it took 4450 s of wall time, 1.7 times that run's here (the landing CI of dcc7514
+  there took 2948 s, 1.14 times its run here). A machine 1.7 times slower in CPU too would print some
+  158 CPU-minutes for this run, over the budget of 150; at 1.14 times, some 106.
 
 ## Layout of the project
 

@@ -4,10 +4,12 @@
 its loops closed around egal.cycle's plant, edge by edge. egal.cycle.Loop runs the ring to the next
 reference edge from the RTL's band, dac and trim, places the fb edges on the way, and gives the
 detector's decision (read by the logic one edge later) and duty_hi; the cocotb module drives clk_ref
-(rising at each reference edge), fb (a 700 ps pulse at each edge the model places, kept 2 ps or more
-from a clk_ref rising edge), early, duty_hi, rst_n and the register writes (at the falling edge before
-the rising edge they belong to), reads every output 1 ps after the rising edge, and steps egal.ctrl on
-the same inputs with the fb edges it placed. Every output bit and the register read data are compared
+(rising at each reference edge, falling half a period later), fb (a 700 ps pulse at each edge the
+model places, kept 2 ps or more from either clk_ref edge), early, duty_hi, rst_n and the register
+writes (a quarter period after the rising edge before the one they belong to, so that they are stable
+at the falling edge, where the capture flop of early and the fb count's first flop take them), reads
+every output 1 ps after the rising edge, and steps egal.ctrl on the same inputs with the fb edges it
+counted up to the falling edge. Every output bit and the register read data are compared
 at every edge. Then the reset test (tests/rtl/tb_egal_ctrl_reset.sv) runs in Icarus and gives
 x_outputs.
 
