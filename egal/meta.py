@@ -35,6 +35,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .measure import _scalar
+
 __all__ = ["Fit", "fit", "read_log", "window", "crossing_density", "rate_direct", "rate_captured", "T0_S",
            "MetaLog", "density_at_zero", "tie_density"]
 
@@ -72,15 +74,8 @@ class Fit:
 
 
 def _finite(name, x):
-    if x is None:
-        raise ValueError(f"{name}: missing (None)")
-    try:
-        v = float(x)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name}: not a number: {x!r}") from None
-    if not math.isfinite(v):
-        raise ValueError(f"{name}: not finite: {x!r}")
-    return v
+    """x as a finite float (egal.measure's check: a missing, non-numeric, boolean or infinite value raises)."""
+    return _scalar(name, x)
 
 
 def _positive(name, x):

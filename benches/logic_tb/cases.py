@@ -95,17 +95,24 @@ def cold_expect(corner):
         # within one band of the exact answer: the count resolves 1/64 near a band's edge
         if abs(int(rec["band"][-1]) - b_exp) > 1:
             bad.append(f"band {rec['band'][-1]}, expected {b_exp} (+-1)")
-        c5 = tu.code_for(int(rec["band"][-1]), design.F_TARGET)
-        mean_code = rec["dac"][-256:].mean()
-        if abs(mean_code - c5) > 1.0:
-            bad.append(f"mean code {mean_code:.2f} over the last 256 cycles, 5 GHz code {c5:.2f}")
-        t_lock = rec["lock_time_s"]
-        if not t_lock <= 20e-6:
-            bad.append(f"lock at {t_lock * 1e6:.2f} us, the specification's limit is 20 us")
-        if rec["dcc_done"][-1] != 1:
-            bad.append("the duty trim did not end")
-        return bad
+        return bad + code_lock_trim(rec, tu, int(rec["band"][-1]))
     return expect
+
+
+def code_lock_trim(rec, tuning, band):
+    """The end of a cold start: the mean code over the last 256 cycles within one code of the band's 5 GHz code, lock
+    by the specification's 20 us, the duty trim done."""
+    bad = []
+    c5 = tuning.code_for(band, design.F_TARGET)
+    mean_code = rec["dac"][-256:].mean()
+    if abs(mean_code - c5) > 1.0:
+        bad.append(f"mean code {mean_code:.2f} over the last 256 cycles, 5 GHz code {c5:.2f}")
+    t_lock = rec["lock_time_s"]
+    if not t_lock <= 20e-6:
+        bad.append(f"lock at {t_lock * 1e6:.2f} us, the specification's limit is 20 us")
+    if rec["dcc_done"][-1] != 1:
+        bad.append("the duty trim did not end")
+    return bad
 
 
 def band_expect(table, band):
@@ -116,16 +123,10 @@ def band_expect(table, band):
         got = int(rec["band"][-1])
         if got != band:
             bad.append(f"band {got}, expected {band}")
-        c5 = OVERLAP[table].code_for(band, design.F_TARGET)
-        mean_code = rec["dac"][-256:].mean()
-        if got == band and abs(mean_code - c5) > 1.0:
-            bad.append(f"mean code {mean_code:.2f} over the last 256 cycles, 5 GHz code {c5:.2f}")
-        t_lock = rec["lock_time_s"]
-        if not t_lock <= 20e-6:
-            bad.append(f"lock at {t_lock * 1e6:.2f} us, the specification's limit is 20 us")
-        if rec["dcc_done"][-1] != 1:
-            bad.append("the duty trim did not end")
-        return bad
+        rest = code_lock_trim(rec, OVERLAP[table], band)
+        if got != band:           # the code is judged in the band that holds the target only
+            rest = [b for b in rest if not b.startswith("mean code")]
+        return bad + rest
     return expect
 
 
