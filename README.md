@@ -28,11 +28,12 @@ circuits are not built yet).
 ## Results
 
 Every row of the specification at every corner, from `signoff run signoff/egal.toml` as `make test`
-runs it in CI: `.ci/run` in a clean clone of commit 1b17d09 with an empty HOME, started 2026-12-20
-14:21 UTC on this machine (8 cores, the sign-off run on 2 of them). It ended SIGNOFF OPEN, exit 0:
+runs it in CI: `.ci/run` in a clean clone of commit 57e98cc with an empty HOME, started 2026-12-20
+15:13 UTC on this machine (8 cores, the sign-off run on 2 of them). It ended SIGNOFF OPEN, exit 0:
 spec 32 of 37 items and faults 4 of 5; every failing item is on signoff/pending (the corrector's
 five rows, whose bench is not built, and the listed miss dco_latch_wide). The commits after it
-change only the README, notes, a comment in rtl/egal_ctrl.sv and the plots, which are drawn from that run. Where each figure comes from: (schematic) is a transistor netlist of blocks/
+change only the README. (The run before it, of 1b17d09 at 14:21 UTC, gave the same values.csv, row
+for row; the plots are drawn from its data, which this run's equals.) Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench or the logic's flow. Nothing analog is drawn or
@@ -289,7 +290,7 @@ typical, a vectorless estimate with OpenSTA's default activity (0.1 transitions 
 each data input, duty 0.5, propagated through the logic; the flow annotates none). The layout fault
 flow_pin_spacing (a pin spacing of the designer's own, 5 read as microns where tracks were meant)
 stops the flow in pin placement, and bench flow prints the pins left without a position as
-route_violations (row flow_violations: 32 in this run, caught in 61 CPU-s; docs/notes/flow-layout-fault.md).
+route_violations (row flow_violations: 32 in this run, caught in 68 CPU-s; docs/notes/flow-layout-fault.md).
 The constraints and their reasons are in flow/constraint.sdc; docs/notes/flow-*.md record what
 failed on the way.
 
@@ -352,29 +353,30 @@ every part of the specification not built yet; `make test` prints it after the r
 Measured in that CI run (8 cores here, the sign-off run on 2 of them, one ngspice thread a run; CPU
 from bash's `times` over every child of .ci/run, and each bench's own report of its simulations):
 
-- The whole `.ci/run`: `make test` took 2902 s of wall time (48 minutes; the limit 120) and the
-  children of .ci/run **93.2 CPU-minutes**, against the house budget of 150 (the machine kind's stated
-  size is 2 cores) and the aim of 130 that leaves room for the corrector. The spec check took 2530 s
-  of wall time, the faults check 323 s, pytest (475 tests) 45 s. The clean-clone CI run of fdf5abe
-  (09:56 UTC, the logic before the slip detector, the retry and the capture flop) took 2631 s and 83.8
-  CPU-minutes.
-- Bench loop: 1184.6 CPU-s at typical (141 cycles), 854.1 at slow (100) and 1148.5 at fast (94 at
-  3 ps): 53 CPU-minutes, 57% of the run. Its closed loop costs 7.5 to 10.8 CPU-s a reference cycle
+- The whole `.ci/run`: `make test` took 3180 s of wall time (53 minutes; the limit 120) and the
+  children of .ci/run **99.8 CPU-minutes**, against the house budget of 150 (the machine kind's stated
+  size is 2 cores) and the aim of 130 that leaves room for the corrector. The spec check took 2836 s
+  of wall time, the faults check 291 s, pytest (475 tests) 49 s. The run of 1b17d09 before it took
+  2902 s and 93.2 CPU-minutes, and the clean-clone CI run of fdf5abe (09:56 UTC, the logic before the
+  slip detector, the retry and the capture flop) 2631 s and 83.8 CPU-minutes.
+- Bench loop: 1341.2 CPU-s at typical (141 cycles), 958.8 at slow (100) and 1172.9 at fast (94 at
+  3 ps): 58 CPU-minutes, 58% of the run. Its closed loop costs 8.4 to 11.0 CPU-s a reference cycle
   (device evaluation is most of it; the kit cells of the logic's interface some 44%, docs/notes/loop-cost.md),
-  and its open-loop tuning, placement and DAC steps 96 to 135 CPU-s a corner. The rise over the run of
-  fdf5abe (1062.4 / 759.8 / 922.2) is not the logic's: at typical the closed loop took the same 115,726
-  time points at 3.69 Newton iterations a point, and the open-loop parts, which hold no logic, rose
-  alike (83.5 to 96.2 CPU-s, the DAC steps 25.9 to 33.1): the machine ran slower in this run.
-- Bench flow: 919 CPU-s (688 of them in detailed routing), its fault 61; bench model: four runs of
-  87 to 101 CPU-s and one more under its fault (103); bench dco: twelve runs of 19 to 35 CPU-s (332 in
-  all) and twelve more under the two wide-latch faults (409); bench logic: 51 CPU-s (24 cases), and 43
+  and its open-loop tuning, placement and DAC steps 114 to 143 CPU-s a corner. The rise over the run of
+  fdf5abe (1062.4 / 759.8 / 922.2 CPU-s) is not the logic's: at typical the closed loop took the same
+  115,726 time points at 3.69 Newton iterations a point in all three runs, and the open-loop parts,
+  which hold no logic, rose alike (83.5, then 96.2, then 119.0 CPU-s): the machine ran slower through
+  the afternoon.
+- Bench flow: 981 CPU-s (724 of them in detailed routing), its fault 68; bench model: four runs of
+  95 to 118 CPU-s and one more under its fault (128); bench dco: twelve runs of 28 to 41 CPU-s (406 in
+  all) and twelve more under the two wide-latch faults (287); bench logic: 53 CPU-s (24 cases), and 44
   under its fault.
 - The same work costs more on other machines and beside other runs: bench loop at fast took 1771 CPU-s
   on the branch of its last change beside other simulations, the model's runs 197 to 274 CPU-s on the
   machine of 2026-12-19 (docs/notes/ci-cpu-parallel.md), and the landing CI of commit c5ac363 on the
   machine that ran it took 4450 s of wall time, 1.7 times that run's here (the landing CI of dcc7514
   there took 2948 s, 1.14 times its run here). A machine 1.7 times slower in CPU too would print some
-  158 CPU-minutes for this run, over the budget of 150; at 1.14 times, some 106.
+  170 CPU-minutes for this run, over the budget of 150; at 1.14 times, some 114.
 
 ## Layout of the project
 
