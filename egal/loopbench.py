@@ -587,7 +587,8 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
             model[0] = model_at(tstep) if model_at is not None else None
             deck.write_text(loopdeck.closed_loop_deck(
                 title=f"loop bench: closed loop ({self.corner})", header=self.header, netlist=self.netlist,
-                parents=[self.root / p for p in PARENTS], vvp=vvp, plusargs=plusargs, vdd=self.vdd,
+                parents=[self.root / p for p in PARENTS], vvp=loopdeck.wrapper_arg(vvp, self.folder),
+                plusargs=plusargs, vdd=self.vdd,
                 ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=tstep, record="loop_run.txt",
                 pg_v=self.pg_bias(), control=False))
             try:

@@ -133,13 +133,51 @@ def record_vectors(wrapper=WRAPPER):
     return ["time", "v(clk_ref)", "v(fb)"] + [f"v({d})" for d in dac] + [f"v(o_{g})" for g in gears] + ["i(vdda)"]
 
 
+def wrapper_arg(vvp, folder):
+    """The compiled wrapper as d_cosim's sim_args must name it: its path relative to the run's folder
+    (ngspice runs there), so that the checkout's own path, which may hold capitals, never reaches the
+    deck. ngspice lowercases a deck's text, sim_args included, and a path with a capital letter would not
+    be found: the run would go on with no logic (docs/notes/loop-cosim-path-case.md). Raises ValueError
+    when vvp lies outside folder or its path inside folder holds capitals."""
+    if vvp is None or folder is None or str(vvp) == "" or str(folder) == "":
+        raise ValueError("wrapper_arg: vvp and folder are both needed")
+    vvp, folder = Path(vvp), Path(folder)
+    try:
+        rel = vvp.resolve().relative_to(folder.resolve())
+    except ValueError:
+        raise ValueError(f"the wrapper {vvp} is not inside the run folder {folder}") from None
+    if str(rel) != str(rel).lower():
+        raise ValueError(f"the wrapper's path {rel} in the run folder holds capitals, which ngspice lowercases")
+    return str(rel)
+
+
+def cosim_sim_args(vvp, plusargs):
+    """d_cosim's sim_args for the wrapper vvp (a path as the deck names it: wrapper_arg) and its
+    plusargs (a list of strings, name=value or name): '"vvp" "+name=value" ...'. Raises ValueError on
+    a path with capitals (ngspice lowercases the deck) and on a plusarg that the deck cannot carry."""
+    if str(vvp) != str(vvp).lower():
+        # ngspice lowercases the deck, sim_args included: vvp would not find the file, and the run
+        # would go on with no logic (docs/notes/loop-cosim-path-case.md)
+        raise ValueError(f"the wrapper's path {vvp} holds capitals, which ngspice lowercases")
+    if isinstance(plusargs, (str, dict)):
+        raise ValueError("plusargs must be a list of strings (name=value or name)")
+    for a in plusargs:
+        if not isinstance(a, str) or not a or a.startswith("+") or any(c in a for c in ' "[]'):
+            raise ValueError(f"bad plusarg {a!r}")
+        if "=" in a and not a.split("=", 1)[1].lstrip("-").isdigit():
+            # ngspice reads "=word" inside sim_args as a parameter reference and stops
+            raise ValueError(f"plusarg {a!r}: a value after '=' must be a whole number in an ngspice deck")
+    return " ".join(f'"{a}"' for a in [str(vvp)] + [f"+{a}" for a in plusargs])
+
+
 def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref_delay_s, tstop_s,
                      tstep_s, record, pg_v, wrapper=WRAPPER, div_ic=True, klu=True, control=True,
                      logic_out_s=design.LOGIC_OUT_DELAY_S):
     """Text of the closed-loop deck (see the module's docstring).
 
     header, netlist: the sign-off command's corner header and cell netlist; parents: the parent netlists
-    (dco, div16, egal_analog), .include'd in order; vvp: the compiled wrapper; plusargs: dict of the
+    (dco, div16, egal_analog), .include'd in order; vvp: the compiled wrapper as the deck names it, a
+    path relative to the run's folder (wrapper_arg), never the checkout's own path; plusargs: list of the
     wrapper's settings (+name=value); vdd: the corner's supply (V, for the bridges' levels);
     ref_delay_s: delay of the reference source's first edge; tstop_s, tstep_s: stop time and maximum
     step of the transient (trap); record: the wrdata file name written in the run's folder;
@@ -209,19 +247,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     # an output that reaches egal_analog leaves the bridge on l_NAME for its kit BUFx2; the others are
     # observed on the bridge's output o_NAME
     lout = " ".join(f"l_{p.name}" if p.to_analog else f"o_{p.name}" for p in wrapper.outputs)
-    if str(vvp) != str(vvp).lower():
-        # ngspice lowercases the deck, sim_args included: vvp would not find the file, and the run
-        # would go on with no logic (docs/notes/loop-cosim-path-case.md)
-        raise ValueError(f"the wrapper's path {vvp} holds capitals, which ngspice lowercases")
-    if isinstance(plusargs, (str, dict)):
-        raise ValueError("plusargs must be a list of strings (name=value or name)")
-    for a in plusargs:
-        if not isinstance(a, str) or not a or a.startswith("+") or any(c in a for c in ' "[]'):
-            raise ValueError(f"bad plusarg {a!r}")
-        if "=" in a and not a.split("=", 1)[1].lstrip("-").isdigit():
-            # ngspice reads "=word" inside sim_args as a parameter reference and stops
-            raise ValueError(f"plusarg {a!r}: a value after '=' must be a whole number in an ngspice deck")
-    sim_args = " ".join(f'"{a}"' for a in [str(vvp)] + [f"+{a}" for a in plusargs])
+    sim_args = cosim_sim_args(vvp, plusargs)
     half = 0.5 * vdd
     lines += [
         f"aadc [{ain}] [{din}] adc_in",

@@ -291,3 +291,94 @@ def test_model_points_take_the_preset_band_from_the_history():
         ld.model_points(static, [(452, 5e9)], 4)                       # one code is no tuning
     with pytest.raises(ValueError):
         ld.model_points(static, [(452, 5e9), (452, 5.1e9)], 4)         # the same code twice
+
+
+# ---- the wrapper's path in d_cosim: a checkout whose path holds capitals ----------------------------
+
+def test_wrapper_arg_is_relative_to_the_run_folder(tmp_path):
+    run = tmp_path / "Checkout_EGAL" / "build" / "run"
+    run.mkdir(parents=True)
+    vvp = run / "egal_cosim.vvp"
+    vvp.write_text("")
+    assert ld.wrapper_arg(vvp, run) == "egal_cosim.vvp"
+    (run / "sub").mkdir()
+    assert ld.wrapper_arg(run / "sub" / "egal_cosim.vvp", run) == "sub/egal_cosim.vvp"
+
+
+def test_wrapper_arg_refuses_outside_capitals_and_missing(tmp_path):
+    run = tmp_path / "run"
+    (run / "Sub").mkdir(parents=True)
+    with pytest.raises(ValueError, match="capitals"):
+        ld.wrapper_arg(run / "Sub" / "egal_cosim.vvp", run)
+    with pytest.raises(ValueError, match="not inside"):
+        ld.wrapper_arg(tmp_path / "egal_cosim.vvp", run)
+    with pytest.raises(ValueError):
+        ld.wrapper_arg(None, run)
+    with pytest.raises(ValueError):
+        ld.wrapper_arg(run / "egal_cosim.vvp", "")
+
+
+def test_cosim_sim_args_refuses_an_absolute_path_with_capitals():
+    with pytest.raises(ValueError, match="capitals"):
+        ld.cosim_sim_args("/home/User/egal/egal_cosim.vvp", ["mode_preset"])
+    assert ld.cosim_sim_args("egal_cosim.vvp", ["mode_preset", "preset_band=5"]) == \
+        '"egal_cosim.vvp" "+mode_preset" "+preset_band=5"'
+    with pytest.raises(ValueError, match="whole number"):
+        ld.cosim_sim_args("egal_cosim.vvp", ["preset_band=five"])
+
+
+def _short_cosim_deck(sim_args, n_cycles):
+    """A short deck of the wrapper in d_cosim, in the closed-loop deck's own form (loopdeck.WRAPPER's
+    vectors, its adc and dac bridges, the model line with cosim_sim_args): clk_ref from a pulse through
+    100 ohm, the other inputs low, every output loaded with 2 fF."""
+    w = ld.WRAPPER
+    ins = [p.name for p in w.inputs]
+    outs = [p.name for p in w.outputs]
+    t = design.T_REF
+    lines = ["* egal_cosim in d_cosim from a folder whose name holds capitals",
+             ".param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1 avt_mv_um=1.2",
+             ".options method=trap",
+             f"Vclk clks 0 pulse(0 0.7 {t / 4:.6e} 25e-12 25e-12 {t / 2 - 25e-12:.6e} {t:.6e})",
+             "Rclk clks clk_ref 100", "Cclk clk_ref 0 2f"]
+    lines += [f"V{n} {n} 0 0" for n in ins if n != "clk_ref"]
+    lines += [f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] a2d",
+              ".model a2d adc_bridge in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12",
+              f"acosim [{' '.join('d_' + n for n in ins)}] [{' '.join('q_' + n for n in outs)}] null logic",
+              f'.model logic d_cosim simulation="ivlng" delay=4e-10 sim_args=[{sim_args}]',
+              f"adac [{' '.join('q_' + n for n in outs)}] [{' '.join('o_' + n for n in outs)}] d2a",
+              ".model d2a dac_bridge out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15 "
+              "t_rise=20e-12 t_fall=20e-12"]
+    lines += [f"Cl_{n} o_{n} 0 2f" for n in outs]
+    lines += [".control", f"tran 10p {n_cycles * t:.6e}",
+              f"print v(o_{outs[-1]})[length(v(o_{outs[-1]}))-1]", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_short_cosim_deck_runs_from_a_folder_with_capitals(tmp_path):
+    """The wrapper, compiled into a run folder under a folder whose name holds capitals, is found by
+    d_cosim when the deck names it as bench loop does (wrapper_arg): the log shows the logic running."""
+    import shutil
+    import subprocess
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    root = Path(__file__).resolve().parents[1]
+    run = tmp_path / "My_EGAL_Checkout" / "build" / "loop"
+    run.mkdir(parents=True)
+    assert str(run) != str(run).lower()
+    vvp = run / "egal_cosim.vvp"
+    sources = [str(root / "benches/egal_cosim.sv")] + sorted(str(p) for p in (root / "rtl").glob("*.sv"))
+    c = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources, capture_output=True, text=True,
+                       timeout=300)
+    assert c.returncode == 0, c.stdout + c.stderr
+    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    args = ld.cosim_sim_args(ld.wrapper_arg(vvp, run), ["mode_preset", "preset_band=5", "preset_dac=100"])
+    (run / "cosim.cir").write_text(_short_cosim_deck(args, 8))
+    r = subprocess.run(["ngspice", "-b", "cosim.cir"], capture_output=True, text=True, timeout=600, cwd=run)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0, log[-3000:]
+    ld.check_cosim_log(log)
+    assert "preset_band=5 preset_dac=100" in log, "the plusargs did not reach the wrapper"
+    # the same deck naming the wrapper by its absolute path is refused before ngspice is started
+    with pytest.raises(ValueError, match="capitals"):
+        ld.cosim_sim_args(str(vvp), ["mode_preset"])
