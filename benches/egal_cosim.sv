@@ -6,13 +6,14 @@
 // and code model d_cosim") matches the nodes of each bracket list to the port bits from the
 // MOST significant bit down, so the A-device lists its nodes most significant first:
 //   din  = {duty_hi, fb, early, clk_ref}                    din[0] = clk_ref
-//   dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[4:0], band[3:0], dac[9:0]}
-//          (25 bits) dac in the low bits: dout[9:0] = dac, [13:10] = band, [18:14] = trim,
-//          [19] = lock, [20] = lol, [21] = cal_fail, [22] = dcc_done, [24:23] = gear (for
-//          DAC_BITS = 10; with DAC_BITS = N every field above dac moves up by N - 10)
+//   dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[5:0], band[3:0], dac[9:0]}
+//          (26 bits) dac in the low bits: dout[9:0] = dac, [13:10] = band, [19:14] = trim,
+//          [20] = lock, [21] = lol, [22] = cal_fail, [23] = dcc_done, [25:24] = gear (for
+//          DAC_BITS = 10 and TRIM_BITS = 6; with DAC_BITS = N every field above dac moves up by
+//          N - 10, with TRIM_BITS = T every field above trim by T - 6)
 // and the A-device's node order is therefore
 //   a1 [duty_hi fb early clk_ref]
-//   +  [gear1 gear0 dcc_done cal_fail lol lock trim4 trim3 trim2 trim1 trim0
+//   +  [gear1 gear0 dcc_done cal_fail lol lock trim5 trim4 trim3 trim2 trim1 trim0
 //   +   band3 band2 band1 band0 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] null cosim
 // (each name standing for the digital node of that bit, between the bench's bridges).
 //
@@ -61,7 +62,7 @@
 //     after the core's release with no write (R10), and the band search begins.
 module egal_cosim #(
     parameter int DAC_BITS  = 10,
-    parameter int TRIM_BITS = 5
+    parameter int TRIM_BITS = 6
 ) (
     input  [3:0]                   din,
     output [DAC_BITS+TRIM_BITS+9:0] dout

@@ -29,6 +29,13 @@ Start-up (rtl/seq.sv): the core leaves reset two edges after rst_n rises and tak
 write of CTRL with START (bit 5) at edge k starts the sequencer at edge k + 1 from any state (preset mode:
 the band and the filter take PRESET, the first decision at edge k + 2); with no start, the sequencer leaves
 its idle state after 8 edges with no write (a cold start from power-up needs no write).
+
+Duty trim (rtl/dcc_search.sv): a binary search of the TRIM_BITS-bit code from the centre 2^(TRIM_BITS-1), one
+bit a wait of 4 << DCC.wait cycles, keeping each bit while the synchronised duty_hi reads above; it ends at the
+largest code read above (one-sided: within one code step above the detector's threshold). Re-trim (rtl/seq.sv):
+a write of DCC with DCC_RETRIM (bit 5, held by no register: it reads 0) at edge k starts the search again from
+its centre at edge k + 1 in TRACK, TRIM or DONE (DONE -> TRIM -> DONE, the loop tracking; dcc_done 0 while it
+runs), and is dropped in the other states.
 """
 
 from dataclasses import dataclass, field
@@ -37,7 +44,7 @@ from . import design
 
 __all__ = ["Ctrl", "Regs", "REG_MAP", "DEFAULTS", "F_BITS", "gain_step", "gear_gains", "tracking_gains",
            "gains_table", "gain_field", "preset_word", "CTRL_MODE_PRESET", "CTRL_SKIP_TRIM", "CTRL_START",
-           "STATUS_LOL_CLR",
+           "STATUS_LOL_CLR", "DCC_RETRIM",
            "S_IDLE", "S_CAL", "S_ACQ", "S_TRACK", "S_TRIM", "S_DONE", "S_FAIL"]
 
 F_BITS = 16              # fractional bits of the integrator
@@ -49,6 +56,7 @@ SEQ_WAIT = 8             # seq: cycles in IDLE with no write before it starts by
 N_GEARS = 4
 CTRL_MODE_PRESET, CTRL_SKIP_TRIM, CTRL_START = 0x01, 0x02, 0x20     # CTRL's bits
 STATUS_LOL_CLR = 0x08    # STATUS (0x10) written with this bit: lol clears (write one to clear)
+DCC_RETRIM = 0x20        # DCC (0x0A) written with this bit: the trim search starts again (a pulse; reads 0)
 
 S_IDLE, S_CAL, S_ACQ, S_TRACK, S_TRIM, S_DONE, S_FAIL = range(7)
 
@@ -190,7 +198,7 @@ class Ctrl:
         """rst_n low: every register at its reset value (asynchronous); the RTL's registers without a reset at 0."""
         self.rst_sync = 0                     # two bits, {s1, s0}
         self.regs = Regs()
-        self.start_q = 0
+        self.start_q, self.retrim_q = 0, 0
         f = self.regs.fields()
         self.band_q, self.dac_q = f["preset_band"], f["preset_code"]     # the output registers
         self.s1 = self.s2 = self.s3 = 0       # fb count (mod 16) through the synchroniser's two flops and a third
@@ -268,7 +276,7 @@ class Ctrl:
         f = self.regs.fields()
         DB, TB, MID, IMAX, NSTEP = self.DB, self.TB, self.MID, self.IMAX, self.NSTEP
         top = (1 << DB) - 1
-        start = self.start_q
+        start, retrim = self.start_q, self.retrim_q
         rail = self.rail_lo | self.rail_hi
         timer, acc = self.timer, self.acc
 
@@ -323,6 +331,7 @@ class Ctrl:
             elif self.gear == 3 or f["gear_force_en"]:
                 st_next = S_TRACK
         elif locked_state:
+            dcc_start = retrim                  # a re-trim, whatever else this edge does
             if self.lol_event:
                 if rail:
                     bs_start, st_next = 1, S_CAL
@@ -330,14 +339,16 @@ class Ctrl:
                     gear_rst, st_next = 1, S_ACQ
             elif st == S_TRACK:
                 if self.lock:
-                    if f["skip_trim"] or self.dcc_done:
+                    if (f["skip_trim"] or self.dcc_done) and not self.dcc_busy and not retrim:
                         st_next = S_DONE
                     else:
-                        dcc_start = int(not self.dcc_busy)
+                        dcc_start = int(retrim or not self.dcc_busy)
                         st_next = S_TRIM
             elif st == S_TRIM:
-                if self.dcc_done and not self.dcc_busy:
+                if self.dcc_done and not self.dcc_busy and not retrim:
                     st_next = S_DONE
+            elif retrim:                        # DONE
+                st_next = S_TRIM
         lol_take = locked_state and self.lol_event and not start
         lol_clr = bool(we and addr == 0x10 and wdata & STATUS_LOL_CLR)
         seq_tclr = bs_start or (st == S_IDLE and we) or load_preset or load_search or gear_rst
@@ -458,6 +469,7 @@ class Ctrl:
         # ---- the output registers: by the state after this edge
         n_band, n_dac = self.band_q, self.dac_q
         n_start = int(bool(we and addr == 0x00 and (wdata >> 5) & 1))
+        n_retrim = int(bool(we and addr == 0x0A and wdata & DCC_RETRIM))
         if we:
             self.regs.write(addr, wdata)        # takes effect after the edge (fields were read above)
         if st_next == S_IDLE:
@@ -480,4 +492,4 @@ class Ctrl:
             ld["run"], ld["bad"], ld["good"], ld["lock"], ld["lol_event"])
         self.trim, self.dcc_state, self.dcc_timer = dc["trim"], dc["state"], n_dcc_timer
         self.duty_s1, self.duty_s2 = n_duty_s1, n_duty_s2
-        self.start_q = n_start
+        self.start_q, self.retrim_q = n_start, n_retrim

@@ -31,7 +31,8 @@ samples, so the logic reads it at the next one). The logic also gets n_fb, the f
 released up to the falling edge of clk_ref before this rising edge (where fb_counter's first flop samples the
 count; the falling edge is taken midway between the previous reference edge that clocked the logic and this
 one), and duty_hi = (duty > 0.5 + duty_offset) with duty = duty0 - trim_step * (trim - 2^(TRIM_BITS-1))
-(a larger trim code lowers the duty, the sense stated in rtl/dcc_search.sv).
+(a larger trim code lowers the duty, the sense stated in rtl/dcc_search.sv; the trim in force at edge k is the
+logic's after edge k - 1, and duty0 may move in mid-run: Plant.duty_moves, a temperature that moved after trim).
 
 run() starts with the logic in reset for rst_edges reference edges; in mode "preset" it programs the registers
 as benches/egal_cosim.sv does (PRESET at the third edge after the release, CTRL with mode_preset and start at
@@ -125,8 +126,10 @@ class Plant:
     ref_pm_s: float = 0.0
     ref_pm_hz: float = 0.0
     duty0: float = 0.5
-    trim_step: float = 0.015         # duty per trim code (3 ps of a 200 ps period)
+    trim_step: float = 0.006         # duty per trim code (1.2 ps of a 200 ps period: dcc_trim's 0.8 to 1.5 ps)
     duty_offset: float = 0.0
+    duty_moves: tuple = ()           # ((k, duty0), ...): from reference edge k on the duty at the centre code is
+                                     # duty0 (edges in increasing order; before the first, the field duty0)
     drift_hz_per_s: float = 0.0      # a drift of the ring (temperature, supply): from drift_start_s on, every
     drift_start_s: float = 0.0       # frequency moves by drift_hz_per_s * (t - drift_start_s) (Hz, added)
 
@@ -157,6 +160,14 @@ class Plant:
                 raise ValueError(f"Plant: {name} must be a finite number, not {v!r}")
         if self.drift_start_s < 0:
             raise ValueError("Plant: drift_start_s must be >= 0")
+        moves = tuple(tuple(m) for m in self.duty_moves)
+        ks = [m[0] for m in moves]
+        if (any(len(m) != 2 for m in moves) or any(isinstance(k, bool) or not isinstance(k, int) or k < 0 for k in ks)
+                or ks != sorted(set(ks))
+                or any(not isinstance(d, (int, float)) or not np.isfinite(d) for _, d in moves)):
+            raise ValueError(f"Plant: duty_moves must be (edge, duty0) pairs at increasing whole edges >= 0, "
+                             f"not {self.duty_moves!r}")
+        self.duty_moves = tuple((int(k), float(d)) for k, d in moves)
 
     def drift_hz(self, t):
         """The drift's frequency offset (Hz, added to every frequency) at time t (seconds)."""
@@ -185,8 +196,18 @@ class Plant:
             out.append((t, code))
         return out
 
-    def duty(self, trim):
-        return self.duty0 - self.trim_step * (trim - (1 << (design.TRIM_BITS - 1)))
+    def duty0_at(self, k=None):
+        """The duty at the centre code at reference edge k (duty0 before the first of duty_moves; k None: duty0)."""
+        d = self.duty0
+        if k is not None:
+            for k_m, d_m in self.duty_moves:
+                if k_m <= k:
+                    d = d_m
+        return d
+
+    def duty(self, trim, k=None):
+        """The duty of clk_out at a trim code (at reference edge k, after any of duty_moves before it)."""
+        return self.duty0_at(k) - self.trim_step * (trim - (1 << (design.TRIM_BITS - 1)))
 
 
 @dataclass
@@ -305,7 +326,7 @@ class Loop:
             self.in_reset = False
             self.released_n = n_fall                 # released at the falling edge before this edge
         n_fb = 0 if self.released_n is None else n_fall - self.released_n
-        duty_hi = int(p.duty(self.trim) > 0.5 + p.duty_offset)
+        duty_hi = int(p.duty(self.trim, k) > 0.5 + p.duty_offset)
         a_d = self.writes.get(k)
         ev.update(err_s=err, decision=e, rst_n=rst, early=early_in, n_fb=n_fb, duty_hi=duty_hi,
                   we=1 if a_d else 0, addr=a_d[0] if a_d else 0, wdata=a_d[1] if a_d else 0)

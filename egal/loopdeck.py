@@ -98,7 +98,8 @@ def _bus(prefix, width, to_analog=True, wire=False):
 
 
 # benches/egal_cosim.sv: din = {duty_hi, fb, early, clk_ref};
-# dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[4:0], band[3:0], dac[DAC_BITS-1:0]}
+# dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[TRIM_BITS-1:0], band[3:0], dac[DAC_BITS-1:0]}
+# (26 bits at DAC_BITS = 10, TRIM_BITS = 6)
 WRAPPER = Wrapper(
     inputs=(
         Port("duty_hi", to_analog=False, tie_low=True,

@@ -25,7 +25,11 @@
 //   duty_hi      the duty detector: 1 = clk_out's duty is above 50%
 //   reg_we, reg_addr[4:0], reg_wdata[15:0], reg_rdata[15:0]: register port on clk_ref (map in
 //                rtl/regs.sv); writes are taken from the third clk_ref edge after rst_n rises;
-//                a write of STATUS with bit 3 set clears the sticky lol (seq.sv)
+//                a write of STATUS with bit 3 set clears the sticky lol (seq.sv); a write of DCC
+//                with bit 5 set (retrim) starts the duty-trim search again from its centre in
+//                TRACK, TRIM or DONE, the loop tracking and locked all through: DONE -> TRIM ->
+//                DONE, dcc_done 0 while the search runs (for a re-trim after the temperature
+//                moved, or when the link idles; seq.sv, dcc_search.sv)
 // Ports (outputs)
 //   band[3:0]    capacitor band (a 1 adds capacitance: band 0 is the fastest)
 //   dac[DAC_BITS-1:0]  DAC code (larger = more current = higher frequency)
@@ -33,7 +37,7 @@
 //   gear[1:0]    0..2 acquisition gears, 3 the tracking gear
 //   lock, lol, cal_fail, dcc_done: status (see lock_det, seq, band_search, dcc_search)
 //
-// Parameters DAC_BITS (10) and TRIM_BITS (5) equal egal/design.py (a test compares them).
+// Parameters DAC_BITS (10) and TRIM_BITS (6) equal egal/design.py (a test compares them).
 //
 // Outputs by sequencer state: IDLE shows PRESET's band and code (the register's values, known
 // from the assertion of reset on), CAL shows the band search's trial band and code, and from ACQ
@@ -51,7 +55,7 @@
 // the timer otherwise counts up (acc adds fb_delta at every edge).
 module egal_ctrl #(
     parameter int DAC_BITS  = 10,
-    parameter int TRIM_BITS = 5
+    parameter int TRIM_BITS = 6
 ) (
     input  logic                 clk_ref,
     input  logic                 rst_n,
@@ -96,7 +100,7 @@ module egal_ctrl #(
     always_ff @(negedge clk_ref) early_q <= early;
 
     // registers
-    logic mode_preset, skip_trim, gear_force_en, start, lol_clr, dcc_invert;
+    logic mode_preset, skip_trim, gear_force_en, start, retrim, lol_clr, dcc_invert;
     logic [1:0] gear_force;
     logic [3:0] preset_band, preset_band_next;
     logic [DAC_BITS-1:0] preset_code, preset_code_next;
@@ -119,7 +123,8 @@ module egal_ctrl #(
         .st_gear(gear), .st_lock(lock), .st_lol(lol), .st_cal_fail(cal_fail),
         .st_dcc_done(dcc_done), .st_band(band), .st_state(state), .st_code(dac), .st_trim(trim),
         .mode_preset(mode_preset), .skip_trim(skip_trim), .gear_force_en(gear_force_en),
-        .gear_force(gear_force), .start(start), .lol_clr(lol_clr), .preset_band(preset_band),
+        .gear_force(gear_force), .start(start), .retrim(retrim), .lol_clr(lol_clr),
+        .preset_band(preset_band),
         .preset_code(preset_code), .preset_band_next(preset_band_next),
         .preset_code_next(preset_code_next), .band_n(band_n), .dac_n(dac_n), .band_q(band_q),
         .dac_q(dac_q),
@@ -207,7 +212,7 @@ module egal_ctrl #(
 
     // sequencer
     seq u_seq (
-        .clk_ref(clk_ref), .rst_n(rst_core_n), .start(start), .reg_write(reg_we),
+        .clk_ref(clk_ref), .rst_n(rst_core_n), .start(start), .retrim(retrim), .reg_write(reg_we),
         .mode_preset(mode_preset),
         .skip_trim(skip_trim), .gear_force_en(gear_force_en), .bs_done(bs_done),
         .bs_fail(bs_fail), .gear(gear), .rail(rail_lo | rail_hi), .lock(lock),

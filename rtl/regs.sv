@@ -51,6 +51,14 @@
 //                    [15:12] ferr_tol: the largest |fb count - window| of a good window (0)
 //   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (3: 32)
 //                    [4]    invert the duty decision (0: a larger trim code lowers the duty)
+//                    [5]    retrim        write 1: the trim search starts again from its centre
+//                                         at the next edge (a one-cycle pulse; reads 0), with
+//                                         the wait and sense that this same write sets. Taken in
+//                                         TRACK, TRIM and DONE, the loop tracking all through
+//                                         (DONE -> TRIM, back to DONE when the search ends;
+//                                         dcc_done is 0 while it runs); dropped in IDLE, CAL,
+//                                         ACQ and FAIL (seq.sv). For a re-trim after the
+//                                         temperature moved, or when the link idles.
 //   0x10 STATUS      read: [1:0] gear, [2] lock, [3] lol, [4] cal_fail, [5] dcc_done,
 //                    [9:6] band, [12:10] sequencer state
 //                    write: [3] 1 clears lol (write one to clear: lol is sticky from a loss of
@@ -62,7 +70,7 @@
 // >=, so a count already past the new end ends its window at the next edge.
 module regs #(
     parameter int DAC_BITS  = 10,
-    parameter int TRIM_BITS = 5
+    parameter int TRIM_BITS = 6
 ) (
     input  logic                 clk_ref,
     input  logic                 rst_n,
@@ -86,6 +94,7 @@ module regs #(
     output logic                 gear_force_en,
     output logic [1:0]           gear_force,
     output logic                 start,
+    output logic                 retrim,      // DCC written with bit 5: a pulse the edge after the write
     output logic                 lol_clr,     // a write of STATUS with bit 3 set at this edge
     output logic [3:0]           preset_band,
     output logic [DAC_BITS-1:0]  preset_code,
@@ -134,7 +143,7 @@ module regs #(
     logic [8:0]          cal_q;      // CAL's [10:8], [6:4], [2:0]
     logic [15:0]         lock_q;
     logic [3:0]          dcc_q;      // DCC's [4], [2:0]
-    logic                start_q;
+    logic                start_q, retrim_q;
 
     logic wr_preset;
     assign wr_preset = reg_we && (reg_addr == 5'h01);
@@ -152,12 +161,14 @@ module regs #(
             lock_q   <= D_LOCK;
             dcc_q    <= D_DCC;
             start_q  <= 1'b0;
+            retrim_q <= 1'b0;
             band_q   <= D_BAND;
             dac_q    <= D_CODE;
         end else begin
             band_q  <= band_n;
             dac_q   <= dac_n;
-            start_q <= reg_we && (reg_addr == 5'h00) && reg_wdata[5];
+            start_q  <= reg_we && (reg_addr == 5'h00) && reg_wdata[5];
+            retrim_q <= reg_we && (reg_addr == 5'h0A) && reg_wdata[5];
             if (reg_we) begin
                 case (reg_addr)
                     5'h00: ctrl_q   <= reg_wdata[4:0];
@@ -181,6 +192,7 @@ module regs #(
     assign gear_force_en = ctrl_q[2];
     assign gear_force    = ctrl_q[4:3];
     assign start         = start_q;
+    assign retrim        = retrim_q;
     assign lol_clr       = reg_we && (reg_addr == 5'h10) && reg_wdata[3];
     assign preset_band   = preset_q[PW-1:DAC_BITS];
     assign preset_code   = preset_q[DAC_BITS-1:0];

@@ -25,11 +25,20 @@
 //            ends it. The longest stay in ACQ in bench logic's cases is some 950 edges (the ring
 //            drifting at 4 times the tracking gear's slew); a normal acquisition takes 100 to 330.
 //   3 TRACK  tracking gear; lock_det enabled; -> DONE at lock when skip_trim or the trim is
-//            already done, else -> TRIM (the trim search starts unless it is still running);
-//            a loss of lock before lock -> ACQ as below, so TRACK lasts at most lock_n windows
-//            and two edges without lock (lock_det)
+//            already done and no search is running, else -> TRIM (the trim search starts unless
+//            it is still running); a loss of lock before lock -> ACQ as below, so TRACK lasts at
+//            most lock_n windows and two edges without lock (lock_det)
 //   4 TRIM   duty trim search (dcc_search) with the loop tracking; -> DONE when it is done
 //   5 DONE   tracking, locked, trimmed
+// Re-trim (retrim: register DCC written with bit 5, a pulse the edge after the write): in TRACK,
+// TRIM and DONE the trim search starts again from its centre at this edge (dcc_start), the
+// filter and the lock detector running on: DONE -> TRIM, and TRIM -> DONE when the new search
+// ends (dcc_done is 0 from the edge after the start until then); in TRACK the search runs and
+// lock leads to TRIM. skip_trim does not stop it (skip_trim spares the trim after lock; a re-trim
+// is a request). A loss of lock at the same edge is acted on as always (the search, started, runs
+// on through ACQ as a search under way does). In IDLE, CAL, ACQ and FAIL a re-trim is dropped (the
+// SoC writes it with STATUS showing TRACK, TRIM or DONE); it cannot come with a start (both are
+// register writes, and the port takes one an edge).
 //   6 FAIL   calibration cannot succeed (cal_fail = 1: cal_fail is this state); stays until
 //            reset or a start
 // Loss of lock (lol_event from lock_det, in TRACK, TRIM or DONE, before lock as after it): lol = 1,
@@ -52,6 +61,7 @@ module seq (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        retrim,       // DCC written with bit 5 (a pulse): the trim search again
     input  logic        reg_write,    // a register write at this edge
     input  logic        mode_preset,
     input  logic        skip_trim,
@@ -125,20 +135,23 @@ module seq (
                     end
                 end
                 S_TRACK, S_TRIM, S_DONE: begin
+                    dcc_start = retrim;            // a re-trim, whatever else this edge does
                     if (lol_event) begin
                         if (rail) begin bs_start = 1'b1; state_next = S_CAL; end
                         else      begin gear_rst = 1'b1; state_next = S_ACQ; end
                     end else if (state == S_TRACK) begin
                         if (lock) begin
-                            if (skip_trim || dcc_done) begin
+                            if ((skip_trim || dcc_done) && !dcc_busy && !retrim) begin
                                 state_next = S_DONE;
                             end else begin
-                                dcc_start  = !dcc_busy;
+                                dcc_start  = retrim || !dcc_busy;
                                 state_next = S_TRIM;
                             end
                         end
                     end else if (state == S_TRIM) begin
-                        if (dcc_done && !dcc_busy) state_next = S_DONE;
+                        if (dcc_done && !dcc_busy && !retrim) state_next = S_DONE;
+                    end else if (retrim) begin     // DONE
+                        state_next = S_TRIM;
                     end
                 end
                 default: ;   // S_IDLE waits, S_FAIL holds

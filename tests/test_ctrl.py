@@ -336,8 +336,8 @@ def test_replay_shortening_writes(tmp_path):
               ("write", k_t + 600, 0x08, 0x0442)]
     tr = cycle.run(p, n_cycles=2000, seed=8, regs=regs, events=events, **kw)     # tr0 up to the first write
     assert np.array_equal(tr.words[:k_t + 101], tr0.words[:k_t + 101])
-    assert np.all(tr.trim[k_t:k_t + 101] == 16), "the trim moved before its 512-cycle wait"
-    assert tr.trim[k_t + 101] != 16, "the trim's wait did not end at the edge after the shortening write"
+    assert np.all(tr.trim[k_t:k_t + 101] == 32), "the trim moved before its 512-cycle wait"
+    assert tr.trim[k_t + 101] != 32, "the trim's wait did not end at the edge after the shortening write"
     assert np.all(tr.lock[k_t + 100:k_t + 601] == 1) and tr.lol[k_t + 599] == 0
     lol_at = np.nonzero(tr.lol[k_t + 600:] == 1)[0][:1]
     assert list(lol_at) == [2], f"lol {lol_at} edges after the lock window was shortened past its count (expected 2)"
@@ -839,3 +839,140 @@ def test_acq_is_bounded_away_from_the_rails():
     left = st.index(ctrl.S_CAL, R(5))
     assert left - R(5) == 2048 and set(st[R(5):left]) == {ctrl.S_ACQ}
     assert st[R(2401)] == ctrl.S_ACQ and st.index(ctrl.S_CAL, R(2401)) - R(2401) == 2048
+
+
+# ------------------------------------------------------------------------------------ the duty trim and the re-trim
+S = ctrl
+
+
+def trim_trace(duty0, offset, n, events=(), regs=None, moves=()):
+    """A preset start at typical with the duty trim (cycle model, seeded noise; n = 1200 edges: lock at edge 698,
+    TRIM from 699; the noise drawn depends on n)."""
+    p = cycle.Plant(TYP, osc_jitter_s=0.5e-12, ref_jitter_s=0.285e-12, duty0=duty0, duty_offset=offset,
+                    duty_moves=moves)
+    b, c5 = cycle.preset_for(TYP)
+    return cycle.run(p, n_cycles=n, seed=8, mode="preset", preset_band=b, preset_code=int(round(c5)), step_s=50e-12,
+                     regs=regs, events=events)
+
+
+def first(tr, state):
+    return int(np.nonzero(tr.state == state)[0][0])
+
+
+def replay_status(tmp_path, tr, name):
+    """Replay tr into the RTL with STATUS (0x10) on the address at every edge without a write (a read has no effect),
+    so that the sequencer's state (STATUS[12:10]) is compared at every edge too; returns the first mismatch."""
+    inputs = np.array(tr.inputs, dtype=np.int64)
+    inputs[inputs[:, 4] == 0, 5] = 0x10
+    st = type("Stim", (), {"inputs": inputs})()
+    return compare(st, replay(tmp_path, st, name))
+
+
+def test_trim_search_six_bits(tmp_path):
+    """The 6-bit search from the centre, by hand: duty 57.2% at code 32, 0.6% a code, threshold 49.59%: 32 (57.2%)
+    kept, 48 (47.6%) not, 40 (52.4%) kept, 44 (50.0%) kept, 46 (48.8%) not, 45 (49.4%) not: the end 44. Each trial
+    shows for 32 edges (the default wait) from the edge that enters TRIM, dcc_done rises with the sixth decision
+    (192 edges on) and the sequencer is in DONE one edge later; lock holds. The RTL agrees edge by edge (with
+    STATUS read at every edge: the sequencer's state too, in every test of this part)."""
+    tr = trim_trace(0.572, -0.0041, 1200)
+    k0 = first(tr, S.S_TRIM)
+    assert tr.state[k0 - 1] == S.S_TRACK and tr.lock[k0 - 1] == 1
+    for i, code in enumerate([32, 48, 40, 44, 46, 45]):
+        assert np.all(tr.trim[k0 + 32 * i:k0 + 32 * (i + 1)] == code), (i, code)
+    assert np.all(tr.trim[k0 + 192:] == 44)
+    assert np.all(tr.dcc_done[:k0 + 192] == 0) and np.all(tr.dcc_done[k0 + 192:] == 1)
+    assert np.all(tr.state[k0:k0 + 193] == S.S_TRIM) and np.all(tr.state[k0 + 193:] == S.S_DONE)
+    assert np.all(tr.lock[k0 - 1:] == 1)
+    bad = replay_status(tmp_path, tr, "trim6")
+    assert bad is None, bad
+
+
+RETRIM_FAST = S.DCC_RETRIM | 0x02          # a re-trim with a wait of 4 << 2 = 16 edges
+
+
+def test_retrim_in_done_restarts_from_the_centre(tmp_path):
+    """Trimmed at 51.98% at code 32 (threshold 50.22%: the end 34); at edge 900 the duty moves to 54.68% (code 34
+    gives 53.48%, outside 50 +- 2%, and nothing moves: no re-trim by itself). A write of DCC at edge 960 with the
+    re-trim bit and a wait of 16: at edge 961 the trim is back at 32, the sequencer in TRIM, dcc_done 0; six
+    decisions of 16 edges end the search at edge 1057 (dcc_done 1), DONE at 1058, the code 39 (the moved duty's
+    answer: 54.68 - 4.2 = 50.48%). The loop stays locked in the tracking gear all through and lol stays 0; the wait
+    written with it holds (DCC reads 0x02: the re-trim bit is held by no register). A write of DCC without the bit
+    moves nothing. The RTL agrees edge by edge."""
+    moves = ((900, 0.5468),)
+    tr = trim_trace(0.5198, 0.0022, 1200, moves=moves, events=[("write", 960, 0x0A, RETRIM_FAST)])
+    assert tr.state[960] == S.S_DONE and tr.dcc_done[960] == 1 and np.all(tr.trim[892:961] == 34)
+    assert (tr.state[961], tr.dcc_done[961], tr.trim[961]) == (S.S_TRIM, 0, 32)
+    assert np.all(tr.dcc_done[961:1057] == 0) and np.all(tr.dcc_done[1057:] == 1)
+    assert np.all(tr.state[961:1058] == S.S_TRIM) and np.all(tr.state[1058:] == S.S_DONE)
+    assert tr.trim[961 + 16] == 48 and np.all(tr.trim[1057:] == 39)
+    assert np.all(tr.lock[700:] == 1) and np.all(tr.lol == 0) and np.all(tr.gear[700:] == 3)
+    c = ctrl.Ctrl()
+    for inp in tr.inputs[:962]:
+        c.edge(*(int(x) for x in inp))
+    assert c.read(0x0A) == 0x02 and c.retrim_q == 0
+    # no re-trim bit: nothing moves
+    tr0 = trim_trace(0.5198, 0.0022, 1200, moves=moves, events=[("write", 960, 0x0A, 0x02)])
+    assert np.all(tr0.trim[892:] == 34) and np.all(tr0.state[893:] == S.S_DONE) and np.all(tr0.dcc_done[892:] == 1)
+    bad = replay_status(tmp_path, tr, "retrim_done")
+    assert bad is None, bad
+
+
+def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
+    """A re-trim written in ACQ (edge 20) is dropped: every output equals the run without it. One written in TRIM
+    in mid-search (edge 769, the third trial) starts the search again from the centre at edge 770: 32 again, six
+    decisions of 32 edges, dcc_done at 962 and DONE at 963, the same end 44; no DONE in between. One that comes at
+    the edge where TRIM would end (dcc_done already 1) holds TRIM and starts again. The RTL agrees."""
+    tr_ref = trim_trace(0.572, -0.0041, 1200)
+    k0 = first(tr_ref, S.S_TRIM)
+    assert k0 == 699 and tr_ref.state[20] == S.S_ACQ
+    w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
+    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w)])
+    assert np.array_equal(tr.words, tr_ref.words)
+    kw = k0 + 70
+    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w), ("write", kw, 0x0A, w)])
+    assert np.array_equal(tr.words[:kw + 1], tr_ref.words[:kw + 1]) and tr.trim[kw] == 40
+    assert tr.trim[kw + 1] == 32 and np.all(tr.trim[kw + 1:kw + 33] == 32) and tr.trim[kw + 33] == 48
+    assert np.all(tr.dcc_done[:kw + 193] == 0) and np.all(tr.dcc_done[kw + 193:] == 1)
+    assert np.all(tr.state[k0:kw + 194] == S.S_TRIM) and np.all(tr.state[kw + 194:] == S.S_DONE)
+    assert tr.trim[-1] == 44 and np.all(tr.lock[k0:] == 1)
+    bad = replay_status(tmp_path, tr, "retrim_trim")
+    assert bad is None, bad
+    # a re-trim at the edge where TRIM would end (dcc_done rose at 891, the pulse at 892): TRIM holds, the search
+    # starts again at 892, DONE at 1085
+    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", k0 + 192, 0x0A, w)])
+    assert tr.dcc_done[k0 + 192] == 1 and tr.state[k0 + 192] == S.S_TRIM
+    assert (tr.state[k0 + 193], tr.trim[k0 + 193], tr.dcc_done[k0 + 193]) == (S.S_TRIM, 32, 0)
+    assert np.all(tr.state[k0:k0 + 386] == S.S_TRIM) and np.all(tr.state[k0 + 386:] == S.S_DONE)
+    bad = replay_status(tmp_path, tr, "retrim_trim_end")
+    assert bad is None, bad
+
+
+def test_retrim_in_track_and_with_skip_trim(tmp_path):
+    """skip_trim = 1 (no trim after lock): a re-trim written in TRACK at edge 600, before lock (698), starts the search
+    there (the trim leaves 32 at edge 633, in TRACK); at lock the search is still running, so the sequencer goes to
+    TRIM, not DONE (skip_trim spares only the trim after lock), and to DONE when the search ends (dcc_done at 793,
+    DONE at 794, the end 44). A re-trim in DONE at edge 900 runs again (TRIM at 901, DONE at 1094). Without the
+    writes the trim stays at 32 and the sequencer goes to DONE at lock; a re-trim whose pulse comes at the edge
+    that sees lock goes to TRIM there. The RTL agrees edge by edge."""
+    regs = {"CTRL": S.CTRL_SKIP_TRIM}
+    w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
+    tr0 = trim_trace(0.572, -0.0041, 1200, regs=regs)
+    assert np.all(tr0.trim == 32) and first(tr0, S.S_DONE) == 699 and not np.any(tr0.state == S.S_TRIM)
+    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 600, 0x0A, w), ("write", 900, 0x0A, w)])
+    assert tr.state[600] == S.S_TRACK and tr.lock[600] == 0
+    assert tr.trim[632] == 32 and tr.trim[633] == 48 and tr.state[633] == S.S_TRACK
+    assert first(tr, S.S_TRIM) == 699 and np.all(tr.state[699:794] == S.S_TRIM)
+    assert np.all(tr.dcc_done[601:793] == 0) and tr.dcc_done[793] == 1 and tr.state[794] == S.S_DONE
+    assert tr.trim[793] == 44
+    assert tr.state[901] == S.S_TRIM and tr.trim[901] == 32 and tr.dcc_done[901] == 0
+    assert np.all(tr.dcc_done[901:1093] == 0) and tr.dcc_done[1093] == 1 and tr.state[1094] == S.S_DONE
+    assert tr.trim[-1] == 44 and np.all(tr.lock[698:] == 1) and np.all(tr.lol == 0)
+    bad = replay_status(tmp_path, tr, "retrim_track")
+    assert bad is None, bad
+    # the pulse at the edge that sees lock (written at 698): TRIM and the search from there, not DONE
+    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 698, 0x0A, w)])
+    assert tr.state[698] == S.S_TRACK and tr.lock[698] == 1
+    assert (tr.state[699], tr.dcc_done[699]) == (S.S_TRIM, 0) and tr.trim[699 + 32] == 48
+    assert np.all(tr.state[699:892] == S.S_TRIM) and np.all(tr.state[892:] == S.S_DONE) and tr.trim[-1] == 44
+    bad = replay_status(tmp_path, tr, "retrim_lock_edge")
+    assert bad is None, bad

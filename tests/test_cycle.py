@@ -301,3 +301,25 @@ def test_tracking_gear_drift_limit(frac, lost):
             # the code followed the drift: 5000 edges x frac x ki codes, the sign opposite to the drift's
             moved = tr.code[-256:].mean() - tr.code[744:1000].mean()
             assert moved == pytest.approx(-sgn * frac * ki * 5000, abs=0.6)
+
+
+def test_duty_model_and_its_moves():
+    """duty = duty0 - 0.6% * (trim - 32) by default (1.2 ps a code of the 200 ps period; a larger code lowers it);
+    with duty_moves the duty at the centre code is each move's duty0 from its edge on, and the logic's duty_hi
+    input follows at that edge: 49% (low) to edge 49, 51% (high) from edge 50, 49.8% (low) from edge 80, with the
+    trim held at the centre (no trim: OPEN)."""
+    p = cycle.Plant(LIN, duty0=0.49, duty_moves=((50, 0.51), (80, 0.498)))
+    assert p.trim_step == 0.006 and design.TRIM_BITS == 6
+    assert p.duty(32) == 0.49 and p.duty(22) == pytest.approx(0.55) and p.duty(42) == pytest.approx(0.43)
+    assert [p.duty0_at(k) for k in (None, 0, 49, 50, 79, 80, 10**6)] == [0.49, 0.49, 0.49, 0.51, 0.51, 0.498, 0.498]
+    tr = cycle.run(p, n_cycles=100, seed=1, mode="preset", preset_band=8, preset_code=500, step_s=0.0, regs=OPEN)
+    assert np.all(tr.trim == 32)
+    hi = tr.inputs[:, 3]
+    assert np.all(hi[:50] == 0) and np.all(hi[50:80] == 1) and np.all(hi[80:] == 0)
+
+
+def test_duty_moves_bad_inputs_raise():
+    for bad in (((50, 0.5), (40, 0.5)), ((50, 0.5), (50, 0.6)), ((-1, 0.5),), ((5.0, 0.5),), ((5, float("nan")),),
+                ((5, "0.5"),), ((5,),), ((True, 0.5),)):
+        with pytest.raises(ValueError):
+            cycle.Plant(LIN, duty_moves=bad)

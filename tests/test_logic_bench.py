@@ -60,13 +60,109 @@ def test_expected_band_on_a_linear_tuning():
 
 
 def test_duty_trim_answer_both_signs():
-    """duty = d0 - 1.5% * (trim - 16); the answer is the largest trim still above 50% + offset."""
+    """duty = d0 - 0.6% * (trim - 32); the answer is the largest trim still above 50% + offset."""
     p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.44, duty_offset=0.003)
-    assert lc.duty_trim_answer(p) == 11                   # 44 + 7.5 = 51.5% > 50.3; trim 12 gives 50.0
+    assert p.trim_step == 0.006 and design.TRIM_BITS == 6
+    assert lc.duty_trim_answer(p) == 21                   # 44 + 6.6 = 50.6% > 50.3; trim 22 gives 50.0
     p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.56, duty_offset=0.003)
-    assert lc.duty_trim_answer(p) == 19                   # 56 - 4.5 = 51.5%; trim 20 gives 50.0
+    assert lc.duty_trim_answer(p) == 41                   # 56 - 5.4 = 50.6%; trim 42 gives 50.0
     p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.10)
     assert lc.duty_trim_answer(p) == 0
+    p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.80)
+    assert lc.duty_trim_answer(p) == 63                   # 80 - 18.6 = 61.4% at the top code: still above
+
+
+def test_duty_trim_path_by_hand():
+    """duty0 57.2%, threshold 49.59%: 32 (57.2) kept, 48 (47.6) not, 40 (52.4) kept, 44 (50.0) kept, 46 (48.8)
+    not, 45 (49.4) not: the end 44; 42.8% (threshold 50.37%): 32 no, 16 (52.4) kept, 24 no, 20 (50.0) no, 18
+    (51.2) kept, 19 (50.6) kept, the end 19, held over the last step (shown once)."""
+    tu = cycle.corner_tuning("typical")
+    p = cycle.Plant(tu, duty0=0.572, duty_offset=-0.0041)
+    assert lc.duty_trim_path(p) == [32, 48, 40, 44, 46, 45, 44]
+    p = cycle.Plant(tu, duty0=0.428, duty_offset=0.0037)
+    assert lc.duty_trim_path(p) == [32, 16, 24, 20, 18, 19]
+    # a duty that moves at edge 100: the answer at edge 99 and from edge 100 on (57.2 - 6.6 = 50.6% at 43, above
+    # 50.37; 44 gives 50.0)
+    p = cycle.Plant(tu, duty0=0.428, duty_offset=0.0037, duty_moves=((100, 0.572),))
+    assert lc.duty_trim_answer(p, 99) == 19 and lc.duty_trim_answer(p, 100) == 43 == lc.duty_trim_answer(p, 10**6)
+    assert lc.duty_trim_answer(p) == 19                   # no edge: duty0
+    assert lc.codes_shown([32, 32, 16, 16, 16, 24, 24, 19]) == [32, 16, 24, 19]
+
+
+def test_trim_end_checks_on_both_sides():
+    """The end must be the answer, above the threshold by at most a step, within 50 +- 2%: the answer passes; the
+    code one above (below the threshold) and one below (more than a step above it) fail; an answer outside
+    50 +- 2% (a duty too far for the range) fails."""
+    tu = cycle.corner_tuning("typical")
+    p = cycle.Plant(tu, duty0=0.572, duty_offset=-0.0041)
+    assert lc.trim_end_checks(p, 44) == []
+    assert lc.trim_end_checks(p, 45) != [] and lc.trim_end_checks(p, 43) != []
+    assert lc.trim_end_checks(cycle.Plant(tu, duty0=0.80), 63) != []
+
+
+def duty_rec(p, trim, n_lock=200):
+    n = len(trim)
+    r = rec_with([0.0] * n, trim=np.asarray(trim), dcc_done=np.ones(n, int))
+    r["plant"] = p
+    return r
+
+
+def test_duty_expect_on_records():
+    """duty_expect passes the search's trials from the centre ending at the answer, and fails a 5-bit search
+    (from 16, the same end), a wrong end, and one without dcc_done."""
+    p = cycle.Plant(cycle.corner_tuning("typical"), duty0=0.428, duty_offset=0.0037)
+    good = [32] * 40 + [16] * 32 + [24] * 32 + [20] * 32 + [18] * 32 + [19] * 100
+    assert lc.duty_expect(duty_rec(p, good)) == []
+    five = [16] * 40 + [24] * 32 + [20] * 32 + [18] * 32 + [19] * 132
+    assert lc.duty_expect(duty_rec(p, five)) != []
+    assert lc.duty_expect(duty_rec(p, good[:-100] + [18] * 100)) != []
+    r = duty_rec(p, good)
+    r["dcc_done"][-1] = 0
+    assert lc.duty_expect(r) != []
+
+
+def retrim_rec(p, k_move, k_write, drop=True, follow=True, lock_drop=False):
+    """A record of a re-trim as the logic must give it (the first trim's trials, DONE, the write, the new search's
+    trials from the centre over 192 edges, DONE), with one fault at a time."""
+    first = lc.duty_trim_path(p, 0)
+    new = lc.duty_trim_path(p, k_write + 1)
+    trim = [first[0]] * 8 + sum(([c] * 32 for c in first[1:-1]), []) + [first[-1]] * 0
+    trim += [first[-1]] * (k_write + 1 - len(trim))
+    st = [3] * 8 + [4] * (len(trim) - 8)
+    st[k_move - 40:] = [5] * (len(trim) - (k_move - 40))
+    dd = [0] * (k_move - 40) + [1] * (len(trim) - (k_move - 40))
+    if drop:
+        steps = sum(([c] * 32 for c in new[:-1]), [])[:192]
+        steps += [steps[-1]] * (192 - len(steps))
+        trim += steps + [new[-1]] * 100
+        dd += [0] * 192 + [1] * 100
+        st += [4] * 193 + [5] * 99
+    else:
+        trim += [first[-1]] * 292
+        dd += [1] * 292
+        st += [5] * 292
+    if not follow:
+        trim[-100:] = [first[-1]] * 100
+    n = len(trim)
+    r = rec_with([0.0] * n, trim=np.asarray(trim), dcc_done=np.asarray(dd), state=np.asarray(st), k=np.arange(n))
+    if lock_drop:
+        r["lock"][k_write + 50] = 0
+    r["plant"] = p
+    return r
+
+
+def test_retrim_expect_on_records():
+    """retrim_expect passes a re-trim as the logic must give it, and fails one whose dcc_done never drops (the
+    write ignored), one whose code does not follow, and one that loses lock during the search."""
+    tu = cycle.corner_tuning("typical")
+    k_move, k_write = 300, 360
+    p = cycle.Plant(tu, duty0=0.5198, duty_offset=0.0022, duty_moves=((k_move, 0.5468),))
+    chk = lc.retrim_expect(k_move, k_write)
+    assert lc.duty_trim_answer(p, 0) == 34 and lc.duty_trim_answer(p, k_move) == 39
+    assert chk(retrim_rec(p, k_move, k_write)) == []
+    assert chk(retrim_rec(p, k_move, k_write, drop=False)) != []
+    assert chk(retrim_rec(p, k_move, k_write, follow=False)) != []
+    assert chk(retrim_rec(p, k_move, k_write, lock_drop=True)) != []
 
 
 def test_cases_are_enough_and_named_once():

@@ -181,7 +181,7 @@ module tb_lol_clr;
     logic [15:0] words [0:3];
     regs u (.clk_ref(clk), .rst_n(rst_n), .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
             .st_gear(2'd0), .st_lock(1'b0), .st_lol(1'b1), .st_cal_fail(1'b0), .st_dcc_done(1'b0),
-            .st_band(4'd0), .st_state(3'd0), .st_code(10'd0), .st_trim(5'd0), .lol_clr(lol_clr),
+            .st_band(4'd0), .st_state(3'd0), .st_code(10'd0), .st_trim(6'd0), .lol_clr(lol_clr),
             .band_n(4'd8), .dac_n(10'd512));
     initial begin
         words[0] = 16'h0008; words[1] = 16'hFFFF; words[2] = 16'hFFF7; words[3] = 16'h0000;
@@ -338,7 +338,7 @@ EDGE = 42e-12        # 0-100 % edge: about 25 ps 20-80 %
 PLUSARGS = ["+mode_preset", "+preset_band=5", "+preset_dac=100", "+skip_trim=1", "+rst_edges=3"]
 # the output vector, most significant bit first (the A-device's order)
 OUTS = (["gear1", "gear0", "dcc_done", "cal_fail", "lol", "lock"]
-        + [f"trim{i}" for i in range(4, -1, -1)] + [f"b{i}" for i in range(3, -1, -1)]
+        + [f"trim{i}" for i in range(5, -1, -1)] + [f"b{i}" for i in range(3, -1, -1)]
         + [f"d{i}" for i in range(9, -1, -1)])
 
 
@@ -350,7 +350,7 @@ def early_sequence(n):
 REF_TB = r"""`timescale 1ps/1ps
 module ref_tb;
     reg [3:0] din = 4'b0000;
-    wire [24:0] dout;
+    wire [25:0] dout;
     egal_cosim dut(.din(din), .dout(dout));
     integer fd, k, n, v, r;
     integer seq [0:4095];
@@ -418,9 +418,10 @@ wrdata cosim_out.txt {' '.join('v(' + o + ')' for o in OUTS)}
 
 
 def fields(word):
-    """(gear, dcc_done, cal_fail, lol, lock, trim, band, dac) of a 25-bit output word (DAC_BITS = 10)."""
-    return ((word >> 23) & 3, (word >> 22) & 1, (word >> 21) & 1, (word >> 20) & 1,
-            (word >> 19) & 1, (word >> 14) & 31, (word >> 10) & 15, word & 1023)
+    """(gear, dcc_done, cal_fail, lol, lock, trim, band, dac) of a 26-bit output word (DAC_BITS = 10,
+    TRIM_BITS = 6)."""
+    return ((word >> 24) & 3, (word >> 23) & 1, (word >> 22) & 1, (word >> 21) & 1,
+            (word >> 20) & 1, (word >> 14) & 63, (word >> 10) & 15, word & 1023)
 
 
 def test_wrapper_in_ngspice_d_cosim(tmp_path):
@@ -473,4 +474,4 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     bands_codes = {(f[6], f[7]) for f in seen}
     assert (8, 512) in bands_codes and (5, 100) in bands_codes
     assert len({f[7] for f in seen}) > 10
-    assert any(f[0] >= 1 for f in seen) and all(f[5] == 16 for f in seen)
+    assert any(f[0] >= 1 for f in seen) and all(f[5] == 32 for f in seen)

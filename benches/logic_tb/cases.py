@@ -263,26 +263,105 @@ def cal_fail_expect(rec):
     return bad
 
 
-def duty_trim_answer(p):
-    """The trim the binary search must end at: the largest code whose duty is still above the detector's
-    threshold 50% + duty_offset (duty falls by trim_step a code), or 0 when none is."""
-    above = [t for t in range(1 << design.TRIM_BITS) if p.duty(t) > 0.5 + p.duty_offset]
+def duty_trim_answer(p, k=None):
+    """The trim the binary search must end at: the largest code whose duty (at edge k: egal.cycle.Plant.duty) is
+    still above the detector's threshold 50% + duty_offset (duty falls by trim_step a code), or 0 when none is."""
+    above = [t for t in range(1 << design.TRIM_BITS) if p.duty(t, k) > 0.5 + p.duty_offset]
     return max(above) if above else 0
 
 
+def duty_trim_path(p, k=None):
+    """The codes that the search shows, in order, from its start at the centre code to its end (a code held over
+    two steps counted once): at the step of bit j the trial is the result so far with bit j set, kept when its
+    duty (at edge k) is above the threshold; the last entry is the end, duty_trim_answer."""
+    thr, r, path = 0.5 + p.duty_offset, 0, []
+    for j in reversed(range(design.TRIM_BITS)):
+        trial = r | 1 << j
+        path.append(trial)
+        if p.duty(trial, k) > thr:
+            r = trial
+    path.append(r)
+    return [path[0]] + [c for i, c in enumerate(path[1:]) if c != path[i]]
+
+
+def codes_shown(trim):
+    """The trim codes of a record in order, each run of equal codes once."""
+    t = [int(x) for x in trim]
+    return t[:1] + [c for i, c in enumerate(t[1:]) if c != t[i]]
+
+
+def trim_end_checks(p, got, k=None, what="the trim"):
+    """The end of a search at edge k: the code is duty_trim_answer, and its duty lies above the detector's threshold
+    by at most one code step (the one-sided end: rtl/dcc_search.sv) and within the specification's 50 +- 2%."""
+    bad = []
+    want = duty_trim_answer(p, k)
+    if got != want:
+        bad.append(f"{what} ends at {got}, expected {want} (duty {p.duty(got, k) * 100:.2f}%)")
+    d, thr = p.duty(got, k), 0.5 + p.duty_offset
+    if not thr < d <= thr + p.trim_step * (1 + 1e-9):
+        bad.append(f"{what}: duty {d * 100:.3f}% is not within one step ({p.trim_step * 100:.2f}%) above the "
+                   f"detector's threshold {thr * 100:.2f}%")
+    if abs(d - 0.5) > 0.02:
+        bad.append(f"{what}: duty {d * 100:.2f}% outside the specification's 50 +- 2%")
+    return bad
+
+
 def duty_expect(rec):
+    """A preset start with the trim: the search shows the binary search's trials from the centre in order
+    (TRIM_BITS of them) and ends at the answer, within one step above the threshold; dcc_done, locked."""
     bad = ends_locked(rec)
     p = rec["plant"]
     if rec["dcc_done"][-1] != 1:
         bad.append("dcc_done is not 1 at the end")
-    want = duty_trim_answer(p)
-    got = int(rec["trim"][-1])
-    if got != want:
-        bad.append(f"trim {got}, expected {want} (duty {p.duty(got) * 100:.2f}%)")
-    d = p.duty(got)
-    if abs(d - 0.5) > 0.02:
-        bad.append(f"duty {d * 100:.2f}% after the trim: outside the specification's 50 +- 2%")
-    return bad
+    path, shown = duty_trim_path(p), codes_shown(rec["trim"])
+    if shown != path:
+        bad.append(f"the trim showed {shown}, the search's trials from the centre are {path}")
+    return bad + trim_end_checks(p, int(rec["trim"][-1]))
+
+
+def retrim_expect(k_move, k_write):
+    """The duty moved at edge k_move after the first trim ended; DCC written with the re-trim bit at k_write: the
+    first trim holds (dcc_done, its answer) until the write, the duty then leaves 50 +- 2%, dcc_done is 0 from the
+    edge after the write until the new search ends (the search's trials from the centre at the moved duty), the
+    sequencer is in TRIM meanwhile and in DONE after, lock holds and lol stays 0 from before the write to the end,
+    and the code ends at the moved duty's answer."""
+    def expect(rec):
+        bad = ends_locked(rec)
+        p, k, st = rec["plant"], rec["k"], np.asarray(rec["state"])
+        before = (k >= k_move - 32) & (k <= k_write)
+        if not (np.all(rec["dcc_done"][before] == 1) and np.all(st[before] == ctrl.S_DONE)):
+            bad.append(f"the first trim was not done (DONE, dcc_done) from edge {k_move - 32} to the write")
+        got0 = int(rec["trim"][k == k_write][0])
+        if not np.all(rec["trim"][before] == got0):
+            bad.append("the trim moved before the re-trim was written")
+        bad += trim_end_checks(p, got0, k_move - 1, "the first trim")
+        if abs(p.duty(got0, k_move) - 0.5) <= 0.02:
+            bad.append(f"the duty moved to {p.duty(got0, k_move) * 100:.2f}% at the first trim's code: within 50 +- 2%, "
+                       "the case shows no need of a re-trim")
+        after = k > k_write
+        dd = rec["dcc_done"][after]
+        on = np.nonzero(dd == 1)[0]
+        if dd.size == 0 or dd[0] != 0 or on.size == 0:
+            bad.append("dcc_done did not drop at the edge after the re-trim write, or did not rise again")
+        else:
+            n_run = int(on[0])
+            if not np.all(dd[on[0]:] == 1):
+                bad.append("dcc_done fell again after the re-trim ended")
+            if n_run < design.TRIM_BITS * 32:
+                bad.append(f"dcc_done was 0 for {n_run} edges only: less than the search's {design.TRIM_BITS} waits")
+            if not np.all(st[after][:n_run] == ctrl.S_TRIM) or st[-1] != ctrl.S_DONE:
+                bad.append("the sequencer was not in TRIM while the re-trim ran and in DONE after it")
+        held_from = k >= k_write - 64
+        if not np.all(rec["lock"][held_from] == 1) or np.any(rec["lol"] == 1):
+            bad.append("lock did not hold through the re-trim (or lol rose)")
+        path, shown = duty_trim_path(p, k_write + 1), codes_shown(rec["trim"][k > k_write])
+        if shown != path:
+            bad.append(f"the re-trim showed {shown}, the search's trials from the centre are {path}")
+        got = int(rec["trim"][-1])
+        if got == got0:
+            bad.append(f"the code did not follow the duty: {got} before and after the re-trim")
+        return bad + trim_end_checks(p, got, int(k[-1]), "the re-trim")
+    return expect
 
 
 def gains_expect(k_write):
@@ -347,11 +426,27 @@ def cases():
     out.append(Case("cal_fail_fast", plant("typical", freq_scale=2.4), 3300, expect=cal_fail_expect,
                     expects_cal_fail=True, seed=16,
                     about="every band too fast (frequencies x 2.4: the slowest band starts at 6.1 GHz)"))
-    for d0, nm in ((0.44, "low"), (0.56, "high")):
-        out.append(Case(f"duty_{nm}", plant("typical", duty0=d0, duty_offset=0.003), 1700, mode="preset",
+    # the trim search from both signs of duty error (12 steps of the model's 0.6% from the centre code), and near the
+    # top rail of the range (the answer 62), each with its own detector offset (the design's sigma is 0.25% or less)
+    st = cycle.Plant.trim_step
+    for d0, off, nm, why in ((0.5 - 12 * st, 0.0037, "low", "12 steps low"), (0.5 + 12 * st, -0.0041, "high",
+                             "12 steps high"), (0.5 + 30.4 * st, 0.0013, "rail", "30.4 steps high, near the top rail")):
+        out.append(Case(f"duty_{nm}", plant("typical", duty0=d0, duty_offset=off), 1000, mode="preset",
                         preset_band=b, preset_code=c0, step_s=50e-12, expect=duty_expect, seed=17,
-                        about=f"duty {d0 * 100:.0f}% at the mid trim (detector offset +0.3%): the search ends at the "
-                              "largest code above the detector's threshold, within 50 +- 2%"))
+                        about=f"duty {d0 * 100:.2f}% at the centre trim ({why}), detector offset {off * 100:+.2f}%: the "
+                              "search's trials from the centre, its end the largest code above the detector's "
+                              "threshold, within one step above it and 50 +- 2%"))
+    # a re-trim: the first trim ends near edge 860; the duty then moves by 4.5 steps (2.7%), and DCC is written
+    # with the re-trim bit (and its default wait)
+    k_mv, k_rt = 900, 960
+    out.append(Case("duty_retrim", plant("typical", duty0=0.5 + 3.3 * st, duty_offset=0.0022,
+                                         duty_moves=((k_mv, 0.5 + 7.8 * st),)), 1260, mode="preset",
+                    preset_band=b, preset_code=c0, step_s=50e-12, seed=17,
+                    events=(("write", k_rt, 0x0A, ctrl.DEFAULTS["DCC"] | ctrl.DCC_RETRIM),),
+                    expect=retrim_expect(k_mv, k_rt),
+                    about=f"trimmed at a duty of {(0.5 + 3.3 * st) * 100:.2f}% at the centre code; at edge {k_mv} it "
+                          f"moves by 4.5 steps (2.7%), and DCC written with the re-trim bit at edge {k_rt} runs the "
+                          "search again with the loop locked: dcc_done drops, the code follows"))
     k_w = 1000
     word = ctrl.gain_field(18) | ctrl.gain_field(7, 3) << 7            # kp 2 codes, ki as the default (7/4096)
     out.append(Case("gain_write", plant("typical"), 1400, mode="preset", preset_band=b, preset_code=c0,

@@ -20,7 +20,7 @@ module tb_capture;
     logic [15:0] rdata_a, rdata_b;
     logic [3:0]  band_a, band_b;
     logic [9:0]  dac_a, dac_b;
-    logic [4:0]  trim_a, trim_b;
+    logic [5:0]  trim_a, trim_b;
     logic [1:0]  gear_a, gear_b;
     logic        lock_a, lock_b, lol_a, lol_b, cf_a, cf_b, dd_a, dd_b;
 

@@ -7,7 +7,7 @@
 // reg_rdata) is checked 1 ps after each assertion of reset and 1 ps after every edge of
 // clk_ref from the first assertion on; each unknown bit found is counted. The test
 //   1. asserts rst_n at time 0 with the inputs x: the outputs show the register defaults
-//      (band 8, dac 512, trim 16, gear 0, flags 0) at once and through six clock edges;
+//      (band 8, dac 512, trim 32, gear 0, flags 0) at once and through six clock edges;
 //   2. releases rst_n between edges with the inputs valid, writes PRESET (band 3, code 77) at the
 //      third edge after the release (R3) and CTRL (preset mode, start) at R4, and checks that the
 //      outputs show the written presets after R3, that the filter starts from them at R5 and
@@ -32,11 +32,11 @@ module tb_egal_ctrl_reset;
     wire  [15:0] reg_rdata;
     wire  [3:0]  band;
     wire  [9:0]  dac;
-    wire  [4:0]  trim;
+    wire  [5:0]  trim;
     wire  [1:0]  gear;
     wire         lock, lol, cal_fail, dcc_done;
     // all output bits in one declared vector; unknown bits are counted one by one
-    wire [40:0] outs = {reg_rdata, band, dac, trim, gear, lock, lol, cal_fail, dcc_done};
+    wire [41:0] outs = {reg_rdata, band, dac, trim, gear, lock, lol, cal_fail, dcc_done};
 
     egal_ctrl dut (
         .clk_ref(clk), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
@@ -67,7 +67,7 @@ module tb_egal_ctrl_reset;
         integer i, n;
         checks = checks + 1;
         n = 0;
-        for (i = 0; i < 41; i = i + 1) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n = n + 1;
+        for (i = 0; i < 42; i = i + 1) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n = n + 1;
         if (n != 0) begin
             x_bits = x_bits + n;
             fail($sformatf("%0d unknown output bits %s", n, where));
@@ -76,7 +76,7 @@ module tb_egal_ctrl_reset;
 
     task automatic check_defaults(input string where);
         check_known(where);
-        if ({band, dac, trim, gear, lock, lol, cal_fail, dcc_done} !== {4'd8, 10'd512, 5'd16, 2'd0, 4'd0})
+        if ({band, dac, trim, gear, lock, lol, cal_fail, dcc_done} !== {4'd8, 10'd512, 6'd32, 2'd0, 4'd0})
             fail({"outputs are not the register defaults ", where});
     endtask
 

@@ -20,7 +20,7 @@ module tb_replay;
     wire  [15:0] rdata;
     wire  [3:0]  band;
     wire  [9:0]  dac;
-    wire  [4:0]  trim;
+    wire  [5:0]  trim;
     wire  [1:0]  gear;
     wire         lock, lol, cal_fail, dcc_done;
 
