@@ -243,6 +243,16 @@ starts at each corner, the steps, the reference stop, the reset and the duty tri
   sensitivities and the cycle model's phase error at the tie (0.161 /ps), and a bound: below 3.7e-18 a
   second (a mean time between failures above 8e9 years); without the flop the decks bound it only
   below 65 a second.
+- **Duty trim of 6 bits and a re-trim** (docs/notes/dcc-search-end.md). dcc_search searches the
+  corrector's 6-bit code from its centre, 32, and ends one-sided: at the largest code whose duty the
+  detector reads as above its threshold, within one code step above it. A sign-only detector gives no
+  amplitude, so an end within half a step is not the logic's to give; the budget at 5 GHz (the
+  detector's error at 5 sigma, 1.25% at its target of 0.25%, plus the code step at the crossing) holds
+  50 +- 2% with 0.2% of margin for a step of 1.1 ps or less there, nonlinearity included: a
+  requirement on dcc_trim (its figure of 1.5 ps reaches 2.0% with none). A write of DCC with bit 5
+  starts the search again from the centre in TRACK, TRIM or DONE with the loop locked (dcc_done 0
+  while it runs). Cases duty_low / _high (12 steps either side), duty_rail (the end 62) and
+  duty_retrim (the duty moved after trim, the code follows); each failed on the logic before it.
 
 **Logic, bench flow** (logic: egal_ctrl through the kit's stock OpenROAD flow from synthesis to
 detailed routing, then the routed design timed with OpenRCX parasitics at the slow and at the fast
