@@ -106,13 +106,14 @@ went to DONE with dcc_done 0), and a re-trim at the edge where TRIM would end ho
 
 ## Figures
 
-`signoff sim signoff/egal.toml logic --corner typical` (this logic, 26 cases): failures 0, cases 26,
-cal_fail_cases 3, x_outputs 0; no edge differed between the RTL and egal.ctrl. duty_low, duty_high,
-duty_rail end at 19, 44, 62; duty_retrim at 34 then 39 (logic, the cycle model's plant). Cost, run back to
-back at a load of about 11 on 8 cores (`/usr/bin/time python3 benches/logic.py`): 78.97 s user for the 26
-cases against 75.04 s for the 24 of the RTL before (1.05 times).
+`signoff sim signoff/egal.toml logic --corner typical` (this logic, 26 cases, 2026-12-20 20:59 UTC):
+failures 0, cases 26, cal_fail_cases 3, x_outputs 0; no edge differed between the RTL and egal.ctrl.
+duty_low, duty_high, duty_rail end at 19, 44, 62; duty_retrim at 34 then 39 (logic, the cycle model's
+plant). Cost, run back to back at 21:01 to 21:04 UTC at a load of about 11 on 8 cores (`/usr/bin/time
+python3 benches/logic.py`, one copy of the tree each): 78.97 s user for the 26 cases against 75.04 s for
+the 24 of the tree before (1.05 times).
 
-`signoff sim signoff/egal.toml flow --corner typical` (this logic, once, 21:12 to 21:37 UTC at a load of
+`signoff sim signoff/egal.toml flow --corner typical` (this logic, once, 2026-12-20 21:05 to 21:29 UTC at a load of
 10 to 13 on 8 cores): 286 flops at synthesis (165 DFFASRHQNx1, 116 DFFHQx4, 5 DFFLQx4: the trim's sixth
 bit and the re-trim pulse, both with a reset; 121 without, as before), 5,904 cells and 632 um^2 after
 routing (5,776 and 620 in the README's last CI run of the 284-flop logic), worst setup slack 83.7 ps at
