@@ -475,3 +475,10 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     assert (8, 512) in bands_codes and (5, 100) in bands_codes
     assert len({f[7] for f in seen}) > 10
     assert any(f[0] >= 1 for f in seen) and all(f[5] == 32 for f in seen)
+
+
+def test_tb_dcc_stepper(tmp_path):
+    """Bench dcc's trim stepper ends on the same code as dcc_search for every threshold of the code."""
+    reasons = run_bench(tmp_path, str(ROOT / "tests/rtl/tb_dcc_stepper.sv"),
+                        [str(ROOT / "benches/dcc_stepper.sv"), str(ROOT / "rtl/dcc_search.sv")])
+    assert reasons == [], "\n".join(reasons)
