@@ -52,7 +52,7 @@ import numpy as np
 # the code from start to end, even when the tree changes while it runs
 from . import blocks, cycle, design, loopdeck, measure, spice, tuning
 
-__all__ = ["LoopBench", "cycles_needed", "comparison_cycles", "next_halt", "reached_n_max", "run_stats",
+__all__ = ["LoopBench", "cycles_needed", "comparison_cycles", "next_halt", "replay_halts", "reached_n_max", "run_stats",
            "level_source", "levels_source", "bits"]
 
 T_REF = design.T_REF
@@ -247,6 +247,41 @@ def next_halt(rec, preset_code, *, hold=HOLD, margin=MARGIN, stage_min=STAGE_MIN
         if not measure.settled(m, err[0], hold):
             return at(n + stage_min)
     return None
+
+
+FIRST_HALT_CYCLES = FIRST_ACT + MIN_SETTLE + HOLD + MARGIN + 1   # rows of the record at the staged run's
+                                   # first halt (LoopBench.closed_loop halts 0.6 of a period after reference
+                                   # edge FIRST_ACT + MIN_SETTLE + HOLD + MARGIN, the first edge being 0; a
+                                   # transistor run's record may hold one row fewer there: a reference edge
+                                   # of the start with no feedback edge nearby has none)
+
+
+def replay_halts(rec, preset_code, *, first=FIRST_HALT_CYCLES, n_max=N_MAX, t_ref=T_REF, model=None, **kw):
+    """The record's length at which the staged closed loop would have stopped, replayed on a complete
+    per-cycle record (a transistor run's loop_cycles.csv, or the cycle model's trace as
+    CycleRecord(t_s, err_s, code, gear)): next_halt on the first `first` cycles, then on as many cycles as
+    each halt asks for, as LoopBench.closed_loop's staged run does. Returns (cycles, done): done False
+    when the halts reach n_max first (the run would have ended at its stop time, as reached_n_max says;
+    cycles is then n_max). model: as next_halt's (None: the record's own error, the model taken as equal
+    to it). Raises when the stop falls beyond the record, or on a record next_halt rejects. Further
+    keyword arguments go to next_halt (hold, margin, stage_min, pp_max_s)."""
+    n_rec = int(np.asarray(rec.err).size)
+    if not (np.asarray(rec.t).size == n_rec == np.asarray(rec.code).size == np.asarray(rec.gear).size):
+        raise ValueError("replay_halts: record vectors differ in length")
+    if model is None:
+        model = lambda r, f: np.asarray(r.err[f.first:], dtype=float)   # noqa: E731
+    n = int(first)
+    while True:
+        if n > n_rec:
+            raise ValueError(f"replay_halts: the run goes on to {n} cycles, the record holds {n_rec}")
+        part = loopdeck.CycleRecord(rec.t[:n], rec.err[:n], rec.code[:n], rec.gear[:n])
+        nxt = next_halt(part, preset_code, model=model, t_ref=t_ref, **kw)
+        if nxt is None:
+            return n, True
+        n_next = n + int(round((nxt - float(part.t[-1])) / t_ref - 0.6))
+        if n_next >= n_max:
+            return int(n_max), False
+        n = n_next
 
 
 @dataclass

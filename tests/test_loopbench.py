@@ -561,3 +561,56 @@ def test_open_deck_loads_each_analog_output_as_the_closed_loop_does(tmp_path):
         assert sorted(b[3] for b in bufs) == ["clk_ref", "early", "fb"]
         for b in bufs:
             assert sum(ln.startswith("Cw_") and ln.endswith(f" {b[4]} {wl}") for ln in deck) == 1, b
+
+
+# ---------------------------------------------------------------- replay_halts
+
+
+def _bumped(n):
+    """record(n) with a 25 ps overshoot over cycles 24 to 27 (inside the 30 ps settling band)."""
+    rec = record(n)
+    err = rec.err.copy()
+    err[24:28] += 25e-12
+    return loopdeck.CycleRecord(rec.t, err, rec.code, rec.gear)
+
+
+def test_replay_halts_stops_where_the_staged_run_does():
+    # settled 8 cycles after the first decision (cycle 12): the first halt at 80 cycles asks for the
+    # figures' cycles; at 86 next_halt finds the record enough (the test above: 84 is not)
+    assert loopbench.replay_halts(record(150), 452) == (86, True)
+    assert loopbench.next_halt(record(84), 452) is not None
+    # the overshoot keeps the held swing at 33 ps: from 85 cycles on by stages of 2 until the window
+    # has passed it, at 93 (91 still holds cycle 27)
+    assert loopbench.replay_halts(_bumped(150), 452) == (93, True)
+    assert loopbench.next_halt(_bumped(91), 452) is not None
+    assert loopbench.next_halt(_bumped(93), 452) is None
+
+
+def test_replay_halts_starts_at_the_first_halt():
+    # a record already enough at 80 cycles stops at its first halt; a later first halt stops there
+    assert loopbench.FIRST_HALT_CYCLES == loopbench.FIRST_ACT + loopbench.MIN_SETTLE + loopbench.HOLD + 1
+    assert loopbench.replay_halts(record(150, first=4, settle=4), 452, first=80) == (80, True)
+    assert loopbench.replay_halts(record(150, first=4, settle=4), 452, first=100) == (100, True)
+
+
+def test_replay_halts_reaches_n_max_on_a_swing_wider_than_the_limit():
+    rec = record(230, lc=15e-12)          # a +-15 ps limit cycle: 30 ps peak to peak, never held
+    assert loopbench.replay_halts(rec, 452) == (loopbench.N_MAX, False)
+    assert loopbench.replay_halts(rec, 452, n_max=150) == (150, False)
+
+
+def test_replay_halts_uses_the_model_given():
+    # a model that never settles (its last cycle 60 ps off its own final mean) sends the run to N_MAX
+    def unsettled(rec, fig):
+        m = np.zeros(rec.err.size - fig.first)
+        m[-1] = 60e-12
+        return m
+    assert loopbench.replay_halts(record(230), 452, model=unsettled) == (loopbench.N_MAX, False)
+
+
+def test_replay_halts_rejects_a_short_or_garbled_record():
+    with pytest.raises(ValueError, match="goes on to"):
+        loopbench.replay_halts(_bumped(90), 452)
+    rec = record(150)
+    with pytest.raises(ValueError, match="differ in length"):
+        loopbench.replay_halts(loopdeck.CycleRecord(rec.t, rec.err[:-1], rec.code, rec.gear), 452)

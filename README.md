@@ -176,7 +176,10 @@ the comparison with the model then needs 3 x 46
 cycles, so typical runs 141 cycles and its held window lies in gears 2 and 3 (shifts at cycles 27,
 91 and 123). At slow and fast the run stops at 100 and 94 cycles, and the held window spans gear 1
 and the start of gear 2 (shifts at 27 and 75, at 28 and 92): there the held swing is thin against the
-20 ps (19.68 and 19.92 ps), and at fast the cycles held (66) too. At fast the bench's placement run
+20 ps (19.68 and 19.92 ps), and at fast the cycles held (66) too. Why the held swing and the hold sit so near
+their limits (the held window starts where gear 0's swings end; gear 1's own limit cycle is 17.5 to 22
+ps; gear 0's swings reach past 20% of the step, so the settling falls on its last ones), and what was
+tried against it in the cycle model with its cost to the handover sweep: docs/notes/loop-gear-handover.md. At fast the bench's placement run
 stops at a 4 ps step with "timestep too small" (checked again on this design:
 docs/notes/loop-fast-step.md), so every fast run starts at 3 ps. The model's response to the same
 step takes the DAC's measured leg delays and the preset band's tuning from holds after the presets
