@@ -139,7 +139,12 @@ of a run alone 609.)
 Each element helps the figures a little, and each that helps the hold costs the sweep: a smaller gear-0
 step (20 codes) or an integrator held until the first sign change (no wind-up) puts gear 0's swings
 inside the 20% band and settles 10 cycles sooner (60 to 69 of 75 runs hold 72 cycles), but the sweep
-then loses 140 to 150 cases at typical (472, 480 of 704; which cases was not sorted out); shifting on
+then loses 140 to 150 cases at typical (472, 480 of 704). Case by case against the sweep as built: with
+the integrator held, 185 cases newly miss (44 come back), 165 of them presets 48 to 80 codes off, at
+every step, 160 still slipping cycles in gear 0 at cycle 200; with gear 0 at kp 20 (and gear 1 kp 6
+ki 3/32), 151 newly miss (2 come back), every one a preset 64 or 80 codes off or a step of 400 ps or
+more, 140 ending in gear 1 or 2 without a slip, not yet held (a scratch comparison of egal.cycle.sweep's
+miss lists, noiseless, tests/cases/tuning_typical_0c.csv). Shifting on
 a predicted zero crossing (the third equal decision of a run) or taking the new gear's step at the
 shift edge costs 12 to 14. The changes that keep the sweep, the mean code over the window as the
 transfer (621) and gear 1 at kp 6 (623; 625 with the mean-code transfer), lower the median held swing
