@@ -13,6 +13,7 @@ import numpy as np
 __all__ = [
     "edge_times",
     "frequency",
+    "duty_cycle",
     "phase_error",
     "peak_to_peak",
     "mean_power",
@@ -142,6 +143,39 @@ def frequency(edges, skip=0):
             f"frequency needs >= 2 edges after skipping {skip}, got {e.size}"
         )
     return (e.size - 1) / (e[-1] - e[0])
+
+
+def duty_cycle(t, v, level, t_from, t_to):
+    """Duty cycle of a clock over the complete periods inside [t_from, t_to] (s).
+
+    t: sample times (s), strictly increasing; v: samples; level: the threshold (unit of v, e.g. vdd/2).
+    A period runs from a rising crossing of level to the next, both inside the window, and must hold
+    exactly one falling crossing; its high time is that falling crossing less the rising one. Returns
+    (duty, n): duty = the sum of the high times over the sum of the periods (a fraction, 0.5 for a
+    symmetric clock), n = the periods counted. Raises when the window holds fewer than 2 complete
+    periods, a period holds no falling crossing or more than one, or a period lies more than 25% from
+    the median period (a glitch or a missing edge).
+    """
+    t, v = _wave(t, v, "v")
+    lo, hi = _window(t, t_from, t_to)
+    rise = edge_times(t, v, level, "rise")
+    fall = edge_times(t, v, level, "fall")
+    rise = rise[(rise >= lo) & (rise <= hi)]
+    if rise.size < 3:
+        raise ValueError(f"duty_cycle: {max(rise.size - 1, 0)} complete period(s) in [{lo!r}, {hi!r}] s, needs >= 2")
+    high = np.empty(rise.size - 1)
+    for k in range(rise.size - 1):
+        f = fall[(fall > rise[k]) & (fall < rise[k + 1])]
+        if f.size != 1:
+            raise ValueError(f"duty_cycle: the period from {rise[k]!r} s holds {f.size} falling crossings, not one")
+        high[k] = f[0] - rise[k]
+    periods = np.diff(rise)
+    med = float(np.median(periods))
+    odd = np.flatnonzero(np.abs(periods - med) > 0.25 * med)
+    if odd.size:
+        k = int(odd[0])
+        raise ValueError(f"duty_cycle: the period from {rise[k]!r} s is {periods[k]!r} s against a median of {med!r} s")
+    return float(high.sum() / periods.sum()), int(periods.size)
 
 
 def phase_error(ref_edges, fb_edges):

@@ -480,3 +480,54 @@ def test_step_agreement_needs_three_settling_times_of_record():
     assert m.step_agreement(slow, slow, 150.0, 20)["settle_tr"] == 25
     with pytest.raises(ValueError):
         m.step_agreement(slow[:74], slow[:74], 150.0, 20)
+
+
+# ---- duty_cycle ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.5, 0.48, 0.53])
+def test_duty_cycle_known_answer(duty):
+    t, v = trapezoid_clock(200 * PS, duty, 20 * PS, 12, 0.5 * PS)
+    d, n = m.duty_cycle(t, v, 0.5, 0.0, t[-1])
+    # the crossing at 0.5 of a 20 ps ramp lies 10 ps into each edge, rise and fall alike
+    assert d == pytest.approx(duty, abs=2e-4)
+    assert n >= 10
+
+
+def test_duty_cycle_tells_high_from_low():
+    t, v = trapezoid_clock(200 * PS, 0.45, 20 * PS, 12, 0.5 * PS)
+    d_hi, _ = m.duty_cycle(t, v, 0.5, 0.0, t[-1])
+    d_lo, _ = m.duty_cycle(t, 1.0 - v, 0.5, 0.0, t[-1])
+    assert d_hi == pytest.approx(0.45, abs=2e-4)
+    assert d_lo == pytest.approx(0.55, abs=2e-4)
+
+
+def test_duty_cycle_unequal_edges_at_the_crossing():
+    # a slow fall moves the falling crossing by half its extra length: 40 ps fall, 10 ps rise
+    period, high = 200 * PS, 100 * PS
+    t = np.arange(0, 10 * period, 0.25 * PS)
+    ph = np.mod(t, period)
+    v = np.where(ph < high, np.clip(ph / (10 * PS), 0, 1), np.clip(1 - (ph - high) / (40 * PS), 0, 1))
+    d, _ = m.duty_cycle(t, v, 0.5, 0.0, t[-1])
+    assert d == pytest.approx((high + 20 * PS - 5 * PS) / period, abs=2e-4)
+
+
+def test_duty_cycle_window_counts_only_complete_periods():
+    t, v = trapezoid_clock(200 * PS, 0.4, 20 * PS, 12, 0.5 * PS)
+    d, n = m.duty_cycle(t, v, 0.5, 250 * PS, 1050 * PS)
+    assert n == 3 and d == pytest.approx(0.4, abs=2e-4)
+
+
+def test_duty_cycle_refuses_too_few_periods_and_glitches():
+    t, v = trapezoid_clock(200 * PS, 0.5, 20 * PS, 12, 0.5 * PS)
+    with pytest.raises(ValueError, match="complete period"):
+        m.duty_cycle(t, v, 0.5, 0.0, 300 * PS)
+    g = v.copy()
+    g[(t > 450 * PS) & (t < 455 * PS)] = 0.0       # a glitch low inside a high phase
+    with pytest.raises(ValueError, match="median"):
+        m.duty_cycle(t, g, 0.5, 0.0, t[-1])
+    h = v.copy()
+    h[(t > 480 * PS) & (t < 630 * PS)] = 1.0       # a missing fall (and the next rise with it)
+    with pytest.raises(ValueError, match="median|falling crossings"):
+        m.duty_cycle(t, h, 0.5, 0.0, t[-1])
+    with pytest.raises(ValueError):
+        m.duty_cycle(t, v[:-3], 0.5, 0.0, t[-1])
