@@ -27,7 +27,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-__all__ = ["Draw", "sigma_mv", "apply", "subckt_names"]
+__all__ = ["Draw", "sigma_mv", "apply", "subckt_names", "subckt_of"]
 
 FIN_UM = 0.0705  # one fin's 2 * hfin + tfin, the specification's figure
 _MODEL = re.compile(r"^[np]mos_\w+$", re.IGNORECASE)
@@ -171,6 +171,28 @@ def subckt_names(text):
     """The names of the subcircuits that text defines (as written)."""
     subs, _ = _parse(text)
     return [h.split()[1] for h, _ in subs.values()]
+
+
+def subckt_of(text, path):
+    """The subcircuit that the instance at path (x1.x2..., from the top level) names in text: after
+    apply(), the copy that holds that instance's own draws (e.g. "xana.xidac" -> "idac__mm7"). Raises
+    ValueError when an instance of the path is not there."""
+    subs, top = _parse(text)
+    names = [p for p in str(path).split(".") if p]
+    if not names:
+        raise ValueError("subckt_of: an empty path")
+    lines, found = top, None
+    for i, inst in enumerate(names):
+        found = None
+        for line in lines:
+            toks = _tokens(_split_comment(line)[0])
+            if toks and toks[0].lower() == inst.lower() and toks[0][0] in "Xx":
+                found = _instance_subckt(toks, subs)[0]
+                break
+        if found is None:
+            raise ValueError(f"subckt_of: no instance {'.'.join(names[:i + 1])} in the netlist")
+        lines = subs[found.lower()][1]
+    return found
 
 
 def _instance_subckt(tokens, subs):

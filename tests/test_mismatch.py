@@ -145,3 +145,17 @@ print i(vd1) i(vd2) i(vr1) i(vr2) i(vn1)
     assert cur["vd2"] == pytest.approx(cur["vr2"], rel=1e-6)
     # and the offset is there: the mismatched device differs from the nominal one
     assert abs(cur["vd1"] / cur["vn1"] - 1) > 1e-3
+
+
+def test_subckt_of_follows_the_path_to_the_copy():
+    text, _ = mismatch.apply(LIB, 7, top_text=TOP)
+    two = mismatch.subckt_of(text, "xa")
+    assert re.fullmatch(r"two__mm\d+", two)
+    x2 = mismatch.subckt_of(text, "xa.x2")
+    x1 = mismatch.subckt_of(text, "xa.x1")
+    assert re.fullmatch(r"inv__mm\d+", x2) and x1 != x2
+    assert mismatch.subckt_of(text, "xa.xp") == "par"
+    with pytest.raises(ValueError, match="no instance"):
+        mismatch.subckt_of(text, "xa.x9")
+    with pytest.raises(ValueError):
+        mismatch.subckt_of(text, "")
