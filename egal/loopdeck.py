@@ -487,16 +487,17 @@ def model_points(static_points, history, preset_band):
     return out
 
 
-def check_cosim_log(text):
-    """Raise unless a closed-loop log shows the logic running: the wrapper's start line
-    ("egal_cosim: mode=") and none of d_cosim's signs of a wrapper that did not load (vvp's "Unable to
-    open input file", "mismatched XSPICE/co-simulator" port counts). ngspice goes on in those cases with
-    the logic's outputs held, and its exit code and its own error words do not show it."""
+def check_cosim_log(text, start="egal_cosim: mode="):
+    """Raise unless a closed-loop log shows the logic running: the wrapper's start line (start: the
+    text it begins with; "egal_cosim: mode=" for the logic's wrapper) and none of d_cosim's signs of a
+    wrapper that did not load (vvp's "Unable to open input file", "mismatched XSPICE/co-simulator" port
+    counts). ngspice goes on in those cases with the logic's outputs held, and its exit code and its
+    own error words do not show it."""
     if text is None:
         raise ValueError("log text: missing")
     bad = [ln.strip() for ln in text.splitlines()
            if "Unable to open input file" in ln or "mismatched XSPICE/co-simulator" in ln]
     if bad:
         raise RuntimeError("the logic did not run in d_cosim: " + "; ".join(bad[:3]))
-    if "egal_cosim: mode=" not in text:
-        raise RuntimeError("the closed-loop log has no start line of the logic's wrapper (egal_cosim: mode=)")
+    if start not in text:
+        raise RuntimeError(f"the log has no start line of the co-simulated wrapper ({start})")
