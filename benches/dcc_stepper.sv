@@ -14,15 +14,14 @@
 // What differs from dcc_search, and why:
 //   - the wait: dcc_search waits 4 << dcc_wait reference cycles a bit (at least 4) and decides on
 //     duty_hi through a two-flop synchroniser on clk_ref's rising edge, because the detector is a
-//     block of its own timing; here the bench knows the detector's timing (blocks/duty_det.sp: hi is
-//     latched on clk_ref's rising edge and holds for the period), so the decision is read at the
-//     falling edge of clk_ref, half a period after the detector's compare, with no synchroniser, and
-//     the next trial code is set at that same falling edge. +wait=N (default 1) reference cycles a
-//     bit: the detector then has N periods less half a period less the trim's drivers' delay to
-//     settle before its compare.
-//   - the start: +start=K (default 2): the first trial is set at the falling edge after rising edge
-//     K of clk_ref (edges counted from 0), so that the d2s's AC coupling and the detector's averages
-//     have settled from the operating point first.
+//     block of its own timing. Here the bench knows the detector's timing (blocks/duty_det.sp): it
+//     reads duty_hi on one edge of clk_ref (+sample_fall=1: the falling edge; 0, the default: the
+//     rising edge), half a period from the edge on which the detector decides, with no synchroniser,
+//     and sets the next trial code at that same edge. +wait=N (default 1): N reference periods a bit.
+//   - the start: +start_ps=T (default 8000): the first trial is set at the first sampling edge after
+//     T ps (the d2s's AC coupling and the detector's averages have settled from the start first). A
+//     time, not an edge count: clk_ref may glitch while the analog half powers up from the bench's
+//     initial conditions.
 // One input vector and one output vector (d_cosim matches a bracket list from the most significant
 // bit down):
 //   din  = {duty_hi, clk_ref}          din[0] = clk_ref
@@ -35,8 +34,8 @@ module dcc_stepper #(
     output [TRIM_BITS:0]   dout
 );
     integer wait_cycles = 1;
-    integer start_edge  = 2;
-    integer rises = 0;
+    integer start_ps    = 8000;
+    integer sample_fall = 0;
     integer bit_ix;
     integer waited;
     reg [TRIM_BITS-1:0] trim;
@@ -44,28 +43,30 @@ module dcc_stepper #(
     reg busy;
     wire clk_ref = (din[0] === 1'b1);
     wire duty_hi = (din[1] === 1'b1);
+    wire sample  = sample_fall ? ~clk_ref : clk_ref;
     assign dout = {done, trim};
 
     initial begin
         if (!$value$plusargs("wait=%d", wait_cycles)) wait_cycles = 1;
-        if (!$value$plusargs("start=%d", start_edge)) start_edge = 2;
+        if (!$value$plusargs("start_ps=%d", start_ps)) start_ps = 8000;
+        if (!$value$plusargs("sample_fall=%d", sample_fall)) sample_fall = 0;
         if (wait_cycles < 1) wait_cycles = 1;
         trim   = 1 << (TRIM_BITS - 1);
         done   = 1'b0;
         busy   = 1'b0;
         bit_ix = TRIM_BITS - 1;
         waited = 0;
-        $display("dcc_stepper: wait=%0d start=%0d trim_bits=%0d", wait_cycles, start_edge, TRIM_BITS);
+        $display("dcc_stepper: wait=%0d start_ps=%0d sample_fall=%0d trim_bits=%0d", wait_cycles, start_ps,
+                 sample_fall, TRIM_BITS);
     end
 
-    always @(posedge clk_ref) rises = rises + 1;
-
-    always @(negedge clk_ref) begin
-        if (!busy && !done && rises > start_edge) begin
-            // the first trial: the centre code with the MSB set is the centre itself
+    always @(posedge sample) begin
+        if (!busy && !done && $time >= start_ps) begin
+            // the first trial: the centre code, whose MSB is set
             busy   = 1'b1;
             waited = 0;
             trim   = 1 << (TRIM_BITS - 1);
+            $display("dcc_stepper: first trial at %0d ps", $time);
         end else if (busy) begin
             waited = waited + 1;
             if (waited >= wait_cycles) begin
@@ -75,7 +76,7 @@ module dcc_stepper #(
                 if (bit_ix == 0) begin
                     busy = 1'b0;
                     done = 1'b1;
-                    $display("dcc_stepper: done trim=%0d", trim);
+                    $display("dcc_stepper: done trim=%0d at %0d ps", trim, $time);
                 end else begin
                     bit_ix = bit_ix - 1;
                     trim[bit_ix] = 1'b1;

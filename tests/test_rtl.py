@@ -70,14 +70,14 @@ def test_verdict_fails_a_bad_run(args):
 # ---------------------------------------------------------------- Icarus benches
 
 
-def run_bench(tmp_path, bench, sources):
+def run_bench(tmp_path, bench, sources, plusargs=()):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     out = tmp_path / "tb.vvp"
     c = subprocess.run([iverilog, "-g2012", "-o", str(out), bench, *sources],
                        capture_output=True, text=True, timeout=120)
     if c.returncode != 0:
         return bench_verdict(c.returncode, c.stderr + c.stdout, 0, "")
-    r = subprocess.run([vvp, "-n", str(out)], capture_output=True, text=True, timeout=300,
+    r = subprocess.run([vvp, "-n", str(out), *plusargs], capture_output=True, text=True, timeout=300,
                        cwd=tmp_path)
     print(r.stdout)
     return bench_verdict(c.returncode, c.stderr + c.stdout, r.returncode, r.stdout)
@@ -477,8 +477,10 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     assert any(f[0] >= 1 for f in seen) and all(f[5] == 32 for f in seen)
 
 
-def test_tb_dcc_stepper(tmp_path):
-    """Bench dcc's trim stepper ends on the same code as dcc_search for every threshold of the code."""
+@pytest.mark.parametrize("plusargs", [(), ("+sample_fall=1", "+start_ps=20000"), ("+wait=2", "+start_ps=0")])
+def test_tb_dcc_stepper(tmp_path, plusargs):
+    """Bench dcc's trim stepper ends on the same code as dcc_search for every threshold of the code, on
+    either sampling edge, from a later start and with a longer wait."""
     reasons = run_bench(tmp_path, str(ROOT / "tests/rtl/tb_dcc_stepper.sv"),
-                        [str(ROOT / "benches/dcc_stepper.sv"), str(ROOT / "rtl/dcc_search.sv")])
+                        [str(ROOT / "benches/dcc_stepper.sv"), str(ROOT / "rtl/dcc_search.sv")], plusargs)
     assert reasons == [], "\n".join(reasons)
