@@ -134,6 +134,13 @@ def record_vectors(wrapper=WRAPPER):
     return ["time", "v(clk_ref)", "v(fb)"] + [f"v({d})" for d in dac] + [f"v(o_{g})" for g in gears] + ["i(vdda)"]
 
 
+# The options of a transient deck with BSIM-CMG devices and XSPICE bridges or d_cosim. abstol=1e-10: at
+# 1e-12 the OSDI devices stall Newton (docs/notes/loop-abstol.md). xtrtol=7: the XSPICE bridges and
+# d_cosim would otherwise cut trtol to 1 for the whole circuit; the step is bounded by the deck's
+# maximum step anyway (checked by halving, docs/notes/loop-cost.md).
+DECK_OPTIONS = "method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7"
+
+
 def wrapper_arg(vvp, folder):
     """The compiled wrapper as d_cosim's sim_args must name it: its path relative to the run's folder
     (ngspice runs there), so that the checkout's own path, which may hold capitals, never reaches the
@@ -209,10 +216,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     pw = t_ref / 2 - tr
     lines = [f"* {title}", f".include {_spice_path(header)}", f".include {_spice_path(netlist)}"]
     lines += [f".include {_spice_path(p)}" for p in parents]
-    # abstol=1e-10: at 1e-12 the OSDI devices stall Newton (docs/notes/loop-abstol.md). xtrtol=7: the
-    # XSPICE bridges and d_cosim would otherwise cut trtol to 1 for the whole circuit; the step is
-    # bounded by tstep_s anyway (checked by halving, docs/notes/loop-cost.md).
-    opts = "method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7"
+    opts = DECK_OPTIONS
     if klu:
         opts += " klu"
     lines.append(f".options {opts}")
