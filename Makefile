@@ -12,10 +12,11 @@
 #   make tables   tuning tables of bench dco for the logic's tests (tests/cases/tuning_*.csv)
 #   make plots    draw docs/plots/*.png from the last runs' data
 PYTHON ?= python3
-# Cores that the sign-off run uses at once: the CI machine kind's stated size. On this 8-core machine
-# the default (every core) made each simulation cost some 1.6 times the CPU it takes with few beside
-# it (docs/notes/ci-cpu-parallel.md), and the CPU budget counts that.
-CORES  ?= 2
+# Cores that the sign-off run uses at once: the machine's, at most 4 (2 on the CI machine kind's stated
+# 2 cores). More runs at once cost each more CPU (docs/notes/ci-cpu-parallel.md), but .ci/run's CPU gate
+# counts work, not CPU (docs/notes/ci-cpu-work-gate.md); at most 4 leaves this shared machine's other
+# cores to others.
+CORES  ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ "$$n" -gt 4 ] && n=4; echo $$n)
 CONFIG := signoff/egal.toml
 BUILD  := build
 SV     := $(wildcard rtl/*.sv)

@@ -5,6 +5,8 @@ power, band overlap, settling), NumPy only.
 egal.spice: running ngspice in batch mode, checking its log, and reading
 `wrdata` files.
 egal.design: the design constants (reference, division, bus widths).
+egal.work: the work ledger of ngspice's counts and the CI's CPU gate in counted work
+(docs/notes/ci-cpu-work-gate.md).
 egal.meta (imported on its own): the metastability fit t_cq = t0 + tau ln(T0 / dt)
 and the failure rates of a decision read directly or through a capture flop.
 

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import work
+
 __all__ = ["write_spiceinit", "check_log", "run", "run_staged", "process_cpu_s", "read_wrdata",
            "drop_repeated_times"]
 
@@ -141,9 +143,10 @@ def run(deck, folder, log_name, must_have=(), may_fail=()):
     need = _measure_names(must_have, "must_have")
     allowed = _measure_names(may_fail, "may_fail")
     log_path = folder / log_name
+    meter = work.start(deck_path, log_path, "batch")   # the work ledger's line ($EGAL_WORK_LEDGER)
     try:
         proc = subprocess.run(
-            ["ngspice", "-b", str(deck_path.resolve())],
+            ["ngspice", "-b", str(work.counted_deck(deck_path).resolve())],
             cwd=folder,
             stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE,
@@ -156,6 +159,7 @@ def run(deck, folder, log_name, must_have=(), may_fail=()):
     problems = check_log(text, need, allowed)
     if proc.returncode != 0:
         problems.insert(0, f"ngspice exited with code {proc.returncode}")
+    meter.finish(failed=bool(problems))
     if problems:
         quoted = "\n  ".join(problems[:_MAX_QUOTED])
         more = len(problems) - _MAX_QUOTED
@@ -229,6 +233,7 @@ def run_staged(deck, folder, log_name, *, tstep, tstop, first_stop, record, vect
     log_path = folder / log_name
     names = ["time"] + list(vectors)
     chunks = []
+    meter = work.start(deck_path, log_path, "staged")   # the work ledger's line ($EGAL_WORK_LEDGER)
     try:
         proc = subprocess.Popen(["ngspice", "-p", str(deck_path.resolve())], cwd=folder,
                                 stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -242,6 +247,7 @@ def run_staged(deck, folder, log_name, *, tstep, tstop, first_stop, record, vect
         if proc.poll() is None:
             proc.kill()
         proc.wait()
+        meter.finish(failed=True)
         raise RuntimeError(f"staged ngspice run of {deck_path} failed (log {log_path}): {message}")
 
     def send(*commands):
@@ -286,6 +292,7 @@ def run_staged(deck, folder, log_name, *, tstep, tstop, first_stop, record, vect
             if proc.poll() is None:
                 proc.kill()
             proc.wait()
+            meter.finish(failed=True)
             raise
         if nxt is None:
             break
@@ -296,7 +303,7 @@ def run_staged(deck, folder, log_name, *, tstep, tstop, first_stop, record, vect
             fail(f"{max_stages} halts spent and the run is not done")
         halt = min(nxt, tstop)
         send("delete all", f"stop when time > {halt:.9e}", "resume", f"wrdata {record} {vec}")
-    send("rusage all")
+    send("rusage all", *work.count_commands())
     try:
         proc.stdin.write("quit\n")
         proc.stdin.close()
@@ -306,6 +313,7 @@ def run_staged(deck, folder, log_name, *, tstep, tstop, first_stop, record, vect
     code = proc.wait()
     text = "".join(chunks)
     log_path.write_text(text)
+    meter.finish(failed=code != 0)
     if code != 0:
         raise RuntimeError(f"staged ngspice run of {deck_path}: ngspice exited with code {code} (log {log_path})")
     return text, data

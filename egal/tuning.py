@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, measure, spice
+from . import design, measure, spice, work
 
 __all__ = ["Tuning", "Point", "sweep", "sweep_deck", "parse_sweep_log", "check_sweep_log", "guess_period",
            "T_SETTLE", "STEPS_PER_PERIOD", "T_MAX_CAP", "MAX_TRIES", "MIN_SWING_V", "ABORT_FIRST_FACTOR",
@@ -788,17 +788,19 @@ def check_sweep_log(text, may_fail=()):
 
 def _run(deck, folder, log_name, may_fail):
     """Run ngspice on deck in folder; the log text, or RuntimeError (see check_sweep_log)."""
+    log_path = Path(folder) / log_name
+    meter = work.start(deck, log_path, "sweep")   # the work ledger's line ($EGAL_WORK_LEDGER)
     try:
-        proc = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
+        proc = subprocess.run(["ngspice", "-b", str(work.counted_deck(deck).resolve())], cwd=folder,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except OSError as exc:
         raise RuntimeError(f"could not start ngspice: {exc}") from None
     text = proc.stdout.decode("utf-8", errors="replace")
-    log_path = Path(folder) / log_name
     log_path.write_text(text)
     problems = check_sweep_log(text, may_fail)
     if proc.returncode != 0:
         problems.insert(0, f"ngspice exited with code {proc.returncode}")
+    meter.finish(failed=bool(problems))
     if problems:
         quoted = "\n  ".join(problems[:10])
         raise RuntimeError(f"sweep: ngspice run of {deck} failed (log {log_path}):\n  {quoted}")

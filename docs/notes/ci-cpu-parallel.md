@@ -72,3 +72,7 @@ flop and the filter's wider update, the loop bench's detector output loaded by i
 SIGNOFF OPEN, exit 0, 2631 s of wall time for `make test`, **83.8 CPU-minutes**: loop 2744 CPU-s
 (1062, 760, 922), flow 790, model 435 + 98 under its fault, dco 446, the wide-latch faults 330, the
 layout fault 60, logic 16 + 20.
+
+**Later (2026-12-20, evening).** The CI's CPU gate now counts work (ngspice's counts and a reference deck
+timed in the same run, docs/notes/ci-cpu-work-gate.md), and `make test` runs the sign-off on
+min(4, nproc) cores.
