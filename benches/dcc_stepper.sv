@@ -15,9 +15,11 @@
 //   - the wait: dcc_search waits 4 << dcc_wait reference cycles a bit (at least 4) and decides on
 //     duty_hi through a two-flop synchroniser on clk_ref's rising edge, because the detector is a
 //     block of its own timing. Here the bench knows the detector's timing (blocks/duty_det.sp): it
-//     reads duty_hi on one edge of clk_ref (+sample_fall=1: the falling edge; 0, the default: the
-//     rising edge), half a period from the edge on which the detector decides, with no synchroniser,
-//     and sets the next trial code at that same edge. +wait=N (default 1): N reference periods a bit.
+//     reads duty_hi +sample_ps=D ps (default 0) after an edge of clk_ref (+sample_fall=1: the falling
+//     edge; 0, the default: the rising edge), with no synchroniser, and sets the next trial code at
+//     that moment: with the edge on which the detector decides and D past its output's delay, the
+//     detector has a whole period less D to settle on each trial. +wait=N (default 1): N reference
+//     periods a bit.
 //   - the start: +start_ps=T (default 8000): the first trial is set at the first sampling edge after
 //     T ps (the d2s's AC coupling and the detector's averages have settled from the start first). A
 //     time, not an edge count: clk_ref may glitch while the analog half powers up from the bench's
@@ -36,6 +38,7 @@ module dcc_stepper #(
     integer wait_cycles = 1;
     integer start_ps    = 8000;
     integer sample_fall = 0;
+    integer sample_ps   = 0;
     integer bit_ix;
     integer waited;
     reg [TRIM_BITS-1:0] trim;
@@ -50,17 +53,20 @@ module dcc_stepper #(
         if (!$value$plusargs("wait=%d", wait_cycles)) wait_cycles = 1;
         if (!$value$plusargs("start_ps=%d", start_ps)) start_ps = 8000;
         if (!$value$plusargs("sample_fall=%d", sample_fall)) sample_fall = 0;
+        if (!$value$plusargs("sample_ps=%d", sample_ps)) sample_ps = 0;
+        if (sample_ps < 0) sample_ps = 0;
         if (wait_cycles < 1) wait_cycles = 1;
         trim   = 1 << (TRIM_BITS - 1);
         done   = 1'b0;
         busy   = 1'b0;
         bit_ix = TRIM_BITS - 1;
         waited = 0;
-        $display("dcc_stepper: wait=%0d start_ps=%0d sample_fall=%0d trim_bits=%0d", wait_cycles, start_ps,
-                 sample_fall, TRIM_BITS);
+        $display("dcc_stepper: wait=%0d start_ps=%0d sample_fall=%0d sample_ps=%0d trim_bits=%0d", wait_cycles,
+                 start_ps, sample_fall, sample_ps, TRIM_BITS);
     end
 
     always @(posedge sample) begin
+        #(sample_ps);
         if (!busy && !done && $time >= start_ps) begin
             // the first trial: the centre code, whose MSB is set
             busy   = 1'b1;

@@ -477,7 +477,8 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     assert any(f[0] >= 1 for f in seen) and all(f[5] == 32 for f in seen)
 
 
-@pytest.mark.parametrize("plusargs", [(), ("+sample_fall=1", "+start_ps=20000"), ("+wait=2", "+start_ps=0")])
+@pytest.mark.parametrize("plusargs", [(), ("+sample_fall=1", "+start_ps=20000", "+sample_ps=500"),
+                                      ("+wait=2", "+start_ps=0", "+sample_ps=1200")])
 def test_tb_dcc_stepper(tmp_path, plusargs):
     """Bench dcc's trim stepper ends on the same code as dcc_search for every threshold of the code, on
     either sampling edge, from a later start and with a longer wait."""
