@@ -72,8 +72,9 @@ Figures (standard output):
   hold_cycles  reference cycles from settling to the end of the run; settled = the phase error stays
                within 20% of the step from its mean over the last 64 cycles
   gear_shifts  gear changes the logic made in the run
-  power_mw     mean power of egal_analog (loop and buffer; the corrector is not built yet) over the
-               last 64 cycles, from its own supply source
+  power_mw     mean power of egal_analog (loop, buffer and corrector) over the last 64 cycles, from its
+               own supply source; power_BLOCK_uw, for the record: each block's share over the same cycles,
+               from its own 0 V source in egal_analog's split-supply copy (egal.power), which add up to it
   agree_settle_pct, agree_rms_pct   the model against the transistors, as the limits file defines them
 and, for the record: kdco_mhz_lsb, preset_band, preset_code, preset_f_ghz, settle_cycles (from the
 first decision), first_cycle, tstep_ps, model_settle_cycles. The per-cycle data (phase error, DAC code,
@@ -520,6 +521,22 @@ def loop():
         say(f"the logic first acted on the decision of edge {k_first}, not {lb.logic_edges()[2]} as placed")
     hold = loopbench.HOLD
     power = measure.mean_power(data["time"], data["i(vdda)"], vdd, rec.t[-hold], rec.t[-1]) * 1e3
+    # power by block over the same cycles, from each block's 0 V supply source (egal.power): positive into
+    # the block, so the source's own sign is turned round for mean_power
+    split = ROOT / "blocks" / "egal_analog.sp"
+    by_block = {}
+    for vec in loopdeck.supply_vectors(split):
+        inst = vec[len("i(v.xana.vp_"):-1]
+        by_block[inst] = measure.mean_power(data["time"], -data[vec], vdd, rec.t[-hold], rec.t[-1]) * 1e3
+    total_blocks = sum(by_block.values())
+    if not abs(total_blocks - power) <= 1e-3 * power + 1e-6:
+        die(f"the blocks' supply currents add up to {total_blocks:.6f} mW, the supply's to {power:.6f} mW")
+    with open(folder / "power_by_block.csv", "w") as f:
+        f.write(f"# bench loop, corner {corner}: mean power of each block of egal_analog over the held cycles "
+                "(schematic); the dco draws its current through the idac\n")
+        f.write("block,power_mw\n")
+        for inst, pw in by_block.items():
+            f.write(f"{inst},{pw:.6f}\n")
     loopdeck.write_cycles_csv(folder / "loop_cycles.csv", rec,
                               f"bench loop, corner {corner}: per reference cycle at the detector's pins")
     (folder / "loop_run.txt").unlink()
@@ -530,6 +547,8 @@ def loop():
     print(f"hold_cycles = {fig.hold_cycles}")
     print(f"gear_shifts = {fig.gear_shifts}")
     print(f"power_mw = {power:.4f}")
+    for inst, pw in by_block.items():
+        print(f"power_{inst[1:]}_uw = {pw * 1e3:.3f}")
     print(f"kdco_mhz_lsb = {kdco / 1e6:.4f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")

@@ -352,22 +352,30 @@ class LoopBench:
                                                            (t_code, (code >> k) & 1)]
                                   + [(t, (c >> k) & 1) for t, c in later], vdd)
                     for k in reversed(range(nd))]
+        # the trim code at the logic's reset value (its centre code, rtl/dcc_search.sv), which the closed loop
+        # holds (skip_trim), here from time 0: the trim moves clk_out's edges after the divider's tap, not
+        # the ring or the feedback
+        nt = design.TRIM_BITS
+        src += [level_source(f"Vt{k}", f"trim{k}", x, x, None, vdd)
+                for k, x in zip(reversed(range(nt)), bits(1 << (nt - 1), nt))]
         src = "\n".join(src)
-        pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))])
+        pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))]
+                        + [f"trim{k}" for k in reversed(range(nt))])
         pg = self.pg_bias()
         return f"""* loop bench: open-loop tuning, band {band} code {code} ({self.corner})
 .include {self.header}
 .include {self.netlist}
 {parents}
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7 klu
-* The band and code bits are levels from sources: they stand for static logic levels.
-* fb, early and clk_ref are loaded by kit BUFx2 cells, the logic's input cells. As in the closed loop,
+* The band, code and trim bits are levels from sources: they stand for static logic levels.
+* duty_hi, fb, early and clk_ref are loaded by kit BUFx2 cells, the logic's input cells. As in the closed loop,
 * the analog half has its own supply (vdd) and the kit cells another (vddl) at the same voltage.
 Vdd vdd 0 {{vdd}}
 Vddl vddl 0 {{vdd}}
 {ref}
 {src}
-xana ref clk_out {pins} early fb clk_ref vdd 0 egal_analog
+xana ref clk_out {pins} early fb clk_ref duty_hi vdd 0 egal_analog
+xi_duty_hi 0 vddl duty_hi i_duty_hi BUFx2_ASAP7_75t_R
 xi_fb 0 vddl fb i_fb BUFx2_ASAP7_75t_R
 xi_early 0 vddl early i_early BUFx2_ASAP7_75t_R
 xi_clk 0 vddl clk_ref i_clk BUFx2_ASAP7_75t_R
@@ -375,6 +383,7 @@ Clink clk_out 0 {{5f*wire_scale*cap_scale}}
 xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R
 * the stated 0.15 fF of a local net on the input cells' outputs and the link INVx4's output, as in the
 * closed loop (egal.loopdeck.LOCAL_WIRE_F)
+Cw_iduty i_duty_hi 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
 Cw_ifb i_fb 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
 Cw_iearly i_early 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
 Cw_iclk i_clk 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
@@ -604,7 +613,8 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
         self.note(f"plusargs {plusargs}")
         tstop = ref_delay + N_MAX * T_REF
         first = ref_delay + (FIRST_ACT + MIN_SETTLE + HOLD + MARGIN + 0.6) * T_REF
-        vectors = loopdeck.record_vectors()[1:]
+        split = self.root / "blocks" / "egal_analog.sp"
+        vectors = loopdeck.record_vectors()[1:] + loopdeck.supply_vectors(split)
         deck = self.folder / "loop_run.sp"
         halts, cpu, model = [], [], [None]
 
@@ -625,7 +635,7 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
                 parents=[self.root / p for p in PARENTS], vvp=loopdeck.wrapper_arg(vvp, self.folder),
                 plusargs=plusargs, vdd=self.vdd,
                 ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=tstep, record="loop_run.txt",
-                pg_v=self.pg_bias(), control=False))
+                pg_v=self.pg_bias(), control=False, split_parent=split))
             try:
                 log, data = spice.run_staged(deck, self.folder, "loop_run.log", tstep=tstep, tstop=tstop,
                                              first_stop=first, record="loop_run.txt", vectors=vectors,

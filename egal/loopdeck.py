@@ -8,16 +8,14 @@ halves every signal passes through a kit cell with real edges:
                   the logic's output delay as its flow constrains it: every output is the Q of a flop;
                   d_cosim delays its reset values at time 0 as much, so every bit is low until then)
                   -> dac_bridge (20 ps edges) -> BUFx2_ASAP7_75t_R -> the net, for every output
-                  that reaches egal_analog (band and dac): it drives the port, and egal_analog carries
-                  the stated 2.0 fF logic-to-analog wire load on it. The outputs that reach no analog
-                  block in this deck are observed at the bridge's output node (o_NAME) with no kit cell
-                  and no load: the status bits and the gear, which go to the register block and the
-                  SoC's logic, and the corrector's trim, whose block (dcc_trim) is not built yet. They
-                  are not nets of the analog half, and each kit cell costs device evaluations in every
-                  time step of the run (docs/notes/loop-cost.md).
-  logic inputs:   the analog net -> BUFx2_ASAP7_75t_R -> adc_bridge (one threshold at vdd/2) -> d_cosim.
-                  An input whose analog source is not built (duty_hi, until the duty detector exists)
-                  comes from a kit TIELOx1_ASAP7_75t_R: a kit cell holding a real logic low.
+                  that reaches egal_analog (band, dac and trim): it drives the port, and egal_analog
+                  carries the stated 2.0 fF logic-to-analog wire load on it. The outputs that reach no
+                  analog block are observed at the bridge's output node (o_NAME) with no kit cell and no
+                  load: the status bits and the gear, which go to the register block and the SoC's
+                  logic. They are not nets of the analog half, and each kit cell costs device
+                  evaluations in every time step of the run (docs/notes/loop-cost.md).
+  logic inputs:   the analog net (duty_hi, fb, early, clk_ref) -> BUFx2_ASAP7_75t_R -> adc_bridge (one
+                  threshold at vdd/2) -> d_cosim.
 
 Every net of the interface carries the stated 0.15 fF of a local net (LOCAL_WIRE_F): the output of each
 kit input cell (into the logic), the logic's output into each kit output cell, and the link INVx4's output.
@@ -38,7 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, measure, spice
+from . import design, measure, power, spice
 
 __all__ = [
     "Port",
@@ -48,6 +46,7 @@ __all__ = [
     "LOCAL_WIRE_F",
     "closed_loop_deck",
     "record_vectors",
+    "supply_vectors",
     "read_record",
     "CycleRecord",
     "per_cycle",
@@ -73,15 +72,10 @@ LOCAL_WIRE_F = 0.15e-15         # stated wire load of a local net: here the nets
 @dataclass(frozen=True)
 class Port:
     """One bit of the wrapper's port. name: the net in the deck (an egal_analog port name where the bit
-    reaches the analog half); to_analog: True where the bit is a pin of egal_analog; wire: an output
-    that does not reach egal_analog but stands for a logic-to-analog net (its 2.0 fF wire is written
-    in the deck); tie_low: an input whose source is not built, held low by a kit cell (reason says why)."""
+    reaches the analog half); to_analog: True where the bit is a pin of egal_analog."""
 
     name: str
     to_analog: bool = True
-    tie_low: bool = False
-    reason: str = ""
-    wire: bool = False
 
 
 @dataclass(frozen=True)
@@ -93,8 +87,8 @@ class Wrapper:
     outputs: tuple
 
 
-def _bus(prefix, width, to_analog=True, wire=False):
-    return tuple(Port(f"{prefix}{k}", to_analog, wire=wire) for k in reversed(range(width)))
+def _bus(prefix, width, to_analog=True):
+    return tuple(Port(f"{prefix}{k}", to_analog) for k in reversed(range(width)))
 
 
 # benches/egal_cosim.sv: din = {duty_hi, fb, early, clk_ref};
@@ -102,15 +96,14 @@ def _bus(prefix, width, to_analog=True, wire=False):
 # (26 bits at DAC_BITS = 10, TRIM_BITS = 6)
 WRAPPER = Wrapper(
     inputs=(
-        Port("duty_hi", to_analog=False, tie_low=True,
-             reason="the duty detector is not built yet: duty_hi is held low by a kit cell"),
+        Port("duty_hi"),
         Port("fb"),
         Port("early"),
         Port("clk_ref"),
     ),
     outputs=(Port("gear1", False), Port("gear0", False), Port("dcc_done", False), Port("cal_fail", False),
              Port("lol", False), Port("lock", False))
-    + _bus("trim", design.TRIM_BITS, to_analog=False, wire=True)
+    + _bus("trim", design.TRIM_BITS)
     + _bus("band", design.BAND_BITS)
     + _bus("dac", design.DAC_BITS),
 )
@@ -180,7 +173,7 @@ def cosim_sim_args(vvp, plusargs):
 
 def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref_delay_s, tstop_s,
                      tstep_s, record, pg_v, wrapper=WRAPPER, div_ic=True, klu=True, control=True,
-                     logic_out_s=design.LOGIC_OUT_DELAY_S):
+                     logic_out_s=design.LOGIC_OUT_DELAY_S, split_parent=None):
     """Text of the closed-loop deck (see the module's docstring).
 
     header, netlist: the sign-off command's corner header and cell netlist; parents: the parent netlists
@@ -197,6 +190,9 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     False: no .control section (egal.spice.run_staged sends those commands, halting the run on the way).
     logic_out_s: d_cosim's output delay, the logic's from the clk_ref edge at its pin to its outputs
     (design.LOGIC_OUT_DELAY_S; every output bit switches that long after the edge).
+    split_parent: None, or the path of egal_analog's netlist (one of parents): the deck then instantiates
+    egal_analog's split-supply copy (egal.power.split_supply: every block's supply through a 0 V source,
+    a measurement fixture) and saves each block's supply current too (supply_vectors).
     """
     pg_v = float(pg_v)
     if not 0.05 < pg_v < 1.0:
@@ -222,6 +218,12 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     lines.append(f".options {opts}")
     band = " ".join(f"band{k}" for k in reversed(range(design.BAND_BITS)))
     dac = " ".join(f"dac{k}" for k in reversed(range(design.DAC_BITS)))
+    trim = " ".join(f"trim{k}" for k in reversed(range(design.TRIM_BITS)))
+    top_suffix = ""
+    if split_parent is not None:
+        lines += ["* egal_analog with every block's supply through a 0 V source (egal.power, a measurement fixture)",
+                  power.split_supply(Path(split_parent).read_text()).rstrip()]
+        top_suffix = "_pw"
     lines += [
         "* The reference: a pulse through 100 ohm with 25 ps 20-80% edges (a real source impedance and edge).",
         f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay_s:.6e} {tr:.4e} {tr:.4e} {pw:.6e} {t_ref:.6e})",
@@ -230,7 +232,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         "* cells and the link load from Vddl at the same voltage.",
         "Vdda vdda 0 {vdd}",
         "Vddl vddl 0 {vdd}",
-        f"xana ref clk_out {band} {dac} early fb clk_ref vdda 0 egal_analog",
+        f"xana ref clk_out {band} {dac} {trim} early fb clk_ref duty_hi vdda 0 egal_analog{top_suffix}",
         "* clk_out drives the link: 5 fF of wire and a kit INVx4.",
         f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
         "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R",
@@ -239,11 +241,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     ]
     digital_in = []
     for p in wrapper.inputs:
-        if p.tie_low:
-            lines.append(f"* {p.name}: {p.reason}")
-            lines.append(f"xi_{p.name} 0 vddl i_{p.name} TIELOx1_ASAP7_75t_R")
-        else:
-            lines.append(f"xi_{p.name} 0 vddl {p.name} i_{p.name} BUFx2_ASAP7_75t_R")
+        lines.append(f"xi_{p.name} 0 vddl {p.name} i_{p.name} BUFx2_ASAP7_75t_R")
         lines.append(f"Cw_i_{p.name} i_{p.name} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}")
         digital_in.append(p.name)
     ain = " ".join(f"i_{n}" for n in digital_in)
@@ -266,8 +264,8 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         f".model dac_out dac_bridge out_low=0 out_high={vdd:.4f} out_undef={half:.4f} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12",
         "* Logic outputs to egal_analog, each through a kit BUFx2 with real edges into its port (which",
-        "* carries the 2.0 fF logic-to-analog wire). The status bits, the gear and the trim (whose block is",
-        "* not built) reach no analog block here: they are observed at their bridge outputs o_NAME.",
+        "* carries the 2.0 fF logic-to-analog wire). The status bits and the gear reach no analog block:",
+        "* they are observed at their bridge outputs o_NAME.",
     ]
     for p in wrapper.outputs:
         if p.to_analog:
@@ -279,8 +277,15 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     # capacitor between pg and vdda would start charged to pg_v and lift pg above the supply
     # (pbias, the diode node that feeds pg through the filter's resistor, with it: they differ by the
     # gates' leakage through it, some 40 uV)
-    lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f}")
-    vecs = record_vectors(wrapper)[1:]
+    if split_parent is None:
+        lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f}")
+    else:
+        # the blocks' own supply nodes behind their 0 V sources take the supply's place (an .ic on the source's
+        # node itself, joined to the 0 V sources, stops ngspice with KLU: "doAnalyses: out of memory")
+        supplies = " ".join(f"v(xana.vdd_{n.lower()})={vdd:.6f}"
+                            for n in power.supply_instances(Path(split_parent).read_text()))
+        lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} {supplies}")
+    vecs = record_vectors(wrapper)[1:] + (supply_vectors(split_parent) if split_parent is not None else [])
     lines.append(f".save {' '.join(vecs)}")
     if not control:
         return "\n".join(lines + [".end"]) + "\n"
@@ -296,6 +301,12 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def supply_vectors(split_parent):
+    """The supply currents of egal_analog's blocks in a deck with split_parent (closed_loop_deck): one
+    vector i(v.xana.vp_INSTANCE) for every block on its supply, in egal_analog's order."""
+    return [f"i(v.xana.vp_{n.lower()})" for n in power.supply_instances(Path(split_parent).read_text())]
 
 
 def read_record(path, wrapper=WRAPPER):

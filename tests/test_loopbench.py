@@ -558,7 +558,7 @@ def test_open_deck_loads_each_analog_output_as_the_closed_loop_does(tmp_path):
     # every output of egal_analog into the logic drives one kit BUFx2 in each deck, each loaded by 0.15 fF
     for deck in (opened, closed):
         bufs = [ln.split() for ln in deck if ln.startswith("xi_") and ln.endswith("BUFx2_ASAP7_75t_R")]
-        assert sorted(b[3] for b in bufs) == ["clk_ref", "early", "fb"]
+        assert sorted(b[3] for b in bufs) == ["clk_ref", "duty_hi", "early", "fb"]
         for b in bufs:
             assert sum(ln.startswith("Cw_") and ln.endswith(f" {b[4]} {wl}") for ln in deck) == 1, b
 

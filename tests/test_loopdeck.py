@@ -163,14 +163,20 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
     assert "Rref refsrc ref 100" in lines
     # 25 ps from 20% to 80% of a linear ramp is 41.7 ps from 0 to 100%
     assert any(ln.startswith("Vref refsrc 0 pulse(0 {vdd} 1.000000e-09 4.1667e-11 4.1667e-11") for ln in lines)
-    # every output bit that reaches egal_analog (band, dac) through a kit BUFx2; the others observed
-    # at their bridge outputs with no kit cell
+    # every output bit that reaches egal_analog (band, dac, trim) through a kit BUFx2; the others
+    # observed at their bridge outputs with no kit cell
     n_analog = sum(p.to_analog for p in ld.WRAPPER.outputs)
-    assert n_analog == design.BAND_BITS + design.DAC_BITS
+    assert n_analog == design.BAND_BITS + design.DAC_BITS + design.TRIM_BITS
     assert sum(ln.startswith("xo_") and ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == n_analog
     assert not any(ln.startswith("xn_") for ln in lines)
     assert f"xo_dac0 0 vddl l_dac0 dac0 BUFx2_ASAP7_75t_R" in lines
-    assert "xi_duty_hi 0 vddl i_duty_hi TIELOx1_ASAP7_75t_R" in lines
+    assert f"xo_trim0 0 vddl l_trim0 trim0 BUFx2_ASAP7_75t_R" in lines
+    # every input from egal_analog through its kit input cell, duty_hi (the duty detector's) too
+    assert "xi_duty_hi 0 vddl duty_hi i_duty_hi BUFx2_ASAP7_75t_R" in lines
+    assert not any("TIELO" in ln for ln in lines)
+    xana = next(ln for ln in lines if ln.startswith("xana "))
+    trim = " ".join(f"trim{k}" for k in reversed(range(design.TRIM_BITS)))
+    assert f"{trim} early fb clk_ref duty_hi vdda 0 egal_analog" in xana
     assert not any(ln.startswith("xo_lock") for ln in lines)
     adac = next(ln for ln in lines if ln.startswith("adac "))
     assert "o_lock" in adac and "l_dac0" in adac and "l_lock" not in adac
@@ -382,3 +388,27 @@ def test_short_cosim_deck_runs_from_a_folder_with_capitals(tmp_path):
     # the same deck naming the wrapper by its absolute path is refused before ngspice is started
     with pytest.raises(ValueError, match="capitals"):
         ld.cosim_sim_args(str(vvp), ["mode_preset"])
+
+
+def test_closed_loop_deck_with_the_split_supply(tmp_path):
+    """With split_parent the deck defines egal_analog's split-supply copy, instantiates it and saves every
+    block's supply current (egal.power)."""
+    root = Path(__file__).resolve().parents[1]
+    files = {}
+    for name in ("header.spice", "cells.spice"):
+        files[name] = tmp_path / name
+        files[name].write_text("* stand-in\n")
+    parent = root / "blocks" / "egal_analog.sp"
+    text = ld.closed_loop_deck(
+        title="t", header=files["header.spice"], netlist=files["cells.spice"], parents=[parent],
+        vvp="egal_cosim.vvp", plusargs=[], vdd=0.7, ref_delay_s=1e-9, tstop_s=100e-9, tstep_s=4e-12,
+        record="run.txt", pg_v=0.41, split_parent=parent)
+    lines = text.splitlines()
+    assert any(ln.startswith(".subckt egal_analog_pw ") for ln in lines)
+    xana = next(ln for ln in lines if ln.startswith("xana "))
+    assert xana.endswith(" vdda 0 egal_analog_pw")
+    save = next(ln for ln in lines if ln.startswith(".save "))
+    vecs = ld.supply_vectors(parent)
+    assert {"i(v.xana.vp_xidac)", "i(v.xana.vp_xtrim)", "i(v.xana.vp_xdet)"} <= set(vecs)
+    assert all(v in save.split() for v in vecs)
+    assert "i(vdda)" in save.split()

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Bench dcc: EGAL's duty-cycle corrector at 5.0 GHz, its trim searched under threshold mismatch.
+
+A command bench of the sign-off command (one run a corner). It works in $SIGNOFF_DIR and builds every deck
+from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with blocks/dco.sp, blocks/div16.sp and blocks/egal_analog.sp: a
+5.0 GHz clock from EGAL's own ring (idac and dco at the band and code that give 5.0 GHz at this corner, found
+here) through d2s, dcc_trim and the link load, with duty_det reading clk_out on clk_ref's edge; the steps are
+in egal/dccbench.py, whose docstring gives each:
+  1. the band and code of 5.0 GHz on the nominal circuit (bench dco's tuning fixture);
+  2. the trim sweep on the nominal circuit: every code 0..63, each edge's delay, the step and the range;
+  3. ten mismatch seeds (every transistor its own delvtrand, sigma = avt_mv_um / sqrt(nfin * 0.0705 um * L)),
+     each one transient with the trim search in it (benches/dcc_stepper.sv in d_cosim: dcc_search's search,
+     a decision a reference period, read from the detector's duty_hi, never from the waveform), then the
+     duty of clk_out after the search and its frequency.
+Figures (standard output), worst over the seeds where a seed gives them:
+  duty_min_pct, duty_max_pct   the least and the largest duty of clk_out after trim (schematic)
+  step_max_ps                  the largest edge shift of one code step over the whole range (the nominal
+                               trim sweep at this corner, schematic)
+  samples                      the seeds run to the end
+  freq_ghz                     the clock at which the seeds were judged, the one furthest from 5.0 GHz
+and for the record: range_low_ps, range_high_ps (the high time's shift from the centre code to code 0 and to
+the top code, nominal), duty_centre_min_pct, duty_centre_max_pct (the seeds' duty at the centre code before
+the search), duty_in_pct (the d2s output's duty, nominal), trim_min, trim_max (the seeds' final codes),
+band, code. $SIGNOFF_DIR/dcc_sweep.csv holds the nominal sweep (code, delays, duty), dcc_seeds.csv one row a
+seed. It exits non-zero when a simulation fails, a seed's search does not complete or a figure cannot be made.
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from egal import blocks, dccbench  # noqa: E402
+
+
+def say(message):
+    print(f"dcc: {message}", file=sys.stderr, flush=True)
+
+
+def die(message):
+    print(f"dcc: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        die(f"${name} is not set: run this bench through the sign-off command")
+    return value
+
+
+def main():
+    import shutil
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            die(f"{tool} is not on PATH")
+    folder = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    bench = dccbench.DccBench(folder=folder, header=Path(env("SIGNOFF_HEADER")), netlist=Path(env("SIGNOFF_NETLIST")),
+                              vdd=float(env("SIGNOFF_VDD")), corner=corner, root=ROOT, note=say)
+    cpu0 = blocks.cpu_children_s()
+    wall0 = time.time()
+    band, code, gain = bench.find_code()
+    cpu1 = blocks.cpu_children_s()
+    net, text, _ = bench.write_netlist(None)
+    pg = bench.idac_bias(net, text)
+    sw = bench.sweep_trim(band, code, pg)
+    cpu2 = blocks.cpu_children_s()
+    step, where, r_lo, r_hi = dccbench.sweep_figures(sw)
+    with open(folder / "dcc_sweep.csv", "w") as f:
+        f.write(f"# bench dcc, corner {corner}: the nominal trim sweep at band {band}, code {code} (schematic)\n")
+        f.write("code,delay_rise_ps,delay_fall_ps,duty_pct\n")
+        for k in range(len(sw.codes)):
+            f.write(f"{k},{sw.delay_rise_s[k] * 1e12:.4f},{sw.delay_fall_s[k] * 1e12:.4f},{sw.duty[k] * 100:.4f}\n")
+    say(f"trim sweep: step at most {step * 1e12:.3f} ps (codes {where[0]} to {where[1]}), range "
+        f"{r_lo * 1e12:+.2f} / {r_hi * 1e12:+.2f} ps of high time at codes 0 / 63, d2s duty {sw.duty_in * 100:.3f} %")
+    vvp = bench.stepper_vvp()
+    results = []
+    for seed in dccbench.SEEDS:
+        c0 = blocks.cpu_children_s()
+        r = bench.run_seed(seed, band, code, gain, vvp)
+        results.append(r)
+        say(f"seed {seed}: trim {r.trim}, duty {r.duty * 100:.3f} % (centre code {r.duty_centre * 100:.3f} %), "
+            f"{r.freq_hz / 1e9:.4f} GHz, {r.runs} run(s), {blocks.cpu_children_s() - c0:.1f} CPU-s")
+    cpu3 = blocks.cpu_children_s()
+    with open(folder / "dcc_seeds.csv", "w") as f:
+        f.write(f"# bench dcc, corner {corner}: one row a mismatch seed (schematic)\n")
+        f.write("seed,band,code,trim,duty_pct,duty_centre_pct,freq_ghz,runs,decisions\n")
+        for r in results:
+            f.write(f"{r.seed},{r.band},{r.code},{r.trim},{r.duty * 100:.4f},{r.duty_centre * 100:.4f},"
+                    f"{r.freq_hz / 1e9:.5f},{r.runs},{''.join(str(h) for _, h in r.decisions)}\n")
+    say(f"CPU: 5.0 GHz code {cpu1 - cpu0:.1f} s, trim sweep {cpu2 - cpu1:.1f} s, {len(results)} seeds "
+        f"{cpu3 - cpu2:.1f} s, whole bench {cpu3 - cpu0:.1f} s (ngspice and Icarus), {time.time() - wall0:.0f} s wall")
+    duties = [r.duty for r in results]
+    far = max(results, key=lambda r: abs(r.freq_hz - dccbench.F_TARGET_HZ))
+    print(f"duty_min_pct = {min(duties) * 100:.4f}")
+    print(f"duty_max_pct = {max(duties) * 100:.4f}")
+    print(f"step_max_ps = {step * 1e12:.4f}")
+    print(f"samples = {len(results)}")
+    print(f"freq_ghz = {far.freq_hz / 1e9:.5f}")
+    print(f"range_low_ps = {r_lo * 1e12:.3f}")
+    print(f"range_high_ps = {r_hi * 1e12:.3f}")
+    print(f"duty_centre_min_pct = {min(r.duty_centre for r in results) * 100:.4f}")
+    print(f"duty_centre_max_pct = {max(r.duty_centre for r in results) * 100:.4f}")
+    print(f"duty_in_pct = {sw.duty_in * 100:.4f}")
+    print(f"trim_min = {min(r.trim for r in results)}")
+    print(f"trim_max = {max(r.trim for r in results)}")
+    print(f"band = {band}")
+    print(f"code = {code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as exc:
+        die(str(exc))
+    except Exception as exc:                    # noqa: BLE001 -- any other fault: its trace, then the cause
+        import traceback
+        for ln in traceback.format_exc().splitlines():
+            say(ln)
+        die(f"{type(exc).__name__}: {exc}")

@@ -1,0 +1,455 @@
+"""Bench dcc's steps: the duty-cycle corrector at 5.0 GHz, its trim searched under threshold mismatch.
+
+benches/dcc.py sequences them at one corner; this module holds the work. Every deck is built from the
+sign-off command's header and cell netlist and the parent netlists blocks/dco.sp, blocks/div16.sp and
+blocks/egal_analog.sp, and instantiates egal_analog itself, the block that the IP ships:
+
+  the reference: a pulse through 100 ohm with 25 ps 20-80% edges into egal_analog's ref;
+  band and code: static levels from DC sources at 0 or vdd on egal_analog's band and dac pins (the levels
+    that the logic's kit-cell drivers hold while the loop is locked; egal_analog carries their 2.0 fF);
+  trim: each bit from the bench's driver through a kit BUFx2_ASAP7_75t_R (real edges) into egal_analog's
+    trim pins, the driver's net carrying the stated 0.15 fF of a local net;
+  duty_hi, clk_ref, fb and early: each into a kit BUFx2_ASAP7_75t_R, the logic's input cell, whose output
+    carries 0.15 fF; duty_hi and clk_ref go on through an adc_bridge to the driver;
+  clk_out: the link, 5 fF of wire and a kit INVx4_ASAP7_75t_R whose output carries 0.15 fF.
+The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), at the corner's vdd.
+
+1. The band and code of 5.0 GHz (find_code), on the nominal circuit: bench dco's tuning fixture
+   (egal.tuning.sweep, the same ring, idac and d2s) at codes 0 and the top code of every band, the band
+   whose codes reach 5.0 GHz furthest from either end, then two codes about the linear estimate in it,
+   interpolated: the code of 5.0 GHz and the local gain (Hz a code).
+2. The trim sweep (sweep_trim), on the nominal circuit: one transient at that band and code with the
+   trim driven by PWL sources (through the kit cells) through every code 0..63, each held HOLD_S; the
+   delay from each rising and each falling edge of the d2s output (egal_analog's clk) to the same edge of
+   clk_out, per code, from the edges at least SKIP_S after the code's change (egal.measure.edge_times).
+   The duty at each code is the d2s output's duty plus the difference of the two delays over the period;
+   the step of a code is the larger of the two delays' changes to the next code.
+3. The mismatch seeds (run_seed): the same netlist with every transistor its own delvtrand
+   (egal.mismatch, seeds SEEDS), the idac's filtered mirror gate started at that seed's own operating
+   point (an .op of the seed's idac copy), and the trim searched in the transient by benches/dcc_stepper.sv
+   in d_cosim: dcc_search's search, one decision a reference period read from duty_hi (the detector's
+   decision, never the waveform) at clk_ref's falling edge. After the search: the duty of clk_out over
+   FINAL_PERIODS periods (egal.measure.duty_cycle) and the frequency of its rising edges. A seed whose
+   frequency leaves the corrector rows' window (F_LOW_HZ .. F_HIGH_HZ) is run again once at the code that
+   the local gain gives for 5.0 GHz from its measured frequency.
+Units: seconds, hertz, volts unless a name says otherwise.
+"""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import design, loopdeck, measure, mismatch, spice, tuning
+
+__all__ = ["SEEDS", "TrimSweep", "SeedResult", "DccBench", "sweep_figures", "read_stepper_log",
+           "edge_delays"]
+
+SEEDS = tuple(range(1, 11))        # fixed seeds of the mismatch draws (dcc_samples: at least 10)
+F_TARGET_HZ = 5.0e9
+F_LOW_HZ, F_HIGH_HZ = 4.95e9, 5.05e9   # the window of the specification's dcc_freq row
+TSTEP = 4e-12                     # 50 steps a period (duty within 0.03 % of a 2 ps run: a scratch check)
+REF_DELAY_S = 0.4e-9              # the reference's first edge
+HOLD_S = 0.5e-9                   # each code of the trim sweep
+SKIP_S = 0.15e-9                  # edges this soon after a code change are not read (the trim bits' edges)
+SWEEP_START_S = 6.0e-9            # the sweep's first code change: the d2s's AC coupling has settled
+FINAL_PERIODS = 12
+STEPPER_WAIT = 1                  # reference periods a decision (benches/dcc_stepper.sv)
+STEPPER_START_S = 6.5e-9          # the stepper's first trial: the first sampling edge of clk_ref after this
+STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
+STEPPER_SAMPLE_S = 0.5e-9         # ... and the stepper reads its hi this long after that edge, past hi's delay
+CHECK_S = (1.5e-9, 4.0e-9)        # a seed's frequency is read over this span first (the ring has settled)
+LOCAL_WIRE_F = loopdeck.LOCAL_WIRE_F
+LINK_WIRE_F = 5e-15
+REF_SOURCE_OHM = 100.0
+REF_RISE_S = loopdeck.REF_RISE_S
+PARENTS = ("blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp")
+TB = design.TRIM_BITS
+
+
+def _bits(value, width, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be a whole number, got {value!r}")
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"{name} {value} outside 0..{(1 << width) - 1}")
+    return [(int(value) >> k) & 1 for k in reversed(range(width))]
+
+
+def edge_delays(ref, out, max_delay):
+    """For each edge of out, its delay after the latest edge of ref before it, where that delay is below
+    max_delay (s): returns (times of those out edges, delays). ref, out: increasing edge times (s)."""
+    ref = np.asarray(ref, float)
+    out = np.asarray(out, float)
+    if ref.ndim != 1 or out.ndim != 1 or np.any(np.diff(ref) <= 0) or np.any(np.diff(out) <= 0):
+        raise ValueError("edge_delays: ref and out must be increasing 1-D edge times")
+    if not max_delay > 0:
+        raise ValueError(f"edge_delays: max_delay must be > 0, got {max_delay!r}")
+    j = np.searchsorted(ref, out) - 1
+    ok = j >= 0
+    d = np.full(out.shape, np.inf)
+    d[ok] = out[ok] - ref[j[ok]]
+    keep = d < max_delay
+    return out[keep], d[keep]
+
+
+@dataclass
+class TrimSweep:
+    """The trim sweep at one corner: per code 0..63 the rising and falling edges' delays (s) from the
+    d2s output to clk_out, the duty of clk_out (fraction), and the d2s output's own duty and period."""
+    codes: np.ndarray
+    delay_rise_s: np.ndarray
+    delay_fall_s: np.ndarray
+    duty: np.ndarray
+    duty_in: float
+    period_s: float
+
+
+def sweep_figures(sw):
+    """(step_max_s, the code step where it lies, range_low_s, range_high_s): the step is the larger of
+    the two edges' delay changes from code k to k + 1, its maximum over the range; the range each side
+    is the shift of the high time (fall delay less rise delay) from the centre code to code 0 and to
+    the top code (positive: longer high time)."""
+    dr, df = np.diff(sw.delay_rise_s), np.diff(sw.delay_fall_s)
+    step = np.maximum(np.abs(dr), np.abs(df))
+    k = int(np.argmax(step))
+    high = sw.delay_fall_s - sw.delay_rise_s
+    mid = len(sw.codes) // 2
+    return float(step[k]), (int(sw.codes[k]), int(sw.codes[k + 1])), float(high[0] - high[mid]), \
+        float(high[-1] - high[mid])
+
+
+def read_stepper_log(text):
+    """The stepper's decisions and result from an ngspice log: ([(bit, duty_hi)], final code). Raises
+    when the start line, a decision or the result is missing, or the decisions are not TB bits MSB first."""
+    if text is None:
+        raise ValueError("read_stepper_log: log text missing")
+    if not re.search(r"^dcc_stepper: wait=\d+ start_ps=\d+ sample_fall=[01] sample_ps=\d+ trim_bits=\d+", text, re.M):
+        raise RuntimeError("the stepper did not start in d_cosim (no 'dcc_stepper: wait=' line)")
+    dec = [(int(b), int(h)) for b, h in re.findall(r"^dcc_stepper: bit (\d+) duty_hi=([01])\s*$", text, re.M)]
+    done = re.findall(r"^dcc_stepper: done trim=(\d+) at \d+ ps\s*$", text, re.M)
+    if [b for b, _ in dec] != list(range(TB - 1, -1, -1)):
+        raise RuntimeError(f"the stepper's decisions are {dec}, not one for each of bits {TB - 1}..0")
+    if len(done) != 1:
+        raise RuntimeError(f"the stepper printed {len(done)} results, not one")
+    code = int(done[0])
+    want = sum(h << b for b, h in dec)
+    if code != want:
+        raise RuntimeError(f"the stepper's result {code} differs from its decisions' code {want}")
+    return dec, code
+
+
+@dataclass
+class SeedResult:
+    """One mismatch seed: the band and code it ran at, the stepper's decisions and final trim code, the
+    duty of clk_out after the search (fraction) and at the centre code before it, the frequency (Hz)."""
+    seed: int
+    band: int
+    code: int
+    decisions: list
+    trim: int
+    duty: float
+    duty_centre: float
+    freq_hz: float
+    runs: int = 1
+    notes: list = field(default_factory=list)
+
+
+class DccBench:
+    """Bench dcc at one corner: folder (the run folder), header and netlist (the sign-off command's
+    files), vdd (V), corner's name, root (the project), note (a function taking a progress line)."""
+
+    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.vdd, self.corner, self.root, self.note = float(vdd), str(corner), Path(root), note
+        for p in (self.header, self.netlist):
+            if not p.is_file():
+                raise ValueError(f"missing file {p}")
+        if not self.folder.is_dir():
+            raise ValueError(f"folder {self.folder} is not an existing directory")
+        texts = [self.netlist.read_text()]
+        for p in PARENTS:
+            path = self.root / p
+            if not path.is_file():
+                raise ValueError(f"missing parent netlist {path}")
+            texts.append(path.read_text())
+        self.library = "\n".join(texts)
+        spice.write_spiceinit(self.folder)
+
+    # ---------------------------------------------------------------- 1. the 5.0 GHz band and code
+    def find_code(self):
+        """(band, code, gain Hz a code) of 5.0 GHz on the nominal circuit (module docstring, step 1)."""
+        top = (1 << design.DAC_BITS) - 1
+        pts = [(b, c) for b in range(1 << design.BAND_BITS) for c in (0, top)]
+        res = tuning.sweep(pts, self.folder, self.header, self.netlist, self.vdd, name="dcc_bands", n_periods=2)
+        f = {(p.band, p.code): p.freq_hz for p in res}
+        best = None
+        for b in range(1 << design.BAND_BITS):
+            lo, hi = f[(b, 0)], f[(b, top)]
+            if lo <= 0 or hi <= 0 or not lo < F_TARGET_HZ < hi:
+                continue
+            c = (F_TARGET_HZ - lo) / (hi - lo) * top
+            margin = min(c, top - c)
+            if best is None or margin > best[0]:
+                best = (margin, b, c)
+        if best is None:
+            raise RuntimeError("no band reaches 5.0 GHz between its codes 0 and the top (the dco rows)")
+        _, band, c0 = best
+        ca, cb = max(0, int(round(c0)) - 32), min(top, int(round(c0)) + 32)
+        res = tuning.sweep([(band, ca), (band, cb)], self.folder, self.header, self.netlist, self.vdd,
+                           name="dcc_codes", n_periods=4)
+        fa, fb = res[0].freq_hz, res[1].freq_hz
+        if not (fa > 0 and fb > fa):
+            raise RuntimeError(f"band {band}: codes {ca} and {cb} give {fa} and {fb} Hz, not rising")
+        gain = (fb - fa) / (cb - ca)
+        code = int(round(ca + (F_TARGET_HZ - fa) / gain))
+        if not 0 <= code <= top:
+            raise RuntimeError(f"band {band}: the 5.0 GHz code {code} lies outside the DAC's range")
+        self.note(f"5.0 GHz: band {band}, code {code} (codes {ca}, {cb}: {fa / 1e9:.5f}, {fb / 1e9:.5f} GHz; "
+                  f"{gain / 1e6:.3f} MHz a code)")
+        return band, code, gain
+
+    # ---------------------------------------------------------------- the deck
+    def _instances(self):
+        """The top-level instances (each drawn its own mismatch): egal_analog and the kit cells."""
+        b = " ".join(f"b{k}" for k in reversed(range(design.BAND_BITS)))
+        c = " ".join(f"c{k}" for k in reversed(range(design.DAC_BITS)))
+        t = " ".join(f"trim{k}" for k in reversed(range(TB)))
+        lines = [f"xana ref clk_out {b} {c} {t} early fb clk_ref duty_hi vdda 0 egal_analog",
+                 "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R"]
+        lines += [f"xi_{n} 0 vddl {n} i_{n} BUFx2_ASAP7_75t_R" for n in ("duty_hi", "clk_ref", "fb", "early")]
+        lines += [f"xo_trim{k} 0 vddl l_trim{k} trim{k} BUFx2_ASAP7_75t_R" for k in reversed(range(TB))]
+        return "\n".join(lines) + "\n"
+
+    def netlist_text(self, seed):
+        """The library and the top-level instances, with every transistor its own delvtrand when seed is
+        a whole number (egal.mismatch.apply), as they are for seed None. Returns (text, draws)."""
+        if seed is None:
+            return self.library + "\n" + self._instances(), []
+        return mismatch.apply(self.library, int(seed), top_text=self._instances())
+
+    def idac_bias(self, net_file, seed_text):
+        """The operating point (V) of the idac's filtered mirror gate of this netlist's own idac (the copy
+        that egal_analog's xidac names): code bits low, iout into 0.40 V (egal.blocks.idac_gate_bias)."""
+        sub = mismatch.subckt_of(seed_text, "xana.xidac") if "__mm" in seed_text else "idac"
+        nb = design.DAC_BITS
+        codes = " ".join(f"c{k}" for k in reversed(range(nb)))
+        name = net_file.stem + "_bias"
+        deck = "\n".join([f"* bench dcc: the idac's filtered gate bias ({net_file.stem})",
+                          f".include {self.header.resolve()}", f".include {net_file.resolve()}",
+                          "Vdd vdd 0 {vdd}"] + [f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))]
+                         + [f"xbias {codes} iout vdd 0 {sub}", "vho iout 0 dc 0.40",
+                            ".control", "op", "print v(xbias.pg)", ".endc", ".end"]) + "\n"
+        (self.folder / f"{name}.sp").write_text(deck)
+        log = spice.run(f"{name}.sp", self.folder, f"{name}.log")
+        vals = re.findall(r"^\s*v\(xbias\.pg\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if len(vals) != 1:
+            raise RuntimeError(f"{name}: {len(vals)} printed values of v(xbias.pg), expected 1")
+        pg = float(vals[0])
+        if not 0.05 < pg < self.vdd:
+            raise RuntimeError(f"{name}: pg = {pg!r} V is not a mirror gate bias at vdd {self.vdd}")
+        return pg
+
+    def deck(self, *, title, net_file, band, code, pg_v, tstop, record, trim=None, sim_args=None, control=True):
+        """The transient deck and the vectors it saves: trim is a list of (time s, code) for PWL drivers
+        (the sweep), or None with sim_args for the stepper in d_cosim; control: end with the .control
+        section that runs the transient and writes the record (False: for egal.spice.run_staged)."""
+        vdd = self.vdd
+        t_ref = design.T_REF
+        tr = REF_RISE_S / 0.6
+        pw = t_ref / 2 - tr
+        lines = [f"* {title}", f".include {self.header.resolve()}", f".include {net_file.resolve()}",
+                 f".options {loopdeck.DECK_OPTIONS} klu",
+                 "* the reference: a pulse through 100 ohm with 25 ps 20-80% edges",
+                 f"Vref refsrc 0 pulse(0 {{vdd}} {REF_DELAY_S:.4e} {tr:.4e} {tr:.4e} {pw:.6e} {t_ref:.6e})",
+                 f"Rref refsrc ref {REF_SOURCE_OHM:g}",
+                 "Vdda vdda 0 {vdd}", "Vddl vddl 0 {vdd}",
+                 "* static band and code levels (the logic's drivers hold them while locked)"]
+        lines += [f"vb{k} b{k} 0 {vdd if x else 0:g}" for k, x in zip(reversed(range(design.BAND_BITS)),
+                                                                       _bits(band, design.BAND_BITS, "band"))]
+        lines += [f"vc{k} c{k} 0 {vdd if x else 0:g}" for k, x in zip(reversed(range(design.DAC_BITS)),
+                                                                       _bits(code, design.DAC_BITS, "code"))]
+        lines += [f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
+                  f"Cw_link clk_link 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}"]
+        lines += [f"Cw_i_{n} i_{n} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}"
+                  for n in ("duty_hi", "clk_ref", "fb", "early")]
+        lines += [f"Cw_l_trim{k} l_trim{k} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for k in reversed(range(TB))]
+        if trim is not None:
+            lines.append("* the trim bits from PWL drivers (0 or vdd, 20 ps edges) into the kit cells")
+            for k in reversed(range(TB)):
+                pts, last = [], None
+                for t, c in trim:
+                    v = vdd if (int(c) >> k) & 1 else 0.0
+                    if last is None:
+                        pts.append((0.0, v))
+                    elif v != last:
+                        pts += [(t, last), (t + 20e-12, v)]
+                    last = v
+                lines.append(f"vt{k} l_trim{k} 0 pwl(" + " ".join(f"{a:.6e} {b:.4f}" for a, b in pts) + ")")
+        else:
+            if sim_args is None:
+                raise ValueError("deck: the stepper needs sim_args")
+            half = 0.5 * vdd
+            dout = " ".join(["q_done"] + [f"q_trim{k}" for k in reversed(range(TB))])
+            lout = " ".join(["o_done"] + [f"l_trim{k}" for k in reversed(range(TB))])
+            lines += ["* the trim stepper (benches/dcc_stepper.sv) in d_cosim, fed through the logic's input cells",
+                      "aadc [i_duty_hi i_clk_ref] [d_duty_hi d_clk_ref] adc_in",
+                      f".model adc_in adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=1e-12 fall_delay=1e-12",
+                      f"astep [d_duty_hi d_clk_ref] [{dout}] null stepper",
+                      f'.model stepper d_cosim simulation="ivlng" delay=1e-11 sim_args=[{sim_args}]',
+                      f"adac [{dout}] [{lout}] dac_out",
+                      f".model dac_out dac_bridge out_low=0 out_high={vdd:.4f} out_undef={half:.4f} "
+                      "input_load=1e-15 t_rise=20e-12 t_fall=20e-12",
+                      "Cw_o_done o_done 0 1e-15"]
+        lines += ["* the instances (egal_analog and the kit cells) are in the netlist file, with their draws",
+                  ".ic " + " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5)),
+                  ".ic v(xana.osc_p)=0.21 v(xana.osc_n)=0.20 v(xana.xdco.a1p)=0.20 v(xana.xdco.a1n)=0.20 "
+                  "v(xana.xdco.a2p)=0.20 v(xana.xdco.a2n)=0.20",
+                  f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f} v(vddl)={vdd:.6f}"]
+        vecs = ["v(clk_out)", "v(xana.clk)", "v(clk_ref)", "v(duty_hi)"] + [f"v(trim{k})" for k in reversed(range(TB))] \
+            + ["i(vdda)"]
+        lines.append(f".save {' '.join(vecs)}")
+        if control:
+            lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                      f"tran {TSTEP:.3e} {tstop:.6e} uic", f"wrdata {record} {' '.join(vecs)}", "rusage all", ".endc"]
+        lines.append(".end")
+        return "\n".join(lines) + "\n", ["time"] + vecs
+
+    def write_netlist(self, seed):
+        """Write the netlist (library and instances; mismatched for a seed) into the run folder; returns
+        (path, text, draws)."""
+        text, draws = self.netlist_text(seed)
+        name = "dcc_nominal_net.sp" if seed is None else f"dcc_seed{int(seed)}_net.sp"
+        path = self.folder / name
+        path.write_text(text)
+        return path, text, draws
+
+    # ---------------------------------------------------------------- 2. the trim sweep
+    def sweep_trim(self, band, code, pg_v):
+        """The trim sweep on the nominal circuit (module docstring, step 2): a TrimSweep."""
+        net, text, _ = self.write_netlist(None)
+        n = 1 << TB
+        # code k from times[k]; code 0 from the start, read from SWEEP_START_S - HOLD_S
+        times = [SWEEP_START_S + (k - 1) * HOLD_S for k in range(n)]
+        trim = [(0.0, 0)] + [(t, k) for k, t in enumerate(times)][1:]
+        tstop = times[-1] + HOLD_S
+        deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", net_file=net, band=band, code=code,
+                               pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", trim=trim)
+        (self.folder / "dcc_sweep.sp").write_text(deck)
+        spice.run("dcc_sweep.sp", self.folder, "dcc_sweep.log")
+        data = spice.drop_repeated_times(spice.read_wrdata(self.folder / "dcc_sweep.txt", vecs))
+        (self.folder / "dcc_sweep.txt").unlink()
+        return self.trim_sweep_from(data, times)
+
+    def trim_sweep_from(self, data, times):
+        """The TrimSweep of a sweep record (data: read_wrdata's dict; times: each code's change, code k
+        from times[k], code 0 from the start)."""
+        t, h = data["time"], self.vdd / 2
+        n = len(times)
+        ri, fi = (measure.edge_times(t, data["v(xana.clk)"], h, e) for e in ("rise", "fall"))
+        ro, fo = (measure.edge_times(t, data["v(clk_out)"], h, e) for e in ("rise", "fall"))
+        period = 1.0 / measure.frequency(ri[(ri > SWEEP_START_S - 2e-9) & (ri < SWEEP_START_S)])
+        tr, dr = edge_delays(ri, ro, 0.8 * period)
+        tf, df = edge_delays(fi, fo, 0.8 * period)
+        duty_in, _ = measure.duty_cycle(t, data["v(xana.clk)"], h, SWEEP_START_S - 2e-9, SWEEP_START_S)
+        rise, fall = np.empty(n), np.empty(n)
+        for k in range(n):
+            # code 0 holds from the start (read after the d2s has settled), code k from times[k]
+            lo = times[0] if k == 0 else times[k] + SKIP_S
+            hi = times[k + 1] if k < n - 1 else times[k] + HOLD_S
+            a, b = dr[(tr >= lo) & (tr < hi)], df[(tf >= lo) & (tf < hi)]
+            if a.size == 0 or b.size == 0:
+                raise RuntimeError(f"trim sweep: code {k} has {a.size} rising and {b.size} falling edges of clk_out "
+                                   "in its window")
+            rise[k], fall[k] = a.mean(), b.mean()
+        duty = duty_in + (fall - rise) / period
+        return TrimSweep(np.arange(n), rise, fall, duty, float(duty_in), float(period))
+
+    # ---------------------------------------------------------------- 3. a mismatch seed
+    def stepper_vvp(self):
+        """The trim stepper compiled for d_cosim in the run folder; returns its path."""
+        import subprocess
+        vvp = self.folder / "dcc_stepper.vvp"
+        src = self.root / "benches" / "dcc_stepper.sv"
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(src)], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RuntimeError(f"iverilog failed on {src}:\n{done.stdout}{done.stderr}")
+        return vvp
+
+    def seed_times(self):
+        """(the first trial, the search's end, the run's stop) of a seed's transient (s): the first trial
+        STEPPER_SAMPLE_S after the first sampling edge of the reference after STEPPER_START_S, a decision
+        every STEPPER_WAIT periods, then FINAL_PERIODS periods of the ring and a margin."""
+        t_ref = design.T_REF
+        edge0 = REF_DELAY_S + (t_ref / 2 if STEPPER_SAMPLE_FALL else 0.0)
+        k = math.ceil((STEPPER_START_S - edge0) / t_ref)
+        first = edge0 + k * t_ref + STEPPER_SAMPLE_S
+        end = first + TB * STEPPER_WAIT * t_ref
+        stop = end + 0.3e-9 + (FINAL_PERIODS + 1.5) / F_TARGET_HZ
+        return first, end, stop
+
+    def run_seed(self, seed, band, code, gain, vvp):
+        """One mismatch seed (module docstring, step 3): a SeedResult. The transient halts first at the end
+        of CHECK_S: where the ring's frequency there lies outside the corrector rows' window, the run stops
+        and is made again at the code that the local gain gives for 5.0 GHz from it (once)."""
+        net, text, draws = self.write_netlist(seed)
+        pg = self.idac_bias(net, text)
+        first, end, stop = self.seed_times()
+        args = loopdeck.cosim_sim_args(loopdeck.wrapper_arg(vvp, self.folder),
+                                       [f"wait={STEPPER_WAIT}", f"start_ps={int(round(STEPPER_START_S * 1e12))}",
+                                        f"sample_fall={STEPPER_SAMPLE_FALL}",
+                                        f"sample_ps={int(round(STEPPER_SAMPLE_S * 1e12))}"])
+        notes = []
+        for attempt in (1, 2):
+            name = f"dcc_seed{seed}" + ("" if attempt == 1 else "_again")
+            deck, vecs = self.deck(title=f"bench dcc: seed {seed} ({self.corner})", net_file=net, band=band,
+                                   code=code, pg_v=pg, tstop=stop, record=f"{name}.txt", sim_args=args, control=False)
+            (self.folder / f"{name}.sp").write_text(deck)
+            seen = {}
+
+            def check(data):
+                t = data["time"]
+                e = measure.edge_times(t, data["v(xana.clk)"], self.vdd / 2, "rise")
+                f = measure.frequency(e[(e >= CHECK_S[0]) & (e <= CHECK_S[1])])
+                seen["f"] = f
+                if not F_LOW_HZ <= f <= F_HIGH_HZ and attempt == 1:
+                    raise _OffWindow(f)
+                return stop
+
+            try:
+                log, data = spice.run_staged(f"{name}.sp", self.folder, f"{name}.log", tstep=TSTEP, tstop=stop,
+                                             first_stop=CHECK_S[1], record=f"{name}.txt", vectors=vecs[1:],
+                                             next_stop=check, max_stages=2)
+            except _OffWindow as off:
+                new = int(round(code + (F_TARGET_HZ - off.f) / gain))
+                notes.append(f"{off.f / 1e9:.4f} GHz at code {code} over {CHECK_S[0] * 1e9:g}-{CHECK_S[1] * 1e9:g} ns: "
+                             f"run again at code {new}")
+                self.note(f"seed {seed}: {off.f / 1e9:.4f} GHz at code {code}, outside the window: again at code {new}")
+                code = new
+                continue
+            loopdeck.check_cosim_log(log, start="dcc_stepper: wait=")
+            dec, trim = read_stepper_log(log)
+            (self.folder / f"{name}.txt").unlink()
+            t, h = data["time"], self.vdd / 2
+            levels = [int(data[f"v(trim{k})"][-1] > h) for k in reversed(range(TB))]
+            pins = int("".join(map(str, levels)), 2)
+            if pins != trim:
+                raise RuntimeError(f"seed {seed}: the trim pins hold {pins} at the end, the stepper {trim}")
+            t0 = end + 0.3e-9
+            duty, n = measure.duty_cycle(t, data["v(clk_out)"], h, t0, t[-1])
+            if n < FINAL_PERIODS:
+                raise RuntimeError(f"seed {seed}: {n} periods of clk_out after the search, fewer than {FINAL_PERIODS}")
+            ro = measure.edge_times(t, data["v(clk_out)"], h, "rise")
+            f = measure.frequency(ro[ro >= t0])
+            dc, _ = measure.duty_cycle(t, data["v(clk_out)"], h, first - 1.2e-9, first - 0.1e-9)
+            return SeedResult(seed, band, code, dec, trim, duty, dc, f, attempt, notes)
+        raise RuntimeError(f"seed {seed}: no run in the window")
+
+
+class _OffWindow(Exception):
+    """A seed's ring runs outside the corrector rows' window at the code tried (its frequency f, Hz)."""
+
+    def __init__(self, f):
+        super().__init__(f"{f / 1e9:.4f} GHz")
+        self.f = f
