@@ -54,6 +54,9 @@ SETTLE = 5               # band_search: edges from a trial to the count's start
 ACQ_MAX = 2048           # seq: the longest stay in ACQ, edges, before the band search starts again
 SEQ_WAIT = 8             # seq: cycles in IDLE with no write before it starts by itself
 N_GEARS = 4
+PERIOD_MIN, PERIOD_MAX = 4, 16   # pi_filter: gear 0 shifts on a whole period of its limit cycle of this many decisions
+RECIP_BITS = 12          # pi_filter: the period's reciprocal table holds round(2^RECIP_BITS / n)
+PDEV_BITS = design.DAC_BITS + 5  # pi_filter: pdev, the sum over a period of (code - its first code), signed
 CTRL_MODE_PRESET, CTRL_SKIP_TRIM, CTRL_START = 0x01, 0x02, 0x20     # CTRL's bits
 STATUS_LOL_CLR = 0x08    # STATUS (0x10) written with this bit: lol clears (write one to clear)
 DCC_RETRIM = 0x20        # DCC (0x0A) written with this bit: the trim search starts again (a pulse; reads 0)
@@ -95,10 +98,10 @@ DEFAULTS = {
     "CTRL": 0x0000,
     "PRESET": preset_word(8, 1 << (design.DAC_BITS - 1)),    # band 8, code 512 (0x2200 at 10 bits)
     "GAIN0": _gain(gain_field(22), gain_field(17, 3)),     # kp 32 codes, ki 7/4
-    "GAIN1": _gain(gain_field(20), gain_field(15)),      # kp 8, ki 1/4
+    "GAIN1": _gain(gain_field(19, 1), gain_field(15)),   # kp 5, ki 1/4
     "GAIN2": _gain(gain_field(18), gain_field(12)),      # kp 2, ki 1/32
     "GAIN3": _gain(gain_field(15, 2), gain_field(7, 3)),    # kp 3/8, ki 7/4096 (the tracking gear)
-    "SHIFT": (2 << 8) | (2 << 4) | 2,          # chg 2, net 2, gear 0's window 2^(1+2) = 8
+    "SHIFT": (2 << 8) | (2 << 4) | 2,          # chg 2, net 2, windows 2^(1+2+g): 16 and 32 in gears 1, 2
     "CAL": (4 << 8) | (4 << 4) | 2,            # lock window 256, code window 256, band window 64
     "LOCK": (0 << 12) | (2 << 8) | 254,        # ferr_tol 0, lock_n 2, run_max 254
     "DCC": 3,                                  # wait 4 << 3 = 32 cycles, not inverted
@@ -180,6 +183,20 @@ def _clamp(v, hi):
     return min(max(v, 0), hi)
 
 
+def _wrap(v, bits):
+    """v as a signed two's-complement number of `bits` bits (the RTL's register wraps)."""
+    v &= (1 << bits) - 1
+    return v - (1 << bits) if v >> (bits - 1) else v
+
+
+def period_recip(n):
+    """round(2^RECIP_BITS / n) (halves up) for a period of n decisions, PERIOD_MIN <= n <= PERIOD_MAX: pi_filter's
+    table for gear 0's mean code over a period."""
+    if not (isinstance(n, int) and PERIOD_MIN <= n <= PERIOD_MAX):
+        raise ValueError(f"period_recip: n must be {PERIOD_MIN}..{PERIOD_MAX}, not {n!r}")
+    return ((1 << (RECIP_BITS + 1)) // n + 1) >> 1
+
+
 class Ctrl:
     """egal_ctrl, edge by edge. Attributes after each edge: band, dac, trim, gear, lock, lol, cal_fail,
     dcc_done, state (and every internal register, named as in the RTL)."""
@@ -209,6 +226,7 @@ class Ctrl:
         # pi_filter
         self.integ, self.ds_err, self.gear = 0, 0, 0
         self.prev_early, self.have_prev, self.wcnt, self.net, self.chg = 0, 0, 0, 0, 0
+        self.pc0, self.pdev, self.pstart = 0, 0, 0      # gear 0's period: its first code, the codes' sum less it
         # lock_det
         self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event = 0, 0, 0, 0, 0
         # dcc_search
@@ -398,14 +416,14 @@ class Ctrl:
         load = load_preset | load_search
         lc = f["preset_code"] if load_preset else self.dac_q
         pi = dict(integ=self.integ, ds_err=self.ds_err, gear=self.gear, prev=self.prev_early, have=self.have_prev,
-                  wcnt=self.wcnt, net=self.net, chg=self.chg)
+                  wcnt=self.wcnt, net=self.net, chg=self.chg, pc0=self.pc0, pdev=self.pdev, pstart=self.pstart)
         pi_code = None                          # the filter's code after this edge when it gives one
         gear_new = f["gear_force"] if f["gear_force_en"] else 0
         if load:
-            pi.update(integ=lc << F_BITS, ds_err=0, gear=gear_new, prev=0, have=0, wcnt=0, net=0, chg=0)
+            pi.update(integ=lc << F_BITS, ds_err=0, gear=gear_new, prev=0, have=0, wcnt=0, net=0, chg=0, pstart=0)
             pi_code = lc
         elif gear_rst:
-            pi.update(gear=gear_new, have=0, wcnt=0, net=0, chg=0)
+            pi.update(gear=gear_new, have=0, wcnt=0, net=0, chg=0, pstart=0)
         elif pi_en:
             s = 1 if early else -1
             integ_next = _clamp(self.integ + s * ki_step, IMAX)
@@ -413,21 +431,38 @@ class Ctrl:
             v = y + self.ds_err
             pi_code = v >> F_BITS
             pi.update(integ=integ_next, ds_err=v & ((1 << F_BITS) - 1), prev=early, have=1)
-            wexp = min(f["shift_win"] + self.gear, 7)
-            wlen = (2 << wexp) - 1
-            net_next = self.net + s
-            chg_next = min(self.chg + int(self.have_prev and early != self.prev_early), 15)
-            settled = abs(net_next) <= f["shift_net"] and chg_next >= f["shift_chg"]
             if f["gear_force_en"]:
-                pi.update(gear=f["gear_force"], wcnt=0, net=0, chg=0)
-            elif self.wcnt >= wlen:
-                if settled and self.gear != 3:
-                    # bumpless shift: the integrator takes the proportional path's mean over the window,
-                    # net_next * kp_step / W (floor), with the proportional step in force at the window's end
-                    pi.update(gear=self.gear + 1, integ=_clamp(integ_next + ((net_next * kp_step) >> (wexp + 1)), IMAX))
-                pi.update(wcnt=0, net=0, chg=0)
+                pi.update(gear=f["gear_force"], wcnt=0, net=0, chg=0, pstart=0)
+            elif self.gear == 0:
+                # gear 0 shifts at the end of a whole period of its limit cycle: at a sign change to early
+                # (up) when the decisions since the one before number PERIOD_MIN .. PERIOD_MAX; the
+                # integrator takes the mean code over that period, pc0 + pdev / N (reciprocal table)
+                up = bool(self.have_prev and early and not self.prev_early)
+                n = self.wcnt
+                if up and self.pstart and PERIOD_MIN <= n <= PERIOD_MAX:
+                    mean = (self.pc0 << F_BITS) + ((_wrap(self.pdev, PDEV_BITS) * period_recip(n))
+                                                   << (F_BITS - RECIP_BITS))
+                    pi.update(gear=1, integ=_clamp(mean, IMAX), wcnt=0, net=0, chg=0, pstart=0)
+                elif up:
+                    pi.update(wcnt=1, net=0, chg=0, pc0=pi_code, pdev=0, pstart=1)
+                else:
+                    pi.update(wcnt=min(n + 1, 255), net=0, chg=0,
+                              pdev=_wrap(self.pdev + pi_code - self.pc0, PDEV_BITS))
             else:
-                pi.update(wcnt=self.wcnt + 1, net=net_next, chg=chg_next)
+                wexp = min(f["shift_win"] + self.gear, 7)
+                wlen = (2 << wexp) - 1
+                net_next = self.net + s
+                chg_next = min(self.chg + int(self.have_prev and early != self.prev_early), 15)
+                settled = abs(net_next) <= f["shift_net"] and chg_next >= f["shift_chg"]
+                if self.wcnt >= wlen:
+                    if settled and self.gear != 3:
+                        # bumpless shift: the integrator takes the proportional path's mean over the window,
+                        # net_next * kp_step / W (floor), with the proportional step in force at the window's end
+                        pi.update(gear=self.gear + 1,
+                                  integ=_clamp(integ_next + ((net_next * kp_step) >> (wexp + 1)), IMAX))
+                    pi.update(wcnt=0, net=0, chg=0)
+                else:
+                    pi.update(wcnt=self.wcnt + 1, net=net_next, chg=chg_next)
 
         # ---- lock_det
         ld = dict(run=self.ld_run, bad=self.ld_bad, good=self.ld_good, lock=self.lock,
@@ -488,6 +523,7 @@ class Ctrl:
         self.band_q, self.dac_q = n_band, n_dac
         (self.integ, self.ds_err, self.gear, self.prev_early, self.have_prev, self.wcnt, self.net,
          self.chg) = (pi["integ"], pi["ds_err"], pi["gear"], pi["prev"], pi["have"], pi["wcnt"], pi["net"], pi["chg"])
+        self.pc0, self.pdev, self.pstart = pi["pc0"], pi["pdev"], pi["pstart"]
         (self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event) = (
             ld["run"], ld["bad"], ld["good"], ld["lock"], ld["lol_event"])
         self.trim, self.dcc_state, self.dcc_timer = dc["trim"], dc["state"], n_dcc_timer

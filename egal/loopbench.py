@@ -24,13 +24,15 @@ netlists blocks/dco.sp, blocks/div16.sp and blocks/egal_analog.sp.
    halts first FIRST_ACT + MIN_SETTLE + HOLD + MARGIN reference cycles after the reference starts and
    then goes on, stage by stage, until the record holds all that the figures and the comparison need
    (next_halt): after the transistors' own settling, HOLD + MARGIN cycles (cycles_needed), with its last
-   HOLD cycles within the rows' 20 ps peak to peak; three transistor settling times from the first
+   HOLD cycles within PP_STOP_S peak to peak (16 ps: the rows allow 20 and ask 64 cycles held; the bench
+   asks 72 and 16 of itself, so that a run that stops holds both with margin by construction); three
+   transistor settling times from the first
    decision (comparison_cycles); and the model's response over the same cycles settled (model_error).
    At most N_MAX cycles, the transient's stop time, which the halts reach within their count
    (MAX_STAGES): a run whose record never meets the stop rule ends there, its figures come from the
    whole run and miss their rows on their values, and where the comparison cannot be made on it the
    agreement's figures are left out (agreement_or_miss). Otherwise the figures are read from the record
-   of the last halt, so hold_cycles meets HOLD on it exactly.
+   of the last halt, so hold_cycles meets HOLD + MARGIN on it exactly.
 4. The model (model_agreement): the phase-domain model's response to the same step from the same
    presets against the transistors' (egal.measure.step_agreement). When the closed loop runs at another
    step than the placement run, the holds are run again at the closed loop's step before that attempt
@@ -59,17 +61,21 @@ T_REF = design.T_REF
 F_TARGET = design.F_TARGET
 STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
-MARGIN = 0                # reference cycles run beyond the HOLD held cycles: none are needed, for the
-                          # figures are read from the very record on which next_halt found HOLD held
-                          # cycles (the last halt's), and when the final mean moves the settling edge as
-                          # the run grows, next_halt sees it at that halt and goes on
+MARGIN = 8                # reference cycles held after settling beyond the row's HOLD that the run asks of
+                          # itself before it stops (72 in all): the margin on lock_hold by construction
+                          # (docs/notes/loop-gear-handover.md). The figures are read from the very record
+                          # on which next_halt found them held (the last halt's), and when the final mean
+                          # moves the settling edge as the run grows, next_halt sees it at that halt and
+                          # goes on
 MIN_SETTLE = 10           # cycles from the first decision that the first halt allows for the settling
                           # (the least measured on transistors at any corner: 11)
 STAGE_MIN = 2             # least cycles a stage adds (a halt costs a write and a read of the record)
-PP_MAX_S = 20e-12         # s, the held peak-to-peak that ends the run: the specification's limit of the
-                          # rows lock_typical and lock_corners. The run goes on while the last HOLD
-                          # cycles swing wider (a first gear's overshoot, a shift), up to N_MAX: the
-                          # question the rows ask is whether the loop comes to hold it for HOLD cycles
+PP_STOP_S = 16e-12        # s, the held peak-to-peak (the last HOLD cycles) that ends the run: 4 ps inside
+                          # the specification's 20 ps of the rows lock_typical and lock_corners, a
+                          # stricter stop than the rows' own limit (which stopped runs at 19.7 and
+                          # 19.9 ps). The run goes on while the last HOLD cycles swing wider (a first
+                          # gear's overshoot, a shift), up to N_MAX: the question is whether the loop
+                          # comes to hold it for HOLD cycles
 N_MAX = 220               # the longest closed-loop run (reference cycles): a bound, not a target
 MAX_STAGES = math.ceil(N_MAX / STAGE_MIN) + 2   # halts the staged run may make (egal.spice.run_staged's
                           # count): enough for stages of STAGE_MIN cycles from time 0 to reach N_MAX. The run's
@@ -188,15 +194,16 @@ def reached_n_max(data, ref_delay, n_max=N_MAX, t_ref=T_REF):
     return bool(float(data["time"][-1]) >= (float(ref_delay) + n_max * t_ref) * (1 - 1e-9))
 
 
-def next_halt(rec, preset_code, *, hold=HOLD, margin=MARGIN, stage_min=STAGE_MIN, pp_max_s=PP_MAX_S,
+def next_halt(rec, preset_code, *, hold=HOLD, margin=MARGIN, stage_min=STAGE_MIN, pp_max_s=PP_STOP_S,
               t_ref=T_REF, model=None):
     """Where the staged closed loop halts next (s), or None when its record holds all that the figures
     and the comparison with the model need.
 
     rec: the per-cycle record so far (egal.loopdeck.per_cycle). The record is long enough when
       - it holds cycles_needed(figures) cycles (the transistors' settling, then hold + margin), and its
-        last `hold` cycles lie within pp_max_s peak to peak (the rows' limit: the run goes on while the
-        loop swings wider, up to N_MAX, which the staged run reaches within MAX_STAGES halts);
+        last `hold` cycles lie within pp_max_s peak to peak (PP_STOP_S, 4 ps inside the rows' limit: the
+        run goes on while the loop swings wider, up to N_MAX, which the staged run reaches within
+        MAX_STAGES halts);
       - it holds comparison_cycles (three transistor settling times from the first decision, which
         egal.measure.step_agreement compares): more than cycles_needed once the transistors take more
         than (hold + margin) / 2 cycles to settle;

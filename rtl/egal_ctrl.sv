@@ -11,11 +11,12 @@
 //                (rst_core_n) resets the registers (regs, the output registers band_q and dac_q
 //                among them), the window timer, the sequencer, the filter's gear, lock, and the
 //                trim search's trim and state. In fb_counter only the fb-domain Gray register is
-//                reset, by rst_n itself (only its differences are used). 121 flops have no reset,
+//                reset, by rst_n itself (only its differences are used). 147 flops have no reset,
 //                as each is loaded or cleared before it is read: the capture flop of early (below),
 //                fb_counter's three clk_ref flops (the first on the falling edge),
 //                the window count (acc), the filter's integrator, dither error, previous decision
-//                (prev_early, have_prev) and window counters, the band search's step and retry flag, the lock
+//                (prev_early, have_prev), window counters and gear 0's period (pc0, pdev, pstart:
+//                26), the band search's step and retry flag, the lock
 //                detector's run, bad, good and lol_event, and the trim search's duty
 //                synchroniser and wait timer.
 //   early        the bbpd's decision: 1 = the reference edge came first, speed up (code up);

@@ -47,21 +47,37 @@
 //
 // Gear shift (the loop bandwidth changed in stages, as in "Integration Techniques of Phase
 // Locked Loops for SoCs in Fine Design-Rule Process", section 4.3.5): each gear's proportional
-// step is a quarter to a third of the gear before and its integral step a sixth to a tenth
-// (the defaults in regs.sv), and a gear shifts to the next when its integrator has settled,
-// judged over windows of W = 2^(1 + shift_win + gear) decisions (8, 16, 32 at the defaults:
-// each gear's window twice the one before, as its integrator settles more slowly; at most
-// 256). At the window's last decision, if |sum of s over the window| <= shift_net (the
-// integrator moved by at most shift_net integral steps: the decisions are balanced) and the
-// window held at least shift_chg sign changes of early (the phase sits at the detector's
-// threshold rather than slewing or slipping cycles), the gear goes up by one, up to gear 3 (the
-// tracking gear), and the integrator also takes the mean of the proportional path over the
-// window (the bumpless shift, below). Every window starts afresh. The window's end compares
-// with >=: a SHIFT write that shortens the window past its count ends it at the next decision;
-// that window then held more than the new W decisions, and a shift at its end divides their net
-// by the new W (the transfer is larger than the proportional path's mean over the window, by the
-// ratio of the decisions taken to the new W). A sign change is a decision that differs from the
-// previous one; the first decision after a load or a gear reset has no predecessor.
+// step is smaller than the gear before (gear 0 32 codes, gear 1 5, gear 2 2 at the defaults in
+// regs.sv) and its integral step a seventh to a tenth, and a gear shifts to the next when its
+// integrator has settled. Gears 1 and 2 judge that over windows of W = 2^(1 + shift_win + gear)
+// decisions (16 and 32 at the defaults; at most 256). At the window's last decision, if |sum of
+// s over the window| <= shift_net (the integrator moved by at most shift_net integral steps: the
+// decisions are balanced) and the window held at least shift_chg sign changes of early (the
+// phase sits at the detector's threshold rather than slewing or slipping cycles), the gear goes
+// up by one, up to gear 3 (the tracking gear), and the integrator also takes the mean of the
+// proportional path over the window (the bumpless shift, below). Every window starts afresh. The
+// window's end compares with >=: a SHIFT write that shortens the window past its count ends it
+// at the next decision; that window then held more than the new W decisions, and a shift at its
+// end divides their net by the new W (the transfer is larger than the proportional path's mean
+// over the window, by the ratio of the decisions taken to the new W). A sign change is a
+// decision that differs from the previous one; the first decision after a load or a gear reset
+// has no predecessor.
+// Gear 0 (the acquisition gear) shifts on its limit cycle instead: at a sign change to early (an
+// up change: early = 1 after early = 0) that closes a whole period of that cycle, the decisions
+// from the up change before it up to this one numbering PERIOD_MIN to PERIOD_MAX (4 to 16: its
+// period is 6 to 10 at the three corners; fewer is the detector's coin toss at half a period of
+// phase error, more a slew or a cycle slip). Over a whole period the phase returns to the
+// threshold, so the mean code over it is the code that holds the frequency, whatever the
+// integrator's error left the limit cycle lopsided; at the shift the integrator takes that mean
+// (its fraction too), pc0 + pdev / N: pc0 the code given at the period's first decision, pdev the
+// sum of (code - pc0) over the period's N decisions (N - 1 terms and a zero), and 1/N a table of
+// round(2^12 / N) (within |pdev| / 2^13 codes of the mean: 0.1 code at the default gains, where
+// |pdev| stays within some 600). The shift then comes at a known point of the
+// cycle (the phase just past the threshold), with the integrator at the code of the 5 GHz
+// frequency rather than where gear 0's last window left it (bench loop: docs/notes/loop-gear-
+// handover.md). In gear 0 wcnt counts the decisions since the last up change (saturating at 255)
+// and net and chg stay 0; the first up change after a load, a gear reset or the gear's forcing
+// starts the first period (pstart).
 // gear_force_en = 1 holds the gear at gear_force and clears the window.
 //
 // Sizes: IW = DAC_BITS + F bits for the integrator, 0 <= integ < 2^IW. The largest single step
@@ -74,6 +90,12 @@
 // fitted either way.) The bumpless transfer is worked in TW = IW + 4 signed bits (below).
 // The window's counters: wcnt 8 bits (W - 1 <= 255), net 9 bits signed (the sum of at most 255
 // decisions before the window's last), chg 4 bits saturating at 15 (shift_chg is at most 15).
+// Gear 0's period: pc0 DAC_BITS bits, pdev PW = DAC_BITS + 5 bits signed (16 terms of at most
+// 2^DAC_BITS - 1 in size: it wraps only in periods longer than PERIOD_MAX, which do not shift),
+// pstart 1 bit: DAC_BITS + 6 flops. The mean: pdev times the 11-bit reciprocal (at most 1024), a
+// signed product of PW + 12 bits, shifted by F - 12 = 4 and added to pc0 << F, in TW bits
+// (|pdev * 1024 * 16| < 2^(PW + 13) = 2^(IW + 2)). The period adds some 1,500 of Yosys's generic
+// cells to the filter's 3,200, the multiplier (PW by 11 bits) some 940 of them.
 module pi_filter #(
     parameter int DAC_BITS = 10
 ) (
@@ -106,6 +128,8 @@ module pi_filter #(
     localparam int TW = IW + 4;                     // the bumpless transfer's signed width
     localparam logic [IW-1:0] IMAX = ((1 << DAC_BITS) - 1) << F;
     localparam logic [4:0]    GMAX = 5'(IW);        // fields above this count as this
+    localparam int PW = DAC_BITS + 5;               // pdev's signed width
+    localparam int PERIOD_MIN = 4, PERIOD_MAX = 16; // gear 0's period that shifts (decisions)
 
     logic [IW-1:0]     integ;
     logic [F-1:0]      ds_err;
@@ -113,6 +137,9 @@ module pi_filter #(
     logic [7:0]        wcnt;       // decisions in the current window before this one
     logic signed [8:0] net;        // sum of s over the window before this decision
     logic [3:0]        chg;        // sign changes in the window (saturates at 15)
+    logic [DAC_BITS-1:0]  pc0;     // gear 0: the code given at the period's first decision
+    logic signed [PW-1:0] pdev;    // gear 0: the sum of (code - pc0) over the period so far
+    logic                 pstart;  // gear 0: a period has started (an up change in this stay)
 
     // gain steps: (4 + m) << (e - 1) worked in SW + 3 bits, then >> 2 (at most 7 * 2^(IW-3))
     function automatic logic signed [SW-1:0] step_of(input logic [6:0] g);
@@ -147,6 +174,10 @@ module pi_filter #(
     logic [1:0][3:0]          chg_d;
     logic [1:0][1:0]          gear_d;
     logic [1:0][DAC_BITS-1:0] code_s;      // the dithered code, for each s
+    logic [1:0][7:0]          wcnt_d;
+    logic [1:0][DAC_BITS-1:0] pc0_d;
+    logic [1:0][PW-1:0]       pdev_d;
+    logic [1:0]               pstart_d;
 
     // gear-shift window: what does not depend on the decision
     logic [7:0] wlen;          // W - 1
@@ -167,6 +198,30 @@ module pi_filter #(
 
     logic signed [SW-1:0] kpi_step;
     assign kpi_step = kp_step + ki_step;
+
+    // gear 0's period: its length and the integrator's value at a shift on it, from registers alone
+    // (the decisions of the period are those before this edge's)
+    logic               period_len;        // PERIOD_MIN <= wcnt <= PERIOD_MAX
+    logic [10:0]        recip;             // round(2^12 / wcnt) for those lengths
+    logic signed [TW-1:0] mean_raw;
+    logic [IW-1:0]      mean_integ;
+    assign period_len = (wcnt >= 8'(PERIOD_MIN)) && (wcnt <= 8'(PERIOD_MAX));
+    // (a chain of ?: rather than a case: Yosys made the case a ROM and moved wcnt's flops behind it, so that
+    // the table's bits became flops fed from early_q through wcnt's next value)
+    assign recip = (wcnt == 8'd4)  ? 11'd1024 : (wcnt == 8'd5)  ? 11'd819 : (wcnt == 8'd6)  ? 11'd683 :
+                   (wcnt == 8'd7)  ? 11'd585 : (wcnt == 8'd8)  ? 11'd512 : (wcnt == 8'd9)  ? 11'd455 :
+                   (wcnt == 8'd10) ? 11'd410 : (wcnt == 8'd11) ? 11'd372 : (wcnt == 8'd12) ? 11'd341 :
+                   (wcnt == 8'd13) ? 11'd315 : (wcnt == 8'd14) ? 11'd293 : (wcnt == 8'd15) ? 11'd273 :
+                   (wcnt == 8'd16) ? 11'd256 : 11'd0;     // 0: not a period that shifts
+    logic signed [PW+11:0] prod_n;         // pdev * recip: PW + 12 signed bits hold it
+    logic signed [TW-1:0]  mean_prod;
+    logic signed [PW-1:0]  pdev_less_pc0;  // pdev - pc0, which both decisions' sums share
+    assign prod_n        = pdev * $signed({1'b0, recip});
+    assign mean_prod     = {{(TW-PW-12){prod_n[PW+11]}}, prod_n};
+    assign mean_raw      = $signed({4'd0, pc0, {F{1'b0}}}) + (mean_prod <<< (F - 12));
+    assign pdev_less_pc0 = pdev - $signed({5'd0, pc0});
+    assign mean_integ = (mean_raw > $signed({4'd0, IMAX})) ? IMAX :
+                        (mean_raw < 0) ? '0 : mean_raw[IW-1:0];
 
     for (genvar d = 0; d < 2; d++) begin : g_s
         localparam bit UP = (d == 1);          // s = +1 (early = 1)
@@ -219,23 +274,42 @@ module pi_filter #(
         assign integ_shift_raw = $signed({2'b00, integ_next}) + transfer;
         assign integ_shift     = (integ_shift_raw > $signed({2'b00, IMAX})) ? IMAX :
                                  (integ_shift_raw < 0) ? '0 : integ_shift_raw[IW-1:0];
-        assign shift_up        = !gear_force_en && win_end && settled && gear != 2'd3;
+        assign shift_up        = !gear_force_en && gear != 2'd0 && win_end && settled && gear != 2'd3;
+
+        // gear 0: an up change closes a period; one of PERIOD_MIN .. PERIOD_MAX decisions shifts
+        logic up_change, shift0, in_g0;
+        logic signed [PW-1:0] code_dev;    // this decision's code, signed: pdev's next sum adds it to
+                                           // pdev - pc0
+        assign in_g0     = !gear_force_en && gear == 2'd0;
+        assign up_change = UP && have_prev && !prev_early;
+        assign shift0    = in_g0 && up_change && pstart && period_len;
+        assign code_dev  = $signed({5'd0, code_s[d]});
 
         // the registers' next values with this decision (load first, then gear_rst, then en)
         assign code_s[d]   = ds_sum[IW-1:F];
         assign integ_d[d]  = load ? {load_code, {F{1'b0}}} :
                              (gear_rst || !en) ? integ :
-                             shift_up ? integ_shift : integ_next;
+                             shift_up ? integ_shift : shift0 ? mean_integ : integ_next;
         assign ds_err_d[d] = load ? '0 : (gear_rst || !en) ? ds_err : ds_sum[F-1:0];
         assign prev_d[d]   = load ? 1'b0 : (gear_rst || !en) ? prev_early : UP;
         assign net_d[d]    = (load || gear_rst) ? '0 : !en ? net :
-                             (gear_force_en || win_end) ? '0 : net_next[8:0];
+                             (gear_force_en || win_end || in_g0) ? '0 : net_next[8:0];
         assign chg_d[d]    = (load || gear_rst) ? '0 : !en ? chg :
-                             (gear_force_en || win_end) ? '0 : chg_next;
+                             (gear_force_en || win_end || in_g0) ? '0 : chg_next;
         assign gear_d[d]   = (load || gear_rst) ? (gear_force_en ? gear_force : 2'd0) :
                              !en ? gear :
                              gear_force_en ? gear_force :
-                             shift_up ? gear + 2'd1 : gear;
+                             (shift_up || shift0) ? gear + 2'd1 : gear;
+        assign wcnt_d[d]   = (load || gear_rst) ? '0 : !en ? wcnt :
+                             gear_force_en ? '0 :
+                             in_g0 ? (shift0 ? '0 : up_change ? 8'd1 : (wcnt == 8'hFF) ? wcnt : wcnt + 8'd1) :
+                             win_end ? '0 : wcnt + 8'd1;
+        assign pc0_d[d]    = (!load && !gear_rst && en && in_g0 && up_change && !shift0) ? code_s[d] : pc0;
+        assign pdev_d[d]   = (load || gear_rst || !en || !in_g0 || shift0) ? pdev :
+                             up_change ? '0 : PW'(pdev_less_pc0 + code_dev);
+        assign pstart_d[d] = (load || gear_rst) ? 1'b0 : !en ? pstart :
+                             gear_force_en ? 1'b0 :
+                             in_g0 ? (shift0 ? 1'b0 : up_change ? 1'b1 : pstart) : pstart;
     end
 
     assign rail_lo   = (integ == '0);
@@ -256,16 +330,15 @@ module pi_filter #(
         prev_early <= 1'(sel(early, IW'(prev_d[1]), IW'(prev_d[0])));
         net        <= 9'(sel(early, IW'(net_d[1]), IW'(net_d[0])));
         chg        <= 4'(sel(early, IW'(chg_d[1]), IW'(chg_d[0])));
+        wcnt       <= 8'(sel(early, IW'(wcnt_d[1]), IW'(wcnt_d[0])));
+        pc0        <= DAC_BITS'(sel(early, IW'(pc0_d[1]), IW'(pc0_d[0])));
+        pdev       <= PW'(sel(early, IW'(pdev_d[1]), IW'(pdev_d[0])));
+        pstart     <= 1'(sel(early, IW'(pstart_d[1]), IW'(pstart_d[0])));
     end
 
-    // the window's count and the previous decision's presence do not depend on the decision
+    // the previous decision's presence does not depend on the decision
     always_ff @(posedge clk_ref) begin
-        if (load || gear_rst) begin
-            have_prev <= 1'b0;
-            wcnt      <= '0;
-        end else if (en) begin
-            have_prev <= 1'b1;
-            wcnt      <= (gear_force_en || win_end) ? '0 : wcnt + 8'd1;
-        end
+        if (load || gear_rst) have_prev <= 1'b0;
+        else if (en)          have_prev <= 1'b1;
     end
 endmodule

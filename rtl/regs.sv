@@ -34,12 +34,13 @@
 //                    codes (e = 17, m = 0 is one code). Defaults, in DAC codes a decision
 //                    (written as e.m),
 //                      gear 0: kp 32    (22.0), ki 7/4    (17.3)
-//                      gear 1: kp 8     (20.0), ki 1/4    (15.0)
+//                      gear 1: kp 5     (19.1), ki 1/4    (15.0)
 //                      gear 2: kp 2     (18.0), ki 1/32   (12.0)
 //                      gear 3: kp 3/8   (15.2), ki 7/4096 (7.3)
 //                    (the design and its checks: docs/notes/logic-gains.md)
-//   0x07 SHIFT       [2:0]  window of gear 0: W = 2^(1+field) decisions (2: 8), doubled for
-//                           each gear after it (16, 32), at most 256
+//   0x07 SHIFT       [2:0]  window of gear g (1 or 2): W = 2^(1+field+g) decisions (2: 16 and
+//                           32), at most 256 (gear 0 shifts on a whole period of its limit
+//                           cycle instead: rtl/pi_filter.sv)
 //                    [7:4]  net: the largest |sum of +-1 decisions| over a window that lets the
 //                           gear shift (2)
 //                    [11:8] chg: the fewest sign changes of early in that window (2)
@@ -128,7 +129,7 @@ module regs #(
     localparam logic [DAC_BITS-1:0] D_CODE   = 1 << (DAC_BITS - 1);   // PRESET's code field
     localparam logic [PW-1:0]       D_PRESET = {D_BAND, D_CODE};
     localparam logic [13:0]         D_GAIN0  = {5'd17, 2'd3, 5'd22, 2'd0};   // {ki e, ki m, kp e, kp m}
-    localparam logic [13:0]         D_GAIN1  = {5'd15, 2'd0, 5'd20, 2'd0};
+    localparam logic [13:0]         D_GAIN1  = {5'd15, 2'd0, 5'd19, 2'd1};
     localparam logic [13:0]         D_GAIN2  = {5'd12, 2'd0, 5'd18, 2'd0};
     localparam logic [13:0]         D_GAIN3  = {5'd7,  2'd3, 5'd15, 2'd2};
     localparam logic [10:0]         D_SHIFT  = {4'd2, 4'd2, 3'd2};           // {chg, net, win}

@@ -120,6 +120,23 @@ def test_register_masks_hold_the_fields():
             ctrl.preset_word(*bad)
 
 
+def test_period_table_and_bounds_match_the_rtl():
+    """Gear 0's period: round(2^12 / n) for n = 4 .. 16 by hand (4096 / 6 = 682.67 -> 683, 4096 / 5 = 819.2 -> 819),
+    the same numbers and bounds in rtl/pi_filter.sv's table and localparams, and no entry outside the bounds."""
+    want = [1024, 819, 683, 585, 512, 455, 410, 372, 341, 315, 293, 273, 256]
+    assert [ctrl.period_recip(n) for n in range(4, 17)] == want
+    for bad in (3, 17, 4.0, None):
+        with pytest.raises(ValueError):
+            ctrl.period_recip(bad)
+    text = (ROOT / "rtl/pi_filter.sv").read_text()
+    table = {int(n): int(v) for n, v in re.findall(r"\(wcnt == 8'd(\d+)\)\s*\?\s*11'd(\d+)", text)}
+    assert table == dict(zip(range(4, 17), want))
+    m = re.search(r"localparam int PERIOD_MIN = (\d+), PERIOD_MAX = (\d+);", text)
+    assert m and (int(m.group(1)), int(m.group(2))) == (ctrl.PERIOD_MIN, ctrl.PERIOD_MAX) == (4, 16)
+    assert ctrl.RECIP_BITS == 12 and "(mean_prod <<< (F - 12))" in text
+    assert ctrl.PDEV_BITS == design.DAC_BITS + 5 and "localparam int PW = DAC_BITS + 5;" in text
+
+
 def test_parameters_match_design():
     text = (ROOT / "rtl/egal_ctrl.sv").read_text()
     assert int(re.search(r"parameter\s+int\s+DAC_BITS\s*=\s*(\d+)", text).group(1)) == design.DAC_BITS
@@ -309,22 +326,23 @@ def test_compare_catches_a_difference(tmp_path):
 
 def test_replay_shortening_writes(tmp_path):
     """A register write that shortens a window ends it at the next edge (every window end compares with >=), in
-    the RTL as in the model, edge by edge: the filter's gear-shift window (SHIFT, 256 decisions to 8), the lock
+    the RTL as in the model, edge by edge: the filter's gear-shift window (SHIFT, gear 1's 256 decisions to 16), the lock
     detector's window (CAL, 2048 cycles to 256, with the timer past the new end: the count is off, lock is lost),
     the trim search's wait (DCC, 512 cycles to 4) and the band search's step (CAL, 2048 + 5 cycles to 64 + 5).
     Each would have run on to its counter's wrap (hundreds to thousands of edges) with an == end."""
     p = cycle.Plant(TYP, osc_jitter_s=0.5e-12, ref_jitter_s=0.285e-12, duty0=0.45)
     b, c5 = cycle.preset_for(TYP)
     kw = dict(mode="preset", preset_band=b, preset_code=int(c5), step_s=100e-12)
-    # the filter's window: 256 decisions in gear 0, then the default 8 at edge k_s (runs of one length: the
-    # same noise)
-    tr0 = cycle.run(p, n_cycles=400, seed=7, regs={"SHIFT": 0x0227}, **kw)
-    k_s = tr0.start_index + 150
-    assert np.all(tr0.gear[:k_s + 40] == 0), "gear 0 should hold through a 256-decision window"
-    tr = cycle.run(p, n_cycles=400, seed=7, regs={"SHIFT": 0x0227}, events=[("write", k_s, 0x07, 0x0222)], **kw)
-    shifted = np.nonzero(tr.gear > 0)[0]
-    assert shifted.size and k_s < shifted[0] <= k_s + 1 + 8 * 3, \
-        f"gear 1 from edge {shifted[:1]}, the write at {k_s} (expected within three 8-decision windows)"
+    # the filter's window: gear 1's 256 decisions (gear 0 shifts on its cycle's period, at edge 27 here), then the
+    # default 16 at edge k_s (runs of one length: the same noise)
+    tr0 = cycle.run(p, n_cycles=400, seed=7, regs={"SHIFT": 0x0226}, **kw)
+    g1 = int(np.nonzero(tr0.gear == 1)[0][0])
+    k_s = g1 + 150
+    assert g1 < 40 and np.all(tr0.gear[g1:k_s + 40] == 1), "gear 1 should hold through a 256-decision window"
+    tr = cycle.run(p, n_cycles=400, seed=7, regs={"SHIFT": 0x0226}, events=[("write", k_s, 0x07, 0x0222)], **kw)
+    shifted = np.nonzero(tr.gear > 1)[0]
+    assert shifted.size and k_s < shifted[0] <= k_s + 1 + 16 * 3, \
+        f"gear 2 from edge {shifted[:1]}, the write at {k_s} (expected within three 16-decision windows)"
     rows = replay(tmp_path, tr, "shift")
     assert compare(tr, rows) is None, compare(tr, rows)
 
@@ -807,30 +825,57 @@ def test_rail_in_gear_0_is_not_acted_on(tmp_path):
 
 
 def test_rail_in_gear_1_sends_to_cal(tmp_path):
-    """From code 40: decisions alternating until gear 0's first window of 8 ends settled (gear 1 after R13), then
-    every decision 'slow down': gear 1's integral step (1/4 code) and its bumpless transfer take the integrator to 0
-    within some 170 decisions, and at the rail (in gear 1) the band search starts at once. The RTL agrees."""
+    """From code 40: decisions in runs of two (R6 to R15) until the up change of R14 closes a period of gear 0's cycle
+    of four decisions (R10 to R13, codes 73, 76, 10, 8): gear 1 after R14 with the integrator at their mean, 41.75
+    codes, then every decision 'slow down': gear 1's integral step (1/4 code) takes the integrator to 0 within some
+    170 decisions, and at the rail (in gear 1) the band search starts at once. The RTL agrees."""
     n = 400
-    rows = acq_stimulus(40, lambda r: r % 2 if r < 14 else 0, n)
+    rows = acq_stimulus(40, lambda r: (r // 2) % 2 if r < 16 else 0, n)
     c, out_rows = ctrl.Ctrl(), []
     for inp in rows:
         c.edge(*inp)
-        out_rows.append((c.state, c.gear, c.rail_lo))
+        out_rows.append((c.state, c.gear, c.rail_lo, c.integ))
     st = [o[0] for o in out_rows]
     R = r_index
     g1 = next(i for i, o in enumerate(out_rows) if o[1] == 1)
     rail = next(i for i, o in enumerate(out_rows) if i >= r_index(5) and o[2] == 1)
-    assert g1 <= R(14) < rail and out_rows[rail][1] == 1, (g1, rail)
+    assert g1 == R(14) < rail and out_rows[rail][1] == 1, (g1, rail)
+    assert out_rows[g1][3] == int(41.75 * 65536), out_rows[g1][3] / 65536
     assert st[rail] == ctrl.S_ACQ and st[rail + 1] == ctrl.S_CAL, st[rail - 1:rail + 2]
     tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
     out = replay(tmp_path, tr, "acq_rail1")
     assert compare(tr, out) is None, compare(tr, out)
 
 
+def test_gear_0_shifts_on_a_period_of_4_to_16_decisions(tmp_path):
+    """From the mid code, decisions from R6: 1 1 0 0 (no predecessor at R6: the up change of R10 starts the first
+    period), then periods of 3 (1 0 0), 17 (1 x8, 0 x9) and 16 (1 x8, 0 x8) decisions, each closed by the next up
+    change: gear 0 holds through the first two and shifts at the up change of R46 that closes the third, with the
+    integrator at that period's mean code; the RTL agrees edge by edge."""
+    seq = [1, 1, 0, 0] + [1, 0, 0] + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8 + [1] + [1, 0] * 20
+    rows = acq_stimulus(512, lambda r: seq[r - 6] if 0 <= r - 6 < len(seq) else 0, 80)
+    c, gears, codes, integ = ctrl.Ctrl(), [], [], []
+    for inp in rows:
+        c.edge(*inp)
+        gears.append(c.gear)
+        codes.append(c.dac)
+        integ.append(c.integ)
+    R = r_index
+    assert gears.index(1) == R(46) and all(g == 0 for g in gears[:R(46)])
+    period = codes[R(30):R(46)]                        # the codes given at R30 .. R45
+    assert len(period) == 16
+    pc0, pdev = period[0], sum(x - period[0] for x in period)
+    assert integ[R(46)] == (pc0 << 16) + ((pdev * ctrl.period_recip(16)) << 4)
+    assert abs(integ[R(46)] / 65536 - sum(period) / 16) < 1 / 64
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "period")
+    assert compare(tr, out) is None, compare(tr, out)
+
+
 def test_acq_is_bounded_away_from_the_rails():
-    """Decisions in runs of 10 at the mid code never settle gear 0 (each window of 8 nets 4 or more) and never reach
-    a rail (the integrator swings by 17.5 codes): ACQ ends ACQ_MAX edges after its entry, at a band search; a
-    return to ACQ (a start again) counts afresh."""
+    """Decisions in runs of 10 at the mid code never shift gear 0 (each period of its cycle is 20 decisions, beyond
+    the 16 that shift) and never reach a rail (the integrator swings by 17.5 codes): ACQ ends ACQ_MAX edges after its
+    entry, at a band search; a return to ACQ (a start again) counts afresh."""
     n = 4500
     rows = acq_stimulus(512, lambda r: (r // 10) % 2, n)
     rows[r_index(2400)] = rows[r_index(2400)][:4] + (1, 0x00, PRESET_START)
@@ -846,8 +891,8 @@ S = ctrl
 
 
 def trim_trace(duty0, offset, n, events=(), regs=None, moves=()):
-    """A preset start at typical with the duty trim (cycle model, seeded noise; n = 1200 edges: lock at edge 698,
-    TRIM from 699; the noise drawn depends on n)."""
+    """A preset start at typical with the duty trim (cycle model, seeded noise; n = 1200 edges: lock at edge 619,
+    TRIM from 620; the noise drawn depends on n)."""
     p = cycle.Plant(TYP, osc_jitter_s=0.5e-12, ref_jitter_s=0.285e-12, duty0=duty0, duty_offset=offset,
                     duty_moves=moves)
     b, c5 = cycle.preset_for(TYP)
@@ -919,12 +964,12 @@ def test_retrim_in_done_restarts_from_the_centre(tmp_path):
 
 def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
     """A re-trim written in ACQ (edge 20) is dropped: every output equals the run without it. One written in TRIM
-    in mid-search (edge 769, the third trial) starts the search again from the centre at edge 770: 32 again, six
-    decisions of 32 edges, dcc_done at 962 and DONE at 963, the same end 44; no DONE in between. One that comes at
+    in mid-search (edge 690, the third trial) starts the search again from the centre at edge 691: 32 again, six
+    decisions of 32 edges, dcc_done at 883 and DONE at 884, the same end 44; no DONE in between. One that comes at
     the edge where TRIM would end (dcc_done already 1) holds TRIM and starts again. The RTL agrees."""
     tr_ref = trim_trace(0.572, -0.0041, 1200)
     k0 = first(tr_ref, S.S_TRIM)
-    assert k0 == 699 and tr_ref.state[20] == S.S_ACQ
+    assert k0 == 620 and tr_ref.state[20] == S.S_ACQ
     w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
     tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w)])
     assert np.array_equal(tr.words, tr_ref.words)
@@ -937,8 +982,8 @@ def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
     assert tr.trim[-1] == 44 and np.all(tr.lock[k0:] == 1)
     bad = replay_status(tmp_path, tr, "retrim_trim")
     assert bad is None, bad
-    # a re-trim at the edge where TRIM would end (dcc_done rose at 891, the pulse at 892): TRIM holds, the search
-    # starts again at 892, DONE at 1085
+    # a re-trim at the edge where TRIM would end (dcc_done rose at 812, the pulse at 813): TRIM holds, the search
+    # starts again at 813, DONE at 1006
     tr = trim_trace(0.572, -0.0041, 1200, events=[("write", k0 + 192, 0x0A, w)])
     assert tr.dcc_done[k0 + 192] == 1 and tr.state[k0 + 192] == S.S_TRIM
     assert (tr.state[k0 + 193], tr.trim[k0 + 193], tr.dcc_done[k0 + 193]) == (S.S_TRIM, 32, 0)
@@ -948,31 +993,31 @@ def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
 
 
 def test_retrim_in_track_and_with_skip_trim(tmp_path):
-    """skip_trim = 1 (no trim after lock): a re-trim written in TRACK at edge 600, before lock (698), starts the search
-    there (the trim leaves 32 at edge 633, in TRACK); at lock the search is still running, so the sequencer goes to
-    TRIM, not DONE (skip_trim spares only the trim after lock), and to DONE when the search ends (dcc_done at 793,
-    DONE at 794, the end 44). A re-trim in DONE at edge 900 runs again (TRIM at 901, DONE at 1094). Without the
+    """skip_trim = 1 (no trim after lock): a re-trim written in TRACK at edge 580, before lock (619), starts the search
+    there (the trim leaves 32 at edge 613, in TRACK); at lock the search is still running, so the sequencer goes to
+    TRIM, not DONE (skip_trim spares only the trim after lock), and to DONE when the search ends (dcc_done at 773,
+    DONE at 774, the end 44). A re-trim in DONE at edge 900 runs again (TRIM at 901, DONE at 1094). Without the
     writes the trim stays at 32 and the sequencer goes to DONE at lock; a re-trim whose pulse comes at the edge
     that sees lock goes to TRIM there. The RTL agrees edge by edge."""
     regs = {"CTRL": S.CTRL_SKIP_TRIM}
     w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
     tr0 = trim_trace(0.572, -0.0041, 1200, regs=regs)
-    assert np.all(tr0.trim == 32) and first(tr0, S.S_DONE) == 699 and not np.any(tr0.state == S.S_TRIM)
-    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 600, 0x0A, w), ("write", 900, 0x0A, w)])
-    assert tr.state[600] == S.S_TRACK and tr.lock[600] == 0
-    assert tr.trim[632] == 32 and tr.trim[633] == 48 and tr.state[633] == S.S_TRACK
-    assert first(tr, S.S_TRIM) == 699 and np.all(tr.state[699:794] == S.S_TRIM)
-    assert np.all(tr.dcc_done[601:793] == 0) and tr.dcc_done[793] == 1 and tr.state[794] == S.S_DONE
-    assert tr.trim[793] == 44
+    assert np.all(tr0.trim == 32) and first(tr0, S.S_DONE) == 620 and not np.any(tr0.state == S.S_TRIM)
+    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 580, 0x0A, w), ("write", 900, 0x0A, w)])
+    assert tr.state[580] == S.S_TRACK and tr.lock[580] == 0
+    assert tr.trim[612] == 32 and tr.trim[613] == 48 and tr.state[613] == S.S_TRACK
+    assert first(tr, S.S_TRIM) == 620 and np.all(tr.state[620:774] == S.S_TRIM)
+    assert np.all(tr.dcc_done[581:773] == 0) and tr.dcc_done[773] == 1 and tr.state[774] == S.S_DONE
+    assert tr.trim[773] == 44
     assert tr.state[901] == S.S_TRIM and tr.trim[901] == 32 and tr.dcc_done[901] == 0
     assert np.all(tr.dcc_done[901:1093] == 0) and tr.dcc_done[1093] == 1 and tr.state[1094] == S.S_DONE
-    assert tr.trim[-1] == 44 and np.all(tr.lock[698:] == 1) and np.all(tr.lol == 0)
+    assert tr.trim[-1] == 44 and np.all(tr.lock[619:] == 1) and np.all(tr.lol == 0)
     bad = replay_status(tmp_path, tr, "retrim_track")
     assert bad is None, bad
-    # the pulse at the edge that sees lock (written at 698): TRIM and the search from there, not DONE
-    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 698, 0x0A, w)])
-    assert tr.state[698] == S.S_TRACK and tr.lock[698] == 1
-    assert (tr.state[699], tr.dcc_done[699]) == (S.S_TRIM, 0) and tr.trim[699 + 32] == 48
-    assert np.all(tr.state[699:892] == S.S_TRIM) and np.all(tr.state[892:] == S.S_DONE) and tr.trim[-1] == 44
+    # the pulse at the edge that sees lock (written at 619): TRIM and the search from there, not DONE
+    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 619, 0x0A, w)])
+    assert tr.state[619] == S.S_TRACK and tr.lock[619] == 1
+    assert (tr.state[620], tr.dcc_done[620]) == (S.S_TRIM, 0) and tr.trim[620 + 32] == 48
+    assert np.all(tr.state[620:813] == S.S_TRIM) and np.all(tr.state[813:] == S.S_DONE) and tr.trim[-1] == 44
     bad = replay_status(tmp_path, tr, "retrim_lock_edge")
     assert bad is None, bad

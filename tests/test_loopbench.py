@@ -32,31 +32,36 @@ def test_cycles_needed_counts_settling_hold_and_margin():
     # within 20% of the 150 ps step once the linear fall has gone 0.8 of the way: 8 cycles after the first
     assert fig.first == 12 and fig.settle_cycles == 8
     assert loopbench.cycles_needed(fig, hold=64, margin=4) == 12 + 8 + 64 + 4
-    assert loopbench.cycles_needed(fig) == 12 + 8 + 64
+    assert loopbench.cycles_needed(fig) == 12 + 8 + 64 + 8       # the bench's margin: 72 held in all
 
 
 @pytest.mark.parametrize("step", [-150e-12, 150e-12])
 def test_next_halt_ends_a_long_enough_record_of_either_sign(step):
-    # settled 8 cycles after the first decision at 12: 12 + 8 + 64 cycles with no margin (the default),
-    # 88 with a margin of 4 (a swing limit of 50 ps here, so that only the count decides)
+    # settled 8 cycles after the first decision at 12: 12 + 8 + 64 + 8 cycles with the bench's margin of
+    # 8 (the default), 84 with none, 88 with 4 (a swing limit of 50 ps here, so that only the count decides)
     wide = dict(pp_max_s=50e-12)
-    assert loopbench.MARGIN == 0
-    assert loopbench.next_halt(record(84, step=step), 452, **wide) is None
+    assert loopbench.MARGIN == 8 and loopbench.HOLD == 64
+    assert loopbench.next_halt(record(92, step=step), 452, **wide) is None
+    assert loopbench.next_halt(record(91, step=step), 452, **wide) is not None
+    assert loopbench.next_halt(record(84, step=step), 452, margin=0, **wide) is None
     assert loopbench.next_halt(record(84, step=step), 452, margin=4, **wide) is not None
     assert loopbench.next_halt(record(88, step=step), 452, margin=4, **wide) is None
-    # the record it ends on holds the 64 cycles after its settling that the row asks, not one fewer
-    assert loopdeck.figures(record(84, step=step), 452, 64).hold_cycles == 64
-    # with the rows' 20 ps, the last 64 of 84 cycles still hold the fall's last cycle at the band's
-    # edge (34 ps peak to peak): the run goes on by a stage, and 86 cycles end it
-    assert loopbench.next_halt(record(84, step=step), 452) == pytest.approx(T0 + (86 - 1 + 0.6) * T)
-    assert loopbench.next_halt(record(86, step=step), 452) is None
+    # the record it ends on holds the 72 cycles after its settling that the bench asks (the row 64), not
+    # one fewer
+    assert loopdeck.figures(record(92, step=step), 452, 64).hold_cycles == 72
+    # with the bench's own swing limit (16 ps, the rows' 20 less 4): an 8 ps limit cycle ends the run at
+    # 92 cycles, an 18 ps one does not (the rows' 20 ps would have ended it there)
+    assert loopbench.PP_STOP_S == pytest.approx(16e-12)
+    assert loopbench.next_halt(record(92, step=step), 452) is None
+    assert loopbench.next_halt(record(92, step=step, lc=9e-12), 452) == pytest.approx(T0 + (94 - 1 + 0.6) * T)
+    assert loopbench.next_halt(record(92, step=step, lc=9e-12), 452, pp_max_s=20e-12) is None
     assert loopbench.next_halt(record(200, step=step), 452) is None
 
 
 @pytest.mark.parametrize("step", [-150e-12, 150e-12])
 def test_next_halt_extends_a_short_record_to_the_cycles_needed(step):
-    # 76 cycles: 84 needed, so the halt is 0.6 of a period past the reference edge of cycle 83
-    assert loopbench.next_halt(record(76, step=step), 452) == pytest.approx(T0 + (84 - 1 + 0.6) * T)
+    # 76 cycles: 92 needed, so the halt is 0.6 of a period past the reference edge of cycle 91
+    assert loopbench.next_halt(record(76, step=step), 452) == pytest.approx(T0 + (92 - 1 + 0.6) * T)
     assert loopbench.next_halt(record(80, step=step), 452, margin=4) == pytest.approx(T0 + (88 - 1 + 0.6) * T)
     # a slower settling needs more (hold 16, margin 30, so that the last 16 cycles of a 50-cycle record lie
     # past the fall): 20 cycles of fall settle after 16 -> 12 + 16 + 46 = 74
@@ -67,8 +72,8 @@ def test_next_halt_extends_a_short_record_to_the_cycles_needed(step):
 def test_next_halt_adds_at_least_a_stage():
     # one cycle short: the stage still adds STAGE_MIN (2) cycles
     assert loopbench.STAGE_MIN == 2
-    t = loopbench.next_halt(record(83), 452, pp_max_s=50e-12)
-    assert t == pytest.approx(T0 + (83 + 2 - 1 + 0.6) * T)
+    t = loopbench.next_halt(record(91), 452, pp_max_s=50e-12)
+    assert t == pytest.approx(T0 + (91 + 2 - 1 + 0.6) * T)
 
 
 def test_next_halt_waits_while_the_logic_has_not_acted_or_the_record_is_short():
@@ -79,17 +84,14 @@ def test_next_halt_waits_while_the_logic_has_not_acted_or_the_record_is_short():
 
 
 def test_next_halt_goes_on_while_the_held_swing_is_wider_than_the_limit():
-    # an overshoot of 25 ps over cycles 24 to 27 (inside the 30 ps settling band): 88 cycles hold it in
+    # an overshoot of 25 ps over cycles 30 to 33 (inside the 30 ps settling band): 93 cycles hold it in
     # their last 64 (33 ps peak to peak, and settled one cycle later, as the overshoot moves the final
-    # mean: 85 cycles are needed, 88 are there), 92 do not (8 ps)
-    def bumped(n):
-        rec = record(n)
-        err = rec.err.copy()
-        err[24:28] += 25e-12
-        return loopdeck.CycleRecord(rec.t, err, rec.code, rec.gear)
-    assert loopdeck.figures(bumped(88), 452, 64).phase_pp_ps == pytest.approx(33.0)
-    assert loopbench.next_halt(bumped(88), 452) == pytest.approx(T0 + (88 + loopbench.STAGE_MIN - 1 + 0.6) * T)
-    assert loopbench.next_halt(bumped(92), 452) is None
+    # mean: 93 cycles are needed, 93 are there), 98 do not (8 ps)
+    assert loopdeck.figures(_bumped(93), 452, 64).phase_pp_ps == pytest.approx(33.0)
+    assert loopbench.cycles_needed(loopdeck.figures(_bumped(93), 452, 64)) == 93
+    assert loopbench.next_halt(_bumped(93), 452) == pytest.approx(T0 + (93 + loopbench.STAGE_MIN - 1 + 0.6) * T)
+    assert loopbench.next_halt(_bumped(97), 452) is not None
+    assert loopbench.next_halt(_bumped(98), 452) is None
     # a limit given in seconds, not picoseconds: 20 ps holds the 8 ps limit cycle, 5 ps does not
     assert loopbench.next_halt(record(100), 452, pp_max_s=20e-12) is None
     assert loopbench.next_halt(record(100), 452, pp_max_s=5e-12) is not None
@@ -146,9 +148,8 @@ def test_next_halt_asks_for_three_settling_times_when_the_transistors_settle_slo
 
 
 def test_next_halt_leaves_a_fast_settling_record_to_the_figures():
-    # settled 8 cycles after the first decision: the comparison needs 12 + 24, the figures 84 (and 86 for
-    # the swing)
-    rec = record(86)
+    # settled 8 cycles after the first decision: the comparison needs 12 + 24, the figures 92
+    rec = record(92)
     fig = loopdeck.figures(rec, 452, 64)
     assert loopbench.comparison_cycles(rec, fig) == 12 + 24
     assert loopbench.next_halt(rec, 452) is None
@@ -280,17 +281,17 @@ def test_next_halt_counts_on_from_the_last_cycle_when_an_early_edge_has_no_row()
     # the reference edge after the first had no feedback edge within half a period (a run at slow): the
     # record's cycles 1.. lie one period later than their count, and a halt for two more cycles must fall
     # two periods past the record's last cycle
-    rec = record(90)
+    rec = record(100)
     t = rec.t.copy()
     t[1:] += T
     gap = loopdeck.CycleRecord(t, rec.err, rec.code, rec.gear)
     wide = dict(pp_max_s=50e-12)
     need = loopbench.next_halt(record(76), 452, **wide)
-    assert need == pytest.approx(T0 + (84 - 1 + 0.6) * T)
+    assert need == pytest.approx(T0 + (92 - 1 + 0.6) * T)
     t76 = t[:76]
     short = loopdeck.CycleRecord(t76, rec.err[:76], rec.code[:76], rec.gear[:76])
-    assert loopbench.next_halt(short, 452, **wide) == pytest.approx(t76[-1] + (84 - 76 + 0.6) * T)
-    assert loopbench.next_halt(short, 452, **wide) == pytest.approx(T0 + (84 + 0.6) * T)
+    assert loopbench.next_halt(short, 452, **wide) == pytest.approx(t76[-1] + (92 - 76 + 0.6) * T)
+    assert loopbench.next_halt(short, 452, **wide) == pytest.approx(T0 + (92 + 0.6) * T)
     assert loopbench.next_halt(gap, 452, **wide) is None
 
 
@@ -374,13 +375,14 @@ def test_max_stages_reach_n_max_from_time_zero():
 
 def test_a_swing_that_never_holds_20_ps_runs_to_n_max_and_its_figures_miss_the_row(tmp_path, monkeypatch):
     # settled 8 cycles after the first decision, then a +-15 ps limit cycle: 30 ps peak to peak, never
-    # within the rows' 20 ps. The first halt at 80 cycles, on to the 84 that the figures need, then 2
-    # cycles a stage: 70 halts (80, 84, 86, ..., 220), and the last goes on to the stop time
+    # within the rows' 20 ps (nor the bench's 16). The first halt at 88 cycles, on to the 92 that the
+    # figures need, then 2 cycles a stage: 66 halts (88, 92, 94, ..., 220), and the last goes on to the
+    # stop time
     wide = lambda n: record(n, lc=15e-12)                                        # noqa: E731
     lb, data, notes = _staged_closed_loop(tmp_path, monkeypatch, wide, model=None)
     counts = [int(ln.split(" with ")[1].split()[0]) for ln in notes if ln.startswith("closed loop: halted at")]
-    assert counts == [80] + list(range(84, 221, 2))
-    assert len(counts) == 70 > 50           # run_staged's default count of 50 would have failed the run
+    assert counts == [88] + list(range(92, 221, 2))
+    assert len(counts) == 66 > 50           # run_staged's default count of 50 would have failed the run
     assert data["time"][-1] == pytest.approx(REF_DELAY + loopbench.N_MAX * T)
     assert loopbench.reached_n_max(data, REF_DELAY)
     assert any(ln.startswith("closed loop: ran to its stop time at 220 cycles") for ln in notes)
@@ -388,7 +390,7 @@ def test_a_swing_that_never_holds_20_ps_runs_to_n_max_and_its_figures_miss_the_r
     rec = loopdeck.per_cycle(data, 0.7)
     fig = loopdeck.figures(rec, 452, loopbench.HOLD)
     assert rec.t.size == 220 and fig.phase_pp_ps == pytest.approx(30.0) and fig.hold_cycles >= loopbench.HOLD
-    assert fig.phase_pp_ps > loopbench.PP_MAX_S * 1e12
+    assert fig.phase_pp_ps > 20.0
 
 
 def test_the_old_count_of_halts_fails_before_n_max(tmp_path, monkeypatch):
@@ -404,10 +406,10 @@ def _late_model(r, f):
 
 
 def test_a_model_that_never_settles_runs_to_n_max_and_only_the_agreement_misses(tmp_path, monkeypatch):
-    # the transistors hold 8 ps from 86 cycles on; the model never settles: the run goes on to N_MAX
+    # the transistors hold 8 ps from 92 cycles on; the model never settles: the run goes on to N_MAX
     lb, data, notes = _staged_closed_loop(tmp_path, monkeypatch, record, model=_late_model)
     counts = [int(ln.split(" with ")[1].split()[0]) for ln in notes if ln.startswith("closed loop: halted at")]
-    assert counts == [80] + list(range(84, 221, 2))
+    assert counts == [88] + list(range(92, 221, 2))
     assert loopbench.reached_n_max(data, REF_DELAY)
     rec = loopdeck.per_cycle(data, 0.7)
     fig = loopdeck.figures(rec, 452, loopbench.HOLD)
@@ -446,14 +448,14 @@ def test_next_halt_waits_for_a_slowly_decaying_model_cut_to_the_records_length(s
     # the model's response decays as e^(-k / 50) from the step, cut to the record's length L from the
     # first decision (cycle 12): settled once its last cycle lies within 30 ps (20% of 150) of the mean of
     # its last 64, i.e. 150 e^(-(L - 1) / 50) (S - 1) <= 30 with S the mean of e^(j / 50) over j < 64:
-    # L >= 81.9, so 82 cycles from the first decision, 94 in all. The transistors alone end at 86.
+    # L >= 81.9, so 82 cycles from the first decision, 94 in all. The transistors alone end at 92.
     tau = 50.0
     s_mean = np.mean(np.exp(np.arange(64) / tau))
     assert 1 + tau * np.log(150 * (s_mean - 1) / 30) == pytest.approx(81.89, abs=0.01)
 
     def decaying(r, f):
         return float(r.err[f.first]) * np.exp(-np.arange(r.err.size - f.first) / tau)
-    assert loopbench.next_halt(record(86, step=step), 452) is None
+    assert loopbench.next_halt(record(92, step=step), 452) is None
     n, seen = 80, []
     while True:
         seen.append(n)
@@ -461,7 +463,7 @@ def test_next_halt_waits_for_a_slowly_decaying_model_cut_to_the_records_length(s
         if t is None:
             break
         n = _count_at(t)
-    assert seen == [80, 84, 86, 88, 90, 92, 94]
+    assert seen == [80, 92, 94]
     # one cycle short (93: 81 from the first decision) it is not settled; at 94 it is
     fig = loopdeck.figures(record(93, step=step), 452, 64)
     assert not measure.settled(decaying(record(93, step=step), fig), step, 64)
@@ -567,28 +569,29 @@ def test_open_deck_loads_each_analog_output_as_the_closed_loop_does(tmp_path):
 
 
 def _bumped(n):
-    """record(n) with a 25 ps overshoot over cycles 24 to 27 (inside the 30 ps settling band)."""
+    """record(n) with a 25 ps overshoot over cycles 30 to 33 (inside the 30 ps settling band)."""
     rec = record(n)
     err = rec.err.copy()
-    err[24:28] += 25e-12
+    err[30:34] += 25e-12
     return loopdeck.CycleRecord(rec.t, err, rec.code, rec.gear)
 
 
 def test_replay_halts_stops_where_the_staged_run_does():
-    # settled 8 cycles after the first decision (cycle 12): the first halt at 80 cycles asks for the
-    # figures' cycles; at 86 next_halt finds the record enough (the test above: 84 is not)
-    assert loopbench.replay_halts(record(150), 452) == (86, True)
-    assert loopbench.next_halt(record(84), 452) is not None
-    # the overshoot keeps the held swing at 33 ps: from 85 cycles on by stages of 2 until the window
-    # has passed it, at 93 (91 still holds cycle 27)
-    assert loopbench.replay_halts(_bumped(150), 452) == (93, True)
-    assert loopbench.next_halt(_bumped(91), 452) is not None
-    assert loopbench.next_halt(_bumped(93), 452) is None
+    # settled 8 cycles after the first decision (cycle 12): the first halt at 88 cycles asks for the
+    # figures' cycles; at 92 next_halt finds the record enough (91 is not)
+    assert loopbench.replay_halts(record(150), 452) == (92, True)
+    assert loopbench.next_halt(record(91), 452) is not None
+    # the overshoot keeps the held swing at 33 ps: from 93 cycles on by stages of 2 until the window
+    # has passed it, at 99 (97 still holds cycle 33)
+    assert loopbench.replay_halts(_bumped(150), 452) == (99, True)
+    assert loopbench.next_halt(_bumped(97), 452) is not None
+    assert loopbench.next_halt(_bumped(99), 452) is None
 
 
 def test_replay_halts_starts_at_the_first_halt():
     # a record already enough at 80 cycles stops at its first halt; a later first halt stops there
-    assert loopbench.FIRST_HALT_CYCLES == loopbench.FIRST_ACT + loopbench.MIN_SETTLE + loopbench.HOLD + 1
+    assert loopbench.FIRST_HALT_CYCLES == (loopbench.FIRST_ACT + loopbench.MIN_SETTLE + loopbench.HOLD
+                                           + loopbench.MARGIN + 1) == 88
     assert loopbench.replay_halts(record(150, first=4, settle=4), 452, first=80) == (80, True)
     assert loopbench.replay_halts(record(150, first=4, settle=4), 452, first=100) == (100, True)
 

@@ -343,7 +343,8 @@ OUTS = (["gear1", "gear0", "dcc_done", "cal_fail", "lol", "lock"]
 
 
 def early_sequence(n):
-    seq = [1] * 40 + [0] * 20 + [k % 2 for k in range(n)]
+    # runs of two after the slews: periods of four decisions, on which gear 0 shifts (pi_filter)
+    seq = [1] * 40 + [0] * 20 + [(k // 2) % 2 for k in range(n)]
     return seq[:n]
 
 

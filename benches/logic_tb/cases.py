@@ -436,11 +436,12 @@ def cases():
                         about=f"duty {d0 * 100:.2f}% at the centre trim ({why}), detector offset {off * 100:+.2f}%: the "
                               "search's trials from the centre, its end the largest code above the detector's "
                               "threshold, within one step above it and 50 +- 2%"))
-    # a re-trim: the first trim ends near edge 860; the duty then moves by 4.5 steps (2.7%), and DCC is written
-    # with the re-trim bit (and its default wait)
-    k_mv, k_rt = 900, 960
+    # a re-trim: the first trim ends near edge 860 (lock at 667 in the cycle model; the noise drawn, and with it the
+    # lock detector's windows, depend on the run's length); the duty then moves by 4.5 steps (2.7%) at edge 1040,
+    # some 180 edges after, and DCC is written with the re-trim bit (and its default wait)
+    k_mv, k_rt = 1040, 1100
     out.append(Case("duty_retrim", plant("typical", duty0=0.5 + 3.3 * st, duty_offset=0.0022,
-                                         duty_moves=((k_mv, 0.5 + 7.8 * st),)), 1260, mode="preset",
+                                         duty_moves=((k_mv, 0.5 + 7.8 * st),)), 1400, mode="preset",
                     preset_band=b, preset_code=c0, step_s=50e-12, seed=17,
                     events=(("write", k_rt, 0x0A, ctrl.DEFAULTS["DCC"] | ctrl.DCC_RETRIM),),
                     expect=retrim_expect(k_mv, k_rt),

@@ -7,16 +7,21 @@
 //   C  saturation at 255 (no wrap, the integrator frozen at 255 << 16; one late decision moves
 //      the code down by exactly kp + ki); rail_hi
 //   D  saturation at 0 (frozen at 0); rail_lo
-//   E  gear shift: windows of 8, 16 and 32 decisions in gears 0, 1, 2; alternating decisions
-//      shift one gear a window up to 3; a run of equal decisions never shifts; a window with
-//      net 2 and only 2 sign changes does not shift; gear_rst and load return to 0;
-//      gear_force holds the gear
+//   E  gear shift: gear 0 on a whole period of its limit cycle (from an up change to the next,
+//      4 to 16 decisions: a run, alternating decisions (periods of 2), a period of 3 and one of 17
+//      never shift, the first up change only starts a period, one of 16 shifts), windows of 16
+//      and 32 decisions in gears 1, 2; alternating decisions shift one gear a window up to 3; a
+//      window with net 2 and only 2 sign changes does not shift; gear_rst and load return to 0,
+//      and after gear_rst a period starts afresh; gear_force holds the gear
 //   F  delta-sigma: the mean of code over 256 edges equals the mean of the integrator within
 //      1/256 code (kp 14.2 = 3/16 code, ki 11.1 = 5/256: quarter-octave mantissas); en = 0 holds
-//   G  the bumpless shift: kp 1/2 code (16.0), ki 1/64 (11.0); a window of 8 with net +2 shifts
-//      and the integrator takes +2 * 32768 / 8 = +8192 (1/8 code) on top of its step; gear 1's
-//      window of 16 with net -2 takes -2 * 32768 / 16 = -4096; a window shortened by a SHIFT
-//      change in mid-window (32 to 8 decisions, with 20 taken) ends at the next decision
+//   G  the shifts' transfers: kp 8 codes (20.0), ki 0: gear 0's periods 1 1 1 0 (codes 136 136
+//      136 120) and 1 1 1 1 1 0 (five 136, one 120) shift with the integrator at their mean,
+//      132 << 16 exactly and 136 << 16 - 16 * 683 * 16 = 8738048 (133.33203 codes: the table's
+//      round(2^12 / 6) = 683); then kp 1/2 code (16.0), ki 1/64 (11.0): gear 1's window of 16
+//      with net -2 takes -2 * 32768 / 16 = -4096 on top of its step; a window shortened by a
+//      SHIFT change in mid-window (gear 2's 32 to 8 decisions, with 20 taken) ends at the next
+//      decision
 //   H  the largest gain fields (kp = ki = 127: e clamped to IW = 24, m = 3, each step 7 * 2^21,
 //      1.75 * 2^(IW-1), 224 codes; and kp = ki = 97: e = 24, m = 1, 160 codes) with the
 //      integrator at or near the top (early = 1: the code clamps at 255, never wraps to 0;
@@ -60,6 +65,11 @@ module tb_pi_filter;
 
     // ---------------- reference model ----------------
     integer m_integ, m_err, m_code, m_gear, m_prev, m_have, m_w, m_net, m_chg;
+    integer m_pc0, m_pdev, m_pstart;       // gear 0's period: first code, sum of (code - it), started
+
+    function automatic integer recip(input integer n);    // round(2^12 / n), halves up
+        recip = ((8192 / n) + 1) / 2;
+    endfunction
 
     function automatic integer stepsz(input integer g);
         integer e;
@@ -70,11 +80,11 @@ module tb_pi_filter;
 
     task automatic model_load(input integer p);
         m_integ = p * 65536; m_err = 0; m_code = p; m_gear = 0; m_have = 0; m_prev = 0;
-        m_w = 0; m_net = 0; m_chg = 0;
+        m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0;
     endtask
 
     task automatic model_step(input integer e);
-        integer s, t, y, v, nn, cc;
+        integer s, t, y, v, nn, cc, up;
         longint tr;
         s = e ? 1 : -1;
         t = m_integ + s * stepsz(kig[m_gear]);
@@ -89,9 +99,27 @@ module tb_pi_filter;
         m_err = v % 65536;
         nn = m_net + s;
         cc = m_chg + ((m_have && e != m_prev) ? 1 : 0);
+        up = (m_have && e && !m_prev) ? 1 : 0;
         m_prev = e; m_have = 1;
         if (gear_force_en) begin
-            m_gear = gear_force; m_w = 0; m_net = 0; m_chg = 0;
+            m_gear = gear_force; m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0;
+        end else if (m_gear == 0) begin
+            // gear 0: an up change closes a period; 4 to 16 decisions shift to the period's mean code
+            if (up && m_pstart && m_w >= 4 && m_w <= 16) begin
+                tr = longint'(m_pc0) * 65536 + longint'(m_pdev) * recip(m_w) * 16;
+                if (tr > IMAX) tr = IMAX;
+                if (tr < 0) tr = 0;
+                m_integ = tr;
+                m_gear = 1; m_w = 0; m_pstart = 0;
+            end else if (up) begin
+                m_w = 1; m_pc0 = m_code; m_pdev = 0; m_pstart = 1;
+            end else begin
+                if (m_w < 255) m_w = m_w + 1;
+                m_pdev = m_pdev + m_code - m_pc0;            // 13 bits signed at DAC_BITS = 8
+                if (m_pdev >= 4096) m_pdev = m_pdev - 8192;
+                if (m_pdev < -4096) m_pdev = m_pdev + 8192;
+            end
+            m_net = 0; m_chg = 0;
         end else if (m_w >= (2 << (((shift_win + m_gear) > 7) ? 7 : (shift_win + m_gear))) - 1) begin
             // (|net| compared as integers: shift_net is unsigned, and -nn against it would be too)
             if ((nn <= integer'(shift_net) && -nn <= integer'(shift_net)) && cc >= shift_chg && m_gear != 3) begin
@@ -200,16 +228,24 @@ module tb_pi_filter;
         step(1'b1);   // integ 1, y 5
         if (code !== 8'd5) fail($sformatf("D: code %0d after one early decision, expected 5", code));
 
-        // E: gear shift, windows of 8, 16, 32 in gears 0, 1, 2 (shift_win = 2)
+        // E: gear 0 shifts on a period of 4 to 16 decisions; windows of 16, 32 in gears 1, 2
+        // (shift_win = 2)
         gains_all(52, 20);
         shift_win = 3'd2; shift_net = 4'd2; shift_chg = 4'd3;
         preset(128);
-        for (k = 0; k < 8; k = k + 1) step(1'b1);           // a run: net 8, no shift
+        for (k = 0; k < 8; k = k + 1) step(1'b1);           // a run: no sign change, no shift
         if (gear !== 2'd0) fail("E: a run of equal decisions shifted the gear");
-        for (k = 0; k < 7; k = k + 1) step(k[0]);
-        if (gear !== 2'd0) fail("E: shifted before the window's last decision");
-        step(1'b1);                                          // 8th: alternating window
-        if (gear !== 2'd1) fail("E: an alternating window did not shift the gear");
+        for (k = 0; k < 8; k = k + 1) step(k[0]);           // 0 1 0 1 ... 1: periods of 2
+        if (gear !== 2'd0) fail("E: alternating decisions (periods of 2) shifted the gear");
+        step(1'b0); step(1'b0); step(1'b1);                 // 1 0 0 | 1: a period of 3
+        if (gear !== 2'd0) fail("E: a period of 3 decisions shifted the gear");
+        for (k = 0; k < 16; k = k + 1) step(k < 7);         // (the 1 above) 1 x7, 0 x9: 17
+        step(1'b1);
+        if (gear !== 2'd0) fail("E: a period of 17 decisions shifted the gear");
+        for (k = 0; k < 15; k = k + 1) step(k < 7);         // (the 1 above) 1 x7, 0 x8: 16
+        if (gear !== 2'd0) fail("E: gear 0 shifted inside a period");
+        step(1'b1);                                          // the up change that closes it
+        if (gear !== 2'd1) fail("E: a period of 16 decisions did not shift the gear");
         for (k = 0; k < 15; k = k + 1) step(k[0]);
         if (gear !== 2'd1) fail("E: gear 1 shifted before its 16th decision");
         step(1'b1);
@@ -227,8 +263,14 @@ module tb_pi_filter;
         @(negedge clk); gear_rst = 1'b1; en = 1'b1; i0 = dut.integ;
         @(posedge clk); #1;
         n_edges = n_edges + 1;
-        m_gear = 0; m_have = 0; m_w = 0; m_net = 0; m_chg = 0;
+        m_gear = 0; m_have = 0; m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0;
         if (gear !== 2'd0 || dut.integ !== i0[23:0]) fail("E: gear_rst did not return to gear 0 keeping the integrator");
+        compare_model();
+        step(1'b1); step(1'b0); step(1'b1);                 // after gear_rst: the first up change
+        step(1'b1); step(1'b0); step(1'b0);                 // starts a period (1 1 0 0) ...
+        if (gear !== 2'd0) fail("E: gear 0 shifted on the first up change after gear_rst");
+        step(1'b1);                                          // ... which this up change closes
+        if (gear !== 2'd1) fail("E: a period of 4 decisions after gear_rst did not shift the gear");
         compare_model();
         gear_force_en = 1'b1; gear_force = 2'd2;
         for (k = 0; k < 40; k = k + 1) begin
@@ -263,15 +305,24 @@ module tb_pi_filter;
         if (dut.integ !== i0[23:0] || code !== m_code[7:0]) fail("F: en = 0 did not hold the filter");
 
         // G
-        gains_all(64, 44);                                   // kp 32768, ki 1024 (units of 2^-16)
+        gains_all(80, 0);                                    // kp 8 codes, ki 0: the codes 136 and 120
         shift_win = 3'd2; shift_net = 4'd2; shift_chg = 4'd3;
         preset(128);
-        for (k = 0; k < 7; k = k + 1) step(k[0] ? 1'b0 : 1'b1);   // 1 0 1 0 1 0 1
-        i0 = dut.integ;
-        step(1'b1);                                          // net +2, six sign changes: shift
-        if (gear !== 2'd1 || dut.integ !== i0 + 1024 + 8192)
-            fail($sformatf("G: gear %0d, integrator %0d after the shift, expected 1 and %0d", gear,
-                           dut.integ, i0 + 1024 + 8192));
+        step(1'b0); step(1'b1);                              // the up change that starts a period
+        step(1'b1); step(1'b1); step(1'b0);                  // 1 1 1 0: codes 136 136 136 120
+        step(1'b1);                                          // closes it: the mean, 132
+        if (gear !== 2'd1 || dut.integ !== 24'(132 * 65536))
+            fail($sformatf("G: gear %0d, integrator %0d after a period of 4, expected 1 and %0d", gear,
+                           dut.integ, 132 * 65536));
+        preset(128);
+        step(1'b0); step(1'b1);
+        for (k = 0; k < 4; k = k + 1) step(1'b1);
+        step(1'b0);                                          // 1 1 1 1 1 0: five 136, one 120
+        step(1'b1);                                          // 136 - 16 * 683 / 4096 codes
+        if (gear !== 2'd1 || dut.integ !== 24'd8738048)
+            fail($sformatf("G: gear %0d, integrator %0d after a period of 6, expected 1 and 8738048", gear,
+                           dut.integ));
+        gains_all(64, 44);                                   // kp 32768, ki 1024 (units of 2^-16)
         for (k = 0; k < 14; k = k + 1) step(k[0]);           // 0 1 0 1 ... 1
         step(1'b0);
         i0 = dut.integ;

@@ -150,36 +150,45 @@ logic output switches 400 ps after the clk_ref edge at the logic (d_cosim's outp
 that the logic's flow signs on band and dac at their ports (below); the model takes the same delay.
 The same script as bench model (`benches/egal_bench.py loop`, its steps in egal/loopbench.py). The
 closed loop runs in stages (ngspice's pipe mode, halted and resumed): it goes on until the
-transistors have settled (within 20% of the step from the final mean), held 64 + 4 cycles after that
-with the last 64 within the rows' 20 ps, the record holds three transistor settling times from the
-first decision (what the comparison with the model reads), and the model's response over the same
-cycles has settled; at most 220 cycles (docs/notes/loop-staged-run.md, loop-stop-comparison.md). When
-the bench fails, its last line on standard error (`loop: error: ...`) is the cause.
+transistors have settled (within 20% of the step from the final mean), held 72 cycles after that
+(the row asks 64) with the last 64 within 16 ps (the rows allow 20: the bench asks 8 cycles and 4 ps
+of margin of itself, docs/notes/loop-gear-handover.md), the record holds three transistor settling
+times from the first decision (what the comparison with the model reads), and the model's response
+over the same cycles has settled; at most 220 cycles (docs/notes/loop-staged-run.md,
+loop-stop-comparison.md). When the bench fails, its last line on standard error (`loop: error: ...`)
+is the cause.
+
+The figures below are of this design's `signoff sim signoff/egal.toml loop --corner C` at each
+corner (2026-12-20, 22:29 to 23:07 UTC; gear 0 shifting on a whole period of its limit cycle, gear
+1's kp 5 codes, the stricter stop); the clean-clone CI run of 57e98cc, of the logic before them, gave
+14.84 / 19.68 / 19.92 ps held for 92 / 74 / 66 cycles in runs of 141 / 100 / 94 cycles.
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
-| lock_typical (typical), lock_corners (every corner): phase_pp_ps, held peak-to-peak | at most 20 ps | 14.84 | 19.68 | 19.92 |
+| lock_typical (typical), lock_corners (every corner): phase_pp_ps, held peak-to-peak | at most 20 ps | 12.59 | 12.53 | 11.70 |
 | lock_step: step_ps, the step the run starts from | at least 100 ps | 157.91 | 175.86 | 138.87 |
-| lock_hold: hold_cycles, cycles held after settling | at least 64 | 92 | 74 | 66 |
-| lock_gear: gear_shifts | at least 1 | 3 | 2 | 2 |
-| agree_settle: model against transistors, settling time | at most 20 % | 6.5 | 0.0 | 0.0 |
-| agree_rms: model against transistors, rms of the difference over the step | at most 20 % | 3.5 | 4.4 | 3.8 |
-| power: power_mw of the loop and buffer (the corrector is not built) | at most 40 mW, typical | 0.564 | (0.447) | (0.757) |
-| for the record: preset band, code; settle cycles, model / transistors; cycles run; step | | 4, 452; 49 / 46; 141; 4 ps | 1, 232; 23 / 23; 100; 4 ps | 9, 468; 24 / 24; 94; 3 ps |
+| lock_hold: hold_cycles, cycles held after settling | at least 64 | 75 | 72 | 72 |
+| lock_gear: gear_shifts | at least 1 | 2 | 2 | 2 |
+| agree_settle: model against transistors, settling time | at most 20 % | 0.0 | 0.0 | 0.0 |
+| agree_rms: model against transistors, rms of the difference over the step | at most 20 % | 0.9 | 4.4 | 2.6 |
+| power: power_mw of the loop and buffer (the corrector is not built) | at most 40 mW, typical | 0.564 | (0.447) | (0.758) |
+| for the record: preset band, code; settle cycles, model / transistors; cycles run; step | | 4, 452; 13 / 13; 91; 4 ps | 1, 232; 23 / 23; 98; 4 ps | 9, 468; 24 / 24; 100; 3 ps |
 
 The logic first acts on the decision of the fifth reference edge (the register writes and the start
-bit come before it: docs/notes/logic-start.md). The held window is the 64 cycles that end the run. At
-typical the transistors settle late (46 cycles from the first decision): at the first gear shift
-(cycle 27 of the record) the phase error swings out to -46 ps and sits there, and gear 1's smaller
-gains bring it back within 20% of the step (31.6 ps) only at cycle 49 (docs/plots/lock_typical.png);
-the comparison with the model then needs 3 x 46
-cycles, so typical runs 141 cycles and its held window lies in gears 2 and 3 (shifts at cycles 27,
-91 and 123). At slow and fast the run stops at 100 and 94 cycles, and the held window spans gear 1
-and the start of gear 2 (shifts at 27 and 75, at 28 and 92): there the held swing is thin against the
-20 ps (19.68 and 19.92 ps), and at fast the cycles held (66) too. Why the held swing and the hold sit so near
-their limits (the held window starts where gear 0's swings end; gear 1's own limit cycle is 17.5 to 22
-ps; gear 0's swings reach past 20% of the step, so the settling falls on its last ones), and what was
-tried against it in the cycle model with its cost to the handover sweep: docs/notes/loop-gear-handover.md. At fast the bench's placement run
+bit come before it: docs/notes/logic-start.md). The held window is the 64 cycles that end the run.
+Gear 0 shifts at the end of a whole period of its limit cycle (an up change of the decision 4 to 16
+decisions after the one before), the integrator taking the mean code over that period, and gear 1's
+limit cycle at 5 codes is 11 to 14 ps: the phase is quiet from 2 to 9 cycles after the first shift
+(cycles 25, 29 and 27 of the records at typical, slow and fast; docs/plots/lock_typical.png). Slow and
+fast stop when they have held 72 cycles after settling (which fell on gear 0's last swing, 23 and 24
+cycles from the first decision); typical settled at the slew's first return (13 cycles: gear 0's last
+swings stayed inside 20% of the step) and stops at 91 cycles, when its last 64 have left the shift's
++20.9 ps and lie within 16 ps. With the rows' own 20 ps and 64 cycles as
+the stop, fast would have stopped at 94 cycles with 18.12 ps held for 66; the margin of 4 ps and 8
+cycles is the stricter stop's, met within 100 cycles because the loop is quiet so soon. What was
+tried, the cause on the records of the logic before, the variants in the cycle model and their cost
+to the handover sweep (now 645 / 640 / 650 of 704 on the corner tables, against 621 / 629 / 629):
+docs/notes/loop-gear-handover.md. At fast the bench's placement run
 stops at a 4 ps step with "timestep too small" (checked again on this design:
 docs/notes/loop-fast-step.md), so every fast run starts at 3 ps. The model's response to the same
 step takes the DAC's measured leg delays and the preset band's tuning from holds after the presets
@@ -191,8 +200,11 @@ The logic's own power is not in it: the logic is simulated in Icarus (its flow's
 model, each case's expected outcome written before it runs, the RTL compared edge by edge with
 egal/ctrl.py; then a reset test in Icarus): failures 0 of 24 cases (at least 8), 3 cases where
 calibration cannot succeed end in cal_fail (at least 1), no output bit unknown after reset (rows
-logic_failures, logic_cases, logic_cal_fail, logic_reset_x, all met). The logic holds 284 flip-flops,
-121 of them without a reset (Yosys's generic synthesis; it held 422 before the rework of
+logic_failures, logic_cases, logic_cal_fail, logic_reset_x, all met; this design's own run, 26 cases,
+0 failures). The logic holds 312 flip-flops, 147 of them without a reset (Yosys's generic synthesis of
+this design; 286 and 121 before gear 0's period, whose 26 flops hold the period's first code and the
+sum of its codes, and whose mean takes a 15 by 11-bit multiplier: docs/notes/loop-gear-handover.md;
+it held 422 before the rework of
 docs/notes/logic-flops.md: the same loop arithmetic, one timer and one count shared by the sequencer,
 the band search and the lock detector, a Gray counter on fb read through three flops, no reset on
 flops that are loaded before they are read); band and dac leave it straight from flops. The filter's
@@ -275,21 +287,25 @@ paths are held to 800 ps (docs/notes/bbpd-capture.md): on a scratch timing of a 
 logic's layout (14:02 UTC, the same figures as this run's) its latest endpoint lay 216.7 ps inside
 that bound at slow.
 
-| logic, flow (the flow's final report) | 422 flops, the flow of 2026-12-19 | 278 flops, the same flow | 278 flops, the flow as committed | 282 flops, the flow as committed | 284 flops (this logic), the flow as committed |
-|---|---|---|---|---|---|
-| cells (fill and tap cells aside) | 6,485 | 5,145 | 5,001 | 5,156 | 5,776 |
-| design area | 776 um^2 | 624 um^2 | 544 um^2 | 566 um^2 | 620 um^2 |
-| power at typical, vectorless | 4.19 mW | 3.80 mW | 3.21 mW | 3.68 mW | 3.18 mW |
-| worst setup slack slow / fast | 75.3 / 530.1 ps | 119.1 / 611.9 ps | 90.9 / 241.3 ps | 85.5 / 240.3 ps | 90.2 / 75.7 ps |
-| worst hold slack slow / fast | 52.3 / 18.8 ps | 57.5 / 24.3 ps | 58.0 / 24.8 ps | 57.9 / 24.8 ps | 57.9 / 24.8 ps |
-| bench flow's CPU | 2,405 s (CI, 2026-12-19) | 2,415 s | 810 s | 790 s | 919 s |
+| logic, flow (the flow's final report) | 422 flops, the flow of 2026-12-19 | 278 flops, the same flow | 278 flops, the flow as committed | 282 flops, the flow as committed | 284 flops, the flow as committed | 312 flops (gear 0's period), the same flow |
+|---|---|---|---|---|---|---|
+| cells (fill and tap cells aside) | 6,485 | 5,145 | 5,001 | 5,156 | 5,776 | 7,139 |
+| design area | 776 um^2 | 624 um^2 | 544 um^2 | 566 um^2 | 620 um^2 | 789 um^2 |
+| power at typical, vectorless | 4.19 mW | 3.80 mW | 3.21 mW | 3.68 mW | 3.18 mW | 3.87 mW |
+| worst setup slack slow / fast | 75.3 / 530.1 ps | 119.1 / 611.9 ps | 90.9 / 241.3 ps | 85.5 / 240.3 ps | 90.2 / 75.7 ps | 73.2 / 73.5 ps |
+| worst hold slack slow / fast | 52.3 / 18.8 ps | 57.5 / 24.3 ps | 58.0 / 24.8 ps | 57.9 / 24.8 ps | 57.9 / 24.8 ps | 58.3 / 22.7 ps |
+| bench flow's CPU | 2,405 s (CI, 2026-12-19) | 2,415 s | 810 s | 790 s | 919 s | 1,533 s |
 
 The first column is the clean-clone CI run of 0ecdd71 (2026-12-19, 18:45 UTC), the second a run of
 2026-12-20 02:47 UTC (docs/notes/flow-cost.md), the third the clean-clone CI run of c5ac363
 (2026-12-20, 08:47 UTC), the fourth the clean-clone CI run of fdf5abe (the third flop of the fb
 synchroniser and the filter's update in three more bits: docs/notes/logic-sync-and-width.md), the fifth
 this CI run (the slip detector, the band search's retry, the detector's capture flop and the next
-values worked out for both decisions: some 10% more area; docs/notes/bbpd-capture.md). The vectorless
+values worked out for both decisions: some 10% more area; docs/notes/bbpd-capture.md), the sixth
+`signoff sim signoff/egal.toml flow` of this design (2026-12-20, 23:08 UTC, beside other workers' runs:
+gear 0's period, its 26 flops and the 15 by 11-bit multiplier of its mean, some 27% more area; the
+worst setup paths at slow are still dac at its ports, 73.2 ps, the period's mean into the integrator
+has 1,333 ps; docs/notes/loop-gear-handover.md). The vectorless
 power moves by some 0.5 mW from one of these runs to the next (3.68 mW, then 3.18 mW with more
 cells); the flow's estimate counts OpenSTA's default activity on every net, and the run to run change
 of synthesis and placement was not separated from the change of the logic. The

@@ -23,7 +23,7 @@ x_outputs.
 | ref_stop | preset, locked, no reference for 60 periods at cycle 1400; STATUS bit 3 written at 2400 | locked before the stop, lol after it and sticky until the write, 0 from it on; locked again and held at the end |
 | cal_fail_slow / _fast | cold, frequencies x 0.45 / x 2.4 (every band too slow / too fast; 3300 cycles) | cal_fail = 1 and the sequencer in FAIL at the end; lock never asserted |
 | duty_low / _high / _rail | preset, duty 0.5 -12 / +12 / +30.4 trim steps (0.6% a step) at the centre code 32, detector offset +0.37 / -0.41 / +0.13% (1000 cycles) | dcc_done; the trim shows the 6-bit search's trials from the centre in order and ends at the largest code whose duty is above the detector's threshold (closed form: 19 / 44 / 62), within one step above it and within 50 +- 2% |
-| duty_retrim | preset, trimmed at 51.98% at the centre; the duty moves by 4.5 steps at edge 900; DCC written with the re-trim bit at 960 (1260 cycles) | the first trim done and held to the write; dcc_done 0 from the edge after it for six waits, TRIM then DONE, lock held, lol 0; the trials at the moved duty, the code 34 to 39 (docs/notes/dcc-search-end.md) |
+| duty_retrim | preset, trimmed at 51.98% at the centre; the duty moves by 4.5 steps at edge 1040; DCC written with the re-trim bit at 1100 (1400 cycles; 900, 960 and 1260 before gear 0 shifted on its period, docs/notes/loop-gear-handover.md: lock then came at 715 in this case and the first trim ended after the move) | the first trim done and held to the write; dcc_done 0 from the edge after it for six waits, TRIM then DONE, lock held, lol 0; the trials at the moved duty, the code 34 to 39 (docs/notes/dcc-search-end.md) |
 | gain_write | preset; GAIN3 written to kp 2 codes at cycle 1000, locked | before: code swing at most 2, held within 20 ps; after: code swing 4 or more (2 kp), held within 45 ps, lock held |
 | reset_mid_run | preset; rst_n low for 6 edges at cycle 600, presets written again | register defaults on the outputs and lock 0 during the reset; relock and held at the end |
 | band_above_mid, band_overlap, band_mid_up_a / _b, band_mid_down, band_gap | cold, synthetic tables at 10 to 15 % band overlap (the note "Band search: a false cal_fail at 10 % band overlap, and the retry in the adjacent band") | lock in the band stated, within a code of its 5 GHz code, by 20 us; band_gap: cal_fail |

@@ -24,6 +24,11 @@ points.) Gears 0 to 2 keep the 8-bit design's phase a cycle, so their gains grew
 Fields {e.m}: gear 0 22.0 / 17.3, gear 1 20.0 / 15.0, gear 2 18.0 / 12.0, gear 3 16.0 / 8.1 (kp / ki).
 The lock detector's run_max went from 192 to 254 (below). Other registers are unchanged.
 
+*Later (2026-12-20): gear 1's kp is 5 codes (GAIN1 19.1 / 15.0), and gear 0 no longer shifts on a
+window of 8 decisions but at the end of a whole period of its limit cycle, the integrator taking the
+period's mean code; the handover sweep and the settling below are of the logic before that.
+docs/notes/loop-gear-handover.md, "Second attempt".*
+
 **Gear 0.** Three octaves up (kp 28, ki 3/2) is 14.6 ps a cycle at typical, a ninth less than the
 8-bit gear's 16.4 ps, because the new step a code is 1/9 of the old one, not 1/8. kp 32, ki 7/4 (a
 quarter octave more) puts it back at 16.7 ps. Handover sweep at 0.7 ps ring noise, 250 cycles (below

@@ -1,5 +1,9 @@
 # Bench loop: the gear handover and the held window (cause on the records, what was tried)
 
+*The second attempt, at the end of this note, met the aim on transistors at the three corners: gear 0
+shifting on a whole period of its limit cycle, gear 1's kp 5 codes and a stricter stop. The first
+attempt's record follows as it was written.*
+
 **What is thin.** In the clean-clone CI runs of 1b17d09 and 57e98cc (the same figures to the digit)
 bench loop held 14.84 / 19.68 / 19.92 ps peak to peak (typical / slow / fast, limit 20) for 92 / 74 /
 66 cycles (limit 64), in closed-loop runs of 141 / 100 / 94 cycles (335 in all). The aim was at
@@ -172,3 +176,256 @@ reach N_MAX, a record shorter than its stop and one with vectors of unequal leng
 CPU of the model work: scratch Python runs of egal.cycle, 23 to 75 CPU-seconds a batch of 225 runs
 (unloaded and loaded machine), some 40 batches, a screen of some 540 variants on 27 runs a corner and
 about 25 handover sweeps of some 35 s: one to two hours of CPU in all, not timed run by run.
+
+## Second attempt: gear 0 shifts on a whole period of its limit cycle, and a stricter stop
+
+**Result: the aim is met on transistors at the three corners.** Bench loop of this design (schematic,
+`signoff sim signoff/egal.toml loop --corner C --out build/second/loop_<corner>`, runs below): held
+swing 12.59 / 12.53 / 11.70 ps (typical / slow / fast; aim at most 16, row at most 20), cycles held 75 /
+72 / 72 (aim at least 72, row at least 64), closed-loop runs of 91 / 98 / 100 cycles (289 in all; aim
+typical at most 110, all three at most 335), agree_settle 0.0 / 0.0 / 0.0 %, agree_rms 0.95 / 4.35 /
+2.56 %, lock_step 157.9 / 175.9 / 138.9 ps, two gear shifts at each corner. Two changes do it, and
+each needs the other: the logic's gear 0 now shifts at the end of a whole period of its limit cycle
+with the integrator at that period's mean code, and gear 1's proportional step is 5 codes (was 8), so
+that the loop is quiet (11 to 14 ps) from 2 to 9 cycles after the first shift; and bench loop asks
+more of itself before it stops (72 cycles held after settling, the last 64 within 16 ps). The rows'
+limits are unchanged. The hold of 72 and the swing of 16 are met by construction wherever a run
+stops before N_MAX; what the logic change buys is that this happens in some 100 cycles: with the
+logic as built, the same stop rule ran 115 / 128 / 122 cycles (median of the cycle model's 75 starts a
+corner; 141 on typical's transistor record of the first attempt, replayed, where the comparison's
+three settling times of 46 cycles set it; fast's record of 94 cycles is too short to replay), and with
+the new logic under the old stop rule fast would have stopped at 94 cycles with 18.12 ps
+held for 66 cycles (its record replayed; typical at 90 with 12.59 ps and 74, slow at 95 with 12.53 ps
+and 69).
+
+### What changed
+
+- **rtl/pi_filter.sv, gear 0's shift** (mirrored bit-exactly in egal/ctrl.py). Gear 0 no longer judges
+  windows of 8 decisions. At a sign change to early (an up change: early = 1 after early = 0) it
+  shifts when the decisions since the up change before it number 4 to 16 (PERIOD_MIN, PERIOD_MAX): a
+  whole period of its limit cycle (6 to 10 decisions at the three corners), over which the phase
+  returns to the threshold, so that the mean code over it is the code that holds the frequency
+  whatever error of the integrator left the cycle lopsided. At the shift the integrator takes that
+  mean, pc0 + pdev / N (pc0: the code given at the period's first decision; pdev: the sum of code -
+  pc0 over the period; 1/N from a table of round(2^12 / N), within |pdev| / 2^13 codes of the exact
+  mean, some 0.1 code at the default gains). The shift edge's own code still takes gear 0's step (the
+  gains in force before the edge), in the new decision's direction, which turns the phase back; gear
+  1 then starts near the threshold and near the 5 GHz code. A period shorter than 4 is the detector's
+  coin toss at half a period of phase error (below), a longer one a slew or a slip; the first up
+  change after a load, a gear reset or the gear's forcing only starts a period. Gears 1 and 2 are as
+  built (windows of 16 and 32 decisions, the bumpless transfer kp * net / W).
+- **Gear 1's kp 5 codes** (GAIN1 {19.1, 15.0}, rtl/regs.sv and egal.ctrl.DEFAULTS; ki 1/4 as built):
+  its limit cycle 11 to 14 ps at the right code (the first attempt's table).
+- **Hardware.** 26 flops (pc0 10, pdev 15 signed: 16 terms of at most 1023 never wrap in a period
+  that shifts; pstart 1), none with a reset (loaded before they are read); gear 0 counts its period in
+  the window counter wcnt (now worked out for both decisions, as every register the decision moves);
+  a 15 by 11-bit signed multiplier and the 13-entry table. Yosys's generic synthesis (`synth -top`,
+  as tests/test_rtl.py): pi_filter 3,203 cells before, 4,716 after (the multiplier some 940 of the
+  1,513 added); egal_ctrl 4,782 before, 6,401 after; flop bits 286 before, 312 after (147 without a
+  reset, 121 before). A 13-bit table of round(2^14 / N), with pc0's subtraction made for each
+  decision, cost some 300 cells more, for a precision the loop does not use (the model's figures were
+  the same with 2^10). Written as a case statement, the table became a ROM in Yosys, which moved
+  wcnt's flops behind it: 13 new flops fed from the capture flop early_q through 14 gates, and
+  tests/test_rtl.py's capture-depth test (at most 12) failed; as a chain of ?: it stays logic (early_q
+  reaches every flop within 12 gates again). Bench flow: below.
+- **egal/loopbench.py, a stricter stop.** MARGIN 0 -> 8 (the run holds 72 cycles after the
+  transistors' settling before it stops; the row asks 64) and PP_STOP_S = 16 ps for the last HOLD
+  cycles (was PP_MAX_S, the rows' 20 ps). Every record on which the new rule stops would have stopped
+  the old one too; it only goes on longer. HOLD (64, the window of phase_pp_ps and of the final mean)
+  is unchanged. The first halt comes 8 cycles later (FIRST_HALT_CYCLES 88).
+- **Tests and benches.** tests/rtl/tb_pi_filter.sv phases E and G (the period's bounds 3, 4, 16, 17,
+  the first up change, gear_rst, and the mean by hand: periods 1 1 1 0 and 1 1 1 1 1 0 at kp 8 codes,
+  ki 0, give the integrator 132 << 16 and 8738048 = (136 << 16) - 16 * 683 * 16; a table entry one off
+  or PERIOD_MAX one high fails them); tests/test_ctrl.py (gear 1 reached on a period of runs of two,
+  the integrator at 41.75 codes; a SHIFT write that shortens gear 1's window of 256; the trim tests'
+  edges, lock at 619 instead of 698 in their run); tests/test_rtl.py's d_cosim stimulus (runs of two
+  after the slews: alternating decisions no longer shift); tests/test_loopbench.py's counts for the
+  stricter stop (72 held, 16 ps: an 18 ps limit cycle goes on where 20 ps would have stopped); new in
+  tests/test_ctrl.py: the table by hand and equal to the RTL's, and periods of 3, 17 and 16 decisions
+  in the model (a shift only at the third's closing up change, the integrator at its mean) and in the
+  RTL edge by edge.
+  Bench logic's duty_retrim: its first trim ended after the duty's move at edge 900 (lock at 715 in
+  that run, some 50 edges later than before: the lock detector's windows), and the case failed; the
+  move and the re-trim are now at edges 1040 and 1100 of 1400 (docs/notes/logic-bench.md). Bench logic
+  then passed, 26 cases, 0 failures (`signoff sim signoff/egal.toml logic --corner typical`, 22:27 UTC,
+  65 CPU-s); `python3 -m pytest -q tests`: 513 passed.
+
+### Why it works, on the records
+
+Typical (build/second/loop_typ): gear 0 slews and rings as before to cycle 24; the up change seen at
+cycle 25 (phase +20.9 ps) shifts with the integrator at the period's mean; the shift edge's gear-0
+step brings the phase to +7.1 and +1.0 ps, and gear 1 cycles between codes 439 and 450 (its
+integrator near 444.5; the run's 5 GHz code 445.5), within -5.2 to +7.3 ps from cycle 27 on; gear 2
+at cycle 73. Gear 0's last swings here stayed inside the 31.6 ps band, so the transistors settled at
+the slew's first return (13 cycles, the model 13). Fast: the up change at cycle 27 comes with the phase at +34.3 ps (it rose
+on for a cycle of latency), the shift edge's step brings it to +21.3, and gear 1, its integrator some
+1.5 codes under the 5 GHz code at first (codes 467 to 469 with every decision early), walks it back by
+cycle 36, then holds -4.3 to +7.5 ps; settled 24 cycles after the first decision (the model 24).
+Slow: the shift at cycle 29 (+26.2 ps, then +13.1, -2.1), gear 1 within -5 to +6 ps from cycle 31;
+settled at 23.
+
+In the cycle model (the 75 starts a corner of the first attempt, replayed through next_halt):
+
+| | integrator at the first shift less the plant's 5 GHz code, mean / sd / largest, codes (typical; slow; fast) |
+|---|---|
+| as built (gear 0's window, kp * net / W) | -0.90 / 3.37 / 6.4; -3.42 / 3.81 / 9.6; -1.07 / 4.12 / 7.0 |
+| this logic (the period's mean) | -0.67 / 1.34 / 6.0; -3.74 / 1.66 / 7.7; -0.99 / 1.57 / 5.3 |
+
+The spread falls by a factor 2.5; the bias at slow stays: there the DAC's legs turn off slowly (433 ps
+for the top bit against 182 on), so gear 0's swings of 32 codes run the ring faster than their mean
+code says, and gear 1 corrects the last 3.7 codes (its integrator within 0.7 code of the 5 GHz code
+at its own shift). The settling point falls on the first shift (4 cycles before it to 1 after) or, when
+gear 0's last trough stayed inside the band, a period or the slew earlier; the run is then the first
+decision + settle + 72 (or the quiet window + 64), 98 to 100 cycles.
+
+### What was tried in this attempt (cycle model, the first attempt's 75 starts a corner)
+
+Scratch variants of the filter in build/second (ctrlv.py: egal/ctrl.py's filter with options; bat.py:
+the batch and the stop rules S0 as built, S1 = 72 held and the last 64 within 16 ps, the rule now
+built, S2 = 72 held and the last 72 within 16 ps). Figures under S1, typical / slow / fast: run
+length median / 90th percentile / largest, held swing median, settle median; the sweep is
+egal.cycle.sweep's noiseless handover sweep on tests/cases/tuning_typical_0c.csv (621 as built). In
+these scratch runs gear 1's gain was written as a register, which delays the start by one edge: their
+run lengths are one cycle longer than the same logic with the gain as a default (the built logic's
+figures are the last row).
+
+| variant | run, cycles | held, ps | settle | runs ok (pp <= 16, held >= 72, typical <= 110) | sweep |
+|---|---|---|---|---|---|
+| as built, S0 (the old stop) | 98/109/115; 100/118/221; 97/109/221 | 18.2; 18.5; 18.4 | 23; 24; 22 | 0; 3; 1 | 621 |
+| as built, S1 | 115/148/160; 128/161/221; 122/149/221 | 15.2; 15.3; 14.9 | 24; 24; 21 | 30; 74; 74 | 621 |
+| as built, S2 | 123/156/168; 136/169/221; 130/157/221 | 12.5; 14.1; 13.1 | 23; 24; 21 | 17; 74; 74 | |
+| window shift, then wait for an up change (at most 8), mean over the last period | 107/127/136; 122/151/172; 106/124/137 | 14.3; 15.2; 14.4 | 23; 24; 22 | 43; 75; 75 | |
+| the same, any sign change | 105/130/141; 114/153/221; 106/125/168 | 14.4; 14.9; 14.6 | 24; 24; 22 | 46; 73; 75 | |
+| the same, mean over the last two periods | 107/122/132; 126/150/164; 107/125/142 | 13.9; 15.2; 14.2 | 23; 24; 22 | 44; 75; 75 | |
+| the same, the window's transfer kp * net / W | 128/156/179; 136/169/189; 126/147/155 | 14.9; 15.2; 15.3 | 23; 23; 22 | 14; 75; 75 | |
+| the same, down changes and down-to-down periods | 117/141/221; 136/204/221; 112/147/221 | 14.5; 15.0; 14.2 | 29; 31; 26 | 25; 67; 72 | |
+| window shift aligned to an up change, period mean, gear 1 kp 6 | 104/111/129; 103/112/123; 101/109/120 | 13.1; 14.1; 13.2 | 23; 24; 22 | 67; 75; 75 | |
+| the same, gear 1 kp 5 | 104/111/129; 103/112/126; 101/109/120 | 11.1; 11.9; 11.0 | 23; 23; 22 | 67; 75; 75 | 629 |
+| shift on a period of at most 16 (no window), its mean, gear 1 kp 5 | 99/103/105; 100/103/117; 100/103/107 | 11.1; 12.2; 10.8 | 21; 21; 21 | 75; 75; 75 | 641 |
+| the same, periods of at most 12 | the same | | | 75; 75; 75 | 638 |
+| the same, gear 1 kp 6 | 99/103/105; 100/104/112; 100/103/107 | 13.2; 14.2; 12.9 | 21; 21; 21 | 75; 75; 75 | 639 |
+| two periods in a row, their mean (kp 5; kp 6 the same but 64 at typical) | 107/111/113; 108/112/115; 106/110/114 | 11.0; 12.1; 10.8 | 29; 29; 27 | 65; 75; 75 | |
+| one period of at most 16 and at least 4, 5 or 6 (or no shift in the first 8 or 16 decisions) | 99/103/105; 100/103/117; 100/103/107 | 11.1; 12.2; 10.8 | 21; 21; 21 | 75; 75; 75 | 645 (each) |
+| the same, the mean of the codes (pc0 + pdev / N) with 2^-14 and with 2^-10 reciprocals | 99/103/105; 100/103/115; 100/103/107 | 11.0; 12.0; 11.1 | 21; 21; 21 | 75; 75; 75 | 645, 644 |
+| the same, gear 1 kp 4 | 99/103/105; 100/105/117; 100/103/109 | 9.0; 10.6; 8.8 | 21; 21; 21 | 75; 75; 75 | |
+| the same, gear 1 kp 5, ki 5/16 | 99/103/105; 100/103/111; 100/103/107 | 11.1; 12.1; 11.1 | 21; 21; 21 | 75; 75; 75 | |
+| the same, down-to-down periods | 101/107/115; 103/121/168; 102/122/156 | 12.6; 13.8; 13.4 | 23; 23; 21 | 73; 75; 75 | |
+| the same, the new gear's kp at the shift edge | 100/104/105; 104/121/135; 103/107/113 | 11.8; 12.9; 12.2 | 21; 22; 22 | 75; 75; 75 | |
+| **built: a period of 4 to 16, the codes' mean with 2^-12, gear 1 kp 5 (egal.ctrl, the bench's own next_halt)** | **98/101/102; 99/102/114; 99/101/104** | **11.0; 12.3; 11.1** | **21; 21; 21** | **75; 75; 75** (two slow runs 111 and 114) | **645** |
+
+Under the built rule S2 (the last 72 within 16) costs 4 to 5 cycles of median (102 / 104 / 103); S1
+bounds exactly what the rows read (phase_pp_ps over the last 64, hold_cycles after settling), so S1
+was built. What failed on the way: aligning the as-built window's shift to a sign change left late
+first shifts (a window that does not settle costs 8 decisions and the wait up to 8 more: runs to 129
+cycles at typical); a period of two needs a second period and settles 8 cycles later; periods from
+down changes begin at the slew's end for the bench's positive steps, and their mean is poorer (sd
+2.2 to 2.9 codes); the new gear's step at the shift edge lets the phase run on past the threshold.
+The first period rule without a lower bound shifted on a "period" of two decisions in the detector's
+coin toss at half a period of phase error (step -1590 ps, preset +16 codes, fractions 0, 0.5 and
+0.75: three sweep cases, within the band search's reach, that slipped cycles in gear 1 and never
+locked); a bound of 4 (or 5 or 6, or no shift in gear 0's first 8 or 16 decisions: the same sweep)
+ends it. Gear 1 at kp 4 swings less (9 ps) but its runs are no shorter (slow's to 117 cycles).
+
+### The handover sweep, and what the new misses are
+
+egal.cycle.sweep (noiseless, 200 cycles, the corner tables): 645 / 640 / 650 of 704 (typical /
+slow / fast; as built 621 / 629 / 629); at typical with 0.7 ps of ring noise over 250 cycles (the
+method of docs/notes/logic-gains.md) 692 (as built 689). Against the as-built lists, 25 / 13 / 24
+(7 with noise) cases come back, at presets 0 to 80 codes off, and 1 / 2 / 3 (4 with noise) newly
+miss: every one a preset 48 to 80 codes off (beyond the 20 to 28 codes that the band search leaves),
+each in gear 2 and not yet within 20 ps at cycle 200 (22 to 42 ps held; two of the noisy ones slipped
+a cycle in acquisition). Run on to 300 cycles every one holds (0.7 to 8.9 ps, no slip in the last 64,
+gear 2 or 3). Bench model's own sweep (its measured tuning at each corner, noiseless): 649 / 644 / 647
+(the CI run of 57e98cc: 631 / 625 / 631), with doubled wire loads 636 / 630 / 646 (slow's in that CI
+run: 607).
+
+### The step (direction 3) and agree_settle
+
+The built logic at other placed steps (cycle model, 15 starts a step and corner: ring x 0.999 to
+1.001, legs x 0.9 to 1.1; run median / largest, settle median (range)):
+
+| step, ps | typical | slow | fast |
+|---|---|---|---|
+| -150 | 100/108, 21 (17..24) | 98/106, 18 (13..27) | 98/102, 19 (18..23) |
+| 100 | 99/101, 20 (15..23) | 100/102, 21 (16..24) | 98/100, 20 (17..22) |
+| 150 | 99/105, 21 (6..25) | 100/104, 21 (11..26) | 101/105, 21 (12..27) |
+| 200 | 99/101, 21 (11..23) | 101/115, 15 (13..26) | 101/103, 15 (13..24) |
+| 250 | 98/101, 10 (9..23) | 103/107, 15 (9..27) | 101/123, 16 (10..27) |
+| 300 | 103/107, 11 (10..16) | 105/116, 12 (10..18) | 104/126, 16 (10..30) |
+| 400 | 111/114, 13 (12..23) | 112/131, 14 (13..21) | 108/112, 14 (12..22) |
+
+A larger step widens the 20% band until gear 0's swings fall inside it: the transistors then settle
+at the slew's first return (10 to 16 cycles), but the run does not shorten, as the quiet window still
+begins only after the first shift (the run is then the quiet window + 64), and from 250 ps the settle
+lies in two clusters some 10 cycles apart (9..27), so that model and transistors could fall on
+different sides of one swing: agree_settle would then fail on a difference of a period. From 100 to
+200 ps the run is the same; the bench's 150 ps (139 to 176 ps as placed at the three corners) keeps
+lock_step's margin against the placement's spread, so the step was left as it is. On the runs above
+model and transistors agreed to the cycle at every corner (settle 13 / 23 / 24, 0.0 %). As a proxy of
+the fragility, neighbouring plants of the 75 (legs x 0.9 or 1.1 against 1, ring x 1 +- 0.0005
+against 1, 80 pairs a corner) differ in settle by more than 20% in 21 / 19 / 21 pairs (as built, old
+stop: 14 / 32 / 14): about as fragile as before, and the settle is short (13 to 24 cycles), so a
+difference of 3 to 5 cycles fails the row. A change of the ring that moves the first shift by a
+period would show there first.
+
+### The model's rows
+
+Bench model (`signoff sim signoff/egal.toml model --corner C --out build/second/model_<corner>`,
+typical at 23:01 UTC, slow and fast at 23:06, each with its wire_scale 2 run; 269 / 266 / 310 CPU-s of
+the whole command), every row met:
+
+| figure | typical | slow | fast | the CI run of 57e98cc |
+|---|---|---|---|---|
+| bw_track, MHz (1.5 to 9) | 4.761 | 3.177 | 7.619 | 4.76 / 3.17 / 7.63 |
+| peaking, dB (at most 1) | 0.388 | 0.535 | 0.275 | 0.39 / 0.54 / 0.27 |
+| lock_cold, us (at most 20) | 11.53 | 11.57 | 11.55 | 11.56 / 11.82 / 11.77 |
+| jitter, ps (estimate) | 2.00 | 2.81 | 1.29 | 2.00 / 2.82 / 1.29 |
+| with doubled wire loads: bw_track, peaking, lock_cold | 4.384, 0.414, 11.69 | 3.160, 0.537, 11.70 | 7.158, 0.287, 11.62 | slow: 3.16, 0.54, 11.44 |
+
+The tracking gear is unchanged, and its figures with it; lock_cold moves by the few cycles that the
+acquisition gears take less or more before the lock detector's windows. Cold starts in the cycle
+model on the three tables, 0.5 and 0.9 ps of ring noise, three seeds: 11.33 to 11.92 us (as built
+11.36 to 11.82).
+
+### Runs of bench loop (schematic), this design
+
+`signoff sim signoff/egal.toml loop --corner C --out build/second/loop_<corner>`: typical and fast
+started together at 22:29 UTC, slow at 22:49 (beside fast, then beside bench model), on a machine
+shared with other workers' runs (load 5 to 7 on 8 cores); CPU from the bench's own report and, for the
+whole command, user + system time of the process tree (/usr/bin/time):
+
+| corner | cycles | phase_pp_ps | hold_cycles | settle (model / transistors) | agree_settle, agree_rms % | gear shifts at | closed loop CPU | bench's simulations | whole command, wall |
+|---|---|---|---|---|---|---|---|---|---|
+| typical (4 ps) | 91 | 12.585 | 75 | 13 / 13 | 0.000, 0.947 | 25, 73 | 758.2 s | 882.2 s | 891.6 s, 14:53 |
+| slow (4 ps) | 98 | 12.533 | 72 | 23 / 23 | 0.000, 4.350 | 29, 77 | 902.8 s | 1043.8 s | 1052.1 s, 17:35 |
+| fast (3 ps) | 100 | 11.704 | 72 | 24 / 24 | 0.000, 2.558 | 27, 59 | 1048.7 s | 1199.2 s | 1208.7 s, 20:11 |
+
+Presets as before (band 4 code 452, band 1 code 232, band 9 code 468), steps 157.913 / 175.857 /
+138.874 ps, power 0.5643 / 0.447 / 0.7576 mW: the placement and the open-loop runs do not see the
+logic. egal.loopbench.replay_halts on the three records stops them where the runs did (91, 98, 100).
+The runs are shorter than before (typical's simulations 882 s against the first attempt's 1675 s of
+141 cycles; fast's 1199 s against 1524 s: some 19 CPU-minutes less at the two corners, the
+machine's load moving each figure by some 20%; slow's earlier cost was not kept).
+
+### Bench flow of this logic
+
+`signoff sim signoff/egal.toml flow --out build/second/flow` (23:08 to 23:34 UTC, beside bench model
+and other workers' runs): every flow row met. Worst setup slack 73.2 ps at slow (dac[0] at its port,
+against the 400 ps output bound; the clean-clone CI run of 57e98cc: 90.2 ps, dac[7]) and 73.5 ps at
+fast (75.7), hold 58.3 / 22.7 ps (57.9 / 24.8), 0 violations after detailed routing; 7,139 cells
+(5,776), 789 um^2 (620), 3.87 mW vectorless at typical (3.18); band and dac at their ports 223.5 to
+306.8 ps after the clock edge at slow (225.0 to 289.8), 114.2 to 150.7 ps at fast; CPU 1,533 s (919 s
+in that CI run), 1,197 of them in detailed routing. A scratch timing of the routed design at slow
+(build/second/sta: the flow's own sta.tcl loading, then report_checks): the worst path from pdev
+through the multiplier into the integrator has 1,332.6 ps of slack, integrator to integrator 1,348.5
+ps; the capture flop's bounded paths end at most 177.5 ps inside their bound (u_ld.good, the lock
+detector's; into the integrator 355.0 ps), early_q's own input 103.2 ps inside its 1540 ps.
+
+### CPU of this attempt
+
+Transistor benches: bench loop 891.6 / 1,052.1 / 1,208.7 s (typical / slow / fast, whole command),
+bench model 269 / 266 / 310 s, bench logic twice, 65 s each, bench flow 1,533 s and the scratch
+timing 9 s: some 92 CPU-minutes. The cycle model's scratch (build/second): some 45 batches of 225 runs
+(20 to 40 CPU-s each), 12 handover sweeps of some 45 CPU-s, the neighbour-plant and step tables and
+the cold starts: some 30 CPU-minutes, not timed one by one. Yosys syntheses for the cost figures and
+`python3 -m pytest -q tests` four times (70 s each): some 8 CPU-minutes. About 130 CPU-minutes in all.
