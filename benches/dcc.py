@@ -14,11 +14,12 @@ in egal/dccbench.py, whose docstring gives each:
      duty of clk_out after the search and its frequency.
 Figures (standard output), worst over the seeds where a seed gives them:
   duty_min_pct, duty_max_pct   the least and the largest duty of clk_out after trim (schematic)
-  step_max_ps                  the largest edge shift of one code step over the whole range (the nominal
-                               trim sweep at this corner, schematic)
+  step_max_ps                  the largest edge shift of one code step: the larger of the nominal trim
+                               sweep's over the whole range and each seed's own one-code step where its
+                               search ended (its last two trials, which are one code apart), schematic
   samples                      the seeds run to the end
   freq_ghz                     the clock at which the seeds were judged, the one furthest from 5.0 GHz
-and for the record: range_low_ps, range_high_ps (the high time's shift from the centre code to code 0 and to
+and for the record: step_sweep_ps and step_seeds_ps (the two parts of step_max_ps), range_low_ps, range_high_ps (the high time's shift from the centre code to code 0 and to
 the top code, nominal), duty_centre_min_pct, duty_centre_max_pct (the seeds' duty at the centre code before
 the search), duty_in_pct (the d2s output's duty, nominal), trim_min, trim_max (the seeds' final codes),
 band, code. $SIGNOFF_DIR/dcc_sweep.csv holds the nominal sweep (code, delays, duty), dcc_seeds.csv one row a
@@ -88,17 +89,22 @@ def main():
     cpu3 = blocks.cpu_children_s()
     with open(folder / "dcc_seeds.csv", "w") as f:
         f.write(f"# bench dcc, corner {corner}: one row a mismatch seed (schematic)\n")
-        f.write("seed,band,code,trim,duty_pct,duty_centre_pct,freq_ghz,runs,decisions\n")
+        f.write("seed,band,code,trim,duty_pct,duty_centre_pct,freq_ghz,runs,decisions,step_ps,trials\n")
         for r in results:
+            tr = " ".join(f"{c}:{d * 100:.3f}" for c, d in r.trials)
             f.write(f"{r.seed},{r.band},{r.code},{r.trim},{r.duty * 100:.4f},{r.duty_centre * 100:.4f},"
-                    f"{r.freq_hz / 1e9:.5f},{r.runs},{''.join(str(h) for _, h in r.decisions)}\n")
+                    f"{r.freq_hz / 1e9:.5f},{r.runs},{''.join(str(h) for _, h in r.decisions)},"
+                    f"{r.step_s * 1e12:.4f},{tr}\n")
     say(f"CPU: 5.0 GHz code {cpu1 - cpu0:.1f} s, trim sweep {cpu2 - cpu1:.1f} s, {len(results)} seeds "
         f"{cpu3 - cpu2:.1f} s, whole bench {cpu3 - cpu0:.1f} s (ngspice and Icarus), {time.time() - wall0:.0f} s wall")
     duties = [r.duty for r in results]
     far = max(results, key=lambda r: abs(r.freq_hz - dccbench.F_TARGET_HZ))
     print(f"duty_min_pct = {min(duties) * 100:.4f}")
     print(f"duty_max_pct = {max(duties) * 100:.4f}")
-    print(f"step_max_ps = {step * 1e12:.4f}")
+    seed_step = max(r.step_s for r in results)
+    print(f"step_max_ps = {max(step, seed_step) * 1e12:.4f}")
+    print(f"step_sweep_ps = {step * 1e12:.4f}")
+    print(f"step_seeds_ps = {seed_step * 1e12:.4f}")
     print(f"samples = {len(results)}")
     print(f"freq_ghz = {far.freq_hz / 1e9:.5f}")
     print(f"range_low_ps = {r_lo * 1e12:.3f}")

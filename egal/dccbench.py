@@ -61,6 +61,7 @@ STEPPER_START_S = 6.5e-9          # the stepper's first trial: the first samplin
 STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
 STEPPER_SAMPLE_S = 0.5e-9         # ... and the stepper reads its hi this long after that edge, past hi's delay
 CHECK_S = (1.5e-9, 4.0e-9)        # a seed's frequency is read over this span first (the ring has settled)
+TRIAL_READ_S = 1.2e-9             # each trial's duty and edges are read over the last part of its period
 LOCAL_WIRE_F = loopdeck.LOCAL_WIRE_F
 LINK_WIRE_F = 5e-15
 REF_SOURCE_OHM = 100.0
@@ -140,6 +141,28 @@ def read_stepper_log(text):
     return dec, code
 
 
+def trial_codes(decisions):
+    """The trial codes of a search from its decisions [(bit, duty_hi)], MSB first: trial j is the result
+    of the decisions before it with bit TB - 1 - j set (the centre code first)."""
+    code, out = 0, []
+    for bit, hi in decisions:
+        out.append(code | (1 << bit))
+        code |= (hi << bit)
+    return out
+
+
+def window_delays(t, clk, out, level, lo, hi, max_delay):
+    """Mean delays (s) of clk_out's rising and falling edges after the d2s output's in [lo, hi)."""
+    ri, fi = measure.edge_times(t, clk, level, "rise"), measure.edge_times(t, clk, level, "fall")
+    ro, fo = measure.edge_times(t, out, level, "rise"), measure.edge_times(t, out, level, "fall")
+    tr, dr = edge_delays(ri, ro, max_delay)
+    tf, df = edge_delays(fi, fo, max_delay)
+    a, b = dr[(tr >= lo) & (tr < hi)], df[(tf >= lo) & (tf < hi)]
+    if a.size == 0 or b.size == 0:
+        raise RuntimeError(f"no rising or falling edge of clk_out in [{lo:.4e}, {hi:.4e}) s")
+    return float(a.mean()), float(b.mean())
+
+
 @dataclass
 class SeedResult:
     """One mismatch seed: the band and code it ran at, the stepper's decisions and final trim code, the
@@ -154,6 +177,8 @@ class SeedResult:
     freq_hz: float
     runs: int = 1
     notes: list = field(default_factory=list)
+    trials: list = field(default_factory=list)        # (code, duty) of each trial, its window's last part
+    step_s: float = float("nan")                      # the last two trials' single-code edge shift (s)
 
 
 class DccBench:
@@ -443,7 +468,20 @@ class DccBench:
             ro = measure.edge_times(t, data["v(clk_out)"], h, "rise")
             f = measure.frequency(ro[ro >= t0])
             dc, _ = measure.duty_cycle(t, data["v(clk_out)"], h, first - 1.2e-9, first - 0.1e-9)
-            return SeedResult(seed, band, code, dec, trim, duty, dc, f, attempt, notes)
+            # each trial's duty and edge delays over the last TRIAL_READ_S of its period (clk_out settles
+            # within some 1.5 ns of a code change: blocks/dcc_trim.sp); the last two trials differ by one code
+            t_ref = design.T_REF * STEPPER_WAIT
+            trials, delays = [], []
+            for j, c in enumerate(trial_codes(dec)):
+                lo, hi_t = first + (j + 1) * t_ref - TRIAL_READ_S, first + (j + 1) * t_ref
+                d, _ = measure.duty_cycle(t, data["v(clk_out)"], h, lo, hi_t)
+                trials.append((c, d))
+                delays.append(window_delays(t, data["v(xana.clk)"], data["v(clk_out)"], h, lo, hi_t, 0.8 / f))
+            (c1, _), (c0, _) = trials[-2], trials[-1]
+            if abs(c1 - c0) != 1:
+                raise RuntimeError(f"seed {seed}: the last two trials are codes {c1} and {c0}, not one code apart")
+            step = max(abs(delays[-1][0] - delays[-2][0]), abs(delays[-1][1] - delays[-2][1]))
+            return SeedResult(seed, band, code, dec, trim, duty, dc, f, attempt, notes, trials, step)
         raise RuntimeError(f"seed {seed}: no run in the window")
 
 
