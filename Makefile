@@ -6,6 +6,7 @@
 #   make dco      bench dco at typical (while designing)
 #   make loop     bench loop at typical (while designing)
 #   make model    bench model at typical (while designing)
+#   make dcc      bench dcc at typical (while designing): the duty-cycle corrector under mismatch
 #   make logic-bench  bench logic (cocotb in Icarus around the cycle model)
 #   make flow     bench flow alone (while designing): the logic through the kit's stock OpenROAD flow,
 #                 timed at slow and fast (the sign-off run runs it as its bench flow)
@@ -24,7 +25,7 @@ SV     := $(wildcard rtl/*.sv)
 # made anew when the list changes.
 REQS   := $(BUILD)/.requirements
 
-.PHONY: all reqs logic test pytest signoff dco loop model logic-bench flow tables plots clean
+.PHONY: all reqs logic test pytest signoff dco loop model dcc logic-bench flow tables plots clean
 
 all: reqs logic loop
 
@@ -58,6 +59,9 @@ loop: reqs logic
 
 model: reqs
 	signoff sim $(CONFIG) model --corner typical
+
+dcc: reqs
+	signoff sim $(CONFIG) dcc --corner typical
 
 logic-bench: reqs
 	signoff sim $(CONFIG) logic --corner typical

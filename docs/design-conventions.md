@@ -27,9 +27,9 @@ These hold for every block file in blocks/, every bench in benches/ and every sc
 
 ## Buses and port order
 - Port order is the one in the page of blocks and ports; buses are written as separate ports,
-  most significant bit first: `band3 band2 band1 band0`, `code7 ... code0`, `dac7 ... dac0`.
-- Band bits B = 4 (16 bands, binary weighted); DAC bits N = 8 (binary weighted, plus a fixed base
-  current so that code 0 never starves the ring).
+  most significant bit first: `band3 band2 band1 band0`, `code9 ... code0`, `dac9 ... dac0`, `trim5 ... trim0`.
+- Band bits B = 4 (16 bands, binary weighted); DAC bits N = 10 (binary weighted, plus a fixed base
+  current so that code 0 never starves the ring); trim bits T = 6 (trim5 ... trim0; code 32 the centre).
 
 ## Signal senses
 - `bbpd`: samples `d` (feedback) on the rising edge of `clk` (reference); `q = 1` when `d` was still
@@ -37,6 +37,8 @@ These hold for every block file in blocks/, every bench in benches/ and every sc
 - `early` (egal_analog) is the bbpd's q: 1 means the reference edge came before the feedback edge, so
   the oscillator must speed up. A larger DAC code means more current into itune and a higher frequency;
   a band bit that is 1 adds capacitance and lowers the frequency.
+- `trim` (dcc_trim): a larger code lowers the duty of clk_out (dcc_search's default sense). `duty_hi`
+  (duty_det's hi): 1 when clk_out's duty is above 50%, decided on clk_ref's falling edge.
 
 ## Files
 - One block a file: `blocks/NAME.sp` holds `.subckt NAME ports` ... `.ends NAME` and nothing else but
