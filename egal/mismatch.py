@@ -27,9 +27,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-__all__ = ["Draw", "sigma_mv", "apply", "subckt_names", "subckt_of"]
+__all__ = ["Draw", "sigma_mv", "apply", "split_top", "subckt_names", "subckt_of", "TOP_MARK"]
 
 FIN_UM = 0.0705  # one fin's 2 * hfin + tfin, the specification's figure
+TOP_MARK = "* ---- the top-level lines (egal.mismatch)"
 _MODEL = re.compile(r"^[np]mos_\w+$", re.IGNORECASE)
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -298,4 +299,12 @@ def apply(text, seed, top_text=None):
     shared = [h + "\n" + "\n".join(b) + f"\n.ends {h.split()[1]}" for k, (h, b) in subs.items()
               if not has_dev.get(k, holds_transistor(h.split()[1]))]
     head = f"* threshold mismatch: seed {int(seed)}, {len(draws)} transistors, each its own offset (egal.mismatch)"
-    return "\n".join([head] + shared + copies + new_top) + "\n", draws
+    return "\n".join([head] + shared + copies + [TOP_MARK] + new_top) + "\n", draws
+
+
+def split_top(text):
+    """(the subcircuits, the top-level lines) of apply()'s text, split at its TOP_MARK line."""
+    if text is None or TOP_MARK not in text:
+        raise ValueError("split_top: the text has no top-level mark (not apply()'s)")
+    lib, top = text.split(TOP_MARK, 1)
+    return lib, top.lstrip("\n")

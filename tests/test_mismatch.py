@@ -159,3 +159,12 @@ def test_subckt_of_follows_the_path_to_the_copy():
         mismatch.subckt_of(text, "xa.x9")
     with pytest.raises(ValueError):
         mismatch.subckt_of(text, "")
+
+
+def test_split_top_parts_the_copies_from_the_top_lines():
+    text, _ = mismatch.apply(LIB, 7, top_text=TOP)
+    lib, top = mismatch.split_top(text)
+    assert ".subckt inv__mm" in lib and "xa in out" not in lib
+    assert top.splitlines()[0].startswith("xa in out vdd 0 two__mm")
+    with pytest.raises(ValueError):
+        mismatch.split_top(LIB)
