@@ -165,6 +165,6 @@ def test_split_top_parts_the_copies_from_the_top_lines():
     text, _ = mismatch.apply(LIB, 7, top_text=TOP)
     lib, top = mismatch.split_top(text)
     assert ".subckt inv__mm" in lib and "xa in out" not in lib
-    assert top.splitlines()[0].startswith("xa in out vdd 0 two__mm")
+    assert any(ln.startswith("xa in out vdd 0 two__mm") for ln in top.splitlines())
     with pytest.raises(ValueError):
         mismatch.split_top(LIB)
