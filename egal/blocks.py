@@ -670,7 +670,10 @@ Vddb vddb 0 {{vdd}}
 Vref refs 0 pulse(0 {{vdd}} {{tc1-{tr / 2:.6e}}} {tr:.6e} {tr:.6e} {per / 2 - tr:.6e} {per:.6e})
 Rref refs ref 100
 xrb ref ckr vddb 0 refbuf
-Cw_ckr ckr 0 {{3.0f*wire_scale*cap_scale}}
+* clk_ref as egal_analog has it: 4.0 fF of wire (refbuf to bbpd and to duty_det, on to the logic) and
+* the duty detector's clock input, 0.3 fF (its charge, 0.19 to 0.26 fF, blocks/duty_det.sp, rounded up)
+Cw_ckr ckr 0 {{4.0f*wire_scale*cap_scale}}
+Cdet_ckr ckr 0 {{0.3f*cap_scale}}
 xbl 0 vdd ckr ckl BUFx2_ASAP7_75t_R
 Vd ds 0 pwl(0 0 {{tc1+prev+rd-{tr / 2:.6e}}} 0 {{tc1+prev+rd+{tr / 2:.6e}}} {{vdd}} {{tc1+prev+rd+{per / 2 - tr / 2:.6e}}} {{vdd}}
 + {{tc1+prev+rd+{per / 2 + tr / 2:.6e}}} 0 {{tc1+{per:.6e}+rd+dly-{tr / 2:.6e}}} 0 {{tc1+{per:.6e}+rd+dly+{tr / 2:.6e}}} {{vdd}})
@@ -1010,13 +1013,16 @@ Vdd vdd 0 {{vdd}}
 {chr(10).join(src)}
 {fix}
 * the logic's path, apart from the ring: the reference through 100 ohm, the refbuf and the clk_ref net as
-* egal_analog has them (3 fF, the bbpd's clock input), the logic's input cell (a kit BUFx2) on it; and a
+* egal_analog has them (below: the wire, the bbpd's and the duty detector's clock inputs), the logic's input cell (a kit BUFx2) on it; and a
 * logic output: a {edge_s * 1e12:g} ps ramp (the bridge's edge) through the kit BUFx2 into a code pin's load (2 fF
 * of wire and a copy of the idac's code inverter, 2 + 2 fins)
 Vref refs 0 pulse(0 {{vdd}} 0.3n {tr:.4e} {tr:.4e} {1.6e-9 - tr:.6e} 3.2n)
 Rref refs ref 100
 xrb ref ckr vdd 0 refbuf
-Cw_ckr ckr 0 {{3.0f*wire_scale*cap_scale}}
+* clk_ref as egal_analog has it: 4.0 fF of wire (refbuf to bbpd and to duty_det, on to the logic) and
+* the duty detector's clock input, 0.3 fF (its charge, 0.19 to 0.26 fF, blocks/duty_det.sp, rounded up)
+Cw_ckr ckr 0 {{4.0f*wire_scale*cap_scale}}
+Cdet_ckr ckr 0 {{0.3f*cap_scale}}
 Vd_pd dpd 0 0
 xpd ckr dpd qpd qbpd vdd 0 bbpd
 Cw_q qpd 0 {{2.0f*wire_scale*cap_scale}}

@@ -50,12 +50,14 @@ __all__ = ["SEEDS", "TrimSweep", "SeedResult", "DccBench", "sweep_figures", "rea
 SEEDS = tuple(range(1, 11))        # fixed seeds of the mismatch draws (dcc_samples: at least 10)
 F_TARGET_HZ = 5.0e9
 F_LOW_HZ, F_HIGH_HZ = 4.95e9, 5.05e9   # the window of the specification's dcc_freq row
-TSTEP = 4e-12                     # 50 steps a period (duty within 0.03 % of a 2 ps run: a scratch check)
+TSTEP = 4e-12                     # 50 steps a period, as bench loop (duty within 0.03 % of a 2 ps run: a scratch
+                                  # check; at 5 ps a sweep stopped on the refbuf's inner node, "timestep too small")
+TSTEP_AGAIN = 3e-12               # a run that stops with "timestep too small" is made again once at this step
 REF_DELAY_S = 0.4e-9              # the reference's first edge
-HOLD_S = 0.5e-9                   # each code of the trim sweep
-SKIP_S = 0.15e-9                  # edges this soon after a code change are not read (the trim bits' edges)
+HOLD_S = 1.0e-9                   # each code of the trim sweep
+SKIP_S = 0.6e-9                   # edges this soon after a code change are not read (clk_out settles: blocks/dcc_trim.sp)
 SWEEP_START_S = 6.0e-9            # the sweep's first code change: the d2s's AC coupling has settled
-FINAL_PERIODS = 12
+FINAL_PERIODS = 8
 STEPPER_WAIT = 1                  # reference periods a decision (benches/dcc_stepper.sv)
 STEPPER_START_S = 6.5e-9          # the stepper's first trial: the first sampling edge of clk_ref after this
 STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
@@ -67,7 +69,11 @@ LINK_WIRE_F = 5e-15
 REF_SOURCE_OHM = 100.0
 REF_RISE_S = loopdeck.REF_RISE_S
 PARENTS = ("blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp")
+DUT = "egal_analog_dcc"           # egal_analog without its bang-bang detector (corrector_top)
+DROPPED = ("xbbpd",)              # the instance that the bench's copy leaves out
 TB = design.TRIM_BITS
+INPUT_CELLS = ("duty_hi", "clk_ref", "fb")   # the logic's input cells on the analog half's outputs that
+                                             # the bench keeps (early's driver is left out, corrector_top)
 
 
 def _bits(value, width, name):
@@ -76,6 +82,36 @@ def _bits(value, width, name):
     if not 0 <= value < (1 << width):
         raise ValueError(f"{name} {value} outside 0..{(1 << width) - 1}")
     return [(int(value) >> k) & 1 for k in reversed(range(width))]
+
+
+def corrector_top(text):
+    """The text of egal_analog_dcc: egal_analog (from text, the parent's netlist) with the same ports and
+    wiring but without its bang-bang detector (DROPPED). The detector is not on the corrector's path: it
+    takes clk_ref and fb and gives early, which the corrector does not read; each of its transistors
+    would cost bench dcc a device evaluation in every Newton iteration of every seed's transient. What it
+    loads stays loaded as stated: fb by its 3.0 fF and the divider, clk_ref by its 4.0 fF, refbuf and the
+    duty detector (the detector's own clock input, about 0.2 fF, is left out with it)."""
+    out, inside, found = [], False, set()
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        low = line.strip().lower()
+        if low.startswith(".subckt egal_analog "):
+            inside = True
+            out.append(line.replace(".subckt egal_analog ", f".subckt {DUT} ", 1))
+            continue
+        if inside:
+            if low.startswith(".ends"):
+                out.append(f".ends {DUT}")
+                inside = False
+                continue
+            name = line.split()[0].lower() if line.split() else ""
+            if name in DROPPED:
+                found.add(name)
+                continue
+            out.append(line)
+    if not out or found != set(DROPPED):
+        raise ValueError(f"corrector_top: no egal_analog with {', '.join(DROPPED)} in the text")
+    return "\n".join(out) + "\n"
 
 
 def edge_delays(ref, out, max_delay):
@@ -199,7 +235,7 @@ class DccBench:
             if not path.is_file():
                 raise ValueError(f"missing parent netlist {path}")
             texts.append(path.read_text())
-        self.library = "\n".join(texts)
+        self.library = "\n".join(texts + [corrector_top((self.root / "blocks" / "egal_analog.sp").read_text())])
         spice.write_spiceinit(self.folder)
 
     # ---------------------------------------------------------------- 1. the 5.0 GHz band and code
@@ -241,18 +277,22 @@ class DccBench:
         b = " ".join(f"b{k}" for k in reversed(range(design.BAND_BITS)))
         c = " ".join(f"c{k}" for k in reversed(range(design.DAC_BITS)))
         t = " ".join(f"trim{k}" for k in reversed(range(TB)))
-        lines = [f"xana ref clk_out {b} {c} {t} early fb clk_ref duty_hi vdda 0 egal_analog",
+        lines = [f"xana ref clk_out {b} {c} {t} early fb clk_ref duty_hi vdda 0 {DUT}",
                  "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R"]
-        lines += [f"xi_{n} 0 vddl {n} i_{n} BUFx2_ASAP7_75t_R" for n in ("duty_hi", "clk_ref", "fb", "early")]
+        lines += [f"xi_{n} 0 vddl {n} i_{n} BUFx2_ASAP7_75t_R" for n in INPUT_CELLS]
         lines += [f"xo_trim{k} 0 vddl l_trim{k} trim{k} BUFx2_ASAP7_75t_R" for k in reversed(range(TB))]
         return "\n".join(lines) + "\n"
 
     def netlist_text(self, seed):
         """The library and the top-level instances, with every transistor its own delvtrand when seed is
-        a whole number (egal.mismatch.apply), as they are for seed None. Returns (text, draws)."""
+        a whole number (egal.mismatch.apply), as they are for seed None. Returns (library text, instances
+        text, draws): the library holds every subcircuit (a seed's copies too), the instances text the
+        top-level lines that instantiate them."""
         if seed is None:
-            return self.library + "\n" + self._instances(), []
-        return mismatch.apply(self.library, int(seed), top_text=self._instances())
+            return self.library + "\n", self._instances(), []
+        text, draws = mismatch.apply(self.library, int(seed), top_text=self._instances())
+        lib, top = mismatch.split_top(text)
+        return lib, top, draws
 
     def idac_bias(self, net_file, seed_text):
         """The operating point (V) of the idac's filtered mirror gate of this netlist's own idac (the copy
@@ -261,8 +301,10 @@ class DccBench:
         nb = design.DAC_BITS
         codes = " ".join(f"c{k}" for k in reversed(range(nb)))
         name = net_file.stem + "_bias"
+        # the subcircuits alone (NAME_lib.sp, beside the instances file): the bias deck holds the idac only
+        lib_file = net_file.with_name(net_file.name.replace("_net.sp", "_lib.sp"))
         deck = "\n".join([f"* bench dcc: the idac's filtered gate bias ({net_file.stem})",
-                          f".include {self.header.resolve()}", f".include {net_file.resolve()}",
+                          f".include {self.header.resolve()}", f".include {lib_file.resolve()}",
                           "Vdd vdd 0 {vdd}"] + [f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))]
                          + [f"xbias {codes} iout vdd 0 {sub}", "vho iout 0 dc 0.40",
                             ".control", "op", "print v(xbias.pg)", ".endc", ".end"]) + "\n"
@@ -276,7 +318,8 @@ class DccBench:
             raise RuntimeError(f"{name}: pg = {pg!r} V is not a mirror gate bias at vdd {self.vdd}")
         return pg
 
-    def deck(self, *, title, net_file, band, code, pg_v, tstop, record, trim=None, sim_args=None, control=True):
+    def deck(self, *, title, net_file, band, code, pg_v, tstop, record, trim=None, sim_args=None, control=True,
+             tstep=TSTEP):
         """The transient deck and the vectors it saves: trim is a list of (time s, code) for PWL drivers
         (the sweep), or None with sim_args for the stepper in d_cosim; control: end with the .control
         section that runs the transient and writes the record (False: for egal.spice.run_staged)."""
@@ -297,8 +340,7 @@ class DccBench:
                                                                        _bits(code, design.DAC_BITS, "code"))]
         lines += [f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
                   f"Cw_link clk_link 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}"]
-        lines += [f"Cw_i_{n} i_{n} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}"
-                  for n in ("duty_hi", "clk_ref", "fb", "early")]
+        lines += [f"Cw_i_{n} i_{n} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for n in INPUT_CELLS]
         lines += [f"Cw_l_trim{k} l_trim{k} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for k in reversed(range(TB))]
         if trim is not None:
             lines.append("* the trim bits from PWL drivers (0 or vdd, 20 ps edges) into the kit cells")
@@ -337,18 +379,21 @@ class DccBench:
         lines.append(f".save {' '.join(vecs)}")
         if control:
             lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                      f"tran {TSTEP:.3e} {tstop:.6e} uic", f"wrdata {record} {' '.join(vecs)}", "rusage all", ".endc"]
+                      f"tran {tstep:.3e} {tstop:.6e} uic", f"wrdata {record} {' '.join(vecs)}", "rusage all", ".endc"]
         lines.append(".end")
         return "\n".join(lines) + "\n", ["time"] + vecs
 
     def write_netlist(self, seed):
-        """Write the netlist (library and instances; mismatched for a seed) into the run folder; returns
-        (path, text, draws)."""
-        text, draws = self.netlist_text(seed)
-        name = "dcc_nominal_net.sp" if seed is None else f"dcc_seed{int(seed)}_net.sp"
-        path = self.folder / name
-        path.write_text(text)
-        return path, text, draws
+        """Write the netlist (library and instances; mismatched for a seed) into the run folder as two
+        files, NAME_lib.sp (the subcircuits) and NAME_net.sp (the library's .include and the instances);
+        returns (the instances file's path, the whole text, draws)."""
+        lib, top, draws = self.netlist_text(seed)
+        name = "dcc_nominal" if seed is None else f"dcc_seed{int(seed)}"
+        lib_path = self.folder / f"{name}_lib.sp"
+        lib_path.write_text(lib)
+        path = self.folder / f"{name}_net.sp"
+        path.write_text(f".include {lib_path.resolve()}\n" + top)
+        return path, lib + top, draws
 
     # ---------------------------------------------------------------- 2. the trim sweep
     def sweep_trim(self, band, code, pg_v):
@@ -359,10 +404,17 @@ class DccBench:
         times = [SWEEP_START_S + (k - 1) * HOLD_S for k in range(n)]
         trim = [(0.0, 0)] + [(t, k) for k, t in enumerate(times)][1:]
         tstop = times[-1] + HOLD_S
-        deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", net_file=net, band=band, code=code,
-                               pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", trim=trim)
-        (self.folder / "dcc_sweep.sp").write_text(deck)
-        spice.run("dcc_sweep.sp", self.folder, "dcc_sweep.log")
+        for tstep in (TSTEP, TSTEP_AGAIN):
+            deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", net_file=net, band=band,
+                                   code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", trim=trim, tstep=tstep)
+            (self.folder / "dcc_sweep.sp").write_text(deck)
+            try:
+                spice.run("dcc_sweep.sp", self.folder, "dcc_sweep.log")
+                break
+            except RuntimeError as exc:
+                if "timestep too small" not in str(exc).lower() or tstep == TSTEP_AGAIN:
+                    raise
+                self.note(f"trim sweep: timestep too small at {tstep * 1e12:g} ps, again at {TSTEP_AGAIN * 1e12:g} ps")
         data = spice.drop_repeated_times(spice.read_wrdata(self.folder / "dcc_sweep.txt", vecs))
         (self.folder / "dcc_sweep.txt").unlink()
         return self.trim_sweep_from(data, times)
@@ -426,10 +478,14 @@ class DccBench:
                                         f"sample_fall={STEPPER_SAMPLE_FALL}",
                                         f"sample_ps={int(round(STEPPER_SAMPLE_S * 1e12))}"])
         notes = []
-        for attempt in (1, 2):
+        tstep = TSTEP
+        attempt = 0
+        while attempt < 2:
+            attempt += 1
             name = f"dcc_seed{seed}" + ("" if attempt == 1 else "_again")
             deck, vecs = self.deck(title=f"bench dcc: seed {seed} ({self.corner})", net_file=net, band=band,
-                                   code=code, pg_v=pg, tstop=stop, record=f"{name}.txt", sim_args=args, control=False)
+                                   code=code, pg_v=pg, tstop=stop, record=f"{name}.txt", sim_args=args, control=False,
+                                   tstep=tstep)
             (self.folder / f"{name}.sp").write_text(deck)
             seen = {}
 
@@ -443,9 +499,17 @@ class DccBench:
                 return stop
 
             try:
-                log, data = spice.run_staged(f"{name}.sp", self.folder, f"{name}.log", tstep=TSTEP, tstop=stop,
+                log, data = spice.run_staged(f"{name}.sp", self.folder, f"{name}.log", tstep=tstep, tstop=stop,
                                              first_stop=CHECK_S[1], record=f"{name}.txt", vectors=vecs[1:],
                                              next_stop=check, max_stages=2)
+            except RuntimeError as exc:
+                if "timestep too small" not in str(exc).lower() or tstep == TSTEP_AGAIN:
+                    raise
+                notes.append(f"timestep too small at {tstep * 1e12:g} ps: again at {TSTEP_AGAIN * 1e12:g} ps")
+                self.note(f"seed {seed}: timestep too small at {tstep * 1e12:g} ps, again at {TSTEP_AGAIN * 1e12:g} ps")
+                tstep = TSTEP_AGAIN
+                attempt -= 1
+                continue
             except _OffWindow as off:
                 new = int(round(code + (F_TARGET_HZ - off.f) / gain))
                 notes.append(f"{off.f / 1e9:.4f} GHz at code {code} over {CHECK_S[0] * 1e9:g}-{CHECK_S[1] * 1e9:g} ns: "

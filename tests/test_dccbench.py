@@ -149,3 +149,21 @@ def test_trim_sweep_from_recovers_known_delays(tmp_path):
     bad["v(clk_out)"] = v
     with pytest.raises(RuntimeError, match="code 3"):
         bench.trim_sweep_from(bad, times)
+
+
+def test_corrector_top_leaves_out_the_detector_only():
+    root = Path(__file__).resolve().parents[1]
+    text = (root / "blocks" / "egal_analog.sp").read_text()
+    top = db.corrector_top(text)
+    lines = top.splitlines()
+    head = lines[0].split()
+    orig = next(ln for ln in text.splitlines() if ln.startswith(".subckt egal_analog "))
+    assert head[1] == db.DUT and lines[-1] == f".ends {db.DUT}"
+    assert not any(ln.split() and ln.split()[0].lower() == "xbbpd" for ln in lines)
+    kept = [ln for ln in text.splitlines() if ln.split() and ln.split()[0][0] in "xXC" and not ln.startswith("xbbpd")]
+    assert all(ln in lines for ln in kept)
+    assert len(orig.split()) == len(head)
+    with pytest.raises(ValueError):
+        db.corrector_top(text.replace("xbbpd", "xother"))
+    with pytest.raises(ValueError):
+        db.corrector_top("* nothing\n")
