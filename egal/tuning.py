@@ -429,7 +429,7 @@ def sweep_deck(points, header, netlist, vdd, *, name="tuning", with_divider=Fals
         f"xdco osc_p osc_n {band_ports} itune 0 dco",
         "xd2s osc_p osc_n clk vdd 0 d2s",
         "* clk: 1.0 fF joining d2s to the next block, the link's 5 fF and a kit INVx4 input. In egal_analog d2s",
-        "* drives div16 and dcc_trim, which drives the link: this fixture keeps the link on the d2s output, a",
+        "* drives the divider and dcc_trim, which drives the link: this fixture keeps the link on the d2s output, a",
         "* heavier load than those two inputs (the ring's frequency, which the sweep reads, hardly sees it: bench",
         "* loop's open-loop runs put 5.0 GHz at band 4, code 452 before the corrector and 446 with it, 0.1 % of",
         "* frequency; bench dcc and bench loop carry the real chain)",
