@@ -30,6 +30,11 @@ write of CTRL with START (bit 5) at edge k starts the sequencer at edge k + 1 fr
 the band and the filter take PRESET, the first decision at edge k + 2); with no start, the sequencer leaves
 its idle state after 8 edges with no write (a cold start from power-up needs no write).
 
+Gear 0's first sign change after a load (rtl/pi_filter.sv): the integrator keeps a quarter of its move since the
+load, pc0 + floor((integ - pc0) / 4) (pc0 holds the loaded code until gear 0's first up change), before that edge's
+steps; unw marks that this sign change is still to come (set at a load, cleared at a gear reset and at any sign
+change).
+
 Duty trim (rtl/dcc_search.sv): a binary search of the TRIM_BITS-bit code from the centre 2^(TRIM_BITS-1), one
 bit a wait of 4 << DCC.wait cycles, keeping each bit while the synchronised duty_hi reads above; it ends at the
 largest code read above (one-sided: within one code step above the detector's threshold). Re-trim (rtl/seq.sv):
@@ -57,6 +62,7 @@ N_GEARS = 4
 PERIOD_MIN, PERIOD_MAX = 4, 16   # pi_filter: gear 0 shifts on a whole period of its limit cycle of this many decisions
 RECIP_BITS = 12          # pi_filter: the period's reciprocal table holds round(2^RECIP_BITS / n)
 PDEV_BITS = design.DAC_BITS + 5  # pi_filter: pdev, the sum over a period of (code - its first code), signed
+UNWIND_SHIFT = 2         # pi_filter: at gear 0's first sign change after a load the integrator keeps 2^-2 of its move
 CTRL_MODE_PRESET, CTRL_SKIP_TRIM, CTRL_START = 0x01, 0x02, 0x20     # CTRL's bits
 STATUS_LOL_CLR = 0x08    # STATUS (0x10) written with this bit: lol clears (write one to clear)
 DCC_RETRIM = 0x20        # DCC (0x0A) written with this bit: the trim search starts again (a pulse; reads 0)
@@ -227,6 +233,7 @@ class Ctrl:
         self.integ, self.ds_err, self.gear = 0, 0, 0
         self.prev_early, self.have_prev, self.wcnt, self.net, self.chg = 0, 0, 0, 0, 0
         self.pc0, self.pdev, self.pstart = 0, 0, 0      # gear 0's period: its first code, the codes' sum less it
+        self.unw = 0                          # gear 0: the first sign change since the load is still to come
         # lock_det
         self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event = 0, 0, 0, 0, 0
         # dcc_search
@@ -416,21 +423,32 @@ class Ctrl:
         load = load_preset | load_search
         lc = f["preset_code"] if load_preset else self.dac_q
         pi = dict(integ=self.integ, ds_err=self.ds_err, gear=self.gear, prev=self.prev_early, have=self.have_prev,
-                  wcnt=self.wcnt, net=self.net, chg=self.chg, pc0=self.pc0, pdev=self.pdev, pstart=self.pstart)
+                  wcnt=self.wcnt, net=self.net, chg=self.chg, pc0=self.pc0, pdev=self.pdev, pstart=self.pstart,
+                  unw=self.unw)
         pi_code = None                          # the filter's code after this edge when it gives one
         gear_new = f["gear_force"] if f["gear_force_en"] else 0
         if load:
-            pi.update(integ=lc << F_BITS, ds_err=0, gear=gear_new, prev=0, have=0, wcnt=0, net=0, chg=0, pstart=0)
+            # pc0 keeps the loaded code until gear 0's first up change: the unwind (below) reads it
+            pi.update(integ=lc << F_BITS, ds_err=0, gear=gear_new, prev=0, have=0, wcnt=0, net=0, chg=0, pstart=0,
+                      pc0=lc, unw=1)
             pi_code = lc
         elif gear_rst:
-            pi.update(gear=gear_new, have=0, wcnt=0, net=0, chg=0, pstart=0)
+            pi.update(gear=gear_new, have=0, wcnt=0, net=0, chg=0, pstart=0, unw=0)
         elif pi_en:
             s = 1 if early else -1
-            integ_next = _clamp(self.integ + s * ki_step, IMAX)
-            y = _clamp(self.integ + s * (kp_step + ki_step), IMAX)
+            sign_change = bool(self.have_prev and early != self.prev_early)
+            base = self.integ
+            if sign_change and self.unw and self.gear == 0 and not f["gear_force_en"]:
+                # gear 0's first sign change since the load: the integrator keeps a quarter of its move since
+                # then (the run that ended here), pc0 + (integ - pc0) / 4 (floor), before this edge's steps
+                base = (self.pc0 << F_BITS) + ((self.integ - (self.pc0 << F_BITS)) >> UNWIND_SHIFT)
+            integ_next = _clamp(base + s * ki_step, IMAX)
+            y = _clamp(base + s * (kp_step + ki_step), IMAX)
             v = y + self.ds_err
             pi_code = v >> F_BITS
             pi.update(integ=integ_next, ds_err=v & ((1 << F_BITS) - 1), prev=early, have=1)
+            if sign_change:
+                pi.update(unw=0)
             if f["gear_force_en"]:
                 pi.update(gear=f["gear_force"], wcnt=0, net=0, chg=0, pstart=0)
             elif self.gear == 0:
@@ -523,7 +541,7 @@ class Ctrl:
         self.band_q, self.dac_q = n_band, n_dac
         (self.integ, self.ds_err, self.gear, self.prev_early, self.have_prev, self.wcnt, self.net,
          self.chg) = (pi["integ"], pi["ds_err"], pi["gear"], pi["prev"], pi["have"], pi["wcnt"], pi["net"], pi["chg"])
-        self.pc0, self.pdev, self.pstart = pi["pc0"], pi["pdev"], pi["pstart"]
+        self.pc0, self.pdev, self.pstart, self.unw = pi["pc0"], pi["pdev"], pi["pstart"], pi["unw"]
         (self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event) = (
             ld["run"], ld["bad"], ld["good"], ld["lock"], ld["lol_event"])
         self.trim, self.dcc_state, self.dcc_timer = dc["trim"], dc["state"], n_dcc_timer

@@ -54,15 +54,20 @@ TSTEP = 4e-12                     # 50 steps a period, as bench loop (duty withi
                                   # check; at 5 ps a sweep stopped on the refbuf's inner node, "timestep too small")
 TSTEP_AGAIN = 3e-12               # a run that stops with "timestep too small" is made again once at this step
 REF_DELAY_S = 0.4e-9              # the reference's first edge
-HOLD_S = 1.0e-9                   # each code of the trim sweep
-SKIP_S = 0.6e-9                   # edges this soon after a code change are not read (clk_out settles: blocks/dcc_trim.sp)
-SWEEP_START_S = 6.0e-9            # the sweep's first code change: the d2s's AC coupling has settled
-FINAL_PERIODS = 8
+HOLD_S = 0.7e-9                   # each code of the trim sweep
+SKIP_S = 0.4e-9                   # edges this soon after a code change are not read (clk_out settles: blocks/dcc_trim.sp)
+SWEEP_START_S = 3.0e-9            # the sweep's first code change: the d2s's AC coupling has settled
+FINAL_PERIODS = 6
 STEPPER_WAIT = 1                  # reference periods a decision (benches/dcc_stepper.sv)
-STEPPER_START_S = 6.5e-9          # the stepper's first trial: the first sampling edge of clk_ref after this
+STEPPER_START_S = 2.8e-9          # the stepper's first trial: the first sampling edge of clk_ref after this
 STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
 STEPPER_SAMPLE_S = 0.5e-9         # ... and the stepper reads its hi this long after that edge, past hi's delay
-CHECK_S = (1.5e-9, 4.0e-9)        # a seed's frequency is read over this span first (the ring has settled)
+CHECK_S = (1.0e-9, 2.6e-9)        # a seed's frequency is read over this span first (the ring has settled)
+# nodes started at vdd/2: the d2s's AC-coupled, self-biased input nodes (blocks/d2s.sp: each at its
+# inverter's threshold, within 12 mV of vdd/2 at every corner) and the duty detector's RC averages
+# (blocks/duty_det.sp: at the clock's mean and at vdd/2)
+MID_NODES = ("xd2s.gp", "xd2s.gn", "xd2s.ap", "xd2s.an", "xdet.a1", "xdet.a2", "xdet.r1", "xdet.r2")
+CURRENT_SPAN = 32                 # codes between the two nominal currents that give the idac's step
 TRIAL_READ_S = 1.2e-9             # each trial's duty and edges are read over the last part of its period
 LOCAL_WIRE_F = loopdeck.LOCAL_WIRE_F
 LINK_WIRE_F = 5e-15
@@ -71,9 +76,18 @@ REF_RISE_S = loopdeck.REF_RISE_S
 PARENTS = ("blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp")
 DUT = "egal_analog_dcc"           # egal_analog without its bang-bang detector (corrector_top)
 DROPPED = ("xbbpd",)              # the instance that the bench's copy leaves out
+DIVIDER = [                       # the divider's first two stages, as blocks/div16.sp joins them
+    "* the divider's first two stages in place of div16 (egal.dccbench.corrector_top)",
+    "xdiv1 clk dq1 dc2 vdd vss tspc_div2",
+    "xdiv2 dc2 dq2 dc4 vdd vss tspc_div2",
+    "Cw_dc2 dc2 vss {1.0f*wire_scale*cap_scale}",
+    "Cw_dc4 dc4 vss {1.0f*wire_scale*cap_scale}",
+    "Cw_dq1 dq1 vss {0.15f*wire_scale*cap_scale}",
+    "Cw_dq2 dq2 vss {0.15f*wire_scale*cap_scale}",
+]
 TB = design.TRIM_BITS
-INPUT_CELLS = ("duty_hi", "clk_ref", "fb")   # the logic's input cells on the analog half's outputs that
-                                             # the bench keeps (early's driver is left out, corrector_top)
+INPUT_CELLS = ("duty_hi", "clk_ref")   # the logic's input cells on the analog half's outputs that the
+                                       # bench keeps (early's and fb's drivers are left out, corrector_top)
 
 
 def _bits(value, width, name):
@@ -86,11 +100,13 @@ def _bits(value, width, name):
 
 def corrector_top(text):
     """The text of egal_analog_dcc: egal_analog (from text, the parent's netlist) with the same ports and
-    wiring but without its bang-bang detector (DROPPED). The detector is not on the corrector's path: it
-    takes clk_ref and fb and gives early, which the corrector does not read; each of its transistors
-    would cost bench dcc a device evaluation in every Newton iteration of every seed's transient. What it
-    loads stays loaded as stated: fb by its 3.0 fF and the divider, clk_ref by its 4.0 fF, refbuf and the
-    duty detector (the detector's own clock input, about 0.2 fF, is left out with it)."""
+    the corrector's path as it is, but without its bang-bang detector (DROPPED) and with the divider's
+    first two stages in place of div16 (DIVIDER). Neither is on the corrector's path: the detector takes
+    clk_ref and fb and gives early, and the divider's later stages run from the second stage's output;
+    each of their transistors would cost bench dcc a device evaluation in every Newton iteration of every
+    seed's transient. The d2s output keeps its real load (the first stage, loaded by the second, and the
+    1.0 fF of wire); clk_ref keeps its 4.0 fF, refbuf and the duty detector (the bang-bang detector's
+    clock input, about 0.2 fF, is left out with it); fb, early and earlyb keep their wire loads, undriven."""
     out, inside, found = [], False, set()
     lines = text.splitlines()
     for i, line in enumerate(lines):
@@ -108,9 +124,15 @@ def corrector_top(text):
             if name in DROPPED:
                 found.add(name)
                 continue
+            if name == "xdiv":
+                if line.split()[1:] != ["clk", "fb", "vdd", "vss", "div16"]:
+                    raise ValueError(f"corrector_top: the divider's line is not the one expected: {line!r}")
+                found.add(name)
+                out += DIVIDER
+                continue
             out.append(line)
-    if not out or found != set(DROPPED):
-        raise ValueError(f"corrector_top: no egal_analog with {', '.join(DROPPED)} in the text")
+    if not out or found != set(DROPPED) | {"xdiv"}:
+        raise ValueError(f"corrector_top: no egal_analog with {', '.join(DROPPED)} and xdiv in the text")
     return "\n".join(out) + "\n"
 
 
@@ -236,6 +258,7 @@ class DccBench:
                 raise ValueError(f"missing parent netlist {path}")
             texts.append(path.read_text())
         self.library = "\n".join(texts + [corrector_top((self.root / "blocks" / "egal_analog.sp").read_text())])
+        self.nominal_current = None   # (i at the 5 GHz code, i at that code + CURRENT_SPAN, CURRENT_SPAN), nominal
         spice.write_spiceinit(self.folder)
 
     # ---------------------------------------------------------------- 1. the 5.0 GHz band and code
@@ -294,21 +317,29 @@ class DccBench:
         lib, top = mismatch.split_top(text)
         return lib, top, draws
 
-    def idac_bias(self, net_file, seed_text):
-        """The operating point (V) of the idac's filtered mirror gate of this netlist's own idac (the copy
-        that egal_analog's xidac names): code bits low, iout into 0.40 V (egal.blocks.idac_gate_bias)."""
+    def idac_bias(self, net_file, seed_text, codes=()):
+        """The operating point of this netlist's own idac (the copy that egal_analog's xidac names): the
+        filtered mirror gate pg (V) with the code bits low and iout into 0.40 V (egal.blocks.idac_gate_bias),
+        and, for each code of codes, the output current (A) of another instance at that code into 0.40 V
+        (with its own pg at its operating point). Returns (pg, [currents])."""
         sub = mismatch.subckt_of(seed_text, "xana.xidac") if "__mm" in seed_text else "idac"
         nb = design.DAC_BITS
-        codes = " ".join(f"c{k}" for k in reversed(range(nb)))
+        bits = " ".join(f"c{k}" for k in reversed(range(nb)))
         name = net_file.stem + "_bias"
         # the subcircuits alone (NAME_lib.sp, beside the instances file): the bias deck holds the idac only
         lib_file = net_file.with_name(net_file.name.replace("_net.sp", "_lib.sp"))
-        deck = "\n".join([f"* bench dcc: the idac's filtered gate bias ({net_file.stem})",
-                          f".include {self.header.resolve()}", f".include {lib_file.resolve()}",
-                          "Vdd vdd 0 {vdd}"] + [f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))]
-                         + [f"xbias {codes} iout vdd 0 {sub}", "vho iout 0 dc 0.40",
-                            ".control", "op", "print v(xbias.pg)", ".endc", ".end"]) + "\n"
-        (self.folder / f"{name}.sp").write_text(deck)
+        lines = [f"* bench dcc: the idac's filtered gate bias and output current ({net_file.stem})",
+                 f".include {self.header.resolve()}", f".include {lib_file.resolve()}",
+                 "Vdd vdd 0 {vdd}"] + [f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))] + \
+                [f"xbias {bits} iout vdd 0 {sub}", "vho iout 0 dc 0.40"]
+        for j, c in enumerate(codes):
+            lv = _bits(int(c), nb, "code")
+            lines += [f"vq{j}_{k} q{j}_{k} 0 dc {self.vdd if x else 0:g}" for k, x in zip(reversed(range(nb)), lv)]
+            lines += [f"xcur{j} " + " ".join(f"q{j}_{k}" for k in reversed(range(nb))) + f" io{j} vdd 0 {sub}",
+                      f"vio{j} io{j} 0 dc 0.40"]
+        lines += [".control", "op", "print v(xbias.pg)"] + [f"print i(vio{j})" for j in range(len(codes))] + \
+                 [".endc", ".end"]
+        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
         log = spice.run(f"{name}.sp", self.folder, f"{name}.log")
         vals = re.findall(r"^\s*v\(xbias\.pg\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
         if len(vals) != 1:
@@ -316,7 +347,13 @@ class DccBench:
         pg = float(vals[0])
         if not 0.05 < pg < self.vdd:
             raise RuntimeError(f"{name}: pg = {pg!r} V is not a mirror gate bias at vdd {self.vdd}")
-        return pg
+        cur = []
+        for j in range(len(codes)):
+            v = re.findall(rf"^\s*i\(vio{j}\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+            if len(v) != 1:
+                raise RuntimeError(f"{name}: {len(v)} printed values of i(vio{j}), expected 1")
+            cur.append(float(v[0]))
+        return pg, cur
 
     def deck(self, *, title, net_file, band, code, pg_v, tstop, record, trim=None, sim_args=None, control=True,
              tstep=TSTEP):
@@ -370,10 +407,13 @@ class DccBench:
                       "input_load=1e-15 t_rise=20e-12 t_fall=20e-12",
                       "Cw_o_done o_done 0 1e-15"]
         lines += ["* the instances (egal_analog and the kit cells) are in the netlist file, with their draws",
-                  ".ic " + " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5)),
+                  f".ic v(xana.dq1)={vdd:.4f} v(xana.dq2)={vdd:.4f}",
                   ".ic v(xana.osc_p)=0.21 v(xana.osc_n)=0.20 v(xana.xdco.a1p)=0.20 v(xana.xdco.a1n)=0.20 "
                   "v(xana.xdco.a2p)=0.20 v(xana.xdco.a2n)=0.20",
-                  f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f} v(vddl)={vdd:.6f}"]
+                  f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f} v(vddl)={vdd:.6f}",
+                  "* the d2s's self-biased inputs and the duty detector's averages start at mid-supply, where they",
+                  "* settle (their time constants, 1.8 ns and more, would otherwise hold the search's start back)",
+                  ".ic " + " ".join(f"v(xana.{n})={vdd / 2:.4f}" for n in MID_NODES)]
         vecs = ["v(clk_out)", "v(xana.clk)", "v(clk_ref)", "v(duty_hi)"] + [f"v(trim{k})" for k in reversed(range(TB))] \
             + ["i(vdda)"]
         lines.append(f".save {' '.join(vecs)}")
@@ -471,7 +511,16 @@ class DccBench:
         of CHECK_S: where the ring's frequency there lies outside the corrector rows' window, the run stops
         and is made again at the code that the local gain gives for 5.0 GHz from it (once)."""
         net, text, draws = self.write_netlist(seed)
-        pg = self.idac_bias(net, text)
+        pg, (i_seed,) = self.idac_bias(net, text, codes=(code,))
+        if self.nominal_current is not None:
+            # the code at which the nominal idac gives this seed's current (the idac's share of the seed's
+            # frequency error): the first run starts there, so that fewer seeds need a second one
+            i0, i1, dc = self.nominal_current
+            shift = int(round((i_seed - i0) / ((i1 - i0) / dc)))
+            if shift:
+                self.note(f"seed {seed}: its idac gives {i_seed * 1e6:.3f} uA at code {code} against "
+                          f"{i0 * 1e6:.3f} uA nominal: it starts at code {code - shift}")
+                code -= shift
         first, end, stop = self.seed_times()
         args = loopdeck.cosim_sim_args(loopdeck.wrapper_arg(vvp, self.folder),
                                        [f"wait={STEPPER_WAIT}", f"start_ps={int(round(STEPPER_START_S * 1e12))}",

@@ -59,7 +59,15 @@ __all__ = ["LoopBench", "cycles_needed", "comparison_cycles", "next_halt", "repl
 
 T_REF = design.T_REF
 F_TARGET = design.F_TARGET
-STEP_PS = 150.0           # ps, the phase step placed at the detector (the row asks >= 100)
+STEP_PS = 450.0           # ps, the phase step placed at the detector (the row asks >= 100). Settling is
+                          # counted to the last cycle outside 20% of the step from the final mean; gear 0's
+                          # swings after the slew (the overshoot 35 to 75 ps, the limit cycle after it 15 to
+                          # 45 ps) lay on that band's edge for steps of 150 to 300 ps, so that the settle
+                          # jumped by a swing (4 to 8 cycles) between plants a few MHz apart and the model
+                          # and the transistors could fall on either side (agree_settle). From some 420 ps
+                          # the band holds every swing after the slew's first entry, with the unwind of
+                          # gear 0's first sign change (rtl/pi_filter.sv): the settle is that entry
+                          # (docs/notes/loop-gear-handover.md, "With the corrector in")
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
 MARGIN = 8                # reference cycles held after settling beyond the row's HOLD that the run asks of
                           # itself before it stops (72 in all): the margin on lock_hold by construction

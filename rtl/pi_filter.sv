@@ -78,6 +78,18 @@
 // handover.md). In gear 0 wcnt counts the decisions since the last up change (saturating at 255)
 // and net and chg stay 0; the first up change after a load, a gear reset or the gear's forcing
 // starts the first period (pstart).
+// Gear 0's first sign change after a load gives back three quarters of the integrator's move
+// since the load, before that edge's steps: base = pc0 + floor((integ - pc0) / 4) (pc0 holds the
+// loaded code until gear 0's first up change), then integ' = clamp(base + s * ki_step) and
+// y = clamp(base + s * (kp_step + ki_step)); at every other edge base = integ. The run of equal
+// decisions that this sign change ends (the slew after a phase step) wound the integrator up by
+// ki_step a decision, beyond the frequency error, and the wind-up made the slew's overshoot and
+// the limit cycle after it deep and lopsided; with a quarter kept, the limit cycle that follows
+// swings about the frequency's code within gear 0's own amplitude, and a frequency error still
+// keeps a quarter of the first run's move (egal.cycle's handover sweep: more cases lock than
+// without, 678 / 669 / 676 of 704 at typical / slow / fast against 645 / 640 / 650; bench loop:
+// docs/notes/loop-gear-handover.md, "With the corrector in"). unw (1 flop) marks that the first
+// sign change is still to come: set at a load, cleared at a gear reset and at any sign change.
 // gear_force_en = 1 holds the gear at gear_force and clears the window.
 //
 // Sizes: IW = DAC_BITS + F bits for the integrator, 0 <= integ < 2^IW. The largest single step
@@ -92,7 +104,7 @@
 // decisions before the window's last), chg 4 bits saturating at 15 (shift_chg is at most 15).
 // Gear 0's period: pc0 DAC_BITS bits, pdev PW = DAC_BITS + 5 bits signed (16 terms of at most
 // 2^DAC_BITS - 1 in size: it wraps only in periods longer than PERIOD_MAX, which do not shift),
-// pstart 1 bit: DAC_BITS + 6 flops. The mean: pdev times the 11-bit reciprocal (at most 1024), a
+// pstart 1 bit: DAC_BITS + 6 flops, and unw 1 flop. The mean: pdev times the 11-bit reciprocal (at most 1024), a
 // signed product of PW + 12 bits, shifted by F - 12 = 4 and added to pc0 << F, in TW bits
 // (|pdev * 1024 * 16| < 2^(PW + 13) = 2^(IW + 2)). The period adds some 1,500 of Yosys's generic
 // cells to the filter's 3,200, the multiplier (PW by 11 bits) some 940 of them.
@@ -130,6 +142,7 @@ module pi_filter #(
     localparam logic [4:0]    GMAX = 5'(IW);        // fields above this count as this
     localparam int PW = DAC_BITS + 5;               // pdev's signed width
     localparam int PERIOD_MIN = 4, PERIOD_MAX = 16; // gear 0's period that shifts (decisions)
+    localparam int UNWIND_SHIFT = 2;                // gear 0's first sign change keeps 2^-2 of the move
 
     logic [IW-1:0]     integ;
     logic [F-1:0]      ds_err;
@@ -140,6 +153,7 @@ module pi_filter #(
     logic [DAC_BITS-1:0]  pc0;     // gear 0: the code given at the period's first decision
     logic signed [PW-1:0] pdev;    // gear 0: the sum of (code - pc0) over the period so far
     logic                 pstart;  // gear 0: a period has started (an up change in this stay)
+    logic                 unw;     // gear 0: the first sign change since the load is still to come
 
     // gain steps: (4 + m) << (e - 1) worked in SW + 3 bits, then >> 2 (at most 7 * 2^(IW-3))
     function automatic logic signed [SW-1:0] step_of(input logic [6:0] g);
@@ -178,6 +192,7 @@ module pi_filter #(
     logic [1:0][DAC_BITS-1:0] pc0_d;
     logic [1:0][PW-1:0]       pdev_d;
     logic [1:0]               pstart_d;
+    logic [1:0]               unw_d;
 
     // gear-shift window: what does not depend on the decision
     logic [7:0] wlen;          // W - 1
@@ -223,19 +238,31 @@ module pi_filter #(
     assign mean_integ = (mean_raw > $signed({4'd0, IMAX})) ? IMAX :
                         (mean_raw < 0) ? '0 : mean_raw[IW-1:0];
 
+    // gear 0's first sign change after a load: the integrator keeps a quarter of its move since the
+    // load (pc0 holds the loaded code until then), pc0 + floor((integ - pc0) / 4), from registers
+    // alone; between pc0 << F and integ, so within 0 .. IMAX
+    logic signed [IW+1:0] unw_dev;
+    logic [IW-1:0]        unw_integ;
+    assign unw_dev   = $signed({2'b00, integ}) - $signed({2'b00, pc0, {F{1'b0}}});
+    assign unw_integ = IW'($signed({2'b00, pc0, {F{1'b0}}}) + (unw_dev >>> UNWIND_SHIFT));
+
     for (genvar d = 0; d < 2; d++) begin : g_s
         localparam bit UP = (d == 1);          // s = +1 (early = 1)
 
-        // integrator and proportional path with saturation
+        // integrator and proportional path with saturation, from the integrator or, at gear 0's
+        // first sign change after a load, from its unwound value
         logic signed [SW-1:0] integ_raw, y_raw;
-        logic [IW-1:0]        integ_next, y_clip;
-        assign integ_raw  = $signed({2'b00, integ}) + (UP ? ki_step : -ki_step);
+        logic [IW-1:0]        integ_next, y_clip, base;
+        logic                 unwind;
+        assign unwind     = !gear_force_en && gear == 2'd0 && unw && have_prev && (prev_early != UP);
+        assign base       = unwind ? unw_integ : integ;
+        assign integ_raw  = $signed({2'b00, base}) + (UP ? ki_step : -ki_step);
         assign integ_next = (integ_raw > $signed({2'b00, IMAX})) ? IMAX :
                             (integ_raw < 0) ? '0 : integ_raw[IW-1:0];
-        // y from integ in parallel with integ_next: kp and ki steps have the same sign, so
-        // clamp(integ + s (ki + kp)) equals clamp(clamp(integ + s ki) + s kp) at every value (a
+        // y from base in parallel with integ_next: kp and ki steps have the same sign, so
+        // clamp(base + s (ki + kp)) equals clamp(clamp(base + s ki) + s kp) at every value (a
         // clamp in the direction of s is followed by a step in that direction, clamped again)
-        assign y_raw      = $signed({2'b00, integ}) + (UP ? kpi_step : -kpi_step);
+        assign y_raw      = $signed({2'b00, base}) + (UP ? kpi_step : -kpi_step);
         assign y_clip     = (y_raw > $signed({2'b00, IMAX})) ? IMAX :
                             (y_raw < 0) ? '0 : y_raw[IW-1:0];
 
@@ -304,12 +331,14 @@ module pi_filter #(
                              gear_force_en ? '0 :
                              in_g0 ? (shift0 ? '0 : up_change ? 8'd1 : (wcnt == 8'hFF) ? wcnt : wcnt + 8'd1) :
                              win_end ? '0 : wcnt + 8'd1;
-        assign pc0_d[d]    = (!load && !gear_rst && en && in_g0 && up_change && !shift0) ? code_s[d] : pc0;
+        assign pc0_d[d]    = load ? load_code :
+                             (!gear_rst && en && in_g0 && up_change && !shift0) ? code_s[d] : pc0;
         assign pdev_d[d]   = (load || gear_rst || !en || !in_g0 || shift0) ? pdev :
                              up_change ? '0 : PW'(pdev_less_pc0 + code_dev);
         assign pstart_d[d] = (load || gear_rst) ? 1'b0 : !en ? pstart :
                              gear_force_en ? 1'b0 :
                              in_g0 ? (shift0 ? 1'b0 : up_change ? 1'b1 : pstart) : pstart;
+        assign unw_d[d]    = load ? 1'b1 : gear_rst ? 1'b0 : !en ? unw : sign_change ? 1'b0 : unw;
     end
 
     assign rail_lo   = (integ == '0);
@@ -334,6 +363,7 @@ module pi_filter #(
         pc0        <= DAC_BITS'(sel(early, IW'(pc0_d[1]), IW'(pc0_d[0])));
         pdev       <= PW'(sel(early, IW'(pdev_d[1]), IW'(pdev_d[0])));
         pstart     <= 1'(sel(early, IW'(pstart_d[1]), IW'(pstart_d[0])));
+        unw        <= 1'(sel(early, IW'(unw_d[1]), IW'(unw_d[0])));
     end
 
     // the previous decision's presence does not depend on the decision

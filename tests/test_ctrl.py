@@ -177,8 +177,10 @@ def test_tracking_gains_follow_the_registers():
 def test_first_decisions_by_hand():
     """Preset 100, early = 1 with the gear 0 defaults (kp 32, ki 7/4): integ 101.75, 103.5, 105.25; y = 133.75,
     135.5, 137.25 with the dither's carry 0, 0.75, 0.25 gives v = 133.75, 136.25, 137.5: codes 133, 136, 137;
-    then one late decision: integ 103.5, y 71.5, v 72.0: code 72. The start: PRESET written at R3 shows after
-    R3, CTRL with start at R4, the load at R5, the first decision at R6."""
+    then one late decision, gear 0's first sign change since the load: the integrator keeps a quarter of its move
+    from the preset, 100 + 5.25 / 4 = 101.3125, then integ 99.5625, y 67.5625, v 68.0625: code 68 (without the
+    unwind integ 103.5, y 71.5, code 72). The start: PRESET written at R3 shows after R3, CTRL with start at R4,
+    the load at R5, the first decision at R6."""
     c = ctrl.Ctrl()
     c.edge(rst_n=0)
     c.edge()                                    # R1
@@ -192,8 +194,9 @@ def test_first_decisions_by_hand():
     assert (c.state, c.dac, c.gear) == (ctrl.S_ACQ, 100, 0)
     codes = [c.edge(early=1)[-1] for _ in range(3)]                 # R6, R7, R8
     assert codes == [133, 136, 137]
-    assert c.edge(early=0)[-1] == 72
-    assert c.read(0x11) == 72 and c.read(0x01) == ctrl.preset_word(5, 100) and (c.read(0x10) >> 10) & 7 == ctrl.S_ACQ
+    assert c.edge(early=0)[-1] == 68
+    assert c.integ == int(99.5625 * 65536) and c.unw == 0
+    assert c.read(0x11) == 68 and c.read(0x01) == ctrl.preset_word(5, 100) and (c.read(0x10) >> 10) & 7 == ctrl.S_ACQ
 
 
 def states_after(c, n, write_at=None):
@@ -825,22 +828,25 @@ def test_rail_in_gear_0_is_not_acted_on(tmp_path):
 
 
 def test_rail_in_gear_1_sends_to_cal(tmp_path):
-    """From code 40: decisions in runs of two (R6 to R15) until the up change of R14 closes a period of gear 0's cycle
-    of four decisions (R10 to R13, codes 73, 76, 10, 8): gear 1 after R14 with the integrator at their mean, 41.75
-    codes, then every decision 'slow down': gear 1's integral step (1/4 code) takes the integrator to 0 within some
-    170 decisions, and at the rail (in gear 1) the band search starts at once. The RTL agrees."""
+    """From code 40: decisions in runs of two (R6 to R15); the first sign change (R8) keeps a quarter of the
+    integrator's move from the preset (40 + 3.5 / 4 = 40.875 before its step), and the up change of R14 closes a
+    period of gear 0's cycle of four decisions (R10 to R13, codes 71, 73, 7, 6): gear 1 after R14 with the
+    integrator at their mean, 39.25 codes, then every decision 'slow down': gear 1's integral step (1/4 code) takes
+    the integrator to 0 within some 160 decisions, and at the rail (in gear 1) the band search starts at once. The
+    RTL agrees."""
     n = 400
     rows = acq_stimulus(40, lambda r: (r // 2) % 2 if r < 16 else 0, n)
     c, out_rows = ctrl.Ctrl(), []
     for inp in rows:
         c.edge(*inp)
-        out_rows.append((c.state, c.gear, c.rail_lo, c.integ))
+        out_rows.append((c.state, c.gear, c.rail_lo, c.integ, c.dac))
     st = [o[0] for o in out_rows]
     R = r_index
     g1 = next(i for i, o in enumerate(out_rows) if o[1] == 1)
     rail = next(i for i, o in enumerate(out_rows) if i >= r_index(5) and o[2] == 1)
     assert g1 == R(14) < rail and out_rows[rail][1] == 1, (g1, rail)
-    assert out_rows[g1][3] == int(41.75 * 65536), out_rows[g1][3] / 65536
+    assert out_rows[g1][3] == int(39.25 * 65536), out_rows[g1][3] / 65536
+    assert [out_rows[R(r)][4] for r in range(10, 14)] == [71, 73, 7, 6]
     assert st[rail] == ctrl.S_ACQ and st[rail + 1] == ctrl.S_CAL, st[rail - 1:rail + 2]
     tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
     out = replay(tmp_path, tr, "acq_rail1")
@@ -964,12 +970,12 @@ def test_retrim_in_done_restarts_from_the_centre(tmp_path):
 
 def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
     """A re-trim written in ACQ (edge 20) is dropped: every output equals the run without it. One written in TRIM
-    in mid-search (edge 690, the third trial) starts the search again from the centre at edge 691: 32 again, six
-    decisions of 32 edges, dcc_done at 883 and DONE at 884, the same end 44; no DONE in between. One that comes at
+    in mid-search (edge 735, the third trial) starts the search again from the centre at edge 736: 32 again, six
+    decisions of 32 edges, dcc_done at 928 and DONE at 929, the same end 44; no DONE in between. One that comes at
     the edge where TRIM would end (dcc_done already 1) holds TRIM and starts again. The RTL agrees."""
     tr_ref = trim_trace(0.572, -0.0041, 1200)
     k0 = first(tr_ref, S.S_TRIM)
-    assert k0 == 620 and tr_ref.state[20] == S.S_ACQ
+    assert k0 == 665 and tr_ref.state[20] == S.S_ACQ
     w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
     tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w)])
     assert np.array_equal(tr.words, tr_ref.words)
@@ -982,8 +988,8 @@ def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
     assert tr.trim[-1] == 44 and np.all(tr.lock[k0:] == 1)
     bad = replay_status(tmp_path, tr, "retrim_trim")
     assert bad is None, bad
-    # a re-trim at the edge where TRIM would end (dcc_done rose at 812, the pulse at 813): TRIM holds, the search
-    # starts again at 813, DONE at 1006
+    # a re-trim at the edge where TRIM would end (dcc_done rose at 857, the pulse at 858): TRIM holds, the search
+    # starts again at 858, DONE at 1051
     tr = trim_trace(0.572, -0.0041, 1200, events=[("write", k0 + 192, 0x0A, w)])
     assert tr.dcc_done[k0 + 192] == 1 and tr.state[k0 + 192] == S.S_TRIM
     assert (tr.state[k0 + 193], tr.trim[k0 + 193], tr.dcc_done[k0 + 193]) == (S.S_TRIM, 32, 0)
@@ -993,7 +999,7 @@ def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
 
 
 def test_retrim_in_track_and_with_skip_trim(tmp_path):
-    """skip_trim = 1 (no trim after lock): a re-trim written in TRACK at edge 580, before lock (619), starts the search
+    """skip_trim = 1 (no trim after lock): a re-trim written in TRACK at edge 580, before lock (664), starts the search
     there (the trim leaves 32 at edge 613, in TRACK); at lock the search is still running, so the sequencer goes to
     TRIM, not DONE (skip_trim spares only the trim after lock), and to DONE when the search ends (dcc_done at 773,
     DONE at 774, the end 44). A re-trim in DONE at edge 900 runs again (TRIM at 901, DONE at 1094). Without the
@@ -1002,22 +1008,22 @@ def test_retrim_in_track_and_with_skip_trim(tmp_path):
     regs = {"CTRL": S.CTRL_SKIP_TRIM}
     w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
     tr0 = trim_trace(0.572, -0.0041, 1200, regs=regs)
-    assert np.all(tr0.trim == 32) and first(tr0, S.S_DONE) == 620 and not np.any(tr0.state == S.S_TRIM)
+    assert np.all(tr0.trim == 32) and first(tr0, S.S_DONE) == 665 and not np.any(tr0.state == S.S_TRIM)
     tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 580, 0x0A, w), ("write", 900, 0x0A, w)])
     assert tr.state[580] == S.S_TRACK and tr.lock[580] == 0
     assert tr.trim[612] == 32 and tr.trim[613] == 48 and tr.state[613] == S.S_TRACK
-    assert first(tr, S.S_TRIM) == 620 and np.all(tr.state[620:774] == S.S_TRIM)
+    assert first(tr, S.S_TRIM) == 665 and np.all(tr.state[665:774] == S.S_TRIM)
     assert np.all(tr.dcc_done[581:773] == 0) and tr.dcc_done[773] == 1 and tr.state[774] == S.S_DONE
     assert tr.trim[773] == 44
     assert tr.state[901] == S.S_TRIM and tr.trim[901] == 32 and tr.dcc_done[901] == 0
     assert np.all(tr.dcc_done[901:1093] == 0) and tr.dcc_done[1093] == 1 and tr.state[1094] == S.S_DONE
-    assert tr.trim[-1] == 44 and np.all(tr.lock[619:] == 1) and np.all(tr.lol == 0)
+    assert tr.trim[-1] == 44 and np.all(tr.lock[664:] == 1) and np.all(tr.lol == 0)
     bad = replay_status(tmp_path, tr, "retrim_track")
     assert bad is None, bad
-    # the pulse at the edge that sees lock (written at 619): TRIM and the search from there, not DONE
-    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 619, 0x0A, w)])
-    assert tr.state[619] == S.S_TRACK and tr.lock[619] == 1
-    assert (tr.state[620], tr.dcc_done[620]) == (S.S_TRIM, 0) and tr.trim[620 + 32] == 48
-    assert np.all(tr.state[620:813] == S.S_TRIM) and np.all(tr.state[813:] == S.S_DONE) and tr.trim[-1] == 44
+    # the pulse at the edge that sees lock (written at 664): TRIM and the search from there, not DONE
+    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 664, 0x0A, w)])
+    assert tr.state[664] == S.S_TRACK and tr.lock[664] == 1
+    assert (tr.state[665], tr.dcc_done[665]) == (S.S_TRIM, 0) and tr.trim[665 + 32] == 48
+    assert np.all(tr.state[665:858] == S.S_TRIM) and np.all(tr.state[858:] == S.S_DONE) and tr.trim[-1] == 44
     bad = replay_status(tmp_path, tr, "retrim_lock_edge")
     assert bad is None, bad

@@ -193,8 +193,10 @@ def test_dac_bit_delays_against_the_closed_form():
     r = lambda c: LIN.freq(8, c) / N
     want = r(511) * 0.1e-9 + r(1023) * 0.3e-9 + r(512) * (T - 0.4e-9)
     assert loop.phi - phi1 == pytest.approx(want, rel=1e-12)
-    # a plant with every delay at 0.3 ns and one with dac_settle = 0.3 ns run the same
-    kw = dict(n_cycles=120, seed=1, mode="preset", preset_band=8, preset_code=470, step_s=150e-12)
+    # a plant with every delay at 0.3 ns and one with dac_settle = 0.3 ns run the same (from 160 ps: from 150 ps the
+    # linear tuning and whole codes bring the phase to the detector's threshold exactly at cycle 67, where the two
+    # computations' last bits, some 1e-22 s apart, decide the sign)
+    kw = dict(n_cycles=120, seed=1, mode="preset", preset_band=8, preset_code=470, step_s=160e-12)
     a = cycle.run(cycle.Plant(LIN, dac_settle=0.3e-9), **kw)
     b = cycle.run(cycle.Plant(LIN, dac_bit_delays=((0.3e-9, 0.3e-9),) * design.DAC_BITS), **kw)
     assert np.array_equal(a.code, b.code)

@@ -159,11 +159,15 @@ def test_corrector_top_leaves_out_the_detector_only():
     head = lines[0].split()
     orig = next(ln for ln in text.splitlines() if ln.startswith(".subckt egal_analog "))
     assert head[1] == db.DUT and lines[-1] == f".ends {db.DUT}"
-    assert not any(ln.split() and ln.split()[0].lower() == "xbbpd" for ln in lines)
-    kept = [ln for ln in text.splitlines() if ln.split() and ln.split()[0][0] in "xXC" and not ln.startswith("xbbpd")]
+    assert not any(ln.split() and ln.split()[0].lower() in ("xbbpd", "xdiv") for ln in lines)
+    kept = [ln for ln in text.splitlines() if ln.split() and ln.split()[0][0] in "xXC"
+            and not ln.startswith(("xbbpd", "xdiv"))]
     assert all(ln in lines for ln in kept)
+    assert "xdiv1 clk dq1 dc2 vdd vss tspc_div2" in lines and "xdiv2 dc2 dq2 dc4 vdd vss tspc_div2" in lines
     assert len(orig.split()) == len(head)
     with pytest.raises(ValueError):
         db.corrector_top(text.replace("xbbpd", "xother"))
+    with pytest.raises(ValueError):
+        db.corrector_top(text.replace("xdiv clk fb vdd vss div16", "xdiv clk fb vdd vss div8"))
     with pytest.raises(ValueError):
         db.corrector_top("* nothing\n")

@@ -2,11 +2,12 @@
 // tb_pi_filter: self-checking Icarus bench of rtl/pi_filter.sv (DAC_BITS = 8, F = 16).
 // A reference model in integers (below) is stepped with the filter and compared at every edge
 // (code, gear, integrator, rails); on top of that, each phase checks values worked out by hand:
-//   A  constant early = 1, kp = 4 codes (field e.m = 19.0), ki = 1 code (17.0): 100 -> 105, then +1
+//   A  constant early = 1, kp = 4 codes (field e.m = 19.0), ki = 1 code (17.0): 100 -> 105, then +1;
+//      one late decision then (gear 0's first sign change: a quarter of the move kept) gives 97
 //   B  kp = 1 code (17.0), ki = 1/4 code (15.0): the dithered ramp, exact codes
-//   C  saturation at 255 (no wrap, the integrator frozen at 255 << 16; one late decision moves
-//      the code down by exactly kp + ki); rail_hi
-//   D  saturation at 0 (frozen at 0); rail_lo
+//   C  saturation at 255 (no wrap, the integrator frozen at 255 << 16; one late decision, the
+//      first sign change, from 240 + 15 / 4 less kp + ki: 238); rail_hi
+//   D  saturation at 0 (frozen at 0; one early decision from 10 - 10 / 4: 12); rail_lo
 //   E  gear shift: gear 0 on a whole period of its limit cycle (from an up change to the next,
 //      4 to 16 decisions: a run, alternating decisions (periods of 2), a period of 3 and one of 17
 //      never shift, the first up change only starts a period, one of 16 shifts), windows of 16
@@ -26,6 +27,12 @@
 //      1.75 * 2^(IW-1), 224 codes; and kp = ki = 97: e = 24, m = 1, 160 codes) with the
 //      integrator at or near the top (early = 1: the code clamps at 255, never wraps to 0;
 //      early = 0: it falls to 0) and at or near the bottom (early = 0: 0; early = 1: 255)
+//   I  gear 0's first sign change after a load (kp 4, ki 1 codes): 1 1 1 0 from 100 gives
+//      100 + 3 / 4 less 1, integ 99.75, code 95, and the next sign change none (integ 100.75,
+//      code 105); 0 0 0 1 (an up change first) 100 - 3 / 4 + 1 = 100.25, code 104, and the period
+//      it starts closes on pc0 = 104; the floor of a negative quarter (ki one unit of 2^-16: three
+//      late decisions, then early: integ 100 << 16 exactly, not one unit above); none after a gear
+//      reset (1 1, gear_rst, 1 0: integ 102, code 98) nor with the gear forced to 1 (integ 102)
 // The filter gives its code as code_d with code_we; the bench registers it (code), as egal_ctrl's
 // output register does.
 // Prints "FAIL: ..." for each failure and "PASS" at the end when there was none.
@@ -66,6 +73,7 @@ module tb_pi_filter;
     // ---------------- reference model ----------------
     integer m_integ, m_err, m_code, m_gear, m_prev, m_have, m_w, m_net, m_chg;
     integer m_pc0, m_pdev, m_pstart;       // gear 0's period: first code, sum of (code - it), started
+    integer m_unw;                         // gear 0's first sign change since the load is still to come
 
     function automatic integer recip(input integer n);    // round(2^12 / n), halves up
         recip = ((8192 / n) + 1) / 2;
@@ -79,15 +87,20 @@ module tb_pi_filter;
     endfunction
 
     task automatic model_load(input integer p);
-        m_integ = p * 65536; m_err = 0; m_code = p; m_gear = 0; m_have = 0; m_prev = 0;
-        m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0;
+        m_integ = p * 65536; m_err = 0; m_code = p; m_gear = gear_force_en ? gear_force : 0; m_have = 0; m_prev = 0;
+        m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0; m_pc0 = p; m_unw = 1;
     endtask
 
     task automatic model_step(input integer e);
-        integer s, t, y, v, nn, cc, up;
+        integer s, t, y, v, nn, cc, up, base;
         longint tr;
         s = e ? 1 : -1;
-        t = m_integ + s * stepsz(kig[m_gear]);
+        base = m_integ;
+        // gear 0's first sign change after a load: a quarter of the move since the load (floor)
+        if (!gear_force_en && m_gear == 0 && m_unw && m_have && e != m_prev)
+            base = m_pc0 * 65536 + ((m_integ - m_pc0 * 65536) >>> 2);
+        if (m_have && e != m_prev) m_unw = 0;
+        t = base + s * stepsz(kig[m_gear]);
         if (t > IMAX) t = IMAX;
         if (t < 0) t = 0;
         m_integ = t;
@@ -197,8 +210,9 @@ module tb_pi_filter;
             step(1'b1);
             if (code !== rampA[k][7:0]) fail($sformatf("A: code %0d, expected %0d", code, rampA[k]));
         end
-        step(1'b0);   // integ 108 - 1 = 107, y = 103
-        if (code !== 8'd103) fail($sformatf("A: code %0d after one late decision, expected 103", code));
+        step(1'b0);   // the first sign change: 100 + (108 - 100) / 4 = 102, integ 101, y = 97
+        if (code !== 8'd97 || dut.integ !== 24'(101 * 65536))
+            fail($sformatf("A: code %0d after one late decision, expected 97", code));
 
         // B
         gains_all(68, 60);
@@ -218,15 +232,17 @@ module tb_pi_filter;
             prev_code = code;
         end
         if (code !== 8'd255 || rail_hi !== 1'b1) fail("C: not at the top rail");
-        step(1'b0);
-        if (code !== 8'd250) fail($sformatf("C: code %0d after one late decision, expected 250", code));
+        step(1'b0);   // 240 + (255 - 240) / 4 = 243.75, integ 242.75, y 238.75
+        if (code !== 8'd238 || dut.integ !== 24'd15908864)
+            fail($sformatf("C: code %0d after one late decision, expected 238", code));
 
         // D
         preset(10);
         for (k = 0; k < 30; k = k + 1) step(1'b0);
         if (code !== 8'd0 || rail_lo !== 1'b1) fail("D: not at the bottom rail");
-        step(1'b1);   // integ 1, y 5
-        if (code !== 8'd5) fail($sformatf("D: code %0d after one early decision, expected 5", code));
+        step(1'b1);   // 10 + (0 - 10) / 4 = 7.5, integ 8.5, y 12.5
+        if (code !== 8'd12 || dut.integ !== 24'd557056)
+            fail($sformatf("D: code %0d after one early decision, expected 12", code));
 
         // E: gear 0 shifts on a period of 4 to 16 decisions; windows of 16, 32 in gears 1, 2
         // (shift_win = 2)
@@ -263,7 +279,7 @@ module tb_pi_filter;
         @(negedge clk); gear_rst = 1'b1; en = 1'b1; i0 = dut.integ;
         @(posedge clk); #1;
         n_edges = n_edges + 1;
-        m_gear = 0; m_have = 0; m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0;
+        m_gear = 0; m_have = 0; m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0; m_unw = 0;
         if (gear !== 2'd0 || dut.integ !== i0[23:0]) fail("E: gear_rst did not return to gear 0 keeping the integrator");
         compare_model();
         step(1'b1); step(1'b0); step(1'b1);                 // after gear_rst: the first up change
@@ -358,6 +374,55 @@ module tb_pi_filter;
             step(1'b0);                                      // from near the top, down
             if (code !== 8'd0) fail($sformatf("H: code %0d after a late decision at 250, expected 0", code));
         end
+
+        // I: gear 0's first sign change after a load keeps a quarter of the integrator's move
+        gains_all(76, 68);                                   // kp 4, ki 1 codes
+        shift_win = 3'd7; shift_net = 4'd0; shift_chg = 4'd15;
+        preset(100);
+        step(1'b1); step(1'b1); step(1'b1);                  // integ 103
+        step(1'b0);                                          // 100 + 3 / 4 - 1 = 99.75, y 95.75
+        if (code !== 8'd95 || dut.integ !== 24'd6537216)
+            fail($sformatf("I: code %0d, integrator %0d at the first sign change, expected 95 and %0d", code,
+                           dut.integ, 24'd6537216));
+        step(1'b1);                                          // no unwind: 100.75, y 104.75 + 0.75
+        if (code !== 8'd105 || dut.integ !== 24'd6602752)
+            fail($sformatf("I: code %0d, integrator %0d at the second sign change, expected 105 and %0d", code,
+                           dut.integ, 24'd6602752));
+        shift_win = 3'd2; shift_net = 4'd2; shift_chg = 4'd3;
+        preset(100);
+        step(1'b0); step(1'b0); step(1'b0);                  // integ 97
+        step(1'b1);                                          // an up change first: 99.25 + 1, y 104.25
+        if (code !== 8'd104 || dut.integ !== 24'd6569984 || dut.pc0 !== 8'd104)
+            fail($sformatf("I: code %0d, integrator %0d, pc0 %0d at a first up change, expected 104, %0d, 104",
+                           code, dut.integ, dut.pc0, 24'd6569984));
+        step(1'b1); step(1'b0); step(1'b0);
+        step(1'b1);                                          // closes the period 1 1 0 0 started above
+        if (gear !== 2'd1) fail("I: the period started at the first up change did not shift");
+        shift_win = 3'd7; shift_net = 4'd0; shift_chg = 4'd15;
+        gains_all(0, 5);                                     // ki one unit of 2^-16, kp 0
+        preset(100);
+        step(1'b0); step(1'b0); step(1'b0);                  // integ 100 << 16 - 3
+        step(1'b1);                                          // floor(-3 / 4) = -1: base - 1, then + 1
+        if (dut.integ !== 24'(100 * 65536))
+            fail($sformatf("I: integrator %0d after a negative quarter, expected %0d", dut.integ, 100 * 65536));
+        gains_all(76, 68);
+        preset(100);
+        step(1'b1); step(1'b1);                              // integ 102
+        @(negedge clk); gear_rst = 1'b1; en = 1'b1;
+        @(posedge clk); #1;
+        n_edges = n_edges + 1;
+        m_gear = 0; m_have = 0; m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0; m_unw = 0;
+        compare_model();
+        step(1'b1); step(1'b0);                              // integ 103, then 102, y 98: no unwind
+        if (code !== 8'd98 || dut.integ !== 24'(102 * 65536))
+            fail($sformatf("I: code %0d after a gear reset, expected 98 (no unwind)", code));
+        gear_force_en = 1'b1; gear_force = 2'd1;
+        preset(100);
+        step(1'b1); step(1'b1); step(1'b1); step(1'b0);      // gear 1 forced: integ 102, no unwind
+        if (gear !== 2'd1 || dut.integ !== 24'(102 * 65536))
+            fail($sformatf("I: integrator %0d with the gear forced, expected %0d (no unwind)", dut.integ,
+                           102 * 65536));
+        gear_force_en = 1'b0;
 
         if (errors == 0) $display("PASS (%0d edges checked)", n_edges);
         else             $display("FAIL: %0d failures", errors);
