@@ -259,9 +259,13 @@ def _block(lines, start, what):
         raise ValueError(f"{what}: no {', '.join(missing)} in the count")
     got["devices"] = devices
     got["transistors"] = devices.get(TRANSISTOR_MODEL, 0)
-    if got["tran_iterations"] > got["iterations"]:
-        raise ValueError(f"{what}: more transient iterations ({got['tran_iterations']}) than iterations "
-                         f"({got['iterations']})")
+    # A transient that ngspice 45 aborts ("timestep too small") adds its iterations to the transient
+    # count twice (bench dco's tuning sweep at slow, 0 C: 3540 transient iterations against 1776 in all,
+    # 6 of them the operating point's, 2 x 1770 = 3540). The work counted is the total, which counts each
+    # iteration once; a transient count above twice the total is garbled.
+    if got["tran_iterations"] > 2 * got["iterations"]:
+        raise ValueError(f"{what}: more than twice as many transient iterations ({got['tran_iterations']}) "
+                         f"as iterations ({got['iterations']})")
     if got["accepted"] > got["tran_points"]:
         raise ValueError(f"{what}: more accepted time points ({got['accepted']}) than time points "
                          f"({got['tran_points']})")

@@ -72,6 +72,14 @@ def test_a_staged_log_after_its_rusage_takes_the_count():
     assert (d["iterations"], d["transistors"], d["device_iter"]) == (4829, 30, 4829 * 30)
 
 
+def test_an_aborted_transient_counts_its_iterations_once():
+    # ngspice 45 after "timestep too small" (bench dco's tuning sweep at slow, 0 C): the transient count holds
+    # the transient's 1770 iterations twice; the work is the total's 1776
+    log = count_block("end", it=1776, tran_it=3540, fets=116)
+    d = work.parse_counts(log).as_dict()
+    assert (d["iterations"], d["tran_iterations"], d["device_iter"]) == (1776, 3540, 1776 * 116)
+
+
 @pytest.mark.parametrize("log", [
     "",
     "No. of Data Rows : 2414\nNote: Simulation executed from .control section\n",
@@ -79,7 +87,7 @@ def test_a_staged_log_after_its_rusage_takes_the_count():
     count_block("end").replace("Accepted timepoints = 30\n", ""),      # a count without a key
     count_block("end").replace("Total iterations = 100", "Total iterations = 1o0"),
     count_block("end").replace("Total iterations = 100", "Total iterations = -100"),
-    count_block("end", it=10, tran_it=20),                             # transient iterations above all
+    count_block("end", it=10, tran_it=21),                             # transient iterations above twice all
     count_block("end", eq=0),
     count_block("end").replace("count end", "count middle"),
     count_block("end").replace("Circuit Inventory", "Circuit"),                 # no inventory

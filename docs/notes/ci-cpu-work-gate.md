@@ -128,3 +128,12 @@ gate's figure for a whole CI run is the estimate above, not a measurement. A cop
 `make` standing in for two short runs of the reference ring through egal.spice.run (22:15 to 22:16 UTC,
 empty HOME) went through: ledger, three reference runs, gate, exit 0. How OpenROAD's CPU moves against the
 ngspice reference was not measured; its CPU (some 17% of a CI run) is scaled by the same ratio.
+
+**Failure: an aborted transient's count.** The first clean-clone CI with the gate failed twice on one
+cause: bench dco at slow, 0 C, stopped with "no work count in its log" (so its four rows were not measured
+and the spec check failed), and the gate could not count the run. In that run's tuning sweep one
+transient ends "timestep too small" (the sweep steps over it, as it always has), and ngspice 45 then
+prints 3540 transient iterations against 1776 in all: the transient's 1770 counted twice. egal.work had
+taken a transient count above the total as garbled. Fix: the total (which counts each iteration once)
+is the work, as before, and only a transient count above twice the total is refused; a test holds that
+run's figures. Bench dco at slow run again with the ledger set: its four runs counted, every row measured.
