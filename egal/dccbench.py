@@ -27,7 +27,7 @@ The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), a
 3. The mismatch seeds (run_seed): the same netlist with every transistor its own delvtrand
    (egal.mismatch, seeds SEEDS), the idac's filtered mirror gate started at that seed's own operating
    point (an .op of the seed's idac copy), and the trim searched in the transient by benches/dcc_stepper.sv
-   in d_cosim: dcc_search's search, one decision a reference period read from duty_hi (the detector's
+   in d_cosim: dcc_search's search, one decision every STEPPER_WAIT reference periods read from duty_hi (the detector's
    decision, never the waveform) at clk_ref's falling edge. After the search: the duty of clk_out over
    FINAL_PERIODS periods (egal.measure.duty_cycle) and the frequency of its rising edges. A seed whose
    frequency leaves the corrector rows' window (F_LOW_HZ .. F_HIGH_HZ) is run again once at the code that
@@ -53,12 +53,20 @@ F_LOW_HZ, F_HIGH_HZ = 4.95e9, 5.05e9   # the window of the specification's dcc_f
 TSTEP = 4e-12                     # 50 steps a period, as bench loop (duty within 0.03 % of a 2 ps run: a scratch
                                   # check; at 5 ps a sweep stopped on the refbuf's inner node, "timestep too small")
 TSTEP_AGAIN = 3e-12               # a run that stops with "timestep too small" is made again once at this step
+SMALL_STEP_CORNERS = ("fast",)    # corners whose every run starts at TSTEP_AGAIN: at fast the sweep and every
+                                  # seed stopped at 4 ps ("timestep too small") and ran again at 3 ps (scratch
+                                  # run of 2026-12-21), as bench loop's fast corner does (loopbench)
 REF_DELAY_S = 0.4e-9              # the reference's first edge
 HOLD_S = 0.7e-9                   # each code of the trim sweep
 SKIP_S = 0.4e-9                   # edges this soon after a code change are not read (clk_out settles: blocks/dcc_trim.sp)
 SWEEP_START_S = 3.0e-9            # the sweep's first code change: the d2s's AC coupling has settled
 FINAL_PERIODS = 6
-STEPPER_WAIT = 1                  # reference periods a decision (benches/dcc_stepper.sv)
+STEPPER_WAIT = 2                  # reference periods a decision (benches/dcc_stepper.sv): the detector reads a
+                                  # code 5.9 ns after the code's change (its settling within 0.1 % of duty
+                                  # after a 12 % step is 8.2 to 10.5 ns, blocks/duty_det.sp; a 16-code trial
+                                  # moves the duty by 3 to 8.5 %); at 1 period (2.7 ns) seed 8 ended at code 15,
+                                  # 53.37 % at slow, on decisions read before the detector had settled
+                                  # (docs/notes/dcc-bench.md); the logic waits 32 periods at its default
 STEPPER_START_S = 2.8e-9          # the stepper's first trial: the first sampling edge of clk_ref after this
 STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
 STEPPER_SAMPLE_S = 0.5e-9         # ... and the stepper reads its hi this long after that edge, past hi's delay
@@ -444,7 +452,7 @@ class DccBench:
         times = [SWEEP_START_S + (k - 1) * HOLD_S for k in range(n)]
         trim = [(0.0, 0)] + [(t, k) for k, t in enumerate(times)][1:]
         tstop = times[-1] + HOLD_S
-        for tstep in (TSTEP, TSTEP_AGAIN):
+        for tstep in self.tsteps():
             deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", net_file=net, band=band,
                                    code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", trim=trim, tstep=tstep)
             (self.folder / "dcc_sweep.sp").write_text(deck)
@@ -494,6 +502,11 @@ class DccBench:
             raise RuntimeError(f"iverilog failed on {src}:\n{done.stdout}{done.stderr}")
         return vvp
 
+    def tsteps(self):
+        """The largest time steps that a run tries in turn: TSTEP then TSTEP_AGAIN, or TSTEP_AGAIN alone at
+        SMALL_STEP_CORNERS."""
+        return (TSTEP_AGAIN,) if self.corner in SMALL_STEP_CORNERS else (TSTEP, TSTEP_AGAIN)
+
     def seed_times(self):
         """(the first trial, the search's end, the run's stop) of a seed's transient (s): the first trial
         STEPPER_SAMPLE_S after the first sampling edge of the reference after STEPPER_START_S, a decision
@@ -527,7 +540,7 @@ class DccBench:
                                         f"sample_fall={STEPPER_SAMPLE_FALL}",
                                         f"sample_ps={int(round(STEPPER_SAMPLE_S * 1e12))}"])
         notes = []
-        tstep = TSTEP
+        tstep = self.tsteps()[0]
         attempt = 0
         while attempt < 2:
             attempt += 1

@@ -1,12 +1,13 @@
 """Plots for the EGAL datasheet: docs/plots/dco_tuning.png, docs/plots/dco_tuning_2x.png,
-docs/plots/lock_typical.png and docs/plots/phase_noise.png.
+docs/plots/lock_typical.png, docs/plots/phase_noise.png and docs/plots/duty_trim.png.
 
 `python3 -m egal.plots` (make plots) draws them from the data that the benches wrote in the last
 sign-off run or design run under build/signoff/: bench dco's dco_tuning.csv at the typical corner,
 0 C, stated wire loads (schematic; the rows run the bench at 0 and 105 C only), and at the slow
 corner, 105 C, with the stated and the doubled wire loads (dco_tuning_2x), bench loop's
 loop_cycles.csv at the typical corner (schematic, closed loop) and bench model's phase_noise.csv at
-the slow corner (model, an estimate). Each plot names the file that it was drawn from.
+the slow corner (model, an estimate), and bench dcc's dcc_sweep.csv of each corner that has one
+(schematic, the nominal trim sweep at 5.0 GHz). Each plot names the file that it was drawn from.
 A missing data file is an error.
 """
 
@@ -153,6 +154,47 @@ def phase_noise(path, out=None):
     return save(fig, out, "phase_noise.png")
 
 
+def duty_trim(paths, out=None):
+    """docs/plots/duty_trim.png from bench dcc's dcc_sweep.csv of one or more corners (code, delay_rise_ps,
+    delay_fall_ps, duty_pct): clk_out's duty against the trim code, and each edge's delay from the centre
+    code's (schematic, nominal). The corner is read from each file's first comment line. Returns the path."""
+    if not paths:
+        raise ValueError("duty_trim: no dcc_sweep.csv given")
+    fig, axes = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
+    names = []
+    for path in paths:
+        path = Path(path)
+        with open(path) as f:
+            first = f.readline().strip()
+        if not first.startswith("#") or "corner" not in first:
+            raise ValueError(f"{path}: no comment line naming the corner")
+        corner = first.split("corner", 1)[1].split(":")[0].strip()
+        data = rows(path)
+        need = ["code", "delay_rise_ps", "delay_fall_ps", "duty_pct"]
+        missing = [k for k in need if k not in data[0]]
+        if missing:
+            raise ValueError(f"{path}: missing columns {missing}")
+        code = [int(r["code"]) for r in data]
+        centre = {int(r["code"]): r for r in data}.get(len(code) // 2)
+        if centre is None:
+            raise ValueError(f"{path}: no centre code {len(code) // 2}")
+        line, = axes[0].plot(code, [float(r["duty_pct"]) for r in data], lw=1.0, label=corner)
+        for key, style in (("delay_rise_ps", "-"), ("delay_fall_ps", "--")):
+            axes[1].plot(code, [float(r[key]) - float(centre[key]) for r in data], style, lw=1.0,
+                         color=line.get_color())
+        names.append(shown(path))
+    axes[0].axhspan(48, 52, color="0.93", zorder=0)
+    axes[0].axhline(50, color="0.6", lw=0.5)
+    axes[0].set_ylabel("clk_out duty (%)")
+    axes[0].legend(fontsize=7)
+    axes[1].set_ylabel("edge delay from centre (ps)")
+    axes[1].set_xlabel("trim code")
+    axes[0].set_title("EGAL duty against trim code at 5.0 GHz (schematic, bench dcc, nominal)", fontsize=9)
+    axes[1].text(0.01, 0.02, "solid: rising edge; dashed: falling edge", transform=axes[1].transAxes, fontsize=7)
+    fig.text(0.01, 0.005, "data: " + ", ".join(names) + "; shaded: 48 to 52 %", fontsize=5)
+    return save(fig, out, "duty_trim.png")
+
+
 def main(argv):
     OUT.mkdir(parents=True, exist_ok=True)
     dco = Path(argv[1]) if len(argv) > 1 else newest(
@@ -168,7 +210,7 @@ def main(argv):
     phase_noise(pn.resolve())
     print(f"plots: docs/plots/dco_tuning.png from {dco}, docs/plots/dco_tuning_2x.png from {single} and "
           f"{doubled}, docs/plots/lock_typical.png from {loop}, "
-          f"docs/plots/phase_noise.png from {pn}")
+          f"docs/plots/phase_noise.png from {pn}, docs/plots/duty_trim.png from {', '.join(map(str, sweeps))}")
 
 
 if __name__ == "__main__":

@@ -171,3 +171,16 @@ def test_corrector_top_leaves_out_the_detector_only():
         db.corrector_top(text.replace("xdiv clk fb vdd vss div16", "xdiv clk fb vdd vss div8"))
     with pytest.raises(ValueError):
         db.corrector_top("* nothing\n")
+
+
+def test_fast_runs_start_at_the_small_step_and_the_others_retry_at_it(tmp_path):
+    for f in ("h.spice", "n.spice"):
+        (tmp_path / f).write_text("* stand-in\n")
+    root = Path(__file__).resolve().parents[1]
+    steps = {}
+    for corner in ("typical", "slow", "fast"):
+        bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                            corner=corner, root=root, note=lambda m: None)
+        steps[corner] = bench.tsteps()
+    assert steps["typical"] == steps["slow"] == (4e-12, 3e-12)
+    assert steps["fast"] == (3e-12,)
