@@ -67,7 +67,7 @@ STEP_PS = 450.0           # ps, the phase step placed at the detector (the row a
                           # and the transistors could fall on either side (agree_settle). From some 420 ps
                           # the band holds every swing after the slew's first entry, with the unwind of
                           # gear 0's first sign change (rtl/pi_filter.sv): the settle is that entry
-                          # (docs/notes/loop-gear-handover.md, "With the corrector in")
+                          # (docs/notes/loop-gear-handover.md, "Third attempt")
 HOLD = 64                 # reference cycles held after settling (the row asks >= 64)
 MARGIN = 8                # reference cycles held after settling beyond the row's HOLD that the run asks of
                           # itself before it stops (72 in all): the margin on lock_hold by construction

@@ -7,8 +7,9 @@ sign-off run or design run under build/signoff/: bench dco's dco_tuning.csv at t
 corner, 105 C, with the stated and the doubled wire loads (dco_tuning_2x), bench loop's
 loop_cycles.csv at the typical corner (schematic, closed loop) and bench model's phase_noise.csv at
 the slow corner (model, an estimate), and bench dcc's dcc_sweep.csv of each corner that has one
-(schematic, the nominal trim sweep at 5.0 GHz). Each plot names the file that it was drawn from.
-A missing data file is an error.
+(schematic, the nominal trim sweep at 5.0 GHz; drawn only where a run of bench dcc, which is out of the
+sign-off run, left one). Each plot names the file that it was drawn from. A missing data file of the
+other plots is an error.
 """
 
 import csv
@@ -208,9 +209,16 @@ def main(argv):
     dco_tuning_2x(single.resolve(), doubled.resolve())
     lock_transient(loop.resolve())
     phase_noise(pn.resolve())
+    # bench dcc is out of the sign-off run (signoff/dcc.toml): its plot is drawn where a run of it left data
+    sweeps = [newest(f"build/signoff/*/spec/dcc/{c}/dcc_sweep.csv") for c in ("typical", "slow", "fast")
+              if list(ROOT.glob(f"build/signoff/*/spec/dcc/{c}/dcc_sweep.csv"))]
+    if sweeps:
+        duty_trim([p.resolve() for p in sweeps])
+    else:
+        print("plots: docs/plots/duty_trim.png not drawn: no run of bench dcc under build/signoff (make dcc)")
     print(f"plots: docs/plots/dco_tuning.png from {dco}, docs/plots/dco_tuning_2x.png from {single} and "
           f"{doubled}, docs/plots/lock_typical.png from {loop}, "
-          f"docs/plots/phase_noise.png from {pn}, docs/plots/duty_trim.png from {', '.join(map(str, sweeps))}")
+          f"docs/plots/phase_noise.png from {pn}" + (f", docs/plots/duty_trim.png from {', '.join(map(str, sweeps))}" if sweeps else ""))
 
 
 if __name__ == "__main__":

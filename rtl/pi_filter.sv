@@ -87,8 +87,8 @@
 // the limit cycle after it deep and lopsided; with a quarter kept, the limit cycle that follows
 // swings about the frequency's code within gear 0's own amplitude, and a frequency error still
 // keeps a quarter of the first run's move (egal.cycle's handover sweep: more cases lock than
-// without, 678 / 669 / 676 of 704 at typical / slow / fast against 645 / 640 / 650; bench loop:
-// docs/notes/loop-gear-handover.md, "With the corrector in"). unw (1 flop) marks that the first
+// without, 677 of 704 at typical in bench model against 645; bench loop:
+// docs/notes/loop-gear-handover.md, "Third attempt"). unw (1 flop) marks that the first
 // sign change is still to come: set at a load, cleared at a gear reset and at any sign change.
 // gear_force_en = 1 holds the gear at gear_force and clears the window.
 //

@@ -2,10 +2,10 @@
 
 Bench dcc (benches/dcc.py, its steps in egal/dccbench.py) judges the duty-cycle corrector: EGAL's own ring
 at the band and code of 5.0 GHz through d2s, dcc_trim and the link load, with duty_det on clk_out, the trim
-searched by benches/dcc_stepper.sv in d_cosim (dcc_search's search, one decision a reference period, read
-from duty_hi), ten fixed mismatch seeds, every transistor its own delvtrand (egal.mismatch). The runs below
-are scratch runs of the bench's code at typical on this machine, 2026-12-20 and 21, with the first draft
-of duty_det (its RC average settles in 8 to 10 ns) unless a line says otherwise.
+searched by benches/dcc_stepper.sv in d_cosim (dcc_search's search, one decision every two reference periods, read
+from duty_hi; one a period before failure 5), ten fixed mismatch seeds, every transistor its own delvtrand (egal.mismatch). The runs below
+are scratch runs of the bench's code at typical on this machine, 2026-12-20 and 21, with duty_det as
+committed (its averages settle within 0.1 % of duty in 8 to 10.5 ns) unless a line says otherwise.
 
 ## 1. The first decision taken before the detector had settled
 
@@ -46,6 +46,54 @@ by 0.3 to 0.5 ps at the carries of bits 2 and up while the falling edge moves on
 what the search reads, falls at every step), and edges near the reference's edges move by some
 +-0.3 ps more (with the reference held low, the pattern of the carries alone remained).
 
+## 5. Decisions read before the detector had settled
+
+**What failed.** With one decision a reference period, seed 8 (its duty 44.3 % at the centre code, 45.8 %
+at typical) ended at trim code 15: 53.37 % at slow (duty_high missed) and 51.59 % at typical, where its
+duty crosses the threshold near code 20 to 26; every other seed ended within 50.0 to 51.7 %.
+**Why.** The stepper changes the code 0.5 ns after clk_ref's falling edge and reads the next decision at
+the next falling edge: the detector had 2.7 ns to follow the code's change, against its settling within
+0.1 % of duty in 8.2 to 10.5 ns after a 12 % step (blocks/duty_det.sp; some 2 ns a time constant). A trial
+16 codes from the one before moves the duty by 3 % (fast) to 8.5 % (slow), so the first decisions were
+read on up to a quarter of the step still to come: a seed far from 50 % lost a bit on the way. The logic
+itself waits 32 reference periods a decision at its default (dcc_wait = 3), 8 at dcc_wait = 1. **Fix.**
+The bench decides every two reference periods (dccbench.STEPPER_WAIT): 5.9 ns after each change, a
+residual of some 5 % of the step. Slow again: seed 8 ends at code 20, 50.74 %; all ten within 50.11 to
+50.88 %. The price: each seed's transient is 46.7 ns instead of 27 ns.
+
 ## Where its time goes
 
-(filled in from the sign-off run)
+Measured with the work ledger ($EGAL_WORK_LEDGER, egal/work.py: ngspice's own counts, in reference
+CPU-s) on `signoff sim signoff/dcc.toml dcc --corner slow` of this design (2026-12-21, 03:00 UTC, beside
+four other benches; 1,014 CPU-s of ngspice and Icarus by the bench's own count):
+
+| part | runs | transistors | time points | reference CPU-s |
+|---|---|---|---|---|
+| 5.0 GHz band and code (bench dco's fixture, two runs) | 2 | 116 | 8,589 | 32.8 |
+| the idac's bias, one .op a netlist | 11 | 44 to 132 | 0 | 1.7 |
+| trim sweep, 64 codes of 0.7 ns | 1 | 239 | 12,339 | 101.7 |
+| ten seeds, 46.7 ns each at two periods a decision | 10 | 239 | 116,850 | 966.5 |
+| the bench | 24 | | | 1,102.7 (18.4 minutes) |
+
+With one decision a period (the failure above) a seed cost 47 to 62 ref-CPU-s (27 ns) and the corner
+11.7 minutes. At fast every run at 4 ps stopped with "timestep too small" and ran again at 3 ps, so
+fast starts at 3 ps (SMALL_STEP_CORNERS, as bench loop does). A seed is 239 transistors for some 44,000
+Newton iterations: the ring, its idac and band switches (92), the corrector (49), the d2s (16), the
+divider's first two stages (22), the reference buffer (4) and the kit cells (56: the trim's six BUFx2 from
+the logic, the detector's and clk_ref's input cells, the link's INVx4). ngspice evaluates every device in
+every iteration, so a static transistor costs what a switching one does.
+
+The three corners (`signoff sim signoff/dcc.toml dcc --corner C` of copies of this design, 2026-12-21,
+03:00 to 03:30 UTC): 18.4 / 19.8 / 25.2 reference CPU-minutes at slow / typical / fast, 63.4 in all (fast
+at 3 ps; one of its seeds ran twice, its frequency outside the window at the first code).
+
+**Against the aim.** The aim was a tenth of bench loop's work a corner for the ten seeds: bench loop costs
+22.4 / 24.2 / 29.0 reference CPU-minutes at slow / typical / fast, so some 2.4 minutes; bench dcc costs
+some 18 to 25, about ten times that. The floor is set by the detector: six decisions a search, each
+some 6 ns after its code's change, on a 239-transistor deck. A detector that settles within 0.1 % in
+some 2.5 ns (a time constant near 0.5 ns against some 2 ns now; which pole sets the 2 ns was not
+measured: the preamplifier's input, its 13 fF of gate and its Miller part behind R2, is the likely one) would allow a decision a period and a 27 ns seed; the deck's kit cells and the
+idac's static legs are the rest. Even so the ten seeds at three corners (some 35 minutes) do not fit
+beside the rest of the CI run (some 132 reference CPU-minutes without bench dcc: bench loop 75.6, bench flow some 31, bench dco and its faults some 12, bench model some 10, the rest some 4) under the gate of 150:
+so bench dcc is out of the sign-off run (signoff/dcc.toml, `make dcc`) and its rows are on
+signoff/pending.
