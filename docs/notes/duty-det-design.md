@@ -1,0 +1,164 @@
+# duty_det: design of the averaging duty detector (what was tried, what failed, the fix)
+
+The block is blocks/duty_det.sp; its figures come from the design deck benches/duty_det_check.sp,
+swept by benches/duty_det_sweep.py (schematic, ngspice 45, trap, 1 ps largest step, one thread, two
+runs at once; commands and CPU below). Everything here is scratch design work on this branch, not a
+sign-off bench; the corrector's own bench (bench dcc) is not built.
+
+## 1. The complement made by an inverter (not built: its mismatch alone is over budget)
+
+The specification's page of blocks and ports (EGAL blocks and ports, analog blocks) describes the
+detector as "RC averages of the clock and its complement compared on the clk edge". An inverter that makes the complement from in sets the threshold by its own switching point:
+a shift dV of that point moves in's rising crossing later and its falling crossing earlier (or the
+reverse), by dV over each edge's slew, so the complement's duty moves by dV * (1/slew_r + 1/slew_f)
+/ T, and the comparison of the two averages by half of that. A scratch run (not kept: in as in the design deck at about 49 %, the inverter loaded by 0.3 fF and a 40 kohm
+averaging resistor, delvtrand on both devices by the stated rule, numpy default_rng seeds 1-10)
+gave:
+
+| corner | inverter, n + p fins (L = 20 nm) | its offset without mismatch | sigma over seeds 1-10 | worst seed, from nominal |
+|---|---|---|---|---|
+| typical | 2 + 2 | -0.56 % | 0.35 % | -1.00 % |
+| typical | 6 + 6 | -0.33 % | 0.19 % | -0.53 % |
+| typical | 12 + 12 | -0.28 % | 0.14 % | -0.38 % |
+| slow | 2 + 2 | -0.87 % | 0.55 % | -1.55 % |
+| slow | 6 + 6 | -0.44 % | 0.31 % | -0.87 % |
+| slow | 12 + 12 | -0.32 % | 0.23 % | -0.63 % |
+
+(duty error of the comparison of the two means, half the complement's own error: the figure is
+100 * ((mean(in) + mean(inb)) / vdd - 1) / 2, schematic, 0.5 ps step, 3.2 ns runs.)
+
+The detector's whole budget is some 0.25 % (sigma) of duty; the inverter alone takes most of it at
+slow even at 12 + 12 fins, which is a kit INVx4's input (2.3 fF) on clk_out, and it adds a systematic
+offset of its own. The mean of an ideal complement is vdd minus
+the mean of in, so "the average of the clock above the average of its complement" is "the average of
+the clock above vdd/2": the block compares the clock's RC average with vdd/2 from two equal ideal
+resistors, with half the signal (vdd per unit of duty instead of 2 vdd) and no transistor on in at
+all. The comparator then has to resolve 6.7 mV (slow) per 1 % of duty.
+
+## 2. A StrongARM straight on the RC nodes: kick-back of +-90 mV
+
+First cut: a two-pole RC average (40 kohm, 25 fF, 40 kohm, 10 fF) into a StrongARM whose input pair
+was 48 fins at L = 500 nm (sized for offset; 11 fF of gate at typical). Typical, 25 C, a 49.1 % clock:
+v(a2) swung between 255 and 430 mV within each reference period (the gate charge of the pair changes
+when the tail switches), and v(a2) - v(r2), which should have been a steady -6.4 mV, wandered between
+-4 and -15 mV with the last decision: a memory of several tenths of a percent of duty.
+
+Fix: a static resistor-loaded preamplifier (the same large pair, now always on) between the RC nodes
+and the StrongARM. Its gate charge no longer switches; what is left of the kick-back comes through
+its gate-drain capacitance, some 10-20 mV, common to the signal and the reference, whose networks
+are identical (the reference divider's Thevenin resistance equals R1), so it cancels: the detector's
+trip point with a DC level on in was within 12 uV (the bisection's resolution) of vdd/2 at typical,
+slow and fast (scratch DC-input runs). The
+preamplifier's gain (8.5 at typical by AC analysis; gm times RL 7.8 to 10.7 over the corners and
+temperatures) also divides the StrongARM's own offset.
+
+## 3. A three-pole ladder: 12.5-15.5 ns to settle
+
+Second cut: a three-pole ladder (40 kohm 12.5 fF, 19 kohm 6.5 fF, 31 kohm 1 fF) sized by a linear
+model for 0.4 mV of 5 GHz ripple at the preamplifier's gate. The design deck's settling after a 12 %
+step of duty to within 0.1 % (0.13 to 0.25 of a trim step) was 12.5 ns up and 14.7 ns down at
+typical, 13.9 and 15.5 ns at slow: too slow for a search that waits a few reference periods. The
+last node carries the preamplifier's gate (13 fF at typical, more with its Miller part), and with R1
+held at 40 kohm (the load on clk_out, below) that capacitance, not the number of poles, sets the
+settling: a linear ladder model gave no gain from four or five poles.
+
+Fix: the preamplifier's own output pole filters the ripple as well, after the gain; the ripple that
+matters is the one at the StrongARM's input, referred back through the gain. An AC analysis of the
+block (in to pp - pn, clk held high, typical) gave 0.80 mV of input-referred ripple for a two-pole
+ladder (40 kohm 10 fF, 22 kohm 1 fF); a 2 fF capacitor between the preamplifier's outputs (Cd) takes
+it to 0.33 mV and leaves the common mode, which carries the kick-back, as fast as before. The design
+deck then gave 8.8 / 10.3 ns (up / down) at typical, 9.5 / 10.5 ns at slow and 8.2 / 10.1 ns at fast,
+and the threshold moved by 0.064 % of duty over four phases of the 5 GHz clock against clk
+(0, 50, 100, 150 ps; typical).
+
+Why R1 stays at 40 kohm: R1 is the block's whole load on clk_out. It draws (vdd/2)/R1 from the driver
+in each half period, which lowers the high level and lifts the low level in proportion to the
+driver's p and n on-resistances; a scratch run of the design deck's driver with a resistor to vdd/2
+moved the clock's mean against its crossing duty by 0.06 % at 40 kohm, 0.12 % at 20 kohm and 0.24 %
+at 10 kohm (typical).
+
+## 4. The operating point at fast, 0 C
+
+The design deck's operating point failed at fast, 0 C (gmin and source stepping, then "timestep too
+small" at the first time point): the NAND SR latch and hi's load are bistable there. Fix in the
+deck: `.ic` presets the latch (la = 0, lb = vdd, so hi = 1); the first compare instant overrides it.
+A deck that holds the block may need the same.
+
+## 5. Open: the clock's mean is not its crossing duty
+
+The detector holds the mean of in at 50 % (49.90 to 49.99 % over the seven corner and temperature
+points, below). A clock whose rising and falling edges differ in shape has a mean that differs from
+its duty at the vdd/2 crossing: with the design deck's driver (the kit INVx4's devices, equal p and
+n fins: rise 16.2 ps, fall 13.4 ps at typical; 25.6 and 19.0 ps at slow) the crossing duty at which
+hi flips is 50.12 to 50.76 %, about a quarter of (rise - fall) (20-80 %) over the period. With 4 p fins
+a finger in the driver (equal edges: 13.5 / 13.4 ps at typical, 20.3 / 19.2 ps at slow) it is 50.004 %
+at typical and 50.146 % at slow. This is a property of
+clk_out's driver, not of the detector, and it is what the trim will leave if the corrector is judged
+at the vdd/2 crossing: the corrector's output stage should have equal edges (as d2s's output stage
+has, see d2s-duty-slow-pmos.md), or the bench that judges it should say which duty it holds.
+
+## 6. Figures of the design (blocks/duty_det.sp as committed)
+
+Threshold: the crossing duty of in (vdd/2) at which hi flips, and the mean of in over vdd there:
+
+| corner, temperature | threshold % | mean % | in rise / fall (20-80 %) ps | supply uA | cin fF | cclk fF | hi delay ps |
+|---|---|---|---|---|---|---|---|
+| typical 25 C | 50.358 | 49.971 | 16.2 / 13.4 | 12.6 | 1.05 | 0.22 | 225 |
+| typical 0 C | 50.334 | 49.970 | 15.6 / 13.0 | 12.4 | 1.06 | 0.22 | 220 |
+| typical 105 C | 50.419 | 49.971 | 18.0 / 14.4 | 13.4 | 1.04 | 0.22 | 249 |
+| slow 105 C | 50.758 | 49.972 | 25.6 / 19.0 | 10.4 | 0.81 | 0.19 | 290 |
+| slow 0 C | 50.594 | 49.991 | 22.1 / 17.2 | 9.5 | 0.84 | 0.19 | 290 |
+| fast 0 C | 50.115 | 49.931 | 12.1 / 10.7 | 16.5 | 1.35 | 0.25 | 171 |
+| fast 105 C | 50.126 | 49.899 | 13.7 / 11.7 | 17.8 | 1.32 | 0.26 | 173 |
+
+(cin: charge into in per period over vdd; cclk: into clk per reference period; hi delay: the largest
+from clk's falling 50 % crossing to hi's 50 % crossing over the bisection's runs.) At typical the 5 GHz
+clock delayed by 0, 50, 100 and 150 ps against clk gave a mean of 49.971, 49.970, 50.034, 50.034 %;
+a 0.5 ps step moved the threshold by 0.001 %.
+
+Settling within 0.1 % of duty after a 12 % step, up / down: typical 8.8 / 10.3 ns, slow 9.5 / 10.5 ns,
+fast 8.2 / 10.1 ns; every decision from 12.6 ns after the step on is right with the final duty 0.1 %
+from the threshold (all three corners), and from 12.6 / 15.8 ns on at 0.03 % (typical). hi is decided
+at clk's falling edge and read by the logic's synchroniser at the rising edge 1.6 ns later; with the
+search's wait at dcc_wait = 1 (8 reference periods) the decision that is read was made some 17 ns
+after the trim changed, which covers this settling; at dcc_wait = 0 (4 periods, some 4.8 ns) it does
+not, and the default (dcc_wait = 3, 32 periods) has a wide margin.
+
+Mismatch (delvtrand on all 25 devices by the stated rule, numpy default_rng seeds 1-12):
+
+| corner | threshold (crossing) mean | sigma | range | mean of in at the threshold: sigma | range |
+|---|---|---|---|---|---|
+| typical 25 C | 50.344 % | 0.205 % (0.41 ps of high time) | 49.770-50.563 % | 0.198 % | 49.400-50.161 % |
+| slow 105 C | 50.742 % | 0.220 % (0.44 ps) | 50.134-50.981 % | 0.224 % | 49.333-50.196 % |
+
+Seed 3 is the low end at both corners: it draws 3.7 mV between the preamplifier's two devices (3.2
+sigma of the pair); without it the sample sigma is 0.10 % (typical) and 0.11 % (slow). The
+per-device sensitivities (scratch DC-input runs: the trip point's move for 10 mV on one device)
+give 1.0 mV per mV for the preamplifier's devices, 0.11-0.15 for the StrongARM's input pair,
+0.022-0.031 for its regenerative n pair, 0.001-0.004 for its p pair and below 0.002 for every other
+device; with the stated sigmas that is 1.21 mV = 0.17 % of duty = 0.34 ps at typical, 1.26 mV = 0.19 %
+= 0.38 ps at slow, 1.20 mV = 0.16 % = 0.33 ps at fast (no seeds were run at fast). The aim of 0.25 %
+(0.5 ps) is met by both.
+
+## Runs
+
+All on this machine on 2026-12-20, from the project root, one thread a run, at most two ngspice runs
+at once; CPU is the sum of the ngspice runs' user and system time as each command printed it.
+
+| command (python3 benches/duty_det_sweep.py ...) | ngspice CPU |
+|---|---|
+| threshold --corner C [--temp T]: the seven points above | 115-141 s each, 917 s |
+| threshold --corner typical --ph 50 / 100 / 150 | 119 / 134 / 127 s |
+| threshold --corner typical / slow --driver pbal | 124 / 178 s |
+| threshold --corner typical --step-ps 0.5 | 213 s |
+| settle --corner typical / slow / fast | 216 / 237 / 228 s |
+| settle --corner typical --near 0.03 | 205 s |
+| mismatch --corner typical --seeds 1-12 | 1421 s |
+| mismatch --corner slow --seeds 1-12 | 1542 s |
+
+In all 94 CPU-minutes for the commands above. Before them, the same commands on earlier sizings took
+23 CPU-minutes (printed), and scratch runs that are not kept (DC-input trip points and per-device
+sensitivities by a bisection in ngspice's control loop, 12 steps of +-25 mV; the AC analysis and step
+response of the preamplifier's output for the ladder and Cd candidates; the complement inverter of
+section 1; the driver's droop of section 3; the first cuts of sections 2 and 3) took roughly 40 more
+(estimated from their wall time, not timed run by run).
