@@ -2,8 +2,10 @@
 
 The block is blocks/duty_det.sp; its figures come from the design deck benches/duty_det_check.sp,
 swept by benches/duty_det_sweep.py (schematic, ngspice 45, trap, 1 ps largest step, one thread, two
-runs at once; commands and CPU below). Everything here is scratch design work on this branch, not a
-sign-off bench; the corrector's own bench (bench dcc) is not built.
+runs at once; commands and CPU below). Everything here is design work with those decks, not a sign-off
+bench; written before the corrector's own bench existed. Bench dcc (docs/notes/dcc-bench.md) judges the
+block in the corrector since, and found its settling (8.2 to 10.5 ns, section below) too slow for a
+decision every reference period there.
 
 ## 1. The complement made by an inverter (not built: its mismatch alone is over budget)
 
