@@ -126,7 +126,8 @@
 *     some 4.8 ns) it does not.
 *   - The operating point of a deck that holds the block may fail where the SR latch is bistable
 *     (the design deck's did at fast, 0 C, until .ic preset la = 0, lb = vdd).
-*   - Not run: wire_scale 2, supply noise, the real corrector driving in, the closed loop.
+*   - Not run in the design deck: wire_scale 2, supply noise. The real corrector driving in, under
+*     mismatch, is bench dcc's (signoff/dcc.toml); the closed loop with the block in, bench loop's.
 *
 .subckt duty_det in clk hi vdd vss
 * 1 and 2, stage by stage: the averager (R1 C1, R2 C2: in -> a1 -> a2) and the reference
