@@ -94,8 +94,8 @@ design of that day.
 | corner | jitter ps, estimate (2x, change) | bw_track MHz (2x, change) | peaking dB (2x, change) |
 |---|---|---|---|
 | typical | 2.00 (not in this run) | 4.76 (not in this run) | 0.39 (not in this run) |
-| slow | 2.82 (2.62, -0.20) | 3.17 (3.16, -0.02) | 0.54 (0.54, +0.00) |
-| fast | 1.29 (not in this run) | 7.63 (not in this run) | 0.27 (not in this run) |
+| slow | 2.81 (2.61, -0.20) | 3.18 (3.16, -0.02) | 0.54 (0.54, +0.00) |
+| fast | 1.29 (not in this run) | 7.64 (not in this run) | 0.27 (not in this run) |
 
 Doubling every wire load takes 0.22 to 0.24 GHz off the top of the range and 0.07 to 0.11 GHz off
 the bottom; the overlap between bands moves by less than half a point; at slow the loop's bandwidth
@@ -122,15 +122,15 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 | row (limit) | typical | slow | fast | slow, wire loads 2x |
 |---|---|---|---|---|
-| bw_track: tracking-gear bandwidth (1.5 to 9 MHz) | 4.76 | 3.17 | 7.63 | (3.16) |
+| bw_track: tracking-gear bandwidth (1.5 to 9 MHz) | 4.76 | 3.18 | 7.64 | (3.16) |
 | peaking (at most 1 dB) | 0.39 | 0.54 | 0.27 | (0.54) |
-| lock_cold: reset release to lock, band search included, the reset held 400 us after the supply is up: not from a cold start (at most 20 us) | 11.56 | 11.82 | 11.77 | (11.44) |
-| jitter, 1 to 100 MHz, estimate (at most 5 ps at slow; stretch 4 ps) | (2.00) | 2.82 | (1.29) | |
-| jitter_2x, the same with wire loads doubled (at most 5 ps at slow) | | | | 2.62 |
-| for the record: rms phase error at the detector, ps | 2.18 | 3.15 | 1.41 | 2.93 |
+| lock_cold: reset release to lock, band search included, the reset held 400 us after the supply is up: not from a cold start (at most 20 us) | 11.33 | 11.68 | 11.53 | (11.53) |
+| jitter, 1 to 100 MHz, estimate (at most 5 ps at slow; stretch 4 ps) | (2.00) | 2.81 | (1.29) | |
+| jitter_2x, the same with wire loads doubled (at most 5 ps at slow) | | | | 2.61 |
+| for the record: rms phase error at the detector, ps | 2.18 | 3.14 | 1.41 | 2.92 |
 | for the record: free-running ring / DAC L at 1 MHz, dBc/Hz (ideal-ring bound) | -85.0 / -87.2 (-88.0) | -82.5 / -87.1 (-85.8) | -88.3 / -88.1 (-89.8) | -83.3 / -87.5 |
 | for the record: supply sensitivity above the DAC filter's corner, MHz/mV | 0.57 | 0.76 | 0.48 | 0.76 |
-| for the record: handover sweep, noiseless, cases locked of run (200 cycles) | 631 / 704 | 625 / 704 | 631 / 704 | 607 / 704 |
+| for the record: handover sweep, noiseless, cases locked of run (200 cycles) | 677 / 704 | 675 / 704 | 678 / 704 | 668 / 704 |
 
 Figures in brackets are printed for the record at corners where the specification does not judge the
 row. Every model row is met at every corner where it applies; the stretch row jitter_stretch (4 ps)
@@ -140,12 +140,14 @@ the reset is held 400 us after the supply is up, so that the DAC's reference fil
 and until it is, a start from power-up takes some 400 us more than this row. The handover sweep (phase steps of both signs from 20 ps to half a
 reference period, presets up to 80 codes, about 1.5 %, off in frequency, four fractions of the 5 GHz
 code) lists each case that does not lock within 200 cycles on the bench's standard error with its
-cause: 60 of the 73 misses at typical (62 of 79 at slow, 57 of 73 at fast) are steps of half a
-reference period (1.59 ns), most of them with a cycle slipped; most of the others are steps of 400 or
-800 ps or presets 64 to 80 codes off (a few smaller: +150 ps at -48 codes, -200 ps at +16 codes at
-slow), still swinging wider than 20 ps in gear 2 when the 200 cycles end.
+cause: 25 of the 27 misses at typical (27 of 29 at slow, 23 of 26 at fast) are steps of half a
+reference period (1.59 ns) with presets 32 to 80 codes off, all but one (slow, -1590 ps at +80 codes,
+22.6 ps held) with a cycle slipped; the others are
++800 ps steps with the preset 80 codes off, still swinging wider than 20 ps in gear 2 when the 200
+cycles end. Gear 0's unwind took the misses from 73 / 79 / 73 to 27 / 29 / 26
+(docs/notes/loop-gear-handover.md, "Third attempt").
 
-The budget by source at slow (estimate, ps rms 1-100 MHz): ring 2.42, DAC 1.41, limit cycle 0.28, reference 0.04 (total 2.82, added in power). The detector's decision offset
+The budget by source at slow (estimate, ps rms 1-100 MHz): ring 2.42, DAC 1.41, limit cycle 0.27, reference 0.04 (total 2.81, added in power). The detector's decision offset
 is not measured in bench model (its bisection costs more than half of the bench's budget; it moves
 the locked phase, not the bandwidth or the jitter): the plant's offset is 0, and the bench says so.
 
@@ -435,7 +437,7 @@ every part of the specification not built yet; `make test` prints it after the r
 - **Rows whose bench is out of the sign-off run for its cost**: bench dcc (duty_low, duty_high,
   trim_step, dcc_samples, dcc_freq). It is built (signoff/dcc.toml, `make dcc`) and meets each row at
   every corner in its own runs of this design (the table above), but its ten seeds a corner cost some
-  63 reference CPU-minutes for the three corners, and the CI run would come to some 195 against its
+  63 reference CPU-minutes for the three corners, and the CI run would come to some 204 against its
   gate of 150 (docs/notes/dcc-bench.md: where its time goes, and what a cheaper bench needs).
 - **Faults**: five entries run, four caught. band_search_sense (the band search's decision turned
   round, caught by bench logic), idac_filter_to_pbias (the idac's filter capacitor tied to the wrong
@@ -448,33 +450,36 @@ every part of the specification not built yet; `make test` prints it after the r
 
 ## Cost and durations
 
-Measured in that CI run (8 cores here, the sign-off run on 2 of them, one ngspice thread a run; CPU
-from bash's `times` over every child of .ci/run, and each bench's own report of its simulations):
+Measured in the clean-clone CI run above (`.ci/run`, empty HOME, 8 cores here, the sign-off run on 4
+of them, one ngspice thread a run). The gate counts work, not the machine's seconds
+(docs/notes/ci-cpu-work-gate.md): every ngspice run writes its own counts to a ledger (Newton
+iterations and frequency points times the deck's BSIM-CMG transistors, at a committed rate of 9.2e-6
+reference CPU-s a device-iteration), a reference deck (tests/cases/work_ref_ring.sp, one thread) is
+timed before, every 240 s during and after the run, and the CPU that ngspice's counts do not cover
+(the flow, Icarus, Python, pytest) is scaled by the reference deck's speed against its committed 16.0 s.
 
-- The whole `.ci/run`: `make test` took 3180 s of wall time (53 minutes; the limit 120) and the
-  children of .ci/run **99.8 CPU-minutes**, against the house budget of 150 (the machine kind's stated
-  size is 2 cores) and the aim of 130 that leaves room for the corrector. The spec check took 2836 s
-  of wall time, the faults check 291 s, pytest (475 tests) 49 s. The run of 1b17d09 before it took
-  2902 s and 93.2 CPU-minutes, and the clean-clone CI run of fdf5abe (09:56 UTC, the logic before the
-  slip detector, the retry and the capture flop) 2631 s and 83.8 CPU-minutes.
-- Bench loop: 1341.2 CPU-s at typical (141 cycles), 958.8 at slow (100) and 1172.9 at fast (94 at
-  3 ps): 58 CPU-minutes, 58% of the run. Its closed loop costs 8.4 to 11.0 CPU-s a reference cycle
-  (device evaluation is most of it; the kit cells of the logic's interface some 44%, docs/notes/loop-cost.md),
-  and its open-loop tuning, placement and DAC steps 114 to 143 CPU-s a corner. The rise over the run of
-  fdf5abe (1062.4 / 759.8 / 922.2 CPU-s) is not the logic's: at typical the closed loop took the same
-  115,726 time points at 3.69 Newton iterations a point in all three runs, and the open-loop parts,
-  which hold no logic, rose alike (83.5, then 96.2, then 119.0 CPU-s): the machine ran slower through
-  the afternoon.
-- Bench flow: 981 CPU-s (724 of them in detailed routing), its fault 68; bench model: four runs of
-  95 to 118 CPU-s and one more under its fault (128); bench dco: twelve runs of 28 to 41 CPU-s (406 in
-  all) and twelve more under the two wide-latch faults (287); bench logic: 53 CPU-s (24 cases), and 44
-  under its fault.
-- The same work costs more on other machines and beside other runs: bench loop at fast took 1771 CPU-s
-  on the branch of its last change beside other simulations, the model's runs 197 to 274 CPU-s on the
-  machine of 2026-12-19 (docs/notes/ci-cpu-parallel.md), and the landing CI of commit c5ac363 on the
-  machine that ran it took 4450 s of wall time, 1.7 times that run's here (the landing CI of dcc7514
-  there took 2948 s, 1.14 times its run here). A machine 1.7 times slower in CPU too would print some
-  170 CPU-minutes for this run, over the budget of 150; at 1.14 times, some 114.
+- **Work: 140.6 reference CPU-minutes** against the gate of 150: 5,950.8 reference CPU-s of counted
+  ngspice work (6.47e8 device-iterations: 2.73 million Newton iterations, 751,464 accepted time
+  points, 3,250 frequency points in 99 runs) and 2,486.3 of other CPU (2,173.1 CPU-s at a speed ratio
+  of 0.874: the reference deck took 13.1 to 16.6 CPU-s in the run, median 13.98). **Raw CPU: 131.4
+  CPU-minutes** (7,885 s) of all children of .ci/run. The gate fails a run that cannot count or time
+  its parts.
+- Wall time: `make test` took 2,172 s (36 minutes; the limit 120), the spec check 1,930 s and the faults
+  check 170 s, at 4 sign-off runs at once (the Makefile's CORES, min(4, nproc)); at 2 (the CI run of
+  57e98cc) the spec check took 2,836 s of a smaller run. The longest single benches bound it: bench
+  flow (1,640 CPU-s) and bench loop at fast.
+- Where the work goes (reference CPU-s counted, from the ledger): bench loop 4,536.5 (75.6 minutes: its
+  closed loops at typical / slow / fast 3,950.4 for 110 / 109 / 101 cycles, 384 transistors, and its
+  open-loop tuning, placement and DAC steps the rest), bench dco 435.0 and its two wide-latch faults
+  411.7, bench model 459.4 of ngspice (its cycle model and sweeps are Python, in the other CPU) and
+  108.1 under its fault. Of the other CPU, bench flow took 1,640 CPU-s (detailed routing most of it).
+- Bench dcc is out of the run: its ten seeds a corner cost 18.4 / 19.8 / 25.2 reference CPU-minutes at
+  slow / typical / fast (its own runs of this design), some 63 for the three, which would take this
+  run to some 204 (docs/notes/dcc-bench.md, where its time goes).
+- The work of the run of 57e98cc (the last before the corrector, 99.8 raw CPU-minutes, no ledger) was
+  estimated at some 105 reference CPU-minutes; since then the corrector's 49 transistors and their kit
+  cells are in bench loop's closed loop (295 to 384 transistors), the step is 450 ps, and the logic's
+  flow grew from 5,776 to 7,585 cells (gear 0's period and its unwind: 919 to 1,640 CPU-s).
 
 ## Layout of the project
 

@@ -137,3 +137,13 @@ prints 3540 transient iterations against 1776 in all: the transient's 1770 count
 taken a transient count above the total as garbled. Fix: the total (which counts each iteration once)
 is the work, as before, and only a transient count above twice the total is refused; a test holds that
 run's figures. Bench dco at slow run again with the ledger set: its four runs counted, every row measured.
+
+**Measured in a whole run.** The clean-clone `.ci/run` of 4ad9284 (2026-12-21, 03:34 to 04:11 UTC,
+empty HOME, 8 cores here, the sign-off on 4; the corrector in bench loop, bench dcc out of the run):
+SIGNOFF OPEN, exit 0. Work 140.6 reference CPU-minutes: 5,950.8 reference CPU-s of counted ngspice
+work (99 runs, 6.47e8 device-iterations) and 2,173.1 CPU-s of other CPU at a speed ratio of 0.874
+(the reference deck took 13.1 to 16.6 CPU-s in the run's ten timings, median 13.98 against the
+committed 16.0: the machine ran faster than on the day the budget was set). Raw CPU 131.4 CPU-minutes.
+The counted ngspice runs took 5,567.6 CPU-s against their 5,950.8 counted: bench loop's closed loops
+1.01 CPU-s a counted second (Icarus runs inside them), every other kind of run 0.72 to 0.87.
+`make test` took 2,172 s of wall time at 4 runs at once (the estimate above was 1,800 to 2,400 s).

@@ -94,6 +94,6 @@ some 6 ns after its code's change, on a 239-transistor deck. A detector that set
 some 2.5 ns (a time constant near 0.5 ns against some 2 ns now; which pole sets the 2 ns was not
 measured: the preamplifier's input, its 13 fF of gate and its Miller part behind R2, is the likely one) would allow a decision a period and a 27 ns seed; the deck's kit cells and the
 idac's static legs are the rest. Even so the ten seeds at three corners (some 35 minutes) do not fit
-beside the rest of the CI run (some 132 reference CPU-minutes without bench dcc: bench loop 75.6, bench flow some 31, bench dco and its faults some 12, bench model some 10, the rest some 4) under the gate of 150:
+beside the rest of the CI run (140.6 reference CPU-minutes without bench dcc in the clean-clone CI run of this design: bench loop 75.6, bench flow and its fault some 33 (their CPU scaled by the reference's speed), bench dco and its faults 14.1, bench model's and its fault's ngspice 9.5, the rest, the model's Python, Icarus and pytest, some 8) under the gate of 150:
 so bench dcc is out of the sign-off run (signoff/dcc.toml, `make dcc`) and its rows are on
 signoff/pending.
