@@ -36,12 +36,13 @@ clocks data on both edges.
 ## Results
 
 Every row of the specification at every corner, from `signoff run signoff/egal.toml` as `make test`
-runs it in CI: `.ci/run` in a clean clone of commit 57e98cc with an empty HOME, started 2026-12-20
-15:13 UTC on this machine (8 cores, the sign-off run on 2 of them). It ended SIGNOFF OPEN, exit 0:
+runs it in CI: `.ci/run` in a clean clone of commit 4ad9284 with an empty HOME, started 2026-12-21
+03:34 UTC on this machine (8 cores, the sign-off run on 4 of them). It ended SIGNOFF OPEN, exit 0:
 spec 32 of 37 items and faults 4 of 5; every failing item is on signoff/pending (the corrector's
-five rows, whose bench is not built, and the listed miss dco_latch_wide). The commits after it
-change only the README. (The run before it, of 1b17d09 at 14:21 UTC, gave the same values.csv, row
-for row; the plots are drawn from its data, which this run's equals.) Where each figure comes from: (schematic) is a transistor netlist of blocks/
+five rows, whose bench dcc is built but out of the sign-off run for its cost, and the listed miss
+dco_latch_wide). Bench dcc's figures below are its own runs of this design, not the sign-off's.
+The commits after it change the README, the notes and comments, and add duty_det's design deck and
+sweeps with their tests (no bench's deck). Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench or the logic's flow. Nothing analog is drawn or
@@ -402,8 +403,12 @@ sweeps of the runs above): docs/plots/duty_trim.png.
 The plots: docs/plots/dco_tuning.png (bench dco at typical, 0 C; schematic), docs/plots/dco_tuning_2x.png
 (bench dco at slow, 105 C, at the stated and the doubled wire loads; schematic), docs/plots/lock_typical.png
 (bench loop at typical; schematic) and docs/plots/phase_noise.png (bench model at slow; model, an
-estimate), drawn with `make plots` (`python3 -m egal.plots`) from the CI run of 1b17d09's
-dco_tuning.csv, loop_cycles.csv and phase_noise.csv.
+estimate), drawn with `make plots` (`python3 -m egal.plots`) from the clean-clone CI run of 4ad9284's
+dco_tuning.csv, loop_cycles.csv and phase_noise.csv; docs/plots/duty_trim.png (bench dcc's nominal
+trim sweeps at the three corners; schematic) from its own runs of this design (2026-12-21, 03:00 to
+03:30 UTC), bench dcc being out of the sign-off run.
+
+![duty against trim code](docs/plots/duty_trim.png)
 
 ## Commands
 
