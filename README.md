@@ -418,9 +418,12 @@ trim sweeps at the three corners; schematic) from its own runs of this design (2
 Both commands install what the project imports (requirements.txt, pinned: NumPy, SciPy, matplotlib,
 pytest, cocotb) once, through a stamp target (build/.requirements), so that on a fresh machine they
 are all the set-up. `make test` is the test command; `.ci/run` checks the tools it needs, calls it,
-and prints the CPU time of all its children (the budget is 150 CPU-minutes: the machine kind's
-stated size is 2 cores). The sign-off run uses 2 cores at once (`make test CORES=N` for another
-count; the CPU that a run costs grows with the runs beside it, docs/notes/ci-cpu-parallel.md). While
+and gates the run's work (at most 150 reference CPU-minutes: the machine kind's stated size is 2
+cores), which it counts from ngspice's own counts and a reference deck timed in the same run, and
+prints in reference CPU-minutes beside the raw CPU of all its children (Cost and durations, below).
+The sign-off run uses min(4, nproc) cores at once (`make test CORES=N` for another count; the CPU
+that a run costs grows with the runs beside it, docs/notes/ci-cpu-parallel.md, but the work that the
+gate counts does not). While
 designing: `make dco`, `make model`, `make loop`, `make logic-bench` and `make flow` run one bench at typical,
 `make dcc` runs bench dcc at typical (signoff/dcc.toml: out of the sign-off run, above),
 `make tables` makes the tuning tables of tests/cases/ again from bench dco, `make plots` draws
