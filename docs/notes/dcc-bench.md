@@ -91,8 +91,13 @@ at 3 ps; one of its seeds ran twice, its frequency outside the window at the fir
 22.4 / 24.2 / 29.0 reference CPU-minutes at slow / typical / fast, so some 2.4 minutes; bench dcc costs
 some 18 to 25, about ten times that. The floor is set by the detector: six decisions a search, each
 some 6 ns after its code's change, on a 239-transistor deck. A detector that settles within 0.1 % in
-some 2.5 ns (a time constant near 0.5 ns against some 2 ns now; which pole sets the 2 ns was not
-measured: the preamplifier's input, its 13 fF of gate and its Miller part behind R2, is the likely one) would allow a decision a period and a 27 ns seed; the deck's kit cells and the
+some 2.5 ns (a time constant near 0.5 ns against some 2 ns now). Where the 2 ns lies (a scratch AC
+analysis of duty_det alone at typical, in at vdd/2, clk high, 2026-12-21): from in, -3 dB at 161 MHz
+at a1 and 132 MHz at a2 (R1 C1 alone would be 400 MHz: a1 also charges a2, which carries the
+preamplifier's gate and its Miller part), and 82 MHz at the preamplifier's differential output (gain
+8.5): its 100 kohm loads into Cd and the StrongARM's 24-fin, 200 nm input gates add the slowest pole
+of the three. A faster detector has to move both: the ladder's resistors, and the preamplifier's
+load against the gain that divides the StrongARM's offset would allow a decision a period and a 27 ns seed; the deck's kit cells and the
 idac's static legs are the rest. Even so the ten seeds at three corners (some 35 minutes) do not fit
 beside the rest of the CI run (140.6 reference CPU-minutes without bench dcc in the clean-clone CI run of this design: bench loop 75.6, bench flow and its fault some 33 (their CPU scaled by the reference's speed), bench dco and its faults 14.1, bench model's and its fault's ngspice 9.5, the rest, the model's Python, Icarus and pytest, some 8) under the gate of 150:
 so bench dcc is out of the sign-off run (signoff/dcc.toml, `make dcc`) and its rows are on
