@@ -36,13 +36,14 @@ clocks data on both edges.
 ## Results
 
 Every row of the specification at every corner, from `signoff run signoff/egal.toml` as `make test`
-runs it in CI: `.ci/run` in a clean clone of commit 4ad9284 with an empty HOME, started 2026-12-21
-03:34 UTC on this machine (8 cores, the sign-off run on 4 of them). It ended SIGNOFF OPEN, exit 0:
+runs it in CI: `.ci/run` in a clean clone of commit ceb0d51 with an empty HOME, started 2026-12-21
+04:13 UTC on this machine (8 cores, the sign-off run on 4 of them). It ended SIGNOFF OPEN, exit 0:
 spec 32 of 37 items and faults 4 of 5; every failing item is on signoff/pending (the corrector's
 five rows, whose bench dcc is built but out of the sign-off run for its cost, and the listed miss
 dco_latch_wide). Bench dcc's figures below are its own runs of this design, not the sign-off's.
-The commits after it change the README, the notes and comments, and add duty_det's design deck and
-sweeps with their tests (no bench's deck). Where each figure comes from: (schematic) is a transistor netlist of blocks/
+Its values.csv equals, row for row, that of the clean-clone run of 4ad9284 (03:34 UTC), before
+duty_det's design deck and sweeps were merged; the plots are drawn from that run's data. The commits
+after ceb0d51 change only the README, the notes and signoff/pending's words. Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench or the logic's flow. Nothing analog is drawn or
@@ -459,24 +460,29 @@ every part of the specification not built yet; `make test` prints it after the r
 ## Cost and durations
 
 Measured in the clean-clone CI run above (`.ci/run`, empty HOME, 8 cores here, the sign-off run on 4
-of them, one ngspice thread a run). The gate counts work, not the machine's seconds
+of them, one ngspice thread a run; where a figure is of the run of 4ad9284 it says so). The gate counts work, not the machine's seconds
 (docs/notes/ci-cpu-work-gate.md): every ngspice run writes its own counts to a ledger (Newton
 iterations and frequency points times the deck's BSIM-CMG transistors, at a committed rate of 9.2e-6
 reference CPU-s a device-iteration), a reference deck (tests/cases/work_ref_ring.sp, one thread) is
 timed before, every 240 s during and after the run, and the CPU that ngspice's counts do not cover
 (the flow, Icarus, Python, pytest) is scaled by the reference deck's speed against its committed 16.0 s.
 
-- **Work: 140.6 reference CPU-minutes** against the gate of 150: 5,950.8 reference CPU-s of counted
+- **Work: 137.0 reference CPU-minutes** against the gate of 150: 5,950.8 reference CPU-s of counted
   ngspice work (6.47e8 device-iterations: 2.73 million Newton iterations, 751,464 accepted time
-  points, 3,250 frequency points in 99 runs) and 2,486.3 of other CPU (2,173.1 CPU-s at a speed ratio
-  of 0.874: the reference deck took 13.1 to 16.6 CPU-s in the run, median 13.98). **Raw CPU: 131.4
-  CPU-minutes** (7,885 s) of all children of .ci/run. The gate fails a run that cannot count or time
-  its parts.
-- Wall time: `make test` took 2,172 s (36 minutes; the limit 120), the spec check 1,930 s and the faults
-  check 170 s, at 4 sign-off runs at once (the Makefile's CORES, min(4, nproc)); at 2 (the CI run of
-  57e98cc) the spec check took 2,836 s of a smaller run. The longest single benches bound it: bench
-  flow (1,640 CPU-s) and bench loop at fast.
-- Where the work goes (reference CPU-s counted, from the ledger): bench loop 4,536.5 (75.6 minutes: its
+  points, 3,250 frequency points in 99 runs) and 2,272.0 of other CPU (2,187.0 CPU-s at a speed ratio
+  of 0.963: the reference deck took 12.96 to 23.43 CPU-s in the run's ten timings, median 15.40).
+  **Raw CPU: 131.2 CPU-minutes** (7,871 s) of all children of .ci/run. The run of 4ad9284 an hour
+  before, with the same counts to the digit: 140.6 reference CPU-minutes, raw 131.4, its reference
+  deck's median 13.98 (the machine faster then, so its other CPU counted for more). The gate fails a
+  run that cannot count or time its parts.
+- Wall time: `make test` took 2,183 s (36 minutes; the limit 120; 2,172 s in the run of 4ad9284), the
+  spec check 1,877 s and the faults check 240 s, at 4 sign-off runs at once (the Makefile's CORES,
+  min(4, nproc)); at 2 (the CI run of 57e98cc) the spec check took 2,836 s of a smaller run. The
+  longest single benches bound it: bench flow (1,640 CPU-s in the run of 4ad9284) and bench loop at
+  fast. On the machine kind's 2 cores the sign-off runs 2 at once: some 131 raw CPU-minutes over 2
+  cores is over an hour, within the 120 minutes (an estimate, not run here).
+- Where the work goes (reference CPU-s counted, from the ledger of the run of 4ad9284; the counts are
+  the same in both runs): bench loop 4,536.5 (75.6 minutes: its
   closed loops at typical / slow / fast 3,950.4 for 110 / 109 / 101 cycles, 384 transistors, and its
   open-loop tuning, placement and DAC steps the rest), bench dco 435.0 and its two wide-latch faults
   411.7, bench model 459.4 of ngspice (its cycle model and sweeps are Python, in the other CPU) and

@@ -147,3 +147,8 @@ committed 16.0: the machine ran faster than on the day the budget was set). Raw 
 The counted ngspice runs took 5,567.6 CPU-s against their 5,950.8 counted: bench loop's closed loops
 1.01 CPU-s a counted second (Icarus runs inside them), every other kind of run 0.72 to 0.87.
 `make test` took 2,172 s of wall time at 4 runs at once (the estimate above was 1,800 to 2,400 s).
+The clean-clone run of ceb0d51 (04:13 to 04:50 UTC, the same benches and the same counts to the digit):
+work 137.0 reference CPU-minutes, the reference deck's median 15.40 CPU-s (12.96 to 23.43: the machine
+ran slower for part of the run, for a cause not recorded here), other CPU 2,187.0 s at a speed ratio of 0.963; raw CPU 131.2
+CPU-minutes; make test 2,183 s. The two runs' work differ by 2.6 % where only the other CPU's scaling
+moved.
