@@ -97,7 +97,13 @@ at a1 and 132 MHz at a2 (R1 C1 alone would be 400 MHz: a1 also charges a2, which
 preamplifier's gate and its Miller part), and 82 MHz at the preamplifier's differential output (gain
 8.5): its 100 kohm loads into Cd and the StrongARM's 24-fin, 200 nm input gates add the slowest pole
 of the three. A faster detector has to move both: the ladder's resistors, and the preamplifier's
-load against the gain that divides the StrongARM's offset would allow a decision a period and a 27 ns seed; the deck's kit cells and the
+load against the gain that divides the StrongARM's offset. A first trial of one, not in the project
+(R1 20 kohm and a lighter ladder, two gain stages with small capacitors cross-coupled from each
+output to the other side's gate, its sizing reasons not yet written), settled within 0.1 % after a
+12 % step in 2.4 / 3.0 ns (up / down) at typical in the design deck's settle sweep, against 8.8 /
+10.3 ns, with its threshold at 50.44 % of crossing duty, and decided a 5 % step that ends 0.05 %
+from its threshold right from a lead of 4.0 / 4.2 ns on (scratch runs of benches/duty_det_sweep.py,
+2026-12-21, 05:00 UTC; its mismatch and its other corners not run) would allow a decision a period and a 27 ns seed; the deck's kit cells and the
 idac's static legs are the rest. Even so the ten seeds at three corners (some 35 minutes) do not fit
 beside the rest of the CI run (140.6 reference CPU-minutes without bench dcc in the clean-clone CI run of this design: bench loop 75.6, bench flow and its fault some 33 (their CPU scaled by the reference's speed), bench dco and its faults 14.1, bench model's and its fault's ngspice 9.5, the rest, the model's Python, Icarus and pytest, some 8) under the gate of 150:
 so bench dcc is out of the sign-off run (signoff/dcc.toml, `make dcc`) and its rows are on
