@@ -89,6 +89,8 @@ _KEYS = {
     "Rejected timepoints": "rejected",
 }
 _KEY_LINE = re.compile(r"^\s*(" + "|".join(re.escape(k) for k in _KEYS) + r")\s*=\s*(\S+)\s*$")
+# ngspice's words for a transient that it stopped (the segment's transient count then holds its iterations twice)
+ABORTED = re.compile(r"timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
 _ROWS_LINE = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\S+)\s*$")
 _INVENTORY = "Circuit Inventory"
 _DEVICE_LINE = re.compile(r"^\s*(\S+):\s*(\S+)\s*$")
@@ -222,9 +224,9 @@ def _whole(value, what):
     return n
 
 
-def _block(lines, start, what):
+def _block(lines, start, what, aborted=False):
     """The count (one value of each key of _KEYS, and the inventory) in the lines after index start, up to
-    the next marker."""
+    the next marker. aborted: the segment's own output shows a transient that ngspice stopped (below)."""
     got = {}
     devices = None
     k = start
@@ -262,10 +264,13 @@ def _block(lines, start, what):
     # A transient that ngspice 45 aborts ("timestep too small") adds its iterations to the transient
     # count twice (bench dco's tuning sweep at slow, 0 C: 3540 transient iterations against 1776 in all,
     # 6 of them the operating point's, 2 x 1770 = 3540). The work counted is the total, which counts each
-    # iteration once; a transient count above twice the total is garbled.
-    if got["tran_iterations"] > 2 * got["iterations"]:
-        raise ValueError(f"{what}: more than twice as many transient iterations ({got['tran_iterations']}) "
-                         f"as iterations ({got['iterations']})")
+    # iteration once. So a transient count above the total is taken only from a segment whose own output
+    # shows the aborted transient, and there only up to twice the total; anywhere else it is garbled.
+    limit = 2 * got["iterations"] if aborted else got["iterations"]
+    if got["tran_iterations"] > limit:
+        raise ValueError(f"{what}: more transient iterations ({got['tran_iterations']}) than "
+                         + ("twice the iterations" if aborted else "iterations (and no aborted transient before it)")
+                         + f" ({got['iterations']})")
     if got["accepted"] > got["tran_points"]:
         raise ValueError(f"{what}: more accepted time points ({got['accepted']}) than time points "
                          f"({got['tran_points']})")
@@ -292,7 +297,10 @@ def parse_counts(text):
         raise ValueError(f"a count mark of unknown kind {bad[0]!r}")
     if kinds[-1] != "end":
         raise ValueError("the run's last count is missing (no end mark after the last break)")
-    segments = [_block(lines, i + 1, f"count {n + 1} of {len(marks)}") for n, i in enumerate(marks)]
+    # a segment's own output: the lines between the count before it (or the log's start) and its count
+    starts = [0] + [i + 1 for i in marks[:-1]]
+    aborted = [any(ABORTED.search(ln) for ln in lines[a:i]) for a, i in zip(starts, marks)]
+    segments = [_block(lines, i + 1, f"count {n + 1} of {len(marks)}", aborted[n]) for n, i in enumerate(marks)]
     # frequency points: each FREQ_MARK's next data-row count, in the segment that it lies in
     for s in segments:
         s["freq_points"] = 0

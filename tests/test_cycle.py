@@ -201,6 +201,16 @@ def test_dac_bit_delays_against_the_closed_form():
     b = cycle.run(cycle.Plant(LIN, dac_bit_delays=((0.3e-9, 0.3e-9),) * design.DAC_BITS), **kw)
     assert np.array_equal(a.code, b.code)
     assert np.allclose(a.err_s, b.err_s, rtol=0, atol=1e-18)
+    # the case from 150 ps, kept: the two agree to within 1e-21 s up to cycle 67, where the phase error lies within
+    # 1e-21 s of the detector's threshold (its sign is then the two computations' last bits), and part after it
+    kw["step_s"] = 150e-12
+    a = cycle.run(cycle.Plant(LIN, dac_settle=0.3e-9), **kw)
+    b = cycle.run(cycle.Plant(LIN, dac_bit_delays=((0.3e-9, 0.3e-9),) * design.DAC_BITS), **kw)
+    tie = 67
+    assert np.array_equal(a.code[:tie + 1], b.code[:tie + 1])
+    assert np.max(np.abs(a.err_s[:tie + 1] - b.err_s[:tie + 1])) < 1e-21
+    assert abs(a.err_s[tie]) < 1e-21 and abs(b.err_s[tie]) < 1e-21
+    assert a.early[tie] != b.early[tie]
     with pytest.raises(ValueError):
         cycle.Plant(LIN, dac_bit_delays=((0.1e-9, 0.2e-9),) * 3)              # not one pair a bit
     with pytest.raises(ValueError):

@@ -75,9 +75,19 @@ def test_a_staged_log_after_its_rusage_takes_the_count():
 def test_an_aborted_transient_counts_its_iterations_once():
     # ngspice 45 after "timestep too small" (bench dco's tuning sweep at slow, 0 C): the transient count holds
     # the transient's 1770 iterations twice; the work is the total's 1776
-    log = count_block("end", it=1776, tran_it=3540, fets=116)
+    stop = ("doAnalyses: TRAN:  Timestep too small; time = 9.0271e-10, timestep = 1.24987e-23: trouble with node "
+            "\"xidac.sr\"\ntran simulation(s) aborted\n")
+    log = count_block("break", it=552, tran_it=546) + stop + count_block("end", it=1776, tran_it=3540, fets=116)
     d = work.parse_counts(log).as_dict()
-    assert (d["iterations"], d["tran_iterations"], d["device_iter"]) == (1776, 3540, 1776 * 116)
+    assert (d["iterations"], d["tran_iterations"], d["device_iter"]) == (552 + 1776, 546 + 3540, 552 * 8 + 1776 * 116)
+    # the same counts where the log shows no aborted transient, or the stop lies in another segment: garbled
+    with pytest.raises(ValueError, match="no aborted transient"):
+        work.parse_counts(count_block("break", it=552, tran_it=546) + count_block("end", it=1776, tran_it=3540))
+    with pytest.raises(ValueError, match="no aborted transient"):
+        work.parse_counts(stop + count_block("break", it=552, tran_it=546) + count_block("end", it=1776, tran_it=3540))
+    # aborted, but more than twice the total
+    with pytest.raises(ValueError, match="twice"):
+        work.parse_counts(stop + count_block("end", it=1776, tran_it=3553))
 
 
 @pytest.mark.parametrize("log", [
@@ -87,7 +97,7 @@ def test_an_aborted_transient_counts_its_iterations_once():
     count_block("end").replace("Accepted timepoints = 30\n", ""),      # a count without a key
     count_block("end").replace("Total iterations = 100", "Total iterations = 1o0"),
     count_block("end").replace("Total iterations = 100", "Total iterations = -100"),
-    count_block("end", it=10, tran_it=21),                             # transient iterations above twice all
+    count_block("end", it=10, tran_it=20),                             # transient iterations above all
     count_block("end", eq=0),
     count_block("end").replace("count end", "count middle"),
     count_block("end").replace("Circuit Inventory", "Circuit"),                 # no inventory

@@ -135,8 +135,12 @@ and the spec check failed), and the gate could not count the run. In that run's 
 transient ends "timestep too small" (the sweep steps over it, as it always has), and ngspice 45 then
 prints 3540 transient iterations against 1776 in all: the transient's 1770 counted twice. egal.work had
 taken a transient count above the total as garbled. Fix: the total (which counts each iteration once)
-is the work, as before, and only a transient count above twice the total is refused; a test holds that
-run's figures. Bench dco at slow run again with the ledger set: its four runs counted, every row measured.
+is the work, as before. A transient count above the total is taken only from a segment whose own
+output shows the aborted transient ("timestep too small" or "tran simulation(s) aborted"), and there
+only up to twice the total; anywhere else it is refused as before. Tests hold that run's figures, the
+same counts without the stop or with the stop in another segment (refused), and an aborted segment
+over twice its total (refused). Every log of the clean-clone run of ceb0d51 (99 counted runs) parses
+to the same counts under this rule. Bench dco at slow run again with the ledger set: its four runs counted, every row measured.
 
 **Measured in a whole run.** The clean-clone `.ci/run` of 4ad9284 (2026-12-21, 03:34 to 04:11 UTC,
 empty HOME, 8 cores here, the sign-off on 4; the corrector in bench loop, bench dcc out of the run):
