@@ -36,14 +36,14 @@ clocks data on both edges.
 ## Results
 
 Every row of the specification at every corner, from `signoff run signoff/egal.toml` as `make test`
-runs it in CI: `.ci/run` in a clean clone of commit ceb0d51 with an empty HOME, started 2026-12-21
-04:13 UTC on this machine (8 cores, the sign-off run on 4 of them). It ended SIGNOFF OPEN, exit 0:
+runs it in CI: `.ci/run` in a clean clone of commit 89abeae with an empty HOME, started 2026-12-21
+05:06 UTC on this machine (8 cores, the sign-off run on 4 of them). It ended SIGNOFF OPEN, exit 0:
 spec 32 of 37 items and faults 4 of 5; every failing item is on signoff/pending (the corrector's
 five rows, whose bench dcc is built but out of the sign-off run for its cost, and the listed miss
 dco_latch_wide). Bench dcc's figures below are its own runs of this design, not the sign-off's.
-Its values.csv equals, row for row, that of the clean-clone run of 4ad9284 (03:34 UTC), before
-duty_det's design deck and sweeps were merged; the plots are drawn from that run's data. The commits
-after ceb0d51 change only the README, the notes and signoff/pending's words. Where each figure comes from: (schematic) is a transistor netlist of blocks/
+Its values.csv equals, row for row, those of the clean-clone runs of ceb0d51 (04:13 UTC) and
+4ad9284 (03:34 UTC, before duty_det's design deck and sweeps were merged); the plots are drawn from
+4ad9284's data. The commits after 89abeae change only the README. Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench or the logic's flow. Nothing analog is drawn or
@@ -467,6 +467,11 @@ reference CPU-s a device-iteration), a reference deck (tests/cases/work_ref_ring
 timed before, every 240 s during and after the run, and the CPU that ngspice's counts do not cover
 (the flow, Icarus, Python, pytest) is scaled by the reference deck's speed against its committed 16.0 s.
 
+- **This run (89abeae): work 138.2 reference CPU-minutes, raw CPU 151.9 CPU-minutes** (9,112 s):
+  the machine ran slow (the reference deck 13.06 to 20.81 CPU-s, median 16.71, a speed ratio of 1.045),
+  so the raw CPU passed 150 while the work, the same ngspice counts to the digit, stayed within the
+  gate; `make test` took 2,557 s, the spec check 2,253 s, the faults check 215 s. The figures below
+  are of the run of ceb0d51 an hour before.
 - **Work: 137.0 reference CPU-minutes** against the gate of 150: 5,950.8 reference CPU-s of counted
   ngspice work (6.47e8 device-iterations: 2.73 million Newton iterations, 751,464 accepted time
   points, 3,250 frequency points in 99 runs) and 2,272.0 of other CPU (2,187.0 CPU-s at a speed ratio

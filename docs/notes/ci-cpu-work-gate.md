@@ -156,3 +156,7 @@ work 137.0 reference CPU-minutes, the reference deck's median 15.40 CPU-s (12.96
 ran slower for part of the run, for a cause not recorded here), other CPU 2,187.0 s at a speed ratio of 0.963; raw CPU 131.2
 CPU-minutes; make test 2,183 s. The two runs' work differ by 2.6 % where only the other CPU's scaling
 moved.
+The clean-clone run of 89abeae (05:06 to 05:50 UTC, the same counts): the machine ran slow, the
+reference deck 13.06 to 20.81 CPU-s (median 16.71, ratio 1.045), raw CPU 151.9 CPU-minutes, over 150,
+and work 138.2 reference CPU-minutes, within the gate; make test 2,557 s. The raw figure would have
+failed the old gate on this run; the counted one did not move with the machine.
