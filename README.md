@@ -43,7 +43,7 @@ five rows, whose bench dcc is built but out of the sign-off run for its cost, an
 dco_latch_wide). Bench dcc's figures below are its own runs of this design, not the sign-off's.
 Its values.csv equals, row for row, those of the clean-clone runs of ceb0d51 (04:13 UTC) and
 4ad9284 (03:34 UTC, before duty_det's design deck and sweeps were merged); the plots are drawn from
-4ad9284's data. The commits after 89abeae change only the README. Where each figure comes from: (schematic) is a transistor netlist of blocks/
+4ad9284's data. The commits after 89abeae change only the README and one note. Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench or the logic's flow. Nothing analog is drawn or
