@@ -18,8 +18,9 @@ position runs a cold start (egal.cycle.run, mode "cold", CYCLES reference cycles
 logic's noise (a seeded random walk of 0.5 ps rms a reference cycle on the ring, 0.285 ps rms white on the
 reference, seed SEED + position). A run's figures (run_one): the retry (the band search's band changed in its first
 CAL after the band steps: search_figures), the search's edges in CAL, the band and code it ended at, cal_fail, and
-the lock time from the first edge (egal.cycle's lock_time_s, as the model's lock_cold counts it: nan when lock is not
-held to the end).
+the lock time from the first edge (egal.cycle's lock_time_s: nan when lock is not held to the end), and the same
+counted from the edge that leaves BIAS, the sequencer's first state (after_bias_us: bench model's lock_cold adds it to
+the bias start-up of bench bias_start, egal.biasstart.lock_from_power_up; --bias-us does the same here).
 
     python3 benches/band_sweep.py [--positions N] [--corner C ...] [--form F ...] [--cycles K] [--cal WORD]
 
@@ -38,12 +39,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from egal import ctrl, cycle, design, measure  # noqa: E402
+from egal import biasstart, ctrl, cycle, design, measure  # noqa: E402
 from egal.tuning import Tuning  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 FORMS = ("measured", "overlap10")
-CYCLES = 4000              # reference cycles a run (12.8 us): the search, the gears and the lock detector
+BIAS = ctrl.bias_cycles(ctrl.DEFAULTS["BIAS"])   # the sequencer's first state (the idac's fast start), 2048 cycles
+CYCLES = 4000 + BIAS       # reference cycles a run: BIAS, then 12.8 us for the search, the gears and the lock detector
 POSITIONS = 24
 SEED = 31
 OSC_J, REF_J = 0.5e-12, 0.285e-12          # bench logic's noise (benches/logic_tb/cases.py)
@@ -131,7 +133,22 @@ def run_one(tuning, scale, *, noisy, seed, n_cycles=CYCLES, cal=None):
     k1 = int(np.flatnonzero(tr.state == ctrl.S_CAL)[0]) + cal_edges
     return dict(retried=retried, cal_edges=cal_edges, band_found=found, band=int(tr.band[k1]),
                 code=int(tr.code[k1]), cal_fail=bool(tr.cal_fail[-1]), lock_us=tr.lock_time_s * 1e6,
+                after_bias_us=(tr.lock_time_s - biasstart.bias_end_s(tr.state, tr.t_s)) * 1e6,
                 final_band=int(tr.band[-1]))
+
+
+def bias_arg(text):
+    """{corner: t_bias_us} from 'typical=40.0,slow=66.2'; raises on a corner not in CORNERS or a bad number."""
+    out = {}
+    for part in text.split(","):
+        name, _, val = part.partition("=")
+        if name.strip() not in CORNERS:
+            raise argparse.ArgumentTypeError(f"--bias-us: {name!r} is not a corner ({', '.join(CORNERS)})")
+        v = float(val)
+        if not (math.isfinite(v) and v > 0):
+            raise argparse.ArgumentTypeError(f"--bias-us: {val!r} is not a positive time")
+        out[name.strip()] = v
+    return out
 
 
 def reachable(tuning, scale):
@@ -151,6 +168,9 @@ def main(argv=None):
     ap.add_argument("--form", nargs="+", choices=FORMS, default=list(FORMS))
     ap.add_argument("--cycles", type=int, default=CYCLES)
     ap.add_argument("--cal", type=lambda t: int(t, 0), default=None, help="CAL's word (default: the register's)")
+    ap.add_argument("--bias-us", type=bias_arg, default={},
+                    help="bench bias_start's t_bias_us by corner, e.g. typical=40.0,slow=66.2,fast=25.6: the summary "
+                         "adds the lock from the supply's rise (egal.biasstart.lock_from_power_up)")
     a = ap.parse_args(argv)
     for corner in a.corner:
         for form in a.form:
@@ -165,19 +185,31 @@ def main(argv=None):
                     codes = ", ".join(f"{b}: {c:.0f}" for b, c in sorted(reach.items()))
                     print(f"{corner} {form} pos {i:2d} f {f / 1e9:.4f} GHz {'noisy' if noisy else 'clean'}: "
                           f"band found {r['band_found']}, retry {int(r['retried'])}, CAL {r['cal_edges']} edges, "
-                          f"start band {r['band']} code {r['code']}, lock {r['lock_us']:.2f} us, "
+                          f"start band {r['band']} code {r['code']}, lock {r['lock_us']:.2f} us "
+                          f"({r['after_bias_us']:.2f} after BIAS), "
                           f"cal_fail {int(r['cal_fail'])}, final band {r['final_band']} (5 GHz in {codes})",
                           flush=True)
             locks = np.array([r["lock_us"] for r in rows])
             retr = [r for r in rows if r["retried"]]
             worst = np.nanmax(locks) if np.any(np.isfinite(locks)) else float("nan")
             worst_r = max((r["lock_us"] for r in retr), default=float("nan"))
+            after = np.array([r["after_bias_us"] for r in rows])
+            worst_a = np.nanmax(after) if np.any(np.isfinite(after)) else float("nan")
             cal = ctrl.DEFAULTS["CAL"] if a.cal is None else a.cal
             print(f"SUMMARY {corner} {form} CAL 0x{cal:04x} (least overlap {ov:.1f} %): {len(rows)} runs ({a.positions} positions, "
                   f"clean and noisy), retry in {len(retr)}, cal_fail {sum(r['cal_fail'] for r in rows)}, not locked "
                   f"{int(np.sum(~np.isfinite(locks)))}; lock worst {worst:.2f} us, median {np.nanmedian(locks):.2f} "
-                  f"us, worst with a retry {worst_r:.2f} us; CAL edges worst {max(r['cal_edges'] for r in rows)}",
+                  f"us, worst with a retry {worst_r:.2f} us, worst after BIAS {worst_a:.2f} us; "
+                  f"CAL edges worst {max(r['cal_edges'] for r in rows)}",
                   flush=True)
+            if corner in a.bias_us:
+                # the search starts at BIAS's end (bias_fast's fall after the 1 us ramp, the reset's release and
+                # BIAS): the start-up is the later of that and t_bias (egal.biasstart.lock_from_power_up)
+                t_off = biasstart.off_time(biasstart.RAMP_S, BIAS) * 1e6
+                start = max(a.bias_us[corner], t_off)
+                print(f"SUMMARY {corner} {form}: from the supply's rise (the later of t_bias {a.bias_us[corner]:.2f} us "
+                      f"and BIAS's end {t_off:.2f} us, and the lock after BIAS): worst {start + worst_a:.2f} us",
+                      flush=True)
     return 0
 
 

@@ -40,15 +40,20 @@ a transient), with the bang-bang limit cycle from the noiseless cycle model:
   bw_track_mhz    -3 dB bandwidth of the jitter transfer in the tracking gear, the detector
                   linearised at the rms phase error that the model predicts (noise and limit cycle)
   peaking_db      peak of that jitter transfer
-  lock_us         cold start (sequencer, band search, gears) until the lock detector asserts and the
-                  phase holds, in the cycle model with the estimated noise (seeded)
+  lock_us         cold start from the supply's rise: the idac's bias start-up (egal.biasstart at this corner: the
+                  supply's ramp, BIAS with the fast-start switch on, the current within one LSB of its final
+                  value), then the cycle model's lock (sequencer, band search, gears, until the lock detector
+                  asserts and the phase holds, with the estimated noise, seeded) counted from the end of BIAS
+                  (egal.biasstart.lock_from_power_up)
   jitter_ps       rms jitter integrated from 1 to 100 MHz at the output (estimate)
   jitter_ring_ps, jitter_dac_ps, jitter_ref_ps, jitter_limit_cycle_ps   the budget by source (estimate)
   sigma_ps        the self-consistent rms phase error at the detector (estimate)
   supply_mhz_per_mv   the oscillator's supply sensitivity at the 5.0 GHz point (schematic)
   sweep_locked, sweep_cases   the cycle model's handover sweep (egal.cycle.sweep, noiseless plant):
                   cases that lock, cases run; every case that does not lock goes to stderr with its cause
-and for the record: lock_noiseless_us (the same cold start without noise), kdac_mhz_code, ki_ghz_per_ma, ring_l1m_dbc, dac_l1m_dbc, ring_bound_l1m_dbc,
+and for the record: lock_release_us (the cycle model's lock from the reset's release, BIAS included),
+lock_after_bias_us, t_bias_us, bias_tail_lsb, bias_tail_tau_us, bias_kick_lsb (bench bias_start's figures),
+lock_noiseless_us (the same cold start without noise, from the reset's release), kdac_mhz_code, ki_ghz_per_ma, ring_l1m_dbc, dac_l1m_dbc, ring_bound_l1m_dbc,
 isf_gamma_rms, isf_gamma_dc, band5g, code5g.
 $SIGNOFF_DIR/phase_noise.csv holds the offset frequency and L (dBc/Hz) of each source at the output and
 the total (docs/plots/phase_noise.png is drawn from it by egal.plots). A failed or unparsed simulation,
@@ -104,7 +109,7 @@ sys.path.insert(0, str(ROOT))
 # with the bench's cause line (die); imported as a module (the tests), it is raised at once
 try:
     import numpy as np
-    from egal import dacnoise, design, linear, noise, oscfixture, ringisf, ringnoise, supplysens
+    from egal import biasstart, dacnoise, design, linear, noise, oscfixture, ringisf, ringnoise, supplysens
     from egal.corner import Corner, cpu_children_s
 except Exception as _exc:                       # noqa: BLE001 -- any fault of an import
     if __name__ != "__main__":
@@ -118,7 +123,7 @@ N_KICKS = 24                # charge kicks of the ISF transient
 Q_KICK = 0.1e-15            # C, each kick (about 2 % of the node's charge swing at typical)
 LC_CYCLES = 4096            # noiseless cycle-model cycles whose tracking-gear phase error is the limit cycle
 LC_SETTLE = 512             # cycles run before them (preset at the 5 GHz code, the gears shift meanwhile)
-LOCK_CYCLES = 8000          # cycles of the cold-start run (25.6 us, beyond the specification's 20 us)
+LOCK_CYCLES = 8000 + 2048   # cycles of the cold-start run: BIAS's 2048 (the idac's fast start), then 25.6 us
 LOCK_HOLD = 256             # cycles after the lock that must follow it, with no cycle slip
 SEED = 1
 N_NODES = 6                 # ring nodes: three differential stages, each node with the same ISF and noise
@@ -309,6 +314,14 @@ def measure_blocks(tuning):
     cpu["supply"] = cpu_children_s() - t0
     out["supply"] = slope
     say(f"supply: {f_lo / 1e9:.4f} GHz at vdd - 10 mV, {f_hi / 1e9:.4f} GHz at vdd + 10 mV")
+    # the idac's start-up from the supply's rise with its fast-start switch (bench bias_start's measurement, here at
+    # the 5 GHz code into the running ring's itune voltage): lock_cold counts from the supply's rise with it
+    t0 = cpu_children_s()
+    bs = biasstart.bias_start(corner, env("SIGNOFF_CORNER"), biasstart.BIAS_CYCLES, isf.itune_v, code=code)
+    cpu["bias_start"] = cpu_children_s() - t0
+    out["bias_start"] = bs
+    say(f"bias start-up: {bs.t_bias_s * 1e6:.2f} us from the supply's rise to within 1 LSB (switch open at "
+        f"{bs.t_off_s * 1e6:.2f} us, tail {bs.tail_lsb:.1f} LSB, {bs.tail_tau_s * 1e6:.2f} us)")
     say("detector offset: not measured in this bench (0 in the plant): its bisection from both "
         "previous decisions (egal.bbpdoffset.detector_offset, 15 transients of the bbpd with refbuf and "
         "kit loads) took 181 CPU-s at typical, more than half of this bench's budget; it shifts the "
@@ -398,6 +411,7 @@ def run_model(meas, cycle, ctrl):
         f"reference {ref_jit * 1e12:.3f} ps (white)")
     tr = cycle.run(plant, n_cycles=LOCK_CYCLES, seed=SEED, mode="cold")
     lock = tr.lock_time_s
+    bias_end = biasstart.bias_end_s(tr.state, tr.t_s)
     if not math.isfinite(lock):
         say(f"cold start: no lock within {LOCK_CYCLES} cycles ({LOCK_CYCLES * design.T_REF * 1e6:.1f} us); "
             f"final state {int(tr.state[-1])}, gear {int(tr.gear[-1])}, cal_fail {int(tr.cal_fail[-1])}")
@@ -409,7 +423,15 @@ def run_model(meas, cycle, ctrl):
                 f"({after.size} cycles, {int(slips.sum())} slips)")
             lock = float("nan")
     if math.isfinite(lock):
-        figs["lock_us"] = lock * 1e6
+        # from the supply's rise: the bias start-up (the later of the DAC within 1 LSB and BIAS's end), then the
+        # loop's lock counted from the end of BIAS
+        bs = meas["bias_start"]
+        figs["lock_us"] = biasstart.lock_from_power_up(bs.t_bias_s, bs.t_off_s, lock, bias_end) * 1e6
+        rec["lock_release_us"] = lock * 1e6
+        rec["lock_after_bias_us"] = (lock - bias_end) * 1e6
+    bs = meas["bias_start"]
+    rec.update(t_bias_us=bs.t_bias_s * 1e6, bias_tail_lsb=bs.tail_lsb, bias_tail_tau_us=bs.tail_tau_s * 1e6,
+               bias_kick_lsb=bs.kick_lsb)
     # for the record: the same cold start with a noiseless plant
     tr0 = cycle.run(plant0, n_cycles=LOCK_CYCLES, seed=SEED, mode="cold")
     if math.isfinite(tr0.lock_time_s):

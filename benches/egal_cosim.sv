@@ -6,14 +6,16 @@
 // and code model d_cosim") matches the nodes of each bracket list to the port bits from the
 // MOST significant bit down, so the A-device lists its nodes most significant first:
 //   din  = {duty_hi, fb, early, clk_ref}                    din[0] = clk_ref
-//   dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[5:0], band[3:0], dac[9:0]}
-//          (26 bits) dac in the low bits: dout[9:0] = dac, [13:10] = band, [19:14] = trim,
-//          [20] = lock, [21] = lol, [22] = cal_fail, [23] = dcc_done, [25:24] = gear (for
+//   dout = {bias_fast, gear[1:0], dcc_done, cal_fail, lol, lock, trim[5:0], band[3:0], dac[9:0]}
+//          (27 bits) dac in the low bits: dout[9:0] = dac, [13:10] = band, [19:14] = trim,
+//          [20] = lock, [21] = lol, [22] = cal_fail, [23] = dcc_done, [25:24] = gear,
+//          [26] = bias_fast (the idac's fast-start control: the loop deck observes it and holds
+//          egal_analog's bias_fast at 0, the switch off) (for
 //          DAC_BITS = 10 and TRIM_BITS = 6; with DAC_BITS = N every field above dac moves up by
 //          N - 10, with TRIM_BITS = T every field above trim by T - 6)
 // and the A-device's node order is therefore
 //   a1 [duty_hi fb early clk_ref]
-//   +  [gear1 gear0 dcc_done cal_fail lol lock trim5 trim4 trim3 trim2 trim1 trim0
+//   +  [bias_fast gear1 gear0 dcc_done cal_fail lol lock trim5 trim4 trim3 trim2 trim1 trim0
 //   +   band3 band2 band1 band0 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] null cosim
 // (each name standing for the digital node of that bit, between the bench's bridges).
 //
@@ -65,7 +67,7 @@ module egal_cosim #(
     parameter int TRIM_BITS = 6
 ) (
     input  [3:0]                   din,
-    output [DAC_BITS+TRIM_BITS+9:0] dout
+    output [DAC_BITS+TRIM_BITS+10:0] dout
 );
     integer preset_band = 8;
     integer preset_dac  = 512;
@@ -144,15 +146,15 @@ module egal_cosim #(
     wire [DAC_BITS-1:0]  dac;
     wire [TRIM_BITS-1:0] trim;
     wire [1:0]           gear;
-    wire                 lock, lol, cal_fail, dcc_done;
+    wire                 lock, lol, cal_fail, dcc_done, bias_fast;
     wire [15:0]          reg_rdata;
 
     egal_ctrl #(.DAC_BITS(DAC_BITS), .TRIM_BITS(TRIM_BITS)) u_ctrl (
         .clk_ref(clk_ref), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
         .band(band), .dac(dac), .trim(trim), .gear(gear), .lock(lock), .lol(lol),
-        .cal_fail(cal_fail), .dcc_done(dcc_done)
+        .cal_fail(cal_fail), .dcc_done(dcc_done), .bias_fast(bias_fast)
     );
 
-    assign dout = {gear, dcc_done, cal_fail, lol, lock, trim, band, dac};
+    assign dout = {bias_fast, gear, dcc_done, cal_fail, lol, lock, trim, band, dac};
 endmodule

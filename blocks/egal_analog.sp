@@ -7,6 +7,9 @@
 *   dac9..dac0     DAC code from the logic, 10 bits (larger code, more current, higher frequency)
 *   trim5..trim0   duty trim code from the logic, 6 bits (code 32 the centre; a larger code lowers
 *                  the duty of clk_out: blocks/dcc_trim.sp)
+*   bias_fast      the idac's fast-start control from the logic (1: Rf shorted, blocks/idac.sp), high in the
+*                  logic's reset and its first sequencer state (BIAS), low after it. One port more than the page
+*                  of blocks and ports lists for egal_analog (its list goes trim5..trim0 early fb ...)
 *   early          bang-bang decision to the logic: 1 = the reference edge came first, speed up
 *   fb             the divided clock (312.5 MHz) to the logic, for the band search
 *   clk_ref        the buffered reference that clocks the logic
@@ -31,16 +34,17 @@
 *   early            2.0 fF  (bbpd to the logic)
 *   dac9..dac0       2.0 fF each (logic to idac)
 *   trim5..trim0     2.0 fF each (logic to dcc_trim)
+*   bias_fast        2.0 fF  (logic to idac)
 *   duty_hi          2.0 fF  (duty_det to the logic)
 *   clk              1.0 fF  (d2s to div16 and dcc_trim)
 *   clk_out          1.0 fF  (dcc_trim to duty_det; the link's 5 fF and INVx4 are the bench's load on clk_out)
 *   earlyb           0.15 fF (the detector's unused complement, a net inside this level)
 * The dco carries the loads of osc_p, osc_n, itune (1.0 fF each) and of band3..band0 (2.0 fF each) itself.
 .subckt egal_analog ref clk_out band3 band2 band1 band0 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ trim5 trim4 trim3 trim2 trim1 trim0 early fb clk_ref duty_hi vdd vss
++ trim5 trim4 trim3 trim2 trim1 trim0 bias_fast early fb clk_ref duty_hi vdd vss
 xrefbuf ref clk_ref vdd vss refbuf
 xbbpd clk_ref fb early earlyb vdd vss bbpd
-xidac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 itune vdd vss idac
+xidac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 bias_fast itune vdd vss idac
 xdco osc_p osc_n band3 band2 band1 band0 itune vss dco
 xd2s osc_p osc_n clk vdd vss d2s
 xdiv clk fb vdd vss div16
@@ -54,6 +58,7 @@ Cw_earlyb earlyb vss {0.15f*wire_scale*cap_scale}
 Cw_clk clk vss {1.0f*wire_scale*cap_scale}
 Cw_clk_out clk_out vss {1.0f*wire_scale*cap_scale}
 Cw_duty_hi duty_hi vss {2.0f*wire_scale*cap_scale}
+Cw_bias_fast bias_fast vss {2.0f*wire_scale*cap_scale}
 Cw_dac9 dac9 vss {2.0f*wire_scale*cap_scale}
 Cw_dac8 dac8 vss {2.0f*wire_scale*cap_scale}
 Cw_dac7 dac7 vss {2.0f*wire_scale*cap_scale}

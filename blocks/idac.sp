@@ -20,7 +20,11 @@
 *     low -> leg on. Code bits are CMOS levels.
 *   iout sources current into the dco's itune: a larger code gives more current and a higher frequency.
 *
-* Ports: code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
+* Ports: code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 bias_fast iout vdd vss. bias_fast is
+*   one port more than the page of blocks and ports lists for the idac (its list ends code0 iout vdd vss):
+*   the fast-start control from the logic (egal_ctrl's output bias_fast through the logic's kit BUFx2, as
+*   every logic output), high while the logic is in reset and in the sequencer's first state (BIAS), low
+*   after it and in every deck of the running loop.
 *
 * Sizes and reasons:
 *   - The frequency step: the ring's frequency goes about as I^0.5 to I^0.62 (bench dco, typical, 0 C:
@@ -28,7 +32,7 @@
 *     codes 280 and 344: 1.20 % more frequency for 1.94 % more current), so one unit over N units on
 *     moves the frequency by about 0.62 / N. With 3000 base units and 0 to 1023 code units, N runs
 *     from 3000 to 4023: about 0.021 % to 0.015 % a code, 1.0 to 0.8 MHz at 5 GHz (bench model in
-*     the clean-clone CI run of commit 7b0fbd9, with this filter: 5 GHz at code 428 of band 0100 at
+*     the clean-clone CI run of commit 7b0fbd9, with the filter of 100k and 300 pF: 5 GHz at code 428 of band 0100 at
 *     typical, 25 C, 0.90 MHz a code, 0.018 %; 0.82 to 0.89 MHz at slow and fast; the scratch runs
 *     below at code 399 came before the filter, which slowed the ring 2 to 5 %; the specification's
 *     jitter budget asks for about 1 MHz or less). The code's span is then 1.34 : 1
@@ -49,47 +53,70 @@
 *     0.39 V: 4.5e-21 A^2/Hz at 1 MHz; Nmr 77 %, Rref 14 %, Nswr 6 %), which put the DAC's
 *     free-running phase noise at -73.2 dBc/Hz at 1 MHz, 10 dB above the ring's own -83.3
 *     (estimates from .noise and the ISF).
-*   - Reference filter Rf = 100k (times res_scale), Cf = 300 pF (times cap_scale) to vdd:
-*     corner 1 / (2 pi (Rf + 1.3k) Cf) = 5.2 kHz at typical (1.3k: the diode's 1/gm with Rref), so
-*     at 1 MHz the reference's noise is 46 dB down. The resistor's own noise, 4kT Rf shaped by the
-*     same low-pass, reaches pg as about 4kT / (Rf (2 pi f Cf)^2) above the corner and iout times
-*     the mirror's gm squared (about 18 mS at code 399, typical, from gm/Id): it falls as
-*     1 / (Rf Cf^2), so Cf, not Rf, buys it down. Rf Cf^2 = 9e-15 puts it at 1.4e-23 A^2/Hz at
-*     1 MHz, 7 % of the output's noise at typical (3 % at slow, 105 C; 18 % at fast, 0 C, where Rf
-*     and Cf are 0.8 times and gm is highest). Below some 50 kHz the resistor's noise is larger
-*     than the reference's was (4kT Rf gm^2, some 5.6e-19 A^2/Hz, below the corner; 1.1e-19 at
-*     10 kHz against 8.2e-21 unfiltered, 1.6e-21 at 100 kHz against 4.8e-21, typical); the loop,
-*     whose bandwidth the specification puts at 1.5 MHz or more, suppresses that range.
-*     With the filter the output's own legs set the DAC's noise: 1.84e-22 A^2/Hz at 1 MHz, typical
-*     (the base leg's mirror Nmob 76 %, its switch 6 %, the code legs that are on 10 %), -87.2 dBc/Hz
-*     at 1 MHz, 3.9 dB below the ring's -83.3 (scratch .noise, tuning and ISF runs with the fixtures
-*     of bench model; an estimate, as every phase-noise figure here). That floor is the legs' shot
-*     noise in weak inversion (Nmob gives 0.73 x 2qI); no filter lowers it, only a lower gm/Id,
-*     which needs more headroom than the 0.665 V supply leaves above the ring's vtop.
-*     Cf, 300 pF, is the large item: a thin-oxide MOS capacitor at about 10 fF/um^2 (a figure for
-*     sizing: the kit's capacitors are ideal) takes some 30 000 um^2, a square of about 175 um.
-*     Rf, 100k, is some 100 squares of a high-resistance poly at about 1 kohm a square (a figure
-*     for sizing as well).
-*     Gate leakage of the 3 000+ mirror fins through Rf lifts pg above pbias by 42 uV at typical and
-*     85 uV at slow, 105 C: the current falls by 0.11 % (typical) to 0.17 % (slow); the carry into
-*     code9 stayed at +0.07 LSB at typical, slow and fast (DC runs, full-scale LSB; the runs' own
-*     spread, at reltol 1e-3, is some 0.005 LSB).
-*     The ring's ripple on itune no longer reaches the gates: without the filter it pulled pbias
-*     0.65 mV down on average while the ring ran (about 1.8 % more current than at DC at gm/Id 27,
-*     typical), so the ring now runs some 2 to 5 % slower at a given band and code (bench dco: every
-*     range row still met at typical and slow, both temperatures, single and doubled wire loads).
-*   - Start-up: the time constant (Rf + 1.3k) Cf is 30 us at typical (44 us at slow, 19 us at fast).
-*     At power-up Cf holds pg at vdd, the mirror is off, and the current comes within 1 % of its
-*     final value after 203 us at typical and 275 us at slow (0.1 %: 273 and 376 us; scratch
-*     transient, vdd ramped from 0 in 1 us, code 399 / 195). The band search starts some 13
-*     reference cycles (42 ns) after reset, so the design needs a stated power-up wait: the logic's
-*     reset must stay asserted for at least 400 us after the supply is up. There is no fast-start
-*     switch (it would need a start-up input); the model's cold start begins at the release of that
-*     reset, with the bias settled. A transient started with uic and no .ic on pg starts Cf empty,
-*     pg at vdd and the mirror off (scratch run, typical, the oscillator fixture: pg 0.700 V and
-*     itune 0.14 V from 0.9 to 1.5 ns, against 0.398 V and 0.39 V from an operating point), and it
-*     does not settle within any bench's run: a deck with this idac starts from an operating point,
-*     or sets pg to its operating-point voltage with .ic.
+*   - Reference filter Rf = 35k (times res_scale), Cf = 190 pF (times cap_scale) to vdd, chosen for the
+*     start-up from the supply's rise (below; docs/notes/idac-fast-start.md holds the trade and its runs)
+*     at the least noise that it allows: corner 1 / (2 pi (Rf + 1.3k) Cf) = 23 kHz at typical (1.3k:
+*     the diode's 1/gm with Rref), so at 1 MHz the reference's noise is 33 dB down. The resistor's own
+*     noise, 4kT Rf shaped by the same low-pass, reaches pg as about 4kT / (Rf (2 pi f Cf)^2) above the
+*     corner and iout times the mirror's gm squared (about 18 mS at code 399, typical, from gm/Id): it
+*     falls as 1 / (Rf Cf^2), so Cf buys it down more than Rf. Rf Cf^2 = 1.26e-15 (9e-15 with the
+*     100k and 300 pF before the fast start, whose start-up took some 200 us) puts it at some 1e-22
+*     A^2/Hz at 1 MHz at typical (hand estimate from the 1.4e-23 of the filter before, times 7.1).
+*     The DAC's output noise (.noise at the corner's 5 GHz code into the ring's itune voltage,
+*     egal.dacnoise, scratch runs of the note), A^2/Hz at 100 kHz / 1 MHz / 10 MHz, against Rf 100k,
+*     Cf 300 pF: typical (code 399) 9.2e-21 / 2.65e-22 / 1.69e-22 against 1.6e-21 / 1.84e-22 /
+*     1.68e-22; slow (195) 2.9e-21 / 1.67e-22 / 1.38e-22 against 5.6e-22 / 1.43e-22 / 1.37e-22; fast
+*     (419) 3.1e-20 / 5.67e-22 / 2.27e-22 against 5.2e-21 / 2.74e-22 / 2.24e-22. At 10 MHz the legs'
+*     own noise is the whole (within 1.3 %); at 1 MHz the resistor's adds 17 % at slow, the corner of
+*     the jitter row, 44 % at typical and 107 % at fast (Rf and Cf 0.8 times, gm highest); below some
+*     100 kHz the resistor's noise is 5 to 6 times the filter's before, where the loop, whose bandwidth
+*     the specification puts at 1.5 MHz or more, suppresses it.
+*     Without the filter the reference's noise, mirrored 27 times, was 96 % of the output's noise
+*     (4.5e-21 A^2/Hz at 1 MHz, typical; Nmr 77 %, Rref 14 %, Nswr 6 %). With it the output's own legs
+*     set most of the DAC's noise at and above 1 MHz (the base leg's mirror Nmob, its switch, the code
+*     legs that are on); that floor is the legs' shot noise in weak inversion (Nmob gives 0.73 x 2qI):
+*     no filter lowers it, only a lower gm/Id, which needs more headroom than the 0.665 V supply
+*     leaves above the ring's vtop.
+*     Cf, 190 pF, is the large item: a thin-oxide MOS capacitor at about 10 fF/um^2 (a figure for
+*     sizing: the kit's capacitors are ideal) takes some 19 000 um^2, a square of about 138 um (the
+*     300 pF before took 30 000 um^2). Rf, 35k, is some 35 squares of a high-resistance poly at about
+*     1 kohm a square (a figure for sizing as well).
+*     Gate leakage of the 3 000+ mirror fins (some 18 um^2 of gate) through Rf lifts pg above pbias by
+*     some 15 uV at typical and 30 uV at slow, 105 C (0.35 times the 42 and 85 uV measured with 100k):
+*     the current falls by some 0.04 % to 0.06 %, 1.3 LSB at typical (bench bias_start: the current
+*     with Rf shorted against the final one).
+*     The ring's ripple on itune does not reach the gates: without the filter it pulled pbias 0.65 mV
+*     down on average while the ring ran (about 1.8 % more current than at DC at gm/Id 27, typical).
+*   - Start-up and the fast-start switch (docs/notes/idac-fast-start.md holds the runs): at power-up Cf
+*     is empty, pg starts with the supply and every mirror is off. Through Rf alone pg would come down
+*     with (Rf + 1.3k) Cf (30 us with 100k and 300 pF: some 200 us to 1 % at typical), so the logic
+*     shorts Rf while it starts: Nsf, a PMOS switch from pg to pbias, its gate fsn from the inverter
+*     Ninpf/Ninnf on bias_fast (bias_fast high -> fsn low -> Rf shorted), high in the logic's reset and
+*     its first sequencer state BIAS (2048 reference cycles at the register's default, 6.55 us). Two
+*     phases set the start-up (bench bias_start):
+*       1. Rf shorted: pg comes down through Rref until the diode takes over (Rref Cf = 3.0 us at
+*          typical), then settles against Rref || 1/gm. Cf sets this phase: with 2048 cycles of BIAS
+*          (the switch opening 7.56 us after the start of a 1 us supply ramp) it is done at slow, the
+*          slowest corner, only with Cf up to 200 to 210 pF (200 pF: 0.2 LSB short when the switch
+*          opens, 210 pF: 1.5, 250 pF: 14); with 1024 cycles (4.28 us) 200 pF was 228 LSB short there.
+*       2. The switch open: pg - pbias builds the gates' leakage drop across Rf, and the current falls
+*          by it (some 0.036 LSB a kohm at typical, 0.025 at fast) with (Rf + 1/gm) Cf, and the residue
+*          of phase 1 with it. Rf sets this phase: 50k gave 12.9 us to 1 LSB at typical with 200 pF.
+*     With Rf 35k and Cf 190 pF the current is within one LSB of its final value for good 8.4 / 7.0 /
+*     3.3 us after the start of the supply's ramp at typical / slow / fast (bench bias_start; the
+*     note), and Cf 5 % either way at slow gives 8.8 (180 pF) and 7.3 us (200 pF). Lock from the
+*     supply's rise is that or the end of BIAS, whichever is later, plus the loop's lock after BIAS.
+*     Nsf: PMOS and not NMOS: its Vsg when on is pg's own voltage (0.40 to 0.42 V, gate at vss) at
+*     every supply, where an NMOS would have vdd - pg, 0.25 V at slow. rvt, l = 20n, 32 fins: on, its
+*     resistance (some 0.7 kohm, an estimate from its size at that Vsg) is below the 1.3 kohm of
+*     Rref || 1/gm that sets phase 1's settling, so a wider switch would gain little and couple more
+*     charge; off (gate at vdd), its channel and gate leak picoamperes beside the mirrors' gates. Its
+*     turn-off kick (channel and overlap charge onto Cf): measured in bench bias_start as the change
+*     across the switch's edge, a fraction of an LSB (the note). Inverter: rvt, l = 20n, 2 + 2 fins
+*     (it drives the switch's gate only).
+*     A transient started with uic and no .ic on pg starts Cf empty, pg at vdd and the mirror off, and
+*     with bias_fast at 0 it does not settle within any loop bench's run: a deck with this idac and
+*     bias_fast at 0 starts from an operating point, or sets pg to its operating-point voltage with .ic.
 *   - Base leg 3000 units: 680 uA in the ring at 5 GHz at typical, 25 C (measured), 3.9 times the ring
 *     current of the 8-bit design (173 uA), which lowers the ideal-ring phase-noise bound by 5.9 dB.
 *   - DNL, nominal (no mismatch; scratch DC run of each leg's current at itune 0.40 V, typical, 25 C):
@@ -110,14 +137,18 @@
 *   - Code inverters: rvt, l = 20n, 2 fins each: they drive only switch gates, statically.
 *   - Wire loads 0.15 fF on every internal node (pbias, pg, the reference and leg source nodes, the switch
 *     gates).
-.subckt idac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
+.subckt idac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 bias_fast iout vdd vss
 * reference
 Nswr sr vss vdd vdd pmos_rvt l=20n nfin=128 asej={128*0.73e-15} adej={128*0.73e-15} psej={128*54e-9} pdej={128*54e-9}
 Nmr pbias pbias sr vdd pmos_rvt l=60n nfin=128 asej={128*0.73e-15} adej={128*0.73e-15} psej={128*54e-9} pdej={128*54e-9}
 Rref pbias vss {15.6k*res_scale}
 * reference filter: the mirror gates (pg) take pbias through Rf; Cf holds them to vdd (see above)
-Rf pbias pg {100k*res_scale}
-Cf pg vdd {300p*cap_scale}
+Rf pbias pg {35k*res_scale}
+Cf pg vdd {190p*cap_scale}
+* fast start: Rf shorted while bias_fast is high
+Ninpf fsn bias_fast vdd vdd pmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
+Ninnf fsn bias_fast vss vss nmos_rvt l=20n nfin=2 asej={2*0.73e-15} adej={2*0.73e-15} psej={2*54e-9} pdej={2*54e-9}
+Nsf pg fsn pbias vdd pmos_rvt l=20n nfin=32 asej={32*0.73e-15} adej={32*0.73e-15} psej={32*54e-9} pdej={32*54e-9}
 * base leg (always on)
 Nswb sb vss vdd vdd pmos_rvt l=20n nfin=3000 asej={3000*0.73e-15} adej={3000*0.73e-15} psej={3000*54e-9} pdej={3000*54e-9}
 Nmob iout pg sb vdd pmos_rvt l=60n nfin=3000 asej={3000*0.73e-15} adej={3000*0.73e-15} psej={3000*54e-9} pdej={3000*54e-9}
@@ -187,6 +218,7 @@ Cw_pbias pbias vss {0.15f*wire_scale*cap_scale}
 Cw_pg pg vss {0.15f*wire_scale*cap_scale}
 Cw_sr sr vss {0.15f*wire_scale*cap_scale}
 Cw_sb sb vss {0.15f*wire_scale*cap_scale}
+Cw_fsn fsn vss {0.15f*wire_scale*cap_scale}
 Cw_s0 s0 vss {0.15f*wire_scale*cap_scale}
 Cw_s1 s1 vss {0.15f*wire_scale*cap_scale}
 Cw_s2 s2 vss {0.15f*wire_scale*cap_scale}

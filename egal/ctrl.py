@@ -27,8 +27,11 @@ codes a decision (floats), as the linearised model reads them.
 
 Start-up (rtl/seq.sv): the core leaves reset two edges after rst_n rises and takes writes from the third. A
 write of CTRL with START (bit 5) at edge k starts the sequencer at edge k + 1 from any state (preset mode:
-the band and the filter take PRESET, the first decision at edge k + 2); with no start, the sequencer leaves
-its idle state after 8 edges with no write (a cold start from power-up needs no write).
+the band and the filter take PRESET, the first decision at edge k + 2); with no start, the sequencer first
+stays in BIAS (S_BIAS, the idac's fast start: bias_fast = 1, as from the assertion of reset on) for
+bias_cycles(BIAS) edges from the core's release (2048 at the default), then leaves its idle state after 8 edges
+with no write (a cold start from power-up needs no write). bias_fast is an attribute and the top bit of word(),
+not a part of outputs().
 
 Gear 0's first sign change after a load (rtl/pi_filter.sv): the integrator keeps a quarter of its move since the
 load, pc0 + floor((integ - pc0) / 4) (pc0 holds the loaded code until gear 0's first up change), before that edge's
@@ -50,7 +53,7 @@ from . import design
 __all__ = ["Ctrl", "Regs", "REG_MAP", "DEFAULTS", "F_BITS", "gain_step", "gear_gains", "tracking_gains",
            "gains_table", "gain_field", "preset_word", "CTRL_MODE_PRESET", "CTRL_SKIP_TRIM", "CTRL_START",
            "STATUS_LOL_CLR", "DCC_RETRIM",
-           "S_IDLE", "S_CAL", "S_ACQ", "S_TRACK", "S_TRIM", "S_DONE", "S_FAIL"]
+           "S_IDLE", "S_CAL", "S_ACQ", "S_TRACK", "S_TRIM", "S_DONE", "S_FAIL", "S_BIAS", "bias_cycles"]
 
 F_BITS = 16              # fractional bits of the integrator
 CW = 13                  # width of the window count (acc)
@@ -71,12 +74,12 @@ CTRL_MODE_PRESET, CTRL_SKIP_TRIM, CTRL_START = 0x01, 0x02, 0x20     # CTRL's bit
 STATUS_LOL_CLR = 0x08    # STATUS (0x10) written with this bit: lol clears (write one to clear)
 DCC_RETRIM = 0x20        # DCC (0x0A) written with this bit: the trim search starts again (a pulse; reads 0)
 
-S_IDLE, S_CAL, S_ACQ, S_TRACK, S_TRIM, S_DONE, S_FAIL = range(7)
+S_IDLE, S_CAL, S_ACQ, S_TRACK, S_TRIM, S_DONE, S_FAIL, S_BIAS = range(8)
 
 # address -> (name, mask of the bits the register holds); status registers hold no bits (mask 0): they are read
 # from the logic's state, and a write of STATUS with STATUS_LOL_CLR clears lol (Ctrl.edge) without being held
 REG_MAP = {
-    0x00: ("CTRL", 0x001F), 0x01: ("PRESET", (1 << (design.DAC_BITS + 4)) - 1),
+    0x00: ("CTRL", 0x001F), 0x01: ("PRESET", (1 << (design.DAC_BITS + 4)) - 1), 0x02: ("BIAS", 0x0007),
     0x03: ("GAIN0", 0x3FFF), 0x04: ("GAIN1", 0x3FFF), 0x05: ("GAIN2", 0x3FFF), 0x06: ("GAIN3", 0x3FFF),
     0x07: ("SHIFT", 0x0FF7), 0x08: ("CAL", 0x7777), 0x09: ("LOCK", 0xFFFF), 0x0A: ("DCC", 0x0017),
     0x10: ("STATUS", 0), 0x11: ("CODE", 0), 0x12: ("TRIM", 0),
@@ -115,7 +118,15 @@ DEFAULTS = {
     "CAL": (4 << 12) | (4 << 8) | (2 << 4) | 1,   # rail count 256, lock window 256, code window 64, band window 32
     "LOCK": (0 << 12) | (2 << 8) | 254,        # ferr_tol 0, lock_n 2, run_max 254
     "DCC": 3,                                  # wait 4 << 3 = 32 cycles, not inverted
+    "BIAS": 6,                                 # the first state BIAS (bias_fast high) lasts 32 << 6 = 2048 cycles
 }
+
+
+def bias_cycles(word):
+    """The reference cycles that the sequencer's first state (BIAS, bias_fast high) lasts: 32 << BIAS[2:0]."""
+    if not isinstance(word, int) or isinstance(word, bool) or not 0 <= word <= 0xFFFF:
+        raise ValueError(f"BIAS must be a 16-bit integer, not {word!r}")
+    return 32 << (word & 7)
 
 
 def gain_step(g):
@@ -186,7 +197,7 @@ class Regs:
             band_win=w["CAL"] & 7, code_win=(w["CAL"] >> 4) & 7, lock_win=(w["CAL"] >> 8) & 7,
             rail_win=(w["CAL"] >> 12) & 7,
             run_max=w["LOCK"] & 255, lock_n=(w["LOCK"] >> 8) & 15, ferr_tol=(w["LOCK"] >> 12) & 15,
-            dcc_wait=w["DCC"] & 7, dcc_invert=(w["DCC"] >> 4) & 1,
+            dcc_wait=w["DCC"] & 7, dcc_invert=(w["DCC"] >> 4) & 1, bias_win=w["BIAS"] & 7,
         )
 
 
@@ -246,12 +257,14 @@ class Ctrl:
         self.duty_s1 = self.duty_s2 = 0
         self.trim, self.dcc_state, self.dcc_timer = 1 << (self.TB - 1), self.TB + 1, 0
         # seq
-        self.state, self.lol = S_IDLE, 0
+        self.state, self.lol = S_BIAS, 0
+        self.bias_q = 1                       # bias_fast's flop: 1 from the assertion of reset on
         self._outputs()
 
     # ------------------------------------------------------------------------------------------ outputs
     def _outputs(self):
         self.band, self.dac = self.band_q, self.dac_q
+        self.bias_fast = self.bias_q
         self.cal_fail = int(self.state == S_FAIL)
         self.dcc_done = int(self.dcc_state == self.TB)
         self.dcc_busy = int(self.dcc_state < self.TB)
@@ -275,10 +288,12 @@ class Ctrl:
         return (self.gear, self.dcc_done, self.cal_fail, self.lol, self.lock, self.trim, self.band, self.dac)
 
     def word(self):
-        """The wrapper's output vector as an integer: {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}."""
+        """The wrapper's output vector as an integer: {bias_fast, gear, dcc_done, cal_fail, lol, lock, trim, band,
+        dac} (bias_fast is no part of outputs())."""
         g, dd, cf, ll, lk, tr, b, d = self.outputs()
         db, tb = self.DB, self.TB
-        return (((((((g << 1 | dd) << 1 | cf) << 1 | ll) << 1 | lk) << tb | tr) << 4 | b) << db) | d
+        return ((((((((self.bias_fast << 2 | g) << 1 | dd) << 1 | cf) << 1 | ll) << 1 | lk) << tb | tr) << 4 | b)
+                << db) | d
 
     # ------------------------------------------------------------------------------------------ one edge
     def edge(self, rst_n=1, early=0, n_fb=0, duty_hi=0, we=0, addr=0, wdata=0):
@@ -351,6 +366,7 @@ class Ctrl:
 
         # ---- seq, combinational
         wait_end = st == S_IDLE and timer >= SEQ_WAIT - 1
+        bias_end = st == S_BIAS and timer >= bias_cycles(f["bias_win"]) - 1
         pi_en = st == S_ACQ or locked_state
         st_next, bs_start, load_preset, load_search, gear_rst, dcc_start = st, 0, 0, 0, 0, 0
         if start or wait_end:
@@ -358,6 +374,9 @@ class Ctrl:
                 load_preset, st_next = 1, S_ACQ
             else:
                 bs_start, st_next = 1, S_CAL
+        elif st == S_BIAS:
+            if bias_end:
+                st_next = S_IDLE
         elif st == S_CAL:
             if bs_done:
                 load_search = 1
@@ -388,7 +407,7 @@ class Ctrl:
                 st_next = S_TRIM
         lol_take = locked_state and self.lol_event and not start
         lol_clr = bool(we and addr == 0x10 and wdata & STATUS_LOL_CLR)
-        seq_tclr = bs_start or (st == S_IDLE and we) or load_preset or load_search or gear_rst
+        seq_tclr = bs_start or (st == S_IDLE and we) or load_preset or load_search or gear_rst or bias_end
 
         # ---- next values: seq (lol sticky: a start clears it, a loss of lock sets it, then a clear write)
         n_state = st_next
@@ -546,7 +565,7 @@ class Ctrl:
         n_retrim = int(bool(we and addr == 0x0A and wdata & DCC_RETRIM))
         if we:
             self.regs.write(addr, wdata)        # takes effect after the edge (fields were read above)
-        if st_next == S_IDLE:
+        if st_next in (S_IDLE, S_BIAS):
             g = self.regs.fields()              # PRESET after this edge (a write at this edge included)
             n_band, n_dac = g["preset_band"], g["preset_code"]
         elif st_next == S_CAL:
@@ -568,3 +587,4 @@ class Ctrl:
         self.trim, self.dcc_state, self.dcc_timer = dc["trim"], dc["state"], n_dcc_timer
         self.duty_s1, self.duty_s2 = n_duty_s1, n_duty_s2
         self.start_q, self.retrim_q = n_start, n_retrim
+        self.bias_q = int(st_next == S_BIAS)

@@ -433,7 +433,7 @@ def run(plant, *, n_cycles, seed, mode="cold", preset_band=None, preset_code=Non
             state_before = c.state
             c.edge(*inp)
             loop.settle(c.band, c.dac, c.trim)
-            if start_index < 0 and state_before in (ctrlmod.S_IDLE, ctrlmod.S_CAL) and c.state == ctrlmod.S_ACQ:
+            if start_index < 0 and state_before in (ctrlmod.S_BIAS, ctrlmod.S_IDLE, ctrlmod.S_CAL) and c.state == ctrlmod.S_ACQ:
                 start_index = len(rec["t"])
             for n, v in (("t", ev["t_s"]), ("err", ev["err_s"]), ("early", ev["decision"]), ("code", c.dac),
                          ("band", c.band), ("gear", c.gear), ("lock", c.lock), ("lol", c.lol),

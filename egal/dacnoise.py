@@ -61,7 +61,7 @@ def dac_noise(corner, code, v_out, codes=(), *, name="dacnoise"):
 Vdd vdd 0 {{vdd}}
 {sources}
 """ + "\n".join(f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}" for k in range(nb)) + f"""
-xidac {' '.join(f"c{k}" for k in reversed(range(nb)))} iout vdd 0 idac
+xidac {' '.join(f"c{k}" for k in reversed(range(nb)))} 0 iout vdd 0 idac
 vsense iout ho 0
 vho ho 0 dc {v_out:.6f} ac 1
 Hs nout 0 vsense 1

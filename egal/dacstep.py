@@ -282,8 +282,8 @@ def dac_step_response(corner, band, code, pg_v, *, loop_steps=DAC_LOOP_STEPS, me
         src.append(f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}")
     fix = _osc_fixture(band, 0, pg_v, vdd)
     # the same fixture with its code bits on the sources and the sense source in iout
-    fix = fix.replace("xidac " + " ".join(["0"] * nb) + " itune vdd 0 idac",
-                      "xidac " + " ".join(f"c{k}" for k in reversed(range(nb))) + " iout vdd 0 idac\n"
+    fix = fix.replace("xidac " + " ".join(["0"] * nb) + " 0 itune vdd 0 idac",
+                      "xidac " + " ".join(f"c{k}" for k in reversed(range(nb))) + " 0 iout vdd 0 idac\n"
                       "* the idac's output current, read through a 0 V source (a measurement fixture)\n"
                       "vsense iout itune 0")
     if "vsense iout itune 0" not in fix:

@@ -803,8 +803,9 @@ def notes_lines(judged, startup):
     out = []
     cold = [j.row.name for j in judged if j.row.figure == "model.lock_us"]
     if cold:
-        out.append(f"{', '.join(cold)} counts from the release of the logic's reset, the reset held 400 us after "
-                   f"the supply is up: not from a cold start from power-up ({startup}).")
+        out.append(f"{', '.join(cold)} counts from the supply's rise: the idac's bias start-up (the supply's ramp, "
+                   f"the fast-start switch on in the logic's first state, the DAC's current within one LSB) and then "
+                   f"the loop's lock counted from the end of that state ({startup}).")
     once = sorted({j.row.figure.split(".")[0] for j in judged if j.row.once})
     if once:
         if out:
@@ -1118,6 +1119,7 @@ def startup_lines(judged):
     dcc_wait = 4 << (d["DCC"] & 7)
     bs = design.BAND_BITS * (ctrl.SETTLE + w_band) + ctrl.NCS * (ctrl.SETTLE + w_code)
     bs_rail = ctrl.SETTLE + w_rail
+    bias = ctrl.bias_cycles(d["BIAS"])
     band_p, code_p = d["PRESET"] >> design.DAC_BITS, d["PRESET"] & ((1 << design.DAC_BITS) - 1)
     gains = ctrl.gains_table()
 
@@ -1131,29 +1133,36 @@ def startup_lines(judged):
         "dcc_search.sv), at the register defaults (rtl/regs.sv; the counts below are worked out from "
         "egal/ctrl.py's mirror of them):",
         "",
-        f"1. Reset. rst_n low resets the logic at once; the outputs show PRESET (band {band_p}, code {code_p}) and "
-        "the trim its centre. The release is synchronised by two clk_ref flops. The idac's reference filter "
-        "(blocks/idac.sp) needs the supply up for at least 400 us before rst_n is released: there is no "
-        "fast-start switch.",
-        f"2. IDLE: the SoC's programming window; it ends at a start written in CTRL, or after {ctrl.SEQ_WAIT} "
+        f"1. Reset. rst_n low resets the logic at once; the outputs show PRESET (band {band_p}, code {code_p}), "
+        "the trim its centre and bias_fast 1 (the idac's fast-start switch across its reference filter's "
+        "resistor on: blocks/idac.sp). The release is synchronised by two clk_ref flops; rst_n may be released "
+        "as soon as the supply and clk_ref are up.",
+        f"2. BIAS: the idac's fast start. bias_fast stays 1 for {bias} reference cycles ({bias * t_ref_us:.2f} us; "
+        "register BIAS[2:0], 32 << field cycles) from the core's release, then falls. The switch shorts the filter's "
+        "resistor so that its capacitor, empty at power-up, is charged in some 4 to 6 us; when it opens, the mirror "
+        "gates' leakage across the resistor leaves a tail: the DAC's current falls by some 90 to 250 LSB to its "
+        "final value with the reference loop's time constant (4 to 11 us), at some 20 MHz/us at first, beyond the "
+        "tracking gear's slew (bench bias_start; docs/notes/idac-fast-start.md). The outputs show PRESET; writes "
+        "are taken; a start ends BIAS at once.",
+        f"3. IDLE: the SoC's programming window; it ends at a start written in CTRL, or after {ctrl.SEQ_WAIT} "
         "reference cycles with no register write (a start from power-up needs no write).",
-        f"3. CAL, band search (CTRL.mode_preset = 0): a binary search of the {1 << design.BAND_BITS} bands at the "
+        f"4. CAL, band search (CTRL.mode_preset = 0): a binary search of the {1 << design.BAND_BITS} bands at the "
         f"mid code, then of the top {ctrl.NCS} bits of the {design.DAC_BITS}-bit code in the band found, each step "
         f"counting fb against clk_ref over a window ({w_band} and {w_code} reference cycles): {bs} cycles, "
         f"{bs * t_ref_us:.2f} us; the gears take up the rest of the code. When the code search ends next to a rail, "
         f"the rail code is counted over {w_rail} cycles ({bs_rail} cycles more); at a rail the adjacent band is "
         "tried once, and when no band brackets 5.0 GHz, FAIL (cal_fail = 1). With mode_preset = 1 the band and the "
         "filter take PRESET instead.",
-        "4. ACQ, gears: the proportional-integral filter decides at every reference edge in gears 0, 1 and 2 "
+        "5. ACQ, gears: the proportional-integral filter decides at every reference edge in gears 0, 1 and 2 "
         f"(kp {', '.join(codes(g[0]) for g in gains[:3])} codes a decision); gear 0 shifts at the end of a whole "
         "period of its limit cycle, gears 1 and 2 when a window of decisions is balanced with enough sign "
         f"changes. An integrator at a rail in gear 1 or 2, or {ctrl.ACQ_MAX} edges in ACQ, start the band search "
         "again.",
-        f"5. TRACK and lock: gear 3 (kp {codes(gains[3][0])}, ki {codes(gains[3][1])} code a decision) with the "
+        f"6. TRACK and lock: gear 3 (kp {codes(gains[3][0])}, ki {codes(gains[3][1])} code a decision) with the "
         f"lock detector: lock after {lock_n} good windows of {w_lock} cycles in a row ({lock_n * w_lock} cycles, "
         f"{lock_n * w_lock * t_ref_us:.2f} us); a cycle slip, a run of more than {run_max} equal decisions or a "
         "window whose count is off drops lock, sets the sticky lol and sends the loop back to ACQ.",
-        f"6. TRIM, the corrector's search (unless CTRL.skip_trim): dcc_search sets the trim from its centre, {trim_c}, "
+        f"7. TRIM, the corrector's search (unless CTRL.skip_trim): dcc_search sets the trim from its centre, {trim_c}, "
         f"one bit a step, {design.TRIM_BITS} steps of {dcc_wait} reference cycles each "
         f"({design.TRIM_BITS * dcc_wait} cycles, {design.TRIM_BITS * dcc_wait * t_ref_us:.2f} us), reading duty_hi; "
         "the loop tracks meanwhile. Then DONE (dcc_done = 1); a write of DCC with bit 5 searches again.",
@@ -1161,13 +1170,14 @@ def startup_lines(judged):
     ]
     if lc is not None and lc.values:
         figs = ", ".join(f"{place_text(v.where)} {v.text} {lc.row.unit}" for v in lc.values)
-        out.append(f"lock_cold (model) counts from the release of the logic's reset, the reset held 400 us after "
-                   f"the supply is up: not from a cold start from power-up, which takes some 400 us more. It counts "
-                   f"the band search, the gears and the lock detector, not the trim. In this run: {figs} "
-                   f"({limit_text(lc.row.lo, lc.row.hi)} {lc.row.unit}).")
+        out.append(f"lock_cold (model) counts from the supply's rise (a 1 us ramp, the reset released at its end): "
+                   f"bench model's own run of the idac's start-up (egal/biasstart.py) to its current within one LSB "
+                   f"of its final value, then the cycle model's lock (the band search, the gears and the lock "
+                   f"detector, not the trim) counted from the end of BIAS; the sum takes the search as starting on "
+                   f"a settled DAC. In this run: {figs} ({limit_text(lc.row.lo, lc.row.hi)} {lc.row.unit}).")
     else:
-        out.append("lock_cold (model) counts from the release of the logic's reset, the reset held 400 us after "
-                   "the supply is up: not from a cold start from power-up. This run has no figure of it.")
+        out.append("lock_cold (model) counts from the supply's rise: the idac's bias start-up, then the loop's lock "
+                   "from the end of BIAS. This run has no figure of it.")
     return out
 
 

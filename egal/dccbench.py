@@ -302,7 +302,8 @@ class DccBench:
         b = " ".join(f"b{k}" for k in reversed(range(design.BAND_BITS)))
         c = " ".join(f"c{k}" for k in reversed(range(design.DAC_BITS)))
         t = " ".join(f"trim{k}" for k in reversed(range(TB)))
-        lines = [f"xana ref clk_out {b} {c} {t} early fb clk_ref duty_hi vdda 0 {DUT}",
+        # bias_fast at 0: the idac's fast-start switch off, the logic's state after its start-up
+        lines = [f"xana ref clk_out {b} {c} {t} 0 early fb clk_ref duty_hi vdda 0 {DUT}",
                  "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R"]
         lines += [f"xi_{n} 0 vddl {n} i_{n} BUFx2_ASAP7_75t_R" for n in INPUT_CELLS]
         lines += [f"xo_trim{k} 0 vddl l_trim{k} trim{k} BUFx2_ASAP7_75t_R" for k in reversed(range(TB))]

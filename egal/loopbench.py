@@ -376,7 +376,7 @@ class LoopBench:
                 for k, x in zip(reversed(range(nt)), bits(1 << (nt - 1), nt))]
         src = "\n".join(src)
         pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))]
-                        + [f"trim{k}" for k in reversed(range(nt))])
+                        + [f"trim{k}" for k in reversed(range(nt))] + ["0"])   # bias_fast at 0: the idac's switch off
         pg = self.pg_bias()
         return f"""* loop bench: open-loop tuning, band {band} code {code} ({self.corner})
 .include {self.header}

@@ -92,8 +92,8 @@ def _bus(prefix, width, to_analog=True):
 
 
 # benches/egal_cosim.sv: din = {duty_hi, fb, early, clk_ref};
-# dout = {gear[1:0], dcc_done, cal_fail, lol, lock, trim[TRIM_BITS-1:0], band[3:0], dac[DAC_BITS-1:0]}
-# (26 bits at DAC_BITS = 10, TRIM_BITS = 6)
+# dout = {bias_fast, gear[1:0], dcc_done, cal_fail, lol, lock, trim[TRIM_BITS-1:0], band[3:0], dac[DAC_BITS-1:0]}
+# (27 bits at DAC_BITS = 10, TRIM_BITS = 6)
 WRAPPER = Wrapper(
     inputs=(
         Port("duty_hi"),
@@ -101,7 +101,7 @@ WRAPPER = Wrapper(
         Port("early"),
         Port("clk_ref"),
     ),
-    outputs=(Port("gear1", False), Port("gear0", False), Port("dcc_done", False), Port("cal_fail", False),
+    outputs=(Port("bias_fast", False), Port("gear1", False), Port("gear0", False), Port("dcc_done", False), Port("cal_fail", False),
              Port("lol", False), Port("lock", False))
     + _bus("trim", design.TRIM_BITS)
     + _bus("band", design.BAND_BITS)
@@ -232,7 +232,9 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         "* cells and the link load from Vddl at the same voltage.",
         "Vdda vdda 0 {vdd}",
         "Vddl vddl 0 {vdd}",
-        f"xana ref clk_out {band} {dac} {trim} early fb clk_ref duty_hi vdda 0 egal_analog{top_suffix}",
+        "* bias_fast (the idac's fast-start switch) at 0: the switch off, its state after the start-up (the",
+        "* logic's own bias_fast is observed at its bridge output o_bias_fast)",
+        f"xana ref clk_out {band} {dac} {trim} 0 early fb clk_ref duty_hi vdda 0 egal_analog{top_suffix}",
         "* clk_out drives the link: 5 fF of wire and a kit INVx4.",
         f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
         "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R",

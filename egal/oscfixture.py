@@ -42,7 +42,7 @@ def _osc_fixture(band, code, pg_v, vdd_v, vdd_node="vdd"):
     if not 0.05 < pg_v < vdd_v:
         raise ValueError(f"pg_v {pg_v!r} V is not a mirror gate bias")
     return f"""* oscillator fixture: idac -> dco -> d2s -> 1 fF + 5 fF + INVx4 (bench dco's load)
-xidac {' '.join(c)} itune vdd 0 idac
+xidac {' '.join(c)} 0 itune vdd 0 idac
 xdco osc_p osc_n {' '.join(b)} itune 0 dco
 xd2s osc_p osc_n clk vdd 0 d2s
 Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
@@ -68,7 +68,7 @@ def idac_gate_bias(corner, *, name="idacbias"):
     deck = corner.top("model bench: the idac's filtered gate bias", parents=()) + f"""
 Vdd vdd 0 {{vdd}}
 """ + "\n".join(f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))) + f"""
-xidac {codes} iout vdd 0 idac
+xidac {codes} 0 iout vdd 0 idac
 vho iout 0 dc 0.40
 .control
 op

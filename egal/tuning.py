@@ -425,7 +425,7 @@ def sweep_deck(points, header, netlist, vdd, *, name="tuning", with_divider=Fals
     code_ports = " ".join(f"c{k}" for k in reversed(range(nc)))
     band_ports = " ".join(f"b{k}" for k in reversed(range(nb)))
     lines += [
-        f"xidac {code_ports} itune vdd 0 idac",
+        f"xidac {code_ports} 0 itune vdd 0 idac",
         f"xdco osc_p osc_n {band_ports} itune 0 dco",
         "xd2s osc_p osc_n clk vdd 0 d2s",
         "* clk: 1.0 fF joining d2s to the next block, the link's 5 fF and a kit INVx4 input. In egal_analog d2s",

@@ -38,9 +38,9 @@ set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
 # Every input is taken from a kit BUFx2_ASAP7_75t_R (the page of blocks and ports); clocks too.
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 
-# band, dac, trim drive a kit BUFx2_ASAP7_75t_R at the analog half (0.53 fF at its input, TT
+# band, dac, trim and bias_fast drive a kit BUFx2_ASAP7_75t_R at the analog half (0.53 fF at its input, TT
 # Liberty) through the stated 2.0 fF of logic-to-analog wire: 2.53 fF.
-set analog_out [get_ports {band[*] dac[*] trim[*]}]
+set analog_out [get_ports {band[*] dac[*] trim[*] bias_fast}]
 set_load 2.53 $analog_out
 
 # The register port and the status bits go to the SoC's logic, which is not specified: the same
@@ -117,6 +117,12 @@ set_output_delay -clock clk_ref -min -60 [get_ports {band[*] dac[*]}]
 # or more (rtl/dcc_search.sv), so the code has the whole period (output delay 0).
 set_output_delay -clock clk_ref -max 0 [get_ports {trim[*]}]
 set_output_delay -clock clk_ref -min 0 [get_ports {trim[*]}]
+
+# bias_fast: the idac's fast-start switch across its reference filter's resistor, on for the sequencer's
+# first state (some 2048 reference cycles) and then off for good: a level that the filter's microseconds
+# read, not an edge, so it has the whole period (output delay 0) as trim.
+set_output_delay -clock clk_ref -max 0 [get_ports bias_fast]
+set_output_delay -clock clk_ref -min 0 [get_ports bias_fast]
 
 # ---- reset ---------------------------------------------------------------------------------------
 # rst_n is asynchronous: it clears the flops that have a reset at once (the flops without one are

@@ -37,13 +37,17 @@
 //   trim[TRIM_BITS-1:0] duty-corrector trim code (a larger code lowers the duty)
 //   gear[1:0]    0..2 acquisition gears, 3 the tracking gear
 //   lock, lol, cal_fail, dcc_done: status (see lock_det, seq, band_search, dcc_search)
+//   bias_fast    the idac's fast-start control (1: the reference filter's resistor shorted,
+//                blocks/idac.sp): 1 in reset and in the sequencer's first state BIAS, then 0. One
+//                output more than the page of blocks and ports lists for the logic; it leaves
+//                through the logic's kit BUFx2 as every output, into egal_analog's port bias_fast
 //
 // Parameters DAC_BITS (10) and TRIM_BITS (6) equal egal/design.py (a test compares them).
 //
-// Outputs by sequencer state: IDLE shows PRESET's band and code (the register's values, known
-// from the assertion of reset on), CAL shows the band search's trial band and code, and from ACQ
-// on the band found or preset and the filter's code (both loaded at the edge that leaves IDLE or
-// CAL). band and dac are each the Q of a flop (band_q, dac_q: the multiplexer by state sits in
+// Outputs by sequencer state: BIAS and IDLE show PRESET's band and code (the register's values,
+// known from the assertion of reset on), CAL shows the band search's trial band and code, and from
+// ACQ on the band found or preset and the filter's code (both loaded at the edge that leaves BIAS,
+// IDLE or CAL); bias_fast is 1 in reset and in BIAS only. band and dac are each the Q of a flop (band_q, dac_q: the multiplexer by state sits in
 // front of them, on the next values), so that the DAC's bits switch together after the clk_ref
 // edge; the band search works on these registers directly. Start-up in preset mode: a write of
 // PRESET at edge k shows on band and dac after edge k; a write of CTRL with start at edge k + 1
@@ -74,10 +78,11 @@ module egal_ctrl #(
     output logic                 lock,
     output logic                 lol,
     output logic                 cal_fail,
-    output logic                 dcc_done
+    output logic                 dcc_done,
+    output logic                 bias_fast
 );
     localparam int CW = 13;
-    localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1;
+    localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_BIAS = 3'd7;
 
     // reset release synchroniser
     logic [1:0] rst_sync;
@@ -106,7 +111,7 @@ module egal_ctrl #(
     logic [3:0] preset_band, preset_band_next;
     logic [DAC_BITS-1:0] preset_code, preset_code_next;
     logic [6:0] kp0, ki0, kp1, ki1, kp2, ki2, kp3, ki3;
-    logic [2:0] shift_win, band_win, code_win, lock_win, rail_win, dcc_wait;
+    logic [2:0] shift_win, band_win, code_win, lock_win, rail_win, dcc_wait, bias_win;
     logic [3:0] shift_net, shift_chg, lock_n, ferr_tol;
     logic [7:0] run_max;
     logic [2:0] state, state_next;
@@ -133,7 +138,7 @@ module egal_ctrl #(
         .shift_win(shift_win), .shift_net(shift_net), .shift_chg(shift_chg),
         .band_win(band_win), .code_win(code_win), .lock_win(lock_win), .rail_win(rail_win),
         .run_max(run_max), .lock_n(lock_n), .ferr_tol(ferr_tol),
-        .dcc_wait(dcc_wait), .dcc_invert(dcc_invert)
+        .dcc_wait(dcc_wait), .dcc_invert(dcc_invert), .bias_win(bias_win)
     );
 
     // fb counter (fb domain inside), the window timer and count
@@ -218,6 +223,7 @@ module egal_ctrl #(
         .skip_trim(skip_trim), .gear_force_en(gear_force_en), .bs_done(bs_done),
         .bs_fail(bs_fail), .gear(gear), .rail(rail_lo | rail_hi), .lock(lock),
         .lol_event(lol_event), .lol_clr(lol_clr), .dcc_busy(dcc_busy), .dcc_done(dcc_done), .timer(timer),
+        .bias_win(bias_win),
         .state(state), .state_next(state_next),
         .bs_start(bs_start), .load_preset(load_preset), .load_search(load_search),
         .pi_en(pi_en), .gear_rst(gear_rst), .ld_en(ld_en), .dcc_start(dcc_start),
@@ -234,7 +240,7 @@ module egal_ctrl #(
     always_comb begin
         dac_take_pi = 1'b0;
         dac_other   = dac_q;
-        if (state_next == S_IDLE)               dac_other   = preset_code_next;
+        if (state_next == S_IDLE || state_next == S_BIAS) dac_other = preset_code_next;
         else if (state_next == S_CAL)           dac_other   = bs_code;
         else if (load_preset)                   dac_other   = preset_code;
         else if (!load_search && pi_code_we)    dac_take_pi = 1'b1;
@@ -247,8 +253,16 @@ module egal_ctrl #(
     assign dac_n    = (dac_n_up & {DAC_BITS{early_q}}) | (dac_n_dn & {DAC_BITS{~early_q}}) | (dac_n_up & dac_n_dn);
     always_comb begin
         band_n = band_q;
-        if (state_next == S_IDLE)     band_n = preset_band_next;
+        if (state_next == S_IDLE || state_next == S_BIAS) band_n = preset_band_next;
         else if (state_next == S_CAL) band_n = bs_band;
         else if (load_preset)         band_n = preset_band;
     end
+    // bias_fast: the idac's fast-start control, the Q of a flop (as band and dac): 1 from the assertion of
+    // reset on and while the sequencer is in BIAS, 0 from the edge that leaves BIAS (seq.sv)
+    logic bias_q;
+    always_ff @(posedge clk_ref or negedge rst_core_n) begin
+        if (!rst_core_n) bias_q <= 1'b1;
+        else             bias_q <= (state_next == S_BIAS);
+    end
+    assign bias_fast = bias_q;
 endmodule

@@ -26,7 +26,8 @@
 //   0x01 PRESET      [DAC_BITS-1:0]          preset DAC code (2^(DAC_BITS-1), 512 for 10 bits)
 //                    [DAC_BITS+3:DAC_BITS]   preset band (8)
 //                    for DAC_BITS = 10: [9:0] code, [13:10] band; the default word is 0x2200
-//   0x02             (no register: reads 0)
+//   0x02 BIAS        [2:0]  the sequencer's first state BIAS (bias_fast high: the idac's fast start)
+//                           lasts 32 << field reference cycles (6: 2048, 6.55 us; seq.sv)
 //   0x03 GAIN0       [6:0]  kp, [13:7] ki of gear 0 (first acquisition gear)
 //   0x04 GAIN1       gear 1, 0x05 GAIN2 gear 2, 0x06 GAIN3 gear 3 (the tracking gear)
 //                    a gain field is {e[4:0], m[1:0]}: step 0 when e = 0, else
@@ -122,7 +123,8 @@ module regs #(
     output logic [3:0]           lock_n,
     output logic [3:0]           ferr_tol,
     output logic [2:0]           dcc_wait,
-    output logic                 dcc_invert
+    output logic                 dcc_invert,
+    output logic [2:0]           bias_win
 );
     localparam int PW = DAC_BITS + 4;      // PRESET's width
 
@@ -139,6 +141,7 @@ module regs #(
     localparam logic [11:0]         D_CAL    = {3'd4, 3'd4, 3'd2, 3'd1};     // {rail, lock, code, band}
     localparam logic [15:0]         D_LOCK   = {4'd0, 4'd2, 8'd254};
     localparam logic [3:0]          D_DCC    = {1'b0, 3'd3};                 // {invert, wait}
+    localparam logic [2:0]          D_BIAS   = 3'd6;                         // 2048 cycles
 
     logic [4:0]          ctrl_q;     // {gear_force, gear_force_en, skip_trim, mode_preset}
     logic [PW-1:0]       preset_q;   // {band, code}
@@ -147,6 +150,7 @@ module regs #(
     logic [11:0]         cal_q;      // CAL's [14:12], [10:8], [6:4], [2:0]
     logic [15:0]         lock_q;
     logic [3:0]          dcc_q;      // DCC's [4], [2:0]
+    logic [2:0]          bias_q;     // BIAS's [2:0]
     logic                start_q, retrim_q;
 
     logic wr_preset;
@@ -164,6 +168,7 @@ module regs #(
             cal_q    <= D_CAL;
             lock_q   <= D_LOCK;
             dcc_q    <= D_DCC;
+            bias_q   <= D_BIAS;
             start_q  <= 1'b0;
             retrim_q <= 1'b0;
             band_q   <= D_BAND;
@@ -185,6 +190,7 @@ module regs #(
                     5'h08: cal_q    <= {reg_wdata[14:12], reg_wdata[10:8], reg_wdata[6:4], reg_wdata[2:0]};
                     5'h09: lock_q   <= reg_wdata[15:0];
                     5'h0A: dcc_q    <= {reg_wdata[4], reg_wdata[2:0]};
+                    5'h02: bias_q   <= reg_wdata[2:0];
                     default: ;
                 endcase
             end
@@ -218,6 +224,7 @@ module regs #(
     assign ferr_tol   = lock_q[15:12];
     assign dcc_wait   = dcc_q[2:0];
     assign dcc_invert = dcc_q[3];
+    assign bias_win   = bias_q;
 
     // the read words of the registers that do not hold every bit (continuous assignments: Icarus
     // takes no part-select of a register inside an always_comb)
@@ -239,6 +246,7 @@ module regs #(
             5'h08: reg_rdata = cal_word;
             5'h09: reg_rdata = lock_q;
             5'h0A: reg_rdata = dcc_word;
+            5'h02: reg_rdata = {13'd0, bias_q};
             5'h10: reg_rdata = {3'd0, st_state, st_band, st_dcc_done, st_cal_fail, st_lol,
                                 st_lock, st_gear};
             5'h11: reg_rdata = 16'(st_code);

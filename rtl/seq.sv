@@ -3,7 +3,13 @@
 // assertion, released two clk_ref edges after egal_ctrl's rst_n rises).
 //
 // States (state, also in register STATUS[12:10])
-//   0 IDLE   after reset only: the SoC's programming window (the outputs show PRESET's band and
+//   7 BIAS   after reset only, the first state: the idac's fast start (egal_ctrl's output bias_fast
+//            is high in reset and in BIAS, and shorts the idac's reference filter resistor:
+//            blocks/idac.sp). It lasts 32 << BIAS[2:0] reference cycles (register BIAS, default
+//            2048 cycles, 6.55 us) counted by the window timer from the core's release (a register
+//            write does not restart it), then -> IDLE; a start ends it at once as it ends any state.
+//            The outputs show PRESET's band and code, as in IDLE; writes are taken.
+//   0 IDLE   after BIAS only: the SoC's programming window (the outputs show PRESET's band and
 //            code). It ends at a start (register CTRL bit 5, below), or when WAIT = 8 reference
 //            cycles have passed with no register write (each write starts the wait again): a
 //            cold start from power-up needs no write at all. At its end, in the mode of
@@ -53,9 +59,9 @@
 // preset start written at edge k is acted on at edge k + 1; the filter's first decision is
 // taken at edge k + 2.
 //
-// The IDLE wait and the stay in ACQ are counted by egal_ctrl's window timer (timer: 0 when the
-// core leaves reset, one more at each edge, cleared at each register write while idle and at
-// each entry to ACQ; band_search and lock_det use the same timer in CAL and in the tracking
+// BIAS, the IDLE wait and the stay in ACQ are counted by egal_ctrl's window timer (timer: 0 when the
+// core leaves reset, one more at each edge, cleared at the end of BIAS, at each register write while
+// idle and at each entry to ACQ; band_search and lock_det use the same timer in CAL and in the tracking
 // states); timer_clr clears it at this edge.
 module seq (
     input  logic        clk_ref,
@@ -76,6 +82,7 @@ module seq (
     input  logic        dcc_busy,
     input  logic        dcc_done,
     input  logic [11:0] timer,
+    input  logic [2:0]  bias_win,     // register BIAS[2:0]: BIAS lasts 32 << bias_win cycles
     output logic [2:0]  state,
     output logic [2:0]  state_next,
     output logic        bs_start,     // the band search starts at this edge
@@ -93,11 +100,15 @@ module seq (
     // effect at the same edge as the state change it belongs to: the outputs never show a
     // block that has not been loaded yet.
     localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_ACQ = 3'd2, S_TRACK = 3'd3,
-                           S_TRIM = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;
+                           S_TRIM = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6, S_BIAS = 3'd7;
     localparam int WAIT = 8;
     localparam int ACQ_MAX = 2048;   // the longest stay in ACQ, edges (above)
 
-    logic wait_end, acq_end, locked_state, lol_take;
+    logic wait_end, acq_end, locked_state, lol_take, bias_end;
+    logic [12:0] bias_len;
+
+    assign bias_len     = 13'd32 << bias_win;
+    assign bias_end     = (state == S_BIAS) && ({1'b0, timer} >= bias_len - 13'd1);
 
     assign wait_end     = (state == S_IDLE) && (timer >= 12'(WAIT - 1));
     assign locked_state = (state == S_TRACK) || (state == S_TRIM) || (state == S_DONE);
@@ -109,7 +120,7 @@ module seq (
     // the timer also restarts at each entry to ACQ (a load, or a loss of lock's gear reset), where
     // it counts the stay in ACQ
     assign timer_clr    = bs_start || ((state == S_IDLE) && reg_write) || load_preset ||
-                          load_search || gear_rst;
+                          load_search || gear_rst || bias_end;
 
     always_comb begin
         state_next  = state;
@@ -123,6 +134,7 @@ module seq (
             else             begin bs_start    = 1'b1; state_next = S_CAL; end
         end else begin
             case (state)
+                S_BIAS: if (bias_end) state_next = S_IDLE;
                 S_CAL: if (bs_done) begin
                     load_search = 1'b1;
                     state_next  = bs_fail ? S_FAIL : S_ACQ;
@@ -161,7 +173,7 @@ module seq (
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state <= S_IDLE;
+            state <= S_BIAS;
             lol   <= 1'b0;
         end else begin
             state <= state_next;

@@ -133,13 +133,18 @@ def overlap_table(name):
 
 
 def test_run_one_with_and_without_a_retry():
-    """Bench logic's synthetic tables: above_mid (5 GHz at band 7's code 700, below band 6's bottom) takes band 6 and
-    retries band 7, locked in band 7 by the specification's 20 us; mid_down (band 7, 42 codes below its mid code) takes
-    band 7 with no retry. Noiseless."""
-    r = band_sweep.run_one(overlap_table("above_mid"), 1.0, noisy=False, seed=1, n_cycles=3000)
+    """Bench logic's synthetic tables: above_mid scaled by 1.002 (5 GHz near band 7's code 700, below band 6's bottom)
+    takes band 6 and retries band 7, locked in band 7 by the specification's 20 us after BIAS; mid_down (band 7, 42
+    codes below its mid code) takes band 7 with no retry. Noiseless. (above_mid unscaled lies within the band count's
+    resolution of band 6's verdict: with BIAS's 2048 cycles before the search, which move the ring's phase at the
+    search's start, it counts band 6 slow and takes band 7 at once; scaled by 1.001 to 1.003 it retries.)"""
+    r = band_sweep.run_one(overlap_table("above_mid"), 1.002, noisy=False, seed=1, n_cycles=3000 + band_sweep.BIAS)
     assert r["retried"] and r["band_found"] == 6 and r["band"] == 7 and r["final_band"] == 7
-    assert not r["cal_fail"] and r["lock_us"] < 20
-    r = band_sweep.run_one(overlap_table("mid_down"), 1.0, noisy=False, seed=1, n_cycles=3000)
+    assert not r["cal_fail"] and r["lock_us"] < 20 + band_sweep.BIAS * design.T_REF
+    # the lock counted from the end of BIAS is the lock time less BIAS's 2048 cycles and the release's edges
+    # (egal.cycle's four edges in reset, R1 and R2, BIAS's edges R3 .. R2050: the end of BIAS 2053 edges after the first)
+    assert 0 < r["lock_us"] - r["after_bias_us"] == pytest.approx((band_sweep.BIAS + 5) * design.T_REF * 1e6, abs=1e-6)
+    r = band_sweep.run_one(overlap_table("mid_down"), 1.0, noisy=False, seed=1, n_cycles=3000 + band_sweep.BIAS)
     assert not r["retried"] and r["band_found"] == 7 == r["final_band"] and r["cal_edges"] == 4 * 37 + 4 * 69 + 1
     assert band_sweep.reachable(overlap_table("mid_down"), 1.0).keys() == {7}
 
@@ -147,7 +152,7 @@ def test_run_one_with_and_without_a_retry():
 def test_run_one_takes_the_cal_word():
     """CAL 0x4422 (band steps of 64 cycles, coarse code steps of 64): the search without a rail count takes
     4 * 69 + 4 * 69 edges, and the retry is still told from the band steps' end at that window."""
-    r = band_sweep.run_one(overlap_table("mid_down"), 1.0, noisy=False, seed=1, n_cycles=3000, cal=0x4422)
+    r = band_sweep.run_one(overlap_table("mid_down"), 1.0, noisy=False, seed=1, n_cycles=3000 + band_sweep.BIAS, cal=0x4422)
     assert not r["retried"] and r["cal_edges"] == 8 * 69 + 1 and r["final_band"] == 7
-    r = band_sweep.run_one(overlap_table("above_mid"), 1.0, noisy=False, seed=1, n_cycles=3000, cal=0x4422)
+    r = band_sweep.run_one(overlap_table("above_mid"), 1.0, noisy=False, seed=1, n_cycles=3000 + band_sweep.BIAS, cal=0x4422)
     assert r["retried"] and r["band_found"] == 6 and r["final_band"] == 7

@@ -67,7 +67,7 @@ def regs_defaults():
     text = (ROOT / "rtl/regs.sv").read_text()
     found = re.findall(r"localparam\s+logic\s*\[[^\]]+\]\s+D_(\w+)\s*=\s*([^;]+);", text)
     names = {"CTRL": "CTRL", "PRESET": "PRESET", "GAIN0": "GAIN0", "GAIN1": "GAIN1", "GAIN2": "GAIN2",
-             "GAIN3": "GAIN3", "SHIFT": "SHIFT", "CAL": "CAL", "LOCK": "LOCK", "DCC": "DCC"}
+             "GAIN3": "GAIN3", "SHIFT": "SHIFT", "CAL": "CAL", "LOCK": "LOCK", "DCC": "DCC", "BIAS": "BIAS"}
     fields = {"BAND", "CODE"}                       # PRESET's fields, named in its concatenation
     assert {k for k, _ in found} == set(names) | fields, f"regs.sv defaults: {sorted(k for k, _ in found)}"
     known = {}
@@ -109,11 +109,11 @@ def test_register_masks_hold_the_fields():
     c.edge(rst_n=0)
     c.edge()
     c.edge()
-    want = {0x00: 0x001F, 0x01: 0x3FFF, 0x07: 0x0FF7, 0x08: 0x7777, 0x0A: 0x0017, 0x09: 0xFFFF}
+    want = {0x00: 0x001F, 0x01: 0x3FFF, 0x02: 0x0007, 0x07: 0x0FF7, 0x08: 0x7777, 0x0A: 0x0017, 0x09: 0xFFFF}
     for a, m in want.items():
         c.edge(we=1, addr=a, wdata=0xFFFF if a else 0x1F)
         assert c.read(a) == m, hex(a)
-    assert c.read(0x02) == 0 and ctrl.REG_MAP[0x01][1] == (1 << (design.DAC_BITS + 4)) - 1
+    assert c.read(0x0B) == 0 and ctrl.REG_MAP[0x01][1] == (1 << (design.DAC_BITS + 4)) - 1
     assert ctrl.preset_word(8, 512) == 0x2200 == ctrl.DEFAULTS["PRESET"]
     for bad in ((16, 0), (0, 1 << design.DAC_BITS), (-1, 3), (2, 1.5)):
         with pytest.raises(ValueError):
@@ -187,11 +187,11 @@ def test_first_decisions_by_hand():
     c.edge()                                    # R2: core leaves reset
     assert (c.band, c.dac) == (8, 512)
     c.edge(we=1, addr=0x01, wdata=ctrl.preset_word(5, 100))        # R3
-    assert (c.band, c.dac, c.state) == (5, 100, ctrl.S_IDLE)
+    assert (c.band, c.dac, c.state, c.bias_fast) == (5, 100, ctrl.S_BIAS, 1)
     c.edge(we=1, addr=0x00, wdata=ctrl.CTRL_MODE_PRESET | ctrl.CTRL_START)     # R4
-    assert (c.band, c.dac, c.state, c.read(0x00)) == (5, 100, ctrl.S_IDLE, 1)   # start reads 0
-    c.edge(early=0)                             # R5: the load (this decision is not taken)
-    assert (c.state, c.dac, c.gear) == (ctrl.S_ACQ, 100, 0)
+    assert (c.band, c.dac, c.state, c.read(0x00)) == (5, 100, ctrl.S_BIAS, 1)   # start reads 0
+    c.edge(early=0)                             # R5: the load (this decision is not taken); the start ends BIAS
+    assert (c.state, c.dac, c.gear, c.bias_fast) == (ctrl.S_ACQ, 100, 0, 0)
     codes = [c.edge(early=1)[-1] for _ in range(3)]                 # R6, R7, R8
     assert codes == [133, 136, 137]
     assert c.edge(early=0)[-1] == 68
@@ -209,25 +209,57 @@ def states_after(c, n, write_at=None):
 
 
 def test_cold_start_needs_no_write():
-    """With no write the sequencer leaves its idle state 8 edges after the core's release (at R10) and the band
-    search begins (band 8, the mid code); a write in the wait (R6) starts it again (R14); a start leaves at the
-    edge after its write."""
+    """With no write the sequencer stays in BIAS (bias_fast 1) for its 2048 edges from the core's release (R3 ..
+    R2050), then leaves its idle state 8 edges later (at R2058) and the band search begins (band 8, the mid code); a
+    write in BIAS (R6) does not restart BIAS, a write in the wait (R2054) starts the wait again (R2062); a start
+    leaves BIAS at the edge after its write."""
+    B = ctrl.bias_cycles(ctrl.DEFAULTS["BIAS"])
+    assert B == 2048
     c = ctrl.Ctrl()
     c.edge(rst_n=0)
-    st = states_after(c, 12)
-    assert st.index(ctrl.S_CAL) == 9 and set(st[:9]) == {ctrl.S_IDLE} and (c.band, c.dac) == (8, 512)
-    c = ctrl.Ctrl()
-    c.edge(rst_n=0)
-    st = states_after(c, 16, write_at=6)
-    assert st.index(ctrl.S_CAL) == 13 and set(st[:13]) == {ctrl.S_IDLE}
+    st, fast = [], []
+    for _ in range(B + 12):
+        c.edge()
+        st.append(c.state)
+        fast.append(c.bias_fast)
+    assert set(st[:B + 1]) == {ctrl.S_BIAS} and set(fast[:B + 1]) == {1} and set(fast[B + 1:]) == {0}
+    assert st.index(ctrl.S_CAL) == B + 9 and set(st[B + 1:B + 9]) == {ctrl.S_IDLE} and (c.band, c.dac) == (8, 512)
+    for write_at, cal_at in ((6, B + 9), (B + 6, B + 13)):
+        c = ctrl.Ctrl()
+        c.edge(rst_n=0)
+        st = states_after(c, B + 16, write_at=write_at)
+        assert st.index(ctrl.S_CAL) == cal_at and set(st[B + 1:cal_at]) == {ctrl.S_IDLE}, write_at
     c = ctrl.Ctrl()
     c.edge(rst_n=0)
     c.edge()
     c.edge()
     c.edge(we=1, addr=0x00, wdata=ctrl.CTRL_START)                   # R3: a cold start now
-    assert c.state == ctrl.S_IDLE
+    assert c.state == ctrl.S_BIAS and c.bias_fast == 1
     c.edge()
-    assert c.state == ctrl.S_CAL
+    assert c.state == ctrl.S_CAL and c.bias_fast == 0
+
+
+def test_bias_register_sets_the_first_state():
+    """BIAS[2:0] = w makes the first state last 32 << w edges: written to 0 at R3 (BIAS then 32 edges from R3 on), the
+    state leaves BIAS at R34; a write that shortens BIAS below the count already reached ends it at the next edge;
+    the RTL gives the model's outputs at every edge (replayed below with the cold start)."""
+    assert [ctrl.bias_cycles(w) for w in (0, 6, 7)] == [32, 2048, 4096]
+    with pytest.raises(ValueError):
+        ctrl.bias_cycles(-1)
+    c = ctrl.Ctrl()
+    c.edge(rst_n=0)
+    st = []
+    for k in range(1, 45):
+        c.edge(we=int(k == 3), addr=0x02, wdata=0)
+        st.append(c.state)
+    assert st.index(ctrl.S_IDLE) == 33, st.index(ctrl.S_IDLE)     # after R34
+    c = ctrl.Ctrl()
+    c.edge(rst_n=0)
+    st = []
+    for k in range(1, 120):
+        c.edge(we=int(k == 100), addr=0x02, wdata=0)
+        st.append(c.state)
+    assert st.index(ctrl.S_IDLE) == 100                            # after R101: the count (97) is past 32 - 1
 
 
 def test_start_from_any_state_clears_fail():
@@ -295,6 +327,7 @@ def compare(tr, rows):
 
 
 TYP = cycle.corner_tuning("typical")
+B = ctrl.bias_cycles(ctrl.DEFAULTS["BIAS"])   # BIAS, the sequencer's first state: 2048 edges from the core's release
 
 
 def test_replay_cold_start(tmp_path):
@@ -365,11 +398,11 @@ def test_replay_shortening_writes(tmp_path):
     rows = replay(tmp_path, tr, "dcc_lock")
     assert compare(tr, rows) is None, compare(tr, rows)
 
-    # the band search's first step: 2048 + 5 cycles, then the default 64 + 5 at edge 300
-    tr = cycle.run(p, n_cycles=700, seed=9, mode="cold", regs={"CAL": 0x0447},
-                   events=[("write", 300, 0x08, 0x0442)])
-    assert np.all(tr.band[:301] == 8)
-    assert tr.band[301] != 8, "the band search's step did not end at the edge after the shortening write"
+    # the band search's first step: 2048 + 5 cycles, then the default 64 + 5 at edge 300 after BIAS
+    tr = cycle.run(p, n_cycles=700 + B, seed=9, mode="cold", regs={"CAL": 0x0447},
+                   events=[("write", 300 + B, 0x08, 0x0442)])
+    assert np.all(tr.band[:301 + B] == 8)
+    assert tr.band[301 + B] != 8, "the band search's step did not end at the edge after the shortening write"
     rows = replay(tmp_path, tr, "band")
     assert compare(tr, rows) is None, compare(tr, rows)
 
@@ -468,18 +501,18 @@ def fb_stimulus(n_edges, skip=(), rst_edges=4):
 def test_fb_count_latency():
     """fb_delta at rising edge k is the fb edges between the falling edges k-5/2 and k-3/2 (the synchroniser's first
     flop on the falling edge): three fb edges in the high phase after R3 (n_fb at R4 counts up to the falling edge
-    before R4) reach the count (acc, which adds every edge in the idle state) after R5, not before; three in the
+    before R4) reach the count (acc, which adds every edge in BIAS) after R5, not before; three in the
     high phase after R5 (n_fb at R6) after R7."""
     for at, want in ((4, [0, 0, 0, 0, 3, 3, 3, 3, 3]), (6, [0, 0, 0, 0, 0, 0, 3, 3, 3])):
         c = ctrl.Ctrl()
         for _ in range(4):
             c.edge(rst_n=0)
         acc, n_fb = [], 0
-        for r in range(1, 10):                      # R1 .. R9: the sequencer is idle until R10
+        for r in range(1, 10):                      # R1 .. R9: the sequencer is in BIAS
             n_fb += 3 if r == at else 0
             c.edge(n_fb=n_fb)
             acc.append(c.acc)
-            assert c.state == ctrl.S_IDLE
+            assert c.state == ctrl.S_BIAS
         assert acc == want, (at, acc)
 
 
@@ -489,20 +522,20 @@ W_RAIL = 16 << ((ctrl.DEFAULTS["CAL"] >> 12) & 7)      # 256: the rail count's
 
 
 def test_band_step_counts_two_cycles_after_the_trial(tmp_path):
-    """The first band step: the trial (band 8) is applied at R10; its count covers the fb edges between the falling
+    """The first band step (R numbers here after BIAS's 2048 edges: R10 is R2058): the trial (band 8) is applied at R10; its count covers the fb edges between the falling
     edges R10 + 5/2 and R10 + 5/2 + 32, and the step ends at R10 + 5 + 32 = R47. With fb at the reference's rate the
     count is 32 (fast: band bit 3 kept, band 12 after R47); one fb edge missing inside the window (in the high
     phase before the falling edge before R14 or R45: skip 14 or 45) makes it 31 (bit 3 cleared, band 4); one
     missing just outside it (skip 13 or 46) changes nothing. The RTL gives the model's outputs at every edge."""
     assert W_BAND == 32
     for skip, band in ((None, 12), (14, 4), (45, 4), (13, 12), (46, 12)):
-        rows = fb_stimulus(55, skip=() if skip is None else (skip,))
+        rows = fb_stimulus(55 + B, skip=() if skip is None else (skip + B,))
         c = ctrl.Ctrl()
         bands = []
         for inp in rows:
             c.edge(*inp)
             bands.append(c.band)
-        r47 = 4 + 46                            # index of R47 (four edges in reset before R1)
+        r47 = 4 + 46 + B                        # index of R47 + B (four edges in reset before R1, BIAS's B edges)
         assert bands[r47 - 1] == 8 and bands[r47] == band, (skip, bands[r47 - 1:r47 + 1], band)
         tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
         out = replay(tmp_path, tr, f"step_{skip}")
@@ -514,13 +547,13 @@ def test_band_search_time():
     takes 4 * (5 + 32) band steps, 4 * (5 + 64) coarse code steps and, every coarse trial being fast, the rail count
     at code 0 (5 + 256): 685 edges from R10 (the trial of the first step applied) to its last step's end, and leaves
     CAL at the edge after, for FAIL (band 15 at code 0: no slower band to retry)."""
-    rows = fb_stimulus(800)
+    rows = fb_stimulus(800 + B)
     c = ctrl.Ctrl()
     states = []
     for inp in rows:
         c.edge(*inp)
         states.append(c.state)
-    r10 = 4 + 9
+    r10 = 4 + 9 + B                             # R10 + B, after BIAS
     assert states[r10 - 1] == ctrl.S_IDLE and states[r10] == ctrl.S_CAL
     left = states.index(ctrl.S_FAIL)
     assert left - r10 == 4 * (5 + 32) + 4 * (5 + 64) + (5 + 256) + 1 == 686 and set(states[r10:left]) == {ctrl.S_CAL}
@@ -531,7 +564,8 @@ def test_band_search_time():
 sys.path.insert(0, str(ROOT / "benches" / "logic_tb"))
 import overlap_tables  # noqa: E402
 
-R10 = 4 + 9                 # index of R10, the first trial's edge (four edges in reset before R1)
+R10 = 4 + 9 + B             # index of the first trial's edge, R10 + B = R2058 (four edges in reset before R1, then
+                            # BIAS's B edges: "R10" below names this edge)
 STEP_B, STEP_C, STEP_R = 5 + W_BAND, 5 + W_CODE, 5 + W_RAIL
 SEARCH = 4 * STEP_B + 4 * STEP_C          # 424: the band search and the coarse code search
 END = ctrl.END                            # 62: the result's bits below the coarse ones
@@ -540,7 +574,8 @@ END = ctrl.END                            # 62: the result's bits below the coar
 def closed_stimulus(rate, n_edges):
     """Cold-start inputs with fb edges from a stand-in plant: rate(c) gives the fb edges a reference cycle for the
     model's state after the edge before (its band and code, and the search's step), accumulated from half an edge;
-    four edges in reset first. Returns (rows, [(state, band, dac) after each edge])."""
+    four edges in reset first, then n_edges + B (BIAS's B edges before the search). Returns (rows, [(state, band, dac)
+    after each edge])."""
     c = ctrl.Ctrl()
     rows, after = [], []
     for _ in range(4):
@@ -548,7 +583,7 @@ def closed_stimulus(rate, n_edges):
         c.edge(*rows[-1])
         after.append((c.state, c.band, c.dac))
     ph = 0.5
-    for _ in range(n_edges):
+    for _ in range(n_edges + B):             # BIAS's B edges first
         ph += rate(c)
         rows.append((1, 0, int(ph), 0, 0, 0, 0))
         c.edge(*rows[-1])

@@ -48,7 +48,7 @@ def test_fb_count_against_a_known_frequency():
     """Every band too slow: the logic holds band 0 at its top code in FAIL; the fb edges counted over 1000
     reference cycles are f / N * 1000 T within one."""
     p = cycle.Plant(LIN, freq_scale=0.45)
-    tr = cycle.run(p, n_cycles=3400, seed=1, mode="cold")
+    tr = cycle.run(p, n_cycles=3400 + ctrl.bias_cycles(ctrl.DEFAULTS["BIAS"]), seed=1, mode="cold")
     assert tr.cal_fail[-1] == 1 and tr.state[-1] == ctrl.S_FAIL
     b, c = int(tr.band[-1]), int(tr.code[-1])
     assert (b, c) == (0, TOP)

@@ -325,9 +325,10 @@ def test_datasheet_from_the_case_run(run, tmp_path):
     assert "| dac9..dac0 | 10 |" in text and "| vdd vss | 2 | the one supply |" in text
     assert "| reg_addr | input | 5 |" in text and "| dac | output | 10 |" in text
     assert "| 0x01 | PRESET | 0x3FFF | 0x2200 |" in text and "rtl/regs.sv" in text
-    # corners and the start-up, lock_cold counted from the reset's release
+    # corners and the start-up, lock_cold counted from the supply's rise, BIAS's 2048 cycles from the defaults
     assert "| slow | ss | 0.665 | 105 | 1.2 | 1.2 | 1 | 1.2 |" in text
-    assert "counts from the release of the logic's reset, the reset held 400 us after the supply is up" in text
+    assert "lock_cold (model) counts from the supply's rise" in text and "counts from the release" not in text
+    assert "2. BIAS: the idac's fast start. bias_fast stays 1 for 2048 reference cycles (6.55 us;" in text
     # power from the log (said), supply sensitivity per corner, no bench dcc, plots, every pending line
     assert "Read from spec/loop/typical/command.log" in text and "| all of egal_analog |  | 600.000 |" in text
     assert "| slow | 0.665 | 10 | 4.97 | 4.985 | 0.75 |" in text

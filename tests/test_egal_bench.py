@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from egal import dacnoise, ringisf, ringnoise
+from egal import biasstart, dacnoise, design, ringisf, ringnoise
 from egal.corner import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,9 +67,19 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
                              total=np.full((m, 26), 2e-23), f_white=1e9, f_flicker=1e6)
     dn = dacnoise.DacNoise(code=int(round(code5)), v_out=0.39, f=np.geomspace(1e5, 1e10, 26), s_i=np.full(26, 1e-23),
                            current_a={int(round(code5)): 172e-6})
+    # a made-up bias start-up: 30 us from the supply's rise to within one LSB
+    bs = biasstart.BiasStart(code=int(round(code5)), ramp_s=1e-6, t_off_s=7.56e-6, t_bias_s=30e-6, final_a=-666e-6,
+                             lsb_a=-0.2e-6, before_off_lsb=140.0, kick_lsb=-0.7, tail_lsb=139.3, tail_tau_s=6.5e-6,
+                             pg_pbias_mv=16.4)
     meas = dict(tuning=tu, band=band, code5=code5, kdac=tu.gain(band, code5), isf=isf, ring_noise=rn,
-                dac_noise=dn, ki=1.8e13, supply=7.9)
+                dac_noise=dn, ki=1.8e13, supply=7.9, bias_start=bs)
     figs, rec, jit = egal_bench.run_model(meas, cycle, ctrl)
+    # lock_cold from the supply's rise: the bias start-up and then the lock counted from the end of BIAS, which the
+    # cold start reaches 2053 edges after the first edge (egal.cycle's four edges in reset, R1 and R2 before the core's
+    # release, BIAS's 2048 edges R3 .. R2050, the last of which leaves it)
+    assert rec["lock_release_us"] - rec["lock_after_bias_us"] == pytest.approx(2053 * design.T_REF * 1e6, abs=1e-6)
+    assert figs["lock_us"] == pytest.approx(30.0 + rec["lock_after_bias_us"], abs=1e-6)
+    assert 0 < rec["lock_after_bias_us"] < 20 and rec["t_bias_us"] == pytest.approx(30.0)
     for k in ("bw_track_mhz", "peaking_db", "jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_ref_ps",
               "jitter_limit_cycle_ps", "sigma_ps", "supply_mhz_per_mv"):
         assert math.isfinite(figs[k]), k

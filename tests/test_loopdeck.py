@@ -176,7 +176,7 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
     assert not any("TIELO" in ln for ln in lines)
     xana = next(ln for ln in lines if ln.startswith("xana "))
     trim = " ".join(f"trim{k}" for k in reversed(range(design.TRIM_BITS)))
-    assert f"{trim} early fb clk_ref duty_hi vdda 0 egal_analog" in xana
+    assert f"{trim} 0 early fb clk_ref duty_hi vdda 0 egal_analog" in xana   # bias_fast at 0: the switch off
     assert not any(ln.startswith("xo_lock") for ln in lines)
     adac = next(ln for ln in lines if ln.startswith("adac "))
     assert "o_lock" in adac and "l_dac0" in adac and "l_lock" not in adac

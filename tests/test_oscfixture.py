@@ -30,7 +30,7 @@ def test_corner_and_fixture_inputs(tmp_path):
     text = oscfixture._osc_fixture(5, 0b1000000001, 0.41, 0.7)
     # band 0101 and code 1000000001 (10 bits), most significant bit first, tied to the rails
     assert "xdco osc_p osc_n 0 vdd 0 vdd itune 0 dco" in text
-    assert "xidac vdd 0 0 0 0 0 0 0 0 vdd itune vdd 0 idac" in text
+    assert "xidac vdd 0 0 0 0 0 0 0 0 vdd 0 itune vdd 0 idac" in text
     assert ".ic v(xidac.pg)=0.410000 v(xidac.pbias)=0.410000 v(vdd)=0.700000" in text
     c = Corner(tmp_path, h, h, 0.7)
     with pytest.raises(ValueError):

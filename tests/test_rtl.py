@@ -337,7 +337,7 @@ T = 3.2e-9           # reference period
 EDGE = 42e-12        # 0-100 % edge: about 25 ps 20-80 %
 PLUSARGS = ["+mode_preset", "+preset_band=5", "+preset_dac=100", "+skip_trim=1", "+rst_edges=3"]
 # the output vector, most significant bit first (the A-device's order)
-OUTS = (["gear1", "gear0", "dcc_done", "cal_fail", "lol", "lock"]
+OUTS = (["bias_fast", "gear1", "gear0", "dcc_done", "cal_fail", "lol", "lock"]
         + [f"trim{i}" for i in range(5, -1, -1)] + [f"b{i}" for i in range(3, -1, -1)]
         + [f"d{i}" for i in range(9, -1, -1)])
 
@@ -351,7 +351,7 @@ def early_sequence(n):
 REF_TB = r"""`timescale 1ps/1ps
 module ref_tb;
     reg [3:0] din = 4'b0000;
-    wire [25:0] dout;
+    wire [26:0] dout;
     egal_cosim dut(.din(din), .dout(dout));
     integer fd, k, n, v, r;
     integer seq [0:4095];
@@ -419,10 +419,10 @@ wrdata cosim_out.txt {' '.join('v(' + o + ')' for o in OUTS)}
 
 
 def fields(word):
-    """(gear, dcc_done, cal_fail, lol, lock, trim, band, dac) of a 26-bit output word (DAC_BITS = 10,
+    """(gear, dcc_done, cal_fail, lol, lock, trim, band, dac, bias_fast) of a 27-bit output word (DAC_BITS = 10,
     TRIM_BITS = 6)."""
     return ((word >> 24) & 3, (word >> 23) & 1, (word >> 22) & 1, (word >> 21) & 1,
-            (word >> 20) & 1, (word >> 14) & 63, (word >> 10) & 15, word & 1023)
+            (word >> 20) & 1, (word >> 14) & 63, (word >> 10) & 15, word & 1023, (word >> 26) & 1)
 
 
 def test_wrapper_in_ngspice_d_cosim(tmp_path):
@@ -476,6 +476,8 @@ def test_wrapper_in_ngspice_d_cosim(tmp_path):
     assert (8, 512) in bands_codes and (5, 100) in bands_codes
     assert len({f[7] for f in seen}) > 10
     assert any(f[0] >= 1 for f in seen) and all(f[5] == 32 for f in seen)
+    # bias_fast: high in reset and in BIAS, low from the preset start on (the bit's place in the vector)
+    assert seen[0][8] == 1 and seen[-1][8] == 0
 
 
 @pytest.mark.parametrize("plusargs", [(), ("+sample_fall=1", "+start_ps=20000", "+sample_ps=500"),

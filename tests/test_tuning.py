@@ -94,7 +94,7 @@ def test_deck_holds_the_fixture_in_order():
     text = deck()
     inc = [ln.split(None, 1)[1] for ln in text.splitlines() if ln.startswith(".include")]
     assert inc == ["/h/header.spice", "/h/cells.spice", str(ROOT / "blocks/dco.sp")]
-    for line in ["xidac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 itune vdd 0 idac", "xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco",
+    for line in ["xidac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 0 itune vdd 0 idac", "xdco osc_p osc_n b3 b2 b1 b0 itune 0 dco",
                  "xd2s osc_p osc_n clk vdd 0 d2s", "Cw_clk clk 0 {1.0f*wire_scale*cap_scale}",
                  "Cl_link clk 0 {5f*wire_scale*cap_scale}", "xl 0 vdd clk clk_b INVx4_ASAP7_75t_R",
                  "Cw_clk_b clk_b 0 {0.15f*wire_scale*cap_scale}",

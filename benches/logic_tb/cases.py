@@ -99,11 +99,12 @@ def cold_expect(corner):
     return expect
 
 
-def code_lock_trim(rec, tuning, band):
-    """The end of a cold start: the mean code over the last 256 cycles within one code of the band's 5 GHz code, lock
-    by the specification's 20 us, the duty trim done."""
+def code_lock_trim(rec, tuning, band, scale=1.0):
+    """The end of a cold start: the mean code over the last 256 cycles within one code of the band's 5 GHz code (of the
+    table scaled in frequency by scale, the plant's freq_scale), lock by the specification's 20 us, the duty trim
+    done."""
     bad = []
-    c5 = tuning.code_for(band, design.F_TARGET)
+    c5 = tuning.code_for(band, design.F_TARGET / scale)
     mean_code = rec["dac"][-256:].mean()
     if abs(mean_code - c5) > 1.0:
         bad.append(f"mean code {mean_code:.2f} over the last 256 cycles, 5 GHz code {c5:.2f}")
@@ -115,15 +116,16 @@ def code_lock_trim(rec, tuning, band):
     return bad
 
 
-def band_expect(table, band):
-    """A cold start on a synthetic overlap table that must end locked in the given band (the one the search must
-    end in: it holds 5 GHz), at a mean code within one code of its 5 GHz code, by the specification's 20 us."""
+def band_expect(table, band, scale=1.0):
+    """A cold start on a synthetic overlap table (scaled in frequency by scale) that must end locked in the given band
+    (the one the search must end in: it holds 5 GHz), at a mean code within one code of its 5 GHz code, by the
+    specification's 20 us."""
     def expect(rec):
         bad = ends_locked(rec, 256) + held(rec) + in_tracking(rec)
         got = int(rec["band"][-1])
         if got != band:
             bad.append(f"band {got}, expected {band}")
-        rest = code_lock_trim(rec, OVERLAP[table], band)
+        rest = code_lock_trim(rec, OVERLAP[table], band, scale)
         if got != band:           # the code is judged in the band that holds the target only
             rest = [b for b in rest if not b.startswith("mean code")]
         return bad + rest
@@ -464,22 +466,27 @@ def cases():
                     expect=reset_expect(k_r, n_r), seed=19, regs={"CTRL": 2},
                     about="rst_n low for 6 edges in mid-run, then the presets written again: defaults in reset, relock"))
     # the band search on tables at the specification's least overlap (10 to 15 %), 5 GHz placed by the table
-    for name, table, band, n, about in (
+    # above_mid's frequencies x 1.002 (5 GHz some 15 codes lower in band 7): unscaled, its band 6 lies within the
+    # 32-cycle count's resolution of a fast verdict, and with the 2048 cycles of BIAS before the search (the ring's
+    # phase at the search's start moved) it is counted slow and band 7 is taken at once: scaled, the case keeps the
+    # wrong fast verdict and the retry it is here for (egal.cycle: retry at 1.001 to 1.003, seed 21)
+    for name, table, band, n, about, scale in (
             ("band_above_mid", "above_mid", 7, 6500,
-             "5 GHz at band 7's code 700: above band 7's mid code, below band 6's bottom (overlap 10 %); the search "
-             "at the mid code takes band 6, whose code search rails at 0 (code 0 counted fast): band 7 is retried"),
+             "5 GHz at band 7's code 683 (the table x 1.002): above band 7's mid code, below band 6's bottom "
+             "(overlap 10 %); the search at the mid code takes band 6, whose code search rails at 0 (code 0 counted "
+             "fast): band 7 is retried", 1.002),
             ("band_overlap", "overlap", 6, 4300,
-             "5 GHz in the middle of the overlap of bands 6 and 7 (15 %): band 6 at code 66, no retry"),
+             "5 GHz in the middle of the overlap of bands 6 and 7 (15 %): band 6 at code 66, no retry", 1.0),
             ("band_mid_up_a", "mid_up_a", 7, 6500,
              "5 GHz 24 codes (0.29 %) above band 7's mid code: the 32-cycle band count may judge band 7 fast (then no "
-             "retry) or slow (band 6, a rail at 0, band 7 retried)"),
+             "retry) or slow (band 6, a rail at 0, band 7 retried)", 1.0),
             ("band_mid_up_b", "mid_up_b", 7, 6500,
-             "5 GHz 96 codes (1.2 %) above band 7's mid code: as band_mid_up_a, the count nearer the slow side"),
+             "5 GHz 96 codes (1.2 %) above band 7's mid code: as band_mid_up_a, the count nearer the slow side", 1.0),
             ("band_mid_down", "mid_down", 7, 4300,
              "5 GHz 42 codes (0.5 %) below band 7's mid code: band 7 is fast at its mid code, and a band that is "
-             "fast is always counted fast; no retry")):
-        out.append(Case(name, plant(f"overlap_{table}"), n, expect=band_expect(table, band), seed=21,
-                        about=about))
+             "fast is always counted fast; no retry", 1.0)):
+        out.append(Case(name, plant(f"overlap_{table}", freq_scale=scale), n, expect=band_expect(table, band, scale),
+                        seed=21, about=about))
     out.append(Case("band_gap", plant("overlap_gap"), 5400, expect=cal_fail_expect, expects_cal_fail=True, seed=21,
                     about="5 GHz in a gap between bands 6 and 7 (band 6's bottom above band 7's top): band 6 rails "
                           "at code 0, band 7 retried rails at the top code: cal_fail"))

@@ -115,7 +115,7 @@ async def run_case(dut, case):
                 prev_edge_ps = t_edge
             else:
                 got = {n: read(getattr(dut, n)) for n in ("band", "dac", "trim", "gear", "lock", "lol",
-                                                           "cal_fail", "dcc_done", "reg_rdata")}
+                                                           "cal_fail", "dcc_done", "bias_fast", "reg_rdata")}
         if ev["stopped"]:
             continue
         if any(v is None for v in got.values()):
@@ -123,7 +123,8 @@ async def run_case(dut, case):
         model.edge(rst_n=ev["rst_n"], early=ev["early"], n_fb=n_fb_at_edge, duty_hi=ev["duty_hi"],
                    we=ev["we"], addr=ev["addr"], wdata=ev["wdata"])
         want = dict(band=model.band, dac=model.dac, trim=model.trim, gear=model.gear, lock=model.lock, lol=model.lol,
-                    cal_fail=model.cal_fail, dcc_done=model.dcc_done, reg_rdata=model.read(ev["addr"]))
+                    cal_fail=model.cal_fail, dcc_done=model.dcc_done, bias_fast=model.bias_fast,
+                    reg_rdata=model.read(ev["addr"]))
         if got != want:
             mismatches += 1
             if first_mismatch is None:

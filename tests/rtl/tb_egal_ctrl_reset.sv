@@ -4,22 +4,25 @@
 // While rst_n is held low, early, fb and duty_hi are x (the clock runs) and the register port
 // is idle (reg_we = 0, reg_addr = 0: the read data is an output too, and an address is needed
 // to read it). Every output bit (band, dac, trim, gear, lock, lol, cal_fail, dcc_done,
-// reg_rdata) is checked 1 ps after each assertion of reset and 1 ps after every edge of
+// bias_fast, reg_rdata) is checked 1 ps after each assertion of reset and 1 ps after every edge of
 // clk_ref from the first assertion on; each unknown bit found is counted. The test
 //   1. asserts rst_n at time 0 with the inputs x: the outputs show the register defaults
-//      (band 8, dac 512, trim 32, gear 0, flags 0) at once and through six clock edges;
+//      (band 8, dac 512, trim 32, gear 0, flags 0, bias_fast 1) at once and through six clock
+//      edges;
 //   2. releases rst_n between edges with the inputs valid, writes PRESET (band 3, code 77) at the
 //      third edge after the release (R3) and CTRL (preset mode, start) at R4, and checks that the
-//      outputs show the written presets after R3, that the filter starts from them at R5 and
-//      takes its first decision at R6;
+//      outputs show the written presets after R3 with the sequencer in BIAS (bias_fast 1), that
+//      the start ends BIAS at R5 (bias_fast 0) and the filter starts from the presets there, and
+//      that it takes its first decision at R6;
 //   3. runs 400 edges with a toggling early, fb a clock at the reference's rate and duty_hi 0:
 //      the filter shifts up to the tracking gear (some 60 decisions), the lock detector starts in
 //      TRACK (with no slip: fb is locked in frequency) and its first
 //      256-edge window closes (checked: at least one window end), so its count (acc) and
 //      counters, flops without reset, are read into lock;
 //   4. asserts rst_n again between edges with the inputs back to x: the defaults at once;
-//   5. releases it in cold mode (no writes) and runs 60 edges: the band search starts at R10
-//      and its first step (5 + 32 edges at the default CAL) ends at R47 (checked: the step has
+//   5. releases it in cold mode (no writes): BIAS lasts its default 2048 edges (bias_fast 1
+//      through R2050, 0 after it: checked), the band search starts at R2058 and its first step
+//      (5 + 32 edges at the default CAL) ends at R2095 (checked after 2108 edges: the step has
 //      advanced and the band shows its first bit), so its step register and the count are read
 //      into band.
 // Prints "x_outputs = N" (unknown output bits found) and "PASS" when N = 0 and no check failed.
@@ -35,15 +38,15 @@ module tb_egal_ctrl_reset;
     wire  [9:0]  dac;
     wire  [5:0]  trim;
     wire  [1:0]  gear;
-    wire         lock, lol, cal_fail, dcc_done;
+    wire         lock, lol, cal_fail, dcc_done, bias_fast;
     // all output bits in one declared vector; unknown bits are counted one by one
-    wire [41:0] outs = {reg_rdata, band, dac, trim, gear, lock, lol, cal_fail, dcc_done};
+    wire [42:0] outs = {reg_rdata, band, dac, trim, gear, lock, lol, cal_fail, dcc_done, bias_fast};
 
     egal_ctrl dut (
         .clk_ref(clk), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
         .band(band), .dac(dac), .trim(trim), .gear(gear), .lock(lock), .lol(lol),
-        .cal_fail(cal_fail), .dcc_done(dcc_done)
+        .cal_fail(cal_fail), .dcc_done(dcc_done), .bias_fast(bias_fast)
     );
 
     always #1600 clk = ~clk;   // 312.5 MHz
@@ -68,7 +71,7 @@ module tb_egal_ctrl_reset;
         integer i, n;
         checks = checks + 1;
         n = 0;
-        for (i = 0; i < 42; i = i + 1) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n = n + 1;
+        for (i = 0; i < 43; i = i + 1) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n = n + 1;
         if (n != 0) begin
             x_bits = x_bits + n;
             fail($sformatf("%0d unknown output bits %s", n, where));
@@ -77,7 +80,7 @@ module tb_egal_ctrl_reset;
 
     task automatic check_defaults(input string where);
         check_known(where);
-        if ({band, dac, trim, gear, lock, lol, cal_fail, dcc_done} !== {4'd8, 10'd512, 6'd32, 2'd0, 4'd0})
+        if ({band, dac, trim, gear, lock, lol, cal_fail, dcc_done, bias_fast} !== {4'd8, 10'd512, 6'd32, 2'd0, 4'd0, 1'b1})
             fail({"outputs are not the register defaults ", where});
     endtask
 
@@ -135,11 +138,12 @@ module tb_egal_ctrl_reset;
         if (band !== 4'd3 || dac !== 10'd77) fail("the written presets are not shown after R3");
         @(negedge clk); reg_addr = 5'h00; reg_wdata = 16'h0023;   // preset mode, no trim, start
         @(posedge clk); #1;              // R4
-        if (band !== 4'd3 || dac !== 10'd77 || dut.state !== 3'd0) fail("R4: not idle with the presets");
+        if (band !== 4'd3 || dac !== 10'd77 || dut.state !== 3'd7 || bias_fast !== 1'b1)
+            fail("R4: not in BIAS with the presets");
         @(negedge clk); reg_we = 1'b0; reg_addr = 5'h10;
         @(posedge clk); #1;              // R5: the start, the filter loads the presets
-        if (dac !== 10'd77 || gear !== 2'd0 || dut.state !== 3'd2)
-            fail("the filter did not start from the preset code at R5");
+        if (dac !== 10'd77 || gear !== 2'd0 || dut.state !== 3'd2 || bias_fast !== 1'b0)
+            fail("the filter did not start from the preset code at R5 (or bias_fast is still high)");
         @(posedge clk); #1;               // R6, the first decision: early = 1, 77 + ki 7/4 + kp 32 = 110.75
         if (dac !== 10'd110) fail($sformatf("dac %0d at the first decision, expected 110", dac));
         // 3. running, through the first lock window's end
@@ -166,11 +170,18 @@ module tb_egal_ctrl_reset;
         @(negedge clk);
         inputs_valid();
         #400 rst_n = 1'b1;
-        for (k = 0; k < 60; k = k + 1) @(posedge clk);
+        for (k = 0; k < 2049; k = k + 1) @(posedge clk);
+        #2;
+        if (dut.state !== 3'd7 || bias_fast !== 1'b1)
+            fail($sformatf("state %0d, bias_fast %b after R2049: expected BIAS (7) and 1", dut.state, bias_fast));
+        @(posedge clk); #2;               // R2050: BIAS ends
+        if (dut.state !== 3'd0 || bias_fast !== 1'b0)
+            fail($sformatf("state %0d, bias_fast %b after R2050: expected IDLE (0) and 0", dut.state, bias_fast));
+        for (k = 0; k < 58; k = k + 1) @(posedge clk);
         #2;
         if (dut.state !== 3'd1) fail($sformatf("state %0d after the cold release, expected 1 (band search)", dut.state));
         if (dut.u_bs.step !== 4'd1 || band[3] !== 1'b1 || band[2] !== 1'b1)
-            fail($sformatf("band search step %0d, band %b after 60 edges: expected step 1 and band 11xx (the first bit kept)",
+            fail($sformatf("band search step %0d, band %b after 2108 edges: expected step 1 and band 11xx (the first bit kept)",
                            dut.u_bs.step, band));
         watching = 1'b0;
 
@@ -181,7 +192,7 @@ module tb_egal_ctrl_reset;
     end
 
     initial begin
-        #(3200 * 1000);
+        #(3200 * 4000);
         $display("FAIL: watchdog");
         $finish;
     end

@@ -12,7 +12,7 @@
 // there. For m > 3 the clock's high phase is stretched to hold them (a reference that stopped while
 // fb ran on).
 // Output (plusarg +out=FILE), one line an edge, 100 ps after it:
-//   k word rdata     word = {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}
+//   k word rdata     word = {bias_fast, gear, dcc_done, cal_fail, lol, lock, trim, band, dac}
 module tb_replay;
     logic        clk = 1'b0, rst_n = 1'b0, early = 1'b0, fb = 1'b0, duty_hi = 1'b0, we = 1'b0;
     logic [4:0]  addr = 5'd0;
@@ -22,13 +22,13 @@ module tb_replay;
     wire  [9:0]  dac;
     wire  [5:0]  trim;
     wire  [1:0]  gear;
-    wire         lock, lol, cal_fail, dcc_done;
+    wire         lock, lol, cal_fail, dcc_done, bias_fast;
 
     egal_ctrl dut (
         .clk_ref(clk), .rst_n(rst_n), .early(early), .fb(fb), .duty_hi(duty_hi),
         .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
         .band(band), .dac(dac), .trim(trim), .gear(gear), .lock(lock), .lol(lol),
-        .cal_fail(cal_fail), .dcc_done(dcc_done)
+        .cal_fail(cal_fail), .dcc_done(dcc_done), .bias_fast(bias_fast)
     );
 
     integer fi, fo, r, k, v_rst, v_early, v_m, v_duty, v_we, v_addr, v_wdata, j;
@@ -71,7 +71,7 @@ module tb_replay;
             #1600;
             clk = 1'b1;              // rising edge k
             #100;
-            $fwrite(fo, "%0d %0d %0d\n", k, {gear, dcc_done, cal_fail, lol, lock, trim, band, dac}, rdata);
+            $fwrite(fo, "%0d %0d %0d\n", k, {bias_fast, gear, dcc_done, cal_fail, lol, lock, trim, band, dac}, rdata);
             k = k + 1;
         end
         $fclose(fo);
