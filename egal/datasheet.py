@@ -1139,11 +1139,11 @@ def startup_lines(judged):
         "as soon as the supply and clk_ref are up.",
         f"2. BIAS: the idac's fast start. bias_fast stays 1 for {bias} reference cycles ({bias * t_ref_us:.2f} us; "
         "register BIAS[2:0], 32 << field cycles) from the core's release, then falls. The switch shorts the filter's "
-        "resistor so that its capacitor, empty at power-up, is charged in some 4 to 6 us; when it opens, the mirror "
-        "gates' leakage across the resistor leaves a tail: the DAC's current falls by some 90 to 250 LSB to its "
-        "final value with the reference loop's time constant (4 to 11 us), at some 20 MHz/us at first, beyond the "
-        "tracking gear's slew (bench bias_start; docs/notes/idac-fast-start.md). The outputs show PRESET; writes "
-        "are taken; a start ends BIAS at once.",
+        "resistor so that its capacitor, empty at power-up, is charged through the reference within the state; when "
+        "it opens, the mirror gates' leakage across the resistor moves the DAC's current by about one LSB (0.6 to "
+        "1.3 LSB) with the filter's time constant: the current is within one LSB of its final value 3.3 / 8.4 / "
+        "7.0 us after the start of a 1 us supply ramp at fast / typical / slow (bench bias_start; "
+        "docs/notes/idac-fast-start.md). The outputs show PRESET; writes are taken; a start ends BIAS at once.",
         f"3. IDLE: the SoC's programming window; it ends at a start written in CTRL, or after {ctrl.SEQ_WAIT} "
         "reference cycles with no register write (a start from power-up needs no write).",
         f"4. CAL, band search (CTRL.mode_preset = 0): a binary search of the {1 << design.BAND_BITS} bands at the "
@@ -1172,9 +1172,9 @@ def startup_lines(judged):
         figs = ", ".join(f"{place_text(v.where)} {v.text} {lc.row.unit}" for v in lc.values)
         out.append(f"lock_cold (model) counts from the supply's rise (a 1 us ramp, the reset released at its end): "
                    f"bench model's own run of the idac's start-up (egal/biasstart.py) to its current within one LSB "
-                   f"of its final value, then the cycle model's lock (the band search, the gears and the lock "
-                   f"detector, not the trim) counted from the end of BIAS; the sum takes the search as starting on "
-                   f"a settled DAC. In this run: {figs} ({limit_text(lc.row.lo, lc.row.hi)} {lc.row.unit}).")
+                   f"of its final value or the end of BIAS, whichever is later (the search starts at the end of BIAS), "
+                   f"then the cycle model's lock (the band search, the gears and the lock detector, not the trim) "
+                   f"counted from the end of BIAS. In this run: {figs} ({limit_text(lc.row.lo, lc.row.hi)} {lc.row.unit}).")
     else:
         out.append("lock_cold (model) counts from the supply's rise: the idac's bias start-up, then the loop's lock "
                    "from the end of BIAS. This run has no figure of it.")

@@ -53,7 +53,7 @@ xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
 Cw_clkb clk_b 0 {{0.15f*wire_scale*cap_scale}}
 {BALANCED_IC}
 * the idac's filtered mirror gate and the diode node that feeds it at their operating point (the
-* filter holds pg for tens of us; the two differ by the gates' leakage through Rf, some 40 uV), and the
+* filter holds pg for microseconds; the two differ by the gates' leakage through Rf, some 15 uV), and the
 * supply node at the supply, so that the filter capacitor starts with its operating-point charge
 .ic v(xidac.pg)={pg_v:.6f} v(xidac.pbias)={pg_v:.6f} v({vdd_node})={vdd_v:.6f}
 """

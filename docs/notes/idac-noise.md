@@ -110,6 +110,10 @@ once), after 252 s (`-j 2`); slow before 255 s, after 273 s (`-j 1`): 63 to 68 C
 
 ## Start-up
 
+Superseded: the filter is now Rf 35k, Cf 190 pF with a fast-start switch across Rf
+(docs/notes/idac-fast-start.md, which holds the noise of the new values). The paragraphs below are the
+filter of 100k and 300 pF.
+
 The time constant (Rf + 1.3k) Cf is 30 us at typical, 44 us at slow, 19 us at fast. A scratch
 transient of the idac alone (vdd and the code bits ramped from 0 in 1 us, uic, iout into the
 itune voltage, 50 ns step) brings the current within 1 % of its final value at 203 us (typical)
