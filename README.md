@@ -107,7 +107,9 @@ that this stop's changes move: lock_cold (the shorter band search: 3.60 / 4.66 /
 slow / fast, 11.33 / 11.68 / 11.53 before) and the flow's four slacks (the logic of the shorter band
 search, and the flow's routing settings). The plots are drawn from 4ad9284's data, docs/plots/lock.png
 from 89abeae's (bench loop's figures are equal in the two runs). The commits after 009a1d2 change only
-the README, the datasheet generated from this run, and notes. Where each figure comes from: (schematic) is a transistor netlist of blocks/
+the README, the datasheet generated from this run, and notes, but for the idac's fast start
+(docs/notes/idac-fast-start.md), which changes the idac's filter, the logic's first state and lock_cold's
+count and is not in this run (below the model's rows: "Start-up since then"). Where each figure comes from: (schematic) is a transistor netlist of blocks/
 with junction areas and the stated wire loads, simulated in ngspice 45 with the ASAP7 BSIM-CMG
 cards; (model) is the phase-domain model of egal/ fed by block simulations made at the same corner
 in the same run; (logic) is the SystemVerilog bench or the logic's flow. Nothing analog is drawn or
@@ -200,10 +202,20 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 Figures in brackets are printed for the record at corners where the specification does not judge the
 row. Every model row is met at every corner where it applies; the stretch row jitter_stretch (4 ps)
-is met at slow too. lock_cold counts from the release of the logic's reset, not from a cold start:
-the reset is held 400 us after the supply is up, so that the DAC's reference filter (Rf 100k, Cf
-300 pF, a 30 to 44 us time constant) has settled first; a fast start of that filter is not built yet,
-and until it is, a start from power-up takes some 400 us more than this row. The handover sweep (phase steps of both signs from 20 ps to half a
+is met at slow too. lock_cold in this run counts from the release of the logic's reset, the reset held
+400 us after the supply is up (the design of that run). Start-up since then (docs/notes/idac-fast-start.md):
+the idac has a fast-start switch across its filter's resistor, driven by the logic's new output bias_fast,
+high in reset and in the sequencer's new first state BIAS (2048 reference cycles, 6.55 us, register BIAS),
+and its filter is Rf 35k, Cf 190 pF (100k and 300 pF before): the DAC's current is within one LSB of its
+final value 8.39 / 7.00 / 3.31 us after the start of a 1 us supply ramp at typical / slow / fast (bench
+bias_start, schematic), and lock_cold counts from the supply's rise: bench model runs the idac's start-up
+(egal/biasstart.py) and adds the loop's lock after BIAS to the later of that and BIAS's end. Bench model at
+slow (not the sign-off run; the note): lock_cold 11.27 us, jitter 2.97 ps (2.77 with doubled loads),
+bw_track 2.91 MHz, peaking 0.57 dB, every row met; lock from the supply's rise some 13.7 / 13.3 / 13.9 us
+at typical / slow / fast with retries (benches/band_sweep.py at 10 % overlap, model). The control adds
+one port to each of the page of blocks and ports' lists: bias_fast on idac (after code0) and on
+egal_analog (after trim0), and one output of the logic (egal_ctrl's bias_fast, through its kit BUFx2 as
+every output); every deck of the running loop holds egal_analog's bias_fast at 0, the switch off. The handover sweep (phase steps of both signs from 20 ps to half a
 reference period, presets up to 80 codes, about 1.5 %, off in frequency, four fractions of the 5 GHz
 code) lists each case that does not lock within 200 cycles on the bench's standard error with its
 cause: 25 of the 27 misses at typical (27 of 29 at slow, 23 of 26 at fast) are steps of half a
@@ -516,6 +528,8 @@ that a run costs grows with the runs beside it, docs/notes/ci-cpu-parallel.md, b
 gate counts does not). While
 designing: `make dco`, `make model`, `make loop`, `make logic-bench` and `make flow` run one bench at typical,
 `make dcc` runs bench dcc at typical (signoff/dcc.toml: out of the sign-off run, above),
+`signoff sim signoff/egal.toml bias_start --corner typical` the idac's start-up from the supply's rise
+(some 13 CPU-s),
 `make tables` makes the tuning tables of tests/cases/ again from bench dco, `make plots` draws
 docs/plots/*.png from the last runs' data.
 
