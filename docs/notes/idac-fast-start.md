@@ -174,7 +174,8 @@ and a switch alone was not enough; here the leakage drop is about one LSB and Cf
 
 ## Not run, open
 
-LOOP_LINE
+- Bench loop at typical (`signoff sim signoff/egal.toml loop --corner typical -j 1 --out /tmp/fsmainrun/loop_typical`,
+  its deck holding bias_fast at 0) was started at 14:45 UTC; its result is not in this note.
 - Bench model at typical and fast was not run: lock_cold at those corners is the band_sweep sum above (model), not
   bench model's own run.
 - The planted fault (tests/faults/idac_filter_to_pbias.patch, rewritten on the new lines, `git apply --check`
