@@ -38,8 +38,8 @@ __all__ = ["RAMP_S", "CODE", "MHZ_PER_LSB", "V_OUT", "BIAS_CYCLES", "BiasStart",
 
 RAMP_S = 1e-6                          # the supply's ramp, 0 to vdd
 EDGE_S = 20e-12                        # the logic's output edge (the loop bench's bridges)
-TSTEP_S = 10e-9                        # the transient's step; halving it moved t_bias by less than 0.1 us (the note)
-TSTOP_S = 160e-6                       # the stop time: the slow corner settles by some 70 us
+TSTEP_S = 10e-9                        # the transient's step; halving it moved t_bias by under 0.01 us (the note)
+TSTOP_S = 160e-6                       # the stop time: the design settles within 10 us; the rest shows that it holds
 KICK_AFTER_S = 30e-9                   # the current after the switch's edge is read this long after it
 # the fast start's on-time, reference cycles from the core's release: the sequencer's first state BIAS at the register
 # default (rtl/seq.sv, rtl/regs.sv; egal.ctrl mirrors both)

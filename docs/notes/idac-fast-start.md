@@ -117,7 +117,9 @@ Bench bias_start on the built idac, `signoff sim signoff/egal.toml bias_start --
 | slow | **7.002 us** | 7.56 us | 0.17046 uA | 546.50 uA | +0.69 LSB | -0.098 LSB | +0.59 LSB | 0.03 mV | 11.7 s |
 | fast | **3.311 us** | 7.56 us | 0.2617 uA | 895.05 uA | +0.87 LSB | -0.238 LSB | +0.63 LSB | 0.01 mV | 13.5 s |
 
-The tail is under 2 LSB, too small for the time-constant fit (tail_tau_us none).
+The tail is under 2 LSB, too small for the time-constant fit (tail_tau_us none). The step (10 ns) halved
+(scratch `build/rf/step.py slow` and `typical`, the bench's decks at 5 ns, 14:55 UTC, 16 and 15 CPU-s): 6.996 and
+8.378 us against 7.002 and 8.386.
 
 The DAC's output noise (the study's .noise runs above, A^2/Hz, new against Rf 100k with 300 pF):
 
