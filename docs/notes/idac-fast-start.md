@@ -39,7 +39,9 @@ does not fit.
   once. egal/ctrl.py mirrors it edge for edge; the cosim wrapper's output vector has it as its top bit (27 bits);
   the loop deck observes it at o_bias_fast and holds egal_analog's bias_fast at 0; the flow's SDC loads it as the
   other outputs to the analog half and gives it the whole period. Tests: test_ctrl, test_rtl, the reset test,
-  tb_replay, bench logic's cases. The flow was not run again (one flop and one port more).
+  tb_replay, bench logic's cases. Bench logic (`signoff sim signoff/egal.toml logic --out /tmp/fsmainrun/logic`,
+  14:56 UTC, 1.57 CPU-minutes): 26 cases, 0 failures, 3 cal_fail cases, no unknown bit after reset. The flow was
+  not run again (one flop and one port more).
 - Bench bias_start (benches/bias_start.py, egal/biasstart.py, tests/test_biasstart.py; in signoff/egal.toml at
   every corner, some 12 to 14 CPU-s a corner): the idac alone from a cold start (uic, every node at 0), the supply
   ramping to vdd in 1 us, the code bits at the corner's 5 GHz code, iout into a source at the ring's itune voltage,
