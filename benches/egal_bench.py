@@ -316,12 +316,19 @@ def measure_blocks(tuning):
     say(f"supply: {f_lo / 1e9:.4f} GHz at vdd - 10 mV, {f_hi / 1e9:.4f} GHz at vdd + 10 mV")
     # the idac's start-up from the supply's rise with its fast-start switch (bench bias_start's measurement, here at
     # the 5 GHz code into the running ring's itune voltage): lock_cold counts from the supply's rise with it
+    # A start-up that cannot be measured (a run that does not settle) leaves lock_cold without a figure, so that
+    # row fails, and the other rows keep theirs (a planted filter fault must still show in the jitter)
     t0 = cpu_children_s()
-    bs = biasstart.bias_start(corner, env("SIGNOFF_CORNER"), biasstart.BIAS_CYCLES, isf.itune_v, code=code)
+    try:
+        bs = biasstart.bias_start(corner, env("SIGNOFF_CORNER"), biasstart.BIAS_CYCLES, isf.itune_v, code=code)
+    except (RuntimeError, ValueError) as exc:
+        bs = None
+        say(f"bias start-up not measured, so lock_us has no figure: {exc}")
     cpu["bias_start"] = cpu_children_s() - t0
     out["bias_start"] = bs
-    say(f"bias start-up: {bs.t_bias_s * 1e6:.2f} us from the supply's rise to within 1 LSB (switch open at "
-        f"{bs.t_off_s * 1e6:.2f} us, tail {bs.tail_lsb:.1f} LSB, {bs.tail_tau_s * 1e6:.2f} us)")
+    if bs is not None:
+        say(f"bias start-up: {bs.t_bias_s * 1e6:.2f} us from the supply's rise to within 1 LSB (switch open at "
+            f"{bs.t_off_s * 1e6:.2f} us, tail {bs.tail_lsb:.1f} LSB, {bs.tail_tau_s * 1e6:.2f} us)")
     say("detector offset: not measured in this bench (0 in the plant): its bisection from both "
         "previous decisions (egal.bbpdoffset.detector_offset, 15 transients of the bbpd with refbuf and "
         "kit loads) took 181 CPU-s at typical, more than half of this bench's budget; it shifts the "
@@ -422,16 +429,17 @@ def run_model(meas, cycle, ctrl):
             say(f"cold start: lock at {lock * 1e6:.2f} us but the phase does not hold after it "
                 f"({after.size} cycles, {int(slips.sum())} slips)")
             lock = float("nan")
+    bs = meas["bias_start"]
     if math.isfinite(lock):
         # from the supply's rise: the bias start-up (the later of the DAC within 1 LSB and BIAS's end), then the
-        # loop's lock counted from the end of BIAS
-        bs = meas["bias_start"]
-        figs["lock_us"] = biasstart.lock_from_power_up(bs.t_bias_s, bs.t_off_s, lock, bias_end) * 1e6
+        # loop's lock counted from the end of BIAS; no figure when the start-up was not measured
+        if bs is not None:
+            figs["lock_us"] = biasstart.lock_from_power_up(bs.t_bias_s, bs.t_off_s, lock, bias_end) * 1e6
         rec["lock_release_us"] = lock * 1e6
         rec["lock_after_bias_us"] = (lock - bias_end) * 1e6
-    bs = meas["bias_start"]
-    rec.update(t_bias_us=bs.t_bias_s * 1e6, bias_tail_lsb=bs.tail_lsb, bias_tail_tau_us=bs.tail_tau_s * 1e6,
-               bias_kick_lsb=bs.kick_lsb)
+    if bs is not None:
+        rec.update(t_bias_us=bs.t_bias_s * 1e6, bias_tail_lsb=bs.tail_lsb, bias_tail_tau_us=bs.tail_tau_s * 1e6,
+                   bias_kick_lsb=bs.kick_lsb)
     # for the record: the same cold start with a noiseless plant
     tr0 = cycle.run(plant0, n_cycles=LOCK_CYCLES, seed=SEED, mode="cold")
     if math.isfinite(tr0.lock_time_s):

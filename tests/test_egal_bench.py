@@ -91,6 +91,10 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     assert text[0].startswith("# bench model, corner typical")
     assert text[1] == "f_hz,ring_dbc,dac_dbc,ref_dbc,limit_cycle_dbc,total_dbc"
     assert len(text) > 100
+    # a start-up that could not be measured: no lock_cold figure (the row then fails), every other row keeps its own
+    figs_nb, rec_nb, _ = egal_bench.run_model({**meas, "bias_start": None}, cycle, ctrl)
+    assert "lock_us" not in figs_nb and "t_bias_us" not in rec_nb
+    assert figs_nb["jitter_ps"] == pytest.approx(figs["jitter_ps"]) and figs_nb["bw_track_mhz"] == figs["bw_track_mhz"]
     # more ring noise means more jitter from the ring
     rn2 = ringnoise.RingNoise(**{**rn.__dict__, "s_white": 4 * rn.s_white})
     figs2, _, _ = egal_bench.run_model({**meas, "ring_noise": rn2}, cycle, ctrl)
