@@ -183,10 +183,16 @@ and a switch alone was not enough; here the leakage drop is about one LSB and Cf
 - Bench model at typical and fast was not run: lock_cold at those corners is the band_sweep sum above (model), not
   bench model's own run.
 - The planted fault (tests/faults/idac_filter_to_pbias.patch, rewritten on the new lines, `git apply --check`
-  passes) was not run through bench model. The DAC's .noise of the patched copy at slow (scratch
-  `build/rf/fault.py`, 14:53 UTC, 2 CPU-s): 3.44e-21 A^2/Hz at 1 MHz and 3.38e-21 at 10 MHz, against 1.67e-22 and
-  1.38e-22 unpatched (the filter gone: the reference's noise through, 21 to 25 times), so the jitter row at slow is
-  expected to fail on the patched copy as the fault entry states (a hand estimate, not run).
+  passes): the DAC's .noise of the patched copy at slow (scratch `build/rf/fault.py`, 14:53 UTC, 2 CPU-s) is
+  3.44e-21 A^2/Hz at 1 MHz and 3.38e-21 at 10 MHz, against 1.67e-22 and 1.38e-22 unpatched (the filter gone, 21 to
+  25 times). Bench model at slow on a patched copy of the tree (`signoff sim signoff/egal.toml model --corner slow
+  -j 1 --out /tmp/fsmainrun/model_fault2` in /tmp/fsmainrun/faultrepo, 15:02 to 15:07 UTC): with doubled wire
+  loads **jitter_2x 15.46 ps** (at most 5: caught, the row the fault entry names), bw_track_2x 0.29 MHz, peaking_2x
+  4.82 dB; with the stated loads the ISF transient stopped ("kicks are too close together"), as before. A first run
+  (`--out /tmp/fsmainrun/model_fault`) stopped at doubled loads in the bias start-up ("the run's last current is
+  6.25 LSB from the operating point": the patched filter does not settle in its run), before the jitter: bench
+  model now leaves lock_cold without a figure when the start-up cannot be measured (that row then fails) and
+  prints the other rows (benches/egal_bench.py, tests/test_egal_bench.py).
 - Bench dco was not run on the new filter: with the smaller leakage drop the DAC's current at the 5 GHz code is
   0.07 % higher at typical (677.23 against 676.75 uA, 2.4 LSB) and 0.11 % at slow (546.50 against 545.88 uA), some
   0.04 to 0.07 % of the ring's frequency (its I^0.5 to I^0.62), well inside the range rows' margins.
