@@ -163,8 +163,9 @@ figures at slow (README):
 | sweep locked of 704 | 676 | 671 | |
 
 Every model row at slow is met, the stretch too (2.97 ps against 4). The filter's noise cost at slow: the DAC's
-L at 1 MHz 0.7 dB higher (its S_i +17 %), the DAC's share 1.48 against 1.41 ps; the detector's gain falls with the
-larger sigma, so the bandwidth falls from 3.18 to 2.91 MHz and the ring's share rises from 2.42 to 2.57 ps (its L
+L at 1 MHz 0.7 dB higher (its S_i +17 %), the DAC's share 1.48 against 1.41 ps; the bandwidth falls from 3.18 to 2.91 MHz
+(the bang-bang detector's gain falls as the jitter that it sees grows: an inference, the sign-off run's sigma is
+not in the README) and the ring's share rises from 2.42 to 2.57 ps (its L
 moved by 0.2 dB): 2.97 ps in all against 2.81, a margin of 1.03 ps to the stretch (1.19 before) and 2.03 ps to the
 limit. lock_cold at slow: BIAS's end (7.56 us; the DAC within one LSB at 7.00 us) plus 3.71 us.
 
