@@ -211,7 +211,7 @@ final value 8.39 / 7.00 / 3.31 us after the start of a 1 us supply ramp at typic
 bias_start, schematic), and lock_cold counts from the supply's rise: bench model runs the idac's start-up
 (egal/biasstart.py) and adds the loop's lock after BIAS to the later of that and BIAS's end. Bench model at
 slow (not the sign-off run; the note): lock_cold 11.27 us, jitter 2.97 ps (2.77 with doubled loads),
-bw_track 2.91 MHz, peaking 0.57 dB, every row met; lock from the supply's rise some 13.7 / 13.3 / 13.9 us
+bw_track 2.91 MHz, peaking 0.57 dB, every row met; bench loop at typical every row met (phase held 15.06 ps); lock from the supply's rise some 13.7 / 13.3 / 13.9 us
 at typical / slow / fast with retries (benches/band_sweep.py at 10 % overlap, model). The control adds
 one port to each of the page of blocks and ports' lists: bias_fast on idac (after code0) and on
 egal_analog (after trim0), and one output of the logic (egal_ctrl's bias_fast, through its kit BUFx2 as

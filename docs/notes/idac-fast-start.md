@@ -169,6 +169,15 @@ not in the README) and the ring's share rises from 2.42 to 2.57 ps (its L
 moved by 0.2 dB): 2.97 ps in all against 2.81, a margin of 1.03 ps to the stretch (1.19 before) and 2.03 ps to the
 limit. lock_cold at slow: BIAS's end (7.56 us; the DAC within one LSB at 7.00 us) plus 3.71 us.
 
+Bench loop at typical, `signoff sim signoff/egal.toml loop --corner typical -j 1 --out /tmp/fsmainrun/loop_typical`
+(14:45 to 15:22 UTC; its decks hold bias_fast at 0, the switch off; 1993 CPU-s of simulation, the closed loop 1823
+s for 342.9 ns at 4 ps): every row met, against the sign-off run's typical column (README): lock_typical
+phase_pp 15.06 ps (13.26; at most 20), lock_step 459.34 ps (459.29), lock_hold 86 cycles (90), lock_gear 2 shifts,
+agree_settle 5.88 % (0.0; at most 20), agree_rms 2.17 % (3.3), power 0.624 mW (0.624), kdco 0.896 MHz/LSB at
+the preset band 4 code 450 (4.999 GHz). The closed loop locks with the new port at 0; the held phase is 1.8 ps
+wider and the model's settling agrees within 6 % where it agreed within the measurement's step before (the DAC's
+filter pole moved from some 5 kHz to 23 kHz, and the loop deck's pg starts at its .ic).
+
 ## A DAC with a large mirror gate
 
 On a DAC with some 4 700 um^2 of mirror gate (against this one's some 18 um^2) and Rf 200k, the same switch and
@@ -179,8 +188,6 @@ and a switch alone was not enough; here the leakage drop is about one LSB and Cf
 
 ## Not run, open
 
-- Bench loop at typical (`signoff sim signoff/egal.toml loop --corner typical -j 1 --out /tmp/fsmainrun/loop_typical`,
-  its deck holding bias_fast at 0) was started at 14:45 UTC; its result is not in this note.
 - Bench model at typical and fast was not run: lock_cold at those corners is the band_sweep sum above (model), not
   bench model's own run.
 - The planted fault (tests/faults/idac_filter_to_pbias.patch, rewritten on the new lines, `git apply --check`
