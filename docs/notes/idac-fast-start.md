@@ -175,8 +175,8 @@ s for 342.9 ns at 4 ps): every row met, against the sign-off run's typical colum
 phase_pp 15.06 ps (13.26; at most 20), lock_step 459.34 ps (459.29), lock_hold 86 cycles (90), lock_gear 2 shifts,
 agree_settle 5.88 % (0.0; at most 20), agree_rms 2.17 % (3.3), power 0.624 mW (0.624), kdco 0.896 MHz/LSB at
 the preset band 4 code 450 (4.999 GHz). The closed loop locks with the new port at 0; the held phase is 1.8 ps
-wider and the model's settling agrees within 6 % where it agreed within the measurement's step before (the DAC's
-filter pole moved from some 5 kHz to 23 kHz, and the loop deck's pg starts at its .ic).
+wider and the model's settling agrees within 6 % where it agreed within the measurement's step before (not run apart
+from the filter's change: its pole moved from some 5 kHz to 23 kHz).
 
 ## A DAC with a large mirror gate
 
