@@ -7,7 +7,7 @@ simulations at this corner) and `loop` (the loop closed on transistors, and the 
 
 Both work in $SIGNOFF_DIR and build every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the work is
 in egal/ (block measurements egal.tuning, egal.oscfixture, egal.ringisf, egal.ringnoise, egal.dacnoise
-and egal.supplysens, the model egal.cycle, egal.linear and egal.noise, the loop's decks and steps
+and egal.supply, the model egal.cycle, egal.linear and egal.noise, the loop's decks and steps
 egal.loopdeck and egal.loopbench), and this script sequences it.
 
 Bench model, one run a corner (three corners, and once more at the slow corner with wire_scale 2).
@@ -26,7 +26,8 @@ It works in $SIGNOFF_DIR and builds every deck from $SIGNOFF_HEADER and $SIGNOFF
    - the ring's noise currents from .noise at bias points of the cycle (flicker included);
    - the idac's output current noise into the ring's itune voltage, and the oscillator's current
      gain (Hz/A) from the two measured codes around the 5.0 GHz code;
-   - the supply sensitivity, frequency at vdd +- 10 mV (for the record);
+   - the supply sensitivity, the ring after steps of vdd -+ 10 mV and the idac's current against vdd
+     (egal.supply.bench_figures; for the record);
    - the detector's decision offset is not measured here (reason printed on stderr): the plant's
      detector offset is 0.
 2. The model: the cycle model (egal.cycle, with the bit-exact logic egal.ctrl and its register
@@ -45,10 +46,13 @@ a transient), with the bang-bang limit cycle from the noiseless cycle model:
   jitter_ps       rms jitter integrated from 1 to 100 MHz at the output (estimate)
   jitter_ring_ps, jitter_dac_ps, jitter_ref_ps, jitter_limit_cycle_ps   the budget by source (estimate)
   sigma_ps        the self-consistent rms phase error at the detector (estimate)
-  supply_mhz_per_mv   the oscillator's supply sensitivity at the 5.0 GHz point (schematic)
+  supply_mhz_per_mv   the oscillator's supply sensitivity at the 5.0 GHz point above the DAC filter's corner
+                  (schematic: vdd -+ 10 mV with pg held where a step puts it, egal.supply.bench_figures)
   sweep_locked, sweep_cases   the cycle model's handover sweep (egal.cycle.sweep, noiseless plant):
                   cases that lock, cases run; every case that does not lock goes to stderr with its cause
-and for the record: lock_noiseless_us (the same cold start without noise), kdac_mhz_code, ki_ghz_per_ma, ring_l1m_dbc, dac_l1m_dbc, ring_bound_l1m_dbc,
+and for the record: supply_dc_mhz_per_mv (the same at DC: the settled reference filter, the idac's .ac
+composed with the ring's current gain measured from the same start), supply_tau_us (the time constant between the two), supply_dac_ua_per_mv
+(the idac's current against vdd at DC), lock_noiseless_us (the same cold start without noise), kdac_mhz_code, ki_ghz_per_ma, ring_l1m_dbc, dac_l1m_dbc, ring_bound_l1m_dbc,
 isf_gamma_rms, isf_gamma_dc, band5g, code5g.
 $SIGNOFF_DIR/phase_noise.csv holds the offset frequency and L (dBc/Hz) of each source at the output and
 the total (docs/plots/phase_noise.png is drawn from it by egal.plots). A failed or unparsed simulation,
@@ -104,7 +108,7 @@ sys.path.insert(0, str(ROOT))
 # with the bench's cause line (die); imported as a module (the tests), it is raised at once
 try:
     import numpy as np
-    from egal import dacnoise, design, linear, noise, oscfixture, ringisf, ringnoise, supplysens
+    from egal import dacnoise, design, linear, noise, oscfixture, ringisf, ringnoise, supply
     from egal.corner import Corner, cpu_children_s
 except Exception as _exc:                       # noqa: BLE001 -- any fault of an import
     if __name__ != "__main__":
@@ -135,7 +139,6 @@ N_NODES = 6                 # ring nodes: three differential stages, each node w
 # measured band. Note "Bench model at a fifth less CPU".
 MODEL_SWEEP = dict(steps_per_period=64, code_units=305)
 BAND_SWEEP = dict(n_periods=1)
-SUPPLY_STEPS = 56           # steps a period of the supply transients (their maximum step, trap)
 
 
 MODE = ["model"]
@@ -303,12 +306,19 @@ def measure_blocks(tuning):
     out["dac_noise"] = dn
     out["ki"] = (fc[k][1] - fc[k - 1][1]) / di
 
-    t0 = cpu_children_s()
-    f_lo, f_hi, slope = supplysens.supply_sensitivity(corner, band, code, f_code, pg,
-                                                       tstep=f"{1 / (f_code * SUPPLY_STEPS):.6e}")
-    cpu["supply"] = cpu_children_s() - t0
-    out["supply"] = slope
-    say(f"supply: {f_lo / 1e9:.4f} GHz at vdd - 10 mV, {f_hi / 1e9:.4f} GHz at vdd + 10 mV")
+    # the supply (egal.supply.bench_figures): the ring from the idac's operating point (no uic start: the idac's
+    # drains start where they stay) at vdd -+ 10 mV with pg held where a step puts it (above the DAC filter's
+    # corner), the idac's .ac against vdd (its DC part and time constant), composed with the ring's current gain
+    # measured there from the same start
+    sf = supply.bench_figures(corner, band, code, f_code)
+    cpu["supply"] = sf["cpu_s"]
+    out["supply"] = sf["fast_mhz_per_mv"]
+    out["supply_figs"] = sf
+    say(f"supply: {sf['f_lo_hz'] / 1e9:.4f} GHz at vdd - 10 mV, {sf['f_hi_hz'] / 1e9:.4f} GHz at vdd + 10 mV")
+    say(f"supply, the idac against vdd: {sf['dac_ua_per_mv']:.4f} uA/mV at DC, {sf['dac_hf_ua_per_mv']:.4f} above "
+        f"the corner, tau {sf['tau_us']:.3f} us; DC {sf['dc_mhz_per_mv']:.4f} MHz/mV (itune {sf['itune_v']:.4f} V, "
+        f"{sf['f_hz'] / 1e9:.4f} GHz from the idac's operating point, k_i {sf['ki_ghz_per_ma']:.4f} GHz/mA, "
+        f"{sf['kdac_mhz_code']:.4f} MHz a code)")
     say("detector offset: not measured in this bench (0 in the plant): its bisection from both "
         "previous decisions (egal.bbpdoffset.detector_offset, 15 transients of the bbpd with refbuf and "
         "kit loads) took 181 CPU-s at typical, more than half of this bench's budget; it shifts the "
@@ -426,6 +436,9 @@ def run_model(meas, cycle, ctrl):
 
     rec.update(kdac_mhz_code=kdac / 1e6, ki_ghz_per_ma=meas["ki"] / 1e12, band5g=band, code5g=code5)
     figs["supply_mhz_per_mv"] = meas["supply"]
+    sf = meas["supply_figs"]
+    rec.update(supply_dc_mhz_per_mv=sf["dc_mhz_per_mv"], supply_tau_us=sf["tau_us"],
+               supply_dac_ua_per_mv=sf["dac_ua_per_mv"])
     return figs, rec, jit
 
 

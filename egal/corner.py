@@ -12,7 +12,8 @@ The block measurements for the phase-domain model (bench model) and bench loop, 
   egal.ringisf     the ring's impulse sensitivity function (rad/C)
   egal.ringnoise   the ring's noise currents at bias points of the cycle (A^2/Hz, flicker in A^2)
   egal.dacnoise    the idac's output current (A) and its noise (A^2/Hz)
-  egal.supplysens  the oscillator's supply sensitivity (MHz per mV)
+  egal.supply      the ring's frequency after a supply step (MHz per mV: above the DAC filter's
+                   corner, at DC, the time constant between them)
   egal.bbpdoffset  the bbpd's decision offset (s)
   egal.dacstep     the DAC-to-ring settling after code steps (s) and the logic's delay (s)
 Each function writes its own ngspice deck in the corner's folder, built from the header and netlist

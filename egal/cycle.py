@@ -132,6 +132,10 @@ class Plant:
                                      # duty0 (edges in increasing order; before the first, the field duty0)
     drift_hz_per_s: float = 0.0      # a drift of the ring (temperature, supply): from drift_start_s on, every
     drift_start_s: float = 0.0       # frequency moves by drift_hz_per_s * (t - drift_start_s) (Hz, added)
+    supply_steps: tuple = ()         # ((t_s, dv_v), ...): supply steps of dv_v volts at t_s seconds
+    supply_response: tuple = ()      # ((hz_per_v, tau_s), ...): each step moves every frequency by the sum of
+                                     # dv_v * hz_per_v * (1 - exp(-(t - t_s) / tau_s)), at once where tau_s is 0
+                                     # (egal.supply.SupplyResponse.plant_parts: the measured response)
 
     def __post_init__(self):
         if not isinstance(self.tuning, Tuning):
@@ -160,6 +164,8 @@ class Plant:
                 raise ValueError(f"Plant: {name} must be a finite number, not {v!r}")
         if self.drift_start_s < 0:
             raise ValueError("Plant: drift_start_s must be >= 0")
+        self.supply_steps = _pairs(self.supply_steps, "supply_steps", lambda t, v: t >= 0)
+        self.supply_response = _pairs(self.supply_response, "supply_response", lambda g, tau: tau >= 0)
         moves = tuple(tuple(m) for m in self.duty_moves)
         ks = [m[0] for m in moves]
         if (any(len(m) != 2 for m in moves) or any(isinstance(k, bool) or not isinstance(k, int) or k < 0 for k in ks)
@@ -172,6 +178,32 @@ class Plant:
     def drift_hz(self, t):
         """The drift's frequency offset (Hz, added to every frequency) at time t (seconds)."""
         return self.drift_hz_per_s * max(0.0, t - self.drift_start_s)
+
+    def supply_hz(self, t):
+        """The supply's frequency offset (Hz, added to every frequency) at time t (s): supply_steps through
+        supply_response."""
+        out = 0.0
+        for t0, dv in self.supply_steps:
+            if t >= t0:
+                for g, tau in self.supply_response:
+                    out += dv * g * (1.0 if tau == 0 else -np.expm1(-(t - t0) / tau))
+        return out
+
+    def supply_mean_hz(self, a, b):
+        """The mean of supply_hz over [a, b] (s; b > a), exactly (the phase it adds over the interval)."""
+        if not b > a:
+            raise ValueError("Plant.supply_mean_hz: needs b > a")
+        area = 0.0
+        for t0, dv in self.supply_steps:
+            if b <= t0:
+                continue
+            u0, u1 = max(a, t0) - t0, b - t0
+            for g, tau in self.supply_response:
+                if tau == 0:
+                    area += dv * g * (u1 - u0)
+                else:
+                    area += dv * g * ((u1 - u0) + tau * (np.exp(-u1 / tau) - np.exp(-u0 / tau)))
+        return area / (b - a)
 
     def rate(self, band, code):
         """fb cycles a second at a band and code."""
@@ -235,6 +267,21 @@ class Trace:
     extra: dict = field(default_factory=dict)
 
 
+def _pairs(value, name, ok):
+    """A tuple of (float, float) pairs from value, each finite and ok(a, b); raises ValueError otherwise."""
+    try:
+        pairs = tuple(tuple(x) for x in value)
+    except TypeError:
+        raise ValueError(f"Plant: {name} must be a sequence of pairs, not {value!r}") from None
+    out = []
+    for x in pairs:
+        if (len(x) != 2 or any(isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) for v in x)
+                or not all(np.isfinite(x)) or not ok(*x)):
+            raise ValueError(f"Plant: {name}: {x!r} is not a valid pair")
+        out.append((float(x[0]), float(x[1])))
+    return tuple(out)
+
+
 def _events(events):
     out = []
     for ev in events:
@@ -263,7 +310,8 @@ class Loop:
     between the previous edge that clocked the logic and this one; the release falls at the falling edge before
     the first edge out of reset, so that edge gets 0); a bench that places the edges itself may count them
     itself from fb_edges_s. The plant's drift (Plant.drift_hz) is taken at the middle of each interval and held
-    through it."""
+    through it; the supply's offset (Plant.supply_hz, from supply_steps and supply_response) by its exact mean
+    over the interval (Plant.supply_mean_hz), and at the edge by its value there."""
 
     def __init__(self, plant, *, n_cycles, seed, writes=None, reset_edges=(), stopped=(), phi0=0.5):
         self.p = plant
@@ -291,6 +339,8 @@ class Loop:
             ts = self.t_prev + min(p.dac_settle, dt)
             noise_rate = self.osc_noise[k] * self.rate_new / dt     # timing noise as phase, spread evenly
             noise_rate += p.drift_hz(self.t_prev + dt / 2) / N_DIV   # the drift, held through the interval
+            if p.supply_steps:
+                noise_rate += p.supply_mean_hz(self.t_prev, t) / N_DIV   # the supply, its mean over the interval
             if p.dac_bit_delays is None:
                 segments = ((self.t_prev, ts, self.rate_old + noise_rate), (ts, t, self.rate_new + noise_rate))
             else:
@@ -314,7 +364,7 @@ class Loop:
         n_fall = self.fb_total - sum(1 for tf in self.pending if tf >= t_fall)
         self.pending, self.t_clk = [], t
         frac = self.phi - np.floor(self.phi)
-        r_now = self.rate_old + p.drift_hz(t) / N_DIV
+        r_now = self.rate_old + (p.drift_hz(t) + (p.supply_hz(t) if p.supply_steps else 0.0)) / N_DIV
         err = (1.0 - frac) / r_now if frac >= 0.5 else -frac / r_now
         e = int(err + p.det_offset_s > 0)
         self.decisions.append(e)

@@ -1036,9 +1036,10 @@ def build(run, *, commit=None, note=None, readme=None, config="signoff/egal.toml
     a("")
     a("## Supply sensitivity")
     a("")
-    a("Bench model (schematic): the ring at the band and code of 5.0 GHz, two transients with vdd stepped down "
-      "and up, the idac's filtered gate moved with the supply (egal/supplysens.py, supply_sensitivity), so the "
-      "slope is the sensitivity to supply noise above the DAC filter's corner. From each spec/model/*/command.log "
+    a("Bench model (schematic): the ring at the band and code of 5.0 GHz from the idac's operating point, two "
+      "transients at vdd - and + the step, the idac's filtered gate held where a step puts it (the filter "
+      "capacitor holds it to vdd; egal/supply.py, bench_figures), so the slope is the sensitivity to supply "
+      "noise above the DAC filter's corner. From each spec/model/*/command.log "
       "(supply_mhz_per_mv and its 'model: supply:' line). For the record: no row judges it.")
     a("")
     a("| corner | vdd V | step mV | f at vdd - step GHz | f at vdd + step GHz | MHz/mV |")

@@ -1,4 +1,4 @@
-"""The oscillator fixture of EGAL's block measurements (egal.ringisf, egal.supplysens, egal.dacstep)
+"""The oscillator fixture of EGAL's block measurements (egal.ringisf, egal.supply, egal.dacstep)
 and the idac's filtered gate bias that starts it.
 
 Fixture of the oscillator (_osc_fixture, a netlist fragment): the loop's idac -> dco -> d2s, the d2s

@@ -68,8 +68,10 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     dn = dacnoise.DacNoise(code=int(round(code5)), v_out=0.39, f=np.geomspace(1e5, 1e10, 26), s_i=np.full(26, 1e-23),
                            current_a={int(round(code5)): 172e-6})
     meas = dict(tuning=tu, band=band, code5=code5, kdac=tu.gain(band, code5), isf=isf, ring_noise=rn,
-                dac_noise=dn, ki=1.8e13, supply=7.9)
+                dac_noise=dn, ki=1.8e13, supply=7.9,
+                supply_figs=dict(dc_mhz_per_mv=7.5, tau_us=30.4, dac_ua_per_mv=1.7))
     figs, rec, jit = egal_bench.run_model(meas, cycle, ctrl)
+    assert (rec["supply_dc_mhz_per_mv"], rec["supply_tau_us"], rec["supply_dac_ua_per_mv"]) == (7.5, 30.4, 1.7)
     for k in ("bw_track_mhz", "peaking_db", "jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_ref_ps",
               "jitter_limit_cycle_ps", "sigma_ps", "supply_mhz_per_mv"):
         assert math.isfinite(figs[k]), k
