@@ -746,13 +746,13 @@ def measure_corner(corner, band, code, *, dv=0.010, span=16, step_ns=40.0, f_est
 
 
 def bench_figures(corner, band, code, f_est_hz, *, dv=0.010, span=16, name="supply"):
-    """Bench model's supply figures at its 5 GHz point (some 40 CPU-s at typical): one ring_dc at the code for the
-    ring's itune voltage and two at code -+ span with the idac's DC currents there (the current gain k_i, its
-    own: egal.tuning.sweep's op start drifts with the segmented idac, docs/notes/supply-step.md), the .ac of the
-    idac and its gate, and two ring_dc at vdd -+ dv with pg held at its nominal value moved by the .ac's pg
-    response above the corner, the state just after a step above the filter's corner (at typical, 0 C that pair
-    gave 0.7281 MHz/mV against 0.7270 from the two 40 ns step transients of measure_corner, and 0.599 with pg
-    moved by the whole step). Returns a dict: f_lo_hz and f_hi_hz (the ring above the corner at vdd - dv and
+    """Bench model's supply figures at its 5 GHz point (some 25 to 35 CPU-s at typical): one ring_dc at the code for
+    the ring's itune voltage and two at code -+ span with the idac's DC currents there (the current gain k_i, its
+    own, from the same start as the pair below; bench model's tuning sweep gave 4.527 against its 4.486 GHz/mA at
+    typical, 25 C), the .ac of the idac and its gate, and two ring_dc at vdd -+ dv with pg held at its nominal
+    value moved by the .ac's pg response above the corner, the state just after a step above the filter's corner
+    (docs/notes/supply-step.md: 0.6125 / 0.7662 / 0.5198 MHz/mV at typical 0 C / slow 105 C / fast 0 C against
+    0.6109 / 0.7631 / 0.5139 from the two 40 ns step transients of measure_corner). Returns a dict: f_lo_hz and f_hi_hz (the ring above the corner at vdd - dv and
     + dv), fast_mhz_per_mv, dc_mhz_per_mv, tau_us, dac_ua_per_mv (h0), dac_hf_ua_per_mv (h_inf), pg_hf (pg's
     response above the corner), ki_ghz_per_ma, kdac_mhz_code, itune_v, f_hz (at the supply, the idac at its
     operating point), cpu_s."""

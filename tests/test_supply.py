@@ -254,32 +254,33 @@ def test_locked_loop_holds_a_small_step_and_loses_a_large_one():
 
 # ---------------------------------------------------------------------------------------------- on transistors
 def test_dac_supply_ac_on_the_idac(tmp_path):
-    """The idac at typical, 25 C, code 512 into 0.39 V (one op and one .ac, about 1 CPU-s): its DC sensitivity is
-    some 1.6 uA/mV (scratch run of this branch: 1.64 uA/mV at code 384, 0.21 above the corner, tau 6.5 us)."""
+    """The idac at typical, 25 C, code 512 into 0.39 V (one op and one .ac, under a CPU-s): its DC sensitivity is
+    some 1.75 uA/mV (scratch run, docs/notes/supply-step.md: 1.746 uA/mV, 0.201 above the corner, tau 30.4 us, the
+    (Rf + 1.3k) Cf of blocks/idac.sp; 699.5 uA; pg follows vdd by 0.9998 above the corner, 0.914 at DC)."""
     c = supply.corner_files("typical", tmp_path)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     f, h, i_dc, h_pg = supply.dac_supply_ac(c, 512, 0.39)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     fit = supply.fit_one_pole(f, h)
     pg = supply.fit_one_pole(f, h_pg)
-    # pg follows vdd above the corner (Cf), less at DC by the change of Vsg (0.92 at typical, 0 C)
-    assert 0.995 < pg.hinf_a_per_v < 1.0 and 0.85 < pg.h0_a_per_v < 0.97 and pg.tau_s == pytest.approx(fit.tau_s, rel=0.02)
+    # pg follows vdd above the corner (Cf), less at DC by the change of Vsg
+    assert 0.999 < pg.hinf_a_per_v < 1.0 and 0.85 < pg.h0_a_per_v < 0.97 and pg.tau_s == pytest.approx(fit.tau_s, rel=0.02)
     assert 600e-6 < i_dc < 760e-6
     assert 1.2e-3 < fit.h0_a_per_v < 2.2e-3
-    assert 0.1e-3 < fit.hinf_a_per_v < 0.4e-3
-    assert 3e-6 < fit.tau_s < 12e-6
+    assert 0.12e-3 < fit.hinf_a_per_v < 0.35e-3
+    assert 20e-6 < fit.tau_s < 45e-6
     assert after.ru_utime - before.ru_utime < 10
 
 
 def test_idac_state_on_the_idac(tmp_path):
     """The idac's operating point at typical, 25 C, code 0 into 0.40 V (one op, under a CPU-s): pg where bench model's
-    gate bias puts it (0.4045 V, docs/notes/idac-monotonic.md), pbias below it by the gates' leakage across Rf
-    (16.3 mV there), every named node of the block listed."""
+    gate bias puts it (0.3976 V: bench model at typical, docs/notes/supply-step.md), pbias below it by the gates'
+    leakage across Rf (blocks/idac.sp: 42 uV; 38 uV here), every named node of the block listed."""
     c = supply.corner_files("typical", tmp_path)
     st = supply.idac_state(c, 0, 0.40, 0.7)
-    assert st["xidac.pg"] == pytest.approx(0.4045, abs=0.003)
-    assert 0.008 < st["xidac.pg"] - st["xidac.pbias"] < 0.025
-    assert {"xidac.sr", "xidac.sb", "xidac.s0", "xidac.s9", "xidac.g9", "xidac.u7"} <= set(st)
+    assert st["xidac.pg"] == pytest.approx(0.3976, abs=0.003)
+    assert 0.0 < st["xidac.pg"] - st["xidac.pbias"] < 0.001
+    assert {"xidac.sr", "xidac.sb", "xidac.s0", "xidac.s9", "xidac.g9", "xidac.pbias"} <= set(st)
     assert all(-0.05 < v < 0.75 for v in st.values())
 
 

@@ -212,6 +212,12 @@ reference period (1.59 ns) with presets 32 to 80 codes off, all but one (slow, -
 +800 ps steps with the preset 80 codes off, still swinging wider than 20 ps in gear 2 when the 200
 cycles end. Gear 0's unwind took the misses from 73 / 79 / 73 to 27 / 29 / 26
 (docs/notes/loop-gear-handover.md, "Third attempt").
+The supply row is that run's (the ring started with uic, pg moved with the whole step); bench model now takes it
+from the idac's operating point with pg held where a step puts it (egal.supply.bench_figures;
+docs/notes/supply-step.md, schematic): 0.59 MHz/mV at typical (bench model at typical, its other rows as in this
+table), 0.76 / 0.51 at slow / fast (egal.supply at the corners' own temperatures), and for the record 7.35 / 6.65 /
+7.20 MHz/mV at DC (5.6 to 8.6 over both temperature ends) with the DAC filter's time constant of 30.4 / 43.9 / 19.4
+us between the two.
 
 The budget by source at slow (estimate, ps rms 1-100 MHz): ring 2.42, DAC 1.41, limit cycle 0.27, reference 0.04 (total 2.81, added in power). The detector's decision offset
 is not measured in bench model (its bisection costs more than half of the bench's budget; it moves
@@ -326,12 +332,22 @@ starts at each corner, the steps, the reference stop, the reset and the duty tri
   noise held at 0.6 of it, and at slow, 105 C with the ring's 0.9 ps a cycle at 0.4, 186 MHz/ms).
   Temperature moves the ring by 2.24 / 2.55 / 1.97 MHz/C at a fixed code (tables at 0 and 105 C): a
   slew of 10 C/ms, a figure of ours (the specification states none), is 25.5 MHz/ms, 7 times under the
-  slowest limit. The supply, at 0.57 / 0.76 / 0.48 MHz/mV above the DAC filter's corner, may drift at
-  0.52 / 0.24 / 0.62 mV/us before the tracking gear loses it. A supply step is not a drift: a step of
-  the ring's frequency larger than some 0.8 code (0.75 MHz, about 1.3 mV; 0.5 MHz with noise) makes a
-  run over run_max and a loss of lock, with no cycle slipped up to 5 MHz (scratch runs of the cycle
-  model; the same before this logic). The DAC's sensitivity below its filter's corner is not measured
-  here.
+  slowest limit. The supply moves the ring by 0.42 to 0.76 MHz/mV at once (above the DAC filter's
+  corner) and by 5.6 to 8.6 MHz/mV once the DAC's reference has followed it through the filter, with its
+  time constant of 19 to 44 us (schematic, every corner at both temperature ends; docs/notes/supply-step.md):
+  a drift slower than that meets the DC slope, and the tracking gear's noisy limits allow some 38 / 28 / 42
+  mV/ms at typical / slow / fast. A supply step is not a drift: the largest step that the locked loop holds
+  is 0.4 to 0.8 mV (0.4 to 0.6 mV with the bench's noise; typical 0 C, slow 105 C, fast 0 C), where the part
+  at once and the slow part's first rise keep the tracking gear's decisions of one sign past run_max; a step
+  of 10 mV runs over run_max some 0.8 us after it, and the loop, lost and found again 2 to 14 times while the
+  reference settles, holds lock from 37 to 78 us after the step on (cycle model with the measured response,
+  every corner at both temperature ends, fixed seeds). A settled move of the supply across the
+  specification's 0.665 to 0.735 V asks for 475 to 647 codes (7 to 9 codes a mV): in the tables' bands the
+  code runs 25 to 256 codes past a rail at four of the six corner-temperatures (all but typical), where the
+  loop loses lock and searches the bands again. Holding a 10 mV step needs some 14 to 26 dB less
+  sensitivity (a hand estimate), or a bounded boost of the tracking gear on runs of more than 64 equal
+  decisions, which in a scratch copy of the cycle model held it at every corner-temperature with a phase
+  error of at most 0.17 to 0.5 ns for about 1 us (that note; not built).
 - **Band search within the specified overlap** (docs/notes/band-search-overlap.md). When the code
   search ends at a rail, the adjacent band is tried once before cal_fail (a retry in the slower band
   knows its top code bit). Cases on synthetic tables at 10 to 15 % overlap (tests/cases/tuning_overlap_*.csv, made by
