@@ -2,7 +2,7 @@
 
 Schematic figures (blocks/ as they are: the binary idac, its reference a plain diode on Rref, Rf 100k, Cf 300 pF
 from pg to vdd) and model figures (egal.cycle with the measured response). Scratch runs in build/sup/ (not
-committed), 2026-12-21 14:39 to @@END UTC, one ngspice thread a run, at most two at once on the shared machine. The
+committed), 2026-12-21 14:39 to 15:06 UTC, one ngspice thread a run, at most two at once on the shared machine. The
 work is egal/supply.py (tests: tests/test_supply.py) and egal.cycle.Plant's supply input (supply_steps,
 supply_response). A second column of some tables gives the same measurement on a segmented idac of a design
 study (unary top bits, Rf 200k, its reference a loop with the diode), which is not in the product: it shows how
@@ -77,9 +77,9 @@ Tuning.code_for). CPU: 86.7 to 106.7 s of ngspice a corner, 568 s for the six.
 | fast, 0 C, 0.735 V | 9, 443 (5.00042) | 900.6 | 3.472 | 0.908 | 2.168 | 0.242 | 19.45 | **0.51** (0.517 / 0.511) | 6.69 | **7.20** | 7.20 (1.0005) |
 | fast, 105 C, 0.735 V | 10, 488 (4.99927) | 1046.6 | 2.682 | 0.802 | 2.209 | 0.284 | 19.48 | **0.42** (0.478 / 0.356) | 5.16 | **5.58** | 5.58 (1.0002) |
 
-(In brackets in the last column: composed over direct.) The DC slope is 10 to 13 times the slope above the
+(In brackets in the last column: composed over direct.) The DC slope is 9 to 14 times the slope above the
 corner, and temperature moves it by some 25 % (so both ends are listed). The slope above the corner differs
-between the two signs by up to 1.65 : 1 at slow, 105 C and typical, 105 C (the hot mirrors nearer the edge of
+between the two signs by up to 1.65 : 1 at slow, 105 C, and 1.63 : 1 at typical, 105 C (the hot mirrors nearer the edge of
 saturation: a drop of 10 mV costs more than a rise gives). The ring at a held current (above the corner less
 k_i h_inf): -0.30, -0.33, -0.25, -0.20, -0.33, -0.34 MHz/mV in the order of the table.
 
@@ -96,7 +96,7 @@ the cycle model's supply_response ((s_fast, 0), (g, tau)) (egal.supply.SupplyRes
 
 The segmented study's idac, the same runs: above the corner 0.50 to 0.83 MHz/mV, DC 5.5 to 8.5 MHz/mV, tau 4.0 to
 10.7 us, c_ff 1.2 to 1.7 pF. The two DACs move the ring alike above the corner and at DC; the binary DAC's
-reference settles 3 to 7 times more slowly, which is what the loop sees (item 3).
+reference settles 4 to 5 times more slowly, which is what the loop sees (item 3).
 
 Bench model (benches/egal_bench.py) now prints supply_mhz_per_mv from egal.supply.bench_figures and for the
 record supply_dc_mhz_per_mv, supply_tau_us and supply_dac_ua_per_mv. bench_figures takes the slope above the
@@ -116,7 +116,12 @@ supply_dac_ua_per_mv 1.7045 (1.7988), the ring from the idac's operating point 4
 5 GHz code 427.51). Every other figure equals README's summary table at typical: bw_track 4.76 MHz, peaking 0.39
 dB, lock_cold 3.60 us, jitter 2.00 ps, sigma 2.18 ps, ring / DAC L at 1 MHz -85.0 / -87.2 (-88.0) dBc/Hz, the
 handover sweep 677 / 704. CPU: 324.8 s of user time for the two runs (the bench's own count 151.2 s and 170.3 s),
-the supply 24.7 s and 33.4 s of them; @@MAINCPU
+the supply 24.7 s and 33.4 s of them; bench model as it was before this work (the same command on an export of commit
+7352ff7's tree in a /tmp run folder, 15:00 to 15:05 UTC, right after, on the same machine) took 324.2 s of user time,
+its own count 167.3 s and 151.0 s, the supply (egal/supplysens.py's two uic transients) 12.2 s and 10.4 s, and
+printed every figure above alike but supply_mhz_per_mv 0.5690. So the supply costs 58.1 against 22.6 CPU-s over
+the two runs (some 35 s more, 2.6 times); the two totals are within the machine's load (the model's Python,
+which did not change, took 34.8 and 44.6 s here against 38.0 and 42.8 there).
 
 ## 2. A slow supply move within 0.665 to 0.735 V: the code after lock (schematic)
 
@@ -254,7 +259,10 @@ every corner-temperature, with no slip and no loss of lock, runs of at most 198 
 105 C, -10 mV: some 56 decisions of margin), a phase error of at most 165 to 496 ps for 0.6 to 1.1 us: lock (by
 the lock detector) holds, the rows' 20 ps band does not for that microsecond. The code then follows the slow
 part for tens of microseconds in plain tracking. The binary DAC's slower reference makes the boost's work
-shorter than in the segmented study (2 to 5 us over 20 ps there). @@BOOST20 Cost in the logic (a hand
+shorter than in the segmented study (2 to 5 us over 20 ps there). A 20 mV step (`STEP_MV=20 build/sup/boost2.py ...`, slow 105 C, typical 0 C, fast 0 C,
+15:01 to 15:05 UTC): held at fast, 0 C (peaks 557 to 600 ps, runs of up to 236, over 20 ps for 5 to 6 us); lost
+once in 5 of the 8 runs at typical, 0 C and slow, 105 C (runs of 255 to 296; two of them, -20 mV with noise,
+through a band search with 84 and 105 cycles slipped): the boost's reach lies between 10 and 20 mV. Cost in the logic (a hand
 estimate): the run counter exists (lock_det's); a compare with R_B, a 7-bit proportional offset added to the
 code's output and a step on the integrator's input, some tens of flops and an adder; bench logic's cases and the
 model's rows (the handover sweep, the limit cycle) would need running again.
@@ -270,18 +278,23 @@ model's rows (the handover sweep, the limit cycle) would need running again.
   slow 105 C with 0.9 ps / fast 0 C) over 7.84 / 6.65 / 7.20 MHz/mV are some 38 / 28 / 42 mV/ms (README
   corrected).
 - The ISF and the ring's noise bias points in bench model start from egal.oscfixture's uic start (pg and pbias
-  set); on the binary idac its error was not measured here (bench model's ISF and its tables agree with the
-  operating-point start to the figures above; the segmented study's idac needed the operating point).
+  set); on the binary idac that start's error was not measured here (the operating-point start agrees with
+  bench dco's tables within 0.07 %, item 1, but the tables come from egal.tuning.sweep's own op start, not from
+  the uic start; the segmented study's idac was 13 % low in current from it).
 
 ## What was run, and its cost
 
 CPU is ngspice's (the runs' rusage), on the shared machine, at most two runs at once.
 - measure_corner at six corner-temperatures: 568 s (86.7 to 106.7 s each).
-- The scan of item 2 (18 runs of 5 points, a point's op run twice when the itune guess was 5 mV off): 1048 s of ngspice (42 to 78 s a run).
+- The scan of item 2 (18 runs of 5 points, a point's op run twice when the itune guess was 5 mV off): 1048 s
+  (42 to 78 s a run).
 - bench_figures at typical 0 C, slow 105 C and fast 0 C: 96 s (30 to 34 s each).
-- Bench model at typical through `signoff sim` (two runs): 324.8 s of user CPU.
-- The cycle model: 36 runs for item 3, 96 for the held steps and @@NBOOST for the boost, some @@PYCPU CPU-minutes of
-  Python.
+- Bench model at typical through `signoff sim` (two runs): 324.8 s of user CPU; the same bench before this work,
+  for the comparison: 324.2 s.
+- The cycle model: 36 runs for item 3, 96 for the held steps, 54 for the boost and its baselines, some 30
+  CPU-minutes of Python.
+- In all 1,712 CPU-s of ngspice in the scratch runs, 649 CPU-s of user time in the two bench model commands
+  (their Python included), and some 30 CPU-minutes of Python for the cycle model.
 
 ## Not run, and left open
 
