@@ -5,7 +5,7 @@ from pg to vdd) and model figures (egal.cycle with the measured response). Scrat
 committed), 2026-12-21 14:39 to 15:06 UTC, one ngspice thread a run, at most two at once on the shared machine. The
 work is egal/supply.py (tests: tests/test_supply.py) and egal.cycle.Plant's supply input (supply_steps,
 supply_response). A second column of some tables gives the same measurement on a segmented idac of a design
-study (unary top bits, Rf 200k, its reference a loop with the diode), which is not in the product: it shows how
+study (Rf 200k, Cf 300 pF, its reference settling through a loop), which is not in the product: it shows how
 much of each figure is the binary DAC's own.
 
 ## What failed
@@ -14,7 +14,7 @@ A design review's figures on scratch copies of the idac: a DC sweep of the suppl
 current, some 7.7 MHz/mV of ring frequency, against the 0.57 MHz/mV that README printed "above the filter's
 corner" (bench model's two short ring transients from a uic start, pg moved with vdd). The figure that README
 and the loop's drift limit used was the one above the filter's corner; the ring's response at DC, and how it
-gets there in time, was not measured. In the cycle model a ring-frequency step of 0.75 MHz already loses lock
+gets there in time, was not measured (item 1 gives 1.74 uA/mV and 7.84 MHz/mV at typical, 0 C). In the cycle model a ring-frequency step of 0.75 MHz already loses lock
 in the tracking gear (docs/notes/lock-slip.md).
 
 ## Why: where the supply enters
@@ -59,7 +59,7 @@ this start agree on the current gain within 1 % (4.527 against 4.486 GHz/mA at t
 `python3 -m egal.supply CORNER --band B --code C --temp T --out DIR` runs steps 1 to 5 (measure_corner; 87 to 107
 CPU-s a corner on the binary idac). Every op starts from pg = vdd - Vsg with Vsg 0.30, 0.26, 0.33 V in turn until
 pg - pbias is a leakage drop (0 to 80 mV): an op without it found a false solution on the segmented study's
-idac at fast, 0 C; on the binary idac the first guess served at every corner.
+idac at fast, 0 C (which guess served on the binary idac was not recorded).
 
 ## 1. The ring's frequency after a supply step, every corner (schematic)
 
@@ -259,11 +259,12 @@ every corner-temperature, with no slip and no loss of lock, runs of at most 198 
 105 C, -10 mV: some 56 decisions of margin), a phase error of at most 165 to 496 ps for 0.6 to 1.1 us: lock (by
 the lock detector) holds, the rows' 20 ps band does not for that microsecond. The code then follows the slow
 part for tens of microseconds in plain tracking. The binary DAC's slower reference makes the boost's work
-shorter than in the segmented study (2 to 5 us over 20 ps there). A 20 mV step (`STEP_MV=20 build/sup/boost2.py ...`, slow 105 C, typical 0 C, fast 0 C,
-15:01 to 15:05 UTC): held at fast, 0 C (peaks 557 to 600 ps, runs of up to 236, over 20 ps for 5 to 6 us); lost
-once in 5 of the 8 runs at typical, 0 C and slow, 105 C (runs of 255 to 296; two of them, -20 mV with noise,
-through a band search with 84 and 105 cycles slipped): the boost's reach lies between 10 and 20 mV. Cost in the logic (a hand
-estimate): the run counter exists (lock_det's); a compare with R_B, a 7-bit proportional offset added to the
+shorter than in the segmented study (2 to 5 us over 20 ps there).
+
+A 20 mV step (`STEP_MV=20 build/sup/boost2.py ...`, slow 105 C, typical 0 C, fast 0 C, 15:01 to 15:05 UTC): held
+at fast, 0 C (peaks 557 to 600 ps, runs of up to 236, over 20 ps for 5 to 6 us); lost once in 5 of the 8 runs at
+typical, 0 C and slow, 105 C (runs of 255 to 296; the two at -20 mV with noise slipped 84 and 105 cycles): the
+boost's reach lies between 10 and 20 mV. Cost in the logic (a hand estimate): the run counter exists (lock_det's); a compare with R_B, a 7-bit proportional offset added to the
 code's output and a step on the integrator's input, some tens of flops and an adder; bench logic's cases and the
 model's rows (the handover sweep, the limit cycle) would need running again.
 
