@@ -56,7 +56,7 @@ __all__ = ["FIT_TOL", "DacSupplyFit", "read_ac", "fit_one_pole", "dac_supply_ac"
            "measure_corner", "bench_figures", "report"]
 
 FIT_TOL = 0.03             # the fit's worst residual up to f_max, as a fraction of |h0|
-F_MAX_FIT = 10e6           # Hz: the fit's band (the filter's corner lies near 25 kHz; the capacitive feed
+F_MAX_FIT = 10e6           # Hz: the fit's band (the filter's corner lies at 3.6 to 8.2 kHz; the capacitive feed
                            # grows above some MHz and the fixed itune voltage stands in for the ring less well)
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -440,13 +440,14 @@ FAST_WINDOW_NS = (20.0, 40.0)   # ns after the step: the window of fast_slope
 def fast_slope(t_mid, f, f_before, dv, window_ns=FAST_WINDOW_NS, slow=None):
     """The response above the filter's corner (Hz/V) from ring_step's record: the mean over window_ns after the
     step of the cycle frequency less f_before and less slow(t) (Hz at t s after the step: the slow part's first
-    rise, from the idac's .ac; None: 0), over dv. The window starts after the step's first tens of nanoseconds:
-    first the capacitive feed from vdd to iout (some 1.2 to 1.4 pF, the .ac fit's c_ff) charges itune, which
-    relaxes through the ring within a few nanoseconds, then a part that settles over some 10 to 20 ns
-    (scratch runs, +10 mV: typical, 0 C +11.5 MHz 0.5 to 2 ns after the step, +7.1 from 2 to 8 ns and 7.3 to
-    7.5 from 8 to 40 ns, the last rising as the slow part predicts; slow, 105 C +21.0, +7.1, +6.4, then 5.9,
-    5.6, 5.6 over 8 to 20, 20 to 30 and 30 to 40 ns). Their phase, some tens of femtoseconds, the loop does
-    not see. Raises when the window holds fewer than 10 periods."""
+    rise, from the idac's .ac; None: 0), over dv. The window starts after the step's first tens of nanoseconds,
+    where a part settles over some 10 to 20 ns at the hot corners (docs/notes/supply-step.md, +10 mV on the
+    binary idac: typical, 0 C +6.14 MHz 0.5 to 2 ns after the step and 6.08 to 6.15 over 2 to 40 ns, rising as
+    the slow part predicts; slow, 105 C +7.28, +7.01, +6.67 over 0.5 to 8 ns, then 6.15, 5.84, 5.77 over 8 to 20,
+    20 to 30 and 30 to 40 ns), and a capacitive feed from vdd to iout (the .ac fit's c_ff: 0.14 pF on the binary
+    idac, 1.2 to 1.7 pF on a segmented idac of a design study) may charge itune in the first nanoseconds. Their
+    phase, some tens of femtoseconds, the loop does not see. Raises when the window holds fewer than 10
+    periods."""
     t_mid, f = np.asarray(t_mid, dtype=float), np.asarray(f, dtype=float)
     if t_mid.shape != f.shape or t_mid.ndim != 1:
         raise ValueError("fast_slope: t_mid and f must be 1-D arrays of one length")
