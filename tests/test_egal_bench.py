@@ -72,7 +72,8 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
                              lsb_a=-0.2e-6, before_off_lsb=140.0, kick_lsb=-0.7, tail_lsb=139.3, tail_tau_s=6.5e-6,
                              pg_pbias_mv=16.4)
     meas = dict(tuning=tu, band=band, code5=code5, kdac=tu.gain(band, code5), isf=isf, ring_noise=rn,
-                dac_noise=dn, ki=1.8e13, supply=7.9, bias_start=bs)
+                dac_noise=dn, ki=1.8e13, supply=7.9, bias_start=bs,
+                supply_figs=dict(dc_mhz_per_mv=7.5, tau_us=30.4, dac_ua_per_mv=1.7))
     figs, rec, jit = egal_bench.run_model(meas, cycle, ctrl)
     # lock_cold from the supply's rise: the bias start-up and then the lock counted from the end of BIAS, which the
     # cold start reaches 2053 edges after the first edge (egal.cycle's four edges in reset, R1 and R2 before the core's
@@ -80,6 +81,7 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     assert rec["lock_release_us"] - rec["lock_after_bias_us"] == pytest.approx(2053 * design.T_REF * 1e6, abs=1e-6)
     assert figs["lock_us"] == pytest.approx(30.0 + rec["lock_after_bias_us"], abs=1e-6)
     assert 0 < rec["lock_after_bias_us"] < 20 and rec["t_bias_us"] == pytest.approx(30.0)
+    assert (rec["supply_dc_mhz_per_mv"], rec["supply_tau_us"], rec["supply_dac_ua_per_mv"]) == (7.5, 30.4, 1.7)
     for k in ("bw_track_mhz", "peaking_db", "jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_ref_ps",
               "jitter_limit_cycle_ps", "sigma_ps", "supply_mhz_per_mv"):
         assert math.isfinite(figs[k]), k
