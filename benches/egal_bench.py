@@ -315,15 +315,23 @@ def measure_blocks(tuning):
     # drains start where they stay) at vdd -+ 10 mV with pg held where a step puts it (above the DAC filter's
     # corner), the idac's .ac against vdd (its DC part and time constant), composed with the ring's current gain
     # measured there from the same start
-    sf = supply.bench_figures(corner, band, code, f_code)
-    cpu["supply"] = sf["cpu_s"]
-    out["supply"] = sf["fast_mhz_per_mv"]
+    # A supply measurement that cannot be made (on the planted filter fault Cf no longer holds pg) leaves the supply
+    # figures without values, so their row fails, and the other rows keep theirs (the fault must show in the jitter)
+    t0 = cpu_children_s()
+    try:
+        sf = supply.bench_figures(corner, band, code, f_code)
+    except (RuntimeError, ValueError) as exc:
+        sf = None
+        say(f"supply not measured, so supply_mhz_per_mv and its record figures have no value: {exc}")
+    cpu["supply"] = sf["cpu_s"] if sf is not None else cpu_children_s() - t0
+    out["supply"] = sf["fast_mhz_per_mv"] if sf is not None else None
     out["supply_figs"] = sf
-    say(f"supply: {sf['f_lo_hz'] / 1e9:.4f} GHz at vdd - 10 mV, {sf['f_hi_hz'] / 1e9:.4f} GHz at vdd + 10 mV")
-    say(f"supply, the idac against vdd: {sf['dac_ua_per_mv']:.4f} uA/mV at DC, {sf['dac_hf_ua_per_mv']:.4f} above "
-        f"the corner, tau {sf['tau_us']:.3f} us; DC {sf['dc_mhz_per_mv']:.4f} MHz/mV (itune {sf['itune_v']:.4f} V, "
-        f"{sf['f_hz'] / 1e9:.4f} GHz from the idac's operating point, k_i {sf['ki_ghz_per_ma']:.4f} GHz/mA, "
-        f"{sf['kdac_mhz_code']:.4f} MHz a code)")
+    if sf is not None:
+        say(f"supply: {sf['f_lo_hz'] / 1e9:.4f} GHz at vdd - 10 mV, {sf['f_hi_hz'] / 1e9:.4f} GHz at vdd + 10 mV")
+        say(f"supply, the idac against vdd: {sf['dac_ua_per_mv']:.4f} uA/mV at DC, {sf['dac_hf_ua_per_mv']:.4f} above "
+            f"the corner, tau {sf['tau_us']:.3f} us; DC {sf['dc_mhz_per_mv']:.4f} MHz/mV (itune {sf['itune_v']:.4f} V, "
+            f"{sf['f_hz'] / 1e9:.4f} GHz from the idac's operating point, k_i {sf['ki_ghz_per_ma']:.4f} GHz/mA, "
+            f"{sf['kdac_mhz_code']:.4f} MHz a code)")
     # the idac's start-up from the supply's rise with its fast-start switch (bench bias_start's measurement, here at
     # the 5 GHz code into the running ring's itune voltage): lock_cold counts from the supply's rise with it
     # A start-up that cannot be measured (a run that does not settle) leaves lock_cold without a figure, so that
@@ -465,10 +473,11 @@ def run_model(meas, cycle, ctrl):
         say(f"sweep case not locked: step {m[0] * 1e12:+.0f} ps, code offset {m[1]:+d}, fraction {m[2]}: {m[3]}")
 
     rec.update(kdac_mhz_code=kdac / 1e6, ki_ghz_per_ma=meas["ki"] / 1e12, band5g=band, code5g=code5)
-    figs["supply_mhz_per_mv"] = meas["supply"]
     sf = meas["supply_figs"]
-    rec.update(supply_dc_mhz_per_mv=sf["dc_mhz_per_mv"], supply_tau_us=sf["tau_us"],
-               supply_dac_ua_per_mv=sf["dac_ua_per_mv"])
+    if sf is not None:                  # no figure when the supply was not measured (measure_blocks says why)
+        figs["supply_mhz_per_mv"] = meas["supply"]
+        rec.update(supply_dc_mhz_per_mv=sf["dc_mhz_per_mv"], supply_tau_us=sf["tau_us"],
+                   supply_dac_ua_per_mv=sf["dac_ua_per_mv"])
     return figs, rec, jit
 
 

@@ -82,6 +82,11 @@ def test_bench_model_runs_on_fake_block_measurements(monkeypatch, tmp_path):
     assert figs["lock_us"] == pytest.approx(30.0 + rec["lock_after_bias_us"], abs=1e-6)
     assert 0 < rec["lock_after_bias_us"] < 20 and rec["t_bias_us"] == pytest.approx(30.0)
     assert (rec["supply_dc_mhz_per_mv"], rec["supply_tau_us"], rec["supply_dac_ua_per_mv"]) == (7.5, 30.4, 1.7)
+    # a supply that could not be measured (measure_blocks leaves None): no supply figure, the other rows keep theirs
+    meas_ns = dict(meas, supply=None, supply_figs=None)
+    figs_ns, rec_ns, _ = egal_bench.run_model(meas_ns, cycle, ctrl)
+    assert "supply_mhz_per_mv" not in figs_ns and "supply_tau_us" not in rec_ns
+    assert figs_ns["jitter_ps"] == pytest.approx(figs["jitter_ps"])
     for k in ("bw_track_mhz", "peaking_db", "jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_ref_ps",
               "jitter_limit_cycle_ps", "sigma_ps", "supply_mhz_per_mv"):
         assert math.isfinite(figs[k]), k

@@ -42,8 +42,8 @@ does not fit.
   tb_replay, bench logic's cases. Bench logic (`signoff sim signoff/egal.toml logic --out /tmp/fsmainrun/logic`,
   14:56 UTC, 1.57 CPU-minutes): 26 cases, 0 failures, 3 cal_fail cases, no unknown bit after reset. The flow was
   not run again (one flop and one port more).
-- Bench bias_start (benches/bias_start.py, egal/biasstart.py, tests/test_biasstart.py; in signoff/egal.toml at
-  every corner, some 12 to 14 CPU-s a corner): the idac alone from a cold start (uic, every node at 0), the supply
+- Bench bias_start (benches/bias_start.py, egal/biasstart.py, tests/test_biasstart.py; in signoff/egal.toml, which
+  the sign-off run skips since no row takes its figures: bench model runs the same measurement for lock_cold; some 12 to 14 CPU-s a corner): the idac alone from a cold start (uic, every node at 0), the supply
   ramping to vdd in 1 us, the code bits at the corner's 5 GHz code, iout into a source at the ring's itune voltage,
   bias_fast through the kit's BUFx2 from the logic's timing (the reset released at the end of the ramp, an
   assumption: the power-on reset is not EGAL's; the core two edges later; BIAS's 2048 cycles; the switch opens at
