@@ -227,12 +227,14 @@ cycles end. Gear 0's unwind took the misses from 73 / 79 / 73 to 27 / 29 / 26
 The supply row is that run's (the ring started with uic, pg moved with the whole step); bench model now takes it
 from the idac's operating point with pg held where a step puts it (egal.supply.bench_figures;
 docs/notes/supply-step.md, schematic): 0.59 MHz/mV at typical (bench model at typical, its other rows as in this
-table), 0.76 / 0.51 at slow / fast (egal.supply at the corners' own temperatures), and for the record 7.35 / 6.65 /
-7.20 MHz/mV at DC (5.6 to 8.6 over both temperature ends) with the DAC filter's time constant of 30.4 / 43.9 / 19.4
-us between the two. Those supply runs had the filter before the fast start (Rf 100k, Cf 300 pF); with the
-fast start's filter (Rf 35k, Cf 190 pF) the time constant is (Rf + 1.3k) Cf, 6.9 us at typical (tests/test_supply.py's
-.ac of the idac), and the slopes at DC and above the corner, which Rref and Cf's hold of pg set, were not measured
-again; bench model prints all three at its corner in the sign-off run.
+table), 0.77 / 0.52 at slow / fast (egal.supply at the corners' own temperatures), and for the record 7.35 / 6.65 /
+7.20 MHz/mV at DC (5.6 to 8.6 over both temperature ends) with the DAC filter's time constant between the two.
+The fast start's filter (Rf 35k, Cf 190 pF) made that time constant 6.9 us at typical ((Rf + 1.3k) Cf,
+tests/test_supply.py's .ac of the idac) and 10.0 / 4.4 us at slow / fast (egal.supply, 2026-12-21 15:31 to 15:36
+UTC), against 30.4 / 43.9 / 19.4 us with the filter before it (Rf 100k, Cf 300 pF), and left the slopes above
+the corner and at DC within 0.02 MHz/mV of that filter's (0.76 / 0.51 and 6.65 / 7.20 at slow / fast). The
+typical row (0.59, 7.35, 30.4 us) is still bench model's run with the filter before the fast start; the next
+sign-off run prints all three at its corner.
 
 The budget by source at slow (estimate, ps rms 1-100 MHz): ring 2.42, DAC 1.41, limit cycle 0.27, reference 0.04 (total 2.81, added in power). The detector's decision offset
 is not measured in bench model (its bisection costs more than half of the bench's budget; it moves
@@ -347,25 +349,28 @@ starts at each corner, the steps, the reference stop, the reset and the duty tri
   noise held at 0.6 of it, and at slow, 105 C with the ring's 0.9 ps a cycle at 0.4, 186 MHz/ms).
   Temperature moves the ring by 2.24 / 2.55 / 1.97 MHz/C at a fixed code (tables at 0 and 105 C): a
   slew of 10 C/ms, a figure of ours (the specification states none), is 25.5 MHz/ms, 7 times under the
-  slowest limit. The supply moves the ring by 0.42 to 0.76 MHz/mV at once (above the DAC filter's
+  slowest limit. The supply moves the ring by 0.42 to 0.77 MHz/mV at once (above the DAC filter's
   corner) and by 5.6 to 8.6 MHz/mV once the DAC's reference has followed it through the filter, with its
-  time constant of 19 to 44 us (schematic, every corner at both temperature ends; docs/notes/supply-step.md):
-  a drift slower than that meets the DC slope, and the tracking gear's noisy limits allow some 38 / 28 / 42
-  mV/ms at typical / slow / fast. A supply step is not a drift: the largest step that the locked loop holds
-  is 0.4 to 0.8 mV (0.4 to 0.6 mV with the bench's noise; typical 0 C, slow 105 C, fast 0 C), where the part
-  at once and the slow part's first rise keep the tracking gear's decisions of one sign past run_max; a step
-  of 10 mV runs over run_max some 0.8 us after it, and the loop, lost and found again 2 to 14 times while the
-  reference settles, holds lock from 37 to 78 us after the step on (cycle model with the measured response,
-  every corner at both temperature ends, fixed seeds). A settled move of the supply across the
+  time constant of 4.4 to 10.0 us (the fast start's filter, Rf 35k, Cf 190 pF; 19 to 44 us with the filter
+  before it) (schematic, every corner at both temperature ends, python3 -m egal.supply, 2026-12-21 15:31 to
+  15:36 UTC; docs/notes/supply-step.md): a drift slower
+  than that meets the DC slope, and the tracking gear's noisy limits allow some 38 / 28 / 42 mV/ms at
+  typical / slow / fast. A supply step is not a drift: the largest step that the locked loop holds is 0.4
+  mV (0.2 to 0.4 mV with the bench's noise; typical 0 C, slow 105 C, fast 0 C; 0.4 to 0.8 and 0.4 to 0.6
+  mV with the filter before the fast start), where the part at once and the slow part's first rise keep
+  the tracking gear's decisions of one sign past run_max; a step of 10 mV loses lock some 0.73 to 0.82 us
+  after it (a run over run_max, or a cycle slip where the phase error reaches half a reference period
+  first: slow, 0 C, fast, 0 C and slow, 105 C at -10 mV), and the loop, after a band search in 35 of 36
+  runs and 1 to 4 losses, holds lock from 16 to 32 us after the step on (with the filter before the fast
+  start: 2 to 14 losses, a band search in 7 of 36, lock from 37 to 78 us) (cycle model with the measured
+  response, every corner at both temperature ends, fixed seeds, 15:36 to 15:49 UTC). A settled move of the supply across the
   specification's 0.665 to 0.735 V asks for 475 to 647 codes (7 to 9 codes a mV): in the tables' bands the
-  code runs 25 to 256 codes past a rail at four of the six corner-temperatures (all but typical), where the
+  code runs 22 to 259 codes past a rail at four of the six corner-temperatures (all but typical), where the
   loop loses lock and searches the bands again. Holding a 10 mV step needs some 14 to 26 dB less
-  sensitivity (a hand estimate), or a bounded boost of the tracking gear on runs of more than 64 equal
-  decisions, which in a scratch copy of the cycle model held it at every corner-temperature with a phase
-  error of at most 0.17 to 0.5 ns for about 1 us (that note; not built). These figures are for the filter
-  before the fast start (Rf 100k, Cf 300 pF, 19 to 44 us); its filter now (Rf 35k, Cf 190 pF) settles some 4.4
-  times faster, so the slow part rises 4.4 times faster after a step: the 10 mV step and the largest held step
-  were not run again in the cycle model with it.
+  sensitivity at once and 26 to 34 dB less on the slow part (hand estimates), or a bounded boost of the
+  tracking gear on runs of more than 64 equal decisions, which in a scratch copy of the cycle model held it
+  at every corner-temperature with a phase error of at most 0.17 to 0.5 ns for about 1 us on the response
+  of the filter before the fast start (that note; not built, and not run again on the fast start's filter).
 - **Band search within the specified overlap** (docs/notes/band-search-overlap.md). When the code
   search ends at a rail, the adjacent band is tried once before cal_fail (a retry in the slower band
   knows its top code bit). Cases on synthetic tables at 10 to 15 % overlap (tests/cases/tuning_overlap_*.csv, made by
