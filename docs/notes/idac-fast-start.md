@@ -61,7 +61,7 @@ does not fit.
 2. Switch open: pg - pbias builds the gates' leakage drop across Rf (0.01 to 0.03 mV with 35k; the current with Rf
    shorted is 1.27 / 0.69 / 0.87 LSB above the final one at typical / slow / fast, some 0.036 LSB a kohm at
    typical, 0.025 at fast), and the current falls by it with (Rf + 1/gm) Cf together with the residue of phase 1.
-   Rf sets it: at typical with 200 pF the lead of 1.3 to 2.2 LSB takes 0.9 us (35k), 2.3 us (40k), 5.4 us (50k), 8.9
+   Rf sets it: at typical with 200 pF the excess of 1.3 to 2.2 LSB takes 0.9 us (35k), 2.3 us (40k), 5.4 us (50k), 8.9
    us (60k) after the edge to reach 1 LSB. At slow the two phases' residues have opposite signs (phase 1 low, the
    leakage high) and partly cancel.
 
