@@ -21,6 +21,12 @@ gate counts work:
    + the CPU that ngspice's counts do not cover (the flow, Icarus, Python, pytest, ngspice runs outside
    the ledger: all children's CPU less the ledger's and the reference runs') scaled by the reference
    deck's speed ratio. It passes when work <= the budget in reference CPU-minutes.
+4. The work by bench (Gate.benches): each counted run's work, summed by the sign-off bench whose
+   folder holds its deck (bench_of: RUN/spec/BENCH/POINT/... of a sign-off run, or
+   RUN/faults/FAULT/run/spec/BENCH/POINT/... of a planted fault's run), and by the deck's point (its
+   corner folder). A deck outside such a folder is summed apart ("outside"). gate_record() writes the
+   gate's figures as one JSON document (.ci/run: build/ci-work/gate.json), which egal.datasheet reads
+   for its table of the work by bench; it changes nothing that the gate passes or fails.
 
 A run that cannot count or time its parts fails: a missing, empty or garbled ledger or reference file,
 an ngspice run that succeeded without printing its counts, a reference run with other counts than the
@@ -42,7 +48,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 __all__ = ["LEDGER_ENV", "ledger_path", "counted_deck", "parse_counts", "Counts", "start", "append_line",
-           "read_ledger", "read_references", "reference", "units", "Gate", "gate", "children_cpu_s"]
+           "read_ledger", "read_references", "reference", "units", "Gate", "gate", "children_cpu_s",
+           "bench_of", "gate_record", "GATE_FILE_VERSION"]
 
 LEDGER_ENV = "EGAL_WORK_LEDGER"
 LEDGER_VERSION = 1
@@ -549,6 +556,10 @@ class Gate:
     work_ref_s: float
     budget_min: float
     groups: dict = field(default_factory=dict)   # deck kind -> (runs, CPU s, counted reference CPU-s)
+    # (run, fault or None, bench) of a sign-off folder, or None for decks outside one -> {"runs", "cpu_s",
+    # "counted_ref_s", "uncounted_runs", "uncounted_cpu_s", "points": {point folder: counted reference CPU-s}}
+    benches: dict = field(default_factory=dict)
+    ref_times: list = field(default_factory=list)  # (time, tag) of each reference run that records its time
 
     @property
     def work_min(self):
@@ -557,6 +568,25 @@ class Gate:
     @property
     def passed(self):
         return self.work_min <= self.budget_min
+
+
+# The folder of a deck in a sign-off run: RUN/spec/BENCH/POINT/... (`signoff run`, and `signoff sim`
+# in RUN = NAME.sim.BENCH), or RUN/faults/FAULT/run/spec/BENCH/POINT/... (signoff's run of a planted
+# fault: the copy of the project writes its run into the project's own run folder). POINT is the
+# corner's folder, as signoff names it ("slow", "slow_temp_105_wire_scale_2").
+_BENCH_DIR = re.compile(r"(?:^|/)build/signoff/(?P<run>[^/]+)/(?:faults/(?P<fault>[^/]+)/run/)?"
+                        r"spec/(?P<bench>[^/]+)/(?P<point>[^/]+)/")
+
+
+def bench_of(deck):
+    """(run, fault or None, bench, point) of a ledger record's deck path, from the last sign-off
+    folder in it (RUN/spec/BENCH/POINT/ or RUN/faults/FAULT/run/spec/BENCH/POINT/ under
+    build/signoff/), or None for a deck outside such a folder."""
+    found = list(_BENCH_DIR.finditer(str(deck)))
+    if not found:
+        return None
+    m = found[-1]
+    return m.group("run"), m.group("fault"), m.group("bench"), m.group("point")
 
 
 def _group(rec):
@@ -588,12 +618,18 @@ def gate(ledger, references, total_cpu_s, budget_min=BUDGET_MIN):
     sums = {k: 0 for k in ("iterations", "accepted", "rejected", "freq_points", "device_iter")}
     counted_cpu = uncounted_cpu = counted_ref = 0.0
     failed = 0
-    groups = {}
+    groups, benches = {}, {}
     for r in ledger:
         cpu = float(r["cpu_s"])
         failed += r["status"] == "failed"
+        place = bench_of(r.get("deck", ""))
+        b = benches.setdefault(None if place is None else place[:3],
+                               {"runs": 0, "cpu_s": 0.0, "counted_ref_s": 0.0, "uncounted_runs": 0,
+                                "uncounted_cpu_s": 0.0, "points": {}})
         if r.get("counts") is None:
             uncounted_cpu += cpu
+            b["uncounted_runs"] += 1
+            b["uncounted_cpu_s"] += cpu
             continue
         u = units(r["counts"])
         counted_cpu += cpu
@@ -604,6 +640,11 @@ def gate(ledger, references, total_cpu_s, budget_min=BUDGET_MIN):
         g[0] += 1
         g[1] += cpu
         g[2] += u
+        b["runs"] += 1
+        b["cpu_s"] += cpu
+        b["counted_ref_s"] += u
+        point = "" if place is None else place[3]
+        b["points"][point] = b["points"].get(point, 0.0) + u
     ref_cpu = [float(r["cpu_s"]) for r in references]
     other = total - counted_cpu - sum(ref_cpu)
     if other < 0:
@@ -611,10 +652,17 @@ def gate(ledger, references, total_cpu_s, budget_min=BUDGET_MIN):
                          f"({sum(ref_cpu):.1f} s) exceed the CI run's total ({total:.1f} s): the ledger "
                          "is not of this run")
     ratio = statistics.median(ref_cpu) / REF_CPU_S
+    ref_times = [(float(r["time"]), str(r.get("tag", ""))) for r in references
+                 if isinstance(r.get("time"), (int, float)) and not isinstance(r.get("time"), bool)
+                 and math.isfinite(r["time"])]
+    # the sign-off runs' own benches first, then the faults' runs, then the decks outside a sign-off folder
+    order = sorted(benches, key=lambda k: (k is None, k is not None and k[1] is not None,
+                                           () if k is None else (k[0], k[1] or "", k[2])))
     return Gate(total_cpu_s=total, runs=len(ledger), failed_runs=failed, uncounted_cpu_s=uncounted_cpu,
                 ledger_cpu_s=counted_cpu, counted=sums, counted_ref_s=counted_ref, ref_cpu_s=ref_cpu,
                 ratio=ratio, other_cpu_s=other, other_ref_s=other / ratio, work_ref_s=counted_ref + other / ratio,
-                budget_min=float(budget_min), groups={k: tuple(v) for k, v in sorted(groups.items())})
+                budget_min=float(budget_min), groups={k: tuple(v) for k, v in sorted(groups.items())},
+                benches={k: benches[k] for k in order}, ref_times=ref_times)
 
 
 def report(g):
@@ -638,4 +686,63 @@ def report(g):
     for k, (n, cpu, u) in g.groups.items():
         out.append(f"  {k}: {n} runs, {cpu:.1f} CPU-s, {u:.1f} reference CPU-s counted, "
                    f"CPU / counted {cpu / u if u > 0 else float('nan'):.3f}")
+    out.append("counted ngspice work by bench (the deck's sign-off folder):")
+    several = len({k[0] for k in g.benches if k is not None}) > 1
+    for k, b in g.benches.items():
+        out.append(f"  {bench_name(k, several)}: {b['runs']} runs, {b['counted_ref_s'] / 60:.2f} reference CPU-minutes counted"
+                   + (f", {b['uncounted_runs']} runs without counts ({b['uncounted_cpu_s']:.1f} CPU-s)"
+                      if b["uncounted_runs"] else ""))
     return out
+
+
+def bench_name(key, show_run=False):
+    """Words for a key of Gate.benches: "bench dco", "bench dco under fault F" (and "of run R" with
+    show_run, for a ledger that holds more than one sign-off run)."""
+    if key is None:
+        return "decks outside a sign-off run's folder"
+    run, fault, bench = key
+    return f"bench {bench}" + (f" under fault {fault}" if fault else "") + (f" of run {run}" if show_run else "")
+
+
+GATE_FILE_VERSION = 1
+
+
+def gate_record(g, commit=None, tree_clean=None, run_report_sha256=None):
+    """The gate's figures as a JSON-ready dict (.ci/run writes it to build/ci-work/gate.json; egal.datasheet
+    reads it): the work and its parts in reference CPU-minutes, the raw CPU, the reference timings, the
+    counts, the work of each kind of deck and of each bench (with its points), the times of the first and
+    last reference run, and what the caller gives: the checkout's commit, whether its tracked files were
+    unchanged, and the sha256 of the sign-off run's report.json (which ties this file to that run)."""
+    times = [t for t, _ in g.ref_times]
+    before = [t for t, tag in g.ref_times if tag == "before"]
+    return {
+        "v": GATE_FILE_VERSION,
+        "what": "the CI run's work gate (egal/work.py gate_record); reference CPU-minutes unless named otherwise",
+        "budget_min": g.budget_min,
+        "passed": g.passed,
+        "work_min": g.work_ref_s / 60,
+        "counted_min": g.counted_ref_s / 60,
+        "other_min": g.other_ref_s / 60,
+        "other_cpu_s": g.other_cpu_s,
+        "raw_cpu_min": g.total_cpu_s / 60,
+        "ratio": g.ratio,
+        "ref_cpu_s": list(g.ref_cpu_s),
+        "ref_cpu_committed_s": REF_CPU_S,
+        "rate_ref_s_per_device_iter": RATE,
+        "runs": g.runs,
+        "failed_runs": g.failed_runs,
+        "uncounted_cpu_s": g.uncounted_cpu_s,
+        "counts": dict(g.counted),
+        "kinds": [{"kind": k, "runs": n, "cpu_s": cpu, "counted_min": u / 60} for k, (n, cpu, u) in g.groups.items()],
+        "benches": [{"run": None if k is None else k[0], "fault": None if k is None else k[1],
+                     "bench": None if k is None else k[2], "runs": b["runs"], "cpu_s": b["cpu_s"],
+                     "counted_min": b["counted_ref_s"] / 60, "uncounted_runs": b["uncounted_runs"],
+                     "uncounted_cpu_s": b["uncounted_cpu_s"],
+                     "points": {p: u / 60 for p, u in sorted(b["points"].items())}}
+                    for k, b in g.benches.items()],
+        "started": min(before or times) if times else None,
+        "ended": max(times) if times else None,
+        "commit": commit or None,
+        "tree_clean": tree_clean,
+        "run_report_sha256": run_report_sha256,
+    }

@@ -1,9 +1,11 @@
 """Tests of egal.work: ngspice's counts read from a log, the counted copy of a deck, the ledger, the
 reference run's checks and the gate's arithmetic (docs/notes/ci-cpu-work-gate.md)."""
 
+import hashlib
 import json
 import multiprocessing
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -401,6 +403,112 @@ def test_cli_gate_prints_and_fails(tmp_path, rates, capsys):
     assert work_cli.main(["gate", "--ledger", str(tmp_path / "none"), "--reference", str(refs),
                           "--total-cpu-s", "1000"]) == 1
     assert "cannot be counted" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the work by bench
+
+SO = "/tmp/ci9/egal/build/signoff/egal"
+
+
+def test_bench_of_names_the_sign_off_folder():
+    assert work.bench_of(f"{SO}/spec/dco/slow_temp_0/tuning.counted.sp") == ("egal", None, "dco", "slow_temp_0")
+    assert work.bench_of(f"{SO}/spec/model/slow_wire_scale_2/noise/ring.sp") == \
+        ("egal", None, "model", "slow_wire_scale_2")
+    # a planted fault's run writes into the project's own run folder
+    assert work.bench_of(f"{SO}/faults/dco_latch_wide/run/spec/dco/fast_temp_105/tuning.sp") == \
+        ("egal", "dco_latch_wide", "dco", "fast_temp_105")
+    # signoff sim's run of one bench
+    assert work.bench_of("/w/build/signoff/egal.sim.bias_start/spec/bias_start/typical/biasstart_op.sp") == \
+        ("egal.sim.bias_start", None, "bias_start", "typical")
+    for outside in ("/r/dco.sp", f"{SO}/spec/dco.sp", "/w/build/flow/x.sp", "", "spec/dco/slow/x.sp"):
+        assert work.bench_of(outside) is None
+
+
+def _ledger_by_bench():
+    """Counted runs of 10, 20, 30, 40 and 50 x 1e6 device-iterations (10 to 50 reference CPU-s at 1 us): bench
+    dco at slow, 0 C and at fast, 105 C, bench model at slow with doubled wire loads, bench dco under fault f1
+    at slow, 0 C, a deck outside a sign-off folder; and a failed model run without counts (7 CPU-s)."""
+    return [_line(1.0, 10 * 10**6, deck=f"{SO}/spec/dco/slow_temp_0/tuning.counted.sp"),
+            _line(2.0, 20 * 10**6, deck=f"{SO}/spec/dco/fast_temp_105/tuning.counted.sp"),
+            _line(3.0, 30 * 10**6, deck=f"{SO}/spec/model/slow_wire_scale_2/isf.sp"),
+            _line(4.0, 40 * 10**6, deck=f"{SO}/faults/f1/run/spec/dco/slow_temp_0/tuning.sp"),
+            _line(5.0, 50 * 10**6, deck="/tmp/other/deck.sp"),
+            _line(7.0, 0, status="nocounts", deck=f"{SO}/spec/model/slow/noise.sp") | {"status": "failed"}]
+
+
+def test_gate_by_bench_known_answer_in_either_order(rates):
+    refs = [_ref(20.0) | {"time": 1000.0, "tag": "before"}, _ref(20.0) | {"time": 5000.0, "tag": "after"}]
+    for ledger in (_ledger_by_bench(), _ledger_by_bench()[::-1]):
+        g = work.gate(ledger, refs, 1000.0)
+        assert g.counted_ref_s == pytest.approx(150.0)
+        b = g.benches
+        assert list(b) == [("egal", None, "dco"), ("egal", None, "model"), ("egal", "f1", "dco"), None]
+        dco = b[("egal", None, "dco")]
+        assert dco["runs"] == 2 and dco["counted_ref_s"] == pytest.approx(30.0) and dco["cpu_s"] == pytest.approx(3.0)
+        assert dco["points"] == pytest.approx({"slow_temp_0": 10.0, "fast_temp_105": 20.0})
+        model = b[("egal", None, "model")]
+        assert model["counted_ref_s"] == pytest.approx(30.0)
+        assert (model["uncounted_runs"], model["uncounted_cpu_s"]) == (1, 7.0)
+        assert b[("egal", "f1", "dco")]["counted_ref_s"] == pytest.approx(40.0)
+        assert b[None]["counted_ref_s"] == pytest.approx(50.0) and b[None]["points"] == pytest.approx({"": 50.0})
+        assert sum(x["counted_ref_s"] for x in b.values()) == pytest.approx(g.counted_ref_s)
+        text = "\n".join(work.report(g))
+        assert "bench dco under fault f1: 1 runs, 0.67 reference CPU-minutes counted" in text
+        assert "bench model: 1 runs, 0.50 reference CPU-minutes counted, 1 runs without counts (7.0 CPU-s)" in text
+        # the file's record: minutes, the first and last reference run, what the caller gives
+        rec = work.gate_record(g, commit="abc1234", tree_clean=False, run_report_sha256="f" * 64)
+        assert rec["counted_min"] == pytest.approx(2.5) and rec["work_min"] == pytest.approx(g.work_min)
+        assert rec["work_min"] == pytest.approx(rec["counted_min"] + rec["other_min"])
+        assert (rec["started"], rec["ended"], rec["commit"], rec["tree_clean"]) == (1000.0, 5000.0, "abc1234", False)
+        first = rec["benches"][0]
+        assert (first["bench"], first["fault"], first["counted_min"]) == ("dco", None, pytest.approx(0.5))
+        assert first["points"] == pytest.approx({"fast_temp_105": 20.0 / 60, "slow_temp_0": 10.0 / 60})
+        assert rec["benches"][-1]["bench"] is None and rec["benches"][-1]["run"] is None
+        json.dumps(rec)                                      # a JSON document as it stands
+
+
+def test_cli_gate_writes_its_figures(tmp_path, rates, capsys):
+    from egal import work_cli
+    ledger = _write(tmp_path / "l.jsonl", _ledger_by_bench())
+    refs = _write(tmp_path / "r.jsonl", [_ref(20.0) | {"time": 1000.0, "tag": "before"}, _ref(22.0)])
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "report.json").write_text('{"name": "egal", "verdict": "OPEN"}\n')
+    out = tmp_path / "ci-work" / "gate.json"
+    argv = ["gate", "--ledger", str(ledger), "--reference", str(refs), "--total-cpu-s", "1000", "--out", str(out),
+            "--run", str(run), "--checkout", str(tmp_path)]
+    assert work_cli.main(argv) == 0
+    rec = json.loads(out.read_text())
+    assert rec["passed"] is True and rec["counted_min"] == pytest.approx(2.5)
+    assert rec["run_report_sha256"] == hashlib.sha256((run / "report.json").read_bytes()).hexdigest()
+    assert rec["commit"] is None and rec["tree_clean"] is None          # tmp_path is no git checkout
+    assert "by bench" in capsys.readouterr().out
+    # over the budget: the file is written, the gate fails as before
+    assert work_cli.main(argv + ["--budget-min", "1"]) == 1
+    assert json.loads(out.read_text())["passed"] is False
+    assert "over the budget" in capsys.readouterr().err
+    # a garbled ledger: the gate fails as before and leaves no file of an earlier run
+    ledger.write_text(ledger.read_text() + "{not json\n")
+    assert work_cli.main(argv) == 1
+    assert "cannot be counted" in capsys.readouterr().err and not out.exists()
+
+
+def test_cli_gate_records_the_checkouts_commit(tmp_path, rates):
+    from egal import work_cli
+    if shutil.which("git") is None:                       # a check that can't run fails
+        pytest.fail("git is not on PATH: this test cannot run")
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    env = ["-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(["git", "init", "-q", str(repo)], check=True)
+    (repo / "a.txt").write_text("a\n")
+    subprocess.run(["git", "-C", str(repo), "add", "a.txt"], check=True)
+    subprocess.run(["git", "-C", str(repo), *env, "commit", "-q", "-m", "t"], check=True)
+    head = subprocess.run(["git", "-C", str(repo), "rev-parse", "HEAD"], capture_output=True, text=True).stdout.strip()
+    assert work_cli.checkout_state(repo) == (head, True)
+    (repo / "a.txt").write_text("b\n")
+    assert work_cli.checkout_state(repo) == (head, False)
+    assert work_cli.checkout_state(tmp_path / "absent") == (None, None)
 
 
 RC_STAGED = """* rc driven by a pulse train, for the staged run
