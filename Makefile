@@ -12,8 +12,11 @@
 #                 timed at slow and fast (the sign-off run runs it as its bench flow)
 #   make tables   tuning tables of bench dco for the logic's tests (tests/cases/tuning_*.csv)
 #   make plots    draw docs/plots/*.png from the last runs' data
-#   make datasheet  docs/datasheet.md and README.md's summary table from build/signoff/egal, the last
-#                 sign-off run; the run records no commit: COMMIT=... RUN_NOTE="what run, when" say it
+#   make datasheet  docs/datasheet.md and README.md's summary table and work by bench from a sign-off run
+#                 (RUN=, default build/signoff/egal, the last) and the CI gate's figures of the same run
+#                 (WORK=, default RUN's build/ci-work/gate.json, which .ci/run writes; WORK= with nothing
+#                 leaves the work out, and the datasheet says so). The commit and the run's start come from
+#                 the gate's file; COMMIT=... RUN_NOTE="what run, when" give or override them
 PYTHON ?= python3
 # Cores that the sign-off run uses at once: the machine's, at most 4 (2 on the CI machine kind's stated
 # 2 cores). More runs at once cost each more CPU (docs/notes/ci-cpu-parallel.md), but .ci/run's CPU gate
@@ -77,8 +80,11 @@ tables: reqs
 plots: reqs
 	$(PYTHON) -m egal.plots
 
+RUN    ?= $(BUILD)/signoff/egal
+WORK   ?= $(abspath $(RUN)/../../ci-work/gate.json)
+
 datasheet: reqs
-	$(PYTHON) -m egal.datasheet --run $(BUILD)/signoff/egal --readme README.md \
+	$(PYTHON) -m egal.datasheet --run '$(RUN)' --readme README.md $(if $(WORK),--work '$(WORK)') \
 	  $(if $(COMMIT),--commit '$(COMMIT)') $(if $(RUN_NOTE),--run-note '$(RUN_NOTE)')
 
 clean:
