@@ -46,7 +46,8 @@ KICK_AFTER_S = 30e-9                   # the current after the switch's edge is 
 BIAS_CYCLES = ctrl.bias_cycles(ctrl.DEFAULTS["BIAS"])
 # the 5 GHz codes of the corners (docs/notes/idac-noise.md, the idac's .noise in bench model)
 CODE = {"typical": 399, "slow": 195, "fast": 419}
-# the DAC's step at 5 GHz, MHz a code: README's 0.85 to 0.91 MHz a code (bench loop's kdco_mhz_lsb at its presets),
+# the DAC's step at 5 GHz, MHz a code: 0.85 to 0.91 MHz a code (bench loop's kdco_mhz_lsb at its presets, as the README
+# stated it up to 384398a: docs/notes/run-history.md, Oscillator tuning; docs/datasheet.md's closed loop gives each run's),
 # taken as 0.9 at every corner; it only scales the tail's rate printed for the record
 MHZ_PER_LSB = {"typical": 0.9, "slow": 0.9, "fast": 0.9}
 # the ring's itune voltage at the 5 GHz code of each corner (V): operating points of the oscillator fixture with the

@@ -164,3 +164,29 @@ The clean-clone run of 009a1d2 (2026-12-21, 09:55 to 10:49 UTC, beside other sim
 load 8 to 10 on 8 cores; the same ngspice counts to the digit): the reference deck 12.81 to 22.67 CPU-s
 (median 18.05, ratio 1.128), raw CPU 143.5 CPU-minutes, work 129.4 reference CPU-minutes (the flow's
 cheaper routing: its other CPU 2,045.1 s against 2,445.1), make test 3,131 s.
+
+**The work by bench: the gate's file.** The gate printed its figures and the work of each kind of deck
+only, so the work by bench was worked out by hand from a run's ledger and went stale in the README's
+text. Now `python3 -m egal.work_cli gate ... --out FILE --run build/signoff/egal --checkout .` (as
+`.ci/run` calls it) also writes its figures to build/ci-work/gate.json (egal.work.gate_record): the
+work, its counted and its other part, the raw CPU, the reference timings, the counts, the work of each
+kind of deck, and the counted work of each bench and each of its corner folders, with the checkout's
+commit, whether its tracked files were unchanged, the time of the first and the last reference run and
+the sha256 of the sign-off run's report.json. A bench is known from the deck's folder
+(egal.work.bench_of): RUN/spec/BENCH/POINT/ of a sign-off run (`signoff sim` writes to RUN =
+NAME.sim.BENCH), and RUN/faults/FAULT/run/spec/BENCH/POINT/ for a planted fault's run, which the copy
+of the project writes into the project's own run folder (signoff's fault check runs
+`signoff run --out build/signoff/NAME/faults/FAULT/run` in the copy). The ledger of
+`EGAL_WORK_LEDGER=/tmp/doc-ledger.jsonl signoff sim signoff/egal.toml bias_start --corner typical`
+(2026-12-21, 21:00 UTC) showed the form: two batch runs,
+build/signoff/egal.sim.bias_start/spec/bias_start/typical/biasstart_op.sp and biasstart_tran.sp, 1.0
+and 22.3 CPU-s, 0.28 reference CPU-minutes counted. A deck outside such a folder is summed apart. The
+CPU that the counts do not cover (bench flow, bench logic, Python, pytest, signoff) is not split by
+bench. The file changes nothing that the gate passes or fails: it is written whether the work is within
+the budget or not, and a run that cannot be counted fails as before and leaves no file (an old one is
+removed first). `make datasheet` reads it (WORK=, by default the run's build/ci-work/gate.json):
+docs/datasheet.md's Work by bench (each bench, fault and corner) and the README's short table, and the
+run's commit and start where no --commit or --run-note is given; a file whose report.json sha256 is
+not the run's is refused. Tests: tests/test_work.py (the folders, a known answer in either order of
+the ledger, the file, a garbled ledger), tests/test_datasheet.py (the tables, a file of another run or
+garbled). Not run here: `.ci/run` itself, so no gate.json of a whole run exists yet.
