@@ -1092,7 +1092,7 @@ def work_readme_lines(w, where):
     for b in own:
         out.append(f"| {b['bench']} | {b['counted_min']:.1f} |")
     if faults:
-        out.append(f"| the planted faults' runs ({len(faults)}: "
+        out.append(f"| the planted faults' ngspice runs ({len(faults)}: "
                    + ", ".join(f"{f} on {'/'.join(sorted({b['bench'] for b in bs}))}" for f, bs in sorted(faults.items()))
                    + f") | {sum(b['counted_min'] for bs in faults.values() for b in bs):.1f} |")
     if outside:

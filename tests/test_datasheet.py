@@ -566,7 +566,7 @@ def test_work_by_bench_known_answer(run, tmp_path, monkeypatch):
     # the README's short table: the sign-off's benches, the faults together, the rest, the whole
     assert work_md[0].startswith("From the work gate of the CI run (.ci/run) of 0123456, started 2026-12-26")
     assert "| loop | 4.5 |" in work_md and "| model | 0.5 |" in work_md
-    assert "| the planted faults' runs (1: f1 on dco) | 1.0 |" in work_md
+    assert "| the planted faults' ngspice runs (1: f1 on dco) | 1.0 |" in work_md
     assert "| other CPU, not by bench (flow, logic, Python, pytest, signoff), scaled | 5.0 |" in work_md
     assert "| **work** (the gate: at most 150) | **11.5** |" in work_md
     # the same through the command line, into the README between its markers
