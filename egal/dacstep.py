@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, measure, spice
+from . import design, loopdeck, measure, spice
 from .corner import _bits, _ceil_ps, cpu_children_s
 from .oscfixture import _osc_fixture
 
@@ -280,7 +280,9 @@ def dac_step_response(corner, band, code, pg_v, *, loop_steps=DAC_LOOP_STEPS, me
             prev = c
         src.append(f"Vc{k} c{k} 0 pwl({' '.join(pts)})")
         src.append(f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}")
-    fix = _osc_fixture(band, 0, pg_v, vdd)
+    # the link INVx4's output as bench loop's decks load it (egal.loopdeck.LINK_OUT_F: the net to the link's
+    # next block)
+    fix = _osc_fixture(band, 0, pg_v, vdd, link_out_f=loopdeck.LINK_OUT_F)
     # the same fixture with its code bits on the sources and the sense source in iout
     fix = fix.replace("xidac " + " ".join(["0"] * nb) + " 0 itune vdd 0 idac",
                       "xidac " + " ".join(f"c{k}" for k in reversed(range(nb))) + " 0 iout vdd 0 idac\n"
@@ -318,7 +320,7 @@ xi_ckr 0 vdd ckr i_ckr BUFx2_ASAP7_75t_R
 * loop bench's decks
 xi_q 0 vdd qpd i_q BUFx2_ASAP7_75t_R
 * the stated 0.15 fF of a local net on the input cells' outputs (as in the loop bench's decks,
-* egal.loopdeck.LOCAL_WIRE_F; the fixture above loads the link INVx4's output the same)
+* egal.loopdeck.LOCAL_WIRE_F; the fixture above loads the link INVx4's output with egal.loopdeck.LINK_OUT_F)
 Cw_ickr i_ckr 0 {{0.15f*wire_scale*cap_scale}}
 Cw_iq i_q 0 {{0.15f*wire_scale*cap_scale}}
 Vlo lo 0 pwl(0 0 {t_lo:.6e} 0 {t_lo + edge_s:.6e} {vdd:.4f} {t_lo + 1e-9:.6e} {vdd:.4f} {t_lo + 1e-9 + edge_s:.6e} 0)

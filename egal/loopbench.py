@@ -108,12 +108,11 @@ HIST_SPAN = 48            # codes: the placement run then holds the presets' cod
 HIST_HOLD = 2             # reference periods each of those codes is held
 HIST_SKIP = 0.5           # reference periods after each switch left out of its frequency
 STEP_LADDER = (TSTEP, 0.75 * TSTEP, 0.5 * TSTEP)   # the steps tried in turn on "timestep too small"
-SMALL_STEP_CORNERS = ("fast",)     # corners whose every run starts at 0.75 * TSTEP: there the closed loop
-                                   # stopped at 4 ps with "timestep too small" in both runs made at that step
-                                   # (at 5.7 ns, and at 251 ns after its first 78 cycles, which its run at 3 ps
-                                   # then made again; docs/notes/loop-cost.md), while typical and slow ran
-                                   # through at 4 ps in every run; its open-loop runs start there too, so
-                                   # that the model's tuning comes from the closed loop's step
+SMALL_STEP_CORNERS = ()            # corners whose every run starts at 0.75 * TSTEP: none. The fast corner was
+                                   # one while its runs stopped at 4 ps with "timestep too small"; the cause was
+                                   # the link INVx4's nearly unloaded output, which now carries the wire of the
+                                   # net to the link's next block (egal.loopdeck.LINK_OUT_F), and every run of
+                                   # bench loop at fast goes through at 4 ps (docs/notes/loop-fast-step.md)
 PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
 # The logic's start in preset mode (benches/egal_cosim.sv): rst_n is released at the falling edge after
 # the first reference edge (rst_edges 1); the rising edges after the release are R1, R2, ... (R1 = edge 1,
@@ -397,13 +396,13 @@ xi_early 0 vddl early i_early BUFx2_ASAP7_75t_R
 xi_clk 0 vddl clk_ref i_clk BUFx2_ASAP7_75t_R
 Clink clk_out 0 {{5f*wire_scale*cap_scale}}
 xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R
-* the stated 0.15 fF of a local net on the input cells' outputs and the link INVx4's output, as in the
-* closed loop (egal.loopdeck.LOCAL_WIRE_F)
+* the stated 0.15 fF of a local net on the input cells' outputs (egal.loopdeck.LOCAL_WIRE_F) and the 1.0 fF
+* of the net from the link INVx4 to the link's next block (egal.loopdeck.LINK_OUT_F), as in the closed loop
 Cw_iduty i_duty_hi 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
 Cw_ifb i_fb 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
 Cw_iearly i_early 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
 Cw_iclk i_clk 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
-Cw_link clk_link 0 {{{loopdeck.LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}
+Cw_link clk_link 0 {{{loopdeck.LINK_OUT_F:.3g}*wire_scale*cap_scale}}
 .ic {ic}
 * the idac's filtered mirror gate at its operating point and the analog supply node at vdd (uic takes
 * every other node at 0 V: the filter capacitor between them then starts with its operating charge)

@@ -18,7 +18,8 @@ halves every signal passes through a kit cell with real edges:
                   threshold at vdd/2) -> d_cosim.
 
 Every net of the interface carries the stated 0.15 fF of a local net (LOCAL_WIRE_F): the output of each
-kit input cell (into the logic), the logic's output into each kit output cell, and the link INVx4's output.
+kit input cell (into the logic) and the logic's output into each kit output cell; the link INVx4's output,
+the net to the link's next block, carries the stated 1.0 fF of a net that joins two blocks (LINK_OUT_F).
 The reference comes from a pulse source through 100 ohm with 25 ps 20-80% edges. clk_out drives the
 link: 5 fF of wire and a kit INVx4_ASAP7_75t_R. The analog half has its own supply source Vdda (its
 current is the power figure); the kit cells of the interface and the link load have Vddl at the same
@@ -44,6 +45,7 @@ __all__ = [
     "WRAPPER",
     "REF_RISE_S",
     "LOCAL_WIRE_F",
+    "LINK_OUT_F",
     "closed_loop_deck",
     "record_vectors",
     "supply_vectors",
@@ -66,7 +68,15 @@ LOGIC_WIRE_F = 2.0e-15          # stated wire load of a net between the logic an
 LINK_WIRE_F = 5.0e-15           # stated wire of clk_out to the link
 LOCAL_WIRE_F = 0.15e-15         # stated wire load of a local net: here the nets of the interface that join a
                                 # kit cell to the logic (a kit input cell's output, the logic's output into
-                                # its kit cell) and the link's INVx4 output (docs/notes/loop-interface-loads.md)
+                                # its kit cell) (docs/notes/loop-interface-loads.md)
+LINK_OUT_F = 1.0e-15            # wire load of the link INVx4's output: the net from the link's input cell to
+                                # the link's next block, 1.0 fF as the specification states for a net that joins
+                                # two blocks. With a local net's 0.15 fF that output was so light (the kit cell's
+                                # extracted drains have no junction area) that at the fast corner, at a 4 ps step,
+                                # Newton's iterates on the cell, which no device limiting bounds, ran to tens of
+                                # volts and beyond until the devices' currents overflowed to NaN: the "timestep
+                                # too small" of bench loop's fast corner (scratch runs of 2026-12-21 with a
+                                # checking build of the device model, docs/notes/loop-fast-step.md)
 
 
 @dataclass(frozen=True)
@@ -235,10 +245,11 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         "* bias_fast (the idac's fast-start switch) at 0: the switch off, its state after the start-up (the",
         "* logic's own bias_fast is observed at its bridge output o_bias_fast)",
         f"xana ref clk_out {band} {dac} {trim} 0 early fb clk_ref duty_hi vdda 0 egal_analog{top_suffix}",
-        "* clk_out drives the link: 5 fF of wire and a kit INVx4.",
+        "* clk_out drives the link: 5 fF of wire and a kit INVx4, whose output carries the 1.0 fF of the net",
+        "* to the link's next block (a net that joins two blocks; egal.loopdeck.LINK_OUT_F)",
         f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
         "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R",
-        f"Cw_link clk_link 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}",
+        f"Cw_link clk_link 0 {{{LINK_OUT_F:.3g}*wire_scale*cap_scale}}",
         "* Logic inputs, each taken from a kit cell; each cell's output is a local net into the logic.",
     ]
     digital_in = []

@@ -29,11 +29,16 @@ BALANCED_IC = (".ic v(osc_p)=0.21 v(osc_n)=0.20 v(xdco.a1p)=0.20 v(xdco.a1n)=0.2
                "v(xdco.a2p)=0.20 v(xdco.a2n)=0.20")
 
 
-def _osc_fixture(band, code, pg_v, vdd_v, vdd_node="vdd"):
+def _osc_fixture(band, code, pg_v, vdd_v, vdd_node="vdd", link_out_f=0.15e-15):
     """idac -> dco -> d2s -> link load, band and code bits tied to vdd_node or 0; the idac's
     filtered mirror gate starts at pg_v (V, from idac_gate_bias) and the supply node at vdd_v (V): a
     uic start takes every node without an .ic at 0 V, so the filter capacitor between pg and vdd would
-    start charged to pg_v and lift pg to vdd_v + pg_v when the supply comes up."""
+    start charged to pg_v and lift pg to vdd_v + pg_v when the supply comes up. link_out_f (F, times
+    wire_scale and cap_scale): the wire on the link INVx4's output, 0.15 fF (a local net's, bench model's
+    fixtures) unless the caller gives another (bench loop's DAC steps: egal.loopdeck.LINK_OUT_F)."""
+    link_out_f = float(link_out_f)
+    if not 0 < link_out_f < 1e-12:
+        raise ValueError(f"link_out_f {link_out_f!r} F is not a wire load")
     b = ["vdd" if x else "0" for x in _bits(band, design.BAND_BITS, "band")]
     c = ["vdd" if x else "0" for x in _bits(code, design.DAC_BITS, "code")]
     pg_v, vdd_v = float(pg_v), float(vdd_v)
@@ -48,9 +53,8 @@ xd2s osc_p osc_n clk vdd 0 d2s
 Cw_clk clk 0 {{1.0f*wire_scale*cap_scale}}
 Cl_link clk 0 {{5f*wire_scale*cap_scale}}
 xl 0 vdd clk clk_b INVx4_ASAP7_75t_R
-* the stated 0.15 fF of a local net on the INVx4's output (the link's next stage), as in bench dco and
-* the loop bench's decks (egal.loopdeck.LOCAL_WIRE_F)
-Cw_clkb clk_b 0 {{0.15f*wire_scale*cap_scale}}
+* the wire on the INVx4's output (the net to the link's next stage)
+Cw_clkb clk_b 0 {{{link_out_f:.3g}*wire_scale*cap_scale}}
 {BALANCED_IC}
 * the idac's filtered mirror gate and the diode node that feeds it at their operating point (the
 * filter holds pg for microseconds; the two differ by the gates' leakage through Rf, some 15 uV), and the

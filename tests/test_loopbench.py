@@ -240,7 +240,7 @@ def test_open_deck_loads_the_interface_and_switches_after_the_logics_delay(tmp_p
     lb._pg.append(0.4)
     lines = lb.open_deck(4, 452, 3.0, "x.txt").splitlines()
     wl = "0 {1.5e-16*wire_scale*cap_scale}"
-    for ln in (f"Cw_ifb i_fb {wl}", f"Cw_iclk i_clk {wl}", f"Cw_link clk_link {wl}"):
+    for ln in (f"Cw_ifb i_fb {wl}", f"Cw_iclk i_clk {wl}", "Cw_link clk_link 0 {1e-15*wire_scale*cap_scale}"):
         assert ln in lines
     # held from time 0 with no reference: static levels (band 4 = 0100, code 452 = 0111000100)
     assert "Vb2 band2 0 0.7000" in lines and "Vb3 band3 0 0.0000" in lines and "Vc9 dac9 0 0.0000" in lines
@@ -267,14 +267,18 @@ def test_open_deck_loads_the_interface_and_switches_after_the_logics_delay(tmp_p
                    f"{t_code:.6e} 0.7000 {t_code + 20e-12:.6e} 0.0000)")
 
 
-def test_the_step_ladder_starts_at_three_quarters_at_the_fast_corner(tmp_path):
+def test_every_corner_starts_at_the_full_step_and_a_small_step_corner_at_three_quarters(tmp_path, monkeypatch):
     def bench(corner):
         return loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", vdd=0.7,
                                    corner=corner, root=Path(__file__).resolve().parents[1])
     assert loopbench.TSTEP == pytest.approx(4e-12)
-    assert bench("typical").ladder() == pytest.approx((4e-12, 3e-12, 2e-12))
-    assert bench("slow").ladder() == pytest.approx((4e-12, 3e-12, 2e-12))
+    assert loopbench.SMALL_STEP_CORNERS == ()
+    for corner in ("typical", "slow", "fast"):
+        assert bench(corner).ladder() == pytest.approx((4e-12, 3e-12, 2e-12))
+    # a corner listed there would start at 3 ps, its retry at 2 ps kept
+    monkeypatch.setattr(loopbench, "SMALL_STEP_CORNERS", ("fast",))
     assert bench("fast").ladder() == pytest.approx((3e-12, 2e-12))
+    assert bench("slow").ladder() == pytest.approx((4e-12, 3e-12, 2e-12))
 
 
 def test_next_halt_counts_on_from_the_last_cycle_when_an_early_edge_has_no_row():

@@ -186,11 +186,14 @@ def test_closed_loop_deck_holds_the_stated_parts(tmp_path):
     assert '"+mode_preset" "+preset_band=5"' in text
     assert any(ln.startswith(f".save v(clk_ref) v(fb) v(dac{design.DAC_BITS - 1})") for ln in lines)
     assert "tran 4.0000e-12 1.000000e-07 uic" in lines
-    # every net of the interface carries the stated 0.15 fF of a local net: each input cell's output,
-    # the logic's output into each output cell, and the link INVx4's output
+    # every net of the interface carries the stated 0.15 fF of a local net: each input cell's output and
+    # the logic's output into each output cell; the link INVx4's output, the net to the link's next block,
+    # the 1.0 fF of a net that joins two blocks
     assert ld.LOCAL_WIRE_F == pytest.approx(0.15e-15)
+    assert ld.LINK_OUT_F == pytest.approx(1.0e-15)
     wl = "0 {1.5e-16*wire_scale*cap_scale}"
-    assert f"Cw_link clk_link {wl}" in lines
+    assert "Cw_link clk_link 0 {1e-15*wire_scale*cap_scale}" in lines
+    assert sum(ln.startswith("Cw_link ") for ln in lines) == 1
     for p in ld.WRAPPER.inputs:
         assert f"Cw_i_{p.name} i_{p.name} {wl}" in lines
     assert sum(ln.startswith("Cw_l_") and ln.endswith(wl) for ln in lines) == n_analog

@@ -32,6 +32,13 @@ def test_corner_and_fixture_inputs(tmp_path):
     assert "xdco osc_p osc_n 0 vdd 0 vdd itune 0 dco" in text
     assert "xidac vdd 0 0 0 0 0 0 0 0 vdd 0 itune vdd 0 idac" in text
     assert ".ic v(xidac.pg)=0.410000 v(xidac.pbias)=0.410000 v(vdd)=0.700000" in text
+    # the link INVx4's output: a local net's 0.15 fF unless the caller (bench loop's DAC steps) gives another
+    assert "Cw_clkb clk_b 0 {1.5e-16*wire_scale*cap_scale}" in text.splitlines()
+    text = oscfixture._osc_fixture(5, 0b1000000001, 0.41, 0.7, link_out_f=1.0e-15)
+    assert "Cw_clkb clk_b 0 {1e-15*wire_scale*cap_scale}" in text.splitlines()
+    for bad in (0.0, -1e-15, 1e-9, float("nan")):
+        with pytest.raises(ValueError):
+            oscfixture._osc_fixture(5, 3, 0.41, 0.7, link_out_f=bad)
     c = Corner(tmp_path, h, h, 0.7)
     with pytest.raises(ValueError):
         ringisf.isf(c, 5, 120, 1e6, 0.4)              # not a ring frequency

@@ -92,3 +92,74 @@ away at 4 ps, and the DAC steps 166.4 of them). The committed rule (fast from 3 
 4 ps start only adds that thrown-away run. This was one run on a machine with little beside it (load
 about 2 to 3 on 8 cores); bench loop at fast on the branch of the loop's changes before their merge, beside other simulations,
 took 1771 CPU-s.
+
+## The cause: Newton's iterates on the link INVx4, not the nodes the message names (2026-12-21)
+
+**What the message hid.** "trouble with node ref" (or fb, or xana.xrefbuf.n1) names the first node
+ngspice finds not converged, and those are the first nodes of the decks' node lists. Scratch copies of
+the fast corner's placement run (band 9, code 477, 36.64 ns at 4 ps, from `signoff sim
+signoff/egal.toml loop --corner fast` of a copy of 384398a with SMALL_STEP_CORNERS emptied, 21:00 UTC,
+where it stopped at 4 ps and ran again at 3 ps), run alone with `set ngdebug` (21:10 to 21:25 UTC):
+
+| run of that deck at 4 ps | stops at | what ngdebug prints first |
+|---|---|---|
+| as the bench writes it (trap, KLU) | 18.9357 ns, "node ref" | "KLU Matrix is SINGULAR", then "non-convergence, node ref is nan" |
+| the solver Sparse in place of KLU | 28.3117 ns, "node ref" | "node ref is nan", no singular matrix |
+| method=gear (a diagnosis only) | 16.5717 ns, "node ref" | "KLU Matrix is SINGULAR", then "node ref is nan" |
+
+So the solution itself turned NaN in every case: some device's evaluation overflowed, and from then on
+every retry at a smaller step (down to 5e-24 s, 1414 iterations at the last time point) started from the
+NaN and failed. The node is not stiff, and no integration method or solver cures it.
+
+**Which device.** The kit's BSIM-CMG source (/opt/pdk/asap7/bsimcmg) was compiled again with OpenVAF
+into a scratch model, first unchanged (the deck stopped at the same 18.9357 ns), then with a $strobe
+wherever a terminal of a device lay beyond 1.5 V or one of its currents or charges was not finite or
+above 1e20 (a checking build for diagnosis, never used by a bench). In the run to the stop at
+18.94 ns it printed, device by device (iterates beyond 1.5 V, the largest terminal voltage):
+
+| device | iterates beyond 1.5 V | largest |
+|---|---|---|
+| the link INVx4 (xlink), each of its 8 devices | 116 to 117 | 1.2e3 to 2.3e7 V |
+| dcc_trim's output stage (xtrim nmpd, nmnd) | 86 | 193 V |
+| dcc_trim's second stage (xtrim nmps2, nmns2; nmpb) | 13; 38 | 73 V; 1.8 V |
+| the bbpd's x2 side (nmpx2, nmn2, nmi2), at the reference edges | 48 | 2.05 V |
+
+At the stop, the link INVx4's drains went through 3.1, -10.4, -4.0 V and on in successive Newton
+iterates while clk_out rose through mid-supply, and its gate-tunnelling current reached 3e21 A before the
+NaN. The other events in the table ended converged. In the gear run (stop at 16.57 ns) and at the
+first stop of the trap run, clk_out was crossing mid-supply too.
+
+**Why there, and why at fast.** The INVx4 is the link's input cell on clk_out; the bench loaded its
+output with 0.15 fF, a local net's wire. Its extracted netlist gives its drains no junction area, so
+with that load its output swings on almost nothing: at ff 0 C (scratch deck, the INVx4 alone, a 0.5 ps
+input edge, 0.005 ps step) its 20-80% fall takes 0.79 / 1.39 / 2.11 / 3.55 ps with 0.15 / 1.0 / 2.0 /
+4.0 fF on it (times cap_scale 0.8), about 0.9 ps a fF from some 0.76 fF of its own. A high-gain stage
+that swings on some 0.9 fF within a fraction of the 4 ps step leaves Newton a large jump to make, and
+BSIM-CMG as compiled has no voltage limiting of its iterates (the kit's source holds no $limit), so an
+overshoot grows until its exponentials overflow. The fastest corner (strongest devices, cap_scale 0.8)
+is where that happens; typical and slow ran through.
+
+**Fix (in the bench, where it arises).** The INVx4's output is the net from the link's input cell to
+the link's next block; the specification states 1.0 fF for a net that joins two blocks, and the bench
+now puts that there (egal.loopdeck.LINK_OUT_F, in the closed loop, the open-loop decks and the DAC-step
+fixture of bench loop). The same deck, the checking model, the only change that capacitor (21:25 to
+21:40 UTC):
+
+| link INVx4 output | 36.64 ns at 4 ps | its iterates beyond 1.5 V |
+|---|---|---|
+| 0.15 fF | stops at 18.94 ns (NaN) | 117 a device, up to 2.3e7 V |
+| 0.5 fF (a trial) | runs through (9348 points) | 39 a device, up to 10.9 V |
+| 1.0 fF | runs through (9348 points, 40659 iterations) | none |
+
+With 1.0 fF the remaining iterates beyond 1.5 V are the bbpd's x2 side at each reference edge (96, up
+to 2.05 V) and dcc_trim's second stage (71, up to 1.82 V), each of which converged. The fast corner's
+closed-loop deck (the baseline run's loop_run.sp with 1.0 fF, 120 ns at 4 ps, the checking model,
+21:30 to 21:43 UTC) ran through: 30569 points, 130443 iterations, iterates beyond 1.5 V only in the
+bbpd (88, up to 2.08 V) and dcc_trim's nmpb (500, up to 1.83 V), none in the link's cell.
+
+**What the bench does now.** Every run of bench loop starts at 4 ps at every corner
+(egal.loopbench.SMALL_STEP_CORNERS is empty); the retries at 3 and 2 ps on "timestep too small" stay.
+The refbuf is unchanged: it was never the cause (its node n1 and the reference's node ref are only the
+first nodes that the NaN reached), so its figures and benches/refbuf_check.sp were not run again.
+**Not changed here:** bench dcc's decks (egal.dccbench) and the fixtures of bench dco and bench model
+(egal.tuning, egal.oscfixture's default) still load the link INVx4's output with 0.15 fF.
