@@ -28,7 +28,10 @@ netlists blocks/dco.sp, blocks/div16.sp and blocks/egal_analog.sp.
    asks 72 and 16 of itself, so that a run that stops holds both with margin by construction); three
    transistor settling times from the first
    decision (comparison_cycles); and the model's response over the same cycles settled (model_error).
-   At most N_MAX cycles, the transient's stop time, which the halts reach within their count
+   The logic outputs to egal_analog that the logic holds at one level from its first output on (the trim
+   at its reset value, the band bits that the default and the preset give alike: tied_outputs) drive their
+   ports through kit tie cells, not kit BUFx2 cells, and the run fails if the logic moves any of them
+   (egal.loopdeck.check_tied). At most N_MAX cycles, the transient's stop time, which the halts reach within their count
    (MAX_STAGES): a run whose record never meets the stop rule ends there, its figures come from the
    whole run and miss their rows on their values, and where the comparison cannot be made on it the
    agreement's figures are left out (agreement_or_miss). Otherwise the figures are read from the record
@@ -56,7 +59,7 @@ from . import cycle, dacstep, design, loopdeck, measure, oscfixture, spice, tuni
 from .corner import Corner
 
 __all__ = ["LoopBench", "cycles_needed", "comparison_cycles", "next_halt", "replay_halts", "reached_n_max", "run_stats",
-           "level_source", "levels_source", "bits"]
+           "level_source", "levels_source", "bits", "tied_outputs"]
 
 T_REF = design.T_REF
 F_TARGET = design.F_TARGET
@@ -123,6 +126,8 @@ PARENTS = ["blocks/dco.sp", "blocks/div16.sp", "blocks/egal_analog.sp"]
 # edges 4 and 5, first decision acted on at edge 13.) The gains are the logic's register defaults.
 RST_EDGES = 1
 DEFAULT_BAND, DEFAULT_CODE = 8, 1 << (design.DAC_BITS - 1)
+TRIM_RESET = 1 << (design.TRIM_BITS - 1)   # the trim code's reset value (its centre, rtl/dcc_search.sv), which
+                                   # the logic holds through the run with skip_trim
 EDGE_BAND, EDGE_CODE = 3, 3        # reference edges (0 = first) after which band and code show the presets
 FIRST_ACT = 5                      # the edge whose decision the logic first acts on
 LOGIC_IFACE_S = 40e-12             # the logic's interface cells from a reference edge at the detector: its
@@ -152,6 +157,22 @@ def run_stats(log_text):
 def bits(value, width):
     """The bits of value, most significant first."""
     return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def tied_outputs(preset_band, default_band=DEFAULT_BAND, trim=TRIM_RESET):
+    """The logic outputs to egal_analog that the closed loop's logic holds at one level from its first
+    output on, {name: level}: every trim bit at the trim's reset value (the run skips the trim search), and
+    each band bit that the register default and the preset give alike (the band shows the default until
+    the presets are written, then the preset). Their ports take a kit tie cell (egal.loopdeck.closed_loop_deck's
+    tied); the band bits that change at the presets keep their kit BUFx2. Raises on a band or trim out of range."""
+    nb, nt = design.BAND_BITS, design.TRIM_BITS
+    for name, v, n in (("preset band", preset_band, nb), ("default band", default_band, nb), ("trim", trim, nt)):
+        if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or not 0 <= v < (1 << n):
+            raise ValueError(f"tied_outputs: {name} {v!r} is not a {n}-bit code")
+    out = {f"band{k}": (int(preset_band) >> k) & 1 for k in reversed(range(nb))
+           if ((int(preset_band) ^ int(default_band)) >> k) & 1 == 0}
+    out.update({f"trim{k}": (int(trim) >> k) & 1 for k in reversed(range(nt))})
+    return out
 
 
 def level_source(name, node, before, after, t_switch, vdd):
@@ -334,7 +355,13 @@ class LoopBench:
         logic's outputs would (EDGE_BAND, EDGE_CODE), as in the closed loop; later: (time, code)
         switches of the code after that (the model's tuning holds)."""
         vdd = self.vdd
-        parents = "\n".join(f".include {(self.root / p).resolve()}" for p in PARENTS)
+        # the placement run (a reference from ref_delay) drives the closed loop's tied outputs as the closed
+        # loop does, through kit tie cells that start at their levels (egal.loopdeck.tie_lines), so that the
+        # ring's start is the closed loop's: ideal sources there had moved the fast corner's first feedback
+        # edge by 77 ps against the closed loop's (docs/notes/loop-cost.md)
+        tied = {} if ref_delay is None else tied_outputs(band)
+        extra = self.tie_cell_netlists(tied) if tied else []
+        parents = "\n".join(f".include {Path(p).resolve()}" for p in [self.root / q for q in PARENTS] + extra)
         ic = " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5))
         t_band = t_code = None
         if ref_delay is None:
@@ -359,20 +386,25 @@ class LoopBench:
         else:
             # as in the closed loop: every bit low until the logic's reset values (the register defaults)
             # reach the pins, d_cosim's output delay and the bridge and output cell after time 0
-            # (LOGIC_SHOW_S); the presets when the logic shows them; then the later codes
+            # (LOGIC_SHOW_S); the presets when the logic shows them; then the later codes. A band bit that
+            # the default and the preset give alike is a kit tie cell in the closed loop (tied_outputs), and
+            # here too (below)
             src = [levels_source(f"Vb{k}", f"band{k}", 0, [(LOGIC_SHOW_S, (DEFAULT_BAND >> k) & 1),
-                                                           (t_band, (band >> k) & 1)], vdd)
-                   for k in reversed(range(nb))]
+                                                          (t_band, (band >> k) & 1)], vdd)
+                   for k in reversed(range(nb)) if f"band{k}" not in tied]
             src += [levels_source(f"Vc{k}", f"dac{k}", 0, [(LOGIC_SHOW_S, (DEFAULT_CODE >> k) & 1),
                                                            (t_code, (code >> k) & 1)]
                                   + [(t, (c >> k) & 1) for t, c in later], vdd)
                     for k in reversed(range(nd))]
         # the trim code at the logic's reset value (its centre code, rtl/dcc_search.sv), which the closed loop
         # holds (skip_trim), here from time 0: the trim moves clk_out's edges after the divider's tap, not
-        # the ring or the feedback
+        # the ring or the feedback (in the placement run from tie cells, as in the closed loop)
         nt = design.TRIM_BITS
         src += [level_source(f"Vt{k}", f"trim{k}", x, x, None, vdd)
-                for k, x in zip(reversed(range(nt)), bits(1 << (nt - 1), nt))]
+                for k, x in zip(reversed(range(nt)), bits(TRIM_RESET, nt)) if f"trim{k}" not in tied]
+        if tied:
+            src += ["* the outputs that the closed loop's logic holds at one level: kit tie cells, as there"]
+            src += loopdeck.tie_lines(tied, vdd)
         src = "\n".join(src)
         pins = " ".join([f"band{k}" for k in reversed(range(nb))] + [f"dac{k}" for k in reversed(range(nd))]
                         + [f"trim{k}" for k in reversed(range(nt))] + ["0"])   # bias_fast at 0: the idac's switch off
@@ -382,7 +414,8 @@ class LoopBench:
 .include {self.netlist}
 {parents}
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-6 xtrtol=7 klu
-* The band, code and trim bits are levels from sources: they stand for static logic levels.
+* The band, code and trim bits are levels from sources (they stand for static logic levels), or in the
+* placement run kit tie cells where the closed loop has them.
 * duty_hi, fb, early and clk_ref are loaded by kit BUFx2 cells, the logic's input cells. As in the closed loop,
 * the analog half has its own supply (vdd) and the kit cells another (vddl) at the same voltage.
 Vdd vdd 0 {{vdd}}
@@ -607,6 +640,22 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
         return r.plant_delays()
 
     # ---------------------------------------------------------------- 3. the closed loop
+    def tie_cell_netlists(self, tied):
+        """The netlist files that define the kit tie cells the closed loop's tied outputs need (tied_outputs):
+        none where the sign-off command's cell netlist already defines them, else one file in the run's
+        folder with each missing cell as the kit's netlist holds it, its devices written as the sign-off
+        command writes the kit's cells (egal.supply.kit_cell). Returns a list of paths."""
+        from .supply import kit_cell
+        text = Path(self.netlist).read_text().lower()
+        need = sorted({loopdeck.TIE_CELLS[int(v)][0] for v in tied.values()})
+        missing = [c for c in need if f".subckt {c.lower()} " not in text]
+        if not missing:
+            return []
+        path = self.folder / "tie_cells.spice"
+        path.write_text("* kit tie cells of the closed loop's tied outputs (egal.loopbench.tied_outputs), "
+                        "from the kit's netlist (egal.supply.kit_cell)\n" + "".join(kit_cell(c) for c in missing))
+        return [path]
+
     def compile_logic(self):
         """The simulation wrapper and the logic compiled for d_cosim (Icarus); returns the .vvp path."""
         vvp = self.folder / "egal_cosim.vvp"
@@ -622,14 +671,20 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
         function of (rec, fig), with the model's tuning measured at that step), or None. Returns (log
         text, the run's data, the step used). A run that stops with "timestep too small" is made again at three quarters of
         the step, then at half (docs/notes/loop-fast-step.md); where an open-loop run of this bench
-        already needed half the step, the closed loop starts at three quarters."""
+        already needed half the step, the closed loop starts at three quarters. The logic outputs that it
+        holds at one level from its first output on (tied_outputs) drive their ports through kit tie cells;
+        the run fails (RuntimeError, egal.loopdeck.check_tied) if the logic moves any of them."""
         plusargs = ["mode_preset", f"preset_band={band}", f"preset_dac={code}", "skip_trim=1",
                     f"rst_edges={RST_EDGES}"]
         self.note(f"plusargs {plusargs}")
         tstop = ref_delay + N_MAX * T_REF
         first = ref_delay + (FIRST_ACT + MIN_SETTLE + HOLD + MARGIN + 0.6) * T_REF
         split = self.root / "blocks" / "egal_analog.sp"
-        vectors = loopdeck.record_vectors()[1:] + loopdeck.supply_vectors(split)
+        tied = tied_outputs(band)
+        self.note("closed loop: kit tie cells on the logic outputs that it holds at one level from its first "
+                  "output on: " + ", ".join(f"{n}={v}" for n, v in tied.items()))
+        parents = [self.root / p for p in PARENTS] + self.tie_cell_netlists(tied)
+        vectors = loopdeck.record_vectors(tied=tied)[1:] + loopdeck.supply_vectors(split)
         deck = self.folder / "loop_run.sp"
         halts, cpu, model = [], [], [None]
 
@@ -647,10 +702,10 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
             model[0] = model_at(tstep) if model_at is not None else None
             deck.write_text(loopdeck.closed_loop_deck(
                 title=f"loop bench: closed loop ({self.corner})", header=self.header, netlist=self.netlist,
-                parents=[self.root / p for p in PARENTS], vvp=loopdeck.wrapper_arg(vvp, self.folder),
+                parents=parents, vvp=loopdeck.wrapper_arg(vvp, self.folder),
                 plusargs=plusargs, vdd=self.vdd,
                 ref_delay_s=ref_delay, tstop_s=tstop, tstep_s=tstep, record="loop_run.txt",
-                pg_v=self.pg_bias(), control=False, split_parent=split))
+                pg_v=self.pg_bias(), control=False, split_parent=split, tied=tied))
             try:
                 log, data = spice.run_staged(deck, self.folder, "loop_run.log", tstep=tstep, tstop=tstop,
                                              first_stop=first, record="loop_run.txt", vectors=vectors,
@@ -663,6 +718,11 @@ wrdata {record} v(clk_out) v(fb) v(clk_ref) v(i_clk)
                 halts.clear()
                 cpu.clear()
         loopdeck.check_cosim_log(log)
+        # the tied outputs: the logic must hold each at its tie cell's level from its first output on
+        levels = loopdeck.check_tied(data, self.vdd, tied, LOGIC_SHOW_S)
+        self.note(f"closed loop: the logic held its {len(tied)} tied outputs at their levels in every saved point "
+                  f"from {LOGIC_SHOW_S * 1e9:.3f} ns and in each of {min(v.size for v in levels.values())} "
+                  "reference cycles")
         if reached_n_max(data, ref_delay):
             self.note(f"closed loop: ran to its stop time at {N_MAX} cycles ({data['time'][-1] * 1e9:.2f} ns) "
                       f"after {len(halts)} halts, its record never meeting the stop rule: its figures come from "

@@ -14,6 +14,20 @@ halves every signal passes through a kit cell with real edges:
                   load: the status bits and the gear, which go to the register block and the SoC's
                   logic. They are not nets of the analog half, and each kit cell costs device
                   evaluations in every time step of the run (docs/notes/loop-cost.md).
+  tied outputs:   an output to egal_analog that the bench names in `tied` (closed_loop_deck) drives no kit
+                  BUFx2: a kit tie cell (TIEHIx1_ASAP7_75t_R or TIELOx1_ASAP7_75t_R) gives the port the
+                  level the logic holds on it, and the logic's bit is observed at o_NAME like a status
+                  bit. The bench names only bits that the logic holds at one level from its first output
+                  on (egal.loopbench.tied_outputs), and check_tied fails the run if the logic's bit leaves
+                  that level at any saved point from then on (read every reference cycle too). With the
+                  bit at one level, the BUFx2 is a static driver: its output holds the rail through its
+                  on output devices, as the tie cell's holds it through its one, and the port carries the
+                  same 2.0 fF of egal_analog's wire; what differs is the source impedance of that static
+                  level (the tie cell's one two-fin device against the BUFx2's two three-fin devices),
+                  seen only through what the analog side couples into the net, and the first
+                  LOGIC_OUT_DELAY_S of the run, before the logic's first output reaches the pin (the
+                  bridge holds every bit low until then; the tie cell gives its level from time 0, and
+                  the open-loop placement run does the same, egal.loopbench.LoopBench.open_deck).
   logic inputs:   the analog net (duty_hi, fb, early, clk_ref) -> BUFx2_ASAP7_75t_R -> adc_bridge (one
                   threshold at vdd/2) -> d_cosim.
 
@@ -60,6 +74,9 @@ __all__ = [
     "history_frequencies",
     "model_points",
     "check_cosim_log",
+    "TIE_CELLS",
+    "tie_lines",
+    "check_tied",
 ]
 
 REF_RISE_S = 25e-12 / 0.6       # 0-100% ramp of a linear edge that takes 25 ps from 20% to 80%
@@ -77,6 +94,10 @@ LINK_OUT_F = 1.0e-15            # wire load of the link INVx4's output: the net 
                                 # volts and beyond until the devices' currents overflowed to NaN: the "timestep
                                 # too small" of bench loop's fast corner (scratch runs of 2026-12-21 with a
                                 # checking build of the device model, docs/notes/loop-fast-step.md)
+
+
+TIE_CELLS = {1: ("TIEHIx1_ASAP7_75t_R", "H"), 0: ("TIELOx1_ASAP7_75t_R", "L")}   # level: (kit cell, its pin)
+BRIDGE_EDGE_S = 20e-12          # the dac_bridge's output edges (t_rise, t_fall)
 
 
 @dataclass(frozen=True)
@@ -126,15 +147,53 @@ def _spice_path(p):
     return str(p.resolve())
 
 
-def record_vectors(wrapper=WRAPPER):
-    """The vectors that the deck saves and writes, in the record's column order (time first)."""
+def _tied_names(tied, wrapper=WRAPPER):
+    """The names of the tied outputs (see closed_loop_deck's tied) in the wrapper's order, checked: each an
+    output that reaches egal_analog, each level 0 or 1. Raises ValueError otherwise."""
+    if tied is None:
+        return []
+    if not isinstance(tied, dict):
+        raise ValueError(f"tied must be a dict of output name to level, got {tied!r}")
+    analog = [p.name for p in wrapper.outputs if p.to_analog]
+    bad = [n for n in tied if n not in analog]
+    if bad:
+        raise ValueError(f"tied names {bad} are not logic outputs that reach egal_analog")
+    for n, v in tied.items():
+        if isinstance(v, bool) or v not in (0, 1):
+            raise ValueError(f"tied level of {n} must be 0 or 1, got {v!r}")
+    return [n for n in analog if n in tied]
+
+
+def tie_lines(tied, vdd, wrapper=WRAPPER):
+    """The deck lines of the tied outputs (closed_loop_deck's tied): a kit tie cell on each port, on the
+    interface's supply vddl, and an .ic that starts each port at its level (uic would start it at 0 V and
+    leave the tie cell's one device to charge it: band3's switch gates took some 0.3 ns, which moved the
+    ring's start). The open-loop placement run writes the same lines (egal.loopbench.LoopBench.open_deck),
+    so that its start is the closed loop's."""
+    names = _tied_names(tied, wrapper)
+    if not names:
+        return []
+    vdd = float(vdd)
+    if not 0.3 < vdd < 1.2:
+        raise ValueError(f"vdd {vdd!r} V is not a supply of this kit")
+    lines = [f"xt_{n} 0 vddl {n} {TIE_CELLS[int(tied[n])][0]}" for n in names]
+    lines.append(".ic " + " ".join(f"v({n})={int(tied[n]) * vdd:.4f}" for n in names))
+    return lines
+
+
+def record_vectors(wrapper=WRAPPER, tied=None):
+    """The vectors that the deck saves and writes, in the record's column order (time first): the tied
+    outputs' logic bits (v(o_NAME), see closed_loop_deck) after the supply's current."""
     names = {p.name for p in wrapper.outputs}
     dac = [f"dac{k}" for k in reversed(range(design.DAC_BITS))]
     gears = [g for g in ("gear1", "gear0", "gear") if g in names]
     missing = [d for d in dac if d not in names]
     if missing or not gears:
         raise ValueError(f"wrapper outputs lack {missing or 'a gear bit'}")
-    return ["time", "v(clk_ref)", "v(fb)"] + [f"v({d})" for d in dac] + [f"v(o_{g})" for g in gears] + ["i(vdda)"]
+    if any(d in (tied or {}) for d in dac):
+        raise ValueError("a DAC bit cannot be tied: the record reads the code from egal_analog's pins")
+    return (["time", "v(clk_ref)", "v(fb)"] + [f"v({d})" for d in dac] + [f"v(o_{g})" for g in gears]
+            + ["i(vdda)"] + [f"v(o_{n})" for n in _tied_names(tied, wrapper)])
 
 
 # The options of a transient deck with BSIM-CMG devices and XSPICE bridges or d_cosim. abstol=1e-10: at
@@ -183,7 +242,7 @@ def cosim_sim_args(vvp, plusargs):
 
 def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref_delay_s, tstop_s,
                      tstep_s, record, pg_v, wrapper=WRAPPER, div_ic=True, klu=True, control=True,
-                     logic_out_s=design.LOGIC_OUT_DELAY_S, split_parent=None):
+                     logic_out_s=design.LOGIC_OUT_DELAY_S, split_parent=None, tied=None):
     """Text of the closed-loop deck (see the module's docstring).
 
     header, netlist: the sign-off command's corner header and cell netlist; parents: the parent netlists
@@ -203,6 +262,9 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     split_parent: None, or the path of egal_analog's netlist (one of parents): the deck then instantiates
     egal_analog's split-supply copy (egal.power.split_supply: every block's supply through a 0 V source,
     a measurement fixture) and saves each block's supply current too (supply_vectors).
+    tied: None, or a dict {output name: level 0 or 1} of logic outputs to egal_analog whose port a kit tie
+    cell (TIE_CELLS) drives in place of the kit BUFx2; the logic's bit goes to o_NAME, saved (record_vectors)
+    for check_tied. The deck's netlists must define the tie cells (parents).
     """
     pg_v = float(pg_v)
     if not 0.05 < pg_v < 1.0:
@@ -217,6 +279,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         raise ValueError(f"logic_out_s {logic_out_s!r} s: the logic's output delay must lie in 1 ps .. T_REF / 2")
     if not record or Path(record).name != record:
         raise ValueError(f"record must be a plain file name, got {record!r}")
+    tied_names = _tied_names(tied, wrapper)
     t_ref = design.T_REF
     tr = REF_RISE_S
     pw = t_ref / 2 - tr
@@ -260,9 +323,10 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     ain = " ".join(f"i_{n}" for n in digital_in)
     din = " ".join(f"d_{n}" for n in digital_in)
     dout = " ".join(f"q_{p.name}" for p in wrapper.outputs)
-    # an output that reaches egal_analog leaves the bridge on l_NAME for its kit BUFx2; the others are
-    # observed on the bridge's output o_NAME
-    lout = " ".join(f"l_{p.name}" if p.to_analog else f"o_{p.name}" for p in wrapper.outputs)
+    # an output that reaches egal_analog leaves the bridge on l_NAME for its kit BUFx2; the others, and the
+    # tied outputs, are observed on the bridge's output o_NAME
+    lout = " ".join(f"l_{p.name}" if p.to_analog and p.name not in tied_names else f"o_{p.name}"
+                    for p in wrapper.outputs)
     sim_args = cosim_sim_args(vvp, plusargs)
     half = 0.5 * vdd
     lines += [
@@ -281,9 +345,22 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         "* they are observed at their bridge outputs o_NAME.",
     ]
     for p in wrapper.outputs:
-        if p.to_analog:
+        if p.to_analog and p.name not in tied_names:
             lines.append(f"xo_{p.name} 0 vddl l_{p.name} {p.name} BUFx2_ASAP7_75t_R")
             lines.append(f"Cw_l_{p.name} l_{p.name} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}")
+    if tied_names:
+        lines += [
+            "* Logic outputs that the logic holds at one level from its first output on (the trim at its reset",
+            "* value, the band bits that its default and the preset share): a kit tie cell gives the port that",
+            "* level. A BUFx2 whose input never moves is a static driver too, holding the rail through its on",
+            "* output devices; the port keeps egal_analog's 2.0 fF of wire. The differences: the source",
+            "* impedance of the static level (one two-fin device against two three-fin ones), and the run's",
+            "* first LOGIC_OUT_DELAY_S, before the logic's first output reaches the pin, when the bridge holds",
+            "* every bit low and the tie cell already gives its level (the open-loop placement run does the",
+            "* same). The logic's bit is observed at o_NAME, and the bench fails the run if it leaves the",
+            "* tied level at any saved point after that (egal.loopdeck.check_tied).",
+        ]
+        lines += tie_lines(tied, vdd, wrapper)
     if div_ic:
         lines.append(".ic " + " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5)))
     # and the analog supply node at vdd: uic takes every node without an .ic at 0 V, so the filter
@@ -298,7 +375,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         supplies = " ".join(f"v(xana.vdd_{n.lower()})={vdd:.6f}"
                             for n in power.supply_instances(Path(split_parent).read_text()))
         lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} {supplies}")
-    vecs = record_vectors(wrapper)[1:] + (supply_vectors(split_parent) if split_parent is not None else [])
+    vecs = record_vectors(wrapper, tied)[1:] + (supply_vectors(split_parent) if split_parent is not None else [])
     lines.append(f".save {' '.join(vecs)}")
     if not control:
         return "\n".join(lines + [".end"]) + "\n"
@@ -322,10 +399,58 @@ def supply_vectors(split_parent):
     return [f"i(v.xana.vp_{n.lower()})" for n in power.supply_instances(Path(split_parent).read_text())]
 
 
-def read_record(path, wrapper=WRAPPER):
+def read_record(path, wrapper=WRAPPER, tied=None):
     """The closed-loop record (wrdata) as a dict of arrays, repeated breakpoint times dropped.
     Raises on a missing file or vector (spice.read_wrdata)."""
-    return spice.drop_repeated_times(spice.read_wrdata(path, record_vectors(wrapper)))
+    return spice.drop_repeated_times(spice.read_wrdata(path, record_vectors(wrapper, tied)))
+
+
+def check_tied(data, vdd, tied, t_from, t_ref=design.T_REF):
+    """The logic's tied outputs (closed_loop_deck's tied) against their tied levels. data: the run's vectors
+    ("time", "v(clk_ref)" and "v(o_NAME)" of every tied bit); vdd: the threshold is vdd/2; t_from (s): when
+    the logic's first output has reached the bridge's output (its output delay and the bridge's edge: the
+    bridge holds every bit low before it). Each bit is read half a reference period after every rising
+    edge of clk_ref after t_from (as per_cycle reads the code) and at every saved point from t_from on.
+    Returns {name: the per-cycle levels (an int array)}. Raises RuntimeError, naming the bit, the time
+    and the level, when a bit lies on the other side of vdd/2 from its tied level anywhere from t_from
+    on (the run does not stand for the logic then), and ValueError on a missing vector, a record that
+    ends before t_from, fewer than 2 reference edges after it, or a non-finite sample."""
+    names = _tied_names(tied)
+    if not names:
+        raise ValueError("check_tied: no tied outputs")
+    vdd, t_from = float(vdd), float(t_from)
+    if not vdd > 0 or not np.isfinite(t_from):
+        raise ValueError(f"check_tied: bad vdd {vdd!r} or t_from {t_from!r}")
+    for name in ["time", "v(clk_ref)"] + [f"v(o_{n})" for n in names]:
+        if name not in data:
+            raise ValueError(f"record has no vector {name}")
+    t = np.asarray(data["time"], dtype=float)
+    if t.size < 2 or not np.all(np.isfinite(t)) or t[-1] <= t_from:
+        raise ValueError(f"check_tied: the record ends before {t_from * 1e9:.3f} ns or is garbled")
+    ref = measure.edge_times(t, data["v(clk_ref)"], vdd / 2, "rise")
+    ref = ref[ref > t_from]
+    if ref.size < 2:
+        raise ValueError(f"check_tied: {ref.size} reference edges after {t_from * 1e9:.3f} ns")
+    ts = np.minimum(ref + t_ref / 2, t[-1])
+    keep = t >= t_from
+    levels = {}
+    for n in names:
+        v = np.asarray(data[f"v(o_{n})"], dtype=float)
+        if v.size != t.size or not np.all(np.isfinite(v)):
+            raise ValueError(f"check_tied: the vector v(o_{n}) is garbled")
+        want = int(tied[n])
+        wrong = np.flatnonzero(keep & ((v > vdd / 2) != bool(want)))
+        if wrong.size:
+            k = int(wrong[0])
+            raise RuntimeError(f"the logic moved its tied output {n} away from {want}: {v[k]:.3f} V at "
+                               f"{t[k] * 1e9:.3f} ns ({wrong.size} saved points from {t_from * 1e9:.3f} ns on); "
+                               "the tie cell no longer stands for it")
+        levels[n] = (np.interp(ts, t, v) > vdd / 2).astype(int)
+        if np.any(levels[n] != want):
+            k = int(np.flatnonzero(levels[n] != want)[0])
+            raise RuntimeError(f"the logic moved its tied output {n} away from {want} in the cycle of the "
+                               f"reference edge at {ref[k] * 1e9:.3f} ns; the tie cell no longer stands for it")
+    return levels
 
 
 @dataclass

@@ -234,9 +234,13 @@ def test_the_cause_line_is_never_empty_and_progress_lines_hold_one_line():
 
 # ---------------------------------------------------------------- the open-loop deck
 
+TIE_STUBS = ".subckt TIEHIx1_ASAP7_75t_R VSS VDD H\n.ends\n.subckt TIELOx1_ASAP7_75t_R VSS VDD L\n.ends\n"
+
+
 def test_open_deck_loads_the_interface_and_switches_after_the_logics_delay(tmp_path):
     lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                              corner="typical", root=Path(__file__).resolve().parents[1])
+    (tmp_path / "n.spice").write_text(TIE_STUBS)
     lb._pg.append(0.4)
     lines = lb.open_deck(4, 452, 3.0, "x.txt").splitlines()
     wl = "0 {1.5e-16*wire_scale*cap_scale}"
@@ -344,10 +348,13 @@ for line in sys.stdin:
 REF_DELAY = T0 - 20e-12       # the reference source's start: cycle k's edge at the detector at T0 + k T
 
 
-def _staged_closed_loop(tmp_path, monkeypatch, full, model):
+def _staged_closed_loop(tmp_path, monkeypatch, full, model, tied_check=None):
     """LoopBench.closed_loop through the real staged run (egal.spice.run_staged, with FAKE_NGSPICE), its
     record cut from `full` (a function of the cycle count) at each halt: the cycles whose feedback edge
-    (half a period after the reference edge at most) lies before the halt. Returns (bench, data, notes)."""
+    (half a period after the reference edge at most) lies before the halt; band 4, code 452. The check of
+    the tied outputs (egal.loopdeck.check_tied) is replaced by tied_check (default: one that records its
+    arguments in the bench's `tied_calls` and passes): the stand-in's record holds no waveforms. Returns
+    (bench, data, notes)."""
     import os
     import sys as _sys
     bindir = tmp_path / "bin"
@@ -360,13 +367,20 @@ def _staged_closed_loop(tmp_path, monkeypatch, full, model):
         n = int(np.floor((data["time"][-1] - T0) / T - 0.5 + 1e-9)) + 1
         return full(n)
     monkeypatch.setattr(loopdeck, "per_cycle", per_cycle)
+    calls = []
+
+    def passes(data, vdd, tied, t_from):
+        calls.append((sorted(data), vdd, dict(tied), t_from))
+        return {n: np.full(3, v) for n, v in tied.items()}
+    monkeypatch.setattr(loopdeck, "check_tied", tied_check or passes)
     for f in ("h.spice", "n.spice"):
         (tmp_path / f).write_text("* stand-in\n")
     notes = []
     lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                              corner="typical", root=Path(__file__).resolve().parents[1], note=notes.append)
     lb._pg.append(0.4)
-    log, data, tstep = lb.closed_loop(452, 452, REF_DELAY, tmp_path / "egal_cosim.vvp",
+    lb.tied_calls = calls
+    log, data, tstep = lb.closed_loop(4, 452, REF_DELAY, tmp_path / "egal_cosim.vvp",
                                       model_at=None if model is None else (lambda step: model))
     return lb, data, notes
 
@@ -621,3 +635,88 @@ def test_replay_halts_rejects_a_short_or_garbled_record():
     rec = record(150)
     with pytest.raises(ValueError, match="differ in length"):
         loopbench.replay_halts(loopdeck.CycleRecord(rec.t, rec.err[:-1], rec.code, rec.gear), 452)
+
+
+# ---------------------------------------------------------------- the tied outputs
+
+def test_tied_outputs_are_the_trim_and_the_band_bits_the_default_and_the_preset_share():
+    trims = {"trim5": 1, "trim4": 0, "trim3": 0, "trim2": 0, "trim1": 0, "trim0": 0}
+    assert loopbench.TRIM_RESET == 32 and loopbench.DEFAULT_BAND == 8
+    # band 9 = 1001 against the default 1000: bits 3, 2, 1 alike; bit 0 changes at the presets
+    assert loopbench.tied_outputs(9) == dict({"band3": 1, "band2": 0, "band1": 0}, **trims)
+    # band 4 = 0100: bits 3 and 2 change; band 8: none; band 7 = 0111: every bit changes
+    assert loopbench.tied_outputs(4) == dict({"band1": 0, "band0": 0}, **trims)
+    assert loopbench.tied_outputs(8) == dict({"band3": 1, "band2": 0, "band1": 0, "band0": 0}, **trims)
+    assert loopbench.tied_outputs(7) == trims
+    # another default or trim gives other levels (not a fixed answer)
+    assert loopbench.tied_outputs(9, default_band=1, trim=5) == {
+        "band2": 0, "band1": 0, "band0": 1, "trim5": 0, "trim4": 0, "trim3": 0, "trim2": 1, "trim1": 0, "trim0": 1}
+    for bad in (16, -1, 1.5, True, None):
+        with pytest.raises(ValueError):
+            loopbench.tied_outputs(bad)
+    with pytest.raises(ValueError):
+        loopbench.tied_outputs(4, trim=64)
+
+
+def test_the_placement_run_drives_the_tied_outputs_through_the_closed_loops_tie_cells(tmp_path):
+    lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                             corner="fast", root=Path(__file__).resolve().parents[1])
+    (tmp_path / "n.spice").write_text("* no tie cells: the deck takes them from the kit\n")
+    lb._pg.append(0.4)
+    lb.start_edges.append(1)
+    lines = lb.open_deck(9, 477, 30.0, "x.txt", ref_delay=1e-9).splitlines()
+    # band 9 = 1001: band3 (high), band2 and band1 (low) from kit tie cells that start at their levels, the
+    # closed loop's lines (egal.loopdeck.tie_lines); band0 shows the default (0) and switches to the preset
+    # after the logic's delay past EDGE_BAND; the trim from tie cells at its reset value
+    tied = loopbench.tied_outputs(9)
+    for ln in loopdeck.tie_lines(tied, 0.7):
+        assert ln in lines
+    assert "xt_band3 0 vddl band3 TIEHIx1_ASAP7_75t_R" in lines and "xt_trim0 0 vddl trim0 TIELOx1_ASAP7_75t_R" in lines
+    assert not any(ln.startswith(("Vb3 ", "Vb2 ", "Vb1 ", "Vt")) for ln in lines)
+    t_band = 1e-9 + (loopbench.EDGE_BAND - 1) * T + loopbench.LOGIC_DELAY_S
+    assert f"Vb0 band0 0 pwl(0 0.0000 {t_band:.6e} 0.0000 {t_band + 20e-12:.6e} 0.7000)" in lines
+    # the cells the sign-off command's netlist lacks come from the kit, in a file the deck includes
+    assert f".include {(tmp_path / 'tie_cells.spice').resolve()}" in lines
+    assert ".subckt TIEHIx1_ASAP7_75t_R VSS VDD H" in (tmp_path / "tie_cells.spice").read_text()
+    # the static points of the band search keep their sources (no reference, no tie cells)
+    lines = lb.open_deck(9, 477, 3.0, "y.txt").splitlines()
+    assert "Vb3 band3 0 0.7000" in lines and "Vt5 trim5 0 0.7000" in lines and "Vt0 trim0 0 0.0000" in lines
+    assert not any(ln.startswith("xt_") for ln in lines)
+
+
+def test_the_closed_loop_ties_the_held_outputs_checks_them_and_fails_when_one_moved(tmp_path, monkeypatch):
+    lb, data, notes = _staged_closed_loop(tmp_path, monkeypatch, lambda n: record(n), model=None)
+    deck = (tmp_path / "loop_run.sp").read_text().splitlines()
+    tied = loopbench.tied_outputs(4)
+    for n, v in tied.items():
+        assert f"xt_{n} 0 vddl {n} {'TIEHIx1_ASAP7_75t_R' if v else 'TIELOx1_ASAP7_75t_R'}" in deck
+    assert "xo_band3 0 vddl l_band3 band3 BUFx2_ASAP7_75t_R" in deck
+    # checked once, on the run's data (which holds the tied bits), from the logic's first output on
+    assert len(lb.tied_calls) == 1
+    keys, vdd, t_tied, t_from = lb.tied_calls[0]
+    assert t_tied == tied and vdd == 0.7 and t_from == pytest.approx(loopbench.LOGIC_SHOW_S)
+    assert all(f"v(o_{n})" in keys for n in tied)
+    assert any(ln.startswith("closed loop: the logic held its 8 tied outputs") for ln in notes)
+
+    # a logic that moved a tied output fails the closed loop (the bench then exits non-zero)
+    def moved(data, vdd, tied, t_from):
+        raise RuntimeError("the logic moved its tied output trim5 away from 1")
+    again = tmp_path / "again"
+    again.mkdir()
+    with pytest.raises(RuntimeError, match="trim5"):
+        _staged_closed_loop(again, monkeypatch, lambda n: record(n), model=None, tied_check=moved)
+
+
+def test_tie_cells_come_from_the_netlist_or_from_the_kit(tmp_path):
+    lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                             corner="typical", root=Path(__file__).resolve().parents[1])
+    (tmp_path / "n.spice").write_text(".subckt TIEHIx1_ASAP7_75t_R VSS VDD H\n.ends\n"
+                                      ".SUBCKT tielox1_asap7_75t_r VSS VDD L\n.ends\n")
+    assert lb.tie_cell_netlists({"trim5": 1, "trim0": 0}) == []
+    (tmp_path / "n.spice").write_text(".subckt TIEHIx1_ASAP7_75t_R VSS VDD H\n.ends\n")
+    paths = lb.tie_cell_netlists({"trim5": 1, "trim0": 0})
+    assert paths == [tmp_path / "tie_cells.spice"]
+    text = paths[0].read_text()
+    # the missing cell alone, as the kit holds it, its devices as the sign-off command writes them
+    assert ".subckt TIELOx1_ASAP7_75t_R VSS VDD L" in text and "TIEHIx1_ASAP7_75t_R VSS" not in text
+    assert any(ln.startswith("NM0 ") for ln in text.splitlines()) and " W=" not in text

@@ -415,3 +415,106 @@ def test_closed_loop_deck_with_the_split_supply(tmp_path):
     assert {"i(v.xana.vp_xidac)", "i(v.xana.vp_xtrim)", "i(v.xana.vp_xdet)"} <= set(vecs)
     assert all(v in save.split() for v in vecs)
     assert "i(vdda)" in save.split()
+
+
+# ---------------------------------------------------------------- the tied outputs
+
+TIED = {"band1": 0, "band0": 0, "trim5": 1, "trim4": 0, "trim3": 0, "trim2": 0, "trim1": 0, "trim0": 0}
+
+
+def test_closed_loop_deck_puts_a_tie_cell_on_each_tied_output_and_observes_the_logics_bit(tmp_path):
+    files = {}
+    for name in ("header.spice", "cells.spice"):
+        files[name] = tmp_path / name
+        files[name].write_text("* stand-in\n")
+    kw = dict(title="t", header=files["header.spice"], netlist=files["cells.spice"], parents=[], vvp="x",
+              plusargs=[], vdd=0.7, ref_delay_s=1e-9, tstop_s=100e-9, tstep_s=4e-12, record="r.txt", pg_v=0.41)
+    lines = ld.closed_loop_deck(tied=TIED, **kw).splitlines()
+    n_analog = sum(p.to_analog for p in ld.WRAPPER.outputs)
+    # the tied ports from a kit tie cell at the tied level, on the interface's supply; no BUFx2 and no
+    # local wire on the logic's side of them
+    assert "xt_trim5 0 vddl trim5 TIEHIx1_ASAP7_75t_R" in lines
+    assert "xt_trim0 0 vddl trim0 TIELOx1_ASAP7_75t_R" in lines
+    assert "xt_band1 0 vddl band1 TIELOx1_ASAP7_75t_R" in lines
+    assert sum(ln.startswith("xt_") for ln in lines) == len(TIED)
+    # each tied port starts at its level (uic would start it at 0 V, the tie cell then charging it)
+    assert (".ic v(trim5)=0.7000 v(trim4)=0.0000 v(trim3)=0.0000 v(trim2)=0.0000 v(trim1)=0.0000 "
+            "v(trim0)=0.0000 v(band1)=0.0000 v(band0)=0.0000") in lines
+    assert not any(ln.startswith(("xo_trim", "xo_band1 ", "xo_band0 ", "Cw_l_trim", "Cw_l_band1 ")) for ln in lines)
+    assert "xo_band3 0 vddl l_band3 band3 BUFx2_ASAP7_75t_R" in lines
+    assert "xo_dac0 0 vddl l_dac0 dac0 BUFx2_ASAP7_75t_R" in lines
+    assert sum(ln.startswith("xo_") and ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == n_analog - len(TIED)
+    # the logic's tied bits leave the bridge on o_NAME and are saved for the check
+    adac = next(ln for ln in lines if ln.startswith("adac "))
+    assert "o_trim5" in adac and "l_trim5" not in adac and "o_band1" in adac and "l_band3" in adac
+    # (in the wrapper's order: trim, then band)
+    save = next(ln for ln in lines if ln.startswith(".save "))
+    assert save.endswith("i(vdda) v(o_trim5) v(o_trim4) v(o_trim3) v(o_trim2) v(o_trim1) v(o_trim0) v(o_band1) v(o_band0)")
+    assert ld.record_vectors(tied=TIED)[-9:] == ["i(vdda)"] + [f"v(o_trim{k})" for k in range(5, -1, -1)] + [
+        "v(o_band1)", "v(o_band0)"]
+    # the port keeps egal_analog's pins: the same xana line as without ties
+    untied = ld.closed_loop_deck(**kw).splitlines()
+    assert next(ln for ln in lines if ln.startswith("xana ")) == next(ln for ln in untied if ln.startswith("xana "))
+    assert not any(ln.startswith("xt_") for ln in untied)
+    assert not any(ln.startswith(".ic v(trim") for ln in untied)
+    for bad in ({"lock": 1}, {"dac3": 0}, {"trim5": 2}, {"trim5": True}, {"band9": 1}, ["trim5"]):
+        with pytest.raises(ValueError):
+            ld.closed_loop_deck(tied=bad, **kw)
+
+
+def _tied_record(n_cycles=12, moves=None, t_show=0.41e-9):
+    """Reference edges at (k + 1) T (from 3.2 ns); every tied bit of TIED low until t_show (the bridge holds
+    each bit low until the logic's first output), its level after; moves: (name, t0, t1) where that bit
+    shows the other level."""
+    t = np.arange(0, (n_cycles + 1.5) * T, 4 * PS)
+    ref = (np.arange(n_cycles) + 1) * T
+    data = {"time": t, "v(clk_ref)": square(t, ref, T / 2)}
+    for n, v in TIED.items():
+        x = np.where(t >= t_show, v, 0) * VDD
+        if moves and moves[0] == n:
+            x = np.where((t >= moves[1]) & (t < moves[2]), (1 - v) * VDD, x)
+        data[f"v(o_{n})"] = x
+    return data
+
+
+def test_check_tied_reads_every_cycle_and_passes_a_logic_that_holds_its_levels():
+    data = _tied_record()
+    levels = ld.check_tied(data, VDD, TIED, 0.425e-9)
+    assert sorted(levels) == sorted(TIED)
+    # one read a reference cycle after t_from: the 12 edges
+    assert all(levels[n].size == 12 and np.all(levels[n] == v) for n, v in TIED.items())
+    # before the logic's first output the bridge holds the bits low: not a move
+    assert ld.check_tied(data, VDD, {"trim5": 1}, 0.425e-9)["trim5"].size == 12
+
+
+def test_check_tied_fails_when_the_logic_moves_a_tied_output():
+    # trim5 (tied high) low for one cycle from 20 ns: the run fails, naming the bit and the time
+    data = _tied_record(moves=("trim5", 20e-9, 20e-9 + T))
+    with pytest.raises(RuntimeError, match=r"trim5 away from 1: 0\.000 V at 20\.00"):
+        ld.check_tied(data, VDD, TIED, 0.425e-9)
+    # a tied-low bit that rises for 20 ps only, between two reads: caught at the saved points
+    data = _tied_record(moves=("band0", 30.0e-9, 30.02e-9))
+    with pytest.raises(RuntimeError, match="band0 away from 0"):
+        ld.check_tied(data, VDD, TIED, 0.425e-9)
+    # checked from t_from on: a check that starts before the logic's first output reaches the pin fails
+    with pytest.raises(RuntimeError, match="trim5"):
+        ld.check_tied(_tied_record(), VDD, TIED, 0.1e-9)
+
+
+def test_check_tied_refuses_missing_or_garbled_input():
+    data = _tied_record()
+    for drop in ("v(o_trim0)", "v(clk_ref)", "time"):
+        bad = {k: v for k, v in data.items() if k != drop}
+        with pytest.raises(ValueError):
+            ld.check_tied(bad, VDD, TIED, 0.425e-9)
+    bad = dict(data)
+    bad["v(o_band1)"] = np.where(data["time"] > 10e-9, np.nan, data["v(o_band1)"])
+    with pytest.raises(ValueError):
+        ld.check_tied(bad, VDD, TIED, 0.425e-9)
+    with pytest.raises(ValueError):                  # a record that ends before t_from
+        ld.check_tied(data, VDD, TIED, 1e-6)
+    for tied in ({}, None, {"lock": 1}):
+        with pytest.raises(ValueError):
+            ld.check_tied(data, VDD, tied, 0.425e-9)
+    with pytest.raises(ValueError):                  # no reference edges
+        ld.check_tied(dict(data, **{"v(clk_ref)": np.zeros_like(data["time"])}), VDD, TIED, 0.425e-9)
