@@ -357,8 +357,8 @@ class LoopBench:
         vdd = self.vdd
         # the placement run (a reference from ref_delay) drives the closed loop's tied outputs as the closed
         # loop does, through kit tie cells that start at their levels (egal.loopdeck.tie_lines), so that the
-        # ring's start is the closed loop's: ideal sources there had moved the fast corner's first feedback
-        # edge by 77 ps against the closed loop's (docs/notes/loop-cost.md)
+        # ring's start is the closed loop's: ideal sources there had put the fast corner's first feedback
+        # edge 77 ps from the closed loop's (scratch run of 2026-12-21, docs/notes/loop-cost.md)
         tied = {} if ref_delay is None else tied_outputs(band)
         extra = self.tie_cell_netlists(tied) if tied else []
         parents = "\n".join(f".include {Path(p).resolve()}" for p in [self.root / q for q in PARENTS] + extra)

@@ -167,9 +167,10 @@ def _tied_names(tied, wrapper=WRAPPER):
 def tie_lines(tied, vdd, wrapper=WRAPPER):
     """The deck lines of the tied outputs (closed_loop_deck's tied): a kit tie cell on each port, on the
     interface's supply vddl, and an .ic that starts each port at its level (uic would start it at 0 V and
-    leave the tie cell's one device to charge it: band3's switch gates took some 0.3 ns, which moved the
-    ring's start). The open-loop placement run writes the same lines (egal.loopbench.LoopBench.open_deck),
-    so that its start is the closed loop's."""
+    leave the tie cell's one device to charge it: band3's switch gates reached 0.73 V at 0.5 ns at the fast
+    corner, scratch run of 2026-12-21, docs/notes/loop-cost.md). The open-loop placement run writes the
+    same lines (egal.loopbench.LoopBench.open_deck), so that its start is the closed loop's: the tie cells
+    move the ring's start from uic against ideal sources."""
     names = _tied_names(tied, wrapper)
     if not names:
         return []

@@ -297,3 +297,79 @@ not at fast (15.9) or typical (18.3), and not at any corner at the load of the r
 In the clean-clone CI run of fdf5abe (09:56 UTC, the same machine): typical 1062.4 CPU-s (141 cycles,
 941.4 s of closed loop), slow 759.8 (100 cycles, 649.9 s), fast 922.2 (94 cycles, 806.2 s): slow 12.7
 CPU-minutes, fast 15.4, typical 17.7, with the same cycle counts.
+
+## Every corner at 4 ps, and kit tie cells on the outputs that the logic holds (2026-12-21)
+
+Runs: `signoff sim signoff/egal.toml loop --corner C` from scratch copies of the tree named, two at a
+time, the machine shared with other work (load 4 to 16), EGAL_WORK_LEDGER set. Counted work is the
+ledger's (egal.work, reference CPU-minutes, docs/notes/ci-cpu-work-gate.md); "closed loop" is its
+loop_run.sp line, "whole bench" the sum of its lines.
+
+**What changed.** (1) The fast corner runs at 4 ps (docs/notes/loop-fast-step.md: the link INVx4's
+output load). (2) The logic outputs to egal_analog that the logic holds at one level from its first
+output on drive their ports through a kit TIEHIx1_ASAP7_75t_R or TIELOx1_ASAP7_75t_R (2 devices) in
+place of a kit BUFx2_ASAP7_75t_R (6): the six trim bits (at the trim's reset value, 32; the run skips the
+search) and each band bit that the register default (band 8) and the preset share
+(egal.loopbench.tied_outputs). Not all ten band and trim bits: the band shows the default until the
+wrapper writes the presets (edge 3) and then the preset, so a band bit in which the two differ switches
+once in the run and keeps its BUFx2 (band 4 at typical: band3 and band2; band 9 at fast: band0). The
+logic's tied bits are observed at their bridge outputs, read at every saved point and every reference
+cycle from 0.425 ns (the logic's first output at the pins), and the bench fails if one leaves its level
+(egal.loopdeck.check_tied; tests in tests/test_loopdeck.py and tests/test_loopbench.py). So the closed
+loop holds 355 BSIM-CMG devices at typical (8 tie cells) and 351 at fast (9), against 387.
+
+**The tie cells' start, found at fast.** In the first run with tie cells (22:18 to 22:50 UTC) the ports
+started at 0 V (uic) and the placement run kept its ideal sources: the closed loop's step came out at
+366.2 ps against the placed 450 (at 3 ps, with BUFx2 cells, 442). An open-loop run with the closed
+loop's reference delay (scratch, 22:50 UTC) gave 833.3 ps at the first reference edge with sources and
+756.7 ps with the three band tie cells, the closed loop 756.2: the tie cells move the ring's start from
+uic (its one two-fin device against a source; band3 alone from a TIEHIx1 reached 0.36 V at 0.1 ns and
+0.73 V at 0.5 ns), by 77 ps at that edge, not its running frequency (band 9, code 512, over 1 to 3 ns of a
+static run: 5.03193 GHz with a source on band3, 5.03223 with a TIEHIx1, 5.03312 with a BUFx2). The
+bench now starts each tied port at its level (.ic) and drives it through the same tie cells in the
+placement run (egal.loopdeck.tie_lines), and the fast corner's step came out at 446.6 ps.
+
+**The loop's rows with and without the tie cells (typical).** The same tree (the link load, 4 ps), one
+run with the tie cells (a first form: tied ports from 0 V, sources in the placement run; 21:51 to 22:20
+UTC), one with the tie cells taken out (22:21 to 22:53), and the final tree (22:54 to 23:33):
+
+| figure | no tie cells | tie cells (first form) | tie cells (final) |
+|---|---|---|---|
+| phase_pp_ps | 15.049 | 15.050 | 15.064 |
+| step_ps | 459.34 | 459.30 | 459.05 |
+| hold_cycles, gear_shifts, cycles run | 86, 2, 107 | 86, 2, 107 | 86, 2, 107 |
+| settle, transistors / model (cycles) | 17 / 16 | 17 / 16 | 17 / 16 |
+| agree_settle_pct, agree_rms_pct | 5.882, 2.185 | 5.882, 2.185 | 5.882, 2.254 |
+| power_mw (power_bbpd_uw) | 0.6237 (1.737) | 0.6237 (1.738) | 0.6237 (1.761) |
+| every cycle's phase error against the run without | | within 0.049 ps (0.026 rms) | within 0.524 ps (0.264 rms) |
+| DAC codes and gears, all 107 cycles | | the same | the same |
+| closed loop: devices, Newton iterations, points | 387, 347028, 87295 | 355, 347000, 87295 | 355, 346981, 87295 |
+| counted work: closed loop / whole bench | 20.59 / 23.63 | 18.89 / 21.93 | 18.89 / 22.01 |
+
+The runs differ by the tie cells alone (the first form) and by the tie cells and the placement run's
+tie cells (final, whose reference delay came out 0.1 ps earlier); the rest of each deck is the same. Every
+row is met in each. The tie cells take 8% off the closed loop's counted work at typical (its iterations
+and points unchanged: the work scales with the devices).
+
+**Counted work by corner** (the review's figures: the clean-clone CI run of 384398a):
+
+| corner | review (384398a) | before, this machine | after (final tree) | closed loop after |
+|---|---|---|---|---|
+| fast | 30.5 (3 ps) | 30.22 (3 ps; 1.13 of it two runs that stopped at 4 ps) | 23.12 (4 ps) | 19.79: 106 cycles, 351 devices, 367684 iterations |
+| typical | 23.8 | 23.63 (the link load, no tie cells) | 22.01 | 18.89: 107 cycles, 355 devices, 346981 iterations |
+| slow | 21.6 | not run | 19.99 | 17.05: 103 cycles, 355 devices, 313304 iterations |
+| bench loop, three corners | 75.9 | | 65.12 | |
+
+The "after" runs: fast and typical 22:54 to 23:33 UTC, slow 23:34 to 00:02 UTC (every loop row met at
+each; slow: phase_pp_ps 12.286, step_ps 474.41, hold_cycles 82, gear_shifts 2, agree_settle_pct 0,
+agree_rms_pct 2.744, power_mw 0.4987; 8 tie cells at its band 1). These are single runs on a shared
+machine; the counts, not the CPU, are what compares with the review's CI run, and the CI run of this tree
+is yet to be made.
+
+"Before" at fast is a copy of 384398a with SMALL_STEP_CORNERS emptied (21:00 to 21:40 UTC): its placement
+run and one band point stopped at 4 ps and ran again at 3 ps, and the rest ran at 3 ps, as the committed
+bench runs them (101 cycles, 387 devices, 425750 iterations, 25.26 counted minutes of closed loop). At
+fast the 4 ps step takes 18% off the closed loop's Newton iterations a cycle (4215 to 3469) and the tie
+cells 9% off its devices (387 to 351): 25% less counted work a cycle, 0.250 to 0.187 reference
+CPU-minutes. The cycle counts move with each run's trajectory (101 against 106 at fast), which the stop
+rule follows, so the whole bench's figure moves by less.

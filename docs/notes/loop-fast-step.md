@@ -109,7 +109,8 @@ where it stopped at 4 ps and ran again at 3 ps), run alone with `set ngdebug` (2
 
 So the solution itself turned NaN in every case: some device's evaluation overflowed, and from then on
 every retry at a smaller step (down to 5e-24 s, 1414 iterations at the last time point) started from the
-NaN and failed. The node is not stiff, and no integration method or solver cures it.
+NaN and failed. The node named is only where the NaN was first seen, and no integration method or
+solver cures it.
 
 **Which device.** The kit's BSIM-CMG source (/opt/pdk/asap7/bsimcmg) was compiled again with OpenVAF
 into a scratch model, first unchanged (the deck stopped at the same 18.9357 ns), then with a $strobe
@@ -126,8 +127,8 @@ above 1e20 (a checking build for diagnosis, never used by a bench). In the run t
 
 At the stop, the link INVx4's drains went through 3.1, -10.4, -4.0 V and on in successive Newton
 iterates while clk_out rose through mid-supply, and its gate-tunnelling current reached 3e21 A before the
-NaN. The other events in the table ended converged. In the gear run (stop at 16.57 ns) and at the
-first stop of the trap run, clk_out was crossing mid-supply too.
+NaN. The other events in the table ended converged. In the gear run's last accepted points (before its
+stop at 16.57 ns) clk_out was crossing mid-supply too.
 
 **Why there, and why at fast.** The INVx4 is the link's input cell on clk_out; the bench loaded its
 output with 0.15 fF, a local net's wire. Its extracted netlist gives its drains no junction area, so
@@ -162,4 +163,19 @@ bbpd (88, up to 2.08 V) and dcc_trim's nmpb (500, up to 1.83 V), none in the lin
 The refbuf is unchanged: it was never the cause (its node n1 and the reference's node ref are only the
 first nodes that the NaN reached), so its figures and benches/refbuf_check.sp were not run again.
 **Not changed here:** bench dcc's decks (egal.dccbench) and the fixtures of bench dco and bench model
-(egal.tuning, egal.oscfixture's default) still load the link INVx4's output with 0.15 fF.
+(egal.tuning, egal.oscfixture's default) still load the link INVx4's output with 0.15 fF. Bench dcc's
+nominal trim sweep at fast, as egal.dccbench of this tree writes it (band 9, code 477, 47.1 ns at 4 ps,
+the fast corner's header and cell netlist of the run above, the checking model; scratch, 23:35 to 23:40
+UTC): with 0.15 fF it stopped at 6.458 ns, "trouble with node clk_ref", the link INVx4's iterates up to
+3.6e7 V and dcc_trim's output stage's up to 696 V; with 1.0 fF it ran through (12341 points, 52257
+iterations), its only iterates beyond 1.5 V dcc_trim's nmpb (72, up to 1.82 V). Its duty figures were
+not run with the load.
+
+**The bench at fast at 4 ps** (`signoff sim signoff/egal.toml loop --corner fast` from scratch copies of
+this tree with the tie cells of the section "Every corner at 4 ps, and kit tie cells on the outputs
+that the logic holds" of docs/notes/loop-cost.md, 2026-12-21): every open-loop
+run, the DAC steps and the closed loop went through at 4 ps with no retry, in the run of 21:43 to 22:20
+UTC (with a first form of the tie cells) and in the run of the final tree, 22:54 to 23:33 UTC: 106 cycles,
+every loop row met (phase_pp_ps 15.239, step_ps 446.58, hold_cycles 86, gear_shifts 3, agree_settle_pct
+0, agree_rms_pct 0.469, power_mw 0.8292). One run each; the 0.5 fF trial shows how little margin the
+old load had, not how much the new one has beyond these runs.

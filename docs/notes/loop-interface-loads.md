@@ -87,3 +87,11 @@ is the bbpd's coupling back into its clock input, the reference's net at the det
 
 **Not changed.** The DAC steps' fixture (egal.dacstep.dac_step_response) has the same omission: its bbpd's
 output qpd carries the 2.0 fF of wire and no kit input cell, nor that cell's 0.15 fF.
+
+## Later: the link INVx4's output at 1.0 fF (2026-12-21)
+
+The 0.15 fF on the link INVx4's output did not cure the fast corner's stops at 4 ps: that output, the
+net from the link's input cell to the link's next block, was still so light that Newton's iterates on
+the cell ran away to NaN (docs/notes/loop-fast-step.md, "The cause"). It now carries the specification's
+1.0 fF for a net that joins two blocks (egal.loopdeck.LINK_OUT_F) in bench loop's decks and its DAC-step
+fixture; the other interface nets keep their 0.15 fF.
