@@ -14,11 +14,26 @@ halves every signal passes through a kit cell with real edges:
                   load: the status bits and the gear, which go to the register block and the SoC's
                   logic. They are not nets of the analog half, and each kit cell costs device
                   evaluations in every time step of the run (docs/notes/loop-cost.md).
+  tied outputs:   an output to egal_analog that the bench names in `tied` (closed_loop_deck) drives no kit
+                  BUFx2: a kit tie cell (TIEHIx1_ASAP7_75t_R or TIELOx1_ASAP7_75t_R) gives the port the
+                  level the logic holds on it, and the logic's bit is observed at o_NAME like a status
+                  bit. The bench names only bits that the logic holds at one level from its first output
+                  on (egal.loopbench.tied_outputs), and check_tied fails the run if the logic's bit leaves
+                  that level at any saved point from then on (read every reference cycle too). With the
+                  bit at one level, the BUFx2 is a static driver: its output holds the rail through its
+                  on output devices, as the tie cell's holds it through its one, and the port carries the
+                  same 2.0 fF of egal_analog's wire; what differs is the source impedance of that static
+                  level (the tie cell's one two-fin device against the BUFx2's two three-fin devices),
+                  seen only through what the analog side couples into the net, and the first
+                  LOGIC_OUT_DELAY_S of the run, before the logic's first output reaches the pin (the
+                  bridge holds every bit low until then; the tie cell gives its level from time 0, and
+                  the open-loop placement run does the same, egal.loopbench.LoopBench.open_deck).
   logic inputs:   the analog net (duty_hi, fb, early, clk_ref) -> BUFx2_ASAP7_75t_R -> adc_bridge (one
                   threshold at vdd/2) -> d_cosim.
 
 Every net of the interface carries the stated 0.15 fF of a local net (LOCAL_WIRE_F): the output of each
-kit input cell (into the logic), the logic's output into each kit output cell, and the link INVx4's output.
+kit input cell (into the logic) and the logic's output into each kit output cell; the link INVx4's output,
+the net to the link's next block, carries the stated 1.0 fF of a net that joins two blocks (LINK_OUT_F).
 The reference comes from a pulse source through 100 ohm with 25 ps 20-80% edges. clk_out drives the
 link: 5 fF of wire and a kit INVx4_ASAP7_75t_R. The analog half has its own supply source Vdda (its
 current is the power figure); the kit cells of the interface and the link load have Vddl at the same
@@ -44,6 +59,7 @@ __all__ = [
     "WRAPPER",
     "REF_RISE_S",
     "LOCAL_WIRE_F",
+    "LINK_OUT_F",
     "closed_loop_deck",
     "record_vectors",
     "supply_vectors",
@@ -58,6 +74,9 @@ __all__ = [
     "history_frequencies",
     "model_points",
     "check_cosim_log",
+    "TIE_CELLS",
+    "tie_lines",
+    "check_tied",
 ]
 
 REF_RISE_S = 25e-12 / 0.6       # 0-100% ramp of a linear edge that takes 25 ps from 20% to 80%
@@ -66,7 +85,19 @@ LOGIC_WIRE_F = 2.0e-15          # stated wire load of a net between the logic an
 LINK_WIRE_F = 5.0e-15           # stated wire of clk_out to the link
 LOCAL_WIRE_F = 0.15e-15         # stated wire load of a local net: here the nets of the interface that join a
                                 # kit cell to the logic (a kit input cell's output, the logic's output into
-                                # its kit cell) and the link's INVx4 output (docs/notes/loop-interface-loads.md)
+                                # its kit cell) (docs/notes/loop-interface-loads.md)
+LINK_OUT_F = 1.0e-15            # wire load of the link INVx4's output: the net from the link's input cell to
+                                # the link's next block, 1.0 fF as the specification states for a net that joins
+                                # two blocks. With a local net's 0.15 fF that output was so light (the kit cell's
+                                # extracted drains have no junction area) that at the fast corner, at a 4 ps step,
+                                # Newton's iterates on the cell, which no device limiting bounds, ran to tens of
+                                # volts and beyond until the devices' currents overflowed to NaN: the "timestep
+                                # too small" of bench loop's fast corner (scratch runs of 2026-12-21 with a
+                                # checking build of the device model, docs/notes/loop-fast-step.md)
+
+
+TIE_CELLS = {1: ("TIEHIx1_ASAP7_75t_R", "H"), 0: ("TIELOx1_ASAP7_75t_R", "L")}   # level: (kit cell, its pin)
+BRIDGE_EDGE_S = 20e-12          # the dac_bridge's output edges (t_rise, t_fall)
 
 
 @dataclass(frozen=True)
@@ -116,15 +147,54 @@ def _spice_path(p):
     return str(p.resolve())
 
 
-def record_vectors(wrapper=WRAPPER):
-    """The vectors that the deck saves and writes, in the record's column order (time first)."""
+def _tied_names(tied, wrapper=WRAPPER):
+    """The names of the tied outputs (see closed_loop_deck's tied) in the wrapper's order, checked: each an
+    output that reaches egal_analog, each level 0 or 1. Raises ValueError otherwise."""
+    if tied is None:
+        return []
+    if not isinstance(tied, dict):
+        raise ValueError(f"tied must be a dict of output name to level, got {tied!r}")
+    analog = [p.name for p in wrapper.outputs if p.to_analog]
+    bad = [n for n in tied if n not in analog]
+    if bad:
+        raise ValueError(f"tied names {bad} are not logic outputs that reach egal_analog")
+    for n, v in tied.items():
+        if isinstance(v, bool) or v not in (0, 1):
+            raise ValueError(f"tied level of {n} must be 0 or 1, got {v!r}")
+    return [n for n in analog if n in tied]
+
+
+def tie_lines(tied, vdd, wrapper=WRAPPER):
+    """The deck lines of the tied outputs (closed_loop_deck's tied): a kit tie cell on each port, on the
+    interface's supply vddl, and an .ic that starts each port at its level (uic would start it at 0 V and
+    leave the tie cell's one device to charge it: band3's switch gates reached 0.73 V at 0.5 ns at the fast
+    corner, scratch run of 2026-12-21, docs/notes/loop-cost.md). The open-loop placement run writes the
+    same lines (egal.loopbench.LoopBench.open_deck), so that its start is the closed loop's: the tie cells
+    move the ring's start from uic against ideal sources."""
+    names = _tied_names(tied, wrapper)
+    if not names:
+        return []
+    vdd = float(vdd)
+    if not 0.3 < vdd < 1.2:
+        raise ValueError(f"vdd {vdd!r} V is not a supply of this kit")
+    lines = [f"xt_{n} 0 vddl {n} {TIE_CELLS[int(tied[n])][0]}" for n in names]
+    lines.append(".ic " + " ".join(f"v({n})={int(tied[n]) * vdd:.4f}" for n in names))
+    return lines
+
+
+def record_vectors(wrapper=WRAPPER, tied=None):
+    """The vectors that the deck saves and writes, in the record's column order (time first): the tied
+    outputs' logic bits (v(o_NAME), see closed_loop_deck) after the supply's current."""
     names = {p.name for p in wrapper.outputs}
     dac = [f"dac{k}" for k in reversed(range(design.DAC_BITS))]
     gears = [g for g in ("gear1", "gear0", "gear") if g in names]
     missing = [d for d in dac if d not in names]
     if missing or not gears:
         raise ValueError(f"wrapper outputs lack {missing or 'a gear bit'}")
-    return ["time", "v(clk_ref)", "v(fb)"] + [f"v({d})" for d in dac] + [f"v(o_{g})" for g in gears] + ["i(vdda)"]
+    if any(d in (tied or {}) for d in dac):
+        raise ValueError("a DAC bit cannot be tied: the record reads the code from egal_analog's pins")
+    return (["time", "v(clk_ref)", "v(fb)"] + [f"v({d})" for d in dac] + [f"v(o_{g})" for g in gears]
+            + ["i(vdda)"] + [f"v(o_{n})" for n in _tied_names(tied, wrapper)])
 
 
 # The options of a transient deck with BSIM-CMG devices and XSPICE bridges or d_cosim. abstol=1e-10: at
@@ -173,7 +243,7 @@ def cosim_sim_args(vvp, plusargs):
 
 def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref_delay_s, tstop_s,
                      tstep_s, record, pg_v, wrapper=WRAPPER, div_ic=True, klu=True, control=True,
-                     logic_out_s=design.LOGIC_OUT_DELAY_S, split_parent=None):
+                     logic_out_s=design.LOGIC_OUT_DELAY_S, split_parent=None, tied=None):
     """Text of the closed-loop deck (see the module's docstring).
 
     header, netlist: the sign-off command's corner header and cell netlist; parents: the parent netlists
@@ -193,6 +263,9 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     split_parent: None, or the path of egal_analog's netlist (one of parents): the deck then instantiates
     egal_analog's split-supply copy (egal.power.split_supply: every block's supply through a 0 V source,
     a measurement fixture) and saves each block's supply current too (supply_vectors).
+    tied: None, or a dict {output name: level 0 or 1} of logic outputs to egal_analog whose port a kit tie
+    cell (TIE_CELLS) drives in place of the kit BUFx2; the logic's bit goes to o_NAME, saved (record_vectors)
+    for check_tied. The deck's netlists must define the tie cells (parents).
     """
     pg_v = float(pg_v)
     if not 0.05 < pg_v < 1.0:
@@ -207,6 +280,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         raise ValueError(f"logic_out_s {logic_out_s!r} s: the logic's output delay must lie in 1 ps .. T_REF / 2")
     if not record or Path(record).name != record:
         raise ValueError(f"record must be a plain file name, got {record!r}")
+    tied_names = _tied_names(tied, wrapper)
     t_ref = design.T_REF
     tr = REF_RISE_S
     pw = t_ref / 2 - tr
@@ -235,10 +309,11 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         "* bias_fast (the idac's fast-start switch) at 0: the switch off, its state after the start-up (the",
         "* logic's own bias_fast is observed at its bridge output o_bias_fast)",
         f"xana ref clk_out {band} {dac} {trim} 0 early fb clk_ref duty_hi vdda 0 egal_analog{top_suffix}",
-        "* clk_out drives the link: 5 fF of wire and a kit INVx4.",
+        "* clk_out drives the link: 5 fF of wire and a kit INVx4, whose output carries the 1.0 fF of the net",
+        "* to the link's next block (a net that joins two blocks; egal.loopdeck.LINK_OUT_F)",
         f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
         "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R",
-        f"Cw_link clk_link 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}",
+        f"Cw_link clk_link 0 {{{LINK_OUT_F:.3g}*wire_scale*cap_scale}}",
         "* Logic inputs, each taken from a kit cell; each cell's output is a local net into the logic.",
     ]
     digital_in = []
@@ -249,9 +324,10 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
     ain = " ".join(f"i_{n}" for n in digital_in)
     din = " ".join(f"d_{n}" for n in digital_in)
     dout = " ".join(f"q_{p.name}" for p in wrapper.outputs)
-    # an output that reaches egal_analog leaves the bridge on l_NAME for its kit BUFx2; the others are
-    # observed on the bridge's output o_NAME
-    lout = " ".join(f"l_{p.name}" if p.to_analog else f"o_{p.name}" for p in wrapper.outputs)
+    # an output that reaches egal_analog leaves the bridge on l_NAME for its kit BUFx2; the others, and the
+    # tied outputs, are observed on the bridge's output o_NAME
+    lout = " ".join(f"l_{p.name}" if p.to_analog and p.name not in tied_names else f"o_{p.name}"
+                    for p in wrapper.outputs)
     sim_args = cosim_sim_args(vvp, plusargs)
     half = 0.5 * vdd
     lines += [
@@ -270,9 +346,22 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         "* they are observed at their bridge outputs o_NAME.",
     ]
     for p in wrapper.outputs:
-        if p.to_analog:
+        if p.to_analog and p.name not in tied_names:
             lines.append(f"xo_{p.name} 0 vddl l_{p.name} {p.name} BUFx2_ASAP7_75t_R")
             lines.append(f"Cw_l_{p.name} l_{p.name} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}")
+    if tied_names:
+        lines += [
+            "* Logic outputs that the logic holds at one level from its first output on (the trim at its reset",
+            "* value, the band bits that its default and the preset share): a kit tie cell gives the port that",
+            "* level. A BUFx2 whose input never moves is a static driver too, holding the rail through its on",
+            "* output devices; the port keeps egal_analog's 2.0 fF of wire. The differences: the source",
+            "* impedance of the static level (one two-fin device against two three-fin ones), and the run's",
+            "* first LOGIC_OUT_DELAY_S, before the logic's first output reaches the pin, when the bridge holds",
+            "* every bit low and the tie cell already gives its level (the open-loop placement run does the",
+            "* same). The logic's bit is observed at o_NAME, and the bench fails the run if it leaves the",
+            "* tied level at any saved point after that (egal.loopdeck.check_tied).",
+        ]
+        lines += tie_lines(tied, vdd, wrapper)
     if div_ic:
         lines.append(".ic " + " ".join(f"v(xana.xdiv.q{k})={vdd:.4f}" for k in range(1, 5)))
     # and the analog supply node at vdd: uic takes every node without an .ic at 0 V, so the filter
@@ -287,7 +376,7 @@ def closed_loop_deck(*, title, header, netlist, parents, vvp, plusargs, vdd, ref
         supplies = " ".join(f"v(xana.vdd_{n.lower()})={vdd:.6f}"
                             for n in power.supply_instances(Path(split_parent).read_text()))
         lines.append(f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} {supplies}")
-    vecs = record_vectors(wrapper)[1:] + (supply_vectors(split_parent) if split_parent is not None else [])
+    vecs = record_vectors(wrapper, tied)[1:] + (supply_vectors(split_parent) if split_parent is not None else [])
     lines.append(f".save {' '.join(vecs)}")
     if not control:
         return "\n".join(lines + [".end"]) + "\n"
@@ -311,10 +400,58 @@ def supply_vectors(split_parent):
     return [f"i(v.xana.vp_{n.lower()})" for n in power.supply_instances(Path(split_parent).read_text())]
 
 
-def read_record(path, wrapper=WRAPPER):
+def read_record(path, wrapper=WRAPPER, tied=None):
     """The closed-loop record (wrdata) as a dict of arrays, repeated breakpoint times dropped.
     Raises on a missing file or vector (spice.read_wrdata)."""
-    return spice.drop_repeated_times(spice.read_wrdata(path, record_vectors(wrapper)))
+    return spice.drop_repeated_times(spice.read_wrdata(path, record_vectors(wrapper, tied)))
+
+
+def check_tied(data, vdd, tied, t_from, t_ref=design.T_REF):
+    """The logic's tied outputs (closed_loop_deck's tied) against their tied levels. data: the run's vectors
+    ("time", "v(clk_ref)" and "v(o_NAME)" of every tied bit); vdd: the threshold is vdd/2; t_from (s): when
+    the logic's first output has reached the bridge's output (its output delay and the bridge's edge: the
+    bridge holds every bit low before it). Each bit is read half a reference period after every rising
+    edge of clk_ref after t_from (as per_cycle reads the code) and at every saved point from t_from on.
+    Returns {name: the per-cycle levels (an int array)}. Raises RuntimeError, naming the bit, the time
+    and the level, when a bit lies on the other side of vdd/2 from its tied level anywhere from t_from
+    on (the run does not stand for the logic then), and ValueError on a missing vector, a record that
+    ends before t_from, fewer than 2 reference edges after it, or a non-finite sample."""
+    names = _tied_names(tied)
+    if not names:
+        raise ValueError("check_tied: no tied outputs")
+    vdd, t_from = float(vdd), float(t_from)
+    if not vdd > 0 or not np.isfinite(t_from):
+        raise ValueError(f"check_tied: bad vdd {vdd!r} or t_from {t_from!r}")
+    for name in ["time", "v(clk_ref)"] + [f"v(o_{n})" for n in names]:
+        if name not in data:
+            raise ValueError(f"record has no vector {name}")
+    t = np.asarray(data["time"], dtype=float)
+    if t.size < 2 or not np.all(np.isfinite(t)) or t[-1] <= t_from:
+        raise ValueError(f"check_tied: the record ends before {t_from * 1e9:.3f} ns or is garbled")
+    ref = measure.edge_times(t, data["v(clk_ref)"], vdd / 2, "rise")
+    ref = ref[ref > t_from]
+    if ref.size < 2:
+        raise ValueError(f"check_tied: {ref.size} reference edges after {t_from * 1e9:.3f} ns")
+    ts = np.minimum(ref + t_ref / 2, t[-1])
+    keep = t >= t_from
+    levels = {}
+    for n in names:
+        v = np.asarray(data[f"v(o_{n})"], dtype=float)
+        if v.size != t.size or not np.all(np.isfinite(v)):
+            raise ValueError(f"check_tied: the vector v(o_{n}) is garbled")
+        want = int(tied[n])
+        wrong = np.flatnonzero(keep & ((v > vdd / 2) != bool(want)))
+        if wrong.size:
+            k = int(wrong[0])
+            raise RuntimeError(f"the logic moved its tied output {n} away from {want}: {v[k]:.3f} V at "
+                               f"{t[k] * 1e9:.3f} ns ({wrong.size} saved points from {t_from * 1e9:.3f} ns on); "
+                               "the tie cell no longer stands for it")
+        levels[n] = (np.interp(ts, t, v) > vdd / 2).astype(int)
+        if np.any(levels[n] != want):
+            k = int(np.flatnonzero(levels[n] != want)[0])
+            raise RuntimeError(f"the logic moved its tied output {n} away from {want} in the cycle of the "
+                               f"reference edge at {ref[k] * 1e9:.3f} ns; the tie cell no longer stands for it")
+    return levels
 
 
 @dataclass
