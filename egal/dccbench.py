@@ -324,7 +324,8 @@ class DccBench:
         """The operating point of this netlist's own idac (the copy that egal_analog's xidac names): the
         filtered mirror gate pg (V) with the code bits low and iout into 0.40 V (egal.oscfixture.idac_gate_bias),
         and, for each code of codes, the output current (A) of another instance at that code into 0.40 V
-        (with its own pg at its operating point). Returns (pg, [currents])."""
+        (with its own pg at its operating point). Every idac's bias_fast is at 0, as in every running deck
+        (the fast-start switch off). Returns (pg, [currents])."""
         sub = mismatch.subckt_of(seed_text, "xana.xidac") if "__mm" in seed_text else "idac"
         nb = design.DAC_BITS
         bits = " ".join(f"c{k}" for k in reversed(range(nb)))
@@ -334,11 +335,11 @@ class DccBench:
         lines = [f"* bench dcc: the idac's filtered gate bias and output current ({net_file.stem})",
                  f".include {self.header.resolve()}", f".include {lib_file.resolve()}",
                  "Vdd vdd 0 {vdd}"] + [f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))] + \
-                [f"xbias {bits} iout vdd 0 {sub}", "vho iout 0 dc 0.40"]
+                [f"xbias {bits} 0 iout vdd 0 {sub}", "vho iout 0 dc 0.40"]
         for j, c in enumerate(codes):
             lv = _bits(int(c), nb, "code")
             lines += [f"vq{j}_{k} q{j}_{k} 0 dc {self.vdd if x else 0:g}" for k, x in zip(reversed(range(nb)), lv)]
-            lines += [f"xcur{j} " + " ".join(f"q{j}_{k}" for k in reversed(range(nb))) + f" io{j} vdd 0 {sub}",
+            lines += [f"xcur{j} " + " ".join(f"q{j}_{k}" for k in reversed(range(nb))) + f" 0 io{j} vdd 0 {sub}",
                       f"vio{j} io{j} 0 dc 0.40"]
         lines += [".control", "op", "print v(xbias.pg)"] + [f"print i(vio{j})" for j in range(len(codes))] + \
                  [".endc", ".end"]
