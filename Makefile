@@ -63,7 +63,7 @@ model: reqs
 	signoff sim $(CONFIG) model --corner typical
 
 dcc: reqs
-	signoff sim signoff/dcc.toml dcc --corner typical
+	signoff sim $(CONFIG) dcc --corner typical
 
 logic-bench: reqs
 	signoff sim $(CONFIG) logic --corner typical

@@ -432,7 +432,7 @@ def main(argv):
     dco_tuning_2x(single.resolve(), doubled.resolve())
     lock([p.resolve() for p in loops])
     phase_noise(pn.resolve())
-    # bench dcc is out of the sign-off run (signoff/dcc.toml): its plot is drawn where a run of it left data
+    # bench dcc's plot is drawn where a run of it left data (the sign-off run, or make dcc)
     sweeps = [newest(f"build/signoff/*/spec/dcc/{c}/dcc_sweep.csv") for c in ("typical", "slow", "fast")
               if list(ROOT.glob(f"build/signoff/*/spec/dcc/{c}/dcc_sweep.csv"))]
     if sweeps:
