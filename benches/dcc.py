@@ -9,21 +9,32 @@ in egal/dccbench.py, whose docstring gives each:
   1. the band and code of 5.0 GHz on the nominal circuit (bench dco's tuning fixture);
   2. the trim sweep on the nominal circuit: every code 0..63, each edge's delay, the step and the range;
   3. ten mismatch seeds (every transistor its own delvtrand, sigma = avt_mv_um / sqrt(nfin * 0.0705 um * L)),
-     each one transient with the trim search in it (benches/dcc_stepper.sv in d_cosim: dcc_search's search,
-     a decision every two reference periods (dccbench.STEPPER_WAIT), read from the detector's duty_hi, never
-     from the waveform), then the duty of clk_out after the search and the ring's frequency.
+     each placed within 20 MHz of 5.0 GHz by its own frequency, measured in its run before the search's
+     first code change (a run that is not placed ends there and the next starts at the code that the
+     measured gain gives), then the trim search in the same transient (benches/dcc_stepper.sv in d_cosim:
+     dcc_search's search, a decision every dccbench.STEPPER_WAIT reference periods, read from the
+     detector's duty_hi, never from the waveform), then the duty of clk_out after the search and the
+     ring's frequency.
+The decks are reduced where that is equivalent for what the bench judges (egal/dccbench.py, "the reduced
+deck"); the bench fails where a condition of that equivalence does not hold.
 Figures (standard output), worst over the seeds where a seed gives them:
   duty_min_pct, duty_max_pct   the least and the largest duty of clk_out after trim (schematic)
-  step_max_ps                  the largest edge shift of one code step: the larger of the nominal trim
-                               sweep's over the whole range and each seed's own one-code step where its
-                               search ended (its last two trials, which are one code apart), schematic
+  step_max_ps                  the largest edge shift of one code step: the nominal trim sweep's over the
+                               whole range, at the sweep's finer step (schematic). The seeds' own one-code
+                               steps are not in it: at the seeds' 4 ps step clk_out's rising edge drifts and
+                               jumps by up to some 0.6 ps within a trial of constant code, so their last two
+                               trials do not give a step (the note "Bench dcc: what failed on the way to it",
+                               failure 7)
   samples                      the seeds run to the end
   freq_ghz                     the clock at which the seeds were judged, the one furthest from 5.0 GHz
-and for the record: step_sweep_ps and step_seeds_ps (the two parts of step_max_ps), range_low_ps, range_high_ps (the high time's shift from the centre code to code 0 and to
-the top code, nominal), duty_centre_min_pct, duty_centre_max_pct (the seeds' duty at the centre code before
-the search), duty_in_pct (the d2s output's duty, nominal), trim_min, trim_max (the seeds' final codes),
-band, code. $SIGNOFF_DIR/dcc_sweep.csv holds the nominal sweep (code, delays, duty), dcc_seeds.csv one row a
-seed. It exits non-zero when a simulation fails, a seed's search does not complete or a figure cannot be made.
+and for the record: step_sweep_ps (the part that gives step_max_ps: the sweep's, the only one), range_low_ps,
+range_high_ps (the high time's shift from the centre code to code 0 and to the top code, nominal),
+duty_centre_min_pct, duty_centre_max_pct (the seeds' duty at the centre code before the search), duty_in_pct
+(the d2s output's duty, nominal), trim_min, trim_max (the seeds' final codes), band, code.
+$SIGNOFF_DIR/dcc_sweep.csv holds the nominal sweep (code, delays, duty), dcc_seeds.csv one row a seed (its
+placement runs, the frequency it was placed at and judged at, its itune range and merged idac's fit). It exits
+non-zero when a simulation fails, a seed cannot be placed, a seed's search does not complete, a condition of the
+reduced deck's equivalence does not hold or a figure cannot be made.
 """
 
 import os
@@ -67,8 +78,7 @@ def main():
     wall0 = time.time()
     band, code, gain = bench.find_code()
     cpu1 = cpu_children_s()
-    net, text, _ = bench.write_netlist(None)
-    pg, (i0, i1) = bench.idac_bias(net, text, codes=(code, code + dccbench.CURRENT_SPAN))
+    pg, (i0, i1) = bench.idac_bias(bench.write_netlist(None, band), codes=(code, code + dccbench.CURRENT_SPAN))
     bench.nominal_current = (i0, i1, dccbench.CURRENT_SPAN)
     sw = bench.sweep_trim(band, code, pg)
     cpu2 = cpu_children_s()
@@ -80,6 +90,11 @@ def main():
             f.write(f"{k},{sw.delay_rise_s[k] * 1e12:.4f},{sw.delay_fall_s[k] * 1e12:.4f},{sw.duty[k] * 100:.4f}\n")
     say(f"trim sweep: step at most {step * 1e12:.3f} ps (codes {where[0]} to {where[1]}), range "
         f"{r_lo * 1e12:+.2f} / {r_hi * 1e12:+.2f} ps of high time at codes 0 / 63, d2s duty {sw.duty_in * 100:.3f} %")
+    # the first seed's first guess moves by the nominal deck's own frequency error at the code (the sweep's
+    # ring before its first code change, at the sweep's finer step: a guess, each seed is placed by its own)
+    bench.first_move = int(round((dccbench.F_TARGET_HZ - 1.0 / sw.period_s) / gain))
+    say(f"trim sweep: the nominal deck's ring at {1e-9 / sw.period_s:.5f} GHz at code {code}: the first seed's "
+        f"first guess moves by {bench.first_move:+d} codes")
     vvp = bench.stepper_vvp()
     results = []
     for seed in dccbench.SEEDS:
@@ -87,26 +102,32 @@ def main():
         r = bench.run_seed(seed, band, code, gain, vvp)
         results.append(r)
         say(f"seed {seed}: trim {r.trim}, duty {r.duty * 100:.3f} % (centre code {r.duty_centre * 100:.3f} %), "
-            f"{r.freq_hz / 1e9:.4f} GHz, {r.runs} run(s), {cpu_children_s() - c0:.1f} CPU-s")
+            f"code {r.code} placed at {r.f_place_hz / 1e9:.5f} GHz, judged at {r.freq_hz / 1e9:.5f} GHz, "
+            f"{r.runs} run(s), {cpu_children_s() - c0:.1f} CPU-s")
     cpu3 = cpu_children_s()
     with open(folder / "dcc_seeds.csv", "w") as f:
         f.write(f"# bench dcc, corner {corner}: one row a mismatch seed (schematic)\n")
-        f.write("seed,band,code,trim,duty_pct,duty_centre_pct,freq_ghz,runs,decisions,step_ps,trials\n")
+        f.write("seed,band,code,trim,duty_pct,duty_centre_pct,freq_ghz,runs,decisions,trials,"
+                "f_place_ghz,placements,itune_min_v,itune_max_v,merge_dv_mv,merge_worst_pct\n")
         for r in results:
             tr = " ".join(f"{c}:{d * 100:.3f}" for c, d in r.trials)
+            pl = " ".join(f"{c}:{fp / 1e9:.5f}" for c, fp in r.placements)
+            mg = ("," if r.merge_dv is None else f"{r.merge_dv * 1e3:.4f},{r.merge_worst * 100:.5f}")
             f.write(f"{r.seed},{r.band},{r.code},{r.trim},{r.duty * 100:.4f},{r.duty_centre * 100:.4f},"
                     f"{r.freq_hz / 1e9:.5f},{r.runs},{''.join(str(h) for _, h in r.decisions)},"
-                    f"{r.step_s * 1e12:.4f},{tr}\n")
+                    f"{tr},{r.f_place_hz / 1e9:.5f},{pl},{r.itune_v[0]:.4f},{r.itune_v[1]:.4f},"
+                    f"{mg}\n")
     say(f"CPU: 5.0 GHz code {cpu1 - cpu0:.1f} s, trim sweep {cpu2 - cpu1:.1f} s, {len(results)} seeds "
         f"{cpu3 - cpu2:.1f} s, whole bench {cpu3 - cpu0:.1f} s (ngspice and Icarus), {time.time() - wall0:.0f} s wall")
     duties = [r.duty for r in results]
     far = max(results, key=lambda r: abs(r.freq_hz - dccbench.F_TARGET_HZ))
     print(f"duty_min_pct = {min(duties) * 100:.4f}")
     print(f"duty_max_pct = {max(duties) * 100:.4f}")
-    seed_step = max(r.step_s for r in results)
-    print(f"step_max_ps = {max(step, seed_step) * 1e12:.4f}")
+    say(f"trim step: the nominal sweep's over the whole range, {step * 1e12:.3f} ps at codes {where[0]} to {where[1]}; "
+        "the seeds' own one-code steps are not in it (not read at the seeds' 4 ps step: the note \"Bench dcc: what "
+        "failed on the way to it\", failure 7)")
+    print(f"step_max_ps = {step * 1e12:.4f}")
     print(f"step_sweep_ps = {step * 1e12:.4f}")
-    print(f"step_seeds_ps = {seed_step * 1e12:.4f}")
     print(f"samples = {len(results)}")
     print(f"freq_ghz = {far.freq_hz / 1e9:.5f}")
     print(f"range_low_ps = {r_lo * 1e12:.3f}")

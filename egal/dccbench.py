@@ -19,20 +19,28 @@ The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), a
    whose codes reach 5.0 GHz furthest from either end, then two codes about the linear estimate in it,
    interpolated: the code of 5.0 GHz and the local gain (Hz a code).
 2. The trim sweep (sweep_trim), on the nominal circuit: one transient at that band and code with the
-   trim driven by PWL sources (through the kit cells) through every code 0..63, each held HOLD_S; the
-   delay from each rising and each falling edge of the d2s output (egal_analog's clk) to the same edge of
-   clk_out, per code, from the edges at least SKIP_S after the code's change (egal.measure.edge_times).
-   The duty at each code is the d2s output's duty plus the difference of the two delays over the period;
-   the step of a code is the larger of the two delays' changes to the next code.
+   trim driven by PWL sources (through the kit cells) through every code 0..63, each held HOLD_S, at the
+   finer step SWEEP_TSTEPS; the delay from each rising and each falling edge of the d2s output
+   (egal_analog's clk) to the same edge of clk_out, per code, from the edges at least SKIP_S after the
+   code's change (egal.measure.edge_times). The duty at each code is the d2s output's duty plus the
+   difference of the two delays over the period; the step of a code is the larger of the two delays'
+   changes to the next code.
 3. The mismatch seeds (run_seed): the same netlist with every transistor its own delvtrand
    (egal.mismatch, seeds SEEDS), the idac's filtered mirror gate started at that seed's own operating
    point (an .op of the seed's idac copy), and the trim searched in the transient by benches/dcc_stepper.sv
-   in d_cosim: dcc_search's search, one decision every STEPPER_WAIT reference periods read from duty_hi (the detector's
-   decision, never the waveform) at clk_ref's falling edge. After the search: the duty of clk_out over
-   FINAL_PERIODS periods (egal.measure.duty_cycle) and the ring's frequency, the rising edges of the d2s
-   output over the search's last reference period and the periods after it. A seed whose frequency
-   (over CHECK_S, early in its run) leaves the corrector rows' window (F_LOW_HZ .. F_HIGH_HZ) is run again once at the code that
-   the local gain gives for 5.0 GHz from its measured frequency.
+   in d_cosim: dcc_search's search, one decision every STEPPER_WAIT reference periods read from duty_hi (the
+   detector's decision, never the waveform) at clk_ref's falling edge. Each run of a seed halts first at the
+   end of CHECK_S, before the search's first code change, and measures the ring's frequency there: a run
+   within PLACE_TOL_HZ of 5.0 GHz goes on to the search, any other ends and the next run starts at the code
+   that the measured gain gives (next_code), at most PLACE_RUNS runs, else the bench fails. The first run's
+   code: the nominal one, moved by the idac's share of the seed's error (its current against the nominal
+   idac's) and by the median move that placed the seeds before it. After the search: the duty of clk_out
+   over FINAL_PERIODS periods (egal.measure.duty_cycle), the ring's frequency (the rising edges of the d2s
+   output over the search's last reference period and the periods after it), and the seed's one-code step
+   from its last two trials, each read over its window after the trim has settled (trial_windows).
+The decks are reduced where that is equivalent for what the bench judges (REDUCE; "the reduced deck" below:
+the idac's legs merged into devices fitted to the seed's own current, the divider's second stage left out);
+the bench fails where a condition of that equivalence does not hold.
 Units: seconds, hertz, volts unless a name says otherwise.
 """
 
@@ -46,8 +54,8 @@ import numpy as np
 from . import design, loopdeck, measure, mismatch, spice, tuning
 from .corner import _bits
 
-__all__ = ["SEEDS", "TrimSweep", "SeedResult", "DccBench", "sweep_figures", "read_stepper_log",
-           "edge_delays"]
+__all__ = ["SEEDS", "TrimSweep", "SeedResult", "DccBench", "sweep_figures", "read_stepper_log", "stepper_times",
+           "edge_delays", "merged_idac", "reduce_library", "MergeFit", "Netlist", "next_code", "placed"]
 
 SEEDS = tuple(range(1, 11))        # fixed seeds of the mismatch draws (dcc_samples: at least 10)
 F_TARGET_HZ = 5.0e9
@@ -59,26 +67,52 @@ SMALL_STEP_CORNERS = ("fast",)    # corners whose every run starts at TSTEP_AGAI
                                   # seed stopped at 4 ps ("timestep too small") and ran again at 3 ps (scratch
                                   # run of 2026-12-21), as bench loop's fast corner does (loopbench)
 REF_DELAY_S = 0.4e-9              # the reference's first edge
-HOLD_S = 0.7e-9                   # each code of the trim sweep
-SKIP_S = 0.4e-9                   # edges this soon after a code change are not read (clk_out settles: blocks/dcc_trim.sp)
+# The trim sweep reads one-code edge shifts of some 0.3 to 0.4 ps, so it runs at a finer step than the seeds:
+# at 4 ps the rising edge's delay scattered by 0.38 ps rms from edge to edge on a fixed code (0.083 ps at 3 ps,
+# 0.056 at 2, 0.026 at 1), and the sweep's largest step read 1.35 ps where a 1 ps sweep of settled codes read
+# 0.41 ps; at 1.5 ps with the holds below the largest step read 0.421 ps, each step within 0.08 ps of the 1 ps
+# sweep's (schematic, typical, full deck: scratch copies of bench dcc's sweep deck, 2026-12-21 21:15 to 21:40
+# UTC; the note "Bench dcc: what failed on the way to it", failure 7).
+SWEEP_TSTEPS = (1.5e-12, 1.0e-12) # the sweep's largest time step, and its retry on "timestep too small"
+HOLD_S = 0.55e-9                  # each code of the trim sweep
+SKIP_S = 0.3e-9                   # edges this soon after a code change are not read: in the 1 ps sweep every edge
+                                  # of every code was within 0.05 ps of its settled delay 0.3 ns after the change
+                                  # (the largest, 0.375 ps at 0.2 ns, at the carry into code 32); the 0.25 ns left
+                                  # hold one or two edges of each kind
 SWEEP_START_S = 3.0e-9            # the sweep's first code change: the d2s's AC coupling has settled
 FINAL_PERIODS = 6
-STEPPER_WAIT = 2                  # reference periods a decision (benches/dcc_stepper.sv): the detector reads a
-                                  # code 5.9 ns after the code's change (its settling within 0.1 % of duty
-                                  # after a 12 % step is 8.2 to 10.5 ns, blocks/duty_det.sp; a 16-code trial
-                                  # moves the duty by 3 to 8.5 %); at 1 period (2.7 ns) seed 8 ended at code 15,
-                                  # 53.37 % at slow, on decisions read before the detector had settled
-                                  # (docs/notes/dcc-bench.md); the logic waits 32 periods at its default
-STEPPER_START_S = 2.8e-9          # the stepper's first trial: the first sampling edge of clk_ref after this
+# The search's pace: (reference periods a decision, the stepper's start: its first trial is the first sampling
+# edge of clk_ref after this) for each detector. "two periods": the detector as committed reads a code 5.9 ns
+# after the code's change (its settling within 0.1 % of duty after a 12 % step is 8.2 to 10.5 ns,
+# blocks/duty_det.sp; a 16-code trial moves the duty by 3 to 8.5 %); at one period (2.7 ns) seed 8 ended at
+# code 15, 53.37 % at slow, on decisions read before the detector had settled (the note "Bench dcc: what
+# failed on the way to it", failure 5). "one period": a detector that settles within 0.1 % in some 2.5 ns
+# decides every reference period, and the first trial is the first falling edge of the reference (2.5 ns;
+# the centre code is in place from time 0): 23.5 ns a seed (that note's second attempt at its cost). The
+# logic waits 32 periods at its default.
+STEPPER_MODES = {"two periods": (2, 2.8e-9), "one period": (1, 1.9e-9)}
+STEPPER_MODE = "two periods"
+STEPPER_WAIT, STEPPER_START_S = STEPPER_MODES[STEPPER_MODE]
 STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
 STEPPER_SAMPLE_S = 0.5e-9         # ... and the stepper reads its hi this long after that edge, past hi's delay
-CHECK_S = (1.0e-9, 2.6e-9)        # a seed's frequency is read over this span first (the ring has settled)
+CHECK_S = (3.6e-9, 5.2e-9)        # a seed's frequency is read over this span first, after the d2s's self-biased
+                                  # inputs have settled from their start at vdd/2 (they pull the ring: seed 1 at
+                                  # typical ran 4.9868 GHz over 0.6-2.2 ns, 4.9768 over 3.8-5.4 ns and 4.9763 to
+                                  # 4.9779 over every 1.6 ns from there to 45 ns; a scratch run of its reduced
+                                  # deck, 2026-12-21 21:48 UTC) and before the search's first code change, the
+                                  # first decision (5.7 ns at the earliest, one decision a period)
+PLACE_TOL_HZ = 20e6               # a seed is placed where its frequency over CHECK_S lies within this of 5.0 GHz:
+                                  # two fifths of the dcc_freq row's half-window (some 22 codes at 0.9 MHz a code);
+                                  # the judged frequency was -0.1 to +1.1 MHz from it in the ten seeds at typical
+                                  # (bench dcc at typical, 2026-12-21 21:50 UTC)
+PLACE_RUNS = 4                    # at most this many runs of a seed to place it; the bench fails past them
 # nodes started at vdd/2: the d2s's AC-coupled, self-biased input nodes (blocks/d2s.sp: each at its
 # inverter's threshold, within 12 mV of vdd/2 at every corner) and the duty detector's RC averages
 # (blocks/duty_det.sp: at the clock's mean and at vdd/2)
 MID_NODES = ("xd2s.gp", "xd2s.gn", "xd2s.ap", "xd2s.an", "xdet.a1", "xdet.a2", "xdet.r1", "xdet.r2")
 CURRENT_SPAN = 32                 # codes between the two nominal currents that give the idac's step
-TRIAL_READ_S = 1.2e-9             # each trial's duty and edges are read over the last part of its period
+TRIM_SETTLE_S = SKIP_S            # a trial's duty and edges are read from this long after its code change ...
+TRIAL_GUARD_S = 0.05e-9           # ... to this long before the next change (trial_windows)
 LOCAL_WIRE_F = loopdeck.LOCAL_WIRE_F
 LINK_WIRE_F = 5e-15
 REF_SOURCE_OHM = 100.0
@@ -107,8 +141,9 @@ def corrector_top(text):
     clk_ref and fb and gives early, and the divider's later stages run from the second stage's output;
     each of their transistors would cost bench dcc a device evaluation in every Newton iteration of every
     seed's transient. The d2s output keeps its real load (the first stage, loaded by the second, and the
-    1.0 fF of wire); clk_ref keeps its 4.0 fF, refbuf and the duty detector (the bang-bang detector's
-    clock input, about 0.2 fF, is left out with it); fb, early and earlyb keep their wire loads, undriven."""
+    1.0 fF of wire; the reduced deck leaves the second stage out: reduce_library); clk_ref keeps its 4.0 fF,
+    refbuf and the duty detector (the bang-bang detector's clock input, about 0.2 fF, is left out with it);
+    fb, early and earlyb keep their wire loads, undriven."""
     out, inside, found = [], False, set()
     lines = text.splitlines()
     for i, line in enumerate(lines):
@@ -136,6 +171,308 @@ def corrector_top(text):
     if not out or found != set(DROPPED) | {"xdiv"}:
         raise ValueError(f"corrector_top: no egal_analog with {', '.join(DROPPED)} and xdiv in the text")
     return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- the reduced deck
+# Bench dcc judges the corrector's path (the ring's clock through d2s, dcc_trim, the link and duty_det) and
+# the frequency at which it does so; it does not judge the DAC. In every transient of the bench the DAC code,
+# the band code and bias_fast are DC levels. The reduced deck (REDUCE) uses that, in the bench's own copies of
+# egal_analog and the dco only (the blocks are not changed):
+#   - the idac's legs never switch, so their currents sum, at the ring's itune voltage, to one static current.
+#     The base leg and the ten code legs (mirror, switch, code inverter and bleed of each: 42 transistors)
+#     become the legs that are on at the run's code, as one switch and one mirror, and the legs that are off,
+#     as one switch and one mirror with their bleeds (merged_idac): the same fins, junctions and wire loads on
+#     iout and on pg as the block's, at the current density of the legs they stand for. The merged on-mirror's
+#     threshold offset is fitted (fit_merged) so that it carries the seed's own current of the full idac at
+#     the run's code: the seed's draws on every leg are in that current; every other transistor keeps its own
+#     draw. The fast-start inverter goes (bias_fast at 0 holds fsn at vdd): Nsf's gate is on vdd. The
+#     reference branch (Nswr, Nmr, Rref), the filter (Rf, Cf) and Nsf stay as drawn.
+#   - the divider's second stage served only as the first stage's load (the first stage is the d2s output's
+#     real next stage and stays): it and the wire loads only it joins go (reduce_library).
+#   - on each ring node pair, the dco_band units whose switches are off at the run's band are one instance of
+#     their summed units (merge_off_bands; the block is per unit exactly that); the units that are on stay.
+# The conditions that make this equivalent are checked, and the bench fails where one does not hold: the
+# merged idac's code is the run's code and the merged band loads' band the run's band (both checked where
+# the deck is written); the merged idac's current lies within MERGE_TOL of the full idac's at every voltage
+# of MERGE_CHECK_V (fit_merged); itune stays within that span through the run (check_itune).
+REDUCE = True
+MERGE_FIT_V = 0.40                 # the voltage on iout at which the merged device is fitted (egal.oscfixture)
+MERGE_CHECK_V = (0.34, 0.40, 0.46)   # iout voltages at which merged and full idac must agree
+MERGE_TOL = 2e-4                   # their largest relative difference: 0.7 LSB of the DAC at 5 GHz (0.2 uA a
+                                   # unit of some 680 uA: blocks/idac.sp), some 0.6 MHz of the ring
+MERGE_PROBE_DV = (-4e-3, -2e-3, 0.0, 2e-3, 4e-3)  # offsets (V) at which the fit first evaluates the merged device:
+                                   # the fitted ones were -0.70 to +0.34 mV for the ten seeds at typical (bench dcc
+                                   # at typical, 2026-12-21 21:50 UTC)
+MERGE_REFINE = 3                   # at most this many corrections of the fitted offset
+IDAC_PORTS = tuple(f"code{k}" for k in reversed(range(design.DAC_BITS))) + ("bias_fast", "iout", "vdd", "vss")
+SECOND_STAGE = ("xdiv2", "cw_dc4", "cw_dq2")   # the divider's second stage and the wire loads only it joins
+_GEOM = ("asej", "adej", "psej", "pdej")
+
+
+def _eval_number(expr, what):
+    """The value of a device parameter written as a number or an arithmetic expression of numbers
+    ({3000*0.73e-15}); raises ValueError for anything else (a parameter name, a function)."""
+    s = str(expr).strip().strip("{}").strip()
+    n = mismatch._number(s)
+    if n is not None:
+        return n
+    if not re.fullmatch(r"[0-9eE.+\-*/() ]+", s):
+        raise ValueError(f"{what}: {expr!r} is not a number or an arithmetic expression of numbers")
+    try:
+        return float(eval(s, {"__builtins__": {}}, {}))   # noqa: S307 -- digits and operators only
+    except Exception as exc:                               # noqa: BLE001
+        raise ValueError(f"{what}: {expr!r} cannot be evaluated ({exc})") from None
+
+
+def merged_idac(text, sub, name, code, dv=0.0):
+    """The text of a bench-only subcircuit NAME with idac's ports (IDAC_PORTS) made from subcircuit sub of
+    text (the idac or a seed's copy of it) for DAC code `code`: its legs (each a mirror with drain iout and
+    gate pg, the switch at its source, the inverter that drives that switch from a code port, the bleed and
+    wire loads on their nodes) merged into two: the legs that are on at this code (the base leg, whose switch
+    gate is vss, and each leg whose code bit is 1) as one switch (gate vss) and one mirror, the others as one
+    switch (gate vdd) and one mirror with their bleeds in parallel; each merged device of the models and
+    lengths of the devices it stands for, their fins, junctions and wire loads summed. The merged on-mirror's
+    delvtrand is the subcircuit parameter dv (V; the default given), which fit_merged fits to the full idac's
+    current (which holds the on legs' bleeds, some 16 pA each, left out here); the other merged devices
+    carry none (the off legs pass their bleeds' nanoamperes only). The
+    fast-start inverter (gate bias_fast) goes, and Nsf's gate is on vdd (its level with bias_fast at 0).
+    Every other line is kept as it is, with its draw. Raises ValueError where the subcircuit is not that
+    structure: other ports, mirrors or switches of unequal models or lengths, a leg that is not a switch at
+    vdd and a mirror, a switch gate that is neither vss nor an inverter of a code port, bleeds of unequal
+    values, a kept line on a leg's node or on iout."""
+    subs, _ = mismatch._parse(text)
+    if sub.lower() not in subs:
+        raise ValueError(f"merged_idac: no subcircuit {sub} in the text")
+    header, body = subs[sub.lower()]
+    ports = header.split()[2:]
+    if tuple(p.lower() for p in ports) != IDAC_PORTS:
+        raise ValueError(f"merged_idac: {sub} has ports {ports}, not the idac's {list(IDAC_PORTS)}")
+    bits = dict(zip(IDAC_PORTS[:design.DAC_BITS], _bits(int(code), design.DAC_BITS, "code")))
+    items = []
+    for line in body:
+        toks = mismatch._tokens(mismatch._split_comment(line)[0])
+        if toks and not toks[0].startswith("*"):
+            items.append((toks, line))
+    trans = [(t, ln) for t, ln in items if mismatch._is_transistor(t)]
+    mirrors = [(t, ln) for t, ln in trans if t[1].lower() == "iout" and t[2].lower() == "pg"]
+    if not mirrors:
+        raise ValueError(f"merged_idac: {sub} has no mirror with drain iout and gate pg")
+    sources = [t[3].lower() for t, _ in mirrors]
+    if len(set(sources)) != len(mirrors) or set(sources) & {"vdd", "vss", "iout", "pg"}:
+        raise ValueError("merged_idac: each mirror must have a source node of its own")
+    sw_of = {}
+    for t, ln in trans:
+        if t[1].lower() in sources:
+            if t[1].lower() in sw_of or t[3].lower() != "vdd":
+                raise ValueError(f"merged_idac: {t[0]} is not the one switch at vdd of a leg")
+            sw_of[t[1].lower()] = (t, ln)
+    if set(sw_of) != set(sources):
+        raise ValueError("merged_idac: a mirror's source is no switch's drain")
+    inv_of, on_of = {}, {}
+    for src in sources:
+        g = sw_of[src][0][2].lower()
+        if g == "vss":
+            on_of[src] = True
+            continue
+        inv = [(t, ln) for t, ln in trans if t[1].lower() == g]
+        if len(inv) != 2 or len({t[2].lower() for t, _ in inv}) != 1 or inv[0][0][2].lower() not in bits:
+            raise ValueError(f"merged_idac: switch gate {g} is not driven by one inverter from a code port")
+        inv_of[src] = inv
+        on_of[src] = bool(bits[inv[0][0][2].lower()])
+    fast = [(t, ln) for t, ln in trans if t[2].lower() == "bias_fast"]
+    fsn = {t[1].lower() for t, _ in fast}
+    if len(fast) != 2 or len(fsn) != 1:
+        raise ValueError("merged_idac: no fast-start inverter (two devices with gate bias_fast, one output)")
+    fsn = fsn.pop()
+    gates = {sw_of[s_][0][2].lower() for s_ in sources} - {"vss"}
+    leg_nodes = set(sources) | gates | {fsn}
+    dropped = mirrors + list(sw_of.values()) + [x for v in inv_of.values() for x in v] + fast
+    drop = {id(ln) for _, ln in dropped}
+    kept, bleeds, wires = [], {}, {}
+    for toks, line in items:
+        if id(line) in drop:
+            continue
+        is_t = mismatch._is_transistor(toks)
+        nodes = [x.lower() for x in (toks[1:5] if is_t else toks[1:3])]
+        on_leg = set(nodes) & leg_nodes
+        if toks[0][0] in "Rr" and on_leg:
+            src = [n_ for n_ in nodes if n_ in sources]
+            if len(src) != 1 or set(nodes) != {src[0], "vdd"}:
+                raise ValueError(f"merged_idac: {toks[0]} is not a bleed from a leg's source to vdd")
+            bleeds[src[0]] = toks[3]
+            continue
+        if toks[0][0] in "Cc" and on_leg:
+            node = on_leg.pop()
+            if node in sources:
+                wires[node] = toks[3]
+            continue                                        # the wire load of a switch gate or of fsn goes too
+        if "iout" in nodes:
+            raise ValueError(f"merged_idac: {toks[0]} is on iout and is not a leg: {line.strip()!r}")
+        if is_t and toks[2].lower() == fsn and not set(nodes[:1] + nodes[2:]) & leg_nodes:
+            code_, comment = mismatch._split_comment(line)
+            parts = code_.split()
+            parts[2] = "vdd"                                # Nsf: its gate on vdd, as fsn is with bias_fast 0
+            line = " ".join(parts) + comment
+        elif on_leg:
+            raise ValueError(f"merged_idac: {toks[0]} is on a leg's node: {line.strip()!r}")
+        kept.append(line)
+
+    def device(dname, d, g, s_, group, extra=""):
+        toks = [t for t, _ in group]
+        models = {t[5].lower() for t in toks}
+        lengths = {mismatch._params(t)["l"] for t in toks}
+        if len(models) != 1 or len(lengths) != 1:
+            raise ValueError(f"merged_idac: {dname} would merge models {models} and lengths {lengths}")
+        params = [mismatch._params(t) for t in toks]
+        nfin = sum(_eval_number(p["nfin"], "nfin") for p in params)
+        if abs(nfin - round(nfin)) > 1e-9:
+            raise ValueError(f"merged_idac: {dname}'s fins sum to {nfin}, not a whole number")
+        geom = " ".join(f"{k}={sum(_eval_number(p[k], k) for p in params):.6e}" for k in _GEOM
+                        if all(k in p for p in params))
+        return f"{dname} {d} {g} {s_} vdd {models.pop()} l={lengths.pop()} nfin={int(round(nfin))} {geom}{extra}"
+
+    lines = [f".subckt {name} {' '.join(ports)} dv={float(dv):.9e}",
+             f"* bench dcc's reduced idac at code {int(code)}, made from {sub} (egal.dccbench.merged_idac): its "
+             f"{len(mirrors)} legs as the legs on and the legs off, each one switch and one mirror"] + kept
+    for kind, on in (("n", True), ("f", False)):
+        group = [s_ for s_ in sources if on_of[s_] is on]
+        if not group:
+            continue
+        node = f"s{kind}_merged"
+        lines.append(device(f"Nsw{kind}", node, "vss" if on else "vdd", "vdd", [sw_of[s_] for s_ in group]))
+        lines.append(device(f"Nmo{kind}", "iout", "pg", node, [m for m in mirrors if m[0][3].lower() in group],
+                            " delvtrand={dv}" if on else ""))
+        if not on:
+            values = {bleeds.get(s_) for s_ in group}
+            if None in values or len(values) != 1:
+                raise ValueError(f"merged_idac: the off legs' bleeds are {values}, not one value each")
+            lines.append(f"Rbl{kind} {node} vdd {{({values.pop().strip('{}')})/{len(group)}}}")
+        caps = {wires.get(s_) for s_ in group}
+        if None not in caps and len(caps) == 1:
+            lines.append(f"Cw_{node} {node} vss {{{len(group)}*({caps.pop().strip('{}')})}}")
+        elif caps != {None}:
+            raise ValueError(f"merged_idac: the legs' source wire loads are {caps}, not one value each")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def reduce_library(lib, dut, merged):
+    """lib (the bench's library text) with the bench's copy of egal_analog, subcircuit dut, reduced: its
+    xidac names subcircuit merged, and the divider's second stage and the wire loads only it joins
+    (SECOND_STAGE) are left out. Raises ValueError where dut, its xidac or one of those lines is missing."""
+    out, inside, found = [], False, set()
+    for line in lib.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt ") and low.split()[1] == dut.lower():
+            inside = True
+        elif inside and low.startswith(".ends"):
+            inside = False
+        elif inside and low:
+            name = low.split()[0]
+            if name in SECOND_STAGE:
+                found.add(name)
+                continue
+            if name == "xidac":
+                code, comment = mismatch._split_comment(line)
+                parts = code.split()
+                line = " ".join(parts[:-1] + [merged]) + comment
+                found.add(name)
+        out.append(line)
+    want = set(SECOND_STAGE) | {"xidac"}
+    if found != want:
+        raise ValueError(f"reduce_library: {dut} lacks {', '.join(sorted(want - found))}")
+    return "\n".join(out) + "\n"
+
+
+def merge_off_bands(lib, dco, band):
+    """lib with the dco's copy, subcircuit dco, reduced for band code `band` (static in every run of the
+    bench): on each ring node pair, the dco_band instances whose band bit is 0 (switches off) as one
+    instance of their summed units, of the subcircuit (and so the draws) of the largest of them, its sel on
+    that one's band pin. dco_band is per unit exactly that (blocks/dco_band.sp: fins, capacitors, wire
+    loads and bleed all scale with units), and an off unit loads its ring node with its switch's drain
+    junction and overlap only: the switches' draws move their leakage of nanoamperes into the bled internal
+    node, not the ring's load. The instances that are on stay as they are. Returns (the new text, the
+    number of instances merged away). Raises ValueError where dco is missing or an instance's units or band
+    pin cannot be read."""
+    bits = dict(zip([f"band{k}" for k in reversed(range(design.BAND_BITS))],
+                    _bits(int(band), design.BAND_BITS, "band")))
+    lines = lib.splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".subckt ")
+                  and ln.split()[1].lower() == dco.lower()), None)
+    if start is None:
+        raise ValueError(f"merge_off_bands: no subcircuit {dco}")
+    end = next(i for i in range(start, len(lines)) if lines[i].strip().lower().startswith(".ends"))
+    groups, keep = {}, []
+    for i in range(start + 1, end):
+        toks = lines[i].split()
+        if not toks or not toks[0].lower().startswith("xb") or "dco_band" not in lines[i].lower():
+            keep.append(i)
+            continue
+        plain = [t for t in toks[1:] if "=" not in t]
+        units = [t for t in toks[1:] if t.lower().startswith("units=")]
+        if len(plain) != 5 or len(units) != 1 or plain[2].lower() not in bits:
+            raise ValueError(f"merge_off_bands: cannot read the dco_band instance {lines[i].strip()!r}")
+        u = _eval_number(units[0].split("=", 1)[1], "units")
+        if bits[plain[2].lower()]:
+            keep.append(i)
+            continue
+        groups.setdefault((plain[0].lower(), plain[1].lower()), []).append((u, i, plain))
+    out = lines[:start + 1] + [lines[i] for i in keep if i < end]
+    merged = 0
+    for (p_, n_), members in groups.items():
+        u, i, plain = max(members, key=lambda m: m[0])
+        total = sum(m[0] for m in members)
+        out.append(f"{lines[i].split()[0]}_off {plain[0]} {plain[1]} {plain[2]} {plain[3]} {plain[4]} "
+                   f"units={int(round(total))}")
+        merged += len(members) - 1
+    out += lines[end:]
+    return "\n".join(out) + "\n", merged
+
+
+@dataclass
+class MergeFit:
+    """The merged idac fitted at one code: code, its offset dv (V), and at each voltage v of MERGE_CHECK_V
+    the full idac's current i_full and the merged device's i_merged (A)."""
+    code: int
+    dv: float
+    v: tuple
+    i_full: tuple
+    i_merged: tuple
+
+    @property
+    def worst(self):
+        """The largest relative difference of the merged current from the full one over the voltages."""
+        return max(abs(m - f) / abs(f) for f, m in zip(self.i_full, self.i_merged))
+
+
+@dataclass
+class Netlist:
+    """A written netlist of the bench: net (the instances file, which includes lib), lib (the subcircuits),
+    text (the whole text before reduction: library and instances), draws (egal.mismatch's, empty for the
+    nominal circuit), idac_sub (the subcircuit of egal_analog's own idac, full), merged (the name of the
+    merged idac that the reduced library's xidac names, or None for the full deck), band (the band code whose
+    off band loads the reduced library's dco merges, or None)."""
+    net: Path
+    lib: Path
+    text: str
+    draws: list
+    idac_sub: str
+    merged: str | None
+    band: int | None = None     # the band for which the dco's off band loads are merged (None: not merged)
+
+
+def check_itune(t, itune, lo_s, hi_s, span=MERGE_CHECK_V):
+    """(least, largest) itune voltage (V) in [lo_s, hi_s]; raises RuntimeError where itune leaves the span
+    over which the merged idac was checked (min(span) .. max(span)), or the window holds no sample."""
+    t, itune = np.asarray(t, float), np.asarray(itune, float)
+    m = (t >= lo_s) & (t <= hi_s)
+    if not np.any(m):
+        raise RuntimeError(f"check_itune: no itune sample in [{lo_s:.3e}, {hi_s:.3e}] s")
+    a, b = float(itune[m].min()), float(itune[m].max())
+    if not (min(span) <= a and b <= max(span)):
+        raise RuntimeError(f"itune ran from {a:.4f} to {b:.4f} V, outside {min(span):.2f} to {max(span):.2f} V, "
+                           "where the merged idac was checked against the full one")
+    return a, b
 
 
 def edge_delays(ref, out, max_delay):
@@ -201,6 +538,22 @@ def read_stepper_log(text):
     return dec, code
 
 
+def stepper_times(text):
+    """(the first trial, the search's end) in s, as the stepper printed them in an ngspice log (its "first
+    trial at N ps" and "done ... at N ps" lines: the moments it set the first and the last code). Raises
+    RuntimeError when either is missing or printed more than once, or the end is not after the start."""
+    if text is None:
+        raise ValueError("stepper_times: log text missing")
+    first = re.findall(r"^dcc_stepper: first trial at (\d+) ps\s*$", text, re.M)
+    done = re.findall(r"^dcc_stepper: done trim=\d+ at (\d+) ps\s*$", text, re.M)
+    if len(first) != 1 or len(done) != 1:
+        raise RuntimeError(f"the stepper printed {len(first)} first trials and {len(done)} results, not one each")
+    t0, t1 = int(first[0]) * 1e-12, int(done[0]) * 1e-12
+    if not t1 > t0:
+        raise RuntimeError(f"the stepper's search ends at {t1:.4e} s, not after its first trial at {t0:.4e} s")
+    return t0, t1
+
+
 def trial_codes(decisions):
     """The trial codes of a search from its decisions [(bit, duty_hi)], MSB first: trial j is the result
     of the decisions before it with bit TB - 1 - j set (the centre code first)."""
@@ -209,18 +562,6 @@ def trial_codes(decisions):
         out.append(code | (1 << bit))
         code |= (hi << bit)
     return out
-
-
-def window_delays(t, clk, out, level, lo, hi, max_delay):
-    """Mean delays (s) of clk_out's rising and falling edges after the d2s output's in [lo, hi)."""
-    ri, fi = measure.edge_times(t, clk, level, "rise"), measure.edge_times(t, clk, level, "fall")
-    ro, fo = measure.edge_times(t, out, level, "rise"), measure.edge_times(t, out, level, "fall")
-    tr, dr = edge_delays(ri, ro, max_delay)
-    tf, df = edge_delays(fi, fo, max_delay)
-    a, b = dr[(tr >= lo) & (tr < hi)], df[(tf >= lo) & (tf < hi)]
-    if a.size == 0 or b.size == 0:
-        raise RuntimeError(f"no rising or falling edge of clk_out in [{lo:.4e}, {hi:.4e}) s")
-    return float(a.mean()), float(b.mean())
 
 
 @dataclass
@@ -238,15 +579,20 @@ class SeedResult:
     runs: int = 1
     notes: list = field(default_factory=list)
     trials: list = field(default_factory=list)        # (code, duty) of each trial, its window's last part
-    step_s: float = float("nan")                      # the last two trials' single-code edge shift (s)
+    f_place_hz: float = float("nan")                  # the frequency over CHECK_S of the run that was searched
+    placements: list = field(default_factory=list)    # (code, frequency over CHECK_S) of each run
+    itune_v: tuple = (float("nan"), float("nan"))     # least and largest itune in the searched run (V)
+    merge_dv: float | None = None                     # the merged idac's fitted offset (V); None: full deck
+    merge_worst: float | None = None                  # its largest relative current difference in the check
 
 
 class DccBench:
     """Bench dcc at one corner: folder (the run folder), header and netlist (the sign-off command's
     files), vdd (V), corner's name, root (the project), note (a function taking a progress line)."""
 
-    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print):
+    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.reduce = bool(reduce)      # the reduced deck (merged idac legs, no second divider stage)
         self.vdd, self.corner, self.root, self.note = float(vdd), str(corner), Path(root), note
         for p in (self.header, self.netlist):
             if not p.is_file():
@@ -261,6 +607,9 @@ class DccBench:
             texts.append(path.read_text())
         self.library = "\n".join(texts + [corrector_top((self.root / "blocks" / "egal_analog.sp").read_text())])
         self.nominal_current = None   # (i at the 5 GHz code, i at that code + CURRENT_SPAN, CURRENT_SPAN), nominal
+        self.placed_moves = []        # for each seed placed so far: its placed code less its first guess's
+        self.first_move = 0           # the move of the first seed's first guess, before any seed is placed
+                                      # (benches/dcc.py: from the nominal sweep's frequency)
         spice.write_spiceinit(self.folder)
 
     # ---------------------------------------------------------------- 1. the 5.0 GHz band and code
@@ -320,20 +669,19 @@ class DccBench:
         lib, top = mismatch.split_top(text)
         return lib, top, draws
 
-    def idac_bias(self, net_file, seed_text, codes=()):
+    def idac_bias(self, netl, codes=()):
         """The operating point of this netlist's own idac (the copy that egal_analog's xidac names): the
         filtered mirror gate pg (V) with the code bits low and iout into 0.40 V (egal.oscfixture.idac_gate_bias),
         and, for each code of codes, the output current (A) of another instance at that code into 0.40 V
         (with its own pg at its operating point). Every idac's bias_fast is at 0, as in every running deck
         (the fast-start switch off). Returns (pg, [currents])."""
-        sub = mismatch.subckt_of(seed_text, "xana.xidac") if "__mm" in seed_text else "idac"
+        sub = netl.idac_sub
         nb = design.DAC_BITS
         bits = " ".join(f"c{k}" for k in reversed(range(nb)))
-        name = net_file.stem + "_bias"
+        name = netl.net.stem + "_bias"
         # the subcircuits alone (NAME_lib.sp, beside the instances file): the bias deck holds the idac only
-        lib_file = net_file.with_name(net_file.name.replace("_net.sp", "_lib.sp"))
-        lines = [f"* bench dcc: the idac's filtered gate bias and output current ({net_file.stem})",
-                 f".include {self.header.resolve()}", f".include {lib_file.resolve()}",
+        lines = [f"* bench dcc: the idac's filtered gate bias and output current ({netl.net.stem})",
+                 f".include {self.header.resolve()}", f".include {netl.lib.resolve()}",
                  "Vdd vdd 0 {vdd}"] + [f"vc{k} c{k} 0 dc 0" for k in reversed(range(nb))] + \
                 [f"xbias {bits} 0 iout vdd 0 {sub}", "vho iout 0 dc 0.40"]
         for j, c in enumerate(codes):
@@ -359,17 +707,97 @@ class DccBench:
             cur.append(float(v[0]))
         return pg, cur
 
-    def deck(self, *, title, net_file, band, code, pg_v, tstop, record, trim=None, sim_args=None, control=True,
-             tstep=TSTEP):
-        """The transient deck and the vectors it saves: trim is a list of (time s, code) for PWL drivers
-        (the sweep), or None with sim_args for the stepper in d_cosim; control: end with the .control
-        section that runs the transient and writes the record (False: for egal.spice.run_staged)."""
+    def _op_currents(self, name, lines, sources):
+        """Run an .op deck (lines: its circuit) in the run folder and return the current (A) through each
+        of the named voltage sources, as ngspice prints it; raises where one is missing or not finite."""
+        deck = lines + [".control", "op"] + [f"print i({v})" for v in sources] + [".endc", ".end"]
+        (self.folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        log = spice.run(f"{name}.sp", self.folder, f"{name}.log")
+        out = []
+        for v in sources:
+            found = re.findall(rf"^\s*i\({re.escape(v)}\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+            if len(found) != 1 or not math.isfinite(float(found[0])):
+                raise RuntimeError(f"{name}: {len(found)} printed values of i({v}), expected 1 finite one")
+            out.append(float(found[0]))
+        return out
+
+    def fit_merged(self, netl, code):
+        """The merged idac of netl (merged_idac of its own idac copy) fitted at DAC code `code`: the offset dv
+        at which its current into MERGE_FIT_V equals that of netl's full idac at that code (both with their
+        own pg at their operating point, bias_fast at 0): first from the merged device at MERGE_PROBE_DV (a
+        quadratic in the logarithm of the current), then corrected at most MERGE_REFINE times from the check
+        itself; the check is both at every voltage of MERGE_CHECK_V. Returns a MergeFit; raises RuntimeError
+        where the merged current is not within MERGE_TOL of the full one at every voltage of the check."""
+        nb = design.DAC_BITS
+        code = int(code)
+        levels = _bits(code, nb, "code")
+        bits = " ".join(f"q{k}" for k in reversed(range(nb)))
+        head = [f"* bench dcc: the merged idac of {netl.net.stem} fitted at code {code}",
+                f".include {self.header.resolve()}", f".include {netl.lib.resolve()}",
+                merged_idac(netl.text, netl.idac_sub, netl.merged, code, 0.0).rstrip(), "Vdd vdd 0 {vdd}"] + \
+            [f"vq{k} q{k} 0 dc {self.vdd if x else 0:g}" for k, x in zip(reversed(range(nb)), levels)]
+        name = f"{netl.net.stem}_fit{code}"
+        # 1. the full idac and the merged device at each probe offset, iout at MERGE_FIT_V
+        lines = head + [f"xf {bits} 0 iof vdd 0 {netl.idac_sub}", f"vf iof 0 dc {MERGE_FIT_V:g}"]
+        for j, d in enumerate(MERGE_PROBE_DV):
+            lines += [f"xm{j} {bits} 0 iom{j} vdd 0 {netl.merged} dv={d:.6e}", f"vm{j} iom{j} 0 dc {MERGE_FIT_V:g}"]
+        cur = self._op_currents(name + "_probe", lines, ["vf"] + [f"vm{j}" for j in range(len(MERGE_PROBE_DV))])
+        if min(cur) <= 0:
+            raise RuntimeError(f"{name}: a current out of iout is not positive: {cur}")
+        target = math.log(cur[0])
+        poly = np.polyfit(MERGE_PROBE_DV, np.log(cur[1:]), 2)
+        roots = [r.real for r in np.roots(poly - np.array([0, 0, target])) if abs(r.imag) < 1e-12
+                 and min(MERGE_PROBE_DV) <= r.real <= max(MERGE_PROBE_DV)]
+        if len(roots) != 1:
+            raise RuntimeError(f"{name}: the merged device does not carry the full idac's {cur[0] * 1e6:.3f} uA "
+                               f"at one offset within {min(MERGE_PROBE_DV)} to {max(MERGE_PROBE_DV)} V")
+        dv = roots[0]
+        slope = np.polyval(np.polyder(poly), dv)
+        # 2. the check at each voltage of MERGE_CHECK_V, the offset corrected from the check at MERGE_FIT_V
+        k_fit = MERGE_CHECK_V.index(MERGE_FIT_V)
+        for attempt in range(MERGE_REFINE + 1):
+            lines = list(head)
+            for j, v in enumerate(MERGE_CHECK_V):
+                lines += [f"xf{j} {bits} 0 iof{j} vdd 0 {netl.idac_sub}", f"vf{j} iof{j} 0 dc {v:g}",
+                          f"xm{j} {bits} 0 iom{j} vdd 0 {netl.merged} dv={dv:.9e}", f"vm{j} iom{j} 0 dc {v:g}"]
+            n = len(MERGE_CHECK_V)
+            cur = self._op_currents(name, lines, [f"vf{j}" for j in range(n)] + [f"vm{j}" for j in range(n)])
+            fit = MergeFit(code, float(dv), tuple(MERGE_CHECK_V), tuple(cur[:n]), tuple(cur[n:]))
+            err = math.log(fit.i_merged[k_fit] / fit.i_full[k_fit])
+            if abs(err) <= MERGE_TOL / 10 or attempt == MERGE_REFINE:
+                break
+            dv -= err / slope
+        if fit.worst > MERGE_TOL:
+            raise RuntimeError(f"{name}: the merged idac's current differs from the full idac's by "
+                               f"{fit.worst * 100:.4f} % within {min(MERGE_CHECK_V)} to {max(MERGE_CHECK_V)} V, "
+                               f"more than {MERGE_TOL * 100:.3f} %: the reduced deck is not equivalent here")
+        return fit
+
+    def deck(self, *, title, netl, band, code, pg_v, tstop, record, fit=None, trim=None, sim_args=None,
+             control=True, tstep=TSTEP):
+        """The transient deck and the vectors it saves: netl, the Netlist; fit, the MergeFit of its merged idac
+        at this code (the reduced deck: it must be fitted at this very code; None for the full deck); trim is
+        a list of (time s, code) for PWL drivers (the sweep), or None with sim_args for the stepper in d_cosim;
+        control: end with the .control section that runs the transient and writes the record (False: for
+        egal.spice.run_staged)."""
         vdd = self.vdd
         t_ref = design.T_REF
         tr = REF_RISE_S / 0.6
         pw = t_ref / 2 - tr
-        lines = [f"* {title}", f".include {self.header.resolve()}", f".include {net_file.resolve()}",
-                 f".options {loopdeck.DECK_OPTIONS} klu",
+        lines = [f"* {title}", f".include {self.header.resolve()}", f".include {netl.net.resolve()}"]
+        if netl.merged is not None:
+            if fit is None or int(fit.code) != int(code):
+                raise RuntimeError(f"{title}: the merged idac is fitted at code "
+                                   f"{None if fit is None else fit.code}, the deck runs code {code}: not equivalent")
+            lines += [f"* the reduced idac at code {fit.code}: its current within {fit.worst * 100:.4f} % of the full "
+                      f"idac's from {min(fit.v):g} to {max(fit.v):g} V (egal.dccbench.fit_merged)",
+                      merged_idac(netl.text, netl.idac_sub, netl.merged, fit.code, fit.dv).rstrip()]
+        elif fit is not None:
+            raise ValueError(f"{title}: a MergeFit for a full deck")
+        if netl.band is not None and int(netl.band) != int(band):
+            raise RuntimeError(f"{title}: the dco's band loads are merged for band {netl.band}, the deck runs band "
+                               f"{band}: not equivalent")
+        lines += [f".options {loopdeck.DECK_OPTIONS} klu",
                  "* the reference: a pulse through 100 ohm with 25 ps 20-80% edges",
                  f"Vref refsrc 0 pulse(0 {{vdd}} {REF_DELAY_S:.4e} {tr:.4e} {tr:.4e} {pw:.6e} {t_ref:.6e})",
                  f"Rref refsrc ref {REF_SOURCE_OHM:g}",
@@ -411,7 +839,7 @@ class DccBench:
                       "input_load=1e-15 t_rise=20e-12 t_fall=20e-12",
                       "Cw_o_done o_done 0 1e-15"]
         lines += ["* the instances (egal_analog and the kit cells) are in the netlist file, with their draws",
-                  f".ic v(xana.dq1)={vdd:.4f} v(xana.dq2)={vdd:.4f}",
+                  f".ic v(xana.dq1)={vdd:.4f}" + ("" if netl.merged is not None else f" v(xana.dq2)={vdd:.4f}"),
                   ".ic v(xana.osc_p)=0.21 v(xana.osc_n)=0.20 v(xana.xdco.a1p)=0.20 v(xana.xdco.a1n)=0.20 "
                   "v(xana.xdco.a2p)=0.20 v(xana.xdco.a2n)=0.20",
                   f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f} v(vddl)={vdd:.6f}",
@@ -419,7 +847,7 @@ class DccBench:
                   "* settle (their time constants, 1.8 ns and more, would otherwise hold the search's start back)",
                   ".ic " + " ".join(f"v(xana.{n})={vdd / 2:.4f}" for n in MID_NODES)]
         vecs = ["v(clk_out)", "v(xana.clk)", "v(clk_ref)", "v(duty_hi)"] + [f"v(trim{k})" for k in reversed(range(TB))] \
-            + ["i(vdda)"]
+            + ["i(vdda)", "v(xana.itune)"]
         lines.append(f".save {' '.join(vecs)}")
         if control:
             lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -427,40 +855,58 @@ class DccBench:
         lines.append(".end")
         return "\n".join(lines) + "\n", ["time"] + vecs
 
-    def write_netlist(self, seed):
+    def write_netlist(self, seed, band=None):
         """Write the netlist (library and instances; mismatched for a seed) into the run folder as two
         files, NAME_lib.sp (the subcircuits) and NAME_net.sp (the library's .include and the instances);
-        returns (the instances file's path, the whole text, draws)."""
+        with REDUCE (self.reduce) the library's copy of egal_analog is reduced (reduce_library: its xidac
+        names the merged idac, which each deck defines from its MergeFit) and, for band `band` (needed then),
+        the dco's copy (merge_off_bands). Returns a Netlist."""
         lib, top, draws = self.netlist_text(seed)
         name = "dcc_nominal" if seed is None else f"dcc_seed{int(seed)}"
+        text = lib + top
+        idac_sub = mismatch.subckt_of(text, "xana.xidac")
+        merged = f"idacm_{name}"
+        if self.reduce:
+            if band is None:
+                raise ValueError("write_netlist: the reduced deck needs the band")
+            lib = reduce_library(lib, mismatch.subckt_of(text, "xana"), merged)
+            lib, _ = merge_off_bands(lib, mismatch.subckt_of(text, "xana.xdco"), band)
         lib_path = self.folder / f"{name}_lib.sp"
         lib_path.write_text(lib)
         path = self.folder / f"{name}_net.sp"
         path.write_text(f".include {lib_path.resolve()}\n" + top)
-        return path, lib + top, draws
+        return Netlist(path, lib_path, text, draws, idac_sub, merged if self.reduce else None,
+                       int(band) if self.reduce else None)
 
     # ---------------------------------------------------------------- 2. the trim sweep
     def sweep_trim(self, band, code, pg_v):
-        """The trim sweep on the nominal circuit (module docstring, step 2): a TrimSweep."""
-        net, text, _ = self.write_netlist(None)
+        """The trim sweep on the nominal circuit (module docstring, step 2): a TrimSweep. The reduced deck's
+        merged idac is fitted at the sweep's code; itune must stay within its check's span."""
+        netl = self.write_netlist(None, band)
+        fit = self.fit_merged(netl, code) if self.reduce else None
         n = 1 << TB
         # code k from times[k]; code 0 from the start, read from SWEEP_START_S - HOLD_S
-        times = [SWEEP_START_S + (k - 1) * HOLD_S for k in range(n)]
+        times = sweep_times()
         trim = [(0.0, 0)] + [(t, k) for k, t in enumerate(times)][1:]
         tstop = times[-1] + HOLD_S
-        for tstep in self.tsteps():
-            deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", net_file=net, band=band,
-                                   code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", trim=trim, tstep=tstep)
+        for tstep in SWEEP_TSTEPS:
+            deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", netl=netl, band=band,
+                                   code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", fit=fit, trim=trim,
+                                   tstep=tstep)
             (self.folder / "dcc_sweep.sp").write_text(deck)
             try:
                 spice.run("dcc_sweep.sp", self.folder, "dcc_sweep.log")
                 break
             except RuntimeError as exc:
-                if "timestep too small" not in str(exc).lower() or tstep == TSTEP_AGAIN:
+                if "timestep too small" not in str(exc).lower() or tstep == SWEEP_TSTEPS[-1]:
                     raise
-                self.note(f"trim sweep: timestep too small at {tstep * 1e12:g} ps, again at {TSTEP_AGAIN * 1e12:g} ps")
+                self.note(f"trim sweep: timestep too small at {tstep * 1e12:g} ps, again at {SWEEP_TSTEPS[-1] * 1e12:g} ps")
         data = spice.drop_repeated_times(spice.read_wrdata(self.folder / "dcc_sweep.txt", vecs))
         (self.folder / "dcc_sweep.txt").unlink()
+        if self.reduce:
+            check_itune(data["time"], data["v(xana.itune)"], CHECK_S[0], data["time"][-1])
+        if len(times) != n:
+            raise RuntimeError(f"trim sweep: {len(times)} codes, not {n}")
         return self.trim_sweep_from(data, times)
 
     def trim_sweep_from(self, data, times):
@@ -515,46 +961,57 @@ class DccBench:
         stop = end + 0.3e-9 + (FINAL_PERIODS + 1.5) / F_TARGET_HZ
         return first, end, stop
 
-    def run_seed(self, seed, band, code, gain, vvp):
-        """One mismatch seed (module docstring, step 3): a SeedResult. The transient halts first at the end
-        of CHECK_S: where the ring's frequency there lies outside the corrector rows' window, the run stops
-        and is made again at the code that the local gain gives for 5.0 GHz from it (once)."""
-        net, text, draws = self.write_netlist(seed)
-        pg, (i_seed,) = self.idac_bias(net, text, codes=(code,))
-        if self.nominal_current is not None:
-            # the code at which the nominal idac gives this seed's current (the idac's share of the seed's
-            # frequency error): the first run starts there, so that fewer seeds need a second one
+    def run_seed(self, seed, band, code, gain, vvp, place=True):
+        """One mismatch seed (module docstring, step 3): a SeedResult. Each run of the seed's transient halts
+        first at the end of CHECK_S, before the search's first code change: the ring's frequency over CHECK_S
+        is measured there. A run placed within PLACE_TOL_HZ of 5.0 GHz goes on to the search; any other ends
+        there, and the next starts at the code that the measured gain gives (next_code). A seed not placed
+        within PLACE_RUNS runs fails the bench. place=False (a design comparison, not the bench): one run at
+        code itself (no first guess, no placement), its frequency over CHECK_S recorded."""
+        netl = self.write_netlist(seed, band)
+        pg, (i_seed,) = self.idac_bias(netl, codes=(code,))
+        code0, shift = code, 0
+        if self.nominal_current is not None and place:
+            # the first guess: the code at which the nominal idac gives this seed's current (the idac's share
+            # of the seed's frequency error); the runs below place the seed by its measured frequency
             i0, i1, dc = self.nominal_current
             shift = int(round((i_seed - i0) / ((i1 - i0) / dc)))
-            if shift:
-                self.note(f"seed {seed}: its idac gives {i_seed * 1e6:.3f} uA at code {code} against "
-                          f"{i0 * 1e6:.3f} uA nominal: it starts at code {code - shift}")
-                code -= shift
+            code -= shift
+        # and the move that placed the seeds before it (their median; for the first seed, first_move): the code
+        # found by bench dco's fixture gives 5.0 GHz there, and this deck's loads move the ring by some tens of
+        # MHz from it
+        learned = (int(round(float(np.median(self.placed_moves)))) if self.placed_moves else int(self.first_move)) \
+            if place else 0
+        base, guess = code, code + learned
+        self.note(f"seed {seed}: its idac gives {i_seed * 1e6:.3f} uA at code {code0}, its first run "
+                  f"is at code {guess} (the idac's share {-shift if self.nominal_current else 0:+d}, the seeds "
+                  f"before {learned:+d})")
+        code = guess
         first, end, stop = self.seed_times()
         args = loopdeck.cosim_sim_args(loopdeck.wrapper_arg(vvp, self.folder),
                                        [f"wait={STEPPER_WAIT}", f"start_ps={int(round(STEPPER_START_S * 1e12))}",
                                         f"sample_fall={STEPPER_SAMPLE_FALL}",
                                         f"sample_ps={int(round(STEPPER_SAMPLE_S * 1e12))}"])
-        notes = []
+        notes, tried = [], []
         tstep = self.tsteps()[0]
-        attempt = 0
-        while attempt < 2:
-            attempt += 1
-            name = f"dcc_seed{seed}" + ("" if attempt == 1 else "_again")
-            deck, vecs = self.deck(title=f"bench dcc: seed {seed} ({self.corner})", net_file=net, band=band,
-                                   code=code, pg_v=pg, tstop=stop, record=f"{name}.txt", sim_args=args, control=False,
-                                   tstep=tstep)
+        top = (1 << design.DAC_BITS) - 1
+        runs = 0
+        while True:
+            if not 0 <= code <= top:
+                raise RuntimeError(f"seed {seed}: placing it asks for code {code}, outside the DAC's range "
+                                   f"(runs so far: {_tried_text(tried)})")
+            fit = self.fit_merged(netl, code) if self.reduce else None
+            runs += 1
+            name = f"dcc_seed{seed}" + ("" if runs == 1 else f"_run{runs}")
+            deck, vecs = self.deck(title=f"bench dcc: seed {seed} ({self.corner})", netl=netl, band=band,
+                                   code=code, pg_v=pg, tstop=stop, record=f"{name}.txt", fit=fit, sim_args=args,
+                                   control=False, tstep=tstep)
             (self.folder / f"{name}.sp").write_text(deck)
             seen = {}
 
             def check(data):
-                t = data["time"]
-                e = measure.edge_times(t, data["v(xana.clk)"], self.vdd / 2, "rise")
-                f = measure.frequency(e[(e >= CHECK_S[0]) & (e <= CHECK_S[1])])
-                seen["f"] = f
-                if not F_LOW_HZ <= f <= F_HIGH_HZ and attempt == 1:
-                    raise _OffWindow(f)
-                return stop
+                seen["f"] = check_frequency(data["time"], data["v(xana.clk)"], self.vdd / 2)
+                return stop if placed(seen["f"]) or not place else None
 
             try:
                 log, data = spice.run_staged(f"{name}.sp", self.folder, f"{name}.log", tstep=tstep, tstop=stop,
@@ -566,54 +1023,119 @@ class DccBench:
                 notes.append(f"timestep too small at {tstep * 1e12:g} ps: again at {TSTEP_AGAIN * 1e12:g} ps")
                 self.note(f"seed {seed}: timestep too small at {tstep * 1e12:g} ps, again at {TSTEP_AGAIN * 1e12:g} ps")
                 tstep = TSTEP_AGAIN
-                attempt -= 1
                 continue
-            except _OffWindow as off:
-                new = int(round(code + (F_TARGET_HZ - off.f) / gain))
-                notes.append(f"{off.f / 1e9:.4f} GHz at code {code} over {CHECK_S[0] * 1e9:g}-{CHECK_S[1] * 1e9:g} ns: "
-                             f"run again at code {new}")
-                self.note(f"seed {seed}: {off.f / 1e9:.4f} GHz at code {code}, outside the window: again at code {new}")
+            (self.folder / f"{name}.txt").unlink()
+            if "f" not in seen:
+                raise RuntimeError(f"seed {seed}: run {runs} ended before its frequency was measured")
+            tried.append((code, seen["f"]))
+            if place and not placed(seen["f"]):
+                if len(tried) >= PLACE_RUNS:
+                    raise RuntimeError(f"seed {seed}: not placed within {PLACE_TOL_HZ / 1e6:g} MHz of 5.0 GHz in "
+                                       f"{PLACE_RUNS} runs ({_tried_text(tried)})")
+                new = next_code(tried, gain)
+                notes.append(f"{seen['f'] / 1e9:.5f} GHz at code {code}: run again at code {new}")
+                self.note(f"seed {seed}: {seen['f'] / 1e9:.5f} GHz at code {code} over {CHECK_S[0] * 1e9:g}-"
+                          f"{CHECK_S[1] * 1e9:g} ns, not within {PLACE_TOL_HZ / 1e6:g} MHz of 5.0 GHz: again at code {new}")
                 code = new
                 continue
-            loopdeck.check_cosim_log(log, start="dcc_stepper: wait=")
-            dec, trim = read_stepper_log(log)
-            (self.folder / f"{name}.txt").unlink()
-            t, h = data["time"], self.vdd / 2
-            levels = [int(data[f"v(trim{k})"][-1] > h) for k in reversed(range(TB))]
-            pins = int("".join(map(str, levels)), 2)
-            if pins != trim:
-                raise RuntimeError(f"seed {seed}: the trim pins hold {pins} at the end, the stepper {trim}")
-            t0 = end + 0.3e-9
-            duty, n = measure.duty_cycle(t, data["v(clk_out)"], h, t0, t[-1])
-            if n < FINAL_PERIODS:
-                raise RuntimeError(f"seed {seed}: {n} periods of clk_out after the search, fewer than {FINAL_PERIODS}")
-            # the clock at which the seed was judged: the ring's, on the d2s output (egal_analog's clk, ahead of
-            # the trim) over the last reference period of the search and the periods after it. clk_out's own
-            # edges over the last periods alone move with the last code change as the trim settles (some
-            # 1 ps over 1.4 ns read 4.949 GHz on a ring at 4.9523: docs/notes/dcc-bench.md, failure 6)
-            rc = measure.edge_times(t, data["v(xana.clk)"], h, "rise")
-            f = measure.frequency(rc[rc >= end - design.T_REF])
-            # each trial's duty and edge delays over the last TRIAL_READ_S of its period (clk_out settles
-            # within some 1.5 ns of a code change: blocks/dcc_trim.sp); the last two trials differ by one code
-            t_ref = design.T_REF * STEPPER_WAIT
-            trials, delays = [], []
-            for j, c in enumerate(trial_codes(dec)):
-                lo, hi_t = first + (j + 1) * t_ref - TRIAL_READ_S, first + (j + 1) * t_ref
-                d, _ = measure.duty_cycle(t, data["v(clk_out)"], h, lo, hi_t)
-                trials.append((c, d))
-                delays.append(window_delays(t, data["v(xana.clk)"], data["v(clk_out)"], h, lo, hi_t, 0.8 / f))
-            dc = trials[0][1]               # the centre code, read before the first decision
-            (c1, _), (c0, _) = trials[-2], trials[-1]
-            if abs(c1 - c0) != 1:
-                raise RuntimeError(f"seed {seed}: the last two trials are codes {c1} and {c0}, not one code apart")
-            step = max(abs(delays[-1][0] - delays[-2][0]), abs(delays[-1][1] - delays[-2][1]))
-            return SeedResult(seed, band, code, dec, trim, duty, dc, f, attempt, notes, trials, step)
-        raise RuntimeError(f"seed {seed}: no run in the window")
+            break
+        if place:
+            self.placed_moves.append(code - base)
+        loopdeck.check_cosim_log(log, start="dcc_stepper: wait=")
+        dec, trim = read_stepper_log(log)
+        # the stepper's own times of its first and last code (the reference's edges reach it through refbuf
+        # and the logic's input cell, some 0.08 ns after the source's: seed_times gives the source's)
+        t_first, t_end = stepper_times(log)
+        if abs(t_first - first) > 0.25e-9 or abs((t_end - t_first) - (end - first)) > 0.05e-9:
+            raise RuntimeError(f"seed {seed}: the stepper ran from {t_first:.4e} to {t_end:.4e} s, the bench's "
+                               f"timing from {first:.4e} to {end:.4e} s")
+        t, h = data["time"], self.vdd / 2
+        if t[-1] < stop * (1 - 1e-9):
+            raise RuntimeError(f"seed {seed}: the search's run ended at {t[-1]:.4e} s, before {stop:.4e} s")
+        itune = check_itune(t, data["v(xana.itune)"], CHECK_S[0], t[-1], (0.0, self.vdd) if not self.reduce
+                            else MERGE_CHECK_V)
+        levels = [int(data[f"v(trim{k})"][-1] > h) for k in reversed(range(TB))]
+        pins = int("".join(map(str, levels)), 2)
+        if pins != trim:
+            raise RuntimeError(f"seed {seed}: the trim pins hold {pins} at the end, the stepper {trim}")
+        # the duty after the search, from TRIM_SETTLE_S after the last code change (clk_out has settled)
+        duty, n = measure.duty_cycle(t, data["v(clk_out)"], h, t_end + TRIM_SETTLE_S, t[-1])
+        if n < FINAL_PERIODS:
+            raise RuntimeError(f"seed {seed}: {n} periods of clk_out after the search, fewer than {FINAL_PERIODS}")
+        # the clock at which the seed was judged: the ring's, on the d2s output (egal_analog's clk, ahead of
+        # the trim) over the last reference period of the search and the periods after it. clk_out's own
+        # edges over the last periods alone move with the last code change as the trim settles (some
+        # 1 ps over 1.4 ns read 4.949 GHz on a ring at 4.9523: the note "Bench dcc: what failed on the way
+        # to it", failure 6)
+        rc = measure.edge_times(t, data["v(xana.clk)"], h, "rise")
+        f = measure.frequency(rc[rc >= t_end - design.T_REF])
+        # each trial's duty, for the record, over its window after the trim has settled; the seeds' one-code
+        # steps are not read here: at the seeds' 4 ps step clk_out's rising edge drifts and jumps by up to
+        # some 0.6 ps within a trial of constant code (the note "Bench dcc: what failed on the way to it",
+        # failure 7)
+        trials = []
+        for c, (lo, hi_t) in zip(trial_codes(dec), trial_windows(t_first)):
+            d, _ = measure.duty_cycle(t, data["v(clk_out)"], h, lo, hi_t)
+            trials.append((c, d))
+        dc = trials[0][1]               # the centre code, read before the first decision
+        return SeedResult(seed, band, code, dec, trim, duty, dc, f, runs, notes, trials, seen["f"],
+                          list(tried), itune, None if fit is None else fit.dv, None if fit is None else fit.worst)
 
 
-class _OffWindow(Exception):
-    """A seed's ring runs outside the corrector rows' window at the code tried (its frequency f, Hz)."""
+def sweep_times():
+    """The time (s) from which the trim sweep holds each code k = 0 .. 2^TB - 1: code 0 from the start (read
+    from SWEEP_START_S - HOLD_S), code k from SWEEP_START_S + (k - 1) HOLD_S."""
+    return [SWEEP_START_S + (k - 1) * HOLD_S for k in range(1 << TB)]
 
-    def __init__(self, f):
-        super().__init__(f"{f / 1e9:.4f} GHz")
-        self.f = f
+
+def _tried_text(tried):
+    return ", ".join(f"code {c}: {f / 1e9:.5f} GHz" for c, f in tried) or "none"
+
+
+def placed(f_hz):
+    """Whether a seed measured at f_hz (Hz) is placed: within PLACE_TOL_HZ of 5.0 GHz (a finite number)."""
+    return bool(math.isfinite(f_hz) and abs(f_hz - F_TARGET_HZ) <= PLACE_TOL_HZ)
+
+
+def check_frequency(t, clk, level):
+    """The ring's frequency (Hz) from the rising edges of the d2s output clk within CHECK_S."""
+    e = measure.edge_times(t, clk, level, "rise")
+    e = e[(e >= CHECK_S[0]) & (e <= CHECK_S[1])]
+    if e.size < 3:
+        raise RuntimeError(f"{e.size} rising edges of the d2s output in {CHECK_S[0]:.2e}-{CHECK_S[1]:.2e} s: "
+                           "no frequency to place the seed by")
+    return measure.frequency(e)
+
+
+def next_code(tried, gain):
+    """The code of a seed's next run from its runs so far, tried = [(code, measured frequency Hz)], and the
+    nominal circuit's measured local gain (Hz a code): the last code moved by (5.0 GHz - its frequency) over
+    the seed's own gain where two runs at different codes give one within half to twice the nominal gain,
+    else over the nominal gain. Raises ValueError on an empty list or a gain that is not positive."""
+    if not tried:
+        raise ValueError("next_code: no run to move from")
+    if not (isinstance(gain, (int, float)) and math.isfinite(gain) and gain > 0):
+        raise ValueError(f"next_code: the gain must be a positive number of Hz a code, got {gain!r}")
+    (c1, f1) = tried[-1]
+    g = gain
+    for c0, f0 in reversed(tried[:-1]):
+        if c0 != c1:
+            own = (f1 - f0) / (c1 - c0)
+            if 0.5 * gain <= own <= 2 * gain:
+                g = own
+            break
+    step = (F_TARGET_HZ - f1) / g
+    new = int(round(c1 + step))
+    if new == c1:
+        new = c1 + (1 if step > 0 else -1)
+    return new
+
+
+def trial_windows(first):
+    """The reading window (lo, hi) in s of each of the search's TB trials: trial j holds from its code change
+    at first + j * STEPPER_WAIT * T_REF for STEPPER_WAIT reference periods; its window starts TRIM_SETTLE_S
+    after the change (clk_out has settled) and ends TRIAL_GUARD_S before the next change."""
+    t_ref = design.T_REF * STEPPER_WAIT
+    if not TRIM_SETTLE_S + TRIAL_GUARD_S + 2.0 / F_TARGET_HZ <= t_ref:
+        raise ValueError("trial_windows: a trial is too short for its settling and two periods of reading")
+    return [(first + j * t_ref + TRIM_SETTLE_S, first + (j + 1) * t_ref - TRIAL_GUARD_S) for j in range(TB)]

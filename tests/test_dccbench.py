@@ -184,3 +184,264 @@ def test_fast_runs_start_at_the_small_step_and_the_others_retry_at_it(tmp_path):
         steps[corner] = bench.tsteps()
     assert steps["typical"] == steps["slow"] == (4e-12, 3e-12)
     assert steps["fast"] == (3e-12,)
+
+
+# ---------------------------------------------------------------- the reduced deck and the placement
+ROOT = Path(__file__).resolve().parents[1]
+IDAC = (ROOT / "blocks" / "idac.sp").read_text()
+
+
+def _merged_lines(code, dv=0.0):
+    text = db.merged_idac(IDAC, "idac", "idacm_t", code, dv)
+    lines = [ln for ln in text.splitlines() if ln and not ln.startswith("*")]
+    return text, {ln.split()[0]: ln for ln in lines[1:-1]}, lines
+
+
+@pytest.mark.parametrize("code, n_on, n_off, legs_off", [(427, 3427, 596, 4), (0, 3000, 1023, 10),
+                                                         (1023, 4023, 0, 0), (512, 3512, 511, 9)])
+def test_merged_idac_sums_the_legs_that_are_on_and_off(code, n_on, n_off, legs_off):
+    text, dev, lines = _merged_lines(code, 1.25e-3)
+    assert lines[0].split()[1] == "idacm_t" and lines[0].split()[2:-1] == list(db.IDAC_PORTS)
+    assert lines[0].endswith("dv=1.250000000e-03") and lines[-1] == ".ends idacm_t"
+    on = dev["Nmon"].split()
+    assert on[1:5] == ["iout", "pg", "sn_merged", "vdd"] and "l=60n" in on and f"nfin={n_on}" in on
+    assert "delvtrand={dv}" in on
+    assert f"asej={n_on * 0.73e-15:.6e}" in on and f"psej={n_on * 54e-9:.6e}" in on
+    sw = dev["Nswn"].split()
+    assert sw[1:5] == ["sn_merged", "vss", "vdd", "vdd"] and "l=20n" in sw and f"nfin={n_on}" in sw
+    assert "delvtrand" not in dev["Nswn"]
+    if n_off:
+        off = dev["Nmof"].split()
+        assert off[1:5] == ["iout", "pg", "sf_merged", "vdd"] and f"nfin={n_off}" in off and "delvtrand" not in dev["Nmof"]
+        assert dev["Nswf"].split()[1:5] == ["sf_merged", "vdd", "vdd", "vdd"]
+        assert dev["Rblf"].split()[3] == f"{{(100meg*res_scale)/{legs_off}}}"
+    else:
+        assert not {"Nmof", "Nswf", "Rblf"} & set(dev)
+    # the reference branch, filter and Nsf kept as drawn (Nsf's gate on vdd), the fast-start inverter and legs gone
+    for k in ("Nswr", "Nmr", "Rref", "Rf", "Cf", "Cw_pg", "Cw_pbias", "Cw_sr"):
+        assert k in dev
+    assert dev["Nsf"].split()[1:4] == ["pg", "vdd", "pbias"]
+    assert not [k for k in dev if k in ("Ninpf", "Ninnf", "Nmob", "Nswb", "Cw_fsn") or k[:4] in ("Nmo9", "Nsw0", "Ninp", "Ninn")
+                or k.startswith(("Rbl0", "Rbl9", "Cw_s0", "Cw_g"))]
+    transistors = [k for k in dev if k.startswith("N")]
+    assert len(transistors) == (7 if n_off else 5)     # Nswr, Nmr, Nsf and a switch and a mirror each
+
+
+def test_merged_idac_keeps_a_seeds_draws_and_refuses_other_structures():
+    from egal import mismatch
+    top = "xi " + " ".join(f"c{k}" for k in range(9, -1, -1)) + " 0 io vdd 0 idac\n"
+    text, _ = mismatch.apply(IDAC, 3, top_text=top)
+    sub = mismatch.subckt_of(text, "xi")
+    assert sub != "idac"
+    merged = db.merged_idac(text, sub, "m", 427)
+    drawn = [ln for ln in merged.splitlines() if "delvtrand={" in ln and "avt_mv_um" in ln]
+    assert [ln.split()[0] for ln in drawn] == ["Nswr", "Nmr", "Nsf"]
+    assert all(ln in text for ln in drawn if not ln.startswith("Nsf"))
+    with pytest.raises(ValueError, match="no subcircuit"):
+        db.merged_idac(IDAC, "idacx", "m", 1)
+    with pytest.raises(ValueError, match="ports"):
+        db.merged_idac(IDAC.replace(" bias_fast iout vdd vss\n", " iout vdd vss\n", 1), "idac", "m", 1)
+    with pytest.raises(ValueError, match="lengths"):
+        db.merged_idac(IDAC.replace("Nmo5 iout pg s5 vdd pmos_rvt l=60n", "Nmo5 iout pg s5 vdd pmos_rvt l=40n"), "idac", "m", 32)
+    with pytest.raises(ValueError, match="on iout"):
+        db.merged_idac(IDAC.replace("Cw_pg pg vss", "Cw_pg iout vss"), "idac", "m", 1)
+    with pytest.raises(ValueError, match="inverter"):
+        db.merged_idac(IDAC.replace("Ninn3 g3 code3 vss vss", "Ninn3 g3 code2 vss vss"), "idac", "m", 1)
+    with pytest.raises(ValueError, match="fast-start"):
+        db.merged_idac(IDAC.replace("Ninnf fsn bias_fast", "Ninnf fsn vss"), "idac", "m", 1)
+    with pytest.raises(ValueError, match="bleeds"):
+        db.merged_idac(IDAC.replace("Rbl4 s4 vdd {100meg*res_scale}", "Rbl4 s4 vdd {10meg*res_scale}"), "idac", "m", 0)
+    with pytest.raises(ValueError):
+        db.merged_idac(IDAC, "idac", "m", 1024)
+
+
+def test_reduce_library_renames_the_idac_and_drops_the_second_stage():
+    top = db.corrector_top((ROOT / "blocks" / "egal_analog.sp").read_text())
+    out = db.reduce_library("* head\n" + top, db.DUT, "idacm_x")
+    lines = out.splitlines()
+    assert any(ln.startswith("xidac ") and ln.split()[-1] == "idacm_x" and ln.split()[-2] == "vss" for ln in lines)
+    assert not any(ln.split() and ln.split()[0].lower() in db.SECOND_STAGE for ln in lines)
+    assert "xdiv1 clk dq1 dc2 vdd vss tspc_div2" in lines and any(ln.startswith("Cw_dc2 ") for ln in lines)
+    assert len(lines) == len(("* head\n" + top).splitlines()) - len(db.SECOND_STAGE)
+    with pytest.raises(ValueError, match="lacks"):
+        db.reduce_library(top, "other_sub", "m")
+    with pytest.raises(ValueError, match="xdiv2"):
+        db.reduce_library(top.replace("xdiv2 dc2", "xdivz dc2"), db.DUT, "m")
+
+
+def test_merge_fit_worst_takes_the_largest_difference_in_either_order():
+    a = db.MergeFit(5, 1e-4, (0.3, 0.4), (100e-6, 200e-6), (100.02e-6, 199.9e-6))
+    b = db.MergeFit(5, 1e-4, (0.3, 0.4), (200e-6, 100e-6), (199.9e-6, 100.02e-6))
+    assert a.worst == pytest.approx(5e-4) and b.worst == pytest.approx(5e-4)
+
+
+def test_check_itune_passes_inside_and_fails_outside_the_checked_span():
+    t = np.linspace(0, 10e-9, 101)
+    v = 0.39 + 0.003 * np.sin(t * 3e9)
+    lo, hi = db.check_itune(t, v, 1e-9, 10e-9)
+    assert 0.386 < lo < 0.39 < hi < 0.394
+    v2 = v.copy()
+    v2[80] = max(db.MERGE_CHECK_V) + 0.001
+    with pytest.raises(RuntimeError, match="outside"):
+        db.check_itune(t, v2, 1e-9, 10e-9)
+    v2[80] = 0.39
+    v2[5] = 0.2                                   # before the window: not judged
+    db.check_itune(t, v2, 1e-9, 10e-9)
+    with pytest.raises(RuntimeError, match="no itune sample"):
+        db.check_itune(t, v, 11e-9, 12e-9)
+
+
+def test_placed_and_next_code():
+    assert db.placed(5.0199e9) and db.placed(4.9801e9) and not db.placed(5.0201e9) and not db.placed(4.9799e9)
+    assert not db.placed(float("nan"))
+    g = 0.9e6
+    # one run 20 MHz low: up by 22.2 codes; 9 MHz high: down by 10
+    assert db.next_code([(400, 4.98e9)], g) == 422
+    assert db.next_code([(400, 5.009e9)], g) == 390
+    # two runs: the seed's own gain, 1.0 MHz a code (4.98 at 400, 5.002 at 422): 2 MHz high -> down 2
+    assert db.next_code([(400, 4.98e9), (422, 5.002e9)], g) == 420
+    # an own gain outside half to twice the nominal (here 0.1 MHz a code) is not used
+    assert db.next_code([(400, 4.98e9), (422, 4.9822e9)], g) == 422 + 20
+    # a move under half a code still moves one code, toward 5.0 GHz
+    assert db.next_code([(400, 5.0003e9)], g) == 399 and db.next_code([(400, 4.9997e9)], g) == 401
+    with pytest.raises(ValueError):
+        db.next_code([], g)
+    with pytest.raises(ValueError):
+        db.next_code([(400, 4.98e9)], 0.0)
+
+
+def test_check_frequency_reads_the_ring_over_the_check_window():
+    t = np.arange(0, 6e-9, 1e-12)
+    f = 4.98e9
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * f * t)
+    assert db.check_frequency(t, v, 0.35) == pytest.approx(f, rel=1e-4)
+    # a ring that runs faster before the window is judged by the window alone
+    v1 = np.where(t < db.CHECK_S[0], 0.35 + 0.35 * np.sin(2 * np.pi * 1.1 * f * t), v)
+    assert db.check_frequency(t, v1, 0.35) == pytest.approx(f, rel=1e-4)
+    v2 = v.copy()
+    v2[t > db.CHECK_S[0] + 0.3e-9] = 0.0
+    with pytest.raises(RuntimeError, match="rising edges"):
+        db.check_frequency(t, v2, 0.35)
+
+
+@pytest.mark.parametrize("mode", ["two periods", "one period"])
+def test_seed_times_and_trial_windows_in_either_pace(tmp_path, monkeypatch, mode):
+    wait, start = db.STEPPER_MODES[mode]
+    monkeypatch.setattr(db, "STEPPER_WAIT", wait)
+    monkeypatch.setattr(db, "STEPPER_START_S", start)
+    for f in ("h.spice", "n.spice"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner="typical", root=ROOT, note=lambda m: None)
+    first, end, stop = bench.seed_times()
+    t_ref = 3.2e-9
+    # the first trial 0.5 ns after a falling edge of the reference (0.4 ns delay, half a period high)
+    assert first == pytest.approx(2.5e-9 if wait == 1 else 5.7e-9, abs=1e-15)
+    assert end == pytest.approx(first + db.TB * wait * t_ref) and stop > end + db.FINAL_PERIODS / 5e9
+    # the placement is read before the search's first code change (the first decision; the first trial is
+    # the centre code, in place from time 0)
+    assert db.CHECK_S[1] < first + wait * t_ref
+    w = db.trial_windows(first)
+    assert len(w) == db.TB
+    for j, (lo, hi) in enumerate(w):
+        assert lo == pytest.approx(first + j * wait * t_ref + db.TRIM_SETTLE_S)
+        assert hi == pytest.approx(first + (j + 1) * wait * t_ref - db.TRIAL_GUARD_S)
+    monkeypatch.setattr(db, "TRIM_SETTLE_S", wait * t_ref)
+    with pytest.raises(ValueError):
+        db.trial_windows(first)
+
+
+def test_deck_refuses_a_fit_of_another_code_or_a_fit_on_the_full_deck(tmp_path):
+    for f in ("h.spice", "n.spice", "net.sp", "lib.sp"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner="typical", root=ROOT, note=lambda m: None)
+    netl = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", "idacm_t")
+    fit = db.MergeFit(427, 1e-4, (0.4,), (1e-3,), (1e-3,))
+    kw = dict(title="t", band=4, pg_v=0.4, tstop=10e-9, record="r.txt", trim=[(0.0, 0)])
+    deck, vecs = bench.deck(netl=netl, code=427, fit=fit, **kw)
+    assert ".subckt idacm_t " in deck and "dv=1.000000000e-04" in deck and "v(xana.itune)" in vecs
+    assert "v(xana.dq2)" not in deck
+    with pytest.raises(RuntimeError, match="not equivalent"):
+        bench.deck(netl=netl, code=428, fit=fit, **kw)
+    with pytest.raises(RuntimeError, match="not equivalent"):
+        bench.deck(netl=netl, code=427, fit=None, **kw)
+    full = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None)
+    with pytest.raises(ValueError):
+        bench.deck(netl=full, code=427, fit=fit, **kw)
+    deck, _ = bench.deck(netl=full, code=427, **kw)
+    assert "idacm_t" not in deck and "v(xana.dq2)" in deck
+
+
+def test_stepper_times_reads_the_first_trial_and_the_end():
+    t0, t1 = db.stepper_times(GOOD_LOG)
+    assert t0 == pytest.approx(7.06e-9) and t1 == pytest.approx(26.26e-9)
+    with pytest.raises(RuntimeError, match="first trials"):
+        db.stepper_times(GOOD_LOG.replace("dcc_stepper: first trial at 7060 ps\n", ""))
+    with pytest.raises(RuntimeError, match="first trials"):
+        db.stepper_times(GOOD_LOG + "dcc_stepper: first trial at 9000 ps\n")
+    with pytest.raises(RuntimeError, match="not after"):
+        db.stepper_times(GOOD_LOG.replace("at 26260 ps", "at 7000 ps"))
+    with pytest.raises(ValueError):
+        db.stepper_times(None)
+
+
+def test_sweep_times_hold_every_code_in_turn():
+    t = db.sweep_times()
+    assert len(t) == 1 << db.TB and t[1] == db.SWEEP_START_S and t[0] == pytest.approx(db.SWEEP_START_S - db.HOLD_S)
+    assert np.allclose(np.diff(t), db.HOLD_S) and db.SKIP_S + 1.2 / 5e9 <= db.HOLD_S
+
+
+def _dco_lib():
+    return (ROOT / "blocks" / "dco.sp").read_text()
+
+
+@pytest.mark.parametrize("band, kept, merged_units, away", [(4, {"xb1_2", "xb2_2", "xb3_2"}, 11, 6),
+                                                            (0, set(), 15, 9), (15, None, None, 0),
+                                                            (6, {"xb1_1", "xb1_2"}, 9, 3)])
+def test_merge_off_bands_merges_the_units_that_are_off(band, kept, merged_units, away):
+    text = _dco_lib()
+    new, n = db.merge_off_bands(text, "dco", band)
+    assert n == away
+    xb = [ln.split() for ln in new.splitlines() if ln.startswith("xb")]
+    old = [ln.split() for ln in text.splitlines() if ln.startswith("xb")]
+    if merged_units is None:
+        assert xb == old
+        return
+    names = {t[0] for t in xb}
+    assert kept <= names
+    offs = [t for t in xb if t[0].endswith("_off")]
+    assert len(offs) == 3 and all(t[-1] == f"units={merged_units}" for t in offs)
+    # each stage's merged instance sits on that stage's node pair, with the largest off unit's sel
+    assert sorted((t[1], t[2]) for t in offs) == sorted({(t[1], t[2]) for t in old})
+    big = max(k for k in range(4) if not (band >> k) & 1)
+    assert all(t[3] == f"band{big}" for t in offs)
+    # the total units on each node pair are kept
+    for pair in {(t[1], t[2]) for t in old}:
+        before = sum(int(t[-1].split("=")[1]) for t in old if (t[1], t[2]) == pair)
+        after = sum(int(t[-1].split("=")[1]) for t in xb if (t[1], t[2]) == pair)
+        assert before == after == 15
+
+
+def test_merge_off_bands_refuses_what_it_cannot_read():
+    text = _dco_lib()
+    with pytest.raises(ValueError, match="no subcircuit"):
+        db.merge_off_bands(text, "dcox", 4)
+    with pytest.raises(ValueError, match="cannot read"):
+        db.merge_off_bands(text.replace("xb1_1 a1p a1n band1 vss dco_band units=2",
+                                        "xb1_1 a1p a1n band1 vss dco_band"), "dco", 4)
+    with pytest.raises(ValueError):
+        db.merge_off_bands(text, "dco", 16)
+
+
+def test_deck_refuses_another_band_than_the_merged_one(tmp_path):
+    for f in ("h.spice", "n.spice", "net.sp", "lib.sp"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner="typical", root=ROOT, note=lambda m: None)
+    netl = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", "idacm_t", 4)
+    fit = db.MergeFit(427, 1e-4, (0.4,), (1e-3,), (1e-3,))
+    kw = dict(title="t", code=427, fit=fit, pg_v=0.4, tstop=10e-9, record="r.txt", trim=[(0.0, 0)])
+    bench.deck(netl=netl, band=4, **kw)
+    with pytest.raises(RuntimeError, match="band"):
+        bench.deck(netl=netl, band=5, **kw)
