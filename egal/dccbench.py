@@ -19,10 +19,10 @@ The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), a
    whose codes reach 5.0 GHz furthest from either end, then two codes about the linear estimate in it,
    interpolated: the code of 5.0 GHz and the local gain (Hz a code).
 2. The trim sweep (sweep_trim), on the nominal circuit: one transient at that band and code with the
-   trim driven by PWL sources (through the kit cells) through every code 0..63, each held HOLD_S, at the
-   finer step SWEEP_TSTEPS; the delay from each rising and each falling edge of the d2s output
-   (egal_analog's clk) to the same edge of clk_out, per code, from the edges at least SKIP_S after the
-   code's change (egal.measure.edge_times). The duty at each code is the d2s output's duty plus the
+   trim driven by PWL sources (through the kit cells) through every code 0..63, at the finer step
+   SWEEP_TSTEPS; the delay from each rising and each falling edge of the d2s output (egal_analog's clk) to
+   the same edge of clk_out, per code, over SWEEP_READ_S from sweep_skip(k) after the code's change (longer
+   after a larger carry; egal.measure.edge_times). The duty at each code is the d2s output's duty plus the
    difference of the two delays over the period; the step of a code is the larger of the two delays'
    changes to the next code.
 3. The mismatch seeds (run_seed): the same netlist with every transistor its own delvtrand
@@ -70,16 +70,22 @@ REF_DELAY_S = 0.4e-9              # the reference's first edge
 # The trim sweep reads one-code edge shifts of some 0.3 to 0.4 ps, so it runs at a finer step than the seeds:
 # at 4 ps the rising edge's delay scattered by 0.38 ps rms from edge to edge on a fixed code (0.083 ps at 3 ps,
 # 0.056 at 2, 0.026 at 1), and the sweep's largest step read 1.35 ps where a 1 ps sweep of settled codes read
-# 0.41 ps; at 1.5 ps with the holds below the largest step read 0.421 ps, each step within 0.08 ps of the 1 ps
+# 0.41 ps; at 1.5 ps, each code held 0.55 ns and read from 0.3 ns, the largest step read 0.421 ps, each within
+# 0.08 ps of the 1 ps
 # sweep's (schematic, typical, full deck: scratch copies of bench dcc's sweep deck, 2026-12-21 21:15 to 21:40
 # UTC; the note "Bench dcc: what failed on the way to it", failure 7).
 SWEEP_TSTEPS = (1.5e-12, 1.0e-12) # the sweep's largest time step, and its retry on "timestep too small"
-HOLD_S = 0.55e-9                  # each code of the trim sweep
-SKIP_S = 0.3e-9                   # edges this soon after a code change are not read: in the 1 ps sweep every edge
-                                  # of every code was within 0.05 ps of its settled delay 0.3 ns after the change
-                                  # (the largest, 0.375 ps at 0.2 ns, at the carry into code 32); the 0.25 ns left
-                                  # hold one or two edges of each kind
-SWEEP_START_S = 3.0e-9            # the sweep's first code change: the d2s's AC coupling has settled
+# Each code k is read over SWEEP_READ_S (one or two edges of each kind) from sweep_skip(k) after its change; the
+# skip grows with the carry (the trailing zeros of k: the bits that change). Scratch sweeps of the nominal deck
+# at 1 ps with each code held 1.2 ns (schematic): at typical every edge of every code was within 0.05 ps of its
+# settled delay 0.3 ns after the change (the worst at 0.2 ns, 0.375 ps at the carry into 32; 2026-12-21 21:21
+# UTC); at slow the carries settle longer (after 0.3 ns: 0.225 ps off at 32, 0.108 at 16, 0.056 at 4; at 0.6 ns
+# still 0.111 at 32, whose rising edge crept on to some 0.9 ns; 23:35 UTC), and code 0's rising delay crept
+# until some 3.4 ns from the start (0.11 ps from 2.6 ns on; 23:27 UTC).
+SKIP_S = 0.3e-9                   # the skip of a change of one or two bits (odd codes and codes 2 mod 4)
+SKIP_CARRY_S = {2: 0.45e-9, 3: 0.45e-9, 4: 0.6e-9, 5: 0.95e-9}   # the skip by the trailing zeros of k (carries)
+SWEEP_READ_S = 0.25e-9            # each code's reading window, after its skip
+SWEEP_START_S = 4.0e-9            # the sweep's first code change: code 0 and the d2s's AC coupling have settled
 FINAL_PERIODS = 6
 # The search's pace: (reference periods a decision, the stepper's start: its first trial is the first sampling
 # edge of clk_ref after this) for each detector. "two periods": the detector as committed reads a code 5.9 ns
@@ -103,8 +109,9 @@ CHECK_S = (3.6e-9, 5.2e-9)        # a seed's frequency is read over this span fi
                                   # first decision (5.7 ns at the earliest, one decision a period)
 PLACE_TOL_HZ = 20e6               # a seed is placed where its frequency over CHECK_S lies within this of 5.0 GHz:
                                   # two fifths of the dcc_freq row's half-window (some 22 codes at 0.9 MHz a code);
-                                  # the judged frequency was -0.1 to +1.1 MHz from it in the ten seeds at typical
-                                  # (bench dcc at typical, 2026-12-21 21:50 UTC)
+                                  # the judged frequency was -0.2 to +0.6 MHz from it in the ten seeds at typical
+                                  # (schematic; signoff sim signoff/egal.toml dcc --corner typical, 2026-12-21
+                                  # 22:42 to 23:02 UTC)
 PLACE_RUNS = 4                    # at most this many runs of a seed to place it; the bench fails past them
 # nodes started at vdd/2: the d2s's AC-coupled, self-biased input nodes (blocks/d2s.sp: each at its
 # inverter's threshold, within 12 mV of vdd/2 at every corner) and the duty detector's RC averages
@@ -201,8 +208,8 @@ MERGE_CHECK_V = (0.34, 0.40, 0.46)   # iout voltages at which merged and full id
 MERGE_TOL = 2e-4                   # their largest relative difference: 0.7 LSB of the DAC at 5 GHz (0.2 uA a
                                    # unit of some 680 uA: blocks/idac.sp), some 0.6 MHz of the ring
 MERGE_PROBE_DV = (-4e-3, -2e-3, 0.0, 2e-3, 4e-3)  # offsets (V) at which the fit first evaluates the merged device:
-                                   # the fitted ones were -0.70 to +0.34 mV for the ten seeds at typical (bench dcc
-                                   # at typical, 2026-12-21 21:50 UTC)
+                                   # the fitted ones were -0.70 to +0.34 mV for the ten seeds at typical (the run
+                                   # of PLACE_TOL_HZ's comment)
 MERGE_REFINE = 3                   # at most this many corrections of the fitted offset
 IDAC_PORTS = tuple(f"code{k}" for k in reversed(range(design.DAC_BITS))) + ("bias_fast", "iout", "vdd", "vss")
 SECOND_STAGE = ("xdiv2", "cw_dc4", "cw_dq2")   # the divider's second stage and the wire loads only it joins
@@ -590,9 +597,11 @@ class DccBench:
     """Bench dcc at one corner: folder (the run folder), header and netlist (the sign-off command's
     files), vdd (V), corner's name, root (the project), note (a function taking a progress line)."""
 
-    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE):
+    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE, seed_tsteps=None):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
         self.reduce = bool(reduce)      # the reduced deck (merged idac legs, no second divider stage)
+        # a design check's own time steps for the seeds (benches/dcc_reduce_check.py); None: the bench's
+        self.seed_tsteps = None if seed_tsteps is None else tuple(float(x) for x in seed_tsteps)
         self.vdd, self.corner, self.root, self.note = float(vdd), str(corner), Path(root), note
         for p in (self.header, self.netlist):
             if not p.is_file():
@@ -721,13 +730,17 @@ class DccBench:
             out.append(float(found[0]))
         return out
 
-    def fit_merged(self, netl, code):
+    def fit_merged(self, netl, code, pg=None):
         """The merged idac of netl (merged_idac of its own idac copy) fitted at DAC code `code`: the offset dv
         at which its current into MERGE_FIT_V equals that of netl's full idac at that code (both with their
         own pg at their operating point, bias_fast at 0): first from the merged device at MERGE_PROBE_DV (a
         quadratic in the logarithm of the current), then corrected at most MERGE_REFINE times from the check
         itself; the check is both at every voltage of MERGE_CHECK_V. Returns a MergeFit; raises RuntimeError
-        where the merged current is not within MERGE_TOL of the full one at every voltage of the check."""
+        where the merged current is not within MERGE_TOL of the full one at every voltage of the check. pg (V):
+        the full idac's gate bias (idac_bias), where known: every instance's pg and pbias, and the merged legs'
+        source nodes (at vdd less a switch's drop), start the operating point there (.nodeset); without it the
+        off legs' merged source node, held by its bleed alone, sent the operating point at fast through gmin
+        and source stepping, some 2,000 iterations against some 270 (bench dcc at fast, 2026-12-21 23:08 UTC)."""
         nb = design.DAC_BITS
         code = int(code)
         levels = _bits(code, nb, "code")
@@ -737,10 +750,21 @@ class DccBench:
                 merged_idac(netl.text, netl.idac_sub, netl.merged, code, 0.0).rstrip(), "Vdd vdd 0 {vdd}"] + \
             [f"vq{k} q{k} 0 dc {self.vdd if x else 0:g}" for k, x in zip(reversed(range(nb)), levels)]
         name = f"{netl.net.stem}_fit{code}"
+        merged_text = merged_idac(netl.text, netl.idac_sub, netl.merged, code, 0.0)
+
+        def nodeset(full, merged):
+            if pg is None:
+                return []
+            nodes = [f"v({x}.{n})={float(pg):.6f}" for x in full + merged for n in ("pg", "pbias")]
+            nodes += [f"v({x}.{n})={self.vdd:.6f}" for x in merged for n in ("sn_merged", "sf_merged")
+                      if f" {n} " in merged_text]
+            return [".nodeset " + " ".join(nodes)]
+
         # 1. the full idac and the merged device at each probe offset, iout at MERGE_FIT_V
         lines = head + [f"xf {bits} 0 iof vdd 0 {netl.idac_sub}", f"vf iof 0 dc {MERGE_FIT_V:g}"]
         for j, d in enumerate(MERGE_PROBE_DV):
             lines += [f"xm{j} {bits} 0 iom{j} vdd 0 {netl.merged} dv={d:.6e}", f"vm{j} iom{j} 0 dc {MERGE_FIT_V:g}"]
+        lines += nodeset(["xf"], [f"xm{j}" for j in range(len(MERGE_PROBE_DV))])
         cur = self._op_currents(name + "_probe", lines, ["vf"] + [f"vm{j}" for j in range(len(MERGE_PROBE_DV))])
         if min(cur) <= 0:
             raise RuntimeError(f"{name}: a current out of iout is not positive: {cur}")
@@ -761,6 +785,7 @@ class DccBench:
                 lines += [f"xf{j} {bits} 0 iof{j} vdd 0 {netl.idac_sub}", f"vf{j} iof{j} 0 dc {v:g}",
                           f"xm{j} {bits} 0 iom{j} vdd 0 {netl.merged} dv={dv:.9e}", f"vm{j} iom{j} 0 dc {v:g}"]
             n = len(MERGE_CHECK_V)
+            lines += nodeset([f"xf{j}" for j in range(n)], [f"xm{j}" for j in range(n)])
             cur = self._op_currents(name, lines, [f"vf{j}" for j in range(n)] + [f"vm{j}" for j in range(n)])
             fit = MergeFit(code, float(dv), tuple(MERGE_CHECK_V), tuple(cur[:n]), tuple(cur[n:]))
             err = math.log(fit.i_merged[k_fit] / fit.i_full[k_fit])
@@ -883,12 +908,12 @@ class DccBench:
         """The trim sweep on the nominal circuit (module docstring, step 2): a TrimSweep. The reduced deck's
         merged idac is fitted at the sweep's code; itune must stay within its check's span."""
         netl = self.write_netlist(None, band)
-        fit = self.fit_merged(netl, code) if self.reduce else None
+        fit = self.fit_merged(netl, code, pg_v) if self.reduce else None
         n = 1 << TB
-        # code k from times[k]; code 0 from the start, read from SWEEP_START_S - HOLD_S
+        # code k from times[k]; code 0 from the start, read from times[0]; the sweep ends at times[-1]
         times = sweep_times()
-        trim = [(0.0, 0)] + [(t, k) for k, t in enumerate(times)][1:]
-        tstop = times[-1] + HOLD_S
+        trim = [(0.0, 0)] + [(times[k], k) for k in range(1, n)]
+        tstop = times[-1]
         for tstep in SWEEP_TSTEPS:
             deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", netl=netl, band=band,
                                    code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", fit=fit, trim=trim,
@@ -905,15 +930,18 @@ class DccBench:
         (self.folder / "dcc_sweep.txt").unlink()
         if self.reduce:
             check_itune(data["time"], data["v(xana.itune)"], CHECK_S[0], data["time"][-1])
-        if len(times) != n:
-            raise RuntimeError(f"trim sweep: {len(times)} codes, not {n}")
+        if len(times) != n + 1:
+            raise RuntimeError(f"trim sweep: {len(times)} times, not {n + 1}")
         return self.trim_sweep_from(data, times)
 
     def trim_sweep_from(self, data, times):
-        """The TrimSweep of a sweep record (data: read_wrdata's dict; times: each code's change, code k
-        from times[k], code 0 from the start)."""
+        """The TrimSweep of a sweep record (data: read_wrdata's dict; times: as sweep_times gives them, one
+        more than the codes: code k from times[k], read from sweep_skip(k) after it; code 0 from the start,
+        read from times[0]; the last, the sweep's end)."""
         t, h = data["time"], self.vdd / 2
-        n = len(times)
+        n = len(times) - 1
+        if n < 2:
+            raise ValueError(f"trim_sweep_from: {len(times)} times, not a sweep")
         ri, fi = (measure.edge_times(t, data["v(xana.clk)"], h, e) for e in ("rise", "fall"))
         ro, fo = (measure.edge_times(t, data["v(clk_out)"], h, e) for e in ("rise", "fall"))
         period = 1.0 / measure.frequency(ri[(ri > SWEEP_START_S - 2e-9) & (ri < SWEEP_START_S)])
@@ -923,8 +951,8 @@ class DccBench:
         rise, fall = np.empty(n), np.empty(n)
         for k in range(n):
             # code 0 holds from the start (read after the d2s has settled), code k from times[k]
-            lo = times[0] if k == 0 else times[k] + SKIP_S
-            hi = times[k + 1] if k < n - 1 else times[k] + HOLD_S
+            lo = times[0] if k == 0 else times[k] + sweep_skip(k)
+            hi = times[k + 1]
             a, b = dr[(tr >= lo) & (tr < hi)], df[(tf >= lo) & (tf < hi)]
             if a.size == 0 or b.size == 0:
                 raise RuntimeError(f"trim sweep: code {k} has {a.size} rising and {b.size} falling edges of clk_out "
@@ -946,7 +974,9 @@ class DccBench:
 
     def tsteps(self):
         """The largest time steps that a run tries in turn: TSTEP then TSTEP_AGAIN, or TSTEP_AGAIN alone at
-        SMALL_STEP_CORNERS."""
+        SMALL_STEP_CORNERS; a design check's own steps where it gave them (seed_tsteps)."""
+        if self.seed_tsteps:
+            return self.seed_tsteps
         return (TSTEP_AGAIN,) if self.corner in SMALL_STEP_CORNERS else (TSTEP, TSTEP_AGAIN)
 
     def seed_times(self):
@@ -1000,7 +1030,7 @@ class DccBench:
             if not 0 <= code <= top:
                 raise RuntimeError(f"seed {seed}: placing it asks for code {code}, outside the DAC's range "
                                    f"(runs so far: {_tried_text(tried)})")
-            fit = self.fit_merged(netl, code) if self.reduce else None
+            fit = self.fit_merged(netl, code, pg) if self.reduce else None
             runs += 1
             name = f"dcc_seed{seed}" + ("" if runs == 1 else f"_run{runs}")
             deck, vecs = self.deck(title=f"bench dcc: seed {seed} ({self.corner})", netl=netl, band=band,
@@ -1082,10 +1112,24 @@ class DccBench:
                           list(tried), itune, None if fit is None else fit.dv, None if fit is None else fit.worst)
 
 
+def sweep_skip(k):
+    """How long (s) after the change to code k (k >= 1) the trim sweep starts reading it: SKIP_S, or
+    SKIP_CARRY_S by the number of trailing zeros of k (the carry's bits), for the larger carries."""
+    k = int(k)
+    if not 1 <= k < (1 << TB):
+        raise ValueError(f"sweep_skip: code {k} is not one of 1 .. {(1 << TB) - 1}")
+    tz = (k & -k).bit_length() - 1
+    return SKIP_CARRY_S.get(tz, SKIP_S)
+
+
 def sweep_times():
-    """The time (s) from which the trim sweep holds each code k = 0 .. 2^TB - 1: code 0 from the start (read
-    from SWEEP_START_S - HOLD_S), code k from SWEEP_START_S + (k - 1) HOLD_S."""
-    return [SWEEP_START_S + (k - 1) * HOLD_S for k in range(1 << TB)]
+    """The times (s) of the trim sweep: a list of 2^TB + 1, element k (k >= 1) the change to code k, element 0
+    the start of code 0's reading window (code 0 holds from time 0), the last the sweep's end. Code k is read
+    from times[k] + sweep_skip(k) to times[k + 1]; code 0 from times[0] to times[1] = SWEEP_START_S."""
+    out = [SWEEP_START_S - SKIP_S - SWEEP_READ_S, SWEEP_START_S]
+    for k in range(1, 1 << TB):
+        out.append(out[-1] + sweep_skip(k) + SWEEP_READ_S)
+    return out
 
 
 def _tried_text(tried):

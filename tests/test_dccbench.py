@@ -121,22 +121,23 @@ def test_trim_sweep_from_recovers_known_delays(tmp_path):
     root = Path(__file__).resolve().parents[1]
     bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                         corner="typical", root=root, note=lambda m: None)
-    n = 8                                                   # a short sweep of 8 codes is enough here
+    n = 9                                                   # a short sweep of 9 codes (carries into 4 and 8)
     period = 200 * PS
-    times = [db.SWEEP_START_S + (k - 1) * db.HOLD_S for k in range(n)]
+    full = db.sweep_times()
+    times = full[:n] + [full[n]]                            # codes 0 .. n - 1 and the end of code n - 1
     rise_d = 60 * PS + np.arange(n) * 0.8 * PS
     fall_d = 70 * PS - np.arange(n) * 0.5 * PS
-    t = np.arange(0, times[-1] + db.HOLD_S, 0.5 * PS)
+    t = np.arange(0, times[-1], 0.5 * PS)
     r_in = np.arange(2, int((t[-1]) / period)) * period + 3 * PS
     f_in = r_in + 0.5 * period
 
     def code_at(x):
-        return max(0, int(np.searchsorted(times, x, side="right")) - 1)
+        return min(n - 1, max(0, int(np.searchsorted(times[1:], x, side="right"))))
     r_out = np.array([r + rise_d[code_at(r)] for r in r_in])
     f_out = np.array([f + fall_d[code_at(f)] for f in f_in])
     data = {"time": t, "v(xana.clk)": _clock(t, r_in, f_in), "v(clk_out)": _clock(t, r_out, f_out)}
     sw = bench.trim_sweep_from(data, times)
-    # the window of each code skips SKIP_S after its change: the delays are those of the code in force
+    # the window of each code skips sweep_skip(k) after its change: the delays are those of the code in force
     assert np.allclose(sw.delay_rise_s, rise_d, atol=0.05 * PS)
     assert np.allclose(sw.delay_fall_s, fall_d, atol=0.05 * PS)
     assert sw.period_s == pytest.approx(period, rel=1e-4)
@@ -149,6 +150,8 @@ def test_trim_sweep_from_recovers_known_delays(tmp_path):
     bad["v(clk_out)"] = v
     with pytest.raises(RuntimeError, match="code 3"):
         bench.trim_sweep_from(bad, times)
+    with pytest.raises(ValueError):
+        bench.trim_sweep_from(data, times[:2])
 
 
 def test_corrector_top_leaves_out_the_detector_only():
@@ -386,10 +389,23 @@ def test_stepper_times_reads_the_first_trial_and_the_end():
         db.stepper_times(None)
 
 
-def test_sweep_times_hold_every_code_in_turn():
+def test_sweep_times_hold_every_code_in_turn_longer_after_a_carry():
     t = db.sweep_times()
-    assert len(t) == 1 << db.TB and t[1] == db.SWEEP_START_S and t[0] == pytest.approx(db.SWEEP_START_S - db.HOLD_S)
-    assert np.allclose(np.diff(t), db.HOLD_S) and db.SKIP_S + 1.2 / 5e9 <= db.HOLD_S
+    n = 1 << db.TB
+    assert len(t) == n + 1 and t[1] == db.SWEEP_START_S
+    assert t[0] == pytest.approx(db.SWEEP_START_S - db.SKIP_S - db.SWEEP_READ_S)
+    hold = np.diff(t)[1:]                                   # code k's hold, k = 1 .. n - 1
+    assert hold[0] == pytest.approx(db.SKIP_S + db.SWEEP_READ_S)          # code 1: one bit changes
+    assert hold[1] == pytest.approx(db.SKIP_S + db.SWEEP_READ_S)          # code 2: two bits
+    assert hold[3] == pytest.approx(0.45e-9 + db.SWEEP_READ_S)            # code 4
+    assert hold[15] == pytest.approx(0.6e-9 + db.SWEEP_READ_S)            # code 16
+    assert hold[31] == pytest.approx(0.95e-9 + db.SWEEP_READ_S)           # code 32, the largest carry
+    assert hold[31] > hold[15] > hold[7] > hold[2]
+    assert db.sweep_skip(48) == db.sweep_skip(16) and db.sweep_skip(63) == db.SKIP_S
+    assert db.SWEEP_READ_S >= 1.2 / 5e9                     # at least one edge of each kind at 5 GHz
+    for bad in (0, 64, -1):
+        with pytest.raises(ValueError):
+            db.sweep_skip(bad)
 
 
 def _dco_lib():
