@@ -1,6 +1,7 @@
 # Bench dcc: what failed on the way to it, and where its time goes
 
-Bench dcc (benches/dcc.py, its steps in egal/dccbench.py) judges the duty-cycle corrector: EGAL's own ring
+Bench dcc (benches/dcc.py, its steps in egal/dccbench.py; in the sign-off configuration, signoff/egal.toml,
+since the last section's work) judges the duty-cycle corrector: EGAL's own ring
 at the band and code of 5.0 GHz through d2s, dcc_trim and the link load, with duty_det on clk_out, the trim
 searched by benches/dcc_stepper.sv in d_cosim (dcc_search's search, one decision every two reference periods, read
 from duty_hi; one a period before failure 5), ten fixed mismatch seeds, every transistor its own delvtrand (egal.mismatch). The runs below
@@ -44,7 +45,8 @@ window right after the code's change reads the code before it in part. **Fix.** 
 and read over its last 0.4 ns. What is left in the step is real: the rising edge of clk_out moves back
 by 0.3 to 0.5 ps at the carries of bits 2 and up while the falling edge moves on (the high time, which is
 what the search reads, falls at every step), and edges near the reference's edges move by some
-+-0.3 ps more (with the reference held low, the pattern of the carries alone remained).
++-0.3 ps more (with the reference held low, the pattern of the carries alone remained). Failure 7 below
+found most of that pattern to be the 4 ps step's integration error, not the circuit's.
 
 ## 5. Decisions read before the detector had settled
 
@@ -71,6 +73,137 @@ deck run to 45 ns, the rising edges of the d2s output over each reference period
 shift over that span reads 0.07 % of frequency). **Fix.** The clock at which a seed is judged is the
 ring's: the rising edges of the d2s output (egal_analog's clk, ahead of the trim) over the search's last
 reference period and the periods after it.
+
+## 7. The trim step read at the seeds' 4 ps step
+
+**What failed.** In the first run of this design after the idac's new port (failure 9; `signoff sim
+signoff/dcc.toml dcc --corner typical`, 2026-12-21 21:00 to 21:28 UTC) the nominal sweep's largest step read
+1.35 ps (codes 30 to 31) and the seeds' last two trials 0.28 to 0.65 ps; a later run read 0.94 ps on seed 4. A
+scratch sweep of the same deck at a 1 ps step, each code held 1.2 ns and read from 0.4 ns on, read 0.31 to
+0.41 ps at every step of the range, 0.407 ps the largest (codes 1 to 2, rising edge; schematic, typical,
+2026-12-21 21:21 to 21:33 UTC). **Why.** At 4 ps the rising edge of clk_out (dcc_trim's RC ramp, sliced)
+carries an integration error that moves with the edge's phase against the time grid: on a fixed code its delay
+from the d2s output scattered by 0.38 ps rms from edge to edge, against 0.083 / 0.056 / 0.026 ps at a 3 / 2 /
+1 ps step (the sweep deck's first 3.6 ns, code 0, scratch runs, 21:16 UTC); the falling edge's by 0.085 ps.
+With one or two edges read a code, the sweep's steps were that scatter. In the seeds' transients it is worse:
+in seed 4's search at typical (a scratch copy of its deck, 22:03 UTC) the rising edge's delay drifted by up to
+0.15 ps a nanosecond within trials of constant code and jumped by 0.3 to 0.6 ps at the reference's edges, the
+same with the stepper replaced by PWL drivers playing its codes (so not d_cosim's events); the same deck at 1
+ps held each trial within 0.05 ps and gave the seed's last step (codes 38 to 37) as 0.35 ps on either edge,
+where the 4 ps run's trial means gave 0.94. In the 1 ps sweep every edge of every code was within 0.05 ps of
+its settled delay 0.3 ns after the code's change (the worst, at the carry into code 32, 0.375 ps off at 0.2
+ns). At slow the carries settle longer: in a 1 ps sweep of codes 0 to 16 and 28 to 36 held 1.2 ns each (23:35
+UTC), 0.3 ns after the change the carry into 32 was 0.225 ps off, into 16 0.108, into 4 0.056, and at 0.6 ns
+the carry into 32 still 0.111 (its rising edge crept on to some 0.9 ns); code 0's rising delay crept by 0.11
+ps from 2.6 to 3.4 ns after the start (23:27 UTC), so that the sweep's first step at slow read 0.837 ps where
+the settled one is 0.79. **Fix.** The sweep runs at 1.5 ps (SWEEP_TSTEPS). With each code held 0.55 ns and
+read from 0.3 ns after its change its largest step at typical was 0.421 ps on the full deck, each step within
+0.08 ps of the 1 ps sweep's (scratch, 21:37 UTC; at 2 ps: 0.533, steps up to 0.18 ps off), and 0.440 ps on the
+reduced deck (below). Each code is now read over 0.25 ns from 0.3 ns after its change, from 0.45 ns after a
+carry into bit 2 or 3, 0.6 ns into bit 4 and 0.95 ns into bit 5 (sweep_skip), and the first change is at 4.0
+ns: 4 ns longer, some 11 % more work. In the bench's runs of the last section the largest step read 0.436 ps
+at typical (codes 9 to 10) and 0.776 ps at slow (codes 0 to 1), and at slow each rising step of codes 1 to 16
+and 28 to 36 lay within 0.065 ps of the 1 ps sweep's settled ones. trim_step is the nominal sweep's over the
+whole range; the seeds' one-code steps are not read, since a seed's 4 ps run cannot give one. Reading them
+right costs a run of each seed at the sweep's step: seed 4 at 1.5 ps with codes 38, 37, 38 held 1.5, 0.55 and
+0.55 ns gave 0.38 / 0.36 ps and 0.33 / 0.34 ps (rising / falling; 22:14 UTC) for 9.95 reference CPU-s, some
+100 a corner, which the bench's cost does not hold (last section). The 4 ps step's error in what the bench
+does judge: seed 4's duty after the trim read 50.58 % at 4 ps and 50.49 % at 1 ps, its duty at the centre code
+51.99 and 52.24 %, its frequency 4.9990 and 5.0047 GHz (trap integration reads a ring low at a larger step),
+the same decisions and code.
+
+## 8. A seed placed by its idac's current, and its frequency read too early
+
+**What failed.** In an outside run a seed with 7 % less idac current than nominal was judged at 4.9375 GHz at
+slow, 0 C, outside the dcc_freq row; in this design's run of failure 7 the seeds were judged at 4.9562 to
+4.9969 GHz. **Why.** A seed's first run started at the code at which the nominal idac gives the seed's
+current, which holds the idac's share of its error only (not the ring's mismatch, nor the 20 to 25 MHz by
+which this deck's loads slow the ring against bench dco's fixture, where the 5.0 GHz code is found); a run
+went on anywhere within the row's window, and a second run was not checked at all. The frequency was read
+over 1.0 to 2.6 ns, while the d2s's self-biased inputs settle from vdd/2, which pulls the ring: seed 1 at
+typical ran 4.9868 GHz over 0.6 to 2.2 ns, 4.9768 over 3.8 to 5.4 ns and 4.9763 to 4.9779 GHz over every
+1.6 ns from there to 45 ns (a scratch copy of its reduced deck, 21:48 UTC). **Fix.** Each seed is placed by
+its measured frequency before its search (egal.dccbench.run_seed): every run halts at 5.2 ns, before the
+search's first code change (the first decision, 5.7 ns at the earliest), and reads the ring's frequency over
+3.6 to 5.2 ns; a run within 20 MHz of 5.0 GHz goes on to the search, any other ends there and the next
+starts at the code that the measured gain gives (the nominal one from bench dco's fixture, then the seed's
+own from its two runs), at most four runs, else the bench fails. The first run's code: the nominal 5.0 GHz
+code moved by the idac's share, then by the median move that placed the seeds before it (for the first
+seed, by the nominal sweep's own frequency). In the bench's runs of the last section the seeds were placed
+at 4.9804 to 5.0143 GHz at typical and judged -0.2 to +0.5 MHz from that (slow: 4.9827 to 5.0125, judged
++1.2 to +2.4 MHz from it; fast: 4.9849 to 5.0161, judged -0.3 to +0.3 MHz from it); one seed of ten needed a second run at each corner.
+
+## 9. The idac's new port
+
+**What failed.** `make dcc` failed at every corner: "Too few parameters for subcircuit type idac"
+(instances xxbias, xxcur0, xxcur1). **Why.** The idac gained its port bias_fast (after code0) after bench
+dcc's last run, and the bench's idac bias deck was not run again; the transient decks take egal_analog, whose
+port bias_fast the bench ties to 0. **Fix.** The bias deck's instances tie bias_fast to 0 too, as every
+running deck does (the fast-start switch off).
+
+## The reduced deck
+
+The bench's decks hold what bench dcc judges (the corrector's path and the frequency at which it is judged),
+and where a part does something in the run that fewer devices do EQUIVALENTLY for that, the bench's own
+copies of egal_analog and the dco (never the blocks) hold the fewer (egal/dccbench.py, "the reduced deck";
+REDUCE). In every transient the DAC code, the band code and bias_fast are DC levels, so:
+
+- The idac's eleven legs never switch. They become two: the legs that are on at the run's code as one switch
+  and one mirror, the legs that are off as one switch (gate at vdd) and one mirror with their bleeds
+  (merged_idac): the same fins, junctions and wire loads on iout and pg as the block's, at the current
+  density of the legs they stand for. A first merge into one mirror of all 4,023 fins carried the current
+  at 0.40 V but its output conductance was 6 % higher (the off legs' fins conducted): 0.08 % more current
+  than the full idac at 0.34 and 0.46 V (a scratch fit, nominal, code 427, typical, 21:36 UTC); the two
+  pairs agree within 0.0003 % over 0.34 to 0.46 V in every fit of the bench's runs at the three corners
+  (last section; fitted offsets -0.72 to +0.42 mV). The on-mirror's threshold offset is fitted to the full
+  idac's current at the run's code (fit_merged: two .op decks of a few hundred transistors, some 0.6
+  reference CPU-s, their operating point started at the bias): the seed's draws on every leg are in that
+  current, and every other transistor keeps its own draw (the draws are made on the full netlist, then the
+  deck is reduced). The fast-start inverter goes (bias_fast at 0 holds fsn at vdd; Nsf's gate is on vdd). 47
+  transistors become 7.
+- The divider's second stage only loaded the first, which is the d2s output's real next stage and stays:
+  the second stage and the wire loads only it joins go (11 transistors).
+- On each ring node pair the dco_band units that are off at the run's band become one instance of their
+  summed units (merge_off_bands), of the draws of the largest of them: dco_band is per unit exactly that
+  (its own header), and an off unit loads the ring node with its switch's drain junction and overlap only;
+  the draws of off switches move their nanoamperes of leakage into the bled internal node. At band 4: 12
+  transistors fewer.
+
+The kit cells were looked at too: in a seed's run every one of them switches (the trim bits at their trials,
+duty_hi's cell at the decisions, clk_ref's and the link's every period), so none is left out or merged.
+
+The bench fails where a condition of this does not hold: the merged idac fitted at another code than the
+deck runs, the band loads merged for another band (both checked where the deck is written), the merged
+current more than 0.02 % (MERGE_TOL, 0.7 LSB) from the full idac's anywhere over 0.34 to 0.46 V, itune
+outside that span in a run (it ran 0.385 to 0.401 V at the three corners). A seed's deck: 242 transistors
+full, 191 with the idac and the second stage reduced, 179 with the band loads too (band 4, typical; 185 at
+fast's band 9).
+
+**Against the full deck** (benches/dcc_reduce_check.py: one seed at one band and code on both decks, the
+same search, no placement; schematic, typical):
+
+| deck, step (seed 1, band 4) | code | decisions, trim | duty after trim | trials' duties (codes 32 48 40 36 34 35) | frequency placed / judged |
+|---|---|---|---|---|---|
+| full, 1.5 ps | 499 | 100010, 34 | 50.261 % | 50.978 45.675 48.295 49.629 50.264 49.919 % | 5.00569 / 5.00571 GHz |
+| reduced, 1.5 ps | 499 | 100010, 34 | 50.272 % | 50.979 45.674 48.297 49.629 50.262 49.919 % | 5.00629 / 5.00622 GHz |
+| full, 4 ps | 499 | 100010, 34 | 50.472 % | 51.081 45.924 48.275 49.443 49.947 49.742 % | 5.00048 / 5.00064 GHz |
+| reduced, 4 ps | 499 | 100011, 35 | 50.105 % | 51.210 45.339 48.291 49.826 49.998 50.018 % | 5.00104 / 5.00113 GHz |
+| full, 4 ps (no band merge then) | 477 | 100011, 35 | 49.934 % | | 4.98239 / 4.97610 GHz |
+| reduced, 4 ps (no band merge then) | 477 | 100011, 35 | 49.882 % | | 4.98281 / 4.97664 GHz |
+
+(benches/dcc_reduce_check.py, 2026-12-21: code 477 at 21:41 UTC, code 499 at 4 ps at 22:48 UTC, at 1.5 ps
+(`--tstep-ps 1.5`) at 22:55 to 23:08 UTC; the placement window of code 477's runs was then 1.0 to 2.4 ns.) At
+1.5 ps, where the integration's error is small (failure 7), the reduced deck takes the same decisions to the
+same code, its duties lie within 0.011 % of the full deck's, and its ring runs 0.5 to 0.6 MHz faster (0.01 %,
+0.6 of a DAC code, which the placement takes up). At the bench's 4 ps the two decks differ by the step's own
+spread: the trials' duties by -0.58 to +0.38 %, and at code 499 the last trial, code 35, whose duty lies
+within 0.1 % of 50 % (49.92 % at 1.5 ps), was decided the other way (final code 34 against 35); the full deck
+itself reads its trials' duties at 4 ps 0.02 to 0.32 % off its 1.5 ps ones. The nominal trim sweep (1.5 ps,
+the whole range) on both decks: each code's rising delay within -0.06 to +0.08 ps, falling within -0.03 to
++0.04 ps, duty within -0.06 to +0.02 %, each step within 0.12 ps, the largest 0.440 ps (reduced, codes 10 to
+11) against 0.421 (full, codes 15 to 16), the ring 4.9804 against 4.9797 GHz (the bench's sweep of 22:42 UTC
+against the scratch sweep of failure 7). The reduced deck's counted work: 77 against 105 reference CPU-s a
+seed at 4 ps, 163 against 220 at 1.5 ps.
 
 ## Where its time goes
 
@@ -118,7 +251,8 @@ from its threshold right from a lead of 4.0 / 4.2 ns on (scratch runs of benches
 idac's static legs are the rest. Even so the ten seeds at three corners (some 35 minutes) do not fit
 beside the rest of the CI run (140.6 reference CPU-minutes without bench dcc in the clean-clone CI run of this design: bench loop 75.6, bench flow and its fault some 33 (their CPU scaled by the reference's speed), bench dco and its faults 14.1, bench model's and its fault's ngspice 9.5, the rest, the model's Python, Icarus and pytest, some 8) under the gate of 150:
 so bench dcc is out of the sign-off run (signoff/dcc.toml, `make dcc`) and its rows are on
-signoff/pending.
+signoff/pending. (Since then bench dcc is in the sign-off configuration, signoff/egal.toml: the last
+section.)
 
 ## Its cost against the CI gate: three attempts
 
@@ -157,5 +291,51 @@ Some 36 minutes for the three corners against the 10 that fit: the rest of the r
 some 26 reference CPU-minutes, more than the flow's whole cost. So bench dcc stays out of the sign-off
 run (signoff/dcc.toml, `make dcc`), its rows stay on signoff/pending with its own runs' figures, and
 the bench is run by hand on every change of the corrector's path. The flow's cost fell by some 590 CPU-s
-in the same day's work (docs/notes/flow-cost.md): that is margin under the gate for the run as it is,
-some 10 reference CPU-minutes, not room for bench dcc.
+in the same day's work (the note "Flow: a run costs some 20 CPU-minutes, and what it took"): that is margin
+under the gate for the run as it is, some 10 reference CPU-minutes, not room for bench dcc. (Bench dcc has
+since entered the sign-off configuration with the cost of the last section.)
+
+## Its counted work after the placement and the reduced deck
+
+Bench dcc is in the sign-off configuration (signoff/egal.toml; `make dcc` runs it at typical) and its five
+rows are off signoff/pending. Its counted work, from the work ledger ($EGAL_WORK_LEDGER, egal/work.py:
+ngspice's own counts, in reference CPU-s) of `signoff sim ... dcc --corner C -j 1` on this machine beside
+other benches. Before: the bench with only the idac's port mended (failure 9), `signoff sim signoff/dcc.toml
+dcc --corner typical -j 1`, 2026-12-21 21:00 to 21:28 UTC. After: this design, `signoff sim signoff/egal.toml
+dcc --corner C -j 1`, typical and slow 23:43 to 00:00 UTC, fast 00:00 to 00:28 UTC; one decision every
+two reference periods (the detector as committed, failure 5).
+
+| part | before, typical | after, typical | after, slow | after, fast |
+|---|---|---|---|---|
+| 5.0 GHz band and code (bench dco's fixture, two runs, 119 transistors) | 34.7 | 34.7 | 33.7 | 48.3 |
+| the idac's bias, .op (11 runs) | 2.6 | 2.6 | 2.2 | 3.0 |
+| the merged idac's fits, .op (24 runs) | - | 7.3 | 6.7 | 7.5 |
+| trim sweep (4 ps, 242 transistors, 12,340 points; after: 1.5 ps, 179 and 28,308) | 110.6 | 149.0 | 143.5 | 158.6 |
+| a seed (242 transistors, 11,686 points; after: 179 and 11,683) | 105.0 to 106.0 | 77.0 to 77.6 | 71.4 to 73.3 | 101.2 to 102.6 |
+| a placement run that ended at 5.2 ns (one seed of ten, seed 5) | - | 8.8 | 8.2 | 11.6 |
+| ten seeds | 1,052.0 | 782.3 | 732.2 | 1,031.0 |
+| the bench | 1,202.0 (20.0 minutes) | 976.1 (16.3 minutes) | 918.1 (15.3 minutes) | 1,248.3 (20.8 minutes) |
+
+(fast runs its seeds at 3 ps, SMALL_STEP_CORNERS, and its band 9 leaves 185 transistors a seed.) A seed
+costs 27 % less (the reduced deck); the sweep costs 35 % more (1.5 ps for a right trim_step, failure 7). All
+three corners with the present pace: 16.3 + 15.3 + 20.8 = 52.4 reference CPU-minutes, against 63.4
+for the first design (the table of "Where its time goes").
+
+**With one decision a period** (the pace STEPPER_MODES["one period"], ready for a detector that settles in some
+2.5 ns): a scratch copy of this design with only the pace changed, run with the present detector, whose
+decisions at that pace are not to be trusted (failure 5: here one seed ended at 48.8 %), so only its work is
+a figure: 599.3 reference CPU-s at typical (10.0 minutes; 39.4 to 39.8 a seed of 5,999 points; the sweep,
+band and code and the .op decks as above; 2026-12-22 00:00 to 00:14 UTC). Scaled by the two-period runs'
+parts, slow some 9.4 and fast some 12.5 minutes: some 32 for the three corners (an estimate
+from those counts, not run), against the aim of 25. What is left at typical: the seeds, some 68 % (ten transients of
+some 23 ns at 50 points a period on 179 transistors), the sweep some 25 %, the band and code some 6 %.
+Further cuts, not made: the 5.0 GHz band found by a search over a few bands instead of all sixteen (some 20
+reference CPU-s a corner); the sweep at 2 ps (some 30; its steps then up to 0.18 ps off); reading the seeds'
+own one-code steps right would add some 100 a corner (failure 7).
+
+**Against the CI gate.** The clean-clone CI run of 6fa0ac4 counted 137.3 reference CPU-minutes of work
+without bench dcc, against .ci/run's gate of 150. Bench dcc's three corners add 52.4 minutes at the
+present pace and some 32 at one decision a period: the sign-off run with bench dcc in it is above the
+gate by some 40 (19) minutes unless that much is saved elsewhere. The wall time of a corner here:
+17.5 / 16.9 / 25.7 minutes at typical / slow / fast (the bench's own count), which the [[bench]]'s
+minutes = 60 holds on a machine 1.7 times slower.
