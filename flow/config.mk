@@ -1,8 +1,11 @@
 # egal_ctrl through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME), ASAP7.
 # flow/flow.py runs it: make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=build/flow, from
 # synthesis to detailed routing and the flow's final report; nothing is written in the source tree.
+# flow/flow.py runs the copy of this file that it takes, with rtl/ and the rest of flow/, in
+# build/flow/src/ when it starts: the paths below then name the copy's files, so that an edit of the
+# sources during a run neither reaches it nor makes the flow remake a stage.
 
-# the folder of this file (flow/), so that the project may sit anywhere
+# the folder of this file (flow/, or the copy's), so that the project may sit anywhere
 FLOW_SRC := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 EGAL_ROOT := $(abspath $(FLOW_SRC)/..)
 

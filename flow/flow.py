@@ -2,13 +2,19 @@
 
 1. The stock flow (OpenROAD-flow-scripts in $FLOW_HOME) with flow/config.mk and flow/constraint.sdc, from
    synthesis to detailed routing and the flow's final report (extraction and its reports; no GDS), in
-   build/flow/ (a fresh folder each run: nothing is reused from an earlier run).
+   build/flow/ (a fresh folder each run: nothing is reused from an earlier run). The flow reads a copy of the
+   sources taken when the bench starts (rtl/ and flow/, in build/flow/src/): the flow's Makefile remakes
+   synthesis and every stage after it when an RTL file or the SDC is newer than synthesis's result, and the bench
+   runs make twice (up to detailed routing, then the final report), so an edit of rtl/ during a run would
+   otherwise restart the second make from synthesis on the edited sources, and the run would pay for the flow
+   twice. A source edited during the run is named on standard error at the end; the figures are those of the
+   copy.
 2. The routed design (6_final.odb) timed at the slow and at the fast corner, one corner loaded at a time, each
    in its own OpenROAD session: that corner's kit Liberty alone (the platform's own lists of the SS and FF views),
-   the SDC that the flow reads (its SDC_FILE, flow/constraint.sdc) and nothing else of timing (the derate too is
-   the SDC's alone), clocks propagated, parasitics extracted by OpenRCX with the platform's rules. The SDC must be,
-   byte for byte, the copy that the flow took of it after synthesis and laid the design out with
-   (results/.../1_2_yosys.sdc), before the sessions and after them, or the bench stops (exit 5).
+   the SDC that the flow reads (its SDC_FILE, the copy of flow/constraint.sdc) and nothing else of timing (the
+   derate too is the SDC's alone), clocks propagated, parasitics extracted by OpenRCX with the platform's rules.
+   The SDC must be, byte for byte, the copy that the flow took of it after synthesis and laid the design out
+   with (results/.../1_2_yosys.sdc), before the sessions and after them, or the bench stops (exit 5).
 
 Figures on standard output (everything else on standard error), each read from a report:
     clock_period_ns      clk_ref's period as each timing session reports it (both must agree), in the session's
@@ -54,7 +60,6 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FLOW_SRC = ROOT / "flow"
 DESIGN = "egal_ctrl"
 PLATFORM = "asap7"
 VARIANT = "base"
@@ -453,6 +458,55 @@ def stage_cpu(logs):
 
 
 # ------------------------------------------------------------------------------------------------ running
+# the folders of the project that the flow reads (flow/config.mk: the logic's rtl/*.sv; its SDC and hooks in flow/)
+SOURCES = ("rtl", "flow")
+
+
+def snapshot_sources(root, dest):
+    """Copies the files of root/rtl and root/flow (the folders' own files, not their subfolders) into dest/rtl and
+    dest/flow, byte for byte, and returns the copy's config.mk. flow/config.mk finds the logic's sources from its
+    own folder (EGAL_ROOT is its folder's parent), so the flow run from the copy reads the copy alone, and nothing
+    edited in root afterwards reaches the run or makes the flow's Makefile remake a stage. dest must not exist;
+    a folder with no file, rtl/ without a .sv file or flow/ without config.mk fails (ReportError)."""
+    root, dest = Path(root), Path(dest)
+    if dest.exists():
+        raise ReportError(f"the copy of the sources {dest} exists already")
+    for name in SOURCES:
+        src = root / name
+        files = sorted(f for f in src.iterdir() if f.is_file()) if src.is_dir() else []
+        if not files:
+            raise ReportError(f"no source files in {src}")
+        (dest / name).mkdir(parents=True)
+        for f in files:
+            shutil.copyfile(f, dest / name / f.name)
+    if not any((dest / "rtl").glob("*.sv")):
+        raise ReportError(f"no .sv file in {root / 'rtl'}")
+    config = dest / "flow" / "config.mk"
+    if not config.is_file():
+        raise ReportError(f"no config.mk in {root / 'flow'}")
+    return config
+
+
+def flow_make_args(root, work):
+    """The stock flow's make arguments for a run in work: its configuration, the config.mk of a copy of root's
+    sources taken now in work/src (snapshot_sources), and work as its WORK_HOME."""
+    return [f"DESIGN_CONFIG={snapshot_sources(root, Path(work) / 'src')}", f"WORK_HOME={work}"]
+
+
+def sources_changed(root, copy):
+    """The files of root/rtl and root/flow that differ from the copy (snapshot_sources), are new or are gone, as
+    paths relative to root, sorted."""
+    root, copy = Path(root), Path(copy)
+    out = []
+    for name in SOURCES:
+        now = {f.name: f for f in (root / name).iterdir() if f.is_file()} if (root / name).is_dir() else {}
+        then = {f.name: f for f in (copy / name).iterdir() if f.is_file()}
+        for fname in sorted(set(now) | set(then)):
+            if fname not in now or fname not in then or now[fname].read_bytes() != then[fname].read_bytes():
+                out.append(f"{name}/{fname}")
+    return sorted(out)
+
+
 def run(cmd, logfile, cwd=None, env=None, may_fail=False):
     """Runs cmd with its output in logfile; a failure stops the bench, or with may_fail is returned (False)."""
     with open(logfile, "w") as fh:
@@ -699,9 +753,15 @@ def main():
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    make_args = [f"DESIGN_CONFIG={FLOW_SRC / 'config.mk'}", f"WORK_HOME={work}"]
+    src = work / "src"
+    make_args = flow_make_args(ROOT, work)
+    log(f"the flow reads the copy of rtl/ and flow/ in {src}, taken now")
     unplaced = run_flow(flow_home, work, make_args)
     out = time_and_read(flow_home, work, make_args) if unplaced is None else {"route_violations": unplaced}
+    edited = sources_changed(ROOT, src)
+    if edited:
+        log("edited during the run, not in these figures (the flow read the copy taken at the start): "
+            + ", ".join(edited))
     try:
         cpu = stage_cpu(paths(work)[0])
         log("CPU s by stage (user + system, from the stages' logs; not a figure): "
