@@ -38,6 +38,12 @@ load, pc0 + floor((integ - pc0) / 4) (pc0 holds the loaded code until gear 0's f
 steps; unw marks that this sign change is still to come (set at a load, cleared at a gear reset and at any sign
 change).
 
+Gear shifts (rtl/pi_filter.sv): gear 0 shifts at the up change that closes a period of PERIOD_MIN to PERIOD_MAX
+decisions, the integrator taking the period's mean code pc0 + pdev * period_recip(N) / 2^RECIP_BITS (a table of
+round(2^8 / N); pc0 the integrator's code after the step of the period's first decision, pdev the sum of the
+period's codes less pc0); gears 1 and 2 shift at the end of a settled window with the integrator keeping that
+edge's step (no transfer: the filter no longer adds the proportional path's mean over the window).
+
 Duty trim (rtl/dcc_search.sv): a binary search of the TRIM_BITS-bit code from the centre 2^(TRIM_BITS-1), one
 bit a wait of 4 << DCC.wait cycles, keeping each bit while the synchronised duty_hi reads above; it ends at the
 largest code read above (one-sided: within one code step above the detector's threshold). Re-trim (rtl/seq.sv):
@@ -67,7 +73,7 @@ ACQ_MAX = 2048           # seq: the longest stay in ACQ, edges, before the band 
 SEQ_WAIT = 8             # seq: cycles in IDLE with no write before it starts by itself
 N_GEARS = 4
 PERIOD_MIN, PERIOD_MAX = 4, 16   # pi_filter: gear 0 shifts on a whole period of its limit cycle of this many decisions
-RECIP_BITS = 12          # pi_filter: the period's reciprocal table holds round(2^RECIP_BITS / n)
+RECIP_BITS = 8           # pi_filter: the period's reciprocal table holds round(2^RECIP_BITS / n)
 PDEV_BITS = design.DAC_BITS + 5  # pi_filter: pdev, the sum over a period of (code - its first code), signed
 UNWIND_SHIFT = 2         # pi_filter: at gear 0's first sign change after a load the integrator keeps 2^-2 of its move
 CTRL_MODE_PRESET, CTRL_SKIP_TRIM, CTRL_START = 0x01, 0x02, 0x20     # CTRL's bits
@@ -502,7 +508,9 @@ class Ctrl:
                                                    << (F_BITS - RECIP_BITS))
                     pi.update(gear=1, integ=_clamp(mean, IMAX), wcnt=0, net=0, chg=0, pstart=0)
                 elif up:
-                    pi.update(wcnt=1, net=0, chg=0, pc0=pi_code, pdev=0, pstart=1)
+                    # a period starts: pc0 the integrator's code after this edge's step, pdev this code less it
+                    i0 = integ_next >> F_BITS
+                    pi.update(wcnt=1, net=0, chg=0, pc0=i0, pdev=pi_code - i0, pstart=1)
                 else:
                     pi.update(wcnt=min(n + 1, 255), net=0, chg=0,
                               pdev=_wrap(self.pdev + pi_code - self.pc0, PDEV_BITS))
@@ -514,10 +522,8 @@ class Ctrl:
                 settled = abs(net_next) <= f["shift_net"] and chg_next >= f["shift_chg"]
                 if self.wcnt >= wlen:
                     if settled and self.gear != 3:
-                        # bumpless shift: the integrator takes the proportional path's mean over the window,
-                        # net_next * kp_step / W (floor), with the proportional step in force at the window's end
-                        pi.update(gear=self.gear + 1,
-                                  integ=_clamp(integ_next + ((net_next * kp_step) >> (wexp + 1)), IMAX))
+                        # the shift: the integrator keeps this edge's step (no transfer at a shift of gears 1, 2)
+                        pi.update(gear=self.gear + 1)
                     pi.update(wcnt=0, net=0, chg=0)
                 else:
                     pi.update(wcnt=self.wcnt + 1, net=net_next, chg=chg_next)

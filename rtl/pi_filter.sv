@@ -54,14 +54,23 @@
 // s over the window| <= shift_net (the integrator moved by at most shift_net integral steps: the
 // decisions are balanced) and the window held at least shift_chg sign changes of early (the
 // phase sits at the detector's threshold rather than slewing or slipping cycles), the gear goes
-// up by one, up to gear 3 (the tracking gear), and the integrator also takes the mean of the
-// proportional path over the window (the bumpless shift, below). Every window starts afresh. The
-// window's end compares with >=: a SHIFT write that shortens the window past its count ends it
-// at the next decision; that window then held more than the new W decisions, and a shift at its
-// end divides their net by the new W (the transfer is larger than the proportional path's mean
-// over the window, by the ratio of the decisions taken to the new W). A sign change is a
-// decision that differs from the previous one; the first decision after a load or a gear reset
-// has no predecessor.
+// up by one, up to gear 3 (the tracking gear); the integrator takes that edge's step as at any
+// other decision (no transfer at a shift of gears 1 and 2: below). Every window starts afresh.
+// The window's end compares with >=: a SHIFT write that shortens the window past its count ends
+// it at the next decision (that window then held more than the new W decisions). A sign change
+// is a decision that differs from the previous one; the first decision after a load or a gear
+// reset has no predecessor.
+// Removed: the bumpless transfer at a shift of gears 1 and 2 (the integrator took the mean of
+// the proportional path over the window, net * kp_step / W, on top of its step). With the shift
+// taken only when |net| <= shift_net, it moved the integrator by at most shift_net * kp / W: at
+// the defaults 2 * 5 / 16 = 0.625 code in gear 1 and 2 * 2 / 32 = 0.125 code in gear 2, below
+// the error that gear 0's period mean leaves (1.3 to 1.7 codes); it took some 1,600 of the
+// filter's cells (a product and an adder and clamp of the integrator's width for each decision).
+// The handover sweep of bench model (egal.cycle.sweep, 704 cases a corner) locked as many cases
+// without it as with it, on the tunings of bench model's runs at typical, slow and fast (the
+// note "Flow: a run costs some 20 CPU-minutes, and what it took", section "The logic's cells
+// and the flow under 1,000 CPU-s"). The SHIFT fields keep their meaning (the windows, net and
+// sign changes that judge a gear settled); GAIN1 and GAIN2 their steps.
 // Gear 0 (the acquisition gear) shifts on its limit cycle instead: at a sign change to early (an
 // up change: early = 1 after early = 0) that closes a whole period of that cycle, the decisions
 // from the up change before it up to this one numbering PERIOD_MIN to PERIOD_MAX (4 to 16: its
@@ -69,10 +78,18 @@
 // phase error, more a slew or a cycle slip). Over a whole period the phase returns to the
 // threshold, so the mean code over it is the code that holds the frequency, whatever the
 // integrator's error left the limit cycle lopsided; at the shift the integrator takes that mean
-// (its fraction too), pc0 + pdev / N: pc0 the code given at the period's first decision, pdev the
-// sum of (code - pc0) over the period's N decisions (N - 1 terms and a zero), and 1/N a table of
-// round(2^12 / N) (within |pdev| / 2^13 codes of the mean: 0.1 code at the default gains, where
-// |pdev| stays within some 600). The shift then comes at a known point of the
+// (its fraction too), pc0 + pdev / N: pc0 the integrator's code (its integer part) after the step
+// of the period's first decision, pdev the sum of (code - pc0) over the period's N decisions, and
+// 1/N a table of round(2^8 / N), 7 bits (RB, below). The table's entries lie within 1.6% of
+// 2^8 / N (at N = 9, 10, 12, 13, 14: 28, 26, 21, 20, 18), so the mean is within |pdev / N| * 1.6%
+// codes of the exact one. pc0 is taken from the integrator, which sits near the middle of gear
+// 0's limit cycle, so that pdev / N stays small (within 37 codes over the handover sweep's shifts
+// at the default gains, against 65 when pc0 was the code given at the first decision, the top of
+// the cycle). Before, the table held round(2^12 / N) in 11 bits, a product PW by 12 bits; PW by 8
+// leaves the filter some 250 cells smaller (synthesis with the hierarchy kept), and the handover
+// sweep locked as many cases (same note and section as above); with pc0 at the cycle's top, the
+// same table lost cases at typical.
+// The shift then comes at a known point of the
 // cycle (the phase just past the threshold), with the integrator at the code of the 5 GHz
 // frequency rather than where gear 0's last window left it (bench loop: docs/notes/loop-gear-
 // handover.md). In gear 0 wcnt counts the decisions since the last up change (saturating at 255)
@@ -99,15 +116,14 @@
 // 8 * 2^(IW-1)), which also hold kp_step + ki_step. (IW + 2 signed bits end at 4 * 2^(IW-1):
 // at the largest gain fields integ + kp_step + ki_step wrapped negative from near the top of the
 // range, and the code went to 0 where it must clamp to the top code. The bottom, -3.5 * 2^(IW-1),
-// fitted either way.) The bumpless transfer is worked in TW = IW + 4 signed bits (below).
+// fitted either way.) Gear 0's mean at a shift is worked in TW = IW + 4 signed bits (below).
 // The window's counters: wcnt 8 bits (W - 1 <= 255), net 9 bits signed (the sum of at most 255
 // decisions before the window's last), chg 4 bits saturating at 15 (shift_chg is at most 15).
 // Gear 0's period: pc0 DAC_BITS bits, pdev PW = DAC_BITS + 5 bits signed (16 terms of at most
 // 2^DAC_BITS - 1 in size: it wraps only in periods longer than PERIOD_MAX, which do not shift),
-// pstart 1 bit: DAC_BITS + 6 flops, and unw 1 flop. The mean: pdev times the 11-bit reciprocal (at most 1024), a
-// signed product of PW + 12 bits, shifted by F - 12 = 4 and added to pc0 << F, in TW bits
-// (|pdev * 1024 * 16| < 2^(PW + 13) = 2^(IW + 2)). The period adds some 1,500 of Yosys's generic
-// cells to the filter's 3,200, the multiplier (PW by 11 bits) some 940 of them.
+// pstart 1 bit: DAC_BITS + 6 flops, and unw 1 flop. The mean: pdev times the RB = 7-bit reciprocal (at most 64),
+// a signed product of PW + 8 bits, shifted by F - RECIP_BITS = 8 and added to pc0 << F, in TW bits
+// (|pdev * 64 * 256| < 2^(PW + 13) = 2^(IW + 2)).
 module pi_filter #(
     parameter int DAC_BITS = 10
 ) (
@@ -137,12 +153,14 @@ module pi_filter #(
     localparam int F  = 16;
     localparam int IW = DAC_BITS + F;
     localparam int SW = IW + 3;                     // the update's signed width (Sizes, above)
-    localparam int TW = IW + 4;                     // the bumpless transfer's signed width
+    localparam int TW = IW + 4;                     // gear 0's mean's signed width
     localparam logic [IW-1:0] IMAX = ((1 << DAC_BITS) - 1) << F;
     localparam logic [4:0]    GMAX = 5'(IW);        // fields above this count as this
     localparam int PW = DAC_BITS + 5;               // pdev's signed width
     localparam int PERIOD_MIN = 4, PERIOD_MAX = 16; // gear 0's period that shifts (decisions)
     localparam int UNWIND_SHIFT = 2;                // gear 0's first sign change keeps 2^-2 of the move
+    localparam int RECIP_BITS = 8;                  // gear 0's table holds round(2^RECIP_BITS / N)
+    localparam int RB = RECIP_BITS - 1;             // its width: round(2^8 / 4) = 64 at most
 
     logic [IW-1:0]     integ;
     logic [F-1:0]      ds_err;
@@ -202,38 +220,29 @@ module pi_filter #(
     assign wlen    = 8'((2 << wexp) - 1);
     assign win_end = (wcnt >= wlen);
 
-    // kp_step = kp_m << kp_s exactly (e >= 3: (4 + m) << (e - 3); e = 2: (4 + m) >> 1; e = 1: 1)
-    logic [4:0] kp_e;
-    logic [2:0] kp_m;
-    logic [4:0] kp_s;
-    assign kp_e = (kp[6:2] > GMAX) ? GMAX : kp[6:2];
-    assign kp_m = (kp_e == 5'd0) ? 3'd0 : (kp_e == 5'd1) ? 3'd1 :
-                  (kp_e == 5'd2) ? 3'(({1'b1, kp[1:0]}) >> 1) : {1'b1, kp[1:0]};
-    assign kp_s = (kp_e >= 5'd3) ? kp_e - 5'd3 : 5'd0;
-
     logic signed [SW-1:0] kpi_step;
     assign kpi_step = kp_step + ki_step;
 
     // gear 0's period: its length and the integrator's value at a shift on it, from registers alone
     // (the decisions of the period are those before this edge's)
     logic               period_len;        // PERIOD_MIN <= wcnt <= PERIOD_MAX
-    logic [10:0]        recip;             // round(2^12 / wcnt) for those lengths
+    logic [RB-1:0]      recip;             // round(2^8 / wcnt) for those lengths
     logic signed [TW-1:0] mean_raw;
     logic [IW-1:0]      mean_integ;
     assign period_len = (wcnt >= 8'(PERIOD_MIN)) && (wcnt <= 8'(PERIOD_MAX));
     // (a chain of ?: rather than a case: Yosys made the case a ROM and moved wcnt's flops behind it, so that
     // the table's bits became flops fed from early_q through wcnt's next value)
-    assign recip = (wcnt == 8'd4)  ? 11'd1024 : (wcnt == 8'd5)  ? 11'd819 : (wcnt == 8'd6)  ? 11'd683 :
-                   (wcnt == 8'd7)  ? 11'd585 : (wcnt == 8'd8)  ? 11'd512 : (wcnt == 8'd9)  ? 11'd455 :
-                   (wcnt == 8'd10) ? 11'd410 : (wcnt == 8'd11) ? 11'd372 : (wcnt == 8'd12) ? 11'd341 :
-                   (wcnt == 8'd13) ? 11'd315 : (wcnt == 8'd14) ? 11'd293 : (wcnt == 8'd15) ? 11'd273 :
-                   (wcnt == 8'd16) ? 11'd256 : 11'd0;     // 0: not a period that shifts
-    logic signed [PW+11:0] prod_n;         // pdev * recip: PW + 12 signed bits hold it
+    assign recip = (wcnt == 8'd4)  ? 7'd64 : (wcnt == 8'd5)  ? 7'd51 : (wcnt == 8'd6)  ? 7'd43 :
+                   (wcnt == 8'd7)  ? 7'd37 : (wcnt == 8'd8)  ? 7'd32 : (wcnt == 8'd9)  ? 7'd28 :
+                   (wcnt == 8'd10) ? 7'd26 : (wcnt == 8'd11) ? 7'd23 : (wcnt == 8'd12) ? 7'd21 :
+                   (wcnt == 8'd13) ? 7'd20 : (wcnt == 8'd14) ? 7'd18 : (wcnt == 8'd15) ? 7'd17 :
+                   (wcnt == 8'd16) ? 7'd16 : 7'd0;     // 0: not a period that shifts
+    logic signed [PW+RB:0] prod_n;         // pdev * recip: PW + RB + 1 signed bits hold it
     logic signed [TW-1:0]  mean_prod;
     logic signed [PW-1:0]  pdev_less_pc0;  // pdev - pc0, which both decisions' sums share
     assign prod_n        = pdev * $signed({1'b0, recip});
-    assign mean_prod     = {{(TW-PW-12){prod_n[PW+11]}}, prod_n};
-    assign mean_raw      = $signed({4'd0, pc0, {F{1'b0}}}) + (mean_prod <<< (F - 12));
+    assign mean_prod     = {{(TW-PW-RB-1){prod_n[PW+RB]}}, prod_n};
+    assign mean_raw      = $signed({4'd0, pc0, {F{1'b0}}}) + (mean_prod <<< (F - RECIP_BITS));
     assign pdev_less_pc0 = pdev - $signed({5'd0, pc0});
     assign mean_integ = (mean_raw > $signed({4'd0, IMAX})) ? IMAX :
                         (mean_raw < 0) ? '0 : mean_raw[IW-1:0];
@@ -281,26 +290,8 @@ module pi_filter #(
         assign net_abs     = net_next[9] ? 10'(-net_next) : 10'(net_next);
         assign settled     = (net_abs <= {6'd0, shift_net}) && (chg_next >= shift_chg);
 
-        // bumpless gear shift: at a shift the integrator takes the proportional path's mean over
-        // the window, net_next * kp_step / W (the proportional path's sum over the window, with the
-        // gain in force at the window's end), so the mean code (the frequency) does not step when
-        // the proportional step shrinks: the residual that the faster gear's proportional path was
-        // holding moves into the integrator (an arithmetic shift: floor of the mean, in 2^-F code).
-        // W is the window in force at this decision: after a SHIFT write that shortened the window
-        // past its count, net_next sums more than W decisions and the transfer exceeds the mean.
-        // The shift is taken only when |net_next| <= shift_net <= 15, so net_next's low five bits
-        // (signed) carry it: the product needs no wide multiplier.
-        logic signed [7:0]    prod;
-        logic signed [TW+1:0] transfer_w;      // |prod| <= 112, shifted by up to GMAX - 3 = IW - 3
-        logic signed [TW-1:0] transfer, integ_shift_raw;
-        logic [IW-1:0]        integ_shift;
+        // a shift of gears 1 and 2: the window's last decision, settled
         logic                 shift_up;
-        assign prod            = $signed(net_next[4:0]) * $signed({1'b0, kp_m});
-        assign transfer_w      = ((TW+2)'(prod) <<< kp_s) >>> (wexp + 4'd1);
-        assign transfer        = transfer_w[TW-1:0];  // at most 105 * 2^(IW-4) in size when taken
-        assign integ_shift_raw = $signed({2'b00, integ_next}) + transfer;
-        assign integ_shift     = (integ_shift_raw > $signed({2'b00, IMAX})) ? IMAX :
-                                 (integ_shift_raw < 0) ? '0 : integ_shift_raw[IW-1:0];
         assign shift_up        = !gear_force_en && gear != 2'd0 && win_end && settled && gear != 2'd3;
 
         // gear 0: an up change closes a period; one of PERIOD_MIN .. PERIOD_MAX decisions shifts
@@ -316,7 +307,7 @@ module pi_filter #(
         assign code_s[d]   = ds_sum[IW-1:F];
         assign integ_d[d]  = load ? {load_code, {F{1'b0}}} :
                              (gear_rst || !en) ? integ :
-                             shift_up ? integ_shift : shift0 ? mean_integ : integ_next;
+                             shift0 ? mean_integ : integ_next;
         assign ds_err_d[d] = load ? '0 : (gear_rst || !en) ? ds_err : ds_sum[F-1:0];
         assign prev_d[d]   = load ? 1'b0 : (gear_rst || !en) ? prev_early : UP;
         assign net_d[d]    = (load || gear_rst) ? '0 : !en ? net :
@@ -331,10 +322,13 @@ module pi_filter #(
                              gear_force_en ? '0 :
                              in_g0 ? (shift0 ? '0 : up_change ? 8'd1 : (wcnt == 8'hFF) ? wcnt : wcnt + 8'd1) :
                              win_end ? '0 : wcnt + 8'd1;
+        // a period starts at an up change: pc0 the integrator's code after this edge's step, pdev the
+        // first decision's term, its code less pc0 (0 .. kp + ki + 1 codes: at an up change s = +1)
         assign pc0_d[d]    = load ? load_code :
-                             (!gear_rst && en && in_g0 && up_change && !shift0) ? code_s[d] : pc0;
+                             (!gear_rst && en && in_g0 && up_change && !shift0) ? integ_next[IW-1:F] : pc0;
         assign pdev_d[d]   = (load || gear_rst || !en || !in_g0 || shift0) ? pdev :
-                             up_change ? '0 : PW'(pdev_less_pc0 + code_dev);
+                             up_change ? PW'(code_dev - $signed({5'd0, integ_next[IW-1:F]})) :
+                             PW'(pdev_less_pc0 + code_dev);
         assign pstart_d[d] = (load || gear_rst) ? 1'b0 : !en ? pstart :
                              gear_force_en ? 1'b0 :
                              in_g0 ? (shift0 ? 1'b0 : up_change ? 1'b1 : pstart) : pstart;

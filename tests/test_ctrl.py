@@ -121,19 +121,21 @@ def test_register_masks_hold_the_fields():
 
 
 def test_period_table_and_bounds_match_the_rtl():
-    """Gear 0's period: round(2^12 / n) for n = 4 .. 16 by hand (4096 / 6 = 682.67 -> 683, 4096 / 5 = 819.2 -> 819),
-    the same numbers and bounds in rtl/pi_filter.sv's table and localparams, and no entry outside the bounds."""
-    want = [1024, 819, 683, 585, 512, 455, 410, 372, 341, 315, 293, 273, 256]
+    """Gear 0's period: round(2^8 / n) for n = 4 .. 16 by hand (256 / 6 = 42.67 -> 43, 256 / 5 = 51.2 -> 51,
+    256 / 10 = 25.6 -> 26, 256 / 14 = 18.29 -> 18), the same numbers and bounds in rtl/pi_filter.sv's table and
+    localparams, and no entry outside the bounds."""
+    want = [64, 51, 43, 37, 32, 28, 26, 23, 21, 20, 18, 17, 16]
     assert [ctrl.period_recip(n) for n in range(4, 17)] == want
     for bad in (3, 17, 4.0, None):
         with pytest.raises(ValueError):
             ctrl.period_recip(bad)
     text = (ROOT / "rtl/pi_filter.sv").read_text()
-    table = {int(n): int(v) for n, v in re.findall(r"\(wcnt == 8'd(\d+)\)\s*\?\s*11'd(\d+)", text)}
+    table = {int(n): int(v) for n, v in re.findall(r"\(wcnt == 8'd(\d+)\)\s*\?\s*7'd(\d+)", text)}
     assert table == dict(zip(range(4, 17), want))
     m = re.search(r"localparam int PERIOD_MIN = (\d+), PERIOD_MAX = (\d+);", text)
     assert m and (int(m.group(1)), int(m.group(2))) == (ctrl.PERIOD_MIN, ctrl.PERIOD_MAX) == (4, 16)
-    assert ctrl.RECIP_BITS == 12 and "(mean_prod <<< (F - 12))" in text
+    assert ctrl.RECIP_BITS == 8 and "localparam int RECIP_BITS = 8;" in text
+    assert "(mean_prod <<< (F - RECIP_BITS))" in text
     assert ctrl.PDEV_BITS == design.DAC_BITS + 5 and "localparam int PW = DAC_BITS + 5;" in text
 
 
@@ -963,8 +965,10 @@ def test_gear_0_shifts_on_a_period_of_4_to_16_decisions(tmp_path):
     assert gears.index(1) == R(46) and all(g == 0 for g in gears[:R(46)])
     period = codes[R(30):R(46)]                        # the codes given at R30 .. R45
     assert len(period) == 16
-    pc0, pdev = period[0], sum(x - period[0] for x in period)
-    assert integ[R(46)] == (pc0 << 16) + ((pdev * ctrl.period_recip(16)) << 4)
+    pc0 = integ[R(30)] >> 16                           # the integrator's code after the period's first step
+    pdev = sum(x - pc0 for x in period)
+    assert pc0 != period[0] and 0 < period[0] - pc0 <= 40  # the first code sits kp (32 codes) and more above it
+    assert integ[R(46)] == (pc0 << 16) + ((pdev * ctrl.period_recip(16)) << (16 - ctrl.RECIP_BITS))
     assert abs(integ[R(46)] / 65536 - sum(period) / 16) < 1 / 64
     tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
     out = replay(tmp_path, tr, "period")
@@ -990,8 +994,8 @@ S = ctrl
 
 
 def trim_trace(duty0, offset, n, events=(), regs=None, moves=()):
-    """A preset start at typical with the duty trim (cycle model, seeded noise; n = 1200 edges: lock at edge 619,
-    TRIM from 620; the noise drawn depends on n)."""
+    """A preset start at typical with the duty trim (cycle model, seeded noise; n = 1200 edges: lock at edge 664,
+    TRIM from 665; the noise drawn depends on n)."""
     p = cycle.Plant(TYP, osc_jitter_s=0.5e-12, ref_jitter_s=0.285e-12, duty0=duty0, duty_offset=offset,
                     duty_moves=moves)
     b, c5 = cycle.preset_for(TYP)

@@ -196,24 +196,21 @@ def test_dac_bit_delays_against_the_closed_form():
     r = lambda c: LIN.freq(8, c) / N
     want = r(511) * 0.1e-9 + r(1023) * 0.3e-9 + r(512) * (T - 0.4e-9)
     assert loop.phi - phi1 == pytest.approx(want, rel=1e-12)
-    # a plant with every delay at 0.3 ns and one with dac_settle = 0.3 ns run the same (from 160 ps: from 150 ps the
-    # linear tuning and whole codes bring the phase to the detector's threshold exactly at cycle 67, where the two
-    # computations' last bits, some 1e-22 s apart, decide the sign)
+    # a plant with every delay at 0.3 ns and one with dac_settle = 0.3 ns run the same, from 160 ps and from 150 ps
+    # (below)
     kw = dict(n_cycles=120, seed=1, mode="preset", preset_band=8, preset_code=470, step_s=160e-12)
     a = cycle.run(cycle.Plant(LIN, dac_settle=0.3e-9), **kw)
     b = cycle.run(cycle.Plant(LIN, dac_bit_delays=((0.3e-9, 0.3e-9),) * design.DAC_BITS), **kw)
     assert np.array_equal(a.code, b.code)
     assert np.allclose(a.err_s, b.err_s, rtol=0, atol=1e-18)
-    # the case from 150 ps, kept: the two agree to within 1e-21 s up to cycle 67, where the phase error lies within
-    # 1e-21 s of the detector's threshold (its sign is then the two computations' last bits), and part after it
+    # the case from 150 ps: with gear 0's mean from a table of round(2^12 / N) and the transfer at the shifts of
+    # gears 1 and 2, the phase error came within 1e-21 s of the detector's threshold at cycle 67 and the two parted
+    # there on their last bits; with the logic as it is the run meets no such tie, and the two agree all through
     kw["step_s"] = 150e-12
     a = cycle.run(cycle.Plant(LIN, dac_settle=0.3e-9), **kw)
     b = cycle.run(cycle.Plant(LIN, dac_bit_delays=((0.3e-9, 0.3e-9),) * design.DAC_BITS), **kw)
-    tie = 67
-    assert np.array_equal(a.code[:tie + 1], b.code[:tie + 1])
-    assert np.max(np.abs(a.err_s[:tie + 1] - b.err_s[:tie + 1])) < 1e-21
-    assert abs(a.err_s[tie]) < 1e-21 and abs(b.err_s[tie]) < 1e-21
-    assert a.early[tie] != b.early[tie]
+    assert np.array_equal(a.code, b.code) and np.array_equal(a.early, b.early)
+    assert np.allclose(a.err_s, b.err_s, rtol=0, atol=1e-18)
     with pytest.raises(ValueError):
         cycle.Plant(LIN, dac_bit_delays=((0.1e-9, 0.2e-9),) * 3)              # not one pair a bit
     with pytest.raises(ValueError):

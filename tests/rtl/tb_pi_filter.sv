@@ -16,13 +16,12 @@
 //      and after gear_rst a period starts afresh; gear_force holds the gear
 //   F  delta-sigma: the mean of code over 256 edges equals the mean of the integrator within
 //      1/256 code (kp 14.2 = 3/16 code, ki 11.1 = 5/256: quarter-octave mantissas); en = 0 holds
-//   G  the shifts' transfers: kp 8 codes (20.0), ki 0: gear 0's periods 1 1 1 0 (codes 136 136
-//      136 120) and 1 1 1 1 1 0 (five 136, one 120) shift with the integrator at their mean,
-//      132 << 16 exactly and 136 << 16 - 16 * 683 * 16 = 8738048 (133.33203 codes: the table's
-//      round(2^12 / 6) = 683); then kp 1/2 code (16.0), ki 1/64 (11.0): gear 1's window of 16
-//      with net -2 takes -2 * 32768 / 16 = -4096 on top of its step; a window shortened by a
-//      SHIFT change in mid-window (gear 2's 32 to 8 decisions, with 20 taken) ends at the next
-//      decision
+//   G  the shifts' transfers: kp 8 codes (20.0), ki 0 (the integrator at 128, pc0 128): gear 0's
+//      periods 1 1 1 0 (codes 136 136 136 120, pdev 16) and 1 1 1 1 1 0 (five 136, one 120, pdev
+//      32) shift with the integrator at their mean, 132 << 16 exactly and 128 << 16 + 32 * 43 *
+//      256 = 8740864 (133.375 codes: the table's round(2^8 / 6) = 43); then kp 1/2 code (16.0), ki 1/64 (11.0): gear 1's window of 16
+//      with net -2 shifts with its step alone (no transfer); a window shortened by a SHIFT change
+//      in mid-window (gear 2's 32 to 8 decisions, with 20 taken) ends at the next decision
 //   H  the largest gain fields (kp = ki = 127: e clamped to IW = 24, m = 3, each step 7 * 2^21,
 //      1.75 * 2^(IW-1), 224 codes; and kp = ki = 97: e = 24, m = 1, 160 codes) with the
 //      integrator at or near the top (early = 1: the code clamps at 255, never wraps to 0;
@@ -30,7 +29,7 @@
 //   I  gear 0's first sign change after a load (kp 4, ki 1 codes): 1 1 1 0 from 100 gives
 //      100 + 3 / 4 less 1, integ 99.75, code 95, and the next sign change none (integ 100.75,
 //      code 105); 0 0 0 1 (an up change first) 100 - 3 / 4 + 1 = 100.25, code 104, and the period
-//      it starts closes on pc0 = 104; the floor of a negative quarter (ki one unit of 2^-16: three
+//      it starts has pc0 = 100 (the integrator's code) and closes; the floor of a negative quarter (ki one unit of 2^-16: three
 //      late decisions, then early: integ 100 << 16 exactly, not one unit above); none after a gear
 //      reset (1 1, gear_rst, 1 0: integ 102, code 98) nor with the gear forced to 1 (integ 102)
 // The filter gives its code as code_d with code_we; the bench registers it (code), as egal_ctrl's
@@ -75,8 +74,8 @@ module tb_pi_filter;
     integer m_pc0, m_pdev, m_pstart;       // gear 0's period: first code, sum of (code - it), started
     integer m_unw;                         // gear 0's first sign change since the load is still to come
 
-    function automatic integer recip(input integer n);    // round(2^12 / n), halves up
-        recip = ((8192 / n) + 1) / 2;
+    function automatic integer recip(input integer n);    // round(2^8 / n), halves up
+        recip = ((512 / n) + 1) / 2;
     endfunction
 
     function automatic integer stepsz(input integer g);
@@ -119,13 +118,14 @@ module tb_pi_filter;
         end else if (m_gear == 0) begin
             // gear 0: an up change closes a period; 4 to 16 decisions shift to the period's mean code
             if (up && m_pstart && m_w >= 4 && m_w <= 16) begin
-                tr = longint'(m_pc0) * 65536 + longint'(m_pdev) * recip(m_w) * 16;
+                tr = longint'(m_pc0) * 65536 + longint'(m_pdev) * recip(m_w) * 256;
                 if (tr > IMAX) tr = IMAX;
                 if (tr < 0) tr = 0;
                 m_integ = tr;
                 m_gear = 1; m_w = 0; m_pstart = 0;
             end else if (up) begin
-                m_w = 1; m_pc0 = m_code; m_pdev = 0; m_pstart = 1;
+                // a period starts: pc0 the integrator's code after this step, pdev this code less it
+                m_w = 1; m_pc0 = m_integ / 65536; m_pdev = m_code - m_pc0; m_pstart = 1;
             end else begin
                 if (m_w < 255) m_w = m_w + 1;
                 m_pdev = m_pdev + m_code - m_pc0;            // 13 bits signed at DAC_BITS = 8
@@ -135,16 +135,8 @@ module tb_pi_filter;
             m_net = 0; m_chg = 0;
         end else if (m_w >= (2 << (((shift_win + m_gear) > 7) ? 7 : (shift_win + m_gear))) - 1) begin
             // (|net| compared as integers: shift_net is unsigned, and -nn against it would be too)
-            if ((nn <= integer'(shift_net) && -nn <= integer'(shift_net)) && cc >= shift_chg && m_gear != 3) begin
-                // the bumpless shift: + floor(net * kp_step / W)
-                tr = (longint'(nn) * stepsz(kpg[m_gear])) >>>
-                     (1 + (((shift_win + m_gear) > 7) ? 7 : (shift_win + m_gear)));
-                tr = tr + m_integ;
-                if (tr > IMAX) tr = IMAX;
-                if (tr < 0) tr = 0;
-                m_integ = tr;
-                m_gear = m_gear + 1;
-            end
+            if ((nn <= integer'(shift_net) && -nn <= integer'(shift_net)) && cc >= shift_chg && m_gear != 3)
+                m_gear = m_gear + 1;                         // the integrator keeps its step: no transfer
             m_w = 0; m_net = 0; m_chg = 0;
         end else begin
             m_w = m_w + 1; m_net = nn; m_chg = cc;
@@ -334,18 +326,18 @@ module tb_pi_filter;
         step(1'b0); step(1'b1);
         for (k = 0; k < 4; k = k + 1) step(1'b1);
         step(1'b0);                                          // 1 1 1 1 1 0: five 136, one 120
-        step(1'b1);                                          // 136 - 16 * 683 / 4096 codes
-        if (gear !== 2'd1 || dut.integ !== 24'd8738048)
-            fail($sformatf("G: gear %0d, integrator %0d after a period of 6, expected 1 and 8738048", gear,
+        step(1'b1);                                          // 128 + 32 * 43 / 256 codes
+        if (gear !== 2'd1 || dut.integ !== 24'd8740864)
+            fail($sformatf("G: gear %0d, integrator %0d after a period of 6, expected 1 and 8740864", gear,
                            dut.integ));
         gains_all(64, 44);                                   // kp 32768, ki 1024 (units of 2^-16)
         for (k = 0; k < 14; k = k + 1) step(k[0]);           // 0 1 0 1 ... 1
         step(1'b0);
         i0 = dut.integ;
-        step(1'b0);                                          // net -2 over 16: shift
-        if (gear !== 2'd2 || dut.integ !== i0 - 1024 - 4096)
+        step(1'b0);                                          // net -2 over 16: shift, its step alone
+        if (gear !== 2'd2 || dut.integ !== i0 - 1024)
             fail($sformatf("G: gear %0d, integrator %0d after the second shift, expected 2 and %0d",
-                           gear, dut.integ, i0 - 1024 - 4096));
+                           gear, dut.integ, i0 - 1024));
         for (k = 0; k < 20; k = k + 1) step(k[0]);           // 20 of gear 2's 32
         shift_win = 3'd0;                                    // gear 2's window becomes 8
         step(1'b0);                                          // 21st decision: the window ends
@@ -392,9 +384,9 @@ module tb_pi_filter;
         preset(100);
         step(1'b0); step(1'b0); step(1'b0);                  // integ 97
         step(1'b1);                                          // an up change first: 99.25 + 1, y 104.25
-        if (code !== 8'd104 || dut.integ !== 24'd6569984 || dut.pc0 !== 8'd104)
-            fail($sformatf("I: code %0d, integrator %0d, pc0 %0d at a first up change, expected 104, %0d, 104",
-                           code, dut.integ, dut.pc0, 24'd6569984));
+        if (code !== 8'd104 || dut.integ !== 24'd6569984 || dut.pc0 !== 8'd100 || dut.pdev !== 13'sd4)
+            fail($sformatf("I: code %0d, integrator %0d, pc0 %0d, pdev %0d at a first up change, expected 104, %0d, 100, 4",
+                           code, dut.integ, dut.pc0, dut.pdev, 24'd6569984));
         step(1'b1); step(1'b0); step(1'b0);
         step(1'b1);                                          // closes the period 1 1 0 0 started above
         if (gear !== 2'd1) fail("I: the period started at the first up change did not shift");
