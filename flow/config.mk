@@ -64,13 +64,13 @@ export TNS_END_PERCENT = 5
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-# Floorplan: 313 flip-flops and some 7,600 cells of the kit's 7.5-track library (ties and buffers
-# included; 278 and some 5,000 on 2026-12-20). A core at 40% utilisation, square, leaves the router room on
-# M2 to M7. Tried and not taken on the 313-flop logic (the note "Flow: a run costs some 20 CPU-minutes, and
-# what it took", section of 2026-12-21): a core at 50% (die 43.6 um instead of 48.3) cost the router as much
-# a pass (7:24 CPU-min:s for its first, against 7:23 on the larger die: a pass follows the nets, not the
-# area); placement density 0.45 instead of 0.60, 1,499 CPU-s in the router against 1,593 beside it, the
-# gain all in its last passes.
+# Floorplan: 313 flip-flops and some 5,900 cells of the kit's 7.5-track library (ties and buffers included;
+# 7,700 with the gear-1/2 transfer, 5,000 at 278 flops on 2026-12-20). A core at 40% utilisation, square,
+# leaves the router room on M2 to M7. Tried and not taken on the 313-flop logic (the note "Flow: a run costs
+# some 20 CPU-minutes, and what it took", section of 2026-12-21): a core at 50% (die 43.6 um instead of 48.3)
+# cost the router as much a pass (7:24 CPU-min:s for its first, against 7:23 on the larger die: a pass follows
+# the nets, not the area); placement density 0.45 instead of 0.60, 1,499 CPU-s in the router against 1,593
+# beside it, the gain all in its last passes.
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
@@ -114,7 +114,9 @@ export FASTROUTE_TCL = $(FLOW_SRC)/fastroute.tcl
 # 38 and 0), 0.7% more wire and 2.2% more vias, every routed slack the same to the fs. The stock stage's
 # antenna repair, which runs right after detailed_route, then finds no route to repair (the platform has no
 # diode cell to repair with in any case); its check of the routed design (drt_antennas.log) and its check
-# that every net is routed run after the hook, as before.
+# that every net is routed run after the hook, as before. The hook's first two passes run on tiles of 28
+# gcells instead of the router's 7: on the logic without the gear-1/2 transfer (2026-12-21), 616 CPU-s in the
+# stage instead of 927 from the same global routing (flow/detail_route_steps.tcl says why).
 export DETAILED_ROUTE_ARGS = -no_pin_access -or_seed 1 -verbose 1 -single_step_dr
 export POST_DETAIL_ROUTE_TCL = $(FLOW_SRC)/detail_route_steps.tcl
 
@@ -124,6 +126,10 @@ export POST_DETAIL_ROUTE_TCL = $(FLOW_SRC)/detail_route_steps.tcl
 # databases the same, byte for byte). flow/flow.py turns them on again for the final report, whose
 # power, area and cell counts it reads (SKIP_REPORT_METRICS=0 on its make command line).
 export SKIP_REPORT_METRICS = 1
+
+# The final report ends after its reports, before the stock script draws the layout's images through the
+# GUI, which bench flow does not read (flow/final_report_end.tcl: 8 CPU-s of some 55 in the stage).
+export POST_FINAL_REPORT_TCL = $(FLOW_SRC)/final_report_end.tcl
 
 # One thread for every tool. With two, the detailed router took 1,481 s of CPU (user and system)
 # for 779 s of wall time: the second thread costs CPU that the project's budget counts.

@@ -64,12 +64,13 @@
 // the proportional path over the window, net * kp_step / W, on top of its step). With the shift
 // taken only when |net| <= shift_net, it moved the integrator by at most shift_net * kp / W: at
 // the defaults 2 * 5 / 16 = 0.625 code in gear 1 and 2 * 2 / 32 = 0.125 code in gear 2, below
-// the error that gear 0's period mean leaves (1.3 to 1.7 codes); it took some 1,600 of the
-// filter's cells (a product and an adder and clamp of the integrator's width for each decision).
+// the error that gear 0's period mean leaves (a median 1.7 codes, below); it took some 1,600 of
+// the filter's cells (a product and an adder and clamp of the integrator's width for each
+// decision).
 // The handover sweep of bench model (egal.cycle.sweep, 704 cases a corner) locked as many cases
 // without it as with it, on the tunings of bench model's runs at typical, slow and fast (the
 // note "Flow: a run costs some 20 CPU-minutes, and what it took", section "The logic's cells
-// and the flow under 1,000 CPU-s"). The SHIFT fields keep their meaning (the windows, net and
+// and the router's tiles"). The SHIFT fields keep their meaning (the windows, net and
 // sign changes that judge a gear settled); GAIN1 and GAIN2 their steps.
 // Gear 0 (the acquisition gear) shifts on its limit cycle instead: at a sign change to early (an
 // up change: early = 1 after early = 0) that closes a whole period of that cycle, the decisions
@@ -83,16 +84,18 @@
 // 1/N a table of round(2^8 / N), 7 bits (RB, below). The table's entries lie within 1.6% of
 // 2^8 / N (at N = 9, 10, 12, 13, 14: 28, 26, 21, 20, 18), so the mean is within |pdev / N| * 1.6%
 // codes of the exact one. pc0 is taken from the integrator, which sits near the middle of gear
-// 0's limit cycle, so that pdev / N stays small (within 37 codes over the handover sweep's shifts
-// at the default gains, against 65 when pc0 was the code given at the first decision, the top of
-// the cycle). Before, the table held round(2^12 / N) in 11 bits, a product PW by 12 bits; PW by 8
-// leaves the filter some 250 cells smaller (synthesis with the hierarchy kept), and the handover
-// sweep locked as many cases (same note and section as above); with pc0 at the cycle's top, the
-// same table lost cases at typical.
-// The shift then comes at a known point of the
-// cycle (the phase just past the threshold), with the integrator at the code of the 5 GHz
-// frequency rather than where gear 0's last window left it (bench loop: docs/notes/loop-gear-
-// handover.md). In gear 0 wcnt counts the decisions since the last up change (saturating at 255)
+// 0's limit cycle, so that |pdev / N| stays small: at most 38 codes over the gear-0 shifts of the
+// handover sweep on bench model's tunings at typical, slow and fast (the default gains), against
+// 64 when pc0 was the code given at the first decision, the top of the cycle. The table's error
+// there was at most 0.54 code (rms 0.18), against 0.09 (rms 0.013) with the table of
+// round(2^12 / N) in 11 bits that it replaced; the exact mean itself lay a median 1.7 codes (90th
+// percentile 4.3) off the 5 GHz code. The product PW by 8 bits instead of PW by 12 leaves the
+// filter some 210 cells smaller (synthesis with the hierarchy kept), and the handover sweep
+// locked as many cases (same note and section as above); with pc0 at the cycle's top the same
+// table lost cases at typical. The shift then comes at a known point of the cycle (the phase
+// just past the threshold), with the integrator at the code of the 5 GHz frequency rather than
+// where gear 0's last window left it (bench loop: the note "Bench loop: the gear handover and
+// the held window"). In gear 0 wcnt counts the decisions since the last up change (saturating at 255)
 // and net and chg stay 0; the first up change after a load, a gear reset or the gear's forcing
 // starts the first period (pstart).
 // Gear 0's first sign change after a load gives back three quarters of the integrator's move
