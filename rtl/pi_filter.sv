@@ -68,10 +68,11 @@
 // the filter's cells (a product and an adder and clamp of the integrator's width for each
 // decision).
 // The handover sweep of bench model (egal.cycle.sweep, 704 cases a corner) locked as many cases
-// without it as with it, on the tunings of bench model's runs at typical, slow and fast (the
-// note "Flow: a run costs some 20 CPU-minutes, and what it took", section "The logic's cells
-// and the router's tiles"). The SHIFT fields keep their meaning (the windows, net and
-// sign changes that judge a gear settled); GAIN1 and GAIN2 their steps.
+// without it as with it, one more at slow, on the tunings of bench model's runs at typical, slow
+// and fast, each also with wire_scale 2 (the note "Flow: a run costs some 20 CPU-minutes, and
+// what it took", section "The logic's cells and the router's tiles"). The SHIFT fields keep
+// their meaning (the windows, net and sign changes that judge a gear settled); GAIN1 and GAIN2
+// their steps.
 // Gear 0 (the acquisition gear) shifts on its limit cycle instead: at a sign change to early (an
 // up change: early = 1 after early = 0) that closes a whole period of that cycle, the decisions
 // from the up change before it up to this one numbering PERIOD_MIN to PERIOD_MAX (4 to 16: its

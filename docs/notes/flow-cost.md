@@ -79,6 +79,152 @@ core of a machine busy the same work has cost up to 1.6 times more (the note "CI
 197.2 CPU-minutes against 150, with every core of the machine in use"). The layout fault costs some 77
 CPU-s more (the note "Flow: the layout fault, and where it stops").
 
+## The logic's cells and the router's tiles (2026-12-21 and 22): bench flow under 1,000 CPU-s
+
+**What failed.** Bench flow was to cost under 1,000 CPU-s a run with every flow row met. At 384398a it cost
+1,967.3 CPU-s, 1,532.2 of them in detailed routing, for 7,683 cells (`signoff sim signoff/egal.toml flow
+--corner typical` in this worktree, 2026-12-21 20:59 to 21:34 UTC, load 7 to 15 with the other helpers'
+runs). Synthesis with the hierarchy kept put 5,435 of the logic's 7,573 cells in pi_filter, some 1,600 of
+them in the bumpless transfer at the shifts of gears 1 and 2 (below); the router's cost follows the cells, and
+its two passes over the whole block made most of it.
+
+**The fix, in three parts.** (1) pi_filter without the transfer at the shifts of gears 1 and 2, and gear 0's
+period mean from a 7-bit table of round(2^8 / N), with the period's reference pc0 the integrator's code
+instead of the first code given (rtl/pi_filter.sv's header says what was removed and why; egal/ctrl.py the
+same, bit for bit). (2) Detailed routing's first two passes on tiles of 28 gcells instead of 7
+(flow/detail_route_steps.tcl). (3) The final report ends before it draws the layout's images
+(flow/final_report_end.tcl). Bench flow also runs the flow on a copy of rtl/ and flow/ taken when it starts
+(build/flow/src/), so that an edit of the sources during a run can no longer make its second make (the final
+report) remake synthesis and every stage after it.
+
+**Cells by module** (the stock flow's synthesis alone with the hierarchy kept, SYNTH_HIERARCHICAL=1, the
+other settings of flow/config.mk, on copies of rtl/; Yosys's count of the mapped kit cells; 2026-12-21
+21:20 to 22:44 UTC; egal_ctrl counts its own cells and those of the modules that synthesis flattened into it:
+regs, seq, dcc_search, fb_counter):
+
+| logic | pi_filter | egal_ctrl | lock_det | band_search | all |
+|---|---|---|---|---|---|
+| 384398a: the transfer, table of round(2^12 / N), pc0 the first code | 5,435 | 1,419 | 385 | 334 | 7,573 |
+| no transfer | 3,838 | 1,415 | 385 | 334 | 5,972 |
+| no transfer, table of round(2^8 / N), pc0 the first code (not taken: the sweep lost cases) | 3,511 | 1,415 | 385 | 334 | 5,645 |
+| no transfer, table of round(2^8 / N), pc0 the integrator's code (committed) | 3,630 | 1,375 | 385 | 334 | 5,724 |
+
+With pc0 the first code, tables of round(2^6 / N), 2^9 and 2^10 left pi_filter at 3,399, 3,607 and 3,812
+cells (the last no smaller than 2^12's: ABC's mapping moves such counts by some 100 cells).
+
+**The handover sweep** (egal.cycle.sweep: the noiseless cycle model, 704 cases a corner, cases locked). The
+rows marked "bench model" are the bench's own figure (`signoff sim signoff/egal.toml model --corner C`, which
+runs C and C with wire_scale 2): 384398a at 21:26 to 21:40 UTC, the committed logic at 23:26 to 23:41 UTC, the
+rejected one (2^8, pc0 the first code) at 21:56 to 22:08 UTC. The others ran the same sweep on the same
+tunings outside the bench: the bench's own measure_tuning on its header and netlist at each corner (the same
+5 GHz codes to 0.01: 424.55, 614.18, 212.16, 429.74, 437.33, 602.35), through egal.ctrl with the variant;
+that harness gave the bench's counts, at all six, for each of the three logics that the bench ran.
+A sweep on tunings rebuilt from the 4-decimal frequencies that the bench prints was not good enough: it moved
+single cases (671 instead of 674 at typical with wire_scale 2).
+
+| logic | typical | typical, ws 2 | slow | slow, ws 2 | fast | fast, ws 2 |
+|---|---|---|---|---|---|---|
+| 384398a (bench model) | 677 | 674 | 676 | 671 | 678 | 674 |
+| no transfer, table 2^12 | 677 | 674 | 677 | 671 | 678 | 674 |
+| no transfer, 2^10, pc0 the first code | 677 | 673 | 677 | 671 | 678 | 674 |
+| no transfer, 2^9, pc0 the first code | 676 | 673 | 677 | 671 | 678 | 674 |
+| no transfer, 2^8, pc0 the first code (bench model) | 676 | 672 | 677 | 671 | 678 | 674 |
+| no transfer, 2^8, pc0 the integrator's code (committed; bench model) | 677 | 674 | 677 | 671 | 678 | 674 |
+| no transfer, 2^7, pc0 the integrator's code | 676 | 673 | 677 | 671 | 678 | 673 |
+| no transfer, 2^6, pc0 the integrator's code | 673 | 672 | 677 | 669 | 678 | 674 |
+
+The cases that move are the sweep's marginal ones (held 20.1 to 22.8 ps against 20, or a half-period step
+that slips a cycle), so a change of the integrator's value at the shift by a fraction of a code turns single
+cases either way; the table of 2^8 needs the smaller |pdev / N| of the integrator's reference. At the gear-0
+shifts of the sweep (typical, slow and fast, 2,112 shifts): |pdev / N| at most 37.4 codes (99th percentile
+34.4) with pc0 the integrator's code, 63.6 (57.8) with the first code; the table's error against the exact
+pc0 + pdev / N at most 0.54 code (rms 0.18), against 0.09 (rms 0.013) with 2^12; the exact mean itself off the
+5 GHz code by a median 1.67 codes (90th percentile 4.25) in both. Bench model at the three corners with the
+committed logic: every one of its 27 rows met (typical: bandwidth 3.72 MHz, lock 12.25 us, jitter 2.34 ps;
+slow 2.91 MHz, 11.27 us, 2.97 ps; fast 4.31 MHz, 11.30 us, 1.83 ps); its counted work 15.66 reference
+CPU-minutes for the three, as before (the logic runs no ngspice).
+
+**The router's tiles.** Detailed routing alone (the stage's make target on a copy of bench flow's results)
+from the global routing of bench flow's run of 22:44 UTC (the committed logic, 5,933 cells), one thread, two
+runs side by side at a time and other helpers' runs beside them (load 4 to 7), 2026-12-21 23:10 to 2026-12-22
+00:47 UTC; CPU min:s of each pass from the router's log, the stage's CPU (user + system) from its log:
+
+| trial | pass 0 | pass 1 | after | stage CPU s | wire, vias |
+|---|---|---|---|---|---|
+| the flow before (bench flow's run of 22:44) | 6:26, 676 left | 7:52, 26 | 0:44, 0 | 927.1 | 18,810 um, 49,498 |
+| pass 0 with 8 maze iterations a tile (stopped after it) | 7:28, 685 | | | | |
+| passes from 1 with 3 maze iterations | 7:21, 676 | 7:50, 61 | 1:01, 0 | 1,007.5 | 18,807, 49,446 |
+| pass 1 on tiles of 3 (stopped: half of pass 1 in 11 minutes, 5 GB) | 7:34, 676 | | | | |
+| pass 1 on tiles of 14 | 6:36, 676 | 4:44, 36 | 0:36, 0 | 743.0 | 18,790, 49,254 |
+| passes 0 and 1 on tiles of 14 | 4:41, 447 | 5:17, 27 | 0:37, 0 | 675.9 | 18,692, 47,992 |
+| passes 0 and 1 on tiles of 28 (committed) | 5:19, 382 | 3:57, 15 | 0:21, 2; 0:07, 0 | 616.4 | 18,597, 46,961 |
+| tiles of 14, then 42 | 4:56, 447 | 4:16, 44 | 0:56, 5; 1; 1; stubborn 2:12, 0 | 776.1 | 18,681, 47,693 |
+| tiles of 21, then 42 | 4:45, 468 | 4:26, 36 | 0:35, 0 | 615.5 | 18,619, 47,077 |
+| tiles of 28, pass 0 with 1 maze iteration (stopped) | 3:22, 836 | 5:03, 10 | 0:24, 1; 1 | | |
+| tiles of 28, then 84 (stopped) | 4:20, 382 | 4:20, 43 | 0:57, 5; 1; 1 | | |
+
+While hundreds of violations stand the router works on every tile that holds one (its log calls these passes
+"optimization"), and after pass 0 every tile of 7 holds one: such a pass pays a worker's set-up on all 144
+tiles, and fewer, larger tiles pay it on less area again. The maze iterations a tile are not the cost (3
+instead of 8 in pass 1: the same 7:50, more violations left). With few left (15 to 70 here) the router works
+only around them ("guides tiles"). A pass that leaves as many as it found makes the router's next pass with
+the same settings its "stubborn tiles" flow, minutes for one violation (2:12 to 5:40 in these runs); raising
+the costs after such a pass (so that the next is the guides flow again) was tried once, on the layout of
+tiles of 14 then 42: the pass with the raised costs left the violation as well, and the stubborn flow after
+it took 2:14; not taken. The same work moved by up to a third with the machine's load: the committed pass 0
+took 4:20 to 5:45 CPU-min:s in five runs.
+
+**Bench flow's CPU by stage** (CPU s, user + system, from the stages' logs, grouped as in the first
+section; bench flow's CPU is flow/flow.py's own rusage of every child, so it holds the two timing sessions and
+the makes too):
+
+| run (UTC, load) | logic, flow | synthesis | floorplan | placement | clock tree | global routing | detailed routing | fill | final report | bench flow's CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 20:59 to 21:34 (7 to 15) | 384398a | 43.7 | 39.6 | 101.7 | 37.6 | 80.5 | 1,532.2 | 16.3 | 65.4 | 1,967.3 |
+| 21:56 to 22:24 (about 7) | no transfer, 2^8 with pc0 the first code; the flow as before | 29.4 | 42.7 | 81.5 | 22.0 | 43.7 | 1,287.5 | 23.8 | 64.9 | 1,646.7 |
+| 22:44 to 23:05 (5 to 7) | the committed logic, the flow as before | 29.0 | 36.3 | 65.3 | 22.7 | 43.8 | 927.1 | 23.9 | 52.2 | 1,247.6 |
+| 00:16 to 00:33 (4 to 6, a router trial beside it) | the committed logic, tiles of 28 | 28.8 | 36.7 | 79.5 | 33.7 | 54.2 | 666.8 | 21.1 | 41.4 | 1,004.5 |
+| 00:49 to 01:05 (4 to 6, bench loop beside it) | the committed logic and flow (tiles of 28, no layout images) | 25.9 | 29.0 | 73.7 | 26.0 | 73.1 | 645.9 | 15.4 | 39.2 | 971.7 |
+| 01:20 to 01:36 (3 to 4, a sweep of the cycle model beside it for some 8 minutes) | the same | 24.5 | 33.5 | 85.7 | 34.6 | 74.4 | 611.2 | 15.6 | 46.3 | 974.2 |
+
+The router's passes in those runs (CPU min:s, violations after): 384398a 9:09 815, 10:51 70, 1:20 5, 0:10 1,
+0:04 1, stubborn 3:11 0; the rejected logic 6:10 565, 8:16 32, 0:44 1, 0:09 1, stubborn 5:40 0; the
+committed logic with tiles of 7, 6:26 676, 7:52 26, 0:44 0; with tiles of 28, 5:45 382, 4:12 15, 0:31 2,
+0:09 0; the committed flow, 5:32 382, 4:11 15, 0:21 2, 0:07 0 and again 5:14 382, 3:49 15, 0:21 2, 0:07 0
+(the same layout: the routed database's SHA-1 that the stage logs, 53810052, alike, and every figure).
+
+**Figures of the flow** (bench flow's own; the flow's final report at typical with OpenSTA's default
+activity; cells without fill and tap cells):
+
+| | 384398a (20:59) | the committed logic and flow (00:49) |
+|---|---|---|
+| cells | 7,683 | 5,933 |
+| design area | 839 um^2 | 658 um^2 |
+| power at typical | 4.20 mW | 2.49 mW |
+| worst setup slack slow / fast | 94.923 / 73.330 ps | 87.939 / 77.245 ps |
+| worst hold slack slow / fast | 52.798 / 18.903 ps | 57.891 / 24.821 ps |
+| band and dac latest, skew at slow | 285.08, 68.462 ps | 292.06, 64.563 ps |
+| violations after detailed routing | 0 | 0 |
+
+**Checked after the change.** Bench logic (`signoff sim signoff/egal.toml logic --corner typical`, 22:44
+UTC): 26 cases, 0 failures, 3 cal_fail cases, 0 unknown output bits; on a copy with
+tests/faults/band_search_sense.patch applied: 12 failures and no cal_fail case (caught). Both planted faults
+that touch these files apply (`git apply --check`); the pin spacing fault was made again at its lines in
+flow/config.mk, and was not run. Bench loop at typical (`signoff sim signoff/egal.toml loop --corner
+typical`, 00:49 to 01:16 UTC, the logic compiled by `make logic`): every loop row met, held 15.056 ps peak to peak over 86 cycles, step
+459.34 ps, 2 gear shifts, settle 17 cycles (the model 16), agree_settle 5.882 %, agree_rms 2.176 %, power
+0.6237 mW; its counted work 23.83 reference CPU-minutes (1,642.5 CPU-s of ngspice). Bench loop at slow and
+fast, and at 384398a for comparison, were not run. The whole pytest suite (`python3 -m pytest -q tests -x`,
+01:06 UTC, the code as committed): 699 passed.
+
+**Left open.** The committed flow cost 971.7 and 974.2 CPU-s in its two runs (every flow row met), under
+1,000 by less than 3%, while the same work moved by up to a third with the machine's load (above): the run of
+00:16 UTC with a router trial beside it cost 1,004.5 for the same layout (the layout images, some 8 s, still
+drawn). On a machine with every core busy a run can go over. The erratic last passes stay: the stubborn flow on
+a last violation (minutes on one thread) ran in two of the six runs of bench flow here (384398a and the
+rejected logic) and in one of the trials; the committed layout meets none. Not tried: pass 0 on tiles of
+21 with pass 1 on 42 in a full run (615.5 CPU-s in the trial, as 28 and 28), other seeds.
+
 ## 313 flops (2026-12-21): the router's second and third passes, and M2 in global routing
 
 **What was costly.** In the clean-clone CI run of 89abeae (2026-12-21, 05:15 to 05:44 UTC) bench flow took

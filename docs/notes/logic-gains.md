@@ -174,6 +174,11 @@ kp * 2 / 8, a whole code at gear 0, the size of gear 1's proportional step, and 
   the window's proportional steps divided by W, an arithmetic shift): the part of the frequency error
   that the faster gear's proportional path was holding moves into the integrator, so the mean code
   does not step when the proportional step shrinks (pi_filter.sv, "bumpless gear shift").
+  *Later (2026-12-21): removed. With gear 0 shifting on a whole period of its limit cycle (the note "Bench
+  loop: the gear handover and the held window"), the transfer moved the integrator by at most 0.625 code in
+  gear 1 and 0.125 in gear 2 at the defaults, the handover sweep of bench model locked as many cases or more
+  without it at every corner, and it took some 1,600 cells; the note "Flow: a run costs some 20
+  CPU-minutes, and what it took", section "The logic's cells and the router's tiles".*
 
 ### Gear 0's step: settling against robustness
 

@@ -214,6 +214,11 @@ and 69).
   coin toss at half a period of phase error (below), a longer one a slew or a slip; the first up
   change after a load, a gear reset or the gear's forcing only starts a period. Gears 1 and 2 are as
   built (windows of 16 and 32 decisions, the bumpless transfer kp * net / W).
+  *Later (2026-12-21): the transfer of gears 1 and 2 is gone, and the mean's table holds round(2^8 / N)
+  with pc0 the integrator's code at the period's first decision (its error at most 0.54 code on the
+  handover sweep's shifts); the handover sweep locked as many cases or more at every corner. The note
+  "Flow: a run costs some 20 CPU-minutes, and what it took", section "The logic's cells and the router's
+  tiles".*
 - **Gear 1's kp 5 codes** (GAIN1 {19.1, 15.0}, rtl/regs.sv and egal.ctrl.DEFAULTS; ki 1/4 as built):
   its limit cycle 11 to 14 ps at the right code (the first attempt's table).
 - **Hardware.** 26 flops (pc0 10, pdev 15 signed: 16 terms of at most 1023 never wrap in a period
