@@ -210,7 +210,7 @@ activity; cells without fill and tap cells):
 UTC): 26 cases, 0 failures, 3 cal_fail cases, 0 unknown output bits; on a copy with
 tests/faults/band_search_sense.patch applied: 12 failures and no cal_fail case (caught). Both planted faults
 that touch these files apply (`git apply --check`); the pin spacing fault, made again at its lines in
-flow/config.mk, on a copy (bench flow, 01:43 UTC): route_violations 34, 83.1 CPU-s (caught). Bench loop at typical (`signoff sim signoff/egal.toml loop --corner
+flow/config.mk, on a copy (bench flow, 01:39 UTC): route_violations 34, 83.1 CPU-s (caught). Bench loop at typical (`signoff sim signoff/egal.toml loop --corner
 typical`, 00:49 to 01:16 UTC, the logic compiled by `make logic`): every loop row met, held 15.056 ps peak to peak over 86 cycles, step
 459.34 ps, 2 gear shifts, settle 17 cycles (the model 16), agree_settle 5.882 %, agree_rms 2.176 %, power
 0.6237 mW; its counted work 23.83 reference CPU-minutes (1,642.5 CPU-s of ngspice). Bench loop at slow and
