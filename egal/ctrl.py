@@ -123,7 +123,7 @@ DEFAULTS = {
     "SHIFT": (2 << 8) | (2 << 4) | 2,          # chg 2, net 2, windows 2^(1+2+g): 16 and 32 in gears 1, 2
     "CAL": (4 << 12) | (4 << 8) | (2 << 4) | 1,   # rail count 256, lock window 256, code window 64, band window 32
     "LOCK": (0 << 12) | (2 << 8) | 254,        # ferr_tol 0, lock_n 2, run_max 254
-    "DCC": 3,                                  # wait 4 << 3 = 32 cycles, not inverted
+    "DCC": 0,                                  # wait 4 << 0 = 4 cycles, not inverted (duty_det decides each period)
     "BIAS": 6,                                 # the first state BIAS (bias_fast high) lasts 32 << 6 = 2048 cycles
 }
 

@@ -12,10 +12,14 @@
 //
 // Search: the trim starts at the mid code 2^(TRIM_BITS-1) (32: the corrector's neutral setting,
 // also the value out of reset). At the step of bit j the trial is the result so far with bit j
-// set; after WAIT = 4 << dcc_wait reference cycles (the detector's averaging settles; 32 by
+// set; after WAIT = 4 << dcc_wait reference cycles (the detector's averaging settles; 4 by
 // default) the synchronised duty_hi is read, and the bit is kept when the duty is still above
 // the detector's threshold at the trial (a larger code is needed to bring it down). TRIM_BITS
-// steps (6 waits, 192 cycles or 0.61 us at the default wait).
+// steps (6 waits, 24 cycles or 77 ns at the default wait). At the default the decision that is
+// read was made at the falling edge of clk_ref 1.5 reference periods (4.8 ns) after the trial's
+// code left this module: duty_det settles within 0.1 % of duty in at most 2.5 ns after a 12 %
+// step at every corner (blocks/duty_det.sp), so the default reads a settled decision; a larger
+// wait (register DCC) is for a slower detector.
 //
 // The end is one-sided: the result is the largest code whose duty the detector reads as above
 // its threshold (50% plus its offset), so the duty ends between the threshold and one code step

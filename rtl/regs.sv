@@ -53,7 +53,7 @@
 //   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (254; the count saturates at 255)
 //                    [11:8] lock_n: good windows in a row that assert lock (2)
 //                    [15:12] ferr_tol: the largest |fb count - window| of a good window (0)
-//   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (3: 32)
+//   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (0: 4)
 //                    [4]    invert the duty decision (0: a larger trim code lowers the duty)
 //                    [5]    retrim        write 1: the trim search starts again from its centre
 //                                         at the next edge (a one-cycle pulse; reads 0), with
@@ -140,7 +140,7 @@ module regs #(
     localparam logic [10:0]         D_SHIFT  = {4'd2, 4'd2, 3'd2};           // {chg, net, win}
     localparam logic [11:0]         D_CAL    = {3'd4, 3'd4, 3'd2, 3'd1};     // {rail, lock, code, band}
     localparam logic [15:0]         D_LOCK   = {4'd0, 4'd2, 8'd254};
-    localparam logic [3:0]          D_DCC    = {1'b0, 3'd3};                 // {invert, wait}
+    localparam logic [3:0]          D_DCC    = {1'b0, 3'd0};                 // {invert, wait}
     localparam logic [2:0]          D_BIAS   = 3'd6;                         // 2048 cycles
 
     logic [4:0]          ctrl_q;     // {gear_force, gear_force_en, skip_trim, mode_preset}

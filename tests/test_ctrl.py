@@ -1019,23 +1019,29 @@ def replay_status(tmp_path, tr, name):
 def test_trim_search_six_bits(tmp_path):
     """The 6-bit search from the centre, by hand: duty 57.2% at code 32, 0.6% a code, threshold 49.59%: 32 (57.2%)
     kept, 48 (47.6%) not, 40 (52.4%) kept, 44 (50.0%) kept, 46 (48.8%) not, 45 (49.4%) not: the end 44. Each trial
-    shows for 32 edges (the default wait) from the edge that enters TRIM, dcc_done rises with the sixth decision
-    (192 edges on) and the sequencer is in DONE one edge later; lock holds. The RTL agrees edge by edge (with
-    STATUS read at every edge: the sequencer's state too, in every test of this part)."""
+    shows for W = 4 edges (the default wait, 4 << 0) from the edge that enters TRIM, dcc_done rises with the sixth
+    decision (6 W = 24 edges on) and the sequencer is in DONE one edge later; lock holds. The RTL agrees edge by
+    edge (with STATUS read at every edge: the sequencer's state too, in every test of this part)."""
+    w = 4 << (ctrl.DEFAULTS["DCC"] & 7)
+    assert w == 4
     tr = trim_trace(0.572, -0.0041, 1200)
     k0 = first(tr, S.S_TRIM)
     assert tr.state[k0 - 1] == S.S_TRACK and tr.lock[k0 - 1] == 1
     for i, code in enumerate([32, 48, 40, 44, 46, 45]):
-        assert np.all(tr.trim[k0 + 32 * i:k0 + 32 * (i + 1)] == code), (i, code)
-    assert np.all(tr.trim[k0 + 192:] == 44)
-    assert np.all(tr.dcc_done[:k0 + 192] == 0) and np.all(tr.dcc_done[k0 + 192:] == 1)
-    assert np.all(tr.state[k0:k0 + 193] == S.S_TRIM) and np.all(tr.state[k0 + 193:] == S.S_DONE)
+        assert np.all(tr.trim[k0 + w * i:k0 + w * (i + 1)] == code), (i, code)
+    assert np.all(tr.trim[k0 + 6 * w:] == 44)
+    assert np.all(tr.dcc_done[:k0 + 6 * w] == 0) and np.all(tr.dcc_done[k0 + 6 * w:] == 1)
+    assert np.all(tr.state[k0:k0 + 6 * w + 1] == S.S_TRIM) and np.all(tr.state[k0 + 6 * w + 1:] == S.S_DONE)
     assert np.all(tr.lock[k0 - 1:] == 1)
     bad = replay_status(tmp_path, tr, "trim6")
     assert bad is None, bad
 
 
 RETRIM_FAST = S.DCC_RETRIM | 0x02          # a re-trim with a wait of 4 << 2 = 16 edges
+WAIT32 = 3                                 # DCC's wait field for 4 << 3 = 32 edges: the re-trim tests below are
+                                           # worked by hand at this wait, written at edge 30 (in ACQ, before any
+                                           # trim; the default is 4 edges), which moves nothing else
+SET_WAIT32 = ("write", 30, 0x0A, WAIT32)
 
 
 def test_retrim_in_done_restarts_from_the_centre(tmp_path):
@@ -1069,15 +1075,16 @@ def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
     """A re-trim written in ACQ (edge 20) is dropped: every output equals the run without it. One written in TRIM
     in mid-search (edge 735, the third trial) starts the search again from the centre at edge 736: 32 again, six
     decisions of 32 edges, dcc_done at 928 and DONE at 929, the same end 44; no DONE in between. One that comes at
-    the edge where TRIM would end (dcc_done already 1) holds TRIM and starts again. The RTL agrees."""
-    tr_ref = trim_trace(0.572, -0.0041, 1200)
+    the edge where TRIM would end (dcc_done already 1) holds TRIM and starts again. The RTL agrees. The wait is 32
+    edges, DCC written at edge 30 (SET_WAIT32)."""
+    tr_ref = trim_trace(0.572, -0.0041, 1200, events=[SET_WAIT32])
     k0 = first(tr_ref, S.S_TRIM)
     assert k0 == 665 and tr_ref.state[20] == S.S_ACQ
-    w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
-    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w)])
+    w = WAIT32 | S.DCC_RETRIM
+    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w), SET_WAIT32])
     assert np.array_equal(tr.words, tr_ref.words)
     kw = k0 + 70
-    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w), ("write", kw, 0x0A, w)])
+    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", 20, 0x0A, w), SET_WAIT32, ("write", kw, 0x0A, w)])
     assert np.array_equal(tr.words[:kw + 1], tr_ref.words[:kw + 1]) and tr.trim[kw] == 40
     assert tr.trim[kw + 1] == 32 and np.all(tr.trim[kw + 1:kw + 33] == 32) and tr.trim[kw + 33] == 48
     assert np.all(tr.dcc_done[:kw + 193] == 0) and np.all(tr.dcc_done[kw + 193:] == 1)
@@ -1087,7 +1094,7 @@ def test_retrim_in_trim_and_dropped_in_acq(tmp_path):
     assert bad is None, bad
     # a re-trim at the edge where TRIM would end (dcc_done rose at 857, the pulse at 858): TRIM holds, the search
     # starts again at 858, DONE at 1051
-    tr = trim_trace(0.572, -0.0041, 1200, events=[("write", k0 + 192, 0x0A, w)])
+    tr = trim_trace(0.572, -0.0041, 1200, events=[SET_WAIT32, ("write", k0 + 192, 0x0A, w)])
     assert tr.dcc_done[k0 + 192] == 1 and tr.state[k0 + 192] == S.S_TRIM
     assert (tr.state[k0 + 193], tr.trim[k0 + 193], tr.dcc_done[k0 + 193]) == (S.S_TRIM, 32, 0)
     assert np.all(tr.state[k0:k0 + 386] == S.S_TRIM) and np.all(tr.state[k0 + 386:] == S.S_DONE)
@@ -1101,12 +1108,14 @@ def test_retrim_in_track_and_with_skip_trim(tmp_path):
     TRIM, not DONE (skip_trim spares only the trim after lock), and to DONE when the search ends (dcc_done at 773,
     DONE at 774, the end 44). A re-trim in DONE at edge 900 runs again (TRIM at 901, DONE at 1094). Without the
     writes the trim stays at 32 and the sequencer goes to DONE at lock; a re-trim whose pulse comes at the edge
-    that sees lock goes to TRIM there. The RTL agrees edge by edge."""
+    that sees lock goes to TRIM there. The RTL agrees edge by edge. The wait is 32 edges, DCC written at
+    edge 30 (SET_WAIT32)."""
     regs = {"CTRL": S.CTRL_SKIP_TRIM}
-    w = ctrl.DEFAULTS["DCC"] | S.DCC_RETRIM
-    tr0 = trim_trace(0.572, -0.0041, 1200, regs=regs)
+    w = WAIT32 | S.DCC_RETRIM
+    tr0 = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[SET_WAIT32])
     assert np.all(tr0.trim == 32) and first(tr0, S.S_DONE) == 665 and not np.any(tr0.state == S.S_TRIM)
-    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 580, 0x0A, w), ("write", 900, 0x0A, w)])
+    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[SET_WAIT32, ("write", 580, 0x0A, w),
+                                                              ("write", 900, 0x0A, w)])
     assert tr.state[580] == S.S_TRACK and tr.lock[580] == 0
     assert tr.trim[612] == 32 and tr.trim[613] == 48 and tr.state[613] == S.S_TRACK
     assert first(tr, S.S_TRIM) == 665 and np.all(tr.state[665:774] == S.S_TRIM)
@@ -1118,7 +1127,7 @@ def test_retrim_in_track_and_with_skip_trim(tmp_path):
     bad = replay_status(tmp_path, tr, "retrim_track")
     assert bad is None, bad
     # the pulse at the edge that sees lock (written at 664): TRIM and the search from there, not DONE
-    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[("write", 664, 0x0A, w)])
+    tr = trim_trace(0.572, -0.0041, 1200, regs=regs, events=[SET_WAIT32, ("write", 664, 0x0A, w)])
     assert tr.state[664] == S.S_TRACK and tr.lock[664] == 1
     assert (tr.state[665], tr.dcc_done[665]) == (S.S_TRIM, 0) and tr.trim[665 + 32] == 48
     assert np.all(tr.state[665:858] == S.S_TRIM) and np.all(tr.state[858:] == S.S_DONE) and tr.trim[-1] == 44

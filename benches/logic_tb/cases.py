@@ -349,7 +349,8 @@ def retrim_expect(k_move, k_write):
             n_run = int(on[0])
             if not np.all(dd[on[0]:] == 1):
                 bad.append("dcc_done fell again after the re-trim ended")
-            if n_run < design.TRIM_BITS * 32:
+            wait = 4 << (ctrl.DEFAULTS["DCC"] & 7)      # the write's wait: the register default (below)
+            if n_run < design.TRIM_BITS * wait:
                 bad.append(f"dcc_done was 0 for {n_run} edges only: less than the search's {design.TRIM_BITS} waits")
             if not np.all(st[after][:n_run] == ctrl.S_TRIM) or st[-1] != ctrl.S_DONE:
                 bad.append("the sequencer was not in TRIM while the re-trim ran and in DONE after it")
@@ -438,9 +439,10 @@ def cases():
                         about=f"duty {d0 * 100:.2f}% at the centre trim ({why}), detector offset {off * 100:+.2f}%: the "
                               "search's trials from the centre, its end the largest code above the detector's "
                               "threshold, within one step above it and 50 +- 2%"))
-    # a re-trim: the first trim ends near edge 860 (lock at 667 in the cycle model; the noise drawn, and with it the
-    # lock detector's windows, depend on the run's length); the duty then moves by 4.5 steps (2.7%) at edge 1040,
-    # some 180 edges after, and DCC is written with the re-trim bit (and its default wait)
+    # a re-trim: the first trim ends some 25 edges after lock (lock near edge 667 in the cycle model, six waits of
+    # the default 4 edges; the noise drawn, and with it the lock detector's windows, depend on the run's length);
+    # the duty then moves by 4.5 steps (2.7%) at edge 1040, and DCC is written with the re-trim bit (and its
+    # default wait) at edge 1100
     k_mv, k_rt = 1040, 1100
     out.append(Case("duty_retrim", plant("typical", duty0=0.5 + 3.3 * st, duty_offset=0.0022,
                                          duty_moves=((k_mv, 0.5 + 7.8 * st),)), 1400, mode="preset",
