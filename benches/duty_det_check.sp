@@ -10,8 +10,11 @@
 *   for its wiring; blocks/refbuf.sp measured the kit cell's input at 0.53 fF).
 *   From tsw on, the source's low time is thi2 (a duty step; the switch is made while both pulse
 *   sources are high). .ic presets the RC nodes of in's path to v0 (the sweep script sets it to the
-*   mean of in it expects, so that a run starts near its settled state) and the SR latch to hi = 1
-*   (without a preset the operating point failed at fast, 0 C: the latch is bistable there).
+*   mean of in it expects, so that a run starts near its settled state), the SR latch to hi = 1 and
+*   the StrongARM's outputs to the decision that goes with it (oa = 0, ob = vdd). Without the latch's
+*   preset the operating point of the first design failed at fast, 0 C (the latch is bistable there);
+*   with the auto-zeroed detector the StrongARM's inputs are equal at DC (both held at vb), its
+*   evaluating latch balanced, and the operating point failed at slow, 0 C until oa and ob were preset.
 *   These sources are ideal and stand in for the corrector's output and the reference buffer.
 *
 * Kit cells: ngspice refuses the kit's own netlists as they stand (M instances, W=), so the loads
@@ -28,7 +31,9 @@
 *   duty at vdd/2), area_pct (mean of v(in) over vdd: what an RC average sees), rise_ps / fall_ps
 *   (20-80% of in), idd_ua (the block's own supply, whole reference periods from the first to the
 *   last compare instant), cin_ff (positive charge into the block per period of in over vdd) and
-*   cclk_ff (the same into clk per reference period).
+*   cclk_ff (the same into clk per reference period). When the sweep sets tser0 (the time of a duty
+*   step) within the run, also a line every 50 ps from tser0 on:
+*   dser tk_ps = T d_mv = D   (D: v(a2) - v(r2) averaged over the 200 ps before T)
 *
 * Corner: this file is set for typical (tt, 0.70 V, 25 C, res_scale = cap_scale = 1). For another
 *   corner change the model file, .temp and the .param vdd line; benches/duty_det_sweep.py does that,
@@ -101,7 +106,7 @@ Vain in ind 0
 Xdut ind clkd hi vdd vss duty_det
 Cwhi hi vss {2f*wire_scale*cap_scale}
 Xhl vss vddl hi yhi BUFx2_kit_standin
-.ic v(xdut.a1)={v0} v(xdut.a2)={v0} v(xdut.la)=0 v(xdut.lb)={vdd}
+.ic v(xdut.a1)={v0} v(xdut.a2)={v0} v(xdut.la)=0 v(xdut.lb)={vdd} v(xdut.oa)=0 v(xdut.ob)={vdd}
 .tran 0.5p 13.2n 0 0.5p
 .save v(vdd) v(in) v(clk) v(hi) v(xdut.a2) v(xdut.r2) i(vdd) i(vain) i(vack)
 .control
@@ -133,6 +138,18 @@ repeat $&nc
   end
   let hiprev = hik
   let k = k + 1
+end
+* the averages' difference from tser0 on, every 50 ps: its mean over the period of in (200 ps) before
+* each point (tser0 beyond the run's end, as here, prints none; the sweep sets it to the duty step)
+let tser0 = 100e-9
+let tk = tser0
+while tk le tend
+  let tk0 = tk - 200e-12
+  meas tran dsk avg dd from=$&tk0 to=$&tk
+  let tkps = tk*1e12
+  let dsmv = dsk*1e3
+  echo "dser tk_ps = $&tkps d_mv = $&dsmv"
+  let tk = tk + 50e-12
 end
 * window: the 20 periods of in before the last compare instant
 let tw1 = tfk

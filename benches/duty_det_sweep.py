@@ -5,11 +5,12 @@ sign-off bench).
 Each run is one ngspice transient of the design deck with its corner, input, driver, block and .tran
 lines replaced; the deck prints, per compare instant k (falling clk edge),
 `cmp_k tfall_ps = T hi_v = V d_mv = D` (hi 1.55 ns after that edge, and v(a2) - v(r2) averaged over
-the 200 ps before it), hi_delay_ps where hi changed, and the figures duty_pct (crossing duty of in at
-vdd/2 over the 19 periods before the last compare instant), area_pct (the mean of v(in) over vdd over
-those periods), rise_ps / fall_ps (20-80 % of in), idd_ua (the block's supply current over whole
-reference periods), cin_ff (charge into in per period over vdd) and cclk_ff (the same into clk per
-reference period).
+the 200 ps before it), hi_delay_ps where hi changed, `dser tk_ps = T d_mv = D` every 50 ps from the
+series' start on when one is asked for (v(a2) - v(r2) averaged over the 200 ps before T), and the
+figures duty_pct (crossing duty of in at vdd/2 over the 19 periods before the last compare instant),
+area_pct (the mean of v(in) over vdd over those periods), rise_ps / fall_ps (20-80 % of in), idd_ua
+(the block's supply current over whole reference periods), cin_ff (charge into in per period over vdd)
+and cclk_ff (the same into clk per reference period).
 
 Commands (figures on standard output as `name = number`, progress and the CPU of the ngspice runs on
 standard error):
@@ -17,15 +18,16 @@ standard error):
         the crossing duty of in at which hi flips (threshold_pct) and the mean of in there
         (area_at_threshold_pct), by bisection of the source's high time (--steps, 6 by default, after
         a bracket of +-1 ps, widened threefold up to twice); the decision is hi at the last compare
-        instant of a 13.2 ns run (4 compare instants), each run starting from the RC nodes set to the
-        mean of in measured at the nearest earlier points (.ic); the compare before it must agree (a run
-        where they differ is counted in unsettled_runs)
+        instant of a RUN_NS (10 ns) run (3 compare instants), each run starting from the RC nodes set to
+        the mean of in measured at the nearest earlier points (.ic); the compare before it must agree (a
+        run where they differ is counted in unsettled_runs)
     settle --corner C [--temp T] [--near PCT]
-        a step of the source's high time at 5.39 ns (just after the second compare instant) from
-        threshold - STEP_PCT to threshold + NEAR_PCT of duty, and the reverse; the settling time is
-        where |d - d_final| last exceeds TOL_PCT of duty (vdd * TOL_PCT / 100 in volts), by log-linear
-        interpolation between compare instants, d_final from a run held at the final duty; also the
-        time from which every decision is right
+        a step of the source's high time at TSW_NS (5.79 ns, 0.57 ns after the second compare instant,
+        where the search's stepper changes the trim) from threshold - STEP_PCT to threshold + NEAR_PCT of
+        duty, and the reverse; the settling time is where |d - d_held| last exceeds TOL_PCT of duty
+        (vdd * TOL_PCT / 100 in volts), d every 50 ps from the step on and d_held from a run held at the
+        final duty at the same instants, by log-linear interpolation; also whether the first decision
+        after the step (the next falling edge, 2.63 ns after it) is right, and from when every decision is
     mismatch --corner C [--temp T] --seeds 1-12
         the threshold of each seed, delvtrand on every transistor of the block drawn from
         N(0, avt_mv_um / sqrt(nfin * 0.0705 um * L)), numpy default_rng(seed), in file order
@@ -54,6 +56,11 @@ FIN_WIDTH_UM = 0.0705    # effective width of one fin in the stated mismatch rul
 STEP_PCT = 12.0          # settling: the duty step (16 trim codes at 0.75 % a code)
 NEAR_PCT = 0.1           # settling: the final duty's distance from the threshold
 TOL_PCT = 0.1            # settling: the band, in % of duty
+TSW_NS = 5.79            # settling: the duty step, 0.57 ns after the second compare instant (5.221 ns), where the
+                         # search's stepper changes the trim (some 0.5 ns after a falling edge of clk_ref); both
+                         # pulse sources are high there (190 ps into a period of in), so the switch is clean
+RUN_NS = 10.0            # threshold: one run, three compare instants (2.02, 5.22, 8.42 ns)
+SETTLE_RUN_NS = 13.2     # settling: the step's run and the held run, compare instants 8.42 and 11.62 ns after it
 
 CORNERS = {
     "typical": {"model": "7nm_TT.pm", "vdd": 0.70, "scale": 1.0, "temp": 25},
@@ -91,14 +98,16 @@ def set_line(text, prefix, new):
 
 def make_deck(template, c, block_path, params, tstop_ns, step_ps=1.0, driver="kit"):
     """The deck text for corner settings c, the block file block_path, the input parameters params
-    (thi_ps, thi2_ps, tsw_ns, ph_ps, v0, cxl_ff), a transient to tstop_ns at step_ps, and the driver of
-    in (DRIVERS: the kit INVx4's devices, or the same with 4 p fins a finger for equal edges)."""
+    (thi_ps, thi2_ps, tsw_ns, ph_ps, v0, cxl_ff, and tser_ns: where the series of the averages' difference
+    starts, beyond the run's end for none), a transient to tstop_ns at step_ps, and the driver of in
+    (DRIVERS: the kit INVx4's devices, or the same with 4 p fins a finger for equal edges)."""
     d = set_line(template, ".include /opt/pdk/asap7/models/ngspice/", f".include {MODELS}/{c['model']}")
     d = set_line(d, ".include ../blocks/duty_det.sp", f".include {Path(block_path).resolve()}")
     d = set_line(d, ".temp ", f".temp {c['temp']:g}")
     d = set_line(d, ".param vdd=", f".param vdd={c['vdd']:g} res_scale={c['scale']:g} cap_scale={c['scale']:g} "
                                    f"wire_scale=1 avt_mv_um=1.2")
-    p = {"thi_ps": 100.0, "thi2_ps": None, "tsw_ns": 100.0, "ph_ps": 0.0, "v0": c["vdd"] / 2, "cxl_ff": 0.0}
+    p = {"thi_ps": 100.0, "thi2_ps": None, "tsw_ns": 100.0, "ph_ps": 0.0, "v0": c["vdd"] / 2, "cxl_ff": 0.0,
+         "tser_ns": 100.0}
     unknown = set(params) - set(p)
     if unknown:
         raise SweepError(f"unknown deck parameters {sorted(unknown)}")
@@ -111,6 +120,7 @@ def make_deck(template, c, block_path, params, tstop_ns, step_ps=1.0, driver="ki
     d = set_line(d, ".param thi=", f".param thi={p['thi_ps']:.6f}p thi2={p['thi2_ps']:.6f}p tsw={p['tsw_ns']:.6f}n "
                                    f"ph={p['ph_ps']:.3f}p v0={p['v0']:.6f} cxl={p['cxl_ff']:.3f}f")
     d = set_line(d, ".tran ", f".tran {step_ps:g}p {tstop_ns:.4f}n 0 {step_ps:g}p")
+    d = set_line(d, "let tser0 = ", f"let tser0 = {p['tser_ns']:.6f}e-9")
     if driver not in DRIVERS:
         raise SweepError(f"unknown driver {driver!r} (one of {', '.join(DRIVERS)})")
     d = set_line(d, "Xdrv ", f"Xdrv vss vddl s1 in {DRIVERS[driver]}")
@@ -154,12 +164,14 @@ def mismatch_block(text, seed, avt_mv_um=1.2):
 
 
 _CMP = re.compile(r"^cmp_(\d+) tfall_ps = (\S+) hi_v = (\S+) d_mv = (\S+)\s*$", re.MULTILINE)
+_SER = re.compile(r"^dser tk_ps = (\S+) d_mv = (\S+)\s*$", re.MULTILINE)
 FIGURES = ("duty_pct", "area_pct", "rise_ps", "fall_ps", "idd_ua", "cin_ff", "cclk_ff", "period_ps")
 
 
 def parse_run(text, vdd):
-    """{figure: value, 'cmp': [(tfall_ps, hi (bool), d_mv)]} from a run's log; SweepError when a figure
-    or a compare line is missing or not a number, or when hi is not within 10 % of a rail."""
+    """{figure: value, 'cmp': [(tfall_ps, hi (bool), d_mv)], 'hi_delay_ps': [ps], 'dser': [(t_ps, d_mv)]}
+    from a run's log; SweepError when a figure or a compare line is missing or not a number, when hi is
+    not within 10 % of a rail, or when the dser series is garbled or its times do not increase."""
     if not text:
         raise SweepError("empty log")
     res = {}
@@ -189,6 +201,12 @@ def parse_run(text, vdd):
         res["hi_delay_ps"] = [float(v) for v in re.findall(r"^hi_delay_ps = (\S+)\s*$", text, re.MULTILINE)]
     except ValueError:
         raise SweepError("log: garbled hi_delay_ps") from None
+    try:
+        res["dser"] = [(float(a), float(b)) for a, b in _SER.findall(text)]
+    except ValueError:
+        raise SweepError("log: garbled dser line") from None
+    if any(b[0] <= a[0] for a, b in zip(res["dser"], res["dser"][1:])):
+        raise SweepError("log: dser times do not increase")
     if not (0.0 < res["duty_pct"] < 100.0 and abs(res["period_ps"] - TPER_PS) < 1.0):
         raise SweepError(f"log: duty {res['duty_pct']} % at period {res['period_ps']} ps is not a 5 GHz clock")
     if not (res["idd_ua"] > 0 and res["cin_ff"] > 0 and res["cclk_ff"] > 0):
@@ -263,7 +281,7 @@ class Runner:
         self.template = DECK.read_text()
         self.count = 0
 
-    def __call__(self, params, tstop_ns=13.2):
+    def __call__(self, params, tstop_ns=RUN_NS):
         self.count += 1
         name = f"run_{self.count:03d}"
         deck = self.folder / f"{name}.sp"
@@ -305,7 +323,7 @@ def threshold(runner, ph_ps=0.0, cxl_ff=0.0, steps=6, half_ps=1.0):
             unsettled[0] += 1
         return cm[-1][1], r["duty_pct"], r["area_pct"]
 
-    first = runner({"thi_ps": 100.0, "ph_ps": ph_ps, "cxl_ff": cxl_ff, "v0": vdd / 2}, tstop_ns=19.6)
+    first = runner({"thi_ps": 100.0, "ph_ps": ph_ps, "cxl_ff": cxl_ff, "v0": vdd / 2})
     seen.append((100.0, first["area_pct"]))
     delays.extend(first["hi_delay_ps"])
     x_c = 100.0 + (50.0 - first["area_pct"]) / 100 * TPER_PS
@@ -325,11 +343,15 @@ def threshold(runner, ph_ps=0.0, cxl_ff=0.0, steps=6, half_ps=1.0):
 
 
 def settle(runner, x_th, area_th, near_pct=NEAR_PCT):
-    """Settling after steps of STEP_PCT of duty up to the threshold + NEAR_PCT and down to the
-    threshold - NEAR_PCT (near_pct). x_th, area_th: the source high time (ps) and mean of in (%) at the
-    threshold."""
+    """Settling after steps of STEP_PCT of duty up to the threshold + near_pct and down to the threshold
+    - near_pct, made at TSW_NS (where the search's stepper changes the trim, some 0.5 ns after a falling
+    edge of clk). x_th, area_th: the source high time (ps) and mean of in (%) at the threshold.
+    The averages' difference d = v(a2) - v(r2), as its mean over the period of in before each point, every
+    50 ps from the step on, is compared with a run held at the final duty at the same instants; the
+    settling time is where |d - d_held| last exceeds TOL_PCT of duty (vdd * TOL_PCT / 100), by log-linear
+    interpolation. Also: whether the first decision after the step (the next falling edge, some 2.6 ns
+    later) is right, and from when every decision is."""
     vdd = runner.c["vdd"]
-    tsw_ns = 27 * TPER_PS / 1000 - 0.010      # both sources high: just before a falling source edge
     dx_step = STEP_PCT / 100 * TPER_PS
     dx_near = near_pct / 100 * TPER_PS
     out = {}
@@ -338,23 +360,28 @@ def settle(runner, x_th, area_th, near_pct=NEAR_PCT):
         x_start = x_end - sign * dx_step
         area_end = area_th + sign * near_pct
         area_start = area_end - sign * STEP_PCT
-        step = runner({"thi_ps": x_start, "thi2_ps": x_end, "tsw_ns": tsw_ns, "v0": vdd * area_start / 100},
-                      tstop_ns=32.4)
-        held = runner({"thi_ps": x_end, "v0": vdd * area_end / 100}, tstop_ns=13.2)
-        d_final = held["cmp"][-1][2]
-        after = [(tf / 1000, hi, dmv) for tf, hi, dmv in step["cmp"] if tf / 1000 > tsw_ns]
-        t = [a[0] - tsw_ns for a in after]
-        err_pct = [(a[2] - d_final) / (vdd * 10) for a in after]   # mV -> % of duty (d = vdd * dD)
-        ts = settle_time([0.0] + t, [STEP_PCT] + err_pct, TOL_PCT)
+        step = runner({"thi_ps": x_start, "thi2_ps": x_end, "tsw_ns": TSW_NS, "v0": vdd * area_start / 100,
+                       "tser_ns": TSW_NS}, tstop_ns=SETTLE_RUN_NS)
+        held = runner({"thi_ps": x_end, "v0": vdd * area_end / 100, "tser_ns": TSW_NS}, tstop_ns=SETTLE_RUN_NS)
+        s_step, s_held = step["dser"], held["dser"]
+        if len(s_step) < 20 or len(s_step) != len(s_held) or \
+                any(abs(a[0] - b[0]) > 0.5 for a, b in zip(s_step, s_held)):
+            raise SweepError(f"settle {label}: the two runs' series differ ({len(s_step)} and {len(s_held)} points)")
+        t = [a[0] / 1000 - TSW_NS for a in s_step]
+        err_pct = [(a[1] - b[1]) / (vdd * 10) for a, b in zip(s_step, s_held)]   # mV -> % of duty
+        ts = settle_time(t, err_pct, TOL_PCT)
+        after = [(tf / 1000 - TSW_NS, hi) for tf, hi, _ in step["cmp"] if tf / 1000 > TSW_NS]
+        if not after:
+            raise SweepError(f"settle {label}: no compare instant after the step")
         want = sign > 0
         first_right = None
         for i in range(len(after) - 1, -1, -1):     # the earliest compare from which every decision is right
             if after[i][1] != want:
                 break
-            first_right = t[i]
-        out[label] = {"settle_ns": ts, "first_right_decision_ns": first_right,
-                      "err_pct": err_pct, "t_ns": t, "decisions": [a[1] for a in after],
-                      "final_decision_right": after[-1][1] == want, "held_right": held["cmp"][-1][1] == want}
+            first_right = after[i][0]
+        out[label] = {"settle_ns": ts, "first_decision_ns": after[0][0], "first_decision_right": after[0][1] == want,
+                      "first_right_decision_ns": first_right, "err_pct": err_pct, "t_ns": t,
+                      "decisions": [a[1] for a in after], "held_right": held["cmp"][-1][1] == want}
     return out
 
 
@@ -416,13 +443,14 @@ def main(argv=None):
             print(f"threshold_pct = {r['threshold_pct']:.4f}")
             print(f"area_at_threshold_pct = {r['area_at_threshold_pct']:.4f}")
             for label, v in s.items():
-                print(f"{tag} {label}: t_ns {np.round(v['t_ns'], 2).tolist()} err_pct "
-                      f"{np.round(v['err_pct'], 4).tolist()} decisions {[int(d) for d in v['decisions']]}",
+                print(f"{tag} {label}: t_ns {np.round(v['t_ns'][::4], 2).tolist()} err_pct "
+                      f"{np.round(v['err_pct'][::4], 4).tolist()} decisions {[int(d) for d in v['decisions']]}",
                       file=sys.stderr)
                 print(f"settle_{label}_ns = {v['settle_ns']:.3f}")
+                print(f"first_decision_{label}_ns = {v['first_decision_ns']:.3f}")
+                print(f"first_decision_right_{label} = {int(v['first_decision_right'] and v['held_right'])}")
                 fr = v["first_right_decision_ns"]
                 print(f"first_right_{label}_ns = {fr if fr is not None else float('nan'):.3f}")
-                print(f"final_right_{label} = {int(v['final_decision_right'] and v['held_right'])}")
         else:
             if not a.seeds:
                 raise SweepError("mismatch needs --seeds")

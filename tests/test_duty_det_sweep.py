@@ -37,6 +37,9 @@ def test_make_deck_on_the_design_deck():
     assert f".include {dds.BLOCK.resolve()}" in d
     assert "thi=101.500000p thi2=101.500000p" in d and "v0=0.300000" in d
     assert ".tran 1p 13.2000n 0 1p" in d
+    assert "\nlet tser0 = 100.000000e-9\n" in d                 # no series unless asked for
+    d = dds.make_deck(dds.DECK.read_text(), c, dds.BLOCK, {"thi_ps": 101.5, "tser_ns": 5.79}, 13.2)
+    assert "\nlet tser0 = 5.790000e-9\n" in d
     assert dds.corner("typical")["temp"] == 25 and dds.corner("fast")["vdd"] == 0.735
     with pytest.raises(dds.SweepError):
         dds.make_deck(dds.DECK.read_text(), c, dds.BLOCK, {"thi_ps": 190.0}, 13.2)
@@ -80,8 +83,9 @@ def test_mismatch_draw_refuses_bad_blocks():
         dds.mismatch_block(dds.mismatch_block(BLOCK, 1)[0], 2)
 
 
-def _log(hi=(0.0, 0.7), duty="49.07", drop=None, order=(1, 2)):
+def _log(hi=(0.0, 0.7), duty="49.07", drop=None, order=(1, 2), ser=()):
     lines = [f"cmp_{k} tfall_ps = {2021 + 3200 * (k - 1)} hi_v = {h} d_mv = -9.4" for k, h in zip(order, hi)]
+    lines += [f"dser tk_ps = {tk} d_mv = {dv}" for tk, dv in ser]
     figs = {"period_ps": "200", "duty_pct": duty, "area_pct": "48.68", "rise_ps": "16.2", "fall_ps": "13.3",
             "idd_ua": "12.6", "cin_ff": "1.06", "cclk_ff": "0.5"}
     lines += [f"{k} = {v}" for k, v in figs.items() if k != drop]
@@ -96,6 +100,9 @@ def test_parse_run_reads_figures_and_decisions():
     assert r["hi_delay_ps"] == []
     r = dds.parse_run(_log() + "hi_delay_ps = 95.5\nhi_delay_ps = 101.0\n", 0.7)
     assert r["hi_delay_ps"] == [95.5, 101.0]
+    assert r["dser"] == []
+    r = dds.parse_run(_log(ser=((5790, -80.5), (5840, -79.25), (5890, "3e-1"))), 0.7)
+    assert r["dser"] == [(5790.0, -80.5), (5840.0, -79.25), (5890.0, 0.3)]
 
 
 def test_parse_run_refuses_garbled_logs():
@@ -115,6 +122,10 @@ def test_parse_run_refuses_garbled_logs():
         dds.parse_run(_log().replace("idd_ua = 12.6", "idd_ua = -0"), 0.7)   # an empty current window
     with pytest.raises(dds.SweepError):
         dds.parse_run(_log() + "hi_delay_ps = x1\n", 0.7)
+    with pytest.raises(dds.SweepError):
+        dds.parse_run(_log(ser=((5790, -80.5), (5840, "nan?"))), 0.7)          # garbled series value
+    with pytest.raises(dds.SweepError):
+        dds.parse_run(_log(ser=((5840, -80.5), (5790, -79.0))), 0.7)          # times out of order
 
 
 def test_bisection_finds_a_known_threshold():
@@ -158,6 +169,71 @@ def test_settle_time_of_a_known_exponential():
         dds.settle_time(t[:-1], err, 0.1)
 
 
+class _FakeRunner:
+    """Stands in for Runner in settle(): the averages' difference after the step decays as
+    e_step * exp(-t / tau) (mV, in units of the final duty's offset from the held run), decisions
+    follow the sign of the final duty once the error is below the final offset."""
+
+    def __init__(self, tau_ns, vdd=0.7, wrong_first=False, short=False):
+        self.c = {"vdd": vdd}
+        self.tau, self.vdd, self.wrong_first, self.short = tau_ns, vdd, wrong_first, short
+        self.calls = []
+
+    def __call__(self, params, tstop_ns=13.2):
+        self.calls.append((dict(params), tstop_ns))
+        t0 = params["tser_ns"]
+        times = np.arange(t0, tstop_ns, 0.05)
+        if self.short and params.get("thi2_ps") is None:
+            times = times[:-3]
+        final_v = 0.1 * self.vdd * 10 * (1 if self._sign(params) > 0 else -1)     # 0.1 % of duty, mV
+        step = params.get("thi2_ps") is not None
+        e0 = -12.0 * self.vdd * 10 * self._sign(params)                             # 12 % of duty, mV
+        d = [final_v + (e0 * math.exp(-(tk - t0) / self.tau) if step and tk > t0 else (e0 if step else 0.0))
+             for tk in times]
+        cmps = []
+        for k, tf in enumerate((2.0209, 5.2209, 8.4209, 11.6209)):
+            hi = self._sign(params) > 0
+            if step and tf < t0:
+                hi = not hi
+            if step and self.wrong_first and t0 < tf < t0 + 3.2:
+                hi = not hi
+            cmps.append((tf * 1000, hi, 0.0))
+        return {"dser": [(tk * 1000, dv) for tk, dv in zip(times, d)], "cmp": cmps}
+
+    @staticmethod
+    def _sign(params):
+        x_end = params["thi2_ps"] if params.get("thi2_ps") is not None else params["thi_ps"]
+        return 1 if x_end > 100.0 else -1
+
+
+def test_settle_on_a_known_decay():
+    r = dds.settle(_FakeRunner(0.4), 100.0, 50.0, 0.1)
+    want = 0.4 * math.log(120)                      # 12 % down to 0.1 %: 1.915 ns
+    for label in ("up", "down"):
+        assert r[label]["settle_ns"] == pytest.approx(want, abs=0.01)
+        assert r[label]["first_decision_right"] and r[label]["held_right"]
+        assert r[label]["first_decision_ns"] == pytest.approx(8.4209 - dds.TSW_NS)
+        assert r[label]["first_right_decision_ns"] == pytest.approx(8.4209 - dds.TSW_NS)
+    assert dds.settle(_FakeRunner(0.8), 100.0, 50.0, 0.1)["up"]["settle_ns"] == pytest.approx(2 * want, abs=0.01)
+    calls = _FakeRunner(0.4)
+    dds.settle(calls, 100.0, 50.0, 0.1)
+    up_step = calls.calls[0][0]                     # up: from 12 % below to 0.1 % above the threshold
+    assert up_step["thi_ps"] == pytest.approx(100.2 - 24.0) and up_step["thi2_ps"] == pytest.approx(100.2)
+    assert up_step["tsw_ns"] == dds.TSW_NS and up_step["tser_ns"] == dds.TSW_NS
+    down_step = calls.calls[2][0]
+    assert down_step["thi_ps"] == pytest.approx(99.8 + 24.0) and down_step["thi2_ps"] == pytest.approx(99.8)
+
+
+def test_settle_reports_a_wrong_first_decision_and_refuses_unequal_series():
+    r = dds.settle(_FakeRunner(0.4, wrong_first=True), 100.0, 50.0, 0.1)
+    assert not r["up"]["first_decision_right"] and not r["down"]["first_decision_right"]
+    assert r["up"]["first_right_decision_ns"] == pytest.approx(11.6209 - dds.TSW_NS)
+    with pytest.raises(dds.SweepError):
+        dds.settle(_FakeRunner(0.4, short=True), 100.0, 50.0, 0.1)
+    with pytest.raises(dds.SweepError):                     # not settled within the run
+        dds.settle(_FakeRunner(4.0), 100.0, 50.0, 0.1)
+
+
 def test_spread_and_worst_in_both_orders():
     m, s, w = dds.spread([49.0, 51.5, 50.1])
     assert m == pytest.approx(50.2) and s == pytest.approx(np.std([49.0, 51.5, 50.1], ddof=1))
@@ -179,12 +255,18 @@ def test_one_short_real_run_of_the_design_deck(tmp_path):
     spice.write_spiceinit(tmp_path)
     c = dds.corner("typical")
     deck = tmp_path / "d.sp"
-    deck.write_text(dds.make_deck(dds.DECK.read_text(), c, dds.BLOCK, {"thi_ps": 100.0, "v0": 0.3408}, 6.8,
-                                  step_ps=2.0) + "\n")
+    deck.write_text(dds.make_deck(dds.DECK.read_text(), c, dds.BLOCK, {"thi_ps": 100.0, "v0": 0.3408,
+                                                                      "tser_ns": 5.0}, 6.8, step_ps=2.0) + "\n")
     r = dds.parse_run(spice.run(deck.name, tmp_path, "d.log"), c["vdd"])
     assert len(r["cmp"]) == 2
     assert 48.0 < r["duty_pct"] < 50.0                # the driver's own skew at a 100 ps source pulse
     assert r["area_pct"] < r["duty_pct"]
     assert not r["cmp"][-1][1]                         # below 50 %: hi = 0
-    assert 0.3 < r["cin_ff"] < 3.0 and 3.0 < r["idd_ua"] < 40.0 and 0.1 < r["cclk_ff"] < 3.0
+    assert 0.3 < r["cin_ff"] < 3.0 and 25.0 < r["idd_ua"] < 100.0 and 0.1 < r["cclk_ff"] < 3.0
     assert len(r["hi_delay_ps"]) == 1 and 20 < r["hi_delay_ps"][0] < 400   # from the preset hi = 1 to 0
+    # the series of the averages' difference: every 50 ps from 5.0 ns to the end, near the compare's mean
+    ts = [s[0] for s in r["dser"]]
+    assert len(ts) in (35, 36, 37) and ts[0] == pytest.approx(5000.0) and ts[1] - ts[0] == pytest.approx(50.0)
+    d_cmp = r["cmp"][-1][2]                            # mV, below 0: the mean of in is below vdd/2
+    assert d_cmp < -3.0
+    assert all(abs(s[1] - d_cmp) < 0.5 * abs(d_cmp) for s in r["dser"])
