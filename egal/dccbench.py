@@ -11,7 +11,10 @@ blocks/egal_analog.sp, and instantiates egal_analog itself, the block that the I
     trim pins, the driver's net carrying the stated 0.15 fF of a local net;
   duty_hi, clk_ref, fb and early: each into a kit BUFx2_ASAP7_75t_R, the logic's input cell, whose output
     carries 0.15 fF; duty_hi and clk_ref go on through an adc_bridge to the driver;
-  clk_out: the link, 5 fF of wire and a kit INVx4_ASAP7_75t_R whose output carries 0.15 fF.
+  clk_out: the link, 5 fF of wire and a kit INVx4_ASAP7_75t_R whose output carries the 1.0 fF of the net to
+    the link's next block (egal.loopdeck.LINK_OUT_F, as bench loop's decks load it; with a local net's
+    0.15 fF the fast corner's runs stopped at 4 ps, "timestep too small": the note "Bench loop stops at the
+    fast corner at a 4 ps step: timestep too small", its section on the link INVx4).
 The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), at the corner's vdd.
 
 1. The band and code of 5.0 GHz (find_code), on the nominal circuit: bench dco's tuning fixture
@@ -63,9 +66,10 @@ F_LOW_HZ, F_HIGH_HZ = 4.95e9, 5.05e9   # the window of the specification's dcc_f
 TSTEP = 4e-12                     # 50 steps a period, as bench loop (duty within 0.03 % of a 2 ps run: a scratch
                                   # check; at 5 ps a sweep stopped on the refbuf's inner node, "timestep too small")
 TSTEP_AGAIN = 3e-12               # a run that stops with "timestep too small" is made again once at this step
-SMALL_STEP_CORNERS = ("fast",)    # corners whose every run starts at TSTEP_AGAIN: at fast the sweep and every
-                                  # seed stopped at 4 ps ("timestep too small") and ran again at 3 ps (scratch
-                                  # run of 2026-12-21), as bench loop's fast corner does (loopbench)
+SMALL_STEP_CORNERS = ()           # corners whose every run starts at TSTEP_AGAIN: none. At fast the sweep and every
+                                  # seed stopped at 4 ps ("timestep too small") with the link INVx4's output on
+                                  # 0.15 fF and ran again at 3 ps (scratch run of 2026-12-21); with its 1.0 fF
+                                  # (LINK_OUT_F) they go through at 4 ps, as bench loop's do (loopbench)
 REF_DELAY_S = 0.4e-9              # the reference's first edge
 # The trim sweep reads one-code edge shifts of some 0.3 to 0.4 ps, so it runs at a finer step than the seeds:
 # at 4 ps the rising edge's delay scattered by 0.38 ps rms from edge to edge on a fixed code (0.083 ps at 3 ps,
@@ -121,6 +125,7 @@ CURRENT_SPAN = 32                 # codes between the two nominal currents that 
 TRIM_SETTLE_S = SKIP_S            # a trial's duty and edges are read from this long after its code change ...
 TRIAL_GUARD_S = 0.05e-9           # ... to this long before the next change (trial_windows)
 LOCAL_WIRE_F = loopdeck.LOCAL_WIRE_F
+LINK_OUT_F = loopdeck.LINK_OUT_F  # the link INVx4's output: the 1.0 fF net to the link's next block, as bench loop
 LINK_WIRE_F = 5e-15
 REF_SOURCE_OHM = 100.0
 REF_RISE_S = loopdeck.REF_RISE_S
@@ -833,7 +838,7 @@ class DccBench:
         lines += [f"vc{k} c{k} 0 {vdd if x else 0:g}" for k, x in zip(reversed(range(design.DAC_BITS)),
                                                                        _bits(code, design.DAC_BITS, "code"))]
         lines += [f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
-                  f"Cw_link clk_link 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}"]
+                  f"Cw_link clk_link 0 {{{LINK_OUT_F:.3g}*wire_scale*cap_scale}}"]
         lines += [f"Cw_i_{n} i_{n} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for n in INPUT_CELLS]
         lines += [f"Cw_l_trim{k} l_trim{k} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for k in reversed(range(TB))]
         if trim is not None:

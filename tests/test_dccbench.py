@@ -176,7 +176,7 @@ def test_corrector_top_leaves_out_the_detector_only():
         db.corrector_top("* nothing\n")
 
 
-def test_fast_runs_start_at_the_small_step_and_the_others_retry_at_it(tmp_path):
+def test_every_corner_starts_at_4_ps_and_retries_at_3_ps(tmp_path):
     for f in ("h.spice", "n.spice"):
         (tmp_path / f).write_text("* stand-in\n")
     root = Path(__file__).resolve().parents[1]
@@ -185,8 +185,10 @@ def test_fast_runs_start_at_the_small_step_and_the_others_retry_at_it(tmp_path):
         bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                             corner=corner, root=root, note=lambda m: None)
         steps[corner] = bench.tsteps()
-    assert steps["typical"] == steps["slow"] == (4e-12, 3e-12)
-    assert steps["fast"] == (3e-12,)
+    # every corner starts at 4 ps (the link INVx4's output on its 1.0 fF, LINK_OUT_F) and retries at 3 ps
+    assert db.SMALL_STEP_CORNERS == ()
+    assert steps["typical"] == steps["slow"] == steps["fast"] == (4e-12, 3e-12)
+    assert db.LINK_OUT_F == pytest.approx(1.0e-15)
 
 
 # ---------------------------------------------------------------- the reduced deck and the placement
@@ -461,3 +463,15 @@ def test_deck_refuses_another_band_than_the_merged_one(tmp_path):
     bench.deck(netl=netl, band=4, **kw)
     with pytest.raises(RuntimeError, match="band"):
         bench.deck(netl=netl, band=5, **kw)
+
+
+def test_the_link_inverters_output_carries_the_net_to_the_next_block(tmp_path):
+    for f in ("h.spice", "n.spice", "net.sp", "lib.sp"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner="fast", root=ROOT, note=lambda m: None)
+    full = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None)
+    deck, _ = bench.deck(title="t", netl=full, band=9, code=439, pg_v=0.4, tstop=10e-9, record="r.txt",
+                         trim=[(0.0, 0)])
+    line = next(ln for ln in deck.splitlines() if ln.startswith("Cw_link "))
+    assert line.split()[1] == "clk_link" and line.split()[3].startswith("{1e-15*")
