@@ -6,7 +6,8 @@ from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with blocks/dco.sp, blocks/div16.sp an
 5.0 GHz clock from EGAL's own ring (idac and dco at the band and code that give 5.0 GHz at this corner, found
 here) through d2s, dcc_trim and the link load, with duty_det reading clk_out on clk_ref's edge; the steps are
 in egal/dccbench.py, whose docstring gives each:
-  1. the band and code of 5.0 GHz on the nominal circuit (bench dco's tuning fixture);
+  1. the band and code of 5.0 GHz on the nominal circuit (bench dco's tuning fixture at codes 0 and the top
+     code of a few bands found by a search, which makes the choice of the table of all the bands);
   2. the trim sweep on the nominal circuit: every code 0..63, each edge's delay, the step and the range;
   3. ten mismatch seeds (every transistor its own delvtrand, sigma = avt_mv_um / sqrt(nfin * 0.0705 um * L)),
      each placed within 20 MHz of 5.0 GHz by its own frequency, measured in its run before the search's

@@ -18,9 +18,12 @@ blocks/egal_analog.sp, and instantiates egal_analog itself, the block that the I
 The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), at the corner's vdd.
 
 1. The band and code of 5.0 GHz (find_code), on the nominal circuit: bench dco's tuning fixture
-   (egal.tuning.sweep, the same ring, idac and d2s) at codes 0 and the top code of every band, the band
-   whose codes reach 5.0 GHz furthest from either end, then two codes about the linear estimate in it,
-   interpolated: the code of 5.0 GHz and the local gain (Hz a code).
+   (egal.tuning.sweep, the same ring, idac and d2s) at codes 0 and the top code of a few bands found by a
+   search (band_search: FIRST_BANDS, then the bands about the interpolated one), which takes the choice of
+   the table of all sixteen bands, the band whose codes reach 5.0 GHz furthest from either end, from the two
+   bands on either side of the middle code (the bench fails where the probed bands are not ordered, which
+   that equivalence needs, or the chosen band does not reach 5.0 GHz between its ends); then two codes about
+   the linear estimate in it, interpolated: the code of 5.0 GHz and the local gain (Hz a code).
 2. The trim sweep (sweep_trim), on the nominal circuit: one transient at that band and code with the
    trim driven by PWL sources (through the kit cells) through every code 0..63, at the finer step
    SWEEP_TSTEPS; the delay from each rising and each falling edge of the d2s output (egal_analog's clk) to
@@ -441,6 +444,98 @@ def merge_off_bands(lib, dco, band):
     return "\n".join(out) + "\n", merged
 
 
+# ---------------------------------------------------------------- the band of 5.0 GHz
+# The dco's band bits add load (blocks/dco.sp: band 0000 the fastest, 1111 the slowest), so along the bands the
+# code at which a band's linear estimate gives 5.0 GHz, x(b) = (5.0 GHz - f(b, 0)) / (f(b, top) - f(b, 0)) * top,
+# rises. The choice of the table of all the bands (the band whose x lies furthest from either end, the lowest
+# such band on a tie, among those with f(b, 0) < 5.0 GHz < f(b, top)) is then the better of the two bands on
+# either side of x = top / 2; band_search finds those two from a few probes and takes that choice between them.
+FIRST_BANDS = (4, 10)             # the first probe: two bands about the middle of the range, so that the next
+                                  # probe is an interpolation (the 5.0 GHz band was 4 at typical and 9 at fast
+                                  # in the full tables of 2026-12-21 and 22; any pair would do, at a probe more)
+BAND_PROBES = 5                   # at most this many probes (runs of bench dco's fixture); the bench fails past them
+
+
+def band_position(lo, hi, top, target=F_TARGET_HZ):
+    """x: the code (a real number, possibly outside 0 .. top) at which the line through (0, lo) and (top, hi),
+    a band's frequencies (Hz) at code 0 and the top code, reaches target. Raises RuntimeError where either is
+    not a positive finite frequency (a stalled ring) or hi is not above lo."""
+    if not (math.isfinite(lo) and math.isfinite(hi) and lo > 0 and hi > lo):
+        raise RuntimeError(f"band search: a band gives {lo!r} Hz at code 0 and {hi!r} Hz at code {top}, not a "
+                           "rising frequency (a stalled ring or a band that does not tune): the dco rows")
+    return (target - lo) / (hi - lo) * top
+
+
+def band_search(probe, n_bands, top, first=FIRST_BANDS, max_probes=BAND_PROBES, target=F_TARGET_HZ):
+    """The band of target (Hz) from a few probes: probe(bands) gives {band: (f at code 0, f at code top)} for a
+    list of bands. First the bands first; then, until two neighbouring probed bands b, b + 1 lie on either side
+    of x = top / 2 (band_position; or band 0 lies above it, or the last band below it), the two bands about the
+    one whose mid-code frequency, interpolated in 1 / f along the bands through the two probed bands nearest
+    target, is target. The choice between b and b + 1 is the full table's (the comment above): the larger
+    margin min(x, top - x) among those with f(b, 0) < target < f(b, top), the lower band on a tie. Returns
+    (band, x of that band, {probed band: (f0, f_top)}). Raises RuntimeError where the probed bands are not
+    ordered (frequencies at code 0 and at the top falling, x rising, along the bands: what makes the choice
+    the full table's), where neither band reaches target between its ends, or after max_probes probes."""
+    if not (isinstance(n_bands, int) and n_bands >= 2 and isinstance(top, int) and top >= 1):
+        raise ValueError(f"band_search: {n_bands!r} bands and top code {top!r}")
+    table = {}
+    ask = sorted({int(b) for b in first if 0 <= int(b) < n_bands})
+    for _ in range(max_probes):
+        got = probe(ask)
+        if set(got) != set(ask):
+            raise RuntimeError(f"band search: asked for bands {ask}, the probe gave {sorted(got)}")
+        table.update({int(b): (float(v[0]), float(v[1])) for b, v in got.items()})
+        bands = sorted(table)
+        x = {b: band_position(*table[b], top, target) for b in bands}
+        for a, b in zip(bands, bands[1:]):
+            if not (table[b][0] < table[a][0] and table[b][1] < table[a][1] and x[b] > x[a]):
+                raise RuntimeError(f"band search: bands {a} and {b} are not ordered (code 0: {table[a][0]:.6e}, "
+                                   f"{table[b][0]:.6e} Hz; top code: {table[a][1]:.6e}, {table[b][1]:.6e} Hz): "
+                                   "the search's choice would not be the full table's")
+        half = top / 2
+        pair = None
+        if bands[0] == 0 and x[0] > half:
+            pair = (0,)
+        elif bands[-1] == n_bands - 1 and x[n_bands - 1] <= half:
+            pair = (n_bands - 1,)
+        else:
+            for a in bands:
+                if a + 1 in table and x[a] <= half < x[a + 1]:
+                    pair = (a, a + 1)
+                    break
+        if pair is not None:
+            best = None
+            for b in pair:
+                lo, hi = table[b]
+                if not lo < target < hi:
+                    continue
+                margin = min(x[b], top - x[b])
+                if best is None or margin > best[0]:
+                    best = (margin, b)
+            if best is None:
+                raise RuntimeError(f"band search: no band reaches {target / 1e9:g} GHz between its codes 0 and "
+                                   f"{top} (bands {', '.join(map(str, pair))}; the dco rows)")
+            return best[1], x[best[1]], table
+        # the next probe: 1 / f at mid code is near linear along the bands (the band loads add to the ring's
+        # capacitance); interpolate it through the two probed bands nearest target
+        near = sorted(bands, key=lambda b: abs(2.0 / (table[b][0] + table[b][1]) - 1.0 / target))[:2]
+        if len(near) < 2:
+            b_est = near[0] + (1 if x[near[0]] <= half else -1)
+        else:
+            (b1, b2) = near
+            y1, y2 = (2.0 / (table[b][0] + table[b][1]) for b in (b1, b2))
+            b_est = b1 + (1.0 / target - y1) * (b2 - b1) / (y2 - y1)
+        lo_b = min(max(int(math.floor(b_est)), 0), n_bands - 2)
+        ask = [b for b in (lo_b, lo_b + 1) if b not in table]
+        if not ask:
+            # the estimate falls between probed bands on one side of x = top / 2: the next band toward it (not yet
+            # probed, else the pair above would have been found)
+            below = [b for b in bands if x[b] <= half]
+            ask = [max(below) + 1] if below else [min(bands) - 1]
+    raise RuntimeError(f"band search: no pair of neighbouring bands about code {top / 2:g} in {max_probes} probes "
+                       f"(probed {sorted(table)})")
+
+
 @dataclass
 class MergeFit:
     """The merged idac fitted at one code: code, its offset dv (V), and at each voltage v of MERGE_CHECK_V
@@ -628,23 +723,25 @@ class DccBench:
 
     # ---------------------------------------------------------------- 1. the 5.0 GHz band and code
     def find_code(self):
-        """(band, code, gain Hz a code) of 5.0 GHz on the nominal circuit (module docstring, step 1)."""
+        """(band, code, gain Hz a code) of 5.0 GHz on the nominal circuit (module docstring, step 1): the band by
+        band_search, each probe one run of bench dco's fixture at codes 0 and the top code of the bands it asks
+        for, then two codes about the linear estimate in that band, interpolated."""
         top = (1 << design.DAC_BITS) - 1
-        pts = [(b, c) for b in range(1 << design.BAND_BITS) for c in (0, top)]
-        res = tuning.sweep(pts, self.folder, self.header, self.netlist, self.vdd, name="dcc_bands", n_periods=2)
-        f = {(p.band, p.code): p.freq_hz for p in res}
-        best = None
-        for b in range(1 << design.BAND_BITS):
-            lo, hi = f[(b, 0)], f[(b, top)]
-            if lo <= 0 or hi <= 0 or not lo < F_TARGET_HZ < hi:
-                continue
-            c = (F_TARGET_HZ - lo) / (hi - lo) * top
-            margin = min(c, top - c)
-            if best is None or margin > best[0]:
-                best = (margin, b, c)
-        if best is None:
-            raise RuntimeError("no band reaches 5.0 GHz between its codes 0 and the top (the dco rows)")
-        _, band, c0 = best
+        runs = []
+
+        def probe(bands):
+            pts = [(b, c) for b in bands for c in (0, top)]
+            res = tuning.sweep(pts, self.folder, self.header, self.netlist, self.vdd,
+                               name=f"dcc_bands{len(runs) + 1}", n_periods=2)
+            runs.append(tuple(bands))
+            f = {(p.band, p.code): p.freq_hz for p in res}
+            return {b: (f[(b, 0)], f[(b, top)]) for b in bands}
+
+        band, c0, table = band_search(probe, 1 << design.BAND_BITS, top)
+        self.note("5.0 GHz band search: " + "; ".join(
+            f"run {i + 1}: bands {', '.join(map(str, r))}" for i, r in enumerate(runs)) + " -> " + ", ".join(
+            f"band {b} {table[b][0] / 1e9:.4f} to {table[b][1] / 1e9:.4f} GHz" for b in sorted(table))
+            + f": band {band}, 5.0 GHz at code {c0:.1f} of {top}")
         ca, cb = max(0, int(round(c0)) - 32), min(top, int(round(c0)) + 32)
         res = tuning.sweep([(band, ca), (band, cb)], self.folder, self.header, self.netlist, self.vdd,
                            name="dcc_codes", n_periods=4)

@@ -475,3 +475,104 @@ def test_the_link_inverters_output_carries_the_net_to_the_next_block(tmp_path):
                          trim=[(0.0, 0)])
     line = next(ln for ln in deck.splitlines() if ln.startswith("Cw_link "))
     assert line.split()[1] == "clk_link" and line.split()[3].startswith("{1e-15*")
+
+
+# ---------------------------------------------------------------- the band search
+TOP = (1 << 10) - 1
+
+
+def _table(scale=1.0, n=16):
+    """A dco-like table: 1 / f at mid code linear along the bands, some 20 % of tuning range a band."""
+    out = {}
+    for b in range(n):
+        fm = scale * 1e9 / (0.108 + 0.0101 * b)
+        span = 0.18 * fm
+        out[b] = (fm - span / 2, fm + span / 2)
+    return out
+
+
+def _full_choice(table, top=TOP, target=5e9):
+    best = None
+    for b in sorted(table):
+        lo, hi = table[b]
+        if not lo < target < hi:
+            continue
+        c = (target - lo) / (hi - lo) * top
+        m = min(c, top - c)
+        if best is None or m > best[0]:
+            best = (m, b)
+    return None if best is None else best[1]
+
+
+def _probe_of(table, calls):
+    def probe(bands):
+        calls.append(list(bands))
+        return {b: table[b] for b in bands}
+    return probe
+
+
+def test_band_position_known_answer():
+    assert db.band_position(4.0e9, 6.0e9, 1000) == pytest.approx(500.0)
+    assert db.band_position(4.5e9, 5.5e9, 1000) == pytest.approx(500.0)
+    assert db.band_position(4.9e9, 5.9e9, 1000) == pytest.approx(100.0)
+    assert db.band_position(5.1e9, 6.1e9, 1000) == pytest.approx(-100.0)       # outside: below code 0
+    for lo, hi in ((0.0, 6e9), (5e9, 5e9), (6e9, 5e9), (float("nan"), 6e9)):
+        with pytest.raises(RuntimeError):
+            db.band_position(lo, hi, 1000)
+
+
+@pytest.mark.parametrize("scale", [0.7, 0.8, 0.9, 0.97, 1.0, 1.05, 1.1, 1.2, 1.3])
+def test_band_search_takes_the_full_tables_choice_from_a_few_bands(scale):
+    table = _table(scale)
+    want = _full_choice(table)
+    calls = []
+    band, x, probed = db.band_search(_probe_of(table, calls), 16, TOP)
+    assert band == want
+    lo, hi = table[band]
+    assert x == pytest.approx((5e9 - lo) / (hi - lo) * TOP) and 0 < x < TOP
+    assert set(probed) <= set(table) and len(probed) <= 6 and calls[0] == list(db.FIRST_BANDS)
+    assert sum(len(c) for c in calls) == len(probed)                  # no band probed twice
+
+
+def test_band_search_takes_the_lower_band_on_a_tie_and_the_larger_margin_either_way():
+    # bands 6 and 7 on either side of the middle code, margins 400 and 300 codes (and the other way round)
+    def table_with(x6, x7):
+        t = {}
+        for b in range(16):
+            x = {6: x6, 7: x7}.get(b, 100.0 * (b - 6) + (x6 if b < 6 else x7))
+            lo = 5e9 - x / TOP * 1e9                # x = (5 GHz - lo) / (1 GHz of span) * TOP
+            t[b] = (lo, lo + 1e9)
+        return t
+    for x6, x7, want in ((400.0, 723.0, 6), (211.0, 623.0, 7), (411.5, 611.5, 6)):
+        t = table_with(x6, x7)
+        assert _full_choice(t) == want
+        assert db.band_search(_probe_of(t, []), 16, TOP, first=(2, 12))[0] == want
+
+
+def test_band_search_at_the_ends_of_the_range():
+    slow = _table(0.52)            # 5.0 GHz above the middle code of band 0, the fastest
+    fast = _table(1.32)            # 5.0 GHz below the middle code of band 15, the slowest
+    for t, want in ((slow, 0), (fast, 15)):
+        assert _full_choice(t) == want
+        assert db.band_search(_probe_of(t, []), 16, TOP)[0] == want
+
+
+def test_band_search_refuses_unordered_bands_a_stall_a_miss_and_a_garbled_probe():
+    table = _table()
+    bad = dict(table)
+    bad[4], bad[10] = table[10], table[4]                               # the first probe's two bands swapped
+    with pytest.raises(RuntimeError, match="not ordered"):
+        db.band_search(_probe_of(bad, []), 16, TOP)
+    stalled = dict(table)
+    stalled[10] = (0.0, table[10][1])
+    with pytest.raises(RuntimeError, match="stalled"):
+        db.band_search(_probe_of(stalled, []), 16, TOP)
+    none = _table(2.5)             # every band far above 5.0 GHz
+    with pytest.raises(RuntimeError, match="no band reaches"):
+        db.band_search(_probe_of(none, []), 16, TOP)
+    with pytest.raises(RuntimeError, match="the probe gave"):
+        db.band_search(lambda bands: {b: table[b] for b in bands[:1]}, 16, TOP)
+    with pytest.raises(RuntimeError, match="probes"):
+        db.band_search(_probe_of(table, []), 16, TOP, first=(0, 1), max_probes=1)
+    with pytest.raises(ValueError):
+        db.band_search(_probe_of(table, []), 1, TOP)
