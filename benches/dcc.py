@@ -15,27 +15,28 @@ in egal/dccbench.py, whose docstring gives each:
      measured gain gives), then the trim search in the same transient (benches/dcc_stepper.sv in d_cosim:
      dcc_search's search, a decision every dccbench.STEPPER_WAIT reference periods, read from the
      detector's duty_hi, never from the waveform), then the duty of clk_out after the search and the
-     ring's frequency.
+     ring's frequency; then a short run of the seed's own deck at the sweep's finer step that reads its
+     one-code step where its search ended (its final code and the code next to it).
 The decks are reduced where that is equivalent for what the bench judges (egal/dccbench.py, "the reduced
 deck"); the bench fails where a condition of that equivalence does not hold.
 Figures (standard output), worst over the seeds where a seed gives them:
   duty_min_pct, duty_max_pct   the least and the largest duty of clk_out after trim (schematic)
-  step_max_ps                  the largest edge shift of one code step: the nominal trim sweep's over the
-                               whole range, at the sweep's finer step (schematic). The seeds' own one-code
-                               steps are not in it: at the seeds' 4 ps step clk_out's rising edge drifts and
-                               jumps by up to some 0.6 ps within a trial of constant code, so their last two
-                               trials do not give a step (the note "Bench dcc: what failed on the way to it",
-                               failure 7)
+  step_max_ps                  the largest edge shift of one code step: the larger of step_sweep_ps and
+                               step_seeds_ps (schematic)
   samples                      the seeds run to the end
   freq_ghz                     the clock at which the seeds were judged, the one furthest from 5.0 GHz
-and for the record: step_sweep_ps (the part that gives step_max_ps: the sweep's, the only one), range_low_ps,
-range_high_ps (the high time's shift from the centre code to code 0 and to the top code, nominal),
-duty_centre_min_pct, duty_centre_max_pct (the seeds' duty at the centre code before the search), duty_in_pct
-(the d2s output's duty, nominal), trim_min, trim_max (the seeds' final codes), band, code.
+and for the record: step_sweep_ps (the nominal trim sweep's largest step, over the whole range, at the
+sweep's finer step), step_seeds_ps (the largest of the seeds' own one-code steps, each between the seed's final
+code and the code next to it, read in its own short run at the sweep's step, since at the seeds' 4 ps step
+clk_out's rising edge drifts and jumps by up to some 0.6 ps within a trial of constant code: the note "Bench dcc:
+what failed on the way to it", failure 7), range_low_ps, range_high_ps (the high time's shift from the centre
+code to code 0 and to the top code, nominal), duty_centre_min_pct, duty_centre_max_pct (the seeds' duty at the
+centre code before the search), duty_in_pct (the d2s output's duty, nominal), trim_min, trim_max (the seeds'
+final codes), band, code.
 $SIGNOFF_DIR/dcc_sweep.csv holds the nominal sweep (code, delays, duty), dcc_seeds.csv one row a seed (its
-placement runs, the frequency it was placed at and judged at, its itune range and merged idac's fit). It exits
-non-zero when a simulation fails, a seed cannot be placed, a seed's search does not complete, a condition of the
-reduced deck's equivalence does not hold or a figure cannot be made.
+placement runs, the frequency it was placed at and judged at, its itune range, merged idac's fit and own step).
+It exits non-zero when a simulation fails, a seed cannot be placed, a seed's search does not complete, a
+condition of the reduced deck's equivalence does not hold or a figure cannot be made.
 """
 
 import os
@@ -102,33 +103,42 @@ def main():
         c0 = cpu_children_s()
         r = bench.run_seed(seed, band, code, gain, vvp)
         results.append(r)
+        if r.step is None:
+            raise RuntimeError(f"seed {seed}: its own one-code step was not read")
         say(f"seed {seed}: trim {r.trim}, duty {r.duty * 100:.3f} % (centre code {r.duty_centre * 100:.3f} %), "
             f"code {r.code} placed at {r.f_place_hz / 1e9:.5f} GHz, judged at {r.freq_hz / 1e9:.5f} GHz, "
+            f"its own step {r.step.step_s * 1e12:.3f} ps (codes {r.step.codes[0]} to {r.step.codes[1]}), "
             f"{r.runs} run(s), {cpu_children_s() - c0:.1f} CPU-s")
     cpu3 = cpu_children_s()
     with open(folder / "dcc_seeds.csv", "w") as f:
         f.write(f"# bench dcc, corner {corner}: one row a mismatch seed (schematic)\n")
         f.write("seed,band,code,trim,duty_pct,duty_centre_pct,freq_ghz,runs,decisions,trials,"
-                "f_place_ghz,placements,itune_min_v,itune_max_v,merge_dv_mv,merge_worst_pct\n")
+                "f_place_ghz,placements,itune_min_v,itune_max_v,merge_dv_mv,merge_worst_pct,"
+                "step_codes,step_rise_ps,step_fall_ps,step_drift_rise_ps,step_drift_fall_ps\n")
         for r in results:
             tr = " ".join(f"{c}:{d * 100:.3f}" for c, d in r.trials)
             pl = " ".join(f"{c}:{fp / 1e9:.5f}" for c, fp in r.placements)
             mg = ("," if r.merge_dv is None else f"{r.merge_dv * 1e3:.4f},{r.merge_worst * 100:.5f}")
+            st = r.step
             f.write(f"{r.seed},{r.band},{r.code},{r.trim},{r.duty * 100:.4f},{r.duty_centre * 100:.4f},"
                     f"{r.freq_hz / 1e9:.5f},{r.runs},{''.join(str(h) for _, h in r.decisions)},"
                     f"{tr},{r.f_place_hz / 1e9:.5f},{pl},{r.itune_v[0]:.4f},{r.itune_v[1]:.4f},"
-                    f"{mg}\n")
+                    f"{mg},{st.codes[0]} {st.codes[1]},{st.rise_s * 1e12:.4f},{st.fall_s * 1e12:.4f},"
+                    f"{st.drift_rise_s * 1e12:.4f},{st.drift_fall_s * 1e12:.4f}\n")
     say(f"CPU: 5.0 GHz code {cpu1 - cpu0:.1f} s, trim sweep {cpu2 - cpu1:.1f} s, {len(results)} seeds "
         f"{cpu3 - cpu2:.1f} s, whole bench {cpu3 - cpu0:.1f} s (ngspice and Icarus), {time.time() - wall0:.0f} s wall")
     duties = [r.duty for r in results]
     far = max(results, key=lambda r: abs(r.freq_hz - dccbench.F_TARGET_HZ))
     print(f"duty_min_pct = {min(duties) * 100:.4f}")
     print(f"duty_max_pct = {max(duties) * 100:.4f}")
-    say(f"trim step: the nominal sweep's over the whole range, {step * 1e12:.3f} ps at codes {where[0]} to {where[1]}; "
-        "the seeds' own one-code steps are not in it (not read at the seeds' 4 ps step: the note \"Bench dcc: what "
-        "failed on the way to it\", failure 7)")
-    print(f"step_max_ps = {step * 1e12:.4f}")
+    seeds_step = max(results, key=lambda r: r.step.step_s)
+    step_seeds = seeds_step.step.step_s
+    say(f"trim step: the nominal sweep's over the whole range {step * 1e12:.3f} ps at codes {where[0]} to "
+        f"{where[1]}; the seeds' own at their final codes, at most {step_seeds * 1e12:.3f} ps (seed "
+        f"{seeds_step.seed}, codes {seeds_step.step.codes[0]} to {seeds_step.step.codes[1]})")
+    print(f"step_max_ps = {max(step, step_seeds) * 1e12:.4f}")
     print(f"step_sweep_ps = {step * 1e12:.4f}")
+    print(f"step_seeds_ps = {step_seeds * 1e12:.4f}")
     print(f"samples = {len(results)}")
     print(f"freq_ghz = {far.freq_hz / 1e9:.5f}")
     print(f"range_low_ps = {r_lo * 1e12:.3f}")

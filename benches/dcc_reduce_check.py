@@ -54,6 +54,7 @@ def main(argv=None):
         bench = dccbench.DccBench(folder=folder, header=folder / "header.spice", netlist=folder / "cells.spice",
                                   vdd=a.vdd, corner=a.corner, root=ROOT, reduce=reduce,
                                   seed_tsteps=None if a.tstep_ps is None else (a.tstep_ps * 1e-12,),
+                                  read_steps=False,     # the seeds' own steps: not compared here
                                   note=lambda m, lb=label: print(f"{lb}: {m}", flush=True))
         vvp = bench.stepper_vvp()
         r = bench.run_seed(a.seed, a.band, a.code, 0.9e6, vvp, place=False)

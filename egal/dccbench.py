@@ -42,8 +42,12 @@ The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), a
    code: the nominal one, moved by the idac's share of the seed's error (its current against the nominal
    idac's) and by the median move that placed the seeds before it. After the search: the duty of clk_out
    over FINAL_PERIODS periods (egal.measure.duty_cycle), the ring's frequency (the rising edges of the d2s
-   output over the search's last reference period and the periods after it), and the seed's one-code step
-   from its last two trials, each read over its window after the trim has settled (trial_windows).
+   output over the search's last reference period and the periods after it), and each trial's duty over its
+   window after the trim has settled (trial_windows; for the record). Then the seed's own one-code step where
+   its search ended (seed_step): a short run of the seed's deck at the sweep's finer step (SWEEP_TSTEPS), the
+   trim driven by PWL sources through the final code, the code next to it, the final code and the code next
+   to it again (step_codes, seed_step_times), each edge's delay read as in the sweep (window_delays; seed_step_from). The
+   bench's trim step is the larger of the nominal sweep's over the whole range and the seeds' own.
 The decks are reduced where that is equivalent for what the bench judges (REDUCE; "the reduced deck" below:
 the idac's legs merged into devices fitted to the seed's own current, the divider's second stage left out);
 the bench fails where a condition of that equivalence does not hold.
@@ -127,6 +131,24 @@ MID_NODES = ("xd2s.gp", "xd2s.gn", "xd2s.ap", "xd2s.an", "xdet.a1", "xdet.a2", "
 CURRENT_SPAN = 32                 # codes between the two nominal currents that give the idac's step
 TRIM_SETTLE_S = SKIP_S            # a trial's duty and edges are read from this long after its code change ...
 TRIAL_GUARD_S = 0.05e-9           # ... to this long before the next change (trial_windows)
+# Each seed's own one-code step where its search ended (seed_step): the final code c and its neighbour n (c + 1,
+# or c - 1 at the top code), read in a short run of the seed's deck of its own at the sweep's finer step
+# (SWEEP_TSTEPS), since the seed's 4 ps transient carries some 0.38 ps rms of integration error on an edge (the
+# note "Bench dcc: what failed on the way to it", failure 7): c from time 0 (not read), n from STEP_START_S,
+# then c, then n again, each read over STEP_READ_S from sweep_skip after its change. The step is the mean of
+# n's two reads less c's, the larger of the rising and the falling edge's: a drift that is linear in time
+# cancels. At slow the delays settle from the start with a time constant of some 1 ns: in a scratch run of seed
+# 4's deck at slow (band 1, DAC code 214) at a 1 ps step, the trim alternating between codes 20 and 21 held
+# 1.5 ns each, code 20's rising delay read 101.20 ps at 1.9 ns against 100.44 settled, code 21's 101.32 at 3.5
+# ns against 101.16 (2026-12-22 01:08 UTC). The step there, from the later holds: 0.72 / -0.53 ps (rising /
+# falling); this run read 0.757 / -0.514 with its first change at 1.5 ns, 0.733 / -0.526 at 2.0 ns and 0.675 /
+# -0.508 at 2.5 ns (each read over 0.3 ns, 0.25 at 2.0 ns; 1.5 ps, 01:07 to 01:10 UTC). At codes 31 and 32
+# (the carry into bit 5) a code's held delays themselves moved by up to 0.16 ps from one hold to the next (the
+# trim's floating plates, blocks/dcc_trim.sp): the same reading over the later holds of a 1 ps run (held 2.15
+# ns each) gave 0.60 to 0.70 / -0.36 to -0.54 ps, this run 0.707 / -0.539.
+# Some 12 reference CPU-s a seed (18.9 at the carry into bit 5).
+STEP_START_S = 2.0e-9             # the first change, from c to n
+STEP_READ_S = SWEEP_READ_S        # each hold's reading window, as the sweep's
 LOCAL_WIRE_F = loopdeck.LOCAL_WIRE_F
 LINK_OUT_F = loopdeck.LINK_OUT_F  # the link INVx4's output: the 1.0 fF net to the link's next block, as bench loop
 LINK_WIRE_F = 5e-15
@@ -691,15 +713,91 @@ class SeedResult:
     itune_v: tuple = (float("nan"), float("nan"))     # least and largest itune in the searched run (V)
     merge_dv: float | None = None                     # the merged idac's fitted offset (V); None: full deck
     merge_worst: float | None = None                  # its largest relative current difference in the check
+    step: "SeedStep | None" = None                    # the seed's own one-code step at its final code (seed_step)
+
+
+@dataclass
+class SeedStep:
+    """A seed's own one-code step where its search ended: codes (c, n), the final code and its neighbour; rise_s
+    and fall_s, the mean of n's two edge delays less c's (s; signed), each edge; drift_rise_s and drift_fall_s,
+    n's second read less its first (s, the settling left over the run; for the record)."""
+    codes: tuple
+    rise_s: float
+    fall_s: float
+    drift_rise_s: float
+    drift_fall_s: float
+
+    @property
+    def step_s(self):
+        """The larger of the two edges' shifts (s, positive)."""
+        return max(abs(self.rise_s), abs(self.fall_s))
+
+
+def step_codes(trim):
+    """The two codes of a seed's own one-code step, the final code first: (trim, trim + 1), or (trim, trim - 1)
+    at the top code."""
+    trim, top = int(trim), (1 << TB) - 1
+    if not 0 <= trim <= top:
+        raise ValueError(f"step_codes: trim code {trim} is not one of 0 .. {top}")
+    return (trim, trim + 1) if trim < top else (trim, trim - 1)
+
+
+def seed_step_times(c, n):
+    """The run that reads the step between codes c and n = c +- 1 (the final code first): (trim, windows, tstop),
+    trim the [(time s, code)] of the PWL drivers (c from 0, n from STEP_START_S, then c, then n), windows the
+    three reading windows (lo, hi) of n, c and n, tstop the run's end. Each hold after a change is sweep_skip of
+    the larger code (the carry's bits, the same both ways) and STEP_READ_S."""
+    c, n = int(c), int(n)
+    if abs(c - n) != 1 or min(c, n) < 0 or max(c, n) >= (1 << TB):
+        raise ValueError(f"seed_step_times: codes {c} and {n} are not neighbouring trim codes")
+    skip = sweep_skip(max(c, n))
+    hold = skip + STEP_READ_S
+    t1 = STEP_START_S
+    trim = [(0.0, c), (t1, n), (t1 + hold, c), (t1 + 2 * hold, n)]
+    windows = [(t1 + j * hold + skip, t1 + (j + 1) * hold) for j in range(3)]
+    return trim, windows, t1 + 3 * hold
+
+
+def window_delays(data, vdd, windows, period_window):
+    """The mean delay (s) from the d2s output's (egal_analog's clk) rising and falling edges to clk_out's over
+    each window (lo, hi) of a record (data: read_wrdata's dict): [(rise, fall)], one a window; the period that
+    bounds a delay (0.8 of it) is the d2s output's over period_window. Raises RuntimeError where a window holds
+    no edge of either kind, KeyError where a vector is missing."""
+    t, h = data["time"], vdd / 2
+    ri, fi = (measure.edge_times(t, data["v(xana.clk)"], h, e) for e in ("rise", "fall"))
+    ro, fo = (measure.edge_times(t, data["v(clk_out)"], h, e) for e in ("rise", "fall"))
+    lo_p, hi_p = period_window
+    period = 1.0 / measure.frequency(ri[(ri >= lo_p) & (ri < hi_p)])
+    tr, dr = edge_delays(ri, ro, 0.8 * period)
+    tf, df = edge_delays(fi, fo, 0.8 * period)
+    out = []
+    for lo, hi in windows:
+        a, b = dr[(tr >= lo) & (tr < hi)], df[(tf >= lo) & (tf < hi)]
+        if a.size == 0 or b.size == 0:
+            raise RuntimeError(f"{a.size} rising and {b.size} falling edges of clk_out in {lo:.4e} to {hi:.4e} s")
+        out.append((float(a.mean()), float(b.mean())))
+    return out
+
+
+def seed_step_from(data, vdd, codes, windows):
+    """The SeedStep of a step run's record (data: read_wrdata's dict; codes (c, n); windows, seed_step_times's:
+    n, c, n): the mean of n's two delays less c's, each edge; the period that bounds a delay is the d2s
+    output's over the 1 ns before the first window."""
+    if len(windows) != 3:
+        raise ValueError(f"seed_step_from: {len(windows)} windows, not three (n, c, n)")
+    (ra, fa), (rb, fb), (rc, fc) = window_delays(data, vdd, windows, (windows[0][0] - 1.0e-9, windows[0][0]))
+    return SeedStep(tuple(int(x) for x in codes), (ra + rc) / 2 - rb, (fa + fc) / 2 - fb, rc - ra, fc - fa)
 
 
 class DccBench:
     """Bench dcc at one corner: folder (the run folder), header and netlist (the sign-off command's
     files), vdd (V), corner's name, root (the project), note (a function taking a progress line)."""
 
-    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE, seed_tsteps=None):
+    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE, seed_tsteps=None,
+                 read_steps=True):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
         self.reduce = bool(reduce)      # the reduced deck (merged idac legs, no second divider stage)
+        self.read_steps = bool(read_steps)   # each seed's own one-code step (seed_step); False: a design check's
         # a design check's own time steps for the seeds (benches/dcc_reduce_check.py); None: the bench's
         self.seed_tsteps = None if seed_tsteps is None else tuple(float(x) for x in seed_tsteps)
         self.vdd, self.corner, self.root, self.note = float(vdd), str(corner), Path(root), note
@@ -1201,17 +1299,50 @@ class DccBench:
         # to it", failure 6)
         rc = measure.edge_times(t, data["v(xana.clk)"], h, "rise")
         f = measure.frequency(rc[rc >= t_end - design.T_REF])
-        # each trial's duty, for the record, over its window after the trim has settled; the seeds' one-code
-        # steps are not read here: at the seeds' 4 ps step clk_out's rising edge drifts and jumps by up to
-        # some 0.6 ps within a trial of constant code (the note "Bench dcc: what failed on the way to it",
-        # failure 7)
+        # each trial's duty, for the record, over its window after the trim has settled; the seed's one-code
+        # step is not read from this run: at the seeds' 4 ps step clk_out's rising edge drifts and jumps by up
+        # to some 0.6 ps within a trial of constant code (the note "Bench dcc: what failed on the way to it",
+        # failure 7), so seed_step reads it in a run of its own at the sweep's step
         trials = []
         for c, (lo, hi_t) in zip(trial_codes(dec), trial_windows(t_first)):
             d, _ = measure.duty_cycle(t, data["v(clk_out)"], h, lo, hi_t)
             trials.append((c, d))
         dc = trials[0][1]               # the centre code, read before the first decision
+        step = self.seed_step(seed, netl, band, code, pg, fit, trim) if self.read_steps else None
         return SeedResult(seed, band, code, dec, trim, duty, dc, f, runs, notes, trials, seen["f"],
-                          list(tried), itune, None if fit is None else fit.dv, None if fit is None else fit.worst)
+                          list(tried), itune, None if fit is None else fit.dv, None if fit is None else fit.worst,
+                          step)
+
+    def seed_step(self, seed, netl, band, code, pg, fit, trim):
+        """The seed's own one-code step where its search ended (module docstring, step 3): a short run of the
+        seed's deck (netl, at its placed band and DAC code, with its merged idac's fit) at the sweep's step
+        (SWEEP_TSTEPS, its retry on "timestep too small" too), the trim driven by PWL sources through the kit
+        cells through the final code, its neighbour, the final code and the neighbour again (step_codes,
+        seed_step_times).
+        Returns a SeedStep; itune must stay within the merged idac's checked span."""
+        codes = step_codes(trim)
+        pwl, windows, tstop = seed_step_times(*codes)
+        name = f"dcc_seed{seed}_step"
+        for tstep in SWEEP_TSTEPS:
+            deck, vecs = self.deck(title=f"bench dcc: seed {seed}'s own step at codes {codes[0]} and {codes[1]} "
+                                   f"({self.corner})", netl=netl, band=band, code=code, pg_v=pg, tstop=tstop,
+                                   record=f"{name}.txt", fit=fit, trim=pwl, tstep=tstep)
+            (self.folder / f"{name}.sp").write_text(deck)
+            try:
+                spice.run(f"{name}.sp", self.folder, f"{name}.log")
+                break
+            except RuntimeError as exc:
+                if "timestep too small" not in str(exc).lower() or tstep == SWEEP_TSTEPS[-1]:
+                    raise
+                self.note(f"seed {seed}'s step: timestep too small at {tstep * 1e12:g} ps, again at "
+                          f"{SWEEP_TSTEPS[-1] * 1e12:g} ps")
+        data = spice.drop_repeated_times(spice.read_wrdata(self.folder / f"{name}.txt", vecs))
+        (self.folder / f"{name}.txt").unlink()
+        if data["time"][-1] < tstop * (1 - 1e-9):
+            raise RuntimeError(f"seed {seed}'s step: the run ended at {data['time'][-1]:.4e} s, before {tstop:.4e} s")
+        check_itune(data["time"], data["v(xana.itune)"], windows[0][0], data["time"][-1],
+                    MERGE_CHECK_V if self.reduce else (0.0, self.vdd))
+        return seed_step_from(data, self.vdd, codes, windows)
 
 
 def sweep_skip(k):

@@ -576,3 +576,99 @@ def test_band_search_refuses_unordered_bands_a_stall_a_miss_and_a_garbled_probe(
         db.band_search(_probe_of(table, []), 16, TOP, first=(0, 1), max_probes=1)
     with pytest.raises(ValueError):
         db.band_search(_probe_of(table, []), 1, TOP)
+
+
+# ---------------------------------------------------------------- the seeds' own one-code steps
+def test_step_codes_takes_the_final_code_and_the_next():
+    assert db.step_codes(20) == (20, 21) and db.step_codes(0) == (0, 1) and db.step_codes(31) == (31, 32)
+    assert db.step_codes(63) == (63, 62)
+    for bad in (-1, 64):
+        with pytest.raises(ValueError):
+            db.step_codes(bad)
+
+
+def test_seed_step_times_hold_the_codes_longer_after_a_carry():
+    pwl, win, stop = db.seed_step_times(20, 21)
+    t1, hold = db.STEP_START_S, db.SKIP_S + db.STEP_READ_S
+    # the final code from 0, its neighbour, the final code, the neighbour; read after each change's skip
+    assert [k for _, k in pwl] == [20, 21, 20, 21]
+    assert [t for t, _ in pwl] == pytest.approx([0.0, t1, t1 + hold, t1 + 2 * hold])
+    assert [lo for lo, _ in win] == pytest.approx([t1 + db.SKIP_S + j * hold for j in range(3)])
+    assert [hi for _, hi in win] == pytest.approx([t1 + (j + 1) * hold for j in range(3)])
+    assert stop == pytest.approx(t1 + 3 * hold) and win[-1][1] == pytest.approx(stop)
+    _, win32, stop32 = db.seed_step_times(31, 32)                     # the carry into bit 5
+    assert win32[0][0] == pytest.approx(t1 + db.sweep_skip(32)) and stop32 > stop
+    pwl63, win63, _ = db.seed_step_times(63, 62)
+    assert [k for _, k in pwl63] == [63, 62, 63, 62] and win63[0][0] == pytest.approx(t1 + db.SKIP_S)
+    assert db.STEP_READ_S >= 1.2 / 5e9                      # at least one edge of each kind at 5 GHz
+    for c, n in ((20, 22), (20, 20), (63, 64), (-1, 0)):
+        with pytest.raises(ValueError):
+            db.seed_step_times(c, n)
+
+
+def _step_record(codes, rise_of, fall_of, drift_per_ns=0.0, drop=None):
+    """A synthetic step run: the d2s output at 5 GHz, clk_out delayed by rise_of[code] / fall_of[code]
+    plus a drift linear in time; drop: a window (lo, hi) in which clk_out does not switch."""
+    pwl, win, stop = db.seed_step_times(*codes)
+    period = 200 * PS
+    t = np.arange(0, stop + 0.1 * NS, 0.5 * PS)
+    r_in = np.arange(1, int(t[-1] / period)) * period + 3 * PS
+    f_in = r_in + 0.5 * period
+
+    def code_at(x):
+        c = pwl[0][1]
+        for tc, k in pwl:
+            if x >= tc:
+                c = k
+        return c
+    r_out = np.array([r + rise_of[code_at(r)] + drift_per_ns * r / NS for r in r_in])
+    f_out = np.array([f + fall_of[code_at(f)] + drift_per_ns * f / NS for f in f_in])
+    if drop is not None:
+        r_out = r_out[(r_out < drop[0]) | (r_out > drop[1])]
+        f_out = f_out[(f_out < drop[0]) | (f_out > drop[1])]
+    data = {"time": t, "v(xana.clk)": _clock(t, r_in, f_in), "v(clk_out)": _clock(t, r_out, f_out)}
+    return data, win
+
+
+def test_seed_step_from_recovers_a_known_step_through_a_linear_drift():
+    rise = {31: 60 * PS, 32: 60.4 * PS}
+    fall = {31: 70 * PS, 32: 69.7 * PS}
+    data, win = _step_record((31, 32), rise, fall, drift_per_ns=0.05 * PS)
+    st = db.seed_step_from(data, 0.7, (31, 32), win)
+    assert st.codes == (31, 32)
+    assert st.rise_s == pytest.approx(0.4 * PS, abs=0.01 * PS)
+    assert st.fall_s == pytest.approx(-0.3 * PS, abs=0.01 * PS)
+    assert st.step_s == pytest.approx(0.4 * PS, abs=0.01 * PS)
+    # the drift over the run is n's second read less its first: 0.05 ps a ns over the time between them
+    gap = (win[2][0] + win[2][1] - win[0][0] - win[0][1]) / 2 / NS
+    assert st.drift_rise_s == pytest.approx(0.05 * PS * gap, abs=0.01 * PS)
+    # a step only on the falling edge, and the other way round: the larger edge either way
+    data, win = _step_record((31, 32), {31: 60 * PS, 32: 60.1 * PS}, {31: 70 * PS, 32: 70.9 * PS})
+    assert db.seed_step_from(data, 0.7, (31, 32), win).step_s == pytest.approx(0.9 * PS, abs=0.01 * PS)
+    data, win = _step_record((31, 32), {31: 60 * PS, 32: 60.9 * PS}, {31: 70 * PS, 32: 70.1 * PS})
+    assert db.seed_step_from(data, 0.7, (31, 32), win).step_s == pytest.approx(0.9 * PS, abs=0.01 * PS)
+    # at the top code the neighbour is below
+    data, win = _step_record((63, 62), {63: 80 * PS, 62: 79.6 * PS}, {63: 50 * PS, 62: 50.35 * PS})
+    st = db.seed_step_from(data, 0.7, (63, 62), win)
+    assert st.rise_s == pytest.approx(-0.4 * PS, abs=0.01 * PS) and st.fall_s == pytest.approx(0.35 * PS, abs=0.01 * PS)
+
+
+def test_seed_step_from_refuses_a_record_without_edges_in_a_window():
+    rise, fall = {20: 60 * PS, 21: 60.4 * PS}, {20: 70 * PS, 21: 69.7 * PS}
+    _, win = _step_record((20, 21), rise, fall)
+    data, _ = _step_record((20, 21), rise, fall, drop=win[1])
+    with pytest.raises(RuntimeError, match="edges of clk_out"):
+        db.seed_step_from(data, 0.7, (20, 21), win)
+    data, _ = _step_record((20, 21), rise, fall)
+    with pytest.raises(ValueError):
+        db.seed_step_from(data, 0.7, (20, 21), win[:2])
+    bad = dict(data)
+    del bad["v(clk_out)"]
+    with pytest.raises(KeyError):
+        db.seed_step_from(bad, 0.7, (20, 21), win)
+
+
+def test_seed_step_takes_the_larger_edge_in_either_order():
+    a = db.SeedStep((5, 6), 0.3 * PS, -0.5 * PS, 0.0, 0.0)
+    b = db.SeedStep((5, 6), -0.5 * PS, 0.3 * PS, 0.0, 0.0)
+    assert a.step_s == pytest.approx(0.5 * PS) and b.step_s == pytest.approx(0.5 * PS)
