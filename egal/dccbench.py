@@ -99,16 +99,23 @@ SWEEP_READ_S = 0.25e-9            # each code's reading window, after its skip
 SWEEP_START_S = 4.0e-9            # the sweep's first code change: code 0 and the d2s's AC coupling have settled
 FINAL_PERIODS = 6
 # The search's pace: (reference periods a decision, the stepper's start: its first trial is the first sampling
-# edge of clk_ref after this) for each detector. "two periods": the detector as committed reads a code 5.9 ns
-# after the code's change (its settling within 0.1 % of duty after a 12 % step is 8.2 to 10.5 ns,
-# blocks/duty_det.sp; a 16-code trial moves the duty by 3 to 8.5 %); at one period (2.7 ns) seed 8 ended at
-# code 15, 53.37 % at slow, on decisions read before the detector had settled (the note "Bench dcc: what
-# failed on the way to it", failure 5). "one period": a detector that settles within 0.1 % in some 2.5 ns
-# decides every reference period, and the first trial is the first falling edge of the reference (2.5 ns;
-# the centre code is in place from time 0): 23.5 ns a seed (that note's second attempt at its cost). The
-# logic waits 32 periods at its default.
+# edge of clk_ref after this) for each detector. "one period", the pace of the detector as committed
+# (blocks/duty_det.sp, auto-zeroed: its averages settle within 0.1 % of duty 0.60 to 1.24 ns after a 12 % step
+# of duty that comes 0.57 ns after clk's falling edge, at every corner and both temperature ends, and the first
+# decision after the step, at the next falling edge, was right at all seven points): the stepper changes the
+# code STEPPER_SAMPLE_S after a falling edge and reads the decision of the next one, 2.7 ns after the change
+# (clk_out itself settles within 0.3 to 0.95 ns of a change: sweep_skip), checked in every seed's run
+# (decision_checks). Its start: the detector's first decision from the bench's start (uic, its averages at
+# vdd/2) is taken on the first falling edge (2.0 ns) with no offset stored yet; its first auto-zero follows it
+# and its first compare phase ends on the second falling edge (5.2 ns), the first decision the search may
+# read. So the first trial is the first falling edge after 1.9 ns (2.5 ns; the centre code is in place from
+# time 0) and is decided at 5.2 ns, after the d2s's inputs have settled (3.6 ns, CHECK_S) and the ring has
+# been placed. 23.5 ns a seed. "two periods": the pace of the first detector (settling within 0.1 % in 8.2 to
+# 10.5 ns; at one period seed 8 ended at code 15, 53.37 % at slow, on decisions read before that detector had
+# settled: the note "Bench dcc: what failed on the way to it", failure 5), 46.7 ns a seed. The logic waits
+# longer (4 << dcc_wait reference periods a decision, rtl/dcc_search.sv).
 STEPPER_MODES = {"two periods": (2, 2.8e-9), "one period": (1, 1.9e-9)}
-STEPPER_MODE = "two periods"
+STEPPER_MODE = "one period"
 STEPPER_WAIT, STEPPER_START_S = STEPPER_MODES[STEPPER_MODE]
 STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
 STEPPER_SAMPLE_S = 0.5e-9         # ... and the stepper reads its hi this long after that edge, past hi's delay
@@ -131,6 +138,18 @@ MID_NODES = ("xd2s.gp", "xd2s.gn", "xd2s.ap", "xd2s.an", "xdet.a1", "xdet.a2", "
 CURRENT_SPAN = 32                 # codes between the two nominal currents that give the idac's step
 TRIM_SETTLE_S = SKIP_S            # a trial's duty and edges are read from this long after its code change ...
 TRIAL_GUARD_S = 0.05e-9           # ... to this long before the next change (trial_windows)
+# Every decision that the stepper reads is checked in the seed's own run (decision_checks): the falling edge of
+# clk_ref (the detector's clk, on egal_analog's pin) on which the detector decided comes at least DECISION_LEAD_S
+# after the trial's code reached the trim pins: clk_out settles within 0.95 ns of a change (the carry into bit 5,
+# SKIP_CARRY_S) and the detector's averages within 0.1 % of duty 1.24 ns after a step of its input (the slowest of
+# its seven points, blocks/duty_det.sp). The first trial's code is in place from time 0; its lead counts from
+# the stepper's first trial. For the record, the detector's average at each decision: the mean of v(a2) - v(r2)
+# over whole periods of clk_out in the DRIFT_WINDOW_S before the decision, and its drift, that mean less the one
+# over the DRIFT_WINDOW_S before it (both in the compare phase, clk_ref high), over vdd: fractions of duty.
+DET_SETTLE_S = 1.24e-9
+DECISION_LEAD_S = SKIP_CARRY_S[5] + DET_SETTLE_S
+DRIFT_WINDOW_S = 0.4e-9
+DET_NODES = ("xana.xdet.a2", "xana.xdet.r2")   # the detector's averages (blocks/duty_det.sp: a2 of in, r2 of vdd/2)
 # Each seed's own one-code step where its search ended (seed_step): the final code c and its neighbour n (c + 1,
 # or c - 1 at the top code), read in a short run of the seed's deck of its own at the sweep's finer step
 # (SWEEP_TSTEPS), since the seed's 4 ps transient carries some 0.38 ps rms of integration error on an edge (the
@@ -714,6 +733,7 @@ class SeedResult:
     merge_dv: float | None = None                     # the merged idac's fitted offset (V); None: full deck
     merge_worst: float | None = None                  # its largest relative current difference in the check
     step: "SeedStep | None" = None                    # the seed's own one-code step at its final code (seed_step)
+    checks: list = field(default_factory=list)        # DecisionCheck of each decision read (decision_checks)
 
 
 @dataclass
@@ -1072,7 +1092,7 @@ class DccBench:
                   "* settle (their time constants, 1.8 ns and more, would otherwise hold the search's start back)",
                   ".ic " + " ".join(f"v(xana.{n})={vdd / 2:.4f}" for n in MID_NODES)]
         vecs = ["v(clk_out)", "v(xana.clk)", "v(clk_ref)", "v(duty_hi)"] + [f"v(trim{k})" for k in reversed(range(TB))] \
-            + ["i(vdda)", "v(xana.itune)"]
+            + ["i(vdda)", "v(xana.itune)"] + [f"v({n})" for n in DET_NODES]
         lines.append(f".save {' '.join(vecs)}")
         if control:
             lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -1308,10 +1328,11 @@ class DccBench:
             d, _ = measure.duty_cycle(t, data["v(clk_out)"], h, lo, hi_t)
             trials.append((c, d))
         dc = trials[0][1]               # the centre code, read before the first decision
+        checks = decision_checks(data, self.vdd, dec, t_first)
         step = self.seed_step(seed, netl, band, code, pg, fit, trim) if self.read_steps else None
         return SeedResult(seed, band, code, dec, trim, duty, dc, f, runs, notes, trials, seen["f"],
                           list(tried), itune, None if fit is None else fit.dv, None if fit is None else fit.worst,
-                          step)
+                          step, checks)
 
     def seed_step(self, seed, netl, band, code, pg, fit, trim):
         """The seed's own one-code step where its search ended (module docstring, step 3): a short run of the
@@ -1406,6 +1427,84 @@ def next_code(tried, gain):
     if new == c1:
         new = c1 + (1 if step > 0 else -1)
     return new
+
+
+@dataclass
+class DecisionCheck:
+    """One decision that the stepper read (decision_checks): trial j, its code, the time its code reached the
+    trim pins (t_change; the stepper's first trial for j = 0), the falling edge of clk_ref on which the
+    detector decided (t_decision), lead = t_decision - t_change (s), and the detector's average at the
+    decision (level) and its drift over the window before (drift), as fractions of duty."""
+    trial: int
+    code: int
+    t_change: float
+    t_decision: float
+    lead: float
+    level: float
+    drift: float
+
+
+def period_mean(t, y, edges, lo, hi):
+    """The mean of y over the whole periods between the edges (s, increasing) that lie in [lo, hi]: the integral
+    of y (trapezoidal, interpolated at the edges) from the first such edge to the last, over that span. Raises
+    RuntimeError where fewer than two edges lie in the window."""
+    t, y, e = np.asarray(t, float), np.asarray(y, float), np.asarray(edges, float)
+    e = e[(e >= lo) & (e <= hi)]
+    if e.size < 2:
+        raise RuntimeError(f"period_mean: {e.size} edges in {lo:.4e} to {hi:.4e} s, fewer than two")
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
+    a, b = np.interp([e[0], e[-1]], t, cum)
+    return float((b - a) / (e[-1] - e[0]))
+
+
+def decision_checks(data, vdd, decisions, t_first, wait=None, need=None):
+    """The decisions of a seed's search checked against its record (data: read_wrdata's dict, with v(clk_ref),
+    v(clk_out), v(trim k) and the detector's DET_NODES): [DecisionCheck], one a trial. The stepper reads trial
+    j's decision at t_first + (j + 1) * wait * T_REF; the detector decided on the last falling edge of clk_ref
+    before that read (which must lie within half a reference period of it), and trial j's code (trial_codes)
+    reached the trim pins at the latest vdd/2 crossing, among the bits that change, after the read before (j =
+    0: the code is in place from time 0, counted from t_first). Raises RuntimeError where an edge or a bit's
+    change is missing, or a lead is below need (DECISION_LEAD_S): a decision read on an average that had not
+    settled."""
+    wait = STEPPER_WAIT if wait is None else int(wait)
+    need = DECISION_LEAD_S if need is None else float(need)
+    t, h = np.asarray(data["time"], float), vdd / 2
+    codes = trial_codes(decisions)
+    if len(codes) != TB:
+        raise ValueError(f"decision_checks: {len(codes)} trials, not {TB}")
+    falls = measure.edge_times(t, data["v(clk_ref)"], h, "fall")
+    rises_out = measure.edge_times(t, data["v(clk_out)"], h, "rise")
+    diff = np.asarray(data[f"v({DET_NODES[0]})"], float) - np.asarray(data[f"v({DET_NODES[1]})"], float)
+    span = wait * design.T_REF
+    out = []
+    for j, code in enumerate(codes):
+        read = t_first + (j + 1) * span
+        before = falls[(falls < read) & (falls > read - design.T_REF / 2)]
+        if before.size == 0:
+            raise RuntimeError(f"trial {j} (code {code}): no falling edge of clk_ref within half a reference period "
+                               f"before the stepper's read at {read:.4e} s")
+        t_dec = float(before[-1])
+        if j == 0:
+            t_c = float(t_first)
+        else:
+            prev, t_read = codes[j - 1], t_first + j * span
+            changed = [k for k in range(TB) if ((prev ^ code) >> k) & 1]
+            t_c = None
+            for k in changed:
+                e = measure.edge_times(t, data[f"v(trim{k})"], h, "rise" if (code >> k) & 1 else "fall")
+                e = e[(e > t_read - 0.1e-9) & (e < t_read + 0.5e-9)]
+                if e.size == 0:
+                    raise RuntimeError(f"trial {j} (code {code}): trim bit {k} did not change within 0.5 ns of the "
+                                       f"stepper's read at {t_read:.4e} s")
+                t_c = float(e[0]) if t_c is None else max(t_c, float(e[0]))
+        lead = t_dec - t_c
+        if lead < need:
+            raise RuntimeError(f"trial {j} (code {code}): decided {lead * 1e9:.3f} ns after its code reached the trim "
+                               f"pins, less than the {need * 1e9:.2f} ns in which clk_out and the detector settle")
+        late = period_mean(t, diff, rises_out, t_dec - DRIFT_WINDOW_S, t_dec)
+        early = period_mean(t, diff, rises_out, t_dec - 2 * DRIFT_WINDOW_S, t_dec - DRIFT_WINDOW_S)
+        out.append(DecisionCheck(j, int(code), t_c, t_dec, lead, late / vdd, (late - early) / vdd))
+    return out
 
 
 def trial_windows(first):

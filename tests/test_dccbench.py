@@ -672,3 +672,99 @@ def test_seed_step_takes_the_larger_edge_in_either_order():
     a = db.SeedStep((5, 6), 0.3 * PS, -0.5 * PS, 0.0, 0.0)
     b = db.SeedStep((5, 6), -0.5 * PS, 0.3 * PS, 0.0, 0.0)
     assert a.step_s == pytest.approx(0.5 * PS) and b.step_s == pytest.approx(0.5 * PS)
+
+
+def test_the_bench_decides_every_period_from_the_first_falling_edge_after_the_detectors_start():
+    # one decision a reference period, the first trial 0.5 ns after the falling edge at 2.0 ns
+    assert db.STEPPER_MODE == "one period" and db.STEPPER_WAIT == 1
+    assert db.DECISION_LEAD_S == pytest.approx(0.95e-9 + 1.24e-9)
+    # the change 0.5 ns after a falling edge leaves the next falling edge 2.7 ns for the settling
+    assert 3.2e-9 - db.STEPPER_SAMPLE_S > db.DECISION_LEAD_S
+
+
+def test_period_mean_known_answer_over_whole_periods_only():
+    t = np.linspace(0, 10 * NS, 20001)
+    f = 5e9
+    y = 0.002 + 0.05 * np.sin(2 * np.pi * f * t)          # 2 mV and a 50 mV ripple
+    edges = np.arange(0, 10 * NS, 1 / f) + 0.03 * NS
+    assert db.period_mean(t, y, edges, 1 * NS, 3 * NS) == pytest.approx(0.002, abs=2e-6)
+    # a window not of whole periods would read the ripple; the edges bound it
+    assert db.period_mean(t, y, edges, 1.05 * NS, 2.93 * NS) == pytest.approx(0.002, abs=2e-6)
+    with pytest.raises(RuntimeError, match="fewer than two"):
+        db.period_mean(t, y, edges, 1.0 * NS, 1.1 * NS)
+
+
+def _decision_record(decisions, t_first, lag=0.03 * NS, level=None, settle_tau=0.25 * NS, vdd=0.7):
+    """A synthetic seed record: clk_ref falling 0.5 ns before each stepper read, the trim pins changing lag after
+    each read to the next trial's code, clk_out at 5 GHz, and the averages' difference a2 - r2 stepping to each
+    trial's level with time constant settle_tau."""
+    t = np.arange(0, t_first + (TB + 1) * 3.2 * NS, 1 * PS)
+    fall = 2.0 * NS + np.arange(0, 12) * 3.2 * NS
+    clk_ref = np.where(((t - 0.4 * NS) % (3.2 * NS)) < 1.6 * NS, vdd, 0.0)
+    clk_out = np.where((t % 0.2e-9) < 0.1e-9, vdd, 0.0)
+    codes = db.trial_codes(decisions)
+    trims = {k: np.zeros_like(t) for k in range(TB)}
+    diff = np.zeros_like(t)
+    level = level or [0.01 * (-1) ** j for j in range(TB)]
+    prev = 0.0
+    for j, c in enumerate(codes):
+        t0 = 0.0 if j == 0 else t_first + j * 3.2 * NS + lag
+        m = t >= t0
+        for k in range(TB):
+            trims[k][m] = vdd if (c >> k) & 1 else 0.0
+        diff[m] = level[j] * vdd + (prev - level[j] * vdd) * np.exp(-(t[m] - t0) / settle_tau)
+        prev = level[j] * vdd
+    data = {"time": t, "v(clk_ref)": clk_ref, "v(clk_out)": clk_out, f"v({db.DET_NODES[0]})": 0.35 + diff,
+            f"v({db.DET_NODES[1]})": np.full_like(t, 0.35)}
+    data.update({f"v(trim{k})": v for k, v in trims.items()})
+    return data, fall
+
+
+def test_decision_checks_reads_each_decisions_lead_level_and_drift():
+    dec = [(5, 1), (4, 0), (3, 1), (2, 1), (1, 0), (0, 1)]
+    t_first = 2.5 * NS
+    data, fall = _decision_record(dec, t_first, lag=0.03 * NS)
+    out = db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    assert [c.code for c in out] == db.trial_codes(dec)
+    # the first trial from the stepper's first trial (2.5 ns) to the falling edge at 5.2 ns
+    assert out[0].t_decision == pytest.approx(5.2 * NS, abs=2 * PS) and out[0].lead == pytest.approx(2.7 * NS, abs=2 * PS)
+    for c in out[1:]:
+        assert c.lead == pytest.approx(2.7 * NS - 0.03 * NS, abs=2 * PS)
+    # the level, signed (a swapped sign would show), and a settled drift
+    assert [round(c.level, 4) for c in out] == [0.01, -0.01, 0.01, -0.01, 0.01, -0.01]
+    assert max(abs(c.drift) for c in out) < 2e-5
+    # an average that settles slowly drifts at the decision: its drift has the sign of the step
+    slow, _ = _decision_record(dec, t_first, settle_tau=1.0 * NS)
+    out = db.decision_checks(slow, 0.7, dec, t_first, wait=1)
+    assert out[1].drift < -1e-4 and out[2].drift > 1e-4
+
+
+def test_decision_checks_fails_a_short_lead_a_missing_change_or_edge():
+    dec = [(5, 1), (4, 0), (3, 1), (2, 1), (1, 0), (0, 1)]
+    t_first = 2.5 * NS
+    # the code reached the pins 0.45 ns after the read: 2.25 ns to the decision, passed at the bench's 2.19 ns,
+    # failed where 2.3 ns were needed; 0.6 ns late is no change of the read
+    data, _ = _decision_record(dec, t_first, lag=0.45 * NS)
+    assert min(c.lead for c in db.decision_checks(data, 0.7, dec, t_first, wait=1)) == pytest.approx(2.25 * NS, abs=2 * PS)
+    with pytest.raises(RuntimeError, match="less than"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1, need=2.3 * NS)
+    data, _ = _decision_record(dec, t_first, lag=0.6 * NS)
+    with pytest.raises(RuntimeError, match="did not change"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    # a trim bit that never changes
+    data, _ = _decision_record(dec, t_first)
+    data["v(trim4)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError, match="did not change"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    # no clk_ref
+    data, _ = _decision_record(dec, t_first)
+    data["v(clk_ref)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError, match="no falling edge"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    # the detector's averages missing from the record
+    data, _ = _decision_record(dec, t_first)
+    del data[f"v({db.DET_NODES[0]})"]
+    with pytest.raises(KeyError):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    with pytest.raises(ValueError):
+        db.decision_checks(data, 0.7, dec[:5], t_first, wait=1)
