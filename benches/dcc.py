@@ -109,7 +109,6 @@ def main():
             f"code {r.code} placed at {r.f_place_hz / 1e9:.5f} GHz, judged at {r.freq_hz / 1e9:.5f} GHz, "
             f"its own step {r.step.step_s * 1e12:.3f} ps (codes {r.step.codes[0]} to {r.step.codes[1]}), "
             f"{r.runs} run(s), decisions at least {min(c.lead for c in r.checks) * 1e9:.2f} ns after their code, "
-            f"the average's drift at most {max(abs(c.drift) for c in r.checks) * 100:.4f} % of duty, "
             f"{cpu_children_s() - c0:.1f} CPU-s")
     cpu3 = cpu_children_s()
     with open(folder / "dcc_seeds.csv", "w") as f:
@@ -117,7 +116,7 @@ def main():
         f.write("seed,band,code,trim,duty_pct,duty_centre_pct,freq_ghz,runs,decisions,trials,"
                 "f_place_ghz,placements,itune_min_v,itune_max_v,merge_dv_mv,merge_worst_pct,"
                 "step_codes,step_rise_ps,step_fall_ps,step_drift_rise_ps,step_drift_fall_ps,"
-                "lead_ns,det_level_pct,det_drift_pct\n")
+                "lead_ns,det_level_pct\n")
         for r in results:
             tr = " ".join(f"{c}:{d * 100:.3f}" for c, d in r.trials)
             pl = " ".join(f"{c}:{fp / 1e9:.5f}" for c, fp in r.placements)
@@ -129,8 +128,7 @@ def main():
                     f"{mg},{st.codes[0]} {st.codes[1]},{st.rise_s * 1e12:.4f},{st.fall_s * 1e12:.4f},"
                     f"{st.drift_rise_s * 1e12:.4f},{st.drift_fall_s * 1e12:.4f},"
                     f"{' '.join(f'{c.lead * 1e9:.3f}' for c in r.checks)},"
-                    f"{' '.join(f'{c.level * 100:+.4f}' for c in r.checks)},"
-                    f"{' '.join(f'{c.drift * 100:+.4f}' for c in r.checks)}\n")
+                    f"{' '.join(f'{c.level * 100:+.4f}' for c in r.checks)}\n")
     say(f"CPU: 5.0 GHz code {cpu1 - cpu0:.1f} s, trim sweep {cpu2 - cpu1:.1f} s, {len(results)} seeds "
         f"{cpu3 - cpu2:.1f} s, whole bench {cpu3 - cpu0:.1f} s (ngspice and Icarus), {time.time() - wall0:.0f} s wall")
     duties = [r.duty for r in results]
@@ -153,7 +151,6 @@ def main():
     print(f"duty_centre_max_pct = {max(r.duty_centre for r in results) * 100:.4f}")
     print(f"duty_in_pct = {sw.duty_in * 100:.4f}")
     print(f"decision_lead_min_ns = {min(c.lead for r in results for c in r.checks) * 1e9:.4f}")
-    print(f"det_drift_max_pct = {max(abs(c.drift) for r in results for c in r.checks) * 100:.4f}")
     print(f"trim_min = {min(r.trim for r in results)}")
     print(f"trim_max = {max(r.trim for r in results)}")
     print(f"band = {band}")

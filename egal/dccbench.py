@@ -47,9 +47,12 @@ The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), a
    its search ended (seed_step): a short run of the seed's deck at the sweep's finer step (SWEEP_TSTEPS), the
    trim driven by PWL sources through the final code, the code next to it, the final code and the code next
    to it again (step_codes, seed_step_times), each edge's delay read as in the sweep (window_delays; seed_step_from). The
-   bench's trim step is the larger of the nominal sweep's over the whole range and the seeds' own.
+   bench's trim step is the larger of the nominal sweep's over the whole range and the seeds' own. Every decision
+   that the stepper read is checked on the seed's record (decision_checks): the detector decided it at least
+   DECISION_LEAD_S after the trial's code reached the trim pins (clk_out's and the detector's settling).
 The decks are reduced where that is equivalent for what the bench judges (REDUCE; "the reduced deck" below:
-the idac's legs merged into devices fitted to the seed's own current, the divider's second stage left out);
+the idac's legs merged into devices fitted to the seed's own current, the divider's second stage left out; and
+DET_LOAD: in the decks with the trim on PWL sources, the sweep and the step runs, the detector's RC network alone);
 the bench fails where a condition of that equivalence does not hold.
 Units: seconds, hertz, volts unless a name says otherwise.
 """
@@ -143,12 +146,14 @@ TRIAL_GUARD_S = 0.05e-9           # ... to this long before the next change (tri
 # after the trial's code reached the trim pins: clk_out settles within 0.95 ns of a change (the carry into bit 5,
 # SKIP_CARRY_S) and the detector's averages within 0.1 % of duty 1.24 ns after a step of its input (the slowest of
 # its seven points, blocks/duty_det.sp). The first trial's code is in place from time 0; its lead counts from
-# the stepper's first trial. For the record, the detector's average at each decision: the mean of v(a2) - v(r2)
-# over whole periods of clk_out in the DRIFT_WINDOW_S before the decision, and its drift, that mean less the one
-# over the DRIFT_WINDOW_S before it (both in the compare phase, clk_ref high), over vdd: fractions of duty.
+# the stepper's first trial. For the record, the detector's average at each decision (level): the mean of
+# v(a2) - v(r2) over whole periods of clk_out in the LEVEL_WINDOW_S before the decision (in the compare phase,
+# clk_ref high), over vdd: a fraction of duty, signed. At the seeds' 4 ps step it scatters by some 0.1 to 0.2 %
+# of duty from trial to trial of the same code (clk_out's rising edge carries some 0.38 ps rms of integration
+# error, failure 7 of the note "Bench dcc: what failed on the way to it"; its section on one decision a period).
 DET_SETTLE_S = 1.24e-9
 DECISION_LEAD_S = SKIP_CARRY_S[5] + DET_SETTLE_S
-DRIFT_WINDOW_S = 0.4e-9
+LEVEL_WINDOW_S = 0.4e-9
 DET_NODES = ("xana.xdet.a2", "xana.xdet.r2")   # the detector's averages (blocks/duty_det.sp: a2 of in, r2 of vdd/2)
 # Each seed's own one-code step where its search ended (seed_step): the final code c and its neighbour n (c + 1,
 # or c - 1 at the top code), read in a short run of the seed's deck of its own at the sweep's finer step
@@ -485,6 +490,62 @@ def merge_off_bands(lib, dco, band):
     return "\n".join(out) + "\n", merged
 
 
+# In the decks whose trim is driven by PWL sources (the trim sweep and the seeds' own step runs) the detector
+# decides nothing that the bench reads: it is clk_out's next stage only as a load, and that load is its RC
+# network. So those decks hold the detector's RC network as drawn and none of its transistors (det_load_library):
+# on clk_out the detector has no gate and no diffusion, only R1 into the averager (blocks/duty_det.sp, its
+# port in); the averager's far end, behind Rga (80 kohm), is the preamplifier's gate, held here by DET_GATE_F; on
+# clk_ref the clock inverter's and the phase gate's gates, DET_CLK_F; hi is held low through DET_HI_OHM (the
+# output inverter's level). The search's decks hold the whole detector. Against the whole detector in the same
+# sweep: the note "Bench dcc: what failed on the way to it", its section on one decision a period.
+DET_LOAD = True
+DET_KEPT = ("r1", "c1", "r2", "c2", "rrt", "rrb", "c1r", "r2r", "c2r", "rga", "rgr",
+            "cw_a1", "cw_a2", "cw_r1", "cw_r2", "cw_ga", "cw_gr")   # the RC network's lines, kept as drawn
+DET_PORTS = ("in", "clk", "hi", "vdd", "vss")
+DET_GATE_F = 6e-15     # the preamplifier's gate on ga and on gr with Cna / Cnr: "some 6 fF" (blocks/duty_det.sp)
+DET_CLK_F = 0.27e-15   # the detector's load on clk: 0.27 fF of charge a period over vdd at typical (its header)
+DET_HI_OHM = 1e3       # hi held at vss
+
+
+def det_load_library(lib, det):
+    """lib with the subcircuit det (the bench's copy of duty_det, a seed's or the nominal) made its RC network
+    alone: the lines DET_KEPT as they are, the preamplifier's gate as DET_GATE_F on ga and on gr, DET_CLK_F on
+    clk and hi held at vss through DET_HI_OHM; every transistor and every other line of the subcircuit goes.
+    Returns (the new text, the number of transistors left out). Raises ValueError where det is missing, has
+    other ports, or lacks one of the kept lines or has it on other nodes than R1 in -> a1 and Rga a2 -> ga."""
+    lines = lib.splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".subckt ")
+                  and ln.split()[1].lower() == det.lower()), None)
+    if start is None:
+        raise ValueError(f"det_load_library: no subcircuit {det}")
+    ports = tuple(p.lower() for p in lines[start].split()[2:] if "=" not in p)
+    if ports != DET_PORTS:
+        raise ValueError(f"det_load_library: {det} has ports {list(ports)}, not duty_det's {list(DET_PORTS)}")
+    end = next(i for i in range(start, len(lines)) if lines[i].strip().lower().startswith(".ends"))
+    kept, dropped = {}, 0
+    for ln in lines[start + 1:end]:
+        toks = mismatch._tokens(mismatch._split_comment(ln)[0])
+        if not toks or toks[0].startswith("*"):
+            continue
+        if mismatch._is_transistor(toks):
+            dropped += 1
+        elif toks[0].lower() in DET_KEPT:
+            kept[toks[0].lower()] = ln
+    missing = [k for k in DET_KEPT if k not in kept]
+    if missing:
+        raise ValueError(f"det_load_library: {det} lacks {', '.join(missing)}")
+    for name, nodes in (("r1", ["in", "a1"]), ("rga", ["a2", "ga"])):
+        got = [x.lower() for x in kept[name].split()[1:3]]
+        if got != nodes:
+            raise ValueError(f"det_load_library: {det}'s {name} is on {got}, not {nodes}")
+    body = [f"* bench dcc: {det}'s RC network alone, for the decks with the trim on PWL sources "
+            f"(egal.dccbench.det_load_library): {dropped} transistors left out"]
+    body += [kept[k] for k in DET_KEPT]
+    body += [f"Cg_ga ga vss {DET_GATE_F:.3e}", f"Cg_gr gr vss {DET_GATE_F:.3e}", f"Cg_clk clk vss {DET_CLK_F:.3e}",
+             f"Rhi hi vss {DET_HI_OHM:g}"]
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n", dropped
+
+
 # ---------------------------------------------------------------- the band of 5.0 GHz
 # The dco's band bits add load (blocks/dco.sp: band 0000 the fastest, 1111 the slowest), so along the bands the
 # code at which a band's linear estimate gives 5.0 GHz, x(b) = (5.0 GHz - f(b, 0)) / (f(b, top) - f(b, 0)) * top,
@@ -607,6 +668,8 @@ class Netlist:
     idac_sub: str
     merged: str | None
     band: int | None = None     # the band for which the dco's off band loads are merged (None: not merged)
+    net_load: Path | None = None   # the instances file whose library holds the detector's RC network alone
+                                   # (det_load_library), for the decks with the trim on PWL sources; None: net
 
 
 def check_itune(t, itune, lo_s, hi_s, span=MERGE_CHECK_V):
@@ -814,9 +877,10 @@ class DccBench:
     files), vdd (V), corner's name, root (the project), note (a function taking a progress line)."""
 
     def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE, seed_tsteps=None,
-                 read_steps=True):
+                 read_steps=True, det_load=DET_LOAD):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
         self.reduce = bool(reduce)      # the reduced deck (merged idac legs, no second divider stage)
+        self.det_load = bool(det_load)  # the sweep's and the step runs' decks with the detector's RC network alone
         self.read_steps = bool(read_steps)   # each seed's own one-code step (seed_step); False: a design check's
         # a design check's own time steps for the seeds (benches/dcc_reduce_check.py); None: the bench's
         self.seed_tsteps = None if seed_tsteps is None else tuple(float(x) for x in seed_tsteps)
@@ -1019,17 +1083,21 @@ class DccBench:
         return fit
 
     def deck(self, *, title, netl, band, code, pg_v, tstop, record, fit=None, trim=None, sim_args=None,
-             control=True, tstep=TSTEP):
+             control=True, tstep=TSTEP, det_load=False):
         """The transient deck and the vectors it saves: netl, the Netlist; fit, the MergeFit of its merged idac
         at this code (the reduced deck: it must be fitted at this very code; None for the full deck); trim is
         a list of (time s, code) for PWL drivers (the sweep), or None with sim_args for the stepper in d_cosim;
         control: end with the .control section that runs the transient and writes the record (False: for
-        egal.spice.run_staged)."""
+        egal.spice.run_staged); det_load: the netlist with the detector's RC network alone (netl.net_load: a deck
+        with the trim on PWL sources only)."""
         vdd = self.vdd
         t_ref = design.T_REF
         tr = REF_RISE_S / 0.6
         pw = t_ref / 2 - tr
-        lines = [f"* {title}", f".include {self.header.resolve()}", f".include {netl.net.resolve()}"]
+        if det_load and (netl.net_load is None or trim is None):
+            raise ValueError(f"{title}: the detector's RC network alone needs its netlist and the trim on PWL sources")
+        net = netl.net_load if det_load else netl.net
+        lines = [f"* {title}", f".include {self.header.resolve()}", f".include {net.resolve()}"]
         if netl.merged is not None:
             if fit is None or int(fit.code) != int(code):
                 raise RuntimeError(f"{title}: the merged idac is fitted at code "
@@ -1105,7 +1173,9 @@ class DccBench:
         files, NAME_lib.sp (the subcircuits) and NAME_net.sp (the library's .include and the instances);
         with REDUCE (self.reduce) the library's copy of egal_analog is reduced (reduce_library: its xidac
         names the merged idac, which each deck defines from its MergeFit) and, for band `band` (needed then),
-        the dco's copy (merge_off_bands). Returns a Netlist."""
+        the dco's copy (merge_off_bands); with DET_LOAD (self.det_load) a second pair of files, NAME_load_lib.sp
+        and NAME_load_net.sp, holds the same with the detector's RC network alone (det_load_library), for the
+        decks with the trim on PWL sources. Returns a Netlist."""
         lib, top, draws = self.netlist_text(seed)
         name = "dcc_nominal" if seed is None else f"dcc_seed{int(seed)}"
         text = lib + top
@@ -1120,8 +1190,16 @@ class DccBench:
         lib_path.write_text(lib)
         path = self.folder / f"{name}_net.sp"
         path.write_text(f".include {lib_path.resolve()}\n" + top)
+        load_path = None
+        if self.det_load:
+            # the decks with the trim on PWL sources hold the detector's RC network alone (det_load_library)
+            lib_load, _ = det_load_library(lib, mismatch.subckt_of(text, "xana.xdet"))
+            lib_load_path = self.folder / f"{name}_load_lib.sp"
+            lib_load_path.write_text(lib_load)
+            load_path = self.folder / f"{name}_load_net.sp"
+            load_path.write_text(f".include {lib_load_path.resolve()}\n" + top)
         return Netlist(path, lib_path, text, draws, idac_sub, merged if self.reduce else None,
-                       int(band) if self.reduce else None)
+                       int(band) if self.reduce else None, load_path)
 
     # ---------------------------------------------------------------- 2. the trim sweep
     def sweep_trim(self, band, code, pg_v):
@@ -1137,7 +1215,7 @@ class DccBench:
         for tstep in SWEEP_TSTEPS:
             deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", netl=netl, band=band,
                                    code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", fit=fit, trim=trim,
-                                   tstep=tstep)
+                                   tstep=tstep, det_load=self.det_load)
             (self.folder / "dcc_sweep.sp").write_text(deck)
             try:
                 spice.run("dcc_sweep.sp", self.folder, "dcc_sweep.log")
@@ -1347,7 +1425,8 @@ class DccBench:
         for tstep in SWEEP_TSTEPS:
             deck, vecs = self.deck(title=f"bench dcc: seed {seed}'s own step at codes {codes[0]} and {codes[1]} "
                                    f"({self.corner})", netl=netl, band=band, code=code, pg_v=pg, tstop=tstop,
-                                   record=f"{name}.txt", fit=fit, trim=pwl, tstep=tstep)
+                                   record=f"{name}.txt", fit=fit, trim=pwl, tstep=tstep,
+                                   det_load=self.det_load)
             (self.folder / f"{name}.sp").write_text(deck)
             try:
                 spice.run(f"{name}.sp", self.folder, f"{name}.log")
@@ -1434,14 +1513,13 @@ class DecisionCheck:
     """One decision that the stepper read (decision_checks): trial j, its code, the time its code reached the
     trim pins (t_change; the stepper's first trial for j = 0), the falling edge of clk_ref on which the
     detector decided (t_decision), lead = t_decision - t_change (s), and the detector's average at the
-    decision (level) and its drift over the window before (drift), as fractions of duty."""
+    decision (level), a fraction of duty."""
     trial: int
     code: int
     t_change: float
     t_decision: float
     lead: float
     level: float
-    drift: float
 
 
 def period_mean(t, y, edges, lo, hi):
@@ -1501,9 +1579,8 @@ def decision_checks(data, vdd, decisions, t_first, wait=None, need=None):
         if lead < need:
             raise RuntimeError(f"trial {j} (code {code}): decided {lead * 1e9:.3f} ns after its code reached the trim "
                                f"pins, less than the {need * 1e9:.2f} ns in which clk_out and the detector settle")
-        late = period_mean(t, diff, rises_out, t_dec - DRIFT_WINDOW_S, t_dec)
-        early = period_mean(t, diff, rises_out, t_dec - 2 * DRIFT_WINDOW_S, t_dec - DRIFT_WINDOW_S)
-        out.append(DecisionCheck(j, int(code), t_c, t_dec, lead, late / vdd, (late - early) / vdd))
+        level = period_mean(t, diff, rises_out, t_dec - LEVEL_WINDOW_S, t_dec)
+        out.append(DecisionCheck(j, int(code), t_c, t_dec, lead, level / vdd))
     return out
 
 

@@ -720,7 +720,7 @@ def _decision_record(decisions, t_first, lag=0.03 * NS, level=None, settle_tau=0
     return data, fall
 
 
-def test_decision_checks_reads_each_decisions_lead_level_and_drift():
+def test_decision_checks_reads_each_decisions_lead_and_level():
     dec = [(5, 1), (4, 0), (3, 1), (2, 1), (1, 0), (0, 1)]
     t_first = 2.5 * NS
     data, fall = _decision_record(dec, t_first, lag=0.03 * NS)
@@ -730,13 +730,12 @@ def test_decision_checks_reads_each_decisions_lead_level_and_drift():
     assert out[0].t_decision == pytest.approx(5.2 * NS, abs=2 * PS) and out[0].lead == pytest.approx(2.7 * NS, abs=2 * PS)
     for c in out[1:]:
         assert c.lead == pytest.approx(2.7 * NS - 0.03 * NS, abs=2 * PS)
-    # the level, signed (a swapped sign would show), and a settled drift
+    # the level, signed (a swapped sign would show), over the window before the decision
     assert [round(c.level, 4) for c in out] == [0.01, -0.01, 0.01, -0.01, 0.01, -0.01]
-    assert max(abs(c.drift) for c in out) < 2e-5
-    # an average that settles slowly drifts at the decision: its drift has the sign of the step
+    # an average that settles slowly is read short of its step, on the side it came from
     slow, _ = _decision_record(dec, t_first, settle_tau=1.0 * NS)
     out = db.decision_checks(slow, 0.7, dec, t_first, wait=1)
-    assert out[1].drift < -1e-4 and out[2].drift > 1e-4
+    assert -0.01 < out[1].level < -0.008 and 0.008 < out[2].level < 0.01
 
 
 def test_decision_checks_fails_a_short_lead_a_missing_change_or_edge():
@@ -768,3 +767,54 @@ def test_decision_checks_fails_a_short_lead_a_missing_change_or_edge():
         db.decision_checks(data, 0.7, dec, t_first, wait=1)
     with pytest.raises(ValueError):
         db.decision_checks(data, 0.7, dec[:5], t_first, wait=1)
+
+
+def test_det_load_library_keeps_the_rc_network_and_drops_every_transistor():
+    text = (ROOT / "blocks" / "duty_det.sp").read_text()
+    lib = "* before\n" + text + "\n.subckt other a b\nR1 a b 1k\n.ends other\n"
+    out, dropped = db.det_load_library(lib, "duty_det")
+    assert dropped == 40                      # the block's 40 transistors (its header)
+    body = out[out.lower().index(".subckt duty_det"):out.lower().index(".ends duty_det")].splitlines()[1:]
+    names = [ln.split()[0].lower() for ln in body if ln.strip() and not ln.startswith("*")]
+    assert set(db.DET_KEPT) <= set(names)
+    assert not any(n[0] in "nm" for n in names)
+    # the kept lines are the block's own, word for word; R1 on in, the gate capacitors on ga and gr
+    for ln in body:
+        if ln.split() and ln.split()[0].lower() in db.DET_KEPT:
+            assert ln in text.splitlines()
+    assert "R1 in a1 {20k*res_scale}" in body
+    assert any(ln.startswith("Cg_ga ga vss 6.000e-15") for ln in body)
+    assert any(ln.startswith("Cg_clk clk vss 2.700e-16") for ln in body)
+    # what lies outside the subcircuit is kept
+    assert out.startswith("* before") and ".subckt other a b\nR1 a b 1k\n.ends other" in out
+
+
+def test_det_load_library_refuses_another_structure():
+    text = (ROOT / "blocks" / "duty_det.sp").read_text()
+    with pytest.raises(ValueError, match="no subcircuit"):
+        db.det_load_library(text, "duty_det_x")
+    with pytest.raises(ValueError, match="ports"):
+        db.det_load_library(text.replace(".subckt duty_det in clk hi vdd vss", ".subckt duty_det in clk vdd vss"),
+                            "duty_det")
+    with pytest.raises(ValueError, match="lacks rga"):
+        db.det_load_library(text.replace("\nRga a2 ga", "\n* Rga a2 ga"), "duty_det")
+    with pytest.raises(ValueError, match="r1 is on"):
+        db.det_load_library(text.replace("\nR1 in a1", "\nR1 a1 in"), "duty_det")
+
+
+def test_the_pwl_decks_take_the_detectors_rc_network_and_the_search_the_whole_detector(tmp_path):
+    for f in ("h.spice", "n.spice", "net.sp", "lib.sp", "load.sp"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner="typical", root=ROOT, note=lambda m: None)
+    netl = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None, None, tmp_path / "load.sp")
+    kw = dict(title="t", band=4, code=427, pg_v=0.4, tstop=10e-9, record="r.txt")
+    deck, _ = bench.deck(netl=netl, trim=[(0.0, 0)], det_load=True, **kw)
+    assert f".include {(tmp_path / 'load.sp').resolve()}" in deck and "net.sp" not in deck
+    deck, _ = bench.deck(netl=netl, trim=[(0.0, 0)], **kw)
+    assert f".include {(tmp_path / 'net.sp').resolve()}" in deck and "load.sp" not in deck
+    with pytest.raises(ValueError, match="PWL"):
+        bench.deck(netl=netl, sim_args='"x"', control=False, det_load=True, **kw)
+    bare = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None)
+    with pytest.raises(ValueError, match="PWL"):
+        bench.deck(netl=bare, trim=[(0.0, 0)], det_load=True, **kw)
