@@ -13,12 +13,18 @@ in egal/dccbench.py, whose docstring gives each:
      each placed within 20 MHz of 5.0 GHz by its own frequency, measured in its run before the search's
      first code change (a run that is not placed ends there and the next starts at the code that the
      measured gain gives), then the trim search in the same transient (benches/dcc_stepper.sv in d_cosim:
-     dcc_search's search, a decision every dccbench.STEPPER_WAIT reference periods, read from the
-     detector's duty_hi, never from the waveform), then the duty of clk_out after the search and the
-     ring's frequency; then a short run of the seed's own deck at the sweep's finer step that reads its
-     one-code step where its search ended (its final code and the code next to it).
+     dcc_search's search, a decision every reference period (dccbench.STEPPER_MODE "one period", the
+     auto-zeroed duty_det), read from the detector's duty_hi, never from the waveform), each decision
+     checked on the record to have been taken at least dccbench.DECISION_LEAD_S after its trial's code
+     reached the trim pins (clk_out's and the detector's settling), then the duty of clk_out after the
+     search and the ring's frequency; then a short run of the seed's own deck at the sweep's finer step that
+     reads its one-code step where its search ended (its final code and the code next to it).
 The decks are reduced where that is equivalent for what the bench judges (egal/dccbench.py, "the reduced
-deck"); the bench fails where a condition of that equivalence does not hold.
+deck"; the sweep's and the step runs' decks, whose trim is on PWL sources, hold the detector's RC network
+alone, det_load_library); the bench fails where a condition of that equivalence does not hold.
+Counted work (egal/work.py's ledger, reference CPU-minutes): 11.71 / 11.00 / FASTMIN at typical / slow / fast
+(`signoff sim signoff/egal.toml dcc --corner C -j 1`, 2026-12-22 03:48 to FASTEND UTC; the note "Bench dcc: what
+failed on the way to it", failure 11).
 Figures (standard output), worst over the seeds where a seed gives them:
   duty_min_pct, duty_max_pct   the least and the largest duty of clk_out after trim (schematic)
   step_max_ps                  the largest edge shift of one code step: the larger of step_sweep_ps and
@@ -31,12 +37,15 @@ code and the code next to it, read in its own short run at the sweep's step, sin
 clk_out's rising edge drifts and jumps by up to some 0.6 ps within a trial of constant code: the note "Bench dcc:
 what failed on the way to it", failure 7), range_low_ps, range_high_ps (the high time's shift from the centre
 code to code 0 and to the top code, nominal), duty_centre_min_pct, duty_centre_max_pct (the seeds' duty at the
-centre code before the search), duty_in_pct (the d2s output's duty, nominal), trim_min, trim_max (the seeds'
-final codes), band, code.
+centre code before the search), duty_in_pct (the d2s output's duty, nominal), decision_lead_min_ns (the least
+time from a trial's code at the trim pins to the detector's decision on it, over the seeds), trim_min, trim_max
+(the seeds' final codes), band, code.
 $SIGNOFF_DIR/dcc_sweep.csv holds the nominal sweep (code, delays, duty), dcc_seeds.csv one row a seed (its
-placement runs, the frequency it was placed at and judged at, its itune range, merged idac's fit and own step).
+placement runs, the frequency it was placed at and judged at, its itune range, merged idac's fit and own step,
+each decision's lead and the detector's average at it).
 It exits non-zero when a simulation fails, a seed cannot be placed, a seed's search does not complete, a
-condition of the reduced deck's equivalence does not hold or a figure cannot be made.
+decision was taken sooner after its code than clk_out and the detector settle, a condition of the reduced
+deck's equivalence does not hold or a figure cannot be made.
 """
 
 import os

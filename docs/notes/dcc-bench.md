@@ -1,12 +1,14 @@
 # Bench dcc: what failed on the way to it, and where its time goes
 
 Bench dcc (benches/dcc.py, its steps in egal/dccbench.py; in the sign-off configuration, signoff/egal.toml,
-since the last section's work) judges the duty-cycle corrector: EGAL's own ring
+since the work of the section "Its counted work after the placement and the reduced deck") judges the duty-cycle corrector: EGAL's own ring
 at the band and code of 5.0 GHz through d2s, dcc_trim and the link load, with duty_det on clk_out, the trim
-searched by benches/dcc_stepper.sv in d_cosim (dcc_search's search, one decision every two reference periods, read
-from duty_hi; one a period before failure 5), ten fixed mismatch seeds, every transistor its own delvtrand (egal.mismatch). The runs below
-are scratch runs of the bench's code at typical on this machine, 2026-12-20 and 21, with duty_det as
-committed (its averages settle within 0.1 % of duty in 8 to 10.5 ns) unless a line says otherwise.
+searched by benches/dcc_stepper.sv in d_cosim (dcc_search's search, one decision a reference period with the
+auto-zeroed detector, read from duty_hi: the section "One decision a period with the auto-zeroed detector";
+every two periods from failure 5 to it, one a period before), ten fixed mismatch seeds, every transistor its own delvtrand (egal.mismatch). The runs below
+are scratch runs of the bench's code at typical on this machine, 2026-12-20 and 21, with the first duty_det
+(its averages settle within 0.1 % of duty in 8 to 10.5 ns) unless a line says otherwise; from the section on
+one decision a period on, the auto-zeroed duty_det (2026-12-22).
 
 ## 1. The first decision taken before the detector had settled
 
@@ -101,13 +103,14 @@ read from 0.3 ns after its change its largest step at typical was 0.421 ps on th
 0.08 ps of the 1 ps sweep's (scratch, 21:37 UTC; at 2 ps: 0.533, steps up to 0.18 ps off), and 0.440 ps on the
 reduced deck (below). Each code is now read over 0.25 ns from 0.3 ns after its change, from 0.45 ns after a
 carry into bit 2 or 3, 0.6 ns into bit 4 and 0.95 ns into bit 5 (sweep_skip), and the first change is at 4.0
-ns: 4 ns longer, some 11 % more work. In the bench's runs of the last section the largest step read 0.436 ps
+ns: 4 ns longer, some 11 % more work. In the bench's runs of the section "Its counted work after the placement and the reduced deck" the largest step read 0.436 ps
 at typical (codes 9 to 10) and 0.776 ps at slow (codes 0 to 1), and at slow each rising step of codes 1 to 16
 and 28 to 36 lay within 0.065 ps of the 1 ps sweep's settled ones. trim_step is the nominal sweep's over the
 whole range; the seeds' one-code steps are not read, since a seed's 4 ps run cannot give one. Reading them
 right costs a run of each seed at the sweep's step: seed 4 at 1.5 ps with codes 38, 37, 38 held 1.5, 0.55 and
 0.55 ns gave 0.38 / 0.36 ps and 0.33 / 0.34 ps (rising / falling; 22:14 UTC) for 9.95 reference CPU-s, some
-100 a corner, which the bench's cost does not hold (last section). The 4 ps step's error in what the bench
+100 a corner, which the bench's cost did not hold then (the section "Its counted work after the placement and the reduced deck"; the
+bench has read them since, each seed's step run). The 4 ps step's error in what the bench
 does judge: seed 4's duty after the trim read 50.58 % at 4 ps and 50.49 % at 1 ps, its duty at the centre code
 51.99 and 52.24 %, its frequency 4.9990 and 5.0047 GHz (trap integration reads a ring low at a larger step),
 the same decisions and code.
@@ -129,7 +132,7 @@ search's first code change (the first decision, 5.7 ns at the earliest), and rea
 starts at the code that the measured gain gives (the nominal one from bench dco's fixture, then the seed's
 own from its two runs), at most four runs, else the bench fails. The first run's code: the nominal 5.0 GHz
 code moved by the idac's share, then by the median move that placed the seeds before it (for the first
-seed, by the nominal sweep's own frequency). In the bench's runs of the last section the seeds were placed
+seed, by the nominal sweep's own frequency). In the bench's runs of the section "Its counted work after the placement and the reduced deck" the seeds were placed
 at 4.9804 to 5.0143 GHz at typical and judged -0.2 to +0.5 MHz from that (slow: 4.9827 to 5.0125, judged
 +1.2 to +2.4 MHz from it; fast: 4.9849 to 5.0161, judged -0.3 to +0.3 MHz from it); one seed of ten needed a second run at each corner.
 
@@ -155,7 +158,7 @@ REDUCE). In every transient the DAC code, the band code and bias_fast are DC lev
   at 0.40 V but its output conductance was 6 % higher (the off legs' fins conducted): 0.08 % more current
   than the full idac at 0.34 and 0.46 V (a scratch fit, nominal, code 427, typical, 21:36 UTC); the two
   pairs agree within 0.0003 % over 0.34 to 0.46 V in every fit of the bench's runs at the three corners
-  (last section; fitted offsets -0.72 to +0.42 mV). The on-mirror's threshold offset is fitted to the full
+  (the section "Its counted work after the placement and the reduced deck"; fitted offsets -0.72 to +0.42 mV). The on-mirror's threshold offset is fitted to the full
   idac's current at the run's code (fit_merged: two .op decks of a few hundred transistors, some 0.6
   reference CPU-s, their operating point started at the bias): the seed's draws on every leg are in that
   current, and every other transistor keeps its own draw (the draws are made on the full netlist, then the
@@ -293,7 +296,7 @@ run (signoff/dcc.toml, `make dcc`), its rows stay on signoff/pending with its ow
 the bench is run by hand on every change of the corrector's path. The flow's cost fell by some 590 CPU-s
 in the same day's work (the note "Flow: a run costs some 20 CPU-minutes, and what it took"): that is margin
 under the gate for the run as it is, some 10 reference CPU-minutes, not room for bench dcc. (Bench dcc has
-since entered the sign-off configuration with the cost of the last section.)
+since entered the sign-off configuration with the cost of the section "Its counted work after the placement and the reduced deck".)
 
 ## Its counted work after the placement and the reduced deck
 
@@ -339,3 +342,105 @@ present pace and some 32 at one decision a period: the sign-off run with bench d
 gate by some 40 (19) minutes unless that much is saved elsewhere. The wall time of a corner here:
 17.5 / 16.9 / 25.7 minutes at typical / slow / fast (the bench's own count), which the [[bench]]'s
 minutes = 60 holds on a machine 1.7 times slower.
+
+## One decision a period with the auto-zeroed detector
+
+duty_det is now the auto-zeroed detector (blocks/duty_det.sp: 40 transistors, every gate 20 nm; its averages
+settle within 0.1 % of duty 0.60 to 1.24 ns after a 12 % step of duty that comes 0.57 ns after clk's falling
+edge, at every corner and both temperature ends). The bench decides once a reference period
+(egal.dccbench.STEPPER_MODE "one period"): the stepper changes the code 0.5 ns after a falling edge of clk_ref
+and reads the decision of the next one, 2.7 ns after the change. The first trial is the centre code, in place
+from time 0; the detector's first decision after the start (2.0 ns) has no offset stored yet, its first
+auto-zero follows, and its first compare phase ends on the falling edge at 5.2 ns: the first decision the
+search reads. So a seed's transient is 23.5 ns (46.7 ns at two periods a decision). The runs below are
+`signoff sim signoff/egal.toml dcc --corner C -j 1 --out build/signoff/NAME` with $EGAL_WORK_LEDGER set to a
+fresh ledger per corner, on this machine beside other benches, 2026-12-22 (UTC); schematic.
+
+**The start.** The new block started in the bench's deck as it was: the bench runs every transient from uic
+(no operating point) with the detector's a1, a2, r1, r2 at vdd/2 (MID_NODES), the state from which the block's
+own design deck found the first decision right. No seed's run stopped, and the stepper's first decision came
+at 5.2 ns in each.
+
+**Each decision read on a settled average.** Every seed's run checks every decision that the stepper read
+(decision_checks): from the record, the falling edge of clk_ref (the detector's clk, on egal_analog's pin) on
+which the detector decided must come at least 2.19 ns after the trial's code reached the trim pins (the code's
+vdd/2 crossings on trim0..5): clk_out settles within 0.95 ns of a change (the carry into bit 5 at slow, failure
+7) and the detector within 1.24 ns of a step of its input. The first trial's lead counts from the stepper's
+first trial (2.5 ns). In the runs below the least lead was 2.632 ns at typical, 2.614 at slow and FAST_LEAD at
+fast (the code reaches the pins some 0.07 ns after the stepper sets it). The same seed searched at two periods
+a decision (a lead of 5.83 ns) took the same decisions to the same code: seed 1 at typical (band 4, DAC code
+496): 100010, code 34, duty after the trim 50.091 % against 50.089 %, the trials' duties within 0.18 % of the
+one-period run's (scratch, 2026-12-22 03:46 to 03:48 UTC); seed 5 at slow (band 1, code 269, its centre code
+at 55.5 %, the furthest from 50 % of the ten): 101010, code 42, 50.561 % against 50.577 %, the trials' duties
+within 0.17 % at the centre code and 0.05 % at the others (04:01 to 04:02 UTC).
+
+## 10. The detector's average at the decision as a settling check
+
+**What failed.** A first cut of the check also read the detector's average v(a2) - v(r2), its mean over whole
+periods of clk_out, over the 0.4 ns before each decision and over the 0.4 ns before that, and took their
+difference as the average's drift at the decision: 0.14 to 0.27 % of duty at most a seed at typical, up to
+0.36 % at slow, of either sign on trials of small steps (the bench's runs of the commit with one period,
+typical and slow 03:27 to 03:47 UTC). **Why.** At the seeds' 4 ps step clk_out's rising edge carries some 0.38
+ps rms of integration error (failure 7), 0.19 % of duty on a single period: over two periods the averager
+follows it. Only the first, 16-code trial at slow drifted steadily with its step (-0.30 to +0.36 %, each with
+the step's sign), and those decisions were taken with 5 to 7.6 % of duty to spare. **Fix.** The check is the
+lead from the record, as above, and the two-period comparison shows the decisions the same; the bench records
+the average at each decision (dcc_seeds.csv, det_level_pct: for the record), not its drift.
+
+## 11. Its counted work against 25 reference CPU-minutes
+
+**What failed.** The aim was at most 25 reference CPU-minutes for the three corners with every row met and
+every check kept; the bench takes TOTAL_N2. Before this work the last CI run counted 52.4 for the three
+corners (two periods a decision, the old detector: staged dcc_seed 30 runs 38.2 minutes, dcc_sweep 7.5,
+dcc_seed5_run 4.2, dcc_bands 1.7; its step runs and band search came later).
+
+Counted work (reference CPU-s) by part, from each run's work ledger (egal/work.py: Newton iterations times
+BSIM-CMG transistors):
+
+| part | one period, whole detector: typical | slow | now: typical | slow | fast |
+|---|---|---|---|---|---|
+| 5.0 GHz band search and code (bench dco's fixture, 3 runs, 119 transistors) | 9.2 | 12.7 | 9.2 | 12.7 | FB |
+| the idac's bias, .op (11 runs) and the merged idac's fits, .op (24 runs) | 9.9 | 8.9 | 9.9 | 8.9 | FO |
+| trim sweep (1.5 ps, 28,310 points; 194 transistors, now 154) | 160.8 | 153.5 | 127.6 | 121.9 | FS |
+| a seed's search (4 ps, 23.5 ns, some 6,000 points, 194 transistors) | 42.4 to 43.0 | 39.7 to 40.5 | 42.4 to 43.0 | 39.7 to 40.5 | FSEED |
+| a placement run that ended at 5.2 ns (seed 5 at each corner) | 9.5 | 8.8 | 9.5 | 8.8 | FPL |
+| ten seeds' searches (11 runs) | 435.7 | 409.7 | 435.7 | 409.7 | FSS |
+| a seed's step run (1.5 ps, 3.65 ns, 2,481 points; 194 transistors, now 154) | 14.0 to 21.5 | 13.4 to 13.5 | 11.1 to 17.1 | 10.7 | FST |
+| ten step runs | 151.4 | 134.4 | 120.1 | 106.7 | FSTS |
+| the bench | 767.0 (12.78 min) | 719.2 (11.99) | 702.5 (11.71) | 659.8 (11.00) | FTOT |
+
+(One period, whole detector: commit 4d414c6, typical 03:27 to 03:44 UTC, slow 03:29 to 03:44. Now: commit
+ffca626, typical and slow 03:48 to 04:01 UTC, fast FAST_TIMES. The seeds' searches and decisions are the same
+in both commits; the step runs at slow 0.64 / 0.65 ps at most, the sweep's step 0.768 / 0.773 ps.)
+
+**What was done.** (1) One decision a period: a seed's search 23.5 ns instead of 46.7, some 42.6 reference
+CPU-s against 77 at typical. (2) The trim sweep and the seeds' step runs drive the trim from PWL sources, so
+the detector decides nothing in them: their decks hold its RC network as drawn and none of its 40 transistors
+(egal.dccbench.det_load_library; on clk_out the detector is R1 into the averager, no gate; the preamplifier's
+gate behind Rga's 80 kohm as 6 fF, its clock load as 0.27 fF, hi held low). Against the whole detector in the
+same sweep at typical (the bench's sweep of 4d414c6 against a scratch sweep, 03:44 to 03:46 UTC): every code's
+delays within -0.010 to +0.011 ps, duty within 0.010 %, every step within 0.009 ps, the largest 0.4418 against
+0.4426 ps at the same codes (9 to 10). That took 21 % off the sweep and the step runs, some 65 reference CPU-s
+a corner.
+
+**Why it is still over.** At typical the ten searches are 62 % of the bench, the sweep 18 %, the step runs 17 %.
+A search is 23.5 ns at the 4 ps step on 194 transistors at some 4 Newton iterations a point: the six decisions
+take six reference periods after the first decision's 5.2 ns, and the 1.8 ns after the search read the duty
+after the trim over six periods. The ten searches alone at the three corners are some 22 reference
+CPU-minutes, so 25 cannot be met by cutting the sweep and the step runs. What was tried and not taken:
+- Newton tolerances: 12 ns of a seed's deck (the old detector, 4 ps, scratch, 03:25 to 03:26 UTC) took 12,156
+  iterations at the bench's options, 11,955 with abstol 1e-9, 12,045 with vntol 1e-5, 11,608 with abstol 1e-9
+  and vntol 1e-4: at most 4.5 % fewer, for a looser solution; not taken.
+- A larger step for the searches: seed 1 at typical (band 4, DAC code 496, one period) at a 6 ps step ran
+  through with 4,056 points and 4.53 Newton iterations a point, 32.8 reference CPU-s against 42.6 at 4 ps,
+  and took the same decisions to the same code (100010, 34), but its duty after the trim read 50.246 % against
+  50.089 % at 4 ps, its trials' duties 0.04 to 0.41 % off the 4 ps run's, and its judged frequency 4.9905 GHz
+  against 4.9981 (trap integration reads a ring low at a larger step; scratch, 04:06 to 04:08 UTC): not
+  equivalent, not taken.
+- The start: the first decision the search may read is the detector's second (its first auto-zero follows its
+  first decision); a reference that started with a falling edge would bring it to 3.6 ns, before the d2s's
+  inputs have settled (3.6 ns, CHECK_S) and before the seed is placed: not equivalent, not taken.
+What would meet it, not done here: a larger time step for the searches shown equivalent at every corner (the
+step's own error on a decision near the threshold is what failure 7's full-against-reduced table shows at
+4 ps), or fewer transistors in the search's deck (its kit cells are 56 of the 194, the trim's six BUFx2 36 of
+them, each switching only at its trials; they are the logic's drivers and stay).
