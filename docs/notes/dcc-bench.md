@@ -370,7 +370,7 @@ first trial (2.5 ns). In the runs below the least lead was 2.632 ns at typical, 
 fast (the code reaches the pins some 0.07 ns after the stepper sets it). The same seed searched at two periods
 a decision (a lead of 5.83 ns) took the same decisions to the same code: seed 1 at typical (band 4, DAC code
 496): 100010, code 34, duty after the trim 50.091 % against 50.089 %, the trials' duties within 0.18 % of the
-one-period run's (scratch, 2026-12-22 03:46 to 03:48 UTC); seed 5 at slow (band 1, code 269, its centre code
+one-period run's (scratch, 2026-12-22 03:46 to 03:47 UTC); seed 5 at slow (band 1, code 269, its centre code
 at 55.5 %, the furthest from 50 % of the ten): 101010, code 42, 50.561 % against 50.577 %, the trials' duties
 within 0.17 % at the centre code and 0.05 % at the others (04:01 to 04:02 UTC).
 
@@ -435,7 +435,7 @@ CPU-minutes, so 25 cannot be met by cutting the sweep and the step runs. What wa
   through with 4,056 points and 4.53 Newton iterations a point, 32.8 reference CPU-s against 42.6 at 4 ps,
   and took the same decisions to the same code (100010, 34), but its duty after the trim read 50.246 % against
   50.089 % at 4 ps, its trials' duties 0.04 to 0.41 % off the 4 ps run's, and its judged frequency 4.9905 GHz
-  against 4.9981 (trap integration reads a ring low at a larger step; scratch, 04:06 to 04:08 UTC): not
+  against 4.9981 (trap integration reads a ring low at a larger step; scratch, 04:02 to 04:03 UTC): not
   equivalent, not taken.
 - The start: the first decision the search may read is the detector's second (its first auto-zero follows its
   first decision); a reference that started with a falling edge would bring it to 3.6 ns, before the d2s's
