@@ -22,8 +22,8 @@ in egal/dccbench.py, whose docstring gives each:
 The decks are reduced where that is equivalent for what the bench judges (egal/dccbench.py, "the reduced
 deck"; the sweep's and the step runs' decks, whose trim is on PWL sources, hold the detector's RC network
 alone, det_load_library); the bench fails where a condition of that equivalence does not hold.
-Counted work (egal/work.py's ledger, reference CPU-minutes): 11.71 / 11.00 / FASTMIN at typical / slow / fast
-(`signoff sim signoff/egal.toml dcc --corner C -j 1`, 2026-12-22 03:48 to FASTEND UTC; the note "Bench dcc: what
+Counted work (egal/work.py's ledger, reference CPU-minutes): 11.71 / 11.00 / 12.99 at typical / slow / fast
+(`signoff sim signoff/egal.toml dcc --corner C -j 1`, 2026-12-22 03:48 to 04:14 UTC; the note "Bench dcc: what
 failed on the way to it", failure 11).
 Figures (standard output), worst over the seeds where a seed gives them:
   duty_min_pct, duty_max_pct   the least and the largest duty of clk_out after trim (schematic)

@@ -366,7 +366,7 @@ at 5.2 ns in each.
 which the detector decided must come at least 2.19 ns after the trial's code reached the trim pins (the code's
 vdd/2 crossings on trim0..5): clk_out settles within 0.95 ns of a change (the carry into bit 5 at slow, failure
 7) and the detector within 1.24 ns of a step of its input. The first trial's lead counts from the stepper's
-first trial (2.5 ns). In the runs below the least lead was 2.632 ns at typical, 2.614 at slow and FAST_LEAD at
+first trial (2.5 ns). In the runs below the least lead was 2.632 ns at typical, 2.614 at slow and 2.644 at
 fast (the code reaches the pins some 0.07 ns after the stepper sets it). The same seed searched at two periods
 a decision (a lead of 5.83 ns) took the same decisions to the same code: seed 1 at typical (band 4, DAC code
 496): 100010, code 34, duty after the trim 50.091 % against 50.089 %, the trials' duties within 0.18 % of the
@@ -390,7 +390,8 @@ the average at each decision (dcc_seeds.csv, det_level_pct: for the record), not
 ## 11. Its counted work against 25 reference CPU-minutes
 
 **What failed.** The aim was at most 25 reference CPU-minutes for the three corners with every row met and
-every check kept; the bench takes TOTAL_N2. Before this work the last CI run counted 52.4 for the three
+every check kept; the bench now takes 11.71 + 11.00 + 12.99 = 35.70 at typical / slow / fast, every
+row met at each (below), so the aim is missed by some 10.7 reference CPU-minutes. Before this work the last CI run counted 52.4 for the three
 corners (two periods a decision, the old detector: staged dcc_seed 30 runs 38.2 minutes, dcc_sweep 7.5,
 dcc_seed5_run 4.2, dcc_bands 1.7; its step runs and band search came later).
 
@@ -399,19 +400,34 @@ BSIM-CMG transistors):
 
 | part | one period, whole detector: typical | slow | now: typical | slow | fast |
 |---|---|---|---|---|---|
-| 5.0 GHz band search and code (bench dco's fixture, 3 runs, 119 transistors) | 9.2 | 12.7 | 9.2 | 12.7 | FB |
-| the idac's bias, .op (11 runs) and the merged idac's fits, .op (24 runs) | 9.9 | 8.9 | 9.9 | 8.9 | FO |
-| trim sweep (1.5 ps, 28,310 points; 194 transistors, now 154) | 160.8 | 153.5 | 127.6 | 121.9 | FS |
-| a seed's search (4 ps, 23.5 ns, some 6,000 points, 194 transistors) | 42.4 to 43.0 | 39.7 to 40.5 | 42.4 to 43.0 | 39.7 to 40.5 | FSEED |
-| a placement run that ended at 5.2 ns (seed 5 at each corner) | 9.5 | 8.8 | 9.5 | 8.8 | FPL |
-| ten seeds' searches (11 runs) | 435.7 | 409.7 | 435.7 | 409.7 | FSS |
-| a seed's step run (1.5 ps, 3.65 ns, 2,481 points; 194 transistors, now 154) | 14.0 to 21.5 | 13.4 to 13.5 | 11.1 to 17.1 | 10.7 | FST |
-| ten step runs | 151.4 | 134.4 | 120.1 | 106.7 | FSTS |
-| the bench | 767.0 (12.78 min) | 719.2 (11.99) | 702.5 (11.71) | 659.8 (11.00) | FTOT |
+| 5.0 GHz band search and code (bench dco's fixture, 3 runs, 119 transistors) | 9.2 | 12.7 | 9.2 | 12.7 | 21.3 |
+| the idac's bias, .op (11 runs) and the merged idac's fits, .op (24 runs) | 9.9 | 8.9 | 9.9 | 8.9 | 10.5 |
+| trim sweep (1.5 ps, 28,310 points; 194 transistors, now 154) | 160.8 | 153.5 | 127.6 | 121.9 | 136.6 |
+| a seed's search (4 ps, 23.5 ns, some 6,000 points, 194 transistors) | 42.4 to 43.0 | 39.7 to 40.5 | 42.4 to 43.0 | 39.7 to 40.5 | 46.6 to 47.1 |
+| a placement run that ended at 5.2 ns (seed 5 at each corner) | 9.5 | 8.8 | 9.5 | 8.8 | 10.4 |
+| ten seeds' searches (11 runs) | 435.7 | 409.7 | 435.7 | 409.7 | 479.3 |
+| a seed's step run (1.5 ps, 3.65 ns, 2,481 points; 194 transistors, now 154) | 14.0 to 21.5 | 13.4 to 13.5 | 11.1 to 17.1 | 10.7 | 11.9 to 18.3 |
+| ten step runs | 151.4 | 134.4 | 120.1 | 106.7 | 131.6 |
+| the bench | 767.0 (12.78 min) | 719.2 (11.99) | 702.5 (11.71) | 659.8 (11.00) | 779.4 (12.99) |
 
 (One period, whole detector: commit 4d414c6, typical 03:27 to 03:44 UTC, slow 03:29 to 03:44. Now: commit
-ffca626, typical and slow 03:48 to 04:01 UTC, fast FAST_TIMES. The seeds' searches and decisions are the same
+ffca626, typical and slow 03:48 to 04:01 UTC, fast 04:01 to 04:14 UTC (at fast's band 9 a search's deck holds 200 transistors, the sweep's and the step runs' 160). The seeds' searches and decisions are the same
 in both commits; the step runs at slow 0.64 / 0.65 ps at most, the sweep's step 0.768 / 0.773 ps.)
+
+The rows in those runs (commit ffca626; schematic):
+
+| corner | band, code | duty after trim (duty_low, duty_high) | trim_step: sweep / seeds' own | dcc_freq (furthest) | final codes | least lead | wall |
+|---|---|---|---|---|---|---|---|
+| typical | 4, 427 | 49.683 to 50.546 % | 0.442 / 0.375 ps | 4.9810 GHz | 24 to 43 | 2.632 ns | 12.6 min |
+| slow | 1, 214 | 49.687 to 50.819 % | 0.773 / 0.647 ps | 4.9852 GHz | 26 to 42 | 2.614 ns | 12.1 min |
+| fast | 9, 439 | 49.850 to 50.381 % | 0.324 / 0.259 ps | 4.9820 GHz | 23 to 47 | 2.644 ns | 13.3 min |
+
+dcc_samples 10 at each; one seed of ten (seed 5) needed a second placement run at each corner; no run stopped
+with "timestep too small". Against the bench's runs of the section "Its counted work after the placement and
+the reduced deck" (two periods a decision, the first detector): 16.3 / 15.3 / 20.8 reference CPU-minutes then
+(52.4), 11.71 / 11.00 / 12.99 now (35.70, 32 % less), with each seed's own step read now (some 11 to 18
+reference CPU-s a seed) and the band found by a search; at slow the duty after the trim lay within 50.11 to
+50.88 % at two periods a decision with the first detector (failure 5's run) and within 49.69 to 50.82 % now.
 
 **What was done.** (1) One decision a period: a seed's search 23.5 ns instead of 46.7, some 42.6 reference
 CPU-s against 77 at typical. (2) The trim sweep and the seeds' step runs drive the trim from PWL sources, so
