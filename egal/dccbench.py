@@ -150,7 +150,7 @@ TRIAL_GUARD_S = 0.05e-9           # ... to this long before the next change (tri
 # v(a2) - v(r2) over whole periods of clk_out in the LEVEL_WINDOW_S before the decision (in the compare phase,
 # clk_ref high), over vdd: a fraction of duty, signed. At the seeds' 4 ps step it scatters by some 0.1 to 0.2 %
 # of duty from trial to trial of the same code (clk_out's rising edge carries some 0.38 ps rms of integration
-# error, failure 7 of the note "Bench dcc: what failed on the way to it"; its section on one decision a period).
+# error: the note "Bench dcc: what failed on the way to it", failures 7 and 10).
 DET_SETTLE_S = 1.24e-9
 DECISION_LEAD_S = SKIP_CARRY_S[5] + DET_SETTLE_S
 LEVEL_WINDOW_S = 0.4e-9
@@ -497,7 +497,8 @@ def merge_off_bands(lib, dco, band):
 # port in); the averager's far end, behind Rga (80 kohm), is the preamplifier's gate, held here by DET_GATE_F; on
 # clk_ref the clock inverter's and the phase gate's gates, DET_CLK_F; hi is held low through DET_HI_OHM (the
 # output inverter's level). The search's decks hold the whole detector. Against the whole detector in the same
-# sweep: the note "Bench dcc: what failed on the way to it", its section on one decision a period.
+# sweep at typical each code's delays lay within 0.011 ps and each step within 0.009 ps (the note "Bench dcc:
+# what failed on the way to it", failure 11).
 DET_LOAD = True
 DET_KEPT = ("r1", "c1", "r2", "c2", "rrt", "rrb", "c1r", "r2r", "c2r", "rga", "rgr",
             "cw_a1", "cw_a2", "cw_r1", "cw_r2", "cw_ga", "cw_gr")   # the RC network's lines, kept as drawn

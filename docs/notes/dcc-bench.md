@@ -379,8 +379,8 @@ within 0.17 % at the centre code and 0.05 % at the others (04:01 to 04:02 UTC).
 **What failed.** A first cut of the check also read the detector's average v(a2) - v(r2), its mean over whole
 periods of clk_out, over the 0.4 ns before each decision and over the 0.4 ns before that, and took their
 difference as the average's drift at the decision: 0.14 to 0.27 % of duty at most a seed at typical, up to
-0.36 % at slow, of either sign on trials of small steps (the bench's runs of the commit with one period,
-typical and slow 03:27 to 03:47 UTC). **Why.** At the seeds' 4 ps step clk_out's rising edge carries some 0.38
+0.36 % at slow, of either sign on trials of small steps (the bench's runs of commit 4d414c6,
+typical and slow 03:27 to 03:44 UTC). **Why.** At the seeds' 4 ps step clk_out's rising edge carries some 0.38
 ps rms of integration error (failure 7), 0.19 % of duty on a single period: over two periods the averager
 follows it. Only the first, 16-code trial at slow drifted steadily with its step (-0.30 to +0.36 %, each with
 the step's sign), and those decisions were taken with 5 to 7.6 % of duty to spare. **Fix.** The check is the
@@ -391,9 +391,9 @@ the average at each decision (dcc_seeds.csv, det_level_pct: for the record), not
 
 **What failed.** The aim was at most 25 reference CPU-minutes for the three corners with every row met and
 every check kept; the bench now takes 11.71 + 11.00 + 12.99 = 35.70 at typical / slow / fast, every
-row met at each (below), so the aim is missed by some 10.7 reference CPU-minutes. Before this work the last CI run counted 52.4 for the three
-corners (two periods a decision, the old detector: staged dcc_seed 30 runs 38.2 minutes, dcc_sweep 7.5,
-dcc_seed5_run 4.2, dcc_bands 1.7; its step runs and band search came later).
+row met at each (below), so the aim is missed by some 10.7 reference CPU-minutes. Before this work: 52.4
+for the three corners (16.3 + 15.3 + 20.8, the section "Its counted work after the placement and the reduced
+deck": two periods a decision, the first detector, before the seeds' step runs and the band search).
 
 Counted work (reference CPU-s) by part, from each run's work ledger (egal/work.py: Newton iterations times
 BSIM-CMG transistors):
@@ -422,8 +422,9 @@ The rows in those runs (commit ffca626; schematic):
 | slow | 1, 214 | 49.687 to 50.819 % | 0.773 / 0.647 ps | 4.9852 GHz | 26 to 42 | 2.614 ns | 12.1 min |
 | fast | 9, 439 | 49.850 to 50.381 % | 0.324 / 0.259 ps | 4.9820 GHz | 23 to 47 | 2.644 ns | 13.3 min |
 
-dcc_samples 10 at each; one seed of ten (seed 5) needed a second placement run at each corner; no run stopped
-with "timestep too small". Against the bench's runs of the section "Its counted work after the placement and
+dcc_samples 10 at each; one seed of ten (seed 5) needed a second placement run at each corner; no sweep, seed
+or step run stopped with "timestep too small" (at fast bench dco's fixture, in the band search and the code's
+two points, stopped so on the idac's node sr and ran again at its finer step, as egal.tuning does). Against the bench's runs of the section "Its counted work after the placement and
 the reduced deck" (two periods a decision, the first detector): 16.3 / 15.3 / 20.8 reference CPU-minutes then
 (52.4), 11.71 / 11.00 / 12.99 now (35.70, 32 % less), with each seed's own step read now (some 11 to 18
 reference CPU-s a seed) and the band found by a search; at slow the duty after the trim lay within 50.11 to
@@ -436,8 +437,8 @@ the detector decides nothing in them: their decks hold its RC network as drawn a
 gate behind Rga's 80 kohm as 6 fF, its clock load as 0.27 fF, hi held low). Against the whole detector in the
 same sweep at typical (the bench's sweep of 4d414c6 against a scratch sweep, 03:44 to 03:46 UTC): every code's
 delays within -0.010 to +0.011 ps, duty within 0.010 %, every step within 0.009 ps, the largest 0.4418 against
-0.4426 ps at the same codes (9 to 10). That took 21 % off the sweep and the step runs, some 65 reference CPU-s
-a corner.
+0.4426 ps at the same codes (9 to 10). That took 21 % off the sweep and the step runs, some 60 to 65 reference
+CPU-s a corner.
 
 **Why it is still over.** At typical the ten searches are 62 % of the bench, the sweep 18 %, the step runs 17 %.
 A search is 23.5 ns at the 4 ps step on 194 transistors at some 4 Newton iterations a point: the six decisions
@@ -457,6 +458,6 @@ CPU-minutes, so 25 cannot be met by cutting the sweep and the step runs. What wa
   first decision); a reference that started with a falling edge would bring it to 3.6 ns, before the d2s's
   inputs have settled (3.6 ns, CHECK_S) and before the seed is placed: not equivalent, not taken.
 What would meet it, not done here: a larger time step for the searches shown equivalent at every corner (the
-step's own error on a decision near the threshold is what failure 7's full-against-reduced table shows at
-4 ps), or fewer transistors in the search's deck (its kit cells are 56 of the 194, the trim's six BUFx2 36 of
+step's own error on a decision near the threshold is what the table of the section "The reduced deck" shows
+at 4 ps), or fewer transistors in the search's deck (its kit cells are 56 of the 194, the trim's six BUFx2 36 of
 them, each switching only at its trials; they are the logic's drivers and stay).
