@@ -15,6 +15,9 @@
 *   preset the operating point of the first design failed at fast, 0 C (the latch is bistable there);
 *   with the auto-zeroed detector the StrongARM's inputs are equal at DC (both held at vb), its
 *   evaluating latch balanced, and the operating point failed at slow, 0 C until oa and ob were preset.
+*   hi is preset with them (vdd, the output inverter's level for la = 0): under mismatch the operating
+*   point of two seeds (slow 105 C seed 1, fast 0 C seed 5) failed with hi run away to -3e15 V in the
+*   Newton iterates; with hi preset both solved (2026-12-22 03:40 UTC).
 *   These sources are ideal and stand in for the corrector's output and the reference buffer.
 *
 * Kit cells: ngspice refuses the kit's own netlists as they stand (M instances, W=), so the loads
@@ -46,7 +49,12 @@
 .temp 25
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1 avt_mv_um=1.2
 .param thi=100p thi2=100p tsw=100n ph=0 v0=0.35 cxl=0
-.options method=trap
+* rshunt: 1e12 ohm from every node to ground, a convergence aid for the operating point (0.7 pA at vdd,
+* 1e-5 of the block's 10 Mohm bleeds). At fast 0 C mismatch seed 5 it solved one run whose operating
+* point had NaN in its Newton iterates, not a later one (2026-12-22 04:00 UTC): the sweep's mismatch
+* command runs such a corner with --start uic. The figures of the block's header before 04:00 UTC were
+* run without rshunt.
+.options method=trap rshunt=1e12
 .param tper=200p tedge=40p tcr=41.7p
 
 * load stand-ins for the kit cells (port order as the kit: VSS VDD A Y), see the header
@@ -106,7 +114,7 @@ Vain in ind 0
 Xdut ind clkd hi vdd vss duty_det
 Cwhi hi vss {2f*wire_scale*cap_scale}
 Xhl vss vddl hi yhi BUFx2_kit_standin
-.ic v(xdut.a1)={v0} v(xdut.a2)={v0} v(xdut.la)=0 v(xdut.lb)={vdd} v(xdut.oa)=0 v(xdut.ob)={vdd}
+.ic v(xdut.a1)={v0} v(xdut.a2)={v0} v(xdut.la)=0 v(xdut.lb)={vdd} v(xdut.oa)=0 v(xdut.ob)={vdd} v(hi)={vdd}
 .tran 0.5p 13.2n 0 0.5p
 .save v(vdd) v(in) v(clk) v(hi) v(xdut.a2) v(xdut.r2) i(vdd) i(vain) i(vack)
 .control

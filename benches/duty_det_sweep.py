@@ -28,9 +28,11 @@ standard error):
         (vdd * TOL_PCT / 100 in volts), d every 50 ps from the step on and d_held from a run held at the
         final duty at the same instants, by log-linear interpolation; also whether the first decision
         after the step (the next falling edge, 2.63 ns after it) is right, and from when every decision is
-    mismatch --corner C [--temp T] --seeds 1-12
+    mismatch --corner C [--temp T] --seeds 1-12 [--start op|uic]
         the threshold of each seed, delvtrand on every transistor of the block drawn from
-        N(0, avt_mv_um / sqrt(nfin * 0.0705 um * L)), numpy default_rng(seed), in file order
+        N(0, avt_mv_um / sqrt(nfin * 0.0705 um * L)), numpy default_rng(seed), in file order; with
+        --start uic every run begins from the deck's .ic nodes alone (the operating point of fast 0 C
+        seed 5 fails in the design deck: NaN in the Newton iterates)
 The run folders are build/duty_det/<command>_<corner>_<temp>c.../ under the project root; at most two
 ngspice runs at once, one thread each.
 """
@@ -96,11 +98,13 @@ def set_line(text, prefix, new):
     return "\n".join(lines)
 
 
-def make_deck(template, c, block_path, params, tstop_ns, step_ps=1.0, driver="kit"):
+def make_deck(template, c, block_path, params, tstop_ns, step_ps=1.0, driver="kit", start="op"):
     """The deck text for corner settings c, the block file block_path, the input parameters params
     (thi_ps, thi2_ps, tsw_ns, ph_ps, v0, cxl_ff, and tser_ns: where the series of the averages' difference
     starts, beyond the run's end for none), a transient to tstop_ns at step_ps, and the driver of in
-    (DRIVERS: the kit INVx4's devices, or the same with 4 p fins a finger for equal edges)."""
+    (DRIVERS: the kit INVx4's devices, or the same with 4 p fins a finger for equal edges). start "op"
+    begins the transient at its operating point with the deck's .ic as presets; "uic" begins it from
+    the .ic nodes alone, every other node at 0 V, as the benches that hold egal_analog start."""
     d = set_line(template, ".include /opt/pdk/asap7/models/ngspice/", f".include {MODELS}/{c['model']}")
     d = set_line(d, ".include ../blocks/duty_det.sp", f".include {Path(block_path).resolve()}")
     d = set_line(d, ".temp ", f".temp {c['temp']:g}")
@@ -119,7 +123,9 @@ def make_deck(template, c, block_path, params, tstop_ns, step_ps=1.0, driver="ki
             raise SweepError(f"{k} = {p[k]} ps is outside the pulse's room (45..150 ps)")
     d = set_line(d, ".param thi=", f".param thi={p['thi_ps']:.6f}p thi2={p['thi2_ps']:.6f}p tsw={p['tsw_ns']:.6f}n "
                                    f"ph={p['ph_ps']:.3f}p v0={p['v0']:.6f} cxl={p['cxl_ff']:.3f}f")
-    d = set_line(d, ".tran ", f".tran {step_ps:g}p {tstop_ns:.4f}n 0 {step_ps:g}p")
+    if start not in ("op", "uic"):
+        raise SweepError(f"unknown start {start!r} (op or uic)")
+    d = set_line(d, ".tran ", f".tran {step_ps:g}p {tstop_ns:.4f}n 0 {step_ps:g}p" + (" uic" if start == "uic" else ""))
     d = set_line(d, "let tser0 = ", f"let tser0 = {p['tser_ns']:.6f}e-9")
     if driver not in DRIVERS:
         raise SweepError(f"unknown driver {driver!r} (one of {', '.join(DRIVERS)})")
@@ -273,11 +279,11 @@ def spread(values):
 class Runner:
     """Runs the design deck in one folder; each call writes run_N.sp and its log."""
 
-    def __init__(self, folder, c, block_path, driver="kit", step_ps=1.0):
+    def __init__(self, folder, c, block_path, driver="kit", step_ps=1.0, start="op"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         spice.write_spiceinit(self.folder)
-        self.c, self.block, self.driver, self.step_ps = c, Path(block_path), driver, step_ps
+        self.c, self.block, self.driver, self.step_ps, self.start = c, Path(block_path), driver, step_ps, start
         self.template = DECK.read_text()
         self.count = 0
 
@@ -285,7 +291,8 @@ class Runner:
         self.count += 1
         name = f"run_{self.count:03d}"
         deck = self.folder / f"{name}.sp"
-        deck.write_text(make_deck(self.template, self.c, self.block, params, tstop_ns, self.step_ps, self.driver)
+        deck.write_text(make_deck(self.template, self.c, self.block, params, tstop_ns, self.step_ps, self.driver,
+                                  self.start)
                         + "\n")
         text = spice.run(deck.name, self.folder, f"{name}.log")
         return parse_run(text, self.c["vdd"])
@@ -414,6 +421,8 @@ def main(argv=None):
     ap.add_argument("--seeds", type=seeds_arg)
     ap.add_argument("--steps", type=int, default=6)
     ap.add_argument("--step-ps", type=float, default=1.0, help="largest time step of each run, ps")
+    ap.add_argument("--start", default="op", choices=("op", "uic"),
+                    help="mismatch: begin each run at its operating point (op) or from the presets alone (uic)")
     ap.add_argument("--near", type=float, default=NEAR_PCT, help="settle: final distance from the threshold, %% of duty")
     a = ap.parse_args(argv)
     c = corner(a.corner, a.temp)
@@ -456,11 +465,11 @@ def main(argv=None):
                 raise SweepError("mismatch needs --seeds")
 
             def one(seed):
-                folder = folder_for("mismatch", c, a.corner, f"_s{seed}")
+                folder = folder_for("mismatch", c, a.corner, f"_s{seed}" + ("_uic" if a.start == "uic" else ""))
                 folder.mkdir(parents=True, exist_ok=True)
                 block = folder / "duty_det_mm.sp"
                 block.write_text(mismatch_block(BLOCK.read_text(), seed)[0])
-                r = threshold(Runner(folder, c, block), a.ph, a.cxl, a.steps)
+                r = threshold(Runner(folder, c, block, start=a.start), a.ph, a.cxl, a.steps)
                 print(f"{tag} seed {seed}: threshold {r['threshold_pct']:.4f} %", file=sys.stderr)
                 return seed, r
 

@@ -169,9 +169,17 @@
 *   Mismatch (delvtrand on every device by the rule, numpy default_rng seeds 1-12):
 *     typical 25 C (12 seeds): threshold mean 50.600 %, sigma 0.175 %, worst 50.978 % (the mean of in
 *       at the threshold: 50.124 %, sigma 0.173 %); ngspice 1,592 CPU-s, 2026-12-22 01:57-02:09 UTC
-*     SLOW_ROW
-*     FAST_ROW
-*   The nominal threshold at the same point is 50.530 %: the seeds' mean sits 0.07 % above it.
+*     slow 105 C (12 seeds): threshold mean 51.021 %, sigma 0.206 %, worst 51.461 % (the mean of in at
+*       the threshold: 50.120 %, sigma 0.206 %); in 2 of its bisection runs the decision before the
+*       last differed from the last (unsettled_runs; which seeds was not printed); ngspice 1,793 CPU-s,
+*       2026-12-22 03:24-03:37 UTC
+*     fast 0 C (12 seeds, each run from the presets alone, uic: the operating point of seed 5 failed):
+*       threshold mean 50.331 %, sigma 0.179 %, worst 50.729 % (the mean of in at the threshold:
+*       50.085 %, sigma 0.178 %); 3 runs with the decision before the last differing from the last;
+*       ngspice 1,441 CPU-s, 2026-12-22 04:02-04:17 UTC. Seeds 1-4, 6 and 7 run from the operating
+*       point as well gave the same thresholds within one bisection step (0.016 %)
+*   The seeds' mean sits 0.07 / 0.08 / 0.06 % above the nominal threshold (typical 25 C / slow 105 C /
+*   fast 0 C); every sigma is within 0.21 % of duty (0.42 ps of high time at 5 GHz).
 *   Supply current 34-80 uA (24 to 59 uW): stage 1 most of it, the reference divider 8-10 uA, vb's
 *   divider 2.5 uA, the StrongARM and latches the rest; R1's current is drawn from in's driver.
 * Not met / open:
@@ -186,7 +194,10 @@
 *     0.22 % of duty peak to peak (fast, 0 C; 0.10 % at typical), more than the 0.06 % that the
 *     ripple at the StrongARM's input explains (AC analysis): a part of it is not linear.
 *   - 40 transistors against the first design's 25: every bench that holds egal_analog (loop, dcc)
-*     evaluates 15 more devices a time point; not run here.
+*     evaluates 15 more devices a time point. Bench loop at typical with the block in (signoff sim
+*     signoff/egal.toml loop --corner typical, 2026-12-22 03:19-03:52 UTC): every row met, lock 15.06 ps
+*     peak to peak, the block 36.0 uW, 22.93 reference CPU-minutes counted against 22.01 with the first
+*     design (+4 %).
 *   - The operating point of a deck that holds the block may fail where the StrongARM's balanced
 *     latch or the SR latch sits between its states: the design deck presets la = 0, lb = vdd,
 *     oa = 0, ob = vdd (.ic); from an all-zero start (uic) with a1, a2, r1, r2 at vdd/2, as bench dcc

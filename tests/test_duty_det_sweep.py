@@ -270,3 +270,15 @@ def test_one_short_real_run_of_the_design_deck(tmp_path):
     d_cmp = r["cmp"][-1][2]                            # mV, below 0: the mean of in is below vdd/2
     assert d_cmp < -3.0
     assert all(abs(s[1] - d_cmp) < 0.5 * abs(d_cmp) for s in r["dser"])
+
+
+def test_make_deck_start():
+    c = dds.corner("typical", None)
+    d_op = dds.make_deck(dds.DECK.read_text(), c, dds.BLOCK, {"thi_ps": 101.5}, 10.0)
+    d_uic = dds.make_deck(dds.DECK.read_text(), c, dds.BLOCK, {"thi_ps": 101.5}, 10.0, start="uic")
+    tran_op = [l for l in d_op.splitlines() if l.startswith(".tran ")]
+    tran_uic = [l for l in d_uic.splitlines() if l.startswith(".tran ")]
+    assert tran_op == [".tran 1p 10.0000n 0 1p"]
+    assert tran_uic == [".tran 1p 10.0000n 0 1p uic"]
+    with pytest.raises(dds.SweepError):
+        dds.make_deck(dds.DECK.read_text(), c, dds.BLOCK, {"thi_ps": 101.5}, 10.0, start="UIC ")

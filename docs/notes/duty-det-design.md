@@ -5,7 +5,10 @@ swept by benches/duty_det_sweep.py (schematic, ngspice 45, trap, 1 ps largest st
 runs at once; commands and CPU below). Everything here is design work with those decks, not a sign-off
 bench; written before the corrector's own bench existed. Bench dcc (docs/notes/dcc-bench.md) judges the
 block in the corrector since, and found its settling (8.2 to 10.5 ns, section below) too slow for a
-decision every reference period there.
+decision every reference period there. Sections 1 to 6 are the first design, whose gates were 40 to
+500 nm long (the kit draws 20 nm only: the design rule manual of the kit, section 3.4, GATE.W.1);
+section 7 is the redesign that blocks/duty_det.sp now holds: every gate 20 nm, a decision every
+reference period.
 
 ## 1. The complement made by an inverter (not built: its mismatch alone is over budget)
 
@@ -99,7 +102,7 @@ clk_out's driver, not of the detector, and it is what the trim will leave if the
 at the vdd/2 crossing: the corrector's output stage should have equal edges (as d2s's output stage
 has, see d2s-duty-slow-pmos.md), or the bench that judges it should say which duty it holds.
 
-## 6. Figures of the design (blocks/duty_det.sp as committed)
+## 6. Figures of the first design (long gates; superseded by the redesign of section 7)
 
 Threshold: the crossing duty of in (vdd/2) at which hi flips, and the mean of in over vdd there:
 
@@ -164,3 +167,122 @@ sensitivities by a bisection in ngspice's control loop, 12 steps of +-25 mV; the
 response of the preamplifier's output for the ladder and Cd candidates; the complement inverter of
 section 1; the driver's droop of section 3; the first cuts of sections 2 and 3) took roughly 40 more
 (estimated from their wall time, not timed run by run).
+
+## 7. The redesign: every gate 20 nm, a decision every reference period
+
+Aim: settle within 0.1 % of duty in at most 2.5 ns after a 12 % step of duty at every corner, so that a
+trim change some 0.5 ns after one falling edge of clk_ref is decided right at the next (3.2 ns); every
+device l = 20 nm; threshold sigma under the stated mismatch at or below some 0.2 to 0.25 % of duty.
+The block's header has the topology, the reason for every size and the measured table; this section is
+what failed on the way.
+
+### 7.1 Matching by area at 20 nm: too much gate on the averager
+
+What failed: the first design's matching came from long gates. At 20 nm the same area is fins, and a
+fin's gate is fringe-dominated (some 22.6 aF a fin a device at the operating point, scratch AC runs at
+typical): a preamplifier pair with a 1.2 mV sigma needs some 1400 fins a side, 32 fF of gate a side (43
+fF with its Miller part), which behind R1 = 20 kohm is a 0.6 to 0.9 ns time constant on top of the
+ladder's: no settling within 2.5 ns. Neutralising that much gate (cross-coupled capacitors from each
+output to the other side's gate) rang. Why: the offset that matching must beat is a DC term, and area is
+the costly way to beat it when the gate sits on the signal path. The fix: auto-zero. The preamplifier's
+offset is stored on series capacitors (Caza, Cazr) after each decision, while its gates are shorted,
+and cancels; the pair is sized for gain and range (150 fins a side as two stacked 75-fin devices), not
+for matching, and the ladder is light (C1 5 fF, C2 3 fF). What is left of the mismatch is the
+StrongARM's input pair divided by the gain before it, and the switches' charge.
+
+### 7.2 The auto-zero ending on the StrongARM's precharge
+
+What failed: a first cut took az = nand(oa, ob): auto-zero from the decision until the StrongARM's
+precharge. The switches then opened in the middle of the precharge's kick into sn and sp, and their own
+thresholds set how much of the kick stayed stored: 0.02 to 0.04 mV of trip point per mV of a switch's
+threshold (scratch DC-input runs), the largest term of the mismatch after the StrongARM's. The fix: the
+phase gate az = not(clk or (oa and ob)), an AOI21 whose clk input ends the auto-zero at clk's rising
+edge, ahead of ck and so before the precharge starts; the precharge then couples into sn and sp while
+they float and leaves them as they began on both sides. With it the switches' term is below 0.002 mV
+per mV.
+
+### 7.3 Switches between the averages and the gates: a slow tail
+
+What failed: an earlier cut switched the stage-1 gates away from a2 and r2 during auto-zero. With C2 4
+fF it settled in 2.21 / 2.40 ns (up / down) at slow, 105 C (design-deck runs, 2026-12-22 00:35 UTC),
+inside the aim but with no margin, and the tail came from the gate branch, which had to recharge from
+a2 and r2 after every auto-zero. The fix: the gates stay fed from a2 and r2 through the gate filter
+(Rga, Rgr 80 kohm) in both phases and only their difference is reset, by one device between them (Nsz);
+a2 and r2 are never switched. C2 went to 3 fF. C1 4 fF with C2 3 fF settled in 1.50 / 1.55 ns there
+but left 75 mV of 5 GHz ripple at a2 at fast (scratch): C1 is 5 fF.
+
+### 7.4 The operating point: the StrongARM balanced, and hi under mismatch
+
+What failed: with the auto-zeroed detector both StrongARM inputs sit at vb at DC, so its evaluating
+latch is balanced and the design deck's operating point failed at slow, 0 C until the StrongARM's
+outputs were preset with the SR latch (.ic oa = 0, ob = vdd with la = 0, lb = vdd). Under mismatch two
+seeds' operating points still failed (slow 105 C seed 1 and fast 0 C seed 5, 2026-12-22 03:30 UTC): the
+Newton iterates ran hi away to -3e15 V. The fix: hi is preset with them (vdd, the output inverter's
+level for la = 0); both seeds' failing runs then solved (03:40 UTC), and the mismatch runs at slow and
+fast were run again from the start with the preset. The benches that hold the block in egal_analog
+(dcc, loop) start from an all-zero state (uic) and need no operating point.
+
+### 7.5 Figures of the redesign
+
+From the design deck (schematic, 1 ps largest step, trap), 2026-12-22 01:18 to 01:55 UTC; the threshold
+is the crossing duty of in at which hi flips, the mean is the mean of in over vdd there:
+
+| corner, temperature | threshold % | mean % | in rise / fall ps | supply uA | cin fF | cclk fF | hi delay ps | settle up / down ns |
+|---|---|---|---|---|---|---|---|---|
+| typical 25 C | 50.530 | 50.049 | 16.7 / 13.7 | 50.2 | 1.92 | 0.27 | 167 | 0.87 / 0.90 |
+| typical 0 C | 50.501 | 50.048 | 16.0 / 13.4 | 47.7 | 1.93 | 0.27 | 169 | 0.87 / 0.89 |
+| typical 105 C | 50.609 | 50.050 | 18.6 / 14.8 | 58.5 | 1.88 | 0.27 | 160 | 0.87 / 0.90 |
+| slow 105 C | 50.940 | 50.045 | 26.3 / 19.5 | 42.9 | 1.52 | 0.24 | 216 | 1.21 / 1.24 |
+| slow 0 C | 50.758 | 50.058 | 22.7 / 17.7 | 34.2 | 1.58 | 0.23 | 248 | 1.20 / 1.22 |
+| fast 0 C | 50.268 | 50.032 | 12.4 / 11.0 | 66.9 | 2.31 | 0.31 | 128 | 0.60 / 0.62 |
+| fast 105 C | 50.322 | 50.031 | 14.1 / 12.1 | 80.3 | 2.27 | 0.32 | 124 | 0.60 / 0.63 |
+
+Settling: within 0.1 % of duty after a 12 % step, from the step (0.57 ns after a falling edge of clk,
+as the search's trim change comes); with the final duty 0.1 % from the threshold the first decision
+after the step (2.63 ns after it) and every one after it were right at all seven points, and at 0.05 %
+at typical 25 C and slow 105 C. Against the first design (8.2 to 10.5 ns) the settling is 7 to 14 times
+faster; the supply current is 3 to 4.5 times the first design's (12.6 uA at typical), the load on clk
+0.23 to 0.32 fF against 0.19 to 0.26 fF (the loop's offset and DAC-step decks take 0.3 fF for it: at
+fast it is 0.31 to 0.32 fF, above that by 0.02 fF), the load on in 1.5 to 2.3 fF against 0.8 to 1.35
+fF (R1 20 kohm instead of 40).
+
+Mismatch (delvtrand on all 40 devices by the stated rule, numpy default_rng seeds 1-12):
+
+| corner | threshold mean | sigma | worst | mean of in at the threshold: mean | sigma | runs unsettled |
+|---|---|---|---|---|---|---|
+| typical 25 C | 50.600 % | 0.175 % | 50.978 % | 50.124 % | 0.173 % | 0 |
+| slow 105 C | 51.021 % | 0.206 % | 51.461 % | 50.120 % | 0.206 % | 2 |
+| fast 0 C (uic start) | 50.331 % | 0.179 % | 50.729 % | 50.085 % | 0.178 % | 3 |
+
+(runs unsettled: bisection runs in which the decision before the last differed from the last.) The
+aim of 0.2 to 0.25 % is met at all three corners. Against the first design (0.205 % at typical, 0.220 %
+at slow, by seeds; 0.16 % at fast by sensitivities) the sigma is about the same with 20 nm gates and a
+decision every period. The fast corner's runs start from the presets alone (uic), because the design
+deck's operating point of seed 5 failed there even with the presets of 7.4 and rshunt (NaN in the
+Newton iterates, 04:00 UTC); seeds 1-4, 6 and 7 run both ways gave the same thresholds within one
+bisection step (0.016 %).
+
+### 7.6 Runs of the redesign
+
+On this machine, 2026-12-22, from the worktree's root, one thread a run, at most two ngspice runs a
+command; CPU is the ngspice runs' user and system time as each command printed it.
+
+| command (python3 benches/duty_det_sweep.py ...) | ngspice CPU |
+|---|---|
+| threshold --corner C [--temp T]: the seven points above | 130-160 s each, 1,028 s |
+| threshold --corner typical / fast --temp 0 --ph 50 / 100 / 150 | 127 / 125 / 124 s; 112 / 134 / 147 s |
+| threshold --corner typical --step-ps 0.5 | 255 s |
+| threshold --corner typical / slow --driver pbal | 136 / 143 s |
+| settle --corner C [--temp T]: the seven points above | 194-232 s each, 1,478 s |
+| settle --corner typical / slow --near 0.05 | 217 / 223 s |
+| mismatch --corner typical --seeds 1-12 | 1,592 s |
+| mismatch --corner slow --temp 105 --seeds 1-12 | 1,793 s |
+| mismatch --corner fast --temp 0 --seeds 1-12 --start uic | 1,441 s |
+
+Two runs of mismatch at fast 0 C from the operating point stopped on seed 5's failed operating point
+(03:24 and 03:42 UTC, before and after hi's preset and rshunt; their CPU was not printed).
+
+Before these, scratch runs of earlier cuts (AC analyses of the preamplifier, DC-input trip points and
+per-device sensitivities, step responses; build/scratch of the worktree, not kept) were not timed run by
+run.
+
