@@ -11,13 +11,19 @@ blocks/egal_analog.sp, and instantiates egal_analog itself, the block that the I
     trim pins, the driver's net carrying the stated 0.15 fF of a local net;
   duty_hi, clk_ref, fb and early: each into a kit BUFx2_ASAP7_75t_R, the logic's input cell, whose output
     carries 0.15 fF; duty_hi and clk_ref go on through an adc_bridge to the driver;
-  clk_out: the link, 5 fF of wire and a kit INVx4_ASAP7_75t_R whose output carries 0.15 fF.
+  clk_out: the link, 5 fF of wire and a kit INVx4_ASAP7_75t_R whose output carries the 1.0 fF of the net to
+    the link's next block (egal.loopdeck.LINK_OUT_F, as bench loop's decks load it; with a local net's
+    0.15 fF the fast corner's runs stopped at 4 ps, "timestep too small": the note "Bench loop stops at the
+    fast corner at a 4 ps step: timestep too small", its section on the link INVx4).
 The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), at the corner's vdd.
 
 1. The band and code of 5.0 GHz (find_code), on the nominal circuit: bench dco's tuning fixture
-   (egal.tuning.sweep, the same ring, idac and d2s) at codes 0 and the top code of every band, the band
-   whose codes reach 5.0 GHz furthest from either end, then two codes about the linear estimate in it,
-   interpolated: the code of 5.0 GHz and the local gain (Hz a code).
+   (egal.tuning.sweep, the same ring, idac and d2s) at codes 0 and the top code of a few bands found by a
+   search (band_search: FIRST_BANDS, then the bands about the interpolated one), which takes the choice of
+   the table of all sixteen bands, the band whose codes reach 5.0 GHz furthest from either end, from the two
+   bands on either side of the middle code (the bench fails where the probed bands are not ordered, which
+   that equivalence needs, or the chosen band does not reach 5.0 GHz between its ends); then two codes about
+   the linear estimate in it, interpolated: the code of 5.0 GHz and the local gain (Hz a code).
 2. The trim sweep (sweep_trim), on the nominal circuit: one transient at that band and code with the
    trim driven by PWL sources (through the kit cells) through every code 0..63, at the finer step
    SWEEP_TSTEPS; the delay from each rising and each falling edge of the d2s output (egal_analog's clk) to
@@ -36,10 +42,17 @@ The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), a
    code: the nominal one, moved by the idac's share of the seed's error (its current against the nominal
    idac's) and by the median move that placed the seeds before it. After the search: the duty of clk_out
    over FINAL_PERIODS periods (egal.measure.duty_cycle), the ring's frequency (the rising edges of the d2s
-   output over the search's last reference period and the periods after it), and the seed's one-code step
-   from its last two trials, each read over its window after the trim has settled (trial_windows).
+   output over the search's last reference period and the periods after it), and each trial's duty over its
+   window after the trim has settled (trial_windows; for the record). Then the seed's own one-code step where
+   its search ended (seed_step): a short run of the seed's deck at the sweep's finer step (SWEEP_TSTEPS), the
+   trim driven by PWL sources through the final code, the code next to it, the final code and the code next
+   to it again (step_codes, seed_step_times), each edge's delay read as in the sweep (window_delays; seed_step_from). The
+   bench's trim step is the larger of the nominal sweep's over the whole range and the seeds' own. Every decision
+   that the stepper read is checked on the seed's record (decision_checks): the detector decided it at least
+   DECISION_LEAD_S after the trial's code reached the trim pins (clk_out's and the detector's settling).
 The decks are reduced where that is equivalent for what the bench judges (REDUCE; "the reduced deck" below:
-the idac's legs merged into devices fitted to the seed's own current, the divider's second stage left out);
+the idac's legs merged into devices fitted to the seed's own current, the divider's second stage left out; and
+DET_LOAD: in the decks with the trim on PWL sources, the sweep and the step runs, the detector's RC network alone);
 the bench fails where a condition of that equivalence does not hold.
 Units: seconds, hertz, volts unless a name says otherwise.
 """
@@ -63,9 +76,10 @@ F_LOW_HZ, F_HIGH_HZ = 4.95e9, 5.05e9   # the window of the specification's dcc_f
 TSTEP = 4e-12                     # 50 steps a period, as bench loop (duty within 0.03 % of a 2 ps run: a scratch
                                   # check; at 5 ps a sweep stopped on the refbuf's inner node, "timestep too small")
 TSTEP_AGAIN = 3e-12               # a run that stops with "timestep too small" is made again once at this step
-SMALL_STEP_CORNERS = ("fast",)    # corners whose every run starts at TSTEP_AGAIN: at fast the sweep and every
-                                  # seed stopped at 4 ps ("timestep too small") and ran again at 3 ps (scratch
-                                  # run of 2026-12-21), as bench loop's fast corner does (loopbench)
+SMALL_STEP_CORNERS = ()           # corners whose every run starts at TSTEP_AGAIN: none. At fast the sweep and every
+                                  # seed stopped at 4 ps ("timestep too small") with the link INVx4's output on
+                                  # 0.15 fF and ran again at 3 ps (scratch run of 2026-12-21); with its 1.0 fF
+                                  # (LINK_OUT_F) they go through at 4 ps, as bench loop's do (loopbench)
 REF_DELAY_S = 0.4e-9              # the reference's first edge
 # The trim sweep reads one-code edge shifts of some 0.3 to 0.4 ps, so it runs at a finer step than the seeds:
 # at 4 ps the rising edge's delay scattered by 0.38 ps rms from edge to edge on a fixed code (0.083 ps at 3 ps,
@@ -88,16 +102,23 @@ SWEEP_READ_S = 0.25e-9            # each code's reading window, after its skip
 SWEEP_START_S = 4.0e-9            # the sweep's first code change: code 0 and the d2s's AC coupling have settled
 FINAL_PERIODS = 6
 # The search's pace: (reference periods a decision, the stepper's start: its first trial is the first sampling
-# edge of clk_ref after this) for each detector. "two periods": the detector as committed reads a code 5.9 ns
-# after the code's change (its settling within 0.1 % of duty after a 12 % step is 8.2 to 10.5 ns,
-# blocks/duty_det.sp; a 16-code trial moves the duty by 3 to 8.5 %); at one period (2.7 ns) seed 8 ended at
-# code 15, 53.37 % at slow, on decisions read before the detector had settled (the note "Bench dcc: what
-# failed on the way to it", failure 5). "one period": a detector that settles within 0.1 % in some 2.5 ns
-# decides every reference period, and the first trial is the first falling edge of the reference (2.5 ns;
-# the centre code is in place from time 0): 23.5 ns a seed (that note's second attempt at its cost). The
-# logic waits 32 periods at its default.
+# edge of clk_ref after this) for each detector. "one period", the pace of the detector as committed
+# (blocks/duty_det.sp, auto-zeroed: its averages settle within 0.1 % of duty 0.60 to 1.24 ns after a 12 % step
+# of duty that comes 0.57 ns after clk's falling edge, at every corner and both temperature ends, and the first
+# decision after the step, at the next falling edge, was right at all seven points): the stepper changes the
+# code STEPPER_SAMPLE_S after a falling edge and reads the decision of the next one, 2.7 ns after the change
+# (clk_out itself settles within 0.3 to 0.95 ns of a change: sweep_skip), checked in every seed's run
+# (decision_checks). Its start: the detector's first decision from the bench's start (uic, its averages at
+# vdd/2) is taken on the first falling edge (2.0 ns) with no offset stored yet; its first auto-zero follows it
+# and its first compare phase ends on the second falling edge (5.2 ns), the first decision the search may
+# read. So the first trial is the first falling edge after 1.9 ns (2.5 ns; the centre code is in place from
+# time 0) and is decided at 5.2 ns, after the d2s's inputs have settled (3.6 ns, CHECK_S) and the ring has
+# been placed. 23.5 ns a seed. "two periods": the pace of the first detector (settling within 0.1 % in 8.2 to
+# 10.5 ns; at one period seed 8 ended at code 15, 53.37 % at slow, on decisions read before that detector had
+# settled: the note "Bench dcc: what failed on the way to it", failure 5), 46.7 ns a seed. The logic waits
+# longer (4 << dcc_wait reference periods a decision, rtl/dcc_search.sv).
 STEPPER_MODES = {"two periods": (2, 2.8e-9), "one period": (1, 1.9e-9)}
-STEPPER_MODE = "two periods"
+STEPPER_MODE = "one period"
 STEPPER_WAIT, STEPPER_START_S = STEPPER_MODES[STEPPER_MODE]
 STEPPER_SAMPLE_FALL = 1           # duty_det decides on clk_ref's falling edge (blocks/duty_det.sp) ...
 STEPPER_SAMPLE_S = 0.5e-9         # ... and the stepper reads its hi this long after that edge, past hi's delay
@@ -120,7 +141,40 @@ MID_NODES = ("xd2s.gp", "xd2s.gn", "xd2s.ap", "xd2s.an", "xdet.a1", "xdet.a2", "
 CURRENT_SPAN = 32                 # codes between the two nominal currents that give the idac's step
 TRIM_SETTLE_S = SKIP_S            # a trial's duty and edges are read from this long after its code change ...
 TRIAL_GUARD_S = 0.05e-9           # ... to this long before the next change (trial_windows)
+# Every decision that the stepper reads is checked in the seed's own run (decision_checks): the falling edge of
+# clk_ref (the detector's clk, on egal_analog's pin) on which the detector decided comes at least DECISION_LEAD_S
+# after the trial's code reached the trim pins: clk_out settles within 0.95 ns of a change (the carry into bit 5,
+# SKIP_CARRY_S) and the detector's averages within 0.1 % of duty 1.24 ns after a step of its input (the slowest of
+# its seven points, blocks/duty_det.sp). The first trial's code is in place from time 0; its lead counts from
+# the stepper's first trial. For the record, the detector's average at each decision (level): the mean of
+# v(a2) - v(r2) over whole periods of clk_out in the LEVEL_WINDOW_S before the decision (in the compare phase,
+# clk_ref high), over vdd: a fraction of duty, signed. At the seeds' 4 ps step it scatters by some 0.1 to 0.2 %
+# of duty from trial to trial of the same code (clk_out's rising edge carries some 0.38 ps rms of integration
+# error: the note "Bench dcc: what failed on the way to it", failures 7 and 10).
+DET_SETTLE_S = 1.24e-9
+DECISION_LEAD_S = SKIP_CARRY_S[5] + DET_SETTLE_S
+LEVEL_WINDOW_S = 0.4e-9
+DET_NODES = ("xana.xdet.a2", "xana.xdet.r2")   # the detector's averages (blocks/duty_det.sp: a2 of in, r2 of vdd/2)
+# Each seed's own one-code step where its search ended (seed_step): the final code c and its neighbour n (c + 1,
+# or c - 1 at the top code), read in a short run of the seed's deck of its own at the sweep's finer step
+# (SWEEP_TSTEPS), since the seed's 4 ps transient carries some 0.38 ps rms of integration error on an edge (the
+# note "Bench dcc: what failed on the way to it", failure 7): c from time 0 (not read), n from STEP_START_S,
+# then c, then n again, each read over STEP_READ_S from sweep_skip after its change. The step is the mean of
+# n's two reads less c's, the larger of the rising and the falling edge's: a drift that is linear in time
+# cancels. At slow the delays settle from the start with a time constant of some 1 ns: in a scratch run of seed
+# 4's deck at slow (band 1, DAC code 214) at a 1 ps step, the trim alternating between codes 20 and 21 held
+# 1.5 ns each, code 20's rising delay read 101.20 ps at 1.9 ns against 100.44 settled, code 21's 101.32 at 3.5
+# ns against 101.16 (2026-12-22 01:08 UTC). The step there, from the later holds: 0.72 / -0.53 ps (rising /
+# falling); this run read 0.757 / -0.514 with its first change at 1.5 ns, 0.733 / -0.526 at 2.0 ns and 0.675 /
+# -0.508 at 2.5 ns (each read over 0.3 ns, 0.25 at 2.0 ns; 1.5 ps, 01:07 to 01:10 UTC). At codes 31 and 32
+# (the carry into bit 5) a code's held delays themselves moved by up to 0.16 ps from one hold to the next (the
+# trim's floating plates, blocks/dcc_trim.sp): the same reading over the later holds of a 1 ps run (held 2.15
+# ns each) gave 0.60 to 0.70 / -0.36 to -0.54 ps, this run 0.707 / -0.539.
+# Some 12 reference CPU-s a seed (18.9 at the carry into bit 5).
+STEP_START_S = 2.0e-9             # the first change, from c to n
+STEP_READ_S = SWEEP_READ_S        # each hold's reading window, as the sweep's
 LOCAL_WIRE_F = loopdeck.LOCAL_WIRE_F
+LINK_OUT_F = loopdeck.LINK_OUT_F  # the link INVx4's output: the 1.0 fF net to the link's next block, as bench loop
 LINK_WIRE_F = 5e-15
 REF_SOURCE_OHM = 100.0
 REF_RISE_S = loopdeck.REF_RISE_S
@@ -436,6 +490,155 @@ def merge_off_bands(lib, dco, band):
     return "\n".join(out) + "\n", merged
 
 
+# In the decks whose trim is driven by PWL sources (the trim sweep and the seeds' own step runs) the detector
+# decides nothing that the bench reads: it is clk_out's next stage only as a load, and that load is its RC
+# network. So those decks hold the detector's RC network as drawn and none of its transistors (det_load_library):
+# on clk_out the detector has no gate and no diffusion, only R1 into the averager (blocks/duty_det.sp, its
+# port in); the averager's far end, behind Rga (80 kohm), is the preamplifier's gate, held here by DET_GATE_F; on
+# clk_ref the clock inverter's and the phase gate's gates, DET_CLK_F; hi is held low through DET_HI_OHM (the
+# output inverter's level). The search's decks hold the whole detector. Against the whole detector in the same
+# sweep at typical each code's delays lay within 0.011 ps and each step within 0.009 ps (the note "Bench dcc:
+# what failed on the way to it", failure 11).
+DET_LOAD = True
+DET_KEPT = ("r1", "c1", "r2", "c2", "rrt", "rrb", "c1r", "r2r", "c2r", "rga", "rgr",
+            "cw_a1", "cw_a2", "cw_r1", "cw_r2", "cw_ga", "cw_gr")   # the RC network's lines, kept as drawn
+DET_PORTS = ("in", "clk", "hi", "vdd", "vss")
+DET_GATE_F = 6e-15     # the preamplifier's gate on ga and on gr with Cna / Cnr: "some 6 fF" (blocks/duty_det.sp)
+DET_CLK_F = 0.27e-15   # the detector's load on clk: 0.27 fF of charge a period over vdd at typical (its header)
+DET_HI_OHM = 1e3       # hi held at vss
+
+
+def det_load_library(lib, det):
+    """lib with the subcircuit det (the bench's copy of duty_det, a seed's or the nominal) made its RC network
+    alone: the lines DET_KEPT as they are, the preamplifier's gate as DET_GATE_F on ga and on gr, DET_CLK_F on
+    clk and hi held at vss through DET_HI_OHM; every transistor and every other line of the subcircuit goes.
+    Returns (the new text, the number of transistors left out). Raises ValueError where det is missing, has
+    other ports, or lacks one of the kept lines or has it on other nodes than R1 in -> a1 and Rga a2 -> ga."""
+    lines = lib.splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".subckt ")
+                  and ln.split()[1].lower() == det.lower()), None)
+    if start is None:
+        raise ValueError(f"det_load_library: no subcircuit {det}")
+    ports = tuple(p.lower() for p in lines[start].split()[2:] if "=" not in p)
+    if ports != DET_PORTS:
+        raise ValueError(f"det_load_library: {det} has ports {list(ports)}, not duty_det's {list(DET_PORTS)}")
+    end = next(i for i in range(start, len(lines)) if lines[i].strip().lower().startswith(".ends"))
+    kept, dropped = {}, 0
+    for ln in lines[start + 1:end]:
+        toks = mismatch._tokens(mismatch._split_comment(ln)[0])
+        if not toks or toks[0].startswith("*"):
+            continue
+        if mismatch._is_transistor(toks):
+            dropped += 1
+        elif toks[0].lower() in DET_KEPT:
+            kept[toks[0].lower()] = ln
+    missing = [k for k in DET_KEPT if k not in kept]
+    if missing:
+        raise ValueError(f"det_load_library: {det} lacks {', '.join(missing)}")
+    for name, nodes in (("r1", ["in", "a1"]), ("rga", ["a2", "ga"])):
+        got = [x.lower() for x in kept[name].split()[1:3]]
+        if got != nodes:
+            raise ValueError(f"det_load_library: {det}'s {name} is on {got}, not {nodes}")
+    body = [f"* bench dcc: {det}'s RC network alone, for the decks with the trim on PWL sources "
+            f"(egal.dccbench.det_load_library): {dropped} transistors left out"]
+    body += [kept[k] for k in DET_KEPT]
+    body += [f"Cg_ga ga vss {DET_GATE_F:.3e}", f"Cg_gr gr vss {DET_GATE_F:.3e}", f"Cg_clk clk vss {DET_CLK_F:.3e}",
+             f"Rhi hi vss {DET_HI_OHM:g}"]
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n", dropped
+
+
+# ---------------------------------------------------------------- the band of 5.0 GHz
+# The dco's band bits add load (blocks/dco.sp: band 0000 the fastest, 1111 the slowest), so along the bands the
+# code at which a band's linear estimate gives 5.0 GHz, x(b) = (5.0 GHz - f(b, 0)) / (f(b, top) - f(b, 0)) * top,
+# rises. The choice of the table of all the bands (the band whose x lies furthest from either end, the lowest
+# such band on a tie, among those with f(b, 0) < 5.0 GHz < f(b, top)) is then the better of the two bands on
+# either side of x = top / 2; band_search finds those two from a few probes and takes that choice between them.
+FIRST_BANDS = (4, 10)             # the first probe: two bands about the middle of the range, so that the next
+                                  # probe is an interpolation (the 5.0 GHz band was 4 at typical and 9 at fast
+                                  # in the full tables of 2026-12-21 and 22; any pair would do, at a probe more)
+BAND_PROBES = 5                   # at most this many probes (runs of bench dco's fixture); the bench fails past them
+
+
+def band_position(lo, hi, top, target=F_TARGET_HZ):
+    """x: the code (a real number, possibly outside 0 .. top) at which the line through (0, lo) and (top, hi),
+    a band's frequencies (Hz) at code 0 and the top code, reaches target. Raises RuntimeError where either is
+    not a positive finite frequency (a stalled ring) or hi is not above lo."""
+    if not (math.isfinite(lo) and math.isfinite(hi) and lo > 0 and hi > lo):
+        raise RuntimeError(f"band search: a band gives {lo!r} Hz at code 0 and {hi!r} Hz at code {top}, not a "
+                           "rising frequency (a stalled ring or a band that does not tune): the dco rows")
+    return (target - lo) / (hi - lo) * top
+
+
+def band_search(probe, n_bands, top, first=FIRST_BANDS, max_probes=BAND_PROBES, target=F_TARGET_HZ):
+    """The band of target (Hz) from a few probes: probe(bands) gives {band: (f at code 0, f at code top)} for a
+    list of bands. First the bands first; then, until two neighbouring probed bands b, b + 1 lie on either side
+    of x = top / 2 (band_position; or band 0 lies above it, or the last band below it), the two bands about the
+    one whose mid-code frequency, interpolated in 1 / f along the bands through the two probed bands nearest
+    target, is target. The choice between b and b + 1 is the full table's (the comment above): the larger
+    margin min(x, top - x) among those with f(b, 0) < target < f(b, top), the lower band on a tie. Returns
+    (band, x of that band, {probed band: (f0, f_top)}). Raises RuntimeError where the probed bands are not
+    ordered (frequencies at code 0 and at the top falling, x rising, along the bands: what makes the choice
+    the full table's), where neither band reaches target between its ends, or after max_probes probes."""
+    if not (isinstance(n_bands, int) and n_bands >= 2 and isinstance(top, int) and top >= 1):
+        raise ValueError(f"band_search: {n_bands!r} bands and top code {top!r}")
+    table = {}
+    ask = sorted({int(b) for b in first if 0 <= int(b) < n_bands})
+    for _ in range(max_probes):
+        got = probe(ask)
+        if set(got) != set(ask):
+            raise RuntimeError(f"band search: asked for bands {ask}, the probe gave {sorted(got)}")
+        table.update({int(b): (float(v[0]), float(v[1])) for b, v in got.items()})
+        bands = sorted(table)
+        x = {b: band_position(*table[b], top, target) for b in bands}
+        for a, b in zip(bands, bands[1:]):
+            if not (table[b][0] < table[a][0] and table[b][1] < table[a][1] and x[b] > x[a]):
+                raise RuntimeError(f"band search: bands {a} and {b} are not ordered (code 0: {table[a][0]:.6e}, "
+                                   f"{table[b][0]:.6e} Hz; top code: {table[a][1]:.6e}, {table[b][1]:.6e} Hz): "
+                                   "the search's choice would not be the full table's")
+        half = top / 2
+        pair = None
+        if bands[0] == 0 and x[0] > half:
+            pair = (0,)
+        elif bands[-1] == n_bands - 1 and x[n_bands - 1] <= half:
+            pair = (n_bands - 1,)
+        else:
+            for a in bands:
+                if a + 1 in table and x[a] <= half < x[a + 1]:
+                    pair = (a, a + 1)
+                    break
+        if pair is not None:
+            best = None
+            for b in pair:
+                lo, hi = table[b]
+                if not lo < target < hi:
+                    continue
+                margin = min(x[b], top - x[b])
+                if best is None or margin > best[0]:
+                    best = (margin, b)
+            if best is None:
+                raise RuntimeError(f"band search: no band reaches {target / 1e9:g} GHz between its codes 0 and "
+                                   f"{top} (bands {', '.join(map(str, pair))}; the dco rows)")
+            return best[1], x[best[1]], table
+        # the next probe: 1 / f at mid code is near linear along the bands (the band loads add to the ring's
+        # capacitance); interpolate it through the two probed bands nearest target
+        near = sorted(bands, key=lambda b: abs(2.0 / (table[b][0] + table[b][1]) - 1.0 / target))[:2]
+        if len(near) < 2:
+            b_est = near[0] + (1 if x[near[0]] <= half else -1)
+        else:
+            (b1, b2) = near
+            y1, y2 = (2.0 / (table[b][0] + table[b][1]) for b in (b1, b2))
+            b_est = b1 + (1.0 / target - y1) * (b2 - b1) / (y2 - y1)
+        lo_b = min(max(int(math.floor(b_est)), 0), n_bands - 2)
+        ask = [b for b in (lo_b, lo_b + 1) if b not in table]
+        if not ask:
+            # the estimate falls between probed bands on one side of x = top / 2: the next band toward it (not yet
+            # probed, else the pair above would have been found)
+            below = [b for b in bands if x[b] <= half]
+            ask = [max(below) + 1] if below else [min(bands) - 1]
+    raise RuntimeError(f"band search: no pair of neighbouring bands about code {top / 2:g} in {max_probes} probes "
+                       f"(probed {sorted(table)})")
+
+
 @dataclass
 class MergeFit:
     """The merged idac fitted at one code: code, its offset dv (V), and at each voltage v of MERGE_CHECK_V
@@ -466,6 +669,8 @@ class Netlist:
     idac_sub: str
     merged: str | None
     band: int | None = None     # the band for which the dco's off band loads are merged (None: not merged)
+    net_load: Path | None = None   # the instances file whose library holds the detector's RC network alone
+                                   # (det_load_library), for the decks with the trim on PWL sources; None: net
 
 
 def check_itune(t, itune, lo_s, hi_s, span=MERGE_CHECK_V):
@@ -591,15 +796,93 @@ class SeedResult:
     itune_v: tuple = (float("nan"), float("nan"))     # least and largest itune in the searched run (V)
     merge_dv: float | None = None                     # the merged idac's fitted offset (V); None: full deck
     merge_worst: float | None = None                  # its largest relative current difference in the check
+    step: "SeedStep | None" = None                    # the seed's own one-code step at its final code (seed_step)
+    checks: list = field(default_factory=list)        # DecisionCheck of each decision read (decision_checks)
+
+
+@dataclass
+class SeedStep:
+    """A seed's own one-code step where its search ended: codes (c, n), the final code and its neighbour; rise_s
+    and fall_s, the mean of n's two edge delays less c's (s; signed), each edge; drift_rise_s and drift_fall_s,
+    n's second read less its first (s, the settling left over the run; for the record)."""
+    codes: tuple
+    rise_s: float
+    fall_s: float
+    drift_rise_s: float
+    drift_fall_s: float
+
+    @property
+    def step_s(self):
+        """The larger of the two edges' shifts (s, positive)."""
+        return max(abs(self.rise_s), abs(self.fall_s))
+
+
+def step_codes(trim):
+    """The two codes of a seed's own one-code step, the final code first: (trim, trim + 1), or (trim, trim - 1)
+    at the top code."""
+    trim, top = int(trim), (1 << TB) - 1
+    if not 0 <= trim <= top:
+        raise ValueError(f"step_codes: trim code {trim} is not one of 0 .. {top}")
+    return (trim, trim + 1) if trim < top else (trim, trim - 1)
+
+
+def seed_step_times(c, n):
+    """The run that reads the step between codes c and n = c +- 1 (the final code first): (trim, windows, tstop),
+    trim the [(time s, code)] of the PWL drivers (c from 0, n from STEP_START_S, then c, then n), windows the
+    three reading windows (lo, hi) of n, c and n, tstop the run's end. Each hold after a change is sweep_skip of
+    the larger code (the carry's bits, the same both ways) and STEP_READ_S."""
+    c, n = int(c), int(n)
+    if abs(c - n) != 1 or min(c, n) < 0 or max(c, n) >= (1 << TB):
+        raise ValueError(f"seed_step_times: codes {c} and {n} are not neighbouring trim codes")
+    skip = sweep_skip(max(c, n))
+    hold = skip + STEP_READ_S
+    t1 = STEP_START_S
+    trim = [(0.0, c), (t1, n), (t1 + hold, c), (t1 + 2 * hold, n)]
+    windows = [(t1 + j * hold + skip, t1 + (j + 1) * hold) for j in range(3)]
+    return trim, windows, t1 + 3 * hold
+
+
+def window_delays(data, vdd, windows, period_window):
+    """The mean delay (s) from the d2s output's (egal_analog's clk) rising and falling edges to clk_out's over
+    each window (lo, hi) of a record (data: read_wrdata's dict): [(rise, fall)], one a window; the period that
+    bounds a delay (0.8 of it) is the d2s output's over period_window. Raises RuntimeError where a window holds
+    no edge of either kind, KeyError where a vector is missing."""
+    t, h = data["time"], vdd / 2
+    ri, fi = (measure.edge_times(t, data["v(xana.clk)"], h, e) for e in ("rise", "fall"))
+    ro, fo = (measure.edge_times(t, data["v(clk_out)"], h, e) for e in ("rise", "fall"))
+    lo_p, hi_p = period_window
+    period = 1.0 / measure.frequency(ri[(ri >= lo_p) & (ri < hi_p)])
+    tr, dr = edge_delays(ri, ro, 0.8 * period)
+    tf, df = edge_delays(fi, fo, 0.8 * period)
+    out = []
+    for lo, hi in windows:
+        a, b = dr[(tr >= lo) & (tr < hi)], df[(tf >= lo) & (tf < hi)]
+        if a.size == 0 or b.size == 0:
+            raise RuntimeError(f"{a.size} rising and {b.size} falling edges of clk_out in {lo:.4e} to {hi:.4e} s")
+        out.append((float(a.mean()), float(b.mean())))
+    return out
+
+
+def seed_step_from(data, vdd, codes, windows):
+    """The SeedStep of a step run's record (data: read_wrdata's dict; codes (c, n); windows, seed_step_times's:
+    n, c, n): the mean of n's two delays less c's, each edge; the period that bounds a delay is the d2s
+    output's over the 1 ns before the first window."""
+    if len(windows) != 3:
+        raise ValueError(f"seed_step_from: {len(windows)} windows, not three (n, c, n)")
+    (ra, fa), (rb, fb), (rc, fc) = window_delays(data, vdd, windows, (windows[0][0] - 1.0e-9, windows[0][0]))
+    return SeedStep(tuple(int(x) for x in codes), (ra + rc) / 2 - rb, (fa + fc) / 2 - fb, rc - ra, fc - fa)
 
 
 class DccBench:
     """Bench dcc at one corner: folder (the run folder), header and netlist (the sign-off command's
     files), vdd (V), corner's name, root (the project), note (a function taking a progress line)."""
 
-    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE, seed_tsteps=None):
+    def __init__(self, *, folder, header, netlist, vdd, corner, root, note=print, reduce=REDUCE, seed_tsteps=None,
+                 read_steps=True, det_load=DET_LOAD):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
         self.reduce = bool(reduce)      # the reduced deck (merged idac legs, no second divider stage)
+        self.det_load = bool(det_load)  # the sweep's and the step runs' decks with the detector's RC network alone
+        self.read_steps = bool(read_steps)   # each seed's own one-code step (seed_step); False: a design check's
         # a design check's own time steps for the seeds (benches/dcc_reduce_check.py); None: the bench's
         self.seed_tsteps = None if seed_tsteps is None else tuple(float(x) for x in seed_tsteps)
         self.vdd, self.corner, self.root, self.note = float(vdd), str(corner), Path(root), note
@@ -623,23 +906,25 @@ class DccBench:
 
     # ---------------------------------------------------------------- 1. the 5.0 GHz band and code
     def find_code(self):
-        """(band, code, gain Hz a code) of 5.0 GHz on the nominal circuit (module docstring, step 1)."""
+        """(band, code, gain Hz a code) of 5.0 GHz on the nominal circuit (module docstring, step 1): the band by
+        band_search, each probe one run of bench dco's fixture at codes 0 and the top code of the bands it asks
+        for, then two codes about the linear estimate in that band, interpolated."""
         top = (1 << design.DAC_BITS) - 1
-        pts = [(b, c) for b in range(1 << design.BAND_BITS) for c in (0, top)]
-        res = tuning.sweep(pts, self.folder, self.header, self.netlist, self.vdd, name="dcc_bands", n_periods=2)
-        f = {(p.band, p.code): p.freq_hz for p in res}
-        best = None
-        for b in range(1 << design.BAND_BITS):
-            lo, hi = f[(b, 0)], f[(b, top)]
-            if lo <= 0 or hi <= 0 or not lo < F_TARGET_HZ < hi:
-                continue
-            c = (F_TARGET_HZ - lo) / (hi - lo) * top
-            margin = min(c, top - c)
-            if best is None or margin > best[0]:
-                best = (margin, b, c)
-        if best is None:
-            raise RuntimeError("no band reaches 5.0 GHz between its codes 0 and the top (the dco rows)")
-        _, band, c0 = best
+        runs = []
+
+        def probe(bands):
+            pts = [(b, c) for b in bands for c in (0, top)]
+            res = tuning.sweep(pts, self.folder, self.header, self.netlist, self.vdd,
+                               name=f"dcc_bands{len(runs) + 1}", n_periods=2)
+            runs.append(tuple(bands))
+            f = {(p.band, p.code): p.freq_hz for p in res}
+            return {b: (f[(b, 0)], f[(b, top)]) for b in bands}
+
+        band, c0, table = band_search(probe, 1 << design.BAND_BITS, top)
+        self.note("5.0 GHz band search: " + "; ".join(
+            f"run {i + 1}: bands {', '.join(map(str, r))}" for i, r in enumerate(runs)) + " -> " + ", ".join(
+            f"band {b} {table[b][0] / 1e9:.4f} to {table[b][1] / 1e9:.4f} GHz" for b in sorted(table))
+            + f": band {band}, 5.0 GHz at code {c0:.1f} of {top}")
         ca, cb = max(0, int(round(c0)) - 32), min(top, int(round(c0)) + 32)
         res = tuning.sweep([(band, ca), (band, cb)], self.folder, self.header, self.netlist, self.vdd,
                            name="dcc_codes", n_periods=4)
@@ -799,17 +1084,21 @@ class DccBench:
         return fit
 
     def deck(self, *, title, netl, band, code, pg_v, tstop, record, fit=None, trim=None, sim_args=None,
-             control=True, tstep=TSTEP):
+             control=True, tstep=TSTEP, det_load=False):
         """The transient deck and the vectors it saves: netl, the Netlist; fit, the MergeFit of its merged idac
         at this code (the reduced deck: it must be fitted at this very code; None for the full deck); trim is
         a list of (time s, code) for PWL drivers (the sweep), or None with sim_args for the stepper in d_cosim;
         control: end with the .control section that runs the transient and writes the record (False: for
-        egal.spice.run_staged)."""
+        egal.spice.run_staged); det_load: the netlist with the detector's RC network alone (netl.net_load: a deck
+        with the trim on PWL sources only)."""
         vdd = self.vdd
         t_ref = design.T_REF
         tr = REF_RISE_S / 0.6
         pw = t_ref / 2 - tr
-        lines = [f"* {title}", f".include {self.header.resolve()}", f".include {netl.net.resolve()}"]
+        if det_load and (netl.net_load is None or trim is None):
+            raise ValueError(f"{title}: the detector's RC network alone needs its netlist and the trim on PWL sources")
+        net = netl.net_load if det_load else netl.net
+        lines = [f"* {title}", f".include {self.header.resolve()}", f".include {net.resolve()}"]
         if netl.merged is not None:
             if fit is None or int(fit.code) != int(code):
                 raise RuntimeError(f"{title}: the merged idac is fitted at code "
@@ -833,7 +1122,7 @@ class DccBench:
         lines += [f"vc{k} c{k} 0 {vdd if x else 0:g}" for k, x in zip(reversed(range(design.DAC_BITS)),
                                                                        _bits(code, design.DAC_BITS, "code"))]
         lines += [f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
-                  f"Cw_link clk_link 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}"]
+                  f"Cw_link clk_link 0 {{{LINK_OUT_F:.3g}*wire_scale*cap_scale}}"]
         lines += [f"Cw_i_{n} i_{n} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for n in INPUT_CELLS]
         lines += [f"Cw_l_trim{k} l_trim{k} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for k in reversed(range(TB))]
         if trim is not None:
@@ -872,7 +1161,7 @@ class DccBench:
                   "* settle (their time constants, 1.8 ns and more, would otherwise hold the search's start back)",
                   ".ic " + " ".join(f"v(xana.{n})={vdd / 2:.4f}" for n in MID_NODES)]
         vecs = ["v(clk_out)", "v(xana.clk)", "v(clk_ref)", "v(duty_hi)"] + [f"v(trim{k})" for k in reversed(range(TB))] \
-            + ["i(vdda)", "v(xana.itune)"]
+            + ["i(vdda)", "v(xana.itune)"] + [f"v({n})" for n in DET_NODES]
         lines.append(f".save {' '.join(vecs)}")
         if control:
             lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -885,7 +1174,9 @@ class DccBench:
         files, NAME_lib.sp (the subcircuits) and NAME_net.sp (the library's .include and the instances);
         with REDUCE (self.reduce) the library's copy of egal_analog is reduced (reduce_library: its xidac
         names the merged idac, which each deck defines from its MergeFit) and, for band `band` (needed then),
-        the dco's copy (merge_off_bands). Returns a Netlist."""
+        the dco's copy (merge_off_bands); with DET_LOAD (self.det_load) a second pair of files, NAME_load_lib.sp
+        and NAME_load_net.sp, holds the same with the detector's RC network alone (det_load_library), for the
+        decks with the trim on PWL sources. Returns a Netlist."""
         lib, top, draws = self.netlist_text(seed)
         name = "dcc_nominal" if seed is None else f"dcc_seed{int(seed)}"
         text = lib + top
@@ -900,8 +1191,16 @@ class DccBench:
         lib_path.write_text(lib)
         path = self.folder / f"{name}_net.sp"
         path.write_text(f".include {lib_path.resolve()}\n" + top)
+        load_path = None
+        if self.det_load:
+            # the decks with the trim on PWL sources hold the detector's RC network alone (det_load_library)
+            lib_load, _ = det_load_library(lib, mismatch.subckt_of(text, "xana.xdet"))
+            lib_load_path = self.folder / f"{name}_load_lib.sp"
+            lib_load_path.write_text(lib_load)
+            load_path = self.folder / f"{name}_load_net.sp"
+            load_path.write_text(f".include {lib_load_path.resolve()}\n" + top)
         return Netlist(path, lib_path, text, draws, idac_sub, merged if self.reduce else None,
-                       int(band) if self.reduce else None)
+                       int(band) if self.reduce else None, load_path)
 
     # ---------------------------------------------------------------- 2. the trim sweep
     def sweep_trim(self, band, code, pg_v):
@@ -917,7 +1216,7 @@ class DccBench:
         for tstep in SWEEP_TSTEPS:
             deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", netl=netl, band=band,
                                    code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", fit=fit, trim=trim,
-                                   tstep=tstep)
+                                   tstep=tstep, det_load=self.det_load)
             (self.folder / "dcc_sweep.sp").write_text(deck)
             try:
                 spice.run("dcc_sweep.sp", self.folder, "dcc_sweep.log")
@@ -1099,17 +1398,52 @@ class DccBench:
         # to it", failure 6)
         rc = measure.edge_times(t, data["v(xana.clk)"], h, "rise")
         f = measure.frequency(rc[rc >= t_end - design.T_REF])
-        # each trial's duty, for the record, over its window after the trim has settled; the seeds' one-code
-        # steps are not read here: at the seeds' 4 ps step clk_out's rising edge drifts and jumps by up to
-        # some 0.6 ps within a trial of constant code (the note "Bench dcc: what failed on the way to it",
-        # failure 7)
+        # each trial's duty, for the record, over its window after the trim has settled; the seed's one-code
+        # step is not read from this run: at the seeds' 4 ps step clk_out's rising edge drifts and jumps by up
+        # to some 0.6 ps within a trial of constant code (the note "Bench dcc: what failed on the way to it",
+        # failure 7), so seed_step reads it in a run of its own at the sweep's step
         trials = []
         for c, (lo, hi_t) in zip(trial_codes(dec), trial_windows(t_first)):
             d, _ = measure.duty_cycle(t, data["v(clk_out)"], h, lo, hi_t)
             trials.append((c, d))
         dc = trials[0][1]               # the centre code, read before the first decision
+        checks = decision_checks(data, self.vdd, dec, t_first)
+        step = self.seed_step(seed, netl, band, code, pg, fit, trim) if self.read_steps else None
         return SeedResult(seed, band, code, dec, trim, duty, dc, f, runs, notes, trials, seen["f"],
-                          list(tried), itune, None if fit is None else fit.dv, None if fit is None else fit.worst)
+                          list(tried), itune, None if fit is None else fit.dv, None if fit is None else fit.worst,
+                          step, checks)
+
+    def seed_step(self, seed, netl, band, code, pg, fit, trim):
+        """The seed's own one-code step where its search ended (module docstring, step 3): a short run of the
+        seed's deck (netl, at its placed band and DAC code, with its merged idac's fit) at the sweep's step
+        (SWEEP_TSTEPS, its retry on "timestep too small" too), the trim driven by PWL sources through the kit
+        cells through the final code, its neighbour, the final code and the neighbour again (step_codes,
+        seed_step_times).
+        Returns a SeedStep; itune must stay within the merged idac's checked span."""
+        codes = step_codes(trim)
+        pwl, windows, tstop = seed_step_times(*codes)
+        name = f"dcc_seed{seed}_step"
+        for tstep in SWEEP_TSTEPS:
+            deck, vecs = self.deck(title=f"bench dcc: seed {seed}'s own step at codes {codes[0]} and {codes[1]} "
+                                   f"({self.corner})", netl=netl, band=band, code=code, pg_v=pg, tstop=tstop,
+                                   record=f"{name}.txt", fit=fit, trim=pwl, tstep=tstep,
+                                   det_load=self.det_load)
+            (self.folder / f"{name}.sp").write_text(deck)
+            try:
+                spice.run(f"{name}.sp", self.folder, f"{name}.log")
+                break
+            except RuntimeError as exc:
+                if "timestep too small" not in str(exc).lower() or tstep == SWEEP_TSTEPS[-1]:
+                    raise
+                self.note(f"seed {seed}'s step: timestep too small at {tstep * 1e12:g} ps, again at "
+                          f"{SWEEP_TSTEPS[-1] * 1e12:g} ps")
+        data = spice.drop_repeated_times(spice.read_wrdata(self.folder / f"{name}.txt", vecs))
+        (self.folder / f"{name}.txt").unlink()
+        if data["time"][-1] < tstop * (1 - 1e-9):
+            raise RuntimeError(f"seed {seed}'s step: the run ended at {data['time'][-1]:.4e} s, before {tstop:.4e} s")
+        check_itune(data["time"], data["v(xana.itune)"], windows[0][0], data["time"][-1],
+                    MERGE_CHECK_V if self.reduce else (0.0, self.vdd))
+        return seed_step_from(data, self.vdd, codes, windows)
 
 
 def sweep_skip(k):
@@ -1173,6 +1507,82 @@ def next_code(tried, gain):
     if new == c1:
         new = c1 + (1 if step > 0 else -1)
     return new
+
+
+@dataclass
+class DecisionCheck:
+    """One decision that the stepper read (decision_checks): trial j, its code, the time its code reached the
+    trim pins (t_change; the stepper's first trial for j = 0), the falling edge of clk_ref on which the
+    detector decided (t_decision), lead = t_decision - t_change (s), and the detector's average at the
+    decision (level), a fraction of duty."""
+    trial: int
+    code: int
+    t_change: float
+    t_decision: float
+    lead: float
+    level: float
+
+
+def period_mean(t, y, edges, lo, hi):
+    """The mean of y over the whole periods between the edges (s, increasing) that lie in [lo, hi]: the integral
+    of y (trapezoidal, interpolated at the edges) from the first such edge to the last, over that span. Raises
+    RuntimeError where fewer than two edges lie in the window."""
+    t, y, e = np.asarray(t, float), np.asarray(y, float), np.asarray(edges, float)
+    e = e[(e >= lo) & (e <= hi)]
+    if e.size < 2:
+        raise RuntimeError(f"period_mean: {e.size} edges in {lo:.4e} to {hi:.4e} s, fewer than two")
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
+    a, b = np.interp([e[0], e[-1]], t, cum)
+    return float((b - a) / (e[-1] - e[0]))
+
+
+def decision_checks(data, vdd, decisions, t_first, wait=None, need=None):
+    """The decisions of a seed's search checked against its record (data: read_wrdata's dict, with v(clk_ref),
+    v(clk_out), v(trim k) and the detector's DET_NODES): [DecisionCheck], one a trial. The stepper reads trial
+    j's decision at t_first + (j + 1) * wait * T_REF; the detector decided on the last falling edge of clk_ref
+    before that read (which must lie within half a reference period of it), and trial j's code (trial_codes)
+    reached the trim pins at the latest vdd/2 crossing, among the bits that change, after the read before (j =
+    0: the code is in place from time 0, counted from t_first). Raises RuntimeError where an edge or a bit's
+    change is missing, or a lead is below need (DECISION_LEAD_S): a decision read on an average that had not
+    settled."""
+    wait = STEPPER_WAIT if wait is None else int(wait)
+    need = DECISION_LEAD_S if need is None else float(need)
+    t, h = np.asarray(data["time"], float), vdd / 2
+    codes = trial_codes(decisions)
+    if len(codes) != TB:
+        raise ValueError(f"decision_checks: {len(codes)} trials, not {TB}")
+    falls = measure.edge_times(t, data["v(clk_ref)"], h, "fall")
+    rises_out = measure.edge_times(t, data["v(clk_out)"], h, "rise")
+    diff = np.asarray(data[f"v({DET_NODES[0]})"], float) - np.asarray(data[f"v({DET_NODES[1]})"], float)
+    span = wait * design.T_REF
+    out = []
+    for j, code in enumerate(codes):
+        read = t_first + (j + 1) * span
+        before = falls[(falls < read) & (falls > read - design.T_REF / 2)]
+        if before.size == 0:
+            raise RuntimeError(f"trial {j} (code {code}): no falling edge of clk_ref within half a reference period "
+                               f"before the stepper's read at {read:.4e} s")
+        t_dec = float(before[-1])
+        if j == 0:
+            t_c = float(t_first)
+        else:
+            prev, t_read = codes[j - 1], t_first + j * span
+            changed = [k for k in range(TB) if ((prev ^ code) >> k) & 1]
+            t_c = None
+            for k in changed:
+                e = measure.edge_times(t, data[f"v(trim{k})"], h, "rise" if (code >> k) & 1 else "fall")
+                e = e[(e > t_read - 0.1e-9) & (e < t_read + 0.5e-9)]
+                if e.size == 0:
+                    raise RuntimeError(f"trial {j} (code {code}): trim bit {k} did not change within 0.5 ns of the "
+                                       f"stepper's read at {t_read:.4e} s")
+                t_c = float(e[0]) if t_c is None else max(t_c, float(e[0]))
+        lead = t_dec - t_c
+        if lead < need:
+            raise RuntimeError(f"trial {j} (code {code}): decided {lead * 1e9:.3f} ns after its code reached the trim "
+                               f"pins, less than the {need * 1e9:.2f} ns in which clk_out and the detector settle")
+        level = period_mean(t, diff, rises_out, t_dec - LEVEL_WINDOW_S, t_dec)
+        out.append(DecisionCheck(j, int(code), t_c, t_dec, lead, level / vdd))
+    return out
 
 
 def trial_windows(first):

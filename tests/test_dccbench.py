@@ -176,7 +176,7 @@ def test_corrector_top_leaves_out_the_detector_only():
         db.corrector_top("* nothing\n")
 
 
-def test_fast_runs_start_at_the_small_step_and_the_others_retry_at_it(tmp_path):
+def test_every_corner_starts_at_4_ps_and_retries_at_3_ps(tmp_path):
     for f in ("h.spice", "n.spice"):
         (tmp_path / f).write_text("* stand-in\n")
     root = Path(__file__).resolve().parents[1]
@@ -185,8 +185,10 @@ def test_fast_runs_start_at_the_small_step_and_the_others_retry_at_it(tmp_path):
         bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                             corner=corner, root=root, note=lambda m: None)
         steps[corner] = bench.tsteps()
-    assert steps["typical"] == steps["slow"] == (4e-12, 3e-12)
-    assert steps["fast"] == (3e-12,)
+    # every corner starts at 4 ps (the link INVx4's output on its 1.0 fF, LINK_OUT_F) and retries at 3 ps
+    assert db.SMALL_STEP_CORNERS == ()
+    assert steps["typical"] == steps["slow"] == steps["fast"] == (4e-12, 3e-12)
+    assert db.LINK_OUT_F == pytest.approx(1.0e-15)
 
 
 # ---------------------------------------------------------------- the reduced deck and the placement
@@ -461,3 +463,358 @@ def test_deck_refuses_another_band_than_the_merged_one(tmp_path):
     bench.deck(netl=netl, band=4, **kw)
     with pytest.raises(RuntimeError, match="band"):
         bench.deck(netl=netl, band=5, **kw)
+
+
+def test_the_link_inverters_output_carries_the_net_to_the_next_block(tmp_path):
+    for f in ("h.spice", "n.spice", "net.sp", "lib.sp"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner="fast", root=ROOT, note=lambda m: None)
+    full = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None)
+    deck, _ = bench.deck(title="t", netl=full, band=9, code=439, pg_v=0.4, tstop=10e-9, record="r.txt",
+                         trim=[(0.0, 0)])
+    line = next(ln for ln in deck.splitlines() if ln.startswith("Cw_link "))
+    assert line.split()[1] == "clk_link" and line.split()[3].startswith("{1e-15*")
+
+
+# ---------------------------------------------------------------- the band search
+TOP = (1 << 10) - 1
+
+
+def _table(scale=1.0, n=16):
+    """A dco-like table: 1 / f at mid code linear along the bands, some 20 % of tuning range a band."""
+    out = {}
+    for b in range(n):
+        fm = scale * 1e9 / (0.108 + 0.0101 * b)
+        span = 0.18 * fm
+        out[b] = (fm - span / 2, fm + span / 2)
+    return out
+
+
+def _full_choice(table, top=TOP, target=5e9):
+    best = None
+    for b in sorted(table):
+        lo, hi = table[b]
+        if not lo < target < hi:
+            continue
+        c = (target - lo) / (hi - lo) * top
+        m = min(c, top - c)
+        if best is None or m > best[0]:
+            best = (m, b)
+    return None if best is None else best[1]
+
+
+def _probe_of(table, calls):
+    def probe(bands):
+        calls.append(list(bands))
+        return {b: table[b] for b in bands}
+    return probe
+
+
+def test_band_position_known_answer():
+    assert db.band_position(4.0e9, 6.0e9, 1000) == pytest.approx(500.0)
+    assert db.band_position(4.5e9, 5.5e9, 1000) == pytest.approx(500.0)
+    assert db.band_position(4.9e9, 5.9e9, 1000) == pytest.approx(100.0)
+    assert db.band_position(5.1e9, 6.1e9, 1000) == pytest.approx(-100.0)       # outside: below code 0
+    for lo, hi in ((0.0, 6e9), (5e9, 5e9), (6e9, 5e9), (float("nan"), 6e9)):
+        with pytest.raises(RuntimeError):
+            db.band_position(lo, hi, 1000)
+
+
+@pytest.mark.parametrize("scale", [0.7, 0.8, 0.9, 0.97, 1.0, 1.05, 1.1, 1.2, 1.3])
+def test_band_search_takes_the_full_tables_choice_from_a_few_bands(scale):
+    table = _table(scale)
+    want = _full_choice(table)
+    calls = []
+    band, x, probed = db.band_search(_probe_of(table, calls), 16, TOP)
+    assert band == want
+    lo, hi = table[band]
+    assert x == pytest.approx((5e9 - lo) / (hi - lo) * TOP) and 0 < x < TOP
+    assert set(probed) <= set(table) and len(probed) <= 6 and calls[0] == list(db.FIRST_BANDS)
+    assert sum(len(c) for c in calls) == len(probed)                  # no band probed twice
+
+
+def test_band_search_takes_the_lower_band_on_a_tie_and_the_larger_margin_either_way():
+    # bands 6 and 7 on either side of the middle code, margins 400 and 300 codes (and the other way round)
+    def table_with(x6, x7):
+        t = {}
+        for b in range(16):
+            x = {6: x6, 7: x7}.get(b, 100.0 * (b - 6) + (x6 if b < 6 else x7))
+            lo = 5e9 - x / TOP * 1e9                # x = (5 GHz - lo) / (1 GHz of span) * TOP
+            t[b] = (lo, lo + 1e9)
+        return t
+    for x6, x7, want in ((400.0, 723.0, 6), (211.0, 623.0, 7), (411.5, 611.5, 6)):
+        t = table_with(x6, x7)
+        assert _full_choice(t) == want
+        assert db.band_search(_probe_of(t, []), 16, TOP, first=(2, 12))[0] == want
+
+
+def test_band_search_at_the_ends_of_the_range():
+    slow = _table(0.52)            # 5.0 GHz above the middle code of band 0, the fastest
+    fast = _table(1.32)            # 5.0 GHz below the middle code of band 15, the slowest
+    for t, want in ((slow, 0), (fast, 15)):
+        assert _full_choice(t) == want
+        assert db.band_search(_probe_of(t, []), 16, TOP)[0] == want
+
+
+def test_band_search_refuses_unordered_bands_a_stall_a_miss_and_a_garbled_probe():
+    table = _table()
+    bad = dict(table)
+    bad[4], bad[10] = table[10], table[4]                               # the first probe's two bands swapped
+    with pytest.raises(RuntimeError, match="not ordered"):
+        db.band_search(_probe_of(bad, []), 16, TOP)
+    stalled = dict(table)
+    stalled[10] = (0.0, table[10][1])
+    with pytest.raises(RuntimeError, match="stalled"):
+        db.band_search(_probe_of(stalled, []), 16, TOP)
+    none = _table(2.5)             # every band far above 5.0 GHz
+    with pytest.raises(RuntimeError, match="no band reaches"):
+        db.band_search(_probe_of(none, []), 16, TOP)
+    with pytest.raises(RuntimeError, match="the probe gave"):
+        db.band_search(lambda bands: {b: table[b] for b in bands[:1]}, 16, TOP)
+    with pytest.raises(RuntimeError, match="probes"):
+        db.band_search(_probe_of(table, []), 16, TOP, first=(0, 1), max_probes=1)
+    with pytest.raises(ValueError):
+        db.band_search(_probe_of(table, []), 1, TOP)
+
+
+# ---------------------------------------------------------------- the seeds' own one-code steps
+def test_step_codes_takes_the_final_code_and_the_next():
+    assert db.step_codes(20) == (20, 21) and db.step_codes(0) == (0, 1) and db.step_codes(31) == (31, 32)
+    assert db.step_codes(63) == (63, 62)
+    for bad in (-1, 64):
+        with pytest.raises(ValueError):
+            db.step_codes(bad)
+
+
+def test_seed_step_times_hold_the_codes_longer_after_a_carry():
+    pwl, win, stop = db.seed_step_times(20, 21)
+    t1, hold = db.STEP_START_S, db.SKIP_S + db.STEP_READ_S
+    # the final code from 0, its neighbour, the final code, the neighbour; read after each change's skip
+    assert [k for _, k in pwl] == [20, 21, 20, 21]
+    assert [t for t, _ in pwl] == pytest.approx([0.0, t1, t1 + hold, t1 + 2 * hold])
+    assert [lo for lo, _ in win] == pytest.approx([t1 + db.SKIP_S + j * hold for j in range(3)])
+    assert [hi for _, hi in win] == pytest.approx([t1 + (j + 1) * hold for j in range(3)])
+    assert stop == pytest.approx(t1 + 3 * hold) and win[-1][1] == pytest.approx(stop)
+    _, win32, stop32 = db.seed_step_times(31, 32)                     # the carry into bit 5
+    assert win32[0][0] == pytest.approx(t1 + db.sweep_skip(32)) and stop32 > stop
+    pwl63, win63, _ = db.seed_step_times(63, 62)
+    assert [k for _, k in pwl63] == [63, 62, 63, 62] and win63[0][0] == pytest.approx(t1 + db.SKIP_S)
+    assert db.STEP_READ_S >= 1.2 / 5e9                      # at least one edge of each kind at 5 GHz
+    for c, n in ((20, 22), (20, 20), (63, 64), (-1, 0)):
+        with pytest.raises(ValueError):
+            db.seed_step_times(c, n)
+
+
+def _step_record(codes, rise_of, fall_of, drift_per_ns=0.0, drop=None):
+    """A synthetic step run: the d2s output at 5 GHz, clk_out delayed by rise_of[code] / fall_of[code]
+    plus a drift linear in time; drop: a window (lo, hi) in which clk_out does not switch."""
+    pwl, win, stop = db.seed_step_times(*codes)
+    period = 200 * PS
+    t = np.arange(0, stop + 0.1 * NS, 0.5 * PS)
+    r_in = np.arange(1, int(t[-1] / period)) * period + 3 * PS
+    f_in = r_in + 0.5 * period
+
+    def code_at(x):
+        c = pwl[0][1]
+        for tc, k in pwl:
+            if x >= tc:
+                c = k
+        return c
+    r_out = np.array([r + rise_of[code_at(r)] + drift_per_ns * r / NS for r in r_in])
+    f_out = np.array([f + fall_of[code_at(f)] + drift_per_ns * f / NS for f in f_in])
+    if drop is not None:
+        r_out = r_out[(r_out < drop[0]) | (r_out > drop[1])]
+        f_out = f_out[(f_out < drop[0]) | (f_out > drop[1])]
+    data = {"time": t, "v(xana.clk)": _clock(t, r_in, f_in), "v(clk_out)": _clock(t, r_out, f_out)}
+    return data, win
+
+
+def test_seed_step_from_recovers_a_known_step_through_a_linear_drift():
+    rise = {31: 60 * PS, 32: 60.4 * PS}
+    fall = {31: 70 * PS, 32: 69.7 * PS}
+    data, win = _step_record((31, 32), rise, fall, drift_per_ns=0.05 * PS)
+    st = db.seed_step_from(data, 0.7, (31, 32), win)
+    assert st.codes == (31, 32)
+    assert st.rise_s == pytest.approx(0.4 * PS, abs=0.01 * PS)
+    assert st.fall_s == pytest.approx(-0.3 * PS, abs=0.01 * PS)
+    assert st.step_s == pytest.approx(0.4 * PS, abs=0.01 * PS)
+    # the drift over the run is n's second read less its first: 0.05 ps a ns over the time between them
+    gap = (win[2][0] + win[2][1] - win[0][0] - win[0][1]) / 2 / NS
+    assert st.drift_rise_s == pytest.approx(0.05 * PS * gap, abs=0.01 * PS)
+    # a step only on the falling edge, and the other way round: the larger edge either way
+    data, win = _step_record((31, 32), {31: 60 * PS, 32: 60.1 * PS}, {31: 70 * PS, 32: 70.9 * PS})
+    assert db.seed_step_from(data, 0.7, (31, 32), win).step_s == pytest.approx(0.9 * PS, abs=0.01 * PS)
+    data, win = _step_record((31, 32), {31: 60 * PS, 32: 60.9 * PS}, {31: 70 * PS, 32: 70.1 * PS})
+    assert db.seed_step_from(data, 0.7, (31, 32), win).step_s == pytest.approx(0.9 * PS, abs=0.01 * PS)
+    # at the top code the neighbour is below
+    data, win = _step_record((63, 62), {63: 80 * PS, 62: 79.6 * PS}, {63: 50 * PS, 62: 50.35 * PS})
+    st = db.seed_step_from(data, 0.7, (63, 62), win)
+    assert st.rise_s == pytest.approx(-0.4 * PS, abs=0.01 * PS) and st.fall_s == pytest.approx(0.35 * PS, abs=0.01 * PS)
+
+
+def test_seed_step_from_refuses_a_record_without_edges_in_a_window():
+    rise, fall = {20: 60 * PS, 21: 60.4 * PS}, {20: 70 * PS, 21: 69.7 * PS}
+    _, win = _step_record((20, 21), rise, fall)
+    data, _ = _step_record((20, 21), rise, fall, drop=win[1])
+    with pytest.raises(RuntimeError, match="edges of clk_out"):
+        db.seed_step_from(data, 0.7, (20, 21), win)
+    data, _ = _step_record((20, 21), rise, fall)
+    with pytest.raises(ValueError):
+        db.seed_step_from(data, 0.7, (20, 21), win[:2])
+    bad = dict(data)
+    del bad["v(clk_out)"]
+    with pytest.raises(KeyError):
+        db.seed_step_from(bad, 0.7, (20, 21), win)
+
+
+def test_seed_step_takes_the_larger_edge_in_either_order():
+    a = db.SeedStep((5, 6), 0.3 * PS, -0.5 * PS, 0.0, 0.0)
+    b = db.SeedStep((5, 6), -0.5 * PS, 0.3 * PS, 0.0, 0.0)
+    assert a.step_s == pytest.approx(0.5 * PS) and b.step_s == pytest.approx(0.5 * PS)
+
+
+def test_the_bench_decides_every_period_from_the_first_falling_edge_after_the_detectors_start():
+    # one decision a reference period, the first trial 0.5 ns after the falling edge at 2.0 ns
+    assert db.STEPPER_MODE == "one period" and db.STEPPER_WAIT == 1
+    assert db.DECISION_LEAD_S == pytest.approx(0.95e-9 + 1.24e-9)
+    # the change 0.5 ns after a falling edge leaves the next falling edge 2.7 ns for the settling
+    assert 3.2e-9 - db.STEPPER_SAMPLE_S > db.DECISION_LEAD_S
+
+
+def test_period_mean_known_answer_over_whole_periods_only():
+    t = np.linspace(0, 10 * NS, 20001)
+    f = 5e9
+    y = 0.002 + 0.05 * np.sin(2 * np.pi * f * t)          # 2 mV and a 50 mV ripple
+    edges = np.arange(0, 10 * NS, 1 / f) + 0.03 * NS
+    assert db.period_mean(t, y, edges, 1 * NS, 3 * NS) == pytest.approx(0.002, abs=2e-6)
+    # a window not of whole periods would read the ripple; the edges bound it
+    assert db.period_mean(t, y, edges, 1.05 * NS, 2.93 * NS) == pytest.approx(0.002, abs=2e-6)
+    with pytest.raises(RuntimeError, match="fewer than two"):
+        db.period_mean(t, y, edges, 1.0 * NS, 1.1 * NS)
+
+
+def _decision_record(decisions, t_first, lag=0.03 * NS, level=None, settle_tau=0.25 * NS, vdd=0.7):
+    """A synthetic seed record: clk_ref falling 0.5 ns before each stepper read, the trim pins changing lag after
+    each read to the next trial's code, clk_out at 5 GHz, and the averages' difference a2 - r2 stepping to each
+    trial's level with time constant settle_tau."""
+    t = np.arange(0, t_first + (TB + 1) * 3.2 * NS, 1 * PS)
+    fall = 2.0 * NS + np.arange(0, 12) * 3.2 * NS
+    clk_ref = np.where(((t - 0.4 * NS) % (3.2 * NS)) < 1.6 * NS, vdd, 0.0)
+    clk_out = np.where((t % 0.2e-9) < 0.1e-9, vdd, 0.0)
+    codes = db.trial_codes(decisions)
+    trims = {k: np.zeros_like(t) for k in range(TB)}
+    diff = np.zeros_like(t)
+    level = level or [0.01 * (-1) ** j for j in range(TB)]
+    prev = 0.0
+    for j, c in enumerate(codes):
+        t0 = 0.0 if j == 0 else t_first + j * 3.2 * NS + lag
+        m = t >= t0
+        for k in range(TB):
+            trims[k][m] = vdd if (c >> k) & 1 else 0.0
+        diff[m] = level[j] * vdd + (prev - level[j] * vdd) * np.exp(-(t[m] - t0) / settle_tau)
+        prev = level[j] * vdd
+    data = {"time": t, "v(clk_ref)": clk_ref, "v(clk_out)": clk_out, f"v({db.DET_NODES[0]})": 0.35 + diff,
+            f"v({db.DET_NODES[1]})": np.full_like(t, 0.35)}
+    data.update({f"v(trim{k})": v for k, v in trims.items()})
+    return data, fall
+
+
+def test_decision_checks_reads_each_decisions_lead_and_level():
+    dec = [(5, 1), (4, 0), (3, 1), (2, 1), (1, 0), (0, 1)]
+    t_first = 2.5 * NS
+    data, fall = _decision_record(dec, t_first, lag=0.03 * NS)
+    out = db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    assert [c.code for c in out] == db.trial_codes(dec)
+    # the first trial from the stepper's first trial (2.5 ns) to the falling edge at 5.2 ns
+    assert out[0].t_decision == pytest.approx(5.2 * NS, abs=2 * PS) and out[0].lead == pytest.approx(2.7 * NS, abs=2 * PS)
+    for c in out[1:]:
+        assert c.lead == pytest.approx(2.7 * NS - 0.03 * NS, abs=2 * PS)
+    # the level, signed (a swapped sign would show), over the window before the decision
+    assert [round(c.level, 4) for c in out] == [0.01, -0.01, 0.01, -0.01, 0.01, -0.01]
+    # an average that settles slowly is read short of its step, on the side it came from
+    slow, _ = _decision_record(dec, t_first, settle_tau=1.0 * NS)
+    out = db.decision_checks(slow, 0.7, dec, t_first, wait=1)
+    assert -0.01 < out[1].level < -0.008 and 0.008 < out[2].level < 0.01
+
+
+def test_decision_checks_fails_a_short_lead_a_missing_change_or_edge():
+    dec = [(5, 1), (4, 0), (3, 1), (2, 1), (1, 0), (0, 1)]
+    t_first = 2.5 * NS
+    # the code reached the pins 0.45 ns after the read: 2.25 ns to the decision, passed at the bench's 2.19 ns,
+    # failed where 2.3 ns were needed; 0.6 ns late is no change of the read
+    data, _ = _decision_record(dec, t_first, lag=0.45 * NS)
+    assert min(c.lead for c in db.decision_checks(data, 0.7, dec, t_first, wait=1)) == pytest.approx(2.25 * NS, abs=2 * PS)
+    with pytest.raises(RuntimeError, match="less than"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1, need=2.3 * NS)
+    data, _ = _decision_record(dec, t_first, lag=0.6 * NS)
+    with pytest.raises(RuntimeError, match="did not change"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    # a trim bit that never changes
+    data, _ = _decision_record(dec, t_first)
+    data["v(trim4)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError, match="did not change"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    # no clk_ref
+    data, _ = _decision_record(dec, t_first)
+    data["v(clk_ref)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError, match="no falling edge"):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    # the detector's averages missing from the record
+    data, _ = _decision_record(dec, t_first)
+    del data[f"v({db.DET_NODES[0]})"]
+    with pytest.raises(KeyError):
+        db.decision_checks(data, 0.7, dec, t_first, wait=1)
+    with pytest.raises(ValueError):
+        db.decision_checks(data, 0.7, dec[:5], t_first, wait=1)
+
+
+def test_det_load_library_keeps_the_rc_network_and_drops_every_transistor():
+    text = (ROOT / "blocks" / "duty_det.sp").read_text()
+    lib = "* before\n" + text + "\n.subckt other a b\nR1 a b 1k\n.ends other\n"
+    out, dropped = db.det_load_library(lib, "duty_det")
+    assert dropped == 40                      # the block's 40 transistors (its header)
+    body = out[out.lower().index(".subckt duty_det"):out.lower().index(".ends duty_det")].splitlines()[1:]
+    names = [ln.split()[0].lower() for ln in body if ln.strip() and not ln.startswith("*")]
+    assert set(db.DET_KEPT) <= set(names)
+    assert not any(n[0] in "nm" for n in names)
+    # the kept lines are the block's own, word for word; R1 on in, the gate capacitors on ga and gr
+    for ln in body:
+        if ln.split() and ln.split()[0].lower() in db.DET_KEPT:
+            assert ln in text.splitlines()
+    assert "R1 in a1 {20k*res_scale}" in body
+    assert any(ln.startswith("Cg_ga ga vss 6.000e-15") for ln in body)
+    assert any(ln.startswith("Cg_clk clk vss 2.700e-16") for ln in body)
+    # what lies outside the subcircuit is kept
+    assert out.startswith("* before") and ".subckt other a b\nR1 a b 1k\n.ends other" in out
+
+
+def test_det_load_library_refuses_another_structure():
+    text = (ROOT / "blocks" / "duty_det.sp").read_text()
+    with pytest.raises(ValueError, match="no subcircuit"):
+        db.det_load_library(text, "duty_det_x")
+    with pytest.raises(ValueError, match="ports"):
+        db.det_load_library(text.replace(".subckt duty_det in clk hi vdd vss", ".subckt duty_det in clk vdd vss"),
+                            "duty_det")
+    with pytest.raises(ValueError, match="lacks rga"):
+        db.det_load_library(text.replace("\nRga a2 ga", "\n* Rga a2 ga"), "duty_det")
+    with pytest.raises(ValueError, match="r1 is on"):
+        db.det_load_library(text.replace("\nR1 in a1", "\nR1 a1 in"), "duty_det")
+
+
+def test_the_pwl_decks_take_the_detectors_rc_network_and_the_search_the_whole_detector(tmp_path):
+    for f in ("h.spice", "n.spice", "net.sp", "lib.sp", "load.sp"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner="typical", root=ROOT, note=lambda m: None)
+    netl = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None, None, tmp_path / "load.sp")
+    kw = dict(title="t", band=4, code=427, pg_v=0.4, tstop=10e-9, record="r.txt")
+    deck, _ = bench.deck(netl=netl, trim=[(0.0, 0)], det_load=True, **kw)
+    assert f".include {(tmp_path / 'load.sp').resolve()}" in deck and "net.sp" not in deck
+    deck, _ = bench.deck(netl=netl, trim=[(0.0, 0)], **kw)
+    assert f".include {(tmp_path / 'net.sp').resolve()}" in deck and "load.sp" not in deck
+    with pytest.raises(ValueError, match="PWL"):
+        bench.deck(netl=netl, sim_args='"x"', control=False, det_load=True, **kw)
+    bare = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None)
+    with pytest.raises(ValueError, match="PWL"):
+        bench.deck(netl=bare, trim=[(0.0, 0)], det_load=True, **kw)
