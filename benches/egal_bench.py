@@ -583,11 +583,18 @@ def loop():
         inst = vec[len("i(v.xana.vp_"):-1]
         by_block[inst] = measure.mean_power(data["time"], -data[vec], vdd, rec.t[-hold], rec.t[-1]) * 1e3
     total_blocks = sum(by_block.values())
+    det_load = corner in loopbench.DET_LOAD_CORNERS
+    if det_load:
+        say(f"power at {corner}: the closed loop holds duty_det as its RC network and loads alone "
+            "(egal.loopbench.DET_LOAD_CORNERS), so power_mw and power_det_uw here are for the record, not the "
+            "detector's; the power row is judged at typical, where the loop holds the whole detector")
     if not abs(total_blocks - power) <= 1e-3 * power + 1e-6:
         die(f"the blocks' supply currents add up to {total_blocks:.6f} mW, the supply's to {power:.6f} mW")
     with open(folder / "power_by_block.csv", "w") as f:
         f.write(f"# bench loop, corner {corner}: mean power of each block of egal_analog over the held cycles "
-                "(schematic); the dco draws its current through the idac\n")
+                "(schematic); the dco draws its current through the idac"
+                + ("; duty_det as its RC network alone (egal.loopbench.DET_LOAD_CORNERS)" if det_load else "")
+                + "\n")
         f.write("block,power_mw\n")
         for inst, pw in by_block.items():
             f.write(f"{inst},{pw:.6f}\n")

@@ -720,3 +720,56 @@ def test_tie_cells_come_from_the_netlist_or_from_the_kit(tmp_path):
     # the missing cell alone, as the kit holds it, its devices as the sign-off command writes them
     assert ".subckt TIELOx1_ASAP7_75t_R VSS VDD L" in text and "TIEHIx1_ASAP7_75t_R VSS" not in text
     assert any(ln.startswith("NM0 ") for ln in text.splitlines()) and " W=" not in text
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _det_netlist(tmp_path):
+    # duty_det as blocks/duty_det.sp has it, between two other subcircuits of a cell netlist
+    body = (ROOT / "blocks" / "duty_det.sp").read_text()
+    p = tmp_path / "cells.spice"
+    p.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n" + body + "\n.subckt more a\nC1 a 0 1f\n.ends more\n")
+    return p
+
+
+def test_closed_loop_netlist_keeps_the_detector_at_typical(tmp_path):
+    n = _det_netlist(tmp_path)
+    lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=n, vdd=0.7,
+                             corner="typical", root=ROOT, note=lambda m: None)
+    assert lb.closed_loop_netlist() == n
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_closed_loop_netlist_leaves_the_detector_transistors_out(tmp_path, corner):
+    n = _det_netlist(tmp_path)
+    lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=n, vdd=0.7,
+                             corner=corner, root=ROOT, note=lambda m: None)
+    out = lb.closed_loop_netlist()
+    assert out != n and out.parent == tmp_path
+    text = out.read_text()
+    det = text[text.index(".subckt duty_det"):]
+    det = det[:det.index(".ends")]
+    assert "nfin=" not in det                    # no transistor of the detector is left
+    assert "R1 in a1" in det and "Rga a2 ga" in det and "Cg_clk clk vss" in det
+    assert ".subckt other a b" in text and ".subckt more a" in text   # the other cells as they were
+
+
+def test_closed_loop_netlist_fails_without_the_detector(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
+    lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=p, vdd=0.7,
+                             corner="slow", root=ROOT, note=lambda m: None)
+    with pytest.raises(RuntimeError):
+        lb.closed_loop_netlist()
+
+
+def test_closed_loop_netlist_fails_on_another_transistor_count(tmp_path):
+    body = (ROOT / "blocks" / "duty_det.sp").read_text()
+    first = next(l for l in body.splitlines() if l.startswith("Nmon "))
+    p = tmp_path / "cells.spice"
+    p.write_text(body.replace(first + "\n", ""))          # 39 transistors
+    lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=p, vdd=0.7,
+                             corner="fast", root=ROOT, note=lambda m: None)
+    with pytest.raises(RuntimeError):
+        lb.closed_loop_netlist()
