@@ -235,6 +235,9 @@ def test_the_cause_line_is_never_empty_and_progress_lines_hold_one_line():
 # ---------------------------------------------------------------- the open-loop deck
 
 TIE_STUBS = ".subckt TIEHIx1_ASAP7_75t_R VSS VDD H\n.ends\n.subckt TIELOx1_ASAP7_75t_R VSS VDD L\n.ends\n"
+# the open-loop decks include a copy of the cell netlist with duty_det as its loads (det_load_netlist), so the
+# stub netlist holds duty_det as blocks/duty_det.sp has it
+TIE_STUBS += (Path(__file__).resolve().parents[1] / "blocks" / "duty_det.sp").read_text()
 
 
 def test_open_deck_loads_the_interface_and_switches_after_the_logics_delay(tmp_path):
@@ -562,7 +565,7 @@ def test_a_failed_import_ends_with_the_benchs_own_cause_line(tmp_path, mode):
 def test_open_deck_loads_each_analog_output_as_the_closed_loop_does(tmp_path):
     root = Path(__file__).resolve().parents[1]
     for f in ("h.spice", "n.spice"):
-        (tmp_path / f).write_text("* stand-in\n")
+        (tmp_path / f).write_text("* stand-in\n" + ((root / "blocks" / "duty_det.sp").read_text() if f == "n.spice" else ""))
     lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                              corner="typical", root=root)
     lb._pg.append(0.4)
@@ -661,7 +664,8 @@ def test_tied_outputs_are_the_trim_and_the_band_bits_the_default_and_the_preset_
 def test_the_placement_run_drives_the_tied_outputs_through_the_closed_loops_tie_cells(tmp_path):
     lb = loopbench.LoopBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                              corner="fast", root=Path(__file__).resolve().parents[1])
-    (tmp_path / "n.spice").write_text("* no tie cells: the deck takes them from the kit\n")
+    (tmp_path / "n.spice").write_text("* no tie cells: the deck takes them from the kit\n"
+                                      + (Path(__file__).resolve().parents[1] / "blocks" / "duty_det.sp").read_text())
     lb._pg.append(0.4)
     lb.start_edges.append(1)
     lines = lb.open_deck(9, 477, 30.0, "x.txt", ref_delay=1e-9).splitlines()
