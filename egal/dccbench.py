@@ -89,6 +89,16 @@ REF_DELAY_S = 0.4e-9              # the reference's first edge
 # sweep's (schematic, typical, full deck: scratch copies of bench dcc's sweep deck, 2026-12-21 21:15 to 21:40
 # UTC; the note "Bench dcc: what failed on the way to it", failure 7).
 SWEEP_TSTEPS = (1.5e-12, 1.0e-12) # the sweep's largest time step, and its retry on "timestep too small"
+# Corners whose steps are their own: (the seeds' searches' TSTEP and TSTEP_AGAIN, the sweep's and the seeds' step
+# runs' SWEEP_TSTEPS). At slow the edges are the slowest (clk_out's 20-80 % rise and fall some 26 / 20 ps against
+# 17 / 14 at typical: blocks/duty_det.sp's header), so 5 ps there holds more steps an edge than 4 ps at typical,
+# and 2 ps more than 1.5 ps. Bench dcc at slow at 5 / 2 ps against 4 / 1.5 ps (signoff sim signoff/egal.toml dcc
+# --corner slow, 2026-12-22 04:31 to 04:45 UTC, against 03:48 to 04:14 UTC): duty after trim 49.777 to 50.839 %
+# against 49.687 to 50.819 %, step_sweep_ps 0.761 against 0.773, step_seeds_ps 0.642 against 0.647, the judged
+# frequency 4.9858 against 4.9852 GHz; at typical and fast the same steps moved the duty's ends by 0.2 % and more
+# (fast: 49.225 to 50.889 % against 49.850 to 50.381 %) and the fast sweep's step to 0.583 ps from 0.324: there
+# the steps stay (the note "Bench dcc: what failed on the way to it", failure 12).
+CORNER_TSTEPS = {"slow": ((5e-12, 4e-12), (2.0e-12, 1.5e-12))}
 # Each code k is read over SWEEP_READ_S (one or two edges of each kind) from sweep_skip(k) after its change; the
 # skip grows with the carry (the trailing zeros of k: the bits that change). Scratch sweeps of the nominal deck
 # at 1 ps with each code held 1.2 ns (schematic): at typical every edge of every code was within 0.05 ps of its
@@ -267,6 +277,10 @@ MERGE_PROBE_DV = (-4e-3, -2e-3, 0.0, 2e-3, 4e-3)  # offsets (V) at which the fit
 MERGE_REFINE = 3                   # at most this many corrections of the fitted offset
 IDAC_PORTS = tuple(f"code{k}" for k in reversed(range(design.DAC_BITS))) + ("bias_fast", "iout", "vdd", "vss")
 SECOND_STAGE = ("xdiv2", "cw_dc4", "cw_dq2")   # the divider's second stage and the wire loads only it joins
+FIRST_STAGE = ("xdiv1", "cw_dc2", "cw_dq1")    # the first stage and the wire loads only it joins: in the reduced
+                                               # deck its clock input's gates alone (DIV_CLK_F on clk)
+DIV_CLK_F = 0.09e-15   # F, blocks/tspc_div2.sp's clock input: four 1-fin gates (Nmp2, Nmp3, Nmn3, Nmn5) at some
+                       # 22.6 aF a fin (blocks/duty_det.sp's header, scratch AC runs at typical)
 _GEOM = ("asej", "adej", "psej", "pdej")
 
 
@@ -419,8 +433,9 @@ def merged_idac(text, sub, name, code, dv=0.0):
 
 def reduce_library(lib, dut, merged):
     """lib (the bench's library text) with the bench's copy of egal_analog, subcircuit dut, reduced: its
-    xidac names subcircuit merged, and the divider's second stage and the wire loads only it joins
-    (SECOND_STAGE) are left out. Raises ValueError where dut, its xidac or one of those lines is missing."""
+    xidac names subcircuit merged, and the divider's two stages and the wire loads only they join
+    (SECOND_STAGE, FIRST_STAGE) are left out, the first stage's clock input held by DIV_CLK_F on clk. Raises
+    ValueError where dut, its xidac or one of those lines is missing."""
     out, inside, found = [], False, set()
     for line in lib.splitlines():
         low = line.strip().lower()
@@ -430,8 +445,11 @@ def reduce_library(lib, dut, merged):
             inside = False
         elif inside and low:
             name = low.split()[0]
-            if name in SECOND_STAGE:
+            if name in SECOND_STAGE or name in FIRST_STAGE:
                 found.add(name)
+                if name == "xdiv1":
+                    out += ["* the divider's clock input in place of its stages (egal.dccbench.reduce_library)",
+                            f"Cdiv_clk clk vss {DIV_CLK_F:.3e}"]
                 continue
             if name == "xidac":
                 code, comment = mismatch._split_comment(line)
@@ -439,7 +457,7 @@ def reduce_library(lib, dut, merged):
                 line = " ".join(parts[:-1] + [merged]) + comment
                 found.add(name)
         out.append(line)
-    want = set(SECOND_STAGE) | {"xidac"}
+    want = set(SECOND_STAGE) | set(FIRST_STAGE) | {"xidac"}
     if found != want:
         raise ValueError(f"reduce_library: {dut} lacks {', '.join(sorted(want - found))}")
     return "\n".join(out) + "\n"
@@ -506,6 +524,24 @@ DET_PORTS = ("in", "clk", "hi", "vdd", "vss")
 DET_GATE_F = 6e-15     # the preamplifier's gate on ga and on gr with Cna / Cnr: "some 6 fF" (blocks/duty_det.sp)
 DET_CLK_F = 0.27e-15   # the detector's load on clk: 0.27 fF of charge a period over vdd at typical (its header)
 DET_HI_OHM = 1e3       # hi held at vss
+
+
+def without_input_cells(top):
+    """The instance lines top (write_netlist's) without the logic's input cells (xi_NAME for NAME in
+    INPUT_CELLS): the decks with the trim on PWL sources have no logic to read duty_hi or clk_ref, so the
+    cells are loads on the detector's hi (held there) and on clk_ref, which reaches clk_out through nothing
+    (ideal supplies). Raises ValueError where one of them is missing."""
+    names = {f"xi_{n}" for n in INPUT_CELLS}
+    out, found = [], set()
+    for ln in top.splitlines():
+        name = ln.split()[0].lower() if ln.split() else ""
+        if name in names:
+            found.add(name)
+            continue
+        out.append(ln)
+    if found != names:
+        raise ValueError(f"without_input_cells: no {', '.join(sorted(names - found))} in the instances")
+    return "\n".join(out) + "\n"
 
 
 def det_load_library(lib, det):
@@ -1123,7 +1159,8 @@ class DccBench:
                                                                        _bits(code, design.DAC_BITS, "code"))]
         lines += [f"Clink clk_out 0 {{{LINK_WIRE_F:.3g}*wire_scale*cap_scale}}",
                   f"Cw_link clk_link 0 {{{LINK_OUT_F:.3g}*wire_scale*cap_scale}}"]
-        lines += [f"Cw_i_{n} i_{n} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for n in INPUT_CELLS]
+        if not det_load:   # the decks with the trim on PWL sources have no logic and so no input cells
+            lines += [f"Cw_i_{n} i_{n} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for n in INPUT_CELLS]
         lines += [f"Cw_l_trim{k} l_trim{k} 0 {{{LOCAL_WIRE_F:.3g}*wire_scale*cap_scale}}" for k in reversed(range(TB))]
         if trim is not None:
             lines.append("* the trim bits from PWL drivers (0 or vdd, 20 ps edges) into the kit cells")
@@ -1153,7 +1190,7 @@ class DccBench:
                       "input_load=1e-15 t_rise=20e-12 t_fall=20e-12",
                       "Cw_o_done o_done 0 1e-15"]
         lines += ["* the instances (egal_analog and the kit cells) are in the netlist file, with their draws",
-                  f".ic v(xana.dq1)={vdd:.4f}" + ("" if netl.merged is not None else f" v(xana.dq2)={vdd:.4f}"),
+                  *([] if netl.merged is not None else [f".ic v(xana.dq1)={vdd:.4f} v(xana.dq2)={vdd:.4f}"]),
                   ".ic v(xana.osc_p)=0.21 v(xana.osc_n)=0.20 v(xana.xdco.a1p)=0.20 v(xana.xdco.a1n)=0.20 "
                   "v(xana.xdco.a2p)=0.20 v(xana.xdco.a2n)=0.20",
                   f".ic v(xana.xidac.pg)={pg_v:.6f} v(xana.xidac.pbias)={pg_v:.6f} v(vdda)={vdd:.6f} v(vddl)={vdd:.6f}",
@@ -1198,7 +1235,7 @@ class DccBench:
             lib_load_path = self.folder / f"{name}_load_lib.sp"
             lib_load_path.write_text(lib_load)
             load_path = self.folder / f"{name}_load_net.sp"
-            load_path.write_text(f".include {lib_load_path.resolve()}\n" + top)
+            load_path.write_text(f".include {lib_load_path.resolve()}\n" + without_input_cells(top))
         return Netlist(path, lib_path, text, draws, idac_sub, merged if self.reduce else None,
                        int(band) if self.reduce else None, load_path)
 
@@ -1213,7 +1250,8 @@ class DccBench:
         times = sweep_times()
         trim = [(0.0, 0)] + [(times[k], k) for k in range(1, n)]
         tstop = times[-1]
-        for tstep in SWEEP_TSTEPS:
+        sweep_steps = self.sweep_tsteps()
+        for tstep in sweep_steps:
             deck, vecs = self.deck(title=f"bench dcc: trim sweep ({self.corner})", netl=netl, band=band,
                                    code=code, pg_v=pg_v, tstop=tstop, record="dcc_sweep.txt", fit=fit, trim=trim,
                                    tstep=tstep, det_load=self.det_load)
@@ -1222,9 +1260,9 @@ class DccBench:
                 spice.run("dcc_sweep.sp", self.folder, "dcc_sweep.log")
                 break
             except RuntimeError as exc:
-                if "timestep too small" not in str(exc).lower() or tstep == SWEEP_TSTEPS[-1]:
+                if "timestep too small" not in str(exc).lower() or tstep == sweep_steps[-1]:
                     raise
-                self.note(f"trim sweep: timestep too small at {tstep * 1e12:g} ps, again at {SWEEP_TSTEPS[-1] * 1e12:g} ps")
+                self.note(f"trim sweep: timestep too small at {tstep * 1e12:g} ps, again at {sweep_steps[-1] * 1e12:g} ps")
         data = spice.drop_repeated_times(spice.read_wrdata(self.folder / "dcc_sweep.txt", vecs))
         (self.folder / "dcc_sweep.txt").unlink()
         if self.reduce:
@@ -1276,7 +1314,14 @@ class DccBench:
         SMALL_STEP_CORNERS; a design check's own steps where it gave them (seed_tsteps)."""
         if self.seed_tsteps:
             return self.seed_tsteps
+        if self.corner in CORNER_TSTEPS:
+            return CORNER_TSTEPS[self.corner][0]
         return (TSTEP_AGAIN,) if self.corner in SMALL_STEP_CORNERS else (TSTEP, TSTEP_AGAIN)
+
+    def sweep_tsteps(self):
+        """The sweep's and the seeds' step runs' largest time steps, tried in turn: SWEEP_TSTEPS, or the
+        corner's own (CORNER_TSTEPS)."""
+        return CORNER_TSTEPS[self.corner][1] if self.corner in CORNER_TSTEPS else SWEEP_TSTEPS
 
     def seed_times(self):
         """(the first trial, the search's end, the run's stop) of a seed's transient (s): the first trial
@@ -1347,11 +1392,12 @@ class DccBench:
                                              first_stop=CHECK_S[1], record=f"{name}.txt", vectors=vecs[1:],
                                              next_stop=check, max_stages=2)
             except RuntimeError as exc:
-                if "timestep too small" not in str(exc).lower() or tstep == TSTEP_AGAIN:
+                again = self.tsteps()[-1]
+                if "timestep too small" not in str(exc).lower() or tstep == again:
                     raise
-                notes.append(f"timestep too small at {tstep * 1e12:g} ps: again at {TSTEP_AGAIN * 1e12:g} ps")
-                self.note(f"seed {seed}: timestep too small at {tstep * 1e12:g} ps, again at {TSTEP_AGAIN * 1e12:g} ps")
-                tstep = TSTEP_AGAIN
+                notes.append(f"timestep too small at {tstep * 1e12:g} ps: again at {again * 1e12:g} ps")
+                self.note(f"seed {seed}: timestep too small at {tstep * 1e12:g} ps, again at {again * 1e12:g} ps")
+                tstep = again
                 continue
             (self.folder / f"{name}.txt").unlink()
             if "f" not in seen:
@@ -1423,7 +1469,8 @@ class DccBench:
         codes = step_codes(trim)
         pwl, windows, tstop = seed_step_times(*codes)
         name = f"dcc_seed{seed}_step"
-        for tstep in SWEEP_TSTEPS:
+        sweep_steps = self.sweep_tsteps()
+        for tstep in sweep_steps:
             deck, vecs = self.deck(title=f"bench dcc: seed {seed}'s own step at codes {codes[0]} and {codes[1]} "
                                    f"({self.corner})", netl=netl, band=band, code=code, pg_v=pg, tstop=tstop,
                                    record=f"{name}.txt", fit=fit, trim=pwl, tstep=tstep,
@@ -1433,10 +1480,10 @@ class DccBench:
                 spice.run(f"{name}.sp", self.folder, f"{name}.log")
                 break
             except RuntimeError as exc:
-                if "timestep too small" not in str(exc).lower() or tstep == SWEEP_TSTEPS[-1]:
+                if "timestep too small" not in str(exc).lower() or tstep == sweep_steps[-1]:
                     raise
                 self.note(f"seed {seed}'s step: timestep too small at {tstep * 1e12:g} ps, again at "
-                          f"{SWEEP_TSTEPS[-1] * 1e12:g} ps")
+                          f"{sweep_steps[-1] * 1e12:g} ps")
         data = spice.drop_repeated_times(spice.read_wrdata(self.folder / f"{name}.txt", vecs))
         (self.folder / f"{name}.txt").unlink()
         if data["time"][-1] < tstop * (1 - 1e-9):

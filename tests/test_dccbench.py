@@ -176,7 +176,7 @@ def test_corrector_top_leaves_out_the_detector_only():
         db.corrector_top("* nothing\n")
 
 
-def test_every_corner_starts_at_4_ps_and_retries_at_3_ps(tmp_path):
+def test_typical_and_fast_start_at_4_ps_and_retry_at_3_ps(tmp_path):
     for f in ("h.spice", "n.spice"):
         (tmp_path / f).write_text("* stand-in\n")
     root = Path(__file__).resolve().parents[1]
@@ -185,9 +185,11 @@ def test_every_corner_starts_at_4_ps_and_retries_at_3_ps(tmp_path):
         bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
                             corner=corner, root=root, note=lambda m: None)
         steps[corner] = bench.tsteps()
-    # every corner starts at 4 ps (the link INVx4's output on its 1.0 fF, LINK_OUT_F) and retries at 3 ps
+    # typical and fast start at 4 ps (the link INVx4's output on its 1.0 fF, LINK_OUT_F) and retry at 3 ps; slow
+    # has its own, coarser steps (CORNER_TSTEPS: test_the_corners_steps)
     assert db.SMALL_STEP_CORNERS == ()
-    assert steps["typical"] == steps["slow"] == steps["fast"] == (4e-12, 3e-12)
+    assert steps["typical"] == steps["fast"] == (4e-12, 3e-12)
+    assert steps["slow"] == (5e-12, 4e-12)
     assert db.LINK_OUT_F == pytest.approx(1.0e-15)
 
 
@@ -260,14 +262,18 @@ def test_merged_idac_keeps_a_seeds_draws_and_refuses_other_structures():
         db.merged_idac(IDAC, "idac", "m", 1024)
 
 
-def test_reduce_library_renames_the_idac_and_drops_the_second_stage():
+def test_reduce_library_renames_the_idac_and_drops_the_divider_for_its_clock_load():
     top = db.corrector_top((ROOT / "blocks" / "egal_analog.sp").read_text())
     out = db.reduce_library("* head\n" + top, db.DUT, "idacm_x")
     lines = out.splitlines()
     assert any(ln.startswith("xidac ") and ln.split()[-1] == "idacm_x" and ln.split()[-2] == "vss" for ln in lines)
-    assert not any(ln.split() and ln.split()[0].lower() in db.SECOND_STAGE for ln in lines)
-    assert "xdiv1 clk dq1 dc2 vdd vss tspc_div2" in lines and any(ln.startswith("Cw_dc2 ") for ln in lines)
-    assert len(lines) == len(("* head\n" + top).splitlines()) - len(db.SECOND_STAGE)
+    assert not any(ln.split() and ln.split()[0].lower() in db.SECOND_STAGE + db.FIRST_STAGE for ln in lines)
+    assert [ln for ln in lines if ln.startswith("Cdiv_clk ")] == [f"Cdiv_clk clk vss {db.DIV_CLK_F:.3e}"]
+    assert 0.05e-15 < db.DIV_CLK_F < 0.2e-15    # four 1-fin gates, not a wire's femtofarad
+    # six lines out, a comment and the load in
+    assert len(lines) == len(("* head\n" + top).splitlines()) - len(db.SECOND_STAGE) - len(db.FIRST_STAGE) + 2
+    with pytest.raises(ValueError, match="xdiv1"):
+        db.reduce_library(top.replace("xdiv1 clk", "xdivy clk"), db.DUT, "m")
     with pytest.raises(ValueError, match="lacks"):
         db.reduce_library(top, "other_sub", "m")
     with pytest.raises(ValueError, match="xdiv2"):
@@ -818,3 +824,29 @@ def test_the_pwl_decks_take_the_detectors_rc_network_and_the_search_the_whole_de
     bare = db.Netlist(tmp_path / "net.sp", tmp_path / "lib.sp", IDAC, [], "idac", None)
     with pytest.raises(ValueError, match="PWL"):
         bench.deck(netl=bare, trim=[(0.0, 0)], det_load=True, **kw)
+
+
+def test_without_input_cells_drops_the_two_input_cells_only():
+    top = ("xana a b egal_analog_dcc\nxlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R\n"
+           "xi_duty_hi 0 vddl duty_hi i_duty_hi BUFx2_ASAP7_75t_R\nxi_clk_ref 0 vddl clk_ref i_clk_ref BUFx2_ASAP7_75t_R\n"
+           "xo_trim5 0 vddl l_trim5 trim5 BUFx2_ASAP7_75t_R\n")
+    out = db.without_input_cells(top).splitlines()
+    assert out == ["xana a b egal_analog_dcc", "xlink 0 vddl clk_out clk_link INVx4_ASAP7_75t_R",
+                   "xo_trim5 0 vddl l_trim5 trim5 BUFx2_ASAP7_75t_R"]
+    with pytest.raises(ValueError, match="xi_clk_ref"):
+        db.without_input_cells(top.replace("xi_clk_ref", "xq_clk_ref"))
+
+
+@pytest.mark.parametrize("corner,seeds,sweep", [("typical", (4e-12, 3e-12), (1.5e-12, 1.0e-12)),
+                                                ("fast", (4e-12, 3e-12), (1.5e-12, 1.0e-12)),
+                                                ("slow", (5e-12, 4e-12), (2.0e-12, 1.5e-12))])
+def test_the_corners_steps(tmp_path, corner, seeds, sweep):
+    for f in ("h.spice", "n.spice"):
+        (tmp_path / f).write_text("* stand-in\n")
+    bench = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                        corner=corner, root=ROOT)
+    assert bench.tsteps() == pytest.approx(seeds) and bench.sweep_tsteps() == pytest.approx(sweep)
+    # a design check's own steps come first at every corner
+    own = db.DccBench(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", vdd=0.7,
+                      corner=corner, root=ROOT, seed_tsteps=(2e-12,))
+    assert own.tsteps() == (2e-12,)
