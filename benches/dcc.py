@@ -21,10 +21,11 @@ in egal/dccbench.py, whose docstring gives each:
      reads its one-code step where its search ended (its final code and the code next to it).
 The decks are reduced where that is equivalent for what the bench judges (egal/dccbench.py, "the reduced
 deck"; the sweep's and the step runs' decks, whose trim is on PWL sources, hold the detector's RC network
-alone, det_load_library); the bench fails where a condition of that equivalence does not hold.
-Counted work (egal/work.py's ledger, reference CPU-minutes): 11.71 / 11.00 / 12.99 at typical / slow / fast
-(`signoff sim signoff/egal.toml dcc --corner C -j 1`, 2026-12-22 03:48 to 04:14 UTC; the note "Bench dcc: what
-failed on the way to it", failure 11).
+alone, det_load_library, and no input cells); the bench fails where a condition of that equivalence does not
+hold. The slow corner runs at its own steps (egal.dccbench.CORNER_TSTEPS: 5 ps and 2 ps).
+Counted work (egal/work.py's ledger, reference CPU-minutes): 10.56 / 8.45 / 11.73 at typical / slow / fast
+(`signoff sim signoff/egal.toml dcc --corner C -j 2`, 2026-12-22 05:04 to 05:15 UTC; the note "Bench dcc: what
+failed on the way to it", section 12).
 Figures (standard output), worst over the seeds where a seed gives them:
   duty_min_pct, duty_max_pct   the least and the largest duty of clk_out after trim (schematic)
   step_max_ps                  the largest edge shift of one code step: the larger of step_sweep_ps and

@@ -51,8 +51,9 @@ The analog half has its own supply source (Vdda), the kit cells theirs (Vddl), a
    that the stepper read is checked on the seed's record (decision_checks): the detector decided it at least
    DECISION_LEAD_S after the trial's code reached the trim pins (clk_out's and the detector's settling).
 The decks are reduced where that is equivalent for what the bench judges (REDUCE; "the reduced deck" below:
-the idac's legs merged into devices fitted to the seed's own current, the divider's second stage left out; and
-DET_LOAD: in the decks with the trim on PWL sources, the sweep and the step runs, the detector's RC network alone);
+the idac's legs merged into devices fitted to the seed's own current, the divider as its clock input's load; and
+DET_LOAD: in the decks with the trim on PWL sources, the sweep and the step runs, the detector's RC network alone
+and no input cells of the logic); the slow corner runs at its own, coarser steps (CORNER_TSTEPS);
 the bench fails where a condition of that equivalence does not hold.
 Units: seconds, hertz, volts unless a name says otherwise.
 """
@@ -212,7 +213,7 @@ def corrector_top(text):
     clk_ref and fb and gives early, and the divider's later stages run from the second stage's output;
     each of their transistors would cost bench dcc a device evaluation in every Newton iteration of every
     seed's transient. The d2s output keeps its real load (the first stage, loaded by the second, and the
-    1.0 fF of wire; the reduced deck leaves the second stage out: reduce_library); clk_ref keeps its 4.0 fF,
+    1.0 fF of wire; the reduced deck holds the first stage's clock input alone: reduce_library); clk_ref keeps its 4.0 fF,
     refbuf and the duty detector (the bang-bang detector's clock input, about 0.2 fF, is left out with it);
     fb, early and earlyb keep their wire loads, undriven."""
     out, inside, found = [], False, set()
@@ -258,8 +259,11 @@ def corrector_top(text):
 #     the run's code: the seed's draws on every leg are in that current; every other transistor keeps its own
 #     draw. The fast-start inverter goes (bias_fast at 0 holds fsn at vdd): Nsf's gate is on vdd. The
 #     reference branch (Nswr, Nmr, Rref), the filter (Rf, Cf) and Nsf stay as drawn.
-#   - the divider's second stage served only as the first stage's load (the first stage is the d2s output's
-#     real next stage and stays): it and the wire loads only it joins go (reduce_library).
+#   - the divider is not on the corrector's path: its second stage served only as the first stage's load, and
+#     the first stage reaches the d2s output through its clock input alone (four 1-fin gates). Both stages and
+#     the wire loads only they join go, and DIV_CLK_F holds the clock input's gates on clk (reduce_library;
+#     the note "Bench dcc: what failed on the way to it", section 12: the rows moved by at most 0.035 % of duty
+#     and 0.011 ps at typical and fast).
 #   - on each ring node pair, the dco_band units whose switches are off at the run's band are one instance of
 #     their summed units (merge_off_bands; the block is per unit exactly that); the units that are on stay.
 # The conditions that make this equivalent are checked, and the bench fails where one does not hold: the

@@ -461,3 +461,46 @@ What would meet it, not done here: a larger time step for the searches shown equ
 step's own error on a decision near the threshold is what the table of the section "The reduced deck" shows
 at 4 ps), or fewer transistors in the search's deck (its kit cells are 56 of the 194, the trim's six BUFx2 36 of
 them, each switching only at its trials; they are the logic's drivers and stay).
+
+## 12. Cheaper where it is equivalent: the divider's clock input, the input cells, and slow's steps
+
+After section 11 the whole CI run was estimated at some 153 reference CPU-minutes against the gate of 150
+(the last CI run's other work with this bench's 35.70 and bench loop's new detector), so more work had to
+go where it was shown equivalent.
+
+**What was done.** (1) The reduced deck holds the divider's clock input in place of its first stage
+(reduce_library: FIRST_STAGE left out with SECOND_STAGE, DIV_CLK_F = 0.09 fF on clk for the four 1-fin
+gates that clk drives in blocks/tspc_div2.sp): the divider is not on the corrector's path, and its clock
+input is some 0.09 fF of the clk node's 1.0 fF of wire and dcc_trim's input; 11 transistors a deck. (2) The
+decks with the trim on PWL sources (the sweep and the step runs) leave the logic's input cells out
+(without_input_cells): no logic reads duty_hi or clk_ref there, the detector there is its RC network with hi
+held, and clk_ref reaches clk_out through nothing (the supplies are ideal); 12 transistors a deck. (3) The
+slow corner runs at its own steps (CORNER_TSTEPS): the seeds' searches at 5 ps (4 ps on "timestep too
+small"), the sweep and the step runs at 2 ps (1.5 ps). At slow clk_out's edges are the slowest (26 / 20 ps
+20-80 % against 17 / 14 ps at typical, blocks/duty_det.sp's header), so 5 ps there holds more steps an edge
+than 4 ps at typical.
+
+**What failed on the way (failure 12).** The same coarser steps at every corner (a scratch copy with TSTEP 5
+ps and SWEEP_TSTEPS 2 / 1.5 ps, `signoff sim signoff/egal.toml dcc --corner C -j 2`, 04:31 to 04:45 UTC):
+30.41 reference CPU-minutes for the three corners, but not equivalent at typical and fast. At typical the duty
+after the trim read 49.906 to 50.734 % against 49.683 to 50.546 % and the sweep's largest step 0.508 ps
+against 0.442; at fast 49.225 to 50.889 % against 49.850 to 50.381 %, the sweep's step 0.583 ps against 0.324
+and the seeds' 0.499 against 0.259. At slow the same run read 49.777 to 50.839 % against 49.687 to 50.819 %,
+0.761 against 0.773 ps and 0.642 against 0.647 ps, 4.9858 against 4.9852 GHz. Why: at the faster corners'
+edges (12 to 17 ps) a 5 ps step leaves three or four points on an edge and the integration error moves the
+edges by a fraction of a code; at slow's it does not. The fix: the coarser steps at slow alone.
+
+**The runs** (commit 445f04e, `signoff sim signoff/egal.toml dcc --corner C -j 2`, one
+ledger a corner, the three corners at once on a shared 8-core machine, 05:04 to 05:15 UTC; schematic):
+
+| corner | duty after trim | trim_step: sweep / seeds' own | dcc_freq | counted work (section 11's) | searches / sweep / step runs / the rest |
+|---|---|---|---|---|---|
+| typical | 49.695 to 50.581 % (49.683 to 50.546) | 0.431 / 0.375 ps (0.442 / 0.375) | 4.9810 GHz (4.9810) | 10.56 (11.71) | 365.0 / 107.9 / 101.7 / 58.9 ref CPU-s |
+| slow | 49.798 to 50.852 % (49.687 to 50.819) | 0.772 / 0.613 ps (0.773 / 0.647) | 4.9858 GHz (4.9852) | 8.45 (11.00) | 270.2 / 80.9 / 70.7 / 85.0 |
+| fast | 49.828 to 50.381 % (49.850 to 50.381) | 0.329 / 0.259 ps (0.324 / 0.259) | 4.9820 GHz (4.9820) | 11.73 (12.99) | 401.4 / 115.7 / 111.5 / 75.2 |
+
+Every corrector row met at each corner (duty_low, duty_high, trim_step, dcc_samples 10, dcc_freq). At
+typical and fast, where only (1) and (2) changed the decks, the figures moved by at most 0.035 % of duty,
+0.011 ps and 0 MHz: the divider's first stage and the input cells were loads and nothing more. The bench:
+30.74 reference CPU-minutes for the three corners (35.70 in section 11, 52.4 before this work); the aim of
+25 is still missed by some 5.7, and what section 11 says would meet it still holds.
