@@ -12,8 +12,8 @@ logic starts the loop itself: a binary band search by counting the divided clock
 reference, then a proportional-integral filter whose gains shift through four gears, each on its
 integrator's own settling, from acquisition to tracking, with lock and loss-of-lock detection and a
 register port. A duty-cycle corrector follows the ring's buffer: a switched-load edge trim (dcc_trim,
-6 bits) read by an averaging duty detector (duty_det) on the reference's falling edge, its code
-searched by the logic's dcc_search after lock, so that clk_out leaves at 50 % duty for a link that
+6 bits) read by an auto-zeroed averaging duty detector (duty_det) that decides on every falling edge
+of the reference, its code searched by the logic's dcc_search after lock, so that clk_out leaves at 50 % duty for a link that
 clocks data on both edges.
 
 ```
@@ -28,7 +28,7 @@ clocks data on both edges.
                   |                 v   v
                   |              dcc_trim (switched-load edge trim) ---> clk_out --> link
                   |                                                        |
-                  +--> clk_ref --> duty_det (RC average against vdd/2) <---+
+                  +--> clk_ref --> duty_det (auto-zeroed RC average)   <---+
                   |   (logic)        |
                   |                  +--> duty_hi --> egal_ctrl (dcc_search)
 ```

@@ -373,3 +373,41 @@ fast the 4 ps step takes 18% off the closed loop's Newton iterations a cycle (42
 cells 9% off its devices (387 to 351): 25% less counted work a cycle, 0.250 to 0.187 reference
 CPU-minutes. The cycle counts move with each run's trajectory (101 against 106 at fast), which the stop
 rule follows, so the whole bench's figure moves by less.
+
+## The auto-zeroed detector, and the detector as its loads where nothing reads it (2026-12-22)
+
+duty_det's redesign (20 nm gates, a decision every reference period: the design note of duty_det, section
+7) has 40 transistors against the first design's 25. Bench loop with it, every loop row met at each corner
+(`signoff sim signoff/egal.toml loop --corner C -j 2`, one ledger a corner):
+
+| corner | first detector (the "after" above) | whole new detector | new detector as its loads (closed loop) | closed loop: devices, Newton iterations |
+|---|---|---|---|---|
+| typical | 22.01 | 22.93 (03:19 to 03:52 UTC) | (the whole detector stays: the power row) | 370, as run |
+| slow | 19.99 | 20.82 (03:53 to 04:20) | 18.90 (04:31 to 04:57) | 370 / 313268 against 330 / 313187 |
+| fast | 23.12 | 24.14 (03:53 to 04:20) | 21.87 (04:31 to 05:00) | 366 / 368214 against 326 / 368047 |
+
+(reference CPU-minutes of counted work, the whole bench at the corner.) The closed loop runs with
+skip_trim: the logic never reads duty_hi, and its trim outputs are kit tie cells that the run fails on
+if the logic moves one (loopdeck.check_tied). The detector reaches the loop only through its loads: on
+clk_ref its clock inverter's and phase gate's gates (0.23 to 0.32 fF of charge a period over vdd by its
+header, against 4.0 fF of wire and the other blocks' gates on the net), on clk_out R1 into its averager
+(clk_out is not on the loop's path). So at slow and fast the closed loop holds the detector as its RC
+network as drawn with those loads (egal.loopbench.DET_LOAD_CORNERS, through egal.dccbench.det_load_library,
+the same reduction as bench dcc's decks with the trim on PWL sources), and the open-loop runs (the band
+search, the code step and the placement) do at every corner (LoopBench.det_load_netlist). The power row
+is the specification's at typical alone; there the closed loop keeps the whole detector, and the power
+printed at slow and fast (0.4975 and 0.828 mW against 0.5225 and 0.8698 with the whole detector) is for
+the record and says so in the bench's log.
+
+With the whole detector and with its loads alone the loop's figures at slow: phase_pp_ps 13.252 and
+13.252, step_ps 473.96 and 473.88, hold_cycles 82 and 82, the same settling and gear shifts; at fast:
+phase_pp_ps 15.306 and 15.311, step_ps 446.61 and 446.61, hold_cycles 86 and 86, agree_rms_pct 0.455 and
+0.453. The Newton iterations of the closed loop are the same to 0.05 %; the work falls with the 40
+devices (11 % of the closed loop's).
+
+The open-loop runs with the detector as its loads, at typical (`signoff sim signoff/egal.toml loop --corner
+typical -j 2`, 05:04 to 05:30 UTC, the closed loop with the whole detector): the bench 22.59 reference
+CPU-minutes against 22.93, its open-loop runs and the DAC step 2.91 against 3.25; every loop row met, with
+step_ps 459.09 against 459.06, phase_pp_ps 15.064, hold_cycles 86, settle_cycles 17, agree_settle_pct
+5.882, agree_rms_pct 2.257 and power_mw 0.6529 (power_det_uw 36.043) as with the whole detector in every
+run. Slow and fast with the open-loop runs so were not run apart from the CI run.
