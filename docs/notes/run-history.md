@@ -539,3 +539,23 @@ timed before, every 240 s during and after the run, and the CPU that ngspice's c
   estimated at some 105 reference CPU-minutes; since then the corrector's 49 transistors and their kit
   cells are in bench loop's closed loop (295 to 384 transistors), the step is 450 ps, and the logic's
   flow grew from 5,776 to 7,585 cells (gear 0's period and its unwind: 919 to 1,640 CPU-s).
+
+## The runs of 2026-12-22: bench dcc in the sign-off run, before and after the room was made
+
+Both are `.ci/run` on this machine, its work ledger read by the gate (reference CPU-minutes; the README's
+section Cost). The CI run of c20cfb5 (bench dcc in signoff/egal.toml with the first duty_det, two reference
+periods a decision) failed at its gate after 3370 s: work 167.4 against 150, of it counted ngspice 144.8
+(bench dcc 52.38, bench loop 65.14, bench model 10.32, bench dco 7.64, the faults' runs 9.28) and other CPU
+22.6 (1506.3 CPU-s at a speed ratio of 1.109). Nothing of it landed.
+
+The clean-clone CI run of f56102c (empty HOME, started 05:31 UTC) passed: SIGNOFF OPEN, exit 0, spec 37 of
+37, faults 4 of 5 (the listed miss), make test 2863 s; work 144.9 (raw CPU 158.9 CPU-minutes), of it
+counted ngspice 120.65 (bench dcc 30.74: 10.56 / 8.45 / 11.73 at typical / slow / fast; bench loop 62.67:
+22.59 / 18.58 / 21.50; bench model 10.32; bench dco 7.64; the faults' runs 9.28) and other CPU 24.2
+(1525.3 CPU-s at a speed ratio of 1.050). Against c20cfb5: bench dcc 21.6 less (the auto-zeroed detector
+and one decision a period, the band search, the detector as its loads where nothing reads it, the
+divider's clock input, slow's own steps: the note "Bench dcc: what failed on the way to it", sections 11
+and 12), bench loop 2.5 less (the new detector's 15 more transistors, 2.7 more, and the detector as its
+loads in the open-loop runs and in the closed loop at slow and fast: the note on bench loop's cost). The
+release run of the same commit in another clean clone: spec 37 of 37, faults 4 of 5, SIGNOFF FAIL with the
+listed miss alone. The aim of 140 for the whole run is missed by 4.9.
