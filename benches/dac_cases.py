@@ -11,7 +11,8 @@ commit named is the one that made the file):
 
     python3 benches/dac_cases.py NAME [CORNER ...]     (default: all three)
 
-It exits non-zero when a run fails or its file is missing or does not read (egal.dacbench.read_csv).
+It exits non-zero when a run prints no figures or its file is missing or does not read (egal.dacbench.read_csv);
+a row that misses (signoff sim's exit status) does not stop it.
 """
 
 import subprocess
@@ -48,8 +49,12 @@ def main(argv):
         rel = f"build/dac_cases/{corner}"
         cmd = ["signoff", "sim", "signoff/egal.toml", "dac", "--corner", corner, "-j", "1", "--out", rel]
         print("dac_cases: " + " ".join(cmd), file=sys.stderr)
-        if subprocess.run(cmd, cwd=ROOT).returncode != 0:
-            print(f"dac_cases: the run at {corner} failed", file=sys.stderr)
+        # signoff sim exits non-zero when a row misses (the binary DAC misses dac_monotonic), so the run is judged
+        # by its own record: the bench's figures in its log and its transfer file
+        subprocess.run(cmd, cwd=ROOT)
+        logs = sorted((ROOT / rel).glob("spec/dac/*/command.log"))
+        if len(logs) != 1 or "neg_steps = " not in logs[0].read_text():
+            print(f"dac_cases: the run at {corner} printed no figures (see {rel})", file=sys.stderr)
             return 1
         found = sorted((ROOT / rel).glob(f"spec/dac/*/dac_{corner}.csv"))
         if len(found) != 1:
