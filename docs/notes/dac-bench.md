@@ -83,3 +83,22 @@ under some 0.2 to 0.25 LSB):
    not change in the run as one device of their summed fins). The alternative that the loop would prefer, a coarse
    DAC set by acquisition and a unary tracking DAC that the tracking gear moves alone, needs the logic's filter
    split in two.
+
+## A second draft, and what it says about the cost (09:30 to 09:45 UTC)
+
+A draft of that next design (scratch, /tmp, not committed): 63 current-steering unary cells of 18.75 LSB (AOI21 and
+inverter of 2-fin 20 nm gates, two switches, a 3-deep stack of 1200 fins), binary legs of 1, 2, 4.25 and 9 LSB,
+a 20 nm base of 70 000 fins, a 2900-fin reference diode, the row and column thermometer decoders of 20 nm gates
+inside the idac: 945 transistors. Its operating point at typical, 25 C: 12 s of CPU with a nodeset on the mirrors'
+gate (dynamic gmin stepping), 15 to 22 s with direct Newton iterations (itl1 400 to 1000), none within 300 s
+without gmin stepping. Bench dac composes a transfer from one operating point a leg (68 for this structure, or 2
+with an ammeter in each cell), so a seed would cost 24 s to 15 minutes, against some 1 to 2 s for the binary DAC
+today; and 945 transistors in the loop's deck would be 2.5 times the whole deck. Of them 592 are the decoder and
+the cells' gates.
+
+So the DAC that can be both measured under mismatch and simulated in the loop has few cells: the decoder in the
+logic (thermometer lines out of egal_ctrl, each through the logic's output cell, those that do not change in a
+loop run tied and their cells merged), or a coarse DAC that acquisition sets and a short unary tracking DAC (16
+to 32 cells of one LSB, monotonic whatever the mismatch, since each step adds one cell) that the tracking gear
+moves alone, with the logic recentring it through the coarse DAC when it nears an end. The second keeps the
+loop's codes on unary cells by construction and is the next attempt.
