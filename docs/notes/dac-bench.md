@@ -84,7 +84,7 @@ under some 0.2 to 0.25 LSB):
    DAC set by acquisition and a unary tracking DAC that the tracking gear moves alone, needs the logic's filter
    split in two.
 
-## A second draft, and what it says about the cost (09:30 to 09:45 UTC)
+## A second draft, and what it says about the cost (09:24 to 09:29 UTC)
 
 A draft of that next design (scratch, /tmp, not committed): 63 current-steering unary cells of 18.75 LSB (AOI21 and
 inverter of 2-fin 20 nm gates, two switches, a 3-deep stack of 1200 fins), binary legs of 1, 2, 4.25 and 9 LSB,
