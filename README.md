@@ -7,7 +7,8 @@ proportional-integral filter in SystemVerilog, running at the reference rate, st
 current-controlled ring. The ring is built from latch-coupled feed-forward differential delay
 cells (the Type-A cell of "Integration Techniques of Phase Locked Loops for SoCs in Fine
 Design-Rule Process", section 3.2.3), its range set by switched capacitor bands and tuned within a
-band by a 10-bit PMOS-mirror current DAC whose resistor reference is low-pass filtered. The
+band by a 10-bit PMOS-mirror current DAC whose resistor reference is low-pass filtered (binary today:
+under the stated mismatch its steps go backwards at many codes, bench dac, on signoff/pending). The
 logic starts the loop itself: a binary band search by counting the divided clock against the
 reference, then a proportional-integral filter whose gains shift through four gears, each on its
 integrator's own settling, from acquisition to tracking, with lock and loss-of-lock detection and a
@@ -124,10 +125,11 @@ matplotlib, pytest, cocotb) once, through a stamp target (build/.requirements), 
 machine they are all the set-up. The sign-off run uses min(4, nproc) cores at once (`make test
 CORES=N` for another count; the CPU that a run costs grows with the runs beside it,
 docs/notes/ci-cpu-parallel.md, but the work that the gate counts does not). While designing, each
-runs one bench at the typical corner: `make dco`, `make model`, `make loop`, `make dcc`, `make
-logic-bench`, `make flow` (or `signoff sim signoff/egal.toml BENCH --corner C`, for instance bench
+runs one bench at the typical corner: `make dco`, `make model`, `make loop`, `make dcc`, `make dac`,
+`make logic-bench`, `make flow` (or `signoff sim signoff/egal.toml BENCH --corner C`, for instance bench
 bias_start, the idac's start-up from the supply's rise, which the sign-off run skips: no row takes
-its figures). `make tables` makes the tuning tables of tests/cases/ again from bench dco, `make plots`
+its figures). `make tables` makes the tuning tables of tests/cases/ again from bench dco, `make
+dac-cases` the DAC's transfers under mismatch from bench dac, `make plots`
 draws docs/plots/*.png from the last runs' data, and `make datasheet` writes docs/datasheet.md and
 this README's generated tables from build/signoff/egal and build/ci-work/gate.json (`make datasheet
 RUN=... WORK=...` for a run elsewhere, such as a clean clone's; see the Makefile).
