@@ -17,6 +17,10 @@ glitch). Each delay counts from the reference edge: the logic's output delay, it
 integral delay of that leg's current (egal.dacstep.dac_step_response's plant_delays), so the phase at the next
 edge is the one of the leg's real response once it has settled within the period; the band still changes at
 dac_settle.
+With dac_codes (a die's measured DAC: egal.dice) the ring runs at f(band, c_eff(code)), the tuning table read at the
+die's effective code of each whole code, so that the loop meets the die's real, non-uniform steps; without it, the
+table's straight line between its measured codes. drift_hz_per_s from drift_start_s (up to drift_stop_s, then held)
+moves every frequency alike: a drift, or a ramp that stops.
 The ring's random-walk phase noise adds to phi a Gaussian step of rms osc_jitter_s * f / N_DIV over each
 reference interval (osc_jitter_s: the rms of the free ring's accumulated timing error over one reference period),
 spread evenly over the interval. The reference's edges are t_ref[k] = k T + ref_jitter_s * N(0, 1) (white)
@@ -131,7 +135,10 @@ class Plant:
     duty_moves: tuple = ()           # ((k, duty0), ...): from reference edge k on the duty at the centre code is
                                      # duty0 (edges in increasing order; before the first, the field duty0)
     drift_hz_per_s: float = 0.0      # a drift of the ring (temperature, supply): from drift_start_s on, every
-    drift_start_s: float = 0.0       # frequency moves by drift_hz_per_s * (t - drift_start_s) (Hz, added)
+    drift_start_s: float = 0.0       # frequency moves by drift_hz_per_s * (t - drift_start_s) (Hz, added),
+    drift_stop_s: float = None       # up to drift_stop_s (None: no end), from where the offset holds (a ramp)
+    dac_codes: object = None         # a die's DAC: the effective code at each of the 2^DAC_BITS codes (egal.dice:
+                                     # effective_codes), or None (the table's straight line between its codes)
     supply_steps: tuple = ()         # ((t_s, dv_v), ...): supply steps of dv_v volts at t_s seconds
     supply_response: tuple = ()      # ((hz_per_v, tau_s), ...): each step moves every frequency by the sum of
                                      # dv_v * hz_per_v * (1 - exp(-(t - t_s) / tau_s)), at once where tau_s is 0
@@ -164,6 +171,17 @@ class Plant:
                 raise ValueError(f"Plant: {name} must be a finite number, not {v!r}")
         if self.drift_start_s < 0:
             raise ValueError("Plant: drift_start_s must be >= 0")
+        if self.drift_stop_s is not None:
+            v = self.drift_stop_s
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v) or v < self.drift_start_s:
+                raise ValueError(f"Plant: drift_stop_s must be None or a time >= drift_start_s, not {v!r}")
+        if self.dac_codes is not None:
+            d = np.array(self.dac_codes, dtype=float)
+            if d.shape != (1 << design.DAC_BITS,) or not np.all(np.isfinite(d)):
+                raise ValueError(f"Plant: dac_codes must hold {1 << design.DAC_BITS} finite effective codes, not an "
+                                 f"array of shape {d.shape}")
+            d.setflags(write=False)
+            self.dac_codes = d
         self.supply_steps = _pairs(self.supply_steps, "supply_steps", lambda t, v: t >= 0)
         self.supply_response = _pairs(self.supply_response, "supply_response", lambda g, tau: tau >= 0)
         moves = tuple(tuple(m) for m in self.duty_moves)
@@ -176,7 +194,10 @@ class Plant:
         self.duty_moves = tuple((int(k), float(d)) for k, d in moves)
 
     def drift_hz(self, t):
-        """The drift's frequency offset (Hz, added to every frequency) at time t (seconds)."""
+        """The drift's frequency offset (Hz, added to every frequency) at time t (seconds): a ramp from drift_start_s,
+        held from drift_stop_s on."""
+        if self.drift_stop_s is not None:
+            t = min(t, self.drift_stop_s)
         return self.drift_hz_per_s * max(0.0, t - self.drift_start_s)
 
     def supply_hz(self, t):
@@ -206,7 +227,13 @@ class Plant:
         return area / (b - a)
 
     def rate(self, band, code):
-        """fb cycles a second at a band and code."""
+        """fb cycles a second at a band and code (with dac_codes: at the die's effective code of the whole code)."""
+        if self.dac_codes is not None:
+            c = int(code)
+            if c != code or not 0 <= c < self.dac_codes.size:
+                raise ValueError(f"Plant: with dac_codes the code must be a whole code 0..{self.dac_codes.size - 1}, "
+                                 f"not {code!r}")
+            code = self.dac_codes[c]
         return self.freq_scale * self.tuning.freq(band, code) / N_DIV
 
     def code_changes(self, old, new):

@@ -285,9 +285,30 @@ def test_drift_is_a_frequency_ramp():
 
 def test_drift_bad_inputs_raise():
     for bad in (dict(drift_hz_per_s=float("nan")), dict(drift_hz_per_s="1e9"), dict(drift_hz_per_s=None),
-                dict(drift_start_s=-1e-9), dict(drift_start_s=float("inf")), dict(drift_hz_per_s=True)):
+                dict(drift_start_s=-1e-9), dict(drift_start_s=float("inf")), dict(drift_hz_per_s=True),
+                dict(drift_start_s=2e-6, drift_stop_s=1e-6), dict(drift_stop_s=float("nan")), dict(drift_stop_s="1")):
         with pytest.raises(ValueError):
             cycle.Plant(LIN, **bad)
+
+
+def test_drift_stops_and_holds():
+    """A ramp: 0 before drift_start_s, D (t - start) up to drift_stop_s, held at D (stop - start) after it; with no stop
+    it goes on. The loop open at 5 GHz with a ramp of +1 MHz/us from edge 40 to edge 100: the error's step a cycle is
+    N / (5 GHz + D (t - t0)) - T through the ramp and N / (5 GHz + D (t1 - t0)) - T, constant, after it."""
+    q = cycle.Plant(LIN, drift_hz_per_s=5e12, drift_start_s=1e-6, drift_stop_s=3e-6)
+    assert (q.drift_hz(0.5e-6), q.drift_hz(2e-6), q.drift_hz(3e-6), q.drift_hz(9e-6)) == pytest.approx(
+        (0.0, 5e6, 10e6, 10e6))
+    assert cycle.Plant(LIN, drift_hz_per_s=5e12, drift_start_s=1e-6).drift_hz(9e-6) == pytest.approx(40e6)
+    t0, t1 = 40 * T, 100 * T
+    p = cycle.Plant(LIN, drift_hz_per_s=1e12, drift_start_s=t0, drift_stop_s=t1)
+    tr = cycle.run(p, n_cycles=160, seed=1, mode="preset", preset_band=8, preset_code=500, step_s=0.0, regs=OPEN)
+    slope = np.diff(tr.err_s)
+    k = np.arange(1, tr.t_s.size)
+    f_mid = design.F_TARGET + 1e12 * (np.clip((tr.t_s[:-1] + tr.t_s[1:]) / 2, t0, t1) - t0)
+    sel = (k > 41) & (k < 99)
+    assert np.allclose(slope[sel], N / f_mid[sel] - T, rtol=1e-3, atol=1e-17)
+    held = k > 101
+    assert np.allclose(slope[held], N / (design.F_TARGET + 1e12 * (t1 - t0)) - T, rtol=1e-6, atol=1e-17)
 
 
 @pytest.mark.parametrize("frac, lost", [(0.9, False), (1.1, True)])
