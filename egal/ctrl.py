@@ -15,10 +15,21 @@ detector read only that flop at the rising edge, so the level after the falling 
 The benches change every input a quarter period after a rising edge, so the level at the falling edge is the
 level at the rising edge too.
 
-Loss of lock (rtl/lock_det.sv, rtl/seq.sv): a cycle slip (fb_delta != 1), a run longer than run_max or a window
-whose count is off, in TRACK before lock as after it, drops lock and sends the sequencer back to acquisition;
-lol is sticky until reset, a start, or a write of STATUS with bit 3 set (STATUS_LOL_CLR; a loss of lock at the
-same edge wins).
+Loss of lock (rtl/lock_det.sv, rtl/seq.sv): a cycle slip (fb_delta != 1) or a window whose count is off, in TRACK
+before lock as after it, a run longer than run_max after lock, and TRACK's bound (the (lock_n + TRACK_EXTRA)-th window
+that ends without lock) drop lock and send the sequencer back to acquisition (gear 0; the band search at a rail, or
+at the PRELOCK_LOSSES-th loss with no lock since the filter's last load); lol is sticky until reset, a start, or a
+write of STATUS with bit 3 set (STATUS_LOL_CLR; a loss of lock at the same edge wins). Before lock a run longer than
+run_max marks its window (lock waits) and is reported as run_event: the sequencer returns the filter to gear 2 (ACQ,
+the integrator kept, lol untouched) unless it came back there that way since the filter's last load or return to
+gear 0 with its integrator within RETURN_M codes of its code now (ret_seen, ret_code), when TRACK goes on. In ACQ the
+time limit (ACQ_MAX edges) acts at a cycle slip only (acq_late: the limit passed in this stay), the slip judged at the
+edge before (slip_q: CAL at the edge after the one that judged it).
+
+Band search (rtl/band_search.sv): the band steps, the coarse code search, then, when the coarse result lies in band
+b's two lowest intervals (first search, b < 15), the split count (SPLIT_STEP: band b at code 0 for half the rail
+window, band b + 1 at the top code for the other half, one count: fast takes b + 1 with its top code bit known, slow
+keeps b), the rail counts and the retry.
 
 The register map and the defaults mirror rtl/regs.sv (REG_MAP, DEFAULTS); a gain field is {e[4:0], m[1:0]}
 with a step of 0 for e = 0 and ((4 + m) << (e - 1)) >> 2 units of 2^-16 DAC code otherwise, (1 + m/4) *
@@ -67,9 +78,13 @@ FB_BITS = 4              # fb_counter's Gray counter
 SETTLE = 5               # band_search: edges from a trial to the count's start
 NCS = 4                  # band_search: coarse code steps (bits DAC_BITS-1 .. LOWB)
 LOWB = design.DAC_BITS - NCS     # band_search: the lowest code bit that a coarse step decides
-RAIL_STEP = 4 + NCS      # band_search: the rail count's step (step RAIL_STEP + 1: done)
+RAIL_STEP = 4 + NCS      # band_search: the rail count's step
+SPLIT_STEP = RAIL_STEP + 1   # band_search: the split count's step (step SPLIT_STEP + 1: done)
 END = (1 << LOWB) - 2    # band_search: the result's bits below LOWB (111110b: never a rail code)
-ACQ_MAX = 2048           # seq: the longest stay in ACQ, edges, before the band search starts again
+ACQ_MAX = 2048           # seq: edges in ACQ after which a cycle slip starts the band search again
+TRACK_EXTRA = 6          # lock_det: TRACK lasts at most lock_n + TRACK_EXTRA windows without lock
+RETURN_M = 2             # seq: a long run before lock within this many codes of the last return's is let run
+PRELOCK_LOSSES = 4       # seq: the loss of lock before any lock since the filter's load that starts the search
 SEQ_WAIT = 8             # seq: cycles in IDLE with no write before it starts by itself
 N_GEARS = 4
 PERIOD_MIN, PERIOD_MAX = 4, 16   # pi_filter: gear 0 shifts on a whole period of its limit cycle of this many decisions
@@ -235,7 +250,7 @@ class Ctrl:
         self.DB, self.TB = dac_bits, trim_bits
         self.IMAX = ((1 << dac_bits) - 1) << F_BITS
         self.MID = 1 << (dac_bits - 1)
-        self.NSTEP = RAIL_STEP + 1             # band_search's steps (step = NSTEP: done)
+        self.NSTEP = SPLIT_STEP + 1            # band_search's steps (step = NSTEP: done)
         self.reset()
 
     # ------------------------------------------------------------------------------------------ reset
@@ -259,11 +274,18 @@ class Ctrl:
         self.unw = 0                          # gear 0: the first sign change since the load is still to come
         # lock_det
         self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event = 0, 0, 0, 0, 0
+        self.ld_nwin = 0                      # windows ended without lock since the detector's enable
+        self.run_event = 0                    # a run beyond run_max before lock (a pulse, as lol_event)
         # dcc_search
         self.duty_s1 = self.duty_s2 = 0
         self.trim, self.dcc_state, self.dcc_timer = 1 << (self.TB - 1), self.TB + 1, 0
         # seq
         self.state, self.lol = S_BIAS, 0
+        self.acq_late = 0                     # seq: ACQ has lasted ACQ_MAX edges (a slip from then on: CAL)
+        self.ret_seen, self.ret_code = 0, 0   # seq: a long run's return to gear 2 since the filter's load or its
+                                              # last return to gear 0, and the integrator's code then
+        self.locked_once, self.n_loss = 0, 0  # seq: lock seen since the filter's load; losses before it (2 bits)
+        self.slip_q, self.ret_near_q = 0, 0   # seq: the last edge's slip and ret_near, registered
         self.bias_q = 1                       # bias_fast's flop: 1 from the assertion of reset on
         self._outputs()
 
@@ -339,16 +361,22 @@ class Ctrl:
         bs_fail = bs_done and (self.dac_q == 0 or self.dac_q == top)
         phase = self.bs_step >= 4
         rail_step = self.bs_step == RAIL_STEP
-        win = f["rail_win"] if rail_step else f["code_win"] if phase else f["band_win"]
+        split_step = self.bs_step == SPLIT_STEP
+        win = f["rail_win"] if (rail_step or split_step) else f["code_win"] if phase else f["band_win"]
         w = 16 << win
         fast = int(acc >= w)
         bs_step_end = bs_run and not bs_done and timer >= SETTLE - 1 + w
         bs_aclr = bs_run and not bs_done and timer == SETTLE - 1
+        bs_mid = bs_run and split_step and timer == (8 << f["rail_win"]) + 1   # the split's second trial
         hi = self.dac_q >> (LOWB + 1)                   # the coarse bits above LOWB
         hi_ones = (1 << (DB - LOWB - 1)) - 1
         bs_last = bs_step_end and self.bs_step == RAIL_STEP - 1
-        bs_go_lo = bs_last and fast and hi == 0         # every coarse trial fast: count code 0
+        # the coarse result in band b's two lowest coarse intervals (first search, b + 1 a band): the split count
+        bs_go_split = bs_last and hi == 0 and not self.bs_retry and self.band_q != 15
+        bs_go_lo = bs_last and fast and hi == 0 and not bs_go_split     # every coarse trial fast: count code 0
         bs_go_hi = bs_last and hi == hi_ones            # the top two coarse intervals: count the top code
+        bs_split_up = bs_step_end and split_step and fast       # b + 1's code lies further from its rail
+        bs_split_dn = bs_step_end and split_step and not fast   # b's does
         # the rail count (at code 0 or the top code) finds a rail: retry once in the adjacent band
         bs_rail_lo = bs_step_end and rail_step and not (self.dac_q & 1) and fast
         bs_rail_hi = bs_step_end and rail_step and (self.dac_q & 1) and not fast
@@ -366,8 +394,17 @@ class Ctrl:
         ld_win_end = timer >= ld_wlen
         slip = fb_delta != 1
         count_ok = ferr_abs <= f["ferr_tol"]
-        ld_event = ld_en and (slip or (ld_started and (long_run or (ld_win_end and not count_ok))))
-        win_good = not ld_event and not self.ld_bad
+        # a slip, a count off, and after lock a run beyond run_max are events; before lock such a run marks the
+        # window (lock waits) and is reported apart (run_event), for the sequencer to judge
+        ld_base = slip or (ld_started and ((long_run and self.lock) or (ld_win_end and not count_ok)))
+        ld_mark = ld_base or (ld_started and long_run)
+        win_good = not ld_mark and not self.ld_bad
+        ld_locks = ld_started and ld_win_end and win_good and (self.lock or self.ld_good + 1 >= f["lock_n"])
+        # TRACK's bound: the (lock_n + TRACK_EXTRA)-th window that ends without lock is an event (lock_n 0 as 1)
+        ld_timeout = (ld_started and ld_win_end and not self.lock and not ld_locks
+                      and self.ld_nwin + 1 >= max(f["lock_n"], 1) + TRACK_EXTRA)
+        ld_event = ld_en and (ld_base or ld_timeout)
+        ld_run_ev = ld_en and ld_started and long_run and not self.lock and not ld_event
         ld_clr = ld_en and (not ld_started or ld_win_end)
 
         # ---- seq, combinational
@@ -375,6 +412,9 @@ class Ctrl:
         bias_end = st == S_BIAS and timer >= bias_cycles(f["bias_win"]) - 1
         pi_en = st == S_ACQ or locked_state
         st_next, bs_start, load_preset, load_search, gear_rst, dcc_start = st, 0, 0, 0, 0, 0
+        ret_rst = 0                             # a long run before lock sends the filter back to gear 2
+        integ_code = self.integ >> F_BITS
+        ret_near = self.ret_near_q          # the integrator near the last return's code, an edge ago
         if start or wait_end:
             if f["mode_preset"]:
                 load_preset, st_next = 1, S_ACQ
@@ -388,17 +428,22 @@ class Ctrl:
                 load_search = 1
                 st_next = S_FAIL if bs_fail else S_ACQ
         elif st == S_ACQ:
-            if (rail and self.gear != 0) or timer >= ACQ_MAX - 1:
+            if (rail and self.gear != 0) or ((self.acq_late or timer >= ACQ_MAX - 1) and self.slip_q):
                 bs_start, st_next = 1, S_CAL
             elif self.gear == 3 or f["gear_force_en"]:
                 st_next = S_TRACK
         elif locked_state:
             dcc_start = retrim                  # a re-trim, whatever else this edge does
             if self.lol_event:
-                if rail:
+                # a loss before any lock since the load: the PRELOCK_LOSSES-th starts the search (a target beyond
+                # the band's reach slips in TRACK again and again, its integrator nowhere near a rail)
+                loss_cal = not self.locked_once and not f["gear_force_en"] and self.n_loss == PRELOCK_LOSSES - 1
+                if rail or loss_cal:
                     bs_start, st_next = 1, S_CAL
                 else:
                     gear_rst, st_next = 1, S_ACQ
+            elif self.run_event and not f["gear_force_en"] and not ret_near:
+                ret_rst, st_next = 1, S_ACQ
             elif st == S_TRACK:
                 if self.lock:
                     if (f["skip_trim"] or self.dcc_done) and not self.dcc_busy and not retrim:
@@ -413,7 +458,23 @@ class Ctrl:
                 st_next = S_TRIM
         lol_take = locked_state and self.lol_event and not start
         lol_clr = bool(we and addr == 0x10 and wdata & STATUS_LOL_CLR)
-        seq_tclr = bs_start or (st == S_IDLE and we) or load_preset or load_search or gear_rst or bias_end
+        seq_tclr = (bs_start or (st == S_IDLE and we) or load_preset or load_search or gear_rst or ret_rst
+                    or bias_end)
+        n_acq_late = int(st == S_ACQ and st_next == S_ACQ and not seq_tclr
+                         and (self.acq_late or timer >= ACQ_MAX - 1))
+        if load_preset or load_search:
+            n_locked_once, n_n_loss = 0, 0
+        else:
+            n_locked_once = int(self.locked_once or self.lock)
+            n_n_loss = self.n_loss
+            if lol_take and not self.locked_once and not f["gear_force_en"]:
+                n_n_loss = (self.n_loss + 1) & 3
+        if load_preset or load_search or gear_rst:
+            n_ret_seen, n_ret_code = 0, self.ret_code
+        elif ret_rst:
+            n_ret_seen, n_ret_code = 1, integ_code
+        else:
+            n_ret_seen, n_ret_code = self.ret_seen, self.ret_code
 
         # ---- next values: seq (lol sticky: a start clears it, a loss of lock sets it, then a clear write)
         n_state = st_next
@@ -440,6 +501,16 @@ class Ctrl:
             bs_band, bs_code, n_step, n_retry = self.band_q + 1, MID | (MID >> 1), 5, 1
         elif bs_to_faster:
             bs_band, bs_code, n_step, n_retry = self.band_q - 1, MID, 4, 1
+        elif bs_mid:
+            bs_band, bs_code = self.band_q + 1, top           # the split's second half: b + 1 at the top code
+        elif bs_split_up:
+            bs_code, n_step = MID | (MID >> 1), 5             # band b + 1 (held), its code's top bit known
+        elif bs_split_dn:
+            bs_band = self.band_q - 1                         # band b again
+            if self.bs_vb:
+                bs_code, n_step = (1 << LOWB) | END, NSTEP    # the coarse result 64 (code 126): done
+            else:
+                bs_code, n_step = 0, RAIL_STEP                # every coarse trial fast: count code 0
         elif bs_step_end:
             n_step = self.bs_step + 1
             if not phase:
@@ -450,8 +521,11 @@ class Ctrl:
                 else:
                     bs_code = MID
             elif rail_step:
+                n_step = NSTEP
                 if not (bs_rail_lo or bs_rail_hi):
                     bs_code = (hi << (LOWB + 1)) | (self.bs_vb << LOWB) | END     # no rail: the coarse result
+            elif bs_go_split:
+                bs_code, n_step = 0, SPLIT_STEP             # the split: band b at code 0 first
             elif bs_go_lo:
                 bs_code = 0                                 # count code 0
             elif bs_go_hi:
@@ -478,8 +552,8 @@ class Ctrl:
             pi.update(integ=lc << F_BITS, ds_err=0, gear=gear_new, prev=0, have=0, wcnt=0, net=0, chg=0, pstart=0,
                       pc0=lc, unw=1)
             pi_code = lc
-        elif gear_rst:
-            pi.update(gear=gear_new, have=0, wcnt=0, net=0, chg=0, pstart=0, unw=0)
+        elif gear_rst or ret_rst:
+            pi.update(gear=2 if ret_rst else gear_new, have=0, wcnt=0, net=0, chg=0, pstart=0, unw=0)
         elif pi_en:
             s = 1 if early else -1
             sign_change = bool(self.have_prev and early != self.prev_early)
@@ -530,9 +604,9 @@ class Ctrl:
 
         # ---- lock_det
         ld = dict(run=self.ld_run, bad=self.ld_bad, good=self.ld_good, lock=self.lock,
-                  lol_event=self.lol_event)
+                  lol_event=self.lol_event, nwin=self.ld_nwin, run_event=int(bool(ld_run_ev)))
         if not ld_en:
-            ld.update(run=0, bad=0, good=0, lock=0, lol_event=0)
+            ld.update(run=0, bad=0, good=0, lock=0, lol_event=0, nwin=0)
         elif not ld_started:
             ld.update(run=1, lol_event=int(ld_event), bad=int(ld_event))
         else:
@@ -540,11 +614,13 @@ class Ctrl:
             if ld_event:
                 ld["lock"] = 0                  # at once, whatever lock read
             elif ld_win_end:
-                ld["lock"] = int(win_good and (self.lock or self.ld_good + 1 >= f["lock_n"]))
+                ld["lock"] = int(ld_locks)
             if ld_win_end:
-                ld["bad"] = int(ld_event)       # the next window starts here; an event here marks it too
+                ld["bad"] = int(ld_mark)        # the next window starts here; a mark here marks it too
                 ld["good"] = min(self.ld_good + 1, 15) if win_good else 0
-            elif ld_event:
+                if not self.lock:
+                    ld["nwin"] = min(self.ld_nwin + 1, 31)
+            elif ld_mark:
                 ld.update(bad=1, good=0)
 
         # ---- dcc_search
@@ -588,8 +664,12 @@ class Ctrl:
         (self.integ, self.ds_err, self.gear, self.prev_early, self.have_prev, self.wcnt, self.net,
          self.chg) = (pi["integ"], pi["ds_err"], pi["gear"], pi["prev"], pi["have"], pi["wcnt"], pi["net"], pi["chg"])
         self.pc0, self.pdev, self.pstart, self.unw = pi["pc0"], pi["pdev"], pi["pstart"], pi["unw"]
-        (self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event) = (
-            ld["run"], ld["bad"], ld["good"], ld["lock"], ld["lol_event"])
+        (self.ld_run, self.ld_bad, self.ld_good, self.lock, self.lol_event, self.ld_nwin, self.run_event) = (
+            ld["run"], ld["bad"], ld["good"], ld["lock"], ld["lol_event"], ld["nwin"], ld["run_event"])
+        self.acq_late, self.ret_seen, self.ret_code = n_acq_late, n_ret_seen, n_ret_code
+        self.locked_once, self.n_loss = n_locked_once, n_n_loss
+        self.slip_q = int(slip)
+        self.ret_near_q = int(bool(self.ret_seen and abs(integ_code - self.ret_code) <= RETURN_M))
         self.trim, self.dcc_state, self.dcc_timer = dc["trim"], dc["state"], n_dcc_timer
         self.duty_s1, self.duty_s2 = n_duty_s1, n_duty_s2
         self.start_q, self.retrim_q = n_start, n_retrim

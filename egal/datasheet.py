@@ -1632,19 +1632,26 @@ def startup_lines(judged):
         f"4. CAL, band search (CTRL.mode_preset = 0): a binary search of the {1 << design.BAND_BITS} bands at the "
         f"mid code, then of the top {ctrl.NCS} bits of the {design.DAC_BITS}-bit code in the band found, each step "
         f"counting fb against clk_ref over a window ({w_band} and {w_code} reference cycles): {bs} cycles, "
-        f"{bs * t_ref_us:.2f} us; the gears take up the rest of the code. When the code search ends next to a rail, "
-        f"the rail code is counted over {w_rail} cycles ({bs_rail} cycles more); at a rail the adjacent band is "
-        "tried once, and when no band brackets 5.0 GHz, FAIL (cal_fail = 1). With mode_preset = 1 the band and the "
-        "filter take PRESET instead.",
+        f"{bs * t_ref_us:.2f} us; the gears take up the rest of the code. When the code search ends within some 240 "
+        "codes of the band's bottom, a split count weighs that band at code 0 against the next slower band at its "
+        f"top code over {w_rail} cycles ({bs_rail} cycles more) and takes the band whose code lies further from its "
+        f"rail; when the code search ends next to a rail, the rail code is counted over {w_rail} cycles "
+        f"({bs_rail} cycles more); at a rail the adjacent band is tried once, and when no band brackets 5.0 GHz, "
+        "FAIL (cal_fail = 1). With mode_preset = 1 the band and the filter take PRESET instead.",
         "5. ACQ, gears: the proportional-integral filter decides at every reference edge in gears 0, 1 and 2 "
         f"(kp {', '.join(codes(g[0]) for g in gains[:3])} codes a decision); gear 0 shifts at the end of a whole "
         "period of its limit cycle, gears 1 and 2 when a window of decisions is balanced with enough sign "
-        f"changes. An integrator at a rail in gear 1 or 2, or {ctrl.ACQ_MAX} edges in ACQ, start the band search "
-        "again.",
+        f"changes. An integrator at a rail in gear 1 or 2, or a cycle slip once ACQ has lasted {ctrl.ACQ_MAX} edges, "
+        "start the band search again (while no cycle slips, the phase held within half a reference period, ACQ "
+        "goes on: gear 2 follows a ramp of the ring that the tracking gear cannot).",
         f"6. TRACK and lock: gear 3 (kp {codes(gains[3][0])}, ki {codes(gains[3][1])} code a decision) with the "
         f"lock detector: lock after {lock_n} good windows of {w_lock} cycles in a row ({lock_n * w_lock} cycles, "
-        f"{lock_n * w_lock * t_ref_us:.2f} us); a cycle slip, a run of more than {run_max} equal decisions or a "
-        "window whose count is off drops lock, sets the sticky lol and sends the loop back to ACQ.",
+        f"{lock_n * w_lock * t_ref_us:.2f} us); a cycle slip, a window whose count is off, after lock a run of more "
+        f"than {run_max} equal decisions, or {lock_n + ctrl.TRACK_EXTRA} windows without lock drops lock, sets the "
+        "sticky lol and sends the loop back to ACQ (the fourth such loss with no lock since the band search or the "
+        f"presets: the band search again). Before lock a run of more than {run_max} equal decisions marks its window "
+        "and sends the filter back to gear 2, unless it came back there that way at about the same code: then TRACK "
+        "waits for it (the tracking gear settling across a large step of the DAC).",
         f"7. TRIM, the corrector's search (unless CTRL.skip_trim): dcc_search sets the trim from its centre, {trim_c}, "
         f"one bit a step, {design.TRIM_BITS} steps of {dcc_wait} reference cycles each "
         f"({design.TRIM_BITS * dcc_wait} cycles, {design.TRIM_BITS * dcc_wait * t_ref_us:.2f} us), reading duty_hi; "

@@ -71,7 +71,8 @@ endmodule
 
 // ---------------------------------------------------------------------------------------------
 // band_search: binary search of the band (4 steps) with the DAC at its mid code, then a coarse
-// binary search of the DAC code's top NCS = 4 bits in the band found, and a count at a rail code
+// binary search of the DAC code's top NCS = 4 bits in the band found, a split count between that
+// band and the next slower one when the coarse search ends near code 0, and a count at a rail code
 // when the coarse search ends near a rail; each step by counting fb against clk_ref. On clk_ref
 // only (fb is seen through fb_counter's fb_delta, summed by egal_ctrl over the window: acc).
 //
@@ -79,9 +80,9 @@ endmodule
 // sequencer shows them in CAL): this module reads them (band, code) and gives their values after
 // this edge (band_d, code_d), which egal_ctrl's output registers take while the sequencer stays
 // in CAL. Its own state is step: 0 .. 3 the band's bits 3 .. 0, 4 .. 3 + NCS the code's bits
-// DAC_BITS-1 .. LOWB (LOWB = DAC_BITS - NCS = 6), RS = 4 + NCS the rail count, RS + 1 done;
-// retry: the code search under way is the retry (below); and vb: the last coarse step's bit,
-// kept through the rail count. They advance only while the sequencer is in CAL (run), and start
+// DAC_BITS-1 .. LOWB (LOWB = DAC_BITS - NCS = 6), RS = 4 + NCS the rail count, SP = RS + 1 the
+// split count, SP + 1 done (4 bits hold them all); retry: the code search under way is the retry
+// (below); and vb: the last coarse step's bit, kept through the split and the rail count. They advance only while the sequencer is in CAL (run), and start
 // sets step and retry (so they need no reset; vb is set before it is read).
 //
 // One step: the trial band and code are applied at edge k0 (egal_ctrl's output registers take
@@ -125,6 +126,30 @@ endmodule
 //     V + 2^LOWB fast (or is above the top code): the target's code lies between V and
 //     V + 2^LOWB + e. The result is V with its low bits END = 111110b, V + 62: within -62 and
 //     +2 + e codes of the target's code, never a rail code. NCS steps.
+//   split count: within an overlap the search takes the band whose code lies further from a
+//     rail. The band steps end in band b, fast at its mid code, whose code search then works at
+//     or below the mid code (some +e(32) above it at most): b's code can lie near its bottom rail,
+//     never near its top (band 0 aside, where no faster band is), and the only band that can hold
+//     the target further from a rail is b + 1 (slow at its mid code, a sound verdict: its code
+//     lies above the mid code, near its top rail when b's is near its bottom). So when the coarse
+//     search in b (not a retry, b < 15) ends in its two lowest intervals (the coarse bits above
+//     LOWB all 0: V = 0 or 64, the target at most 128 + e(64), some 240 codes, above b's bottom),
+//     one step of the rail window W counts band b at code 0 for its first W/2 cycles and band
+//     b + 1 at the top code for the next W/2 (the trial switches at the edge where the timer
+//     reads W/2 + 1, so that each half covers W/2 cycles within a third of a cycle), into one
+//     count n. With r0, r1 the two trials' rates over the target's, n - W = (W/2) (r0 - 1) +
+//     (W/2) (r1 - 1): its sign is that of b + 1's margin (its top above the target) less b's
+//     (the target above b's bottom), the distances of the target from the two rails in
+//     frequency (in codes, the DAC's step a code apart, within some 10 % between bands). fast
+//     (n >= W): b + 1's margin is at least b's, or b's exceeds it by less than 2 x 5 GHz / W
+//     (39 MHz, some 40 to 55 codes, at W = 256): band b + 1 is taken and searched with its top
+//     code bit known (as the retry: 3 coarse steps from 768); slow: b's margin is the larger,
+//     sure, and b is kept: the coarse result 64 ends at 126, V = 0 goes on to the rail count at
+//     code 0. Where b cannot reach the target (its code 0 too fast) and b + 1 can, n >= W
+//     always: the split finds that band as the retry after the rail count did, in the same 261
+//     cycles. On the synthetic tables at 10 % overlap (benches/band_sweep.py's overlap10 form,
+//     the cycle model) the least distance of the final code from a rail went from 22 or 23 codes
+//     to 31 (slow, within the count's resolution) and 60 (typical, fast).
 //   rail count: two coarse ends leave a rail open, and then the rail code itself is counted with
 //     the rail window before the result is taken. Every coarse trial fast (V = 0): the band may be
 //     too fast at code 0, so code 0 is counted: fast, a rail at code 0; slow, the target's code
@@ -135,11 +160,13 @@ endmodule
 //   retry: the choice by the mid code assumes that each band's bottom lies below the next slower
 //     band's mid frequency (some 50 % overlap); the specification promises only 10 %. A target
 //     between band b+1's mid frequency and band b's bottom is then reachable in band b+1 above its
-//     mid code, while the search takes band b and its code search rails at code 0. So when the rail
+//     mid code, while the search takes band b and its code search rails at code 0 (the split
+//     count finds b + 1 first now; the retry after a rail at code 0 is kept for a split count
+//     that kept b within its resolution, and for the gap between two bands). So when the rail
 //     count finds a rail, the adjacent band is tried once with a new code search: after a rail at
-//     code 0 the slower band b+1, after a rail at the top code the faster band b-1. The retry
-//     replaces the rail count's result at its end (before done), so the sequencer sees one search
-//     that ends once.
+//     code 0 the slower band b+1, after a rail at the top code the faster band b-1 (also after a
+//     split count that took b + 1). The retry replaces the rail count's result at its end (before
+//     done), so the sequencer sees one search that ends once; a retry runs no split count.
 //     The retry in b+1 starts with the code's top bit known to be 1: b+1 is exactly the trial of the
 //     band search's step for b's lowest clear bit (that bit was cleared because the trial b+1, with
 //     the bits below at 0, was counted slow at the mid code), and a slow verdict is sound: b+1 is
@@ -154,10 +181,12 @@ endmodule
 //     rail window) or the top code (the top code counted slow): no band brackets the target (every
 //     band too fast, every band too slow, or the target in a gap between two bands). It is decoded
 //     from the code while done (any other result ends in END's bits: never 0 or the top code).
-// Time at the defaults: 4 * (5 + 32) + 4 * (5 + 64) = 424 reference cycles, 1.36 us; a rail count
-// adds 5 + 256 = 261; a retry in the slower band 3 * 69 = 207 (a search with the rail count at code
-// 0, the retry and its rail count at the top code: 1153 cycles, 3.69 us), one in the faster band
-// 4 * 69 = 276 (with its rail counts 1222 cycles, 3.91 us).
+// Time at the defaults: 4 * (5 + 32) + 4 * (5 + 64) = 424 reference cycles, 1.36 us; a split or
+// a rail count adds 5 + 256 = 261 each; band b + 1 after a split 3 * 69 = 207 (with its top count
+// 1153 cycles, 3.69 us); a retry in the slower band 207, one in the faster band 4 * 69 = 276. A
+// search with the split keeping b, its rail count at code 0, the retry and its rail count at the
+// top code: 1414 cycles (4.52 us); the split taking b + 1, its top count, the retry in b with its
+// rail count at code 0: 1690 cycles (5.41 us), the longest (both end in fail: a gap).
 // start (a pulse) begins a search from any state; done holds from the edge after the last step
 // until the next start, with band/code holding the result.
 module band_search #(
@@ -185,7 +214,8 @@ module band_search #(
     localparam int NCS    = 4;   // coarse code steps
     localparam int LOWB   = DAC_BITS - NCS;      // the lowest code bit that a coarse step decides
     localparam int RS     = 4 + NCS;             // the rail count's step
-    localparam int NSTEP  = RS + 1;              // done
+    localparam int SP     = RS + 1;              // the split count's step
+    localparam int NSTEP  = SP + 1;              // done
     localparam int SB     = $clog2(NSTEP + 1);
     localparam logic [DAC_BITS-1:0] MID = 1 << (DAC_BITS - 1);
     localparam logic [LOWB-1:0]     END = LOWB'((1 << LOWB) - 2);   // the result's low bits (111110b)
@@ -194,8 +224,13 @@ module band_search #(
     logic          retry;       // the code search under way is the retry in an adjacent band
     logic          vb;          // the last coarse step's bit (code bit LOWB), through the rail count
 
-    logic          phase;       // 0: band search, 1: code search (the rail count too)
+    logic          phase;       // 0: band search, 1: code search (the rail and split counts too)
     logic          rail_step;   // the rail count
+    logic          split_step;  // the split count
+    logic          split_mid;   // the split count's second trial starts at this edge
+    logic          go_split;    // the coarse result in band b's two lowest intervals: the split count
+    logic          split_up;    // the split count ends: band b + 1 (its code further from its rail)
+    logic          split_dn;    // ... band b
     logic [3:0]    bi;          // band bit under trial
     logic [3:0]    ci;          // code bit under trial (coarse steps)
     logic [11:0]   w;           // window of this step, reference cycles
@@ -212,9 +247,11 @@ module band_search #(
     assign done      = (step == SB'(NSTEP));
     assign phase     = (step >= SB'(4));
     assign rail_step = (step == SB'(RS));
+    assign split_step = (step == SB'(SP));
     assign bi        = 4'(3 - step);
     assign ci        = 4'(DAC_BITS + 3 - step);
-    assign w         = rail_step ? (12'd16 << rail_win) : phase ? (12'd16 << code_win) : (12'd16 << band_win);
+    assign w         = (rail_step || split_step) ? (12'd16 << rail_win) :
+                       phase ? (12'd16 << code_win) : (12'd16 << band_win);
     assign fast      = (acc >= CW'(w));
     assign step_end  = run && !done && (timer >= 12'(SETTLE - 1) + w);
     assign acc_clr   = run && !done && (timer == 12'(SETTLE - 1));
@@ -222,8 +259,12 @@ module band_search #(
     assign fail      = done && ((code == '0) || (code == '1));
     assign hi        = code[DAC_BITS-1:LOWB+1];
     assign last      = step_end && (step == SB'(RS - 1));
-    assign go_lo     = last && fast && (hi == '0);
+    assign go_split  = last && (hi == '0) && !retry && (band != 4'd15);
+    assign go_lo     = last && fast && (hi == '0) && !go_split;
     assign go_hi     = last && (hi == '1);
+    assign split_mid = run && split_step && (timer == (12'd8 << rail_win) + 12'd1);
+    assign split_up  = step_end && split_step && fast;
+    assign split_dn  = step_end && split_step && !fast;
     // in the rail count the trial is code 0 or the top code (bit 0 tells which)
     assign rail_lo   = step_end && rail_step && !code[0] && fast;
     assign rail_hi   = step_end && rail_step && code[0] && !fast;
@@ -236,6 +277,9 @@ module band_search #(
         if (start) begin
             band_d = 4'd8;
             code_d = MID;
+        end else if (split_mid) begin
+            band_d = band + 4'd1;                      // the split's second half: b + 1 at the top code
+            code_d = '1;
         end else if (step_end) begin
             if (!phase) begin
                 band_d[bi] = fast;
@@ -247,8 +291,15 @@ module band_search #(
             end else if (to_faster) begin
                 band_d = band - 4'd1;
                 code_d = MID;
+            end else if (split_up) begin
+                code_d = MID | (MID >> 1);             // band b + 1 (held), its top bit known (above)
+            end else if (split_dn) begin
+                band_d = band - 4'd1;                  // band b again
+                code_d = vb ? {{(NCS-1){1'b0}}, 1'b1, END} : '0;   // the coarse result 64, or count code 0
             end else if (rail_step) begin
                 if (!rail_lo && !rail_hi) code_d = {hi, vb, END};   // no rail: the coarse result
+            end else if (go_split) begin
+                code_d = '0;                           // the split count: band b at code 0 first
             end else if (go_lo) begin
                 code_d = '0;                           // count code 0
             end else if (go_hi) begin
@@ -273,8 +324,14 @@ module band_search #(
         end else if (to_faster) begin
             step  <= SB'(4);                           // every coarse bit again
             retry <= 1'b1;
-        end else if (last && !go_lo && !go_hi) begin
-            step  <= SB'(NSTEP);                       // no rail open: done
+        end else if (go_split) begin
+            step  <= SB'(SP);
+        end else if (split_up) begin
+            step  <= SB'(5);                           // band b + 1: the code's bit DAC_BITS-2 next
+        end else if (split_dn) begin
+            step  <= vb ? SB'(NSTEP) : SB'(RS);        // the result 126: done; or count code 0
+        end else if ((last && !go_lo && !go_hi) || (step_end && rail_step)) begin
+            step  <= SB'(NSTEP);                       // no rail open, or the rail count's end: done
         end else if (step_end) begin
             step  <= step + 1'b1;
         end

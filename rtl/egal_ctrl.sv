@@ -11,14 +11,16 @@
 //                (rst_core_n) resets the registers (regs, the output registers band_q and dac_q
 //                among them), the window timer, the sequencer, the filter's gear, lock, and the
 //                trim search's trim and state. In fb_counter only the fb-domain Gray register is
-//                reset, by rst_n itself (only its differences are used). 149 flops have no reset,
+//                reset, by rst_n itself (only its differences are used). 165 flops have no reset,
 //                as each is loaded or cleared before it is read: the capture flop of early (below),
 //                fb_counter's three clk_ref flops (the first on the falling edge),
 //                the window count (acc), the filter's integrator, dither error, previous decision
 //                (prev_early, have_prev), window counters and gear 0's period (pc0, pdev, pstart:
 //                26), the band search's step, retry flag and last coarse bit, the lock
-//                detector's run, bad, good and lol_event, and the trim search's duty
-//                synchroniser and wait timer.
+//                detector's run, bad, good, lol_event, run_event and its count of windows
+//                without lock (nwin), the sequencer's ret_code (read only while ret_seen), and
+//                the trim search's duty synchroniser and wait timer (Yosys's generic synthesis:
+//                344 flops, 179 of them with an asynchronous reset).
 //   early        the bbpd's decision: 1 = the reference edge came first, speed up (code up);
 //                made at a rising edge, taken by a flop on the falling edge (early_q, below) and
 //                acted on at the next rising edge
@@ -183,29 +185,32 @@ module egal_ctrl #(
         endcase
     end
 
-    logic load_preset, load_search, pi_en, gear_rst, ld_en, dcc_start;
-    logic [DAC_BITS-1:0] pi_code_up, pi_code_dn;
+    logic load_preset, load_search, pi_en, gear_rst, gear_ret, ld_en, dcc_start;
+    logic [DAC_BITS-1:0] pi_code_up, pi_code_dn, integ_code;
     logic pi_code_we, prev_early, rail_lo, rail_hi;
 
     pi_filter #(.DAC_BITS(DAC_BITS)) u_pi (
         .clk_ref(clk_ref), .rst_n(rst_core_n), .early(early_q), .en(pi_en),
         .load(load_preset | load_search), .load_code(load_preset ? preset_code : dac_q),
-        .gear_rst(gear_rst), .kp(kp_g), .ki(ki_g), .shift_win(shift_win),
+        .gear_rst(gear_rst), .gear_ret(gear_ret), .kp(kp_g), .ki(ki_g), .shift_win(shift_win),
         .shift_net(shift_net), .shift_chg(shift_chg), .gear_force_en(gear_force_en),
         .gear_force(gear_force), .code_d(), .code_d_up(pi_code_up),
         .code_d_dn(pi_code_dn), .code_we(pi_code_we), .gear(gear),
-        .prev_early(prev_early), .rail_lo(rail_lo), .rail_hi(rail_hi)
+        .prev_early(prev_early), .rail_lo(rail_lo), .rail_hi(rail_hi), .integ_code(integ_code)
     );
 
     // lock detector (the filter's previous decision: it decides at every edge where the
     // detector is enabled; fb_delta, for a slip at any edge: fb_delta at rising edge k counts the
-    // fb edges between the falling edges k-5/2 and k-3/2)
-    logic lol_event;
+    // fb edges between the falling edges k-5/2 and k-3/2); slip also ends ACQ once it has lasted
+    // ACQ_MAX edges (seq.sv)
+    logic lol_event, run_event, slip;
+    assign slip = (fb_delta != 4'd1);
     lock_det #(.CW(CW)) u_ld (
         .clk_ref(clk_ref), .rst_n(rst_core_n), .en(ld_en), .early(early_q),
         .prev_early(prev_early), .fb_delta(fb_delta), .timer(timer), .acc(acc),
         .lock_win(lock_win), .run_max(run_max), .lock_n(lock_n), .ferr_tol(ferr_tol),
-        .timer_clr(ld_tclr), .acc_clr(ld_aclr), .lock(lock), .lol_event(lol_event)
+        .timer_clr(ld_tclr), .acc_clr(ld_aclr), .lock(lock), .lol_event(lol_event),
+        .run_event(run_event)
     );
 
     // duty trim
@@ -222,11 +227,12 @@ module egal_ctrl #(
         .mode_preset(mode_preset),
         .skip_trim(skip_trim), .gear_force_en(gear_force_en), .bs_done(bs_done),
         .bs_fail(bs_fail), .gear(gear), .rail(rail_lo | rail_hi), .lock(lock),
-        .lol_event(lol_event), .lol_clr(lol_clr), .dcc_busy(dcc_busy), .dcc_done(dcc_done), .timer(timer),
+        .lol_event(lol_event), .run_event(run_event), .slip(slip), .integ_code(integ_code),
+        .lol_clr(lol_clr), .dcc_busy(dcc_busy), .dcc_done(dcc_done), .timer(timer),
         .bias_win(bias_win),
         .state(state), .state_next(state_next),
         .bs_start(bs_start), .load_preset(load_preset), .load_search(load_search),
-        .pi_en(pi_en), .gear_rst(gear_rst), .ld_en(ld_en), .dcc_start(dcc_start),
+        .pi_en(pi_en), .gear_rst(gear_rst), .gear_ret(gear_ret), .ld_en(ld_en), .dcc_start(dcc_start),
         .timer_clr(seq_tclr), .cal_fail(cal_fail), .lol(lol)
     );
 

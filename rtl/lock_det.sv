@@ -13,19 +13,35 @@
 //   3. alternating decisions: no run of equal decisions longer than run_max (254 by default, the
 //      largest that still checks, as run saturates at 255: with the 10-bit DAC the tracking gear
 //      slews only 0.2 to 0.3 ps a decision, and a 0.9 ps a cycle random walk of the ring at the
-//      slow corner made runs of over 224 in the cycle model; docs/notes/logic-gains.md).
-// An event is a slip or a run longer than run_max (at the edge where it is seen), or a window
-// whose count is off (at its end), WHATEVER lock reads: lol_event is a one-cycle pulse after it,
-// lock drops at that edge (lock = 0 after it), and the window in progress is marked bad. A
-// window is good when no event was seen in it and its count is within ferr_tol. lock asserts at
-// the end of the lock_n-th good window in a row (2 by default: 512 cycles, 1.6 us, after the
-// detector is enabled; lock_n = 0 acts as 1).
-// Bounded time in the tracking gear: every window that is not good raises lol_event, and the
-// sequencer then leaves TRACK for acquisition at the next edge (seq.sv). So from the edge at which
-// the sequencer enters TRACK (the detector is enabled from the next edge, which starts the first
-// window) either lock asserts at the end of the lock_n-th window, lock_n * W + 1 edges later, or
-// lol_event rises by then and the sequencer leaves TRACK one edge after it: TRACK lasts at most
-// lock_n * W + 2 edges (514 edges, 1.64 us, at the defaults) without lock.
+//      slow corner made runs of over 224 in the cycle model: the note on the logic's gains).
+// An event is a slip (at the edge where it is seen), a window whose count is off (at its end),
+// and, once lock is 1, a run longer than run_max (at the edge where it is seen): lol_event is a
+// one-cycle pulse after it, lock drops at that edge (lock = 0 after it), and the window in
+// progress is marked bad. A slip is an event WHATEVER lock reads: a slipping loop never reads
+// locked.
+// Before lock (lock = 0) a run longer than run_max is no event: it marks the window in progress
+// bad (so lock waits: the window is not good), and run_event, a one-cycle pulse after each edge
+// at which such a run is seen (as lol_event), tells the sequencer, which judges it (seq.sv: the
+// filter returns to gear 2 unless the loop already came back there from a long run at about the
+// same code). The tracking gear settling toward a large step of a real die's DAC needs such runs:
+// its integral step is 7/4096 code a decision, and across the binary DAC's steps under the stated
+// mismatch (a die's step of +5.3 or +32 LSB at a carry, and steps that go down) the tracking gear
+// took runs of up to some 1300 decisions before lock in the cycle model (egal.dice's stress, the
+// note on the logic on a real die). After lock a long run is still an event: a drift beyond the
+// tracking gear's slew is seen before it slips (the note "Logic: lock means lock").
+// A window is good when nothing marked it (no event and no long run before lock) and its count is
+// within ferr_tol. lock asserts at the end of the lock_n-th good window in a row (2 by default:
+// 512 cycles, 1.6 us, after the detector is enabled; lock_n = 0 acts as 1).
+// Bounded time in the tracking gear: the windows that end without lock are counted from the
+// enable (nwin), and the (lock_n + TRACK_EXTRA)-th of them (TRACK_EXTRA = 6; lock_n = 0 as 1) is
+// an event (at its end, where lock does not assert), whatever marked the windows; every other
+// event raises lol_event too, and the sequencer then leaves TRACK for acquisition at the next
+// edge (seq.sv), as it may for a run_event. So from the edge at which the sequencer enters TRACK
+// (the detector is enabled from the next edge, which starts the first window) either lock asserts
+// at the end of a window, or lol_event rises by the end of the (lock_n + TRACK_EXTRA)-th window,
+// (lock_n + TRACK_EXTRA) * W + 1 edges later, and the sequencer leaves TRACK one edge after it:
+// TRACK lasts at most (lock_n + TRACK_EXTRA) * W + 2 edges without lock (2050 edges, 6.56 us, at
+// the defaults; with W = 64 and lock_n = 3, 578).
 // A reference that stops and restarts is seen as a slip two rising edges after the first falling
 // edge that follows the restart: fb kept running, so fb_delta holds the fb edges of the stop
 // (modulo 16, fb_counter's width). A stop whose fb edges come to 1 modulo 16 reads no slip there;
@@ -64,11 +80,15 @@ module lock_det #(
     output logic          timer_clr,
     output logic          acc_clr,
     output logic          lock,
-    output logic          lol_event
+    output logic          lol_event,
+    output logic          run_event
 );
+    localparam int TRACK_EXTRA = 6;   // windows without lock beyond lock_n that TRACK may last (above)
+
     logic [7:0]    run;        // length of the current run of equal decisions (saturates); 0: off
-    logic          bad;        // an event was seen in this window
+    logic          bad;        // an event or a long run before lock was seen in this window
     logic [3:0]    good;       // good windows in a row (saturates)
+    logic [4:0]    nwin;       // windows ended without lock since the enable (saturates)
 
     logic          started;
     logic [11:0]   wlen;
@@ -76,6 +96,8 @@ module lock_det #(
     logic [7:0]    run_next, run_inc;
     logic          same, long_inc, long_one;
     logic          slip, long_run, win_end, count_ok, event_now, win_good;
+    logic          base, mark, locks, timeout, run_now;
+    logic [4:0]    lock_n1;
     assign started   = (run != 8'd0);
     assign wlen      = (12'd16 << lock_win) - 12'd1;
     assign wn        = CW'(wlen + 12'd1);
@@ -93,8 +115,17 @@ module lock_det #(
     assign long_run  = same ? long_inc : long_one;
     assign win_end   = (timer >= wlen);
     assign count_ok  = (ferr_abs <= CW'(ferr_tol));
-    assign event_now = en && (slip || (started && (long_run || (win_end && !count_ok))));
-    assign win_good  = !event_now && !bad;
+    // a slip and a count off are events whatever lock reads; a long run is one once lock is 1, and
+    // before lock it marks the window (mark) and is reported as run_event
+    assign base      = slip || (started && ((long_run && lock) || (win_end && !count_ok)));
+    assign mark      = base || (started && long_run);
+    assign win_good  = !mark && !bad;
+    assign locks     = started && win_end && win_good && (lock || ({1'b0, good} + 5'd1 >= {1'b0, lock_n}));
+    assign lock_n1   = (lock_n == 4'd0) ? 5'd1 : {1'b0, lock_n};
+    assign timeout   = started && win_end && !lock && !locks &&
+                       ({1'b0, nwin} + 6'd1 >= {1'b0, lock_n1} + 6'(TRACK_EXTRA));
+    assign event_now = en && (base || timeout);
+    assign run_now   = en && started && long_run && !lock && !event_now;
     assign timer_clr = en && (!started || win_end);
     assign acc_clr   = timer_clr;
 
@@ -103,26 +134,28 @@ module lock_det #(
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)                    lock <= 1'b0;
         else if (!en || event_now)     lock <= 1'b0;
-        else if (started && win_end)   lock <= win_good && (lock || ({1'b0, good} + 5'd1 >= {1'b0, lock_n}));
+        else if (started && win_end)   lock <= locks;
     end
 
     always_ff @(posedge clk_ref) begin
         if (!en) begin
-            run <= '0; bad <= 1'b0; good <= '0; lol_event <= 1'b0;
+            run <= '0; bad <= 1'b0; good <= '0; lol_event <= 1'b0; run_event <= 1'b0; nwin <= '0;
         end else if (!started) begin
-            run <= 8'd1; lol_event <= event_now; bad <= event_now;
+            run <= 8'd1; lol_event <= event_now; bad <= event_now; run_event <= 1'b0;
         end else begin
             run       <= run_next;
             lol_event <= event_now;
+            run_event <= run_now;
             if (win_end) begin
-                // the next window starts here; an event at this edge marks it bad as well
-                bad <= event_now;
+                // the next window starts here; a mark at this edge marks it bad as well
+                bad <= mark;
                 if (win_good) begin
                     if (good != 4'hF) good <= good + 4'd1;
                 end else begin
                     good <= '0;
                 end
-            end else if (event_now) begin
+                if (!lock && nwin != 5'h1F) nwin <= nwin + 5'd1;
+            end else if (mark) begin
                 bad  <= 1'b1;
                 good <= '0;
             end

@@ -16,6 +16,8 @@
 //                 error 0), the gear returns to 0 and the shift window restarts; wins over en
 //   gear_rst      the gear returns to 0 and the shift window restarts (the integrator keeps
 //                 its value; the answer to a loss of lock)
+//   gear_ret      the gear returns to 2, as gear_rst does to 0 (the answer to a run longer than
+//                 run_max before lock: seq.sv); gear_rst wins
 //   kp, ki        gain fields of the gear in force (from regs), each {e[4:0], m[1:0]}: the step
 //                 is 0 when e = 0, else ((4 + m) << (e - 1)) >> 2 units of 2^-F code, that is
 //                 (1 + m/4) * 2^(e-17) DAC code (e = 17, m = 0: one code; quarter-octave steps
@@ -29,7 +31,8 @@
 //                 decision, so that early reaches it only at a multiplexer's select
 //   gear          (registered); rail_lo/rail_hi: the integrator sits at 0 / at its top
 //                 (decoded from the integrator); prev_early: the decision of the last edge with
-//                 en = 1 (the lock detector's previous decision too)
+//                 en = 1 (the lock detector's previous decision too); integ_code: the
+//                 integrator's whole codes (its top DAC_BITS bits, for the sequencer)
 //
 // Number format: integ is unsigned, DAC_BITS integer bits and F = 16 fractional bits, range
 // 0 .. (2^DAC_BITS - 1) << F (the integer rail, so that the dithered code never exceeds the
@@ -138,6 +141,7 @@ module pi_filter #(
     input  logic                load,
     input  logic [DAC_BITS-1:0] load_code,
     input  logic                gear_rst,
+    input  logic                gear_ret,
     input  logic [6:0]          kp,
     input  logic [6:0]          ki,
     input  logic [2:0]          shift_win,
@@ -152,7 +156,8 @@ module pi_filter #(
     output logic [1:0]          gear,
     output logic                prev_early,
     output logic                rail_lo,
-    output logic                rail_hi
+    output logic                rail_hi,
+    output logic [DAC_BITS-1:0] integ_code
 );
     localparam int F  = 16;
     localparam int IW = DAC_BITS + F;
@@ -226,6 +231,9 @@ module pi_filter #(
 
     logic signed [SW-1:0] kpi_step;
     assign kpi_step = kp_step + ki_step;
+
+    logic grst;                // a gear reset, to 0 (gear_rst) or to 2 (gear_ret): the window restarts
+    assign grst = gear_rst || gear_ret;
 
     // gear 0's period: its length and the integrator's value at a shift on it, from registers alone
     // (the decisions of the period are those before this edge's)
@@ -307,41 +315,43 @@ module pi_filter #(
         assign shift0    = in_g0 && up_change && pstart && period_len;
         assign code_dev  = $signed({5'd0, code_s[d]});
 
-        // the registers' next values with this decision (load first, then gear_rst, then en)
+        // the registers' next values with this decision (load first, then a gear reset to 0 or 2, then en)
         assign code_s[d]   = ds_sum[IW-1:F];
         assign integ_d[d]  = load ? {load_code, {F{1'b0}}} :
-                             (gear_rst || !en) ? integ :
+                             (grst || !en) ? integ :
                              shift0 ? mean_integ : integ_next;
-        assign ds_err_d[d] = load ? '0 : (gear_rst || !en) ? ds_err : ds_sum[F-1:0];
-        assign prev_d[d]   = load ? 1'b0 : (gear_rst || !en) ? prev_early : UP;
-        assign net_d[d]    = (load || gear_rst) ? '0 : !en ? net :
+        assign ds_err_d[d] = load ? '0 : (grst || !en) ? ds_err : ds_sum[F-1:0];
+        assign prev_d[d]   = load ? 1'b0 : (grst || !en) ? prev_early : UP;
+        assign net_d[d]    = (load || grst) ? '0 : !en ? net :
                              (gear_force_en || win_end || in_g0) ? '0 : net_next[8:0];
-        assign chg_d[d]    = (load || gear_rst) ? '0 : !en ? chg :
+        assign chg_d[d]    = (load || grst) ? '0 : !en ? chg :
                              (gear_force_en || win_end || in_g0) ? '0 : chg_next;
         assign gear_d[d]   = (load || gear_rst) ? (gear_force_en ? gear_force : 2'd0) :
+                             gear_ret ? 2'd2 :
                              !en ? gear :
                              gear_force_en ? gear_force :
                              (shift_up || shift0) ? gear + 2'd1 : gear;
-        assign wcnt_d[d]   = (load || gear_rst) ? '0 : !en ? wcnt :
+        assign wcnt_d[d]   = (load || grst) ? '0 : !en ? wcnt :
                              gear_force_en ? '0 :
                              in_g0 ? (shift0 ? '0 : up_change ? 8'd1 : (wcnt == 8'hFF) ? wcnt : wcnt + 8'd1) :
                              win_end ? '0 : wcnt + 8'd1;
         // a period starts at an up change: pc0 the integrator's code after this edge's step, pdev the
         // first decision's term, its code less pc0 (0 .. kp + ki + 1 codes: at an up change s = +1)
         assign pc0_d[d]    = load ? load_code :
-                             (!gear_rst && en && in_g0 && up_change && !shift0) ? integ_next[IW-1:F] : pc0;
-        assign pdev_d[d]   = (load || gear_rst || !en || !in_g0 || shift0) ? pdev :
+                             (!grst && en && in_g0 && up_change && !shift0) ? integ_next[IW-1:F] : pc0;
+        assign pdev_d[d]   = (load || grst || !en || !in_g0 || shift0) ? pdev :
                              up_change ? PW'(code_dev - $signed({5'd0, integ_next[IW-1:F]})) :
                              PW'(pdev_less_pc0 + code_dev);
-        assign pstart_d[d] = (load || gear_rst) ? 1'b0 : !en ? pstart :
+        assign pstart_d[d] = (load || grst) ? 1'b0 : !en ? pstart :
                              gear_force_en ? 1'b0 :
                              in_g0 ? (shift0 ? 1'b0 : up_change ? 1'b1 : pstart) : pstart;
-        assign unw_d[d]    = load ? 1'b1 : gear_rst ? 1'b0 : !en ? unw : sign_change ? 1'b0 : unw;
+        assign unw_d[d]    = load ? 1'b1 : grst ? 1'b0 : !en ? unw : sign_change ? 1'b0 : unw;
     end
 
+    assign integ_code = integ[IW-1:F];
     assign rail_lo   = (integ == '0);
     assign rail_hi   = (integ == IMAX);
-    assign code_we   = load || (en && !gear_rst);
+    assign code_we   = load || (en && !grst);
     assign code_d_up = load ? load_code : code_s[1];
     assign code_d_dn = load ? load_code : code_s[0];
     assign code_d    = DAC_BITS'(sel(early, IW'(code_d_up), IW'(code_d_dn)));
@@ -366,7 +376,7 @@ module pi_filter #(
 
     // the previous decision's presence does not depend on the decision
     always_ff @(posedge clk_ref) begin
-        if (load || gear_rst) have_prev <= 1'b0;
+        if (load || grst) have_prev <= 1'b0;
         else if (en)          have_prev <= 1'b1;
     end
 endmodule

@@ -50,7 +50,8 @@
 //                    [10:8] lock-detector window: 16 << field (4: 256)
 //                    [14:12] band search's rail count (the count at code 0 or the top code that
 //                           decides a rail: rtl/band_search.sv): 16 << field (4: 256)
-//   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (254; the count saturates at 255)
+//   0x09 LOCK        [7:0]  run_max: a run of equal decisions longer than this breaks lock (254; the count saturates at 255);
+//                           before lock it marks its window, and may return the filter to gear 2 (lock_det.sv, seq.sv)
 //                    [11:8] lock_n: good windows in a row that assert lock (2)
 //                    [15:12] ferr_tol: the largest |fb count - window| of a good window (0)
 //   0x0A DCC         [2:0]  wait before each duty decision: 4 << field reference cycles (0: 4)

@@ -8,8 +8,12 @@
   largest gain fields at both ends of the integrator's range, and fb edges missing at the band step's bounds;
 - fb_counter's synchroniser (Yosys: the first flop feeds only the second; fb_delta from the second and third),
   the count's latency and the band search's step and total time in the model;
-- the band search's retry in the adjacent band after a rail at code 0 and at the top code, a retry that rails
+- the band search's split count (band b at code 0 and band b + 1 at the top code: the band whose code lies further
+  from its rail), its retry in the adjacent band after a rail at code 0 and at the top code, a retry that rails
   again (cal_fail) and a rail with no adjacent band (no retry), from stand-in fb stimuli, replayed into the RTL;
+- the lock detector before lock (a long run marks the window, TRACK's bound of lock_n + 6 windows), the sequencer's
+  answer to a long run before lock (a return to gear 2, once at a code), the acquisition's time limit at a slip and
+  the fourth loss before any lock, replayed into the RTL;
 - gain fields, hand-worked values, and bad inputs that must raise.
 A tool that is missing makes its test fail, not skip.
 """
@@ -570,6 +574,7 @@ R10 = 4 + 9 + B             # index of the first trial's edge, R10 + B = R2058 (
                             # BIAS's B edges: "R10" below names this edge)
 STEP_B, STEP_C, STEP_R = 5 + W_BAND, 5 + W_CODE, 5 + W_RAIL
 SEARCH = 4 * STEP_B + 4 * STEP_C          # 424: the band search and the coarse code search
+STEP_S = 5 + W_RAIL                       # 261: the split count (its window is the rail count's)
 END = ctrl.END                            # 62: the result's bits below the coarse ones
 
 
@@ -661,42 +666,114 @@ def test_coarse_search_time_and_result(tmp_path):
 
 
 def test_rail_counts_that_find_no_rail(tmp_path):
-    """The rail counts when no rail is there. The target at code 40 (2e-4 a code): every coarse trial fast, code 0
-    counted slow over 256 cycles, the result END (62). At code 1010 (4e-4 a code): the coarse bits above bit 6 all 1
-    and 960 counted slow, the top code counted fast: 1022. At code 955: 960 counted fast (the coarse result 896), the
-    top code fast: 958 (the coarse step's bit kept through the rail count). CAL ends 424 + 261 edges after R10, in
-    ACQ, each result within the coarse bound. The RTL agrees at every edge."""
+    """The rail counts when no rail is there. The target at code 40 (2e-4 a code) with band 7 too slow at every code
+    (0.9 of the reference): every coarse trial fast, so the split count first (band 6 at code 0 for 128 cycles, band 7
+    at the top code for 128: 0.992 and 0.9, counted slow: band 6 kept), then code 0 counted slow over 256 cycles, the
+    result END (62): CAL ends 424 + 261 + 261 edges after R10. At code 1010 (4e-4 a code): the coarse bits above bit 6
+    all 1 and 960 counted slow, the top code counted fast: 1022. At code 955: 960 counted fast (the coarse result 896),
+    the top code fast: 958 (the coarse step's bit kept through the rail count). Those two end 424 + 261 edges after
+    R10 (no split: the coarse result is high). In ACQ, each result within the coarse bound. The RTL agrees at every
+    edge."""
     for c_t, slope, want in ((40.0, 2e-4, END), (1010.0, 4e-4, 1022), (955.0, 4e-4, 958)):
         f = linear_rate(c_t, slope)
-        rows, after = closed_stimulus(search_rate(6, lambda band, code: f(code)), SEARCH + STEP_R + 40)
+        rows, after = closed_stimulus(search_rate(6, lambda band, code: 0.9 if band == 7 else f(code)),
+                                      SEARCH + 2 * STEP_R + 40)
         trials, left = cal_trials(after)
-        assert left - R10 == SEARCH + STEP_R + 1 == 686, (c_t, left - R10)
-        assert trials[-2:] == [(6, 0 if c_t < 512 else 1023), (6, want)], trials    # the rail count, the result
+        split = c_t < 512
+        assert left - R10 == SEARCH + STEP_R + (STEP_S if split else 0) + 1, (c_t, left - R10)
+        if split:
+            assert trials[-4:] == [(6, 0), (7, 1023), (6, 0), (6, want)], trials     # split, rail count, result
+        else:
+            assert trials[-2:] == [(6, 1023), (6, want)], trials                     # the rail count, the result
         st, b, code = after[left]
         assert (st, b, code) == (ctrl.S_ACQ, 6, want) and within_coarse_bound(code, c_t, slope), after[left]
         replay_agrees(tmp_path, rows, f"rail_none_{int(c_t)}")
 
 
-def test_retry_after_a_rail_at_code_0(tmp_path):
+def test_split_takes_the_band_further_from_its_rail(tmp_path):
+    """The split count, when band b's coarse result lies in its two lowest intervals (codes below 128: the target at
+    most 128 + e(64) codes above b's bottom rail): band b at code 0 for the first 128 cycles of a 256-cycle window, then
+    b + 1 at the top code (the switch at the edge where the step's timer reads 129), counted against 256; fast (the
+    mean of the two counts at the reference's rate or above: b + 1's margin below its top at least b's above its
+    bottom) takes b + 1 with a code search from 768 (3 coarse steps: its mid code was counted slow), slow keeps b.
+    Bench logic's synthetic tables at 10 % overlap: rail_lo (5 GHz at band 6's code 9, band 7's 927): band 7, CAL ends
+    424 + 261 + 3 * 69 + 261 + 1 edges after R10 (band 7's coarse bits above bit 6 all 1: the top count); rail_hi (band
+    7's code 1014, band 6's 80): band 6, and as the coarse trial at 64 was counted (80 lies within the coarse count's
+    resolution above it), either the coarse result 64, ending at 126 (its END) 424 + 261 + 1 edges after R10, or every
+    coarse trial fast, when code 0 is counted next (256 cycles, slow) and the result is 62, 261 edges later. The
+    split's second trial starts at the edge after the one where the timer reads 129. The RTL agrees at every edge."""
+    for name, want_band in (("rail_lo", 7), ("rail_hi", 6)):
+        rate, tu = table_rate(name)
+        rows, after = closed_stimulus(rate, SEARCH + STEP_S + 3 * STEP_C + STEP_R + 40)
+        trials, left = cal_trials(after)
+        assert [b for b, _ in trials[:4]] == [8, 4, 6, 7] and trials[4] == (6, 512), trials
+        k = trials.index((6, 64))
+        assert trials[k + 1:k + 3] == [(6, 0), (7, 1023)], trials
+        st, b, code = after[left]
+        assert (st, b) == (ctrl.S_ACQ, want_band), (name, after[left])
+        if want_band == 7:
+            assert trials[k + 3] == (7, 768), trials
+            assert left - R10 == SEARCH + STEP_S + 3 * STEP_C + STEP_R + 1, (name, left - R10)
+        elif code == 126:
+            assert trials[k + 3:] == [(6, 126)] and left - R10 == SEARCH + STEP_S + 1, (trials, left - R10)
+        else:
+            assert code == END and trials[k + 3:] == [(6, 0), (6, END)], trials
+            assert left - R10 == SEARCH + STEP_S + STEP_R + 1, left - R10
+        c5 = tu.code_for(want_band, design.F_TARGET)
+        slope = abs(tu.freq(want_band, 1023) - tu.freq(want_band, 0)) / 1023 / design.F_TARGET
+        assert within_coarse_bound(code, c5, slope), (name, code, c5)
+        # the second trial: applied at the edge after the step's timer read 129 (the step's 134th edge)
+        i_split = next(i for i, (s_, b_, d_) in enumerate(after) if (b_, d_) == (6, 0) and s_ == ctrl.S_CAL)
+        i_two = next(i for i, (s_, b_, d_) in enumerate(after) if (b_, d_) == (7, 1023))
+        assert i_two - i_split == (W_RAIL >> 1) + 2, (name, i_two - i_split)
+        replay_agrees(tmp_path, rows, f"split_{name}")
+
+
+def test_split_after_a_band_that_cannot_reach(tmp_path):
     """5 GHz at band 7's code 700, above band 7's mid code and below band 6's bottom (the synthetic table above_mid,
     10 % overlap): the band search ends in band 6 (band 7 counted slow at its mid code), band 6's coarse trials are all
-    fast, code 0 is counted fast over 256 cycles (a rail), and the retry takes band 7 from code 768 (the top bit known:
-    band 7's mid code was counted slow), 3 coarse steps more: CAL ends 424 + 261 + 3 * 69 = 892 edges after R10 (at
-    the edge after the last step), in band 7 within the coarse bound of the 5 GHz code. The RTL gives the model's
-    outputs at every edge."""
+    fast, and the split count (band 6 at code 0, fast, band 7 at the top code, far faster than the target) takes band
+    7 from code 768 (the top bit known: band 7's mid code was counted slow), 3 coarse steps more: CAL ends 424 + 261 +
+    3 * 69 = 892 edges after R10 (at the edge after the last step), as the retry after band 6's rail count did, in
+    band 7 within the coarse bound of the 5 GHz code. The RTL gives the model's outputs at every edge."""
     rate, tu = table_rate("above_mid")
-    rows, after = closed_stimulus(rate, SEARCH + STEP_R + 3 * STEP_C + 40)
+    rows, after = closed_stimulus(rate, SEARCH + STEP_S + 3 * STEP_C + 40)
     trials, left = cal_trials(after)
     assert [b for b, _ in trials[:4]] == [8, 4, 6, 7] and trials[4] == (6, 512)
-    k_retry = [i for i, (b, d) in enumerate(trials) if (b, d) == (7, 768)]
-    assert k_retry and trials[k_retry[0] - 1] == (6, 0), trials          # band 6's rail count, then the retry
-    assert trials[4:k_retry[0]] == [(6, 512), (6, 256), (6, 128), (6, 64), (6, 0)], trials
-    assert left - R10 == SEARCH + STEP_R + 3 * STEP_C + 1 == 893, left - R10
+    k7 = trials.index((7, 768))
+    assert trials[4:k7] == [(6, 512), (6, 256), (6, 128), (6, 64), (6, 0), (7, 1023)], trials
+    assert left - R10 == SEARCH + STEP_S + 3 * STEP_C + 1 == 893, left - R10
     st, b, code = after[left]
     assert (st, b) == (ctrl.S_ACQ, 7)
     c5 = tu.code_for(7, design.F_TARGET)
     slope = (tu.freq(7, 1023) - tu.freq(7, 512)) / 511 / design.F_TARGET
     assert within_coarse_bound(code, c5, slope), (code, c5)
+    replay_agrees(tmp_path, rows, "split_above_mid")
+
+
+def test_retry_after_a_rail_at_code_0(tmp_path):
+    """The retry in the slower band after a rail at code 0 is kept for a split that kept band b within the count's
+    resolution: a stand-in stimulus, not a plant. Band 6 is counted fast at its mid code and band 7 slow; band 6 runs
+    at 1.002 of the reference at every code (too fast even at code 0); in the split band 7 counts 0.988 at the top code
+    (their mean 0.995, counted slow: band 6 kept, as a count near the split's tie may do), and in its code search band
+    7 holds the target at code 700 (2e-4 a code). Band 6's code 0 is then counted fast over 256 cycles (a rail), and the
+    retry takes band 7 from code 768 (3 coarse steps): CAL ends 424 + 261 + 261 + 3 * 69 + 1 edges after R10, in band
+    7 within the coarse bound. The RTL gives the model's outputs at every edge."""
+    f7 = linear_rate(700.0)
+
+    def rate(c):
+        if c.state == ctrl.S_CAL and c.bs_step < 4:
+            return 1.05 if c.band <= 6 else 0.95
+        if c.band == 6:
+            return 1.002
+        return 0.988 if c.bs_step == ctrl.SPLIT_STEP else f7(c.dac)
+    rows, after = closed_stimulus(rate, SEARCH + STEP_S + STEP_R + 3 * STEP_C + 40)
+    trials, left = cal_trials(after)
+    k7 = trials.index((7, 768))
+    assert trials[4:k7] == [(6, 512), (6, 256), (6, 128), (6, 64), (6, 0), (7, 1023), (6, 0)], trials
+    assert left - R10 == SEARCH + STEP_S + STEP_R + 3 * STEP_C + 1, left - R10
+    st, b, code = after[left]
+    assert (st, b) == (ctrl.S_ACQ, 7) and within_coarse_bound(code, 700.0, 2e-4), after[left]
     replay_agrees(tmp_path, rows, "retry_lo")
 
 
@@ -721,16 +798,28 @@ def test_retry_after_a_rail_at_the_top_code(tmp_path):
 
 
 def test_retry_that_rails_again_fails(tmp_path):
-    """One retry only, and cal_fail when it rails too: 5 GHz in a gap between bands 6 and 7 (the synthetic table gap):
-    band 6 rails at code 0, band 7 from code 768 rails at the top code (its coarse bits above bit 6 all 1, the top code
-    counted slow): FAIL 424 + 261 + 3 * 69 + 261 + 1 = 1154 edges after R10 with code 1023. A retry in the faster band
-    that rails at code 0 (band 5 too slow at every code, band 4 too fast at every code): FAIL at 424 + 261 + 4 * 69 +
-    261 + 1 = 1223 with code 0. Neither tries a third band. The RTL gives the model's outputs."""
+    """One retry only, and cal_fail when it rails too: 5 GHz in the middle of a gap between bands 6 and 7 (the
+    synthetic table gap). Band 6's coarse trials are all fast and the split count weighs band 6's bottom against band
+    7's top, equally far from the target (a tie: either verdict). Band 7 taken: it rails at the top code (its coarse
+    bits above bit 6 all 1, the top code counted slow), the retry takes band 6 with all 4 coarse steps, which rails at
+    code 0 (no split in a retry): FAIL 424 + 261 + 3 * 69 + 261 + 4 * 69 + 261 + 1 = 1691 edges after R10 with band 6
+    at code 0. Band 6 kept: it rails at code 0, the retry takes band 7 from 768, which rails at the top: FAIL 424 + 261
+    + 261 + 3 * 69 + 261 + 1 = 1415 with band 7 at 1023. A retry in the faster band that rails at code 0 (band 5 too
+    slow at every code, band 4 too fast at every code): FAIL at 424 + 261 + 4 * 69 + 261 + 1 = 1223 with code 0.
+    None tries a third band. The RTL gives the model's outputs."""
     rate, _tu = table_rate("gap")
-    rows, after = closed_stimulus(rate, SEARCH + 2 * STEP_R + 3 * STEP_C + 40)
+    rows, after = closed_stimulus(rate, SEARCH + 3 * STEP_R + 7 * STEP_C + 40)
     trials, left = cal_trials(after)
-    assert left - R10 == SEARCH + 2 * STEP_R + 3 * STEP_C + 1 == 1154 and after[left] == (ctrl.S_FAIL, 7, 1023)
-    assert {b for b, _ in trials[4:]} == {6, 7} and (6, 0) in trials and trials[-1] == (7, 1023)
+    k = trials.index((6, 64))
+    assert trials[k + 1:k + 3] == [(6, 0), (7, 1023)], trials
+    if trials[k + 3] == (7, 768):            # the split took band 7
+        assert left - R10 == SEARCH + STEP_S + 3 * STEP_C + STEP_R + 4 * STEP_C + STEP_R + 1 == 1691
+        assert after[left] == (ctrl.S_FAIL, 6, 0) and trials[-1] == (6, 0), (left - R10, after[left], trials)
+    else:                                    # the split kept band 6
+        assert trials[k + 3] == (6, 0), trials
+        assert left - R10 == SEARCH + STEP_S + STEP_R + 3 * STEP_C + STEP_R + 1 == 1415
+        assert after[left] == (ctrl.S_FAIL, 7, 1023) and trials[-1] == (7, 1023), (left - R10, after[left])
+    assert {b for b, _ in trials[4:]} == {6, 7}
     replay_agrees(tmp_path, rows, "retry_lo_fail")
 
     rows, after = closed_stimulus(search_rate(5, lambda band, code: 0.97 if band == 5 else 1.05),
@@ -854,12 +943,12 @@ def track_stays(st, lock):
 
 @pytest.mark.parametrize("lock_word", [None, (2 << 8) | 254, (3 << 8) | 254])
 def test_track_is_bounded(lock_word, tmp_path):
-    """TRACK either reaches lock within lock_n windows or returns to acquisition: with fb slipping at random (one
-    edge missing or extra, each with probability 1/300 an edge) and decisions at random with long runs now and then,
-    no stay in TRACK without lock lasts more than lock_n * W + 2 edges (514 at the defaults: W = 256, lock_n = 2;
-    the LOCK and CAL words of the other cases: W = 64 with lock_n 2 and 3, 130 and 194), and stays of more than
-    one window do occur (the windows run). Before, a slip or a bad window before lock sent nothing back. The RTL
-    gives the model's outputs on the first 6000 edges of the lock_n = 3 stimulus."""
+    """TRACK either reaches lock or returns to acquisition within lock_n + 6 windows: with fb slipping at random (one
+    edge missing or extra, each with probability 1/300 an edge) and decisions at random with long runs now and then
+    (the tracking gear forced: a long run before lock only marks its window), no stay in TRACK without lock lasts more
+    than (lock_n + 6) * W + 2 edges (2050 at the defaults: W = 256, lock_n = 2; the LOCK and CAL words of the other
+    cases: W = 64 with lock_n 2 and 3, 514 and 578), and stays of more than one window do occur. The RTL gives the
+    model's outputs on the first 6000 edges of the lock_n = 3 stimulus."""
     rng = np.random.default_rng(31)
     n = 20000
     u = rng.random(n + 1)
@@ -876,7 +965,7 @@ def test_track_is_bounded(lock_word, tmp_path):
     if lock_word is not None:
         writes = {5: (0x09, lock_word), 6: (0x08, (2 << 8) | (4 << 4) | 2)}     # lock window 64
         w, lock_n = 64, lock_word >> 8
-    bound = lock_n * w + 2
+    bound = (lock_n + ctrl.TRACK_EXTRA) * w + 2
     rows = track_stimulus(n, skip=skip, extra=extra, writes=writes, early=early)
     o = run_rows(rows)
     stays = track_stays(o[:, 0], o[:, 1])
@@ -889,23 +978,161 @@ def test_track_is_bounded(lock_word, tmp_path):
         assert compare(tr, out) is None, compare(tr, out)
 
 
+@pytest.mark.parametrize("lock_n", [2, 3])
+def test_track_bound_is_reached(lock_n, tmp_path):
+    """The tracking gear forced, fb at the reference's rate (no slip), decisions in runs of 300 (from R7: every 256-edge
+    window holds edges of a run beyond run_max, so none is good, and before lock a long run is no event): TRACK lasts
+    exactly (lock_n + 6) * 256 + 2 edges (2050 with lock_n 2, 2306 with 3), then TRACK's bound returns it to ACQ with
+    lol 1, and TRACK starts again at the next edge (the forced gear: no band search, whatever the losses before lock).
+    Before, the first long run (some 255 edges in) sent it back. The RTL agrees on the first 5000 edges."""
+    n = 9000
+    early = {r: (r - 7) // 300 % 2 for r in range(7, n + 1)}
+    writes = {5: (0x09, (lock_n << 8) | 254)} if lock_n != 2 else {}
+    rows = track_stimulus(n, early=early, writes=writes)
+    o = run_rows(rows)
+    bound = (lock_n + ctrl.TRACK_EXTRA) * 256 + 2
+    stays = track_stays(o[:, 0], o[:, 1])
+    assert stays[0] == bound and all(s == bound for s in stays[:-1]) and len(stays) >= 3, (stays, bound)
+    assert not np.any(o[:, 1] == 1) and set(o[r_index(7):, 0]) <= {ctrl.S_TRACK, ctrl.S_ACQ}
+    i = r_index(6) + bound                          # the first edge after the first stay (TRACK after R6 on)
+    assert o[i, 0] == ctrl.S_ACQ and o[i, 2] == 1 and o[i + 1, 0] == ctrl.S_TRACK, o[i - 1:i + 2]
+    tr = type("Stim", (), {"inputs": np.array(rows[:5000], dtype=np.int64)})()
+    out = replay(tmp_path, tr, f"bound_{lock_n}")
+    assert compare(tr, out) is None, compare(tr, out)
+
+
+def test_long_run_before_lock_waits(tmp_path):
+    """The tracking gear forced, fb at the reference's rate: decisions alternate but for a run of 601 equal decisions
+    (R20 to R620). The detector starts at R7 and its windows end at R263, R519, R775, R1031 and R1287: the run is past
+    run_max from R274 to R620, so the windows ending at R519 and R775 are not good, and lock asserts at the end of the
+    second good window after them, R1287 (not at R519 as without the run). TRACK holds throughout and lol stays 0: a
+    long run before lock is no event (before, lol_event after R274 and ACQ after R275). After lock a run of 300 (from
+    R1400) is a loss of lock as before: lock 0 after R1654 (the run's 255th decision), lol 1 and ACQ after R1655. The
+    RTL agrees."""
+    early = {r: 0 for r in range(20, 621)}
+    early.update({r: 0 for r in range(1400, 1700)})
+    rows = track_stimulus(1800, early=early)
+    o = run_rows(rows)
+    st, lock, lol = o[:, 0], o[:, 1], o[:, 2]
+    R = r_index
+    assert set(st[R(6):R(1287)]) == {ctrl.S_TRACK} and np.all(lol[:R(1655)] == 0)
+    assert np.all(lock[:R(1287)] == 0) and lock[R(1287)] == 1, np.nonzero(lock)[0][:1]
+    assert np.all(lock[R(1287):R(1654)] == 1) and lock[R(1654)] == 0
+    assert lol[R(1655)] == 1 and st[R(1655)] == ctrl.S_ACQ
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "long_run_waits")
+    assert compare(tr, out) is None, compare(tr, out)
+
+
+def preset_stimulus(n, early, skip=(), code=496):
+    """A preset start (band 4 at code, the gear not forced, no trim: ACQ after R5) with the decision of R r early(r);
+    fb at the reference's rate but at the edges of skip."""
+    return track_stimulus(n, skip=skip, writes={3: (0x01, ctrl.preset_word(4, code)), 4: (0x00, PRESET_START)},
+                          early={r: early(r) for r in range(1, n + 1)})
+
+
+def run_trace(rows):
+    """The model on the rows: per edge (state, gear, lock, lol, integrator's code, ret_seen, ret_code) after it."""
+    c = ctrl.Ctrl()
+    out = []
+    for inp in rows:
+        c.edge(*inp)
+        out.append((c.state, c.gear, c.lock, c.lol, c.integ >> ctrl.F_BITS, c.ret_seen, c.ret_code))
+    return np.array(out)
+
+
+def pattern(r):
+    """Decisions in pairs (1 1 0 0 ...): gear 0's period of 4 decisions, then gears 1 and 2 settled."""
+    return (r // 2) % 2
+
+
+def test_long_run_before_lock_returns_to_gear_2_once_at_a_code(tmp_path):
+    """The gear not forced, from presets (band 4, code 496), decisions in pairs: gear 1 after R14, 2 after R30, 3 after
+    R62, TRACK after R63. A run of equal decisions from R80: past run_max at R334 (its 255th decision), so run_event
+    after R334 and the filter back in gear 2 (ACQ) after R335, the integrator kept (code 494, taken as ret_code), lol 0.
+    Decisions in pairs again: TRACK after R432. A second run from R450 to R749 at the same code (the integrator within
+    2 codes of 494): TRACK goes on, and lock asserts at the end of the second good window after it, R1457, lol still 0.
+    Again, with the integrator moved 4 codes up in gear 2 between the two runs (decisions 1 1 1 0 from R341 to R599):
+    the second run (from R660) returns to gear 2 again, after R915, with ret_code the new code. The RTL agrees."""
+    R = r_index
+    rows = preset_stimulus(1600, lambda r: 0 if (80 <= r < 380 or 450 <= r < 750) else pattern(r))
+    o = run_trace(rows)
+    st, g, lock, lol = o[:, 0], o[:, 1], o[:, 2], o[:, 3]
+    assert st[R(62)] == ctrl.S_ACQ and st[R(63)] == ctrl.S_TRACK and g[R(62)] == 3
+    assert st[R(334)] == ctrl.S_TRACK and (st[R(335)], g[R(335)], lol[R(335)]) == (ctrl.S_ACQ, 2, 0)
+    assert o[R(335), 5] == 1 and o[R(335), 6] == 494 and o[R(334), 4] == 494
+    assert st[R(431)] == ctrl.S_ACQ and st[R(432)] == ctrl.S_TRACK
+    assert set(st[R(432):R(1457)]) == {ctrl.S_TRACK} and np.all(lock[:R(1457)] == 0) and lock[R(1457)] == 1
+    assert np.all(lol == 0)
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "return_once")
+    assert compare(tr, out) is None, compare(tr, out)
+
+    def moved(r):
+        if 80 <= r <= 340 or 660 <= r < 960:
+            return 0
+        if 340 < r < 600:
+            return 0 if r % 4 == 0 else 1
+        return pattern(r)
+    rows = preset_stimulus(1400, moved)
+    o = run_trace(rows)
+    st, g = o[:, 0], o[:, 1]
+    assert (st[R(335)], g[R(335)]) == (ctrl.S_ACQ, 2) and o[R(335), 6] == 494
+    assert st[R(656)] == ctrl.S_TRACK and o[R(914), 4] == 498
+    assert st[R(914)] == ctrl.S_TRACK and (st[R(915)], g[R(915)]) == (ctrl.S_ACQ, 2) and o[R(915), 6] == 498
+    assert np.all(o[:, 3] == 0)
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "return_moved")
+    assert compare(tr, out) is None, compare(tr, out)
+
+
+def test_fourth_loss_before_lock_starts_the_search(tmp_path):
+    """The gear not forced, from presets, decisions in pairs (TRACK after R63, and again after each return) and a slip
+    at R100, R250, R400 and R550 (each judged in TRACK): the first three send the loop back to ACQ in gear 0 (after
+    R102, R252, R402; lol 1 from R102), the fourth, with no lock since the presets were loaded, to the band search
+    (CAL after R552). With a lock between (the tracking gear forced in a second run, where no loss counts) or the
+    counts cleared by a start, no search. The RTL agrees."""
+    R = r_index
+    rows = preset_stimulus(800, pattern, skip={100, 250, 400, 550})
+    o = run_trace(rows)
+    st, g, lol = o[:, 0], o[:, 1], o[:, 3]
+    for r in (102, 252, 402):
+        assert (st[R(r - 1)], st[R(r)], g[R(r)]) == (ctrl.S_TRACK, ctrl.S_ACQ, 0), (r, o[R(r) - 1:R(r) + 1])
+    assert st[R(551)] == ctrl.S_TRACK and st[R(552)] == ctrl.S_CAL and lol[R(102)] == 1
+    assert not np.any(st[R(5):R(552)] == ctrl.S_CAL)
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "fourth_loss")
+    assert compare(tr, out) is None, compare(tr, out)
+    # a start at R300 (the presets again) clears the count: the slips at R400 and R550 are its first and second
+    rows = preset_stimulus(800, pattern, skip={100, 250, 400, 550})
+    rows[R(300)] = rows[R(300)][:4] + (1, 0x00, PRESET_START)
+    o = run_trace(rows)
+    assert not np.any(o[R(5):, 0] == ctrl.S_CAL)
+    # forced, the tracking gear's slips never count (the slip tests above)
+    rows = track_stimulus(800, skip={100, 250, 400, 550, 700})
+    assert not np.any(run_rows(rows)[:, 0] == ctrl.S_CAL)
+
+
 # ------------------------------------------------------------------------------------ the stay in ACQ
 PRESET_START = ctrl.CTRL_MODE_PRESET | ctrl.CTRL_SKIP_TRIM | ctrl.CTRL_START
 
 
-def acq_stimulus(code, early, n_edges):
+def acq_stimulus(code, early, n_edges, skip=()):
     """A preset start (band 4 at code, not forced: ACQ after R5) with the decision of R r early(r); fb at the
-    reference's rate."""
-    return track_stimulus(n_edges, writes={3: (0x01, ctrl.preset_word(4, code)), 4: (0x00, PRESET_START)},
+    reference's rate but at the edges of skip (one fb edge missing: a slip judged at the edge after)."""
+    return track_stimulus(n_edges, skip=skip, writes={3: (0x01, ctrl.preset_word(4, code)), 4: (0x00, PRESET_START)},
                           early={r: early(r) for r in range(1, n_edges + 1)})
 
 
 def test_rail_in_gear_0_is_not_acted_on(tmp_path):
     """From code 6, every decision 'slow down': gear 0's integral step (1.75 codes) takes the integrator to 0 within
-    four decisions, and it stays there; ACQ holds in gear 0 (before, the first rail sent the sequencer to CAL)
-    until ACQ_MAX edges after its entry, when the band search starts again. The RTL agrees edge by edge."""
-    n = 2200
-    rows = acq_stimulus(6, lambda r: 0, n)
+    four decisions, and it stays there; ACQ holds in gear 0 (before the rail rule, the first rail sent the sequencer to
+    CAL). With fb at the reference's rate (no slip: the phase held) ACQ holds past ACQ_MAX edges (before, the time
+    limit started the band search 2048 edges after ACQ's entry); a slip at R3000 (one fb edge missing, judged at R3001
+    and acted on at the edge after, as the sequencer takes the slip into a flop) ends it: CAL after R3002. The RTL
+    agrees edge by edge."""
+    n = 3200
+    rows = acq_stimulus(6, lambda r: 0, n, skip={3000})
     c, rail_at, st = ctrl.Ctrl(), None, []
     for i, inp in enumerate(rows):
         c.edge(*inp)
@@ -916,7 +1143,7 @@ def test_rail_in_gear_0_is_not_acted_on(tmp_path):
     assert st[R(5)] == ctrl.S_ACQ and rail_at is not None and rail_at <= R(10), rail_at
     left = st.index(ctrl.S_CAL, R(5))
     assert set(st[R(5):left]) == {ctrl.S_ACQ}
-    assert left - R(5) == ctrl.ACQ_MAX == 2048, left - R(5)
+    assert left == R(3002), (left, R(3002))
     tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
     out = replay(tmp_path, tr, "acq_rail0")
     assert compare(tr, out) is None, compare(tr, out)
@@ -975,18 +1202,30 @@ def test_gear_0_shifts_on_a_period_of_4_to_16_decisions(tmp_path):
     assert compare(tr, out) is None, compare(tr, out)
 
 
-def test_acq_is_bounded_away_from_the_rails():
+def test_acq_time_limit_acts_on_a_slip(tmp_path):
     """Decisions in runs of 10 at the mid code never shift gear 0 (each period of its cycle is 20 decisions, beyond
-    the 16 that shift) and never reach a rail (the integrator swings by 17.5 codes): ACQ ends ACQ_MAX edges after its
-    entry, at a band search; a return to ACQ (a start again) counts afresh."""
-    n = 4500
-    rows = acq_stimulus(512, lambda r: (r // 10) % 2, n)
-    rows[r_index(2400)] = rows[r_index(2400)][:4] + (1, 0x00, PRESET_START)
-    st = list(run_rows(rows)[:, 0])
+    the 16 that shift) and never reach a rail (the integrator swings by 17.5 codes). With fb at the reference's rate
+    (the phase held: no slip) ACQ lasts through the 4500 edges (before: a band search 2048 edges after each entry).
+    With one fb edge missing every 300 edges (R300, R600, ...; each judged at the edge after), the first slip judged
+    once ACQ has lasted ACQ_MAX edges (ACQ from R5, the timer 2047 at R2053) ends it: the one of R2100, judged at
+    R2101 and acted on at the edge after, CAL after R2102; the seven slips before do not. A start again (written at
+    R2500: ACQ from R2501, from CAL) counts afresh: the slips of R2700 .. R4500 do not end it, the one of R4800 does:
+    CAL after R4802. The RTL agrees."""
     R = r_index
+    n = 4900
+    rows = acq_stimulus(512, lambda r: (r // 10) % 2, n)
+    st = list(run_rows(rows)[:, 0])
+    assert set(st[R(5):]) == {ctrl.S_ACQ}
+    skips = set(range(300, n, 300))
+    rows = acq_stimulus(512, lambda r: (r // 10) % 2, n, skip=skips)
+    rows[R(2500)] = rows[R(2500)][:4] + (1, 0x00, PRESET_START)
+    st = list(run_rows(rows)[:, 0])
     left = st.index(ctrl.S_CAL, R(5))
-    assert left - R(5) == 2048 and set(st[R(5):left]) == {ctrl.S_ACQ}
-    assert st[R(2401)] == ctrl.S_ACQ and st.index(ctrl.S_CAL, R(2401)) - R(2401) == 2048
+    assert left == R(2102) and set(st[R(5):left]) == {ctrl.S_ACQ}, (left, R(2102))
+    assert st[R(2501)] == ctrl.S_ACQ and st.index(ctrl.S_CAL, R(2501)) == R(4802)
+    tr = type("Stim", (), {"inputs": np.array(rows, dtype=np.int64)})()
+    out = replay(tmp_path, tr, "acq_slip")
+    assert compare(tr, out) is None, compare(tr, out)
 
 
 # ------------------------------------------------------------------------------------ the duty trim and the re-trim

@@ -311,6 +311,55 @@ def test_drift_stops_and_holds():
     assert np.allclose(slope[held], N / (design.F_TARGET + 1e12 * (t1 - t0)) - T, rtol=1e-6, atol=1e-17)
 
 
+RAMP = 0.01 * design.F_TARGET / 10e-6        # the ring 1 % in 10 us: 5 MHz/us, some 10 x the tracking gear's slew
+
+
+def ramp_trace(corner, sign, k0, n=4500, seed=3):
+    tu = cycle.corner_tuning(corner)
+    b, c5 = cycle.preset_for(tu)
+    p = cycle.Plant(tu, osc_jitter_s=0.5e-12, ref_jitter_s=0.285e-12, drift_hz_per_s=sign * RAMP, drift_start_s=k0 * T,
+                    drift_stop_s=k0 * T + 10e-6)
+    return cycle.run(p, n_cycles=n, seed=seed, mode="preset", preset_band=b, preset_code=int(round(c5)),
+                     step_s=100e-12), b
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ring_ramp_slips_no_cycle(corner, sign):
+    """The ring 1 % up or down over 10 us from the filter's start (edge 8), presets at the 5 GHz code and +100 ps,
+    bench logic's noise: no cycle slips from the filter's start to the end (4500 edges), the phase error stays within
+    a quarter period (0.8 ns), no band search starts again (the acquisition's time limit waits while no cycle slips),
+    the band stays, and the loop ends locked at the code of 5 GHz with the ramp's 50 MHz (within one code): the code
+    moved the sign opposite to the ramp's by 1 % of 5 GHz over the DAC's step a code (some 50 to 60 codes). Before,
+    the time limit started the search 2048 edges into the ramp and 13 to 34 cycles slipped (the note on the logic on a
+    real die)."""
+    tr, b = ramp_trace(corner, sign, 8)
+    s = tr.start_index
+    assert s == 8
+    assert np.all(np.diff(tr.n_fb[s:]) == 1)
+    assert np.abs(tr.err_s[s:]).max() < T / 4
+    assert not np.any(tr.state[s:] == ctrl.S_CAL) and np.all(tr.band[s:] == b)
+    assert np.all(tr.lock[-256:] == 1)
+    tu = cycle.corner_tuning(corner)
+    want = tu.code_for(b, design.F_TARGET - sign * 0.01 * design.F_TARGET)
+    assert abs(tr.code[-256:].mean() - want) < 1.0
+    moved = tr.code[-256:].mean() - tr.code[s:s + 64].mean()
+    assert -sign * moved > 40
+
+
+@pytest.mark.parametrize("k0", [130, 1500])
+def test_ring_ramp_in_the_tracking_gear_slips_no_cycle(k0):
+    """The same ramp (down, typical) from edge 130, where the tracking gear takes over before lock, and from edge
+    1500, locked: the tracking gear cannot follow it (10 x its slew), a run beyond run_max returns the filter to gear 2
+    (before lock) or is a loss of lock (after it; ACQ in gear 0), and gear 2 follows the ramp: no cycle slips, the
+    phase error within a quarter period, no band search, locked at the end."""
+    tr, b = ramp_trace("typical", -1, k0, n=k0 + 4500)
+    s = tr.start_index
+    assert np.any(tr.gear[k0:k0 + 3125] == 3)
+    assert np.all(np.diff(tr.n_fb[s:]) == 1) and np.abs(tr.err_s[s:]).max() < T / 4
+    assert not np.any(tr.state[s:] == ctrl.S_CAL) and np.all(tr.lock[-256:] == 1)
+
+
 @pytest.mark.parametrize("frac, lost", [(0.9, False), (1.1, True)])
 def test_tracking_gear_drift_limit(frac, lost):
     """The tracking gear follows a ramp of the ring up to its integral slew, ki codes a decision x K_dco at the 5 GHz

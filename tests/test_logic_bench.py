@@ -231,6 +231,10 @@ def test_overlap_tables_shape():
     t = cases_table("gap")
     assert t.range(7)[1] < f5 < t.range(6)[0]
     assert not any(lo <= f5 <= hi for lo, hi in (t.range(b) for b in range(16)))
+    t = cases_table("rail_lo")
+    assert abs(t.code_for(6, f5) - 9) < 0.01 and 900 < t.code_for(7, f5) < 940
+    t = cases_table("rail_hi")
+    assert abs(t.code_for(7, f5) - 1014) < 0.01 and 70 < t.code_for(6, f5) < 100
 
 
 def cases_table(name):
@@ -261,3 +265,113 @@ def test_band_expect_on_records():
     assert chk(rec(lock_t=20.1e-6)) != []
     assert chk(rec(lock_t=float("nan"))) != []
     assert chk(rec(dcc=0)) != []
+
+
+def test_margins_and_the_overlap_choice():
+    """margins: 5 GHz above band b's bottom and below band b + 1's top, on a table worked by hand (band 6 from 4.99 GHz,
+    band 7 up to 5.05 GHz: 10 and 50 MHz); the choice's expectations: rail_lo wants band 7 (its margin the larger),
+    rail_hi band 6 (larger by more than the split count's 39 MHz); a table within the tie raises."""
+    top = (1 << design.DAC_BITS) - 1
+    tu = Tuning([(6, 0, 4.99e9), (6, top, 5.8e9), (7, 0, 4.4e9), (7, top, 5.05e9)])
+    m6, m7 = lc.margins(tu, 6)
+    assert m6 == pytest.approx(10e6) and m7 == pytest.approx(50e6)
+    assert lc.margins(tu, 6, scale=1.001)[0] == pytest.approx(5e9 - 1.001 * 4.99e9)
+    n = 400
+
+    def rec(table, band):
+        tuning = lc.OVERLAP[table]
+        c5 = tuning.code_for(band, design.F_TARGET)
+        r = rec_with([0.0] * n, band=np.full(n, band), dac=np.full(n, round(c5)), dcc_done=np.ones(n, int))
+        r["lock_time_s"] = 12e-6
+        return r
+    lo, hi = lc.overlap_choice_expect("rail_lo", 6), lc.overlap_choice_expect("rail_hi", 6)
+    assert lo(rec("rail_lo", 7)) == [] and lo(rec("rail_lo", 6)) != []
+    assert hi(rec("rail_hi", 6)) == [] and hi(rec("rail_hi", 7)) != []
+    with pytest.raises(ValueError):
+        lc.overlap_choice_expect("overlap", 6)              # the middle of the overlap: a tie
+    tie = lc.overlap_tie_expect("overlap", 6)
+    assert tie(rec("overlap", 6)) == [] and tie(rec("overlap", 7)) == [] and tie(rec("overlap", 6) | {
+        "band": np.full(n, 5)}) != []
+
+
+def track_rec(state, gear, lock, lol, early, nfb=None, err_ps=None):
+    n = len(state)
+    return {"state": np.array(state), "gear": np.array(gear), "lock": np.array(lock), "lol": np.array(lol),
+            "early_in": np.array(early), "nfb": np.arange(n) if nfb is None else np.array(nfb),
+            "k": np.arange(n), "err_s": np.zeros(n) if err_ps is None else np.array(err_ps) * 1e-12,
+            "cal_fail": np.zeros(n, int)}
+
+
+def test_long_run_expect_on_records():
+    """long_run_expect: ACQ, then TRACK with a run of 300 equal decisions kept to its end, then lock held: passes; the
+    same with the run of 200 only (not beyond run_max), with the loop leaving TRACK for gear 0 in the run, with a slip,
+    or with lock dropping after its first assertion: fails."""
+    S = lc.ctrl
+
+    def rec(run=300, leave=None, slip=None, drop=None):
+        n = 1200
+        state = [S.S_ACQ] * 10 + [S.S_TRACK] * (n - 10)
+        gear = [0] * 10 + [3] * (n - 10)
+        early = [i % 2 for i in range(n)]
+        for i in range(20, 20 + run):
+            early[i] = 1
+        lock = [0] * 800 + [1] * (n - 800)
+        lol = [0] * n
+        nfb = list(range(n))
+        if leave is not None:
+            state[leave] = S.S_ACQ
+            gear[leave] = 0
+        if slip is not None:
+            nfb = [x + (1 if i >= slip else 0) for i, x in enumerate(nfb)]
+        if drop is not None:
+            lock[drop] = 0
+        return track_rec(state, gear, lock, lol, early, nfb)
+    chk = lc.long_run_expect()
+    assert chk(rec()) == []
+    assert chk(rec(run=200)) != []
+    assert chk(rec(leave=200)) != []
+    assert chk(rec(slip=500)) != []
+    assert chk(rec(drop=1000)) != []
+
+
+def test_ramp_and_unreachable_expect_on_records():
+    """ramp_expect passes a record that holds the band through the ramp without a slip or a search, locked at the
+    drifted code at the end, and fails one with a slip, a band search, a phase beyond a quarter period; unreachable_
+    expect wants a search after slips in the preset band and a lock in a band that holds 5 GHz, lol 1."""
+    S = lc.ctrl
+    tu = lc.TUNING["typical"]
+    b, c5 = cycle.preset_for(tu)
+    n = 4000
+    p = cycle.Plant(tu, drift_hz_per_s=-lc.RAMP_HZ_PER_S, drift_start_s=8 * design.T_REF,
+                    drift_stop_s=8 * design.T_REF + 10e-6)
+    want = tu.code_for(b, design.F_TARGET + 0.01 * design.F_TARGET)
+
+    def rec(slip=None, cal=None, err=0.0):
+        r = track_rec([S.S_IDLE] * 5 + [S.S_ACQ] * 3000 + [S.S_TRACK] * (n - 3005), [3] * n, [1] * n, [0] * n,
+                      [0] * n, err_ps=[0.0] * n)
+        r["band"], r["dac"], r["plant"] = np.full(n, b), np.full(n, round(want)), p
+        if slip is not None:
+            r["nfb"][slip:] += 1
+        if cal is not None:
+            r["state"][cal] = S.S_CAL
+        r["err_s"][100] = err * 1e-12
+        return r
+    chk = lc.ramp_expect(8, 8 + 3125, b)
+    assert chk(rec()) == []
+    assert chk(rec(slip=1000)) != [] and chk(rec(cal=2100)) != [] and chk(rec(err=900.0)) != []
+    assert chk(rec(err=700.0)) == []
+    un = lc.unreachable_expect(6)
+
+    def urec(final_band=4, slips=True, lol_end=1):
+        r = track_rec([S.S_ACQ] * 900 + [S.S_CAL] * 300 + [S.S_TRACK] * 800, [3] * 2000, [0] * 1200 + [1] * 800,
+                      [0] * 100 + [lol_end] * 1900, [0] * 2000)
+        r["band"] = np.array([6] * 900 + [final_band] * 1100)
+        lo_hi = tu.range(final_band)
+        c = tu.code_for(final_band, design.F_TARGET) if lo_hi[0] <= design.F_TARGET <= lo_hi[1] else 500
+        r["dac"], r["plant"] = np.full(2000, round(c)), cycle.Plant(tu)
+        r["dcc_done"], r["lock_time_s"] = np.ones(2000, int), 5e-6
+        if slips:
+            r["nfb"][500:] += 1
+        return r
+    assert un(urec()) == []
+    assert un(urec(slips=False)) != [] and un(urec(final_band=6)) != [] and un(urec(lol_end=0)) != []

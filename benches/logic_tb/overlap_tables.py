@@ -19,6 +19,10 @@ lands where its case needs it:
     mid_down    band 7 at code 470, 42 codes (0.5 %) below its mid code (pair 6/7 at 12.5 %)
     gap         the middle of a gap between bands 6 and 7 (pair 6/7 at -6 %: band 6's bottom 6 % of band
                 7's span above band 7's top; every other pair 10 to 15 %): no band holds the target
+    rail_lo     band 6 at code 9, 9 codes above its bottom rail, where band 7 holds the target some 100 codes
+                below its top (pair 6/7 at 10 %): the band search's choice within an overlap
+    rail_hi     band 7 at code 1014, 9 codes below its top rail, where band 6 holds the target some 90 codes
+                above its bottom (pair 6/7 at 10 %)
 
 The band step of these tables (band b's bottom some 12 % above band b + 1's) is the measured tables'; their
 DAC range is narrower (14 % instead of some 20 %), so that the overlap is the specification's least.
@@ -53,6 +57,8 @@ TABLES = {
     "mid_up_b": (0.125, ("code", 7, 608)),
     "mid_down": (0.125, ("code", 7, 470)),
     "gap": (-0.06, ("pair_mid",)),
+    "rail_lo": (0.10, ("code", 6, 9)),
+    "rail_hi": (0.10, ("code", 7, 1014)),
 }
 
 

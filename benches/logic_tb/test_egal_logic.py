@@ -54,7 +54,7 @@ async def run_case(dut, case):
     loop = cycle.Loop(case.plant, n_cycles=case.n_cycles, seed=case.seed, writes=writes, reset_edges=reset_edges,
                       stopped=stopped, phi0=phi0)
     rec = {n: [] for n in ("k", "err_s", "band", "dac", "trim", "gear", "lock", "lol", "cal_fail", "dcc_done",
-                           "state", "nfb")}
+                           "state", "nfb", "early_in")}
     mismatches, x_seen, first_mismatch = 0, 0, None
     t_now = int(round(float(cocotb.utils.get_sim_time("ps"))))
     t_base = t_now + 1600            # the case's time zero: one half period from now
@@ -136,7 +136,7 @@ async def run_case(dut, case):
         for n, v in (("k", k), ("err_s", ev["err_s"]), ("band", band), ("dac", dac), ("trim", trim),
                      ("gear", got["gear"] or 0), ("lock", got["lock"] or 0), ("lol", got["lol"] or 0),
                      ("cal_fail", got["cal_fail"] or 0), ("dcc_done", got["dcc_done"] or 0),
-                     ("state", model.state), ("nfb", n_fb_at_edge)):
+                     ("state", model.state), ("nfb", n_fb_at_edge), ("early_in", ev["early"])):
             rec[n].append(v)
     r = {n: np.array(v) for n, v in rec.items()}
     r["plant"] = case.plant

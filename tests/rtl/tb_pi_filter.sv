@@ -13,7 +13,8 @@
 //      never shift, the first up change only starts a period, one of 16 shifts), windows of 16
 //      and 32 decisions in gears 1, 2; alternating decisions shift one gear a window up to 3; a
 //      window with net 2 and only 2 sign changes does not shift; gear_rst and load return to 0,
-//      and after gear_rst a period starts afresh; gear_force holds the gear
+//      and after gear_rst a period starts afresh; gear_ret returns to gear 2 keeping the
+//      integrator (integ_code its whole codes); gear_force holds the gear
 //   F  delta-sigma: the mean of code over 256 edges equals the mean of the integrator within
 //      1/256 code (kp 14.2 = 3/16 code, ki 11.1 = 5/256: quarter-octave mantissas); en = 0 holds
 //   G  the shifts' transfers: kp 8 codes (20.0), ki 0 (the integrator at 128, pc0 128): gear 0's
@@ -38,7 +39,7 @@
 module tb_pi_filter;
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       early = 1'b0, en = 1'b0, load = 1'b0, gear_rst = 1'b0;
+    logic       early = 1'b0, en = 1'b0, load = 1'b0, gear_rst = 1'b0, gear_ret = 1'b0;
     logic [7:0] load_code = 8'd0;
     logic [6:0] kpg [0:3];
     logic [6:0] kig [0:3];
@@ -51,13 +52,14 @@ module tb_pi_filter;
     logic [7:0] code;
     wire  [1:0] gear;
     wire        rail_lo, rail_hi, prev_early;
+    wire  [7:0] integ_code;
 
     pi_filter #(.DAC_BITS(8)) dut (
         .clk_ref(clk), .rst_n(rst_n), .early(early), .en(en), .load(load), .load_code(load_code),
-        .gear_rst(gear_rst), .kp(kpg[gear]), .ki(kig[gear]), .shift_win(shift_win),
+        .gear_rst(gear_rst), .gear_ret(gear_ret), .kp(kpg[gear]), .ki(kig[gear]), .shift_win(shift_win),
         .shift_net(shift_net), .shift_chg(shift_chg), .gear_force_en(gear_force_en),
         .gear_force(gear_force), .code_d(code_d), .code_we(code_we), .gear(gear),
-        .prev_early(prev_early), .rail_lo(rail_lo), .rail_hi(rail_hi)
+        .prev_early(prev_early), .rail_lo(rail_lo), .rail_hi(rail_hi), .integ_code(integ_code)
     );
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)       code <= 8'd0;
@@ -158,7 +160,7 @@ module tb_pi_filter;
 
     task automatic step(input logic e);
         @(negedge clk);
-        load = 1'b0; gear_rst = 1'b0; en = 1'b1; early = e;
+        load = 1'b0; gear_rst = 1'b0; gear_ret = 1'b0; en = 1'b1; early = e;
         @(posedge clk); #1;
         n_edges = n_edges + 1;
         model_step(e);
@@ -279,6 +281,13 @@ module tb_pi_filter;
         if (gear !== 2'd0) fail("E: gear 0 shifted on the first up change after gear_rst");
         step(1'b1);                                          // ... which this up change closes
         if (gear !== 2'd1) fail("E: a period of 4 decisions after gear_rst did not shift the gear");
+        compare_model();
+        @(negedge clk); gear_ret = 1'b1; en = 1'b1; i0 = dut.integ;
+        @(posedge clk); #1;
+        n_edges = n_edges + 1;
+        m_gear = 2; m_have = 0; m_w = 0; m_net = 0; m_chg = 0; m_pstart = 0; m_unw = 0;
+        if (gear !== 2'd2 || dut.integ !== i0[23:0]) fail("E: gear_ret did not return to gear 2 keeping the integrator");
+        if (integ_code !== i0[23:16]) fail("E: integ_code is not the integrator's whole codes");
         compare_model();
         gear_force_en = 1'b1; gear_force = 2'd2;
         for (k = 0; k < 40; k = k + 1) begin
