@@ -16,8 +16,10 @@ the unscaled table runs at f_p, f_p stepping evenly in log frequency from band b
 (egal.cycle.preset_for). Each
 position runs a cold start (egal.cycle.run, mode "cold", CYCLES reference cycles), noiseless, and again with bench
 logic's noise (a seeded random walk of 0.5 ps rms a reference cycle on the ring, 0.285 ps rms white on the
-reference, seed SEED + position). A run's figures (run_one): the retry (the band search's band changed in its first
-CAL after the band steps: search_figures), the search's edges in CAL, the band and code it ended at, cal_fail, and
+reference, seed SEED + position). A run's figures (run_one): the retry (the band search ended its first CAL in another
+band than its band steps found: the split count's choice of band b + 1 or a retry; search_figures), the search's
+edges in CAL, the band and code it ended at, cal_fail, the final band's 5 GHz code's distance from its nearer rail
+(margin, codes) and the largest such distance among the bands that hold 5 GHz (best_margin), and
 the lock time from the first edge (egal.cycle's lock_time_s: nan when lock is not held to the end), and the same
 counted from the edge that leaves BIAS, the sequencer's first state (after_bias_us: bench model's lock_cold adds it to
 the bias start-up of bench bias_start, egal.biasstart.lock_from_power_up; --bias-us does the same here).
@@ -100,8 +102,9 @@ def positions(tuning, n):
 def search_figures(state, band, w_band=None):
     """(retried, cal_edges, band_found) of a run's first band search from the per-edge state and band after each edge
     (egal.cycle.Trace's arrays): the band search's 4 steps end 4 * (SETTLE + W) edges after the first CAL edge (W the
-    band window, DEFAULTS' by default); retried is True when a later edge of that CAL shows another band. Raises when
-    the run never enters CAL or its first CAL does not end within the run."""
+    band window, DEFAULTS' by default); retried is True when that CAL's last edge shows another band (the split
+    count's second half shows band b + 1 for a while and may come back to b: that alone is no retry). Raises when the
+    run never enters CAL or its first CAL does not end within the run."""
     state, band = np.asarray(state), np.asarray(band)
     if state.shape != band.shape or state.ndim != 1:
         raise ValueError("search_figures: state and band must be arrays of one length")
@@ -118,7 +121,7 @@ def search_figures(state, band, w_band=None):
     if kb >= k1:
         raise ValueError(f"search_figures: CAL ended at edge {k1}, before the band steps' end at {kb}")
     found = int(band[kb])
-    return bool(np.any(band[kb:k1] != found)), k1 - k0, found
+    return bool(band[k1 - 1] != found), k1 - k0, found
 
 
 def run_one(tuning, scale, *, noisy, seed, n_cycles=CYCLES, cal=None):
@@ -131,10 +134,15 @@ def run_one(tuning, scale, *, noisy, seed, n_cycles=CYCLES, cal=None):
     w_band = 16 << ((ctrl.DEFAULTS["CAL"] if cal is None else cal) & 7)
     retried, cal_edges, found = search_figures(tr.state, tr.band, w_band)
     k1 = int(np.flatnonzero(tr.state == ctrl.S_CAL)[0]) + cal_edges
+    reach = reachable(tuning, scale)
+    top = (1 << design.DAC_BITS) - 1
+    rail = {b: min(c, top - c) for b, c in reach.items()}
+    final = int(tr.band[-1])
     return dict(retried=retried, cal_edges=cal_edges, band_found=found, band=int(tr.band[k1]),
                 code=int(tr.code[k1]), cal_fail=bool(tr.cal_fail[-1]), lock_us=tr.lock_time_s * 1e6,
                 after_bias_us=(tr.lock_time_s - biasstart.bias_end_s(tr.state, tr.t_s)) * 1e6,
-                final_band=int(tr.band[-1]))
+                final_band=final, margin=rail.get(final, float("nan")),
+                best_margin=max(rail.values(), default=float("nan")))
 
 
 def bias_arg(text):
@@ -187,7 +195,8 @@ def main(argv=None):
                           f"band found {r['band_found']}, retry {int(r['retried'])}, CAL {r['cal_edges']} edges, "
                           f"start band {r['band']} code {r['code']}, lock {r['lock_us']:.2f} us "
                           f"({r['after_bias_us']:.2f} after BIAS), "
-                          f"cal_fail {int(r['cal_fail'])}, final band {r['final_band']} (5 GHz in {codes})",
+                          f"cal_fail {int(r['cal_fail'])}, final band {r['final_band']} (5 GHz in {codes}; "
+                          f"{r['margin']:.0f} codes from a rail, best {r['best_margin']:.0f})",
                           flush=True)
             locks = np.array([r["lock_us"] for r in rows])
             retr = [r for r in rows if r["retried"]]
@@ -196,11 +205,14 @@ def main(argv=None):
             after = np.array([r["after_bias_us"] for r in rows])
             worst_a = np.nanmax(after) if np.any(np.isfinite(after)) else float("nan")
             cal = ctrl.DEFAULTS["CAL"] if a.cal is None else a.cal
+            short = np.array([r["best_margin"] - r["margin"] for r in rows])
             print(f"SUMMARY {corner} {form} CAL 0x{cal:04x} (least overlap {ov:.1f} %): {len(rows)} runs ({a.positions} positions, "
                   f"clean and noisy), retry in {len(retr)}, cal_fail {sum(r['cal_fail'] for r in rows)}, not locked "
                   f"{int(np.sum(~np.isfinite(locks)))}; lock worst {worst:.2f} us, median {np.nanmedian(locks):.2f} "
                   f"us, worst with a retry {worst_r:.2f} us, worst after BIAS {worst_a:.2f} us; "
-                  f"CAL edges worst {max(r['cal_edges'] for r in rows)}",
+                  f"CAL edges worst {max(r['cal_edges'] for r in rows)}; final code from a rail: least "
+                  f"{np.nanmin([r['margin'] for r in rows]):.0f} codes, in another band further in "
+                  f"{int(np.sum(short > 0))} runs (by at most {np.nanmax(short):.0f} codes)",
                   flush=True)
             if corner in a.bias_us:
                 # the search starts at BIAS's end (bias_fast's fall after the 1 us ramp, the reset's release and

@@ -114,6 +114,8 @@ def test_search_figures_known_answers():
     assert band_sweep.search_figures(st, bd) == (False, 4 * 37 + 50, 6)
     st, bd = arrays([7, 6])                                   # the other order: a retry to a faster band
     assert band_sweep.search_figures(st, bd) == (True, 4 * 37 + 50, 7)
+    st, bd = arrays([6, 7, 6])                                # the split count's second half shows band 7, then 6
+    assert band_sweep.search_figures(st, bd) == (False, 4 * 37 + 50, 6)
 
 
 def test_search_figures_rejects():
@@ -147,6 +149,16 @@ def test_run_one_with_and_without_a_retry():
     r = band_sweep.run_one(overlap_table("mid_down"), 1.0, noisy=False, seed=1, n_cycles=3000 + band_sweep.BIAS)
     assert not r["retried"] and r["band_found"] == 7 == r["final_band"] and r["cal_edges"] == 4 * 37 + 4 * 69 + 1
     assert band_sweep.reachable(overlap_table("mid_down"), 1.0).keys() == {7}
+    # the distance from a rail: band 7's 5 GHz code 470 is 470 codes from code 0, the only band
+    assert r["margin"] == r["best_margin"] == pytest.approx(470, abs=0.01)
+
+
+def test_run_one_rail_margins():
+    """rail_lo (5 GHz at band 6's code 9 and band 7's 927.5): the split count takes band 7, whose code lies 95.5 codes
+    from its top rail, the best of the two (band 6: 9 codes from its bottom)."""
+    r = band_sweep.run_one(overlap_table("rail_lo"), 1.0, noisy=False, seed=1, n_cycles=3500 + band_sweep.BIAS)
+    assert r["final_band"] == 7 and r["band_found"] == 6 and r["retried"]
+    assert r["margin"] == pytest.approx(1023 - 927.5, abs=0.1) and r["best_margin"] == r["margin"]
 
 
 def test_run_one_takes_the_cal_word():
