@@ -40,3 +40,12 @@ band_overlap: failed on the merged tree before this fix, passes after (lock at 1
 **Runs.** `python3 benches/logic.py` (SIGNOFF_DIR in /tmp, 13:30 UTC): failures 0, cases 24,
 cal_fail_cases 3, x_outputs 0, 0.67 CPU-minutes; `python3 -m pytest -q tests`: 430 passed. Not run
 here: the model's and the loop's benches (the clean-clone CI runs them).
+
+## Later: the time limit at a slip
+
+ACQ_MAX edges in ACQ now end it at a cycle slip only, and the fourth loss of lock before any lock since the filter's
+last load starts the search: a ramp of the ring that gear 2 follows no longer restarts the band search in mid-ramp,
+and a band that cannot reach the target, whose slipping phase can shift the gears up to TRACK, still ends in a new
+search (the note "Logic on a real die: long runs before lock, the time limit in a ramp, the band further from a
+rail, and the DAC's steps in the cycle model", section 2). The tests named above keep their expectation with fb
+slipping in their stimuli (a band that cannot reach slips cycles); without a slip ACQ holds.

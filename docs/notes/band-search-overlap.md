@@ -72,3 +72,11 @@ lock by 20 us, tracking gear, phase within 20 ps pp, trim done.
   retry that rails again (cal_fail), no neighbour (no retry); band_search's flop count; the tables.
   With the retry's known bit dropped in the RTL alone, and in both, the retry tests failed.
 - Not run: signoff's loop and model benches, the logic's flow.
+
+## Later: the split count
+
+When the coarse search in band b ends within some 240 codes of b's bottom, a split count (b at code 0 and b + 1 at
+the top code, 256 cycles in one count) takes the band whose code lies further from its rail; it finds band b + 1
+where b cannot reach in the 261 cycles the rail count and the retry took (the note "Logic on a real die: long runs
+before lock, the time limit in a ramp, the band further from a rail, and the DAC's steps in the cycle model",
+section 3). band_overlap's middle of the overlap is a tie for it: that case now wants either band.

@@ -93,3 +93,11 @@ tb_replay.sv copied in): 14 failed, the two updated latency tests among them, an
 (1793 edges against 514, 513 against 130, 961 against 194), the falling-edge flop (Yosys) and the STATUS
 clear. The band_search_sense patch applies (offset 23 lines) and bench logic catches it: failures 6.
 Not run: bench flow, loop, model.
+
+## Later: a long run before lock
+
+A run longer than run_max before lock no longer ends TRACK: it marks its window (lock waits), and the sequencer
+returns the filter to gear 2 once at a code; TRACK's bound is now (lock_n + 6) x W + 2 edges, 2050 at the defaults
+(the note "Logic on a real die: long runs before lock, the time limit in a ramp, the band further from a rail, and
+the DAC's steps in the cycle model", section 1). A slip still ends TRACK before lock as after it, and after lock a
+long run is still a loss of lock: lock keeps its meaning.
