@@ -143,6 +143,21 @@ def test_period_table_and_bounds_match_the_rtl():
     assert ctrl.PDEV_BITS == design.DAC_BITS + 5 and "localparam int PW = DAC_BITS + 5;" in text
 
 
+def test_sequencer_and_detector_constants_match_the_rtl():
+    """The constants the model mirrors: ACQ_MAX (2048), RET_M (2 codes) and the fourth loss before lock in
+    rtl/seq.sv, TRACK_EXTRA (6 windows) in rtl/lock_det.sv, and the band search's step numbers (the rail count 8,
+    the split count 9, done 10) in rtl/band_search.sv."""
+    seq = (ROOT / "rtl/seq.sv").read_text()
+    assert int(re.search(r"localparam int ACQ_MAX = (\d+);", seq).group(1)) == ctrl.ACQ_MAX == 2048
+    assert int(re.search(r"localparam int RET_M = (\d+);", seq).group(1)) == ctrl.RETURN_M == 2
+    assert int(re.search(r"PRELOCK_LOSSES_M1 = 2'd(\d+);", seq).group(1)) == ctrl.PRELOCK_LOSSES - 1 == 3
+    ld = (ROOT / "rtl/lock_det.sv").read_text()
+    assert int(re.search(r"localparam int TRACK_EXTRA = (\d+);", ld).group(1)) == ctrl.TRACK_EXTRA == 6
+    bs = (ROOT / "rtl/band_search.sv").read_text()
+    assert "localparam int SP     = RS + 1;" in bs and "localparam int NSTEP  = SP + 1;" in bs
+    assert (ctrl.RAIL_STEP, ctrl.SPLIT_STEP, ctrl.Ctrl().NSTEP) == (8, 9, 10)
+
+
 def test_parameters_match_design():
     text = (ROOT / "rtl/egal_ctrl.sv").read_text()
     assert int(re.search(r"parameter\s+int\s+DAC_BITS\s*=\s*(\d+)", text).group(1)) == design.DAC_BITS
