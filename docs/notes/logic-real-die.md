@@ -30,8 +30,9 @@ the long run left to run, a scratch variant of this change, 08:29 UTC).
 - The sequencer's answer to run_event in TRACK: the filter returns to gear 2 (ACQ, the integrator kept, lol not set:
   no lock was lost; gear_ret, like gear_rst to gear 0), unless it already came back to gear 2 that way since the
   filter's last load or return to gear 0 with its integrator within 2 codes (RET_M) of its code now (ret_seen,
-  ret_code; the comparison taken into a flop, ret_near_q, and read an edge later): then TRACK goes on. The first long run may be a ramp of the ring that the tracking gear cannot follow
-  (section 2: some ten times its slew slips within some 580 decisions of the run); gear 2 follows it. A long run again
+  ret_code; the comparison taken into a flop, ret_near_q, and read an edge later): then TRACK goes on. The first
+  long run may be a ramp of the ring that the tracking gear cannot follow (section 2: at some ten times its slew it
+  slips some 560 to 610 decisions into the run); gear 2 follows it. A long run again
   at the same code after gear 2 settled there again is the tracking gear settling across the DAC's step, and TRACK
   waits for it. A ramp moves the integrator on, some 5 codes between two such runs at ten times the slew.
 - TRACK's bound: lock_det counts the windows that end without lock (nwin), and the (lock_n + 6)-th is an event (a
