@@ -285,9 +285,79 @@ def test_drift_is_a_frequency_ramp():
 
 def test_drift_bad_inputs_raise():
     for bad in (dict(drift_hz_per_s=float("nan")), dict(drift_hz_per_s="1e9"), dict(drift_hz_per_s=None),
-                dict(drift_start_s=-1e-9), dict(drift_start_s=float("inf")), dict(drift_hz_per_s=True)):
+                dict(drift_start_s=-1e-9), dict(drift_start_s=float("inf")), dict(drift_hz_per_s=True),
+                dict(drift_start_s=2e-6, drift_stop_s=1e-6), dict(drift_stop_s=float("nan")), dict(drift_stop_s="1")):
         with pytest.raises(ValueError):
             cycle.Plant(LIN, **bad)
+
+
+def test_drift_stops_and_holds():
+    """A ramp: 0 before drift_start_s, D (t - start) up to drift_stop_s, held at D (stop - start) after it; with no stop
+    it goes on. The loop open at 5 GHz with a ramp of +1 MHz/us from edge 40 to edge 100: the error's step a cycle is
+    N / (5 GHz + D (t - t0)) - T through the ramp and N / (5 GHz + D (t1 - t0)) - T, constant, after it."""
+    q = cycle.Plant(LIN, drift_hz_per_s=5e12, drift_start_s=1e-6, drift_stop_s=3e-6)
+    assert (q.drift_hz(0.5e-6), q.drift_hz(2e-6), q.drift_hz(3e-6), q.drift_hz(9e-6)) == pytest.approx(
+        (0.0, 5e6, 10e6, 10e6))
+    assert cycle.Plant(LIN, drift_hz_per_s=5e12, drift_start_s=1e-6).drift_hz(9e-6) == pytest.approx(40e6)
+    t0, t1 = 40 * T, 100 * T
+    p = cycle.Plant(LIN, drift_hz_per_s=1e12, drift_start_s=t0, drift_stop_s=t1)
+    tr = cycle.run(p, n_cycles=160, seed=1, mode="preset", preset_band=8, preset_code=500, step_s=0.0, regs=OPEN)
+    slope = np.diff(tr.err_s)
+    k = np.arange(1, tr.t_s.size)
+    f_mid = design.F_TARGET + 1e12 * (np.clip((tr.t_s[:-1] + tr.t_s[1:]) / 2, t0, t1) - t0)
+    sel = (k > 41) & (k < 99)
+    assert np.allclose(slope[sel], N / f_mid[sel] - T, rtol=1e-3, atol=1e-17)
+    held = k > 101
+    assert np.allclose(slope[held], N / (design.F_TARGET + 1e12 * (t1 - t0)) - T, rtol=1e-6, atol=1e-17)
+
+
+RAMP = 0.01 * design.F_TARGET / 10e-6        # the ring 1 % in 10 us: 5 MHz/us, some 10 x the tracking gear's slew
+
+
+def ramp_trace(corner, sign, k0, n=4500, seed=3):
+    tu = cycle.corner_tuning(corner)
+    b, c5 = cycle.preset_for(tu)
+    p = cycle.Plant(tu, osc_jitter_s=0.5e-12, ref_jitter_s=0.285e-12, drift_hz_per_s=sign * RAMP, drift_start_s=k0 * T,
+                    drift_stop_s=k0 * T + 10e-6)
+    return cycle.run(p, n_cycles=n, seed=seed, mode="preset", preset_band=b, preset_code=int(round(c5)),
+                     step_s=100e-12), b
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ring_ramp_slips_no_cycle(corner, sign):
+    """The ring 1 % up or down over 10 us from the filter's start (edge 8), presets at the 5 GHz code and +100 ps,
+    bench logic's noise: no cycle slips from the filter's start to the end (4500 edges), the phase error stays within
+    a quarter period (0.8 ns), no band search starts again (the acquisition's time limit waits while no cycle slips),
+    the band stays, and the loop ends locked at the code of 5 GHz with the ramp's 50 MHz (within one code): the code
+    moved the sign opposite to the ramp's by 1 % of 5 GHz over the DAC's step a code (some 50 to 60 codes). Before,
+    the time limit started the search 2048 edges into the ramp and 13 to 34 cycles slipped (the note on the logic on a
+    real die)."""
+    tr, b = ramp_trace(corner, sign, 8)
+    s = tr.start_index
+    assert s == 8
+    assert np.all(np.diff(tr.n_fb[s:]) == 1)
+    assert np.abs(tr.err_s[s:]).max() < T / 4
+    assert not np.any(tr.state[s:] == ctrl.S_CAL) and np.all(tr.band[s:] == b)
+    assert np.all(tr.lock[-256:] == 1)
+    tu = cycle.corner_tuning(corner)
+    want = tu.code_for(b, design.F_TARGET - sign * 0.01 * design.F_TARGET)
+    assert abs(tr.code[-256:].mean() - want) < 1.0
+    moved = tr.code[-256:].mean() - tr.code[s:s + 64].mean()
+    assert -sign * moved > 40
+
+
+@pytest.mark.parametrize("k0", [130, 1500])
+def test_ring_ramp_in_the_tracking_gear_slips_no_cycle(k0):
+    """The same ramp (down, typical) from edge 130, where the tracking gear takes over before lock, and from edge
+    1500, locked: the tracking gear cannot follow it (10 x its slew), a run beyond run_max returns the filter to gear 2
+    (before lock) or is a loss of lock (after it; ACQ in gear 0), and gear 2 follows the ramp: no cycle slips, the
+    phase error within a quarter period, no band search, locked at the end."""
+    tr, b = ramp_trace("typical", -1, k0, n=k0 + 4500)
+    s = tr.start_index
+    assert np.any(tr.gear[k0:k0 + 3125] == 3)
+    assert np.all(np.diff(tr.n_fb[s:]) == 1) and np.abs(tr.err_s[s:]).max() < T / 4
+    assert not np.any(tr.state[s:] == ctrl.S_CAL) and np.all(tr.lock[-256:] == 1)
 
 
 @pytest.mark.parametrize("frac, lost", [(0.9, False), (1.1, True)])
