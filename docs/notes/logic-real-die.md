@@ -199,3 +199,21 @@ search's step end.
 - Not run: bench flow, bench model, bench loop, bench dco, bench dcc, the whole CI and `signoff run`. The gear
   handover in bench loop's transistor runs is unchanged (no long run before lock in a phase step's settling at the
   5 GHz code), but that was not run.
+
+## 6. The binary DAC's measured dice (bench dac)
+
+Bench dac measured the binary DAC itself under the stated mismatch (docs/notes/dac-bench.md: 20 seeds a corner,
+tests/cases/dac_binary_<corner>.csv, benches/dac_cases.py); the stress of section 4 moved to
+tests/cases/dac_stress_<corner>.csv (tests/cases/dac_stress_gen.py), where bench logic's case die_long_run reads its
+die. With this change's logic, `python3 -m egal.dice --set binary` (cycle model, 2026-12-22 10:25 to 10:26 UTC):
+
+| corner | dice that lock and hold in both runs | preset run | cold start | the dice that miss (their steps, LSB) |
+|---|---|---|---|---|
+| typical | 18 of 20 | 18 | 20 | 8 (-0.5 .. +29.6), 14 (-10.5 .. +40.0): the preset run never locks |
+| slow | 19 of 20 | 19 | 19 | 11 (-3.0 .. +15.0): never locks in either run |
+| fast | 18 of 20 | 18 | 20 | 5 (-0.1 .. +15.7), 12 (-5.4 .. +9.2): the preset run never locks |
+
+Each die that misses stays in the tracking gear without lock (TRACK for 1509 to 3580 edges), next to a carry whose
+step is far from one LSB: the logic no longer throws it back to gear 0, but a bang-bang loop on such a step does not
+settle to the lock test's alternating decisions. The DAC, not the logic, is what is left (the idac's redesign,
+docs/notes/dac-bench.md, signoff/pending).
