@@ -200,7 +200,7 @@ search's step end.
   handover in bench loop's transistor runs is unchanged (no long run before lock in a phase step's settling at the
   5 GHz code), but that was not run.
 
-## 6. The binary DAC's measured dice (bench dac)
+## 5. The binary DAC's measured dice (bench dac)
 
 Bench dac measured the binary DAC itself under the stated mismatch (docs/notes/dac-bench.md: 20 seeds a corner,
 tests/cases/dac_binary_<corner>.csv, benches/dac_cases.py); the stress of section 4 moved to
