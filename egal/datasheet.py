@@ -321,9 +321,10 @@ def read_value_rows(path):
 
 
 def source_of(row, netlists):
-    """A row's source from the tag of its about text ((schematic), (model) or (logic)) and the netlist
-    column of its values (a set; empty for a row not measured in the run)."""
-    tags = re.findall(r"\((schematic|model|logic)\)", row.about)
+    """A row's source from the tag of its about text ((schematic), (model) or (logic); a tag may add words after
+    a comma, as in (schematic, stated mismatch)) and the netlist column of its values (a set; empty for a row not
+    measured in the run)."""
+    tags = re.findall(r"\((schematic|model|logic)(?:, [^()]*)?\)", row.about)
     if len(set(tags)) > 1:
         raise DatasheetError(f"row {row.name}: its about text names two sources: {row.about!r}")
     if tags:

@@ -629,3 +629,16 @@ def test_shown_paths_name_no_temporary_folder():
     assert ds.shown_path("signoff/egal.toml") == "signoff/egal.toml"
     assert ds.shown_command(["--run", "/tmp/x/build/signoff/egal", "--commit", "abc", "--work=/tmp/x/build/g.json"]) \
         == "python3 -m egal.datasheet --run build/signoff/egal --commit abc --work=build/g.json"
+
+
+def test_source_tag_with_words_after_a_comma():
+    """A row's source tag may carry words after a comma ((schematic, stated mismatch)); two sources still fail, and
+    a row with no tag fails."""
+    from egal.datasheet import Row, source_of, DatasheetError
+    r = Row(name="r1", about="steps that go backwards (schematic, stated mismatch)")
+    assert source_of(r, {"schematic"}) == "schematic"
+    assert source_of(Row(name="r2", about="a bandwidth (model)"), {"schematic"}) == "model"
+    with pytest.raises(DatasheetError):
+        source_of(Row(name="r3", about="x (schematic, a) and (logic)"), {"schematic"})
+    with pytest.raises(DatasheetError):
+        source_of(Row(name="r4", about="x (stated mismatch)"), {"schematic"})

@@ -559,3 +559,19 @@ and 12), bench loop 2.5 less (the new detector's 15 more transistors, 2.7 more, 
 loads in the open-loop runs and in the closed loop at slow and fast: the note on bench loop's cost). The
 release run of the same commit in another clean clone: spec 37 of 37, faults 4 of 5, SIGNOFF FAIL with the
 listed miss alone. The aim of 140 for the whole run is missed by 4.9.
+
+## The runs of 2026-12-22, afternoon: bench dac and the logic on a real die
+
+Both clean-clone `.ci/run` runs with an empty HOME on this machine passed, SIGNOFF OPEN, exit 0, spec 37 of 38 (the
+new row dac_monotonic open: the binary DAC's steps under mismatch, signoff/pending), faults 4 of 5 (the listed
+miss):
+- 8cd6428 (bench dac added to the run of f56102c's design; started 10:04 UTC, beside bench loop, flow and model
+  runs of the next commit): make test 2892 s, work 146.7, of it counted ngspice 122.20 (bench dac 1.55: 0.60 /
+  0.36 / 0.59 at typical / slow / fast; the rest as in f56102c's run) and other CPU 24.5 (1440.6 CPU-s at a
+  speed ratio of 0.978).
+- afe4f6a (and the logic on a real die; started 10:56 UTC, the machine otherwise quiet): make test 2784 s, work
+  146.9 (raw CPU 148.6 CPU-minutes), counted ngspice 122.20 (bench loop 62.67 and bench model 10.32 as before:
+  their runs do not meet the logic's changed behaviours) and other CPU 24.7 (1479.6 reference CPU-s at a speed
+  ratio of 1.133; bench logic's 33 cases against 26, and the flow on 344 flops against 321). The flow's slacks:
+  setup 79.6 / 80.0 ps, hold 52.3 / 18.8 ps at slow / fast (98.7 / 76.1 / 57.9 / 24.8 before).
+The aim of 140 for the whole run is missed by 6.9.
