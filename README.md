@@ -156,7 +156,7 @@ dco_latch_wide alone. The CI run of afe4f6a ended SIGNOFF OPEN, exit 0, spec 37 
 ## Pending
 
 The list itself is signoff/pending: each row or planted fault that fails in the sign-off run and each
-part not built yet (today the DAC's monotonic steps under mismatch and its segmented redesign), with its
+part not built yet (today the DAC's monotonic steps under mismatch and its redesign), with its
 reason. `make test` prints it after the run; docs/datasheet.md ends with the whole list.
 
 ## Cost
