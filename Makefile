@@ -7,8 +7,10 @@
 #   make loop     bench loop at typical (while designing)
 #   make model    bench model at typical (while designing)
 #   make dcc      bench dcc at typical (while designing): the duty-cycle corrector under mismatch
-#   make dac      bench dac at typical (while designing): the tuning DAC at DC under mismatch
-#   make dac-cases  the DAC's transfers under mismatch for the cycle model (tests/cases/dac_binary_*.csv)
+#   make dac      bench dac at typical (while designing): the coarse-fine tuning DAC at DC under mismatch
+#   make dac-cases  the DACs' records under mismatch for the cycle model (tests/cases/dac_cf_*.csv,
+#                 dac_binary_*.csv)
+#   make idac-cf  write blocks/idac_cf.sp from its generator (egal/idacgen.py)
 #   make logic-bench  bench logic (cocotb in Icarus around the cycle model)
 #   make flow     bench flow alone (while designing): the logic through the kit's stock OpenROAD flow,
 #                 timed at slow and fast (the sign-off run runs it as its bench flow)
@@ -32,7 +34,7 @@ SV     := $(wildcard rtl/*.sv)
 # made anew when the list changes.
 REQS   := $(BUILD)/.requirements
 
-.PHONY: all reqs logic test pytest signoff dco loop model dcc dac dac-cases logic-bench flow tables plots datasheet clean
+.PHONY: all reqs logic test pytest signoff dco loop model dcc dac dac-cases idac-cf logic-bench flow tables plots datasheet clean
 
 all: reqs logic loop
 
@@ -74,7 +76,11 @@ dac: reqs
 	signoff sim $(CONFIG) dac --corner typical
 
 dac-cases: reqs
+	$(PYTHON) benches/dac_cases.py cf
 	$(PYTHON) benches/dac_cases.py binary
+
+idac-cf:
+	$(PYTHON) -m egal.idacgen > blocks/idac_cf.sp
 
 logic-bench: reqs
 	signoff sim $(CONFIG) logic --corner typical

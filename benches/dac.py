@@ -1,13 +1,21 @@
 #!/usr/bin/env python3
-"""Bench dac: the tuning DAC (blocks/idac.sp) alone at DC under the stated mismatch, at one corner.
+"""Bench dac: a tuning DAC alone at DC under the stated mismatch, at one corner.
 
-A command bench of signoff/egal.toml (cell idac): through the sign-off command it works in $SIGNOFF_DIR with
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and $SIGNOFF_CORNER. egal/dacbench.py holds the deck and the
-measurement (20 fixed seeds, an operating point at code 0 and at each leg's code, the transfer composed and checked).
+A command bench of signoff/egal.toml: through the sign-off command it works in $SIGNOFF_DIR with $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, $SIGNOFF_VDD and $SIGNOFF_CORNER. egal/dacbench.py holds the decks and the measurements (20 fixed
+seeds and the nominal netlist).
+
+    python3 benches/dac.py          the coarse-fine DAC, blocks/idac_cf.sp (bench dac: an operating point all on,
+                                    all off and at four check codes a seed, each cell read by its own ammeter)
+    python3 benches/dac.py binary   the binary DAC that the loop runs on today, blocks/idac.sp (bench dac_binary:
+                                    an operating point at code 0 and at each leg's code, the transfer composed)
 
     signoff sim signoff/egal.toml dac --corner typical
 
-Figures (standard output): neg_steps, seeds_neg, dnl_min_lsb, dnl_max_lsb, dnl_worst_lsb, inl_worst_lsb, lsb_ua,
+Figures of the coarse-fine DAC (standard output): neg_steps (neg_fine + neg_coarse), seeds_neg, dnl_* and
+inl_worst_lsb (the fine DAC's, in its own LSB), coarse_step_min_lsb / max, cover_min_lsb, jump_worst_lsb, lsb_ua,
+check_worst_lsb, pg_lift_uv, seeds, cpu_s (egal/dacbench.py, CfResult). Those of the binary DAC: neg_steps,
+seeds_neg, dnl_min_lsb, dnl_max_lsb, dnl_worst_lsb, inl_worst_lsb, lsb_ua,
 """
 
 import os
@@ -34,11 +42,29 @@ def main():
     name = env["CORNER"]
     if name not in biasstart.V_OUT:
         die(f"corner {name!r} has no itune voltage here")
+    args = sys.argv[1:]
+    if args not in ([], ["binary"]):
+        die(f"unknown arguments {args}: none (the coarse-fine DAC) or 'binary'")
     try:
         corner = Corner(Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), float(env["VDD"]))
-        r, _ = dacbench.run_corner(corner, name, biasstart.V_OUT[name])
+        if not args:
+            r, _ = dacbench.run_corner_cf(corner, name, biasstart.V_OUT[name])
+        else:
+            r, _ = dacbench.run_corner(corner, name, biasstart.V_OUT[name])
     except (RuntimeError, ValueError) as exc:
         die(str(exc))
+    if not args:
+        for k in ("neg_steps", "neg_fine", "neg_coarse", "seeds_neg"):
+            print(f"{k} = {getattr(r, k)}")
+        for k in ("dnl_min_lsb", "dnl_max_lsb", "dnl_worst_lsb", "inl_worst_lsb", "coarse_step_min_lsb",
+                  "coarse_step_max_lsb", "cover_min_lsb", "jump_worst_lsb"):
+            print(f"{k} = {getattr(r, k):.3f}")
+        print(f"lsb_ua = {r.lsb_ua:.5f}")
+        print(f"check_worst_lsb = {r.check_worst_lsb:.4f}")
+        print(f"pg_lift_uv = {r.pg_lift_uv:.1f}")
+        print(f"seeds = {len(dacbench.SEEDS)}")
+        print(f"cpu_s = {r.cpu_s:.1f}")
+        return 0
     print(f"neg_steps = {r.neg_steps}")
     print(f"seeds_neg = {r.seeds_neg}")
     print(f"dnl_min_lsb = {r.dnl_min_lsb:.3f}")

@@ -106,3 +106,135 @@ def test_deck_sets_the_code_bits():
     assert "alter vc0 dc = 0.7000" in d and "alter vc2 dc = 0.7000" in d
     assert "alter vc1 dc = 0.0000" in d and "alter vc9 dc = 0.0000" in d
     assert "vh7 h7 0 dc 0.3900" in d and "print i(vs7)" in d
+
+
+# ---- the coarse-fine DAC ------------------------------------------------------------------------------------------
+
+def cf_die(fine_ua=None, coarse_ua=None, base_ua=600.0, eps=0.0):
+    """A CfDie with the given steps (uA): fine cells 0.2 each and coarse legs 3.2 * 2^j unless given; off currents 0
+    (the base apart); the base reads base_ua (1 + eps) all on."""
+    fine_ua = [0.2] * db.CF_NF if fine_ua is None else fine_ua
+    coarse_ua = [3.2 * 2 ** j for j in range(db.CF_NC)] if coarse_ua is None else coarse_ua
+    on = {"nsb": base_ua * (1 + eps) * 1e-6}
+    off = {"nsb": base_ua * 1e-6}
+    on.update({f"nsc{j}": v * 1e-6 for j, v in enumerate(coarse_ua)})
+    on.update({f"nsf{k}": v * 1e-6 for k, v in enumerate(fine_ua)})
+    off.update({c: 0.0 for c in db.CF_CELLS[1:]})
+    return db.CfDie(on, off, sum(on.values()), sum(off.values()))
+
+
+def test_cf_current_known_answer():
+    d = cf_die()
+    # coarse 5 = legs 0 and 2 (3.2 + 12.8 uA), fine 10 (2 uA) over the base 600
+    assert d.current(5, 10) == pytest.approx((600 + 16 + 2) * 1e-6)
+    assert d.current(0, 0) == pytest.approx(600e-6)
+    assert d.lsb() == pytest.approx(0.2e-6)
+
+
+def test_cf_current_leakage_correction_is_linear_in_area():
+    d = cf_die(eps=1e-3)
+    # all on: the base's own reading and every cell's; all off: the base's off reading
+    assert d.current(63, 63) == pytest.approx(d.on["nsb"] + sum(d.on[c] for c in db.CF_CELLS[1:]))
+    assert d.current(0, 0) == pytest.approx(600e-6)
+    mid = d.current(0, 1)           # one fine cell: a 4-fin-gate share of the correction
+    a_all = sum(db.cf_area(c) for c in db.CF_CELLS[1:])
+    assert mid == pytest.approx((600e-6 + 0.2e-6 / 1.001) * (1 + 1e-3 * 4 / a_all))
+
+
+def test_cf_figures_ideal():
+    r = db.cf_figures({1: cf_die()})
+    assert r.neg_steps == 0 and r.seeds_neg == 0
+    assert r.dnl_worst_lsb == pytest.approx(0, abs=1e-9) and r.inl_worst_lsb == pytest.approx(0, abs=1e-9)
+    assert r.coarse_step_min_lsb == pytest.approx(16) and r.coarse_step_max_lsb == pytest.approx(16)
+    # windows 8..55 of neighbours: 47 - 16 = 31 LSB of overlap; a recentring by 16 cells keeps the current
+    assert r.cover_min_lsb == pytest.approx(31)
+    assert r.jump_worst_lsb == pytest.approx(0, abs=1e-9)
+    assert r.lsb_ua == pytest.approx(0.2)
+
+
+def test_cf_figures_a_backward_coarse_step_and_a_dead_fine_cell():
+    # leg 5 at 96 uA against legs 0..4 at 3.2 * 31 = 99.2: the carry 31 -> 32 goes back by 16 LSB
+    coarse = [3.2 * 2 ** j for j in range(5)] + [96.0]
+    fine = [0.2] * db.CF_NF
+    fine[40] = 0.0                  # a cell that adds nothing: a step that does not go forward
+    r = db.cf_figures({1: cf_die(fine, coarse)})
+    assert r.neg_coarse == 1 and r.neg_fine == 1 and r.neg_steps == 2 and r.seeds_neg == 1
+    lsb = (0.2 * 62) / 63
+    assert r.coarse_step_min_lsb == pytest.approx((96 - 99.2) / lsb)
+    assert r.dnl_min_lsb == pytest.approx(-1.0)
+
+
+def test_cf_figures_worst_in_both_orders():
+    a = cf_die(coarse_ua=[3.2, 6.4, 12.8, 25.6, 51.2, 108.0])     # top carry +8.8 uA over binary
+    b = cf_die(coarse_ua=[3.2, 6.4, 12.8, 25.6, 51.2, 100.0])     # +0.8 uA
+    for dice in ({1: a, 2: b}, {1: b, 2: a}):
+        r = db.cf_figures(dice)
+        assert r.coarse_step_max_lsb == pytest.approx((108.0 - 99.2) / 0.2)      # 44 LSB, die a
+        assert r.coarse_step_min_lsb == pytest.approx((100.0 - 99.2) / 0.2)      # 4 LSB, die b
+        assert r.cover_min_lsb == pytest.approx(47 - 44)
+        assert r.jump_worst_lsb == pytest.approx(44 - 16)
+
+
+def test_cf_rejects_garbled():
+    with pytest.raises(ValueError):
+        db.cf_figures({})
+    d = cf_die()
+    with pytest.raises(ValueError):
+        d.current(64, 0)
+    on = dict(d.on)
+    del on["nsf3"]
+    with pytest.raises(ValueError):
+        db.CfDie(on, d.off, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        cf_die(fine_ua=[-0.2] * db.CF_NF).lsb()
+
+
+def test_ammeters_finds_every_cell_once():
+    from egal import idacgen
+    text, cells = db.ammeters(idacgen.netlist())
+    assert cells == db.CF_CELLS
+    assert text.count("Vam_") == len(db.CF_CELLS)
+    assert "Nsf7 am_nsf7 fn7 mf7 " in text and "Vam_nsf7 am_nsf7 iout 0" in text
+    with pytest.raises(ValueError):
+        db.ammeters(idacgen.netlist().replace("Nsf7 iout", "Nsf7 iout2"))
+    with pytest.raises(ValueError):
+        db.ammeters(idacgen.netlist() + idacgen.netlist())       # every cell twice
+
+
+def test_read_cf_op_counts_and_values():
+    cells = ["nsb", "nsf0"]
+    log = "i(vs) = 8.2e-04\nv.xd.vam_nsb#branch = 6.2e-04\nv.xd.vam_nsf0#branch = 1.9e-07\n"
+    tot, vals, _ = db.read_cf_op(log, cells)
+    assert tot == pytest.approx(8.2e-4) and vals["nsf0"] == pytest.approx(1.9e-7)
+    with pytest.raises(RuntimeError):
+        db.read_cf_op(log.replace("v.xd.vam_nsf0#branch = 1.9e-07\n", ""), cells)
+    with pytest.raises(RuntimeError):
+        db.read_cf_op(log + "i(vs) = 1e-3\n", cells)
+    with pytest.raises(RuntimeError):
+        db.read_cf_op(log.replace("6.2e-04", "nan"), cells)
+
+
+def test_cf_line_levels_active_low():
+    lv = db.cf_line_levels(5, 3, 0.7)
+    assert lv["cl0"] == 0.0 and lv["cl1"] == 0.7 and lv["cl2"] == 0.0
+    assert [lv[f"fl{k}"] for k in range(5)] == [0.0, 0.0, 0.0, 0.7, 0.7]
+    with pytest.raises(ValueError):
+        db.cf_line_levels(0, 64, 0.7)
+
+
+def test_cf_csv_round_trip_and_garbled(tmp_path):
+    p = tmp_path / "d.csv"
+    db.write_cf_csv(p, {0: cf_die(), 3: cf_die(eps=1e-4)}, "comment")
+    back = db.read_cf_csv(p)
+    assert sorted(back) == [0, 3]
+    assert back[3].current(17, 20) == pytest.approx(cf_die(eps=1e-4).current(17, 20), rel=1e-9)
+    text = p.read_text()
+    bad = tmp_path / "bad.csv"
+    bad.write_text(text.replace("3,nsf5,", "3,nsf5,x", 1))
+    with pytest.raises(ValueError):
+        db.read_cf_csv(bad)
+    bad.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("3,nsf5,")) + "\n")
+    with pytest.raises(ValueError):
+        db.read_cf_csv(bad)
+    with pytest.raises(ValueError):
+        db.read_cf_csv(tmp_path / "none.csv")
