@@ -518,10 +518,63 @@ def cf_nodesets(nodes, on_volts):
     return out
 
 
-def _nominal_on(corner, lib, top, cells, folder, name):
-    """The nominal netlist's all-on solution {internal node: V} (ngspice's own start)."""
+CF_STACK_DROP_V = 0.01               # the start's guess: each stack node this much further below vdd than the one above
+
+
+def reference_voltage(corner, cells_text, folder, name):
+    """pbias (V) of idac_cf's reference alone (its diode Nmr and Rref, copied from the netlist), one small operating
+    point: the start's guess for the mirrors' gate."""
+    body = cells_text[cells_text.lower().index(".subckt idac_cf "):]
+    body = body[:body.lower().index(".ends")]
+    picked = [ln for ln in body.splitlines() if ln.split()[:1] in (["Nmr"], ["Rref"])]
+    if len(picked) != 2:
+        raise ValueError("reference_voltage: idac_cf's Nmr and Rref were not both found")
+    deck = f"""* bench dac: idac_cf's reference alone (egal/dacbench.py)
+.include {Path(corner.header).resolve()}
+Vdd vdd 0 {float(corner.vdd):.4f}
+{chr(10).join(ln.replace(" vss ", " 0 ") for ln in picked)}
+.control
+op
+print v(pbias)
+.endc
+.end
+"""
+    (folder / f"{name}_ref.sp").write_text(deck)
+    log = spice.run(f"{name}_ref.sp", folder, f"{name}_ref.log")
+    v = re.findall(rf"^\s*v\(pbias\)\s*=\s*{_NUM}\s*$", log, re.MULTILINE)
+    if len(v) != 1 or not 0 < float(v[0]) < float(corner.vdd):
+        raise RuntimeError(f"bench dac: the reference's operating point printed {v!r}")
+    return float(v[0])
+
+
+def start_guess(nodes, vdd, v_pbias, v_out):
+    """A .nodeset for the nominal all-on operating point: pg and pbias at the reference's voltage, every cell's
+    drain node just above iout, each stack's internal nodes CF_STACK_DROP_V apart below vdd, the fast-start
+    inverter's output at vdd (bias_fast low)."""
+    out = []
+    for n in nodes:
+        m = re.fullmatch(r"[cf]\d+_x(\d+)", n)
+        if n in ("pg", "pbias"):
+            v = v_pbias
+        elif n == "fsn":
+            v = vdd
+        elif m:
+            v = vdd - CF_STACK_DROP_V * int(m.group(1))
+        elif re.fullmatch(r"m[cfb]\d*", n):
+            v = v_out + 0.002
+        elif n.startswith("am_"):
+            v = v_out
+        else:
+            raise ValueError(f"start_guess: no rule for node {n!r}")
+        out.append(f"v(xd.{n})={v:.4f}")
+    return ".nodeset " + " ".join(out)
+
+
+def _nominal_on(corner, lib, top, cells, folder, name, cells_text, v_out):
+    """The nominal netlist's all-on solution {internal node: V}, from start_guess."""
     nodes = internal_nodes(lib)
-    deck = cf_deck(corner.header, lib, top, corner.vdd, CF_ALL_ON, "", cells, [f"v(xd.{n})" for n in nodes])
+    guess = start_guess(nodes, corner.vdd, reference_voltage(corner, cells_text, folder, name), v_out)
+    deck = cf_deck(corner.header, lib, top, corner.vdd, CF_ALL_ON, guess, cells, [f"v(xd.{n})" for n in nodes])
     (folder / f"{name}_start.sp").write_text(deck)
     log = spice.run(f"{name}_start.sp", folder, f"{name}_start.log")
     _, _, volts = read_cf_op(log, cells, [f"v(xd.{n})" for n in nodes])
@@ -578,7 +631,7 @@ def run_corner_cf(corner, corner_name, v_out, seeds=SEEDS, name="dac"):
         raise ValueError("the cells netlist holds no idac_cf subcircuit")
     top0 = cf_top_lines(v_out)
     lib0, cells = ammeters(cells_text)
-    nodes, on_volts = _nominal_on(corner, lib0, top0, cells, folder, name)
+    nodes, on_volts = _nominal_on(corner, lib0, top0, cells, folder, name, cells_text, v_out)
     nodesets = cf_nodesets(nodes, on_volts)
     dice, worst, pg_lift = {}, 0.0, float("nan")
     for s in (0,) + tuple(seeds):

@@ -9,7 +9,7 @@ import sys
 
 NF = 63                     # fine cells (unary, one LSB each)
 NC = 6                      # coarse legs (binary in units of 16 LSB, the top three with a designed excess)
-K_FINE, FIN_FINE = 2, 2     # a fine cell's mirror: a 2-stack of 20 nm gates, 2 fins each
+K_FINE, FIN_FINE = 5, 6     # a fine cell's mirror: a 5-stack of 20 nm gates, 6 fins each
 K_COARSE, FIN_COARSE = 6, 96    # a coarse unit (16 LSB): a 6-stack of 20 nm gates, 96 fins each (6 fins an LSB)
 EXTRA_LSB = {3: 2, 4: 6, 5: 16}  # the excess of the top legs over binary, in LSB (6 fins of the stack each)
 SW_FIN_PER_LSB = 1          # steering switches: 1 fin an LSB (fine 1, coarse leg j 16 * 2^j)
@@ -42,7 +42,7 @@ HEADER = """\
 *   - coarse leg j (j = 0 .. 5, port cnj): a 6-stack of 20 nm PMOS (Ncj_0 .. Ncj_5, gates on pg) into node mcj,
 *     then a steering pair: PMOS Nscj from mcj to iout, NMOS Ndcj from mcj to vss, both gates on cnj. cnj low: the
 *     PMOS conducts the leg's current into iout and the NMOS is off; cnj high: the NMOS dumps it to vss.
-*   - fine cell k (k = 0 .. 62, port fnk): a 2-stack of 20 nm PMOS (Nfk_0, Nfk_1) into node mfk, the same
+*   - fine cell k (k = 0 .. 62, port fnk): a 5-stack of 20 nm PMOS (Nfk_0 .. Nfk_4) into node mfk, the same
 *     steering pair Nsfk / Ndfk on fnk.
 *   Every code line is active low (0: the cell's current goes to iout), a CMOS level from the logic's output
 *   cell, which drives both devices of the pair: no inverter in the cell. The fine code f (0 .. 63) turns on
@@ -55,29 +55,39 @@ HEADER = """\
 *   - Unit and current density: the reference sets some 0.2 uA a fin of a single 20 nm device (Iref about 102 uA
 *     into Rref 4.2k at typical, pbias about 0.43 V), the density of the binary idac's unit; a k-stack of k fins
 *     carries about the same current (scratch runs at a held gate, typical, 25 C: a 2-stack of 2 fins 0.90 times a
-*     single fin, a 4-stack of 4 0.86 times, a 6-stack of 6 0.85 times), so an LSB is one fin-equivalent: about
-*     0.19 uA at typical, 0.17 at slow and 0.24 at fast (bench dac).
-*   - Fine cell, a 2-stack of 2 fins (4 fin-gates): monotonic by construction, so its size is set by its DNL and
-*     by the cost of 63 cells in the loop's deck: its current sigma is some 0.4 to 0.56 LSB (bench dac's seeds).
+*     single fin, a 4-stack of 4 0.86 times), so an LSB is about one fin-equivalent.
+*   - Fine cell, a 5-stack of 6 fins (30 fin-gates, about one fin-equivalent of current): monotonic by
+*     construction whatever its size, so its size is set by its DNL: a first draft of 2-stacks of 2 fins (4
+*     fin-gates) carried a current sigma of 0.40 to 0.56 LSB and a worst DNL of 2.7 LSB over the seeds; this
+*     cell's sigma is FINE_SIGMA LSB at typical / slow / fast (bench dac, 20 seeds; the runs below). Its cost is
+*     seven devices a cell, of which the loop's deck needs only the cells that a run moves.
 *   - Coarse unit, a 6-stack of 96 fins for 16 LSB (6 fins an LSB, 36 fin-gates an LSB): the sigma of the top
-*     carry, leg 5 against legs 0 .. 4, grows as the square root of the coarse current over the area an LSB (some
-*     7 LSB with 16 fin-gates an LSB in a scratch run, some 4 to 5 LSB here: bench dac). Every coarse step must stay
-*     above 0 (monotonic) and below the fine window's span, 47 LSB (codes 8 to 55), with margin at both ends:
-*     that needs the top carry's sigma under some 5 LSB.
+*     carry, leg 5 against legs 0 .. 4, grows as the square root of the coarse current over the area an LSB. With
+*     16 fin-gates an LSB (a scratch draft of 4-stacks) it was some 7 LSB and 2 of 60 dice had a coarse step that
+*     went backwards; here it is 4.95 / 3.88 / 5.32 LSB (the carry into leg 3: 3.1 / 2.5 / 3.4). Every coarse
+*     step must stay above 0 (monotonic) and below the fine window's span, 47 LSB (codes 8 to 55), with margin at
+*     both ends: the top carry's sigma must stay under some 5 LSB.
 *   - The top legs' excess (legs 3, 4, 5: 2, 6 and 16 LSB more than binary): each carry step is then about 15 LSB
-*     plus the excess less the excesses below it (some 17, 19 and 23 LSB at the carries into legs 3, 4, 5), which
-*     puts the step whose sigma is largest near the middle of 0 .. 47 rather than 15 LSB from its lower end.
-*   - Why not more coarse area: the gates' leakage crosses Rf (35k) and lifts pg above pbias: some 41 uV at
-*     typical, 71 at slow, 28 at fast for this array's some 40 000 fin-gates (scratch operating points, against
-*     about 15 and 30 uV for the binary idac); 1 uV is some 0.1 LSB of the whole current, and that drop settles
-*     with (Rf + 1/gm) Cf after the fast start, so area beyond this is paid in start-up time.
+*     plus the excess less the excesses below it (17.0, 18.9 and 22.7 LSB at the carries into legs 3, 4, 5 at
+*     typical, nominal), which puts the step whose sigma is largest near the middle of 0 .. 47 rather than 15 LSB
+*     from its lower end. The coarse steps of the 20 seeds lie within 10.4 .. 36.1 / 11.8 .. 33.9 / 9.7 .. 36.6
+*     LSB, and neighbouring fine windows overlap by 8.7 / 11.3 / 8.1 LSB at least.
+*   - Why not more coarse area: the gates' leakage crosses Rf (35k) and lifts pg above pbias: 90 / 154 / 63 uV
+*     (nominal, bench dac) for the some 40 000 fin-gates on pg, against about 15 and 30 uV at typical and slow
+*     for the binary idac; 1 uV is some 0.1 LSB of the whole current, and that drop settles with (Rf + 1/gm) Cf
+*     after the fast start (bench bias_start measures it on the binary idac; this DAC's start is not measured
+*     yet), so area beyond this is paid in start-up time.
+*   - Measured (bench dac of commit 16998db, 2026-12-22 13:37 UTC, benches/dac_cases.py cf; tests/cases/
+*     dac_cf_*.csv): LSB 0.189 / 0.171 / 0.241 uA nominal; 625 uA at code (0, 0) and 821 uA at (63, 63) at typical
+*     (544 / 727 at slow, 834 / 1078 at fast), a span of 1 013 to 1 068 LSB; the reference's mismatch moves a die's
+*     whole current by 3.3 to 4.5 % (1 sigma, over the seeds). No step goes backwards at any corner.
 *   - Steering pairs, 1 fin an LSB (PMOS and NMOS alike): no node floats in either state (the binary idac's off
 *     legs needed 100 Mohm bleeds; this DAC has none), the mirror stays in saturation both ways (mc at iout or near
 *     vss), and the current of a cell that is off goes to vss: the DAC draws its full current (some 0.82 mA at
 *     typical) whatever the code.
 *   - Reference diode, 512 fins: its threshold offset moves every leg alike (a gain error of the die, which the
-*     band search and the loop absorb, not a step); 512 fins keep it near 4 % of current (1 sigma) at the cost of
-*     some 0.1 mA more reference current than a 128-fin diode.
+*     band search and the loop absorb, not a step); 512 fins keep it near 4 % of current (1 sigma, measured above)
+*     at the cost of some 0.08 mA more reference current than a 128-fin diode.
 *   - Base 3000 fins, about 625 uA at typical: as in the binary idac, most of the ring's current, so that the
 *     DAC's span (coarse 0 .. 63 and fine 0 .. 63: some 1 070 LSB) is about a third of it.
 *   - Filter Rf 35k, Cf 190 pF and the fast-start switch: as in blocks/idac.sp, whose header gives their reasons.

@@ -238,3 +238,23 @@ def test_cf_csv_round_trip_and_garbled(tmp_path):
         db.read_cf_csv(bad)
     with pytest.raises(ValueError):
         db.read_cf_csv(tmp_path / "none.csv")
+
+
+def test_start_guess_rules_and_unknown_node():
+    g = db.start_guess(["pg", "pbias", "fsn", "c2_x3", "f5_x1", "mc2", "mf5", "mb", "am_nsf5"], 0.7, 0.43, 0.39)
+    assert g.startswith(".nodeset ")
+    assert "v(xd.pg)=0.4300" in g and "v(xd.fsn)=0.7000" in g
+    assert "v(xd.c2_x3)=0.6700" in g and "v(xd.f5_x1)=0.6900" in g
+    assert "v(xd.mc2)=0.3920" in g and "v(xd.am_nsf5)=0.3900" in g
+    with pytest.raises(ValueError):
+        db.start_guess(["pg", "zz"], 0.7, 0.43, 0.39)
+
+
+def test_internal_nodes_of_the_generated_block():
+    from egal import idacgen
+    text, _ = db.ammeters(idacgen.netlist())
+    nodes = db.internal_nodes(text)
+    assert "pg" in nodes and "mc5" in nodes and "c5_x5" in nodes and "am_nsf62" in nodes
+    assert "iout" not in nodes and "vdd" not in nodes and "fn3" not in nodes
+    with pytest.raises(ValueError):
+        db.internal_nodes("* nothing\n")
