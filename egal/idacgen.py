@@ -59,28 +59,33 @@ HEADER = """\
 *   - Fine cell, a 5-stack of 6 fins (30 fin-gates, about one fin-equivalent of current): monotonic by
 *     construction whatever its size, so its size is set by its DNL: a first draft of 2-stacks of 2 fins (4
 *     fin-gates) carried a current sigma of 0.40 to 0.56 LSB and a worst DNL of 2.7 LSB over the seeds; this
-*     cell's sigma is FINE_SIGMA LSB at typical / slow / fast (bench dac, 20 seeds; the runs below). Its cost is
+*     cell's sigma is 0.19 / 0.15 / 0.21 LSB at typical / slow / fast (bench dac, 20 seeds; the runs below). Its cost is
 *     seven devices a cell, of which the loop's deck needs only the cells that a run moves.
 *   - Coarse unit, a 6-stack of 96 fins for 16 LSB (6 fins an LSB, 36 fin-gates an LSB): the sigma of the top
 *     carry, leg 5 against legs 0 .. 4, grows as the square root of the coarse current over the area an LSB. With
 *     16 fin-gates an LSB (a scratch draft of 4-stacks) it was some 7 LSB and 2 of 60 dice had a coarse step that
-*     went backwards; here it is 4.95 / 3.88 / 5.32 LSB (the carry into leg 3: 3.1 / 2.5 / 3.4). Every coarse
+*     went backwards; here it is 4.1 / 3.1 / 4.6 LSB (the carry into leg 3: 2.1 / 1.6 / 2.3). Every coarse
 *     step must stay above 0 (monotonic) and below the fine window's span, 47 LSB (codes 8 to 55), with margin at
 *     both ends: the top carry's sigma must stay under some 5 LSB.
 *   - The top legs' excess (legs 3, 4, 5: 2, 6 and 16 LSB more than binary): each carry step is then about 15 LSB
-*     plus the excess less the excesses below it (17.0, 18.9 and 22.7 LSB at the carries into legs 3, 4, 5 at
-*     typical, nominal), which puts the step whose sigma is largest near the middle of 0 .. 47 rather than 15 LSB
-*     from its lower end. The coarse steps of the 20 seeds lie within 10.4 .. 36.1 / 11.8 .. 33.9 / 9.7 .. 36.6
-*     LSB, and neighbouring fine windows overlap by 8.7 / 11.3 / 8.1 LSB at least.
-*   - Why not more coarse area: the gates' leakage crosses Rf (35k) and lifts pg above pbias: 90 / 154 / 63 uV
-*     (nominal, bench dac) for the some 40 000 fin-gates on pg, against about 15 and 30 uV at typical and slow
+*     plus the excess less the excesses below it (14.9, 16.6 and 19.9 LSB at the carries into legs 3, 4, 5 at
+*     typical, nominal; 13.3 at the others: the fine cell carries a little more than a sixteenth of a coarse
+*     unit), which moves the step whose sigma is largest away from 0 toward the middle of 0 .. 47. The coarse
+*     steps of the 20 seeds lie within 10.1 .. 32.8 / 10.7 .. 29.5 / 9.8 .. 34.5 LSB, and neighbouring fine
+*     windows overlap by 14.5 / 17.8 / 12.9 LSB at least.
+*   - Why not more coarse area: the gates' leakage crosses Rf (35k) and lifts pg above pbias: 94 / 160 / 65 uV
+*     (nominal, bench dac) for the some 42 000 fin-gates on pg, against about 15 and 30 uV at typical and slow
 *     for the binary idac; 1 uV is some 0.1 LSB of the whole current, and that drop settles with (Rf + 1/gm) Cf
 *     after the fast start (bench bias_start measures it on the binary idac; this DAC's start is not measured
 *     yet), so area beyond this is paid in start-up time.
-*   - Measured (bench dac of commit 16998db, 2026-12-22 13:37 UTC, benches/dac_cases.py cf; tests/cases/
-*     dac_cf_*.csv): LSB 0.189 / 0.171 / 0.241 uA nominal; 625 uA at code (0, 0) and 821 uA at (63, 63) at typical
-*     (544 / 727 at slow, 834 / 1078 at fast), a span of 1 013 to 1 068 LSB; the reference's mismatch moves a die's
-*     whole current by 3.3 to 4.5 % (1 sigma, over the seeds). No step goes backwards at any corner.
+*   - Measured (bench dac, benches/dac_cases.py cf, 2026-12-22 13:43 UTC; tests/cases/dac_cf_*.csv): LSB 0.215 /
+*     0.201 / 0.268 uA nominal; 625 uA at code (0, 0) and 823 uA at (63, 63) at typical (544 / 729 at slow,
+*     834 / 1080 at fast), a span of some 920 LSB, the binary idac's current span; the reference's mismatch moves
+*     a die's whole current by 3.3 to 4.5 % (1 sigma, over the seeds). No step goes backwards at any corner,
+*     worst |DNL| 0.82 / 0.61 / 0.91 LSB, worst INL 2.2 / 1.7 / 2.5 LSB. At the other temperature ends (the same
+*     bench's measurement with the header's temperature changed, scratch runs: typical at 0 and 105 C, slow at
+*     0 C, fast at 105 C) no step goes backwards either, worst |DNL| 0.93, INL 2.46, overlap 12.95 LSB at least,
+*     pg's lift up to 135 uV (typical, 105 C).
 *   - Steering pairs, 1 fin an LSB (PMOS and NMOS alike): no node floats in either state (the binary idac's off
 *     legs needed 100 Mohm bleeds; this DAC has none), the mirror stays in saturation both ways (mc at iout or near
 *     vss), and the current of a cell that is off goes to vss: the DAC draws its full current (some 0.82 mA at

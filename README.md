@@ -8,9 +8,10 @@ current-controlled ring. The ring is built from latch-coupled feed-forward diffe
 cells (the Type-A cell of "Integration Techniques of Phase Locked Loops for SoCs in Fine
 Design-Rule Process", section 3.2.3), its range set by switched capacitor bands and tuned within a
 band by a 10-bit PMOS-mirror current DAC whose resistor reference is low-pass filtered (binary today:
-under the stated mismatch its steps go backwards at many codes, bench dac, on signoff/pending; in the cycle
-model on its measured steps 18 / 19 / 18 of 20 dice lock and hold at typical / slow / fast,
-docs/notes/logic-real-die.md, section 5). The
+under the stated mismatch its steps go backwards at many codes, on signoff/pending; in the cycle model on its
+measured steps 18 / 19 / 18 of 20 dice lock and hold at typical / slow / fast). Its successor, the
+coarse-fine idac_cf (63 unary fine cells, six coarse legs), has no step backwards at any corner over 20
+mismatch seeds (bench dac) and waits for the logic's split to enter the loop (docs/notes/dac-coarse-fine.md). The
 logic starts the loop itself: a binary band search by counting the divided clock against the
 reference, then a proportional-integral filter whose gains shift through four gears, each on its
 integrator's own settling, from acquisition to tracking, with lock and loss-of-lock detection and a
@@ -134,7 +135,7 @@ runs one bench at the typical corner: `make dco`, `make model`, `make loop`, `ma
 `make logic-bench`, `make flow` (or `signoff sim signoff/egal.toml BENCH --corner C`, for instance bench
 bias_start, the idac's start-up from the supply's rise, which the sign-off run skips: no row takes
 its figures). `make tables` makes the tuning tables of tests/cases/ again from bench dco, `make
-dac-cases` the DAC's transfers under mismatch from bench dac, `make plots`
+dac-cases` the DACs' records under mismatch, `make idac-cf` blocks/idac_cf.sp from its generator, `make plots`
 draws docs/plots/*.png from the last runs' data, and `make datasheet` writes docs/datasheet.md and
 this README's generated tables from build/signoff/egal and build/ci-work/gate.json (`make datasheet
 RUN=... WORK=...` for a run elsewhere, such as a clean clone's; see the Makefile).
@@ -156,8 +157,7 @@ dco_latch_wide alone. The CI run of afe4f6a ended SIGNOFF OPEN, exit 0, spec 37 
 ## Pending
 
 The list itself is signoff/pending: each row or planted fault that fails in the sign-off run and each
-part not built yet (today the DAC's monotonic steps under mismatch and its redesign), with its
-reason. `make test` prints it after the run; docs/datasheet.md ends with the whole list.
+part not built yet (today the loop on the coarse-fine DAC and its dice), with its reason. `make test` prints it after the run; docs/datasheet.md ends with the whole list.
 
 ## Cost
 

@@ -102,3 +102,10 @@ loop run tied and their cells merged), or a coarse DAC that acquisition sets and
 to 32 cells of one LSB, monotonic whatever the mismatch, since each step adds one cell) that the tracking gear
 moves alone, with the logic recentring it through the coarse DAC when it nears an end. The second keeps the
 loop's codes on unary cells by construction and is the next attempt.
+
+## What came of it (afternoon of 2026-12-22)
+
+The coarse-fine DAC was built as blocks/idac_cf.sp (a coarse DAC of six binary legs and a 63-cell unary fine DAC,
+the fine window held by the logic), and bench dac now measures it: no step backwards at any corner over the 20
+seeds (dac-coarse-fine.md). The binary idac, which the loop still runs on, is measured by bench dac_binary, which the
+sign-off run does not run (no row takes its figures); its figures above stay on signoff/pending.
