@@ -16,7 +16,7 @@ SW_FIN_PER_LSB = 1          # steering switches: 1 fin an LSB (fine 1, coarse le
 BASE_FIN = 3000             # the always-on base: one 20 nm device of 3000 fins and its series device
 REF_FIN = 512               # the reference diode: one 20 nm device of 512 fins
 RREF = 4200                 # ohm (times res_scale)
-RF, CF = "35k", "190p"      # the reference filter (times res_scale, cap_scale)
+RF, CF = "10k", "190p"      # the reference filter (times res_scale, cap_scale)
 FS_FIN = 32                 # the fast-start switch
 
 HEADER = """\
@@ -73,11 +73,11 @@ HEADER = """\
 *     unit), which moves the step whose sigma is largest away from 0 toward the middle of 0 .. 47. The coarse
 *     steps of the 20 seeds lie within 10.1 .. 32.8 / 10.7 .. 29.5 / 9.8 .. 34.5 LSB, and neighbouring fine
 *     windows overlap by 14.5 / 17.8 / 12.9 LSB at least.
-*   - Why not more coarse area: the gates' leakage crosses Rf (35k) and lifts pg above pbias: 94 / 160 / 65 uV
-*     (nominal, bench dac) for the some 42 000 fin-gates on pg, against about 15 and 30 uV at typical and slow
-*     for the binary idac; 1 uV is some 0.1 LSB of the whole current, and that drop settles with (Rf + 1/gm) Cf
-*     after the fast start (bench bias_start measures it on the binary idac; this DAC's start is not measured
-*     yet), so area beyond this is paid in start-up time.
+*   - Why not more coarse area: the gates' leakage crosses Rf and lifts pg above pbias: 94 / 160 / 65 uV with
+*     35k (nominal, bench dac) for the some 42 000 fin-gates on pg, against about 15 and 30 uV at typical and slow
+*     for the binary idac (with 10k, below, some 3.5 times less); 1 uV is some 0.1 LSB of the whole current, and
+*     that drop settles with (Rf + 1/gm) Cf after the fast start, so area beyond this is paid in start-up time or
+*     in a smaller Rf and its noise.
 *   - Measured (bench dac, benches/dac_cases.py cf, 2026-12-22 13:43 UTC; tests/cases/dac_cf_*.csv): LSB 0.215 /
 *     0.201 / 0.268 uA nominal; 625 uA at code (0, 0) and 823 uA at (63, 63) at typical (544 / 729 at slow,
 *     834 / 1080 at fast), a span of some 920 LSB, the binary idac's current span; the reference's mismatch moves
@@ -95,7 +95,19 @@ HEADER = """\
 *     at the cost of some 0.08 mA more reference current than a 128-fin diode.
 *   - Base 3000 fins, about 625 uA at typical: as in the binary idac, most of the ring's current, so that the
 *     DAC's span (coarse 0 .. 63 and fine 0 .. 63: some 1 070 LSB) is about a third of it.
-*   - Filter Rf 35k, Cf 190 pF and the fast-start switch: as in blocks/idac.sp, whose header gives their reasons.
+*   - Filter Rf 10k, Cf 190 pF (the binary idac has 35k): the gates' leakage crosses Rf, and after the fast start
+*     the current settles with (Rf + 1/gm) Cf from the drop that it leaves. Scratch runs of bench bias_start's
+*     transient with this DAC (the supply's 1 us ramp, BIAS of 2048 cycles, the fast-start switch opening at
+*     7.56 us), the time after which the current stays within one LSB, typical / slow: 22.0 / 29.8 us with 35k,
+*     12.4 / 15.3 us with 17.5k, 9.1 / 10.4 us with 10k (the binary idac: 8.4 / 7.0 us). The cost is the
+*     resistor's noise, 4kT / Rf through the same low-pass: the output's noise density at the binary idac's 5 GHz
+*     current (scratch .noise, against the binary idac at the same current), typical / slow: at 1 MHz 1.20 / 1.12
+*     times with 35k, 1.72 / 1.37 with 17.5k, 2.47 / 1.72 with 10k; at 10 MHz 1.04 to 1.08 times with any of
+*     them. The loop's bandwidth (some 3 MHz) suppresses the DAC's noise below it, so the noise above some 3 MHz,
+*     nearly unchanged, is what the jitter sees: 10k is taken for the start. The reference's own noise is some 4
+*     times lower than in the binary idac (its current is 4 times larger and the mirror's ratio 4 times smaller),
+*     which the filter's corner, 1 / (2 pi (Rf + 1/gm) Cf), some 80 kHz at typical, leaves below the rest. The
+*     fast-start switch is as in blocks/idac.sp, whose header gives its reasons.
 *   - Wire loads 0.15 fF on every internal node.
 """
 

@@ -75,6 +75,23 @@ The other temperature ends (scratch runs of the same measurement with the header
 worst jump 19.25 LSB, pg's lift up to 135 uV (typical, 105 C). These are not in the sign-off run, which keeps the
 corners' own temperatures.
 
+## Its noise against the binary idac's (scratch .noise, not in a bench)
+
+The output current's noise density into the ring's itune voltage at the same current, the binary idac at its 5 GHz
+code against idac_cf at the (c, f) of nearly the same current (typical: code 428, 683.0 uA against (18, 30), 683.9
+uA; slow: code 195, 546.5 uA against (0, 14), 546.4 uA), A^2/Hz:
+
+| corner | 100 kHz binary / cf | 1 MHz binary / cf | 10 MHz binary / cf |
+|---|---|---|---|
+| typical | 9.38e-21 / 1.37e-20 (1.46 x) | 2.68e-22 / 3.22e-22 (1.20 x) | 1.71e-22 / 1.77e-22 (1.04 x) |
+| slow | 2.92e-21 / 4.27e-21 (1.47 x) | 1.67e-22 / 1.87e-22 (1.12 x) | 1.38e-22 / 1.42e-22 (1.03 x) |
+
+The rise falls with frequency, as flicker noise does: the base and the reference diode are single 20 nm devices, a
+third of the gate area of the binary idac's 60 nm ones. What this does to the jitter is for bench model to say once
+the loop runs on idac_cf (the DAC's share of the jitter budget, at slow); a base of 3-stacks would take the base's
+flicker noise back at the cost of 6 000 more fin-gates on pg (some 15 % more of pg's lift). At fast the operating
+point of this scratch deck did not converge from its start guess, so fast is not in the table.
+
 ## What is not done, and the next attempt
 
 - The loop does not run on idac_cf yet: the logic still gives a 10-bit binary code, egal_analog instantiates the
