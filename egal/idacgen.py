@@ -78,14 +78,14 @@ HEADER = """\
 *     for the binary idac (with 10k, below, some 3.5 times less); 1 uV is some 0.1 LSB of the whole current, and
 *     that drop settles with (Rf + 1/gm) Cf after the fast start, so area beyond this is paid in start-up time or
 *     in a smaller Rf and its noise.
-*   - Measured (bench dac, benches/dac_cases.py cf, 2026-12-22 13:43 UTC; tests/cases/dac_cf_*.csv): LSB 0.215 /
+*   - Measured (bench dac, benches/dac_cases.py cf, 2026-12-22 14:04 UTC; tests/cases/dac_cf_*.csv): LSB 0.215 /
 *     0.201 / 0.268 uA nominal; 625 uA at code (0, 0) and 823 uA at (63, 63) at typical (544 / 729 at slow,
 *     834 / 1080 at fast), a span of some 920 LSB, the binary idac's current span; the reference's mismatch moves
 *     a die's whole current by 3.3 to 4.5 % (1 sigma, over the seeds). No step goes backwards at any corner,
 *     worst |DNL| 0.82 / 0.61 / 0.91 LSB, worst INL 2.2 / 1.7 / 2.5 LSB. At the other temperature ends (the same
 *     bench's measurement with the header's temperature changed, scratch runs: typical at 0 and 105 C, slow at
-*     0 C, fast at 105 C) no step goes backwards either, worst |DNL| 0.93, INL 2.46, overlap 12.95 LSB at least,
-*     pg's lift up to 135 uV (typical, 105 C).
+*     0 C, fast at 105 C, with Rf 35k) no step goes backwards either, worst |DNL| 0.93, INL 2.46, overlap 12.95
+*     LSB at least. pg's lift with Rf 10k: 27 / 46 / 19 uV at typical / slow / fast.
 *   - Steering pairs, 1 fin an LSB (PMOS and NMOS alike): no node floats in either state (the binary idac's off
 *     legs needed 100 Mohm bleeds; this DAC has none), the mirror stays in saturation both ways (mc at iout or near
 *     vss), and the current of a cell that is off goes to vss: the DAC draws its full current (some 0.82 mA at

@@ -62,23 +62,34 @@ of counted work for the three corners (the work ledger of runs at 13:47 UTC: 384
 of it their starts, which the gate counts by device-iterations instead), against 1.55 for the binary DAC's bench in the CI run of
 afe4f6a.
 
-Results (bench dac, benches/dac_cases.py cf at 13:43 UTC; tests/cases/dac_cf_*.csv):
+Results (bench dac, benches/dac_cases.py cf at 14:04 UTC, Rf 10k; tests/cases/dac_cf_*.csv):
 
 | corner | steps not forward | worst DNL (LSB) | worst INL (LSB) | coarse steps (LSB) | least overlap (LSB) | worst jump (LSB) | LSB (uA) | pg lift (uV) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 | 0.82 | 2.22 | 10.1 .. 32.8 | 14.5 | 17.6 | 0.203 | 94 |
-| slow | 0 | 0.61 | 1.68 | 10.7 .. 29.5 | 17.8 | 14.0 | 0.193 | 160 |
-| fast | 0 | 0.91 | 2.48 | 9.8 .. 34.5 | 12.9 | 19.3 | 0.250 | 65 |
+| typical | 0 | 0.82 | 2.22 | 10.1 .. 32.8 | 14.5 | 17.6 | 0.204 | 27 |
+| slow | 0 | 0.61 | 1.68 | 10.7 .. 29.5 | 17.8 | 14.0 | 0.194 | 46 |
+| fast | 0 | 0.91 | 2.48 | 9.8 .. 34.5 | 12.9 | 19.3 | 0.251 | 19 |
 
 The other temperature ends (scratch runs of the same measurement with the header's temperature changed: typical at
-0 and 105 C, slow at 0 C, fast at 105 C): no step backwards, worst |DNL| 0.93, INL 2.46, least overlap 12.95 LSB,
-worst jump 19.25 LSB, pg's lift up to 135 uV (typical, 105 C). These are not in the sign-off run, which keeps the
+0 and 105 C, slow at 0 C, fast at 105 C; with Rf 35k, which moves only pg's lift): no step backwards, worst |DNL|
+0.93, INL 2.46, least overlap 12.95 LSB, worst jump 19.25 LSB. These are not in the sign-off run, which keeps the
 corners' own temperatures.
+
+## The start and the filter's resistor (scratch runs, not in a bench)
+
+With the binary idac's Rf of 35k, this array's gate leakage (94 / 160 uV across Rf at typical / slow) left the current
+22.0 / 29.8 us after the supply's start to come within one LSB for good (bench bias_start's transient with idac_cf
+in place of the idac: the supply's 1 us ramp, the fast-start switch opening at 7.56 us), against 8.4 / 7.0 us for the
+binary idac; that would have put lock_cold past its 20 us. With 17.5k: 12.4 / 15.3 us; with 10k: 9.1 / 10.4 us.
+Rf 10k was taken. Its price is the resistor's noise (next section): at 1 MHz the output's noise is 2.47 / 1.72 times
+the binary idac's, at 10 MHz 1.06 / 1.04 times; below the loop's bandwidth (some 3 MHz) the loop suppresses the
+DAC's noise, so what reaches the jitter is mostly the part above it, nearly unchanged. bench model has to confirm it
+once the loop runs on idac_cf.
 
 ## Its noise against the binary idac's (scratch .noise, not in a bench)
 
 The output current's noise density into the ring's itune voltage at the same current, the binary idac at its 5 GHz
-code against idac_cf at the (c, f) of nearly the same current (typical: code 428, 683.0 uA against (18, 30), 683.9
+code against idac_cf (with Rf 35k, as the binary idac has it) at the (c, f) of nearly the same current (typical: code 428, 683.0 uA against (18, 30), 683.9
 uA; slow: code 195, 546.5 uA against (0, 14), 546.4 uA), A^2/Hz:
 
 | corner | 100 kHz binary / cf | 1 MHz binary / cf | 10 MHz binary / cf |
@@ -86,7 +97,8 @@ uA; slow: code 195, 546.5 uA against (0, 14), 546.4 uA), A^2/Hz:
 | typical | 9.38e-21 / 1.37e-20 (1.46 x) | 2.68e-22 / 3.22e-22 (1.20 x) | 1.71e-22 / 1.77e-22 (1.04 x) |
 | slow | 2.92e-21 / 4.27e-21 (1.47 x) | 1.67e-22 / 1.87e-22 (1.12 x) | 1.38e-22 / 1.42e-22 (1.03 x) |
 
-The rise falls with frequency, as flicker noise does: the base and the reference diode are single 20 nm devices, a
+With Rf 17.5k the ratios at 1 MHz are 1.72 / 1.37, with 10k 2.47 / 1.72 (typical / slow), at 10 MHz 1.04 to 1.06;
+at 100 kHz 3.15 / 3.79 with 10k. With 35k the rise falls with frequency, as flicker noise does: the base and the reference diode are single 20 nm devices, a
 third of the gate area of the binary idac's 60 nm ones. What this does to the jitter is for bench model to say once
 the loop runs on idac_cf (the DAC's share of the jitter budget, at slow); a base of 3-stacks would take the base's
 flicker noise back at the cost of 6 000 more fin-gates on pg (some 15 % more of pg's lift). At fast the operating
@@ -103,6 +115,5 @@ point of this scratch deck did not converge from its start guess, so fast is not
 - The recentring jump (up to 19 LSB, some 17 MHz) comes from the coarse steps' own spread (4 LSB sigma at the top
   carry) and from the excess at the top legs (a nominal 19.9 LSB step against 16 fine cells): a logic that moves f
   by the nominal step of the carry it crosses (a six-entry table) leaves only the spread.
-- pg's lift of 94 to 160 uV settles with (Rf + 1/gm) Cf after the fast start, some 6.8 us at typical: bench
-  bias_start has to measure this DAC's start before lock_cold is judged on it; a smaller Rf (the larger reference
-  current, 102 uA against 25.5 uA, allows some 6 dB less filtering for the same reference noise) is the lever.
+- Bench bias_start and bench model measure the binary idac; this DAC's start and noise are the scratch runs above
+  until the loop runs on it, and lock_cold and the jitter are judged on it only then.
