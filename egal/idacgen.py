@@ -78,7 +78,7 @@ HEADER = """\
 *     for the binary idac (with 10k, below, some 3.5 times less); 1 uV is some 0.1 LSB of the whole current, and
 *     that drop settles with (Rf + 1/gm) Cf after the fast start, so area beyond this is paid in start-up time or
 *     in a smaller Rf and its noise.
-*   - Measured (bench dac, benches/dac_cases.py cf, 2026-12-22 14:04 UTC; tests/cases/dac_cf_*.csv): LSB 0.215 /
+*   - Measured (bench dac, benches/dac_cases.py cf, 2026-12-22 13:59 UTC; tests/cases/dac_cf_*.csv): LSB 0.215 /
 *     0.201 / 0.268 uA nominal; 625 uA at code (0, 0) and 823 uA at (63, 63) at typical (544 / 729 at slow,
 *     834 / 1080 at fast), a span of some 920 LSB, the binary idac's current span; the reference's mismatch moves
 *     a die's whole current by 3.3 to 4.5 % (1 sigma, over the seeds). No step goes backwards at any corner,

@@ -62,7 +62,7 @@ of counted work for the three corners (the work ledger of runs at 13:47 UTC: 384
 of it their starts, which the gate counts by device-iterations instead), against 1.55 for the binary DAC's bench in the CI run of
 afe4f6a.
 
-Results (bench dac, benches/dac_cases.py cf at 14:04 UTC, Rf 10k; tests/cases/dac_cf_*.csv):
+Results (bench dac, benches/dac_cases.py cf at 13:59 UTC, Rf 10k; tests/cases/dac_cf_*.csv):
 
 | corner | steps not forward | worst DNL (LSB) | worst INL (LSB) | coarse steps (LSB) | least overlap (LSB) | worst jump (LSB) | LSB (uA) | pg lift (uV) |
 |---|---|---|---|---|---|---|---|---|
