@@ -13,7 +13,7 @@ K_FINE, FIN_FINE = 5, 6     # a fine cell's mirror: a 5-stack of 20 nm gates, 6 
 K_COARSE, FIN_COARSE = 6, 96    # a coarse unit (16 LSB): a 6-stack of 20 nm gates, 96 fins each (6 fins an LSB)
 EXTRA_LSB = {3: 2, 4: 6, 5: 16}  # the excess of the top legs over binary, in LSB (6 fins of the stack each)
 SW_FIN_PER_LSB = 1          # steering switches: 1 fin an LSB (fine 1, coarse leg j 16 * 2^j)
-BASE_FIN = 3000             # the always-on base: one 20 nm device of 3000 fins and its series device
+BASE_FIN = 2850             # the always-on base: one 20 nm device of 2850 fins and its series device
 REF_FIN = 512               # the reference diode: one 20 nm device of 512 fins
 RREF = 4200                 # ohm (times res_scale)
 RF, CF = "10k", "190p"      # the reference filter (times res_scale, cap_scale)
@@ -37,7 +37,7 @@ HEADER = """\
 *   - reference filter: the mirror gates (pg) take pbias through Rf; Cf holds pg to vdd (the mirror's source side),
 *     a first-order low-pass between the reference and every leg, as in the binary idac (blocks/idac.sp).
 *   - fast start: Nfs, a PMOS switch from pg to pbias, shorts Rf while bias_fast is high (inverter Ninpf/Ninnf).
-*   - base: Nmb (one 20 nm device of 3000 fins, the reference's geometry, so that the base tracks the reference
+*   - base: Nmb (one 20 nm device of 2850 fins, the reference's geometry, so that the base tracks the reference
 *     exactly over corners and temperature) and its series device Nsb (gate at vss), into iout.
 *   - coarse leg j (j = 0 .. 5, port cnj): a 6-stack of 20 nm PMOS (Ncj_0 .. Ncj_5, gates on pg) into node mcj,
 *     then a steering pair: PMOS Nscj from mcj to iout, NMOS Ndcj from mcj to vss, both gates on cnj. cnj low: the
@@ -93,8 +93,13 @@ HEADER = """\
 *   - Reference diode, 512 fins: its threshold offset moves every leg alike (a gain error of the die, which the
 *     band search and the loop absorb, not a step); 512 fins keep it near 4 % of current (1 sigma, measured above)
 *     at the cost of some 0.08 mA more reference current than a 128-fin diode.
-*   - Base 3000 fins, about 625 uA at typical: as in the binary idac, most of the ring's current, so that the
-*     DAC's span (coarse 0 .. 63 and fine 0 .. 63: some 1 070 LSB) is about a third of it.
+*   - Base 2850 fins: as in the binary idac, most of the ring's current, so that the DAC's span is about a third
+*     of it. 2850 rather than the binary idac's 3000: a base fin carries some 3 % more than a reference fin (its
+*     drain at iout, 0.39 V, against the diode's 0.43 V, and a 20 nm device's current rises with its drain voltage
+*     more than the binary idac's 60 nm one's), and the fine cells and coarse legs add some 5 % of span; a first
+*     draft with 3000 fins put the codes (0, 0) .. (63, 63) at 625 .. 823 uA at typical against the binary idac's
+*     597 .. 801 uA, and at slow the 5 GHz current at (0, 8), at the bottom of the range. With 2850 the range
+*     covers the binary idac's, so the bands (dco_band) keep their plan.
 *   - Filter Rf 10k, Cf 190 pF (the binary idac has 35k): the gates' leakage crosses Rf, and after the fast start
 *     the current settles with (Rf + 1/gm) Cf from the drop that it leaves. Scratch runs of bench bias_start's
 *     transient with this DAC (the supply's 1 us ramp, BIAS of 2048 cycles, the fast-start switch opening at
