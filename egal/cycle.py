@@ -19,7 +19,11 @@ edge is the one of the leg's real response once it has settled within the period
 dac_settle.
 With dac_codes (a die's measured DAC: egal.dice) the ring runs at f(band, c_eff(code)), the tuning table read at the
 die's effective code of each whole code, so that the loop meets the die's real, non-uniform steps; without it, the
-table's straight line between its measured codes. drift_hz_per_s from drift_start_s (up to drift_stop_s, then held)
+table's straight line between its measured codes. With dac_split (a stateful map of the logic's code, as the
+coarse-fine DAC's split: egal.dacsplit.CfSplit) the loop hands the split every code in the order it applies them (the
+reset code 512 when a Loop starts, then the logic's code after each edge that clocked it, the split reset again at
+each edge in reset) and the ring runs at f(band, c_eff), c_eff being the split's effective table code; a run's Trace
+then holds the split's state after each edge (extra["dac_split"]). drift_hz_per_s from drift_start_s (up to drift_stop_s, then held)
 moves every frequency alike: a drift, or a ramp that stops.
 The ring's random-walk phase noise adds to phi a Gaussian step of rms osc_jitter_s * f / N_DIV over each
 reference interval (osc_jitter_s: the rms of the free ring's accumulated timing error over one reference period),
@@ -139,6 +143,9 @@ class Plant:
     drift_stop_s: float = None       # up to drift_stop_s (None: no end), from where the offset holds (a ramp)
     dac_codes: object = None         # a die's DAC: the effective code at each of the 2^DAC_BITS codes (egal.dice:
                                      # effective_codes), or None (the table's straight line between its codes)
+    dac_split: object = None         # a stateful map of the logic's code (module docstring; egal.dacsplit.CfSplit):
+                                     # reset(), code(K) -> the effective table code, state() -> (c, f); None: no map.
+                                     # A Loop resets it at its start and owns it for the run (one Loop at a time)
     supply_steps: tuple = ()         # ((t_s, dv_v), ...): supply steps of dv_v volts at t_s seconds
     supply_response: tuple = ()      # ((hz_per_v, tau_s), ...): each step moves every frequency by the sum of
                                      # dv_v * hz_per_v * (1 - exp(-(t - t_s) / tau_s)), at once where tau_s is 0
@@ -182,6 +189,12 @@ class Plant:
                                  f"array of shape {d.shape}")
             d.setflags(write=False)
             self.dac_codes = d
+        if self.dac_split is not None:
+            if not all(callable(getattr(self.dac_split, m, None)) for m in ("reset", "code", "state")):
+                raise ValueError("Plant: dac_split must have the methods reset(), code(K) and state()")
+            if self.dac_codes is not None or self.dac_bit_delays is not None:
+                raise ValueError("Plant: dac_split does not go with dac_codes or dac_bit_delays (the split's DAC has "
+                                 "no bit-by-bit change of the 10-bit code)")
         self.supply_steps = _pairs(self.supply_steps, "supply_steps", lambda t, v: t >= 0)
         self.supply_response = _pairs(self.supply_response, "supply_response", lambda g, tau: tau >= 0)
         moves = tuple(tuple(m) for m in self.duty_moves)
@@ -226,8 +239,15 @@ class Plant:
                     area += dv * g * ((u1 - u0) + tau * (np.exp(-u1 / tau) - np.exp(-u0 / tau)))
         return area / (b - a)
 
+    def rate_eff(self, band, code_eff):
+        """fb cycles a second at a band and an effective table code (a float on the table's code axis)."""
+        return self.freq_scale * self.tuning.freq(band, code_eff) / N_DIV
+
     def rate(self, band, code):
-        """fb cycles a second at a band and code (with dac_codes: at the die's effective code of the whole code)."""
+        """fb cycles a second at a band and code (with dac_codes: at the die's effective code of the whole code). With
+        dac_split a code's rate depends on the split's state, which the Loop holds: this raises."""
+        if self.dac_split is not None:
+            raise ValueError("Plant: with dac_split the rate of a code depends on the split's state (Loop holds it)")
         if self.dac_codes is not None:
             c = int(code)
             if c != code or not 0 <= c < self.dac_codes.size:
@@ -352,7 +372,13 @@ class Loop:
         self.writes = dict(writes or {})
         self.reset_edges, self.stopped = set(reset_edges), set(stopped)
         self.phi = phi0
-        self.rate_old = self.rate_new = plant.rate(8, 1 << (design.DAC_BITS - 1))   # the reset outputs
+        self.split = plant.dac_split
+        if self.split is None:
+            self.rate_old = self.rate_new = plant.rate(8, 1 << (design.DAC_BITS - 1))   # the reset outputs
+        else:
+            self.split.reset()                                    # the split's first code: the reset code
+            self.rate_old = self.rate_new = plant.rate_eff(8, self.split.code(1 << (design.DAC_BITS - 1)))
+        self.rst_now = 0
         self.bc_old = self.bc_new = (8, 1 << (design.DAC_BITS - 1))                # (band, code) likewise
         self.trim = 1 << (design.TRIM_BITS - 1)
         self.decisions, self.in_reset, self.t_prev = [], True, None
@@ -397,6 +423,7 @@ class Loop:
         self.decisions.append(e)
         early_in = self.decisions[-1 - p.latency] if len(self.decisions) > p.latency else 0
         rst = 0 if k in self.reset_edges else 1
+        self.rst_now = rst
         if rst == 0:
             self.in_reset, self.released_n = True, None
         elif self.in_reset:
@@ -433,7 +460,12 @@ class Loop:
         return out
 
     def settle(self, band, dac, trim):
-        self.rate_new = self.p.rate(band, dac)
+        if self.split is None:
+            self.rate_new = self.p.rate(band, dac)
+        else:
+            if self.rst_now == 0:
+                self.split.reset()                   # the logic in reset: the split too (its next code centres it)
+            self.rate_new = self.p.rate_eff(band, self.split.code(dac))
         self.bc_new = (int(band), int(dac))
         self.trim = trim
 
@@ -498,9 +530,10 @@ def run(plant, *, n_cycles, seed, mode="cold", preset_band=None, preset_code=Non
         loop = Loop(plant, n_cycles=n_cycles, seed=seed, writes=writes, reset_edges=reset_edges,
                     stopped=stopped, phi0=phi0)
         rec = {n: [] for n in ("t", "err", "early", "code", "band", "gear", "lock", "lol", "cal_fail", "trim",
-                               "dcc_done", "state", "word", "nfb", "inputs")}
+                               "dcc_done", "state", "word", "nfb", "inputs", "split")}
         fb_edges = []
         start_index = -1
+        rate_start = None
         for k in range(n_cycles):
             ev = loop.advance(k)
             fb_edges += ev["fb_edges_s"]
@@ -512,21 +545,27 @@ def run(plant, *, n_cycles, seed, mode="cold", preset_band=None, preset_code=Non
             loop.settle(c.band, c.dac, c.trim)
             if start_index < 0 and state_before in (ctrlmod.S_BIAS, ctrlmod.S_IDLE, ctrlmod.S_CAL) and c.state == ctrlmod.S_ACQ:
                 start_index = len(rec["t"])
+                rate_start = loop.rate_new
+            if plant.dac_split is not None:
+                rec["split"].append(tuple(plant.dac_split.state()))
             for n, v in (("t", ev["t_s"]), ("err", ev["err_s"]), ("early", ev["decision"]), ("code", c.dac),
                          ("band", c.band), ("gear", c.gear), ("lock", c.lock), ("lol", c.lol),
                          ("cal_fail", c.cal_fail), ("trim", c.trim), ("dcc_done", c.dcc_done), ("state", c.state),
                          ("word", c.word()), ("nfb", ev["n_fb"]), ("inputs", inp)):
                 rec[n].append(v)
-        return rec, np.array(fb_edges), start_index
+        return rec, np.array(fb_edges), start_index, rate_start
 
     phi0 = 0.5
-    rec, fbe, start = simulate(phi0)
+    rec, fbe, start, r_start = simulate(phi0)
     if mode == "preset" and start >= 0 and step_s is not None:
         # place the step: shift the ring's starting phase (the run before the start is open loop)
         err0 = rec["err"][start]
-        r = plant.rate(rec["band"][start], rec["code"][start])
+        if plant.dac_split is None:
+            r = plant.rate(rec["band"][start], rec["code"][start])
+        else:
+            r = r_start                      # the split's rate after that edge, as the Loop applied it
         phi0 = phi0 - (step_s - err0) * r
-        rec, fbe, start = simulate(phi0)
+        rec, fbe, start, _ = simulate(phi0)
 
     arr = {n: np.array(v) for n, v in rec.items()}
     tr = Trace(t_s=arr["t"], err_s=arr["err"], early=arr["early"], code=arr["code"], band=arr["band"],
@@ -541,6 +580,8 @@ def run(plant, *, n_cycles, seed, mode="cold", preset_band=None, preset_code=Non
         tr.lock_time_s = float(tr.t_s[first] - tr.t_s[0])
     tr.settle_cycles = settle_cycles(tr.err_s, start, step_s or 0.0, settle_frac)
     tr.extra["phi0"] = phi0
+    if plant.dac_split is not None:
+        tr.extra["dac_split"] = np.array(rec["split"], dtype=np.int64).reshape(-1, 2)
     return tr
 
 

@@ -1,5 +1,5 @@
 """Tests of egal/dice.py (the loop on real dice: the DAC bench's file form, the effective code, the binary DAC's stress,
-the command) and of egal.cycle.Plant's dac_codes.
+the command), of its coarse-fine set through the split (egal.dacsplit) and of egal.cycle.Plant's dac_codes.
 
 Known answers: a die of four codes' worth of steps written by hand; the effective code of a transfer with a step of
 +32 LSB at the carry and one that goes down; the generator's spread against the stated sigma (a factor of 2 is
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from egal import cycle, design, dice
+from egal import cycle, dacbench, design, dice
 from egal.tuning import Tuning
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -225,3 +225,118 @@ def test_command_prints_a_corner(tmp_path):
     assert r.returncode == 0, r.stderr
     line = r.stdout.strip().splitlines()[-1]
     assert line.startswith("fast: 0 of 20 dice lock and hold in both runs") and "cold start, 400 cycles: 0)" in line
+
+
+# ----------------------------------------------------------------------------------------------- the coarse-fine set
+def test_cf_set_reads_the_committed_dice():
+    """The cf set: 20 dice a corner (seed 0, the nominal netlist, left out), each a 64 x 64 table of effective codes from
+    0 at (0, 0) to 1023 at (63, 63); the table is the die's currents mapped by their end points."""
+    for corner in dice.CORNERS:
+        path, d = dice.read_set("cf", corner)
+        assert path.name == f"dac_cf_{corner}.csv"
+        assert sorted(d) == list(range(1, 21))
+        for t in d.values():
+            assert t.shape == (64, 64) and t[0, 0] == 0 and t[63, 63] == pytest.approx(TOP)
+    die = dacbench.read_cf_csv(dice.dac_path("cf", "slow"))[7]
+    t = dice.read_set("cf", "slow")[1][7]
+    i0, i1 = die.current(0, 0), die.current(63, 63)
+    assert t[31, 40] == pytest.approx(TOP * (die.current(31, 40) - i0) / (i1 - i0))
+
+
+def cf_folder(tmp_path):
+    for corner in dice.CORNERS:
+        (tmp_path / f"dac_cf_{corner}.csv").write_text(dice.dac_path("cf", corner).read_text())
+    return tmp_path
+
+
+def test_cf_set_fails_on_a_missing_or_garbled_file(tmp_path):
+    """A missing cf file, a garbled row, a cell missing from a seed, or 19 dice: read_set raises and the command exits 2
+    with the cause on standard error before it runs anything."""
+    with pytest.raises(ValueError, match="no coarse-fine DAC file"):
+        dice.read_set("cf", "typical", tmp_path)
+    r = run_cli("--set", "cf", "--folder", str(tmp_path))
+    assert r.returncode == 2 and "no coarse-fine DAC file" in r.stderr and r.stdout == ""
+    cf_folder(tmp_path)
+    p = tmp_path / "dac_cf_typical.csv"              # the first corner read: the command fails before the others
+    good = p.read_text()
+    for bad, why in ((good.replace("\n5,nsf12,", "\n5,nsf12,x", 1), "garbled"),
+                     (good.replace("\n5,nsf12,", "\n5,nsf12,0.1,", 1), "garbled"),
+                     ("\n".join(ln for ln in good.splitlines() if not ln.startswith("5,nsc3,")) + "\n",
+                      "does not hold every cell"),
+                     ("\n".join(ln for ln in good.splitlines() if not ln.startswith("20,")) + "\n", "19 dice, not 20"),
+                     ("", "header")):
+        assert bad != good
+        p.write_text(bad)
+        with pytest.raises(ValueError, match=why):
+            dice.read_set("cf", "typical", tmp_path)
+        r = run_cli("--set", "cf", "--folder", str(tmp_path))
+        assert r.returncode == 2 and why in r.stderr and r.stdout == "", (why, r.stderr)
+    p.write_text(good)
+    r = run_cli("--set", "cf", "--folder", str(tmp_path), "--ramp", "--ramp-after", "100")
+    assert r.returncode == 2 and "ramp" in r.stderr
+
+
+def result(seed, p_ok=True, c_ok=True, tp=1.0, tc=10.0, mp=0, mc=0):
+    return dice.DieResult(seed, p_ok, c_ok, tp if p_ok else float("nan"), tc if c_ok else float("nan"), "", "",
+                          0.0, 0.0, mp, mc, mp, mc)
+
+
+def test_corner_summary_picks_the_worst_in_either_order():
+    """Unequal dice in both orders give the same counts and worsts: the latest lock among those that hold (a die that
+    fails does not count), the most recentrings and its die (the lower seed of a tie), -1 and None with no split."""
+    rs = [result(3, tp=2.5, tc=11.0, mp=0, mc=2), result(8, tp=1.5, tc=13.0, mp=1, mc=2),
+          result(5, p_ok=False, c_ok=True, tc=12.0, mp=-1, mc=4), result(9, tp=9.0, c_ok=False, mp=0, mc=-1)]
+    for order in (rs, rs[::-1], [rs[2], rs[0], rs[3], rs[1]]):
+        sm = dice.corner_summary(order)
+        assert (sm["n"], sm["preset"], sm["cold"], sm["both"]) == (4, 3, 3, 2)
+        assert sm["preset_lock_us"] == 9.0 and sm["cold_lock_us"] == 13.0
+        assert (sm["preset_moves"], sm["preset_moves_seed"]) == (1, 8)
+        assert (sm["cold_moves"], sm["cold_moves_seed"]) == (4, 5)
+    a, b = result(4, mc=3), result(2, mc=3)
+    for order in ([a, b], [b, a]):
+        assert dice.corner_summary(order)["cold_moves_seed"] == 2
+    sm = dice.corner_summary([result(1, mp=-1, mc=-1), result(2, p_ok=False, c_ok=False, mp=-1, mc=-1)])
+    assert sm["preset_moves"] == -1 and sm["preset_moves_seed"] is None
+    sm = dice.corner_summary([result(1, p_ok=False, c_ok=False)])
+    assert np.isnan(sm["preset_lock_us"]) and np.isnan(sm["cold_lock_us"]) and sm["both"] == 0
+
+
+def test_split_steps_known_answers():
+    """A table of 16 c + f: every step of the ramp up and down is one code; with 8 LSB more from c = 32 on, each ramp
+    meets the excess once, where it moves the coarse code across it: up from K 551 (31, 55) to 552 (32, 40), +9; down
+    from K 520 (32, 8) to 519 (31, 23), +9 with its sign turned."""
+    c, f = np.meshgrid(np.arange(64), np.arange(64), indexing="ij")
+    st = dice.split_steps(16.0 * c + f)
+    assert st.shape == (2 * TOP,) and np.all(st == 1)
+    t = 16.0 * c + f + 8.0 * (c >= 32)
+    st = dice.split_steps(t)
+    up, dn = st[:TOP], st[TOP:]
+    assert up[551] == 9 and np.sum(up != 1) == 1                     # step from K 551 to 552
+    assert np.sum(dn != 1) == 1 and dn[TOP - 520] == 9               # from K 520 to 519
+
+
+def test_die_result_runs_a_cf_die():
+    """One cf die at fast, short runs: both runs made and read (the preset run locks, the cold start too short to pass
+    BIAS), the recentrings counted (none after a lock that never came), the die's steps those of split_steps; a die
+    given both ways raises."""
+    t = dice.read_set("cf", "fast")[1][4]
+    r = dice.die_result(cycle.corner_tuning("fast"), 4, None, preset_cycles=1500, cold_cycles=300, cf_table=t)
+    assert r.preset_ok and not r.cold_ok and "never locked" in r.cold_why
+    assert r.preset_moves >= 0 and r.preset_moves_all >= r.preset_moves and r.cold_moves == -1
+    assert r.max_dnl == pytest.approx(dice.split_steps(t).max() - 1)
+    with pytest.raises(ValueError):
+        dice.die_result(cycle.corner_tuning("fast"), 4, np.arange(N) + 1.0, cf_table=t)
+    x = dice.die_ramp(cycle.corner_tuning("fast"), 4, 1, 8, cf_table=t, n_after=600)
+    assert x["moves_all"] >= 0 and x["slips"] >= 0 and set(x) >= {"held", "locked_end", "searched", "moves"}
+
+
+def test_command_prints_a_cf_corner(tmp_path):
+    """The cf set at one corner, runs cut short: the counts of 20 and the recentrings line."""
+    cf_folder(tmp_path)
+    r = run_cli("--set", "cf", "--folder", str(tmp_path), "--corners", "slow", "--preset-cycles", "1500",
+                "--cold-cycles", "400", "--jobs", "2", "--quiet")
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.strip().splitlines()
+    assert lines[0].startswith("slow: 0 of 20 dice lock and hold in both runs") and "through the split" in lines[0]
+    assert "cold start, 400 cycles: 0)" in lines[0]
+    assert lines[1].startswith("  recentrings after the first lock (preset / cold)")
