@@ -22,9 +22,11 @@ other way. Within the window there is no coarse move, and a coarse move leaves f
 (F_HI + 1 -> F_HI - 15, F_LO - 1 -> F_LO + 15), so a loop that dithers by a few codes there does not move the coarse
 code back and forth (the hysteresis is the 16 codes). The current at a K therefore depends on the path that led there:
 the coarse step is some 15 LSB (and 17, 19, 23 LSB at the carries into legs 3, 4, 5), not the 16 fine codes it
-replaces, so a coarse move is a step of some -1 .. +7 LSB at the code where it happens. The split also reaches
-neither end of the DAC: from a centred start f stays within 0 .. 55 and c within 0 .. 61 (K = 1023 gives c = 61,
-f = 47 when it is reached from below).
+replaces, so the code where a coarse move happens steps by the coarse step less 15 fine cells, not by one LSB: on
+bench dac's nominal netlists some 0 to +8 LSB (the largest at the carry into leg 5, c 31 -> 32), on its dice -9 to +25
+(egal.dice.split_steps). The split also reaches neither end of the DAC: the rule never moves c above 61 (only a first
+K of 1016 or more sets 62), and K = 1023 reached from below is (61, 47), some 977 on the table's code axis; and K
+reads some 0.95 of its effective code (K = 512 from the reset is some 486).
 
 CfSplit adds a die (egal.dacbench.CfDie) to the split: code(K) is the die's effective code at (c, f) on the tuning
 table's code axis, mapped by its end points as egal.dice.effective_codes does,

@@ -27,18 +27,26 @@ The coarse-fine DAC (blocks/idac_cf.sp), set "cf": tests/cases/dac_cf_<corner>.c
 (egal.dacbench.read_cf_csv; seed 0, the nominal netlist, left out). A die's table of effective codes at every (c, f),
 c_eff = 1023 (I(c, f) - I(0, 0)) / (I(63, 63) - I(0, 0)) (egal.dacsplit.cf_effective_table), goes to the Plant through
 the split of the logic's 10-bit code (egal.dacsplit.CfSplit, Plant(dac_split=...)): the logic's code K is unchanged
-and the split, logic the RTL does not hold yet, turns it into (c, f). The same two runs a die, the same counting; a
-die's line also gives its recentrings (the split's coarse moves) after the first lock in each run, and its steps are
-those of its effective code along a ramp of K from 0 to 1023 and back through the split (split_steps). What the
+and the split, logic the RTL does not hold yet, turns it into (c, f). The same two runs a die, the same counting; the
+corner's lines also give each die's recentrings (the split's coarse moves) after the first lock in each run, and a
+failed die's steps are those of its effective code along a ramp of K from 0 to 1023 and back through the split
+(split_steps). What the
 mapping leaves out is what it leaves out for the other sets: a die's gain and offset. The split reaches neither end
 of the DAC (egal.dacsplit), and its K = 16 c + f reads some 0.95 of the effective code (a coarse code is some 15 LSB,
-not 16), so the preset at the table's 5 GHz code starts some 25 codes below 5 GHz on this DAC.
+not 16), so the preset at the table's 5 GHz code (the same K as for the other sets) starts some 25 codes below 5 GHz
+on this DAC: the loop acquires that offset.
 
 Command line: python3 -m egal.dice [--set binary|new|stress|cf] ... prints, at every corner, how many of the 20 dice lock and
 hold (lock asserted, and neither a drop of lock nor lol after its first assertion to the run's end) in two runs each:
 presets at the table's 5 GHz code with a +100 ps phase step over PRESET_CYCLES, and a cold start through the band
 search over COLD_CYCLES (lol, sticky, may be 1 from a loss before the first lock); with bench logic's noise, seeded by the die. It fails (exit 2, the cause last on standard
-error) on a missing or garbled file, or one without exactly 20 dice.
+error) on a missing or garbled file, or one without exactly 20 dice. With --set cf a line a corner gives the
+recentrings a die, after the first lock and over each run. With --ramp it runs instead benches/ramp_sweep.py's ramp on
+every die (die_ramp: every frequency moves by 1 % of 5 GHz over 10 us from a start edge, RAMP_STARTS, both signs,
+presets at the 5 GHz code, +100 ps, no trim) and prints a line a corner and start edge (slips, new searches, the band,
+losses of lock after the first lock, not locked at the end, the worst phase error, with a split the recentrings after
+the first lock) and one a run that slipped, searched again, changed band, lost its lock or did not end locked; its exit
+status is 0 whatever the runs show (the counts are the result).
 """
 
 import csv
@@ -72,7 +80,7 @@ SIGMA_UNIT_LSB = 0.5        # current sigma of one unit fin, LSB: a leg of n fin
 BASE_UNITS = 3000           # the always-on base leg, units
 UNIT_UA = 0.199             # uA a unit at typical (cancels in the effective code)
 
-# the runs of a die (the brief's measurement: presets at the 5 GHz code, a +100 ps step, 2500 cycles; a cold start
+# the runs of a die (the measurement: presets at the 5 GHz code, a +100 ps step, 2500 cycles; a cold start
 # through BIAS's 2048 cycles, the band search and the lock, with room for a retry and a hold)
 PRESET_CYCLES = 2500
 COLD_CYCLES = 7000

@@ -340,3 +340,15 @@ def test_command_prints_a_cf_corner(tmp_path):
     assert lines[0].startswith("slow: 0 of 20 dice lock and hold in both runs") and "through the split" in lines[0]
     assert "cold start, 400 cycles: 0)" in lines[0]
     assert lines[1].startswith("  recentrings after the first lock (preset / cold)")
+
+
+def test_command_ramps_the_cf_dice(tmp_path):
+    """--ramp on the cf set at one corner from one start edge: a summary line of the 40 runs (20 dice, both signs) with
+    the recentrings, exit 0."""
+    cf_folder(tmp_path)
+    r = run_cli("--set", "cf", "--folder", str(tmp_path), "--corners", "slow", "--ramp", "--ramp-starts", "0",
+                "--ramp-after", "3200", "--jobs", "2")
+    assert r.returncode == 0, r.stderr
+    last = r.stdout.strip().splitlines()[-1]
+    assert last.startswith("slow ramp 1 % over 10 us from edge 0: 40 runs (20 dice, both signs, 3200 edges")
+    assert "recentrings after the first lock" in last and last.endswith("dac_cf_slow.csv through the split")
