@@ -10,8 +10,8 @@ import sys
 NF = 63                     # fine cells (unary, one LSB each)
 NC = 6                      # coarse legs (binary in units of 16 LSB, the top three with a designed excess)
 K_FINE, FIN_FINE = 5, 6     # a fine cell's mirror: a 5-stack of 20 nm gates, 6 fins each
-K_COARSE, FIN_COARSE = 6, 96    # a coarse unit (16 LSB): a 6-stack of 20 nm gates, 96 fins each (6 fins an LSB)
-EXTRA_LSB = {3: 2, 4: 6, 5: 16}  # the excess of the top legs over binary, in LSB (6 fins of the stack each)
+K_COARSE, FIN_COARSE = 6, 116   # a coarse unit (16 LSB): a 6-stack of 20 nm gates, 116 fins each (some 7 fins an LSB)
+EXTRA_LSB = {3: 2, 4: 4, 5: 8}   # the excess of the top legs over binary, in LSB (7 fins of the stack each)
 SW_FIN_PER_LSB = 1          # steering switches: 1 fin an LSB (fine 1, coarse leg j 16 * 2^j)
 BASE_FIN = 2850             # the always-on base: one 20 nm device of 2850 fins and its series device
 REF_FIN = 512               # the reference diode: one 20 nm device of 512 fins
