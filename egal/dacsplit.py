@@ -21,12 +21,13 @@ may be wrong by tens of LSB), steps only where the fine code leaves the window, 
 other way. Within the window there is no coarse move, and a coarse move leaves f 16 codes inside the window's edge
 (F_HI + 1 -> F_HI - 15, F_LO - 1 -> F_LO + 15), so a loop that dithers by a few codes there does not move the coarse
 code back and forth (the hysteresis is the 16 codes). The current at a K therefore depends on the path that led there:
-the coarse step is some 15 LSB (and 17, 19, 23 LSB at the carries into legs 3, 4, 5), not the 16 fine codes it
-replaces, so the code where a coarse move happens steps by the coarse step less 15 fine cells, not by one LSB: on
-bench dac's nominal netlists some 0 to +8 LSB (the largest at the carry into leg 5, c 31 -> 32), on its dice -9 to +25
-(egal.dice.split_steps). The split also reaches neither end of the DAC: the rule never moves c above 61 (only a first
-K of 1016 or more sets 62), and K = 1023 reached from below is (61, 47), some 977 on the table's code axis; and K
-reads some 0.95 of its effective code (K = 512 from the reset is some 486).
+a coarse step is 16 LSB nominally (18 at the carries into legs 3, 4, 5), not exactly the 16 fine codes it replaces,
+so the code where a coarse move happens steps by the coarse step less 15 fine cells, not by one LSB: on bench dac's
+nominal netlists +1 LSB (+3 at those three carries), on its dice -6.4 to +17.3 LSB (egal.dice.split_steps;
+tests/cases/dac_cf_*.csv of 2026-12-22 14:04 UTC). The split also reaches neither end of the DAC: the rule never moves
+c above 61 (only a first K of 1016 or more sets 62), and K = 1023 reached from below is (61, 47), some 978 on the
+table's code axis; K reads some 0.95 of its effective code (K = 512 from the reset is some 488), as the DAC's span,
+some 1 085 LSB, is mapped onto the table's 1 023 codes.
 
 CfSplit adds a die (egal.dacbench.CfDie) to the split: code(K) is the die's effective code at (c, f) on the tuning
 table's code axis, mapped by its end points as egal.dice.effective_codes does,

@@ -32,9 +32,9 @@ corner's lines also give each die's recentrings (the split's coarse moves) after
 failed die's steps are those of its effective code along a ramp of K from 0 to 1023 and back through the split
 (split_steps). What the
 mapping leaves out is what it leaves out for the other sets: a die's gain and offset. The split reaches neither end
-of the DAC (egal.dacsplit), and its K = 16 c + f reads some 0.95 of the effective code (a coarse code is some 15 LSB,
-not 16), so the preset at the table's 5 GHz code (the same K as for the other sets) starts some 25 codes below 5 GHz
-on this DAC: the loop acquires that offset.
+of the DAC (egal.dacsplit), and its K = 16 c + f reads some 0.95 of the effective code (the DAC's span, some 1 085
+LSB, is mapped onto the table's 1 023 codes), so the preset at the table's 5 GHz code (the same K as for the other
+sets) starts some 25 codes below 5 GHz on this DAC: the loop acquires that offset.
 
 Command line: python3 -m egal.dice [--set binary|new|stress|cf] ... prints, at every corner, how many of the 20 dice lock and
 hold (lock asserted, and neither a drop of lock nor lol after its first assertion to the run's end) in two runs each:

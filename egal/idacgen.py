@@ -51,68 +51,65 @@ HEADER = """\
 *
 * Ports: cn5 .. cn0, fn62 .. fn0, bias_fast, iout, vdd, vss (bias_fast as in blocks/idac.sp).
 *
-* Sizes and reasons:
+* Sizes and reasons (figures: bench dac, the runs of benches/dac_cases.py cf at 2026-12-22 14:04 UTC, 20 seeds
+* and the nominal netlist at each corner, tests/cases/dac_cf_*.csv; "scratch" marks runs outside a bench, in
+* docs/notes/dac-coarse-fine.md):
 *   - Unit and current density: the reference sets some 0.2 uA a fin of a single 20 nm device (Iref about 102 uA
 *     into Rref 4.2k at typical, pbias about 0.43 V), the density of the binary idac's unit; a k-stack of k fins
-*     carries about the same current (scratch runs at a held gate, typical, 25 C: a 2-stack of 2 fins 0.90 times a
-*     single fin, a 4-stack of 4 0.86 times), so an LSB is about one fin-equivalent.
-*   - Fine cell, a 5-stack of 6 fins (30 fin-gates, about one fin-equivalent of current): monotonic by
-*     construction whatever its size, so its size is set by its DNL: a first draft of 2-stacks of 2 fins (4
-*     fin-gates) carried a current sigma of 0.40 to 0.56 LSB and a worst DNL of 2.7 LSB over the seeds; this
-*     cell's sigma is 0.19 / 0.15 / 0.21 LSB at typical / slow / fast (bench dac, 20 seeds; the runs below). Its cost is
+*     carries about the same current (scratch, at a held gate, typical, 25 C: a 2-stack of 2 fins 0.90 times a
+*     single fin, a 4-stack of 4 0.86 times), so an LSB is about one fin-equivalent: 0.216 / 0.201 / 0.269 uA
+*     nominal at typical / slow / fast.
+*   - Fine cell, a 5-stack of 6 fins (30 fin-gates): monotonic by construction whatever its size, so its size is
+*     set by its DNL. A first draft of 2-stacks of 2 fins (4 fin-gates) carried a current sigma of 0.40 to 0.56
+*     LSB and a worst DNL of 2.7 LSB over the seeds; this cell's sigma is 0.19 / 0.15 / 0.21 LSB. Its cost is
 *     seven devices a cell, of which the loop's deck needs only the cells that a run moves.
-*   - Coarse unit, a 6-stack of 96 fins for 16 LSB (6 fins an LSB, 36 fin-gates an LSB): the sigma of the top
-*     carry, leg 5 against legs 0 .. 4, grows as the square root of the coarse current over the area an LSB. With
-*     16 fin-gates an LSB (a scratch draft of 4-stacks) it was some 7 LSB and 2 of 60 dice had a coarse step that
-*     went backwards; here it is 4.1 / 3.1 / 4.6 LSB (the carry into leg 3: 2.1 / 1.6 / 2.3). Every coarse
-*     step must stay above 0 (monotonic) and below the fine window's span, 47 LSB (codes 8 to 55), with margin at
-*     both ends: the top carry's sigma must stay under some 5 LSB.
-*   - The top legs' excess (legs 3, 4, 5: 2, 6 and 16 LSB more than binary): each carry step is then about 15 LSB
-*     plus the excess less the excesses below it (14.9, 16.6 and 19.9 LSB at the carries into legs 3, 4, 5 at
-*     typical, nominal; 13.3 at the others: the fine cell carries a little more than a sixteenth of a coarse
-*     unit), which moves the step whose sigma is largest away from 0 toward the middle of 0 .. 47. The coarse
-*     steps of the 20 seeds lie within 10.1 .. 32.8 / 10.7 .. 29.5 / 9.8 .. 34.5 LSB, and neighbouring fine
-*     windows overlap by 14.5 / 17.8 / 12.9 LSB at least.
-*   - Why not more coarse area: the gates' leakage crosses Rf and lifts pg above pbias: 94 / 160 / 65 uV with
-*     35k (nominal, bench dac) for the some 42 000 fin-gates on pg, against about 15 and 30 uV at typical and slow
-*     for the binary idac (with 10k, below, some 3.5 times less); 1 uV is some 0.1 LSB of the whole current, and
-*     that drop settles with (Rf + 1/gm) Cf after the fast start, so area beyond this is paid in start-up time or
-*     in a smaller Rf and its noise.
-*   - Measured (bench dac, benches/dac_cases.py cf, 2026-12-22 13:59 UTC; tests/cases/dac_cf_*.csv): LSB 0.215 /
-*     0.201 / 0.268 uA nominal; 625 uA at code (0, 0) and 823 uA at (63, 63) at typical (544 / 729 at slow,
-*     834 / 1080 at fast), a span of some 920 LSB, the binary idac's current span; the reference's mismatch moves
-*     a die's whole current by 3.3 to 4.5 % (1 sigma, over the seeds). No step goes backwards at any corner,
-*     worst |DNL| 0.82 / 0.61 / 0.91 LSB, worst INL 2.2 / 1.7 / 2.5 LSB. At the other temperature ends (the same
-*     bench's measurement with the header's temperature changed, scratch runs: typical at 0 and 105 C, slow at
-*     0 C, fast at 105 C, with Rf 35k) no step goes backwards either, worst |DNL| 0.93, INL 2.46, overlap 12.95
-*     LSB at least. pg's lift with Rf 10k: 27 / 46 / 19 uV at typical / slow / fast.
+*   - Coarse unit, a 6-stack of 116 fins for 16 LSB (some 7 fins and 44 fin-gates an LSB): 116 fins make it 16.0
+*     fine LSB nominally at every corner (96 fins gave 13.3 with these fine cells), so that the logic's move of 16
+*     fine codes against one coarse code keeps the current. The sigma of the top carry, leg 5 against legs 0 .. 4,
+*     grows as the square root of the coarse current over the area an LSB: with 16 fin-gates an LSB (a scratch
+*     draft of 4-stacks) it was some 7 LSB and 2 of 60 dice had a coarse step that went backwards; here it is 4.5
+*     / 3.4 / 5.0 LSB (the carry into leg 3: 2.3 / 1.8 / 2.5). Every coarse step must stay above 0 (monotonic) and
+*     below the fine window's span, 47 LSB (codes 8 to 55), with margin at both ends.
+*   - The top legs' excess (legs 3, 4, 5: 2, 4 and 8 LSB more than binary): each carry into them is then 18 LSB
+*     nominally (16 at the others), which moves the steps whose sigma is largest further from 0 at the cost of a
+*     2-LSB jump at those three carries when the logic moves c by one and f by 16. The coarse steps of the 20
+*     seeds lie within 9.4 .. 31.7 / 11.4 .. 28.1 / 8.5 .. 33.4 LSB; neighbouring fine windows overlap by 15.6 /
+*     19.1 / 13.9 LSB at least; the current's jump at a move of c is 16.5 / 12.7 / 18.3 LSB at worst.
+*   - Why not more coarse area: the gates' leakage crosses Rf and lifts pg above pbias, 32 / 54 / 22 uV with Rf
+*     10k for the some 49 000 fin-gates on pg (a draft with 35k and 42 000 fin-gates: 94 / 160 / 65 uV; the
+*     binary idac, 35k: about 15 and 30 uV at typical and slow); 1 uV is some 0.1 LSB of the whole current, and
+*     that drop settles with (Rf + 1/gm) Cf after the fast start: more area is paid in start-up time, or in a
+*     smaller Rf and its noise.
 *   - Steering pairs, 1 fin an LSB (PMOS and NMOS alike): no node floats in either state (the binary idac's off
 *     legs needed 100 Mohm bleeds; this DAC has none), the mirror stays in saturation both ways (mc at iout or near
-*     vss), and the current of a cell that is off goes to vss: the DAC draws its full current (some 0.82 mA at
+*     vss), and the current of a cell that is off goes to vss: the DAC draws its full current (some 0.83 mA at
 *     typical) whatever the code.
 *   - Reference diode, 512 fins: its threshold offset moves every leg alike (a gain error of the die, which the
-*     band search and the loop absorb, not a step); 512 fins keep it near 4 % of current (1 sigma, measured above)
-*     at the cost of some 0.08 mA more reference current than a 128-fin diode.
-*   - Base 2850 fins: as in the binary idac, most of the ring's current, so that the DAC's span is about a third
-*     of it. 2850 rather than the binary idac's 3000: a base fin carries some 3 % more than a reference fin (its
-*     drain at iout, 0.39 V, against the diode's 0.43 V, and a 20 nm device's current rises with its drain voltage
-*     more than the binary idac's 60 nm one's), and the fine cells and coarse legs add some 5 % of span; a first
-*     draft with 3000 fins put the codes (0, 0) .. (63, 63) at 625 .. 823 uA at typical against the binary idac's
-*     597 .. 801 uA, and at slow the 5 GHz current at (0, 8), at the bottom of the range. With 2850 the range
-*     covers the binary idac's, so the bands (dco_band) keep their plan.
+*     band search and the loop absorb, not a step): the seeds' currents spread by 4.2 / 3.3 / 4.6 % (1 sigma), at
+*     the cost of some 0.08 mA more reference current than a 128-fin diode.
+*   - Base 2850 fins: as in the binary idac, most of the ring's current. 2850 rather than the binary idac's 3000:
+*     a base fin carries some 3 % more than a reference fin (its drain at iout, 0.39 V, against the diode's 0.43
+*     V, and a 20 nm device's current rises with its drain voltage more than a 60 nm one's); a draft with 3000 fins
+*     put the codes (0, 0) .. (63, 63) at 625 .. 823 uA at typical against the binary idac's 597 .. 801 uA, and at
+*     slow the 5 GHz current at (0, 8), at the bottom of the range. With 2850: 595 .. 829 uA at typical, 518 .. 737
+*     at slow, 794 .. 1085 at fast (nominal), some 1 085 LSB, covering the binary idac's range, so the bands
+*     (dco_band) keep their plan.
 *   - Filter Rf 10k, Cf 190 pF (the binary idac has 35k): the gates' leakage crosses Rf, and after the fast start
 *     the current settles with (Rf + 1/gm) Cf from the drop that it leaves. Scratch runs of bench bias_start's
 *     transient with this DAC (the supply's 1 us ramp, BIAS of 2048 cycles, the fast-start switch opening at
-*     7.56 us), the time after which the current stays within one LSB, typical / slow: 22.0 / 29.8 us with 35k,
-*     12.4 / 15.3 us with 17.5k, 9.1 / 10.4 us with 10k (the binary idac: 8.4 / 7.0 us). The cost is the
-*     resistor's noise, 4kT / Rf through the same low-pass: the output's noise density at the binary idac's 5 GHz
-*     current (scratch .noise, against the binary idac at the same current), typical / slow: at 1 MHz 1.20 / 1.12
-*     times with 35k, 1.72 / 1.37 with 17.5k, 2.47 / 1.72 with 10k; at 10 MHz 1.04 to 1.08 times with any of
-*     them. The loop's bandwidth (some 3 MHz) suppresses the DAC's noise below it, so the noise above some 3 MHz,
-*     nearly unchanged, is what the jitter sees: 10k is taken for the start. The reference's own noise is some 4
-*     times lower than in the binary idac (its current is 4 times larger and the mirror's ratio 4 times smaller),
-*     which the filter's corner, 1 / (2 pi (Rf + 1/gm) Cf), some 80 kHz at typical, leaves below the rest. The
-*     fast-start switch is as in blocks/idac.sp, whose header gives its reasons.
+*     7.56 us), the time after which the current stays within one LSB, typical / slow: 9.4 / 10.7 us (codes
+*     (15, 36) / (0, 8)); with the draft of 42 000 fin-gates 22.0 / 29.8 us with 35k, 12.4 / 15.3 with 17.5k, 9.1 /
+*     10.4 with 10k; the binary idac: 8.4 / 7.0 us. The cost is the resistor's noise, 4kT / Rf through the same
+*     low-pass: the output's noise density against the binary idac's at the same current (its 5 GHz codes 428 and
+*     195; scratch .noise), typical / slow: 2.45 / 1.71 times at 1 MHz, 1.05 / 1.03 at 10 MHz, 3.1 / 3.8 at 100 kHz
+*     (with 35k: 1.20 / 1.12 at 1 MHz). The loop's bandwidth (some 3 MHz) suppresses the DAC's noise below it, so
+*     the noise above it, nearly unchanged, is most of what the jitter sees: 10k is taken for the start, and bench
+*     model judges it once the loop runs on this DAC. The reference's own noise is some 4 times lower than in the
+*     binary idac (its current is 4 times larger and the mirror's ratio 4 times smaller). The fast-start switch is
+*     as in blocks/idac.sp, whose header gives its reasons.
+*   - The other temperature ends (scratch: bench dac's measurement with the header's temperature changed; typical
+*     at 0 and 105 C, slow at 0 C, fast at 105 C): no step backwards, worst |DNL| 0.93, INL 2.46, coarse steps 8.6
+*     LSB at least, overlap 14.0 LSB at least, jump 18.2 LSB at worst.
 *   - Wire loads 0.15 fF on every internal node.
 """
 

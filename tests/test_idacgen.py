@@ -27,5 +27,5 @@ def test_every_gate_20nm_and_the_cell_counts():
 
 
 def test_coarse_weights_exceed_binary_at_the_top():
-    # leg j's stack fins: 96 * 2^j plus 6 fins an LSB of excess on legs 3, 4, 5
-    assert [idacgen.coarse_fins(j) for j in range(6)] == [96, 192, 384, 780, 1572, 3168]
+    # leg j's stack fins: 116 * 2^j plus 7 fins an LSB of excess (2, 4, 8 LSB) on legs 3, 4, 5
+    assert [idacgen.coarse_fins(j) for j in range(6)] == [116, 232, 464, 942, 1884, 3768]

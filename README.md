@@ -1,24 +1,23 @@
 # EGAL: a 5.0 GHz bang-bang digital PLL for a die-to-die forwarded clock (ASAP7, 0.7 V)
 
-EGAL multiplies a 312.5 MHz reference by 16 to a 5.0 GHz clock, the forwarded clock of a
-die-to-die chiplet link, on ASAP7 at 0.7 V (0.665 to 0.735 V) over 0 to 105 C. It is a bang-bang
-digital PLL: a sense-amplifier flip-flop decides early or late at each reference edge, and a
-proportional-integral filter in SystemVerilog, running at the reference rate, steers a
-current-controlled ring. The ring is built from latch-coupled feed-forward differential delay
-cells (the Type-A cell of "Integration Techniques of Phase Locked Loops for SoCs in Fine
-Design-Rule Process", section 3.2.3), its range set by switched capacitor bands and tuned within a
-band by a 10-bit PMOS-mirror current DAC whose resistor reference is low-pass filtered (binary today:
-under the stated mismatch its steps go backwards at many codes, on signoff/pending; in the cycle model on its
-measured steps 18 / 19 / 18 of 20 dice lock and hold at typical / slow / fast). Its successor, the
-coarse-fine idac_cf (63 unary fine cells, six coarse legs), has no step backwards at any corner over 20
-mismatch seeds (bench dac) and waits for the logic's split to enter the loop (docs/notes/dac-coarse-fine.md). The
-logic starts the loop itself: a binary band search by counting the divided clock against the
-reference, then a proportional-integral filter whose gains shift through four gears, each on its
-integrator's own settling, from acquisition to tracking, with lock and loss-of-lock detection and a
-register port. A duty-cycle corrector follows the ring's buffer: a switched-load edge trim (dcc_trim,
-6 bits) read by an auto-zeroed averaging duty detector (duty_det) that decides on every falling edge
-of the reference, its code searched by the logic's dcc_search after lock, so that clk_out leaves at 50 % duty for a link that
-clocks data on both edges.
+EGAL multiplies a 312.5 MHz reference by 16 to a 5.0 GHz clock, the forwarded clock of a die-to-die chiplet link, on
+ASAP7 at 0.7 V (0.665 to 0.735 V) over 0 to 105 C. It is a bang-bang digital PLL: a sense-amplifier flip-flop
+decides early or late at each reference edge, and a proportional-integral filter in SystemVerilog, running at the
+reference rate, steers a current-controlled ring. The ring is built from latch-coupled feed-forward differential
+delay cells (the Type-A cell of "Integration Techniques of Phase Locked Loops for SoCs in Fine Design-Rule Process",
+section 3.2.3), its range set by switched capacitor bands and tuned within a band by a 10-bit PMOS-mirror current
+DAC whose resistor reference is low-pass filtered (binary today: under the stated mismatch its steps go backwards at
+many codes, on signoff/pending; in the cycle model on its measured steps 18 / 19 / 18 of 20 dice lock and hold at
+typical / slow / fast). Its successor, the coarse-fine idac_cf (63 unary fine cells, six coarse legs), has no step
+backwards at any corner over 20 mismatch seeds (bench dac), and in the cycle model on its measured cells through the
+logic's coarse-fine split 20 / 20 / 20 of 20 dice lock and hold; the split is not in the RTL yet, so the loop still
+runs on the binary DAC (docs/notes/dac-coarse-fine.md). The logic starts the loop itself: a binary band search by
+counting the divided clock against the reference, then a proportional-integral filter whose gains shift through four
+gears, each on its integrator's own settling, from acquisition to tracking, with lock and loss-of-lock detection and
+a register port. A duty-cycle corrector follows the ring's buffer: a switched-load edge trim (dcc_trim, 6 bits) read
+by an auto-zeroed averaging duty detector (duty_det) that decides on every falling edge of the reference, its code
+searched by the logic's dcc_search after lock, so that clk_out leaves at 50 % duty for a link that clocks data on
+both edges.
 
 ```
  ref --> refbuf --+--> bbpd (sense-amp flop) --early--+
@@ -157,7 +156,7 @@ dco_latch_wide alone. The CI run of afe4f6a ended SIGNOFF OPEN, exit 0, spec 37 
 ## Pending
 
 The list itself is signoff/pending: each row or planted fault that fails in the sign-off run and each
-part not built yet (today the loop on the coarse-fine DAC and its dice), with its reason. `make test` prints it after the run; docs/datasheet.md ends with the whole list.
+part not built yet (today the loop on the coarse-fine DAC), with its reason. `make test` prints it after the run; docs/datasheet.md ends with the whole list.
 
 ## Cost
 
