@@ -110,7 +110,7 @@ converge from its start guess, so fast is not in the table.
 
 The logic's 10-bit code K through the split (c, f) (window 8..55, 16 fine codes against one coarse code, the first K
 after a reset centring f), each die's measured cells mapped onto the tuning table's code axis by its end points;
-bench logic's noise, seeded by the die. On tests/cases/dac_cf_*.csv of 14:04 UTC (run at 14:10 UTC):
+bench logic's noise, seeded by the die. On tests/cases/dac_cf_*.csv of 14:04 UTC (the dice run at 14:06 UTC, the ramp at 14:07):
 
 - Presets at the 5 GHz code with a +100 ps step (2 500 cycles) and a cold start through the band search (7 000
   cycles): 20 of 20 dice lock and hold at typical, 20 of 20 at slow, 20 of 20 at fast (both runs every die); no die

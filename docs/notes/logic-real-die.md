@@ -217,3 +217,14 @@ Each die that misses stays in the tracking gear without lock (TRACK for 1509 to 
 step is far from one LSB: the logic no longer throws it back to gear 0, but a bang-bang loop on such a step does not
 settle to the lock test's alternating decisions. The DAC, not the logic, is what is left (the idac's redesign,
 docs/notes/dac-bench.md, signoff/pending).
+
+## 6. The coarse-fine DAC's measured dice
+
+The coarse-fine idac_cf (docs/notes/dac-coarse-fine.md) was measured by bench dac over the same 20 seeds
+(tests/cases/dac_cf_<corner>.csv). The logic's 10-bit code reaches it through the coarse-fine split of egal/dacsplit.py,
+a model of logic that the RTL does not hold yet. `python3 -m egal.dice --set cf` (cycle model, 2026-12-22 14:06 UTC; the ramp 14:07):
+20 of 20 dice lock and hold in both runs at typical, slow and fast, and none moves its coarse code after its first
+lock. The 1 % ramp over 10 us on the same dice (`--ramp`) slips in 8 of 480 runs (dice 7 and 20 at typical, die 7 at
+fast), after a coarse move (signoff/pending: idac_cf_ramp); on the table's straight line (`--ramp --ideal`, 14:10 UTC)
+in none. From start edges 600 and 1 500 every run, on the straight line as on the dice, drops lock during the ramp
+and takes it again: the lock detector's answer to a ramp of some 5 MHz/us, not a slip.

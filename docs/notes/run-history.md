@@ -575,3 +575,14 @@ miss):
   ratio of 1.133; bench logic's 33 cases against 26, and the flow on 344 flops against 321). The flow's slacks:
   setup 79.6 / 80.0 ps, hold 52.3 / 18.8 ps at slow / fast (98.7 / 76.1 / 57.9 / 24.8 before).
 The aim of 140 for the whole run is missed by 6.9.
+
+## The runs of 2026-12-22, evening: bench dac on the coarse-fine DAC
+
+The clean-clone `.ci/run` of ab0e7fe with an empty HOME (started 14:10 UTC, the machine otherwise quiet) passed:
+SIGNOFF OPEN, exit 0, spec 39 of 39 (dac_monotonic, now on idac_cf, met; the new row dac_cover met; dac_dnl and
+dac_inl met), faults 4 of 5 (the listed miss dco_latch_wide), make test 1770 s. Work 145.7 reference CPU-minutes:
+counted ngspice 120.89 (bench dac 0.23 against 1.55 for the binary DAC's bench; loop 62.67, dcc 30.74, model 10.32,
+dco 7.64 and the faults 9.28 as before: their decks did not change) and other CPU 24.8 (1035.1 CPU-s at a speed ratio
+of 0.697; raw CPU of all children 94.2 CPU-minutes: this run's machine was faster than the last one's). The commits
+after ab0e7fe change only the README, the datasheet generated from that run, notes and a reason's text in
+signoff/pending.
