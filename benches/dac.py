@@ -9,6 +9,10 @@ seeds and the nominal netlist).
                                     all off and at four check codes a seed, each cell read by its own ammeter)
     python3 benches/dac.py binary   the binary DAC that the loop runs on today, blocks/idac.sp (bench dac_binary:
                                     an operating point at code 0 and at each leg's code, the transfer composed)
+    python3 benches/dac.py merge    bench dac_merge: idac_cf against the merged netlist of a loop deck
+                                    (egal.idacgen.merged_netlist), nominal, at codes within the window
+    python3 benches/dac.py noise    bench dac_noise: .noise of both DACs' output current at the binary idac's 5 GHz
+                                    code and at idac_cf's code of the same current (egal.biasstart.CODE, CF_CODE)
 
     signoff sim signoff/egal.toml dac --corner typical
 
@@ -43,8 +47,43 @@ def main():
     if name not in biasstart.V_OUT:
         die(f"corner {name!r} has no itune voltage here")
     args = sys.argv[1:]
-    if args not in ([], ["binary"]):
-        die(f"unknown arguments {args}: none (the coarse-fine DAC) or 'binary'")
+    if args not in ([], ["binary"], ["merge"], ["noise"]):
+        die(f"unknown arguments {args}: none (the coarse-fine DAC), 'binary', 'merge' or 'noise'")
+    if args == ["noise"]:
+        import numpy as np
+        from egal import dacnoise
+        try:
+            corner = Corner(Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), float(env["VDD"]))
+            nb = dacnoise.dac_noise(corner, biasstart.CODE[name], biasstart.V_OUT[name])
+            nc = dacnoise.dac_noise_cf(corner, biasstart.CF_CODE[name], biasstart.V_OUT[name])
+        except (RuntimeError, ValueError) as exc:
+            die(str(exc))
+        ib, ic = nb.current_a[nb.code], nc.current_a[nc.code]
+        print(f"binary_code = {nb.code}")
+        print(f"binary_ua = {ib * 1e6:.3f}")
+        print(f"cf_coarse = {biasstart.CF_CODE[name][0]}")
+        print(f"cf_fine = {biasstart.CF_CODE[name][1]}")
+        print(f"cf_ua = {ic * 1e6:.3f}")
+        for label, fx in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
+            sb = float(np.interp(np.log10(fx), np.log10(nb.f), nb.s_i))
+            sc = float(np.interp(np.log10(fx), np.log10(nc.f), nc.s_i))
+            print(f"binary_{label}_a2hz = {sb:.4e}")
+            print(f"cf_{label}_a2hz = {sc:.4e}")
+            print(f"ratio_{label} = {sc / sb:.3f}")
+        return 0
+    if args == ["merge"]:
+        try:
+            corner = Corner(Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), float(env["VDD"]))
+            rows, lsb = dacbench.merge_check(corner, biasstart.V_OUT[name])
+        except (RuntimeError, ValueError) as exc:
+            die(str(exc))
+        worst = max(abs(b - a) for _, a, b in rows) / lsb
+        for (c, f), a, b in rows:
+            print(f"# code ({c}, {f}): block {a * 1e6:.5f} uA, merged {b * 1e6:.5f} uA", flush=True)
+        print(f"merge_worst_lsb = {worst:.5f}")
+        print(f"merge_codes = {len(rows)}")
+        print(f"lsb_ua = {lsb * 1e6:.5f}")
+        return 0
     try:
         corner = Corner(Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), float(env["VDD"]))
         if not args:

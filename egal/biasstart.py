@@ -33,7 +33,7 @@ import numpy as np
 from . import ctrl, design, spice
 from .corner import cpu_children_s
 
-__all__ = ["RAMP_S", "CODE", "MHZ_PER_LSB", "V_OUT", "BIAS_CYCLES", "BiasStart", "off_time", "settle_time", "tail_tau",
+__all__ = ["CF_CODE", "deck_tran_cf", "bias_start_cf", "RAMP_S", "CODE", "MHZ_PER_LSB", "V_OUT", "BIAS_CYCLES", "BiasStart", "off_time", "settle_time", "tail_tau",
            "deck_tran", "deck_op", "read_tran", "read_ops", "measure", "bias_start", "bias_end_s", "lock_from_power_up"]
 
 RAMP_S = 1e-6                          # the supply's ramp, 0 to vdd
@@ -140,6 +140,7 @@ class BiasStart:
     tail_tau_s: float
     pg_pbias_mv: float
     cpu_s: float = 0.0
+    cf: tuple = None             # the coarse-fine DAC's (c, f) (bias_start_cf); code is then 64 c + f
 
     def tail_rate_lsb_us(self, after_off_s):
         """The tail's rate (LSB/us) at after_off_s after the switch's edge (the exponential fitted)."""
@@ -320,3 +321,128 @@ def lock_from_power_up(t_bias_s, t_off_s, lock_s, bias_end):
     if lock_s < bias_end:
         raise ValueError(f"lock_from_power_up: lock at {lock_s!r} s before the end of BIAS at {bias_end!r} s")
     return float(max(t_bias_s, t_off_s) + (lock_s - bias_end))
+
+
+# ---- the coarse-fine DAC (blocks/idac_cf.sp), bench bias_start_cf ------------------------------------------------
+#
+# The same transient with idac_cf in place of the idac: its 69 code lines (active low) tied through 1 ohm to the
+# ramping supply or to 0 with 2.0 fF of wire each, at the (c, f) of CF_CODE, the code whose current is nearest the
+# binary idac's at its 5 GHz code (CODE) with f near the window's middle (bench dac's nominal netlists,
+# tests/cases/dac_cf_*.csv of 2026-12-22 14:04 UTC: 677.2 / 546.5 / 895.1 uA within half an LSB). The operating points
+# (the final current at (c, f), and (0, 0) and (0, 63) for the fine LSB) are one deck each, from egal.dacbench's
+# start guess (an operating point of this array from ngspice's own start may fail or land on a wrong solution:
+# docs/notes/dac-coarse-fine.md).
+
+CF_CODE = {"typical": (22, 25), "slow": (7, 30), "fast": (21, 38)}
+
+
+def _cf_tie_lines(cf, vdd_node):
+    from . import dacbench
+    lv = dacbench.cf_line_levels(*cf, 1.0)
+    return [f"Rl_{n} {n} {'0' if v == 0 else vdd_node} 1\nCw_{n} {n} 0 {{2.0f*wire_scale*cap_scale}}" for n, v in lv.items()]
+
+
+def _cf_instance():
+    from . import dacbench
+    return "xidac " + " ".join([f"cl{j}" for j in reversed(range(dacbench.CF_NC))] +
+                               [f"fl{k}" for k in reversed(range(dacbench.CF_NF))]) + " bias_fast iout vdd 0 idac_cf"
+
+
+def deck_tran_cf(top, vdd, cf, v_out, ramp_s, t_off_s, tstop_s=TSTOP_S, tstep_s=TSTEP_S, record="biasstart_cf.txt"):
+    """The transient deck of idac_cf from a cold start at (c, f) = cf (deck_tran's, the DAC and its lines apart)."""
+    vdd, v_out = float(vdd), float(v_out)
+    if not 0.3 < vdd < 1.2 or not 0.05 < v_out < vdd:
+        raise ValueError(f"vdd {vdd!r} V or v_out {v_out!r} V is not a bias of the idac")
+    if not (0 < ramp_s < t_off_s < tstop_s) or not 0 < tstep_s < ramp_s / 10:
+        raise ValueError("the times must be 0 < ramp < t_off < tstop, the step under a tenth of the ramp")
+    return top + f"""* bench bias_start_cf: idac_cf from a cold start, code {tuple(cf)} (egal/biasstart.py)
+.options method=trap reltol=1e-4
+Vdd vdd 0 pwl(0 0 {ramp_s:.6e} {vdd:.4f})
+* the code lines at the logic's levels (active low): the supply or 0 through 1 ohm, 2.0 fF of wire each
+{chr(10).join(_cf_tie_lines(cf, "vdd"))}
+* bias_fast: the logic's output cell (a kit BUFx2) on the ramping supply, its input high until t_off
+Vfs fsi 0 pwl(0 0 {ramp_s:.6e} {vdd:.4f} {t_off_s:.6e} {vdd:.4f} {t_off_s + EDGE_S:.6e} 0)
+xo_fs 0 vdd fsi bias_fast BUFx2_ASAP7_75t_R
+Cw_fs bias_fast 0 {{2.0f*wire_scale*cap_scale}}
+{_cf_instance()}
+* iout into the ring's itune voltage, ramping with the supply, through a 0 V sense source
+vsense iout ho 0
+vho ho 0 pwl(0 0 {ramp_s:.6e} {v_out:.4f})
+.save i(vsense) v(xidac.pg) v(xidac.pbias) v(bias_fast)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+tran {tstep_s:.4e} {tstop_s:.6e} uic
+wrdata {record} i(vsense) v(xidac.pg) v(xidac.pbias) v(bias_fast)
+.endc
+.end
+"""
+
+
+def _deck_op_cf(top, vdd, cf, v_out, nodeset):
+    from . import dacbench
+    lv = dacbench.cf_line_levels(*cf, vdd)
+    return top + f"""* bench bias_start_cf: idac_cf's operating point at {tuple(cf)}, bias_fast low (egal/biasstart.py)
+.options reltol=1e-5 itl1=500 itl2=500
+Vdd vdd 0 {float(vdd):.4f}
+{chr(10).join(f"v{n} {n} 0 dc {v:.4f}" for n, v in lv.items())}
+* bias_fast low: the static level that the logic's output cell holds after BIAS
+Vbf bias_fast 0 0
+{_cf_instance()}
+vsense iout ho 0
+vho ho 0 dc {float(v_out):.4f}
+{nodeset}
+.control
+op
+print i(vsense) v(xidac.pg) v(xidac.pbias)
+.endc
+.end
+"""
+
+
+def bias_start_cf(corner, corner_name, bias_cycles, v_out, ramp_s=RAMP_S, cf=None, name="biasstart_cf"):
+    """bias_start on idac_cf at (c, f) = cf (CF_CODE's by default); returns a BiasStart whose lsb_a is the fine LSB,
+    (I(0, 63) - I(0, 0)) / 63."""
+    from . import dacbench
+    cf = tuple(CF_CODE[corner_name] if cf is None else cf)
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    cpu0 = cpu_children_s()
+    cells = Path(corner.netlist).read_text()
+    if ".subckt idac_cf " not in cells.lower():
+        raise ValueError("the cells netlist holds no idac_cf subcircuit")
+    top = corner.top(f"bench bias_start_cf: idac_cf's start-up at {corner_name}", parents=())
+    vpb = dacbench.reference_voltage(corner, cells, folder, name)
+    nodes = dacbench.internal_nodes(cells, "idac_cf")
+    ops = []
+    for i, st in enumerate((cf, (0, 0), (0, dacbench.CF_TOP_F))):
+        ns = dacbench.state_guess(nodes, corner.vdd, vpb, v_out, *st).replace("v(xd.", "v(xidac.")
+        (folder / f"{name}_op{i}.sp").write_text(_deck_op_cf(top, corner.vdd, st, v_out, ns))
+        ops.append(read_ops_one(spice.run(f"{name}_op{i}.sp", folder, f"{name}_op{i}.log")))
+    final, i0, i63 = ops[0][0], ops[1][0], ops[2][0]
+    lsb = (i63 - i0) / dacbench.CF_TOP_F
+    t_off = off_time(ramp_s, bias_cycles)
+    tstop = max(TSTOP_S, t_off + 150e-6)
+    (folder / f"{name}_tran.sp").write_text(deck_tran_cf(top, corner.vdd, cf, v_out, ramp_s, t_off, tstop,
+                                                         record=f"{name}.txt"))
+    spice.run(f"{name}_tran.sp", folder, f"{name}_tran.log")
+    t, i_out, pg, pb, _ = read_tran(folder / f"{name}.txt")
+    res = measure(t, i_out, pg, pb, final, lsb, t_off, 64 * cf[0] + cf[1], ramp_s)
+    res.cf = cf
+    res.cpu_s = cpu_children_s() - cpu0
+    return res
+
+
+def read_ops_one(log):
+    """(i(vsense), v(pg), v(pbias)) of a deck with one operating point; raises unless it printed each once."""
+    import re
+    num = r"([-+0-9.eE]+)"
+    vals = [re.findall(rf"^\s*{re.escape(v)}\s*=\s*{num}\s*$", log, re.MULTILINE)
+            for v in ("i(vsense)", "v(xidac.pg)", "v(xidac.pbias)")]
+    if any(len(v) != 1 for v in vals):
+        raise RuntimeError(f"bias_start_cf: {[len(v) for v in vals]} printed current and gates, expected one each")
+    out = tuple(float(v[0]) for v in vals)
+    if not all(math.isfinite(x) for x in out):
+        raise RuntimeError("bias_start_cf: a non-finite operating point")
+    return out

@@ -553,14 +553,14 @@ def start_guess(nodes, vdd, v_pbias, v_out):
     inverter's output at vdd (bias_fast low)."""
     out = []
     for n in nodes:
-        m = re.fullmatch(r"[cf]\d+_x(\d+)", n)
+        m = re.fullmatch(r"[cf](?:\d+|on|off)_x(\d+)", n)
         if n in ("pg", "pbias"):
             v = v_pbias
         elif n == "fsn":
             v = vdd
         elif m:
             v = vdd - CF_STACK_DROP_V * int(m.group(1))
-        elif re.fullmatch(r"m[cfb]\d*", n):
+        elif re.fullmatch(r"m(?:b|[cf](?:\d+|on|off))", n):
             v = v_out + 0.002
         elif n.startswith("am_"):
             v = v_out
@@ -667,3 +667,78 @@ def run_corner_cf(corner, corner_name, v_out, seeds=SEEDS, name="dac"):
                  f"bench dac (egal/dacbench.py), idac_cf, corner {corner_name}, iout held at {v_out} V; seed 0 the "
                  f"nominal netlist; currents in uA, each cell all on and all off")
     return res, {0: nominal, **dice}
+
+
+# ---- the merged idac_cf of a loop deck, against the block ---------------------------------------------------------
+#
+# A deck without mismatch (bench loop's) needs only the cells that its run moves: egal.idacgen.merged_netlist makes the
+# others one cell of their summed fins for each group that holds one level. merge_check compares its operating points
+# with idac_cf's own (the sign-off command's cells netlist) at codes within the window, nominal, iout held at the
+# corner's itune voltage; a difference above MERGE_TOL_LSB fails.
+
+MERGE_TOL_LSB = 0.01
+MERGE_WINDOW = (20, 44)                                   # the fine cells that move
+MERGE_FIXED = {0: 0, 1: 1, 2: 1, 3: 1, 4: 0, 5: 0}        # the coarse legs held (c = 14)
+MERGE_CODES = ((14, 20), (14, 30), (14, 43), (14, 44))
+
+
+def state_guess(nodes, vdd, v_pbias, v_out, c, f):
+    """A .nodeset for one state (c, f) of idac_cf or of a merged netlist: start_guess's rules, with the drain node of
+    every cell (or group) that is off at 1 mV. A group named on is on, one named off is off."""
+    out = []
+    for n in nodes:
+        m = re.fullmatch(r"m([cf])(\d+|on|off)", n)
+        if m:
+            kind, lab = m.groups()
+            if lab in ("on", "off"):
+                on = lab == "on"
+            elif kind == "f":
+                on = int(lab) < f
+            else:
+                on = bool((c >> int(lab)) & 1)
+            out.append(f"v(xd.{n})={(v_out + 0.002) if on else CF_NODESET_OFF_V:.4f}")
+        else:
+            out.append(start_guess([n], vdd, v_pbias, v_out)[len(".nodeset "):])
+    return ".nodeset " + " ".join(out)
+
+
+def _merge_op(corner, folder, name, lib, subckt, state, v_pbias, v_out):
+    nodes = internal_nodes(lib, subckt)
+    lines = " ".join([f"cl{j}" for j in reversed(range(CF_NC))] + [f"fl{k}" for k in reversed(range(CF_NF))])
+    top = "\n".join([f"xd {lines} bf o vdd 0 {subckt}", "vs o h 0", f"vh h 0 dc {float(v_out):.4f}"])
+    deck = cf_deck(corner.header, lib, top, corner.vdd, state, state_guess(nodes, corner.vdd, v_pbias, v_out, *state), [])
+    (folder / f"{name}.sp").write_text(deck)
+    log = spice.run(f"{name}.sp", folder, f"{name}.log")
+    return read_cf_op(log, [])[0]
+
+
+def merge_check(corner, v_out, f_lo=MERGE_WINDOW[0], f_hi=MERGE_WINDOW[1], coarse_fixed=None, codes=MERGE_CODES,
+                name="merge"):
+    """[(code, I full, I merged)] (A) at each code; raises when a code lies outside the window or the held legs, or
+    when a difference exceeds MERGE_TOL_LSB of the fine LSB (read from the block at (0, 0) and (0, 63))."""
+    from . import idacgen
+    coarse_fixed = dict(MERGE_FIXED if coarse_fixed is None else coarse_fixed)
+    for c, f in codes:
+        if not f_lo <= f <= f_hi or any(((c >> j) & 1) != v for j, v in coarse_fixed.items()):
+            raise ValueError(f"merge_check: code {(c, f)} leaves the window {f_lo} .. {f_hi} or the held legs")
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    cells = Path(corner.netlist).read_text()
+    if ".subckt idac_cf " not in cells.lower():
+        raise ValueError("the cells netlist holds no idac_cf subcircuit")
+    merged = idacgen.merged_netlist(f_lo, f_hi, coarse_fixed)
+    vpb = reference_voltage(corner, cells, folder, name)
+    i0 = _merge_op(corner, folder, f"{name}_lsb0", cells, "idac_cf", (0, 0), vpb, v_out)
+    i63 = _merge_op(corner, folder, f"{name}_lsb63", cells, "idac_cf", (0, CF_TOP_F), vpb, v_out)
+    lsb = (i63 - i0) / CF_TOP_F
+    if not lsb > 0:
+        raise RuntimeError(f"bench dac_merge: the fine LSB is {lsb!r}")
+    out = []
+    for c, f in codes:
+        a = _merge_op(corner, folder, f"{name}_full_{c}_{f}", cells, "idac_cf", (c, f), vpb, v_out)
+        b = _merge_op(corner, folder, f"{name}_merged_{c}_{f}", merged, idacgen.MERGED_NAME, (c, f), vpb, v_out)
+        if abs(b - a) > MERGE_TOL_LSB * lsb:
+            raise RuntimeError(f"bench dac_merge: at code {(c, f)} the merged netlist gives {b * 1e6:.5f} uA against "
+                               f"the block's {a * 1e6:.5f} uA ({(b - a) / lsb:+.4f} LSB, limit {MERGE_TOL_LSB})")
+        out.append(((c, f), a, b))
+    return out, lsb

@@ -91,3 +91,66 @@ Hs nout 0 vsense 1
     if not np.all(s > 0):
         raise RuntimeError(f"{name}: zero noise density")
     return DacNoise(code=int(code), v_out=v_out, f=f, s_i=s, current_a=current, cpu_s=cpu)
+
+
+def dac_noise_cf(corner, cf, v_out, *, name="dacnoise_cf"):
+    """.noise of idac_cf's output current at (c, f) = cf into a DC source at v_out, as dac_noise does for the idac:
+    its 69 code lines from DC levels (active low) with 2.0 fF of wire each, bias_fast at 0, the operating point from
+    egal.dacbench's start guess (docs/notes/dac-coarse-fine.md). Returns a DacNoise whose code is 64 c + f."""
+    from . import dacbench
+    v_out = float(v_out)
+    if not 0.05 < v_out < float(corner.vdd):
+        raise ValueError(f"v_out {v_out!r} V outside the idac's range")
+    c, f = (int(x) for x in cf)
+    lv = dacbench.cf_line_levels(c, f, float(corner.vdd))
+    folder = Path(corner.folder)
+    spice.write_spiceinit(folder)
+    cells = Path(corner.netlist).read_text()
+    if ".subckt idac_cf " not in cells.lower():
+        raise ValueError("the cells netlist holds no idac_cf subcircuit")
+    vpb = dacbench.reference_voltage(corner, cells, folder, name)
+    ns = dacbench.state_guess(dacbench.internal_nodes(cells, "idac_cf"), corner.vdd, vpb, v_out, c, f)
+    lines = " ".join([f"cl{j}" for j in reversed(range(dacbench.CF_NC))] +
+                     [f"fl{k}" for k in reversed(range(dacbench.CF_NF))])
+    deck = corner.top(f"bench dac_noise: idac_cf output current and its noise, code {(c, f)}", parents=()) + f"""
+* idac_cf with its code lines from DC levels (static logic levels) and 2.0 fF of wire each; iout held at the ring's
+* itune voltage through a 0 V sense source (ideal: a measurement fixture)
+Vdd vdd 0 {{vdd}}
+Vbf bf 0 0
+{chr(10).join(f"v{n} {n} 0 dc {v:.4f}" for n, v in lv.items())}
+{chr(10).join(f"Cw_{n} {n} 0 {{2.0f*wire_scale*cap_scale}}" for n in lv)}
+xd {lines} bf iout vdd 0 idac_cf
+vsense iout ho 0
+vho ho 0 dc {v_out:.6f} ac 1
+Hs nout 0 vsense 1
+{ns}
+.options itl1=500 itl2=500
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+op
+print i(vsense)
+noise v(nout) vho dec 5 1e5 1e10
+setplot noise1
+wrdata {name}.txt all
+.endc
+.end
+"""
+    (folder / f"{name}.sp").write_text(deck)
+    cpu0 = cpu_children_s()
+    log = spice.run(f"{name}.sp", folder, f"{name}.log")
+    cpu = cpu_children_s() - cpu0
+    import re
+    vals = re.findall(r"^\s*i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(vals) != 1:
+        raise RuntimeError(f"{name}: found {len(vals)} printed currents, expected 1")
+    i = float(vals[0])
+    if not 1e-6 < i < 5e-3:
+        raise RuntimeError(f"{name}: code {(c, f)} gives {i!r} A, not a DAC current")
+    fr, total, _ = read_noise_table(folder / f"{name}.txt")
+    (folder / f"{name}.txt").unlink()
+    s = total ** 2
+    if not np.all(s > 0):
+        raise RuntimeError(f"{name}: zero noise density")
+    return DacNoise(code=64 * c + f, v_out=v_out, f=fr, s_i=s, current_a={64 * c + f: i}, cpu_s=cpu)

@@ -95,18 +95,20 @@ HEADER = """\
 *     at slow, 794 .. 1085 at fast (nominal), some 1 085 LSB, covering the binary idac's range, so the bands
 *     (dco_band) keep their plan.
 *   - Filter Rf 10k, Cf 190 pF (the binary idac has 35k): the gates' leakage crosses Rf, and after the fast start
-*     the current settles with (Rf + 1/gm) Cf from the drop that it leaves. Scratch runs of bench bias_start's
-*     transient with this DAC (the supply's 1 us ramp, BIAS of 2048 cycles, the fast-start switch opening at
-*     7.56 us), the time after which the current stays within one LSB, typical / slow: 9.4 / 10.7 us (codes
-*     (15, 36) / (0, 8)); with the draft of 42 000 fin-gates 22.0 / 29.8 us with 35k, 12.4 / 15.3 with 17.5k, 9.1 /
-*     10.4 with 10k; the binary idac: 8.4 / 7.0 us. The cost is the resistor's noise, 4kT / Rf through the same
-*     low-pass: the output's noise density against the binary idac's at the same current (its 5 GHz codes 428 and
-*     195; scratch .noise), typical / slow: 2.45 / 1.71 times at 1 MHz, 1.05 / 1.03 at 10 MHz, 3.1 / 3.8 at 100 kHz
-*     (with 35k: 1.20 / 1.12 at 1 MHz). The loop's bandwidth (some 3 MHz) suppresses the DAC's noise below it, so
-*     the noise above it, nearly unchanged, is most of what the jitter sees: 10k is taken for the start, and bench
-*     model judges it once the loop runs on this DAC. The reference's own noise is some 4 times lower than in the
-*     binary idac (its current is 4 times larger and the mirror's ratio 4 times smaller). The fast-start switch is
-*     as in blocks/idac.sp, whose header gives its reasons.
+*     the current settles with (Rf + 1/gm) Cf from the drop that it leaves. Bench bias_start_cf (the supply's 1 us
+*     ramp, BIAS of 2048 cycles, the fast-start switch opening at 7.56 us, the code of the binary idac's 5 GHz
+*     current; 2026-12-22 14:50 UTC): the current within one LSB for good 9.5 / 10.8 / 8.4 us after the supply's
+*     start at typical / slow / fast, against 8.4 / 7.0 / 3.3 us for the binary idac (bench bias_start). Scratch
+*     runs of the same transient on a draft of 42 000 fin-gates: 22.0 / 29.8 us with 35k, 12.4 / 15.3 with 17.5k,
+*     9.1 / 10.4 with 10k (typical / slow). The cost is the resistor's noise, 4kT / Rf through the same low-pass:
+*     bench dac_noise (.noise at the binary idac's 5 GHz current, both DACs; 14:50 UTC), idac_cf against the
+*     binary idac, typical / slow / fast: 2.44 / 1.71 / 3.36 times at 1 MHz, 1.05 / 1.03 / 1.10 at 10 MHz, 3.1 /
+*     3.8 / 2.1 at 100 kHz (with 35k, scratch: 1.20 / 1.12 at 1 MHz at typical / slow). The loop's bandwidth (some
+*     3 MHz) suppresses the DAC's noise below it, so the noise above it, nearly unchanged, is most of what the
+*     jitter sees: 10k is taken for the start, and bench model judges it once the loop runs on this DAC. The
+*     reference's own noise is some 4 times lower than in the binary idac (its current is 4 times larger and the
+*     mirror's ratio 4 times smaller). The fast-start switch is as in blocks/idac.sp, whose header gives its
+*     reasons.
 *   - The other temperature ends (scratch: bench dac's measurement with the header's temperature changed; typical
 *     at 0 and 105 C, slow at 0 C, fast at 105 C): no step backwards, worst |DNL| 0.93, INL 2.46, coarse steps 8.6
 *     LSB at least, overlap 14.0 LSB at least, jump 18.2 LSB at worst.
@@ -135,9 +137,11 @@ def ports():
         ["bias_fast", "iout", "vdd", "vss"]
 
 
-def netlist():
-    out = [HEADER.rstrip("\n"), f".subckt idac_cf {' '.join(ports())}"]
-    wires = ["pbias", "pg", "fsn", "mb"]
+def _body(name, fine_groups, coarse_groups):
+    """The subcircuit's lines. fine_groups / coarse_groups: [(label, [cell indices], gate line)], each group one
+    cell whose devices carry the summed fins of its cells (a group of one: the cell itself)."""
+    out = [f".subckt {name} {' '.join(ports())}"]
+    wires = [("pbias", 1), ("pg", 1), ("fsn", 1), ("mb", 1)]
     out += ["* reference and its filter",
             _dev("Nmr", "pbias", "pbias", "vdd", REF_FIN),
             f"Rref pbias vss {{{RREF}*res_scale}}",
@@ -150,23 +154,67 @@ def netlist():
             "* base (always on)",
             _dev("Nmb", "mb", "pg", "vdd", BASE_FIN),
             _dev("Nsb", "iout", "vss", "mb", BASE_FIN)]
-    for j in range(NC):
-        sw = SW_FIN_PER_LSB * (16 << j)
-        lines, mids = _stack(f"c{j}_", K_COARSE, coarse_fins(j), f"mc{j}")
-        out += [f"* coarse leg {j}: {16 << j} LSB" + (f" + {EXTRA_LSB[j]}" if j in EXTRA_LSB else "")] + lines
-        out += [_dev(f"Nsc{j}", "iout", f"cn{j}", f"mc{j}", sw),
-                _dev(f"Ndc{j}", f"mc{j}", f"cn{j}", "vss", sw, "nmos_rvt", "vss")]
-        wires += mids + [f"mc{j}"]
-    for k in range(NF):
-        lines, mids = _stack(f"f{k}_", K_FINE, FIN_FINE, f"mf{k}")
-        out += [f"* fine cell {k}"] + lines
-        out += [_dev(f"Nsf{k}", "iout", f"fn{k}", f"mf{k}", SW_FIN_PER_LSB),
-                _dev(f"Ndf{k}", f"mf{k}", f"fn{k}", "vss", SW_FIN_PER_LSB, "nmos_rvt", "vss")]
-        wires += mids + [f"mf{k}"]
+    for label, legs, gate in coarse_groups:
+        sw = sum(SW_FIN_PER_LSB * (16 << j) for j in legs)
+        lines, mids = _stack(f"c{label}_", K_COARSE, sum(coarse_fins(j) for j in legs), f"mc{label}")
+        what = ", ".join(f"{16 << j}" + (f" + {EXTRA_LSB[j]}" if j in EXTRA_LSB else "") for j in legs)
+        out += [f"* coarse leg{'s' if len(legs) > 1 else ''} {', '.join(map(str, legs))}: {what} LSB"] + lines
+        out += [_dev(f"Nsc{label}", "iout", gate, f"mc{label}", sw),
+                _dev(f"Ndc{label}", f"mc{label}", gate, "vss", sw, "nmos_rvt", "vss")]
+        wires += [(n, len(legs)) for n in mids + [f"mc{label}"]]
+    for label, cells, gate in fine_groups:
+        n = len(cells)
+        lines, mids = _stack(f"f{label}_", K_FINE, FIN_FINE * n, f"mf{label}")
+        out += [f"* fine cell{'s' if n > 1 else ''} {cells[0]}" + (f" .. {cells[-1]}" if n > 1 else "")] + lines
+        out += [_dev(f"Nsf{label}", "iout", gate, f"mf{label}", SW_FIN_PER_LSB * n),
+                _dev(f"Ndf{label}", f"mf{label}", gate, "vss", SW_FIN_PER_LSB * n, "nmos_rvt", "vss")]
+        wires += [(w, n) for w in mids + [f"mf{label}"]]
     out += ["* wire loads on internal nodes"]
-    out += [f"Cw_{n} {n} vss {{0.15f*wire_scale*cap_scale}}" for n in wires]
-    out += [".ends idac_cf"]
-    return "\n".join(out) + "\n"
+    out += [f"Cw_{w} {w} vss {{{0.15 * n:g}f*wire_scale*cap_scale}}" for w, n in wires]
+    out += [f".ends {name}"]
+    return out
+
+
+def netlist():
+    """blocks/idac_cf.sp: every cell its own."""
+    return "\n".join([HEADER.rstrip("\n")] + _body("idac_cf", [(str(k), [k], f"fn{k}") for k in range(NF)],
+                                                     [(str(j), [j], f"cn{j}") for j in range(NC)])) + "\n"
+
+
+MERGED_NAME = "idac_cf_merged"
+
+
+def merged_netlist(f_lo, f_hi, coarse_fixed):
+    """A subcircuit idac_cf_merged, with idac_cf's ports, for a run whose fine code stays within f_lo .. f_hi and
+    whose coarse legs in coarse_fixed ({leg: 0 or 1}) hold that level (the lines of the held cells tied by the run):
+    the fine cells 0 .. f_lo - 1 (on throughout) are one cell of their summed fins on line fn0, the cells f_hi .. 62
+    (off throughout) one on line fn62 (their other lines drive nothing), the cells f_lo .. f_hi - 1 each its own; the
+    held coarse legs likewise, those on as one leg on the line of the lowest of them, those off as one on the line of
+    the lowest of them; the legs not in coarse_fixed each its own.
+
+    Why it is exact in a deck without mismatch: cells of one geometry whose gates, sources and drains meet the same
+    nodes carry the same voltages at every node of their stacks (BSIM-CMG's currents and charges are per fin times
+    nfin), so n of them are one cell of n times their fins, and their internal wire loads add; what differs is only
+    which tied line drives the group's gates (the gates draw leakage alone from a static line)."""
+    if not (0 <= f_lo <= f_hi <= NF):
+        raise ValueError(f"merged_netlist: the fine window {f_lo} .. {f_hi} is not within 0 .. {NF}")
+    if any(j not in range(NC) or v not in (0, 1) for j, v in coarse_fixed.items()):
+        raise ValueError(f"merged_netlist: coarse_fixed must map legs 0 .. {NC - 1} to 0 or 1, not {coarse_fixed!r}")
+    fine = []
+    if f_lo:
+        fine.append(("on", list(range(f_lo)), "fn0"))
+    fine += [(str(k), [k], f"fn{k}") for k in range(f_lo, f_hi)]
+    if f_hi < NF:
+        fine.append(("off", list(range(f_hi, NF)), f"fn{NF - 1}" if f_hi < NF else None))
+    coarse = [(str(j), [j], f"cn{j}") for j in range(NC) if j not in coarse_fixed]
+    for level, label in ((1, "on"), (0, "off")):
+        legs = sorted(j for j, v in coarse_fixed.items() if v == level)
+        if legs:
+            coarse.append((label, legs, f"cn{legs[0]}"))
+    head = [f"* {MERGED_NAME}: idac_cf for a run without mismatch whose fine code stays within {f_lo} .. {f_hi} and "
+            f"whose coarse legs {dict(sorted(coarse_fixed.items()))} hold",
+            "* GENERATED by egal/idacgen.py (merged_netlist) for a deck; blocks/idac_cf.sp is the block."]
+    return "\n".join(head + _body(MERGED_NAME, fine, coarse)) + "\n"
 
 
 if __name__ == "__main__":

@@ -154,3 +154,32 @@ def test_lock_from_power_up_takes_the_later_of_the_bias_and_bias_end():
             biasstart.lock_from_power_up(bad, 7.56e-6, 12e-6, 3e-6)
         with pytest.raises(ValueError):
             biasstart.lock_from_power_up(5e-6, bad, 12e-6, 3e-6)
+
+
+def test_deck_tran_cf_ties_the_lines_active_low():
+    d = biasstart.deck_tran_cf("* top\n", 0.7, (5, 3), 0.39, 1e-6, 7.56e-6)
+    # coarse 5: legs 0 and 2 on (their lines at 0), leg 1 off (at the supply); fine 3: cells 0..2 on
+    assert "Rl_cl0 cl0 0 1" in d and "Rl_cl1 cl1 vdd 1" in d and "Rl_cl2 cl2 0 1" in d
+    assert "Rl_fl2 fl2 0 1" in d and "Rl_fl3 fl3 vdd 1" in d and "Rl_fl62 fl62 vdd 1" in d
+    assert d.count("Rl_") == 69 and d.count("Cw_cl") == 6 and d.count("Cw_fl") == 63
+    assert " bias_fast iout vdd 0 idac_cf" in d and "tran 1.0000e-08" in d
+    with pytest.raises(ValueError):
+        biasstart.deck_tran_cf("* top\n", 0.7, (5, 3), 0.39, 8e-6, 7.56e-6)     # the ramp after the switch
+    with pytest.raises(ValueError):
+        biasstart.deck_tran_cf("* top\n", 0.7, (64, 3), 0.39, 1e-6, 7.56e-6)
+
+
+def test_read_ops_one_counts_and_values():
+    log = "i(vsense) = 6.77e-04\nv(xidac.pg) = 4.34e-01\nv(xidac.pbias) = 4.34e-01\n"
+    assert biasstart.read_ops_one(log) == pytest.approx((6.77e-4, 0.434, 0.434))
+    with pytest.raises(RuntimeError):
+        biasstart.read_ops_one(log.replace("v(xidac.pg) = 4.34e-01\n", ""))
+    with pytest.raises(RuntimeError):
+        biasstart.read_ops_one(log + "i(vsense) = 1e-3\n")
+    with pytest.raises(RuntimeError):
+        biasstart.read_ops_one(log.replace("6.77e-04", "nan"))
+
+
+def test_cf_codes_at_every_corner():
+    assert set(biasstart.CF_CODE) == set(biasstart.CODE)
+    assert all(0 <= c < 64 and 8 <= f <= 55 for c, f in biasstart.CF_CODE.values())

@@ -258,3 +258,21 @@ def test_internal_nodes_of_the_generated_block():
     assert "iout" not in nodes and "vdd" not in nodes and "fn3" not in nodes
     with pytest.raises(ValueError):
         db.internal_nodes("* nothing\n")
+
+
+def test_state_guess_off_cells_and_groups():
+    g = db.state_guess(["pg", "mc1", "mc2", "mf3", "mf9", "mfon", "mfoff", "mcon", "con_x2", "foff_x1"], 0.7, 0.43,
+                       0.39, 2, 5)
+    assert "v(xd.mc1)=0.3920" in g and "v(xd.mc2)=0.0010" in g      # c = 2: leg 1 on, leg 2 off
+    assert "v(xd.mf3)=0.3920" in g and "v(xd.mf9)=0.0010" in g      # f = 5: cell 3 on, cell 9 off
+    assert "v(xd.mfon)=0.3920" in g and "v(xd.mfoff)=0.0010" in g and "v(xd.mcon)=0.3920" in g
+    assert "v(xd.con_x2)=0.6800" in g and "v(xd.foff_x1)=0.6900" in g
+
+
+def test_merge_check_refuses_codes_outside_the_window(tmp_path):
+    class C:
+        folder = tmp_path
+    with pytest.raises(ValueError):
+        db.merge_check(C(), 0.39, codes=((14, 50),))
+    with pytest.raises(ValueError):
+        db.merge_check(C(), 0.39, codes=((15, 30),))                 # leg 0 is held off

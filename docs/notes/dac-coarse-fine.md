@@ -40,7 +40,8 @@ above 0 and below the fine window's 47 LSB: a sigma of some 4 to 5 LSB at the to
    carry 18 LSB nominally).
 4. **The filter's resistor of the binary idac, 35k**: this array's gate leakage (94 / 160 uV across 35k at typical /
    slow, with 42 000 fin-gates) left the current 22.0 / 29.8 us after the supply's start to come within one LSB for
-   good, against 8.4 / 7.0 us for the binary idac, which would put lock_cold past its 20 us. Fix: 10k (below).
+   good (scratch runs), against 8.4 / 7.0 us for the binary idac, which would put lock_cold past its 20 us. Fix:
+   10k (below).
 5. **Operating points from ngspice's own start**: with series switches that leave an off cell's stack with no
    current (the first cell drawn), gmin and source stepping ended in singular matrices at internal stack nodes
    ("check node n.xd.nc3_1#di"); with steering cells the same happened for some seeds and corners, and worse, some
@@ -81,30 +82,33 @@ The other temperature ends (scratch runs of the same measurement with the header
 least, overlap 14.0 LSB at least, worst jump 18.2 LSB. They are not in the sign-off run, which keeps the corners'
 own temperatures.
 
-## The start and the filter's resistor (scratch runs, not in a bench)
+## The start and the filter's resistor (bench bias_start_cf; scratch runs for the drafts)
 
-Bench bias_start's transient with idac_cf in place of the idac (the supply's 1 us ramp, BIAS of 2048 cycles, the
-fast-start switch opening at 7.56 us), the time after which the current stays within one LSB for good, typical /
-slow: 9.4 / 10.7 us with Rf 10k (codes (15, 36) / (0, 8)), against 8.4 / 7.0 us for the binary idac. With the draft
-of 42 000 fin-gates: 22.0 / 29.8 us with 35k, 12.4 / 15.3 with 17.5k, 9.1 / 10.4 with 10k.
+Bench bias_start_cf (`signoff sim signoff/egal.toml bias_start_cf --corner C`, 14:50 UTC; not in the sign-off run, no
+row takes it): bench bias_start's transient with idac_cf (the supply's 1 us ramp, BIAS of 2048 cycles, the
+fast-start switch opening at 7.56 us) at the code of the binary idac's 5 GHz current ((22, 25), (7, 30), (21, 38)):
+the current stays within one LSB for good 9.48 / 10.83 / 8.41 us after the supply's start at typical / slow /
+fast, against 8.4 / 7.0 / 3.3 us for the binary idac; 2.8 / 3.3 / 2.2 LSB off just before the switch opens. Scratch
+runs of the same transient on the draft of 42 000 fin-gates (typical / slow): 22.0 / 29.8 us with Rf 35k, 12.4 /
+15.3 with 17.5k, 9.1 / 10.4 with 10k; with 35k it would have put lock_cold past its 20 us, so 10k was taken.
 
-## Its noise against the binary idac's (scratch .noise, not in a bench)
+## Its noise against the binary idac's (bench dac_noise)
 
-The output current's noise density into the ring's itune voltage at the same current, the binary idac at its 5 GHz
-codes (typical 428, 683.0 uA; slow 195, 546.5 uA) against idac_cf at the (c, f) of the same current ((23, 36) and
-(7, 30)), A^2/Hz:
+Bench dac_noise (`signoff sim signoff/egal.toml dac_noise --corner C`, 14:50 UTC; not in the sign-off run): .noise of
+the output current into the ring's itune voltage, the binary idac at its 5 GHz code (399 / 195 / 419) against idac_cf
+at the code of the same current (within 0.1 uA), A^2/Hz:
 
 | corner | 100 kHz binary / cf | 1 MHz binary / cf | 10 MHz binary / cf |
 |---|---|---|---|
-| typical | 9.38e-21 / 2.94e-20 (3.13 x) | 2.68e-22 / 6.57e-22 (2.45 x) | 1.71e-22 / 1.80e-22 (1.05 x) |
+| typical | 9.22e-21 / 2.89e-20 (3.13 x) | 2.65e-22 / 6.47e-22 (2.44 x) | 1.69e-22 / 1.78e-22 (1.05 x) |
 | slow | 2.92e-21 / 1.10e-20 (3.77 x) | 1.67e-22 / 2.86e-22 (1.71 x) | 1.38e-22 / 1.43e-22 (1.03 x) |
+| fast | 3.06e-20 / 6.57e-20 (2.15 x) | 5.67e-22 / 1.91e-21 (3.36 x) | 2.27e-22 / 2.50e-22 (1.10 x) |
 
-Most of the rise is the filter resistor's noise, 4kT / Rf through the low-pass (with 35k the ratios at 1 MHz were
-1.20 / 1.12, at 100 kHz 1.46 / 1.47: the base and the reference diode are single 20 nm devices, a third of the gate
-area of the binary idac's 60 nm ones, so their flicker noise is higher). The loop's bandwidth (some 3 MHz) suppresses
-the DAC's noise below it, and above it the density is within 5 % of the binary idac's: the jitter should move little,
-but bench model judges it only once the loop runs on idac_cf. At fast this scratch deck's operating point did not
-converge from its start guess, so fast is not in the table.
+Most of the rise is the filter resistor's noise, 4kT / Rf through the low-pass (in scratch runs with 35k the ratios
+at 1 MHz were 1.20 / 1.12 at typical / slow, at 100 kHz 1.46 / 1.47: the base and the reference diode are single
+20 nm devices, a third of the gate area of the binary idac's 60 nm ones, so their flicker noise is higher). The
+loop's bandwidth (some 3 MHz) suppresses the DAC's noise below it, and above it the density is within 10 % of the
+binary idac's: the jitter should move little, but bench model judges it only once the loop runs on idac_cf.
 
 ## The cycle model on its dice (egal/dacsplit.py, python3 -m egal.dice --set cf)
 
@@ -121,15 +125,33 @@ bench logic's noise, seeded by the die. On tests/cases/dac_cf_*.csv of 14:04 UTC
   earlier draft (the 96-fin coarse unit): 37 of 480; on the binary idac's steps: 90 of 480; on the table's straight
   line: 0. Runs from edges 600 and 1 500 lose lock during the ramp on the straight line as on the dice.
 
+## The merged netlist of a loop deck (egal.idacgen.merged_netlist, bench dac_merge)
+
+Bench loop has no mismatch, so the cells whose line holds one level through its run can be one cell of their summed
+fins: cells of one geometry whose gates, sources and drains meet the same nodes carry the same voltages at every
+node of their stacks (BSIM-CMG's currents and charges are per fin times nfin), and their wire loads add.
+merged_netlist(f_lo, f_hi, held coarse legs) keeps idac_cf's ports, makes the fine cells below f_lo one cell on line
+fn0 and those from f_hi one on fn62, and the held coarse legs one leg on and one off, each on the line of its
+lowest leg. Bench dac_merge (`signoff sim signoff/egal.toml dac_merge --corner C`, 14:46 UTC; not in the sign-off
+run, no row takes it) compares it with the block at (14, 20), (14, 30), (14, 43), (14, 44) for the window 20 .. 44
+with c = 14 held: within 0.0014 / 0.0015 / 0.0022 LSB at typical / slow / fast (the bench fails above 0.01).
+
+Its size says what the loop's deck will cost: the block has 495 devices, the merged netlist of that window 204 (24
+fine cells of 7 devices, three coarse legs of 8, two groups of each, base, reference, fast start), against the binary
+idac's 47 in today's loop deck of some 384 transistors. A window of 16 fine cells and two moving coarse legs would be
+some 150 devices, some 100 more than today, and bench loop's work grows about with its deck's transistors (its
+62.7 reference CPU-minutes of the last CI run by some a quarter): the room has to come from elsewhere in the gate, or
+the fine cell has to be cheaper (a 3-stack of 4 fins is 5 devices and some 0.25 LSB of sigma, by the scaling of the
+runs above), or the run's window narrower.
+
 ## What is not done, and the next attempt
 
 - The loop does not run on idac_cf yet: the logic still gives a 10-bit binary code, egal_analog instantiates the
-  binary idac, and the tuning tables, the model's DAC, bench loop, bench bias_start and the DAC's noise in bench
-  model are the binary idac's (signoff/pending: idac_cf_in_loop). What the loop needs: the split in the logic (a
+  binary idac, and the tuning tables, the model's DAC, bench loop, lock_cold's start (bench bias_start) and the
+  DAC's noise in bench model are the binary idac's (signoff/pending: idac_cf_in_loop). What the loop needs: the split in the logic (a
   coarse register and the fine thermometer, 6 + 63 lines, each the Q of a flop; egal/dacsplit.py is its model),
-  egal_analog on idac_cf, bench dco's sweep over (c, f), the tables again, and the loop's deck with the cells whose
-  line does not change merged (parallel cells of one geometry with the same terminals are one device of their summed
-  fins).
+  egal_analog on idac_cf, bench dco's sweep over (c, f), the tables again, and the loop's deck on the merged netlist
+  (above), with the bench failing when the run's code leaves the window that the merge assumes.
 - The ramp's slips on dice 7 and 20 (signoff/pending: idac_cf_ramp): they follow a coarse move whose jump, the coarse
   step's own spread (4.5 LSB sigma at the top carry), the loop in its tracking gear does not follow within the ramp.
   The logic's answer to a coarse move (a gear back for a few edges, or the move held while the phase error is large)
