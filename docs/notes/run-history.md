@@ -583,6 +583,12 @@ SIGNOFF OPEN, exit 0, spec 39 of 39 (dac_monotonic, now on idac_cf, met; the new
 dac_inl met), faults 4 of 5 (the listed miss dco_latch_wide), make test 1770 s. Work 145.7 reference CPU-minutes:
 counted ngspice 120.89 (bench dac 0.23 against 1.55 for the binary DAC's bench; loop 62.67, dcc 30.74, model 10.32,
 dco 7.64 and the faults 9.28 as before: their decks did not change) and other CPU 24.8 (1035.1 CPU-s at a speed ratio
-of 0.697; raw CPU of all children 94.2 CPU-minutes: this run's machine was faster than the last one's). The commits
-after ab0e7fe change only the README, the datasheet generated from that run, notes and a reason's text in
-signoff/pending.
+of 0.697; raw CPU of all children 94.2 CPU-minutes: this run's machine was faster than the last one's).
+
+The clean-clone `.ci/run` of 6e8fda2 (the merged netlist for the loop's deck and benches dac_merge, dac_noise and
+bias_start_cf, none of them in the sign-off run; started 14:53 UTC, the machine otherwise quiet) passed too: SIGNOFF
+OPEN, exit 0, spec 39 of 39, faults 4 of 5, make test 1537 s. Work 147.9: counted ngspice 120.89 as in ab0e7fe's run,
+other CPU 27.0 (914.7 CPU-s, less than ab0e7fe's 1035.1, at a speed ratio of 0.565 against 0.697: the reference deck
+ran faster, median 9.03 CPU-s against 11.15, and the scaling moved the other CPU up by 2.2 reference CPU-minutes).
+The gate's margin is 2.1 reference CPU-minutes. The commits after 6e8fda2 change only the README, the datasheet
+generated from that run and notes.
