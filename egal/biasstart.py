@@ -154,25 +154,24 @@ def _bits(code):
     return [(int(code) >> k) & 1 for k in reversed(range(nb))]
 
 
-def deck_tran(top, vdd, code, v_out, ramp_s, t_off_s, tstop_s=TSTOP_S, tstep_s=TSTEP_S, record="biasstart.txt"):
-    """The transient deck's text; top: the lines that include the header and netlist (Corner.top)."""
+def _tran_deck(top, vdd, v_out, ramp_s, t_off_s, tstop_s, tstep_s, record, title, lines_note, lines, instance):
+    """The cold-start transient's text around a DAC: title (the deck's first comment), lines_note and lines (the code
+    lines' comment and elements), instance (the DAC's instance line); the rest is the same for every DAC."""
     vdd, v_out = float(vdd), float(v_out)
     if not 0.3 < vdd < 1.2 or not 0.05 < v_out < vdd:
         raise ValueError(f"vdd {vdd!r} V or v_out {v_out!r} V is not a bias of the idac")
     if not (0 < ramp_s < t_off_s < tstop_s) or not 0 < tstep_s < ramp_s / 10:
         raise ValueError("the times must be 0 < ramp < t_off < tstop, the step under a tenth of the ramp")
-    bits = " ".join("vdd" if b else "0" for b in _bits(code))
-    return top + f"""* bench bias_start: the idac from a cold start, code {code} (egal/biasstart.py)
+    return top + f"""* {title}
 .options method=trap reltol=1e-4
 Vdd vdd 0 pwl(0 0 {ramp_s:.6e} {vdd:.4f})
-* the code bits at the logic's levels: the supply (bit 1) or 0 through 1 ohm, 2.0 fF of wire each
-{chr(10).join(f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}" for k in range(design.DAC_BITS))}
-{chr(10).join(f"Rc{k} c{k} {'vdd' if b else '0'} 1" for k, b in zip(reversed(range(design.DAC_BITS)), _bits(code)))}
+* {lines_note}
+{chr(10).join(lines)}
 * bias_fast: the logic's output cell (a kit BUFx2) on the ramping supply, its input high until t_off
 Vfs fsi 0 pwl(0 0 {ramp_s:.6e} {vdd:.4f} {t_off_s:.6e} {vdd:.4f} {t_off_s + EDGE_S:.6e} 0)
 xo_fs 0 vdd fsi bias_fast BUFx2_ASAP7_75t_R
 Cw_fs bias_fast 0 {{2.0f*wire_scale*cap_scale}}
-xidac {' '.join(f"c{k}" for k in reversed(range(design.DAC_BITS)))} bias_fast iout vdd 0 idac
+{instance}
 * iout into the ring's itune voltage, ramping with the supply, through a 0 V sense source
 vsense iout ho 0
 vho ho 0 pwl(0 0 {ramp_s:.6e} {v_out:.4f})
@@ -186,6 +185,18 @@ wrdata {record} i(vsense) v(xidac.pg) v(xidac.pbias) v(bias_fast)
 .endc
 .end
 """
+
+
+def deck_tran(top, vdd, code, v_out, ramp_s, t_off_s, tstop_s=TSTOP_S, tstep_s=TSTEP_S, record="biasstart.txt"):
+    """The transient deck's text; top: the lines that include the header and netlist (Corner.top)."""
+    bits = _bits(code)
+    nb = design.DAC_BITS
+    lines = ([f"Cw_c{k} c{k} 0 {{2.0f*wire_scale*cap_scale}}" for k in range(nb)] +
+             [f"Rc{k} c{k} {'vdd' if b else '0'} 1" for k, b in zip(reversed(range(nb)), bits)])
+    return _tran_deck(top, vdd, v_out, ramp_s, t_off_s, tstop_s, tstep_s, record,
+                      f"bench bias_start: the idac from a cold start, code {code} (egal/biasstart.py)",
+                      "the code bits at the logic's levels: the supply (bit 1) or 0 through 1 ohm, 2.0 fF of wire each",
+                      lines, f"xidac {' '.join(f'c{k}' for k in reversed(range(nb)))} bias_fast iout vdd 0 idac")
 
 
 def deck_op(top, vdd, code, v_out):
@@ -350,34 +361,10 @@ def _cf_instance():
 
 def deck_tran_cf(top, vdd, cf, v_out, ramp_s, t_off_s, tstop_s=TSTOP_S, tstep_s=TSTEP_S, record="biasstart_cf.txt"):
     """The transient deck of idac_cf from a cold start at (c, f) = cf (deck_tran's, the DAC and its lines apart)."""
-    vdd, v_out = float(vdd), float(v_out)
-    if not 0.3 < vdd < 1.2 or not 0.05 < v_out < vdd:
-        raise ValueError(f"vdd {vdd!r} V or v_out {v_out!r} V is not a bias of the idac")
-    if not (0 < ramp_s < t_off_s < tstop_s) or not 0 < tstep_s < ramp_s / 10:
-        raise ValueError("the times must be 0 < ramp < t_off < tstop, the step under a tenth of the ramp")
-    return top + f"""* bench bias_start_cf: idac_cf from a cold start, code {tuple(cf)} (egal/biasstart.py)
-.options method=trap reltol=1e-4
-Vdd vdd 0 pwl(0 0 {ramp_s:.6e} {vdd:.4f})
-* the code lines at the logic's levels (active low): the supply or 0 through 1 ohm, 2.0 fF of wire each
-{chr(10).join(_cf_tie_lines(cf, "vdd"))}
-* bias_fast: the logic's output cell (a kit BUFx2) on the ramping supply, its input high until t_off
-Vfs fsi 0 pwl(0 0 {ramp_s:.6e} {vdd:.4f} {t_off_s:.6e} {vdd:.4f} {t_off_s + EDGE_S:.6e} 0)
-xo_fs 0 vdd fsi bias_fast BUFx2_ASAP7_75t_R
-Cw_fs bias_fast 0 {{2.0f*wire_scale*cap_scale}}
-{_cf_instance()}
-* iout into the ring's itune voltage, ramping with the supply, through a 0 V sense source
-vsense iout ho 0
-vho ho 0 pwl(0 0 {ramp_s:.6e} {v_out:.4f})
-.save i(vsense) v(xidac.pg) v(xidac.pbias) v(bias_fast)
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
-tran {tstep_s:.4e} {tstop_s:.6e} uic
-wrdata {record} i(vsense) v(xidac.pg) v(xidac.pbias) v(bias_fast)
-.endc
-.end
-"""
+    return _tran_deck(top, vdd, v_out, ramp_s, t_off_s, tstop_s, tstep_s, record,
+                      f"bench bias_start_cf: idac_cf from a cold start, code {tuple(cf)} (egal/biasstart.py)",
+                      "the code lines at the logic's levels (active low): the supply or 0 through 1 ohm, 2.0 fF of "
+                      "wire each", _cf_tie_lines(cf, "vdd"), _cf_instance())
 
 
 def _deck_op_cf(top, vdd, cf, v_out, nodeset):

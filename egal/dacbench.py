@@ -121,13 +121,16 @@ def idac_text(netlist_text):
     return netlist_text
 
 
-def deck(header, lib_text, top, vdd, codes, seed):
-    """The deck of one seed: lib_text (the idac, mismatched or not) with top, an operating point at each code."""
+def deck(header, lib_text, top, vdd, codes, seed, nodeset="", record=(), record_name="volts"):
+    """The deck of one seed: lib_text (the idac, mismatched or not) with top, an operating point at each code, each
+    followed by print i(vs<seed>) and, with record (vector names), wrdata of those vectors to <record_name>_<i>.txt
+    (a file, not the log, where ngspice's notes on standard error may cut into a printed line); nodeset: a .nodeset
+    line or ""."""
     vdd = float(vdd)
     ctl = []
-    for c in codes:
+    for i, c in enumerate(codes):
         ctl += [f"alter vc{k} dc = {((c >> k) & 1) * vdd:.4f}" for k in reversed(range(NB))]
-        ctl += ["op", f"print i(vs{seed})"]
+        ctl += ["op", f"print i(vs{seed})"] + ([f"wrdata {record_name}_{i}.txt {' '.join(record)}"] if record else [])
     return f"""* bench dac: the idac at DC under threshold mismatch, seed {seed} (egal/dacbench.py)
 .include {Path(header).resolve()}
 {lib_text}
@@ -136,6 +139,7 @@ Vdd vdd 0 {vdd:.4f}
 Vbf bf 0 0
 {chr(10).join(f"vc{k} c{k} 0 dc 0" for k in reversed(range(NB)))}
 {top}
+{nodeset}
 .control
 {chr(10).join(ctl)}
 .endc
@@ -197,24 +201,57 @@ def read_csv(path):
     return out
 
 
+def read_record(path, n):
+    """The n values of a wrdata file of one operating point (pairs of scale and value a vector), in order; raises on a
+    missing file or a wrong count or a non-finite value."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"bench dac: no record {path.name}")
+    try:
+        a = np.loadtxt(path).reshape(-1)
+    except ValueError as exc:
+        raise RuntimeError(f"bench dac: the record {path.name} is garbled: {exc}") from None
+    if a.size != 2 * n or not np.all(np.isfinite(a)):
+        raise RuntimeError(f"bench dac: the record {path.name} holds {a.size} numbers, {2 * n} expected, all finite")
+    return [float(x) for x in a[1::2]]
+
+
 def run_corner(corner, corner_name, v_out, seeds=SEEDS, name="dac"):
-    """Run bench dac at one corner (egal.corner.Corner); returns (DacResult, {0: nominal transfer, seed: transfer})."""
+    """Run bench dac on the binary idac at one corner (egal.corner.Corner); returns (DacResult, {0: nominal transfer,
+    seed: transfer}).
+
+    The nominal netlist's deck takes every code of BASIS and CHECK_CODES from ngspice's own start (gmin stepping at
+    the off legs' floating switch nodes, docs/notes/dac-bench.md) and prints every internal node of the idac at each;
+    each seed then takes each code in a deck of its own from a .nodeset of that solution, which converges in a few
+    iterations (the answer is ngspice's converged operating point; the composition check below tests it)."""
     folder = Path(corner.folder)
     spice.write_spiceinit(folder)
     cpu0 = cpu_children_s()
     cells = idac_text(Path(corner.netlist).read_text())
     codes = tuple(BASIS) + tuple(CHECK_CODES)
+    nodes = internal_nodes(cells, "idac")
+    top0 = top_lines(0, v_out)
+    vn = [f"v(xd0.{n})" for n in nodes]
+    (folder / f"{name}_s0.sp").write_text(deck(corner.header, cells, top0, corner.vdd, codes, 0, record=vn,
+                                               record_name=f"{name}_s0_volts"))
+    log0 = spice.run(f"{name}_s0.sp", folder, f"{name}_s0.log")
+    a0 = read_currents(log0, len(codes), 0)
+    rec = [read_record(folder / f"{name}_s0_volts_{i}.txt", len(nodes)) for i in range(len(codes))]
+    volts = {v: [r[j] for r in rec] for j, v in enumerate(vn)}
     transfers, worst, worst_top = {}, 0.0, 0.0
     for s in (0,) + tuple(seeds):
-        top = top_lines(s, v_out)
         if s == 0:
-            lib = cells
+            a = a0
         else:
+            top = top_lines(s, v_out)
             text, _ = mismatch.apply(cells, s, top_text=top)
             lib, top = mismatch.split_top(text)
-        (folder / f"{name}_s{s}.sp").write_text(deck(corner.header, lib, top, corner.vdd, codes, s))
-        log = spice.run(f"{name}_s{s}.sp", folder, f"{name}_s{s}.log")
-        a = read_currents(log, len(codes), s)
+            a = []
+            for i, c in enumerate(codes):
+                ns = ".nodeset " + " ".join(f"v(xd{s}.{n})={volts[f'v(xd0.{n})'][i]:.6f}" for n in nodes)
+                (folder / f"{name}_s{s}_{i}.sp").write_text(deck(corner.header, lib, top, corner.vdd, (c,), s, ns))
+                a.append(read_currents(spice.run(f"{name}_s{s}_{i}.sp", folder, f"{name}_s{s}_{i}.log"), 1, s)[0])
+            a = np.array(a)
         t = compose(a[:len(BASIS)])
         lsb = (t[-1] - t[0]) / TOP
         if not lsb > 0:

@@ -70,18 +70,25 @@ Hs nout 0 vsense 1
 .endc
 .end
 """
+    return _run(corner, deck, name, int(code), all_codes, v_out)
+
+
+def _run(corner, deck, name, code, labels, v_out):
+    """Run a noise deck that prints i(vsense) once for each of labels (the codes, in order) and writes the noise
+    table {name}.txt; returns its DacNoise. Raises on a failed run, a missing or out-of-range current, or a noise
+    density that is not above 0."""
+    import re
     folder = Path(corner.folder)
     spice.write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     cpu0 = cpu_children_s()
     log = spice.run(f"{name}.sp", folder, f"{name}.log")
     cpu = cpu_children_s() - cpu0
-    import re
     vals = re.findall(r"^\s*i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if len(vals) != len(all_codes):
-        raise RuntimeError(f"{name}: found {len(vals)} printed currents, expected {len(all_codes)}")
+    if len(vals) != len(labels):
+        raise RuntimeError(f"{name}: found {len(vals)} printed currents, expected {len(labels)}")
     # the current flows from the idac through vsense into vho: positive i(vsense)
-    current = {c: float(v) for c, v in zip(all_codes, vals)}
+    current = {c: float(v) for c, v in zip(labels, vals)}
     for c, i in current.items():
         if not 1e-6 < i < 5e-3:
             raise RuntimeError(f"{name}: code {c} gives {i!r} A, not a DAC current")
@@ -137,20 +144,4 @@ wrdata {name}.txt all
 .endc
 .end
 """
-    (folder / f"{name}.sp").write_text(deck)
-    cpu0 = cpu_children_s()
-    log = spice.run(f"{name}.sp", folder, f"{name}.log")
-    cpu = cpu_children_s() - cpu0
-    import re
-    vals = re.findall(r"^\s*i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if len(vals) != 1:
-        raise RuntimeError(f"{name}: found {len(vals)} printed currents, expected 1")
-    i = float(vals[0])
-    if not 1e-6 < i < 5e-3:
-        raise RuntimeError(f"{name}: code {(c, f)} gives {i!r} A, not a DAC current")
-    fr, total, _ = read_noise_table(folder / f"{name}.txt")
-    (folder / f"{name}.txt").unlink()
-    s = total ** 2
-    if not np.all(s > 0):
-        raise RuntimeError(f"{name}: zero noise density")
-    return DacNoise(code=64 * c + f, v_out=v_out, f=fr, s_i=s, current_a={64 * c + f: i}, cpu_s=cpu)
+    return _run(corner, deck, name, 64 * c + f, [64 * c + f], v_out)

@@ -276,3 +276,28 @@ def test_merge_check_refuses_codes_outside_the_window(tmp_path):
         db.merge_check(C(), 0.39, codes=((14, 50),))
     with pytest.raises(ValueError):
         db.merge_check(C(), 0.39, codes=((15, 30),))                 # leg 0 is held off
+
+
+def test_read_record_pairs_and_garbled(tmp_path):
+    p = tmp_path / "r.txt"
+    p.write_text(" 0.0 0.43 0.0 0.70 0.0 0.3921\n")
+    assert db.read_record(p, 3) == pytest.approx([0.43, 0.70, 0.3921])
+    with pytest.raises(RuntimeError):
+        db.read_record(p, 4)
+    p.write_text(" 0.0 0.43 0.0 nan\n")
+    with pytest.raises(RuntimeError):
+        db.read_record(p, 2)
+    p.write_text(" 0.0 0.43 x 0.70\n")
+    with pytest.raises(RuntimeError):
+        db.read_record(p, 2)
+    with pytest.raises(RuntimeError):
+        db.read_record(tmp_path / "none.txt", 1)
+
+
+def test_deck_records_and_nodeset():
+    d = db.deck("h.spice", "* lib", "* top", 0.7, (0, 512), 3, nodeset=".nodeset v(xd3.pg)=0.4",
+                record=["v(xd3.pg)", "v(xd3.s9)"], record_name="run")
+    assert ".nodeset v(xd3.pg)=0.4" in d
+    assert "wrdata run_0.txt v(xd3.pg) v(xd3.s9)" in d and "wrdata run_1.txt v(xd3.pg) v(xd3.s9)" in d
+    assert d.count("\nop\n") == 2 and d.count("print i(vs3)") == 2
+    assert "wrdata" not in db.deck("h.spice", "* lib", "* top", 0.7, (0,), 3)

@@ -132,12 +132,12 @@ sign-off run uses min(4, nproc) cores at once (`make test CORES=N` for another c
 with the runs beside it, docs/notes/ci-cpu-parallel.md, but the work that the gate counts does not). While
 designing, each runs one bench at the typical corner: `make dco`, `make model`, `make loop`, `make dcc`, `make dac`,
 `make logic-bench`, `make flow` (or `signoff sim signoff/egal.toml BENCH --corner C`, for instance bench bias_start,
-the idac's start-up from the supply's rise, or the DACs' benches dac_binary, dac_merge, dac_noise and bias_start_cf,
-which the sign-off run skips: no row takes their figures). `make tables` makes the tuning tables of tests/cases/
-again from bench dco, `make dac-cases` the DACs' records under mismatch, `make idac-cf` blocks/idac_cf.sp from its
-generator, `make plots` draws docs/plots/*.png from the last runs' data, and `make datasheet` writes
-docs/datasheet.md and this README's generated tables from build/signoff/egal and build/ci-work/gate.json (`make
-datasheet RUN=... WORK=...` for a run elsewhere, such as a clean clone's; see the Makefile).
+the idac's start-up from the supply's rise, or the DACs' benches dac_merge, dac_noise and bias_start_cf, which the
+sign-off run skips: no row takes their figures). `make tables` makes the tuning tables of tests/cases/ again from
+bench dco, `make dac-cases` the DACs' records under mismatch, `make idac-cf` blocks/idac_cf.sp from its generator,
+`make plots` draws docs/plots/*.png from the last runs' data, and `make datasheet` writes docs/datasheet.md and this
+README's generated tables from build/signoff/egal and build/ci-work/gate.json (`make datasheet RUN=... WORK=...` for
+a run elsewhere, such as a clean clone's; see the Makefile).
 
 ## Sign-off
 

@@ -107,5 +107,7 @@ loop's codes on unary cells by construction and is the next attempt.
 
 The coarse-fine DAC was built as blocks/idac_cf.sp (a coarse DAC of six binary legs and a 63-cell unary fine DAC,
 the fine window held by the logic), and bench dac now measures it: no step backwards at any corner over the 20
-seeds (dac-coarse-fine.md). The binary idac, which the loop still runs on, is measured by bench dac_binary, which the
-sign-off run does not run (no row takes its figures); its figures above stay on signoff/pending.
+seeds (dac-coarse-fine.md). The binary idac, which the loop still runs on, is measured by bench dac_binary, and row
+dac_binary_monotonic holds it to the same bar (unmet, on signoff/pending). Its operating points now start from the
+nominal netlist's solution (a .nodeset a code and seed), which gives the figures above again (2192 / 1207 / 2200 steps
+backwards, DNL to +41.77 LSB) at 0.12 reference CPU-minutes of counted work for the three corners against 1.55.
