@@ -38,7 +38,8 @@ HEADER = """\
 *     a first-order low-pass between the reference and every leg, as in the binary idac (blocks/idac.sp).
 *   - fast start: Nfs, a PMOS switch from pg to pbias, shorts Rf while bias_fast is high (inverter Ninpf/Ninnf).
 *   - base: Nmb (one 20 nm device of 2850 fins, the reference's geometry, so that the base tracks the reference
-*     exactly over corners and temperature) and its series device Nsb (gate at vss), into iout.
+*     over corners and temperature but for its drain voltage: below) and its series device Nsb (gate at vss), into
+*     iout.
 *   - coarse leg j (j = 0 .. 5, port cnj): a 6-stack of 20 nm PMOS (Ncj_0 .. Ncj_5, gates on pg) into node mcj,
 *     then a steering pair: PMOS Nscj from mcj to iout, NMOS Ndcj from mcj to vss, both gates on cnj. cnj low: the
 *     PMOS conducts the leg's current into iout and the NMOS is off; cnj high: the NMOS dumps it to vss.
@@ -107,8 +108,12 @@ HEADER = """\
 *     3 MHz) suppresses the DAC's noise below it, so the noise above it, nearly unchanged, is most of what the
 *     jitter sees: 10k is taken for the start, and bench model judges it once the loop runs on this DAC. The
 *     reference's own noise is some 4 times lower than in the binary idac (its current is 4 times larger and the
-*     mirror's ratio 4 times smaller). The fast-start switch is as in blocks/idac.sp, whose header gives its
-*     reasons.
+*     mirror's ratio 4 times smaller).
+*   - Fast-start switch Nfs, 32 fins, and its inverter, as in blocks/idac.sp. Its on-resistance, some 0.7 kohm (the
+*     binary idac's estimate), was below that idac's Rref || 1/gm (1.3 kohm) but is above this reference's (some
+*     0.3 kohm with 512 fins and 4.2k), so here the switch sets the first phase of the start, some 0.2 us with Cf
+*     (an estimate, (0.7k + 0.3k) Cf), far inside BIAS's 6.55 us; bench bias_start_cf's start, above, holds it. A
+*     wider switch would couple more charge onto Cf at its turn-off for no gain in lock time.
 *   - The other temperature ends (scratch: bench dac's measurement with the header's temperature changed; typical
 *     at 0 and 105 C, slow at 0 C, fast at 105 C): no step backwards, worst |DNL| 0.93, INL 2.46, coarse steps 8.6
 *     LSB at least, overlap 14.0 LSB at least, jump 18.2 LSB at worst.
