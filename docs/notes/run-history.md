@@ -590,5 +590,12 @@ bias_start_cf, none of them in the sign-off run; started 14:53 UTC, the machine 
 OPEN, exit 0, spec 39 of 39, faults 4 of 5, make test 1537 s. Work 147.9: counted ngspice 120.89 as in ab0e7fe's run,
 other CPU 27.0 (914.7 CPU-s, less than ab0e7fe's 1035.1, at a speed ratio of 0.565 against 0.697: the reference deck
 ran faster, median 9.03 CPU-s against 11.15, and the scaling moved the other CPU up by 2.2 reference CPU-minutes).
-The gate's margin is 2.1 reference CPU-minutes. The commits after 6e8fda2 change only the README, the datasheet
+The gate's margin is 2.1 reference CPU-minutes.
+
+The clean-clone `.ci/run` of 28c87dd (after a review of the change: row dac_binary_monotonic on the binary idac that
+the loop runs on, its bench dac_binary back in the sign-off run from the nominal netlist's solutions; the cold-start
+deck and the noise run written once for both DACs; started 15:27 UTC, the machine otherwise quiet) passed: SIGNOFF
+OPEN, exit 0, spec 39 of 40 (dac_binary_monotonic open: 2192 / 1207 / 2200 steps backwards, on signoff/pending),
+faults 4 of 5, make test 1608 s. Work 145.2: counted ngspice 121.01 (bench dac_binary 0.12, 843 runs) and other CPU
+24.1 (959.5 CPU-s at a speed ratio of 0.662). The commits after 28c87dd change only the README, the datasheet
 generated from that run and notes.
