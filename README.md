@@ -150,9 +150,8 @@ file; `signoff lock` compares the two). Only a run whose last line is SIGNOFF PA
 all that failed is on signoff/pending: it is not signed off. `signoff run signoff/egal.toml --release`
 applies the release bars, where nothing may be open.
 
-No release run (`signoff run signoff/egal.toml --release`) was made of 28c87dd, whose row dac_binary_monotonic (the
-binary DAC that the loop runs on) is open; the last, of f56102c in a clean clone (2026-12-22 05:31 UTC), ended SIGNOFF
-FAIL with dco_latch_wide alone. The CI run of 28c87dd ended SIGNOFF OPEN, exit 0, spec 39 of 40, faults 4 of 5.
+No release run (`--release`) was made of 28c87dd (its row dac_binary_monotonic is open); the last, of f56102c, ended
+SIGNOFF FAIL with dco_latch_wide alone. The CI run of 28c87dd ended SIGNOFF OPEN, exit 0, spec 39 of 40, faults 4 of 5.
 
 ## Pending
 
