@@ -740,6 +740,62 @@ def supply_sensitivity(run, corners):
     return [o[1:] for o in sorted(out, key=lambda o: o[0])]
 
 
+# The supply under which lock holds: figures of scratch runs on the binary idac that the loop runs on,
+# typed in from docs/notes/supply-step.md (sections 1 to 3) and docs/notes/lock-slip.md (The tracking
+# gear's drift limit), which give each run's command and time. No row judges them: the specification
+# bounds neither the supply's steps nor its drift. Per corner at its own supply: (corner, vdd at
+# calibration, the configuration's vdd; largest step held mV noiseless / with the bench's noise and its
+# temperature, supply drift that the tracking gear follows mV/ms and its temperature, settled move from the
+# supply at calibration before the 5 GHz code reaches a rail).
+SUPPLY_HELD = [
+    ("typical", "0.4 / 0.4 (0 C)", "38 (0 C)",
+     "none: the whole range, 0.665 to 0.735 V (at its worse end 196 codes left at 0 C, 64 at 105 C)"),
+    ("slow", "0.4 / 0.2 (105 C)", "28 (105 C, the ring's noise 0.9 ps a cycle)",
+     "a rise of 62 mV at 0 C, 31 mV at 105 C"),
+    ("fast", "0.4 / 0.2 (0 C)", "42 (0 C)", "a drop of 63 mV at 0 C, 67 mV at 105 C"),
+]
+
+
+def supply_held_lines(corners):
+    """Operating conditions' text on the supply while locked (SUPPLY_HELD), each corner's vdd from the
+    configuration's corners, which must hold every corner of SUPPLY_HELD."""
+    vdds = {c["name"]: c.get("vdd") for c in corners}
+    out = ["### Supply while locked", "",
+           "The supply range is for a supply held steady while the loop is locked: at each point of it the loop "
+           "locks from a start, but a supply that steps or moves after lock can cost lock. Each corner at its own "
+           "supply:", "",
+           "| corner | vdd at calibration V | largest step that the locked loop holds, mV: noiseless / with the "
+           "bench's noise (model) | supply drift that the tracking gear follows, mV/ms (model) | settled move from "
+           "the supply at calibration before the 5 GHz code reaches a rail (schematic) |",
+           "|---|---|---|---|---|"]
+    for corner, step, drift, move in SUPPLY_HELD:
+        if vdds.get(corner) is None:
+            raise DatasheetError(f"the configuration has no vdd of corner {corner} (Supply while locked)")
+        out.append(f"| {corner} | {vdds[corner]:.3f} | {step} | {drift} | {move} |")
+    out += ["",
+            "- A larger step: the tracking gear cannot take it up within run_max (254) equal decisions, or the "
+            "phase slips a cycle first; lock drops, the sticky lol is set and the loop goes back to ACQ from "
+            "gear 0. A 10 mV step drops lock 0.73 to 0.82 us after it, and lock holds again from 16 to 32 us after "
+            "it, after a band search in 35 of 36 runs (every corner at 0 and 105 C, both signs, noiseless and two "
+            "noise seeds).",
+            "- A settled move beyond the last column: a settled move of 1 mV moves the 5 GHz code by 7 to 9 codes "
+            "(475 to 647 over the whole range), so the band found at calibration holds the whole range only at "
+            "typical. At the rail the loop loses lock and runs the band search again; lock stays lost while the "
+            "search and the gears run.",
+            "- Sources. Steps (model): the cycle model (egal.cycle) with the ring's supply response measured on "
+            "the schematic by egal.supply (0.42 to 0.77 MHz/mV at once, 5.6 to 8.6 MHz/mV at DC, with the DAC "
+            "filter's time constant of 4.4 to 10.0 us), scratch runs of 2026-12-21 15:36 to 15:49 UTC "
+            "(docs/notes/supply-step.md, sections 1 and 3). Drift (model): the tracking gear's slew with the "
+            "bench's noise, 299 / 186 / 300 MHz/ms (the cycle model's scratch scans, docs/notes/lock-slip.md, The "
+            "tracking gear's drift limit), over the ring's slope at DC, 7.83 / 6.65 / 7.20 MHz/mV (schematic, "
+            "egal.supply, 2026-12-21 15:31 to 15:36 UTC). Settled move (schematic): egal.supply.ring_dc at 0.665 "
+            "/ 0.700 / 0.735 V in the band of the tuning tables, scratch runs of 2026-12-21 14:44 to 14:59 UTC on "
+            "the DAC filter before the fast start, the worst ends run again on the present filter at 15:49 to "
+            "15:51 UTC, which moved them by under 0.5 mV (docs/notes/supply-step.md, section 2).",
+            ""]
+    return out
+
+
 def dcc_sweeps(run, corners):
     """{corner: [(code, duty %)]} of bench dcc's dcc_sweep.csv in each folder under spec/dcc, or None when
     the run has no spec/dcc folder. A folder without its sweep, or a garbled sweep, is an error."""
@@ -1399,6 +1455,7 @@ def build(run, *, commit=None, note=None, readme=None, config="signoff/egal.toml
         for (cs, why), names in few.items():
             a(f"- at {', '.join(cs)} only, {why}: {', '.join(names)}")
         a("")
+    L.extend(supply_held_lines(corners))
     a("## Start-up sequence")
     a("")
     L.extend(startup_lines(judged))
@@ -1492,7 +1549,8 @@ def build(run, *, commit=None, note=None, readme=None, config="signoff/egal.toml
       "noise above the DAC filter's corner; once the DAC's reference has followed the supply through its filter "
       "the ring moves by the slope at DC, with the filter's time constant. From each spec/model/*/command.log "
       "(supply_mhz_per_mv, supply_dc_mhz_per_mv, supply_tau_us and its 'model: supply:' line). For the record: "
-      "no row judges it.")
+      "no row judges it. What these slopes do to the locked loop (the largest step it holds, the drift it "
+      "follows, the move after calibration before a rail): Operating conditions, Supply while locked.")
     a("")
     a("| corner | vdd V | step mV | f at vdd - step GHz | f at vdd + step GHz | MHz/mV | MHz/mV at DC | time constant us |")
     a("|---|---|---|---|---|---|---|---|")

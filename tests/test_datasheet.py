@@ -338,6 +338,12 @@ def test_datasheet_from_the_case_run(run, tmp_path):
     # power from the log (said), supply sensitivity per corner, no bench dcc, plots, every pending line
     assert "Read from spec/loop/typical/command.log" in text and "| all of egal_analog |  | 600.000 |" in text
     assert "| slow | 0.665 | 10 | 4.97 | 4.985 | 0.75 | 6.65 | 10 |" in text
+    # the supply under which lock holds: in Operating conditions, each corner's vdd from the configuration, and
+    # the supply sensitivity points to it
+    held = text.index("### Supply while locked")
+    assert text.index("## Operating conditions") < held < text.index("## Start-up sequence")
+    assert "| slow | 0.665 | 0.4 / 0.2 (105 C) | 28 (105 C" in text and "| typical | 0.700 | 0.4 / 0.4 (0 C) |" in text
+    assert text.index("Operating conditions, Supply while locked.") > text.index("## Supply sensitivity")
     assert "Bench dcc was not in this run" in text and "- duty_trim.png: " in text
     assert "Bench flow did not run in this run" in text
     # the model's and the loop's figures for the record, a column a corner folder in the configuration's order
@@ -438,6 +444,13 @@ def test_pins_comment_that_misses_a_pin_fails(tmp_path):
     sub, pins = ds.analog_pins(sp)
     assert pins[1] == ("clk_out", ["clk_out"], "the clock to the link") and pins[2][1] == ["vdd", "vss"]
     assert sub.splitlines()[1] == "+ vdd vss"
+
+
+def test_supply_held_needs_each_corner_vdd():
+    corners = [{"name": "typical", "vdd": 0.7}, {"name": "slow", "vdd": 0.665}, {"name": "fast", "vdd": 0.735}]
+    assert "| fast | 0.735 | 0.4 / 0.2 (0 C) |" in "\n".join(ds.supply_held_lines(corners))
+    with pytest.raises(ds.DatasheetError, match="no vdd of corner fast"):
+        ds.supply_held_lines(corners[:2])
 
 
 def test_first_clause():

@@ -352,7 +352,8 @@ model's rows (the handover sweep, the limit cycle) would need running again.
 - README: the drift limit in mV/us used the slope above the corner; a supply drift slower than tau (4.4 to 10.0
   us with the fast start's filter, 19 to 44 us before) meets the DC slope: the tracking gear's noisy limits (0.6 x
   499 / 186 / 0.6 x 500 MHz/ms at typical 0 C / slow 105 C with 0.9 ps / fast 0 C) over 7.83 / 6.65 / 7.20 MHz/mV
-  (7.84 / 6.65 / 7.20 before) are some 38 / 28 / 42 mV/ms (README corrected).
+  (7.84 / 6.65 / 7.20 before) are some 38 / 28 / 42 mV/ms (now in docs/datasheet.md, Operating conditions,
+  Supply while locked).
 - The ISF and the ring's noise bias points in bench model start from egal.oscfixture's uic start (pg and pbias
   set); on the binary idac that start's error was not measured here (the operating-point start agreed with
   bench dco's tables within 0.07 % with the filter before the fast start and within 0.13 % with it, item 1, but
@@ -365,6 +366,21 @@ model's rows (the handover sweep, the limit cycle) would need running again.
   in item 3 the table is the cycle model's ring, so its runs are consistent in themselves, and only their codes
   after lock stand 2 to 4 codes off the transistors'. The tables would need making again on the current blocks
   (not done here: test inputs).
+
+## The documents: the supply under which lock holds
+
+- What failed: when README became the IP's front page (commit 3d267f1) its paragraph on the supply (the drift
+  limit, the largest step held, what a 10 mV step does, the settled move's rails) went out, and the datasheet had
+  never carried it. README and the datasheet gave the supply as 0.665 to 0.735 V with no condition, and the
+  datasheet's Supply sensitivity gave the MHz/mV "for the record" only: a reader could take the range to cover a
+  supply that steps or moves after calibration, under which lock drops (sections 2 and 3).
+- Why: the figures lived in README's history paragraph, not in the generated datasheet, so the front page's
+  rewrite took them out with the history.
+- The fix: the datasheet's generator (egal.datasheet.supply_held_lines, its figures typed in from this note and
+  docs/notes/lock-slip.md in SUPPLY_HELD) writes Operating conditions, Supply while locked: each corner's largest
+  step held, the drift followed, the settled move before a rail, what a larger one does, and each figure's source
+  and run; Supply sensitivity points to it, and README's first paragraph states the condition in one clause. No
+  new run: the figures are this note's.
 
 ## What was run, and its cost
 
