@@ -599,3 +599,13 @@ OPEN, exit 0, spec 39 of 40 (dac_binary_monotonic open: 2192 / 1207 / 2200 steps
 faults 4 of 5, make test 1608 s. Work 145.2: counted ngspice 121.01 (bench dac_binary 0.12, 843 runs) and other CPU
 24.1 (959.5 CPU-s at a speed ratio of 0.662). The commits after 28c87dd change only the README, the datasheet
 generated from that run and notes.
+
+## The run of 2026-12-23: the documents on the supply under which lock holds
+
+The clean-clone `.ci/run` of 766b550 with an empty HOME (the datasheet's Operating conditions, Supply while locked,
+and README's clause on the supply; no block, bench or logic changed; started 00:53 UTC, the machine otherwise quiet)
+passed: SIGNOFF OPEN, exit 0, spec 39 of 40 (dac_binary_monotonic open, on signoff/pending), faults 4 of 5 (the
+listed miss dco_latch_wide), pytest 891 passed, make test 1533 s. Every row's figure equals 28c87dd's run. Work
+146.7: counted ngspice 121.0 as before and other CPU 25.7 (909.8 CPU-s at a speed ratio of 0.589; raw CPU of all
+children 83.5 CPU-minutes). The commits after 766b550 change only the README, the datasheet generated from that run
+and this note.
