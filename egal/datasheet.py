@@ -743,22 +743,23 @@ def supply_sensitivity(run, corners):
 # The supply under which lock holds: figures of scratch runs on the binary idac that the loop runs on,
 # typed in from docs/notes/supply-step.md (sections 1 to 3) and docs/notes/lock-slip.md (The tracking
 # gear's drift limit), which give each run's command and time. No row judges them: the specification
-# bounds neither the supply's steps nor its drift. Per corner at its own supply: (corner, vdd at
-# calibration, the configuration's vdd; largest step held mV noiseless / with the bench's noise and its
-# temperature, supply drift that the tracking gear follows mV/ms and its temperature, settled move from the
-# supply at calibration before the 5 GHz code reaches a rail).
+# bounds neither the supply's steps nor its drift. Per corner at its own supply: (corner, the vdd V that
+# the runs were made at and calibrated at, which must be the configuration's; largest step held mV
+# noiseless / with the bench's noise and its temperature, supply drift that the tracking gear follows mV/ms
+# and its temperature, settled move from the supply at calibration before the 5 GHz code reaches a rail).
 SUPPLY_HELD = [
-    ("typical", "0.4 / 0.4 (0 C)", "38 (0 C)",
+    ("typical", 0.700, "0.4 / 0.4 (0 C)", "38 (0 C)",
      "none: the whole range, 0.665 to 0.735 V (at its worse end 196 codes left at 0 C, 64 at 105 C)"),
-    ("slow", "0.4 / 0.2 (105 C)", "28 (105 C, the ring's noise 0.9 ps a cycle)",
+    ("slow", 0.665, "0.4 / 0.2 (105 C)", "28 (105 C, the ring's noise 0.9 ps a cycle)",
      "a rise of 62 mV at 0 C, 31 mV at 105 C"),
-    ("fast", "0.4 / 0.2 (0 C)", "42 (0 C)", "a drop of 63 mV at 0 C, 67 mV at 105 C"),
+    ("fast", 0.735, "0.4 / 0.2 (0 C)", "42 (0 C)", "a drop of 63 mV at 0 C, 67 mV at 105 C"),
 ]
 
 
 def supply_held_lines(corners):
-    """Operating conditions' text on the supply while locked (SUPPLY_HELD), each corner's vdd from the
-    configuration's corners, which must hold every corner of SUPPLY_HELD."""
+    """Operating conditions' text on the supply while locked (SUPPLY_HELD). The configuration's corners must
+    hold every corner of SUPPLY_HELD at the vdd that its figures were made at: figures of another supply
+    are an error, never relabelled."""
     vdds = {c["name"]: c.get("vdd") for c in corners}
     out = ["### Supply while locked", "",
            "The supply range is for a supply held steady while the loop is locked: at each point of it the loop "
@@ -768,10 +769,13 @@ def supply_held_lines(corners):
            "bench's noise (model) | supply drift that the tracking gear follows, mV/ms (model) | settled move from "
            "the supply at calibration before the 5 GHz code reaches a rail (schematic) |",
            "|---|---|---|---|---|"]
-    for corner, step, drift, move in SUPPLY_HELD:
+    for corner, vdd, step, drift, move in SUPPLY_HELD:
         if vdds.get(corner) is None:
             raise DatasheetError(f"the configuration has no vdd of corner {corner} (Supply while locked)")
-        out.append(f"| {corner} | {vdds[corner]:.3f} | {step} | {drift} | {move} |")
+        if abs(vdds[corner] - vdd) > 1e-9:
+            raise DatasheetError(f"corner {corner}: the configuration's vdd {vdds[corner]:g} V is not the "
+                                 f"{vdd:g} V that Supply while locked was run at")
+        out.append(f"| {corner} | {vdd:.3f} | {step} | {drift} | {move} |")
     out += ["",
             "- A larger step: the tracking gear cannot take it up within run_max (254) equal decisions, or the "
             "phase slips a cycle first; lock drops, the sticky lol is set and the loop goes back to ACQ from "
@@ -779,8 +783,11 @@ def supply_held_lines(corners):
             "it, after a band search in 35 of 36 runs (every corner at 0 and 105 C, both signs, noiseless and two "
             "noise seeds).",
             "- A settled move beyond the last column: a settled move of 1 mV moves the 5 GHz code by 7 to 9 codes "
-            "(475 to 647 over the whole range), so the band found at calibration holds the whole range only at "
-            "typical. At the rail the loop loses lock and runs the band search again; lock stays lost while the "
+            "(475 to 647 over the whole range, half the DAC's range or more), so the band found at calibration "
+            "holds the whole range only at typical. The column is for a calibration at the corner's own supply in "
+            "the band of the tuning tables; the band search may take a neighbour, which moves the code by its "
+            "band step, and a calibration at another supply starts the code elsewhere: either may leave less of "
+            "the range (not run). At the rail the loop loses lock and runs the band search again; lock stays lost while the "
             "search and the gears run.",
             "- Sources. Steps (model): the cycle model (egal.cycle) with the ring's supply response measured on "
             "the schematic by egal.supply (0.42 to 0.77 MHz/mV at once, 5.6 to 8.6 MHz/mV at DC, with the DAC "

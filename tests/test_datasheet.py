@@ -446,11 +446,14 @@ def test_pins_comment_that_misses_a_pin_fails(tmp_path):
     assert sub.splitlines()[1] == "+ vdd vss"
 
 
-def test_supply_held_needs_each_corner_vdd():
+def test_supply_held_needs_each_corner_at_its_vdd():
     corners = [{"name": "typical", "vdd": 0.7}, {"name": "slow", "vdd": 0.665}, {"name": "fast", "vdd": 0.735}]
     assert "| fast | 0.735 | 0.4 / 0.2 (0 C) |" in "\n".join(ds.supply_held_lines(corners))
     with pytest.raises(ds.DatasheetError, match="no vdd of corner fast"):
         ds.supply_held_lines(corners[:2])
+    corners[1]["vdd"] = 0.7
+    with pytest.raises(ds.DatasheetError, match="corner slow: the configuration's vdd 0.7 V is not the 0.665 V"):
+        ds.supply_held_lines(corners)
 
 
 def test_first_clause():

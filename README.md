@@ -154,8 +154,9 @@ SIGNOFF FAIL with dco_latch_wide alone. The CI run of 766b550 ended SIGNOFF OPEN
 
 ## Pending
 
-The list itself is signoff/pending: each row or planted fault that fails in the sign-off run and each
-part not built yet (today the loop on the coarse-fine DAC), with its reason. `make test` prints it after the run; docs/datasheet.md ends with the whole list.
+The list itself is signoff/pending: each row or planted fault that fails in the sign-off run and each part not built
+yet (today the loop on the coarse-fine DAC, and the ring's cell and the binary DAC drawn at 20 nm gates), with its
+reason. `make test` prints it after the run; docs/datasheet.md ends with the whole list.
 
 ## Cost
 

@@ -10,8 +10,11 @@ These hold for every block file in blocks/, every bench in benches/ and every sc
 
 ## Devices
 - ASAP7 BSIM-CMG only, through OSDI: instance names start with `N` (for example `Nmn1`, `Nmp1`),
-  models `nmos_rvt` and `pmos_rvt` (`lvt`/`slvt` only with a reason in the comment), `l=` in metres
-  (20n is the minimum; 40n where flicker noise matters and speed allows), `nfin=` a whole number.
+  models `nmos_rvt` and `pmos_rvt` (`lvt`/`slvt` only with a reason in the comment), `l=` in metres,
+  always `l=20n`: ASAP7 draws every gate at 20 nm (its design rule manual, section 3.4, GATE.W.1), so a
+  longer channel is a series stack of 20 nm devices, each its own mismatch draw, and area for matching or
+  flicker comes from fins and stacks (blocks/dco_cell.sp at 40n and blocks/idac.sp at 60n do not meet this yet:
+  signoff/pending); `nfin=` a whole number.
 - Junction areas on every device (the kit's cards leave them to the instance): for `nfin=n`,
   `asej={n*0.73e-15} adej={n*0.73e-15} psej={n*54e-9} pdej={n*54e-9}` (one fin pitch of 27 nm by
   a 27 nm diffusion on each side, perimeter two pitches a fin).
