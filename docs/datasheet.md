@@ -202,7 +202,7 @@ The supply range is for a supply held steady while the loop is locked: at each p
 | fast | 0.735 | 0.4 / 0.2 (0 C) | 42 (0 C) | a drop of 63 mV at 0 C, 67 mV at 105 C |
 
 - A larger step: the tracking gear cannot take it up within run_max (254) equal decisions, or the phase slips a cycle first; lock drops, the sticky lol is set and the loop goes back to ACQ from gear 0. A 10 mV step drops lock 0.73 to 0.82 us after it, and lock holds again from 16 to 32 us after it, after a band search in 35 of 36 runs (every corner at 0 and 105 C, both signs, noiseless and two noise seeds).
-- A settled move beyond the last column: a settled move of 1 mV moves the 5 GHz code by 7 to 9 codes (475 to 647 over the whole range), so the band found at calibration holds the whole range only at typical. At the rail the loop loses lock and runs the band search again; lock stays lost while the search and the gears run.
+- A settled move beyond the last column: a settled move of 1 mV moves the 5 GHz code by 7 to 9 codes (475 to 647 over the whole range, half the DAC's range or more), so the band found at calibration holds the whole range only at typical. The column is for a calibration at the corner's own supply in the band of the tuning tables; the band search may take a neighbour, which moves the code by its band step, and a calibration at another supply starts the code elsewhere: either may leave less of the range (not run). At the rail the loop loses lock and runs the band search again; lock stays lost while the search and the gears run.
 - Sources. Steps (model): the cycle model (egal.cycle) with the ring's supply response measured on the schematic by egal.supply (0.42 to 0.77 MHz/mV at once, 5.6 to 8.6 MHz/mV at DC, with the DAC filter's time constant of 4.4 to 10.0 us), scratch runs of 2026-12-21 15:36 to 15:49 UTC (docs/notes/supply-step.md, sections 1 and 3). Drift (model): the tracking gear's slew with the bench's noise, 299 / 186 / 300 MHz/ms (the cycle model's scratch scans, docs/notes/lock-slip.md, The tracking gear's drift limit), over the ring's slope at DC, 7.83 / 6.65 / 7.20 MHz/mV (schematic, egal.supply, 2026-12-21 15:31 to 15:36 UTC). Settled move (schematic): egal.supply.ring_dc at 0.665 / 0.700 / 0.735 V in the band of the tuning tables, scratch runs of 2026-12-21 14:44 to 14:59 UTC on the DAC filter before the fast start, the worst ends run again on the present filter at 15:49 to 15:51 UTC, which moved them by under 0.5 mV (docs/notes/supply-step.md, section 2).
 
 ## Start-up sequence
@@ -520,6 +520,8 @@ Every non-comment line of signoff/pending (the key, then its reason): rows of th
 | egal:spec:dac_binary_monotonic | unmet: the binary idac (blocks/idac.sp), which the loop runs on today, has 2192 / 1207 / 2200 steps that go backwards over 20 mismatch seeds at typical / slow / fast (bench dac_binary; DNL -22.9 to +41.8 LSB); its successor idac_cf has none (row dac_monotonic) but is not in the loop yet (idac_cf_in_loop) |
 | idac_cf_in_loop | not built yet: the loop on the coarse-fine idac_cf, which bench dac measures with no step backwards at any corner: the logic's coarse-fine split in the RTL, its 6 + 63 lines, egal_analog, bench dco's tables and the loop's deck on it (the merged netlist for that deck is built and checked, bench dac_merge; docs/notes/dac-coarse-fine.md) |
 | idac_cf_ramp | unmet in the cycle model: the 1 % ring ramp over 10 us on idac_cf's 20 measured dice through the split slips in 8 of 480 runs (6 at typical: dice 7 and 20 on down ramps, after a coarse move; 0 at slow; 2 at fast; python3 -m egal.dice --set cf --ramp, 2026-12-22 14:07 UTC); the logic's answer to a coarse move is not built (docs/notes/dac-coarse-fine.md) |
+| dco_cell_20nm | not built yet: the ring's delay cell (blocks/dco_cell.sp) has every device at l = 40n, and ASAP7 draws every gate at 20 nm (its design rule manual, section 3.4, GATE.W.1), so the cell cannot be drawn as it is; a drawable cell is 2-stacks of 20 nm devices (or 20 nm devices with the flicker area from fins), with bench dco's tables, the model's inputs and the loop's deck made again on it. Every figure of the ring, the model and the loop today comes from the 40n cell |
+| idac_20nm | not built yet: the binary idac (blocks/idac.sp), which the loop runs on, has its reference and mirror devices at l = 60n, which ASAP7 cannot draw (every gate 20 nm: its design rule manual, section 3.4, GATE.W.1); its successor idac_cf has every gate at 20 nm (series stacks) and is not in the loop yet (idac_cf_in_loop) |
 
 Every row of this run that is not met (stretch rows aside) is on it.
 
