@@ -607,5 +607,11 @@ and README's clause on the supply; no block, bench or logic changed; started 00:
 passed: SIGNOFF OPEN, exit 0, spec 39 of 40 (dac_binary_monotonic open, on signoff/pending), faults 4 of 5 (the
 listed miss dco_latch_wide), pytest 891 passed, make test 1533 s. Every row's figure equals 28c87dd's run. Work
 146.7: counted ngspice 121.0 as before and other CPU 25.7 (909.8 CPU-s at a speed ratio of 0.589; raw CPU of all
-children 83.5 CPU-minutes). The commits after 766b550 change only the README, the datasheet generated from that run
-and this note.
+children 83.5 CPU-minutes). The datasheet is generated from that run.
+
+After a review of the change, 547f1f3 (Supply while locked fails on a configuration whose vdd is not the one its
+figures were run at; the settled move's column for a calibration at the corner's own supply; two pending lines: the
+ring's cell at l = 40n and the binary idac at l = 60n cannot be drawn; the design conventions' gate length; the
+datasheet made again from 766b550's run): its clean-clone `.ci/run` with an empty HOME (started 01:22 UTC) passed:
+SIGNOFF OPEN, exit 0, spec 39 of 40, faults 4 of 5, pytest 891 passed, make test 1637 s, work 146.6. The commit
+after it adds this paragraph only.
